@@ -1,0 +1,304 @@
+from pathlib import Path
+
+import numpy as np
+
+from athwart import ngspice
+from athwart.measure import crossings
+
+BANDS = 32
+FINE_CODES = 256
+FINE_MID = 128
+
+# the transient of one code
+STOP = 1.4e-9
+STEP = 1e-12
+SETTLE = 0.25e-9
+LEAST_CYCLES = 4
+LEAST_SWING = 0.1
+PROBES = ("ckip", "ckin", "ckqp", "ckqn")
+
+
+# WAVEFORM MEASURES
+
+
+def frequency(t, differential, settle=SETTLE, least_cycles=LEAST_CYCLES, least_swing=LEAST_SWING):
+    """Oscillation frequency in Hz of a differential clock waveform.
+
+    The rising zero crossings after settle are averaged over whole periods.
+    ValueError is raised when fewer than least_cycles whole periods follow
+    settle or when the peak-to-peak swing after settle is below least_swing
+    volts, so a ring that stops or never starts is never given a frequency.
+    """
+    t = np.asarray(t, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    if t.size != differential.size or t.size < 3:
+        raise ValueError("time and waveform differ in length or are too short")
+    late = t >= settle
+    if not late.any():
+        raise ValueError(f"the waveform ends at {t[-1]:g} s, before the settling time {settle:g} s")
+    swing = np.ptp(differential[late])
+    if swing < least_swing:
+        raise ValueError(f"swing {swing:.3f} V after settling is below {least_swing} V: the ring is not running")
+    edges = crossings(t, differential, 0.0, 1)
+    edges = edges[edges >= settle]
+    if edges.size < least_cycles + 1:
+        raise ValueError(f"only {max(edges.size - 1, 0)} whole periods after settling, {least_cycles} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def quadrature_lag(t, in_phase, quadrature, settle=SETTLE):
+    """Degrees by which the quadrature waveform lags the in-phase one (0 to 360)."""
+    period = 1.0 / frequency(t, in_phase, settle)
+    edges_i = crossings(t, in_phase, 0.0, 1)
+    edges_q = crossings(t, quadrature, 0.0, 1)
+    edges_i = edges_i[edges_i >= settle]
+    edges_q = edges_q[edges_q >= edges_i[0]]
+    if edges_q.size == 0:
+        raise ValueError("no rising edge of the quadrature waveform after settling")
+    return float((edges_q[0] - edges_i[0]) / period * 360.0 % 360.0)
+
+
+# BAND TABLE
+
+
+def fine_range(table, band):
+    """Fine range in Hz of one band of a table {band: (f at fine 0, f at fine 255)}."""
+    low, high = table[band]
+    if not high > low:
+        raise ValueError(f"band {band}: the fine DAC does not raise the frequency ({low:g} to {high:g} Hz)")
+    return high - low
+
+
+def overlaps(table, window=(7.5e9, 8.5e9)):
+    """Overlap of adjacent bands reaching into window, in percent of a fine range.
+
+    table maps band to (f at fine 0, f at fine 255); a higher band is slower.
+    For bands b and b + 1 the overlap is f(b + 1, 255) - f(b, 0), taken as a
+    share of the larger of their two fine ranges. Returns {b: percent} for
+    every pair of which either band reaches into the window. ValueError is
+    raised when a pair in the window lacks a band or no band reaches it.
+    """
+    reaching = [band for band in sorted(table) if table[band][0] <= window[1] and table[band][1] >= window[0]]
+    if not reaching:
+        raise ValueError(f"no band reaches into {window[0] / 1e9:g} to {window[1] / 1e9:g} GHz")
+    pairs = sorted({band for band in reaching if band + 1 < BANDS} | {band - 1 for band in reaching if band > 0})
+    result = {}
+    for band in pairs:
+        if band not in table or band + 1 not in table:
+            raise ValueError(f"bands {band} and {band + 1} are both needed in the table")
+        span = max(fine_range(table, band), fine_range(table, band + 1))
+        result[band] = 100.0 * (table[band + 1][1] - table[band][0]) / span
+    return result
+
+
+def band_steps(table):
+    """Step from each band to the next, in percent of the larger fine range.
+
+    table maps band to (f at fine 0, f at fine 255). The step is the mean of
+    the drops at the two fine ends, so no mid-scale run is needed. Only bands
+    present with their successor count. Returns {band: percent}.
+    """
+    result = {}
+    for band in sorted(table):
+        if band + 1 in table:
+            span = max(fine_range(table, band), fine_range(table, band + 1))
+            drop = 0.5 * (table[band][0] - table[band + 1][0] + table[band][1] - table[band + 1][1])
+            result[band] = 100.0 * drop / span
+    if not result:
+        raise ValueError("no two adjacent bands in the table")
+    return result
+
+
+def fit_bands(single_bits):
+    """Period model of the bands from runs at band 0, each single bit and band 31.
+
+    single_bits maps band code to frequency in Hz and must hold 0, 1, 2, 4, 8
+    and 16. The period is taken as affine in the five bits (the switched MIM
+    capacitance adds), fitted by least squares over every code given. Returns
+    (predict, worst) where predict(band) gives Hz and worst is the largest
+    relative error of the fit over the codes given.
+    """
+    needed = [0, 1, 2, 4, 8, 16]
+    missing = [code for code in needed if code not in single_bits]
+    if missing:
+        raise ValueError(f"the band fit needs codes {missing}")
+    codes = sorted(single_bits)
+    bits = np.array([[(code >> k) & 1 for k in range(5)] for code in codes], dtype=float)
+    design = np.hstack([np.ones((len(codes), 1)), bits])
+    periods = np.array([1.0 / single_bits[code] for code in codes])
+    weights, *_ = np.linalg.lstsq(design, periods, rcond=None)
+
+    def predict(band):
+        row = np.array([1.0] + [(band >> k) & 1 for k in range(5)])
+        return 1.0 / float(row @ weights)
+
+    worst = max(abs(predict(code) / single_bits[code] - 1.0) for code in codes)
+    return predict, worst
+
+
+# SIMULATION
+
+
+def _bits(code, width):
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def code_sources(band=0, fine=FINE_MID):
+    """Netlist lines driving band4..band0 and fine7..fine0 from {vdd}.
+
+    The levels come from the parameters band_0.. and fine_0.. (0 or 1), so a
+    control loop can change the code with alterparam.
+    """
+    if not 0 <= band < BANDS or not 0 <= fine < FINE_CODES:
+        raise ValueError(f"band {band} or fine {fine} out of range")
+    settings = [f"band_{k}={bit}" for k, bit in enumerate(_bits(band, 5))]
+    settings += [f"fine_{k}={bit}" for k, bit in enumerate(_bits(fine, 8))]
+    lines = [".param " + " ".join(settings)]
+    lines += [f"vband{k} band{k} 0 {{band_{k}*vdd}}" for k in range(5)]
+    lines += [f"vfine{k} fine{k} 0 {{fine_{k}*vdd}}" for k in range(8)]
+    return lines
+
+
+def deck(fragment, runs, includes, stop=STOP, step=STEP, probes=PROBES, initial=None):
+    """ngspice deck that runs the ring once for each entry of runs.
+
+    fragment is netlist text holding the ring, its fine DAC, its loads and
+    its supplies, with the code inputs as top-level nets band4..band0 and
+    fine7..fine0 and the ring outputs as the probe nets. The deck drives the
+    codes from {vdd} and starts the ring from an initial condition on the
+    outputs. Each run is a dict with band, fine and any further .param names
+    of the fragment (for example vcc or a detector state), set by alterparam,
+    and may give its own stop time. Run k writes ring_k.txt with the I and Q differential voltages.
+    initial, where given, replaces the default initial condition with the
+    caller's own lines (for a large fragment, .nodeset lines from an
+    operating point and an .ic of a few mV on the ring outputs).
+    """
+    if not runs:
+        raise ValueError("no runs")
+    names = sorted({key for run in runs for key in run if key not in ("band", "fine", "stop")})
+    for run in runs:
+        if not 0 <= run["band"] < BANDS or not 0 <= run["fine"] < FINE_CODES:
+            raise ValueError(f"code out of range in {run}")
+    ip, in_, qp, qn = probes
+    lines = ["* ring frequency runs"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    lines += code_sources()
+    lines.append(fragment)
+    if initial is None:
+        lines.append(f".ic v({ip})={{vcc-0.145}} v({in_})={{vcc-0.155}} v({qp})={{vcc-0.15}} v({qn})={{vcc-0.15}}")
+    else:
+        lines.append(initial)
+    lines.append(".control")
+    for index, run in enumerate(runs):
+        settings = {f"band_{k}": bit for k, bit in enumerate(_bits(run["band"], 5))}
+        settings.update({f"fine_{k}": bit for k, bit in enumerate(_bits(run["fine"], 8))})
+        settings.update({name: run[name] for name in names if name in run})
+        lines += [f"alterparam {name}={value}" for name, value in settings.items()]
+        lines += ["reset", f"tran {step:g} {run.get('stop', stop):g} 0 {4 * step:g}",
+                  f"let ring_i = v({ip}) - v({in_})", f"let ring_q = v({qp}) - v({qn})",
+                  "set wr_singlescale", "set wr_vecnames", f"wrdata ring_{index}.txt ring_i ring_q", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **options):
+    """Run the ring for each entry of runs and return the runs with their results.
+
+    Each returned dict adds f_hz, swing_v (peak-to-peak differential of I
+    after settling) and lag_deg (Q behind I). The deck and its log are left
+    in folder. RuntimeError comes from a failed simulation and ValueError
+    from a ring that does not oscillate.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck(fragment, runs, includes, **options))
+    for index in range(len(runs)):
+        (folder / f"ring_{index}.txt").unlink(missing_ok=True)
+    ngspice.run(path, folder / f"{name}.log")
+    results = []
+    for index, run in enumerate(runs):
+        data = ngspice.read_wrdata(folder / f"ring_{index}.txt", ["ring_i", "ring_q"])
+        t = data["time"]
+        late = t >= settle
+        try:
+            f_hz = frequency(t, data["ring_i"], settle)
+        except ValueError as problem:
+            raise ValueError(f"{name} run {index} {run}: {problem}") from None
+        results.append(dict(run, f_hz=f_hz, swing_v=float(np.ptp(data["ring_i"][late])),
+                            lag_deg=quadrature_lag(t, data["ring_i"], data["ring_q"], settle)))
+    return results
+
+
+def frequency_at(fragment, band, fine, folder, includes, probes=PROBES, initial=None, **settings):
+    """Ring frequency in Hz at one band and fine code (one transient).
+
+    probes names the ring outputs (I+, I-, Q+, Q-) in the fragment; settings
+    are further .param values of the fragment.
+    """
+    runs = [dict(band=band, fine=fine, **settings)]
+    return simulate(fragment, runs, folder, includes, name="ring_one", probes=probes, initial=initial)[0]["f_hz"]
+
+
+def search(fragment, folder, includes, target=8.0e9, rail_margin=0.1, probes=PROBES, initial=None, **settings):
+    """Band and fine codes for target Hz, as the logic searches them.
+
+    A binary search over the 32 bands runs with fine at mid-scale and keeps
+    the nearer end of the final bracket, then a binary search of the fine
+    code follows. When the fine code ends within rail_margin of a rail the
+    search moves one band and repeats the fine search once. Returns
+    (band, fine, f_hz, runs) where runs counts the transients used.
+    """
+    count = 0
+    measured = {}
+
+    def at(band, fine):
+        nonlocal count
+        if (band, fine) not in measured:
+            count += 1
+            measured[band, fine] = frequency_at(fragment, band, fine, folder, includes, probes, initial=initial, **settings)
+        return measured[band, fine]
+
+    # bands, higher code slower
+    low, high = 0, BANDS - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle, FINE_MID) > target:
+            low = middle
+        else:
+            high = middle
+    band = min((low, high), key=lambda code: abs(at(code, FINE_MID) - target))
+
+    def fine_search(band):
+        low, high = 0, FINE_CODES - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if at(band, middle) < target:
+                low = middle
+            else:
+                high = middle
+        return min((low, high), key=lambda code: abs(at(band, code) - target))
+
+    fine = fine_search(band)
+    edge = rail_margin * FINE_CODES
+    if fine < edge and band > 0:
+        band -= 1
+        fine = fine_search(band)
+    elif fine > FINE_CODES - 1 - edge and band < BANDS - 1:
+        band += 1
+        fine = fine_search(band)
+    return band, fine, measured[band, fine], count
+
+
+def proportional_step(fragment, band, fine, folder, includes, state="pd_state", probes=PROBES, **settings):
+    """Ring frequency change in Hz for the full proportional step.
+
+    The fragment sets its detector from the parameter named by state: +1
+    sinks the whole detector current from ipp (clock late), -1 from ipn and
+    0 holds the detector balanced. Returns (f_late - f_balanced,
+    f_early - f_balanced, f_balanced).
+    """
+    runs = [dict(band=band, fine=fine, **{state: value}, **settings) for value in (0, 1, -1)]
+    balanced, late, early = (run["f_hz"] for run in simulate(fragment, runs, folder, includes, name="ring_step",
+                                                                 probes=probes))
+    return late - balanced, early - balanced, balanced

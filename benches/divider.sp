@@ -1,0 +1,198 @@
+* divider chain from an I clock buffer, 8 GHz ring clock, started from a vcc ramp
+.include ../circuits/rx_bias.sp
+.include ../circuits/clk_buffer.sp
+.include ../circuits/cml_div2.sp
+.include ../circuits/cml_latch.sp
+.param fin=8g tramp=1n
+
+* SUPPLIES
+* vcc ramps with the clock already running, so every divider starts from the
+* state the ramp leaves.
+vvcc vcc 0 pwl(0 0 {tramp} {vcc})
+vvdd vdd 0 {vdd}
+vm_bias vcc vcc_bias 0
+vm_buf vcc vcc_buf 0
+vm_div1 vcc vcc_div1 0
+vm_div2 vcc vcc_div2 0
+vm_div3 vcc vcc_div3 0
+vm_load vcc vcc_load 0
+xbias ibias vtcm vcc_bias vdd 0 rx_bias
+
+* RING CLOCK
+* Data level under vcc, 300 mV single-ended, 20 ps edges, 50 ohm a side.
+vsp srcp vcc pulse(-0.3 0 0 20p 20p {0.5/fin-20p} {1/fin})
+vsn srcn vcc pulse(0 -0.3 0 20p 20p {0.5/fin-20p} {1/fin})
+rsp srcp inp 50
+rsn srcn inn 50
+xcinp inp 0 cparasitic c=15f                 $ 100 um from the ring
+xcinn inn 0 cparasitic c=15f
+
+* I CLOCK BUFFER
+xbuf inp inn ckp ckn ibias vcc_buf 0 clk_buffer
+xcckp ckp 0 cparasitic c=30f                 $ 200 um to the samplers
+xcckn ckn 0 cparasitic c=30f
+
+* I CLOCK LOADS
+* D0 and D1 samplers, their slaves in antiphase and two align rank latches,
+* on static data.
+vdlo dlo vcc_load -0.3
+xd0 vcc_load dlo ckp ckn d0p d0n ibias vcc_load 0 cml_latch
+xd1 vcc_load dlo ckn ckp d1p d1n ibias vcc_load 0 cml_latch
+xd0s vcc_load dlo ckn ckp d0sp d0sn ibias vcc_load 0 cml_latch
+xd1s vcc_load dlo ckp ckn d1sp d1sn ibias vcc_load 0 cml_latch
+xal0 vcc_load dlo ckp ckn a0p a0n ibias vcc_load 0 cml_latch
+xal1 vcc_load dlo ckn ckp a1p a1n ibias vcc_load 0 cml_latch
+
+* DIVIDER CHAIN
+xdiv1 ckp ckn i1p i1n q1p q1n ibias vcc_div1 0 cml_div2
+xdiv2 i1p i1n i2p i2n q2p q2n ibias vcc_div2 0 cml_div2
+xdiv3 i2p i2n i3p i3n q3p q3n ibias vcc_div3 0 cml_div2
+
+* DIVIDER LOADS
+* 4 GHz: two demux12 (six latch clock inputs of about 4 fF) and 300 um of wire.
+* 2 GHz and 1 GHz: four demux14 (twelve to sixteen latch clock inputs of
+* about 4 fF), the edge decimator, a cml2cmos and 700 um of wire.
+xc1p i1p 0 cparasitic c=80f
+xc1n i1n 0 cparasitic c=80f
+xc2p i2p 0 cparasitic c=200f
+xc2n i2n 0 cparasitic c=200f
+xc3p i3p 0 cparasitic c=200f
+xc3n i3n 0 cparasitic c=200f
+xcq1p q1p 0 cparasitic c=10f
+xcq1n q1n 0 cparasitic c=10f
+xcq2p q2p 0 cparasitic c=10f
+xcq2n q2n 0 cparasitic c=10f
+xcq3p q3p 0 cparasitic c=10f
+xcq3n q3n 0 cparasitic c=10f
+
+.control
+set num_threads=1
+tran 0.5p 9n 0 1p
+
+* OUTPUT FREQUENCIES
+* Four whole periods after the chain has settled, from 5 ns.
+meas tran ta1 when v(i1p)=v(i1n) rise=1 td=5n
+meas tran tb1 when v(i1p)=v(i1n) rise=5 td=5n
+meas tran ta2 when v(i2p)=v(i2n) rise=1 td=5n
+meas tran tb2 when v(i2p)=v(i2n) rise=3 td=5n
+meas tran ta3 when v(i3p)=v(i3n) rise=1 td=5n
+meas tran tb3 when v(i3p)=v(i3n) rise=3 td=5n
+let f_div1_ghz = 4e-9/(tb1-ta1)
+let f_div2_ghz = 2e-9/(tb2-ta2)
+let f_div3_ghz = 2e-9/(tb3-ta3)
+print f_div1_ghz f_div2_ghz f_div3_ghz
+
+* CLOCK EDGES
+meas tran ck_max max v(ckp) from=5n to=7n
+meas tran ck_min min v(ckp) from=5n to=7n
+let ck_swing_mv = 1e3*(ck_max-ck_min)
+let ck_cm_v = (ck_max+ck_min)/2
+let ck_lo = ck_min+0.2*(ck_max-ck_min)
+let ck_hi = ck_min+0.8*(ck_max-ck_min)
+meas tran ck_r0 when v(ckp)=$&ck_lo rise=1 td=5n
+meas tran ck_r1 when v(ckp)=$&ck_hi rise=1 td=$&ck_r0
+meas tran ck_f0 when v(ckp)=$&ck_hi fall=1 td=5n
+meas tran ck_f1 when v(ckp)=$&ck_lo fall=1 td=$&ck_f0
+let ck_rise_ps = 1e12*(ck_r1-ck_r0)
+let ck_fall_ps = 1e12*(ck_f1-ck_f0)
+print ck_swing_mv ck_cm_v ck_rise_ps ck_fall_ps
+
+* OUTPUT LEVELS
+meas tran i1_max max v(i1p) from=5n to=9n
+meas tran i1_min min v(i1p) from=5n to=9n
+meas tran i2_max max v(i2p) from=5n to=9n
+meas tran i2_min min v(i2p) from=5n to=9n
+meas tran i3_max max v(i3p) from=5n to=9n
+meas tran i3_min min v(i3p) from=5n to=9n
+let div1_swing_mv = 1e3*(i1_max-i1_min)
+let div2_swing_mv = 1e3*(i2_max-i2_min)
+let div3_swing_mv = 1e3*(i3_max-i3_min)
+let div1_cm_v = (i1_max+i1_min)/2
+let div2_cm_v = (i2_max+i2_min)/2
+let div3_cm_v = (i3_max+i3_min)/2
+print div1_swing_mv div2_swing_mv div3_swing_mv div1_cm_v div2_cm_v div3_cm_v
+let i2_lo = i2_min+0.2*(i2_max-i2_min)
+let i2_hi = i2_min+0.8*(i2_max-i2_min)
+meas tran i2_r0 when v(i2p)=$&i2_lo rise=1 td=5n
+meas tran i2_r1 when v(i2p)=$&i2_hi rise=1 td=$&i2_r0
+meas tran i2_f0 when v(i2p)=$&i2_hi fall=1 td=5n
+meas tran i2_f1 when v(i2p)=$&i2_lo fall=1 td=$&i2_f0
+let div2_rise_ps = 1e12*(i2_r1-i2_r0)
+let div2_fall_ps = 1e12*(i2_f1-i2_f0)
+print div2_rise_ps div2_fall_ps
+
+* CLOCK TO OUTPUT DELAYS
+* Each I output toggles on the rising crossing of its clock pair, each Q
+* output on the falling crossing.
+meas tran t_src when v(inp)=v(inn) rise=1 td=6n
+meas tran t_ck when v(ckp)=v(ckn) rise=1 td=$&t_src
+let buf_delay_ps = 1e12*(t_ck-t_src)
+meas tran t_i1 when v(i1p)=v(i1n) cross=1 td=$&t_ck
+let div1_i_delay_ps = 1e12*(t_i1-t_ck)
+meas tran t_ckf when v(ckp)=v(ckn) fall=1 td=$&t_ck
+meas tran t_q1 when v(q1p)=v(q1n) cross=1 td=$&t_ckf
+let div1_q_delay_ps = 1e12*(t_q1-t_ckf)
+meas tran t_c2 when v(i1p)=v(i1n) rise=1 td=6n
+meas tran t_i2 when v(i2p)=v(i2n) cross=1 td=$&t_c2
+let div2_i_delay_ps = 1e12*(t_i2-t_c2)
+meas tran t_c3 when v(i2p)=v(i2n) rise=1 td=5n
+meas tran t_i3 when v(i3p)=v(i3n) cross=1 td=$&t_c3
+let div3_i_delay_ps = 1e12*(t_i3-t_c3)
+let chain_delay_ps = buf_delay_ps+div1_i_delay_ps+div2_i_delay_ps+div3_i_delay_ps
+print buf_delay_ps div1_i_delay_ps div1_q_delay_ps div2_i_delay_ps div3_i_delay_ps chain_delay_ps
+
+* SUPPLY CURRENTS
+meas tran i_bias avg i(vm_bias) from=5n to=9n
+meas tran i_buf avg i(vm_buf) from=5n to=9n
+meas tran i_div1 avg i(vm_div1) from=5n to=9n
+meas tran i_div2 avg i(vm_div2) from=5n to=9n
+meas tran i_div3 avg i(vm_div3) from=5n to=9n
+meas tran i_vdd avg i(vvdd) from=5n to=9n
+let bias_ma = 1e3*i_bias
+let clk_buffer_ma = 1e3*i_buf
+let div1_ma = 1e3*i_div1
+let div2_ma = 1e3*i_div2
+let div3_ma = 1e3*i_div3
+let vdd_ma = abs(1e3*i_vdd)
+print bias_ma clk_buffer_ma div1_ma div2_ma div3_ma vdd_ma
+
+* TAIL HEADROOM
+* Smallest collector to emitter voltage of the clocked tails from 5 ns on,
+* read from a uniform copy of the run (0.5 ps a point).
+linearize v(xbuf.tail) v(xbuf.tail_e) v(xdiv1.m_t) v(xdiv1.m_te) v(xdiv1.s_t) v(xdiv1.s_te) v(xd0.tail) v(xd0.te)
+let settled = 10000
+let last = length(time)-1
+let vt_buf = v(xbuf.tail)-v(xbuf.tail_e)
+let vt_m1 = v(xdiv1.m_t)-v(xdiv1.m_te)
+let vt_s1 = v(xdiv1.s_t)-v(xdiv1.s_te)
+let vt_lat = v(xd0.tail)-v(xd0.te)
+let buf_tail_vce_min_v = vecmin(vt_buf[settled,last])
+let div_tail_vce_min_v = min(vecmin(vt_m1[settled,last]),vecmin(vt_s1[settled,last]))
+let latch_tail_vce_min_v = vecmin(vt_lat[settled,last])
+print buf_tail_vce_min_v div_tail_vce_min_v latch_tail_vce_min_v
+setplot tran1
+
+* DEVICE LIMITS
+* Largest collector to emitter voltage of any HBT in the buffer and the
+* chain, ramp included.
+let vce_max_v = 0
+set coll = ( vcc_buf vcc_buf ckp ckn xbuf.tail xbuf.cp xbuf.cn )
+set emit = ( ckp ckn xbuf.sp_e xbuf.sn_e xbuf.tail_e xbuf.tail xbuf.tail )
+set coll = ( $coll xdiv1.mn xdiv1.mp xdiv1.mn xdiv1.mp xdiv1.m_d xdiv1.m_h xdiv1.m_t xdiv1.sn xdiv1.sp xdiv1.sn xdiv1.sp xdiv1.s_d xdiv1.s_h xdiv1.s_t vcc_div1 vcc_div1 vcc_div1 vcc_div1 i1p i1n q1p q1n )
+set emit = ( $emit xdiv1.m_d xdiv1.m_d xdiv1.m_h xdiv1.m_h xdiv1.m_t xdiv1.m_t xdiv1.m_te xdiv1.s_d xdiv1.s_d xdiv1.s_h xdiv1.s_h xdiv1.s_t xdiv1.s_t xdiv1.s_te i1p i1n q1p q1n xdiv1.pip_e xdiv1.pin_e xdiv1.pqp_e xdiv1.pqn_e )
+set coll = ( $coll xdiv2.mn xdiv2.mp xdiv2.mn xdiv2.mp xdiv2.m_d xdiv2.m_h xdiv2.m_t xdiv2.sn xdiv2.sp xdiv2.sn xdiv2.sp xdiv2.s_d xdiv2.s_h xdiv2.s_t vcc_div2 vcc_div2 vcc_div2 vcc_div2 i2p i2n q2p q2n )
+set emit = ( $emit xdiv2.m_d xdiv2.m_d xdiv2.m_h xdiv2.m_h xdiv2.m_t xdiv2.m_t xdiv2.m_te xdiv2.s_d xdiv2.s_d xdiv2.s_h xdiv2.s_h xdiv2.s_t xdiv2.s_t xdiv2.s_te i2p i2n q2p q2n xdiv2.pip_e xdiv2.pin_e xdiv2.pqp_e xdiv2.pqn_e )
+set coll = ( $coll xdiv3.mn xdiv3.mp xdiv3.mn xdiv3.mp xdiv3.m_d xdiv3.m_h xdiv3.m_t xdiv3.sn xdiv3.sp xdiv3.sn xdiv3.sp xdiv3.s_d xdiv3.s_h xdiv3.s_t vcc_div3 vcc_div3 vcc_div3 vcc_div3 i3p i3n q3p q3n )
+set emit = ( $emit xdiv3.m_d xdiv3.m_d xdiv3.m_h xdiv3.m_h xdiv3.m_t xdiv3.m_t xdiv3.m_te xdiv3.s_d xdiv3.s_d xdiv3.s_h xdiv3.s_h xdiv3.s_t xdiv3.s_t xdiv3.s_te i3p i3n q3p q3n xdiv3.pip_e xdiv3.pin_e xdiv3.pqp_e xdiv3.pqn_e )
+let k = 0
+foreach c $coll
+  let k = k + 1
+  set e = $emit[$&k]
+  let vce_now = vecmax(v($c) - v($e))
+  if vce_now > vce_max_v
+    let vce_max_v = vce_now
+  end
+end
+print vce_max_v
+.endc
+.end

@@ -1,0 +1,46 @@
+.subckt cml_div2 ckp ckn ip in qp qn ibias vcc gnd
+
+* MASTER LATCH
+* Transparent while ckp > ckn, takes the inverted slave output.
+xq_md1 mn sn m_d gnd npn13G2 Nx=1
+xq_md2 mp sp m_d gnd npn13G2 Nx=1
+xq_mh1 mn mp m_h gnd npn13G2 Nx=1
+xq_mh2 mp mn m_h gnd npn13G2 Nx=1
+xq_mck m_d ckp m_t gnd npn13G2 Nx=1
+xq_mhk m_h ckn m_t gnd npn13G2 Nx=1
+xr_mp m_top mp gnd rppd w=1u l=4.3u         $ 1.2 kohm for 300 mV swing at 0.25 mA
+xr_mn m_top mn gnd rppd w=1u l=4.3u
+xr_mcm vcc m_top gnd rppd w=1u l=1.2u       $ common 100 mV drop puts the followers near 1.4 V at tt
+xq_mt m_t ibias m_te gnd npn13G2 Nx=1       $ one unit tail still toggles above 20 GHz at tt
+xr_mt m_te gnd gnd rppd w=1u l=3u
+
+* SLAVE LATCH
+* Transparent while ckn > ckp, takes the master output.
+xq_sd1 sn mp s_d gnd npn13G2 Nx=1
+xq_sd2 sp mn s_d gnd npn13G2 Nx=1
+xq_sh1 sn sp s_h gnd npn13G2 Nx=1
+xq_sh2 sp sn s_h gnd npn13G2 Nx=1
+xq_sck s_d ckn s_t gnd npn13G2 Nx=1
+xq_shk s_h ckp s_t gnd npn13G2 Nx=1
+xr_sp s_top sp gnd rppd w=1u l=4.3u
+xr_sn s_top sn gnd rppd w=1u l=4.3u
+xr_scm vcc s_top gnd rppd w=1u l=1.2u
+xq_st s_t ibias s_te gnd npn13G2 Nx=1
+xr_st s_te gnd gnd rppd w=1u l=3u
+
+* OUTPUT FOLLOWERS
+* I follows the master and toggles on the rising ckp edge, Q follows the slave
+* and toggles on the falling edge, a quarter output period later.
+xq_fip vcc mp ip gnd npn13G2 Nx=1
+xq_fin vcc mn in gnd npn13G2 Nx=1
+xq_fqp vcc sp qp gnd npn13G2 Nx=1
+xq_fqn vcc sn qn gnd npn13G2 Nx=1
+xq_pip ip ibias pip_e gnd npn13G2 Nx=2      $ 0.5 mA, the I nets carry up to 150 fF of latch clocks and wire
+xr_pip pip_e gnd gnd rppd w=2u l=3u
+xq_pin in ibias pin_e gnd npn13G2 Nx=2
+xr_pin pin_e gnd gnd rppd w=2u l=3u
+xq_pqp qp ibias pqp_e gnd npn13G2 Nx=1      $ 0.25 mA, Q is lightly loaded
+xr_pqp pqp_e gnd gnd rppd w=1u l=3u
+xq_pqn qn ibias pqn_e gnd npn13G2 Nx=1
+xr_pqn pqn_e gnd gnd rppd w=1u l=3u
+.ends cml_div2

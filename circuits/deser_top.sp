@@ -1,0 +1,125 @@
+.subckt deser_top d0p d0n d1p d1n d2p d2n d3p d3n ck2p ck2n ck1p ck1n ck1dp ck1dn elp eln ep en erp ern
++ word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 word16 word17 word18 word19 word20 word21 word22 word23 word24 word25 word26 word27 word28 word29 word30 word31 word32 word33 word34 word35 word36 word37 word38 word39 word40 word41 word42 word43 word44 word45 word46 word47 word48 word49 word50 word51 word52 word53 word54 word55 word56 word57 word58 word59 word60 word61 word62 word63 word64 word65 word66 word67 word68 word69 word70 word71 word72 word73 word74 word75
++ word76 word77 word78 word79 word80 word81 word82 word83 word84 word85 word86 word87 word88 word89 word90 word91 word92 word93 word94 word95 word96 word97 word98 word99 word100 word101 word102 word103 word104 word105 word106 word107 word108 word109 word110 word111 word112 word113 word114 word115 word116 word117 word118 word119 word120 word121 word122 word123 word124 word125 word126 word127 word128 word129 word130 word131 word132 word133 word134 word135 word136 word137 word138 word139 word140 word141 word142 word143 word144 word145 word146 word147 word148 word149 word150 word151
++ clk_word ibias vcc vdd gnd
+
+* CML 1:4
+* Stream s carries lane bits 4 m + s, and its output j carries bits 4 (4 m + j) + s.
+xdemux0 d0p d0n ck2p ck2n ck1p ck1n q00p q00n q01p q01n q02p q02n q03p q03n ibias vcc gnd demux14
+xdemux1 d1p d1n ck2p ck2n ck1p ck1n q10p q10n q11p q11n q12p q12n q13p q13n ibias vcc gnd demux14
+xdemux2 d2p d2n ck2p ck2n ck1p ck1n q20p q20n q21p q21n q22p q22n q23p q23n ibias vcc gnd demux14
+xdemux3 d3p d3n ck2p ck2n ck1p ck1n q30p q30n q31p q31n q32p q32n q33p q33n ibias vcc gnd demux14
+
+* LEVEL SHIFTERS
+xshift00 q00p q00n b00 ibias vcc vdd gnd cml2cmos
+xshift01 q01p q01n b01 ibias vcc vdd gnd cml2cmos
+xshift02 q02p q02n b02 ibias vcc vdd gnd cml2cmos
+xshift03 q03p q03n b03 ibias vcc vdd gnd cml2cmos
+xshift10 q10p q10n b10 ibias vcc vdd gnd cml2cmos
+xshift11 q11p q11n b11 ibias vcc vdd gnd cml2cmos
+xshift12 q12p q12n b12 ibias vcc vdd gnd cml2cmos
+xshift13 q13p q13n b13 ibias vcc vdd gnd cml2cmos
+xshift20 q20p q20n b20 ibias vcc vdd gnd cml2cmos
+xshift21 q21p q21n b21 ibias vcc vdd gnd cml2cmos
+xshift22 q22p q22n b22 ibias vcc vdd gnd cml2cmos
+xshift23 q23p q23n b23 ibias vcc vdd gnd cml2cmos
+xshift30 q30p q30n b30 ibias vcc vdd gnd cml2cmos
+xshift31 q31p q31n b31 ibias vcc vdd gnd cml2cmos
+xshift32 q32p q32n b32 ibias vcc vdd gnd cml2cmos
+xshift33 q33p q33n b33 ibias vcc vdd gnd cml2cmos
+xshift_el elp eln bel ibias vcc vdd gnd cml2cmos
+xshift_e ep en be ibias vcc vdd gnd cml2cmos
+xshift_er erp ern ber ibias vcc vdd gnd cml2cmos
+* ck1d is ck1 at data level; ck1g rises when ck1p falls, inside the window where all
+* four demux14 outputs hold one group.
+xshift_ck ck1dn ck1dp ck1g ibias vcc vdd gnd cml2cmos
+
+* DIVIDE BY 8
+* A ripple of three toggles needs no reset. Its delay puts the rising edge of
+* clk_word near the middle of a shift register state.
+xdiv1 div1b ck1g div1 div1b vdd gnd cmos_dff
+xdiv2 div2b div1b div2 div2b vdd gnd cmos_dff
+xdiv3 div3b div2b clk_word div3b vdd gnd cmos_dff
+
+* CMOS 1:8
+* word bit 16 b + 4 j + s is lane bit 128 w + 16 b + 4 j + s, so word0 is the earliest.
+* The edge triple takes word128 to word151, 8 k + b for el, e and er.
+xdeser00 b00 ck1g word112 word96 word80 word64 word48 word32 word16 word0 clk_word vdd gnd deser18
+xdeser01 b01 ck1g word116 word100 word84 word68 word52 word36 word20 word4 clk_word vdd gnd deser18
+xdeser02 b02 ck1g word120 word104 word88 word72 word56 word40 word24 word8 clk_word vdd gnd deser18
+xdeser03 b03 ck1g word124 word108 word92 word76 word60 word44 word28 word12 clk_word vdd gnd deser18
+xdeser10 b10 ck1g word113 word97 word81 word65 word49 word33 word17 word1 clk_word vdd gnd deser18
+xdeser11 b11 ck1g word117 word101 word85 word69 word53 word37 word21 word5 clk_word vdd gnd deser18
+xdeser12 b12 ck1g word121 word105 word89 word73 word57 word41 word25 word9 clk_word vdd gnd deser18
+xdeser13 b13 ck1g word125 word109 word93 word77 word61 word45 word29 word13 clk_word vdd gnd deser18
+xdeser20 b20 ck1g word114 word98 word82 word66 word50 word34 word18 word2 clk_word vdd gnd deser18
+xdeser21 b21 ck1g word118 word102 word86 word70 word54 word38 word22 word6 clk_word vdd gnd deser18
+xdeser22 b22 ck1g word122 word106 word90 word74 word58 word42 word26 word10 clk_word vdd gnd deser18
+xdeser23 b23 ck1g word126 word110 word94 word78 word62 word46 word30 word14 clk_word vdd gnd deser18
+xdeser30 b30 ck1g word115 word99 word83 word67 word51 word35 word19 word3 clk_word vdd gnd deser18
+xdeser31 b31 ck1g word119 word103 word87 word71 word55 word39 word23 word7 clk_word vdd gnd deser18
+xdeser32 b32 ck1g word123 word107 word91 word75 word59 word43 word27 word11 clk_word vdd gnd deser18
+xdeser33 b33 ck1g word127 word111 word95 word79 word63 word47 word31 word15 clk_word vdd gnd deser18
+xdeser_el bel ck1g word135 word134 word133 word132 word131 word130 word129 word128 clk_word vdd gnd deser18
+xdeser_e be ck1g word143 word142 word141 word140 word139 word138 word137 word136 clk_word vdd gnd deser18
+xdeser_er ber ck1g word151 word150 word149 word148 word147 word146 word145 word144 clk_word vdd gnd deser18
+
+* WIRE LOADS
+xw_q00p q00p gnd cparasitic c=15f
+xw_q00n q00n gnd cparasitic c=15f
+xw_q01p q01p gnd cparasitic c=15f
+xw_q01n q01n gnd cparasitic c=15f
+xw_q02p q02p gnd cparasitic c=15f
+xw_q02n q02n gnd cparasitic c=15f
+xw_q03p q03p gnd cparasitic c=15f
+xw_q03n q03n gnd cparasitic c=15f
+xw_q10p q10p gnd cparasitic c=15f
+xw_q10n q10n gnd cparasitic c=15f
+xw_q11p q11p gnd cparasitic c=15f
+xw_q11n q11n gnd cparasitic c=15f
+xw_q12p q12p gnd cparasitic c=15f
+xw_q12n q12n gnd cparasitic c=15f
+xw_q13p q13p gnd cparasitic c=15f
+xw_q13n q13n gnd cparasitic c=15f
+xw_q20p q20p gnd cparasitic c=15f
+xw_q20n q20n gnd cparasitic c=15f
+xw_q21p q21p gnd cparasitic c=15f
+xw_q21n q21n gnd cparasitic c=15f
+xw_q22p q22p gnd cparasitic c=15f
+xw_q22n q22n gnd cparasitic c=15f
+xw_q23p q23p gnd cparasitic c=15f
+xw_q23n q23n gnd cparasitic c=15f
+xw_q30p q30p gnd cparasitic c=15f
+xw_q30n q30n gnd cparasitic c=15f
+xw_q31p q31p gnd cparasitic c=15f
+xw_q31n q31n gnd cparasitic c=15f
+xw_q32p q32p gnd cparasitic c=15f
+xw_q32n q32n gnd cparasitic c=15f
+xw_q33p q33p gnd cparasitic c=15f
+xw_q33n q33n gnd cparasitic c=15f
+xw_b00 b00 gnd cparasitic c=10f
+xw_b01 b01 gnd cparasitic c=10f
+xw_b02 b02 gnd cparasitic c=10f
+xw_b03 b03 gnd cparasitic c=10f
+xw_b10 b10 gnd cparasitic c=10f
+xw_b11 b11 gnd cparasitic c=10f
+xw_b12 b12 gnd cparasitic c=10f
+xw_b13 b13 gnd cparasitic c=10f
+xw_b20 b20 gnd cparasitic c=10f
+xw_b21 b21 gnd cparasitic c=10f
+xw_b22 b22 gnd cparasitic c=10f
+xw_b23 b23 gnd cparasitic c=10f
+xw_b30 b30 gnd cparasitic c=10f
+xw_b31 b31 gnd cparasitic c=10f
+xw_b32 b32 gnd cparasitic c=10f
+xw_b33 b33 gnd cparasitic c=10f
+xw_bel bel gnd cparasitic c=10f
+xw_be be gnd cparasitic c=10f
+xw_ber ber gnd cparasitic c=10f
+xw_ck2p ck2p gnd cparasitic c=30f                  $ 200 um to the four demux14
+xw_ck2n ck2n gnd cparasitic c=30f                  $ 200 um to the four demux14
+xw_ck1p ck1p gnd cparasitic c=30f                  $ 200 um to the four demux14
+xw_ck1n ck1n gnd cparasitic c=30f                  $ 200 um to the four demux14
+xw_ck1g ck1g gnd cparasitic c=75f                $ 500 um along the 19 slices
+xw_clk_word clk_word gnd cparasitic c=75f
+.ends deser_top

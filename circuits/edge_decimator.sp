@@ -1,0 +1,101 @@
+.subckt edge_decimator e0p e0n e1p e1n d0p d0n d1p d1n ckp ckn ck1p ck1n elp eln ep en erp ern ibias vcc gnd
+* E1 TRIPLE HALF A PERIOD LATER
+* D1 and E1 are moved onto the rising-edge grid, so after the select the
+* falling-edge rank puts either triple into the same 125 ps window.
+xl_d1 d1p d1n ckp ckn d1hp d1hn ibias vcc gnd cml_latch units=2     $ 8 GHz rank, two tail units
+xl_e1 e1p e1n ckp ckn e1hp e1hn ibias vcc gnd cml_latch units=2
+xc_d1hp d1hp gnd cparasitic c=4f
+xc_d1hn d1hn gnd cparasitic c=4f
+xc_e1hp e1hp gnd cparasitic c=4f
+xc_e1hn e1hn gnd cparasitic c=4f
+
+* SELECT TOGGLE
+* The select changes on the falling edge of ck1, half a period away from capture.
+xl_ta tbn tbp ck1p ck1n tap tan ibias vcc gnd cml_latch units=1
+xl_tb tap tan ck1n ck1p tbp tbn ibias vcc gnd cml_latch units=1
+
+* Compensated divider to clock level, cheaper than a follower pair. Without the
+* MIM capacitors the select took 400 ps to settle at ss_hot.
+xr_sup tbp selp gnd rppd w=0.5u l=26u             $ 0.6 of the data level at 70 uA
+xr_sdp selp gnd gnd rppd w=0.5u l=39u
+xr_sun tbn seln gnd rppd w=0.5u l=26u
+xr_sdn seln gnd gnd rppd w=0.5u l=39u
+xc_sup tbp selp cap_cmim w=5u l=5u                $ 1.5 times the select node capacitance
+xc_sun tbn seln cap_cmim w=5u l=5u
+xc_selp selp gnd cparasitic c=6f
+xc_seln seln gnd cparasitic c=6f
+
+* D0 FOR THE E1 TRIPLE
+* The right-hand bit is aligned ahead of its select, because D1 reaches the
+* falling-edge rank too late to pass it.
+xl_d0 d0p d0n ckn ckp d0lp d0ln ibias vcc gnd cml_latch units=2
+xc_d0lp d0lp gnd cparasitic c=4f
+xc_d0ln d0ln gnd cparasitic c=4f
+
+* SELECT MUXES
+* selp high takes the E0 triple (D0, E0, D1), low the E1 triple (D1, E1, next D0).
+xr_mlp vcc mlp gnd rppd w=1u l=4.5u               $ one tail unit, 300 mV swing
+xr_mln vcc mln gnd rppd w=1u l=4.5u
+xq_mla1 mln d0p mla gnd npn13G2 Nx=1
+xq_mla2 mlp d0n mla gnd npn13G2 Nx=1
+xq_mlb1 mln d1hp mlb gnd npn13G2 Nx=1
+xq_mlb2 mlp d1hn mlb gnd npn13G2 Nx=1
+xq_mls1 mla selp mlt gnd npn13G2 Nx=1             $ select at clock level
+xq_mls2 mlb seln mlt gnd npn13G2 Nx=1
+xq_mlt mlt ibias mle gnd npn13G2 Nx=1             $ unit tail
+xr_mle mle gnd gnd rppd w=1u l=3u
+
+xr_mep vcc mep gnd rppd w=1u l=4.5u
+xr_men vcc men gnd rppd w=1u l=4.5u
+xq_mea1 men e0p mea gnd npn13G2 Nx=1
+xq_mea2 mep e0n mea gnd npn13G2 Nx=1
+xq_meb1 men e1hp meb gnd npn13G2 Nx=1
+xq_meb2 mep e1hn meb gnd npn13G2 Nx=1
+xq_mes1 mea selp met gnd npn13G2 Nx=1
+xq_mes2 meb seln met gnd npn13G2 Nx=1
+xq_met met ibias mee gnd npn13G2 Nx=1
+xr_mee mee gnd gnd rppd w=1u l=3u
+
+xr_mrp vcc mrp gnd rppd w=1u l=4.5u
+xr_mrn vcc mrn gnd rppd w=1u l=4.5u
+xq_mra1 mrn d1p mra gnd npn13G2 Nx=1
+xq_mra2 mrp d1n mra gnd npn13G2 Nx=1
+xq_mrb1 mrn d0lp mrb gnd npn13G2 Nx=1
+xq_mrb2 mrp d0ln mrb gnd npn13G2 Nx=1
+xq_mrs1 mra selp mrt gnd npn13G2 Nx=1
+xq_mrs2 mrb seln mrt gnd npn13G2 Nx=1
+xq_mrt mrt ibias mre gnd npn13G2 Nx=1
+xr_mre mre gnd gnd rppd w=1u l=3u
+
+xc_mlp mlp gnd cparasitic c=4f
+xc_mln mln gnd cparasitic c=4f
+xc_mep mep gnd cparasitic c=4f
+xc_men men gnd cparasitic c=4f
+xc_mrp mrp gnd cparasitic c=4f
+xc_mrn mrn gnd cparasitic c=4f
+
+* ALIGN RANK
+* Transparent while ckp is low, so every output changes on the falling edge.
+xl_al mlp mln ckn ckp alp aln ibias vcc gnd cml_latch units=2
+xl_ae mep men ckn ckp aep aen ibias vcc gnd cml_latch units=2
+xc_alp alp gnd cparasitic c=4f
+xc_aln aln gnd cparasitic c=4f
+xc_aep aep gnd cparasitic c=4f
+xc_aen aen gnd cparasitic c=4f
+
+* DECIMATION
+* Captured on the rising edge of ck1 and held for the whole 1 ns. The capture
+* latches track 8 Gb/s data until they close, so they take two tail units.
+xl_cl alp aln ck1n ck1p clp cln ibias vcc gnd cml_latch units=2
+xl_ce aep aen ck1n ck1p cep cen ibias vcc gnd cml_latch units=2
+xl_cr mrp mrn ck1n ck1p crp crn ibias vcc gnd cml_latch units=2
+xc_clp clp gnd cparasitic c=3f
+xc_cln cln gnd cparasitic c=3f
+xc_cep cep gnd cparasitic c=3f
+xc_cen cen gnd cparasitic c=3f
+xc_crp crp gnd cparasitic c=3f
+xc_crn crn gnd cparasitic c=3f
+xl_ol clp cln ck1p ck1n elp eln ibias vcc gnd cml_latch units=1    $ 1 Gb/s output
+xl_oe cep cen ck1p ck1n ep en ibias vcc gnd cml_latch units=1
+xl_or crp crn ck1p ck1n erp ern ibias vcc gnd cml_latch units=1
+.ends edge_decimator

@@ -1,0 +1,37 @@
+Design notes
+============
+
+Each design failure we met while building the first lane, with its cause and the fix. Figures are from schematic simulations at the corner named.
+
+Front end
+---------
+
+- Return loss at ss_hot was 7.65 dB with a 50 ohm termination (hand run of the ``return_loss`` deck). The first stage's emitter capacitor exposed about 44 fF of input diffusion capacitance at 8 GHz. We moved most of the boost into the second stage, put the link resistor after the termination and centred the termination at 46 ohm a side, which puts the rsil spread at 64 to 129 ohm differential over the corners.
+- Pad-to-latch DC gain was 1.26 at ss_hot with rsil degeneration in both stages. The second stage now degenerates mostly in rppd, the CTLE loads are higher and the buffer pair is Nx=2, which gives a gain of 2.28 at ss_hot.
+- Code 0 of the offset DAC sat 0.8 LSB off zero, because its current sources ran at different drain voltages. The switches are now scaled by 2^k and the fixed unit runs through an always-on switch.
+- The reference HBT of ``rx_bias`` saw two Vbe from collector to emitter, 1.61 V at tt and 1.73 V at ss_cold. A 1.5 kohm rppd in its collector brings it to 1.45 V at most.
+- The operating point failed in offset sweeps with two latches holding, since a held latch is bistable. Sweeps start from zero offset.
+
+Clocks
+------
+
+- Followers straight off the rppd loads put the latch clocks at 1.48 to 1.50 V at tt. A shared common-mode resistor above the loads (80 ohm in the clock buffer, 100 mV in each divider latch) brings them to 1.40 V without touching the pair's Vce.
+- Edge times came out negative where a measure window opened in the middle of an edge. The target search of each measure now starts at its trigger.
+
+Oscillator and phase detector
+-----------------------------
+
+- The first ring swung only 0.1 Vppd, because a weak cross pair left each stage linear. Equal input and cross tails make each stage latch, so hysteresis and RC set the frequency.
+- Quadrature stuck at 86 degrees when the ring started from +-0.3 V, as the uneven start heated the HBTs unevenly and self-heating settles over nanoseconds. A start of +-5 mV gives 89.5 degrees.
+- ngspice's ``reset`` undid ``alter`` on the code sources, so the codes are set through parameters and ``alterparam``.
+- A steering pair for the proportional current does not fit between the detector's collector level and the ring's tail level, and the ring moves by about 1% of f for each uA in a stage. The ``ipp`` and ``ipn`` nodes now carry 600 ohm loads to vcc and feed the tails through 41 kohm.
+- A band switch saw 1.334 V from gate to plate at ff_cold, as the output swing pulled the grounded plates to -74 mV. The plates now rest at 0.2 V, and the worst pair sees 1.26 V.
+- The supply-ramp deck did not converge. Fixed data levels forward-biased the detector's followers at low vcc, so they now follow vcc, and the DAC cascode base now sits behind 10 kohm. The HBT model fails its first time point from exactly 0 V, so the ramp starts at 0.6 V.
+- The top band reached 14.9 GHz at tt, because the real clock buffers load the ring less than our estimate. The loads went from 180 to 240 ohm and each node got an 11 fF MIM.
+
+Lane
+----
+
+- The lane's transient stopped at its operating point ("timestep too small") when only the ring outputs had an ``.ic``. With the whole lane around it, ngspice found no way from the clamped ring into the lane's operating point. The bench now runs an operating point first, gives every node of it as ``.nodeset``, and starts the ring from 5 mV either side of its common mode.
+- The offset trim moves the share of ones among the edge samples only from 0.36 to 0.57 over the whole DAC range on 88 transitions at tt. A limited signal crosses zero steeply, so an offset moves the crossings by about a picosecond, while ISI spreads them over about 20 ps. The trim search therefore resolves the code only coarsely on a short run, and the even split at tt falls near code 0 although 12 mV is applied at the pads. The trim now runs on 192 bits. The residual offset that this leaves is not met yet and is on the pending list.
+- A lock test on the rms phase error never declared lock on a clock that was locked with a static phase offset, which the latch's aperture delay gives. Lock now needs a small spread of the phase error and a mean that moves by less than 0.1 UI over 64 bits, so a static offset is allowed and a slipping clock is not.

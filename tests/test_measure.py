@@ -1,0 +1,276 @@
+import numpy as np
+import pytest
+
+from athwart import measure, prbs
+
+UI = 62.5e-12
+
+
+# CROSSINGS AND SAMPLES
+
+
+def triangle():
+    return np.array([0.0, 1, 2, 3, 4]), np.array([-1.0, 1, -1, 1, -1])
+
+
+def test_crossings_both_directions():
+    t, v = triangle()
+    assert np.allclose(measure.crossings(t, v), [0.5, 1.5, 2.5, 3.5])
+    assert np.allclose(measure.crossings(t, v, direction=1), [0.5, 2.5])
+    assert np.allclose(measure.crossings(t, v, direction=-1), [1.5, 3.5])
+
+
+def test_crossings_at_a_level():
+    t, v = triangle()
+    assert np.allclose(measure.crossings(t, v, 0.5, 1), [0.75, 2.75])
+    assert np.allclose(measure.crossings(t, v, 0.5, -1), [1.25, 3.25])
+    assert np.allclose(measure.crossings(t, -v, 0.5, 1), [1.75, 3.75])
+
+
+def test_crossings_on_uneven_steps():
+    assert np.allclose(measure.crossings([0.0, 0.1, 1.0], [-1.0, -0.5, 0.4]), [0.6])
+    assert measure.crossings([0.0, 1.0], [0.1, 0.2]).size == 0
+
+
+def test_sample_interpolates():
+    assert np.allclose(measure.sample([0, 1, 2], [0, 10, 0], [0.25, 1.5, 2.0]), [2.5, 5.0, 0.0])
+
+
+@pytest.mark.parametrize("t, v", [([], []), ([0, 1], [0]), ([0, np.nan], [0, 1]), ([0, 1], [0, np.inf]), ([1, 0], [0, 1]), ([[0, 1]], [[0, 1]])])
+def test_bad_waveforms_raise(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v)
+    with pytest.raises(ValueError):
+        measure.sample(t, v, [0.5])
+
+
+def test_bad_direction_and_times_raise():
+    t, v = triangle()
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, direction=2)
+    for times in ([], [5.0], [-0.1], [np.nan]):
+        with pytest.raises(ValueError):
+            measure.sample(t, v, times)
+
+
+# ALIGNMENT
+
+
+def test_best_alignment_finds_the_shift():
+    sent = prbs.sequence(7, 600)
+    received = sent[37:337].copy()
+    assert measure.best_alignment(received, sent, 100) == (0, 37, 300)
+    received[[3, 50, 299]] ^= 1
+    assert measure.best_alignment(received, sent, 100) == (3, 37, 300)
+
+
+def test_best_alignment_polarity():
+    sent = prbs.sequence(31, 800, seed=99)
+    received = 1 - sent[12:512]
+    errors, k, compared = measure.best_alignment(received, sent, 50)
+    assert errors > 150 and compared == 500
+    assert measure.best_alignment(received, sent, 50, allow_inversion=True) == (0, 12, 500)
+    assert measure.alignment(received, sent, 50, allow_inversion=True) == (0, 12, 500, True)
+    assert measure.alignment(1 - received, sent, 50, allow_inversion=True) == (0, 12, 500, False)
+
+
+def test_best_alignment_bad_input_raises():
+    sent = prbs.sequence(7, 300)
+    with pytest.raises(ValueError):
+        measure.best_alignment([], sent, 10)
+    with pytest.raises(ValueError):
+        measure.best_alignment(sent[:100], sent[:105], 10)
+    with pytest.raises(ValueError):
+        measure.best_alignment([0, 2, 1], sent, 10)
+    with pytest.raises(ValueError):
+        measure.best_alignment(sent[:100], sent, -1)
+
+
+def test_compare_streams_half_rate():
+    sent = prbs.sequence(7, 1000)
+    even, odd = sent[5::2][:300].copy(), sent[6::2][:300].copy()
+    assert measure.compare_streams([even, odd], sent, 2, 40) == (0, 600, [5, 6])
+    assert measure.compare_streams([odd, even], sent, 2, 40) == (0, 600, [6, 5])
+    odd[[10, 20]] ^= 1
+    even[7] ^= 1
+    assert measure.compare_streams([even, odd], sent, 2, 40) == (3, 600, [5, 6])
+
+
+def test_compare_streams_four_ways():
+    sent = prbs.sequence(31, 2000, seed=7)
+    streams = [sent[k::4][:200] for k in (10, 11, 12, 13)]
+    assert measure.compare_streams(streams, sent, 4, 60) == (0, 800, [10, 11, 12, 13])
+
+
+def test_compare_streams_counted_twice_raises():
+    sent = prbs.sequence(7, 1000)
+    with pytest.raises(ValueError, match="twice"):
+        measure.compare_streams([sent[5::2][:300], sent[7::2][:300]], sent, 2, 40)
+    with pytest.raises(ValueError):
+        measure.compare_streams([sent[5::2][:300]] * 3, sent, 2, 40)
+    with pytest.raises(ValueError):
+        measure.compare_streams([], sent, 2, 40)
+    with pytest.raises(ValueError):
+        measure.compare_streams([sent[5::2][:300], []], sent, 2, 40)
+    with pytest.raises(ValueError):
+        measure.compare_streams([sent[5::2][:300]], sent[:400], 2, 40)
+
+
+# EYE
+
+
+def nrz(bits, amplitude=0.2, edges=None, rise=0.2, post=0.0):
+    """A waveform of bits with linear edges centred on the bit boundaries (shifted by edges, in UI)."""
+    bits = np.asarray(bits)
+    edges = np.zeros(bits.size) if edges is None else np.asarray(edges)
+    levels = amplitude * (2.0 * bits - 1) + post * (2.0 * np.roll(bits, 1) - 1)
+    levels[0] = amplitude * (2.0 * bits[0] - 1)
+    t, v = [0.0], [levels[0]]
+    for j in range(1, bits.size):
+        centre = j + edges[j]
+        t += [centre - rise / 2, centre + rise / 2]
+        v += [levels[j - 1], levels[j]]
+    t.append(bits.size)
+    v.append(levels[-1])
+    instants = (np.arange(1, bits.size - 1) + 0.5) * UI
+    return np.array(t) * UI, np.array(v), instants, bits[1:-1]
+
+
+def test_eye_of_a_clean_wave():
+    t, v, instants, bits = nrz(prbs.sequence(7, 200))
+    height, width = measure.eye(t, v, instants, bits, UI)
+    assert height == pytest.approx(0.4, abs=1e-9)
+    assert width == pytest.approx(1.0, abs=1e-9)
+
+
+def test_eye_width_follows_moved_crossings():
+    bits = np.array([0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0])
+    edges = np.zeros(bits.size)
+    edges[3] = -0.1
+    t, v, instants, sampled = nrz(bits, edges=edges)
+    assert measure.eye(t, v, instants, sampled, UI)[1] == pytest.approx(0.9, abs=1e-9)
+    edges[7] = 0.05
+    t, v, instants, sampled = nrz(bits, edges=edges)
+    assert measure.eye(t, v, instants, sampled, UI)[1] == pytest.approx(0.85, abs=1e-9)
+    edges[3] = 0.0
+    t, v, instants, sampled = nrz(bits, edges=edges)
+    assert measure.eye(t, v, instants, sampled, UI)[1] == pytest.approx(0.95, abs=1e-9)
+
+
+def test_eye_width_with_sampling_off_centre():
+    bits = prbs.sequence(7, 100)
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    edges = np.zeros(100)
+    edges[changes[3]], edges[changes[8]] = 0.1, -0.15
+    t, v, instants, sampled = nrz(bits, edges=edges)
+    assert measure.eye(t, v, instants - 0.2 * UI, sampled, UI)[1] == pytest.approx(0.75, abs=1e-9)
+    assert measure.eye(t, v, instants + 0.2 * UI, sampled, UI)[1] == pytest.approx(0.75, abs=1e-9)
+
+
+def test_eye_height_with_known_isi():
+    bits = prbs.sequence(7, 200)
+    t, v, instants, sampled = nrz(bits, post=0.05)
+    assert measure.eye(t, v, instants, sampled, UI)[0] == pytest.approx(0.3, abs=1e-9)
+    t, v, instants, sampled = nrz(bits, post=0.25)
+    assert measure.eye(t, v, instants, sampled, UI)[0] == pytest.approx(-0.1, abs=1e-9)
+
+
+def test_eye_height_sign_follows_the_bits():
+    t, v, instants, bits = nrz(prbs.sequence(7, 200))
+    assert measure.eye(t, -v, instants, bits, UI)[0] == pytest.approx(-0.4, abs=1e-9)
+    assert measure.eye(t, v + 0.05, instants, bits, UI)[0] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_eye_bad_input_raises():
+    t, v, instants, bits = nrz(prbs.sequence(7, 50))
+    with pytest.raises(ValueError):
+        measure.eye(t, v, instants, np.ones(bits.size), UI)
+    with pytest.raises(ValueError):
+        measure.eye(t, v, instants, bits[:-1], UI)
+    with pytest.raises(ValueError):
+        measure.eye(t, v, instants + 10 * UI, bits, UI)
+    with pytest.raises(ValueError):
+        measure.eye(t, v, instants, bits, 0)
+    with pytest.raises(ValueError):
+        measure.eye(t, v, instants[::-1], bits, UI)
+    with pytest.raises(ValueError):
+        measure.eye(t, np.abs(v) + 0.1, instants, bits, UI)
+    with pytest.raises(ValueError):
+        measure.eye([], [], instants, bits, UI)
+
+
+# EDGE TRIPLES
+
+
+def triples(sent, k, stride, count, offset):
+    place = k + stride * np.arange(count) + offset * (np.arange(count) % 2)
+    left, right = sent[place].copy(), sent[place + 1].copy()
+    edge = np.where(left == right, left, np.arange(count) % 2).astype(np.uint8)
+    return left, edge, right
+
+
+@pytest.mark.parametrize("offset", [1, -1, 0])
+def test_triples_alignment(offset):
+    sent = prbs.sequence(7, 3000)
+    left, edge, right = triples(sent, 9, 16, 150, offset)
+    assert measure.triple_errors(left, edge, right, sent, 16, 60) == (0, 150, 9)
+    assert measure.triple_alignment(left, edge, right, sent, 16, 60) == (0, 150, 9, offset)
+
+
+def test_triple_errors_counted():
+    sent = prbs.sequence(31, 4000, seed=5)
+    left, edge, right = triples(sent, 21, 16, 200, 1)
+    place = 21 + 16 * np.arange(200) + np.arange(200) % 2
+    equal = np.nonzero(sent[place] == sent[place + 1])[0]
+    differ = np.nonzero(sent[place] != sent[place + 1])[0]
+    edge[differ[:5]] ^= 1
+    assert measure.triple_errors(left, edge, right, sent, 16, 60) == (0, 200, 21)
+    edge[equal[:3]] ^= 1
+    left[differ[6]] ^= 1
+    right[equal[4]] ^= 1
+    assert measure.triple_errors(left, edge, right, sent, 16, 60) == (5, 200, 21)
+
+
+def test_triples_with_swapped_neighbours_fail():
+    sent = prbs.sequence(7, 3000)
+    left, edge, right = triples(sent, 9, 16, 150, 1)
+    assert measure.triple_errors(right, edge, left, sent, 16, 60)[0] > 30
+
+
+def test_triples_bad_input_raises():
+    sent = prbs.sequence(7, 3000)
+    left, edge, right = triples(sent, 9, 16, 150, 1)
+    with pytest.raises(ValueError):
+        measure.triple_errors(left[:-1], edge, right, sent, 16, 60)
+    with pytest.raises(ValueError):
+        measure.triple_errors(left, edge, right, sent[:2000], 16, 60)
+    with pytest.raises(ValueError):
+        measure.triple_errors([], [], [], sent, 16, 60)
+    with pytest.raises(ValueError):
+        measure.triple_errors(left, edge * 3, right, sent, 16, 60)
+    with pytest.raises(ValueError):
+        measure.triple_errors(left, edge, right, sent, 0, 60)
+
+
+# POWER
+
+
+def test_average_power_on_uneven_steps():
+    assert measure.average_power([0.0, 1, 3], [0.0, 2, 2], 1.5) == pytest.approx(2.5)
+    assert measure.average_power([0.0, 1, 2], [1.0, 1, 1], [1.0, 2, 3]) == pytest.approx(2.0)
+    assert measure.average_power([0.0, 1, 3], [0.0, -2, -2], 1.5) == pytest.approx(-2.5)
+    assert measure.average_power([0.0, 1e-9], [0.02, 0.02], 2.5) == pytest.approx(0.05)
+
+
+def test_average_power_bad_input_raises():
+    for t, current, volts in (([], [], 1), ([0, 1], [1], 1), ([0, 0], [1, 1], 1), ([1, 0], [1, 1], 1),
+                              ([0, 1], [1, np.nan], 1), ([0, 1], [1, 1], [1, 2, 3]), ([0, 1], [1, 1], np.inf)):
+        with pytest.raises(ValueError):
+            measure.average_power(t, current, volts)
+
+
+def test_energy_per_bit():
+    assert measure.energy_pj_per_bit(0.1104, 16e9) == pytest.approx(6.9)
+    for power, rate in ((-0.1, 16e9), (0.1, 0), (0.1, -16e9), (np.nan, 16e9), (0.1, np.inf)):
+        with pytest.raises(ValueError):
+            measure.energy_pj_per_bit(power, rate)
