@@ -396,6 +396,7 @@ def block_currents(corner, vtcm, offset_code, band, fine):
     text = (ROOT / "circuits" / "lane_top.sp").read_text()
     lines, meters = [], []
     for line in text.split("\n"):
+        line = line.split(" $ ")[0].rstrip()
         words = line.split()
         if words and words[0].lower().startswith("x") and not words[0].startswith(("xw_", "xdecap")) and words[-1] not in (
                 "lane_front", "lane_clock", "lane_sampler", "lane_back") and not line.startswith("+"):
@@ -457,7 +458,7 @@ def instance_cell(census, name):
     for line in census.split("\n"):
         words = line.split()
         if words and words[0] == name:
-            return words[-1]
+            return [word for word in words if "=" not in word][-1]
     raise RuntimeError(f"no instance {name} in the hierarchy")
 
 
