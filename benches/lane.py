@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from athwart import codes, driver, measure, ngspice, prbs
+from athwart import cdr, codes, driver, measure, ngspice, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -135,40 +135,6 @@ def trim_deck(corner, vtcm, bits, code, edge_phase, name):
             + f"wrdata {name}.txt v(lip) v(lin) v(cep) v(cen) v(e0p) v(e0n) v(e1p) v(e1n)\n.endc\n")
 
 
-def edge_split(table, start):
-    """Share of ones among the edge samples taken at data transitions.
-
-    The edge latches hold from their clock edge for one UI. The data on either
-    side of an edge is read from the latch input half a UI away, where the
-    eye is open, as the data samplers would give it.
-    """
-    t = table["time"]
-    data = differential(table, "lip", "lin")
-    clock = differential(table, "cep", "cen")
-    ones = transitions = 0
-    for direction, positive, negative in ((1, "e0p", "e0n"), (-1, "e1p", "e1n")):
-        edges = measure.crossings(t, clock, 0.0, direction)
-        edges = edges[(edges > start) & (edges < t[-1] - 2 * UI)]
-        held = measure.sample(t, differential(table, positive, negative), edges + 0.75 * UI)
-        left = measure.sample(t, data, edges - UI / 2) > 0
-        right = measure.sample(t, data, edges + UI / 2) > 0
-        moving = left != right
-        ones += int(np.count_nonzero(held[moving] > 0))
-        transitions += int(np.count_nonzero(moving))
-    if transitions < 20:
-        raise RuntimeError(f"only {transitions} transitions reached the edge samplers")
-    return ones / transitions
-
-
-def crossing_phase(table, start):
-    """Mean phase, in seconds after a multiple of 2 UI, of the data crossings at the latch input."""
-    t = table["time"]
-    times = measure.crossings(t, differential(table, "lip", "lin"))
-    times = times[times > start]
-    angle = np.angle(np.mean(np.exp(2j * np.pi * (times % UI) / UI)))
-    return (angle % (2 * np.pi)) / (2 * np.pi) * UI
-
-
 def trim_offset(corner, vtcm):
     """Offset code by the offset loop's rule, on the front end and samplers.
 
@@ -180,7 +146,8 @@ def trim_offset(corner, vtcm):
     bits = np.concatenate([np.zeros(int(round(TRIM_IDLE / UI)), dtype=np.uint8), prbs.sequence(31, TRIM_BITS, PRBS_SEED)])
     settle = TRIM_IDLE + 1.3e-9
     simulate(corner, "trim_phase", trim_deck(corner, vtcm, bits, 0, 0.0, "trim_phase"))
-    phase = crossing_phase(waveforms(corner, "trim_phase", ["lip", "lin"]), settle)
+    table = waveforms(corner, "trim_phase", ["lip", "lin"])
+    phase = cdr.crossing_phase(table["time"], differential(table, "lip", "lin"), settle, UI)
 
     splits = {}
 
@@ -188,7 +155,8 @@ def trim_offset(corner, vtcm):
         if code not in splits:
             simulate(corner, f"trim_{code + 32}", trim_deck(corner, vtcm, bits, code, phase, f"trim_{code + 32}"))
             table = waveforms(corner, f"trim_{code + 32}", ["lip", "lin", "cep", "cen", "e0p", "e0n", "e1p", "e1n"])
-            splits[code] = edge_split(table, settle)
+            splits[code] = cdr.edge_split(table["time"], differential(table, "lip", "lin"), differential(table, "cep", "cen"),
+                                          differential(table, "e0p", "e0n"), differential(table, "e1p", "e1n"), settle, UI)
         return splits[code]
 
     # bisection on the split, widened to the whole DAC when the trim lands on an end
@@ -323,7 +291,6 @@ def ring_codes(corner, vtcm, offset_code, initial):
 def lane_deck(corner, vtcm, bits, offset_code, band, fine, initial):
     probes = ("lip lin cip cin cqp cqn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k1ip k1in "
               "xpackage.board")
-    columns = " ".join(f"v({name})" if "." not in name else f"v({name})" for name in probes.split())
     stop = IDLE + LANE_BITS * UI
     return (head(corner, "lane from driver to the four streams") + supplies()
             + driver.driver_lines(bits, vtcm, offset=driver.offset_for_pads(termination=TERMINATION), outp="txp", outn="txn") + "xtrace txp txn padp padn trace\n"
@@ -350,45 +317,6 @@ def stream_loads():
                     for net in ("q0p", "q0n", "q1p", "q1n", "q2p", "q2n", "q3p", "q3n"))
     return loads + "".join(f"xload_{net} {net} gnd_die cparasitic c={TRIPLE_LOAD}\n"
                            for net in ("elp", "eln", "ep", "en", "erp", "ern"))
-
-
-def free_frequency(t, clock, start, stop):
-    rising = measure.crossings(t, clock, 0.0, 1)
-    rising = rising[(rising > start) & (rising < stop)]
-    if rising.size < 4:
-        raise RuntimeError(f"the ring made only {rising.size} periods before the data arrived")
-    return (rising.size - 1) / (rising[-1] - rising[0])
-
-
-def sampled_bits(t, signal, clock, start, stop, period):
-    """Bits of a stream sampled once a clock period at the phase where the stream is most open."""
-    edges = measure.crossings(t, clock, 0.0, 1)
-    edges = edges[(edges > start) & (edges < stop - period)]
-    best = None
-    for step in range(16):
-        values = measure.sample(t, signal, edges + step * period / 16)
-        opening = np.min(np.abs(values))
-        if best is None or opening > best[0]:
-            best = (opening, values)
-    return (best[1] > 0).astype(np.uint8), best[0]
-
-
-def phase_errors(t, data, clock_q, start):
-    """Phase error in UI at each edge sampling instant that sees a data crossing."""
-    instants = measure.crossings(t, clock_q)
-    instants = instants[instants > start]
-    times = measure.crossings(t, data)
-    phase = np.full(instants.size, np.nan)
-    if times.size == 0:
-        return instants, phase
-    nearest = np.searchsorted(times, instants)
-    for n, instant in enumerate(instants):
-        candidates = times[max(nearest[n] - 1, 0):nearest[n] + 1]
-        offset = candidates - instant
-        close = offset[np.abs(offset) < UI / 2]
-        if close.size:
-            phase[n] = close[np.argmin(np.abs(close))] / UI
-    return instants, phase
 
 
 def block_currents(corner, vtcm, offset_code, band, fine):
@@ -499,12 +427,12 @@ def main():
     arrival = arrival[arrival > IDLE]
     if arrival.size == 0:
         raise RuntimeError("no data reached the latch input")
-    free_ghz = free_frequency(t, clock_i, 0.5e-9, arrival[0] - 50e-12) / 1e9
+    free_ghz = cdr.frequency(t, clock_i, 0.5e-9, arrival[0] - 50e-12) / 1e9
     error_mhz = (free_ghz - table_ghz) * 1e3
 
     # LOCK
-    instants, phase = phase_errors(t, data, clock_q, arrival[0])
-    locked = codes.lock_index(phase, window=32, tolerance=0.12, hold=64)
+    instants, phase = cdr.phase_errors(t, data, clock_q, arrival[0], UI)
+    locked = cdr.lock_index(phase, window=32, tolerance=0.12, hold=64)
     if locked is None:
         lock_time = None
     else:
@@ -515,7 +443,7 @@ def main():
     # STREAMS
     streams, least = [], []
     for index in range(4):
-        received, opening = sampled_bits(t, table[f"q{index}p"] - table[f"q{index}n"], table["k4ip"] - table["k4in"],
+        received, opening = cdr.sampled_bits(t, table[f"q{index}p"] - table[f"q{index}n"], table["k4ip"] - table["k4in"],
                                          start, stop, 4 * UI)
         streams.append(received)
         least.append(opening)
@@ -526,9 +454,9 @@ def main():
 
     # EDGE TRIPLES
     clock_1 = table["k1ip"] - table["k1in"]
-    left, _ = sampled_bits(t, table["elp"] - table["eln"], clock_1, start, stop, 16 * UI)
-    edge, _ = sampled_bits(t, table["ep"] - table["en"], clock_1, start, stop, 16 * UI)
-    right, _ = sampled_bits(t, table["erp"] - table["ern"], clock_1, start, stop, 16 * UI)
+    left, _ = cdr.sampled_bits(t, table["elp"] - table["eln"], clock_1, start, stop, 16 * UI)
+    edge, _ = cdr.sampled_bits(t, table["ep"] - table["en"], clock_1, start, stop, 16 * UI)
+    right, _ = cdr.sampled_bits(t, table["erp"] - table["ern"], clock_1, start, stop, 16 * UI)
     size = min(left.size, edge.size, right.size)
     triple_errors, triples, _ = measure.triple_errors(left[:size], edge[:size], right[:size], bits, 16, reach)
 

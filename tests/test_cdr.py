@@ -1,0 +1,174 @@
+import numpy as np
+import pytest
+
+from athwart import cdr
+
+UI = 62.5e-12
+
+
+def square(bits, ui=UI, step=0.5e-12, rise=10e-12, delay=0.0, swing=0.3, jitter=None):
+    """A differential NRZ waveform with linear edges centred on the bit boundaries plus delay.
+
+    jitter, where given, moves the edge at boundary k by jitter[k] seconds.
+    """
+    t = np.arange(0, len(bits) * ui, step)
+    levels = np.where(np.asarray(bits) > 0, swing, -swing)
+    index = np.clip(((t - delay) // ui).astype(int), 0, len(bits) - 1)
+    v = levels[index].astype(float)
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            edge = delay + k * ui + (0.0 if jitter is None else jitter[k])
+            near = np.abs(t - edge) < rise / 2
+            v[near] = levels[k - 1] + (levels[k] - levels[k - 1]) * ((t[near] - edge) / rise + 0.5)
+    return t, v
+
+
+def clock(t, period, rise_at):
+    """A differential clock of that period whose rising crossings sit at rise_at + n * period."""
+    return -np.cos(2 * np.pi * (t - rise_at) / period + np.pi / 2)
+
+
+# RING
+
+def test_frequency_of_a_known_clock():
+    t = np.arange(0, 3e-9, 0.2e-12)
+    assert cdr.frequency(t, clock(t, 125e-12, 7e-12), 0.1e-9, 2.9e-9) == pytest.approx(8e9, rel=1e-4)
+    assert cdr.frequency(t, clock(t, 250e-12, 7e-12), 0.1e-9, 2.9e-9) == pytest.approx(4e9, rel=1e-4)
+
+
+def test_frequency_needs_whole_periods():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        cdr.frequency(t, clock(t, 125e-12, 0.0), 0.0, 0.4e-9)
+
+
+# PHASE
+
+def test_crossing_phase_finds_a_known_delay():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 1] * 4
+    t, v = square(bits, delay=13e-12)
+    assert cdr.crossing_phase(t, v, 0.0, UI) == pytest.approx(13e-12, abs=0.3e-12)
+    t, v = square(bits, delay=50e-12)
+    assert cdr.crossing_phase(t, v, 0.0, UI) == pytest.approx(50e-12, abs=0.3e-12)
+
+
+def test_crossing_phase_needs_crossings():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        cdr.crossing_phase(t, np.ones(100), 0.0, UI)
+
+
+def test_phase_error_sign_follows_the_data():
+    bits = [0, 1] * 40
+    t, v = square(bits, delay=10e-12)
+    edge_clock = clock(t, 2 * UI, 0.0)
+    _, late_data = cdr.phase_errors(t, v, edge_clock, 0.2e-9, UI)
+    assert np.nanmedian(late_data) == pytest.approx(10e-12 / UI, abs=0.01)
+    t, v = square(bits, delay=-10e-12 + UI)
+    _, early_data = cdr.phase_errors(t, v, edge_clock, 0.2e-9, UI)
+    assert np.nanmedian(early_data) == pytest.approx(-10e-12 / UI, abs=0.01)
+
+
+def test_phase_error_is_nan_without_transitions():
+    t = np.arange(0, 2e-9, 1e-12)
+    instants, phase = cdr.phase_errors(t, np.full(t.size, 0.3), clock(t, 2 * UI, 0.0), 0.0, UI)
+    assert instants.size > 10 and np.all(np.isnan(phase))
+
+
+# STREAMS
+
+def test_sampled_bits_read_a_known_stream_at_its_centre():
+    bits = [1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0]
+    t, v = square(bits, ui=4 * UI, step=1e-12)
+    ck = clock(t, 4 * UI, 0.0)
+    read, opening = cdr.sampled_bits(t, v, ck, 0.0, t[-1], 4 * UI)
+    assert list(read) == bits[:read.size]
+    assert opening == pytest.approx(0.3, abs=0.01)
+
+
+def test_sampled_bits_need_a_clock():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        cdr.sampled_bits(t, np.ones(t.size), np.full(t.size, -1.0), 0.0, t[-1], 4 * UI)
+
+
+# OFFSET
+
+def offset_case(offset):
+    """Edge latches on a clock sitting on the crossings, with the data shifted by an offset."""
+    rng = np.random.default_rng(3)
+    bits = rng.integers(0, 2, 200)
+    t, v = square(bits, rise=30e-12, jitter=rng.choice([-4e-12, 4e-12], 200))
+    v = v + offset
+    ck = clock(t, 2 * UI, 0.0)
+    edges = np.arange(0.0, t[-1], UI)
+    decisions = np.where(np.interp(edges, t, v) > 0, 1.0, -1.0)
+    held = decisions[np.clip(np.searchsorted(edges, t, side="right") - 1, 0, edges.size - 1)]
+    return t, v, ck, held
+
+
+def test_edge_split_is_even_without_offset():
+    t, v, ck, held = offset_case(0.0)
+    assert cdr.edge_split(t, v, ck, held, held, 0.2e-9, UI) == pytest.approx(0.5, abs=0.08)
+
+
+def test_edge_split_leans_with_the_sign_of_the_offset():
+    t, v, ck, held = offset_case(0.1)
+    high = cdr.edge_split(t, v, ck, held, held, 0.2e-9, UI)
+    t, v, ck, held = offset_case(-0.1)
+    low = cdr.edge_split(t, v, ck, held, held, 0.2e-9, UI)
+    assert high > 0.9 and low < 0.1
+
+
+def test_edge_split_needs_transitions():
+    t = np.arange(0, 2e-9, 1e-12)
+    flat = np.full(t.size, 0.3)
+    with pytest.raises(ValueError):
+        cdr.edge_split(t, flat, clock(t, 2 * UI, 0.0), flat, flat, 0.0, UI)
+
+
+# LOCK
+
+def test_lock_found_where_the_phase_settles():
+    phase = np.concatenate([(np.arange(200) * 0.013) % 1 - 0.5, np.full(300, 0.02)])
+    assert cdr.lock_index(phase, window=16, tolerance=0.1, hold=64) == pytest.approx(200, abs=16)
+
+
+def test_lock_allows_a_static_offset_with_jitter():
+    jitter = np.where(np.arange(400) % 3 == 0, 0.08, -0.04)
+    assert cdr.lock_index(-0.17 + jitter, window=16, tolerance=0.1, hold=64) == 15
+
+
+def test_slipping_clock_never_locks_although_its_mean_passes_zero():
+    phase = (np.arange(600) * 0.013) % 1 - 0.5
+    assert cdr.lock_index(phase, window=16, tolerance=0.15, hold=64) is None
+
+
+def test_lock_skips_bits_without_transitions():
+    phase = np.full(400, np.nan)
+    phase[::2] = 0.01
+    phase[:100:2] = (np.arange(50) * 0.05) % 1 - 0.5
+    assert cdr.lock_index(phase, window=8, tolerance=0.1, hold=64) == pytest.approx(100, abs=16)
+
+
+def test_lock_needs_the_whole_hold():
+    slipping = (np.arange(50) * 0.05) % 1 - 0.5
+    phase = np.concatenate([slipping, np.full(40, 0.0), slipping])
+    assert cdr.lock_index(phase, window=4, tolerance=0.1, hold=40) == 50
+    assert cdr.lock_index(phase, window=4, tolerance=0.1, hold=64) is None
+
+
+def test_lock_refuses_a_window_of_one():
+    with pytest.raises(ValueError):
+        cdr.lock_index([0.0] * 100, window=1, tolerance=0.1, hold=8)
+
+
+@pytest.mark.parametrize("phase", [[], [[0.1, 0.2]]])
+def test_lock_refuses_garbled_input(phase):
+    with pytest.raises(ValueError):
+        cdr.lock_index(phase, window=4, tolerance=0.1, hold=8)
+
+
+def test_lock_refuses_a_zero_tolerance():
+    with pytest.raises(ValueError):
+        cdr.lock_index([0.0] * 100, window=4, tolerance=0.0, hold=8)
