@@ -9,14 +9,32 @@ Front end
 - Return loss at ss_hot was 7.65 dB with a 50 ohm termination (hand run of the ``return_loss`` deck). The first stage's emitter capacitor exposed about 44 fF of input diffusion capacitance at 8 GHz. We moved most of the boost into the second stage, put the link resistor after the termination and centred the termination at 46 ohm a side, which puts the rsil spread at 64 to 129 ohm differential over the corners.
 - Pad-to-latch DC gain was 1.26 at ss_hot with rsil degeneration in both stages. The second stage now degenerates mostly in rppd, the CTLE loads are higher and the buffer pair is Nx=2, which gives a gain of 2.28 at ss_hot.
 - Code 0 of the offset DAC sat 0.8 LSB off zero, because its current sources ran at different drain voltages. The switches are now scaled by 2^k and the fixed unit runs through an always-on switch.
-- The reference HBT of ``rx_bias`` saw two Vbe from collector to emitter, 1.61 V at tt and 1.73 V at ss_cold. A 1.5 kohm rppd in its collector brings it to 1.45 V at most.
+- The reference HBT of ``rx_bias`` saw two Vbe from collector to emitter, 1.61 V at tt and 1.73 V at ss_cold. A 1.5 kohm rppd in its collector brought it to 1.45 V at the operating point, but the device-limit check still found 1.647 V at ss_cold while vcc ramped through 1.7 V and the reference was not yet on. The reference is now a diode-connected HBT, so every HBT of the cell sits at Vce = Vbe.
+- The first ``rx_bias`` took its unit current from (vcc - 2 Vbe) across an rppd, so the tails ran 34% low at ss_cold and every CML swing in the lane shrank with them (sampling latches fell to 80 mV). The unit current is now a fraction of vdd across the tails' own rppd, with the diode's Vbe cancelling the tail's. The swing stays within 9.5% of tt at the three other corners.
+- A divider of short rppd strips drifted with contact resistance. Its lower leg is now built from the tails' own resistor, and a 25 ohm rsil trim takes out the rest of the ss_hot droop.
 - The operating point failed in offset sweeps with two latches holding, since a held latch is bistable. Sweeps start from zero offset.
+
+Samplers, demultiplexers and decimator
+--------------------------------------
+
+- The decimator's ``er`` missed setup at tt. D1 went through the mux into the rank that is open while I is low and arrived after the rank closed. D0 is now aligned ahead of the ``er`` mux, and D1 goes straight in.
+- The 1:2 demultiplexer failed at ss_hot and ss_cold. Its input latches ran on one bias unit, and the bench's 4 GHz edges ignored the 23 to 32 ps delay of the retiming slave. The input latches now run on two units, and the 4 GHz edges sit in the middle of the retimed bit. In the lane this means D0's demultiplexer takes the quadrature output of the first divider and D1's the in-phase one.
+- The decimator's capture latches on one unit could not follow 8 Gb/s data at ss_hot before they closed. They now run on two units, with the 1 GHz clock 115 ps after I falls.
+- The decimator's select settled in about 400 ps at ss_hot through a plain rppd divider. Two 37.5 fF MIM capacitors speed up the divider.
 
 Clocks
 ------
 
 - Followers straight off the rppd loads put the latch clocks at 1.48 to 1.50 V at tt. A shared common-mode resistor above the loads (80 ohm in the clock buffer, 100 mV in each divider latch) brings them to 1.40 V without touching the pair's Vce.
 - Edge times came out negative where a measure window opened in the middle of an edge. The target search of each measure now starts at its trigger.
+
+Deserialiser
+------------
+
+- The first CMOS flip-flop had 24 devices and clocked keepers, and one 1:8 slice took 6.5 CPU minutes for 100 ns. A 16-device flip-flop with keepers that are always on fixed the cost. Its keepers then fought the pass gate (250 ps clock to output), and long narrow keepers with a wider slave pass gate brought it to 80 to 120 ps.
+- A slice deck found no operating point, because held CML latches and flip-flops have too many stable states. Every slice run starts from zero with ``uic`` and ramped supplies, and a raised-cosine ramp replaced a straight one, which stopped with "timestep too small" in the level shifters' followers at ss_cold.
+- The divide-by-8 never toggled at ss_cold, because the clock's level shifter swung only 0.26 to 0.90 V into the 150 fF of the 1 GHz CMOS clock net. Its output stage is now 3u/6u and swings rail to rail.
+- The word register raced its shift register, as ``clk_word`` comes about three clock-to-output delays after the 1 GHz edge. The shift register and the divider now run on the same 1 GHz edge, so ``clk_word`` lands in the middle of a state.
 
 Oscillator and phase detector
 -----------------------------

@@ -34,7 +34,7 @@ First review of the plan
      - A MOS tail in the 2.5 V tree sees 1.47 V, and an HBT mirror on a load node 2.4 V.
      - major
      - HBT tails, sinks and mirrors in the 2.5 V tree, MOS only behind an HBT cascode or a MIM capacitor.
-     - ``athwart/limits.py`` with its tests. It runs in the ``osc`` bench. The ``ctle``, ``return_loss``, ``deser`` and ``lane`` benches do not call it yet.
+     - ``athwart/limits.py`` with its tests. It runs as the post script of the ``ctle`` and ``return_loss`` decks at every corner, and in the ``osc`` bench at ff_cold and ss_hot. The ``deser``, ``sampler`` and ``divider`` benches do not call it yet.
    * - R5
      - Time-outs counted on ``clk_word`` stop with the clock they watch.
      - major
