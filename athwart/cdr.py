@@ -22,6 +22,15 @@ def frequency(t, clock, start, stop, least_periods=4):
 
 # PHASE
 
+def arrival(t, data, after):
+    """Time of the first data crossing after `after`, when the data reaches the latches."""
+    times = measure.crossings(t, data)
+    times = times[times > after]
+    if times.size == 0:
+        raise ValueError(f"no data crossing after {after:g} s")
+    return float(times[0])
+
+
 def crossing_phase(t, data, start, ui):
     """Circular mean phase of the data's zero crossings after start, in seconds after a multiple of ui."""
     ui = _positive("ui", ui)

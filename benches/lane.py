@@ -423,21 +423,18 @@ def main():
     clock_q = table["xlane.cqp"] - table["xlane.cqn"]
 
     # RING AGAINST ITS TABLE
-    arrival = measure.crossings(t, data)
-    arrival = arrival[arrival > IDLE]
-    if arrival.size == 0:
-        raise RuntimeError("no data reached the latch input")
-    free_ghz = cdr.frequency(t, clock_i, 0.5e-9, arrival[0] - 50e-12) / 1e9
+    arrival = cdr.arrival(t, data, IDLE)
+    free_ghz = cdr.frequency(t, clock_i, 0.5e-9, arrival - 50e-12) / 1e9
     error_mhz = (free_ghz - table_ghz) * 1e3
 
     # LOCK
-    instants, phase = cdr.phase_errors(t, data, clock_q, arrival[0], UI)
+    instants, phase = cdr.phase_errors(t, data, clock_q, arrival, UI)
     locked = cdr.lock_index(phase, window=32, tolerance=0.12, hold=64)
     if locked is None:
         lock_time = None
     else:
         lock_time = instants[locked]
-    start = max(arrival[0] + SETTLE_UI * UI, lock_time or 0.0)
+    start = max(arrival + SETTLE_UI * UI, lock_time or 0.0)
     stop = t[-1]
 
     # STREAMS

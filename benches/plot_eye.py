@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from athwart import measure, ngspice
+from athwart import cdr, measure, ngspice
 
 UI = 62.5e-12
 SETTLE_UI = 400
@@ -29,12 +29,9 @@ def main(arguments=None):
     clock = table["xlane.cip"] - table["xlane.cin"]
 
     # FOLD ON THE RECOVERED CLOCK
-    arrival = measure.crossings(t, data)
-    arrival = arrival[arrival > IDLE]
-    if arrival.size == 0:
-        raise SystemExit("plot_eye: no data reached the latch input")
+    settled = cdr.arrival(t, data, IDLE) + SETTLE_UI * UI
     instants = measure.crossings(t, clock)
-    instants = instants[(instants > arrival[0] + SETTLE_UI * UI) & (instants < t[-1] - UI)]
+    instants = instants[(instants > settled) & (instants < t[-1] - UI)]
     if instants.size < 16:
         raise SystemExit("plot_eye: too few clock edges after settling")
     offsets = np.linspace(-UI, UI, 161)

@@ -172,3 +172,15 @@ def test_lock_refuses_garbled_input(phase):
 def test_lock_refuses_a_zero_tolerance():
     with pytest.raises(ValueError):
         cdr.lock_index([0.0] * 100, window=4, tolerance=0.0, hold=8)
+
+
+def test_arrival_is_the_first_crossing_after_the_idle_time():
+    t, v = square([0, 0, 0, 0, 1, 1, 0, 1], delay=5e-12)
+    assert cdr.arrival(t, v, 1e-12) == pytest.approx(4 * UI + 5e-12, abs=0.2e-12)
+    assert cdr.arrival(t, v, 4.5 * UI) == pytest.approx(6 * UI + 5e-12, abs=0.2e-12)
+
+
+def test_arrival_needs_a_crossing():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        cdr.arrival(t, np.full(t.size, -0.3), 0.0)
