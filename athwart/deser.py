@@ -37,6 +37,7 @@ WORD_LOAD_F = 20e-15          # word bit to the logic
 # COMPARISON
 VALID_FROM = START + 16e-9    # earliest capture whose word holds only bits sent
 THRESHOLD = 0.5               # of vdd
+SHIFT_CLOCK = "v(xdeser0.cks)"  # flop clock inside the first deser18
 
 
 def ramp(final):
@@ -194,7 +195,7 @@ def slice_deck(kind, slice_index, header, netlist, stop):
         lines.append(f"xw_{net} {net} 0 cparasitic c={CMOS_CLOCK_WIRE_F * 1e15:g}f")
 
     # RUN
-    vectors = " ".join(["v(clk_word)", "v(ck1g)"] + [f"v(d{s})" for s in range(streams)]
+    vectors = " ".join(["v(clk_word)", "v(ck1g)", SHIFT_CLOCK] + [f"v(d{s})" for s in range(streams)]
                        + [f"v(w{s}_{b})" for s in range(streams) for b in range(WORD_BITS)])
     meters = ["demux", "shift_h", "clock_h", "shift_l", "clock_l", "deser", "divider"]
     lines += ["", ".tran 50p {:.4e} uic".format(stop), ".control", "run", "rusage all"]
@@ -260,18 +261,21 @@ def check_slice(kind, words, sent):
     return errors, compared
 
 
-def sampling_margins(path, streams, vdd):
-    """Least setup and hold (s) of the shifted streams at the rising ck1g.
+def sampling_margins(path, streams, vdd, clock="v(ck1g)"):
+    """Least setup and hold (s) of the shifted streams at the rising clock.
 
-    Both are taken at half vdd on the slice inputs, after VALID_FROM less a
-    word, from the last change of any stream before each rising edge and the
-    first change after it. Raises ValueError when a stream never changes.
+    The clock is ck1g at the slice inputs unless another vector is named
+    (SHIFT_CLOCK is the one the shift register flops see, behind the
+    deser18 clock buffer). Both are taken at half vdd on the slice inputs,
+    after VALID_FROM less a word, from the last change of any stream before
+    each rising edge and the first change after it. Raises ValueError when
+    a stream never changes.
     """
-    names = ["v(ck1g)"] + [f"v(d{s})" for s in range(streams)]
+    names = [clock] + [f"v(d{s})" for s in range(streams)]
     table = ngspice.read_wrdata(path, names)
     time = table["time"]
     start = VALID_FROM - 8e-9
-    edges = measure.crossings(time, table["v(ck1g)"], THRESHOLD * vdd, direction=1)
+    edges = measure.crossings(time, table[clock], THRESHOLD * vdd, direction=1)
     edges = edges[edges >= start]
     changes = [measure.crossings(time, table[f"v(d{s})"], THRESHOLD * vdd) for s in range(streams)]
     if edges.size < 2 or any(change.size == 0 for change in changes):
@@ -373,9 +377,11 @@ def run_slice(kind, slice_index, folder, header, netlist, stop, vdd, minutes=20)
     words = read_words(Path(folder) / "words.txt", streams, vdd)
     errors, compared = check_slice(kind, words, sent)
     setup, hold = sampling_margins(Path(folder) / "words.txt", streams, vdd)
+    flop_setup, flop_hold = sampling_margins(Path(folder) / "words.txt", streams, vdd, SHIFT_CLOCK)
     delay = clock_to_output(Path(folder) / "words.txt", streams, vdd)
     return {"kind": kind, "index": slice_index, "streams": streams, "errors": errors, "bits": compared,
-            "setup_s": setup, "hold_s": hold, "clock_to_output_s": delay,
+            "setup_s": setup, "hold_s": hold, "flop_setup_s": flop_setup, "flop_hold_s": flop_hold,
+            "clock_to_output_s": delay,
             "currents": slice_currents(log), "analysis_s": analysis_seconds(log)}
 
 

@@ -42,6 +42,7 @@ def main():
     for result in results:
         print(f"slice {result['kind']} {result['index']}: {result['errors']} errors in {result['bits']} bits, "
               f"setup {result['setup_s'] * 1e12:.0f} ps and hold {result['hold_s'] * 1e12:.0f} ps at ck1g, "
+              f"{result['flop_setup_s'] * 1e12:.0f} ps and {result['flop_hold_s'] * 1e12:.0f} ps at the shift clock, "
               f"clk_word to word {result['clock_to_output_s'] * 1e12:.0f} ps, "
               f"{result['analysis_s']:.0f} s of analysis")
     watts, blocks = deser.deserialiser_power([(r["kind"], r["streams"], r["currents"]) for r in results], vcc, vdd)

@@ -51,5 +51,5 @@ Lane
 ----
 
 - The lane's transient stopped at its operating point ("timestep too small") when only the ring outputs had an ``.ic``. With the whole lane around it, ngspice found no way from the clamped ring into the lane's operating point. The bench now runs an operating point first, gives every node of it as ``.nodeset``, and starts the ring from 5 mV either side of its common mode.
-- The offset trim moves the share of ones among the edge samples only from 0.36 to 0.57 over the whole DAC range on 88 transitions at tt. A limited signal crosses zero steeply, so an offset moves the crossings by about a picosecond, while ISI spreads them over about 20 ps. The trim search therefore resolves the code only coarsely on a short run, and the even split at tt falls near code 0 although 12 mV is applied at the pads. The trim now runs on 192 bits. The residual offset that this leaves is not met yet and is on the pending list.
+- The offset trim moves the share of ones among the edge samples only from 0.36 to 0.57 over the whole DAC range on 88 transitions at tt. A limited signal crosses zero steeply, so an offset moves the crossings by about a picosecond, while ISI spreads them over about 20 ps. The trim runs on 192 bits, which resolves a few codes, and it is still biased: the even split falls at codes +3 to +5 at tt, which adds to the 12 mV applied at the pads instead of cancelling it, and at ss_cold the split is still 0.47 at code +31, so the lane bench stops there. The E1 latch leans strongly with the phase (0.20 of ones at rising transitions against 0.76 at falling ones at tt), so the bench clock, placed on the mean crossing, sits away from where a bang-bang loop would settle it. We have not fixed this yet. The trim is a stand-in for the offset loop of the logic, and both it and the residual offset are on the pending list.
 - A lock test on the rms phase error never declared lock on a clock that was locked with a static phase offset, which the latch's aperture delay gives. Lock now needs a small spread of the phase error and a mean that moves by less than 0.1 UI over 64 bits, so a static offset is allowed and a slipping clock is not.

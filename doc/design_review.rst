@@ -99,7 +99,7 @@ A second set of cases was found by reading the plan and the specification. Each 
      - A reversed or misread DAC code passes every row, because only one offset sign is ever applied and the trim search works with either polarity.
      - major
      - Simulate the buffer's signed offset at every code, use that curve in the model, fail when the offset loop times out, and apply both signs of input offset.
-     - Partly handled. The ``lane`` bench fails when the trimmed code does not oppose the offset applied at the pads. The curve over every code, the model and the second sign are still open and listed (``case_dac_polarity``).
+     - Partly handled. The ``lane`` bench simulates the latch input at codes -16 and +16 with the pads at rest and fails when the higher code does not raise it. The curve over every code, the model and the second sign of pad offset are still open and listed (``case_dac_polarity``).
    * - 4
      - A band step of 85% of the fine range passes the 10% overlap row, while the search moves between two bands until its time-out.
      - major

@@ -217,6 +217,20 @@ def test_margins_take_the_nearest_change_of_any_stream(tmp_path):
     assert deser.sampling_margins(path, 2, 1.2) == pytest.approx((setup, hold), abs=1e-12)
 
 
+def test_margins_follow_the_named_clock_and_fail_without_it(tmp_path):
+    time = np.arange(0, 40e-9, 10e-12)
+    buffer = np.where((time % 1e-9) < 0.5e-9, 0.0, 1.2)  # rises at k + 0.5 ns
+    shift = np.where(((time - 0.1e-9) % 1e-9) < 0.5e-9, 0.0, 1.2)  # 100 ps later
+    stream = np.where(((time - 0.2e-9) // 1e-9) % 2 == 0, 0.0, 1.2)  # changes at k + 0.2 ns
+    path = tmp_path / "words.txt"
+    write_wrdata(path, time, {"v(ck1g)": buffer, deser.SHIFT_CLOCK: shift, "v(d0)": stream})
+    assert deser.sampling_margins(path, 1, 1.2) == pytest.approx((300e-12, 700e-12), abs=15e-12)
+    assert deser.sampling_margins(path, 1, 1.2, deser.SHIFT_CLOCK) == pytest.approx((400e-12, 600e-12), abs=15e-12)
+    write_wrdata(path, time, {"v(ck1g)": buffer, "v(d0)": stream})
+    with pytest.raises(ValueError):
+        deser.sampling_margins(path, 1, 1.2, deser.SHIFT_CLOCK)
+
+
 def test_margins_fail_on_a_stream_that_never_changes(tmp_path):
     time = np.arange(0, 40e-9, 10e-12)
     clock = np.where((time % 1e-9) < 0.5e-9, 0.0, 1.2)
