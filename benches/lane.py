@@ -289,14 +289,20 @@ def ring_codes(corner, vtcm, offset_code, initial):
 # LANE RUN
 
 def lane_deck(corner, vtcm, bits, offset_code, band, fine, initial):
+    """The whole lane from the driver, started from its operating point.
+
+    The band and fine codes are held against the board ground, as in the
+    ring's table runs. With them held against the die ground the start with
+    the ring's kick fell back to source stepping at tt and did not finish.
+    """
     probes = ("lip lin cip cin cqp cqn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k1ip k1in "
               "xpackage.board")
     stop = IDLE + LANE_BITS * UI
     return (head(corner, "lane from driver to the four streams") + supplies()
             + driver.driver_lines(bits, vtcm, offset=driver.offset_for_pads(termination=TERMINATION), outp="txp", outn="txn") + "xtrace txp txn padp padn trace\n"
             + codes.sources("os", offset_code, 6, "vdd", "gnd_die", signed=True)
-            + codes.sources("band", band, 5, "vdd", "gnd_die")
-            + codes.sources("fine", fine, 8, "vdd", "gnd_die")
+            + codes.sources("band", band, 5, "vdd", "0")
+            + codes.sources("fine", fine, 8, "vdd", "0")
             + f"xlane {LANE_PORTS} lane_top\n"
             + stream_loads()
             + initial

@@ -15,7 +15,24 @@ Its offset is cancelled on live traffic. The same edge samples that the bang-ban
 
 Every figure below is from a simulation of the schematic (hand-written netlists with estimated wire loads) at the typical corner unless the row says otherwise. Nothing here comes from the model or an extracted layout, as neither exists yet. The run named in each row is a `signoff sim` of that bench.
 
-RESULTS_TABLE
+| Row (limit) | Result | Corners run | Run |
+|---|---|---|---|
+| Bit errors on the four streams, tt (0) | 0 errors in 540 compared bits | tt | `lane`, schematic |
+| Bits compared (at least 500) | 540 | tt | `lane`, schematic |
+| Edge triples wrong (0) | 0 of 33 decimated triples | tt | `lane`, schematic |
+| Eye at the latch input (60 mVppd, 0.45 UI at the slow corners) | 244 mVppd, 0.575 UI at tt; not measured at ss_hot and ss_cold | tt | `lane`, schematic |
+| Ring against its table (half the proportional step, 32 MHz) | -2.0 MHz | tt | `lane`, schematic |
+| Energy (at most 8 pJ/bit) | 8.63 pJ/bit, missed (104.4 mW lane, 33.3 mW deserialiser) | tt | `lane`, schematic |
+| CTLE boost at 8 GHz over DC (at least 14 dB, slow corners) | 20.11 dB at ss_hot, 17.52 dB at ss_cold (18.56 at tt, 15.64 at ff_cold) | all four | `ctle`, schematic |
+| Differential return loss to 8 GHz (at least 8 dB) | 8.57 dB worst, at ss_hot (11.14 at tt) | all four | `return_loss`, schematic |
+| Lowest band frequency (at most 7.5 GHz) | 6.67 GHz worst, at ff_cold | all four | `osc`, schematic |
+| Highest band frequency (at least 8.5 GHz) | 8.94 GHz worst, at ss_hot | all four | `osc`, schematic |
+| Band overlap (at least 10%) | 62.0% worst, at ss_hot | all four | `osc`, schematic |
+| Band step (at most 60% of the fine range, our own row) | 37.7% worst, at ss_hot | all four | `osc`, schematic |
+| Supply pushing of the ring | -248 MHz/V at tt, +107 MHz/V at ss_hot | all four | `osc`, schematic |
+| Deserialiser word errors (0) | 0 errors in 784 bits at tt, 0 in 912 at ff_cold | tt, ff_cold | `deser`, schematic |
+
+The lane figures are from one `signoff sim ... lane --corner tt` run of the first lane and the block figures from `signoff sim` runs of each bench at the corners named. The ring is a schematic, as its layout is not drawn yet. Where a row is shown as missed or not measured, the row is on the pending list with its reason. The eye seen at the latch input in that lane run is plotted in `doc/eye_tt.png`, and the channel's loss in `doc/channel_loss.png`.
 
 Only `SIGNOFF PASS` from the `signoff` command counts as signed off. Rows still open, and every part not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -44,7 +61,16 @@ The project needs the `signoff` command (the team's sign-off tool, installed on 
 
 ## CPU time
 
-CPU_TABLE
+CPU seconds of each bench for one corner, on this machine, from the runs above. A lane run simulates 992 UI of the whole transistor lane after its trim, table and start-up runs.
+
+| bench | CPU at tt | notes |
+|---|---|---|
+| `lane` | 1987 s | trim search on the front end (6 to 8 short runs), ring table on the lane (about 9 runs of 1.4 ns), the lane itself, the deserialiser's power slice and a supply census |
+| `deser` | 1965 s (2462 s at ff_cold) | four data slices and one edge slice, run in parallel |
+| `osc` | 134 s (208 s at ff_cold) | seven fitted bands at both fine ends, the bands near 8 GHz, device limits at ss_hot and ff_cold |
+| `ctle`, `return_loss` | a few seconds each | AC runs, with the device-limit check of the front end through a vcc ramp |
+
+`signoff run` runs the lane and the deserialiser at all four corners, so a whole run takes about 300 CPU minutes, spread over the machine's cores.
 
 ## Notes
 
