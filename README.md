@@ -30,7 +30,8 @@ Every figure below is from a simulation of the schematic (hand-written netlists 
 | Band overlap (at least 10%) | 62.0% worst, at ss_hot | all four | `osc`, schematic |
 | Band step (at most 60% of the fine range, our own row) | 37.7% worst, at ss_hot | all four | `osc`, schematic |
 | Supply pushing of the ring | -248 MHz/V at tt, +107 MHz/V at ss_hot | all four | `osc`, schematic |
-| Deserialiser word errors (0) | 0 errors in 784 bits at tt, 0 in 912 at ff_cold | tt, ff_cold | `deser`, schematic |
+| Deserialiser word errors (0) | 0 errors at every corner (784 bits at tt, 760 at ss_hot, 912 at ss_cold and ff_cold) | all four | `deser`, schematic |
+| Deserialiser power | 34.1 mW at tt, 28.6 at ss_hot, 26.7 at ss_cold, 40.9 at ff_cold | all four | `deser`, schematic |
 
 The lane figures are from one `signoff sim ... lane --corner tt` run of the first lane and the block figures from `signoff sim` runs of each bench at the corners named. The ring is a schematic, as its layout is not drawn yet. Where a row is shown as missed or not measured, the row is on the pending list with its reason. The eye seen at the latch input in that lane run is plotted in `doc/eye_tt.png`, and the channel's loss in `doc/channel_loss.png`.
 
