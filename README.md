@@ -20,9 +20,9 @@ Every figure below is from a simulation of the schematic (hand-written netlists 
 | Bit errors on the four streams, tt (0) | 0 errors in 540 compared bits | tt | `lane`, schematic |
 | Bits compared (at least 500) | 540 | tt | `lane`, schematic |
 | Edge triples wrong (0) | 0 of 33 decimated triples | tt | `lane`, schematic |
-| Eye at the latch input (60 mVppd, 0.45 UI at the slow corners) | 244 mVppd, 0.575 UI at tt; not measured at ss_hot and ss_cold | tt | `lane`, schematic |
-| Ring against its table (half the proportional step, 32 MHz) | -2.0 MHz | tt | `lane`, schematic |
-| Energy (at most 8 pJ/bit) | 8.63 pJ/bit, missed (104.4 mW lane, 33.3 mW deserialiser) | tt | `lane`, schematic |
+| Eye at the latch input (60 mVppd, 0.45 UI at the slow corners) | 164.6 mVppd, 0.607 UI at tt; not measured at ss_cold, where the offset trim stops the bench | tt | `lane`, schematic |
+| Ring against its table (half the proportional step, 33 MHz) | -1.6 MHz | tt | `lane`, schematic |
+| Energy (at most 8 pJ/bit) | 8.84 pJ/bit, missed (105.9 mW from vcc, 1.6 mW from vdd, 34.0 mW deserialiser) | tt | `lane`, schematic |
 | CTLE boost at 8 GHz over DC (at least 14 dB, slow corners) | 20.11 dB at ss_hot, 17.52 dB at ss_cold (18.56 at tt, 15.64 at ff_cold) | all four | `ctle`, schematic |
 | Differential return loss to 8 GHz (at least 8 dB) | 8.57 dB worst, at ss_hot (11.14 at tt) | all four | `return_loss`, schematic |
 | Lowest band frequency (at most 7.5 GHz) | 6.67 GHz worst, at ff_cold | all four | `osc`, schematic |
@@ -33,7 +33,7 @@ Every figure below is from a simulation of the schematic (hand-written netlists 
 | Deserialiser word errors (0) | 0 errors at every corner (784 bits at tt, 760 at ss_hot, 912 at ss_cold and ff_cold) | all four | `deser`, schematic |
 | Deserialiser power | 34.1 mW at tt, 28.6 at ss_hot, 26.7 at ss_cold, 40.9 at ff_cold | all four | `deser`, schematic |
 
-The lane figures are from one `signoff sim ... lane --corner tt` run of the first lane and the block figures from `signoff sim` runs of each bench at the corners named. The ring is a schematic, as its layout is not drawn yet. Where a row is shown as missed or not measured, the row is on the pending list with its reason. The eye seen at the latch input in that lane run is plotted in `doc/eye_tt.png`, and the channel's loss in `doc/channel_loss.png`.
+The lane figures are from the lane bench at tt inside a whole `signoff run` on a clean clone, and the block figures from `signoff sim` runs of each bench at the corners named. The ring is a schematic, as its layout is not drawn yet. Where a row is shown as missed or not measured, the row is on the pending list with its reason. The eye seen at the latch input in that lane run is plotted in `doc/eye_tt.png`, and the channel's loss in `doc/channel_loss.png`.
 
 Only `SIGNOFF PASS` from the `signoff` command counts as signed off. Rows still open, and every part not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -66,12 +66,12 @@ CPU seconds of each bench for one corner, on this machine, from the runs above. 
 
 | bench | CPU at tt | notes |
 |---|---|---|
-| `lane` | 1987 s | trim search on the front end (6 to 8 short runs), ring table on the lane (about 9 runs of 1.4 ns), the lane itself, the deserialiser's power slice and a supply census |
+| `lane` | 2370 s | trim search on the front end (6 to 8 short runs), ring table on the lane (about 9 runs of 1.4 ns), the lane itself, the deserialiser's power slice and a supply census |
 | `deser` | 1965 s (2462 s at ff_cold) | four data slices and one edge slice, run in parallel |
 | `osc` | 134 s (208 s at ff_cold) | seven fitted bands at both fine ends, the bands near 8 GHz, device limits at ss_hot and ff_cold |
 | `ctle`, `return_loss` | a few seconds each | AC runs, with the device-limit check of the front end through a vcc ramp |
 
-`signoff run` runs the lane and the deserialiser at all four corners, so a whole run takes about 300 CPU minutes, spread over the machine's cores.
+`signoff run` runs the lane and the deserialiser at all four corners, so a whole run takes about 300 CPU minutes, spread over the machine's cores. The `sampler` and `divider` decks carry no row, so `signoff run` does not run them and their CPU time was not recorded.
 
 ## Notes
 
