@@ -36,7 +36,7 @@ Deserialiser
 - The divide-by-8 never toggled at ss_cold, because the clock's level shifter swung only 0.26 to 0.90 V into the 150 fF of the 1 GHz CMOS clock net. Its output stage is now 3u/6u and swings rail to rail.
 - The word register raced its shift register, as ``clk_word`` comes about three clock-to-output delays after the 1 GHz edge. The shift register and the divider now run on the same 1 GHz edge, so ``clk_word`` lands in the middle of a state.
 
-- The lane's energy is 8.6 pJ/bit at tt, over the 8 pJ/bit limit. The CML 1:4 runs nine latches of one bias unit each (2.2 mA a tree against 1.1 mA planned), and its clocks are only 2 and 1 GHz. A half-unit latch (Nx=1 tail, emitter resistor and loads at half width) takes about 55% of a unit at the same swing, which would save about 10 mW over the four trees (an estimate from the latch's current). Tried once: with half-unit trees and two more inverters in the 1 GHz clock buffer of ``deser18`` the bench gave 228 errors in 912 bits at ss_cold, because ``clk_word`` comes from the undelayed clock and the word register then loaded while the shift register moved, and a tt run stopped in a level shifter's follower with "timestep too small". Both changes were taken back, and the energy row stays open.
+- The lane's energy is 8.8 pJ/bit at tt, over the 8 pJ/bit limit. The CML 1:4 runs nine latches of one bias unit each (2.2 mA a tree against 1.1 mA planned), and its clocks are only 2 and 1 GHz. A half-unit latch (Nx=1 tail, emitter resistor and loads at half width) takes about 55% of a unit at the same swing, which would save about 10 mW over the four trees (an estimate from the latch's current). Tried once: with half-unit trees and two more inverters in the 1 GHz clock buffer of ``deser18`` the bench gave 228 errors in 912 bits at ss_cold, because ``clk_word`` comes from the undelayed clock and the word register then loaded while the shift register moved, and a tt run stopped in a level shifter's follower with "timestep too small". Both changes were taken back, and the energy row stays open.
 
 Oscillator and phase detector
 -----------------------------
