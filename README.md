@@ -2,7 +2,7 @@
 
 athwart-lane is a 16 Gb/s NRZ receiver lane on IHP SG13G2. It terminates the pads, equalises a 14 dB board trace with two CTLE stages, samples at half rate with its own 8 GHz quadrature ring, and delivers four 4 Gb/s streams that a CML 1:4 and a CMOS 1:8 turn into a 128-bit word at 125 MHz. The data path is npn13G2 CML on a 2.5 V supply (`vcc`). Bias, codes and the CMOS deserialiser use sg13_lv devices on 1.2 V (`vdd`).
 
-Its offset is cancelled on live traffic. The same edge samples that the bang-bang phase detector reads are correlated with the direction of each transition: phase error leans them with the transition, offset leans them one way whatever the transition. The offset DAC is stepped until the edge samples at transitions split evenly, so the lane needs no calibration pattern, extra sampler or input short.
+Its offset is cancelled on live traffic. The same edge samples that the bang-bang phase detector reads are correlated with the direction of each transition: phase error leans them with the transition, offset leans them one way whatever the transition. The offset DAC is stepped until the edge samples at transitions split evenly, so the lane needs no calibration pattern, extra sampler or input short. The logic that runs this loop is not built yet, and the lane bench stands in for it with its own trim search on the front end and samplers.
 
 ```
  pad ─ ESD ─ term ─ CTLE1 ─ CTLE2 ─ BUF (+offset DAC) ─┬─ D0 D1 samplers + slaves (I) ─ 1:2 ─┬─ four 4 Gb/s streams ─ 1:4 ─ CML→CMOS ─ 1:8 ─ word
@@ -13,7 +13,7 @@ Its offset is cancelled on live traffic. The same edge samples that the bang-ban
 
 ## Results
 
-Every figure below is from a simulation of the schematic (hand-written netlists with estimated wire loads) at the typical corner unless the row says otherwise. Nothing here comes from the model or an extracted layout, as neither exists yet. The run named in each row is a `signoff sim` of that bench.
+Every figure below is from a simulation of the schematic (hand-written netlists with estimated wire loads) at the typical corner unless the row says otherwise. Nothing here comes from the model or an extracted layout, as neither exists yet.
 
 | Row (limit) | Result | Corners run | Run |
 |---|---|---|---|
