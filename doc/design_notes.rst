@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure we met while building the first lane, with its cause and the fix. Figures are from schematic simulations at the corner named.
+Each design failure we met while building the first lane, with its cause and the fix. Every figure here is from a schematic simulation at the corner named: hand runs of the block decks (``ctle``, ``return_loss``, ``sampler``, ``divider``) and of the ``osc``, ``deser`` and ``lane`` benches while each block was designed, not from the model or an extracted layout.
 
 Front end
 ---------
