@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -136,6 +137,74 @@ def fit_bands(single_bits):
     return predict, worst
 
 
+# DRIFT AND WINDOW
+
+
+def drift(frequencies):
+    """Spans in Hz of the ring's frequency at held codes over a grid of conditions.
+
+    frequencies maps (temp, vcc, vdd) to Hz and must hold every combination
+    of at least two values of each. Returns a dict: total is the span over
+    the whole grid, temp the largest span over temperature at one supply
+    point, vcc and vdd the largest span over that supply with the other two
+    conditions held.
+    """
+    if not frequencies:
+        raise ValueError("no drift runs")
+    axes = [sorted({key[axis] for key in frequencies}) for axis in range(3)]
+    for name, values in zip(("temperature", "vcc", "vdd"), axes):
+        if len(values) < 2:
+            raise ValueError(f"the drift grid needs two values of {name}, got {values}")
+    grid = [(temp, vcc, vdd) for temp in axes[0] for vcc in axes[1] for vdd in axes[2]]
+    missing = [key for key in grid if key not in frequencies]
+    if missing:
+        raise ValueError(f"the drift grid lacks {missing[0]}")
+    values = np.array([frequencies[key] for key in grid], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("a drift run gave no positive frequency")
+
+    def span(axis):
+        groups = {}
+        for key in grid:
+            rest = tuple(value for index, value in enumerate(key) if index != axis)
+            groups.setdefault(rest, []).append(frequencies[key])
+        return max(float(np.ptp(group)) for group in groups.values())
+
+    return dict(total=float(np.ptp(values)), temp=span(0), vcc=span(1), vdd=span(2))
+
+
+def band_step(table, band):
+    """Larger step in Hz from band to either neighbour in table, the mean of both fine ends."""
+    steps = []
+    for upper, lower in ((band - 1, band), (band, band + 1)):
+        if upper in table and lower in table:
+            steps.append(0.5 * (table[upper][0] - table[lower][0] + table[upper][1] - table[lower][1]))
+    if not steps:
+        raise ValueError(f"band {band} has no neighbour in the table")
+    return max(steps)
+
+
+def window(low, high, step, spread, codes=FINE_CODES):
+    """Window margin of one band and the central fine-code window that it leaves.
+
+    low and high are the band's frequencies at fine 0 and at the last code,
+    step the band step and spread the drift at held codes, all in Hz. A fine
+    code inside the window keeps spread of room at both ends of the fine
+    range, and some band puts any frequency in it when the margin
+    R - S - 2D is not negative. The code is taken as linear in frequency.
+    Returns (margin in Hz, first code, last code); the first code exceeds
+    the last when the window has negative width.
+    """
+    if not high > low:
+        raise ValueError(f"the fine range runs from {low:g} to {high:g} Hz")
+    if step <= 0 or spread < 0:
+        raise ValueError(f"band step {step:g} Hz and drift {spread:g} Hz must be positive")
+    span = high - low
+    first = int(np.ceil((codes - 1) * spread / span - 1e-9))
+    last = int(np.floor((codes - 1) * (span - spread) / span + 1e-9))
+    return span - step - 2.0 * spread, first, last
+
+
 # SIMULATION
 
 
@@ -168,14 +237,15 @@ def deck(fragment, runs, includes, stop=STOP, step=STEP, probes=PROBES, initial=
     codes from {vdd} and starts the ring from an initial condition on the
     outputs. Each run is a dict with band, fine and any further .param names
     of the fragment (for example vcc or a detector state), set by alterparam,
-    and may give its own stop time. Run k writes ring_k.txt with the I and Q differential voltages.
+    and may give its own stop time and its own temp in degrees C. Run k
+    writes ring_k.txt with the I and Q differential voltages.
     initial, where given, replaces the default initial condition with the
     caller's own lines (for a large fragment, .nodeset lines from an
     operating point and an .ic of a few mV on the ring outputs).
     """
     if not runs:
         raise ValueError("no runs")
-    names = sorted({key for run in runs for key in run if key not in ("band", "fine", "stop")})
+    names = sorted({key for run in runs for key in run if key not in ("band", "fine", "stop", "temp")})
     for run in runs:
         if not 0 <= run["band"] < BANDS or not 0 <= run["fine"] < FINE_CODES:
             raise ValueError(f"code out of range in {run}")
@@ -194,7 +264,12 @@ def deck(fragment, runs, includes, stop=STOP, step=STEP, probes=PROBES, initial=
         settings.update({f"fine_{k}": bit for k, bit in enumerate(_bits(run["fine"], 8))})
         settings.update({name: run[name] for name in names if name in run})
         lines += [f"alterparam {name}={value}" for name, value in settings.items()]
-        lines += ["reset", f"tran {step:g} {run.get('stop', stop):g} 0 {4 * step:g}",
+
+        # reset brings back the header's .temp, so a run's own temperature follows it
+        lines.append("reset")
+        if "temp" in run:
+            lines.append(f"option temp={run['temp']:g}")
+        lines += [f"tran {step:g} {run.get('stop', stop):g} 0 {4 * step:g}",
                   f"let ring_i = v({ip}) - v({in_})", f"let ring_q = v({qp}) - v({qn})",
                   "set wr_singlescale", "set wr_vecnames", f"wrdata ring_{index}.txt ring_i ring_q", "destroy all"]
     lines += [".endc", ".end", ""]
@@ -205,9 +280,11 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **opt
     """Run the ring for each entry of runs and return the runs with their results.
 
     Each returned dict adds f_hz, swing_v (peak-to-peak differential of I
-    after settling) and lag_deg (Q behind I). The deck and its log are left
-    in folder. RuntimeError comes from a failed simulation and ValueError
-    from a ring that does not oscillate.
+    after settling), lag_deg (Q behind I) and temp_c, the temperature that
+    the log reports for the run. The deck and its log are left in folder.
+    RuntimeError comes from a failed simulation or a run at another
+    temperature than its own temp, and ValueError from a ring that does not
+    oscillate.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -215,7 +292,13 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **opt
     path.write_text(deck(fragment, runs, includes, **options))
     for index in range(len(runs)):
         (folder / f"ring_{index}.txt").unlink(missing_ok=True)
-    ngspice.run(path, folder / f"{name}.log")
+    log = ngspice.run(path, folder / f"{name}.log")
+    temperatures = analysis_temperatures(log)
+    if len(temperatures) != len(runs):
+        raise RuntimeError(f"{name}: the log shows {len(temperatures)} analyses for {len(runs)} runs")
+    for index, (run, seen) in enumerate(zip(runs, temperatures)):
+        if "temp" in run and abs(seen - run["temp"]) > 1e-6:
+            raise RuntimeError(f"{name} run {index} asked for {run['temp']:g} C and ran at {seen:g} C")
     results = []
     for index, run in enumerate(runs):
         data = ngspice.read_wrdata(folder / f"ring_{index}.txt", ["ring_i", "ring_q"])
@@ -225,9 +308,14 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **opt
             f_hz = frequency(t, data["ring_i"], settle)
         except ValueError as problem:
             raise ValueError(f"{name} run {index} {run}: {problem}") from None
-        results.append(dict(run, f_hz=f_hz, swing_v=float(np.ptp(data["ring_i"][late])),
+        results.append(dict(run, f_hz=f_hz, swing_v=float(np.ptp(data["ring_i"][late])), temp_c=temperatures[index],
                             lag_deg=quadrature_lag(t, data["ring_i"], data["ring_q"], settle)))
     return results
+
+
+def analysis_temperatures(log):
+    """Temperature in degrees C of each analysis that an ngspice log reports, in order."""
+    return [float(value) for value in re.findall(rf"(?m)^Doing analysis at TEMP = ({ngspice.NUMBER})", log)]
 
 
 def frequency_at(fragment, band, fine, folder, includes, probes=PROBES, initial=None, **settings):

@@ -5,12 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from athwart import ngspice, ring
+from athwart import limits, ngspice, ring
 
-HBT_VCE_MAX = 1.6
-MOS_MAX = 1.32
-LIMIT_CELLS = {"xring": "ring_osc", "xdac": "ring_dac", "xpd": "bbpd"}
-LIMIT_CORNERS = ("ff_cold", "ss_hot")
 WINDOW = (7.5e9, 8.5e9)
 TARGET = 8.0e9
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
@@ -20,6 +16,17 @@ FIT_STOP = 1.3e-9        # down to 4.5 GHz at ss_hot
 NEAR_STOP = 0.9e-9       # six periods at 8 GHz
 PERIODS = 5.5            # after settling, for a band whose frequency the fit gives
 PROBES = ("rip", "rin", "rqp", "rqn")
+
+# drift at held codes
+DRIFT_TEMPS = (-40.0, 27.0, 105.0)
+VCC_RANGE = (2.375, 2.625)
+VDD_RANGE = (1.14, 1.26)
+
+# device limits
+LIMIT_CODES = ((0, 255), (31, 0))    # fastest and slowest ring
+LIMIT_RAMP = 4e-9
+LIMIT_STEPS = 4000                   # 1 ps; at 10 ps the ramp stopped with "timestep too small" at ff_cold
+KICK = "ikick rip rin pulse(0 40u 3n 10p 10p 50p)"    # 10 mV starts the ring once vcc is near full
 
 # clock loads where a block is still a stub
 BUFFER_INPUT = "12f"     # one clk_buffer input, Nx=1 base
@@ -106,108 +113,41 @@ def fragment(netlist):
     return "\n".join(lines)
 
 
-def subckt(netlist, cell):
-    """(ports, device lines) of one subcircuit, continuation lines joined."""
-    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)$(.*?)^\.ends", netlist)
-    if not match:
-        raise SystemExit(f"osc: the netlist has no subcircuit {cell}")
-    ports = [word for word in match[1].split() if "=" not in word]
-    lines = []
-    for line in match[2].split("\n"):
-        line = line.split(" $ ")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return ports, lines
-
-
-def limit_pairs(netlist, instances):
-    """Terminal pairs to watch: [(device, node a, node b, limit)].
-
-    An npn13G2 gives its collector against its emitter (at most 1.6 V); an
-    sg13_lv MOS gives every pair of its four terminals (at most 1.32 V either
-    way, so both orders are listed). instances maps an instance name of the
-    fragment to (cell, {port: net}); nodes come back as ngspice node names.
-    """
-    pairs = []
-    for instance, (cell, nets) in instances.items():
-        ports, lines = subckt(netlist, cell)
-
-        def node(name):
-            if name in nets:
-                return nets[name]
-            if name not in ports:
-                return f"{instance}.{name}"
-            raise SystemExit(f"osc: port {name} of {cell} has no net")
-
-        for line in lines:
-            words = [word for word in line.split() if "=" not in word]
-            if words[-1] == "npn13G2":
-                collector, _, emitter = words[1:4]
-                pairs.append((f"{instance}.{words[0]}", node(collector), node(emitter), HBT_VCE_MAX))
-            elif words[-1].startswith("sg13_lv_"):
-                terminals = [node(name) for name in words[1:5]]
-                for a in range(4):
-                    for b in range(4):
-                        if a != b and terminals[a] != terminals[b]:
-                            pairs.append((f"{instance}.{words[0]}", terminals[a], terminals[b], MOS_MAX))
-    if not pairs:
-        raise SystemExit("osc: no device found to check")
-    return pairs
-
-
-def instances_of(text, netlist):
-    """{instance: (cell, {port: net})} for the fragment's instances of LIMIT_CELLS."""
-    found = {}
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0] in LIMIT_CELLS:
-            cell = LIMIT_CELLS[words[0]]
-            ports, _ = subckt(netlist, cell)
-            if words[-1] != cell or len(words) - 2 != len(ports):
-                raise SystemExit(f"osc: instance {words[0]} does not match the ports of {cell}")
-            found[words[0]] = (cell, dict(zip(ports, words[1:-1])))
-    if set(found) != set(LIMIT_CELLS):
-        raise SystemExit(f"osc: the fragment lacks {sorted(set(LIMIT_CELLS) - set(found))}")
-    return found
-
-
 def device_limits(corner, text):
-    """Worst terminal voltages of the ring, DAC and detector devices.
+    """Least margins to the device limits through a supply ramp, at both code extremes.
 
-    Three transients: the fastest code and the slowest code from the initial
-    condition, and a vcc ramp in 1 ns at mid codes. The ramp starts at 0.6 V,
-    below every junction's turn-on, because from 0 V the HBT model fails its
-    first time point. Returns
-    (worst Vce in V, its device, worst MOS terminal pair in V, its device).
+    athwart.limits runs the operating point and a ramp of vcc, vdd and the
+    code lines from 0, and a current pulse then starts the ring, so that the
+    check also sees the ring running at full supply. Returns the worst
+    npn13G2 stress and the worst sg13_lv stress (athwart.limits.Stress).
+    RuntimeError comes from a ring that did not run after the ramp.
     """
-    pairs = limit_pairs(corner.netlist, instances_of(text, corner.netlist))
-    nodes = sorted({node for _, a, b, _ in pairs for node in (a, b) if node != "0"})
-    ramp = text.replace("vcc vcc 0 {vcc}", "vcc vcc 0 pwl(0 0.6 1n {vcc})")
-    if ramp == text:
-        raise SystemExit("osc: the fragment has no vcc source to ramp")
-    cases = [(0, ring.FINE_CODES - 1, text, True), (ring.BANDS - 1, 0, text, True), (16, ring.FINE_MID, ramp, False)]
-    worst = {HBT_VCE_MAX: (-1e9, ""), MOS_MAX: (-1e9, "")}
-    for index, (band, fine, body, start) in enumerate(cases):
-        deck = corner.folder / f"osc_limits{index}.sp"
-        lines = ["* oscillator device limits"] + [f".include {Path(path).resolve()}" for path in corner.includes]
-        lines += ring.code_sources(band, fine) + [body]
-        if start:
-            lines.append(".ic v(rip)={vcc-0.145} v(rin)={vcc-0.155} v(rqp)={vcc-0.15} v(rqn)={vcc-0.15}")
-        lines += [".control", "tran 1p 1.5n 0 4p" if start else "tran 2p 1.5n", "set wr_singlescale", "set wr_vecnames",
-                  f"wrdata osc_limits{index}.txt " + " ".join(f"v({node})" for node in nodes), ".endc", ".end", ""]
-        deck.write_text("\n".join(lines))
-        (corner.folder / f"osc_limits{index}.txt").unlink(missing_ok=True)
-        ngspice.run(deck, corner.folder / f"osc_limits{index}.log")
-        data = ngspice.read_wrdata(corner.folder / f"osc_limits{index}.txt", [f"v({node})" for node in nodes])
-        volts = {node: data[f"v({node})"] for node in nodes}
-        for device, a, b, limit in pairs:
-            across = (volts[a] if a != "0" else 0.0) - (volts[b] if b != "0" else 0.0)
-            peak = float(max(across))
-            if peak > worst[limit][0]:
-                worst[limit] = (peak, f"{device} {a} to {b}")
-    return worst[HBT_VCE_MAX] + worst[MOS_MAX]
+    found_all = []
+    codes = [f"v{name}{k}" for name, width in (("band", 5), ("fine", 8)) for k in range(width)]
+    for index, (band, fine) in enumerate(LIMIT_CODES):
+        folder = corner.folder / f"osc_limits{index}"
+        lines = [f".include {Path(path).resolve()}" for path in corner.includes]
+        lines += ring.code_sources(band, fine) + [text, KICK]
+        found = limits.stresses("\n".join(lines) + "\n", folder, "vcc", "vdd", codes, ramp=LIMIT_RAMP, steps=LIMIT_STEPS)
+        data = ngspice.read_wrdata(folder / "limits_tran.txt", ["rip", "rin"])
+        try:
+            ring.frequency(data["time"], data["rip"] - data["rin"], settle=LIMIT_RAMP, least_cycles=3)
+        except ValueError as problem:
+            raise RuntimeError(f"the ring at band {band}, fine {fine} did not run after the supply ramp: {problem}") from None
+        found_all += found
+    return least_margins(found_all)
+
+
+def least_margins(found):
+    """The npn13G2 stress and the sg13_lv stress nearest their limits (or furthest over)."""
+    worst = {}
+    for stress in found:
+        model = "npn13G2" if stress.model == "npn13G2" else "sg13_lv"
+        if model not in worst or stress.excess > worst[model].excess:
+            worst[model] = stress
+    if set(worst) != {"npn13G2", "sg13_lv"}:
+        raise RuntimeError(f"the device-limit check found only {sorted(worst) or 'no devices'}")
+    return worst["npn13G2"], worst["sg13_lv"]
 
 
 def supply_currents(corner, text):
@@ -289,10 +229,22 @@ def main():
                                                          probes=PROBES)
     kvcc = (above["f_hz"] - below["f_hz"]) / (2 * VCC_STEP) / 1e6
 
+    # DRIFT AT HELD CODES
+    grid = [dict(band=band, fine=fine, stop=NEAR_STOP, temp=temp, vcc=vcc, vdd=vdd)
+            for temp in DRIFT_TEMPS for vcc in VCC_RANGE for vdd in VDD_RANGE]
+    drifted = ring.simulate(text, grid, corner.folder, corner.includes, name="osc_drift", probes=PROBES)
+    drifts = ring.drift({(run["temp"], run["vcc"], run["vdd"]): run["f_hz"] for run in drifted})
+    missing = [code for code in (band - 1, band + 1) if 0 <= code < ring.BANDS and code not in simulated]
+    if missing:
+        raise RuntimeError(f"osc: band {missing[0]} beside the held band {band} was not simulated")
+    step_hz = ring.band_step(simulated, band)
+    margin_hz, first_code, last_code = ring.window(low, high, step_hz, drifts["total"])
+
     ring_ma, dac_ma, pd_ma = supply_currents(corner, text)
-    limits = device_limits(corner, text) if corner.name in LIMIT_CORNERS else None
+    hbt, mos = device_limits(corner, text)
 
     # FIGURES
+    share = 100.0 / nominal["f_hz"]
     figures = {
         "fmin_ghz": table[ring.BANDS - 1][0] / 1e9,
         "fmax_ghz": table[0][1] / 1e9,
@@ -304,6 +256,15 @@ def main():
         "code_band": band,
         "code_fine": fine,
         "f_codes_ghz": nominal["f_hz"] / 1e9,
+        "fine_range_pct": (high - low) * share,
+        "band_step_pct": step_hz * share,
+        "drift_pct": drifts["total"] * share,
+        "drift_temp_pct": drifts["temp"] * share,
+        "drift_vcc_pct": drifts["vcc"] * share,
+        "drift_vdd_pct": drifts["vdd"] * share,
+        "window_margin_pct": margin_hz * share,
+        "window_first_code": first_code,
+        "window_last_code": last_code,
         "pd_step_late_mhz": (late["f_hz"] - nominal["f_hz"]) / 1e6,
         "pd_step_early_mhz": (early["f_hz"] - nominal["f_hz"]) / 1e6,
         "quadrature_lag_deg": nominal["lag_deg"],
@@ -311,9 +272,9 @@ def main():
         "ring_vcc_ma": ring_ma,
         "dac_vdd_ma": dac_ma,
         "bbpd_vcc_ma": pd_ma,
+        "hbt_vce_max_v": hbt.volts,
+        "mos_terminal_max_v": mos.volts,
     }
-    if limits:
-        figures["hbt_vce_max_v"], figures["mos_terminal_max_v"] = limits[0], limits[2]
     print(f"osc at {corner.name}, schematic; bands {', '.join(map(str, sorted(simulated)))} simulated, "
           f"the others from the period fit")
     print("band  fine 0 GHz  fine 255 GHz  fine range %  step to next %  source")
@@ -321,15 +282,20 @@ def main():
         step = f"{steps[code]:14.1f}" if code in steps else " " * 14
         source = "simulated" if code in simulated else "fitted"
         print(f"{code:4d}  {table[code][0] / 1e9:10.3f}  {table[code][1] / 1e9:12.3f}  {spans[code]:12.2f}  {step}  {source}")
-    if limits:
-        print(f"highest collector to emitter {limits[0]:.3f} V on {limits[1]}")
-        print(f"highest MOS terminal pair {limits[2]:.3f} V on {limits[3]}")
-    else:
-        print(f"device limits are checked at {' and '.join(LIMIT_CORNERS)} only")
+    print(f"drift at band {band}, fine {fine}")
+    print("temp C  vcc V  vdd V   GHz    from codes %")
+    for run in drifted:
+        print(f"{run['temp']:6.0f}  {run['vcc']:5.3f}  {run['vdd']:5.2f}  {run['f_hz'] / 1e9:6.3f}  "
+              f"{(run['f_hz'] - nominal['f_hz']) * share:+12.2f}")
+    print(f"least margin of npn13G2: {hbt}")
+    print(f"least margin of sg13_lv: {mos}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
+    for stress in (hbt, mos):
+        if stress.violated:
+            raise RuntimeError(f"device limit violated: {stress}")
 
 
 if __name__ == "__main__":

@@ -6,8 +6,11 @@ xqa_q1 ckqn ckip ta_q gnd npn13G2 Nx=1       $ input pair, Nx=1 near peak fT at 
 xqa_q2 ckqp ckin ta_q gnd npn13G2 Nx=1
 xqb_q1 ckqn ckqp tb_q gnd npn13G2 Nx=1       $ cross pair, its hysteresis sets the stage delay
 xqb_q2 ckqp ckqn tb_q gnd npn13G2 Nx=1
-xta_q ta_q bias ea_q gnd npn13G2 Nx=4        $ 4 units; equal tails put 8 GHz mid-range
-xrea_q ea_q gnd gnd rppd w=4u l=3u
+xta_q ta_q bias ea_q gnd npn13G2 Nx=3        $ 3 units, with the sloped unit 4 like the cross tail
+xrea_q ea_q gnd gnd rppd w=3u l=3u
+xts_q ta_q bias es_q gnd npn13G2 Nx=1        $ sloped unit, see TEMPERATURE SLOPE
+xres_q es_q ms_q gnd rppd w=2.5u l=3u        $ 0.4 of a unit emitter resistor
+xrhs_q ms_q gnd gnd rhigh w=4u l=1.35u        $ 0.6 of it in rhigh, about 500 ohm
 xtb_q tb_q bias eb_q gnd npn13G2 Nx=4        $ 4 units
 xreb_q eb_q gnd gnd rppd w=4u l=3u
 
@@ -18,8 +21,11 @@ xqa_i1 ckin ckqn ta_i gnd npn13G2 Nx=1
 xqa_i2 ckip ckqp ta_i gnd npn13G2 Nx=1
 xqb_i1 ckin ckip tb_i gnd npn13G2 Nx=1
 xqb_i2 ckip ckin tb_i gnd npn13G2 Nx=1
-xta_i ta_i bias ea_i gnd npn13G2 Nx=4
-xrea_i ea_i gnd gnd rppd w=4u l=3u
+xta_i ta_i bias ea_i gnd npn13G2 Nx=3
+xrea_i ea_i gnd gnd rppd w=3u l=3u
+xts_i ta_i bias es_i gnd npn13G2 Nx=1
+xres_i es_i ms_i gnd rppd w=2.5u l=3u
+xrhs_i ms_i gnd gnd rhigh w=4u l=1.35u
 xtb_i tb_i bias eb_i gnd npn13G2 Nx=4
 xreb_i eb_i gnd gnd rppd w=4u l=3u
 
@@ -29,6 +35,12 @@ xr_ref vcc bias gnd rppd w=1u l=11.2u        $ 2.9 kohm, about 0.49 mA
 xq_ref bias bias e_ref gnd npn13G2 Nx=2
 xr_eref e_ref gnd gnd rppd w=2u l=3u          $ two unit emitter resistors
 xc_bias bias gnd cap_cmim w=15u l=15u        $ 0.34 pF quiets the tail bases
+
+* TEMPERATURE SLOPE
+* At held codes the ring slows by 4 to 6% from -40 to 105 C. Its frequency follows
+* the input-pair current and hardly the cross-pair current, so one unit of each
+* input tail sits on an emitter resistor that is 0.6 rhigh (-2300 ppm/K) and gains
+* about 20% over that range. A common change of both tails would not move the ring.
 
 * FINE TUNE
 * The fine DAC sinks from tune, which adds to the input-pair tails and speeds the ring.

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -129,6 +131,79 @@ def test_band_fit_recovers_an_affine_period():
         ring.fit_bands({code: f for code, f in runs.items() if code != 8})
 
 
+# DRIFT AND WINDOW
+
+
+def drift_grid(temps=(-40.0, 27.0, 105.0), vccs=(2.375, 2.625), vdds=(1.14, 1.26)):
+    # 8 GHz at 27 C, 2.5 V and 1.2 V; -20 MHz/K, -300 MHz/V of vcc, +100 MHz/V of vdd
+    return {(t, c, d): 8.0e9 - 20e6 * (t - 27.0) - 300e6 * (c - 2.5) + 100e6 * (d - 1.2)
+            for t in temps for c in vccs for d in vdds}
+
+
+def test_drift_of_a_known_grid():
+    spans = ring.drift(drift_grid())
+    assert spans["temp"] == pytest.approx(20e6 * 145)
+    assert spans["vcc"] == pytest.approx(300e6 * 0.25)
+    assert spans["vdd"] == pytest.approx(100e6 * 0.12)
+    assert spans["total"] == pytest.approx(20e6 * 145 + 300e6 * 0.25 + 100e6 * 0.12)
+
+
+def test_drift_takes_the_worst_supply_point_in_both_orders():
+    for bent, other in (((2.375, 1.14), (2.625, 1.26)), ((2.625, 1.26), (2.375, 1.14))):
+        grid = {key: 8.0e9 for key in drift_grid()}
+        grid[(105.0, *bent)] = 7.7e9
+        grid[(105.0, *other)] = 7.9e9
+        spans = ring.drift(grid)
+        assert spans["temp"] == pytest.approx(0.3e9)
+        assert spans["total"] == pytest.approx(0.3e9)
+        assert spans["vcc"] == pytest.approx(0.3e9)
+
+
+def test_drift_needs_a_whole_grid():
+    grid = drift_grid()
+    del grid[(27.0, 2.625, 1.14)]
+    with pytest.raises(ValueError, match="lacks"):
+        ring.drift(grid)
+    with pytest.raises(ValueError, match="two values of vdd"):
+        ring.drift(drift_grid(vdds=(1.2,)))
+    with pytest.raises(ValueError):
+        ring.drift({})
+    grid = drift_grid()
+    grid[(27.0, 2.625, 1.14)] = float("nan")
+    with pytest.raises(ValueError, match="no positive"):
+        ring.drift(grid)
+
+
+def test_band_step_takes_the_larger_neighbour_in_both_orders():
+    table = table_of({4: (8.6, 9.4), 5: (8.1, 8.9), 6: (7.8, 8.6)})
+    assert ring.band_step(table, 5) == pytest.approx(0.5e9)
+    table = table_of({4: (8.4, 9.2), 5: (8.1, 8.9), 6: (7.6, 8.4)})
+    assert ring.band_step(table, 5) == pytest.approx(0.5e9)
+    assert ring.band_step(table, 6) == pytest.approx(0.5e9)
+    with pytest.raises(ValueError, match="no neighbour"):
+        ring.band_step(table_of({5: (8.1, 8.9), 7: (7.6, 8.4)}), 5)
+
+
+def test_window_of_a_known_band():
+    margin, first, last = ring.window(7.6e9, 8.4e9, 0.3e9, 0.2e9)
+    assert margin == pytest.approx(0.1e9)
+    assert (first, last) == (64, 191)
+    margin, first, last = ring.window(7.6e9, 8.4e9, 0.5e9, 0.2e9)
+    assert margin == pytest.approx(-0.1e9)
+    margin, first, last = ring.window(7.6e9, 8.0e9, 0.2e9, 0.25e9)
+    assert margin == pytest.approx(-0.3e9)
+    assert first > last
+
+
+def test_window_refuses_a_falling_band():
+    with pytest.raises(ValueError):
+        ring.window(8.4e9, 7.6e9, 0.3e9, 0.2e9)
+    with pytest.raises(ValueError):
+        ring.window(7.6e9, 8.4e9, 0.0, 0.2e9)
+    with pytest.raises(ValueError):
+        ring.window(7.6e9, 8.4e9, 0.3e9, -0.1e9)
+
+
 # DECK AND SEARCH
 
 
@@ -139,12 +214,56 @@ def test_deck_sets_every_run():
     assert "alterparam vcc=2.45" in text
     assert "tran 1e-12 1e-09" in text and "tran 1e-12 1.4e-09" in text
     assert "wrdata ring_1.txt" in text and ".ic v(ckip)" in text
+    assert "option temp" not in text
     with pytest.raises(ValueError):
         ring.deck("", [dict(band=32, fine=0)], [])
     with pytest.raises(ValueError):
         ring.deck("", [dict(band=0, fine=256)], [])
     with pytest.raises(ValueError):
         ring.deck("", [], [])
+
+
+def test_deck_sets_a_temperature_after_the_reset():
+    text = ring.deck("* ring here", [dict(band=5, fine=200, temp=-40), dict(band=5, fine=200)], [])
+    lines = text.split("\n")
+    first = lines.index("option temp=-40")
+    assert lines[first - 1] == "reset" and lines[first + 1].startswith("tran ")
+    assert "temp" not in " ".join(line for line in lines if line.startswith("alterparam"))
+    assert text.count("option temp") == 1
+
+
+def fake_ngspice(monkeypatch, temperatures):
+    def run(deck, log, minutes=30, measures=(), may_fail=()):
+        t = np.linspace(0.0, ring.STOP, 3000)
+        for index in range(len(temperatures)):
+            i = 0.3 * np.sin(2 * np.pi * 8e9 * t)
+            q = 0.3 * np.sin(2 * np.pi * 8e9 * t - np.pi / 2)
+            rows = ["time ring_i ring_q"] + [f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t, i, q)]
+            (Path(deck).parent / f"ring_{index}.txt").write_text("\n".join(rows) + "\n")
+        return "".join(f"Doing analysis at TEMP = {value:f} and TNOM = 27.000000\n" for value in temperatures)
+
+    monkeypatch.setattr(ring.ngspice, "run", run)
+
+
+def test_simulate_checks_the_temperature_of_each_run(monkeypatch, tmp_path):
+    runs = [dict(band=3, fine=10, temp=-40.0), dict(band=3, fine=10)]
+    fake_ngspice(monkeypatch, [-40.0, 105.0])
+    results = ring.simulate("* ring", runs, tmp_path, [])
+    assert [result["temp_c"] for result in results] == [-40.0, 105.0]
+    assert results[0]["f_hz"] == pytest.approx(8e9, rel=1e-4)
+    fake_ngspice(monkeypatch, [105.0, -40.0])
+    with pytest.raises(RuntimeError, match="ran at 105"):
+        ring.simulate("* ring", runs, tmp_path, [])
+    fake_ngspice(monkeypatch, [-40.0])
+    with pytest.raises(RuntimeError, match="1 analyses for 2 runs"):
+        ring.simulate("* ring", runs, tmp_path, [])
+
+
+def test_analysis_temperatures_read_the_log():
+    log = ("Circuit: ring\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+           "Reset re-loads circuit\nDoing analysis at TEMP = 105.000000 and TNOM = 27.000000\n")
+    assert ring.analysis_temperatures(log) == [-40.0, 105.0]
+    assert ring.analysis_temperatures("Circuit: ring\n") == []
 
 
 def model(band, fine):
@@ -188,18 +307,23 @@ def test_ready_tells_a_stub_from_a_circuit():
         osc.ready(netlist, "missing")
 
 
-def test_limit_pairs_map_ports_and_inner_nets():
-    netlist = (".subckt cell a b vdd gnd\n"
-               "xq a b inner gnd npn13G2 Nx=1 $ comment\n"
-               "xm inner b\n+ gnd gnd sg13_lv_nmos w=1u l=0.13u\n"
-               "xr inner gnd gnd rppd w=1u l=3u\n.ends cell\n")
-    pairs = osc.limit_pairs(netlist, {"xc": ("cell", {"a": "top", "b": "mid", "vdd": "vdd", "gnd": "0"})})
-    assert ("xc.xq", "top", "xc.inner", osc.HBT_VCE_MAX) in pairs
-    mos = [(a, b) for device, a, b, limit in pairs if device == "xc.xm"]
-    assert ("xc.inner", "0") in mos and ("0", "xc.inner") in mos and ("mid", "0") in mos
-    assert all(limit == osc.MOS_MAX for device, a, b, limit in pairs if device == "xc.xm")
-    assert not [pair for pair in pairs if pair[0] == "xc.xr"]
-    with pytest.raises(SystemExit):
-        osc.limit_pairs(netlist, {"xc": ("cell", {"a": "top"})})
-    with pytest.raises(SystemExit):
-        osc.limit_pairs(".subckt cell a\nxr a 0 0 rppd w=1u l=1u\n.ends\n", {"xc": ("cell", {"a": "n"})})
+def stress(device, model, volts):
+    limit = osc.limits.HBT_LIMIT if model == "npn13G2" else osc.limits.MOS_LIMIT
+    return osc.limits.Stress(device, model, "c-e" if model == "npn13G2" else "g-b", volts, limit)
+
+
+def test_least_margins_pick_the_worst_in_both_orders():
+    low, high = stress("xring.xta_q", "npn13G2", 1.31), stress("xbuf_q.xq_sn", "npn13G2", 1.55)
+    mos_low, mos_high = stress("xdac.xm_w0", "sg13_lv_nmos", 1.14), stress("xring.xsb4_i", "sg13_lv_nmos", 1.26)
+    assert osc.least_margins([low, high, mos_low, mos_high]) == (high, mos_high)
+    assert osc.least_margins([mos_high, mos_low, high, low]) == (high, mos_high)
+    over = stress("xpd.xq1", "npn13G2", 1.65)
+    assert osc.least_margins([high, over, mos_low])[0] is over
+    assert osc.least_margins([mos_low, stress("xdac.xm_pref", "sg13_lv_pmos", 1.2), low])[1].model == "sg13_lv_pmos"
+
+
+def test_least_margins_need_both_kinds():
+    with pytest.raises(RuntimeError, match="found only"):
+        osc.least_margins([stress("xring.xta_q", "npn13G2", 1.31)])
+    with pytest.raises(RuntimeError, match="no devices"):
+        osc.least_margins([])
