@@ -1,0 +1,405 @@
+import math
+
+import numpy as np
+from scipy.special import ndtr
+
+from athwart import parameters as lane_parameters
+from athwart import prbs
+
+DATA_RATE = 16e9
+TARGET_HZ = DATA_RATE / 2        # half-rate ring
+WORD_BITS = 128
+TRIPLES = 8
+TRIPLE_SPACING = 16              # one edge in sixteen, E0 and E1 in turn
+WORD_WIDTH = WORD_BITS + 3 * TRIPLES
+LOCK_REACH = 1.5                 # per-bit loop within this many proportional steps of the data rate
+
+# IDLE AND SPARSE TRAFFIC
+# Runs of two or more bits only, so the two edges the decimator takes out of a
+# 16-bit period never both carry a transition.
+IDLE_WORD = 0b0000111100111100
+IDLE_BITS = 16
+SPARSE_HOLD = 4                  # PRBS7 bits held for four UI
+PATTERNS = ("prbs31", "prbs7", "idle", "sparse")
+
+
+# TRAFFIC
+
+class Traffic:
+    """Bits sent from bit index start on; earlier indices repeat the first bit."""
+
+    def __init__(self, pattern, seed=1, start=0, phase=0):
+        if pattern not in PATTERNS:
+            raise ValueError(f"pattern {pattern!r} is not one of {', '.join(PATTERNS)}")
+        self.pattern = pattern
+        self.start = int(start)
+        self.phase = int(phase)
+        self.seed = int(seed)
+        if pattern in ("prbs31", "prbs7"):
+            self.order = 31 if pattern == "prbs31" else 7
+            self.state = 1 + (self.seed * 0x2545F491) % ((1 << self.order) - 1)
+            self.buffer = np.zeros(0, dtype=np.uint8)
+            self.buffer_start = self.start
+        elif pattern == "sparse":
+            self.period = prbs.sequence(7, 127, seed=1 + self.seed % 127)
+
+    def _extend(self, first, stop):
+        while self.buffer_start + self.buffer.size < stop:
+            fresh = prbs.sequence(self.order, 4096, seed=self.state)
+            self.state = int("".join(str(int(bit)) for bit in fresh[-self.order:]), 2)
+            self.buffer = np.concatenate([self.buffer, fresh])
+        drop = first - 1024 - self.buffer_start
+        if drop > 1 << 14:
+            self.buffer = self.buffer[drop:]
+            self.buffer_start += drop
+
+    def bits(self, first, stop):
+        """Bits first .. stop - 1 as uint8."""
+        local = np.maximum(np.arange(first, stop), self.start) - self.start
+        if self.pattern == "idle":
+            local = local + self.phase
+            return ((IDLE_WORD >> (IDLE_BITS - 1 - local % IDLE_BITS)) & 1).astype(np.uint8)
+        if self.pattern == "sparse":
+            return self.period[(local // SPARSE_HOLD) % 127].astype(np.uint8)
+        index = local + self.start
+        if index.min() < self.buffer_start:
+            raise ValueError(f"bit {int(index.min())} has left the traffic's buffer")
+        self._extend(int(index.min()), int(index.max()) + 1)
+        return self.buffer[index - self.buffer_start]
+
+
+class Mixed:
+    """Traffic that changes pattern at the start of each later part."""
+
+    def __init__(self, first):
+        self.parts = [first]
+
+    def switch(self, traffic):
+        if traffic.start <= self.parts[-1].start:
+            raise ValueError("a later traffic must start after the one before it")
+        self.parts.append(traffic)
+
+    def bits(self, first, stop):
+        result = np.zeros(stop - first, dtype=np.uint8)
+        for number, part in enumerate(self.parts):
+            low = first if number == 0 else max(first, part.start)
+            high = stop if number == len(self.parts) - 1 else min(stop, self.parts[number + 1].start)
+            if low < high:
+                result[low - first:high - first] = part.bits(low, high)
+        return result
+
+
+# CROSSINGS
+
+def _windows(lane, bits, first, count):
+    """Crossing pattern index of count boundaries from bits[first] on (boundary n lies before bit n)."""
+    before = lane.crossing_bits - lane.crossing_after - 1
+    start = first - before
+    if start < 0 or start + count + lane.crossing_bits - 1 > bits.size:
+        raise ValueError("the bits do not cover the crossing patterns")
+    windows = np.lib.stride_tricks.sliding_window_view(bits[start:start + count + lane.crossing_bits - 1],
+                                                       lane.crossing_bits)
+    return windows.astype(np.int64) @ (1 << np.arange(lane.crossing_bits - 1, -1, -1))
+
+
+def crossings(lane, bits, first, count, offset_v):
+    """Zero crossing of count boundaries from bits[first] on, in UI after each, nan where the bits do not change.
+
+    A positive offset lifts the latch input, so a rising transition crosses
+    earlier and a falling one later, each by the offset over its slope.
+    """
+    index = _windows(lane, bits, first, count)
+    direction = bits[first:first + count].astype(int) - bits[first - 1:first + count - 1].astype(int)
+    with np.errstate(invalid="ignore"):
+        return (np.asarray(lane.crossing_ui, dtype=float)[index]
+                - direction * offset_v / np.asarray(lane.slope_v_per_ui, dtype=float)[index])
+
+
+def _transitions(lane, pattern, seed, count):
+    """(crossing at zero offset, slope, direction) of the transitions in count bits of traffic.
+
+    PRBS31 holds every pattern of the table equally often, so its table
+    stands for it exactly.
+    """
+    if pattern == "prbs31":
+        index = np.arange(1 << lane.crossing_bits)
+        shift = lane.crossing_after
+        direction = ((index >> shift) & 1) - ((index >> (shift + 1)) & 1)
+        moving = direction != 0
+        return (np.asarray(lane.crossing_ui, dtype=float)[moving],
+                np.asarray(lane.slope_v_per_ui, dtype=float)[moving], direction[moving])
+    bits = Traffic(pattern, seed).bits(0, count)
+    first = lane.crossing_bits
+    size = count - first - lane.crossing_after - 1
+    index = _windows(lane, bits, first, size)
+    direction = bits[first:first + size].astype(int) - bits[first - 1:first + size - 1].astype(int)
+    moving = direction != 0
+    if not (direction > 0).any() or not (direction < 0).any():
+        raise ValueError(f"pattern {pattern} lacks transitions of one direction")
+    index, direction = index[moving], direction[moving]
+    return (np.asarray(lane.crossing_ui, dtype=float)[index], np.asarray(lane.slope_v_per_ui, dtype=float)[index],
+            direction)
+
+
+def dither_ui(lane):
+    """Rms phase of the bang-bang limit cycle: the proportional step held over the detector's latency."""
+    step = max(lane.proportional_late_hz, -lane.proportional_early_hz) / TARGET_HZ
+    return max(1.0, lane.detector_latency_ui) * step / math.sqrt(3.0)
+
+
+def _shares(crossing, slope, direction, offset_v, spread):
+    times = crossing - direction * offset_v / slope
+    low, high = float(times.min()) - 5 * spread, float(times.max()) + 5 * spread
+    for _ in range(24):
+        middle = 0.5 * (low + high)
+        if np.mean(ndtr((middle - times) / spread)) < 0.5:
+            low = middle
+        else:
+            high = middle
+    late = ndtr((0.5 * (low + high) - times) / spread)
+    return float(np.mean(late[direction > 0])), float(np.mean(1.0 - late[direction < 0]))
+
+
+def edge_shares(lane, offset_v, pattern="prbs31", seed=1, count=1 << 16, spread_ui=None):
+    """Expected share of ones among edge samples at (rising, falling) transitions at lock.
+
+    The integral path settles where the decimated votes balance, so the edge
+    sampling instant is where half of all transitions have crossed. Each
+    transition's sample is smoothed by a normal spread, by default the
+    random jitter and the bang-bang dither together. Patterns are weighted
+    as they occur in count bits of the traffic.
+    """
+    lane = _checked(lane)
+    spread = math.hypot(lane.random_jitter_ui, dither_ui(lane)) if spread_ui is None else spread_ui
+    if not spread > 0:
+        raise ValueError(f"spread {spread} must be positive")
+    return _shares(*_transitions(lane, pattern, seed, count), float(offset_v), spread)
+
+
+def even_code(lane, pad_offset_v, pattern="prbs31", seed=1, count=1 << 16):
+    """DAC code at which the edge samples at transitions split most evenly."""
+    lane = _checked(lane)
+    spread = math.hypot(lane.random_jitter_ui, dither_ui(lane))
+    transitions = _transitions(lane, pattern, seed, count)
+    best, best_lean = None, math.inf
+    for code in range(-lane_parameters.DAC_CODES // 2, lane_parameters.DAC_CODES // 2):
+        rising, falling = _shares(*transitions, pad_offset_v + lane.dac(code) + lane.edge_offset_v, spread)
+        lean = abs(rising + falling - 1.0)
+        if lean < best_lean:
+            best, best_lean = code, lean
+    return best
+
+
+def _checked(lane):
+    if not isinstance(lane, lane_parameters.LaneParameters):
+        raise ValueError(f"{type(lane).__name__} is not LaneParameters")
+    return lane_parameters.check(lane)
+
+
+# LANE
+
+BLOCK_BITS = 4096                # bits whose crossings are worked out together
+
+
+class Lane:
+    """The lane as the logic sees it: one word and one clk_word period at a time."""
+
+    def __init__(self, lane, pad_offset_v, seed=1, pattern="prbs31"):
+        self.lane = _checked(lane)
+        self.pad_offset_v = float(pad_offset_v)
+        if not math.isfinite(self.pad_offset_v):
+            raise ValueError(f"pad offset {pad_offset_v} is not finite")
+        self.rng = np.random.default_rng(seed)
+        self.traffic = Mixed(Traffic(pattern, seed))
+        self.position = float(self.rng.uniform(8.0, 9.0))   # edge sample of the next word, in UI
+        self.time = 0.0
+        self.samples = 0
+        self.latency = max(1, int(round(self.lane.detector_latency_ui)))
+        self.queue = [0] * self.latency                      # votes on their way to the ring
+        self.dropping = False                                # a divider that drops every other word
+        self.words = 0
+        self.locked_words = 0
+        self.bit_errors = 0
+        self.edge_ones = {1: 0, -1: 0}
+        self.edge_counts = {1: 0, -1: 0}
+        self.crossing_table = np.asarray(self.lane.crossing_ui, dtype=float)
+        self.slope_table = np.asarray(self.lane.slope_v_per_ui, dtype=float)
+        self.block_start = None
+        self.block_code = None
+        self.jitter = []
+
+    # RING
+    def ring_hz(self, band, fine, time):
+        """Ring frequency before the detector's step: the table, pushed by the die ripple."""
+        ripple = 0.5 * self.lane.die_ripple_vpp * math.sin(2 * math.pi * self.lane.ripple_hz * time)
+        return self.lane.ring_frequency(band, fine) + self.lane.kvcc_hz_per_v * ripple
+
+    def offsets(self, code):
+        """Offsets at the pads seen by the edge and the data latches."""
+        common = self.pad_offset_v + self.lane.dac(code)
+        return common + self.lane.edge_offset_v, common + self.lane.data_offset_v
+
+    def switch(self, pattern, seed=1, boundary=None):
+        """Change the traffic within the next word.
+
+        For the idle word, boundary names the idle word's boundary (between
+        its bits boundary - 1 and boundary, bit 0 sent first) that the E0
+        triples take from then on.
+        """
+        start = int(self.position) + 4
+        phase = 0
+        if boundary is not None:
+            phase = (int(boundary) - (int(round(self.position)) - start)) % IDLE_BITS
+        self.traffic.switch(Traffic(pattern, seed, start=start, phase=phase))
+        self.block_start = None
+
+    # ONE WORD
+    def word(self, band, fine, code):
+        """(word as an int of 152 bits, clk_word period in s) for the codes the logic drives."""
+        if self.dropping:
+            self._word(band, fine, code)
+            first_period = self.period
+        word = self._word(band, fine, code)
+        period = self.period + (first_period if self.dropping else 0.0)
+        return word, period
+
+    def _word(self, band, fine, code):
+        lane = self.lane
+        nominal = lane.ring_frequency(band, fine)
+        reach = LOCK_REACH * max(lane.proportional_late_hz, -lane.proportional_early_hz)
+        if abs(nominal - TARGET_HZ) > reach:
+            data, edge = self._slipping(self.ring_hz(band, fine, self.time))
+        else:
+            data, edge = self._tracking(nominal, code)
+        self.words += 1
+        self.samples += WORD_BITS
+        return self._pack(data, edge)
+
+    def _slipping(self, frequency):
+        """Away from lock: the phase runs past the data and the detector's votes average out."""
+        step = DATA_RATE / (2 * frequency)
+        positions = self.position + step * np.arange(WORD_BITS)
+        first = int(positions[0]) - 2
+        bits = self.traffic.bits(first, int(positions[-1]) + 4)
+        data = bits[(positions - 0.5 - self.lane.quadrature_error_ui).astype(int) - first].tolist()
+        edge = bits[positions.astype(int) - first].tolist()
+        self.position += step * WORD_BITS
+        self.period = WORD_BITS / (2 * frequency)
+        self.time += self.period
+        self.queue = [0] * self.latency
+        return data, edge
+
+    def _block(self, first, code):
+        """Bits and crossings of the block that holds the boundaries first .. first + 160."""
+        lane = self.lane
+        if self.block_start is None or not self.block_start + 8 <= first <= self.block_start + BLOCK_BITS - 200:
+            before = lane.crossing_bits - lane.crossing_after - 1
+            self.block_start = first - 8
+            base = self.block_start - before - 2
+            bits = self.traffic.bits(base, self.block_start + BLOCK_BITS + lane.crossing_after + 2)
+            index = _windows(lane, bits, self.block_start - base, BLOCK_BITS)
+            lead = self.block_start - base
+            self.block_direction = bits[lead:lead + BLOCK_BITS].astype(int) - bits[lead - 1:lead + BLOCK_BITS - 1]
+            self.block_crossing = self.crossing_table[index]
+            self.block_slope = self.slope_table[index]
+            self.block_moving = (self.block_direction != 0).tolist()
+            self.block_sent = bits[lead - 1:lead + BLOCK_BITS + 1].tolist()    # [i + 1] is bit block_start + i
+            self.block_code = None
+        if code != self.block_code:
+            edge_offset, data_offset = self.offsets(code)
+            with np.errstate(invalid="ignore"):
+                self.edge_times = (self.block_crossing - self.block_direction * edge_offset / self.block_slope).tolist()
+                self.data_times = (self.block_crossing - self.block_direction * data_offset / self.block_slope).tolist()
+            self.block_code = code
+
+    def _tracking(self, nominal, code):
+        """Near lock: every bit, with the proportional path closed through the detector's latency."""
+        lane = self.lane
+        self._block(int(self.position) - 4, code)
+        if len(self.jitter) < 2 * WORD_BITS:
+            self.jitter = self.rng.normal(0.0, lane.random_jitter_ui, 64 * WORD_BITS).tolist()
+        jitter = self.jitter
+        edge_times, data_times = self.edge_times, self.data_times
+        moving, sent = self.block_moving, self.block_sent
+
+        step = [0.0, lane.proportional_late_hz, lane.proportional_early_hz]   # by vote 0, late, early
+        amplitude = 0.5 * lane.die_ripple_vpp * lane.kvcc_hz_per_v
+        turn = 2 * math.pi * lane.ripple_hz / DATA_RATE                      # ripple phase a sample
+        detector = lane.detector_offset_ui
+        lag = 0.5 + lane.quadrature_error_ui
+        half_rate = DATA_RATE / 2
+        latency = self.latency
+        votes = self.queue + [0] * WORD_BITS
+        start = position = self.position - self.block_start
+        sample = self.samples
+        data, edge = [0] * WORD_BITS, [0] * WORD_BITS
+        errors = 0
+        for k in range(WORD_BITS):
+            ring = nominal + amplitude * math.sin(turn * (sample + k)) + step[votes[k]]
+            edge_jitter = jitter.pop()
+            data_jitter = jitter.pop()
+
+            # edge sample at the nearest boundary
+            boundary = int(position + 0.5)
+            phase = position - boundary
+            right = sent[boundary + 1]
+            if moving[boundary]:
+                crossing = edge_times[boundary]
+                if phase + edge_jitter > crossing:
+                    edge[k] = right
+                    late = True
+                else:
+                    edge[k] = 1 - right
+                    late = False
+                if detector:
+                    late = phase - detector + edge_jitter > crossing
+                votes[k + latency] = 1 if late else -1
+            else:
+                edge[k] = right
+
+            # data sample between its own two crossings
+            instant = position - lag + data_jitter
+            bit = int(instant)
+            if instant - bit < data_times[bit]:
+                value = sent[bit]
+            elif instant - bit - 1.0 > data_times[bit + 1]:
+                value = sent[bit + 2]
+            else:
+                value = sent[bit + 1]
+            if value != sent[bit + 1]:
+                errors += 1
+            data[k] = value
+
+            position += half_rate / ring
+
+        self.queue = votes[WORD_BITS:WORD_BITS + latency]
+        self.position = position + self.block_start
+        self.period = (position - start) / DATA_RATE
+        self.time += self.period
+        self.locked_words += 1
+        self.bit_errors += errors
+        return data, edge
+
+    def _pack(self, data, edge):
+        word = int("".join(map(str, reversed(data))), 2)
+        for triple in range(TRIPLES):
+            k = TRIPLE_SPACING * triple + (triple & 1)
+            left, middle, right = data[k], edge[k], data[k + 1]
+            word |= (left << (WORD_BITS + triple)) | (middle << (WORD_BITS + TRIPLES + triple)) \
+                | (right << (WORD_BITS + 2 * TRIPLES + triple))
+            if left != right:
+                direction = 1 if right else -1
+                self.edge_counts[direction] += 1
+                self.edge_ones[direction] += middle
+        return word
+
+
+def unpack(word):
+    """(data bits, [(left, edge, right)] of the 8 triples) from a 152-bit word."""
+    word = int(word)
+    if word < 0 or word >> WORD_WIDTH:
+        raise ValueError(f"word {word:#x} is not {WORD_WIDTH} bits")
+    data = [(word >> k) & 1 for k in range(WORD_BITS)]
+    triples = [((word >> (WORD_BITS + t)) & 1, (word >> (WORD_BITS + TRIPLES + t)) & 1,
+                (word >> (WORD_BITS + 2 * TRIPLES + t)) & 1) for t in range(TRIPLES)]
+    return data, triples

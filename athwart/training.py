@@ -1,0 +1,290 @@
+import json
+import math
+import os
+import resource
+import time
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from athwart import parameters as lane_parameters
+from athwart import plant
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "lane_logic"
+CASE_VARIABLE = "ATHWART_CASE"
+RESULT_FILE = "result.json"
+REFERENCE_NS = 8                 # clk_ref at 125 MHz
+RESET_NS = 100
+
+# SEQUENCER STEPS
+STEPS = ("reset", "band", "fine", "lock", "offset", "track", "halt")
+LOCK, OFFSET, TRACK, HALT = 3, 4, 5, 6
+
+# REGISTERS
+CONTROL, OVERRIDE, OFFSET_OVERRIDE, TARGET, WINDOW, GAINS = 0, 1, 2, 3, 4, 5
+SEARCH_TIMEOUTS, LOOP_TIMEOUTS, DECISIONS, COUNT_LIMITS = 6, 7, 8, 9
+STATUS, CODES, OFFSET_CODE, COUNT, ERRORS = 10, 11, 12, 13, 14
+CONTROL_DEFAULT = 0b1000_0100    # PRBS31, offset tracking on
+FLAGS = ("dead_clock", "band_timeout", "fine_timeout", "lock_timeout", "offset_timeout")
+
+# RUN LENGTHS
+TRAINING_LIMIT_US = 1500         # the offset time-out ends a run near 1.3 ms at the latest
+TRACKING_US = 2.0                # kept in tracking before the codes are read
+TRACE_WORDS = 64
+
+
+def signed6(value):
+    value = int(value)
+    if not 0 <= value < 64:
+        raise ValueError(f"offset code {value} is not six bits")
+    return value - 64 if value >= 32 else value
+
+
+def decode_status(value):
+    """(step name, {flag: bool}, window_miss, rail) from the STATUS register."""
+    value = int(value)
+    if not 0 <= value < 1 << 16:
+        raise ValueError(f"status {value} is not sixteen bits")
+    step = value & 7
+    if step >= len(STEPS):
+        raise ValueError(f"status {value:#06x} holds no step")
+    flags = {name: bool(value >> (3 + bit) & 1) for bit, name in enumerate(FLAGS)}
+    return STEPS[step], flags, bool(value >> 8 & 1), bool(value >> 9 & 1)
+
+
+def unknown_bits(text):
+    """Number of x or z bits in a value printed as binary digits."""
+    if not isinstance(text, str) or not text:
+        raise ValueError(f"{text!r} is no printed value")
+    bad = set(text.lower()) - set("01xzuwl-h")
+    if bad:
+        raise ValueError(f"{text!r} holds {''.join(sorted(bad))}, not logic values")
+    return sum(1 for digit in text.lower() if digit not in "01")
+
+
+# CLOSED LOOPS
+
+class Bench:
+    """The logic under cocotb with the behavioural lane closing its loops."""
+
+    def __init__(self, dut, lane):
+        self.dut = dut
+        self.lane = lane
+        self.step_handle = dut.control.step
+        self.running = True
+        self.exact_ps = 0.0
+        self.reset_us = 0.0
+        self.lock_us = None
+        self.trace = []
+        self.history = []
+        self.words = 0
+
+    def now_us(self):
+        return get_sim_time("ps") / 1e6
+
+    def step(self):
+        return int(self.step_handle.value)
+
+    def codes(self):
+        return int(self.dut.band.value), int(self.dut.fine.value), signed6(self.dut.os.value)
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.clk_word.value = 0
+        dut.word.value = 0
+        dut.reg_address.value = 0
+        dut.reg_write.value = 0
+        dut.reg_write_data.value = 0
+        Clock(dut.clk_ref, REFERENCE_NS, unit="ns").start()
+        await Timer(REFERENCE_NS, unit="ns")
+        self.exact_ps = get_sim_time("ps")
+        cocotb.start_soon(self.word_clock())
+        await self.reset()
+
+    async def reset(self):
+        """Reset held for RESET_NS; the word clock keeps running through it."""
+        self.dut.rst_n.value = 0
+        await Timer(RESET_NS, unit="ns")
+        self.dut.rst_n.value = 1
+        self.reset_us = self.now_us()
+        self.lock_us = None
+
+    async def wait_us(self, duration):
+        await Timer(max(1, round(duration * 1e6)), unit="ps")
+
+    async def word_clock(self):
+        """One word a period: launched on the rising edge, taken by the logic on the falling one."""
+        dut = self.dut
+        while True:
+            if not self.running:
+                dut.clk_word.value = 0
+                await Timer(100, unit="ns")
+                self.exact_ps = get_sim_time("ps")
+                continue
+            band, fine, code = self.codes()
+            word, period = self.lane.word(band, fine, code)
+            dut.word.value = word
+            dut.clk_word.value = 1
+            await self._until(0.5 * period)
+            dut.clk_word.value = 0
+            await self._until(0.5 * period)
+            self.observe(band, fine, code)
+
+    async def _until(self, seconds):
+        self.exact_ps += seconds * 1e12
+        delay = round(self.exact_ps) - get_sim_time("ps")
+        await Timer(max(1, delay), unit="ps")
+
+    def observe(self, band, fine, code):
+        now = self.now_us()
+        step = self.step()
+        if not self.history or self.history[-1][1:3] != (STEPS[step], band):
+            self.history.append((round(now, 3), STEPS[step], band, fine))
+        if self.lock_us is None and step in (OFFSET, TRACK):
+            self.lock_us = now - self.reset_us
+        if self.words % TRACE_WORDS == 0 or (self.trace and self.trace[-1][1] != band):
+            self.trace.append((round(now, 3), band, fine, code))
+        self.words += 1
+
+    async def write(self, address, value):
+        dut = self.dut
+        await RisingEdge(dut.clk_ref)
+        dut.reg_address.value = address
+        dut.reg_write_data.value = value
+        dut.reg_write.value = 1
+        await RisingEdge(dut.clk_ref)
+        dut.reg_write.value = 0
+
+    async def read(self, address):
+        self.dut.reg_address.value = address
+        await Timer(1, unit="ns")
+        return int(self.dut.reg_read_data.value)
+
+    async def until_step(self, steps, limit_us, poll_us=1.0):
+        """Wait until the sequencer reaches one of steps or limit_us passes after reset; True if it did."""
+        while self.step() not in steps:
+            if self.now_us() - self.reset_us > limit_us:
+                return False
+            await self.wait_us(poll_us)
+        return True
+
+    async def result(self):
+        step, flags, window_miss, rail = decode_status(await self.read(STATUS))
+        codes = await self.read(CODES)
+        offset = await self.read(OFFSET_CODE)
+        errors = await self.read(ERRORS)
+        count = await self.read(COUNT)
+        return {
+            "band": codes & 31,
+            "fine": codes >> 8,
+            "offset_code": signed6(offset & 63),
+            "lock_time_us": self.lock_us,
+            "flags": flags,
+            "window_miss": window_miss,
+            "offset_rail": rail,
+            "step": step,
+            "decisions": offset >> 8,
+            "prbs_errors": errors,
+            "count": count,
+            "trace": self.trace,
+            "history": self.history,
+            "lane_bit_errors": self.lane.bit_errors,
+            "edge_split": {"rising_ones": self.lane.edge_ones[1], "rising": self.lane.edge_counts[1],
+                           "falling_ones": self.lane.edge_ones[-1], "falling": self.lane.edge_counts[-1]},
+            "time_us": self.now_us() - self.reset_us,
+        }
+
+
+def case():
+    """The case a simulation was started with, from the file named by ATHWART_CASE."""
+    path = os.environ.get(CASE_VARIABLE)
+    if not path or not Path(path).is_file():
+        raise RuntimeError(f"{CASE_VARIABLE} names no case file")
+    record = json.loads(Path(path).read_text())
+    record["lane"] = lane_parameters.load(record["parameters"])
+    return record
+
+
+def finish(record):
+    Path(os.environ[CASE_VARIABLE]).with_name(RESULT_FILE).write_text(json.dumps(record, indent=1) + "\n")
+
+
+@cocotb.test()
+async def training(dut):
+    """Reset to tracking on the behavioural lane."""
+    settings = case()
+    lane = plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"], settings["pattern"])
+    bench = Bench(dut, lane)
+    await bench.start()
+    await bench.until_step((TRACK, HALT), TRAINING_LIMIT_US)
+    await bench.wait_us(TRACKING_US)
+    finish(await bench.result())
+
+
+# RUNNER
+
+def sources():
+    found = sorted((ROOT / "rtl").glob("*.sv"))
+    if not found:
+        raise RuntimeError(f"no RTL in {ROOT / 'rtl'}")
+    return found
+
+
+def simulate(lane, folder, settings, test_module="athwart.training", testcase="training"):
+    """Build the RTL in folder, run one cocotb test on it and return its result with cpu_s."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    if not isinstance(lane, lane_parameters.LaneParameters):
+        raise ValueError(f"{type(lane).__name__} is not LaneParameters")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.process_time()
+
+    lane_parameters.save(lane, folder / "lane.json", "athwart.training")
+    case_path = folder / "case.json"
+    case_path.write_text(json.dumps({**settings, "parameters": str(folder / "lane.json")}, indent=1) + "\n")
+    (folder / RESULT_FILE).unlink(missing_ok=True)
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "build", always=True,
+                     timescale=("1ns", "1ps"), log_file=folder / "build.log")
+        results = runner.test(test_module=test_module, hdl_toplevel=TOP, testcase=testcase, build_dir=folder / "build",
+                              test_dir=folder, results_xml=str(folder / "results.xml"), log_file=folder / "sim.log",
+                              extra_env={CASE_VARIABLE: str(case_path),
+                                         "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
+                                         "COCOTB_RANDOM_SEED": str(settings.get("seed", 1))})
+        tests, failures = get_results(Path(results))
+    except (SystemExit, Exception) as problem:
+        raise RuntimeError(f"the logic simulation in {folder} failed: {problem}") from None
+    if tests != 1 or failures:
+        raise RuntimeError(f"the logic simulation in {folder} ran {tests} tests with {failures} failing; see sim.log")
+    path = folder / RESULT_FILE
+    if not path.is_file():
+        raise RuntimeError(f"the logic simulation in {folder} wrote no {RESULT_FILE}")
+    result = json.loads(path.read_text())
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = (time.process_time() - start + after.ru_utime - before.ru_utime
+                       + after.ru_stime - before.ru_stime)
+    return result
+
+
+def train(parameters, pad_offset_v, folder, seed=1, pattern="prbs31"):
+    """Train the logic from reset to tracking on the behavioural lane; one simulation on one core.
+
+    Returns band, fine, offset_code (signed), lock_time_us (reset to phase
+    lock, None if it never locked), flags (sticky time-outs and the dead
+    clock), trace [(time_us, band, fine, offset_code)] and cpu_s, with a few
+    more keys for the bench. RuntimeError when the simulation fails.
+    """
+    if pattern not in plant.PATTERNS:
+        raise ValueError(f"pattern {pattern!r} is not one of {', '.join(plant.PATTERNS)}")
+    if not math.isfinite(float(pad_offset_v)):
+        raise ValueError(f"pad offset {pad_offset_v} is not finite")
+    return simulate(parameters, folder, {"pad_offset_v": float(pad_offset_v), "seed": int(seed), "pattern": pattern})

@@ -1,0 +1,149 @@
+// Offset loop that steps the DAC until edge samples at transitions split evenly.
+module offset_loop #(
+    parameter int SAMPLES = 2048      // transitions of each direction in one decision
+) (
+    input  logic              clock,
+    input  logic              reset_n,
+    input  logic [7:0]        left,
+    input  logic [7:0]        edge_bit,
+    input  logic [7:0]        right,
+    input  logic              run,            // low clears the loop to code 0
+    input  logic              hold,           // high keeps the code and counts nothing
+    input  logic [7:0]        threshold,      // lean in ones beyond half the count
+    input  logic [7:0]        most_decisions, // before the loop settles
+    output logic signed [5:0] code,
+    output logic [7:0]        decisions,
+    output logic              settled,
+    output logic              rail,
+    output logic              exhausted
+);
+
+    localparam int COUNT = $clog2(SAMPLES) + 1;
+
+    // TRANSITIONS OF THIS WORD
+    logic [7:0] rising;
+    logic [7:0] falling;
+    logic [3:0] rising_count;
+    logic [3:0] rising_ones;
+    logic [3:0] falling_count;
+    logic [3:0] falling_ones;
+
+    assign rising  = ~left & right;
+    assign falling = left & ~right;
+
+    assign rising_count  = 4'($countones(rising));
+    assign rising_ones   = 4'($countones(rising & edge_bit));
+    assign falling_count = 4'($countones(falling));
+    assign falling_ones  = 4'($countones(falling & edge_bit));
+
+    // COUNTS OF EACH DIRECTION
+    // A direction stops counting at SAMPLES, so traffic that shows the
+    // decimator one direction only never reaches a decision.
+    logic [COUNT-1:0] rise_total;
+    logic [COUNT-1:0] rise_ones;
+    logic [COUNT-1:0] fall_total;
+    logic [COUNT-1:0] fall_ones;
+    logic             rise_full;
+    logic             fall_full;
+    logic             decide;
+
+    assign rise_full = rise_total >= SAMPLES;
+    assign fall_full = fall_total >= SAMPLES;
+    assign decide    = rise_full && fall_full;
+
+    // LEANS
+    // Twice the ones less the count, so a count that overshoots SAMPLES by a
+    // few transitions needs no division.
+    logic signed [COUNT+1:0] rise_lean;
+    logic signed [COUNT+1:0] fall_lean;
+    logic signed [COUNT+1:0] limit;
+    logic                    both_high;
+    logic                    both_low;
+    logic                    total_high;
+
+    assign rise_lean  = $signed({1'b0, rise_ones, 1'b0}) - $signed({2'b00, rise_total});
+    assign fall_lean  = $signed({1'b0, fall_ones, 1'b0}) - $signed({2'b00, fall_total});
+    assign limit      = $signed({{(COUNT - 8){1'b0}}, threshold, 1'b0});
+    assign both_high  = (rise_lean > limit) && (fall_lean > limit);
+    assign both_low   = (rise_lean < -limit) && (fall_lean < -limit);
+    assign total_high = (rise_lean + fall_lean) > 0;
+
+    // STEPS
+    // The first five decisions halve a step from 16 on the sign of the whole
+    // lean. Later decisions step by one only when both directions lean the
+    // same way, because ISI leans rising and falling transitions apart.
+    logic [4:0] stride;
+    logic       quiet;        // the last decision held
+    logic       frozen;
+
+    assign frozen = rail || exhausted || hold;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            code       <= '0;
+            decisions  <= '0;
+            settled    <= 1'b0;
+            rail       <= 1'b0;
+            exhausted  <= 1'b0;
+            stride     <= 5'd16;
+            quiet      <= 1'b0;
+            rise_total <= '0;
+            rise_ones  <= '0;
+            fall_total <= '0;
+            fall_ones  <= '0;
+        end else if (!run) begin
+            code       <= '0;
+            decisions  <= '0;
+            settled    <= 1'b0;
+            rail       <= 1'b0;
+            exhausted  <= 1'b0;
+            stride     <= 5'd16;
+            quiet      <= 1'b0;
+            rise_total <= '0;
+            rise_ones  <= '0;
+            fall_total <= '0;
+            fall_ones  <= '0;
+        end else if (frozen || decide) begin
+            rise_total <= '0;
+            rise_ones  <= '0;
+            fall_total <= '0;
+            fall_ones  <= '0;
+            if (!frozen) begin
+                if (!settled)
+                    decisions <= decisions + 1'b1;
+                if (!settled && decisions + 1'b1 >= most_decisions)
+                    exhausted <= 1'b1;
+                if (stride != 0) begin
+                    code   <= total_high ? code - $signed({1'b0, stride}) : code + $signed({1'b0, stride});
+                    stride <= stride >> 1;
+                end else if (both_high) begin
+                    quiet <= 1'b0;
+                    if (code == -6'sd32)
+                        rail <= 1'b1;
+                    else
+                        code <= code - 1'b1;
+                end else if (both_low) begin
+                    quiet <= 1'b0;
+                    if (code == 6'sd31)
+                        rail <= 1'b1;
+                    else
+                        code <= code + 1'b1;
+                end else begin
+                    quiet <= 1'b1;
+                    if (quiet)
+                        settled <= 1'b1;
+                end
+            end
+        end else begin
+            if (!rise_full) begin
+                rise_total <= rise_total + rising_count;
+                rise_ones  <= rise_ones + rising_ones;
+            end
+            if (!fall_full) begin
+                fall_total <= fall_total + falling_count;
+                fall_ones  <= fall_ones + falling_ones;
+            end
+        end
+    end
+
+endmodule
