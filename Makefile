@@ -5,7 +5,7 @@ export MPLCONFIGDIR ?= /tmp/athwart-matplotlib
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup test signoff check lane osc deser
+.PHONY: setup test signoff check lane osc deser logic
 
 # SET-UP
 setup:
@@ -33,3 +33,6 @@ osc: setup
 
 deser: setup
 	signoff sim signoff/athwart_lane.toml deser --corner tt
+
+logic: setup
+	signoff sim signoff/athwart_lane.toml logic --corner tt

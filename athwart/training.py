@@ -141,10 +141,12 @@ class Bench:
         await Timer(max(1, delay), unit="ps")
 
     def observe(self, band, fine, code):
+        """Trace the codes this word was made with; log each change of step or band as it stands now."""
         now = self.now_us()
         step = self.step()
-        if not self.history or self.history[-1][1:3] != (STEPS[step], band):
-            self.history.append((round(now, 3), STEPS[step], band, fine))
+        current = int(self.dut.band.value)
+        if not self.history or self.history[-1][1:3] != [STEPS[step], current]:
+            self.history.append([round(now, 3), STEPS[step], current, int(self.dut.fine.value)])
         if self.lock_us is None and step in (OFFSET, TRACK):
             self.lock_us = now - self.reset_us
         if self.words % TRACE_WORDS == 0 or (self.trace and self.trace[-1][1] != band):

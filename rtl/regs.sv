@@ -70,7 +70,7 @@ module regs (
             tolerance        <= 4'd1;
             window_low       <= 8'd64;
             window_high      <= 8'd191;
-            integral_gain    <= 4'd8;
+            integral_gain    <= 4'd9;
             offset_threshold <= 8'd32;
             band_patience    <= 8'd8;
             fine_patience    <= 8'd12;

@@ -42,14 +42,14 @@ module sequencer (
     localparam logic [2:0] RESET = 3'd0, BAND = 3'd1, FINE = 3'd2, LOCK = 3'd3, OFFSET = 3'd4,
                            TRACK = 3'd5, HALT = 3'd6;
     localparam logic [1:0] WAIT = 2'd0, SETTLE = 2'd1, COUNT = 2'd2, CHOOSE = 2'd3;
-    localparam logic [7:0] WINDOW_SETTLE = 8'd15;    // codes reach the ring in a few ns
-    localparam logic [7:0] LOCK_SETTLE = 8'd255;     // about 2 us for the loops to pull in
+    localparam logic [8:0] WINDOW_SETTLE = 9'd15;    // codes reach the ring in a few ns
+    localparam logic [8:0] LOCK_SETTLE = 9'd511;     // about 4 us for the integral path to pull in
 
     localparam int DEAD_CLOCK = 0, BAND_TIMEOUT = 1, FINE_TIMEOUT = 2, LOCK_TIMEOUT = 3,
                    OFFSET_TIMEOUT = 4, WINDOW_MISS = 5;
 
     logic [1:0]  phase;
-    logic [7:0]  settle;
+    logic [8:0]  settle;
     logic [2:0]  position;           // bit under trial
     logic [7:0]  result;
     logic [7:0]  trial;
@@ -60,6 +60,7 @@ module sequencer (
     logic        have_fast;
     logic        have_slow;
     logic        retry;
+    logic        decided;            // the window check is done
     logic [4:0]  first_band;
     logic [7:0]  first_fine;
     logic [1:0]  exchanges;
@@ -105,10 +106,14 @@ module sequencer (
     logic       toward_faster;
     logic       can_move;
 
-    assign centred        = chosen >= window_low && chosen <= window_high;
-    assign miss          = chosen > window_high ? chosen - window_high : window_low - chosen;
+    // The check takes the integral path's code, because the proportional
+    // path locks the ring during the fine search whenever a trial lies within
+    // its holding range, which leaves the search's own code high by up to
+    // that range.
+    assign centred       = loop_fine >= window_low && loop_fine <= window_high;
+    assign miss          = loop_fine > window_high ? loop_fine - window_high : window_low - loop_fine;
     assign first_miss    = first_fine > window_high ? first_fine - window_high : window_low - first_fine;
-    assign toward_faster = chosen > window_high;
+    assign toward_faster = loop_fine > window_high;
     assign can_move      = toward_faster ? band != 5'd0 : band != 5'd31;
 
     // PHASE LOCK
@@ -146,6 +151,7 @@ module sequencer (
             have_fast      <= 1'b0;
             have_slow      <= 1'b0;
             retry          <= 1'b0;
+            decided        <= 1'b0;
             first_band     <= '0;
             first_fine     <= '0;
             exchanges      <= '0;
@@ -215,6 +221,7 @@ module sequencer (
                         have_fast <= 1'b0;
                         have_slow <= 1'b0;
                         retry     <= 1'b0;
+                        decided   <= 1'b0;
                         phase     <= SETTLE;
                         settle    <= WINDOW_SETTLE;
                     end
@@ -273,35 +280,11 @@ module sequencer (
                                     have_slow <= 1'b0;
                                     phase     <= SETTLE;
                                     settle    <= WINDOW_SETTLE;
-                                end else if (!centred && !retry && can_move) begin
-                                    // Move one band toward the window, once.
-                                    retry      <= 1'b1;
-                                    first_band <= band;
-                                    first_fine <= chosen;
-                                    band       <= toward_faster ? band - 1'b1 : band + 1'b1;
-                                    prescale   <= '0;
-                                    units      <= '0;
-                                    position   <= 3'd7;
-                                    result     <= '0;
-                                    trial      <= 8'd128;
-                                    fine       <= 8'd128;
-                                    have_fast  <= 1'b0;
-                                    have_slow  <= 1'b0;
-                                    phase      <= SETTLE;
-                                    settle     <= WINDOW_SETTLE;
                                 end else begin
-                                    // Never go back to a band already tried: keep the better of the two.
-                                    if (!centred)
-                                        flags[WINDOW_MISS] <= 1'b1;
-                                    if (!centred && retry && first_miss < miss) begin
-                                        band <= first_band;
-                                        fine <= first_fine;
-                                    end else begin
-                                        fine <= chosen;
-                                    end
                                     step      <= LOCK;
                                     prescale  <= '0;
                                     units     <= '0;
+                                    fine      <= chosen;
                                     exchanges <= '0;
                                     phase     <= WAIT;
                                 end
@@ -315,25 +298,66 @@ module sequencer (
 
                     // PHASE LOCK
                     // The integral path takes over the fine code once the word
-                    // side reports the search's code back.
+                    // side reports the search's code back. After it has pulled
+                    // in, its code is checked against the central window.
                     LOCK: begin
                         case (phase)
                             WAIT: begin
                                 if (exchanged && exchanges != 2'd3)
                                     exchanges <= exchanges + 1'b1;
                                 if (exchanges >= 2'd2 && loop_fine == fine) begin
+                                    // A band kept from the first search brings its settled code.
                                     fine_from_loop <= 1'b1;
                                     integral_on    <= 1'b1;
                                     phase          <= SETTLE;
-                                    settle         <= LOCK_SETTLE;
+                                    settle         <= decided ? WINDOW_SETTLE : LOCK_SETTLE;
                                 end
                             end
                             SETTLE: begin
-                                if (settle == 0) begin
+                                if (settle == 0)
+                                    phase <= CHOOSE;
+                                else
+                                    settle <= settle - 1'b1;
+                            end
+                            CHOOSE: begin
+                                if (decided || centred) begin
+                                    decided <= 1'b1;
                                     measure <= 1'b1;
                                     phase   <= COUNT;
+                                end else if (!retry && can_move) begin
+                                    // Move one band toward the window and search once more.
+                                    retry          <= 1'b1;
+                                    first_band     <= band;
+                                    first_fine     <= loop_fine;
+                                    band           <= toward_faster ? band - 1'b1 : band + 1'b1;
+                                    fine_from_loop <= 1'b0;
+                                    integral_on    <= 1'b0;
+                                    step           <= FINE;
+                                    prescale       <= '0;
+                                    units          <= '0;
+                                    position       <= 3'd7;
+                                    result         <= '0;
+                                    trial          <= 8'd128;
+                                    fine           <= 8'd128;
+                                    have_fast      <= 1'b0;
+                                    have_slow      <= 1'b0;
+                                    phase          <= SETTLE;
+                                    settle         <= WINDOW_SETTLE;
                                 end else begin
-                                    settle <= settle - 1'b1;
+                                    // Never search a band again: keep the better of the two.
+                                    flags[WINDOW_MISS] <= 1'b1;
+                                    decided            <= 1'b1;
+                                    if (retry && first_miss < miss) begin
+                                        band           <= first_band;
+                                        fine           <= first_fine;
+                                        fine_from_loop <= 1'b0;
+                                        integral_on    <= 1'b0;
+                                        exchanges      <= '0;
+                                        phase          <= WAIT;
+                                    end else begin
+                                        measure <= 1'b1;
+                                        phase   <= COUNT;
+                                    end
                                 end
                             end
                             default: begin

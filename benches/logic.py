@@ -1,0 +1,254 @@
+import math
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+from athwart import parameters, plant, training
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CASES = Path("tests/cases")
+PAD_OFFSET_V = 0.012             # applied at the pads in every lane run, both signs
+BEYOND_RANGE_V = 0.080           # past the DAC's 48 mV
+CODE_TOLERANCE = 2               # codes from the even split; one decision's spread is about 1.4 codes
+LOCK_LIMIT_US = 200
+MIDWAY_STEP = 0.6                # band step as a share of the fine range, the bound of the band_step row
+MIDWAY_BANDS = (15, 16)
+TIMEOUTS = ("band_timeout", "fine_timeout", "lock_timeout", "offset_timeout")
+
+
+# JUDGEMENT
+# Each returns a list of misses, empty when the case passed.
+
+def _require(result, keys):
+    if not isinstance(result, dict):
+        raise ValueError(f"result {result!r} is not a record")
+    missing = [key for key in keys if key not in result]
+    if missing:
+        raise ValueError(f"result lacks {', '.join(missing)}")
+
+
+def judge_training(result, even):
+    """A training from reset that must end in tracking with clear flags and the codes at the even split."""
+    _require(result, ("step", "flags", "window_miss", "offset_code", "lock_time_us", "fine", "prbs_errors"))
+    misses = []
+    if result["step"] != "track":
+        misses.append(f"ended in {result['step']}")
+    raised = [name for name, value in result["flags"].items() if value]
+    if raised or result["window_miss"]:
+        misses.append(f"flags {', '.join(raised + ['window_miss'] * bool(result['window_miss']))}")
+    if abs(result["offset_code"] - even) > CODE_TOLERANCE:
+        misses.append(f"offset code {result['offset_code']} against {even} at the even split")
+    lock = result["lock_time_us"]
+    if lock is None or not lock <= LOCK_LIMIT_US:
+        misses.append(f"lock time {lock} us")
+    if not 0 < result["fine"] < 255:
+        misses.append(f"fine code {result['fine']} on a rail")
+    if result["prbs_errors"]:
+        misses.append(f"{result['prbs_errors']} PRBS errors in tracking")
+    return misses
+
+
+def judge_beyond_range(result):
+    """An offset the DAC cannot reach must end in the offset time-out with the code on the rail that leans toward it."""
+    _require(result, ("step", "flags", "offset_code"))
+    misses = []
+    if not result["flags"].get("offset_timeout"):
+        misses.append("no offset time-out")
+    others = [name for name, value in result["flags"].items() if value and name != "offset_timeout"]
+    if others:
+        misses.append(f"also {', '.join(others)}")
+    if result["offset_code"] != -32:
+        misses.append(f"offset code {result['offset_code']}, not -32")
+    if result["step"] != "track":
+        misses.append(f"ended in {result['step']}")
+    return misses
+
+
+def judge_dead_clock(result, dead_flag_needed):
+    """A word clock that stops or drops edges must end halted with a time-out flagged."""
+    _require(result, ("step", "flags"))
+    misses = []
+    if result["step"] != "halt":
+        misses.append(f"ended in {result['step']}")
+    if not any(result["flags"].get(name) for name in TIMEOUTS):
+        misses.append("no time-out flagged")
+    if dead_flag_needed and not result["flags"].get("dead_clock"):
+        misses.append("dead clock not flagged")
+    return misses
+
+
+def judge_idle(result):
+    """A repeating idle word in tracking must leave the offset code and its decision count alone."""
+    _require(result, ("before", "offset_code", "decisions", "flags", "step", "idle_rising", "idle_falling"))
+    before = result["before"]
+    misses = []
+    if before["step"] != "track":
+        misses.append(f"training ended in {before['step']}")
+    if result["offset_code"] != before["offset_code"]:
+        misses.append(f"offset code moved from {before['offset_code']} to {result['offset_code']}")
+    if result["decisions"] != before["decisions"]:
+        misses.append(f"decisions went from {before['decisions']} to {result['decisions']}")
+    if result["flags"]["offset_timeout"] or result["step"] != "track":
+        misses.append(f"ended in {result['step']} with offset time-out {result['flags']['offset_timeout']}")
+    seen = (result["idle_rising"], result["idle_falling"])
+    if min(seen) != 0 or max(seen) < 2048:
+        misses.append(f"the decimator saw {seen[0]} rising and {seen[1]} falling idle transitions")
+    return misses
+
+
+def fine_searches(history):
+    """Bands at which the fine search ran, in order, from the recorded history."""
+    bands = []
+    for _, step, band, _ in history:
+        if step == "fine" and (not bands or bands[-1] != band):
+            bands.append(band)
+    return bands
+
+
+def window_miss(fine, low=64, high=191):
+    return fine - high if fine > high else low - fine if fine < low else 0
+
+
+def judge_midway(result, lane):
+    """8 GHz midway between two bands whose step exceeds the window: one move, no return, the better kept."""
+    _require(result, ("history", "step", "flags", "window_miss", "band", "fine", "lock_time_us"))
+    misses = []
+    bands = fine_searches(result["history"])
+    if len(bands) != 2 or abs(bands[0] - bands[1]) != 1:
+        misses.append(f"fine searches at bands {bands}")
+    if result["step"] not in ("offset", "track"):
+        misses.append(f"ended in {result['step']}")
+    raised = [name for name, value in result["flags"].items() if value]
+    if raised:
+        misses.append(f"flags {', '.join(raised)}")
+    if not result.get("window_miss"):
+        misses.append("both bands missed the window, yet window_miss is clear")
+    if len(bands) == 2 and result["band"] in bands:
+        other = bands[0] if result["band"] == bands[1] else bands[1]
+        best = min(range(256), key=lambda code: abs(lane.ring_frequency(other, code) - plant.TARGET_HZ))
+        if window_miss(result["fine"]) > window_miss(best) + 2:
+            misses.append(f"kept band {result['band']} fine {result['fine']} over band {other} fine {best}")
+    else:
+        misses.append(f"ended at band {result['band']}, not one of {bands}")
+    lock = result["lock_time_us"]
+    if lock is None or not lock <= LOCK_LIMIT_US:
+        misses.append(f"lock time {lock} us")
+    return misses
+
+
+def judge_reset(result, even):
+    """A reset in training puts the codes back at once and training starts again."""
+    _require(result, ("during_reset", "interrupted"))
+    misses = []
+    expected = {"band": "10000", "fine": "10000000", "os": "000000", "locked": "0"}
+    wrong = {name: result["during_reset"].get(name) for name, value in expected.items()
+             if result["during_reset"].get(name) != value}
+    if wrong:
+        shown = ", ".join(f"{name} = {value}" for name, value in wrong.items())
+        misses.append(f"during reset {shown}")
+    if result["interrupted"] != "offset":
+        misses.append(f"the reset came in {result['interrupted']}, not in offset cancellation")
+    return misses + judge_training(result, even)
+
+
+# CASES
+
+def midway_lane(lane):
+    """The lane with its bands moved so that 8 GHz sits midway between two band centres, 0.6 of the fine range apart."""
+    ratio = sum(row[-1] / row[0] for row in lane.ring_hz) / len(lane.ring_hz)
+    points = lane.ring_fine_codes
+    table = []
+    for band in range(parameters.BANDS):
+        centre = plant.TARGET_HZ * ratio ** (-MIDWAY_STEP * (band - 0.5 * sum(MIDWAY_BANDS)))
+        low = centre / math.sqrt(ratio)
+        table.append([low * ratio ** (code / points[-1]) for code in points])
+    record = {field: getattr(lane, field) for field in lane.__dataclass_fields__}
+    record.update(ring_hz=table, source=f"{lane.source}; bands moved for the midway case")
+    return parameters.LaneParameters(**record)
+
+
+class Bench:
+    def __init__(self, folder):
+        self.folder = folder
+        self.failures = 0
+        self.lines = []
+
+    def record(self, name, misses, result):
+        status = "pass" if not misses else "MISS " + "; ".join(misses)
+        if misses:
+            self.failures += 1
+        codes = f"band {result.get('band')} fine {result.get('fine')} offset {result.get('offset_code')}"
+        lock = result.get("lock_time_us")
+        lock = f"lock {lock:.1f} us" if lock is not None else "no lock"
+        flags = [name for name, value in result.get("flags", {}).items() if value]
+        print(f"case {name}: {status}; {codes}; {lock}; decisions {result.get('decisions')}; "
+              f"flags {', '.join(flags) or 'none'}; {result.get('cpu_s', 0.0):.1f} CPU s", flush=True)
+
+    def run(self, name, lane, settings, testcase):
+        return training.simulate(lane, self.folder / name, settings, "benches.logic_cases", testcase)
+
+
+def main():
+    start = time.process_time()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    lanes = {corner: parameters.load(CASES / f"lane_{corner}.json") for corner in CORNERS}
+    typical = lanes["tt"]
+    bench = Bench(folder)
+    default = {"pad_offset_v": PAD_OFFSET_V, "seed": 1, "pattern": "prbs31"}
+
+    # RESET TEST
+    result = bench.run("reset", typical, default, "reset_outputs")
+    unknown = result["unknown_outputs"]
+    print(f"reset test: {unknown} unknown output bits over {result['samples']} samples "
+          f"{', '.join(result['unknown'][:8])}; {result['cpu_s']:.1f} CPU s", flush=True)
+
+    # TRAINING AT EVERY ESTIMATE
+    print(f"estimates: {typical.source}", flush=True)
+    for corner, lane in lanes.items():
+        for pad in (PAD_OFFSET_V, -PAD_OFFSET_V):
+            even = plant.even_code(lane, pad)
+            result = training.train(lane, pad, folder / f"training_{corner}_{round(pad * 1e3):+d}mV")
+            bench.record(f"training {corner} {pad * 1e3:+.0f} mV (even split at code {even})",
+                         judge_training(result, even), result)
+
+    # CALIBRATION THAT CANNOT SUCCEED
+    result = training.train(typical, BEYOND_RANGE_V, folder / "beyond_range")
+    bench.record(f"offset {BEYOND_RANGE_V * 1e3:.0f} mV beyond the DAC", judge_beyond_range(result), result)
+
+    # WORD CLOCK FAULTS
+    result = bench.run("stopped_clock", typical, default, "stopped_clock")
+    bench.record("word clock stopped in the band search", judge_dead_clock(result, True), result)
+    result = bench.run("dropping_divider", typical, default, "dropping_divider")
+    bench.record("divider dropping every other word clock", judge_dead_clock(result, False), result)
+
+    # REPEATING IDLE WORD
+    result = bench.run("idle_word", typical, default, "idle_word")
+    bench.record(f"idle word in tracking (code {result['before']['offset_code']} before, "
+                 f"{result['idle_rising']} rising and {result['idle_falling']} falling idle transitions)",
+                 judge_idle(result), result)
+
+    # 8 GHZ MIDWAY BETWEEN TWO BANDS
+    midway = midway_lane(typical)
+    result = bench.run("midway", midway, default, "search_only")
+    bench.record(f"8 GHz midway between bands {MIDWAY_BANDS} (fine searches at {fine_searches(result['history'])})",
+                 judge_midway(result, midway), result)
+
+    # RESET IN TRAINING
+    result = bench.run("reset_in_training", typical, default, "reset_in_training")
+    bench.record("reset in offset cancellation", judge_reset(result, plant.even_code(typical, PAD_OFFSET_V)), result)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"failures = {bench.failures}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError) as problem:
+        print(f"logic: {problem}", file=sys.stderr)
+        sys.exit(1)

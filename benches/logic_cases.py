@@ -1,0 +1,145 @@
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Timer
+from cocotb.types import LogicArray
+
+from athwart import plant, training
+from athwart.training import HALT, OFFSET, TRACK, Bench
+
+OUTPUTS = ("band", "fine", "os", "locked", "alarm")
+REGISTERS = 16
+STOP_US = 20                     # word clock stops during the band search
+SEARCH_LIMIT_US = 400
+IDLE_US = 80                     # about nine decision times of PRBS
+IDLE_BOUNDARY = 4                # the rising edge after the idle word's longest run
+RESET_AFTER_LOCK_US = 20
+
+
+async def unknown_outputs(bench, seen):
+    """Add every output bit that is x or z now to seen, registers read at every address."""
+    dut = bench.dut
+    for name in OUTPUTS:
+        text = str(getattr(dut, name).value)
+        seen.update((name, bit) for bit, digit in enumerate(reversed(text)) if training.unknown_bits(digit))
+    for address in range(REGISTERS):
+        dut.reg_address.value = address
+        await Timer(1, unit="ns")
+        text = str(dut.reg_read_data.value)
+        seen.update((f"register {address}", bit) for bit, digit in enumerate(reversed(text))
+                    if training.unknown_bits(digit))
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Outputs known through and after reset, with the word unknown and its clock stopped, then running."""
+    settings = training.case()
+    bench = Bench(dut, plant.Lane(settings["lane"], 0.0))
+    bench.running = False
+    dut.rst_n.value = 0
+    dut.clk_word.value = 0
+    dut.word.value = LogicArray("X" * plant.WORD_WIDTH)
+    dut.reg_address.value = 0
+    dut.reg_write.value = 0
+    dut.reg_write_data.value = 0
+    Clock(dut.clk_ref, training.REFERENCE_NS, unit="ns").start()
+    seen, samples = set(), 0
+    await Timer(5 * training.REFERENCE_NS, unit="ns")
+    await unknown_outputs(bench, seen)
+    samples += 1
+    dut.rst_n.value = 1
+    for _ in range(4):
+        await Timer(250, unit="ns")
+        await unknown_outputs(bench, seen)
+        samples += 1
+
+    # word clock running on unknown words
+    for _ in range(200):
+        dut.clk_word.value = 1
+        await Timer(4, unit="ns")
+        dut.clk_word.value = 0
+        await Timer(4, unit="ns")
+    await unknown_outputs(bench, seen)
+    samples += 1
+    training.finish({"unknown_outputs": len(seen), "unknown": sorted(f"{name}[{bit}]" for name, bit in seen),
+                     "samples": samples})
+
+
+@cocotb.test()
+async def stopped_clock(dut):
+    """The word clock stops during the band search."""
+    settings = training.case()
+    bench = Bench(dut, plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"]))
+    await bench.start()
+    await bench.wait_us(STOP_US)
+    bench.running = False
+    await bench.until_step((HALT, TRACK), SEARCH_LIMIT_US)
+    training.finish(await bench.result())
+
+
+@cocotb.test()
+async def dropping_divider(dut):
+    """A divider that drops every other edge from reset on."""
+    settings = training.case()
+    lane = plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"])
+    lane.dropping = True
+    bench = Bench(dut, lane)
+    await bench.start()
+    await bench.until_step((HALT, TRACK), SEARCH_LIMIT_US)
+    training.finish(await bench.result())
+
+
+@cocotb.test()
+async def idle_word(dut):
+    """Training on PRBS31, then a repeating idle word in tracking."""
+    settings = training.case()
+    lane = plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"])
+    bench = Bench(dut, lane)
+    await bench.start()
+    await bench.until_step((TRACK, HALT), training.TRAINING_LIMIT_US)
+    await bench.wait_us(training.TRACKING_US)
+    before = await bench.result()
+
+    lane.switch("idle", boundary=IDLE_BOUNDARY)
+    counts = dict(lane.edge_counts)
+    await bench.wait_us(IDLE_US)
+    after = await bench.result()
+    after["before"] = {key: before[key] for key in ("offset_code", "decisions", "flags", "step", "band", "fine")}
+    after["idle_rising"] = lane.edge_counts[1] - counts[1]
+    after["idle_falling"] = lane.edge_counts[-1] - counts[-1]
+    training.finish(after)
+
+
+@cocotb.test()
+async def search_only(dut):
+    """Reset to phase lock, for the band search cases."""
+    settings = training.case()
+    bench = Bench(dut, plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"]))
+    await bench.start()
+    await bench.until_step((OFFSET, TRACK, HALT), SEARCH_LIMIT_US)
+    training.finish(await bench.result())
+
+
+@cocotb.test()
+async def reset_in_training(dut):
+    """A reset 20 us into offset cancellation, then training again from the start."""
+    settings = training.case()
+    bench = Bench(dut, plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"]))
+    await bench.start()
+    await bench.until_step((OFFSET, TRACK, HALT), SEARCH_LIMIT_US)
+    await bench.wait_us(RESET_AFTER_LOCK_US)
+    interrupted = training.STEPS[bench.step()]
+
+    dut.rst_n.value = 0
+    await Timer(training.RESET_NS // 2, unit="ns")
+    during = {name: str(getattr(dut, name).value) for name in OUTPUTS}
+    await Timer(training.RESET_NS // 2, unit="ns")
+    dut.rst_n.value = 1
+    bench.reset_us = bench.now_us()
+    bench.lock_us = None
+
+    await bench.until_step((TRACK, HALT), training.TRAINING_LIMIT_US)
+    await bench.wait_us(training.TRACKING_US)
+    result = await bench.result()
+    result["interrupted"] = interrupted
+    result["during_reset"] = during
+    training.finish(result)

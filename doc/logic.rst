@@ -1,0 +1,243 @@
+Lane logic
+==========
+
+The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
+
+Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 6288 generic cells, of which 947 are flip-flops. The PRBS generator and checker take 2531 of them, most of it the 128-bit error count.
+
+Clocks and crossings
+--------------------
+
+``clk_word`` is the ring divided by 64, 80 to 210 MHz over bands and corners. ``deser18`` launches the word on its rising edge, so the whole word domain runs on the falling edge and takes the word half a period later. We time the logic at 4.5 ns.
+
+The domains meet in three places:
+
+- A free-running 12-bit Gray counter on the word clock, read through two flops by the frequency counter. Only one bit changes per word clock edge, so the bus needs a maximum delay of less than one word period (4.5 ns) in the flow.
+- A toggle handshake (``cdc_exchange``) that carries the sequencer's command (loop enables, fine code to load, gains, thresholds) to the word domain and the loops' status (fine code, decisions, settled, rail, errors) back. The command is held from the request until the acknowledge, so its bus is a multicycle path. An exchange takes a few word cycles; one that waits 255 ``clk_ref`` cycles flags a dead word clock.
+- The code outputs. ``fine`` switches from the sequencer to the integral path only once the word side reports the same code back, so the ring sees no glitch. ``os`` comes straight from the offset loop.
+
+Resets assert at once and release through two flops in each domain. With the word clock stopped the word domain stays in reset, which is harmless, because every time-out is counted on ``clk_ref``.
+
+Training
+--------
+
+The sequencer steps through reset, band search, fine frequency, phase lock, offset cancellation and tracking. Each step but the last has a time-out counted in windows of 1024 ``clk_ref`` cycles (8.19 us), and each sets its own sticky flag.
+
+- Band search. Five windows of a successive approximation over the 32 bands with the fine code at 128, a higher band being slower. The last trial found fast and the last found slow are the two neighbours around 8 GHz, and the one whose count is nearer the target is kept.
+- Fine frequency. Eight windows of a successive approximation of the fine code, a higher code being faster, with the same choice of the nearer neighbour.
+- Phase lock. The integral path takes the code and runs for 4 us. Its code must then lie inside the central window (64 to 191 by default). If it does not, the sequencer moves one band toward the window and runs the fine search once more. It never searches a band twice, and it keeps the better of the two, setting ``window_miss``. Windows then repeat until the count is within one of the target.
+- Offset cancellation. The offset loop runs until it has settled, hit a rail or used up its decisions.
+- Tracking. Both loops stay on, and the PRBS checker counts errors.
+
+A window that counts less than 512 or more than 2048 (a word clock below 62.5 or above 250 MHz) flags a dead word clock and is repeated, so a stopped ring or a divider that drops every other edge ends in the band search's time-out. A time-out in the first three steps halts the sequencer with the codes held. The offset time-out leaves a working lane, so tracking follows it.
+
+The fine search reads a count of exactly 1024 whenever the trial code lies within the proportional path's holding range (about 30 MHz on PRBS), because the detector then locks the ring. The search therefore ends up to about 12 codes above the code that the integral path settles at. This is why the window is checked on the integral path's code after it has pulled in, not on the search's result.
+
+Integral path
+-------------
+
+Each decimated triple votes late when its edge sample equals the bit after it and early when it equals the bit before it, and a triple without a transition does not vote. The net vote of the word, shifted left by the gain, is added to a 22-bit accumulator whose top 8 bits are the fine code. The default gain of 9 moves the fine code by one for 32 net votes, which pulls the search's 12 codes in within the 4 us before the window check.
+
+Offset loop
+-----------
+
+The loop counts transitions and the ones among their edge samples, rising and falling apart, each up to 2048. A decision is made once both directions have 2048. The lean of a direction is its ones less half its count.
+
+The first five decisions are a successive approximation from code 0 in steps of 16, 8, 4, 2 and 1 on the sign of the two leans together, since a phase error leans the two directions apart and cancels in their sum. After that the code moves by one only when both leans pass the threshold in the same direction. An excess of ones is a positive offset, so the code steps down then, because a higher code raises the latch input. Two decisions in a row without a step settle the loop.
+
+The integral path nulls the votes of the same decimated samples, which makes the two leans of one decision nearly equal. Their common spread is then about 16 ones, and the default threshold of 32 ones (1.6% of 2048) keeps a false step at the even split to about 2% per decision and side. On the estimates one code moves the share of ones by 0.56%, about 11 ones, so the loop settles within a code of the even split.
+
+Traffic that shows the decimator edges of one direction only, such as a repeating idle word, never completes a decision and leaves the code alone.
+
+The offset time-out is sized from the decision rate and the DAC's range. On PRBS a quarter of the triples (one a nanosecond) are rising transitions, so a decision takes 8.19 us. Walking the whole DAC in single steps after the successive approximation takes 5 + 63 + 2 = 70 decisions, so the loop gives up after 72 decisions. The sequencer's own time-out of 144 windows (1.18 ms) is twice that at the PRBS rate, to cover traffic with half the transitions. A step past -32 or 31 flags the rail at once.
+
+PRBS
+----
+
+The generator produces PRBS7 or PRBS31 words (x^7 + x^6 + 1, x^31 + x^28 + 1) for the checker's loopback and runs only in loopback. The checker tests every bit against two earlier bits of the received stream, so it synchronises by itself and one wrong bit counts up to three times. Its input is held at zero while it is off, and it skips the first two words after it starts. The error count saturates at 65535.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 66
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ``clk_ref``
+     - in
+     - 1
+     - 125 MHz reference, clocks the sequencer, registers and time-outs
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``clk_word``
+     - in
+     - 1
+     - ring divided by 64 from ``deser_top``
+   * - ``word``
+     - in
+     - 152
+     - bits 0 to 127 the data, bit 0 the earliest; bits 128 + k, 136 + k and 144 + k the bit before, the edge and the bit after of triple k
+   * - ``band``
+     - out
+     - 5
+     - ring band, a higher band slower
+   * - ``fine``
+     - out
+     - 8
+     - fine DAC code, a higher code faster
+   * - ``os``
+     - out
+     - 6
+     - offset DAC code, two's complement, a higher code raises the latch input
+   * - ``locked``
+     - out
+     - 1
+     - tracking
+   * - ``alarm``
+     - out
+     - 1
+     - a time-out or a dead word clock is flagged
+   * - ``reg_address``
+     - in
+     - 4
+     - register address
+   * - ``reg_write``
+     - in
+     - 1
+     - write strobe, one ``clk_ref`` cycle
+   * - ``reg_write_data``
+     - in
+     - 16
+     - write data
+   * - ``reg_read_data``
+     - out
+     - 16
+     - read data of the addressed register, combinational
+
+Registers
+---------
+
+Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one. Control bits 0 and 1 clear themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 8 44 20
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0
+     - ``CONTROL``
+     - rw
+     - [0] restart training, [1] clear flags, [2] PRBS31 (else PRBS7), [3] loopback, [4] band override, [5] fine override, [6] offset override, [7] offset loop in tracking
+     - PRBS31, offset loop in tracking
+   * - 1
+     - ``OVERRIDE``
+     - rw
+     - [4:0] band, [15:8] fine
+     - 16, 128
+   * - 2
+     - ``OFFSET_OVERRIDE``
+     - rw
+     - [5:0] offset code
+     - 0
+   * - 3
+     - ``TARGET``
+     - rw
+     - [11:0] count of an 8 GHz ring, [15:12] counts off target at phase lock
+     - 1024, 1
+   * - 4
+     - ``WINDOW``
+     - rw
+     - [7:0] lowest and [15:8] highest fine code of the central window
+     - 64, 191
+   * - 5
+     - ``GAINS``
+     - rw
+     - [3:0] integral gain, [15:8] offset threshold in ones
+     - 9, 32
+   * - 6
+     - ``SEARCH_TIMEOUTS``
+     - rw
+     - [7:0] band search, [15:8] each fine search
+     - 8, 12
+   * - 7
+     - ``LOOP_TIMEOUTS``
+     - rw
+     - [7:0] phase lock, [15:8] offset cancellation
+     - 8, 144
+   * - 8
+     - ``DECISIONS``
+     - rw
+     - [7:0] offset decisions before the loop gives up
+     - 72
+   * - 9
+     - ``COUNT_LIMITS``
+     - rw
+     - [7:0] least plausible count in eights, [15:8] largest in sixteens (0 for none)
+     - 64 (512), 128 (2048)
+   * - 10
+     - ``STATUS``
+     - ro
+     - [2:0] step (0 reset, 1 band, 2 fine, 3 lock, 4 offset, 5 track, 6 halt), [3] dead word clock, [4] band, [5] fine, [6] lock and [7] offset time-out, [8] window miss, [9] offset rail
+     - 0
+   * - 11
+     - ``CODES``
+     - ro
+     - [4:0] band, [15:8] fine, as driven
+     - 16, 128
+   * - 12
+     - ``OFFSET``
+     - ro
+     - [5:0] offset code as driven, [15:8] decisions
+     - 0
+   * - 13
+     - ``COUNT``
+     - ro
+     - [11:0] count of the last window
+     - 0
+   * - 14
+     - ``ERRORS``
+     - ro
+     - [15:0] PRBS error count in tracking
+     - 0
+
+The default window of 64 to 191 is a placeholder. It must be set from the ring's drift at held codes over temperature and supply once ``osc`` measures it.
+
+Verification
+------------
+
+The ``logic`` bench (``python3 -m benches.logic``) runs the RTL in Icarus under cocotb, with the behavioural lane of ``athwart/plant.py`` closing the loops. The lane takes everything from a ``LaneParameters`` file: the ring table and its supply pushing under the die ripple, the proportional step after the detector's latency, the crossings of the latch input for each bit pattern shifted by the offset over their slope, and random jitter from a seeded generator. Far from lock (more than 1.5 proportional steps off) it skips the per-bit loop. It prints ``unknown_outputs`` from the reset test and ``failures`` over these cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Passes when
+   * - Reset test
+     - no output bit and no register bit is x or z during and after reset, with the word unknown and its clock stopped, then running
+   * - Training at each corner's estimate, +12 and -12 mV at the pads
+     - tracking with no flag, offset code within 2 of the code at which the lane's edge samples split evenly, lock within 200 us, no PRBS error
+   * - 80 mV at the pads
+     - offset time-out and no other flag, code at -32, tracking
+   * - Word clock stopped in the band search
+     - halted with the dead clock and a time-out flagged
+   * - Divider dropping every other edge
+     - halted with a time-out flagged
+   * - Repeating idle word in tracking
+     - offset code and decision count unchanged over 80 us while the decimator sees one direction only
+   * - 8 GHz midway between two bands 0.6 of the fine range apart
+     - fine searches at two adjacent bands only, the better kept, ``window_miss`` set, phase lock within 200 us
+   * - Reset in offset cancellation
+     - codes back at reset values during reset, then a full training as above
+
+The planted fault ``tests/faults/offset_lean_sign.patch`` reverses the offset loop's lean and must fail this bench.

@@ -1,0 +1,185 @@
+import math
+
+import numpy as np
+import pytest
+
+from athwart import parameters, plant
+
+SLOPE = 0.5                      # V/UI at the pads
+
+
+def example(**changes):
+    crossing = [math.nan] * 8
+    slope = [math.nan] * 8
+    for pattern in range(8):
+        if ((pattern >> 1) ^ pattern) & 1:
+            crossing[pattern] = 0.05 if (pattern >> 2) & 1 == (pattern >> 1) & 1 else -0.05
+            slope[pattern] = SLOPE
+    values = dict(
+        corner="tt", source="hand example", ring_fine_codes=[0, 255],
+        ring_hz=[[7.8e9 - 0.1e9 * (band - 16), 8.2e9 - 0.1e9 * (band - 16)] for band in range(32)],
+        proportional_late_hz=60e6, proportional_early_hz=-60e6, kvcc_hz_per_v=0.0, die_ripple_vpp=0.0,
+        ripple_hz=200e6, dac_v=[1.5e-3 * code for code in range(-32, 32)], front_gain=2.3, data_offset_v=0.0,
+        edge_offset_v=0.0, crossing_bits=3, crossing_after=0, crossing_ui=crossing, slope_v_per_ui=slope,
+        random_jitter_ui=0.01, jitter_source="assumed", detector_offset_ui=0.0, detector_latency_ui=4.0,
+        quadrature_error_ui=0.0)
+    values.update(changes)
+    return parameters.LaneParameters(**values)
+
+
+def fine_for(lane, band, frequency):
+    """Fine code (a float is fine for the table) that puts the ring at frequency, by the linear table."""
+    low, high = lane.ring_hz[band]
+    return (frequency - low) / (high - low) * 255
+
+
+def lane_at(frequency, **changes):
+    """A lane whose band 16 reaches frequency at an integer fine code."""
+    lane = example(**changes)
+    code = round(fine_for(lane, 16, frequency))
+    shift = frequency - lane.ring_frequency(16, code)
+    lane.ring_hz = [[value + shift for value in row] for row in lane.ring_hz]
+    return parameters.check(lane), code
+
+
+def run(lane, band, fine, code=0, words=400, settle=100, **options):
+    model = plant.Lane(lane, options.pop("pad_offset_v", 0.0), **options)
+    periods, triples = [], []
+    for index in range(settle + words):
+        if index == settle:
+            model.bit_errors = 0
+        word, period = model.word(band, fine, code)
+        if index >= settle:
+            periods.append(period)
+            triples += plant.unpack(word)[1]
+    return model, np.array(periods), triples
+
+
+# RING AND WORD CLOCK
+
+def test_word_period_is_64_ring_periods_away_from_lock():
+    lane = example()
+    model, periods, _ = run(lane, 0, 0, words=3, settle=0)
+    assert periods == pytest.approx(64 / lane.ring_frequency(0, 0), rel=1e-12)
+    assert model.locked_words == 0
+
+
+@pytest.mark.parametrize("error_share, late_share", [(-0.4, 0.9), (0.4, 0.1)])
+def test_proportional_path_holds_a_ring_off_by_part_of_its_step(error_share, late_share):
+    lane, fine = lane_at(plant.TARGET_HZ + error_share * 60e6)
+    _, periods, triples = run(lane, 16, fine, words=1500)
+    assert periods.mean() == pytest.approx(8e-9, rel=2e-4)
+    votes = [edge == right for left, edge, right in triples if left != right]
+    assert np.mean(votes) == pytest.approx(late_share, abs=0.05)
+
+
+def test_ring_off_by_twice_its_step_slips():
+    lane, fine = lane_at(plant.TARGET_HZ - 120e6)
+    model, periods, _ = run(lane, 16, fine, words=300)
+    assert periods.mean() == pytest.approx(64 / (plant.TARGET_HZ - 120e6), rel=1e-9)
+    assert model.locked_words == 0
+
+
+def test_supply_ripple_moves_the_ring_by_kvcc():
+    lane = example(kvcc_hz_per_v=-250e6, die_ripple_vpp=0.04, ripple_hz=1.0)
+    model = plant.Lane(lane, 0.0)
+    model.time = 0.25
+    assert model.ring_hz(0, 0, model.time) == pytest.approx(lane.ring_frequency(0, 0) - 250e6 * 0.02)
+
+
+# CROSSINGS AND OFFSET
+
+def test_offset_moves_rising_crossings_earlier_and_falling_ones_later():
+    lane = example()
+    bits = np.array([0, 0, 1, 1, 0, 0], dtype=np.uint8)
+    times = plant.crossings(lane, bits, 2, 3, 0.01)
+    rising, falling = times[0], times[2]
+    assert rising == pytest.approx(0.05 - 0.01 / SLOPE)
+    assert falling == pytest.approx(0.05 + 0.01 / SLOPE)
+    assert math.isnan(times[1])
+
+
+def test_positive_offset_gives_more_ones_at_both_directions():
+    lane = example()
+    rising, falling = plant.edge_shares(lane, 0.02)
+    assert rising > 0.55 and falling > 0.55
+    rising, falling = plant.edge_shares(lane, -0.02)
+    assert rising < 0.45 and falling < 0.45
+
+
+@pytest.mark.parametrize("steps", [3, -5])
+def test_even_code_cancels_the_pad_offset(steps):
+    lane = example()
+    assert plant.even_code(lane, 1.5e-3 * steps) == -steps
+
+
+def test_even_code_follows_a_reversed_dac():
+    lane = example(dac_v=[-1.5e-3 * code for code in range(-32, 32)])
+    assert plant.even_code(lane, 4.5e-3) == 3
+
+
+def test_data_bits_fail_when_sampled_outside_their_crossings():
+    lane, fine = lane_at(plant.TARGET_HZ)
+    good, _, _ = run(lane, 16, fine, words=300)
+    assert good.bit_errors == 0
+    late = lane_at(plant.TARGET_HZ, quadrature_error_ui=-0.45)[0]
+    bad, _, _ = run(late, 16, fine, words=300)
+    assert bad.bit_errors > 1000
+
+
+def test_locked_edge_samples_split_evenly_at_zero_offset():
+    lane, fine = lane_at(plant.TARGET_HZ)
+    model, _, _ = run(lane, 16, fine, words=1500)
+    rising = model.edge_ones[1] / model.edge_counts[1]
+    falling = model.edge_ones[-1] / model.edge_counts[-1]
+    assert (rising + falling) / 2 == pytest.approx(0.5, abs=0.03)
+
+
+# TRAFFIC
+
+def test_idle_word_shows_the_decimator_one_edge():
+    lane, fine = lane_at(plant.TARGET_HZ)
+    model = plant.Lane(lane, 0.0)
+    for _ in range(200):
+        model.word(16, fine, 0)
+    model.switch("idle", boundary=4)
+    triples = []
+    for _ in range(100):
+        triples += plant.unpack(model.word(16, fine, 0)[0])[1]
+    even = [triple for number, triple in enumerate(triples[16:]) if number % 2 == 0]
+    odd = [triple for number, triple in enumerate(triples[16:]) if number % 2 == 1]
+    assert all(left == 0 and right == 1 for left, _, right in even)
+    assert all(left == right for left, _, right in odd)
+
+
+def test_prbs_traffic_continues_across_blocks():
+    traffic = plant.Traffic("prbs31", seed=3)
+    whole = traffic.bits(0, 20000)
+    again = plant.Traffic("prbs31", seed=3)
+    pieces = np.concatenate([again.bits(start, start + 1000) for start in range(0, 20000, 1000)])
+    assert np.array_equal(whole, pieces)
+    assert np.array_equal(whole[31:], whole[:-31] ^ whole[3:-28])
+
+
+def test_unpack_places_data_and_triples():
+    word = 1 | (1 << 127) | (1 << 128) | (1 << 143) | (1 << 151)
+    data, triples = plant.unpack(word)
+    assert data[0] == 1 and data[127] == 1 and sum(data) == 2
+    assert triples[0] == (1, 0, 0) and triples[7] == (0, 1, 1)
+
+
+# BAD INPUT
+
+def test_bad_inputs_fail():
+    with pytest.raises(ValueError):
+        plant.Lane({"corner": "tt"}, 0.0)
+    with pytest.raises(ValueError):
+        plant.Lane(example(), math.nan)
+    with pytest.raises(ValueError):
+        plant.Traffic("prbs15")
+    with pytest.raises(ValueError):
+        plant.unpack(1 << 152)
+    lane = example()
+    lane.front_gain = "2.3"
+    with pytest.raises(ValueError):
+        plant.Lane(lane, 0.0)

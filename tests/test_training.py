@@ -1,0 +1,147 @@
+import pytest
+
+from athwart import training
+from benches import logic
+from tests.test_plant import example
+
+GOOD = {"step": "track", "flags": {name: False for name in training.FLAGS}, "window_miss": False,
+        "offset_code": -8, "lock_time_us": 118.8, "fine": 122, "prbs_errors": 0}
+
+
+# REGISTER FIELDS
+
+def test_status_decodes_step_and_flags():
+    step, flags, miss, rail = training.decode_status(0b10_1001_0101)
+    assert step == "track"
+    assert flags == {"dead_clock": False, "band_timeout": True, "fine_timeout": False, "lock_timeout": False,
+                     "offset_timeout": True}
+    assert not miss and rail
+    step, flags, miss, rail = training.decode_status(0b01_0000_1110)
+    assert step == "halt" and flags["dead_clock"] and miss and not rail
+
+
+@pytest.mark.parametrize("value", [7, -1, 1 << 16])
+def test_garbled_status_fails(value):
+    with pytest.raises(ValueError):
+        training.decode_status(value)
+
+
+def test_offset_code_is_twos_complement():
+    assert [training.signed6(value) for value in (0, 31, 32, 63)] == [0, 31, -32, -1]
+    with pytest.raises(ValueError):
+        training.signed6(64)
+
+
+def test_unknown_bits_are_counted():
+    assert training.unknown_bits("0101") == 0
+    assert training.unknown_bits("0x1Z") == 2
+    for text in ("", "0121", None):
+        with pytest.raises(ValueError):
+            training.unknown_bits(text)
+
+
+# JUDGEMENT OF THE CASES
+
+def test_good_training_passes():
+    assert logic.judge_training(GOOD, -8) == []
+    assert logic.judge_training(GOOD, -6) == []
+
+
+@pytest.mark.parametrize("change", [
+    {"step": "offset"},
+    {"flags": {**GOOD["flags"], "lock_timeout": True}},
+    {"window_miss": True},
+    {"offset_code": -11},
+    {"offset_code": -5},
+    {"lock_time_us": None},
+    {"lock_time_us": 230.0},
+    {"fine": 255},
+    {"prbs_errors": 3},
+])
+def test_bad_training_misses(change):
+    assert logic.judge_training({**GOOD, **change}, -8)
+
+
+def test_training_without_its_fields_fails():
+    with pytest.raises(ValueError):
+        logic.judge_training({"step": "track"}, 0)
+    with pytest.raises(ValueError):
+        logic.judge_training(None, 0)
+
+
+def test_offset_beyond_range_needs_the_time_out_on_the_low_rail():
+    flagged = {**GOOD, "flags": {**GOOD["flags"], "offset_timeout": True}, "offset_code": -32}
+    assert logic.judge_beyond_range(flagged) == []
+    assert logic.judge_beyond_range({**flagged, "offset_code": 31})
+    assert logic.judge_beyond_range(GOOD)
+
+
+def test_dead_clock_needs_a_time_out_and_halt():
+    halted = {"step": "halt", "flags": {**GOOD["flags"], "dead_clock": True, "band_timeout": True}}
+    assert logic.judge_dead_clock(halted, True) == []
+    assert logic.judge_dead_clock({**halted, "flags": {**GOOD["flags"], "dead_clock": True}}, True)
+    assert logic.judge_dead_clock({**halted, "flags": {**GOOD["flags"], "lock_timeout": True}}, True)
+    assert logic.judge_dead_clock({**halted, "flags": {**GOOD["flags"], "lock_timeout": True}}, False) == []
+    assert logic.judge_dead_clock({**halted, "step": "track"}, True)
+
+
+def test_idle_word_must_leave_the_code():
+    before = {"offset_code": -8, "decisions": 7, "flags": GOOD["flags"], "step": "track"}
+    held = {**GOOD, "before": before, "decisions": 7, "idle_rising": 30000, "idle_falling": 0}
+    assert logic.judge_idle(held) == []
+    assert logic.judge_idle({**held, "idle_rising": 0, "idle_falling": 30000}) == []
+    assert logic.judge_idle({**held, "offset_code": -9})
+    assert logic.judge_idle({**held, "decisions": 8})
+    assert logic.judge_idle({**held, "idle_falling": 40})
+
+
+def test_fine_searches_read_from_the_history():
+    history = [[0.1, "band", 16, 128], [41.8, "fine", 15, 128], [41.9, "fine", 16, 128], [108.5, "lock", 16, 200]]
+    assert logic.fine_searches(history) == [15, 16]
+    assert logic.fine_searches(history[:2] + [[50.0, "fine", 14, 128]]) == [15, 14]
+
+
+def test_midway_keeps_the_better_band_in_either_order():
+    lane = example()
+    bands = [14, 15]
+    best = {band: min(range(256), key=lambda code: abs(lane.ring_frequency(band, code) - 8e9)) for band in bands}
+    better = min(bands, key=lambda band: logic.window_miss(best[band]))
+    worse = max(bands, key=lambda band: logic.window_miss(best[band]))
+    assert logic.window_miss(best[better]) < logic.window_miss(best[worse])
+    for order in (bands, bands[::-1]):
+        history = [[0.0, "fine", order[0], 128], [60.0, "fine", order[1], 128], [120.0, "lock", 0, 0]]
+        result = {"history": history, "step": "offset", "flags": GOOD["flags"], "window_miss": True,
+                  "lock_time_us": 185.0}
+        assert logic.judge_midway({**result, "band": better, "fine": best[better]}, lane) == []
+        assert logic.judge_midway({**result, "band": worse, "fine": best[worse]}, lane)
+    back = history + [[150.0, "fine", order[0], 128]]
+    assert logic.judge_midway({**result, "history": back, "band": better, "fine": best[better]}, lane)
+
+
+def test_midway_lane_puts_8_ghz_between_two_bands():
+    lane = logic.midway_lane(example())
+    low, high = logic.MIDWAY_BANDS
+    assert lane.ring_frequency(low, 128) > 8e9 > lane.ring_frequency(high, 128)
+    steps = lane.ring_frequency(low, 128) / lane.ring_frequency(high, 128)
+    span = lane.ring_hz[low][-1] / lane.ring_hz[low][0]
+    assert steps == pytest.approx(span ** logic.MIDWAY_STEP, rel=1e-6)
+
+
+# RUNNER INPUTS
+
+def test_training_refuses_bad_inputs(tmp_path):
+    with pytest.raises(ValueError):
+        training.train({"corner": "tt"}, 0.012, tmp_path)
+    with pytest.raises(ValueError):
+        training.train(example(), 0.012, tmp_path, pattern="prbs15")
+    with pytest.raises(ValueError):
+        training.train(example(), float("nan"), tmp_path)
+
+
+def test_case_without_its_file_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv(training.CASE_VARIABLE, raising=False)
+    with pytest.raises(RuntimeError):
+        training.case()
+    monkeypatch.setenv(training.CASE_VARIABLE, str(tmp_path / "none.json"))
+    with pytest.raises(RuntimeError):
+        training.case()
