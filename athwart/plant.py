@@ -37,7 +37,7 @@ class Traffic:
         self.seed = int(seed)
         if pattern in ("prbs31", "prbs7"):
             self.order = 31 if pattern == "prbs31" else 7
-            self.state = 1 + (self.seed * 0x2545F491) % ((1 << self.order) - 1)
+            self.state = 1 + (self.seed * 0x2545F491) % ((1 << self.order) - 1)   # nonzero, spread over seeds
             self.buffer = np.zeros(0, dtype=np.uint8)
             self.buffer_start = self.start
         elif pattern == "sparse":

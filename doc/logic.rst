@@ -3,7 +3,7 @@ Lane logic
 
 The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
 
-Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 6288 generic cells, of which 947 are flip-flops. The PRBS generator and checker take 2531 of them, most of it the 128-bit error count.
+Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 6447 generic cells, of which 950 are flip-flops. The PRBS generator and checker take 2635 of them, most of it the 128-bit error count.
 
 Clocks and crossings
 --------------------
@@ -241,3 +241,43 @@ The ``logic`` bench (``python3 -m benches.logic``) runs the RTL in Icarus under 
      - codes back at reset values during reset, then a full training as above
 
 The planted fault ``tests/faults/offset_lean_sign.patch`` reverses the offset loop's lean and must fail this bench.
+
+Results
+-------
+
+From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the first lane estimates in ``tests/cases`` (behavioural lane, not transistors). The bench took 388 CPU s on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Case
+     - Codes (band, fine, offset)
+     - Lock
+     - Offset decisions
+   * - tt, +12 and -12 mV
+     - 13, 123, -8 and 13, 123, 8
+     - 120.8 us
+     - 9 and 8
+   * - ss_hot, +12 and -12 mV
+     - 3, 97, -9 and 3, 97, 9
+     - 120.8 us
+     - 7 and 7
+   * - ss_cold, +12 and -12 mV
+     - 6, 121, -7 and 6, 122, 9
+     - 120.8 us
+     - 7 and 7
+   * - ff_cold, +12 and -12 mV
+     - 23, 97, -7 and 23, 97, 8
+     - 120.8 us
+     - 7 and 8
+   * - 80 mV at the pads
+     - 13, 123, -32, offset time-out
+     - 120.8 us
+     - 7
+   * - 8 GHz midway between bands 15 and 16
+     - 16, 203, window miss
+     - 192.0 us
+     - none run
+
+The even split lies at code -8 for +12 mV and at 8 for -12 mV at every estimate. The successive approximation ends on odd codes, so the loop often stays one code away from it. The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged, the idle word left the code at -8 over 40004 rising and no falling decimated transitions, and the reset in offset cancellation was followed by a full training to code -9.

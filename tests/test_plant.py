@@ -161,6 +161,12 @@ def test_prbs_traffic_continues_across_blocks():
     assert np.array_equal(whole[31:], whole[:-31] ^ whole[3:-28])
 
 
+def test_sparse_traffic_holds_each_bit_four_ui():
+    bits = plant.Traffic("sparse").bits(0, 4 * 127)
+    assert np.array_equal(bits, np.repeat(bits[::4], 4))
+    assert 0 < np.count_nonzero(np.diff(bits)) <= len(bits) // 4
+
+
 def test_unpack_places_data_and_triples():
     word = 1 | (1 << 127) | (1 << 128) | (1 << 143) | (1 << 151)
     data, triples = plant.unpack(word)
