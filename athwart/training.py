@@ -22,13 +22,10 @@ RESET_NS = 100
 
 # SEQUENCER STEPS
 STEPS = ("reset", "band", "fine", "lock", "offset", "track", "halt")
-LOCK, OFFSET, TRACK, HALT = 3, 4, 5, 6
+OFFSET, TRACK, HALT = 4, 5, 6
 
-# REGISTERS
-CONTROL, OVERRIDE, OFFSET_OVERRIDE, TARGET, WINDOW, GAINS = 0, 1, 2, 3, 4, 5
-SEARCH_TIMEOUTS, LOOP_TIMEOUTS, DECISIONS, COUNT_LIMITS = 6, 7, 8, 9
+# REGISTERS READ AT THE END
 STATUS, CODES, OFFSET_CODE, COUNT, ERRORS = 10, 11, 12, 13, 14
-CONTROL_DEFAULT = 0b1000_0100    # PRBS31, offset tracking on
 FLAGS = ("dead_clock", "band_timeout", "fine_timeout", "lock_timeout", "offset_timeout")
 
 # RUN LENGTHS

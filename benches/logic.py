@@ -179,12 +179,15 @@ class Bench:
         status = "pass" if not misses else "MISS " + "; ".join(misses)
         if misses:
             self.failures += 1
-        codes = f"band {result.get('band')} fine {result.get('fine')} offset {result.get('offset_code')}"
-        lock = result.get("lock_time_us")
-        lock = f"lock {lock:.1f} us" if lock is not None else "no lock"
-        flags = [name for name, value in result.get("flags", {}).items() if value]
-        print(f"case {name}: {status}; {codes}; {lock}; decisions {result.get('decisions')}; "
-              f"flags {', '.join(flags) or 'none'}; {result.get('cpu_s', 0.0):.1f} CPU s", flush=True)
+        details = [status]
+        if "band" in result:
+            lock = result["lock_time_us"]
+            flags = [flag for flag, value in result["flags"].items() if value]
+            details += [f"band {result['band']} fine {result['fine']} offset {result['offset_code']}",
+                        f"lock {lock:.1f} us" if lock is not None else "no lock",
+                        f"decisions {result['decisions']}", f"flags {', '.join(flags) or 'none'}",
+                        f"{result['cpu_s']:.1f} CPU s"]
+        print(f"case {name}: {'; '.join(details)}", flush=True)
 
     def run(self, name, lane, settings, testcase):
         return training.simulate(lane, self.folder / name, settings, "benches.logic_cases", testcase)
@@ -204,6 +207,10 @@ def main():
     unknown = result["unknown_outputs"]
     print(f"reset test: {unknown} unknown output bits over {result['samples']} samples "
           f"{', '.join(result['unknown'][:8])}; {result['cpu_s']:.1f} CPU s", flush=True)
+    bench.record("register write and read-back", result["read_back"], {})
+    errors = result["loopback_errors"]
+    bench.record(f"PRBS31 and PRBS7 generator into the checker ({errors['31']} and {errors['7']} errors)",
+                 [f"{count} errors in PRBS{order} loopback" for order, count in errors.items() if count], {})
 
     # TRAINING AT EVERY ESTIMATE
     print(f"estimates: {typical.source}", flush=True)

@@ -13,6 +13,13 @@ SEARCH_LIMIT_US = 400
 IDLE_US = 80                     # about nine decision times of PRBS
 IDLE_BOUNDARY = 4                # the rising edge after the idle word's longest run
 RESET_AFTER_LOCK_US = 20
+LOOPBACK_WORDS = 64
+
+# REGISTER VALUES
+# The settings read their reset values, then values unlike them, then the reset values again.
+DEFAULTS = {0: 0x0084, 1: 0x8010, 2: 0x0000, 3: 0x1400, 4: 0xBF40, 5: 0x2009, 6: 0x0C08, 7: 0x9008, 8: 0x0048,
+            9: 0x8040}
+WRITTEN = {1: 0x7F15, 2: 0x002A, 3: 0x2400, 4: 0xC040, 5: 0x1807, 6: 0x0A06, 7: 0x6006, 8: 0x0030, 9: 0x6030}
 
 
 async def unknown_outputs(bench, seen):
@@ -27,6 +34,14 @@ async def unknown_outputs(bench, seen):
         text = str(dut.reg_read_data.value)
         seen.update((f"register {address}", bit) for bit, digit in enumerate(reversed(text))
                     if training.unknown_bits(digit))
+
+
+async def word_clocks(dut, count):
+    for _ in range(count):
+        dut.clk_word.value = 1
+        await Timer(4, unit="ns")
+        dut.clk_word.value = 0
+        await Timer(4, unit="ns")
 
 
 @cocotb.test()
@@ -53,15 +68,33 @@ async def reset_outputs(dut):
         samples += 1
 
     # word clock running on unknown words
-    for _ in range(200):
-        dut.clk_word.value = 1
-        await Timer(4, unit="ns")
-        dut.clk_word.value = 0
-        await Timer(4, unit="ns")
+    await word_clocks(dut, 200)
     await unknown_outputs(bench, seen)
     samples += 1
+
+    # register read-back
+    wrong = []
+    for number, values in enumerate((DEFAULTS, WRITTEN, {address: DEFAULTS[address] for address in WRITTEN})):
+        if number:
+            for address, value in values.items():
+                await bench.write(address, value)
+        for address, value in values.items():
+            try:
+                read = f"{await bench.read(address):#06x}"
+            except ValueError:
+                read = str(dut.reg_read_data.value)
+            if read != f"{value:#06x}":
+                wrong.append(f"register {address} reads {read}, not {value:#06x}")
+    # generator into checker
+    loopback = {}
+    for order, control in ((31, 0x8C), (7, 0x88)):
+        await bench.write(0, control)
+        await word_clocks(dut, LOOPBACK_WORDS)
+        loopback[order] = await bench.read(training.ERRORS)
+        await bench.write(0, DEFAULTS[0])
+        await word_clocks(dut, 8)
     training.finish({"unknown_outputs": len(seen), "unknown": sorted(f"{name}[{bit}]" for name, bit in seen),
-                     "samples": samples})
+                     "samples": samples, "read_back": wrong, "loopback_errors": loopback})
 
 
 @cocotb.test()

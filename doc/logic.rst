@@ -3,7 +3,7 @@ Lane logic
 
 The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
 
-Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 6447 generic cells, of which 950 are flip-flops. The PRBS generator and checker take 2635 of them, most of it the 128-bit error count.
+Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 6503 generic cells, of which 950 are flip-flops. The PRBS generator and checker take 2635 of them, most of it the 128-bit error count.
 
 Clocks and crossings
 --------------------
@@ -54,7 +54,7 @@ The offset time-out is sized from the decision rate and the DAC's range. On PRBS
 PRBS
 ----
 
-The generator produces PRBS7 or PRBS31 words (x^7 + x^6 + 1, x^31 + x^28 + 1) for the checker's loopback and runs only in loopback. The checker tests every bit against two earlier bits of the received stream, so it synchronises by itself and one wrong bit counts up to three times. Its input is held at zero while it is off, and it skips the first two words after it starts. The error count saturates at 65535.
+The generator produces PRBS7 or PRBS31 words (x^7 + x^6 + 1, x^31 + x^28 + 1) for the checker's loopback and runs only in loopback. The checker counts in tracking and, as a self-test, whenever loopback is set. It tests every bit against two earlier bits of the received stream, so it synchronises by itself and one wrong bit counts up to three times. Its input is held at zero while it is off, and it skips the first two words after it starts. The error count saturates at 65535.
 
 Ports
 -----
@@ -225,6 +225,10 @@ The ``logic`` bench (``python3 -m benches.logic``) runs the RTL in Icarus under 
      - Passes when
    * - Reset test
      - no output bit and no register bit is x or z during and after reset, with the word unknown and its clock stopped, then running
+   * - Register write and read-back
+     - every setting reads its reset value, then a written value unlike it, then its reset value again
+   * - PRBS31 and PRBS7 in loopback
+     - no error counted over 64 words of each
    * - Training at each corner's estimate, +12 and -12 mV at the pads
      - tracking with no flag, offset code within 2 of the code at which the lane's edge samples split evenly, lock within 200 us, no PRBS error
    * - 80 mV at the pads

@@ -183,7 +183,7 @@ module lane_logic (
 
     prbs pattern_check (
         .clock(word_clock), .reset_n(word_reset_n), .data(captured[127:0]), .order31(word_order31),
-        .loopback(word_loopback), .check(word_checking), .pattern(), .errors(errors)
+        .loopback(word_loopback), .check(word_checking || word_loopback), .errors(errors)
     );
 
     // CODES

@@ -6,7 +6,6 @@ module prbs (
     input  logic         order31,     // low for PRBS7
     input  logic         loopback,    // check the generator's own word
     input  logic         check,       // low clears the error count
-    output logic [127:0] pattern,
     output logic [15:0]  errors
 );
 
@@ -16,6 +15,8 @@ module prbs (
     // sits at n + 31.
 
     // GENERATOR
+    logic [127:0] pattern;
+
     // Each pass fixes at least six more bits, so 22 passes settle the word.
     function automatic logic [127:0] successor(input logic [127:0] previous, input logic long);
         logic [127:0] following;
