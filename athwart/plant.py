@@ -298,12 +298,12 @@ class Lane:
             base = self.block_start - before - 2
             bits = self.traffic.bits(base, self.block_start + BLOCK_BITS + lane.crossing_after + 2)
             index = _windows(lane, bits, self.block_start - base, BLOCK_BITS)
-            lead = self.block_start - base
-            self.block_direction = bits[lead:lead + BLOCK_BITS].astype(int) - bits[lead - 1:lead + BLOCK_BITS - 1]
+            head = self.block_start - base
+            self.block_direction = bits[head:head + BLOCK_BITS].astype(int) - bits[head - 1:head + BLOCK_BITS - 1]
             self.block_crossing = self.crossing_table[index]
             self.block_slope = self.slope_table[index]
             self.block_moving = (self.block_direction != 0).tolist()
-            self.block_sent = bits[lead - 1:lead + BLOCK_BITS + 1].tolist()    # [i + 1] is bit block_start + i
+            self.block_sent = bits[head - 1:head + BLOCK_BITS + 1].tolist()    # [i + 1] is bit block_start + i
             self.block_code = None
         if code != self.block_code:
             edge_offset, data_offset = self.offsets(code)

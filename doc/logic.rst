@@ -249,7 +249,7 @@ The planted fault ``tests/faults/offset_lean_sign.patch`` reverses the offset lo
 Results
 -------
 
-From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the first lane estimates in ``tests/cases`` (behavioural lane, not transistors). The bench took 388 CPU s on one core.
+From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the first lane estimates in ``tests/cases`` (behavioural lane, not transistors). The bench took 308 CPU s on one core.
 
 .. list-table::
    :header-rows: 1
