@@ -5,11 +5,12 @@ export MPLCONFIGDIR ?= /tmp/athwart-matplotlib
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup test signoff check lane osc deser logic
+.PHONY: setup test signoff check lane osc deser logic crossings
 
 # SET-UP
 setup:
 	@command -v patch >/dev/null || (apt-get update -q && apt-get install -y -q patch)
+	@command -v iverilog >/dev/null || (apt-get update -q && apt-get install -y -q iverilog)
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # TESTS
@@ -36,3 +37,7 @@ deser: setup
 
 logic: setup
 	signoff sim signoff/athwart_lane.toml logic --corner tt
+
+# CROSSED CORNERS, OUTSIDE CI
+crossings: setup
+	$(PYTHON) -m benches.crossings
