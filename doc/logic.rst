@@ -25,7 +25,7 @@ The sequencer steps through reset, band search, fine frequency, phase lock, offs
 
 - Band search. Five windows of a successive approximation over the 32 bands with the fine code at 128, a higher band being slower. The last trial found fast and the last found slow are the two neighbours around 8 GHz, and the one whose count is nearer the target is kept.
 - Fine frequency. Eight windows of a successive approximation of the fine code, a higher code being faster, with the same choice of the nearer neighbour.
-- Phase lock. The integral path takes the code and runs for 4 us. Its code must then lie inside the central window (64 to 191 by default). If it does not, the sequencer moves one band toward the window and runs the fine search once more. It never searches a band twice, and it keeps the better of the two, setting ``window_miss``. Windows then repeat until the count is within one of the target.
+- Phase lock. The integral path takes the code and runs for 4 us. Its code must then lie inside the central window (71 to 184 by default). If it does not, the sequencer moves one band toward the window and runs the fine search once more. It never searches a band twice, and it keeps the better of the two, setting ``window_miss``. Windows then repeat until the count is within one of the target.
 - Offset cancellation. The offset loop runs until it has settled, hit a rail or used up its decisions.
 - Tracking. Both loops stay on, and the PRBS checker counts errors.
 
@@ -158,7 +158,7 @@ Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one
      - ``WINDOW``
      - rw
      - [7:0] lowest and [15:8] highest fine code of the central window
-     - 64, 191
+     - 71, 184
    * - 5
      - ``GAINS``
      - rw
@@ -210,7 +210,7 @@ Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one
      - [15:0] PRBS error count in tracking
      - 0
 
-The default window of 64 to 191 is a placeholder. It must be set from the ring's drift at held codes over temperature and supply once ``osc`` measures it.
+The default window of 71 to 184 is the fine range common to the four corners that leaves room for the ring's drift at held codes over -40 to 105 C and 5% of each supply, as the ``osc`` bench measures it (window margin R - S - 2D, schematic). The narrowest corner windows were 71 to 184 at ff_cold and 69 to 186 at ss_hot.
 
 Verification
 ------------

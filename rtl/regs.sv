@@ -68,8 +68,8 @@ module regs (
             override_offset  <= '0;
             target           <= 12'd1024;
             tolerance        <= 4'd1;
-            window_low       <= 8'd64;
-            window_high      <= 8'd191;
+            window_low       <= 8'd71;
+            window_high      <= 8'd184;
             integral_gain    <= 4'd9;
             offset_threshold <= 8'd32;
             band_patience    <= 8'd8;
