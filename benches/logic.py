@@ -107,7 +107,7 @@ def fine_searches(history):
     return bands
 
 
-def window_miss(fine, low=64, high=191):
+def window_miss(fine, low=71, high=184):
     return fine - high if fine > high else low - fine if fine < low else 0
 
 
