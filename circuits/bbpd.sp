@@ -1,34 +1,53 @@
 .subckt bbpd d0p d0n e0p e0n d1p d1n e1p e1n ipp ipn ibias vcc gnd
-* The detector forms (E0 - E1)(D1 - D0) in one stacked cell on the retiming
-* slaves' outputs. D0 and D1 steer the lower pair against each other, so
-* equal data bits split its current and give no net output.
+* Two cells, E0 (D1 - D0) and E1 (D0 - D1), sink into ipp for a late clock.
+* Each slave holds its bit for 2 UI, so E1 meets the next D0 in the UI after
+* I rises, and E0 meets its own D0 and D1 in the UI after I falls. In the
+* other half UI windows a cell sees one stale neighbour, and those terms
+* cancel when the four slaves switch half a UI apart.
+
+* EDGE DELAY
+* The data slaves drive the 1:2 and the decimator and switch about 14 ps after
+* the edge slaves at tt, which would stretch the windows that lean early. An RC
+* on each edge input puts the four inputs back half a UI apart.
+xr_de0p e0p g0p gnd rppd w=1u l=3.85u        $ 1 kohm
+xr_de0n e0n g0n gnd rppd w=1u l=3.85u
+xr_de1p e1p g1p gnd rppd w=1u l=3.85u
+xr_de1n e1n g1n gnd rppd w=1u l=3.85u
+xc_de0p g0p gnd cap_cmim w=2.58u l=2.58u     $ 10 fF, with the bases about 14 ps
+xc_de0n g0n gnd cap_cmim w=2.58u l=2.58u
+xc_de1p g1p gnd cap_cmim w=2.58u l=2.58u
+xc_de1n g1n gnd cap_cmim w=2.58u l=2.58u
 
 * LEVEL SHIFT
 xq_f1 vcc d1p f1 gnd npn13G2 Nx=1
-xq_s1 f1 ibias s_f1 gnd npn13G2 Nx=1         $ one unit pull-down
+xq_s1 f1 ibias s_f1 gnd npn13G2 Nx=1         $ one unit, drives two pair bases
 xr_s1 s_f1 gnd gnd rppd w=1u l=3u
 xq_f0 vcc d0p f0 gnd npn13G2 Nx=1
 xq_s0 f0 ibias s_f0 gnd npn13G2 Nx=1
 xr_s0 s_f0 gnd gnd rppd w=1u l=3u
 
-* DATA PAIR
-xq_l1 x f1 t gnd npn13G2 Nx=1                 $ D1 above D0 sends the tail to x
-xq_l0 y f0 t gnd npn13G2 Nx=1
-xq_t t ibias s_t gnd npn13G2 Nx=2             $ two units, 0.49 mA
-xr_t s_t gnd gnd rppd w=2u l=3u
+* E0 CELL
+* The pair compares D1 with D0 on one leg each, so equal bits split its tail.
+xq_a1 xa f1 ta gnd npn13G2 Nx=1              $ D1 = 1, D0 = 0
+xq_a0 ya f0 ta gnd npn13G2 Nx=1              $ D1 = 0, D0 = 1
+xq_ta ta ibias s_ta gnd npn13G2 Nx=1         $ one unit, 0.245 mA
+xr_ta s_ta gnd gnd rppd w=1u l=3u
+xq_a2 ipp g0p xa gnd npn13G2 Nx=1            $ E0 took D1: late
+xq_a3 ipn g0n xa gnd npn13G2 Nx=1
+xq_a4 ipn g0p ya gnd npn13G2 Nx=1
+xq_a5 ipp g0n ya gnd npn13G2 Nx=1
 
-* EDGE QUADS
-* x carries D1 = 1, D0 = 0. There a late clock (E0 = 1 or E1 = 0) sinks from ipp.
-xq_x1 ipp e0p x gnd npn13G2 Nx=1
-xq_x2 ipp e1n x gnd npn13G2 Nx=1
-xq_x3 ipn e1p x gnd npn13G2 Nx=1
-xq_x4 ipn e0n x gnd npn13G2 Nx=1
-xq_y1 ipn e0p y gnd npn13G2 Nx=1
-xq_y2 ipn e1n y gnd npn13G2 Nx=1
-xq_y3 ipp e1p y gnd npn13G2 Nx=1
-xq_y4 ipp e0n y gnd npn13G2 Nx=1
+* E1 CELL
+xq_b0 xb f0 tb gnd npn13G2 Nx=1              $ next D0 = 1, D1 = 0
+xq_b1 yb f1 tb gnd npn13G2 Nx=1              $ next D0 = 0, D1 = 1
+xq_tb tb ibias s_tb gnd npn13G2 Nx=1         $ one unit, 0.245 mA
+xr_tb s_tb gnd gnd rppd w=1u l=3u
+xq_b2 ipp g1p xb gnd npn13G2 Nx=1            $ E1 took the next D0: late
+xq_b3 ipn g1n xb gnd npn13G2 Nx=1
+xq_b4 ipn g1p yb gnd npn13G2 Nx=1
+xq_b5 ipp g1n yb gnd npn13G2 Nx=1
 
 * WIRING
-xcw_f1 f1 gnd cparasitic c=3f
-xcw_f0 f0 gnd cparasitic c=3f
+xcw_f1 f1 gnd cparasitic c=4f
+xcw_f0 f0 gnd cparasitic c=4f
 .ends bbpd

@@ -1,0 +1,437 @@
+import resource
+import time
+from pathlib import Path
+
+import numpy as np
+
+from athwart import codes, driver, measure, ngspice, prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 62.5e-12
+EDGE = 20e-12            # bench clock edges, 0 to 100 percent
+MAX_STEP = "4p"          # as the lane runs
+RING_SWING = 0.3         # single-ended, the ring's 0.6 Vppd
+LEAD_BITS = 64           # channel and slaves settle before the sweep
+READ_DELAY = 1.25        # UI after its clock crossing that a slave output is read
+PATTERN_SEED = 0x55
+SPARSE_SEED = 0x3A
+
+# next-stage loads, at about 4 fF for each Nx=1 base
+NEXT_STAGES = {
+    "d0p": "52f", "d0n": "52f",   # two 1:2 input latches, a decimator latch and a mux base
+    "d1p": "52f", "d1n": "52f",
+    "e0p": "4f", "e0n": "4f",     # a decimator mux base
+    "e1p": "16f", "e1n": "16f",   # a decimator latch
+}
+CLOCK_EXTRA_I = "70f"     # five decimator latch clocks and the first divider
+RING_WIRE = "8f"         # ring to clock buffer, as in lane_clock
+SAMPLER_INPUTS = "60f"   # four latch inputs of four bases a side, centring run only
+LATCH_CLOCKS = "40f"     # four latch clock inputs, centring run only
+APERTURE_GUESS = -0.14   # UI, centres the sweep before the aperture is fitted; the latch samples before its clock crossing
+CENTRE_BITS = 64         # and one period of the pattern
+SLIDE_BITS = 8
+GAIN_REACH = 0.04        # UI either side of the zero for the gain fit
+SPAN = 0.7               # UI swept, centred on the estimate
+WINDOWS = 6              # pattern periods in the sweep
+
+
+# MEASUREMENT
+
+
+def _series(name, values, least=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < least:
+        raise ValueError(f"{name} must be a 1-D array of at least {least} values")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _positive(name, value):
+    if not (np.isfinite(value) and value > 0):
+        raise ValueError(f"{name} = {value} must be positive")
+    return float(value)
+
+
+def circular_median(times, ui):
+    """Median of times modulo ui, in seconds within 0..ui.
+
+    The phases are unwrapped around their circular mean first, so a spread
+    that straddles a multiple of ui has the same median as one that does not.
+    """
+    times = _series("times", times)
+    ui = _positive("ui", ui)
+    phase = np.mod(times, ui)
+    centre = np.angle(np.mean(np.exp(2j * np.pi * phase / ui))) / (2 * np.pi) * ui
+    unwrapped = centre + np.mod(phase - centre + ui / 2, ui) - ui / 2
+    return float(np.mod(np.median(unwrapped), ui))
+
+
+def wrap(phase_ui):
+    """A phase in UI brought into -0.5..0.5."""
+    return float(np.mod(phase_ui + 0.5, 1.0) - 0.5)
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v over start..stop, trapezoids on the given points."""
+    t, v = _series("t", t, 2), _series("v", v, 2)
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} points and v has {v.size}")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} lies outside the waveform {t[0]:g} to {t[-1]:g}")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
+
+
+def votes(t, data, clock, held, start, stop, ui, direction, read_delay=READ_DELAY):
+    """Edge samples at data transitions: (data crossing after clock crossing in s, late).
+
+    clock is the differential clock at the edge latch; its crossings in
+    `direction` (+1 rising, -1 falling) between start and stop are the
+    latch's sampling edges. held is the latch's retiming slave output, read
+    read_delay UI after each edge. An edge whose nearest data crossing lies
+    within half a UI is a transition, and its sample is late when it equals
+    the bit after the crossing (read half a UI after it).
+    """
+    ui = _positive("ui", ui)
+    edges = measure.crossings(t, clock, 0.0, direction)
+    edges = edges[(edges > start) & (edges < stop)]
+    if edges.size and edges[-1] + read_delay * ui > t[-1]:
+        raise ValueError("the waveform ends before the last edge's sample can be read")
+    crossings = measure.crossings(t, data)
+    after, late = [], []
+    if crossings.size == 0:
+        return np.array(after), np.array(late, dtype=bool)
+    index = np.clip(np.searchsorted(crossings, edges), 1, crossings.size - 1) if crossings.size > 1 else np.zeros(edges.size, int)
+    for edge, k in zip(edges, index):
+        near = crossings[max(k - 1, 0):k + 1]
+        nearest = near[np.argmin(np.abs(near - edge))]
+        if abs(nearest - edge) >= ui / 2 or nearest + ui / 2 > t[-1]:
+            continue
+        new_bit = measure.sample(t, data, [nearest + ui / 2])[0] > 0
+        sample = measure.sample(t, held, [edge + read_delay * ui])[0] > 0
+        after.append(nearest - edge)
+        late.append(sample == new_bit)
+    return np.array(after), np.array(late, dtype=bool)
+
+
+def slave_delay(t, output, clock, direction, start):
+    """Median delay (s) from each clock crossing in direction to the output's next crossing after start.
+
+    Only output crossings within one clock period of a clock crossing count,
+    so a held bit that does not change is skipped.
+    """
+    edges = measure.crossings(t, clock, 0.0, direction)
+    edges = edges[edges > start]
+    changes = measure.crossings(t, output)
+    if edges.size < 2 or changes.size == 0:
+        raise ValueError("no clock edge or no output change to time")
+    period = float(np.median(np.diff(edges)))
+    index = np.searchsorted(changes, edges)
+    delays = [changes[k] - edge for k, edge in zip(index, edges) if k < changes.size and changes[k] - edge < period]
+    if not delays:
+        raise ValueError("the output never changes within a clock period of its edge")
+    return float(np.median(delays))
+
+
+def aperture(after, late):
+    """Delay from the clock crossing to the latch's effective sampling instant, in s.
+
+    after[i] is how long the data crossed after the clock at transition i and
+    late[i] whether the latch took the new bit. A latch sampling tau after its
+    clock is late exactly where after < tau, so tau is the threshold that
+    misclassifies the fewest transitions, the middle of the best range.
+    """
+    after = _series("after", after, 2)
+    late = np.asarray(late, dtype=bool)
+    if late.shape != after.shape:
+        raise ValueError(f"{after.size} crossings and {late.size} votes")
+    if late.all() or not late.any():
+        raise ValueError("the votes are all late or all early, so the sampling instant is not bracketed")
+    order = np.argsort(after)
+    values, ordered = after[order], late[order]
+    # threshold between values[k - 1] and values[k]: late ones at or after k and early ones before k are wrong
+    wrong = np.concatenate([[0], np.cumsum(~ordered)]) + np.concatenate([np.cumsum(ordered[::-1])[::-1], [0]])
+    best = np.nonzero(wrong == wrong.min())[0]
+    edges = np.concatenate([[values[0]], (values[1:] + values[:-1]) / 2, [values[-1]]])
+    return float((edges[best[0]] + edges[best[-1]]) / 2)
+
+
+def zero(phases, outputs, reach=GAIN_REACH):
+    """Zero of a characteristic (phase in UI, output late positive) and its gain there.
+
+    The stable zero is where the output rises through zero as the phase grows.
+    It is found by linear interpolation between the two phases that bracket
+    it, the one nearest phase 0 when there are several. The gain is the
+    least-squares slope of the points within reach UI of the zero, and of
+    the two bracketing points when no more lie that close. Raises when the
+    phases are not increasing or no rising zero lies between them.
+    """
+    phases, outputs = _series("phases", phases, 2), _series("outputs", outputs, 2)
+    if phases.size != outputs.size:
+        raise ValueError(f"{phases.size} phases and {outputs.size} outputs")
+    if np.any(np.diff(phases) <= 0):
+        raise ValueError("the phases must increase")
+    rising = np.nonzero((outputs[:-1] < 0) & (outputs[1:] >= 0))[0]
+    if rising.size == 0:
+        raise ValueError("the characteristic has no rising zero between its phases")
+    found = []
+    for k in rising:
+        slope = (outputs[k + 1] - outputs[k]) / (phases[k + 1] - phases[k])
+        found.append((phases[k] - outputs[k] / slope, k))
+    offset, k = min(found, key=lambda pair: abs(pair[0]))
+    near = np.abs(phases - offset) <= reach
+    near[k:k + 2] = True
+    gain = np.polyfit(phases[near], outputs[near], 1)[0]
+    return float(offset), float(gain)
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign."""
+    errors = _series("errors", errors)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+# PATTERNS
+
+
+def sparse_pattern(seed=SPARSE_SEED, runs=20):
+    """Runs of 3 to 10 equal bits, lengths from a PRBS7, alternating level."""
+    source = prbs.sequence(7, 3 * runs, seed)
+    lengths = [3 + 4 * source[3 * k] + 2 * source[3 * k + 1] + source[3 * k + 2] for k in range(runs)]
+    return np.concatenate([np.full(length, k % 2, dtype=np.uint8) for k, length in enumerate(lengths)])
+
+
+PATTERNS = {
+    "prbs": lambda: prbs.sequence(7, 127, PATTERN_SEED),
+    "sparse": sparse_pattern,
+}
+
+
+# DECK
+
+
+def sweep(pattern, span, windows, lead=LEAD_BITS):
+    """Bits sent and the clock's drift for one swept run.
+
+    The pattern repeats throughout. After lead bits the clock's phase moves
+    by span UI over windows whole periods of the pattern. Returns (bits,
+    first, drift): the bits, the first bit of the sweep and the drift in UI
+    per UI.
+    """
+    pattern = np.asarray(pattern, dtype=np.uint8)
+    if windows < 1 or not span >= 0:
+        raise ValueError(f"a sweep of {span} UI over {windows} windows")
+    length = pattern.size * windows
+    total = lead + length + 8
+    bits = np.tile(pattern, total // pattern.size + 1)[:total]
+    return bits, lead, span / length
+
+
+def clock_sources(name, plus, minus, vcc, edge, drift, quadrature):
+    """A sine clock at the ring's level, whose differential rises at edge (s) and then every 2 UI.
+
+    With drift the period is 2 UI (1 + drift), so the clock slides later by
+    drift UI for every UI. Q lags I by half a UI.
+    """
+    period = 2 * UI * (1 + drift)
+    shift = period / 4 if quadrature else 0.0
+    degrees = float(np.mod(-360.0 * (edge + shift) / period, 360.0))
+    middle, amplitude = vcc - RING_SWING / 2, RING_SWING / 2
+    return [f"v{name}p {name}p_src 0 SIN({middle:.6g} {amplitude:g} {1 / period:.9g} 0 0 {degrees:.6f})",
+            f"v{name}n {name}n_src 0 SIN({middle:.6g} {amplitude:g} {1 / period:.9g} 0 0 {np.mod(degrees + 180, 360):.6f})",
+            f"r{name}p {name}p_src {plus} 50", f"r{name}n {name}n_src {minus} 50"]
+
+
+def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, samplers=True):
+    """Front end, clock buffers, samplers with their slaves and the detector on a swept bench clock.
+
+    Without samplers the latch inputs and clocks carry capacitors in their
+    place, which is enough to centre the clock.
+    """
+    files = [header, netlist, ROOT / "circuits" / "lane_top.sp", ROOT / "channel" / "trace.sp"]
+    lines = [f"* detector characteristic, {name}"] + [f'.include "{path}"' for path in files]
+    lines += [
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "xbias ibias vtcm vcc vdd 0 rx_bias",
+    ]
+    lines += codes.sources("os", 0, 6, "vdd", "0", signed=True).strip().split("\n")
+
+    # DATA
+    lines += driver.driver_lines(bits, vtcm, offset=0.0, outp="txp", outn="txn").strip().split("\n")
+    lines += ["xtrace txp txn padp padn trace",
+              "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc vdd 0 lane_front"]
+
+    # CLOCKS
+    # A sine at the ring's level and swing drives the lane's own clock buffers.
+    lines += clock_sources("ri", "rip", "rin", vcc, edge, drift, False)
+    lines += clock_sources("rq", "rqp", "rqn", vcc, edge, drift, True)
+    lines += [f"xw_{net} {net} 0 cparasitic c={RING_WIRE}" for net in ("rip", "rin", "rqp", "rqn")]
+    lines += ["xbuf_i rip rin cip cin ibias vcc 0 clk_buffer",
+              "xbuf_q rqp rqn cqp cqn ibias vcc 0 clk_buffer",
+              "xw_cip cip 0 cparasitic c=22f", "xw_cin cin 0 cparasitic c=22f",
+              "xw_cqp cqp 0 cparasitic c=15f", "xw_cqn cqn 0 cparasitic c=15f",
+              f"xk_cip cip 0 cparasitic c={CLOCK_EXTRA_I}", f"xk_cin cin 0 cparasitic c={CLOCK_EXTRA_I}"]
+
+    if not samplers:
+        lines += [f"xs_{net} {net} 0 cparasitic c={load}" for net, load in
+                  (("lip", SAMPLER_INPUTS), ("lin", SAMPLER_INPUTS), ("cip", LATCH_CLOCKS), ("cin", LATCH_CLOCKS),
+                   ("cqp", LATCH_CLOCKS), ("cqn", LATCH_CLOCKS))]
+        lines += [f".tran 1p {stop:.6g} 0 {MAX_STEP}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+                  f"wrdata {name}.txt v(lip) v(lin) v(cqp) v(cqn)", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    # SAMPLERS AND DETECTOR
+    lines += ["xsampler lip lin cip cin cqp cqn d0p d0n d1p d1n e0p e0n e1p e1n ipp ipn ibias vcc 0 lane_sampler",
+              "vmeter_p vcc ipp_load 0", "vmeter_n vcc ipn_load 0",
+              "xrl_p ipp_load ipp 0 rppd w=1u l=2.3u", "xrl_n ipn_load ipn 0 rppd w=1u l=2.3u"]
+
+    # NEXT STAGES
+    lines += [f"xnext_{net} {net} 0 cparasitic c={load}" for net, load in NEXT_STAGES.items()]
+
+    lines += [f".tran 1p {stop:.6g} 0 {MAX_STEP}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {name}.txt v(lip) v(lin) v(cqp) v(cqn) v(cip) v(cin) v(e0p) v(e0n) v(e1p) v(e1n) "
+              "v(d0p) v(d0n) v(d1p) v(d1n) i(vmeter_p) i(vmeter_n)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def common_mode(folder, header, netlist):
+    """vtcm at the corner from an operating point of the bias cell."""
+    deck = Path(folder) / "detector_vtcm.sp"
+    deck.write_text("\n".join([
+        "* termination common mode", f'.include "{header}"', f'.include "{netlist}"',
+        "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "xbias ibias vtcm vcc vdd 0 rx_bias",
+        ".control", "op", "print v(vtcm)", ".endc", ".end", ""]))
+    log = ngspice.run(deck, Path(folder) / "detector_vtcm.log", minutes=5)
+    values = ngspice.measured(log.replace("v(vtcm)", "vtcm"))
+    if "vtcm" not in values:
+        raise RuntimeError("the bias run printed no v(vtcm)")
+    return values["vtcm"]
+
+
+def centre(folder, header, netlist, vcc, vtcm, pattern, bits=CENTRE_BITS):
+    """Bench-clock edge (s) that puts the Q clock's sampling instant on the median crossing.
+
+    A short run of the front end and clock buffers alone, on a clock that
+    does not drift, gives the median data crossing at the latch input and
+    the buffers' delay, both modulo a UI.
+    """
+    bits += len(pattern) + 4
+    sent = np.tile(pattern, bits // len(pattern) + 1)[:bits]
+    stop = (bits - 4) * UI
+    text = deck_text(header, netlist, vcc, vtcm, sent, 2 * UI, 0.0, stop, "detector_centre", samplers=False)
+    deck = Path(folder) / "detector_centre.sp"
+    deck.write_text(text)
+    (Path(folder) / "detector_centre.txt").unlink(missing_ok=True)
+    ngspice.run(deck, Path(folder) / "detector_centre.log", minutes=20)
+    table = ngspice.read_wrdata(Path(folder) / "detector_centre.txt", ["lip", "lin", "cqp", "cqn"])
+    t = table["time"]
+    settled = t > (bits - 4 - len(pattern)) * UI
+    data = measure.crossings(t[settled], (table["lip"] - table["lin"])[settled])
+    clock = measure.crossings(t[settled], (table["cqp"] - table["cqn"])[settled])
+    delay = circular_median(clock, UI) - UI / 2 - 2 * UI
+    return float(np.mod(circular_median(data, UI) - UI / 2 - delay - APERTURE_GUESS * UI, UI)) + 2 * UI
+
+
+def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, name, slide=SLIDE_BITS):
+    """One swept run: the late current, clock phase and votes in windows of one pattern period.
+
+    The windows slide by slide bits, and each holds every crossing of the
+    pattern once. The clock's sweep starts span / 2 UI before edge.
+    """
+    bits, first, drift = sweep(pattern, span, windows)
+    start_edge = edge - (span / 2 + drift * first) * UI
+    stop = (first + len(pattern) * windows) * UI + 2 * UI
+    text = deck_text(header, netlist, vcc, vtcm, bits, start_edge, drift, stop, name)
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    (Path(folder) / f"{name}.txt").unlink(missing_ok=True)
+    ngspice.run(deck, Path(folder) / f"{name}.log", minutes=60)
+    names = ["lip", "lin", "cqp", "cqn", "cip", "cin", "e0p", "e0n", "e1p", "e1n", "d0p", "d0n", "d1p", "d1n",
+             "i(vmeter_p)", "i(vmeter_n)"]
+    table = ngspice.read_wrdata(Path(folder) / f"{name}.txt", names)
+    t = table["time"]
+    data = table["lip"] - table["lin"]
+    clock = table["cqp"] - table["cqn"]
+    late_current = table["i(vmeter_p)"] - table["i(vmeter_n)"]
+    clock_times = measure.crossings(t, clock)
+    starts = np.arange(first, first + len(pattern) * (windows - 1) + 1, slide) * UI
+    windows_s = [(begin, begin + len(pattern) * UI) for begin in starts]
+
+    # votes of both edge latches over the whole sweep
+    after, late, when = [], [], []
+    for direction, positive, negative in ((1, "e0p", "e0n"), (-1, "e1p", "e1n")):
+        edges = measure.crossings(t, clock, 0.0, direction)
+        a, v = votes(t, data, clock, table[positive] - table[negative], first * UI, windows_s[-1][1], UI, direction)
+        after.append(a)
+        late.append(v)
+    after, late = np.concatenate(after), np.concatenate(late)
+
+    means, phases, shares = [], [], []
+    for begin, end in windows_s:
+        means.append(window_mean(t, late_current, begin, end))
+        phases.append(circular_median(clock_times[(clock_times > begin) & (clock_times < end)], UI))
+    data_times = measure.crossings(t, data)
+    data_times = data_times[(data_times > windows_s[0][0]) & (data_times < windows_s[-1][1])]
+    clock_i = table["cip"] - table["cin"]
+    delays = {"d0": slave_delay(t, table["d0p"] - table["d0n"], clock_i, 1, first * UI),
+              "d1": slave_delay(t, table["d1p"] - table["d1n"], clock_i, -1, first * UI),
+              "e0": slave_delay(t, table["e0p"] - table["e0n"], clock, 1, first * UI),
+              "e1": slave_delay(t, table["e1p"] - table["e1n"], clock, -1, first * UI)}
+    rising_i = measure.crossings(t, clock_i, 0.0, 1)
+    rising_i = rising_i[rising_i > first * UI]
+    rising_q = measure.crossings(t, clock, 0.0, 1)
+    quadrature = float(np.median(rising_q[np.clip(np.searchsorted(rising_q, rising_i), 0, rising_q.size - 1)] - rising_i))
+    return dict(means=np.array(means), clock_phases=np.array(phases), crossings=data_times, after=after, late=late,
+                windows=windows_s, drift=drift, delays=delays, quadrature=quadrature)
+
+
+def characteristic(folder, header, netlist, vcc, patterns=("prbs",), span=SPAN, windows=WINDOWS, vtcm=None):
+    """Gain and offset of the detector at a corner, from one swept run a pattern.
+
+    The phase of a window is the Q clock's median crossing at the edge
+    latches plus their aperture delay, fitted from their own decisions, less
+    the median data crossing at the latch input. A detector that balances
+    its edge latches' votes therefore has its zero at phase 0 whatever the
+    aperture. Returns {pattern: result}, where result holds gain (A per UI
+    at the zero), offset (UI), aperture (UI), the characteristic (phases,
+    means), the number of edge samples at transitions, the slaves' delays
+    after their clocks (s), the Q clock's lag behind I (UI) and the
+    latency (UI), and the CPU seconds of all the runs under "cpu_s".
+
+    The latency runs from an edge latch's sampling instant to the middle of
+    the UI in which its cell sees both of its neighbours: half a UI to the
+    next data sample, that slave's delay, and half a UI.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    results = {}
+    start = _cpu()
+    if vtcm is None:
+        vtcm = common_mode(folder, header, netlist)
+    for name in patterns:
+        pattern = PATTERNS[name]()
+        edge = centre(folder, header, netlist, vcc, vtcm, pattern)
+        run = run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, f"detector_{name}")
+        median = circular_median(run["crossings"], UI) / UI
+        tau = aperture(run["after"], run["late"]) / UI
+        phase = np.array([wrap(clock / UI + tau - median) for clock in run["clock_phases"]])
+        order = np.argsort(phase)
+        offset, gain = zero(phase[order], run["means"][order])
+        latency = 0.5 + (run["delays"]["d0"] + run["delays"]["d1"]) / 2 / UI - tau + 0.5
+        results[name] = dict(gain=gain, offset=offset, aperture=tau, phases=phase[order], means=run["means"][order],
+                             transitions=int(run["late"].size), delays=run["delays"], quadrature=run["quadrature"] / UI,
+                             latency=latency)
+    results["cpu_s"] = _cpu() - start
+    return results
+
+
+def _cpu():
+    own = time.process_time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own + children.ru_utime + children.ru_stime

@@ -1,0 +1,275 @@
+import numpy as np
+import pytest
+
+from athwart import detector
+
+UI = 62.5e-12
+
+
+# PHASES
+
+
+def test_circular_median_of_plain_phases():
+    times = np.array([3, 7, 12, 20]) * UI + np.array([0.1, 0.2, 0.3, 0.25]) * UI
+    assert detector.circular_median(times, UI) == pytest.approx(0.225 * UI)
+
+
+def test_circular_median_across_the_wrap():
+    times = np.array([5, 9, 14]) * UI + np.array([0.96, 0.02, 0.08]) * UI
+    assert detector.circular_median(times, UI) == pytest.approx(0.02 * UI)
+
+
+@pytest.mark.parametrize("times", [[], [np.nan], [[1e-12, 2e-12]]])
+def test_circular_median_bad_input_raises(times):
+    with pytest.raises(ValueError):
+        detector.circular_median(times, UI)
+
+
+def test_circular_median_bad_ui_raises():
+    with pytest.raises(ValueError):
+        detector.circular_median([1e-12], 0.0)
+
+
+def test_wrap():
+    assert detector.wrap(0.7) == pytest.approx(-0.3)
+    assert detector.wrap(-0.6) == pytest.approx(0.4)
+    assert detector.wrap(0.2) == pytest.approx(0.2)
+
+
+# AVERAGES
+
+
+def test_window_mean_of_a_ramp():
+    t = np.array([0.0, 0.5, 2.0])
+    assert detector.window_mean(t, t, 0.0, 2.0) == pytest.approx(1.0)
+    assert detector.window_mean(t, t, 0.25, 1.75) == pytest.approx(1.0)
+    assert detector.window_mean(t, 3 - t, 0.0, 1.0) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1, 1.0), (0.5, 2.1), (1.0, 1.0)])
+def test_window_mean_outside_raises(start, stop):
+    with pytest.raises(ValueError):
+        detector.window_mean([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], start, stop)
+
+
+def test_window_mean_garbled_raises():
+    with pytest.raises(ValueError):
+        detector.window_mean([0.0, 1.0, 2.0], [0.0, 1.0], 0.0, 1.0)
+    with pytest.raises(ValueError):
+        detector.window_mean([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.0, 1.0)
+
+
+# ZERO AND GAIN
+
+
+def test_zero_of_a_line():
+    phases = np.linspace(-0.3, 0.3, 7)
+    offset, slope = detector.zero(phases, 2e-4 * (phases - 0.07))
+    assert offset == pytest.approx(0.07)
+    assert slope == pytest.approx(2e-4)
+
+
+def test_zero_interpolates_between_bracketing_steps():
+    offset, slope = detector.zero([-0.2, -0.1, 0.1, 0.2], [-3.0, -1.0, 3.0, 4.0])
+    assert offset == pytest.approx(-0.05)
+    assert slope == pytest.approx(20.0)
+
+
+def test_gain_is_fitted_near_the_zero_only():
+    phases = np.linspace(-0.3, 0.3, 61)
+    outputs = np.clip(1e-3 * (phases - 0.02) / 0.05, -1e-3, 1e-3)
+    offset, slope = detector.zero(phases, outputs)
+    assert offset == pytest.approx(0.02)
+    assert slope == pytest.approx(0.02, rel=1e-6)
+    offset, slope = detector.zero(phases, outputs, reach=0.2)
+    assert slope < 0.01
+
+
+def test_zero_ignores_a_falling_zero():
+    offset, slope = detector.zero([-0.4, -0.2, 0.0, 0.2, 0.4], [1.0, -1.0, -0.5, 0.5, 1.0])
+    assert offset == pytest.approx(0.1)
+    assert slope == pytest.approx(5.0)
+    offset, slope = detector.zero([-0.4, -0.2, 0.0, 0.2, 0.4], [1.0, -1.0, -0.5, 0.5, 1.0], reach=0.15)
+    assert slope == pytest.approx(5.0)
+
+
+def test_zero_takes_the_rising_zero_nearest_phase_zero():
+    phases = [-0.45, -0.35, -0.05, 0.05, 0.35, 0.45]
+    offset, _ = detector.zero(phases, [-1.0, 1.0, -1.0, 1.0, -1.0, 1.0])
+    assert offset == pytest.approx(0.0)
+    offset, _ = detector.zero(phases[:2] + phases[4:], [-1.0, 3.0, -1.0, 3.0])
+    assert offset == pytest.approx(0.375)
+
+
+def test_zero_of_a_reversed_detector_raises():
+    phases = np.linspace(-0.3, 0.3, 7)
+    with pytest.raises(ValueError):
+        detector.zero(phases, -(phases - 0.05))
+
+
+@pytest.mark.parametrize("phases, outputs", [([0.1, -0.1], [-1.0, 1.0]), ([0.0], [1.0]), ([0.0, 0.1], [1.0]),
+                                             ([0.0, 0.1], [-1.0, np.nan]), ([0.0, 0.0], [-1.0, 1.0])])
+def test_zero_garbled_raises(phases, outputs):
+    with pytest.raises(ValueError):
+        detector.zero(phases, outputs)
+
+
+def test_worst_in_both_orders():
+    assert detector.worst([0.01, -0.03]) == pytest.approx(-0.03)
+    assert detector.worst([-0.03, 0.01]) == pytest.approx(-0.03)
+    assert detector.worst([0.02, -0.005]) == pytest.approx(0.02)
+    assert detector.worst([-0.005, 0.02]) == pytest.approx(0.02)
+    with pytest.raises(ValueError):
+        detector.worst([])
+
+
+# EDGE VOTES AND APERTURE
+
+
+def latch_run(tau, clock_offset):
+    """Data, a clock crossing once a UI and the held outputs of the latches sampling tau after its rising and falling crossings."""
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1] * 6)
+    jitter = 4e-12 * np.sin(np.arange(bits.size) * 1.3)
+    t = np.arange(0, bits.size * UI, 0.25e-12)
+    boundary = np.arange(bits.size) * UI + jitter
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    times = np.concatenate([[0.0], np.ravel([[boundary[k] - 1e-12, boundary[k] + 1e-12] for k in changes]), [t[-1]]])
+    levels = np.concatenate([[bits[0]], np.ravel([[bits[k - 1], bits[k]] for k in changes]), [bits[-1]]])
+    data = np.interp(t, times, 0.2 * levels - 0.1)
+    clock = np.sin(np.pi * (t - clock_offset) / UI)
+    held = {1: np.zeros_like(t), -1: np.zeros_like(t)}
+    for k in range(1, bits.size):
+        edge = k * UI + clock_offset
+        direction = 1 if k % 2 == 0 else -1
+        held[direction][t >= edge + 0.3 * UI] = np.interp(edge + tau, t, data)
+    return t, data, clock, held
+
+
+def test_votes_and_aperture_recover_the_sampling_instant():
+    for tau in (3e-12, 8e-12):
+        t, data, clock, held = latch_run(tau, clock_offset=-6e-12)
+        after = []
+        late = []
+        for direction in (1, -1):
+            a, v = detector.votes(t, data, clock, held[direction], 2 * UI, t[-1] - 2 * UI, UI, direction)
+            after.append(a)
+            late.append(v)
+        after, late = np.concatenate(after), np.concatenate(late)
+        assert after.size > 20
+        assert np.all(late == (after < tau))
+        assert late.any() and not late.all()
+        assert detector.aperture(after, late) == pytest.approx(tau, abs=2.5e-12)
+
+
+def test_votes_read_late_and_early_the_right_way_round():
+    t, data, clock, held = latch_run(0.0, clock_offset=-10e-12)
+    after, late = detector.votes(t, data, clock, held[-1], 2 * UI, t[-1] - 2 * UI, UI, -1)
+    assert after.size > 10 and np.all(after > 0) and not late.any()
+    t, data, clock, held = latch_run(0.0, clock_offset=+10e-12)
+    after, late = detector.votes(t, data, clock, held[-1], 2 * UI, t[-1] - 2 * UI, UI, -1)
+    assert after.size > 10 and np.all(after < 0) and late.all()
+
+
+def test_votes_past_the_waveform_raise():
+    t, data, clock, held = latch_run(0.0, clock_offset=0.1e-12)
+    with pytest.raises(ValueError):
+        detector.votes(t, data, clock, held[-1], 2 * UI, t[-1], UI, -1)
+
+
+def test_aperture_is_the_threshold_in_any_order():
+    after = np.linspace(-20e-12, 20e-12, 41)
+    late = after < 5.5e-12
+    assert detector.aperture(after, late) == pytest.approx(5.5e-12, abs=0.6e-12)
+    order = np.random.default_rng(3).permutation(after.size)
+    assert detector.aperture(after[order], late[order]) == pytest.approx(5.5e-12, abs=0.6e-12)
+
+
+def test_aperture_tolerates_a_few_misfits():
+    after = np.linspace(-20e-12, 20e-12, 41)
+    late = after < -4.5e-12
+    late[[2, 30]] = ~late[[2, 30]]
+    assert detector.aperture(after, late) == pytest.approx(-4.5e-12, abs=0.6e-12)
+
+
+@pytest.mark.parametrize("after, late", [([1e-12, 2e-12], [True, True]), ([1e-12, 2e-12], [False, False]),
+                                         ([1e-12], [True]), ([1e-12, 2e-12], [True]), ([np.nan, 1e-12], [True, False])])
+def test_aperture_garbled_raises(after, late):
+    with pytest.raises(ValueError):
+        detector.aperture(after, late)
+
+
+def test_slave_delay_from_its_own_clock_edges():
+    t = np.arange(0, 2e-9, 0.25e-12)
+    clock = np.sin(np.pi * t / UI)
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1] * 2)
+    held = np.zeros_like(t)
+    for k, bit in enumerate(bits):
+        held[t >= 2 * k * UI + 20e-12] = 1.0 if bit else -1.0
+    held = held + 1e-3 * np.sin(t / 7e-12)
+    assert detector.slave_delay(t, held, clock, 1, 10e-12) == pytest.approx(20e-12, abs=0.3e-12)
+    assert detector.slave_delay(t, held, clock, -1, 10e-12) == pytest.approx(UI + 20e-12, abs=0.3e-12)
+
+
+def test_slave_delay_with_no_change_raises():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        detector.slave_delay(t, np.ones_like(t), np.sin(np.pi * t / UI), 1, 0.0)
+
+
+# PATTERNS AND CLOCKS
+
+
+def test_sparse_pattern_runs():
+    pattern = detector.sparse_pattern()
+    changes = np.nonzero(np.diff(pattern))[0]
+    runs = np.diff(np.concatenate([[-1], changes, [pattern.size - 1]]))
+    assert runs.min() >= 3 and runs.max() <= 10
+    assert len(set(runs.tolist())) >= 4
+    assert np.array_equal(pattern, detector.sparse_pattern())
+
+
+def test_sweep_repeats_the_pattern():
+    pattern = np.array([0, 1, 1, 0, 1], dtype=np.uint8)
+    bits, first, drift = detector.sweep(pattern, 0.5, 4, lead=10)
+    assert first == 10
+    assert drift == pytest.approx(0.5 / 20)
+    assert bits.size >= 10 + 20
+    assert np.array_equal(bits[:15], np.tile(pattern, 3))
+    with pytest.raises(ValueError):
+        detector.sweep(pattern, 0.5, 0)
+
+
+def rising_edges(lines, start, stop):
+    """Rising crossings of a SIN leg pair's differential in start..stop."""
+    def leg(line):
+        words = line.split("SIN(")[1].rstrip(")").split()
+        middle, amplitude, frequency, _, _, degrees = (float(word) for word in words)
+        return lambda t: middle + amplitude * np.sin(2 * np.pi * frequency * t + np.radians(degrees))
+    positive, negative = leg(lines[0]), leg(lines[1])
+    t = np.arange(start, stop, 0.01e-12)
+    return detector.measure.crossings(t, positive(t) - negative(t), 0.0, 1)
+
+
+def test_clock_sources_put_the_edge_where_asked():
+    lines = detector.clock_sources("ri", "rip", "rin", 2.5, 130e-12, 0.0, False)
+    assert "rip" in lines[2] and "rin" in lines[3]
+    edges = rising_edges(lines, 100e-12, 400e-12)
+    assert edges[0] == pytest.approx(130e-12, abs=0.05e-12)
+    assert np.diff(edges) == pytest.approx(2 * UI, abs=0.05e-12)
+    quadrature = rising_edges(detector.clock_sources("rq", "rqp", "rqn", 2.5, 130e-12, 0.0, True), 100e-12, 400e-12)
+    assert quadrature[0] == pytest.approx(130e-12 + UI / 2, abs=0.05e-12)
+
+
+def test_clock_sources_drift_later():
+    lines = detector.clock_sources("ri", "rip", "rin", 2.5, 130e-12, 0.01, False)
+    edges = rising_edges(lines, 100e-12, 1000e-12)
+    assert np.diff(edges) == pytest.approx(2 * UI * 1.01, abs=0.05e-12)
+    assert edges[0] == pytest.approx(130e-12, abs=0.05e-12)
+
+
+# SIMULATION INPUTS
+
+
+def test_common_mode_without_a_kit_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        detector.common_mode(tmp_path, tmp_path / "no_header.spice", tmp_path / "no_netlist.spice")
