@@ -8,7 +8,6 @@ from athwart import codes, driver, measure, ngspice, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
-EDGE = 20e-12            # bench clock edges, 0 to 100 percent
 MAX_STEP = "4p"          # as the lane runs
 RING_SWING = 0.3         # single-ended, the ring's 0.6 Vppd
 LEAD_BITS = 64           # channel and slaves settle before the sweep
@@ -27,7 +26,7 @@ CLOCK_EXTRA_I = "70f"     # five decimator latch clocks and the first divider
 RING_WIRE = "8f"         # ring to clock buffer, as in lane_clock
 SAMPLER_INPUTS = "60f"   # four latch inputs of four bases a side, centring run only
 LATCH_CLOCKS = "40f"     # four latch clock inputs, centring run only
-APERTURE_GUESS = -0.14   # UI, centres the sweep before the aperture is fitted; the latch samples before its clock crossing
+APERTURE_GUESS = -0.14   # UI, centres the sweep; the latches sample ahead of their clock crossing
 CENTRE_BITS = 64         # and one period of the pattern
 SLIDE_BITS = 8
 GAIN_REACH = 0.04        # UI either side of the zero for the gain fit
@@ -364,15 +363,14 @@ def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge
     windows_s = [(begin, begin + len(pattern) * UI) for begin in starts]
 
     # votes of both edge latches over the whole sweep
-    after, late, when = [], [], []
+    after, late = [], []
     for direction, positive, negative in ((1, "e0p", "e0n"), (-1, "e1p", "e1n")):
-        edges = measure.crossings(t, clock, 0.0, direction)
         a, v = votes(t, data, clock, table[positive] - table[negative], first * UI, windows_s[-1][1], UI, direction)
         after.append(a)
         late.append(v)
     after, late = np.concatenate(after), np.concatenate(late)
 
-    means, phases, shares = [], [], []
+    means, phases = [], []
     for begin, end in windows_s:
         means.append(window_mean(t, late_current, begin, end))
         phases.append(circular_median(clock_times[(clock_times > begin) & (clock_times < end)], UI))

@@ -42,9 +42,9 @@ def limit_deck(corner):
         "vckhigh ckhigh 0 1.55", "vcklow cklow 0 1.25",
         "xsampler lip lin ckhigh cklow cklow ckhigh d0p d0n d1p d1n e0p e0n e1p e1n ipp ipn ibias vcc 0 lane_sampler",
         "xrl_p vcc ipp 0 rppd w=1u l=2.3u", "xrl_n vcc ipn 0 rppd w=1u l=2.3u",
-        "xpd vcc_pd_d0p vcc_pd_d0n vcc_pd_e0p vcc_pd_e0n vcc_pd_d1p vcc_pd_d1n vcc_pd_e1p vcc_pd_e1n pdp pdn ibias vcc_pd 0 bbpd",
-        "vd0p vcc vcc_pd_d0p 0.3", "vd0n vcc vcc_pd_d0n 0", "vd1p vcc vcc_pd_d1p 0", "vd1n vcc vcc_pd_d1n 0.3",
-        "ve0p vcc vcc_pd_e0p 0", "ve0n vcc vcc_pd_e0n 0.3", "ve1p vcc vcc_pd_e1p 0.3", "ve1n vcc vcc_pd_e1n 0",
+        "xpd held_d0p held_d0n held_e0p held_e0n held_d1p held_d1n held_e1p held_e1n pdp pdn ibias vcc_pd 0 bbpd",
+        "vd0p vcc held_d0p 0.3", "vd0n vcc held_d0n 0", "vd1p vcc held_d1p 0", "vd1n vcc held_d1n 0.3",
+        "ve0p vcc held_e0p 0", "ve0n vcc held_e0n 0.3", "ve1p vcc held_e1p 0.3", "ve1n vcc held_e1n 0",
         "vmeter_pd vcc vcc_pd 0",
         "xrl_pdp vcc_pd pdp 0 rppd w=1u l=2.3u", "xrl_pdn vcc_pd pdn 0 rppd w=1u l=2.3u",
         ""])
