@@ -6,9 +6,10 @@
 * cancel when the four slaves switch half a UI apart.
 
 * EDGE DELAY
-* The data slaves drive the 1:2 and the decimator and switch about 14 ps after
-* the edge slaves at tt, which would stretch the windows that lean early. An RC
-* on each edge input puts the four inputs back half a UI apart.
+* The data slaves drive the 1:2 and the decimator and run on the heavier I clock,
+* so at tt they switch about 15 ps late against the edge slaves and stretch the
+* windows that lean early. An RC on each edge input puts the four inputs back
+* near half a UI apart.
 xr_de0p e0p g0p gnd rppd w=1u l=3.85u        $ 1 kohm
 xr_de0n e0n g0n gnd rppd w=1u l=3.85u
 xr_de1p e1p g1p gnd rppd w=1u l=3.85u
