@@ -41,7 +41,7 @@ def configuration():
     return path
 
 
-def main(benches):
+def main(benches, cores=None):
     config = configuration()
     known = set(re.findall(r'(?m)^name = "(\w+)"', config.read_text()))
     missing = [bench for bench in benches if bench not in known]
@@ -52,7 +52,7 @@ def main(benches):
         for bench in benches:
             out = FOLDER / bench
             done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", ",".join(CROSSINGS),
-                                   "--samples", "0", "--out", str(out.relative_to(ROOT))],
+                                   "--samples", "0", "--out", str(out.relative_to(ROOT))] + (["-j", str(cores)] if cores else []),
                                   cwd=ROOT, capture_output=True, text=True)
             text = done.stdout + done.stderr
             summary.write(f"# {bench} (exit {done.returncode})\n{text}\n")
@@ -65,4 +65,8 @@ def main(benches):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:] or list(BENCHES)))
+    arguments = sys.argv[1:]
+    cores = None
+    if arguments[:1] == ["-j"]:
+        cores, arguments = int(arguments[1]), arguments[2:]
+    sys.exit(main(arguments or list(BENCHES), cores))
