@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 from . import measure
@@ -159,3 +161,180 @@ def edge_split(t, data, clock, edge_rising, edge_falling, start, ui, least=20):
     if transitions < least:
         raise ValueError(f"only {transitions} transitions reached the edge samplers")
     return ones / transitions
+
+
+def crossing_slope(t, data, start, stop):
+    """Median rate of the data at its zero crossings in start..stop, in V/s (positive)."""
+    t, data = np.asarray(t, dtype=float), np.asarray(data, dtype=float)
+    times = measure.crossings(t, data)
+    times = times[(times > start) & (times < stop)]
+    if times.size == 0:
+        raise ValueError(f"no data crossing between {start:g} and {stop:g} s")
+    rate = np.gradient(data, t)
+    return float(np.median(np.abs(np.interp(times, t, rate))))
+
+
+# SAME-BIT COMPARISON
+
+@dataclass(frozen=True)
+class EdgeSamples:
+    """One edge latch's sampling instants (its clock crossings) and its decisions there."""
+
+    instants: np.ndarray
+    decisions: np.ndarray
+
+
+@dataclass(frozen=True)
+class SameBit:
+    """An edge latch's decisions at transitions against a reference of its input.
+
+    A lean counts the decisions of 1 where the reference gave 0, less those
+    of 0 where it gave 1. An offset leans rising and falling transitions the
+    same way; a sampling instant away from the reference's leans them
+    opposite ways.
+    """
+
+    rising: int
+    falling: int
+    rising_lean: int
+    falling_lean: int
+    differing: int
+    aperture: float     # latch's sampling delay after its clock crossing, s
+    skew: float         # half the gap between the rising and falling thresholds, s; positive favours ones
+
+    @property
+    def same_way(self):
+        """The lesser lean when both directions lean the same way, else 0."""
+        if self.rising_lean * self.falling_lean > 0:
+            return min(abs(self.rising_lean), abs(self.falling_lean))
+        return 0
+
+
+def edge_decisions(t, clock, output, direction, start, stop, ui, read=0.75):
+    """An edge latch that holds from each crossing of clock in direction, read `read` UI into its hold."""
+    ui = _positive("ui", ui)
+    instants = measure.crossings(t, clock, 0.0, direction)
+    instants = instants[(instants > start) & (instants < min(stop, t[-1]) - 2 * ui)]
+    if instants.size == 0:
+        raise ValueError(f"the clock has no crossing between {start:g} and {stop:g} s")
+    decisions = (measure.sample(t, output, instants + read * ui) > 0).astype(np.uint8)
+    return EdgeSamples(instants, decisions)
+
+
+def threshold(delays, new):
+    """Delay below which the decisions take the new bit, fitted to transitions.
+
+    delays[k] is the data crossing of transition k after the latch's clock
+    crossing and new[k] whether the latch decided the bit after the
+    transition. The threshold with the fewest misfits wins, the middle of
+    the range when several do.
+    """
+    delays = np.asarray(delays, dtype=float)
+    new = np.asarray(new, dtype=bool)
+    if delays.size == 0 or delays.size != new.size:
+        raise ValueError("the threshold needs transitions with a decision each")
+    order = np.argsort(delays)
+    delays, new = delays[order], new[order]
+    # candidate k puts the threshold between delays[k - 1] and delays[k]
+    misfits = np.array([np.count_nonzero(~new[:k]) + np.count_nonzero(new[k:]) for k in range(delays.size + 1)])
+    best = np.nonzero(misfits == misfits.min())[0]
+    span = np.concatenate([[delays[0] - 1e-12], delays, [delays[-1] + 1e-12]])
+    lowest = 0.5 * (span[best[0]] + span[best[0] + 1])
+    highest = 0.5 * (span[best[-1]] + span[best[-1] + 1])
+    return 0.5 * (lowest + highest)
+
+
+def same_bit(t, data, samples, ui, reference=None, aperture=None, least=8):
+    """An edge latch's decisions at every transition against a reference of its input.
+
+    A transition is an edge instant where the data half a UI before and half
+    a UI after differ in sign. The reference is the sign of the data
+    waveform, or of reference(times) where given (a model's latch input),
+    taken at the clock crossing plus the latch's aperture. The aperture is
+    the mean of the rising and falling thresholds fitted to the decisions,
+    unless given, so that only an offset (which parts the two thresholds)
+    leans both directions the same way. Raises when either direction has
+    fewer than `least` transitions.
+    """
+    ui = _positive("ui", ui)
+    instants = np.asarray(samples.instants, dtype=float)
+    decisions = np.asarray(samples.decisions).astype(bool)
+    if instants.size != decisions.size or instants.size == 0:
+        raise ValueError("edge instants and decisions differ in number or are empty")
+    before = measure.sample(t, data, instants - ui / 2) > 0
+    after = measure.sample(t, data, instants + ui / 2) > 0
+    moving = before != after
+    times = measure.crossings(t, data)
+    delays = np.full(instants.size, np.nan)
+    for index in np.nonzero(moving)[0]:
+        near = times[np.abs(times - instants[index]) < ui / 2]
+        if near.size:
+            delays[index] = near[np.argmin(np.abs(near - instants[index]))] - instants[index]
+    moving &= np.isfinite(delays)
+    rising, falling = moving & after, moving & ~after
+    if min(np.count_nonzero(rising), np.count_nonzero(falling)) < least:
+        raise ValueError(f"only {np.count_nonzero(rising)} rising and {np.count_nonzero(falling)} falling transitions, "
+                         f"{least} of each needed")
+    new = decisions == after
+    rising_threshold = threshold(delays[rising], new[rising])
+    falling_threshold = threshold(delays[falling], new[falling])
+    skew = 0.5 * (rising_threshold - falling_threshold)
+    if aperture is None:
+        aperture = 0.5 * (rising_threshold + falling_threshold)
+    values = reference(instants + aperture) if reference is not None else measure.sample(t, data, instants + aperture)
+    values = np.asarray(values, dtype=float)
+    if values.shape != instants.shape or not np.all(np.isfinite(values)):
+        raise ValueError("the reference gave no finite value for every instant")
+    expected = values > 0
+    ones = decisions & ~expected
+    zeros = ~decisions & expected
+    lean = {name: int(np.count_nonzero(ones & chosen)) - int(np.count_nonzero(zeros & chosen))
+            for name, chosen in (("rising", rising), ("falling", falling))}
+    return SameBit(int(np.count_nonzero(rising)), int(np.count_nonzero(falling)), lean["rising"], lean["falling"],
+                   int(np.count_nonzero((ones | zeros) & moving)), float(aperture), float(skew))
+
+
+# DECIMATOR CLOCK
+
+@dataclass(frozen=True)
+class CaptureMargin:
+    before: float   # least time from an input change to the capture edge, s
+    after: float    # least time from the capture edge to an input change, s
+
+
+def capture_margin(t, clock, inputs, start, stop, period):
+    """Room around the rising crossings of clock left by every change of the inputs.
+
+    The inputs change on a grid of `period`, so each change is folded onto
+    the capture edge nearest to it, modulo period. Raises when the window
+    holds no capture edge or no input change.
+    """
+    period = _positive("period", period)
+    captures = measure.crossings(t, clock, 0.0, 1)
+    captures = captures[(captures > start) & (captures < stop)]
+    if captures.size == 0:
+        raise ValueError(f"no capture edge between {start:g} and {stop:g} s")
+    changes = np.concatenate([measure.crossings(t, signal) for signal in inputs]) if len(inputs) else np.array([])
+    changes = changes[(changes > start) & (changes < stop)]
+    if changes.size == 0:
+        raise ValueError("no input changes between the capture edges")
+    nearest = captures[np.clip(np.searchsorted(captures, changes), 1, captures.size) - 1]
+    later = captures[np.clip(np.searchsorted(captures, changes), 0, captures.size - 1)]
+    nearest = np.where(np.abs(later - changes) < np.abs(nearest - changes), later, nearest)
+    phase = (changes - nearest) % period
+    return CaptureMargin(before=float(np.min(period - phase)), after=float(np.min(phase)))
+
+
+def delay_after(t, reference, clock, start, stop, reference_direction, clock_direction, period):
+    """Median delay from each crossing of reference to the next crossing of clock, modulo period."""
+    period = _positive("period", period)
+    marks = measure.crossings(t, reference, 0.0, reference_direction)
+    edges = measure.crossings(t, clock, 0.0, clock_direction)
+    edges = edges[(edges > start) & (edges < stop)]
+    marks = marks[marks < stop]
+    if edges.size == 0 or marks.size == 0:
+        raise ValueError(f"no crossing of the clock or the reference between {start:g} and {stop:g} s")
+    index = np.searchsorted(marks, edges) - 1
+    if np.any(index < 0):
+        raise ValueError("a clock edge comes before every reference crossing")
+    return float(np.median((edges - marks[index]) % period))

@@ -1,6 +1,10 @@
+import dataclasses
+import math
 import os
+import re
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -10,20 +14,56 @@ from athwart import cdr, codes, driver, measure, ngspice, prbs
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 RATE = 1 / UI
-IDLE = 2e-9              # driver holds still while the free ring is measured
+RAMP = 1e-9              # raised-cosine rise of every supply, the codes and the driver's common mode
+IDLE = 12e-9             # the driver holds still while the ring heats and runs free
+FREE_RUN = 4e-9          # the ring's own frequency is read over the last 4 ns of the idle time
 LANE_BITS = 960          # 400 UI of settling, 500 compared, pipeline margin
 SETTLE_UI = 400
-TRIM_BITS = 192
-TRIM_IDLE = 0.5e-9
 PRBS_SEED = 0x2B3C4D5E
-CLOCK_LOW, CLOCK_HIGH = 1.25, 1.55   # bench clock at the latches' clock level
-TERMINATION = 92.0       # ohm differential at tt, the pad's rsil
+PADS_OFFSET = 12e-3      # differential DC offset at the pads
+TERMINATION = 92.0       # ohm differential at tt, the pad's rsil; the pad offset is rescaled at each corner
 STREAM_LOAD = "8f"       # next stage's input, one demux14 latch pair
 TRIPLE_LOAD = "6f"       # one cml2cmos input
+RING_KICK = 5e-3         # .ic on the ring's I outputs, either side of zero
+STEP_LIMIT = 4e-12       # a 10 ps limit ran the HBT thermal model into NaN at ss_hot
 
 LANE_PORTS = ("padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0 "
               "fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
               "q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k1ip k1in vcc_die vdd_die gnd_die")
+HIERARCHY = ("lane_front", "lane_clock", "lane_sampler", "lane_back", "lane_top")
+INSTANCES = {"lane_front": "xfront", "lane_clock": "xclock", "lane_sampler": "xsampler", "lane_back": "xback",
+             "lane_top": ""}
+
+
+# CODES
+# Until the logic runs on the model, the lane takes fixed codes. Band and fine
+# put the lane's own ring near 8 GHz after it has heated (LANE_RING_HZ, from
+# free-running lane runs with the driver idle). The offset codes are those
+# whose DC latch input, read from the DAC's curve on the front end with the
+# pads at rest, lies nearest zero with +12 mV and -12 mV at the pads.
+
+@dataclasses.dataclass(frozen=True)
+class Codes:
+    band: int
+    fine: int
+    offset_plus: int      # for +12 mV at the pads
+    offset_minus: int     # for -12 mV at the pads
+
+
+LANE_CODES = {
+    "tt": Codes(band=16, fine=128, offset_plus=0, offset_minus=0),
+    "ss_hot": Codes(band=2, fine=64, offset_plus=-6, offset_minus=6),
+    "ss_cold": Codes(band=16, fine=128, offset_plus=0, offset_minus=0),
+    "ff_cold": Codes(band=16, fine=128, offset_plus=0, offset_minus=0),
+}
+
+# ring frequency in Hz of the free-running lane over 8 to 12 ns, by (band, fine)
+LANE_RING_HZ = {
+    "tt": {},
+    "ss_hot": {(3, 97): 7.85272e9, (3, 200): 7.88056e9},
+    "ss_cold": {},
+    "ff_cold": {},
+}
 
 
 class Corner:
@@ -42,280 +82,231 @@ class Corner:
         self.vcc = float(os.environ["SIGNOFF_VCC"])
 
 
-def head(corner, title):
-    files = [corner.header, corner.netlist, ROOT / "circuits" / "lane_top.sp", ROOT / "channel" / "trace.sp",
-             ROOT / "channel" / "package.sp"]
-    return f"* {title}\n" + "".join(f'.include "{path}"\n' for path in files)
-
-
-def supplies():
-    return ("xpackage vcc_die gnd_die package\n"
-            "vvdd vdd_die gnd_die {vdd}\n")
-
-
 def simulate(corner, name, text, minutes=60):
     deck = corner.folder / f"{name}.sp"
     deck.write_text(text + ".end\n")
     return ngspice.run(deck, corner.folder / f"{name}.log", minutes=minutes)
 
 
-def waveforms(corner, name, columns):
-    return ngspice.read_wrdata(corner.folder / f"{name}.txt", columns)
+def head(corner, title, hierarchy=None):
+    files = [corner.header, corner.netlist, hierarchy or ROOT / "circuits" / "lane_top.sp", ROOT / "channel" / "trace.sp",
+             ROOT / "channel" / "package.sp"]
+    return f"* {title}\n" + "".join(f'.include "{path}"\n' for path in files)
 
 
-def differential(table, positive, negative):
-    return table[positive] - table[negative]
+def printed(log, name):
+    """The number that a log prints as 'name = value'; a missing one raises."""
+    match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*({ngspice.NUMBER})", log)
+    if not match:
+        raise RuntimeError(f"the log printed no {name}")
+    return float(match[1])
+
+
+# SUPPLY RAMP
+
+def rise(level, points=16):
+    """PWL text of a raised-cosine rise from 0 to level over RAMP, held afterwards.
+
+    A straight ramp stopped with "timestep too small" in the followers at ss_cold.
+    """
+    pairs = []
+    for n in range(points + 1):
+        fraction = 0.5 - 0.5 * math.cos(math.pi * n / points)
+        pairs.append(f"{RAMP * n / points:.6g} {level * fraction:.6g}")
+    return "PWL(" + " ".join(pairs) + ")"
+
+
+def package_ramped():
+    """The package with its board source split into a ramp and the ripple, which starts once the ramp is done."""
+    text = (ROOT / "channel" / "package.sp").read_text()
+    source = re.compile(r"(?m)^vboard board 0 dc \{supply\} sin\(\{supply\} \{ripple/2\} \{fripple\}\)$")
+    if not source.search(text):
+        raise RuntimeError("channel/package.sp has no board source of the form the ramp replaces")
+    text = text.replace(".subckt package ", ".subckt package_ramped ")
+    text = text.replace(".ends package", ".ends package_ramped")
+    pairs = rise(1.0)[len("PWL("):-1].split()
+    scaled = " ".join(f"{pairs[n]} {{supply*{pairs[n + 1]}}}" for n in range(0, len(pairs), 2))
+    return source.sub(f"vboard_ramp board_ramp 0 PWL({scaled})\nvripple board board_ramp sin(0 {{ripple/2}} {{fripple}} {RAMP:g})",
+                      text)
+
+
+def supplies(corner):
+    return (package_ramped() + "xpackage vcc_die gnd_die package_ramped\n"
+            + f"vvdd vdd_die gnd_die {rise(corner.vdd)}\n")
+
+
+def code_lines(prefix, code, width, corner, ground="gnd_die", signed=False):
+    """A code's pins at 0 or at vdd, rising with vdd."""
+    lines = []
+    for bit, level in zip(range(width - 1, -1, -1), codes.bits_of(code, width, signed)):
+        lines.append(f"v{prefix}{bit} {prefix}{bit} {ground} {rise(corner.vdd) if level else '0'}\n")
+    return "".join(lines)
+
+
+def driver_lines(bits, vtcm, offset):
+    """The bench driver behind 50 ohm a side, its common mode and levels rising with the supplies.
+
+    Bit k occupies k UI to (k + 1) UI, as in athwart/driver.py, and the first
+    bits must be idle zeros that cover the ramp.
+    """
+    half = driver.SWING / 4
+    first = int(math.ceil(RAMP / UI)) + 1
+    if np.any(np.asarray(bits[:first]) != 0):
+        raise ValueError(f"the first {first} bits must be zeros while the supplies rise")
+    lines = [f"vdrv_cm drv_cm 0 {rise(vtcm)}"]
+    for leg, high, low in (("p", offset / 2 + half, offset / 2 - half), ("n", -offset / 2 - half, -offset / 2 + half)):
+        pairs = [word for word in driver.pwl(bits, UI, driver.RISE, high=high, low=low)[len("PWL("):-1].split() if word != "+"]
+        pairs = rise(low)[len("PWL("):-1].split() + pairs[2:]
+        rows = [" ".join(pairs[n:n + 12]) for n in range(0, len(pairs), 12)]
+        lines.append(f"vdrv{leg} drv{leg}_src drv_cm PWL(" + "\n+ ".join(rows) + ")")
+        lines.append(f"rdrv{leg} drv{leg}_src tx{leg} {driver.SOURCE_OHMS:g}")
+    return "\n".join(lines) + "\n"
+
+
+# SUPPLY METERS
+
+def metered_hierarchy(folder):
+    """A copy of lane_top.sp with a 0 V meter in every block's vcc and vdd. Returns (path, meters).
+
+    meters lists (instance, supply, meter source path below xlane).
+    """
+    text = (ROOT / "circuits" / "lane_top.sp").read_text()
+    lines, meters = [], []
+    subckt = None
+    for line in text.split("\n"):
+        bare = line.split(" $ ")[0].rstrip()
+        words = bare.split()
+        if words and words[0].lower() == ".subckt":
+            subckt = words[1]
+        if (words and words[0].lower().startswith("x") and not words[0].startswith(("xw_", "xdecap"))
+                and words[-1] not in HIERARCHY):
+            name = words[0]
+            for supply in ("vcc", "vdd"):
+                if supply in words[1:-1]:
+                    meter = f"{supply}_{name}"
+                    words = [meter if word == supply else word for word in words]
+                    meters.append((name, supply, meter, subckt))
+            bare = " ".join(words)
+        lines.append(bare)
+    metered = "\n".join(lines)
+    for subckt in HIERARCHY:
+        added = "".join(f"vmeter_{meter} {supply} {meter} 0\n" for name, supply, meter, inside in meters if inside == subckt)
+        metered = metered.replace(f".ends {subckt}", added + f".ends {subckt}")
+    path = Path(folder) / "lane_metered.sp"
+    path.write_text(metered)
+    found = []
+    for name, supply, meter, inside in meters:
+        where = INSTANCES[inside]
+        found.append((name, supply, f"{where}.vmeter_{meter}".lstrip("."), instance_cell(metered, name)))
+    if not found:
+        raise RuntimeError("no block instance with a supply found in lane_top.sp")
+    return path, found
+
+
+def instance_cell(text, name):
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0] == name:
+            return [word for word in words if "=" not in word][-1]
+    raise RuntimeError(f"no instance {name} in the hierarchy")
 
 
 # TERMINATION COMMON MODE
 
 def common_mode(corner):
-    """vtcm at the corner, so that the driver's common mode matches it."""
-    text = head(corner, "termination common mode") + supplies() + (
+    """vtcm at the corner with steady supplies, so that the driver's common mode matches it."""
+    text = head(corner, "termination common mode") + (
+        "xpackage vcc_die gnd_die package\n"
+        "vvdd vdd_die gnd_die {vdd}\n"
         "xbias ibias vtcm vcc_die vdd_die gnd_die rx_bias\n"
-        ".control\nop\nprint v(vtcm)-v(gnd_die)\n.endc\n")
-    log = simulate(corner, "common_mode", text, minutes=5)
-    for line in log.split("\n"):
-        if line.strip().startswith("v(vtcm)-v(gnd_die) ="):
-            return float(line.split("=")[1])
-    raise RuntimeError("the common-mode run printed no v(vtcm)")
+        ".control\nop\nlet vtcm_v = v(vtcm) - v(gnd_die)\nprint vtcm_v\n.endc\n")
+    return printed(simulate(corner, "common_mode", text, minutes=5), "vtcm_v")
 
 
-# OFFSET TRIM
+# SLOW REFERENCES
+# The two DACs' reference diodes charge their arrays' gate capacitance from a
+# small current and took tens of ns to settle after the ramp (the fine code had
+# no effect on the ring 12 ns after it at ss_hot), so the lane starts them at
+# their operating points.
 
-def dac_sign(corner, vtcm):
-    """Latch-input offset in volts at codes -16 and +16, pads held at vtcm.
+REFERENCES = ("xclock.xdac.nref", "xfront.xbuf.nref")
 
-    A DAC of the wrong sign would run the offset loop to a rail on silicon,
-    and a trim search with no sign would still find a code, so the lane
-    checks the sign on its own.
+
+def references(corner):
+    """Operating points of the DAC reference nodes, from the bias, fine DAC and front end alone: {node: volts}."""
+    text = head(corner, "DAC references") + (
+        "xpackage vcc_die gnd_die package\n"
+        "vvdd vdd_die gnd_die {vdd}\n"
+        "xbias ibias vtcm vcc_die vdd_die gnd_die rx_bias\n"
+        "xdac gnd_die gnd_die gnd_die gnd_die gnd_die gnd_die gnd_die gnd_die tune ibias vdd_die gnd_die ring_dac\n"
+        "vtune vcc_die tune 1\n"
+        "xfront vtcm vtcm lip lin gnd_die gnd_die gnd_die gnd_die gnd_die gnd_die ibias vtcm vcc_die vdd_die gnd_die lane_front\n"
+        ".control\nop\nlet dac_nref = v(xdac.nref) - v(gnd_die)\nlet buffer_nref = v(xfront.xbuf.nref) - v(gnd_die)\n"
+        "print dac_nref buffer_nref\n.endc\n")
+    log = simulate(corner, "references", text, minutes=5)
+    return {REFERENCES[0]: printed(log, "dac_nref"), REFERENCES[1]: printed(log, "buffer_nref")}
+
+
+# LATCH-INPUT RESIDUAL
+
+def front_end_deck(corner, vtcm, runs):
+    """The front end with the driver at rest, one operating point for each (code, driver offset)."""
+    lines = [head(corner, "front end at rest"),
+             "xpackage vcc_die gnd_die package\n",
+             "vvdd vdd_die gnd_die {vdd}\n",
+             ".param drive=0 " + " ".join(f"os_{bit}=0" for bit in range(6)) + "\n",
+             "vdrvp drvp_src 0 {%.6g + drive/2}\nvdrvn drvn_src 0 {%.6g - drive/2}\n" % (vtcm, vtcm),
+             "rdrvp drvp_src txp 50\nrdrvn drvn_src txn 50\n",
+             "xtrace txp txn padp padn trace\n",
+             "".join(f"vos{bit} os{bit} gnd_die {{os_{bit}*vdd}}\n" for bit in range(6)),
+             "xbias ibias vtcm vcc_die vdd_die gnd_die rx_bias\n",
+             "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc_die vdd_die gnd_die lane_front\n",
+             ".control\n"]
+    for index, (code, drive) in enumerate(runs):
+        levels = codes.bits_of(code, 6, signed=True)
+        lines += [f"alterparam os_{5 - n}={level}\n" for n, level in enumerate(levels)]
+        lines.append(f"alterparam drive={drive:.6g}\nreset\nop\n")
+        lines.append(f"let pads_{index} = v(padp) - v(padn)\nlet latch_{index} = v(lip) - v(lin)\n"
+                     f"print pads_{index} latch_{index}\n")
+    lines.append(".endc\n")
+    return "".join(lines)
+
+
+def residuals(corner, vtcm, offset_plus, offset_minus):
+    """Latch-input residuals, referred to the pads, with +-12 mV at the pads and their offset codes.
+
+    Each code is run with the driver's offset for about +12 mV and -12 mV at
+    the pads. The latch input is linear over that span, so the gain and the
+    latch input at exactly +-12 mV follow from the two points.
     """
-    found = []
-    for code in (-16, 16):
-        text = (head(corner, f"offset DAC sign, code {code}") + supplies()
-                + "rpadp padp hold 50\nrpadn padn hold 50\nvhold hold 0 {0}\n".format(vtcm)
-                + codes.sources("os", code, 6, "vdd", "gnd_die", signed=True)
-                + "xbias ibias vtcm vcc_die vdd_die gnd_die rx_bias\n"
-                + "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc_die vdd_die gnd_die lane_front\n"
-                + ".control\nop\nprint v(lip)-v(lin)\n.endc\n")
-        log = simulate(corner, f"dac_sign_{code + 32}", text, minutes=5)
-        values = [line.split("=")[1] for line in log.split("\n") if line.strip().startswith("v(lip)-v(lin) =")]
-        if not values:
-            raise RuntimeError(f"the DAC sign run at code {code} printed no latch input")
-        found.append(float(values[0]))
-    return found
+    drive = driver.offset_for_pads(PADS_OFFSET, termination=TERMINATION)
+    runs = [(offset_plus, drive), (offset_plus, -drive), (offset_minus, drive), (offset_minus, -drive)]
+    log = simulate(corner, "residual", front_end_deck(corner, vtcm, runs), minutes=10)
+    pads = [printed(log, f"pads_{index}") for index in range(4)]
+    latch = [printed(log, f"latch_{index}") for index in range(4)]
+    result = {}
+    for name, first, target in (("plus", 0, PADS_OFFSET), ("minus", 2, -PADS_OFFSET)):
+        high, low = pads[first], pads[first + 1]
+        if not high - low > PADS_OFFSET:
+            raise RuntimeError(f"the pads moved only {(high - low) * 1e3:.2f} mV between the two driver offsets")
+        gain = (latch[first] - latch[first + 1]) / (high - low)
+        if not gain > 0:
+            raise RuntimeError(f"the pad-to-latch gain is {gain:.3f}")
+        at_target = latch[first + 1] + gain * (target - low)
+        result[name] = (at_target / gain, gain)
+    return result, pads[0] / drive
 
 
-def bench_clock(name, positive, negative, first_edge, ground):
-    """An 8 GHz bench clock through 50 ohm whose positive leg rises at first_edge + n * 2 UI."""
-    delay = max(first_edge - 10e-12, 0)
-    return (f"v{name}p {name}p_src {ground} PULSE({CLOCK_LOW} {CLOCK_HIGH} {delay:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})\n"
-            f"v{name}n {name}n_src {ground} PULSE({CLOCK_HIGH} {CLOCK_LOW} {delay:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})\n"
-            f"r{name}p {name}p_src {positive} 50\nr{name}n {name}n_src {negative} 50\n")
-
-
-def trim_deck(corner, vtcm, bits, code, edge_phase, name):
-    """Front end with the four samplers on a bench clock whose edge clock sits on the data crossings."""
-    first_edge = TRIM_IDLE + edge_phase
-    return (head(corner, f"offset trim run, code {code}") + supplies()
-            + driver.driver_lines(bits, vtcm, offset=driver.offset_for_pads(termination=TERMINATION), outp="txp", outn="txn") + "xtrace txp txn padp padn trace\n"
-            + codes.sources("os", code, 6, "vdd", "gnd_die", signed=True)
-            + "xbias ibias vtcm vcc_die vdd_die gnd_die rx_bias\n"
-            + "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc_die vdd_die gnd_die lane_front\n"
-            + bench_clock("cke", "cep", "cen", first_edge, "gnd_die")
-            + bench_clock("ckd", "cdp", "cdn", first_edge + UI / 2, "gnd_die")
-            + "xe0 lip lin cen cep e0p e0n ibias vcc_die gnd_die cml_latch\n"
-            + "xe1 lip lin cep cen e1p e1n ibias vcc_die gnd_die cml_latch\n"
-            + "xd0 lip lin cdn cdp d0p d0n ibias vcc_die gnd_die cml_latch\n"
-            + "xd1 lip lin cdp cdn d1p d1n ibias vcc_die gnd_die cml_latch\n"
-            + "".join(f"xload_{net} {net} gnd_die cparasitic c={STREAM_LOAD}\n"
-                      for net in ("e0p", "e0n", "e1p", "e1n", "d0p", "d0n", "d1p", "d1n"))
-            + f".tran 1p {(len(bits) - 4) * UI:.6g}\n"
-            + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            + f"wrdata {name}.txt v(lip) v(lin) v(cep) v(cen) v(e0p) v(e0n) v(e1p) v(e1n)\n.endc\n")
-
-
-def trim_offset(corner, vtcm):
-    """Offset code by the offset loop's rule, on the front end and samplers.
-
-    A first run finds where the data crosses at the latch input. Then the code
-    is bisected on the share of ones among the edge samples at transitions,
-    which an offset leans one way whatever the transition's direction, and
-    the code whose split is nearest even is kept.
-    """
-    bits = np.concatenate([np.zeros(int(round(TRIM_IDLE / UI)), dtype=np.uint8), prbs.sequence(31, TRIM_BITS, PRBS_SEED)])
-    settle = TRIM_IDLE + 1.3e-9
-    simulate(corner, "trim_phase", trim_deck(corner, vtcm, bits, 0, 0.0, "trim_phase"))
-    table = waveforms(corner, "trim_phase", ["lip", "lin"])
-    phase = cdr.crossing_phase(table["time"], differential(table, "lip", "lin"), settle, UI)
-
-    splits = {}
-
-    def split(code):
-        if code not in splits:
-            simulate(corner, f"trim_{code + 32}", trim_deck(corner, vtcm, bits, code, phase, f"trim_{code + 32}"))
-            table = waveforms(corner, f"trim_{code + 32}", ["lip", "lin", "cep", "cen", "e0p", "e0n", "e1p", "e1n"])
-            splits[code] = cdr.edge_split(table["time"], differential(table, "lip", "lin"), differential(table, "cep", "cen"),
-                                          differential(table, "e0p", "e0n"), differential(table, "e1p", "e1n"), settle, UI)
-        return splits[code]
-
-    # bisection on the split, widened to the whole DAC when the trim lands on an end
-    low, high = -16, 15
-    while True:
-        while high - low > 1:
-            middle = (low + high + 1) // 2
-            if split(middle) < 0.5:
-                low = middle
-            else:
-                high = middle
-        if low == -16 and -16 not in splits:
-            low, high = -32, -16
-        elif high == 15 and 15 not in splits:
-            low, high = 15, 31
-        else:
-            break
-    for end, wrong in ((low, lambda share: share > 0.5), (high, lambda share: share < 0.5)):
-        if end in (-32, 31) and wrong(split(end)):
-            raise RuntimeError(f"the offset DAC can't even the split: {splits[end]:.2f} at code {end}")
-
-    best = min((code for code in (low, high) if code in splits), key=lambda code: abs(splits[code] - 0.5))
-    return best, splits, phase
-
-
-# RING CODES
-
-TARGET = 8.0e9
-RING_PROBES = ("xlane.xclock.rip", "xlane.xclock.rin", "xlane.xclock.rqp", "xlane.xclock.rqn")
-
-
-def ring_fragment(vtcm, offset_code):
-    """The whole lane with its package and loads, its driver holding still, for the ring's table."""
-    idle = np.zeros(8, dtype=np.uint8)
-    return (supplies()
-            + driver.driver_lines(idle, vtcm, offset=driver.offset_for_pads(termination=TERMINATION), outp="txp", outn="txn")
-            + "xtrace txp txn padp padn trace\n"
-            + codes.sources("os", offset_code, 6, "vdd", "gnd_die", signed=True)
-            + f"xlane {LANE_PORTS} lane_top\n"
-            + stream_loads())
-
-
-def starting_point(corner, vtcm, offset_code):
-    """Lines that start the lane from its operating point with the ring kicked by 10 mV.
-
-    An .ic on the ring alone leaves ngspice no way into the lane's operating
-    point, so every node of an operating-point run is given as .nodeset and
-    the ring outputs get an .ic a few mV off their common mode.
-    """
-    from athwart import ring
-
-    text = (head(corner, "lane operating point") + "\n".join(ring.code_sources(band=16)) + "\n"
-            + ring_fragment(vtcm, offset_code) + ".control\nop\nprint all > operating_point.txt\n.endc\n")
-    simulate(corner, "operating_point", text, minutes=10)
-    voltages = {}
-    for line in (corner.folder / "operating_point.txt").read_text().split("\n"):
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and "(" not in words[0]:
-            voltages[words[0]] = float(words[2])
-    missing = [probe for probe in RING_PROBES if probe not in voltages]
-    if missing:
-        raise RuntimeError(f"the operating point has no {', '.join(missing)}")
-    settled = "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in voltages.items() if node not in RING_PROBES)
-    ip, in_, qp, qn = RING_PROBES
-    middle_i, middle_q = (voltages[ip] + voltages[in_]) / 2, (voltages[qp] + voltages[qn]) / 2
-    kick = (f".ic v({ip})={middle_i + 0.005:.5f} v({in_})={middle_i - 0.005:.5f} "
-            f"v({qp})={middle_q:.5f} v({qn})={middle_q:.5f}")
-    return settled + "\n" + kick + "\n"
-
-
-def ring_codes(corner, vtcm, offset_code, initial):
-    """Band and fine codes for 8 GHz from the ring's table at this corner.
-
-    The table is simulated on the lane itself, with its package, clock tree
-    and loads and the data held still. The band is bisected with the fine
-    code at mid-scale, as the logic searches it. The fine code is then
-    interpolated between the two ends of that band, which the fine DAC's
-    near-linear law allows, and checked with one more run. The proportional
-    step comes from the ring, fine DAC and detector alone with the detector
-    held late, balanced and early.
-    """
-    from athwart import ring
-    from benches import osc
-
-    includes = [corner.header, corner.netlist, ROOT / "circuits" / "lane_top.sp", ROOT / "channel" / "trace.sp",
-                ROOT / "channel" / "package.sp"]
-    fragment = ring_fragment(vtcm, offset_code)
-    table = {}
-
-    def frequency(band, fine):
-        if (band, fine) not in table:
-            table[band, fine] = ring.frequency_at(fragment, band, fine, corner.folder, includes, probes=RING_PROBES,
-                                                  initial=initial)
-        return table[band, fine]
-
-    # bands, a higher code is slower
-    low, high = 0, ring.BANDS - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle, ring.FINE_MID) > TARGET:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda code: abs(frequency(code, ring.FINE_MID) - TARGET))
-
-    # fine code, a higher code is faster
-    slow, fast = frequency(band, 0), frequency(band, ring.FINE_CODES - 1)
-    if not slow < TARGET < fast:
-        raise RuntimeError(f"band {band} spans {slow / 1e9:.4f} to {fast / 1e9:.4f} GHz and misses 8 GHz")
-    fine = int(round((TARGET - slow) / (fast - slow) * (ring.FINE_CODES - 1)))
-    for _ in range(2):
-        measured = frequency(band, fine)
-        slope = (fast - slow) / (ring.FINE_CODES - 1)
-        step = int(round((TARGET - measured) / slope))
-        if step == 0:
-            break
-        fine = min(max(fine + step, 0), ring.FINE_CODES - 1)
-    fine = min((code for (code_band, code) in table if code_band == band), key=lambda code: abs(table[band, code] - TARGET))
-
-    late, early, _ = ring.proportional_step(osc.fragment(Path(corner.netlist).read_text()), band, fine, corner.folder,
-                                            [corner.header, corner.netlist], probes=osc.PROBES)
-    if late <= 0 or early >= 0:
-        raise RuntimeError(f"the proportional path has the wrong sign: {late / 1e6:+.1f} MHz late, {early / 1e6:+.1f} MHz early")
-    print("ring table on the lane, band and fine code against GHz")
-    for (code_band, code), hertz in sorted(table.items()):
-        print(f"  band {code_band:2d}  fine {code:3d}  {hertz / 1e9:.4f}")
-    return band, fine, table[band, fine] / 1e9, min(late, -early) / 1e9, len(table)
+def dac_curve(corner, vtcm):
+    """Latch input at every offset code with +12 mV and with -12 mV at the pads: {code: (volts, volts)}."""
+    drive = driver.offset_for_pads(PADS_OFFSET, termination=TERMINATION)
+    runs = [(code, sign * drive) for code in range(-32, 32) for sign in (1, -1)]
+    log = simulate(corner, "dac_curve", front_end_deck(corner, vtcm, runs), minutes=20)
+    return {code: (printed(log, f"latch_{2 * (code + 32)}"), printed(log, f"latch_{2 * (code + 32) + 1}"))
+            for code in range(-32, 32)}
 
 
 # LANE RUN
-
-def lane_deck(corner, vtcm, bits, offset_code, band, fine, initial):
-    """The whole lane from the driver, started from its operating point.
-
-    The band and fine codes are held against the board ground, as in the
-    ring's table runs. With them held against the die ground the start with
-    the ring's kick fell back to source stepping at tt and did not finish.
-    """
-    probes = ("lip lin cip cin cqp cqn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k1ip k1in "
-              "xpackage.board")
-    stop = IDLE + LANE_BITS * UI
-    return (head(corner, "lane from driver to the four streams") + supplies()
-            + driver.driver_lines(bits, vtcm, offset=driver.offset_for_pads(termination=TERMINATION), outp="txp", outn="txn") + "xtrace txp txn padp padn trace\n"
-            + codes.sources("os", offset_code, 6, "vdd", "gnd_die", signed=True)
-            + codes.sources("band", band, 5, "vdd", "0")
-            + codes.sources("fine", fine, 8, "vdd", "0")
-            + f"xlane {LANE_PORTS} lane_top\n"
-            + stream_loads()
-            + initial
-            + f".tran 1p {stop:.6g} 0 4p\n"
-            + ".control\nset wr_singlescale\nset wr_vecnames\n"
-            + "save " + " ".join(f"v({name})" for name in probes.split())
-            + " v(xlane.lip) v(xlane.lin) v(xlane.cip) v(xlane.cin) v(xlane.cqp) v(xlane.cqn) i(vvdd) i(v.xpackage.vboard)\n"
-            + "run\n"
-            + "wrdata lane.txt " + " ".join(f"v({name})" for name in probes.split()
-                                             if name not in ("lip", "lin", "cip", "cin", "cqp", "cqn"))
-            + " v(xlane.lip) v(xlane.lin) v(xlane.cip) v(xlane.cin) v(xlane.cqp) v(xlane.cqn) i(vvdd) i(v.xpackage.vboard)\n"
-            + ".endc\n")
-
 
 def stream_loads():
     """Each output's next stage as a capacitor: a demux14 input for a stream, a level shifter for a triple."""
@@ -325,192 +316,284 @@ def stream_loads():
                            for net in ("elp", "eln", "ep", "en", "erp", "ern"))
 
 
-def block_currents(corner, vtcm, offset_code, band, fine):
-    """Each block's supply current at the lane's operating point, from a copy of the hierarchy with meters."""
-    text = (ROOT / "circuits" / "lane_top.sp").read_text()
-    lines, meters = [], []
-    for line in text.split("\n"):
-        line = line.split(" $ ")[0].rstrip()
-        words = line.split()
-        if words and words[0].lower().startswith("x") and not words[0].startswith(("xw_", "xdecap")) and words[-1] not in (
-                "lane_front", "lane_clock", "lane_sampler", "lane_back") and not line.startswith("+"):
-            name = words[0]
-            for supply in ("vcc", "vdd"):
-                if supply in words[1:-1]:
-                    meter = f"{supply}_{name}"
-                    words = [meter if word == supply else word for word in words]
-                    meters.append((name, supply, meter))
-            line = " ".join(words)
-        lines.append(line)
-    census = "\n".join(lines)
-    for subckt in ("lane_front", "lane_clock", "lane_sampler", "lane_back", "lane_top"):
-        inside = census.split(f".subckt {subckt} ")[1].split(f".ends {subckt}")[0]
-        added = "".join(f"vmeter_{meter} {supply} {meter} 0\n" for name, supply, meter in meters
-                        if f"\n{name} " in "\n" + inside)
-        census = census.replace(f".ends {subckt}", added + f".ends {subckt}")
-    (corner.folder / "lane_census.sp").write_text(census)
-    deck = head(corner, "supply census").replace(str(ROOT / "circuits" / "lane_top.sp"), str(corner.folder / "lane_census.sp"))
-    deck += supplies() + "vpadp padp 0 {0}\nvpadn padn 0 {0}\n".format(vtcm)
-    deck += codes.sources("os", offset_code, 6, "vdd", "gnd_die", signed=True)
-    deck += codes.sources("band", band, 5, "vdd", "gnd_die") + codes.sources("fine", fine, 8, "vdd", "gnd_die")
-    deck += f"xlane {LANE_PORTS} lane_top\n.control\nop\n"
-    deck += "".join(f"print i(v.xlane.{path})\n" for path in meter_paths(census, meters)) + ".endc\n"
-    log = simulate(corner, "census", deck, minutes=10)
-    return census_values(log, census, meters)
+PROBES = ("padp padn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k1ip k1in xpackage.board "
+          "xlane.lip xlane.lin xlane.cip xlane.cin xlane.cqp xlane.cqn xlane.ipp xlane.ipn "
+          "xlane.xsampler.t0p xlane.xsampler.t0n xlane.xsampler.t1p xlane.xsampler.t1n "
+          "xlane.xback.xdec.alp xlane.xback.xdec.aln xlane.xback.xdec.aep xlane.xback.xdec.aen "
+          "xlane.xback.xdec.mrp xlane.xback.xdec.mrn").split()
 
 
-def meter_paths(census, meters):
-    paths = []
-    for name, supply, meter in meters:
-        for subckt, instance in (("lane_front", "xfront"), ("lane_clock", "xclock"), ("lane_sampler", "xsampler"),
-                                 ("lane_back", "xback"), ("lane_top", "")):
-            inside = census.split(f".subckt {subckt} ")[1].split(f".ends {subckt}")[0]
-            if f"vmeter_{meter} " in inside:
-                paths.append(f"{instance}.vmeter_{meter}".lstrip("."))
-    return paths
+def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop, preset):
+    """The whole lane from the driver, started from its supplies with uic and the DAC references preset."""
+    ring = "xlane.xclock."
+    currents = ["i(vvdd)", "i(v.xpackage.vboard_ramp)"] + [f"i(v.xlane.{path})" for _, _, path, _ in meters]
+    return (head(corner, "lane from driver to the four streams", hierarchy) + supplies(corner)
+            + driver_lines(bits, vtcm, drive) + "xtrace txp txn padp padn trace\n"
+            + code_lines("os", chosen.offset_plus, 6, corner, signed=True)
+            + code_lines("band", chosen.band, 5, corner)
+            + code_lines("fine", chosen.fine, 8, corner)
+            + f"xlane {LANE_PORTS} lane_top\n"
+            + stream_loads()
+            + f".ic v({ring}rip)={RING_KICK:g} v({ring}rin)={-RING_KICK:g} v({ring}rqp)=0 v({ring}rqn)=0\n"
+            + ".ic " + " ".join(f"v(xlane.{node})={volts:.5f}" for node, volts in preset.items()) + "\n"
+            + f".tran 1p {stop:.6g} 0 {STEP_LIMIT:g} uic\n"
+            + ".control\nset wr_singlescale\nset wr_vecnames\n"
+            + "save " + " ".join(f"v({name})" for name in PROBES) + " " + " ".join(currents) + "\n"
+            + "run\n"
+            + "wrdata lane.txt " + " ".join(f"v({name})" for name in PROBES) + " " + " ".join(currents) + "\n"
+            + ".endc\n")
 
 
-def census_values(log, census, meters):
-    """{block: (vcc mA, vdd mA)} from the census log, summed over instances of a cell."""
-    currents = {}
-    for line in log.split("\n"):
-        if line.strip().startswith("i(v.xlane.") and "=" in line:
-            path, value = line.split("=")
-            meter = path.strip()[len("i(v.xlane."):-1].split("vmeter_")[-1]
-            currents[meter] = float(value)
+def lane_bits():
+    idle = np.zeros(int(round(IDLE / UI)), dtype=np.uint8)
+    return np.concatenate([idle, prbs.sequence(31, LANE_BITS + 256, PRBS_SEED)])
+
+
+def run_lane(corner, chosen, model=None, vtcm=None):
+    """The transistor lane at fixed codes, with every figure it prints: {name: value}.
+
+    model, where given, is the model of the same corner: its ring table is
+    used for the ring check, its latch input for the same-bit comparison and
+    its eye height for the agreement figure.
+    """
+    vtcm = common_mode(corner) if vtcm is None else vtcm
+    figures = {}
+
+    # RESIDUALS AT REST
+    found, pad_ratio = residuals(corner, vtcm, chosen.offset_plus, chosen.offset_minus)
+    figures["residual_plus_mv"] = abs(found["plus"][0]) * 1e3
+    figures["residual_plus_signed_mv"] = found["plus"][0] * 1e3
+    figures["residual_minus_mv"] = abs(found["minus"][0]) * 1e3
+    figures["residual_minus_signed_mv"] = found["minus"][0] * 1e3
+    figures["front_gain"] = found["plus"][1]
+
+    # LANE
+    drive = PADS_OFFSET / pad_ratio
+    hierarchy, meters = metered_hierarchy(corner.folder)
+    bits = lane_bits()
+    stop = IDLE + LANE_BITS * UI
+    preset = references(corner)
+    simulate(corner, "lane", lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop, preset), minutes=70)
+    columns = [name for name in PROBES] + ["i(vvdd)", "i(v.xpackage.vboard_ramp)"] + [
+        f"i(v.xlane.{path})" for _, _, path, _ in meters]
+    table = ngspice.read_wrdata(corner.folder / "lane.txt", columns)
+    figures.update(lane_figures(corner, table, bits, meters, chosen, model))
+    return figures
+
+
+def differential(table, name):
+    return table[f"{name}p"] - table[f"{name}n"]
+
+
+def lane_figures(corner, table, bits, meters, chosen, model=None):
+    t = table["time"]
+    data = differential(table, "xlane.li")
+    clock_i = differential(table, "xlane.ci")
+    clock_q = differential(table, "xlane.cq")
+    figures = {}
+
+    # RING AGAINST ITS TABLE
+    free = cdr.frequency(t, clock_i, IDLE - FREE_RUN, IDLE)
+    early = cdr.frequency(t, clock_i, IDLE - 2 * FREE_RUN, IDLE - FREE_RUN)
+    if model is not None:
+        table_hz = model.parameters.ring_frequency(chosen.band, chosen.fine)
+        late_hz, early_hz = model.parameters.proportional_late_hz, model.parameters.proportional_early_hz
+    else:
+        table_hz = LANE_RING_HZ.get(corner.name, {}).get((chosen.band, chosen.fine))
+        late_hz, early_hz = proportional_step(corner, chosen)
+    step = min(late_hz, -early_hz)
+    figures["ring_free_ghz"] = free / 1e9
+    figures["ring_drift_mhz"] = (free - early) / 1e6
+    figures["ring_step_mhz"] = step / 1e6
+    if table_hz is None:
+        print(f"the ring table at {corner.name} has no entry for band {chosen.band}, fine {chosen.fine}, "
+              "so ring_error_steps is not printed", file=sys.stderr)
+    else:
+        figures["ring_table_ghz"] = table_hz / 1e9
+        figures["ring_error_mhz"] = (free - table_hz) / 1e6
+        figures["ring_error_steps"] = abs(free - table_hz) / step
+
+    # LOCK
+    arrival = cdr.arrival(t, data, IDLE)
+    instants, phase = cdr.phase_errors(t, data, clock_q, arrival, UI)
+    locked = cdr.lock_index(phase, window=32, tolerance=0.12, hold=64)
+    lock_time = None if locked is None else float(instants[locked])
+    start = max(arrival + SETTLE_UI * UI, lock_time or 0.0)
+    stop = t[-1]
+    if lock_time is None:
+        raise RuntimeError("the lane never locked")
+    figures["lock_ns"] = (lock_time - arrival) * 1e9
+    figures["compare_from_ns"] = start * 1e9
+    figures["ring_lock_ghz"] = cdr.frequency(t, clock_i, start, stop) / 1e9
+
+    # STREAMS
+    streams = []
+    for index in range(4):
+        received, _ = cdr.sampled_bits(t, differential(table, f"q{index}"), differential(table, "k4i"), start, stop, 4 * UI)
+        streams.append(received)
+    count = min(stream.size for stream in streams)
+    reach = int(start / UI) + 16
+    errors, compared, shifts = measure.compare_streams([stream[:count] for stream in streams], bits, 4, reach)
+    figures["errors"], figures["bits"] = errors, compared
+
+    # EDGE TRIPLES
+    clock_1 = differential(table, "k1i")
+    left, _ = cdr.sampled_bits(t, differential(table, "el"), clock_1, start, stop, 16 * UI)
+    edge, _ = cdr.sampled_bits(t, differential(table, "e"), clock_1, start, stop, 16 * UI)
+    right, _ = cdr.sampled_bits(t, differential(table, "er"), clock_1, start, stop, 16 * UI)
+    size = min(left.size, edge.size, right.size)
+    figures["triple_errors"], figures["triples"], _ = measure.triple_errors(left[:size], edge[:size], right[:size],
+                                                                            bits, 16, reach)
+
+    # DECIMATOR CLOCK
+    captures = [differential(table, f"xlane.xback.xdec.{name}") for name in ("al", "ae", "mr")]
+    margin = cdr.capture_margin(t, clock_1, captures, start, stop, 2 * UI)
+    figures["decimator_setup_ps"] = margin.before * 1e12
+    figures["decimator_hold_ps"] = margin.after * 1e12
+    figures["decimator_margin_ps"] = min(margin.before, margin.after) * 1e12
+    figures["decimator_clock_ps"] = cdr.delay_after(t, clock_i, clock_1, start, stop, -1, 1, 2 * UI) * 1e12
+
+    # EYE AT THE LATCH INPUT
+    data_instants = measure.crossings(t, clock_i)
+    data_instants = data_instants[(data_instants > start) & (data_instants < stop - UI)]
+    decisions = (measure.sample(t, data, data_instants) > 0).astype(np.uint8)
+    _, shift, _ = measure.best_alignment(decisions, bits, reach)
+    sent = bits[shift:shift + decisions.size]
+    height, width = measure.eye(t, data, data_instants, sent, UI)
+    figures["eye_height_mv"], figures["eye_width_ui"] = height * 1e3, width
+    if model is not None:
+        modelled = model.eye_height(bits, data_instants, chosen.offset_plus, PADS_OFFSET)
+        figures["eye_height_error_pct"] = abs(modelled - height) / height * 100
+
+    # SAME-BIT COMPARISON
+    reference = None
+    if model is not None:
+        def reference(times):
+            return model.latch_input(bits, times, chosen.offset_plus, PADS_OFFSET)
+    worst = 0
+    for name, direction in (("e0", 1), ("e1", -1)):
+        sampled = cdr.edge_decisions(t, clock_q, differential(table, f"xlane.xsampler.t{name[1]}"), direction,
+                                     start, stop, UI)
+        result = cdr.same_bit(t, data, sampled, UI)
+        figures[f"{name}_aperture_ps"] = result.aperture * 1e12
+        figures[f"{name}_skew_ps"] = result.skew * 1e12
+        figures[f"{name}_transitions"] = result.rising + result.falling
+        figures[f"{name}_rising_lean"] = result.rising_lean
+        figures[f"{name}_falling_lean"] = result.falling_lean
+        figures[f"{name}_offset_mv"] = result.skew * cdr.crossing_slope(t, data, start, stop) * 1e3
+        worst = max(worst, result.same_way)
+        if reference is not None:
+            modelled = cdr.same_bit(t, data, sampled, UI, reference=reference, aperture=result.aperture)
+            figures[f"{name}_model_rising_lean"] = modelled.rising_lean
+            figures[f"{name}_model_falling_lean"] = modelled.falling_lean
+            figures["model_same_bit_lean"] = max(figures.get("model_same_bit_lean", 0), modelled.same_way)
+    figures["same_bit_lean"] = worst
+    figures["crossing_slope_mv_per_ps"] = cdr.crossing_slope(t, data, start, stop) * 1e-9
+
+    # POWER
+    window = t >= start
+    board = measure.average_power(t[window], -table["i(v.xpackage.vboard_ramp)"][window], table["xpackage.board"][window])
+    core = measure.average_power(t[window], -table["i(vvdd)"][window], corner.vdd)
+    figures["board_power_mw"], figures["core_power_mw"] = board * 1e3, core * 1e3
     blocks = {}
-    for name, supply, meter in meters:
-        if meter not in currents:
-            raise RuntimeError(f"the census printed no current for {meter}")
-        cell = instance_cell(census, name)
-        vcc, vdd = blocks.get(cell, (0.0, 0.0))
-        blocks[cell] = (vcc + currents[meter] * 1e3, vdd) if supply == "vcc" else (vcc, vdd + currents[meter] * 1e3)
-    return blocks
+    for name, supply, path, cell in meters:
+        amperes = measure.average_power(t[window], table[f"i(v.xlane.{path})"][window], 1.0)
+        vcc_ma, vdd_ma = blocks.get(cell, (0.0, 0.0))
+        blocks[cell] = (vcc_ma + amperes * 1e3, vdd_ma) if supply == "vcc" else (vcc_ma, vdd_ma + amperes * 1e3)
+    figures["blocks"] = blocks
+    figures["stream_shifts"] = shifts
+    return figures
 
 
-def instance_cell(census, name):
-    for line in census.split("\n"):
-        words = line.split()
-        if words and words[0] == name:
-            return [word for word in words if "=" not in word][-1]
-    raise RuntimeError(f"no instance {name} in the hierarchy")
+def proportional_step(corner, chosen):
+    """Ring steps in Hz with the detector held late and early, from the ring, fine DAC and detector alone."""
+    from athwart import ring
+    from benches import osc
+
+    late, early, _ = ring.proportional_step(osc.fragment(Path(corner.netlist).read_text()), chosen.band, chosen.fine,
+                                            corner.folder, [corner.header, corner.netlist], probes=osc.PROBES)
+    if late <= 0 or early >= 0:
+        raise RuntimeError(f"the proportional path has the wrong sign: {late / 1e6:+.1f} MHz late, {early / 1e6:+.1f} MHz early")
+    return late, early
+
+
+def energy(corner, figures):
+    """Energy per bit at tt, with the deserialiser's power from its own slice."""
+    from athwart import deser
+
+    (corner.folder / "deser").mkdir(exist_ok=True)
+    watts, _ = deser.power_at_corner(corner.folder / "deser", corner.header, corner.netlist, corner.vcc, corner.vdd)
+    figures["deser_power_mw"] = watts * 1e3
+    total = (figures["board_power_mw"] + figures["core_power_mw"]) * 1e-3 + watts
+    figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(total, RATE)
+
+
+def report(corner, chosen, figures):
+    print(f"lane at {corner.name}, schematic, from ramped supplies")
+    print(f"codes: band {chosen.band}, fine {chosen.fine}, offset {chosen.offset_plus:+d} for +12 mV "
+          f"and {chosen.offset_minus:+d} for -12 mV at the pads; stream shifts {figures['stream_shifts']}")
+    print("block currents over the compared window, mA from vcc and vdd")
+    for block, (vcc_ma, vdd_ma) in sorted(figures["blocks"].items()):
+        print(f"  {block:16s} {vcc_ma:8.3f} {vdd_ma:8.3f}")
+    for name, value in figures.items():
+        if name in ("blocks", "stream_shifts"):
+            continue
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+# CODE TABLES
+# Run by hand through the same conditions as the bench, to fill LANE_CODES and LANE_RING_HZ.
+
+def free_ring(corner, band, fine, vtcm):
+    """Ring frequency in Hz over the last FREE_RUN of the idle time, on the whole lane with the driver idle."""
+    hierarchy, meters = metered_hierarchy(corner.folder)
+    bits = np.zeros(int(round(IDLE / UI)) + 8, dtype=np.uint8)
+    chosen = Codes(band, fine, 0, 0)
+    simulate(corner, "lane", lane_deck(corner, hierarchy, meters, vtcm, bits, driver.offset_for_pads(PADS_OFFSET), chosen,
+                                       IDLE, references(corner)), minutes=30)
+    table = ngspice.read_wrdata(corner.folder / "lane.txt", ["xlane.cip", "xlane.cin"])
+    clock_i = differential(table, "xlane.ci")
+    return cdr.frequency(table["time"], clock_i, IDLE - FREE_RUN, IDLE), cdr.frequency(
+        table["time"], clock_i, IDLE - 2 * FREE_RUN, IDLE - FREE_RUN)
+
+
+def tables(arguments):
+    corner = Corner()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    vtcm = common_mode(corner)
+    if arguments[0] == "codes":
+        curve = dac_curve(corner, vtcm)
+        print("offset code, latch input in mV with +12 mV and -12 mV at the pads")
+        for code, (plus, minus) in sorted(curve.items()):
+            print(f"  {code:+3d}  {plus * 1e3:8.2f}  {minus * 1e3:8.2f}")
+        print(f"offset_plus = {min(curve, key=lambda code: abs(curve[code][0]))}")
+        print(f"offset_minus = {min(curve, key=lambda code: abs(curve[code][1]))}")
+    elif arguments[0] == "ring":
+        band = int(arguments[1])
+        for fine in map(int, arguments[2:]):
+            late, early = free_ring(corner, band, fine, vtcm)
+            print(f"band {band} fine {fine}: {late:.6g} Hz over 8 to 12 ns, {early:.6g} Hz over 4 to 8 ns")
+    return 0
 
 
 def main():
     corner = Corner()
-    vtcm = common_mode(corner)
-
-    # OFFSET CODE
-    low_volts, high_volts = dac_sign(corner, vtcm)
-    if high_volts <= low_volts:
-        print(f"the offset DAC gives {low_volts * 1e3:+.1f} mV at code -16 and {high_volts * 1e3:+.1f} mV at +16, "
-              "so it has the wrong sign", file=sys.stderr)
-        return 1
-    offset_code, splits, edge_phase = trim_offset(corner, vtcm)
-    print("offset trim, code and share of ones among edge samples at transitions")
-    for code in sorted(splits):
-        print(f"  code {code:+d}  {splits[code]:.3f}")
-
-    # RING CODES
-    initial = starting_point(corner, vtcm, offset_code)
-    band, fine, table_ghz, step_ghz, table_runs = ring_codes(corner, vtcm, offset_code, initial)
-
-    # LANE
-    bits = np.concatenate([np.zeros(int(round(IDLE / UI)), dtype=np.uint8), prbs.sequence(31, LANE_BITS + 256, PRBS_SEED)])
-    simulate(corner, "lane", lane_deck(corner, vtcm, bits, offset_code, band, fine, initial), minutes=70)
-    names = ["lip", "lin", "cip", "cin", "cqp", "cqn", "q0p", "q0n", "q1p", "q1n", "q2p", "q2n", "q3p", "q3n",
-             "elp", "eln", "ep", "en", "erp", "ern", "k4ip", "k4in", "k1ip", "k1in", "xpackage.board",
-             "i(vvdd)", "i(v.xpackage.vboard)"]
-    table = ngspice.read_wrdata(corner.folder / "lane.txt",
-                                [f"xlane.{name}" if name in ("lip", "lin", "cip", "cin", "cqp", "cqn") else name for name in names])
-    t = table["time"]
-    data = table["xlane.lip"] - table["xlane.lin"]
-    clock_i = table["xlane.cip"] - table["xlane.cin"]
-    clock_q = table["xlane.cqp"] - table["xlane.cqn"]
-
-    # RING AGAINST ITS TABLE
-    arrival = cdr.arrival(t, data, IDLE)
-    free_ghz = cdr.frequency(t, clock_i, 0.5e-9, arrival - 50e-12) / 1e9
-    error_mhz = (free_ghz - table_ghz) * 1e3
-
-    # LOCK
-    instants, phase = cdr.phase_errors(t, data, clock_q, arrival, UI)
-    locked = cdr.lock_index(phase, window=32, tolerance=0.12, hold=64)
-    if locked is None:
-        lock_time = None
-    else:
-        lock_time = instants[locked]
-    start = max(arrival + SETTLE_UI * UI, lock_time or 0.0)
-    stop = t[-1]
-
-    # STREAMS
-    streams, least = [], []
-    for index in range(4):
-        received, opening = cdr.sampled_bits(t, table[f"q{index}p"] - table[f"q{index}n"], table["k4ip"] - table["k4in"],
-                                         start, stop, 4 * UI)
-        streams.append(received)
-        least.append(opening)
-    count = min(stream.size for stream in streams)
-    streams = [stream[:count] for stream in streams]
-    reach = int(start / UI) + 16
-    errors, compared, shifts = measure.compare_streams(streams, bits, 4, reach)
-
-    # EDGE TRIPLES
-    clock_1 = table["k1ip"] - table["k1in"]
-    left, _ = cdr.sampled_bits(t, table["elp"] - table["eln"], clock_1, start, stop, 16 * UI)
-    edge, _ = cdr.sampled_bits(t, table["ep"] - table["en"], clock_1, start, stop, 16 * UI)
-    right, _ = cdr.sampled_bits(t, table["erp"] - table["ern"], clock_1, start, stop, 16 * UI)
-    size = min(left.size, edge.size, right.size)
-    triple_errors, triples, _ = measure.triple_errors(left[:size], edge[:size], right[:size], bits, 16, reach)
-
-    # EYE AT THE LATCH INPUT
-    instants_i = measure.crossings(t, clock_i)
-    instants_i = instants_i[(instants_i > start) & (instants_i < stop - UI)]
-    decisions = (measure.sample(t, data, instants_i) > 0).astype(np.uint8)
-    _, shift, _ = measure.best_alignment(decisions, bits, reach)
-    height, width = measure.eye(t, data, instants_i, bits[shift:shift + decisions.size], UI)
-
-    # ENERGY
-    window = t >= start
-    board = measure.average_power(t[window], -table["i(v.xpackage.vboard)"][window], table["xpackage.board"][window])
-    core = measure.average_power(t[window], -table["i(vvdd)"][window], corner.vdd)
-    from athwart import deser
-    (corner.folder / "deser").mkdir(exist_ok=True)
-    deser_watts, _ = deser.power_at_corner(corner.folder / "deser", corner.header, corner.netlist, corner.vcc, corner.vdd)
-    deser_mw = deser_watts * 1e3
-    energy = measure.energy_pj_per_bit(board + core + deser_mw * 1e-3, RATE)
-
-    # REPORT
-    print("block currents at the operating point, mA from vcc and vdd")
-    for block, (vcc_ma, vdd_ma) in sorted(block_currents(corner, vtcm, offset_code, band, fine).items()):
-        print(f"  {block:16s} {vcc_ma:8.3f} {vdd_ma:8.3f}")
-    print(f"codes: offset {offset_code:+d}, band {band}, fine {fine}; stream shifts {shifts}")
-    print(f"lock at {lock_time * 1e9:.2f} ns" if lock_time else "no lock detected; comparison from 400 UI")
-    print(f"offset_code = {offset_code}")
-    print(f"ring_table_ghz = {table_ghz:.5f}")
-    print(f"ring_step_mhz = {step_ghz * 1e3:.2f}")
-    print(f"ring_table_runs = {table_runs}")
-    print(f"ring_free_ghz = {free_ghz:.5f}")
-    print(f"ring_error_mhz = {error_mhz:.2f}")
-    print(f"errors = {errors}")
-    print(f"bits = {compared}")
-    print(f"triple_errors = {triple_errors}")
-    print(f"triples = {triples}")
-    print(f"eye_height_mv = {height * 1e3:.2f}")
-    print(f"eye_width_ui = {width:.4f}")
-    print(f"board_power_mw = {board * 1e3:.2f}")
-    print(f"core_power_mw = {core * 1e3:.2f}")
-    print(f"deser_power_mw = {deser_mw:.2f}")
-    print(f"energy_pj_per_bit = {energy:.3f}")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    if corner.name not in LANE_CODES:
+        raise SystemExit(f"lane: no codes for corner {corner.name}")
+    chosen = LANE_CODES[corner.name]
+    figures = run_lane(corner, chosen)
+    if corner.name == "tt":
+        energy(corner, figures)
+    report(corner, chosen, figures)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
-
-    # RING OFF ITS TABLE
-    if abs(error_mhz) > step_ghz * 1e3 / 2:
-        print(f"the ring runs {error_mhz:.1f} MHz from its table, more than half the proportional step", file=sys.stderr)
-        return 1
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + time.process_time():.0f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(tables(sys.argv[1:]) if sys.argv[1:] else main())
+    except (RuntimeError, ValueError) as problem:
+        print(f"lane: {problem}", file=sys.stderr)
+        sys.exit(1)

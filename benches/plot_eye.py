@@ -9,10 +9,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from athwart import cdr, measure, ngspice
-
-UI = 62.5e-12
-SETTLE_UI = 400
-IDLE = 2e-9
+from benches.lane import IDLE, SETTLE_UI, UI
 
 
 def main(arguments=None):

@@ -184,3 +184,141 @@ def test_arrival_needs_a_crossing():
     t = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(ValueError):
         cdr.arrival(t, np.full(t.size, -0.3), 0.0)
+
+
+# SAME-BIT COMPARISON
+
+def latch_case(delay, offset, seed=5, count=400, reference_offset=0.0):
+    """Edge latches that sample delay after each Q crossing and decide with an offset (volts, favouring ones)."""
+    rng = np.random.default_rng(seed)
+    bits = rng.integers(0, 2, count)
+    t, v = square(bits, rise=20e-12, jitter=rng.uniform(-6e-12, 6e-12, count))
+    ck = clock(t, 2 * UI, 0.0)
+    outputs = []
+    for direction in (1, -1):
+        instants = cdr.measure.crossings(t, ck, 0.0, direction)
+        decisions = np.interp(instants + delay, t, v) + offset > 0
+        held = np.where(decisions, 0.3, -0.3)[np.clip(np.searchsorted(instants, t, side="right") - 1, 0, instants.size - 1)]
+        outputs.append(held)
+    return t, v + reference_offset, ck, outputs
+
+
+def test_threshold_sits_in_the_gap():
+    assert cdr.threshold([-3e-12, -1e-12, 2e-12, 5e-12], [True, True, False, False]) == pytest.approx(0.5e-12)
+    assert cdr.threshold([5e-12, 2e-12, -1e-12, -3e-12], [False, False, True, True]) == pytest.approx(0.5e-12)
+
+
+def test_threshold_takes_the_fewest_misfits():
+    assert cdr.threshold([-3e-12, -1e-12, 2e-12, 5e-12, 8e-12], [True, True, False, True, False]) == pytest.approx(
+        0.5e-12, abs=3.1e-12)
+    assert cdr.threshold([1e-12, 2e-12, 3e-12], [True, True, True]) > 3e-12
+
+
+def test_threshold_refuses_empty_input():
+    with pytest.raises(ValueError):
+        cdr.threshold([], [])
+    with pytest.raises(ValueError):
+        cdr.threshold([1e-12, 2e-12], [True])
+
+
+def test_same_bit_finds_the_aperture_and_no_lean_without_offset():
+    t, v, ck, (e0, e1) = latch_case(4e-12, 0.0)
+    for direction, output in ((1, e0), (-1, e1)):
+        result = cdr.same_bit(t, v, cdr.edge_decisions(t, ck, output, direction, 0.3e-9, t[-1], UI), UI)
+        assert result.aperture == pytest.approx(4e-12, abs=0.6e-12)
+        assert abs(result.skew) < 0.6e-12
+        assert result.same_way == 0 and result.rising > 30 and result.falling > 30
+
+
+@pytest.mark.parametrize("offset, sign", [(0.04, 1), (-0.04, -1)])
+def test_same_bit_leans_both_ways_with_an_offset(offset, sign):
+    # 40 mV on a 30 mV/ps edge moves each threshold by 1.33 ps, each lean by several transitions
+    t, v, ck, (e0, _) = latch_case(4e-12, offset)
+    result = cdr.same_bit(t, v, cdr.edge_decisions(t, ck, e0, 1, 0.3e-9, t[-1], UI), UI)
+    assert result.skew == pytest.approx(sign * 0.04 / 30e9, abs=0.6e-12)
+    assert np.sign(result.rising_lean) == sign and np.sign(result.falling_lean) == sign
+    assert result.same_way >= 3
+
+
+def test_same_bit_at_the_clock_crossing_leans_opposite_ways():
+    t, v, ck, (e0, _) = latch_case(4e-12, 0.0)
+    result = cdr.same_bit(t, v, cdr.edge_decisions(t, ck, e0, 1, 0.3e-9, t[-1], UI), UI, aperture=0.0)
+    assert result.rising_lean > 3 and result.falling_lean < -3 and result.same_way == 0
+
+
+def test_same_bit_against_a_reference_with_an_offset():
+    t, v, ck, (e0, _) = latch_case(4e-12, 0.0)
+    samples = cdr.edge_decisions(t, ck, e0, 1, 0.3e-9, t[-1], UI)
+    lowered = cdr.same_bit(t, v, samples, UI, reference=lambda times: np.interp(times, t, v) - 0.04)
+    raised = cdr.same_bit(t, v, samples, UI, reference=lambda times: np.interp(times, t, v) + 0.04)
+    assert lowered.rising_lean > 0 and lowered.falling_lean > 0
+    assert raised.rising_lean < 0 and raised.falling_lean < 0
+
+
+def test_same_bit_refuses_a_reference_without_values():
+    t, v, ck, (e0, _) = latch_case(4e-12, 0.0)
+    samples = cdr.edge_decisions(t, ck, e0, 1, 0.3e-9, t[-1], UI)
+    with pytest.raises(ValueError):
+        cdr.same_bit(t, v, samples, UI, reference=lambda times: np.full(times.size, np.nan))
+    with pytest.raises(ValueError):
+        cdr.same_bit(t, v, samples, UI, reference=lambda times: np.zeros(3))
+
+
+def test_same_bit_needs_transitions():
+    t = np.arange(0, 3e-9, 1e-12)
+    flat = np.full(t.size, 0.3)
+    samples = cdr.edge_decisions(t, clock(t, 2 * UI, 0.0), flat, 1, 0.0, t[-1], UI)
+    with pytest.raises(ValueError):
+        cdr.same_bit(t, flat, samples, UI)
+    with pytest.raises(ValueError):
+        cdr.same_bit(t, flat, cdr.EdgeSamples(samples.instants, samples.decisions[:-1]), UI)
+
+
+def test_same_way_takes_the_lesser_lean():
+    assert cdr.SameBit(60, 60, 5, 2, 9, 0.0, 0.0).same_way == 2
+    assert cdr.SameBit(60, 60, 2, 5, 9, 0.0, 0.0).same_way == 2
+    assert cdr.SameBit(60, 60, -2, -5, 9, 0.0, 0.0).same_way == 2
+    assert cdr.SameBit(60, 60, 5, -2, 9, 0.0, 0.0).same_way == 0
+
+
+def test_crossing_slope_of_a_known_edge():
+    t, v = square([0, 1, 0, 1, 1, 0] * 5, rise=20e-12)
+    assert cdr.crossing_slope(t, v, 0.0, t[-1]) == pytest.approx(0.6 / 20e-12, rel=0.02)
+    with pytest.raises(ValueError):
+        cdr.crossing_slope(t, np.full(t.size, 0.2), 0.0, t[-1])
+
+
+# DECIMATOR CLOCK
+
+def stepped(t, changes):
+    """A waveform that changes sign at each of the times given."""
+    return np.where(np.searchsorted(np.sort(changes), t) % 2 == 0, -0.3, 0.3)
+
+
+def test_capture_margin_from_the_changes_either_side():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    capture = clock(t, 1e-9, 0.1e-9)
+    early = stepped(t, np.arange(0.02e-9, 6e-9, 0.125e-9))      # 80 ps before each capture
+    late = stepped(t, np.arange(0.13e-9, 6e-9, 0.25e-9))        # 30 ps after
+    margin = cdr.capture_margin(t, capture, [early, late], 0.5e-9, 5.5e-9, 0.125e-9)
+    assert margin.before == pytest.approx(80e-12, abs=1e-12)
+    assert margin.after == pytest.approx(30e-12, abs=1e-12)
+    swapped = cdr.capture_margin(t, capture, [late, early], 0.5e-9, 5.5e-9, 0.125e-9)
+    assert (swapped.before, swapped.after) == (margin.before, margin.after)
+
+
+def test_capture_margin_needs_edges_and_changes():
+    t = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(ValueError):
+        cdr.capture_margin(t, clock(t, 1e-9, 0.1e-9), [np.full(t.size, 0.3)], 0.2e-9, 2.8e-9, 0.125e-9)
+    with pytest.raises(ValueError):
+        cdr.capture_margin(t, np.full(t.size, -1.0), [stepped(t, [1e-9])], 0.2e-9, 2.8e-9, 0.125e-9)
+
+
+def test_delay_after_a_falling_reference():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    reference = clock(t, 0.125e-9, 0.0)              # falls at 62.5 ps + n 125 ps
+    late = clock(t, 1e-9, 0.0625e-9 + 0.076e-9)
+    assert cdr.delay_after(t, reference, late, 0.5e-9, 3.9e-9, -1, 1, 0.125e-9) == pytest.approx(76e-12, abs=1e-12)
+    later = clock(t, 1e-9, 0.0625e-9 + 0.110e-9)
+    assert cdr.delay_after(t, reference, later, 0.5e-9, 3.9e-9, -1, 1, 0.125e-9) == pytest.approx(110e-12, abs=1e-12)
