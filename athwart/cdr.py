@@ -68,22 +68,23 @@ def phase_errors(t, data, clock, start, ui):
     return instants, phase
 
 
-def lock_index(phase_ui, window, tolerance, hold):
+def lock_index(phase_ui, window, tolerance, hold, spread=None):
     """Index of the first bit from which the clock counts as locked.
 
     phase_ui[n] is the phase error in UI measured at bit n (nan where the
     bit has no transition). Over every stretch of `hold` bits from lock on,
     the spread (standard deviation) of the last `window` transitions stays
-    within `tolerance` and their mean moves by no more than `tolerance`. A
-    static phase offset, such as a latch's aperture delay, is allowed. A
-    slipping clock fails on the moving mean. Returns None when the run
-    never locks.
+    within `spread` (by default `tolerance`) and their mean moves by no more
+    than `tolerance`. A static phase offset, such as a latch's aperture
+    delay, is allowed. A slipping clock fails on the moving mean, and one
+    that slips fast on the spread. Returns None when the run never locks.
     """
     phase = np.asarray(phase_ui, dtype=float)
     if phase.ndim != 1 or phase.size == 0:
         raise ValueError("phase_ui must be a non-empty 1-D array")
-    if window < 2 or hold < 1 or not tolerance > 0:
-        raise ValueError("window must be at least 2, hold at least 1 and tolerance positive")
+    spread_limit = tolerance if spread is None else spread
+    if window < 2 or hold < 1 or not tolerance > 0 or not spread_limit > 0:
+        raise ValueError("window must be at least 2, hold at least 1 and the tolerances positive")
     known = np.nonzero(np.isfinite(phase))[0]
     if known.size < window:
         return None
@@ -105,7 +106,7 @@ def lock_index(phase_ui, window, tolerance, hold):
         stretch = slice(first, first + hold)
         if not np.all(np.isfinite(spread[stretch])):
             continue
-        if spread[stretch].max() <= tolerance and np.ptp(mean[stretch]) <= tolerance:
+        if spread[stretch].max() <= spread_limit and np.ptp(mean[stretch]) <= tolerance:
             return first
     return None
 
@@ -303,26 +304,28 @@ class CaptureMargin:
 
 
 def capture_margin(t, clock, inputs, start, stop, period):
-    """Room around the rising crossings of clock left by every change of the inputs.
+    """Room around the rising crossings of clock left by the changes of the inputs.
 
-    The inputs change on a grid of `period`, so each change is folded onto
-    the capture edge nearest to it, modulo period. Raises when the window
-    holds no capture edge or no input change.
+    Only changes within one period of `period` either side of a capture edge
+    count, since the inputs move on a grid of that period and anything
+    further away (a select that turns half a capture cycle later) cannot
+    reach the edge. Raises when the window holds no capture edge or no change
+    near one.
     """
     period = _positive("period", period)
     captures = measure.crossings(t, clock, 0.0, 1)
-    captures = captures[(captures > start) & (captures < stop)]
+    captures = captures[(captures > start + period) & (captures < stop - period)]
     if captures.size == 0:
         raise ValueError(f"no capture edge between {start:g} and {stop:g} s")
-    changes = np.concatenate([measure.crossings(t, signal) for signal in inputs]) if len(inputs) else np.array([])
-    changes = changes[(changes > start) & (changes < stop)]
-    if changes.size == 0:
-        raise ValueError("no input changes between the capture edges")
-    nearest = captures[np.clip(np.searchsorted(captures, changes), 1, captures.size) - 1]
-    later = captures[np.clip(np.searchsorted(captures, changes), 0, captures.size - 1)]
-    nearest = np.where(np.abs(later - changes) < np.abs(nearest - changes), later, nearest)
-    phase = (changes - nearest) % period
-    return CaptureMargin(before=float(np.min(period - phase)), after=float(np.min(phase)))
+    changes = np.sort(np.concatenate([measure.crossings(t, signal) for signal in inputs])) if len(inputs) else np.array([])
+    before, after = [], []
+    for capture in captures:
+        near = changes[np.abs(changes - capture) < period] - capture
+        before += list(-near[near <= 0])
+        after += list(near[near > 0])
+    if not before or not after:
+        raise ValueError("no input change lies within a period of a capture edge")
+    return CaptureMargin(before=float(min(before)), after=float(min(after)))
 
 
 def delay_after(t, reference, clock, start, stop, reference_direction, clock_direction, period):
@@ -338,3 +341,19 @@ def delay_after(t, reference, clock, start, stop, reference_direction, clock_dir
     if np.any(index < 0):
         raise ValueError("a clock edge comes before every reference crossing")
     return float(np.median((edges - marks[index]) % period))
+
+
+def own_frequency(locked_hz, detector_v, balanced_v, hz_per_volt):
+    """The ring's frequency at its codes with the detector balanced, inferred from a locked run.
+
+    In lock the ring runs at locked_hz because the detector's mean output
+    detector_v (ipp - ipn) has moved it by hz_per_volt times its distance
+    from balanced_v, the output with the detector held balanced.
+    """
+    for name, value in (("locked_hz", locked_hz), ("detector_v", detector_v), ("balanced_v", balanced_v),
+                        ("hz_per_volt", hz_per_volt)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} = {value} is not finite")
+    if hz_per_volt == 0:
+        raise ValueError("the proportional path has no gain")
+    return float(locked_hz - hz_per_volt * (detector_v - balanced_v))

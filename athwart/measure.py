@@ -281,3 +281,26 @@ def energy_pj_per_bit(power_w, bit_rate):
     if power_w < 0:
         raise ValueError(f"power {power_w} W is negative: is the supply current's sign reversed?")
     return float(power_w / bit_rate * 1e12)
+
+
+def eye_opening(t, v, sample_times, ui):
+    """Crossing-free part of one UI, in UI, with every zero crossing folded on the sampling instants.
+
+    Each crossing between the first and last instant is placed at its phase
+    after the instant before it, and the widest gap between neighbouring
+    phases, taken around the circle, is the opening. Unlike eye's width it
+    does not need the instants to sit inside the opening. Returns (width,
+    centre), the centre as a phase after the instant in UI.
+    """
+    t, v = _waveform(t, v)
+    instants = _times("sample_times", sample_times)
+    if not (np.isfinite(ui) and ui > 0):
+        raise ValueError(f"ui = {ui} must be positive")
+    times = crossings(t, v)
+    times = times[(times > instants[0]) & (times <= instants[-1])]
+    if times.size == 0:
+        raise ValueError("no zero crossing lies between the sampling instants")
+    phase = np.sort(((times - instants[np.searchsorted(instants, times, side="left") - 1]) / ui) % 1.0)
+    gaps = np.diff(np.concatenate([phase, [phase[0] + 1.0]]))
+    widest = int(np.argmax(gaps))
+    return float(gaps[widest]), float((phase[widest] + gaps[widest] / 2) % 1.0)

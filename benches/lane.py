@@ -15,8 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 RATE = 1 / UI
 RAMP = 1e-9              # raised-cosine rise of every supply, the codes and the driver's common mode
-IDLE = 12e-9             # the driver holds still while the ring heats and runs free
-FREE_RUN = 4e-9          # the ring's own frequency is read over the last 4 ns of the idle time
+IDLE = 24e-9             # the driver holds still while the DAC references settle and the ring heats
+FREE_RUN = 4e-9          # the free ring is read over the last 4 ns of the idle time
+STEP_HOLD = 8e-9         # each further fine code of a table run
 LANE_BITS = 960          # 400 UI of settling, 500 compared, pipeline margin
 SETTLE_UI = 400
 PRBS_SEED = 0x2B3C4D5E
@@ -24,6 +25,7 @@ PADS_OFFSET = 12e-3      # differential DC offset at the pads
 TERMINATION = 92.0       # ohm differential at tt, the pad's rsil; the pad offset is rescaled at each corner
 STREAM_LOAD = "8f"       # next stage's input, one demux14 latch pair
 TRIPLE_LOAD = "6f"       # one cml2cmos input
+LOCK_SPREAD = 0.2        # UI rms of the crossings against the edge clock; ISI alone gave 0.15 at ss_hot, a slip 0.29
 RING_KICK = 5e-3         # .ic on the ring's I outputs, either side of zero
 STEP_LIMIT = 4e-12       # a 10 ps limit ran the HBT thermal model into NaN at ss_hot
 
@@ -52,15 +54,15 @@ class Codes:
 
 LANE_CODES = {
     "tt": Codes(band=16, fine=128, offset_plus=0, offset_minus=0),
-    "ss_hot": Codes(band=2, fine=64, offset_plus=-6, offset_minus=6),
+    "ss_hot": Codes(band=2, fine=36, offset_plus=-6, offset_minus=6),
     "ss_cold": Codes(band=16, fine=128, offset_plus=0, offset_minus=0),
     "ff_cold": Codes(band=16, fine=128, offset_plus=0, offset_minus=0),
 }
 
-# ring frequency in Hz of the free-running lane over 8 to 12 ns, by (band, fine)
+# ring frequency in Hz of the free-running lane, {band: {fine: Hz}}, linear in fine between the codes given
 LANE_RING_HZ = {
     "tt": {},
-    "ss_hot": {(3, 97): 7.85272e9, (3, 200): 7.88056e9},
+    "ss_hot": {2: {0: 7.91617e9, 64: 8.06279e9}},
     "ss_cold": {},
     "ff_cold": {},
 }
@@ -336,6 +338,7 @@ def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop, preset
             + stream_loads()
             + f".ic v({ring}rip)={RING_KICK:g} v({ring}rin)={-RING_KICK:g} v({ring}rqp)=0 v({ring}rqn)=0\n"
             + ".ic " + " ".join(f"v(xlane.{node})={volts:.5f}" for node, volts in preset.items()) + "\n"
+            + ".options method=gear\n"
             + f".tran 1p {stop:.6g} 0 {STEP_LIMIT:g} uic\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + "save " + " ".join(f"v({name})" for name in PROBES) + " " + " ".join(currents) + "\n"
@@ -381,6 +384,15 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     return figures
 
 
+def table_frequency(table, band, fine):
+    """Ring frequency in Hz from {band: {fine: Hz}}, linear between the two nearest fine codes; None outside it."""
+    points = sorted(table.get(band, {}).items())
+    if len(points) < 2 or not points[0][0] <= fine <= points[-1][0]:
+        return None
+    codes, hertz = zip(*points)
+    return float(np.interp(fine, codes, hertz))
+
+
 def differential(table, name):
     return table[f"{name}p"] - table[f"{name}n"]
 
@@ -397,10 +409,11 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     early = cdr.frequency(t, clock_i, IDLE - 2 * FREE_RUN, IDLE - FREE_RUN)
     if model is not None:
         table_hz = model.parameters.ring_frequency(chosen.band, chosen.fine)
-        late_hz, early_hz = model.parameters.proportional_late_hz, model.parameters.proportional_early_hz
     else:
-        table_hz = LANE_RING_HZ.get(corner.name, {}).get((chosen.band, chosen.fine))
-        late_hz, early_hz = proportional_step(corner, chosen)
+        table_hz = table_frequency(LANE_RING_HZ.get(corner.name, {}), chosen.band, chosen.fine)
+    late_hz, early_hz, hz_per_volt, balanced = proportional_path(corner, chosen)
+    if model is not None:
+        late_hz, early_hz = model.parameters.proportional_late_hz, model.parameters.proportional_early_hz
     step = min(late_hz, -early_hz)
     figures["ring_free_ghz"] = free / 1e9
     figures["ring_drift_mhz"] = (free - early) / 1e6
@@ -416,7 +429,7 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     # LOCK
     arrival = cdr.arrival(t, data, IDLE)
     instants, phase = cdr.phase_errors(t, data, clock_q, arrival, UI)
-    locked = cdr.lock_index(phase, window=32, tolerance=0.12, hold=64)
+    locked = cdr.lock_index(phase, window=32, tolerance=0.12, hold=64, spread=LOCK_SPREAD)
     lock_time = None if locked is None else float(instants[locked])
     start = max(arrival + SETTLE_UI * UI, lock_time or 0.0)
     stop = t[-1]
@@ -424,7 +437,14 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
         raise RuntimeError("the lane never locked")
     figures["lock_ns"] = (lock_time - arrival) * 1e9
     figures["compare_from_ns"] = start * 1e9
-    figures["ring_lock_ghz"] = cdr.frequency(t, clock_i, start, stop) / 1e9
+    window = t >= start
+    locked_hz = cdr.frequency(t, clock_i, start, stop)
+    detector = float(np.mean(table["xlane.ipp"][window] - table["xlane.ipn"][window]))
+    figures["ring_lock_ghz"] = locked_hz / 1e9
+    figures["detector_mv"] = (detector - balanced) * 1e3
+    figures["ring_own_ghz"] = cdr.own_frequency(locked_hz, detector, balanced, hz_per_volt) / 1e9
+    if table_hz is not None:
+        figures["ring_own_error_mhz"] = (figures["ring_own_ghz"] * 1e9 - table_hz) / 1e6
 
     # STREAMS
     streams = []
@@ -453,18 +473,6 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     figures["decimator_margin_ps"] = min(margin.before, margin.after) * 1e12
     figures["decimator_clock_ps"] = cdr.delay_after(t, clock_i, clock_1, start, stop, -1, 1, 2 * UI) * 1e12
 
-    # EYE AT THE LATCH INPUT
-    data_instants = measure.crossings(t, clock_i)
-    data_instants = data_instants[(data_instants > start) & (data_instants < stop - UI)]
-    decisions = (measure.sample(t, data, data_instants) > 0).astype(np.uint8)
-    _, shift, _ = measure.best_alignment(decisions, bits, reach)
-    sent = bits[shift:shift + decisions.size]
-    height, width = measure.eye(t, data, data_instants, sent, UI)
-    figures["eye_height_mv"], figures["eye_width_ui"] = height * 1e3, width
-    if model is not None:
-        modelled = model.eye_height(bits, data_instants, chosen.offset_plus, PADS_OFFSET)
-        figures["eye_height_error_pct"] = abs(modelled - height) / height * 100
-
     # SAME-BIT COMPARISON
     reference = None
     if model is not None:
@@ -490,6 +498,28 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     figures["same_bit_lean"] = worst
     figures["crossing_slope_mv_per_ps"] = cdr.crossing_slope(t, data, start, stop) * 1e-9
 
+    # EYE AT THE LATCH INPUT
+    # The latch decides at its clock crossing plus its aperture, taken as the
+    # mean of the two edge latches' (same cell, same buffer), so the height is
+    # read there. The width is the crossing-free part of the UI folded on the
+    # recovered clock, wherever the instant sits in it.
+    aperture = 0.5 * (figures["e0_aperture_ps"] + figures["e1_aperture_ps"]) * 1e-12
+    data_instants = measure.crossings(t, clock_i)
+    data_instants = data_instants[(data_instants > start) & (data_instants < stop - 2 * UI)]
+    decisions = (measure.sample(t, data, data_instants + aperture) > 0).astype(np.uint8)
+    _, shift, _ = measure.best_alignment(decisions, bits, reach)
+    sent = bits[shift:shift + decisions.size]
+    height, _ = measure.eye(t, data, data_instants + aperture, sent, UI)
+    at_clock, _ = measure.eye(t, data, data_instants, sent, UI)
+    width, centre = measure.eye_opening(t, data, data_instants, UI)
+    figures["eye_height_mv"], figures["eye_width_ui"] = height * 1e3, width
+    figures["eye_height_at_clock_mv"] = at_clock * 1e3
+    figures["eye_centre_ui"] = centre
+    figures["data_aperture_ui"] = aperture / UI
+    if model is not None:
+        modelled = model.eye_height(bits, data_instants + aperture, chosen.offset_plus, PADS_OFFSET)
+        figures["eye_height_error_pct"] = abs(modelled - height) / height * 100
+
     # POWER
     window = t >= start
     board = measure.average_power(t[window], -table["i(v.xpackage.vboard_ramp)"][window], table["xpackage.board"][window])
@@ -505,16 +535,37 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     return figures
 
 
-def proportional_step(corner, chosen):
-    """Ring steps in Hz with the detector held late and early, from the ring, fine DAC and detector alone."""
+def proportional_path(corner, chosen):
+    """The proportional path from the ring, fine DAC and detector alone, with the detector held.
+
+    Returns (late Hz, early Hz, Hz per volt of ipp - ipn, ipp - ipn balanced).
+    """
     from athwart import ring
     from benches import osc
 
-    late, early, _ = ring.proportional_step(osc.fragment(Path(corner.netlist).read_text()), chosen.band, chosen.fine,
-                                            corner.folder, [corner.header, corner.netlist], probes=osc.PROBES)
-    if late <= 0 or early >= 0:
-        raise RuntimeError(f"the proportional path has the wrong sign: {late / 1e6:+.1f} MHz late, {early / 1e6:+.1f} MHz early")
-    return late, early
+    lines = [f"* proportional path at band {chosen.band}, fine {chosen.fine}"]
+    lines += [f'.include "{path}"' for path in (corner.header, corner.netlist)]
+    lines += ring.code_sources(chosen.band, chosen.fine)
+    lines.append(osc.fragment(Path(corner.netlist).read_text()))
+    lines.append(".ic v(rip)={vcc-0.145} v(rin)={vcc-0.155} v(rqp)={vcc-0.15} v(rqn)={vcc-0.15}")
+    lines.append(".control")
+    states = (0, 1, -1)
+    for index, state in enumerate(states):
+        lines += [f"alterparam pd_state={state}", "reset", "tran 1p 1.2n 0 4p", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata held_{index}.txt v(rip) v(rin) v(ipp) v(ipn)", "destroy all"]
+    lines.append(".endc")
+    simulate(corner, "held", "\n".join(lines) + "\n", minutes=10)
+    found = []
+    for index in range(len(states)):
+        table = ngspice.read_wrdata(corner.folder / f"held_{index}.txt", ["rip", "rin", "ipp", "ipn"])
+        late = table["time"] > ring.SETTLE
+        found.append((ring.frequency(table["time"], table["rip"] - table["rin"]),
+                      float(np.mean(table["ipp"][late] - table["ipn"][late]))))
+    (balanced, detector), (late, late_v), (early, early_v) = found
+    if late <= balanced or early >= balanced:
+        raise RuntimeError(f"the proportional path has the wrong sign: {(late - balanced) / 1e6:+.1f} MHz late, "
+                           f"{(early - balanced) / 1e6:+.1f} MHz early")
+    return late - balanced, early - balanced, (late - early) / (late_v - early_v), detector
 
 
 def energy(corner, figures):
@@ -544,17 +595,33 @@ def report(corner, chosen, figures):
 # CODE TABLES
 # Run by hand through the same conditions as the bench, to fill LANE_CODES and LANE_RING_HZ.
 
-def free_ring(corner, band, fine, vtcm):
-    """Ring frequency in Hz over the last FREE_RUN of the idle time, on the whole lane with the driver idle."""
+def free_ring(corner, band, fines, vtcm):
+    """Ring frequencies in Hz on the whole lane with the driver idle, one for each fine code.
+
+    The first code is held for the idle time and each further one for
+    STEP_HOLD, and each is read over the last FREE_RUN of its time.
+    """
     hierarchy, meters = metered_hierarchy(corner.folder)
-    bits = np.zeros(int(round(IDLE / UI)) + 8, dtype=np.uint8)
-    chosen = Codes(band, fine, 0, 0)
-    simulate(corner, "lane", lane_deck(corner, hierarchy, meters, vtcm, bits, driver.offset_for_pads(PADS_OFFSET), chosen,
-                                       IDLE, references(corner)), minutes=30)
+    stop = IDLE + STEP_HOLD * (len(fines) - 1)
+    bits = np.zeros(int(round(stop / UI)) + 8, dtype=np.uint8)
+    text = lane_deck(corner, hierarchy, meters, vtcm, bits, driver.offset_for_pads(PADS_OFFSET), Codes(band, fines[0], 0, 0),
+                     stop, references(corner))
+    for bit in range(8):
+        levels = [(fine >> bit) & 1 for fine in fines]
+        pairs = [f"0 {levels[0] * corner.vdd:g}"] if levels[0] == 0 else rise(corner.vdd)[len("PWL("):-1].split(" ")
+        pairs = [" ".join(pairs)]
+        for index in range(1, len(fines)):
+            moment = IDLE + STEP_HOLD * (index - 1)
+            pairs.append(f"{moment:.6g} {levels[index - 1] * corner.vdd:g} {moment + 20e-12:.6g} {levels[index] * corner.vdd:g}")
+        line = re.compile(rf"(?m)^vfine{bit} fine{bit} gnd_die .*$")
+        if not line.search(text):
+            raise RuntimeError(f"the table deck has no source for fine{bit}")
+        text = line.sub(f"vfine{bit} fine{bit} gnd_die PWL(" + " ".join(pairs) + ")", text)
+    simulate(corner, "lane", text, minutes=60)
     table = ngspice.read_wrdata(corner.folder / "lane.txt", ["xlane.cip", "xlane.cin"])
     clock_i = differential(table, "xlane.ci")
-    return cdr.frequency(table["time"], clock_i, IDLE - FREE_RUN, IDLE), cdr.frequency(
-        table["time"], clock_i, IDLE - 2 * FREE_RUN, IDLE - FREE_RUN)
+    ends = [IDLE + STEP_HOLD * index for index in range(len(fines))]
+    return [cdr.frequency(table["time"], clock_i, end - FREE_RUN, end) for end in ends]
 
 
 def tables(arguments):
@@ -569,10 +636,9 @@ def tables(arguments):
         print(f"offset_plus = {min(curve, key=lambda code: abs(curve[code][0]))}")
         print(f"offset_minus = {min(curve, key=lambda code: abs(curve[code][1]))}")
     elif arguments[0] == "ring":
-        band = int(arguments[1])
-        for fine in map(int, arguments[2:]):
-            late, early = free_ring(corner, band, fine, vtcm)
-            print(f"band {band} fine {fine}: {late:.6g} Hz over 8 to 12 ns, {early:.6g} Hz over 4 to 8 ns")
+        band, fines = int(arguments[1]), [int(word) for word in arguments[2:]]
+        for fine, hertz in zip(fines, free_ring(corner, band, fines, vtcm)):
+            print(f"band {band} fine {fine}: {hertz:.6g} Hz")
     return 0
 
 

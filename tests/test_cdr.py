@@ -322,3 +322,29 @@ def test_delay_after_a_falling_reference():
     assert cdr.delay_after(t, reference, late, 0.5e-9, 3.9e-9, -1, 1, 0.125e-9) == pytest.approx(76e-12, abs=1e-12)
     later = clock(t, 1e-9, 0.0625e-9 + 0.110e-9)
     assert cdr.delay_after(t, reference, later, 0.5e-9, 3.9e-9, -1, 1, 0.125e-9) == pytest.approx(110e-12, abs=1e-12)
+
+
+def test_own_frequency_takes_out_the_detector():
+    # held late, ipp - ipn falls by 0.3 V and the ring gains 60 MHz: -200 MHz/V
+    assert cdr.own_frequency(8e9, -0.03, 0.0, -200e6) == pytest.approx(8e9 - 6e6)
+    assert cdr.own_frequency(8e9, 0.03, 0.0, -200e6) == pytest.approx(8e9 + 6e6)
+    assert cdr.own_frequency(8e9, 0.01, 0.01, -200e6) == pytest.approx(8e9)
+
+
+def test_own_frequency_refuses_bad_input():
+    with pytest.raises(ValueError):
+        cdr.own_frequency(8e9, float("nan"), 0.0, -200e6)
+    with pytest.raises(ValueError):
+        cdr.own_frequency(8e9, 0.01, 0.0, 0.0)
+
+
+def test_lock_with_a_wide_crossing_spread():
+    rng = np.random.default_rng(7)
+    spread = -0.2 + rng.normal(0, 0.15, 400)
+    assert cdr.lock_index(spread, window=32, tolerance=0.1, hold=64) is None
+    assert cdr.lock_index(spread, window=32, tolerance=0.1, hold=64, spread=0.2) == pytest.approx(31, abs=40)
+
+
+def test_fast_slip_fails_the_spread():
+    phase = (np.arange(600) * 0.37) % 1 - 0.5
+    assert cdr.lock_index(phase, window=32, tolerance=0.1, hold=64, spread=0.2) is None

@@ -274,3 +274,22 @@ def test_energy_per_bit():
     for power, rate in ((-0.1, 16e9), (0.1, 0), (0.1, -16e9), (np.nan, 16e9), (0.1, np.inf)):
         with pytest.raises(ValueError):
             measure.energy_pj_per_bit(power, rate)
+
+
+def test_eye_opening_folds_crossings_on_the_instants():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0] * 4
+    for shift, centre in ((0.3, 0.8), (0.7, 0.2)):
+        edges = [shift + (0.05 if k % 3 else -0.05) for k in range(len(bits))]
+        t, v, _, _ = nrz(bits, edges=edges, rise=0.02)
+        instants = np.arange(1, len(bits) - 1) * UI
+        width, middle = measure.eye_opening(t, v, instants, UI)
+        assert width == pytest.approx(0.9, abs=0.02)
+        assert middle == pytest.approx(centre, abs=0.02)
+
+
+def test_eye_opening_needs_crossings():
+    t = np.linspace(0, 10, 1001)
+    with pytest.raises(ValueError):
+        measure.eye_opening(t, np.full(t.size, 0.2), np.arange(1, 9, 1.0), 1.0)
+    with pytest.raises(ValueError):
+        measure.eye_opening(t, np.sin(t), np.arange(1, 9, 1.0), 0.0)
