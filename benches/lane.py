@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 RATE = 1 / UI
 RAMP = 1e-9              # raised-cosine rise of every supply, the codes and the driver's common mode
+# The DACs' reference diodes charge their arrays' gate capacitance from a small
+# current, so the fine code reaches the ring about 20 ns after the ramp at
+# ss_hot and 35 to 40 ns after it at ss_cold. An .ic on those nodes did not
+# hold under uic.
 IDLE = 24e-9             # the driver holds still while the DAC references settle and the ring heats
 FREE_RUN = 4e-9          # the free ring is read over the last 4 ns of the idle time
 STEP_HOLD = 8e-9         # each further fine code of a table run
@@ -38,11 +42,12 @@ INSTANCES = {"lane_front": "xfront", "lane_clock": "xclock", "lane_sampler": "xs
 
 
 # CODES
-# Until the logic runs on the model, the lane takes fixed codes. Band and fine
-# put the lane's own ring near 8 GHz after it has heated (LANE_RING_HZ, from
-# free-running lane runs with the driver idle). The offset codes are those
-# whose DC latch input, read from the DAC's curve on the front end with the
-# pads at rest, lies nearest zero with +12 mV and -12 mV at the pads.
+# Until the logic runs on the model, the lane takes fixed codes. At ss_hot band
+# and fine come from free-running lane runs with the driver idle (python3 -m
+# benches.lane ring BAND FINE...), read over 20 to 24 ns and 28 to 32 ns. At
+# the other corners they are the codes and frequency of `osc`, because the
+# lane's fine DAC had not settled within 32 ns there. The offset codes put the DC latch input nearest zero on the DAC's
+# curve with the pads at rest (python3 -m benches.lane codes).
 
 @dataclasses.dataclass(frozen=True)
 class Codes:
@@ -53,18 +58,18 @@ class Codes:
 
 
 LANE_CODES = {
-    "tt": Codes(band=16, fine=128, offset_plus=0, offset_minus=0),
+    "tt": Codes(band=13, fine=123, offset_plus=-6, offset_minus=6),
     "ss_hot": Codes(band=2, fine=36, offset_plus=-6, offset_minus=6),
-    "ss_cold": Codes(band=16, fine=128, offset_plus=0, offset_minus=0),
-    "ff_cold": Codes(band=16, fine=128, offset_plus=0, offset_minus=0),
+    "ss_cold": Codes(band=6, fine=122, offset_plus=-8, offset_minus=8),
+    "ff_cold": Codes(band=23, fine=97, offset_plus=-6, offset_minus=6),
 }
 
-# ring frequency in Hz of the free-running lane, {band: {fine: Hz}}, linear in fine between the codes given
+# ring frequency in Hz, {band: {fine: Hz}}, linear in fine between the codes given
 LANE_RING_HZ = {
-    "tt": {},
+    "tt": {13: {123: 8.0054e9}},
     "ss_hot": {2: {0: 7.91617e9, 64: 8.06279e9}},
-    "ss_cold": {},
-    "ff_cold": {},
+    "ss_cold": {6: {122: 8.0052e9}},
+    "ff_cold": {23: {97: 8.0027e9}},
 }
 
 
@@ -225,30 +230,6 @@ def common_mode(corner):
     return printed(simulate(corner, "common_mode", text, minutes=5), "vtcm_v")
 
 
-# SLOW REFERENCES
-# The two DACs' reference diodes charge their arrays' gate capacitance from a
-# small current and took tens of ns to settle after the ramp (the fine code had
-# no effect on the ring 12 ns after it at ss_hot), so the lane starts them at
-# their operating points.
-
-REFERENCES = ("xclock.xdac.nref", "xfront.xbuf.nref")
-
-
-def references(corner):
-    """Operating points of the DAC reference nodes, from the bias, fine DAC and front end alone: {node: volts}."""
-    text = head(corner, "DAC references") + (
-        "xpackage vcc_die gnd_die package\n"
-        "vvdd vdd_die gnd_die {vdd}\n"
-        "xbias ibias vtcm vcc_die vdd_die gnd_die rx_bias\n"
-        "xdac gnd_die gnd_die gnd_die gnd_die gnd_die gnd_die gnd_die gnd_die tune ibias vdd_die gnd_die ring_dac\n"
-        "vtune vcc_die tune 1\n"
-        "xfront vtcm vtcm lip lin gnd_die gnd_die gnd_die gnd_die gnd_die gnd_die ibias vtcm vcc_die vdd_die gnd_die lane_front\n"
-        ".control\nop\nlet dac_nref = v(xdac.nref) - v(gnd_die)\nlet buffer_nref = v(xfront.xbuf.nref) - v(gnd_die)\n"
-        "print dac_nref buffer_nref\n.endc\n")
-    log = simulate(corner, "references", text, minutes=5)
-    return {REFERENCES[0]: printed(log, "dac_nref"), REFERENCES[1]: printed(log, "buffer_nref")}
-
-
 # LATCH-INPUT RESIDUAL
 
 def front_end_deck(corner, vtcm, runs):
@@ -325,8 +306,8 @@ PROBES = ("padp padn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip 
           "xlane.xback.xdec.mrp xlane.xback.xdec.mrn").split()
 
 
-def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop, preset):
-    """The whole lane from the driver, started from its supplies with uic and the DAC references preset."""
+def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop):
+    """The whole lane from the driver, started from its supplies with uic."""
     ring = "xlane.xclock."
     currents = ["i(vvdd)", "i(v.xpackage.vboard_ramp)"] + [f"i(v.xlane.{path})" for _, _, path, _ in meters]
     return (head(corner, "lane from driver to the four streams", hierarchy) + supplies(corner)
@@ -337,7 +318,6 @@ def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop, preset
             + f"xlane {LANE_PORTS} lane_top\n"
             + stream_loads()
             + f".ic v({ring}rip)={RING_KICK:g} v({ring}rin)={-RING_KICK:g} v({ring}rqp)=0 v({ring}rqn)=0\n"
-            + ".ic " + " ".join(f"v(xlane.{node})={volts:.5f}" for node, volts in preset.items()) + "\n"
             + ".options method=gear\n"
             + f".tran 1p {stop:.6g} 0 {STEP_LIMIT:g} uic\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -375,8 +355,7 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     hierarchy, meters = metered_hierarchy(corner.folder)
     bits = lane_bits()
     stop = IDLE + LANE_BITS * UI
-    preset = references(corner)
-    simulate(corner, "lane", lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop, preset), minutes=70)
+    simulate(corner, "lane", lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop), minutes=70)
     columns = [name for name in PROBES] + ["i(vvdd)", "i(v.xpackage.vboard_ramp)"] + [
         f"i(v.xlane.{path})" for _, _, path, _ in meters]
     table = ngspice.read_wrdata(corner.folder / "lane.txt", columns)
@@ -387,7 +366,7 @@ def run_lane(corner, chosen, model=None, vtcm=None):
 def table_frequency(table, band, fine):
     """Ring frequency in Hz from {band: {fine: Hz}}, linear between the two nearest fine codes; None outside it."""
     points = sorted(table.get(band, {}).items())
-    if len(points) < 2 or not points[0][0] <= fine <= points[-1][0]:
+    if not points or not points[0][0] <= fine <= points[-1][0]:
         return None
     codes, hertz = zip(*points)
     return float(np.interp(fine, codes, hertz))
@@ -418,23 +397,21 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     figures["ring_free_ghz"] = free / 1e9
     figures["ring_drift_mhz"] = (free - early) / 1e6
     figures["ring_step_mhz"] = step / 1e6
-    if table_hz is None:
-        print(f"the ring table at {corner.name} has no entry for band {chosen.band}, fine {chosen.fine}, "
-              "so ring_error_steps is not printed", file=sys.stderr)
-    else:
+    if table_hz is not None:
         figures["ring_table_ghz"] = table_hz / 1e9
-        figures["ring_error_mhz"] = (free - table_hz) / 1e6
-        figures["ring_error_steps"] = abs(free - table_hz) / step
+        figures["ring_free_error_mhz"] = (free - table_hz) / 1e6
 
     # LOCK
     arrival = cdr.arrival(t, data, IDLE)
     instants, phase = cdr.phase_errors(t, data, clock_q, arrival, UI)
     locked = cdr.lock_index(phase, window=32, tolerance=0.12, hold=64, spread=LOCK_SPREAD)
-    lock_time = None if locked is None else float(instants[locked])
-    start = max(arrival + SETTLE_UI * UI, lock_time or 0.0)
+    if locked is None:
+        figures["locked"] = 0
+        return figures
+    lock_time = float(instants[locked])
+    start = max(arrival + SETTLE_UI * UI, lock_time)
     stop = t[-1]
-    if lock_time is None:
-        raise RuntimeError("the lane never locked")
+    figures["locked"] = 1
     figures["lock_ns"] = (lock_time - arrival) * 1e9
     figures["compare_from_ns"] = start * 1e9
     window = t >= start
@@ -442,9 +419,14 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     detector = float(np.mean(table["xlane.ipp"][window] - table["xlane.ipn"][window]))
     figures["ring_lock_ghz"] = locked_hz / 1e9
     figures["detector_mv"] = (detector - balanced) * 1e3
-    figures["ring_own_ghz"] = cdr.own_frequency(locked_hz, detector, balanced, hz_per_volt) / 1e9
-    if table_hz is not None:
-        figures["ring_own_error_mhz"] = (figures["ring_own_ghz"] * 1e9 - table_hz) / 1e6
+    own = cdr.own_frequency(locked_hz, detector, balanced, hz_per_volt)
+    figures["ring_own_ghz"] = own / 1e9
+    if table_hz is None:
+        print(f"the ring table at {corner.name} has no entry for band {chosen.band}, fine {chosen.fine}, "
+              "so ring_error_steps is not printed", file=sys.stderr)
+    else:
+        figures["ring_error_mhz"] = (own - table_hz) / 1e6
+        figures["ring_error_steps"] = abs(own - table_hz) / step
 
     # STREAMS
     streams = []
@@ -582,12 +564,13 @@ def energy(corner, figures):
 def report(corner, chosen, figures):
     print(f"lane at {corner.name}, schematic, from ramped supplies")
     print(f"codes: band {chosen.band}, fine {chosen.fine}, offset {chosen.offset_plus:+d} for +12 mV "
-          f"and {chosen.offset_minus:+d} for -12 mV at the pads; stream shifts {figures['stream_shifts']}")
-    print("block currents over the compared window, mA from vcc and vdd")
-    for block, (vcc_ma, vdd_ma) in sorted(figures["blocks"].items()):
-        print(f"  {block:16s} {vcc_ma:8.3f} {vdd_ma:8.3f}")
+          f"and {chosen.offset_minus:+d} for -12 mV at the pads; stream shifts {figures.get('stream_shifts')}")
+    if "blocks" in figures:
+        print("block currents over the compared window, mA from vcc and vdd")
+        for block, (vcc_ma, vdd_ma) in sorted(figures["blocks"].items()):
+            print(f"  {block:16s} {vcc_ma:8.3f} {vdd_ma:8.3f}")
     for name, value in figures.items():
-        if name in ("blocks", "stream_shifts"):
+        if name in ("blocks", "stream_shifts", "locked"):
             continue
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -605,7 +588,7 @@ def free_ring(corner, band, fines, vtcm):
     stop = IDLE + STEP_HOLD * (len(fines) - 1)
     bits = np.zeros(int(round(stop / UI)) + 8, dtype=np.uint8)
     text = lane_deck(corner, hierarchy, meters, vtcm, bits, driver.offset_for_pads(PADS_OFFSET), Codes(band, fines[0], 0, 0),
-                     stop, references(corner))
+                     stop)
     for bit in range(8):
         levels = [(fine >> bit) & 1 for fine in fines]
         pairs = [f"0 {levels[0] * corner.vdd:g}"] if levels[0] == 0 else rise(corner.vdd)[len("PWL("):-1].split(" ")
@@ -649,11 +632,14 @@ def main():
         raise SystemExit(f"lane: no codes for corner {corner.name}")
     chosen = LANE_CODES[corner.name]
     figures = run_lane(corner, chosen)
-    if corner.name == "tt":
+    if corner.name == "tt" and figures["locked"]:
         energy(corner, figures)
     report(corner, chosen, figures)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime + time.process_time():.0f}")
+    if not figures["locked"]:
+        print("lane: the lane never locked", file=sys.stderr)
+        return 1
     return 0
 
 
