@@ -5,7 +5,7 @@ export MPLCONFIGDIR ?= /tmp/athwart-matplotlib
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup test signoff check lane osc deser
+.PHONY: setup test signoff check lane osc deser model lane-parameters
 
 # SET-UP
 setup:
@@ -33,3 +33,18 @@ osc: setup
 
 deser: setup
 	signoff sim signoff/athwart_lane.toml deser --corner tt
+
+model: setup
+	signoff sim signoff/athwart_lane.toml model --corner tt
+
+# LANE PARAMETERS FROM THE MODEL
+# The model bench writes its parameters before the logic trains on them, so
+# they are copied even when the training step fails.
+MODEL_RUNS := build/signoff/athwart_lane.sim.model/spec/model
+lane-parameters: setup
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	  rm -f $(MODEL_RUNS)/$$corner/lane_parameters.json; \
+	  signoff sim signoff/athwart_lane.toml model --corner $$corner || echo "model bench at $$corner exited non-zero"; \
+	  test -f $(MODEL_RUNS)/$$corner/lane_parameters.json || { echo "no parameters at $$corner"; exit 1; }; \
+	  cp $(MODEL_RUNS)/$$corner/lane_parameters.json tests/cases/lane_$$corner.json; \
+	done

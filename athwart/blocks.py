@@ -1,0 +1,357 @@
+import re
+import time
+from pathlib import Path
+
+import numpy as np
+
+from athwart import codes, driver, ngspice, ring
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = driver.UI
+DAC_CODES = 64
+
+# FRONT END RUNS
+SWEEP_SOURCE_V = np.concatenate([-np.geomspace(1.6, 0.002, 24), [0.0], np.geomspace(0.002, 1.6, 24)])
+PULSE_IDLE_BITS = 24     # the trace's 1 ns delay and the start of the front end
+PULSE_BITS = 160
+PULSE_SEED = 0x5A5A5
+PULSE_STEP = 1e-12
+CLOCK_LOW, CLOCK_HIGH = 1.25, 1.55   # bench clock of the sampler loads at the latches' clock level
+
+# RING RUNS
+RING_PROBES = ("cip", "cin", "cqp", "cqn")
+RING_CORE = ("xclock.rip", "xclock.rin", "xclock.rqp", "xclock.rqn")
+RING_SETTLE = 0.2e-9     # the ring reaches full swing within one period of its kick
+RING_PERIODS = 5.6       # five rising edges after settling wherever the first one falls
+FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
+FINE_POINTS = [0, 64, 128, 192, 255]   # carries of the two top bits; between them the DAC is within 8 MHz of linear at tt
+WINDOW_CODES = (48, 207)  # bands holding 8 GHz between these fine codes are simulated point by point
+TARGET_HZ = 8.0e9
+VCC_STEP = 0.05          # supply pushing over +-50 mV at the board
+RIPPLE_VPP = 40e-3
+RIPPLE_HZ = 200e6
+LATCH_CLOCKS = {"cip": 5, "cin": 5, "cqp": 4, "cqn": 4}   # latch clock inputs on each net in the lane
+
+
+class Runner:
+    """Decks of one corner in their own folder, with the CPU time of each kind of run."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cpu = {}
+
+    def includes(self):
+        files = [self.corner.header, self.corner.netlist, ROOT / "circuits" / "lane_top.sp",
+                 ROOT / "channel" / "trace.sp", ROOT / "channel" / "package.sp"]
+        missing = [str(path) for path in files if not Path(path).is_file()]
+        if missing:
+            raise RuntimeError(f"missing {', '.join(missing)}")
+        return [str(Path(path).resolve()) for path in files]
+
+    def head(self, title):
+        return f"* {title}\n" + "".join(f'.include "{path}"\n' for path in self.includes())
+
+    def run(self, name, text, minutes=20, kind=None):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text if text.rstrip().endswith(".end") else text + ".end\n")
+        start = _children_cpu()
+        try:
+            return ngspice.run(deck, self.folder / f"{name}.log", minutes=minutes)
+        finally:
+            kind = kind or name
+            self.cpu[kind] = self.cpu.get(kind, 0.0) + _children_cpu() - start
+
+
+def _children_cpu():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def echoed(log, tag):
+    """Rows of numbers that a deck echoed after tag, in order."""
+    rows = []
+    for line in log.split("\n"):
+        words = line.split()
+        if words and words[0] == tag:
+            try:
+                rows.append([float(word) for word in words[1:]])
+            except ValueError:
+                raise RuntimeError(f"garbled {tag} line: {line.strip()}") from None
+    return rows
+
+
+# TERMINATION COMMON MODE
+
+def common_mode(runner):
+    """vtcm at the corner, behind the package, for the pads at rest and the driver's common mode."""
+    text = runner.head("termination common mode") + (
+        "xpackage vcc_die gnd_die package ripple=0\nvvdd vdd_die gnd_die {vdd}\n"
+        "xbias ibias vtcm vcc_die vdd_die gnd_die rx_bias\n"
+        ".control\nop\nlet tcm = v(vtcm)\necho \"vtcm $&tcm\"\n.endc\n")
+    rows = echoed(runner.run("common_mode", text, minutes=5), "vtcm")
+    if len(rows) != 1 or len(rows[0]) != 1:
+        raise RuntimeError("the common-mode run printed no vtcm")
+    return rows[0][0]
+
+
+# FRONT END
+
+def front_lines(vdd, code=0):
+    """Package, bias and lane_front, with the offset code held by sources that the control block can alter."""
+    lines = ["xpackage vcc_die gnd_die package ripple=0", "vvdd vdd_die gnd_die {vdd}",
+             "xbias ibias vtcm vcc_die vdd_die gnd_die rx_bias",
+             "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc_die vdd_die gnd_die lane_front"]
+    lines += codes.sources("os", code, 6, "vdd", "gnd_die", signed=True).strip().split("\n")
+    return "\n".join(lines) + "\n"
+
+
+def code_alters(code, vdd):
+    bits = codes.bits_of(code, 6, signed=True)
+    return "".join(f"alter vos{5 - n} dc={vdd * bit:g}\n" for n, bit in enumerate(bits))
+
+
+def front_dc(runner, vtcm):
+    """DC curves of the front end: a sweep of the pads at code 0, then every code with the pads at rest.
+
+    The pads are driven through 50 ohm a side from vtcm plus and minus half
+    the swept source. Returns (sweep, codes): sweep is an array of rows
+    (pads, buffer input, latch input) in volts differential, codes an array
+    of rows (code, buffer input, latch input) for codes -32 to 31.
+    """
+    vdd = runner.corner.vdd
+    text = runner.head("front end DC curves") + front_lines(vdd)
+    text += f"vpadp padp_src 0 {vtcm:.6f}\nvpadn padn_src 0 {vtcm:.6f}\nrpadp padp_src padp 50\nrpadn padn_src padn 50\n"
+    text += ".control\n"
+    measures = ("let pads = v(padp)-v(padn)\nlet buffer = v(xfront.c2p)-v(xfront.c2n)\nlet latch = v(lip)-v(lin)\n")
+    for source in SWEEP_SOURCE_V:
+        text += f"alter vpadp dc={vtcm + source / 2:.6f}\nalter vpadn dc={vtcm - source / 2:.6f}\nop\n"
+        text += measures + "echo \"sweep $&pads $&buffer $&latch\"\n"
+    text += f"alter vpadp dc={vtcm:.6f}\nalter vpadn dc={vtcm:.6f}\n"
+    for code in range(-DAC_CODES // 2, DAC_CODES // 2):
+        text += code_alters(code, vdd) + "op\n" + measures + f"echo \"code {code} $&buffer $&latch\"\n"
+    text += ".endc\n"
+    log = runner.run("front_dc", text, minutes=10)
+    sweep = np.array(echoed(log, "sweep"))
+    table = np.array(echoed(log, "code"))
+    if sweep.shape != (SWEEP_SOURCE_V.size, 3) or table.shape != (DAC_CODES, 3):
+        raise RuntimeError(f"the front-end DC run printed {sweep.shape} sweep rows and {table.shape} code rows")
+    if list(table[:, 0]) != list(range(-DAC_CODES // 2, DAC_CODES // 2)):
+        raise RuntimeError("the front-end DC run printed its codes out of order")
+    return sweep, table
+
+
+def pulse_bits():
+    from athwart import prbs
+    return np.concatenate([np.zeros(PULSE_IDLE_BITS, dtype=np.uint8), prbs.sequence(7, PULSE_BITS, PULSE_SEED & 0x7F)])
+
+
+def sampler_loads(edge_phase):
+    """The four samplers on the latch input, clocked from a bench clock through 50 ohm, as in the lane."""
+    def clock(name, positive, negative, first):
+        delay = max(first, 0.0)
+        return (f"v{name}p {name}p_src gnd_die PULSE({CLOCK_LOW} {CLOCK_HIGH} {delay:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})\n"
+                f"v{name}n {name}n_src gnd_die PULSE({CLOCK_HIGH} {CLOCK_LOW} {delay:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})\n"
+                f"r{name}p {name}p_src {positive} 50\nr{name}n {name}n_src {negative} 50\n")
+    text = clock("cke", "cqp", "cqn", edge_phase) + clock("ckd", "cip", "cin", edge_phase + UI / 2)
+    text += ("xs_d0 lip lin cin cip s0p s0n ibias vcc_die gnd_die cml_latch\n"
+             "xs_d1 lip lin cip cin s1p s1n ibias vcc_die gnd_die cml_latch\n"
+             "xs_e0 lip lin cqn cqp t0p t0n ibias vcc_die gnd_die cml_latch\n"
+             "xs_e1 lip lin cqp cqn t1p t1n ibias vcc_die gnd_die cml_latch\n")
+    for net in ("s0p", "s0n", "s1p", "s1n", "t0p", "t0n", "t1p", "t1n"):
+        text += f"xload_{net} {net} gnd_die cparasitic c=10f\n"
+    return text
+
+
+def front_pulse(runner, vtcm, bits, edge_phase=0.0):
+    """Transient of driver, trace and front end at code 0 with no offset at the pads.
+
+    Returns {time, pads, buffer, latch} with the buffer input and latch
+    input differential, bit k sent over [k UI, (k + 1) UI).
+    """
+    stop = (len(bits) - 2) * UI
+    text = runner.head("front end pulse response") + front_lines(runner.corner.vdd)
+    text += driver.driver_lines(bits, vtcm, offset=0.0, outp="txp", outn="txn") + "xtrace txp txn padp padn trace\n"
+    text += sampler_loads(edge_phase)
+    text += (f".tran {PULSE_STEP:g} {stop:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+             "let pads = v(padp)-v(padn)\nlet buffer = v(xfront.c2p)-v(xfront.c2n)\nlet latch = v(lip)-v(lin)\n"
+             "wrdata front_pulse.txt pads buffer latch\n.endc\n")
+    (runner.folder / "front_pulse.txt").unlink(missing_ok=True)
+    runner.run("front_pulse", text, minutes=20)
+    return ngspice.read_wrdata(runner.folder / "front_pulse.txt", ["pads", "buffer", "latch"])
+
+
+# RING
+
+def hierarchy_lines(subckt, prefixes):
+    """Instance lines of a subcircuit of lane_top.sp whose names start with prefixes, on top-level nets.
+
+    The decoupling of lane_top is copied this way, so the ring runs see the
+    lane's own on-die decap through the package.
+    """
+    text = (ROOT / "circuits" / "lane_top.sp").read_text()
+    match = re.search(rf"(?ims)^\.subckt\s+{subckt}\s+(.*?)$(.*?)^\.ends", text)
+    if not match:
+        raise RuntimeError(f"lane_top.sp has no subcircuit {subckt}")
+    nets = {"vcc": "vcc_die", "vdd": "vdd_die", "gnd": "gnd_die"}
+    lines = []
+    for line in match[2].split("\n"):
+        line = line.split(" $ ")[0].strip()
+        words = line.split()
+        if words and words[0].lower().startswith(prefixes):
+            plain = [word for word in words if "=" not in word]
+            settings = [word for word in words if "=" in word]
+            renamed = [plain[0]] + [nets.get(net, f"{subckt}_{net}") for net in plain[1:-1]] + [plain[-1]] + settings
+            lines.append(" ".join(renamed))
+    if not lines:
+        raise RuntimeError(f"no {', '.join(prefixes)} instance in {subckt}")
+    return "\n".join(lines) + "\n"
+
+
+def ring_fragment(vtcm, ripple=0.0, supply="{vcc}"):
+    """Clocking, samplers and detector of the lane with its front end at rest, bias, decap and package.
+
+    The pads sit at vtcm through 50 ohm, so the data latches hold and the
+    detector sees no transition. The demultiplexers and decimator are left
+    out; the ring sees them only through the clock buffers and dividers.
+    """
+    return (f"xpackage vcc_die gnd_die package supply={supply} ripple={ripple:g}\n"
+            "vvdd vdd_die gnd_die {vdd}\n"
+            f"vpadp padp_src 0 {vtcm:.6f}\nvpadn padn_src 0 {vtcm - 0.002:.6f}\n"
+            "rpadp padp_src padp 50\nrpadn padn_src padn 50\n"
+            + codes.sources("os", 0, 6, "vdd", "gnd_die", signed=True)
+            + "xbias ibias vtcm vcc_die vdd_die gnd_die rx_bias\n"
+            "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc_die vdd_die gnd_die lane_front\n"
+            "xclock cip cin cqp cqn k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn\n"
+            "+ band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ipp ipn ibias vcc_die vdd_die gnd_die lane_clock\n"
+            "xsampler lip lin cip cin cqp cqn d0p d0n d1p d1n e0p e0n e1p e1n ipp ipn ibias vcc_die gnd_die lane_sampler\n"
+            + hierarchy_lines("lane_top", ("xdecap", "xr_damp")))
+
+
+def ring_start(runner, fragment, band=16, fine=ring.FINE_MID):
+    """Lines that start a ring run from the operating point with the ring kicked by 5 mV.
+
+    The operating point settles the HBTs' self-heating, which a ramped start
+    leaves 10 to 20 ns from settled. Every node is given as .nodeset, so the
+    transient's own operating point, with the ring held at its .ic, starts
+    from there.
+    """
+    text = (runner.head("ring operating point") + "\n".join(ring.code_sources(band, fine)) + "\n" + fragment
+            + ".control\nop\nprint all > ring_op.txt\n.endc\n")
+    (runner.folder / "ring_op.txt").unlink(missing_ok=True)
+    runner.run("ring_op", text, minutes=20, kind="ring")
+    voltages = {}
+    for line in (runner.folder / "ring_op.txt").read_text().split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and "(" not in words[0]:
+            voltages[words[0]] = float(words[2])
+    missing = [node for node in RING_CORE if node not in voltages]
+    if missing:
+        raise RuntimeError(f"the ring's operating point has no {', '.join(missing)}")
+    settled = "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in voltages.items()
+                        if node not in RING_CORE and not node.startswith(("band", "fine")))
+    ip, in_, qp, qn = RING_CORE
+    middle_i, middle_q = (voltages[ip] + voltages[in_]) / 2, (voltages[qp] + voltages[qn]) / 2
+    kick = (f".ic v({ip})={middle_i + 0.005:.5f} v({in_})={middle_i - 0.005:.5f} "
+            f"v({qp})={middle_q:.5f} v({qn})={middle_q:.5f}")
+    return settled + "\n" + kick + "\n"
+
+
+def ring_runs(runner, fragment, initial, runs, name):
+    """Frequency, swing and quadrature lag of each run (dicts of band, fine, stop and fragment parameters)."""
+    start = _children_cpu()
+    try:
+        return ring.simulate(fragment, runs, runner.folder, runner.includes(), name=name, settle=RING_SETTLE,
+                             probes=RING_PROBES, initial=initial)
+    finally:
+        runner.cpu["ring"] = runner.cpu.get("ring", 0.0) + _children_cpu() - start
+
+
+def ring_table(runner, vtcm):
+    """Ring frequency at every band and the fine points, with the runs that made it.
+
+    The period is affine in the switched capacitance, so the FIT_BANDS at
+    fine code 0 give every band's slowest point. The fine DAC changes the
+    tails' current, which moves the frequency by the same ratio whatever the
+    band's capacitance, so the bands that hold 8 GHz between the fine codes
+    of WINDOW_CODES are run at FINE_POINTS and the others take those bands'
+    mean ratio. Returns (table,
+    simulated, near, lag_deg, worst_fit, fragment, initial), table[band]
+    a list over FINE_POINTS in Hz and simulated {(band, fine): Hz}.
+    """
+    fragment = ring_fragment(vtcm)
+    initial = ring_start(runner, fragment)
+    simulated, lags = {}, []
+
+    def measure(points, name, period_of):
+        runs = [dict(band=band, fine=fine, stop=RING_SETTLE + RING_PERIODS * period_of(band)) for band, fine in points]
+        for result in ring_runs(runner, fragment, initial, runs, name):
+            simulated[result["band"], result["fine"]] = result["f_hz"]
+            lags.append(result["lag_deg"])
+
+    # SLOWEST POINT OF EVERY BAND
+    measure([(0, 0)], "ring_first", lambda band: 1 / 7e9)
+    period = 1 / simulated[0, 0]
+    measure([(band, 0) for band in FIT_BANDS if band] + [(16, 255)], "ring_fit", lambda band: period * (1 + 0.04 * band))
+    slowest, worst_fit = ring.fit_bands({band: simulated[band, 0] for band in FIT_BANDS})
+    reach = simulated[16, 255] / simulated[16, 0]
+
+    # BANDS HOLDING 8 GHZ
+    low, high = (1 + (reach - 1) * code / 255 for code in WINDOW_CODES)
+    near = [band for band in range(ring.BANDS) if slowest(band) * low <= TARGET_HZ <= slowest(band) * high]
+    if not near:
+        raise RuntimeError("no band reaches 8 GHz in the fitted table")
+    wanted = [(band, fine) for band in near for fine in FINE_POINTS if (band, fine) not in simulated]
+    measure(wanted, "ring_near", lambda band: 1 / slowest(band))
+
+    # TABLE
+    curves = {band: [simulated[band, fine] for fine in FINE_POINTS] for band in near}
+    ratio = np.mean([np.array(curve) / curve[0] for curve in curves.values()], axis=0)
+    table = []
+    for band in range(ring.BANDS):
+        row = curves.get(band) or list(simulated.get((band, 0), slowest(band)) * ratio)
+        table.append([float(value) for value in row])
+    return table, simulated, near, float(np.mean(lags)), worst_fit, fragment, initial
+
+
+def supply_pushing(runner, vtcm, initial, band, fine):
+    """Ring frequency change per volt of the board supply at the given codes, over +-VCC_STEP.
+
+    The supply is written into each run's package instance, because
+    alterparam does not reach a subcircuit instance's parameters.
+    """
+    found = []
+    for sign in (-1, 1):
+        supply = runner.corner.vcc + sign * VCC_STEP
+        runs = [dict(band=band, fine=fine, stop=RING_SETTLE + RING_PERIODS / 7e9)]
+        result = ring_runs(runner, ring_fragment(vtcm, supply=f"{supply:.4f}"), initial, runs, f"ring_supply{sign + 1}")
+        found.append(result[0]["f_hz"])
+    return (found[1] - found[0]) / (2 * VCC_STEP)
+
+
+def die_ripple(runner, fragment):
+    """Peak-to-peak ripple across the die supply for the package's 40 mVpp at 200 MHz (AC run)."""
+    text = (runner.head("die ripple through the package") + "\n".join(ring.code_sources(16, ring.FINE_MID)) + "\n"
+            + fragment + ".control\nalter @v.xpackage.vboard[acmag]=1\n"
+            + f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}\n"
+            + "let die = mag(v(vcc_die)-v(gnd_die))\necho \"die $&die\"\n.endc\n")
+    rows = echoed(runner.run("die_ripple", text, minutes=10), "die")
+    if len(rows) != 1 or len(rows[0]) != 1:
+        raise RuntimeError("the die-ripple run printed no transfer")
+    return RIPPLE_VPP * rows[0][0]
+
+
+def proportional_step(runner, band, fine):
+    """(late, early, balanced) ring frequencies in Hz from the ring, fine DAC and detector of the osc bench."""
+    from benches import osc
+
+    netlist = Path(runner.corner.netlist).read_text(errors="replace")
+    start = _children_cpu()
+    try:
+        late, early, balanced = ring.proportional_step(osc.fragment(netlist), band, fine, runner.folder,
+                                                       [runner.corner.header, runner.corner.netlist], probes=osc.PROBES)
+    finally:
+        runner.cpu["step"] = runner.cpu.get("step", 0.0) + _children_cpu() - start
+    return late, early, balanced

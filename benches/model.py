@@ -1,0 +1,333 @@
+import math
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from athwart import blocks, model, parameters, prbs
+
+UI = model.UI
+PAD_OFFSET = 12e-3           # every lane run's offset at the pads, both signs trained
+CROSSING_BITS = 6
+CROSSING_AFTER = 1
+PATTERN_BITS = 8192
+LOOP_BITS = 65536
+SETTLE_BITS = 4096
+PRBS_SEED = 0x2B3C4D5E
+SHIFTS = np.arange(-0.7, 0.7005, 0.005)
+JTOL_HZ = 5e6
+JTOL_HIGHEST_UIPP = 8.0
+JTOL_STEPS = 12
+PULSE_TAPS = 40
+
+# ASSUMPTIONS
+# Each of these stands where no simulation gives the figure yet, and is printed with every result.
+RANDOM_JITTER_UI = 0.01
+JITTER_SOURCE = ("assumed 0.01 UI rms at each sampling instant, not simulated: ngspice devices are silent "
+                 "in transient and no .noise run of the ring has been made")
+DETECTOR_LATENCY_UI = 3.0    # retiming slave, detector and the ring's proportional node, estimated
+INTEGRAL_VOTES = 32          # decimated net votes for one fine step, estimated
+LATCH_SENSITIVITY_V = 5e-3   # latch-referred, estimated
+SUPPLY_NOISE_V = 0.0         # differential, the schematic is symmetric
+
+
+class Corner:
+    """The run's conditions, as signoff sets them."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+                                     "SIGNOFF_VDD", "SIGNOFF_VCC") if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"model: {', '.join(missing)} not set; run it through signoff sim")
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vcc = float(os.environ["SIGNOFF_VCC"])
+
+
+def detector_figures(corner):
+    """(offset in UI, where it comes from) of the phase detector's characteristic at the corner.
+
+    The detector's own characteristic function will be called here. Until
+    then the offset is taken as zero.
+    """
+    return 0.0, "taken as 0, the detector's characteristic is not simulated here yet"
+
+
+def nearest_codes(table, target=blocks.TARGET_HZ):
+    """(band, fine) of the table that comes nearest to target, fine on the table's points."""
+    best = min(((band, index) for band in range(len(table)) for index in range(len(blocks.FINE_POINTS))),
+               key=lambda pair: abs(table[pair[0]][pair[1]] - target))
+    band, index = best
+    return band, blocks.FINE_POINTS[index]
+
+
+# BLOCK SIMULATIONS AND THE MODEL
+
+def build(corner, report=print):
+    """Block simulations at the corner, then the model built from them."""
+    runner = blocks.Runner(corner, Path(corner.folder) / "model")
+    clock = time.process_time()
+
+    # FRONT END
+    vtcm = blocks.common_mode(runner)
+    sweep, code_rows = blocks.front_dc(runner, vtcm)
+    pulse_bits = blocks.pulse_bits()
+    pulse = blocks.front_pulse(runner, vtcm, pulse_bits)
+    pads_to_buffer = model.Curve(sweep[:, 0], sweep[:, 1])
+    buffer_curve = model.Curve(sweep[:, 1], sweep[:, 2])
+    buffer_gain = pads_to_buffer.slope(0.0)
+    zero = buffer_curve.inverse(0.0)
+    front_gain = buffer_gain * buffer_curve.slope(zero)
+    dac_v = [float((row[1] - zero) / buffer_gain) for row in code_rows]
+    p, level, pulse_rms = model.pulse_response(pulse["time"], pulse["buffer"], pulse_bits, PULSE_TAPS)
+    settled = (blocks.PULSE_IDLE_BITS + 4) * UI
+    tau, pole_delay, pole_rms = model.fit_output_pole(pulse["time"], pulse["buffer"], pulse["latch"], buffer_curve,
+                                                      settled, UI / model.PER_UI)
+    front = model.FrontEnd(p, level, buffer_gain, buffer_curve, tau, pole_delay, dac_v)
+    check = pulse["time"] > settled
+    agreement = front.latch_input(pulse_bits, pulse["time"][check], 0, 0.0) - pulse["latch"][check]
+
+    # CROSSINGS
+    bits = prbs.sequence(31, PATTERN_BITS, PRBS_SEED)
+    times, latch = front.waveform(bits, 0.0)
+    peak = np.unravel_index(np.argmax(p), p.shape)
+    delay = (peak[0] + peak[1] / model.PER_UI - 0.5) * UI
+    offsets, _ = model.boundary_crossings(times, latch, bits, delay)
+    delay += float(np.nanmedian(offsets)) * UI
+    offsets, slopes = model.boundary_crossings(times, latch, bits, delay)
+    crossing_ui, slope_v_per_ui = model.crossing_table(offsets, slopes, bits, CROSSING_BITS, CROSSING_AFTER, front_gain)
+
+    # RING
+    table, simulated, near, lag_deg, worst_fit, fragment, initial = blocks.ring_table(runner, vtcm)
+    band, fine = nearest_codes(table)
+    kvcc = blocks.supply_pushing(runner, vtcm, initial, band, fine)
+    die_ripple = blocks.die_ripple(runner, fragment)
+    late, early, balanced = blocks.proportional_step(runner, band, fine)
+    ring_hz = table[band][blocks.FINE_POINTS.index(fine)]
+    scale = ring_hz / balanced
+    detector_offset, detector_source = detector_figures(corner)
+
+    lane = parameters.LaneParameters(
+        corner=corner.name, source=f"block simulations of the schematic at {corner.name} (benches.model)",
+        ring_fine_codes=list(blocks.FINE_POINTS), ring_hz=table,
+        proportional_late_hz=float((late) * scale), proportional_early_hz=float(early * scale),
+        kvcc_hz_per_v=float(kvcc), die_ripple_vpp=float(die_ripple), ripple_hz=blocks.RIPPLE_HZ,
+        dac_v=dac_v, front_gain=float(front_gain), data_offset_v=0.0, edge_offset_v=0.0,
+        crossing_bits=CROSSING_BITS, crossing_after=CROSSING_AFTER, crossing_ui=crossing_ui,
+        slope_v_per_ui=slope_v_per_ui, random_jitter_ui=RANDOM_JITTER_UI, jitter_source=JITTER_SOURCE,
+        detector_offset_ui=float(detector_offset), detector_latency_ui=DETECTOR_LATENCY_UI,
+        quadrature_error_ui=float(lag_deg / 180.0 - 0.5))
+    fine_step = (table[band][-1] - table[band][0]) / (blocks.FINE_POINTS[-1] - blocks.FINE_POINTS[0])
+    loop_settings = dict(ring_hz=ring_hz, late_hz=lane.proportional_late_hz, early_hz=lane.proportional_early_hz,
+                         latency_ui=lane.detector_latency_ui, detector_offset_ui=lane.detector_offset_ui,
+                         quadrature_error_ui=lane.quadrature_error_ui, random_jitter_ui=lane.random_jitter_ui,
+                         fine_step_hz=fine_step, integral_votes=INTEGRAL_VOTES, frequency_error_hz=fine_step / 2,
+                         kvcc_hz_per_v=lane.kvcc_hz_per_v, die_ripple_vpp=lane.die_ripple_vpp,
+                         ripple_hz=lane.ripple_hz)
+    notes = dict(vtcm=vtcm, buffer_gain=buffer_gain, pulse_rms=pulse_rms, tau=tau, pole_delay=pole_delay,
+                 pole_rms=pole_rms, agreement_rms=float(np.sqrt(np.mean(agreement ** 2))),
+                 crossing_spread=(float(np.nanmin(offsets)), float(np.nanmax(offsets))), simulated=simulated,
+                 near=near, worst_fit=worst_fit, codes=(band, fine), balanced=balanced, late=late, early=early,
+                 detector_source=detector_source, cpu=runner.cpu, model_cpu=time.process_time() - clock,
+                 buffer_range=(float(sweep[0, 2]), float(sweep[-1, 2])), lag_deg=lag_deg)
+    return model.Model(front, lane, delay, loop_settings, notes)
+
+
+# TIMING
+
+def timing(built, offset_code, pad_offset_v, seed=1):
+    """(margin in UI, shifts, rates, instants) of the loop at the given codes, under the die ripple."""
+    bits = prbs.sequence(31, LOOP_BITS, PRBS_SEED ^ seed)
+    data, edge = built.edges(bits, offset_code, pad_offset_v)
+    loop = built.loop()
+    theta = loop.run(edge, seed=seed)
+    instants = loop.data_instants(theta)[SETTLE_BITS:]
+    rates = model.bathtub(instants, data[SETTLE_BITS:], loop.sigma, SHIFTS)
+    return model.margin_from_bathtub(SHIFTS, rates), rates, instants
+
+
+def jitter_tolerance(built, offset_code, pad_offset_v, hertz=JTOL_HZ, seed=1):
+    """Largest sinusoidal jitter in UIpp at hertz that keeps the estimated rate at the loop's instant under 1e-12.
+
+    Returns (UIpp, whether the search reached its top without failing).
+    """
+    bits = prbs.sequence(31, LOOP_BITS, PRBS_SEED ^ seed)
+    data, edge = built.edges(bits, offset_code, pad_offset_v)
+    loop = built.loop()
+    phase = 2 * math.pi * hertz * UI * np.arange(bits.size)
+
+    def passes(amplitude):
+        moves = amplitude / 2 * np.sin(phase)
+        theta = loop.run(edge, jitter_ui=moves, seed=seed)
+        instants = loop.data_instants(theta)[SETTLE_BITS:]
+        rate = model.bathtub(instants, data[SETTLE_BITS:], loop.sigma, [0.0], moves[SETTLE_BITS:])[0]
+        return rate <= model.TARGET_BER
+
+    if not passes(0.0):
+        return 0.0, False
+    if passes(JTOL_HIGHEST_UIPP):
+        return JTOL_HIGHEST_UIPP, True
+    low, high = 0.0, JTOL_HIGHEST_UIPP
+    for _ in range(JTOL_STEPS):
+        middle = (low + high) / 2
+        low, high = (middle, high) if passes(middle) else (low, middle)
+    return low, False
+
+
+def best_code(lane, pad_offset_v):
+    return min(range(-32, 32), key=lambda code: abs(pad_offset_v + lane.dac(code)))
+
+
+# REPORT
+
+def main():
+    start = time.process_time()
+    corner = Corner()
+    built = build(corner)
+    lane = built.parameters
+    notes = built.notes
+    print(f"model at {corner.name}, parameters from block simulations of the schematic")
+    parameters.save(lane, Path(corner.folder) / "lane_parameters.json",
+                    f"make lane-parameters (signoff sim signoff/athwart_lane.toml model --corner {corner.name})")
+
+    # FRONT END
+    print(f"front end: vtcm {notes['vtcm']:.4f} V, pads to buffer input {notes['buffer_gain']:.3f}, "
+          f"pads to latch {lane.front_gain:.3f}, latch input {notes['buffer_range'][0] * 1e3:.0f} to "
+          f"{notes['buffer_range'][1] * 1e3:.0f} mV")
+    print(f"buffer output pole {notes['tau'] * 1e12:.1f} ps, delay {notes['pole_delay'] * 1e12:.1f} ps; "
+          f"pulse fit residual {notes['pulse_rms'] * 1e3:.1f} mV rms at the buffer input; "
+          f"model against the front-end transient {notes['agreement_rms'] * 1e3:.1f} mV rms at the latch")
+    spread = notes["crossing_spread"]
+    print(f"latch crossings {built.delay * 1e9:.4f} ns after the driver's boundary (median), "
+          f"spread {spread[0] * UI * 1e12:+.1f} to {spread[1] * UI * 1e12:+.1f} ps over {PATTERN_BITS} PRBS31 bits")
+    print("offset DAC, code and mV at the pads")
+    for code in range(-32, 32, 8):
+        print("  " + "  ".join(f"{c:+3d} {lane.dac(c) * 1e3:+7.2f}" for c in range(code, code + 8)))
+
+    # RING
+    band, fine = notes["codes"]
+    print(f"ring table on the lane's clocking, samplers, decap and package (GHz); bands {sorted(notes['near'])} "
+          f"simulated at every fine point, the others fitted (worst fit error {notes['worst_fit'] * 100:.2f}%)")
+    print("band  " + "  ".join(f"fine {code:3d}" for code in blocks.FINE_POINTS))
+    for code, row in enumerate(lane.ring_hz):
+        marks = "".join("*" if (code, point) in notes["simulated"] else " " for point in blocks.FINE_POINTS)
+        print(f"{code:4d}  " + "  ".join(f"{value / 1e9:8.4f}" for value in row) + f"  {marks}")
+    print("(* simulated point by point)")
+    print(f"proportional step at band {band} fine {fine}: {notes['late'] / 1e6:+.1f} / {notes['early'] / 1e6:+.1f} MHz "
+          f"around {notes['balanced'] / 1e9:.4f} GHz on the osc bench's fragment, scaled to the lane's "
+          f"{lane.ring_frequency(band, fine) / 1e9:.4f} GHz")
+    print(f"quadrature: Q lags I by {notes['lag_deg']:.2f} degrees at the clock buffers")
+    print(f"jitter: {lane.jitter_source}")
+    print(f"detector offset: {notes['detector_source']}; latency {lane.detector_latency_ui:g} UI estimated")
+
+    # EYE
+    phases, ones, zeros = built.pda_eye()
+    height_best, phase_best, width = model.eye_opening(ones, zeros, phases)
+    instant = built.sampling_phase()
+    ones_here, zeros_here = model.peak_distortion(built.front, [built.delay / UI + instant])
+    height = float(ones_here[0] - zeros_here[0])
+
+    # TRAINING
+    try:
+        from athwart import training
+    except ImportError:
+        training = None
+    trained = {}
+    if training is not None:
+        for sign, name in ((1, "plus"), (-1, "minus")):
+            folder = Path(corner.folder) / f"training_{name}"
+            folder.mkdir(parents=True, exist_ok=True)
+            trained[name] = training.train(lane, sign * PAD_OFFSET, folder)
+    code_plus = trained["plus"]["offset_code"] if trained else best_code(lane, PAD_OFFSET)
+    code_minus = trained["minus"]["offset_code"] if trained else best_code(lane, -PAD_OFFSET)
+
+    # BUDGETS
+    loop = built.loop()
+    margin, rates, instants = timing(built, code_plus, PAD_OFFSET)
+    tolerance, capped = jitter_tolerance(built, code_plus, PAD_OFFSET)
+    residual_plus = PAD_OFFSET + lane.dac(code_plus) + lane.data_offset_v
+    residual_minus = -PAD_OFFSET + lane.dac(code_minus) + lane.data_offset_v
+    residual_latch = max(abs(residual_plus), abs(residual_minus)) * lane.front_gain
+    voltage_margin = height - 2 * residual_latch - LATCH_SENSITIVITY_V - SUPPLY_NOISE_V
+    print(f"eye by peak distortion at zero offset: {height * 1e3:.1f} mVppd at the loop's sampling instant "
+          f"({instant:.3f} UI after the median crossing), {height_best * 1e3:.1f} mVppd at best "
+          f"({phase_best:.3f} UI), width {width:.3f} UI")
+    print(f"voltage budget: eye {height * 1e3:.1f} less twice the residual {residual_latch * 1e3:.1f}, "
+          f"latch sensitivity {LATCH_SENSITIVITY_V * 1e3:.0f} (estimated) and supply noise "
+          f"{SUPPLY_NOISE_V * 1e3:.0f} mV (the schematic is symmetric)")
+    print(f"timing budget terms: random jitter 14.1 sigma = {14.1 * loop.sigma:.3f} UI, dither "
+          f"{loop.dither_ui():.4f} UI, quadrature error {lane.quadrature_error_ui:+.4f} UI, supply pushing "
+          f"{loop.supply_jitter_uipp():.4f} UIpp ({lane.kvcc_hz_per_v / 1e6:+.0f} MHz/V, "
+          f"{lane.die_ripple_vpp * 1e3:.1f} mVpp on the die)")
+    print(f"rates below are estimates over {LOOP_BITS - SETTLE_BITS} simulated bits of PRBS31 with the loop closed, "
+          f"the die ripple, the residual offset at code {code_plus:+d} for +12 mV, and Gaussian random jitter "
+          f"of {loop.sigma:g} UI rms ({'assumed' if 'assumed' in lane.jitter_source else 'simulated'})")
+    print("bathtub, shift from the loop's sampling instant (UI) and estimated error rate")
+    for shift, rate in zip(SHIFTS[::20], rates[::20]):
+        print(f"  {shift:+.2f}  {rate:.2e}")
+    if trained:
+        for name, result in trained.items():
+            lock = "no lock" if result["lock_time_us"] is None else f"lock {result['lock_time_us']:.1f} us"
+            print(f"training {name} ({name == 'plus' and '+' or '-'}12 mV at the pads): band {result['band']} "
+                  f"fine {result['fine']} offset {result['offset_code']:+d}, {lock}, flags {result['flags']}, "
+                  f"cpu {result['cpu_s']:.0f} s")
+
+    # FIGURES
+    figures = {
+        "timing_margin_ui": margin,
+        "jtol_5mhz_uipp": tolerance,
+        "eye_height_mv": height * 1e3,
+        "eye_height_best_mv": height_best * 1e3,
+        "eye_width_ui": width,
+        "voltage_margin_mv": voltage_margin * 1e3,
+        "residual_plus_mv": residual_plus * 1e3,
+        "residual_minus_mv": residual_minus * 1e3,
+        "front_gain": lane.front_gain,
+        "dac_range_mv": (lane.dac(31) - lane.dac(-32)) / 2 * 1e3,
+        "dac_step_mv": (lane.dac(31) - lane.dac(-32)) / 63 * 1e3,
+        "kvcc_mhz_per_v": lane.kvcc_hz_per_v / 1e6,
+        "die_ripple_mvpp": lane.die_ripple_vpp * 1e3,
+        "proportional_late_mhz": lane.proportional_late_hz / 1e6,
+        "proportional_early_mhz": lane.proportional_early_hz / 1e6,
+        "quadrature_error_ui": lane.quadrature_error_ui,
+        "offset_code_plus": code_plus,
+        "offset_code_minus": code_minus,
+    }
+    if trained:
+        figures.update(band=trained["plus"]["band"], fine=trained["plus"]["fine"],
+                       offset_timeouts=sum(bool(value) for result in trained.values() for value in result["flags"].values()))
+        if trained["plus"]["lock_time_us"] is not None:
+            figures["lock_time_us"] = float(trained["plus"]["lock_time_us"])
+    if capped:
+        print(f"jitter tolerance reached the search's top of {JTOL_HIGHEST_UIPP:g} UIpp, so the figure is a floor")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print("block simulation CPU (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in notes["cpu"].items()))
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.0f}")
+
+    if training is None:
+        print("model: athwart.training is missing, so the logic has not run on the model and no codes, lock time "
+              "or time-out flags exist; the offset codes above come from the DAC table", file=sys.stderr)
+        return 1
+    if figures["offset_timeouts"]:
+        print("model: the logic ended a training in a flagged time-out", file=sys.stderr)
+        return 1
+    if "lock_time_us" not in figures:
+        print("model: the logic never reached phase lock on the model", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        sys.exit(1)
