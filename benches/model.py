@@ -130,13 +130,20 @@ def build(corner, report=print):
                          fine_step_hz=fine_step, integral_votes=INTEGRAL_VOTES, frequency_error_hz=fine_step / 2,
                          kvcc_hz_per_v=lane.kvcc_hz_per_v, die_ripple_vpp=lane.die_ripple_vpp,
                          ripple_hz=lane.ripple_hz)
-    notes = dict(vtcm=vtcm, buffer_gain=buffer_gain, pulse_rms=pulse_rms, tau=tau, pole_delay=pole_delay,
+    built = model.Model(front, lane, delay, loop_settings)
+    last = int((pulse["time"][-1] - delay) / UI) - 2
+    index = np.arange(blocks.PULSE_IDLE_BITS + 8, last)
+    instants = index * UI + delay + built.sampling_phase() * UI
+    transistor_eye = model.inner_eye(np.interp(instants, pulse["time"], pulse["latch"]), pulse_bits[index])
+    model_eye = built.eye_height(pulse_bits, instants, 0, 0.0)
+    notes = dict(vtcm=vtcm, same_bits=(index.size, transistor_eye, model_eye), buffer_gain=buffer_gain, pulse_rms=pulse_rms, tau=tau, pole_delay=pole_delay,
                  pole_rms=pole_rms, agreement_rms=float(np.sqrt(np.mean(agreement ** 2))),
                  crossing_spread=(float(np.nanmin(offsets)), float(np.nanmax(offsets))), simulated=simulated,
                  near=near, worst_fit=worst_fit, codes=(band, fine), balanced=balanced, late=late, early=early,
                  detector_source=detector_source, cpu=runner.cpu, model_cpu=time.process_time() - clock,
                  buffer_range=(float(sweep[0, 2]), float(sweep[-1, 2])), lag_deg=lag_deg)
-    return model.Model(front, lane, delay, loop_settings, notes)
+    built.notes = notes
+    return built
 
 
 # TIMING
@@ -203,6 +210,10 @@ def main():
     print(f"buffer output pole {notes['tau'] * 1e12:.1f} ps, delay {notes['pole_delay'] * 1e12:.1f} ps; "
           f"pulse fit residual {notes['pulse_rms'] * 1e3:.1f} mV rms at the buffer input; "
           f"model against the front-end transient {notes['agreement_rms'] * 1e3:.1f} mV rms at the latch")
+    count, transistor_eye, model_eye = notes["same_bits"]
+    print(f"eye at the loop's sampling instant on the front-end transient's {count} bits: transistor "
+          f"{transistor_eye * 1e3:.1f} mVppd, model {model_eye * 1e3:.1f} mVppd "
+          f"({(model_eye / transistor_eye - 1) * 100:+.1f}%)")
     spread = notes["crossing_spread"]
     print(f"latch crossings {built.delay * 1e9:.4f} ns after the driver's boundary (median), "
           f"spread {spread[0] * UI * 1e12:+.1f} to {spread[1] * UI * 1e12:+.1f} ps over {PATTERN_BITS} PRBS31 bits")
@@ -286,6 +297,7 @@ def main():
         "eye_height_best_mv": height_best * 1e3,
         "eye_width_ui": width,
         "voltage_margin_mv": voltage_margin * 1e3,
+        "front_eye_error_pct": (notes["same_bits"][2] / notes["same_bits"][1] - 1) * 100,
         "residual_plus_mv": residual_plus * 1e3,
         "residual_minus_mv": residual_minus * 1e3,
         "front_gain": lane.front_gain,
