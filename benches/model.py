@@ -300,6 +300,7 @@ def main():
         "front_eye_error_pct": (notes["same_bits"][2] / notes["same_bits"][1] - 1) * 100,
         "residual_plus_mv": residual_plus * 1e3,
         "residual_minus_mv": residual_minus * 1e3,
+        "residual_worst_mv": max(abs(residual_plus), abs(residual_minus)) * 1e3,
         "front_gain": lane.front_gain,
         "dac_range_mv": (lane.dac(31) - lane.dac(-32)) / 2 * 1e3,
         "dac_step_mv": (lane.dac(31) - lane.dac(-32)) / 63 * 1e3,

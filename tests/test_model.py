@@ -261,3 +261,36 @@ def test_q_inverse_at_1e_12():
     assert 2 * model.q_inverse(1e-12) == pytest.approx(14.07, abs=0.01)
     with pytest.raises(ValueError):
         model.q_inverse(0.0)
+
+
+# BENCH MEASURES ON A KNOWN LANE
+
+def clean_lane(step_hz=60e6, quadrature=0.0):
+    import types
+    per_ui = model.PER_UI
+    pulse = np.zeros((12, per_ui))
+    pulse[5] = 0.2
+    front = model.FrontEnd(pulse, np.full(per_ui, -0.1), 0.5, model.Curve([-1, 1], [-2, 2]), 1e-13, 0.0,
+                           [0.0] * 64)
+    lane = types.SimpleNamespace(front_gain=1.0, data_offset_v=0.0, edge_offset_v=0.0, detector_offset_ui=0.0,
+                                 quadrature_error_ui=quadrature)
+    settings = dict(ring_hz=8e9, late_hz=step_hz, early_hz=-step_hz, latency_ui=3, random_jitter_ui=0.01,
+                    quadrature_error_ui=quadrature)
+    return model.Model(front, lane, 5 * UI, settings)
+
+
+def test_timing_margin_of_a_clean_eye():
+    from benches import model as bench
+    margin, rates, _ = bench.timing(clean_lane(), 0, 0.0)
+    assert 0.75 < margin < 0.86
+    shifted, _, _ = bench.timing(clean_lane(quadrature=0.1), 0, 0.0)
+    assert shifted == pytest.approx(margin - 0.2, abs=0.02)
+
+
+def test_jitter_tolerance_follows_the_proportional_step():
+    from benches import model as bench
+    full, capped = bench.jitter_tolerance(clean_lane(60e6), 0, 0.0)
+    half, _ = bench.jitter_tolerance(clean_lane(30e6), 0, 0.0)
+    assert not capped
+    assert 3.0 < full < 5.0
+    assert 1.5 < half < 2.6
