@@ -69,7 +69,7 @@ def nearest_codes(table, target=blocks.TARGET_HZ):
 
 # BLOCK SIMULATIONS AND THE MODEL
 
-def build(corner, report=print):
+def build(corner):
     """Block simulations at the corner, then the model built from them."""
     runner = blocks.Runner(corner, Path(corner.folder) / "model")
     clock = time.process_time()
@@ -116,7 +116,7 @@ def build(corner, report=print):
     lane = parameters.LaneParameters(
         corner=corner.name, source=f"block simulations of the schematic at {corner.name} (benches.model)",
         ring_fine_codes=list(blocks.FINE_POINTS), ring_hz=table,
-        proportional_late_hz=float((late) * scale), proportional_early_hz=float(early * scale),
+        proportional_late_hz=float(late * scale), proportional_early_hz=float(early * scale),
         kvcc_hz_per_v=float(kvcc), die_ripple_vpp=float(die_ripple), ripple_hz=blocks.RIPPLE_HZ,
         dac_v=dac_v, front_gain=float(front_gain), data_offset_v=0.0, edge_offset_v=0.0,
         crossing_bits=CROSSING_BITS, crossing_after=CROSSING_AFTER, crossing_ui=crossing_ui,
@@ -136,8 +136,8 @@ def build(corner, report=print):
     instants = index * UI + delay + built.sampling_phase() * UI
     transistor_eye = model.inner_eye(np.interp(instants, pulse["time"], pulse["latch"]), pulse_bits[index])
     model_eye = built.eye_height(pulse_bits, instants, 0, 0.0)
-    notes = dict(vtcm=vtcm, same_bits=(index.size, transistor_eye, model_eye), buffer_gain=buffer_gain, pulse_rms=pulse_rms, tau=tau, pole_delay=pole_delay,
-                 pole_rms=pole_rms, agreement_rms=float(np.sqrt(np.mean(agreement ** 2))),
+    notes = dict(vtcm=vtcm, same_bits=(index.size, transistor_eye, model_eye), buffer_gain=buffer_gain,
+                 pulse_rms=pulse_rms, tau=tau, pole_delay=pole_delay, pole_rms=pole_rms, agreement_rms=float(np.sqrt(np.mean(agreement ** 2))),
                  crossing_spread=(float(np.nanmin(offsets)), float(np.nanmax(offsets))), simulated=simulated,
                  near=near, worst_fit=worst_fit, codes=(band, fine), balanced=balanced, late=late, early=early,
                  detector_source=detector_source, cpu=runner.cpu, model_cpu=time.process_time() - clock,
