@@ -20,7 +20,10 @@ CLOCK_LOW, CLOCK_HIGH = 1.25, 1.55   # bench clock of the sampler loads at the l
 
 # RING RUNS
 RING_PROBES = ("cip", "cin", "cqp", "cqn")
-RING_CORE = ("xclock.rip", "xclock.rin", "xclock.rqp", "xclock.rqn")
+RING_CORE = ("lane_clock_rip", "lane_clock_rin", "lane_clock_rqp", "lane_clock_rqn")
+CLOCK_PORTS = ("cip", "cin", "cqp", "cqn", "band4", "band3", "band2", "band1", "band0", "fine7", "fine6", "fine5",
+               "fine4", "fine3", "fine2", "fine1", "fine0", "ipp", "ipn", "ibias")
+KICK = "PULSE(0 20u 0 2p 2p 10p 1)"   # about 4 mV across the ring's I outputs
 RING_SETTLE = 0.2e-9     # the ring reaches full swing within one period of its kick
 RING_PERIODS = 5.6       # five rising edges after settling wherever the first one falls
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
@@ -185,17 +188,24 @@ def front_pulse(runner, vtcm, bits, edge_phase=0.0):
 
 # RING
 
-def hierarchy_lines(subckt, prefixes):
+def hierarchy_lines(subckt, prefixes=("x",), ports=None):
     """Instance lines of a subcircuit of lane_top.sp whose names start with prefixes, on top-level nets.
 
-    The decoupling of lane_top is copied this way, so the ring runs see the
-    lane's own on-die decap through the package.
+    vcc, vdd and gnd become the die nets, a port listed in ports becomes its
+    top-level net, and every other net takes the subcircuit's name as a
+    prefix. The ring runs copy the lane's decap and clocking this way, so
+    that the ring's own nodes can be reached from the top level.
     """
     text = (ROOT / "circuits" / "lane_top.sp").read_text()
-    match = re.search(rf"(?ims)^\.subckt\s+{subckt}\s+(.*?)$(.*?)^\.ends", text)
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{subckt}\s+(.*?)$(.*?)^\.ends", joined)
     if not match:
         raise RuntimeError(f"lane_top.sp has no subcircuit {subckt}")
     nets = {"vcc": "vcc_die", "vdd": "vdd_die", "gnd": "gnd_die"}
+    for port in ports or ():
+        if port not in match[1].split():
+            raise RuntimeError(f"{port} is not a port of {subckt}")
+        nets[port] = port
     lines = []
     for line in match[2].split("\n"):
         line = line.split(" $ ")[0].strip()
@@ -224,39 +234,22 @@ def ring_fragment(vtcm, ripple=0.0, supply="{vcc}"):
             + codes.sources("os", 0, 6, "vdd", "gnd_die", signed=True)
             + "xbias ibias vtcm vcc_die vdd_die gnd_die rx_bias\n"
             "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc_die vdd_die gnd_die lane_front\n"
-            "xclock cip cin cqp cqn k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn\n"
-            "+ band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ipp ipn ibias vcc_die vdd_die gnd_die lane_clock\n"
+            + hierarchy_lines("lane_clock", ports=CLOCK_PORTS) +
             "xsampler lip lin cip cin cqp cqn d0p d0n d1p d1n e0p e0n e1p e1n ipp ipn ibias vcc_die gnd_die lane_sampler\n"
             + hierarchy_lines("lane_top", ("xdecap", "xr_damp")))
 
 
-def ring_start(runner, fragment, band=16, fine=ring.FINE_MID):
-    """Lines that start a ring run from the operating point with the ring kicked by 5 mV.
+def ring_start():
+    """Lines that kick the ring off the transient's operating point.
 
-    The operating point settles the HBTs' self-heating, which a ramped start
-    leaves 10 to 20 ns from settled. Every node is given as .nodeset, so the
-    transient's own operating point, with the ring held at its .ic, starts
-    from there.
+    Each run starts from its own operating point, which settles the HBTs'
+    self-heating that a ramped start leaves 10 to 20 ns from settled. The
+    ring sits there at its balanced point until a 10 ps current pulse across
+    its I outputs starts it. An .ic on those nodes instead needed true gmin
+    stepping at ss_hot, and .nodeset lines from an earlier operating point
+    slowed every run fourfold.
     """
-    text = (runner.head("ring operating point") + "\n".join(ring.code_sources(band, fine)) + "\n" + fragment
-            + ".control\nop\nprint all > ring_op.txt\n.endc\n")
-    (runner.folder / "ring_op.txt").unlink(missing_ok=True)
-    runner.run("ring_op", text, minutes=20, kind="ring")
-    voltages = {}
-    for line in (runner.folder / "ring_op.txt").read_text().split("\n"):
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and "(" not in words[0]:
-            voltages[words[0]] = float(words[2])
-    missing = [node for node in RING_CORE if node not in voltages]
-    if missing:
-        raise RuntimeError(f"the ring's operating point has no {', '.join(missing)}")
-    settled = "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in voltages.items()
-                        if node not in RING_CORE and not node.startswith(("band", "fine")))
-    ip, in_, qp, qn = RING_CORE
-    middle_i, middle_q = (voltages[ip] + voltages[in_]) / 2, (voltages[qp] + voltages[qn]) / 2
-    kick = (f".ic v({ip})={middle_i + 0.005:.5f} v({in_})={middle_i - 0.005:.5f} "
-            f"v({qp})={middle_q:.5f} v({qn})={middle_q:.5f}")
-    return settled + "\n" + kick + "\n"
+    return f"ikick {RING_CORE[0]} {RING_CORE[1]} {KICK}\n"
 
 
 def ring_runs(runner, fragment, initial, runs, name):
@@ -282,7 +275,7 @@ def ring_table(runner, vtcm):
     a list over FINE_POINTS in Hz and simulated {(band, fine): Hz}.
     """
     fragment = ring_fragment(vtcm)
-    initial = ring_start(runner, fragment)
+    initial = ring_start()
     simulated, lags = {}, []
 
     def measure(points, name, period_of):

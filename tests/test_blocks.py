@@ -56,3 +56,13 @@ def test_runner_fails_on_missing_include(tmp_path):
     runner = blocks.Runner(corner, tmp_path / "runs")
     with pytest.raises(RuntimeError):
         runner.head("title")
+
+
+def test_hierarchy_lines_flatten_the_clocking_onto_its_ports():
+    text = blocks.hierarchy_lines("lane_clock", ports=blocks.CLOCK_PORTS)
+    assert "xbuf_i lane_clock_rip lane_clock_rin cip cin ibias vcc_die gnd_die clk_buffer" in text
+    assert any(line.startswith("xring lane_clock_rip lane_clock_rin lane_clock_rqp lane_clock_rqn band4")
+               for line in text.split("\n"))
+    assert blocks.RING_CORE[0] in blocks.ring_start()
+    with pytest.raises(RuntimeError):
+        blocks.hierarchy_lines("lane_clock", ports=("nothing",))
