@@ -1,5 +1,5 @@
+import math
 import re
-import time
 from pathlib import Path
 
 import numpy as np
@@ -252,12 +252,30 @@ def ring_start():
     return f"ikick {RING_CORE[0]} {RING_CORE[1]} {KICK}\n"
 
 
+def stop_time(period):
+    """Length of a ring run for RING_PERIODS after settling, on a 10 ps grid.
+
+    A stop time that was not on a round grid ended in "timestep too small"
+    at its very last point at ss_cold.
+    """
+    return math.ceil((RING_SETTLE + RING_PERIODS * period) / 10e-12) * 10e-12
+
+
 def ring_runs(runner, fragment, initial, runs, name):
-    """Frequency, swing and quadrature lag of each run (dicts of band, fine, stop and fragment parameters)."""
+    """Frequency, swing and quadrature lag of each run (dicts of band, fine, stop and fragment parameters).
+
+    A deck that fails is run once more with every stop 10 ps later, as a
+    failure at the last time point depends on where that point falls.
+    """
     start = _children_cpu()
     try:
-        return ring.simulate(fragment, runs, runner.folder, runner.includes(), name=name, settle=RING_SETTLE,
-                             probes=RING_PROBES, initial=initial)
+        try:
+            return ring.simulate(fragment, runs, runner.folder, runner.includes(), name=name, settle=RING_SETTLE,
+                                 probes=RING_PROBES, initial=initial)
+        except RuntimeError:
+            later = [dict(run, stop=run["stop"] + 10e-12) for run in runs]
+            return ring.simulate(fragment, later, runner.folder, runner.includes(), name=f"{name}_again",
+                                 settle=RING_SETTLE, probes=RING_PROBES, initial=initial)
     finally:
         runner.cpu["ring"] = runner.cpu.get("ring", 0.0) + _children_cpu() - start
 
@@ -279,7 +297,7 @@ def ring_table(runner, vtcm):
     simulated, lags = {}, []
 
     def measure(points, name, period_of):
-        runs = [dict(band=band, fine=fine, stop=RING_SETTLE + RING_PERIODS * period_of(band)) for band, fine in points]
+        runs = [dict(band=band, fine=fine, stop=stop_time(period_of(band))) for band, fine in points]
         for result in ring_runs(runner, fragment, initial, runs, name):
             simulated[result["band"], result["fine"]] = result["f_hz"]
             lags.append(result["lag_deg"])
@@ -318,7 +336,7 @@ def supply_pushing(runner, vtcm, initial, band, fine):
     found = []
     for sign in (-1, 1):
         supply = runner.corner.vcc + sign * VCC_STEP
-        runs = [dict(band=band, fine=fine, stop=RING_SETTLE + RING_PERIODS / 7e9)]
+        runs = [dict(band=band, fine=fine, stop=stop_time(1 / 7e9))]
         result = ring_runs(runner, ring_fragment(vtcm, supply=f"{supply:.4f}"), initial, runs, f"ring_supply{sign + 1}")
         found.append(result[0]["f_hz"])
     return (found[1] - found[0]) / (2 * VCC_STEP)

@@ -66,3 +66,10 @@ def test_hierarchy_lines_flatten_the_clocking_onto_its_ports():
     assert blocks.RING_CORE[0] in blocks.ring_start()
     with pytest.raises(RuntimeError):
         blocks.hierarchy_lines("lane_clock", ports=("nothing",))
+
+
+def test_stop_time_is_on_a_10_ps_grid_and_long_enough():
+    stop = blocks.stop_time(1 / 7.3e9)
+    assert stop >= blocks.RING_SETTLE + blocks.RING_PERIODS / 7.3e9
+    assert stop - (blocks.RING_SETTLE + blocks.RING_PERIODS / 7.3e9) < 10e-12
+    assert round(stop / 10e-12, 6) == round(stop / 10e-12)
