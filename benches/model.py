@@ -59,9 +59,11 @@ def detector_figures(corner):
     return 0.0, "taken as 0, the detector's characteristic is not simulated here yet"
 
 
-def nearest_codes(table, target=blocks.TARGET_HZ):
-    """(band, fine) of the table that comes nearest to target, fine on the table's points."""
-    best = min(((band, index) for band in range(len(table)) for index in range(len(blocks.FINE_POINTS))),
+def nearest_codes(table, bands, target=blocks.TARGET_HZ):
+    """(band, fine) among bands that comes nearest to target, fine on the table's points."""
+    if not bands:
+        raise ValueError("no band to choose codes from")
+    best = min(((band, index) for band in bands for index in range(len(blocks.FINE_POINTS))),
                key=lambda pair: abs(table[pair[0]][pair[1]] - target))
     band, index = best
     return band, blocks.FINE_POINTS[index]
@@ -105,7 +107,7 @@ def build(corner):
 
     # RING
     table, simulated, near, lag_deg, worst_fit, fragment, initial = blocks.ring_table(runner, vtcm)
-    band, fine = nearest_codes(table)
+    band, fine = nearest_codes(table, near)
     kvcc = blocks.supply_pushing(runner, vtcm, initial, band, fine)
     die_ripple = blocks.die_ripple(runner, fragment)
     late, early, balanced = blocks.proportional_step(runner, band, fine)

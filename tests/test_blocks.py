@@ -73,3 +73,13 @@ def test_stop_time_is_on_a_10_ps_grid_and_long_enough():
     assert stop >= blocks.RING_SETTLE + blocks.RING_PERIODS / 7.3e9
     assert stop - (blocks.RING_SETTLE + blocks.RING_PERIODS / 7.3e9) < 10e-12
     assert round(stop / 10e-12, 6) == round(stop / 10e-12)
+
+
+def test_nearest_codes_keep_to_the_simulated_bands_in_either_order():
+    from benches import model as bench
+    table = [[7.0e9, 7.5e9, 7.9e9, 8.3e9, 8.6e9], [7.6e9, 7.95e9, 8.06e9, 8.2e9, 8.4e9], [8.0e9] * 5]
+    assert bench.nearest_codes(table, [0, 1]) == (1, 64)
+    assert bench.nearest_codes(table, [1, 0]) == (1, 64)
+    assert bench.nearest_codes(table, [0]) == (0, 128)
+    with pytest.raises(ValueError):
+        bench.nearest_codes(table, [])
