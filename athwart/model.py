@@ -24,33 +24,37 @@ def _bits(name, bits):
 
 # PULSE RESPONSE
 
-def pulse_response(t, v, bits, taps, per_ui=PER_UI, ui=UI):
+def pulse_response(t, v, bits, taps, per_ui=PER_UI, ui=UI, skip=0):
     """Least-squares pulse response of a waveform driven by a bit sequence.
 
     Bit k is sent over [k ui, (k + 1) ui), the first bit is held before
     time zero, and v(t) = level + sum over k of bits[k] p(t - k ui). Each of
-    the per_ui phases of a UI is fitted apart. Returns (p, level, rms) with
-    p[l, m] the response at (l + m / per_ui) ui after a bit starts, level[m]
-    the all-zero level and rms the worst fit residual in volts.
+    the per_ui phases of a UI is fitted apart. The first skip taps, before
+    the response arrives, are held at zero. Returns (p, level, rms) with
+    p[l, m] the response at (l + m / per_ui) ui after a bit starts (skip +
+    taps rows), level[m] the all-zero level and rms the worst fit residual
+    in volts.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     a = _bits("bits", bits)
     if t.ndim != 1 or t.size != v.size or t.size < 2 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
         raise ValueError("t must rise and match v, and v must be finite")
+    if skip < 0 or taps < 1:
+        raise ValueError("skip must not be negative and taps must be positive")
     count = min(a.size, int(t[-1] / ui))
-    if count < 3 * taps:
+    if count < 3 * (taps + 1) + skip:
         raise ValueError(f"{count} bits are too few for {taps} taps")
-    history = np.concatenate([np.full(taps - 1, a[0]), a[:count]])
-    design = np.lib.stride_tricks.sliding_window_view(history, taps)[:, ::-1]
+    history = np.concatenate([np.full(skip + taps - 1, a[0]), a[:count]])
+    design = np.lib.stride_tricks.sliding_window_view(history, skip + taps)[:, ::-1][:, skip:]
     design = np.hstack([np.ones((count, 1)), design])
-    p = np.zeros((taps, per_ui))
+    p = np.zeros((skip + taps, per_ui))
     level = np.zeros(per_ui)
     worst = 0.0
     for m in range(per_ui):
         samples = np.interp((np.arange(count) + m / per_ui) * ui, t, v)
         solution, *_ = np.linalg.lstsq(design, samples, rcond=None)
-        level[m], p[:, m] = solution[0], solution[1:]
+        level[m], p[skip:, m] = solution[0], solution[1:]
         worst = max(worst, float(np.sqrt(np.mean((design @ solution - samples) ** 2))))
     return p, level, worst
 
@@ -278,8 +282,7 @@ def peak_distortion(front, phases, offset_v=0.0, recent=6, following=2):
     taps = front.pulse.shape[0]
     ones, zeros = [], []
     for phase in np.atleast_1d(phases):
-        main = int(math.floor(phase))
-        m = int(round((phase - main) * front.per_ui)) % front.per_ui
+        main, m = divmod(int(round(phase * front.per_ui)), front.per_ui)
         if not following <= main < taps - recent:
             raise ValueError(f"phase {phase} UI lies outside the pulse response")
         cursors = front.pulse[:, m]

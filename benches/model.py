@@ -22,6 +22,7 @@ JTOL_HZ = 5e6
 JTOL_HIGHEST_UIPP = 8.0
 JTOL_STEPS = 12
 PULSE_TAPS = 40
+PRECURSORS = 4
 
 # ASSUMPTIONS
 # Each of these stands where no simulation gives the figure yet, and is printed with every result.
@@ -87,7 +88,11 @@ def build(corner):
     zero = buffer_curve.inverse(0.0)
     front_gain = buffer_gain * buffer_curve.slope(zero)
     dac_v = [float((row[1] - zero) / buffer_gain) for row in code_rows]
-    p, level, pulse_rms = model.pulse_response(pulse["time"], pulse["buffer"], pulse_bits, PULSE_TAPS)
+    # taps before the response arrives are fitted once, then held at zero
+    first, _, _ = model.pulse_response(pulse["time"], pulse["buffer"], pulse_bits, PULSE_TAPS)
+    arrival = max(int(np.unravel_index(np.argmax(first), first.shape)[0]) - PRECURSORS, 0)
+    p, level, pulse_rms = model.pulse_response(pulse["time"], pulse["buffer"], pulse_bits, PULSE_TAPS - arrival + 4,
+                                               skip=arrival)
     settled = (blocks.PULSE_IDLE_BITS + 4) * UI
     tau, pole_delay, pole_rms = model.fit_output_pole(pulse["time"], pulse["buffer"], pulse["latch"], buffer_curve,
                                                       settled, UI / model.PER_UI)

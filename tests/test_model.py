@@ -294,3 +294,12 @@ def test_jitter_tolerance_follows_the_proportional_step():
     assert not capped
     assert 3.0 < full < 5.0
     assert 1.5 < half < 2.6
+
+
+def test_peak_distortion_is_continuous_across_a_whole_ui():
+    per_ui = model.PER_UI
+    pulse = np.zeros((12, per_ui))
+    pulse[3] = 0.1
+    front = model.FrontEnd(pulse, np.full(per_ui, -0.05), 1.0, model.Curve([-1, 1], [-1, 1]), 1e-14, 0.0, [0.0] * 64)
+    ones, zeros = model.peak_distortion(front, [3.0 - 0.4 / per_ui, 3.0, 3.0 + 0.4 / per_ui])
+    assert ones == pytest.approx([0.05, 0.05, 0.05], abs=1e-3)
