@@ -355,14 +355,22 @@ def die_ripple(runner, fragment):
 
 
 def proportional_step(runner, band, fine):
-    """(late, early, balanced) ring frequencies in Hz from the ring, fine DAC and detector of the osc bench."""
+    """(late, early, balanced) ring frequencies in Hz from the ring, fine DAC and detector of the osc bench.
+
+    A failed deck is run once more 10 ps longer, as in ring_runs.
+    """
     from benches import osc
 
     netlist = Path(runner.corner.netlist).read_text(errors="replace")
+    includes = [runner.corner.header, runner.corner.netlist]
     start = _children_cpu()
     try:
-        late, early, balanced = ring.proportional_step(osc.fragment(netlist), band, fine, runner.folder,
-                                                       [runner.corner.header, runner.corner.netlist], probes=osc.PROBES)
+        try:
+            late, early, balanced = ring.proportional_step(osc.fragment(netlist), band, fine, runner.folder, includes,
+                                                           probes=osc.PROBES)
+        except RuntimeError:
+            late, early, balanced = ring.proportional_step(osc.fragment(netlist), band, fine, runner.folder, includes,
+                                                           probes=osc.PROBES, stop=ring.STOP + 10e-12)
     finally:
         runner.cpu["step"] = runner.cpu.get("step", 0.0) + _children_cpu() - start
     return late, early, balanced
