@@ -23,6 +23,7 @@ JTOL_HIGHEST_UIPP = 8.0
 JTOL_STEPS = 12
 PULSE_TAPS = 40
 PRECURSORS = 4
+STEP_TRIES = 3
 
 # ASSUMPTIONS
 # Each of these stands where no simulation gives the figure yet, and is printed with every result.
@@ -60,14 +61,17 @@ def detector_figures(corner):
     return 0.0, "taken as 0, the detector's characteristic is not simulated here yet"
 
 
-def nearest_codes(table, bands, target=blocks.TARGET_HZ):
-    """(band, fine) among bands that comes nearest to target, fine on the table's points."""
+def nearest_codes(table, bands, target=blocks.TARGET_HZ, count=None):
+    """(band, fine) among bands that comes nearest to target, fine on the table's points.
+
+    With count, a list of the count nearest pairs, nearest first.
+    """
     if not bands:
         raise ValueError("no band to choose codes from")
-    best = min(((band, index) for band in bands for index in range(len(blocks.FINE_POINTS))),
-               key=lambda pair: abs(table[pair[0]][pair[1]] - target))
-    band, index = best
-    return band, blocks.FINE_POINTS[index]
+    pairs = sorted(((band, index) for band in bands for index in range(len(blocks.FINE_POINTS))),
+                   key=lambda pair: abs(table[pair[0]][pair[1]] - target))
+    chosen = [(band, blocks.FINE_POINTS[index]) for band, index in pairs]
+    return chosen[0] if count is None else chosen[:count]
 
 
 # BLOCK SIMULATIONS AND THE MODEL
@@ -115,9 +119,17 @@ def build(corner):
     band, fine = nearest_codes(table, near)
     kvcc = blocks.supply_pushing(runner, vtcm, initial, band, fine)
     die_ripple = blocks.die_ripple(runner, fragment)
-    late, early, balanced = blocks.proportional_step(runner, band, fine)
+    # the osc bench's fragment lost its operating point at one code of ss_hot, so nearby codes are tried in turn
+    for step_band, step_fine in nearest_codes(table, near, count=STEP_TRIES):
+        try:
+            late, early, balanced = blocks.proportional_step(runner, step_band, step_fine)
+            break
+        except RuntimeError as problem:
+            failure = problem
+    else:
+        raise failure
     ring_hz = table[band][blocks.FINE_POINTS.index(fine)]
-    scale = ring_hz / balanced
+    scale = table[step_band][blocks.FINE_POINTS.index(step_fine)] / balanced
     detector_offset, detector_source = detector_figures(corner)
 
     lane = parameters.LaneParameters(
@@ -146,7 +158,8 @@ def build(corner):
     notes = dict(vtcm=vtcm, same_bits=(index.size, transistor_eye, model_eye), buffer_gain=buffer_gain,
                  pulse_rms=pulse_rms, tau=tau, pole_delay=pole_delay, pole_rms=pole_rms, agreement_rms=float(np.sqrt(np.mean(agreement ** 2))),
                  crossing_spread=(float(np.nanmin(offsets)), float(np.nanmax(offsets))), simulated=simulated,
-                 near=near, worst_fit=worst_fit, codes=(band, fine), balanced=balanced, late=late, early=early,
+                 near=near, worst_fit=worst_fit, codes=(band, fine), step_codes=(step_band, step_fine),
+                 balanced=balanced, late=late, early=early,
                  detector_source=detector_source, cpu=runner.cpu, model_cpu=time.process_time() - clock,
                  buffer_range=(float(sweep[0, 2]), float(sweep[-1, 2])), lag_deg=lag_deg)
     built.notes = notes
@@ -237,9 +250,10 @@ def main():
         marks = "".join("*" if (code, point) in notes["simulated"] else " " for point in blocks.FINE_POINTS)
         print(f"{code:4d}  " + "  ".join(f"{value / 1e9:8.4f}" for value in row) + f"  {marks}")
     print("(* simulated point by point)")
-    print(f"proportional step at band {band} fine {fine}: {notes['late'] / 1e6:+.1f} / {notes['early'] / 1e6:+.1f} MHz "
-          f"around {notes['balanced'] / 1e9:.4f} GHz on the osc bench's fragment, scaled to the lane's "
-          f"{lane.ring_frequency(band, fine) / 1e9:.4f} GHz")
+    step_band, step_fine = notes["step_codes"]
+    print(f"proportional step at band {step_band} fine {step_fine}: {notes['late'] / 1e6:+.1f} / "
+          f"{notes['early'] / 1e6:+.1f} MHz around {notes['balanced'] / 1e9:.4f} GHz on the osc bench's fragment, "
+          f"scaled to the lane's {lane.ring_frequency(step_band, step_fine) / 1e9:.4f} GHz")
     print(f"quadrature: Q lags I by {notes['lag_deg']:.2f} degrees at the clock buffers")
     print(f"jitter: {lane.jitter_source}")
     print(f"detector offset: {notes['detector_source']}; latency {lane.detector_latency_ui:g} UI estimated")

@@ -83,3 +83,9 @@ def test_nearest_codes_keep_to_the_simulated_bands_in_either_order():
     assert bench.nearest_codes(table, [0]) == (0, 128)
     with pytest.raises(ValueError):
         bench.nearest_codes(table, [])
+
+
+def test_nearest_codes_list_the_nearest_first():
+    from benches import model as bench
+    table = [[7.0e9, 7.5e9, 7.9e9, 8.3e9, 8.6e9], [7.6e9, 7.95e9, 8.06e9, 8.2e9, 8.4e9]]
+    assert bench.nearest_codes(table, [0, 1], count=3) == [(1, 64), (1, 128), (0, 128)]
