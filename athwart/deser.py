@@ -3,41 +3,58 @@ from pathlib import Path
 
 import numpy as np
 
-from athwart import measure, ngspice, prbs
+from athwart import limits, measure, ngspice, prbs
 
 # STREAM AND CLOCK TIMING
-UI = 250e-12                  # 4 Gb/s into each demux14
+CLOCK_PERIOD = 125e-12        # 8 GHz into the lane's divider chain
+BIT = 125e-12                 # 8 Gb/s into demux12
+DEMUX12_WAYS = 2              # demux12 passes every other bit to the simulated demux14
 WORD_BITS = 8
 EDGE = 20e-12
 SOURCE_OHMS = 50
 START = 2e-9                  # first bit sent
-RAMP = 1e-9                   # supplies and levels rise from zero
-DATA_SWING = 0.3              # single-ended, high at vcc
-CLOCK_MID = 1.4
-CLOCK_SWING = 0.3
-CK1_DELAY = 62e-12            # ck1 edge after ck2p rises, as from cml_div2
-EDGE_STREAM_DELAY = 100e-12   # edge triple changes after ck1p rises
+RAMP = 1e-9                   # supplies rise from zero with the clock running
+SWING = 0.3                   # single-ended, high at vcc
+PRBS_SEED = 1
+
+# The demux12 samples on every rising crossing of the 8 GHz source, delayed by
+# clk_buffer and the first cml_div2 (about 45 ps at tt). Its 8 Gb/s input then
+# changes half a bit later, as the lane's retimed stream does.
+DATA_DELAY = 105e-12
 
 # PRODUCT COUNTS
 DEMUX14_COUNT = 4
 SHIFTER_COUNT = 19            # 16 data streams and the edge triple
 SLICE_COUNT = 19
-DATA_SLICES = 4
-EDGE_STREAMS = 3
+STREAMS = 4                   # demux14 outputs, each with its shifter
 
-# LOADS OF THE SLICES NOT SIMULATED
+# LOADS OF THE BLOCKS NOT SIMULATED
 LATCH_CLOCK_F = 10e-15        # one cml_latch clock input, a side
+LATCH_DATA_F = 20e-15         # the two latch inputs of a demux14, a side
 DESER_CLOCK_F = 1.5e-15       # one deser18 clock input
+FLOP_INPUT_F = 1e-15          # the first cmos_dff of a deser18, two pass gates
+I_CLOCK_LATCHES = 9           # samplers, retiming slaves and decimator on the 8 GHz I clock
+K4_LATCHES = 5                # the other demux12
+K2_LATCHES = 3 * (DEMUX14_COUNT - 1)
+K1_LATCHES = 6 * (DEMUX14_COUNT - 1) + 8   # three demux14 and the edge decimator
 CML_CLOCK_WIRE_F = 30e-15     # 200 um of 1 and 2 GHz clock wire, a side
+TAP_WIRE_F = 15e-15           # 100 um from the last divider to the clock's shifter
 CMOS_CLOCK_WIRE_F = 75e-15    # 500 um along the 19 slices
-STREAM_WIRE_F = 15e-15        # demux14 output to its shifter
+STREAM_WIRE_F = 15e-15        # demux12 to demux14 and demux14 to its shifter
 SHIFTER_WIRE_F = 10e-15       # shifter to its slice
 WORD_LOAD_F = 20e-15          # word bit to the logic
 
 # COMPARISON
 VALID_FROM = START + 16e-9    # earliest capture whose word holds only bits sent
+SAMPLED_FROM = START + 8e-9   # the divider chain and the 1:4 have started
 THRESHOLD = 0.5               # of vdd
 SHIFT_CLOCK = "v(xdeser0.cks)"  # flop clock inside the first deser18
+METERS = {"chain": "vcc", "demux": "vcc", "shift_h": "vcc", "clock_h": "vcc", "shift_l": "vdd",
+          "clock_l": "vdd", "deser": "vdd", "divider": "vdd"}
+CK2 = ("v(k2ip)", "v(k2in)")
+CK1 = ("v(k1ip)", "v(k1in)")
+STREAM = ("v(s0p)", "v(s0n)")
+HELD = [("v(xdemux.ap)", "v(xdemux.an)"), ("v(xdemux.bp)", "v(xdemux.bn)")]
 
 
 def ramp(final):
@@ -54,9 +71,9 @@ def ramp(final):
     return f"pwl({' '.join(points)})"
 
 
-def stream_bits(slice_index, count):
-    """PRBS7 bits of one 4 Gb/s stream (data slices) or 1 Gb/s stream."""
-    return prbs.sequence(7, count, seed=1 + 17 * slice_index % 127)
+def stream_bits(count):
+    """PRBS7 bits of the 8 Gb/s stream."""
+    return prbs.sequence(7, count, seed=PRBS_SEED)
 
 
 def pwl_pair(bits, start, period, swing, edge=EDGE):
@@ -74,213 +91,282 @@ def pwl_pair(bits, start, period, swing, edge=EDGE):
     return positive, negative
 
 
-def _data_source(name, positive, negative, bits, start, period):
-    pwl_p, pwl_n = pwl_pair(bits, start, period, DATA_SWING)
-    return "\n".join([
-        f"v{name}_p {name}_sp vcc pwl({pwl_p})",
-        f"v{name}_n {name}_sn vcc pwl({pwl_n})",
-        f"r{name}_p {name}_sp {positive} {SOURCE_OHMS}",
-        f"r{name}_n {name}_sn {negative} {SOURCE_OHMS}",
-    ])
+def _load(net, farads):
+    return f"c_{net} {net} 0 {farads:.4e}"
 
 
-def _clock_source(name, positive, negative, period, rise_at, low, high):
-    """Differential clock whose positive side rises at rise_at (mod period)."""
-    delay = rise_at % period
-    width = period / 2 - EDGE
-    middle, half = (low + high) / 2, (high - low) / 2
-    return "\n".join([
-        f"v{name}_cm {name}_cm 0 {ramp(middle)}",
-        f"v{name}_p {name}_sp {name}_cm pulse({-half:.4f} {half:.4f} {delay:.5e} {EDGE:.3e} {EDGE:.3e} {width:.5e} {period:.5e})",
-        f"v{name}_n {name}_sn {name}_cm pulse({half:.4f} {-half:.4f} {delay:.5e} {EDGE:.3e} {EDGE:.3e} {width:.5e} {period:.5e})",
-        f"r{name}_p {name}_sp {positive} {SOURCE_OHMS}",
-        f"r{name}_n {name}_sn {negative} {SOURCE_OHMS}",
-    ])
+def _wire(net, farads):
+    return f"xw_{net} {net} 0 cparasitic c={farads * 1e15:g}f"
 
 
-def ck1_rise():
-    """Time at which ck1p rises: bits 0 and 1 of each group are then held."""
-    return START + 1.5 * UI + CK1_DELAY
+def circuit(header, netlist, bits, static=False):
+    """Cards of the slice without analysis: models, cells, sources and blocks.
 
-
-def slice_deck(kind, slice_index, header, netlist, stop):
-    """Deck text of one slice and the bits each of its streams is sent.
-
-    kind "data": one demux14 fed at 4 Gb/s, its four shifters and four
-    deser18. kind "edge": three shifters and deser18 fed at 1 Gb/s (the edge
-    triple). Both have the clock's shifter and the divide-by-8 and carry the
-    clock loads of the slices not simulated. Each block has its own supply
-    ammeter. Returns (deck, sent, period) where sent[s] are the bits of
-    stream s and period their bit period.
+    The 8 GHz clock drives the lane's clk_buffer and its three cml_div2 as
+    lane_clock builds them. An 8 Gb/s stream goes through demux12 on the
+    4 GHz clock, and one of its outputs through demux14 on the 2 and 1 GHz
+    clocks, four shifters and four deser18. The clock's shifter takes the
+    last divider's data-level tap, and the CMOS divide-by-8 makes clk_word.
+    Each block has its own supply ammeter. With static, the supplies are DC
+    and the clock and stream sources hold still, for the device-limit check.
     """
-    lines = [f"deserialiser {kind} slice {slice_index}", f".include {header}", f".include {netlist}", ""]
+    lines = [f".include {header}", f".include {netlist}", ""]
 
     # SUPPLIES
     # every run starts from zero because the held latches defeat the operating point
-    lines += ["* SUPPLIES", f"vcc vcc 0 {ramp('vcc')}", f"vdd vdd 0 {ramp('vdd')}"]
-    for meter, supply in [("demux", "vcc"), ("shift_h", "vcc"), ("clock_h", "vcc"), ("shift_l", "vdd"),
-                          ("clock_l", "vdd"), ("deser", "vdd"), ("divider", "vdd")]:
-        lines.append(f"vm_{meter} {supply} s_{meter} 0")
+    lines.append("* SUPPLIES")
+    if static:
+        lines += ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"]
+    else:
+        lines += [f"vcc vcc 0 {ramp('vcc')}", f"vdd vdd 0 {ramp('vdd')}"]
+    lines += [f"vm_{meter} {supply} s_{meter} 0" for meter, supply in METERS.items()]
     lines += ["xbias ibias vtcm vcc vdd 0 rx_bias", ""]
 
-    # CLOCKS
-    ck2_period, ck1_period = 2 * UI, 4 * UI
-    low, high = CLOCK_MID - CLOCK_SWING / 2, CLOCK_MID + CLOCK_SWING / 2
-    lines += ["* CLOCKS"]
-    if kind == "data":
-        lines.append(_clock_source("ck2", "ck2p", "ck2n", ck2_period, START - 0.5 * UI, low, high))
-        lines.append(_clock_source("ck1", "ck1p", "ck1n", ck1_period, ck1_rise(), low, high))
-        for net in ("ck2p", "ck2n"):
-            lines.append(f"c_{net} {net} 0 {3 * (DEMUX14_COUNT - 1) * LATCH_CLOCK_F:.4e}")
-            lines.append(f"xw_{net} {net} 0 cparasitic c={CML_CLOCK_WIRE_F * 1e15:g}f")
-        for net in ("ck1p", "ck1n"):
-            lines.append(f"c_{net} {net} 0 {6 * (DEMUX14_COUNT - 1) * LATCH_CLOCK_F:.4e}")
-            lines.append(f"xw_{net} {net} 0 cparasitic c={CML_CLOCK_WIRE_F * 1e15:g}f")
-
-    # the clock's shifter takes ck1 at data level; ck1g rises when ck1p falls
-    vcc_low = -DATA_SWING
-    delay = (ck1_rise() + ck1_period / 2) % ck1_period
-    width = ck1_period / 2 - EDGE
-    lines.append(f"vck1d_p ck1d_sp vcc pulse({vcc_low} 0 {delay:.5e} {EDGE:.3e} {EDGE:.3e} {width:.5e} {ck1_period:.5e})")
-    lines.append(f"vck1d_n ck1d_sn vcc pulse(0 {vcc_low} {delay:.5e} {EDGE:.3e} {EDGE:.3e} {width:.5e} {ck1_period:.5e})")
-    lines += [f"rck1d_p ck1d_sp ck1dp {SOURCE_OHMS}", f"rck1d_n ck1d_sn ck1dn {SOURCE_OHMS}",
-              "xclock_shift ck1dp ck1dn ck1g ibias s_clock_h s_clock_l 0 cml2cmos", ""]
-
-    # DIVIDE BY 8
-    lines += ["* DIVIDE BY 8",
-              "xdiv1 div1b ck1g div1 div1b s_divider 0 cmos_dff",
-              "xdiv2 div2b div1b div2 div2b s_divider 0 cmos_dff",
-              "xdiv3 div3b div2b clk_word div3b s_divider 0 cmos_dff", ""]
-
-    # STREAMS
-    lines.append("* STREAMS")
-    sent = []
-    if kind == "data":
-        count = int(np.ceil((stop - START) / UI)) + 8
-        bits = stream_bits(slice_index, count)
-        sent = [bits]
-        period = UI
-        lines.append(_data_source("din", "dp", "dn", bits, START, UI))
-        lines.append("xdemux dp dn ck2p ck2n ck1p ck1n q0p q0n q1p q1n q2p q2n q3p q3n ibias s_demux 0 demux14")
-        streams = 4
-        for stream in range(streams):
-            lines.append(f"xws{stream}p q{stream}p 0 cparasitic c={STREAM_WIRE_F * 1e15:g}f")
-            lines.append(f"xws{stream}n q{stream}n 0 cparasitic c={STREAM_WIRE_F * 1e15:g}f")
-            lines.append(f"xshift{stream} q{stream}p q{stream}n d{stream} ibias s_shift_h s_shift_l 0 cml2cmos")
-    elif kind == "edge":
-        period = 4 * UI
-        count = int(np.ceil((stop - START) / period)) + 8
-        streams = EDGE_STREAMS
-        for stream in range(streams):
-            bits = stream_bits(slice_index * 8 + stream, count)
-            sent.append(bits)
-            lines.append(_data_source(f"e{stream}", f"e{stream}p", f"e{stream}n", bits,
-                                      ck1_rise() + EDGE_STREAM_DELAY, period))
-            lines.append(f"xshift{stream} e{stream}p e{stream}n d{stream} ibias s_shift_h s_shift_l 0 cml2cmos")
-    else:
-        raise ValueError(f"slice kind {kind} is not data or edge")
-
-    # SLICES
+    # 8 GHZ CLOCK
+    # data level under vcc, as the ring gives it
+    lines.append("* 8 GHZ CLOCK")
+    width = CLOCK_PERIOD / 2 - EDGE
+    for side, (low, high) in (("p", (-SWING, 0)), ("n", (0, -SWING))):
+        source = f"dc {low}" if static else \
+            f"pulse({low} {high} 0 {EDGE:.3e} {EDGE:.3e} {width:.5e} {CLOCK_PERIOD:.5e})"
+        lines += [f"vclock_{side} clock_s{side} vcc {source}",
+                  f"rclock_{side} clock_s{side} ring{side} {SOURCE_OHMS}",
+                  _wire(f"ring{side}", 8e-15)]
+    lines.append("xbuffer ringp ringn cip cin ibias s_chain 0 clk_buffer")
+    for net in ("cip", "cin"):
+        lines += [_load(net, I_CLOCK_LATCHES * LATCH_CLOCK_F), _wire(net, 22e-15)]
     lines.append("")
-    lines.append("* CMOS 1:8")
-    for stream in range(streams):
-        words = " ".join(f"w{stream}_{bit}" for bit in reversed(range(WORD_BITS)))
-        lines.append(f"xws_d{stream} d{stream} 0 cparasitic c={SHIFTER_WIRE_F * 1e15:g}f")
-        lines.append(f"xdeser{stream} d{stream} ck1g {words} clk_word s_deser 0 deser18")
-        for bit in range(WORD_BITS):
-            lines.append(f"c_w{stream}_{bit} w{stream}_{bit} 0 {WORD_LOAD_F:.3e}")
-    others = SLICE_COUNT - streams
+
+    # DIVIDER CHAIN
+    lines += ["* DIVIDER CHAIN",
+              "xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias s_chain 0 cml_div2",
+              "xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias s_chain 0 cml_div2",
+              "xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias s_chain 0 cml_div2"]
+    for side in ("p", "n"):
+        lines += [_wire(f"k4i{side}", 15e-15), _load(f"k4q{side}", K4_LATCHES * LATCH_CLOCK_F),
+                  _wire(f"k2i{side}", 15e-15 + CML_CLOCK_WIRE_F), _load(f"k2i{side}", K2_LATCHES * LATCH_CLOCK_F),
+                  _wire(f"k1i{side}", 15e-15 + CML_CLOCK_WIRE_F), _load(f"k1i{side}", K1_LATCHES * LATCH_CLOCK_F),
+                  _wire(f"k1d{side}", TAP_WIRE_F)]
+    lines.append("")
+
+    # STREAM
+    # demux12 launches on the falling edge of k4ip, half a 4 GHz period from the
+    # k2ip edges at which demux14 samples
+    lines.append("* STREAM")
+    if static:
+        pwl_p, pwl_n = "dc 0", f"dc {-SWING}"
+    else:
+        pwl_p, pwl_n = (f"pwl({text})" for text in pwl_pair(bits, START + DATA_DELAY, BIT, SWING))
+    lines += [f"vdata_p data_sp vcc {pwl_p}", f"vdata_n data_sn vcc {pwl_n}",
+              f"rdata_p data_sp datap {SOURCE_OHMS}", f"rdata_n data_sn datan {SOURCE_OHMS}",
+              "xdemux12 datap datan k4in k4ip s0p s0n s1p s1n ibias s_chain 0 demux12"]
+    for net in ("s0p", "s0n", "s1p", "s1n"):
+        lines.append(_wire(net, STREAM_WIRE_F))
+    lines += [_load("s1p", LATCH_DATA_F), _load("s1n", LATCH_DATA_F), ""]
+
+    # CML 1:4
+    outputs = " ".join(f"q{stream}p q{stream}n" for stream in range(STREAMS))
+    lines += ["* CML 1:4", f"xdemux s0p s0n k2ip k2in k1ip k1in {outputs} ibias s_demux 0 demux14"]
+    for stream in range(STREAMS):
+        lines += [_wire(f"q{stream}p", STREAM_WIRE_F), _wire(f"q{stream}n", STREAM_WIRE_F),
+                  f"xshift{stream} q{stream}p q{stream}n d{stream} ibias s_shift_h s_shift_l 0 cml2cmos"]
+    lines.append("")
+
+    # CLOCK SHIFTER AND DIVIDE BY 8
+    # ck1g rises when k1ip falls, inside the window where the four demux14 outputs hold
+    lines += ["* CMOS CLOCKS",
+              "xclock_shift k1dn k1dp ck1g ibias s_clock_h s_clock_l 0 cml2cmos",
+              "xdiv8_1 div1b ck1g div1 div1b s_divider 0 cmos_dff",
+              "xdiv8_2 div2b div1b div2 div2b s_divider 0 cmos_dff",
+              "xdiv8_3 div3b div2b clk_word div3b s_divider 0 cmos_dff"]
+    others = SLICE_COUNT - 1
     for net in ("ck1g", "clk_word"):
-        lines.append(f"c_{net} {net} 0 {others * DESER_CLOCK_F:.4e}")
-        lines.append(f"xw_{net} {net} 0 cparasitic c={CMOS_CLOCK_WIRE_F * 1e15:g}f")
+        lines += [_load(net, others * DESER_CLOCK_F), _wire(net, CMOS_CLOCK_WIRE_F)]
+    lines.append("")
+
+    # CMOS 1:8
+    # stream 0 only, the other shifters see a deser18 input
+    words = " ".join(f"w0_{bit}" for bit in reversed(range(WORD_BITS)))
+    lines += ["* CMOS 1:8", f"xdeser0 d0 ck1g {words} clk_word s_deser 0 deser18"]
+    lines += [_load(f"w0_{bit}", WORD_LOAD_F) for bit in range(WORD_BITS)]
+    for stream in range(STREAMS):
+        lines.append(_wire(f"d{stream}", SHIFTER_WIRE_F))
+        if stream:
+            lines.append(_load(f"d{stream}", FLOP_INPUT_F))
+    return lines
+
+
+def word_vectors():
+    return [f"v(w0_{bit})" for bit in range(WORD_BITS)]
+
+
+def slice_deck(header, netlist, stop):
+    """Deck text of the slice and the 8 Gb/s bits it is sent."""
+    count = int(np.ceil((stop - START) / BIT)) + 8
+    bits = stream_bits(count)
+    lines = ["deserialiser slice on the lane's divider chain"] + circuit(header, netlist, bits)
 
     # RUN
-    vectors = " ".join(["v(clk_word)", "v(ck1g)", SHIFT_CLOCK] + [f"v(d{s})" for s in range(streams)]
-                       + [f"v(w{s}_{b})" for s in range(streams) for b in range(WORD_BITS)])
-    meters = ["demux", "shift_h", "clock_h", "shift_l", "clock_l", "deser", "divider"]
-    lines += ["", ".tran 50p {:.4e} uic".format(stop), ".control", "run", "rusage all"]
-    for meter in meters:
+    waves = [*STREAM, *CK2, *CK1] + [name for pair in HELD for name in pair]
+    vectors = ["v(clk_word)", "v(ck1g)", SHIFT_CLOCK] + [f"v(d{stream})" for stream in range(STREAMS)] + word_vectors() + waves
+    # trapezoidal steps stopped in the clock shifter's follower at tt
+    lines += ["", ".option method=gear", f".tran 50p {stop:.4e} uic", ".control", "run", "rusage all"]
+    for meter in METERS:
         lines.append(f"meas tran i_{meter} avg i(vm_{meter}) from={stop / 4:.4e} to={stop:.4e}")
-    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata words.txt {vectors}", ".endc", ".end", ""]
-    return "\n".join(lines), sent, period
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata words.txt {' '.join(vectors)}", ".endc", ".end", ""]
+    return "\n".join(lines), bits
+
+
+def limits_deck(header, netlist):
+    """Circuit text for limits.check: DC supplies, sources held still."""
+    return "\n".join(circuit(header, netlist, None, static=True)) + "\n"
 
 
 # WORDS
 
 
-def read_words(path, streams, vdd):
-    """Word bits at each falling edge of clk_word after VALID_FROM.
+def read_words(path, vdd):
+    """Word bits of the simulated deser18 at each falling edge of clk_word after VALID_FROM.
 
-    Returns an array [edge, stream, bit]. Raises ValueError when the file
-    is missing or garbled or when clk_word does not fall after VALID_FROM.
+    Returns an array [edge, bit]. Raises ValueError when the file is missing
+    or garbled or when clk_word does not fall after VALID_FROM.
     """
-    names = ["v(clk_word)"] + [f"v(w{s}_{b})" for s in range(streams) for b in range(WORD_BITS)]
-    table = ngspice.read_wrdata(path, names)
+    table = ngspice.read_wrdata(path, ["v(clk_word)"] + word_vectors())
     time = table["time"]
     falling = measure.crossings(time, table["v(clk_word)"], THRESHOLD * vdd, direction=-1)
     falling = falling[falling >= VALID_FROM]
     if falling.size == 0:
         raise ValueError(f"{path}: clk_word never falls after {VALID_FROM * 1e9:g} ns")
-    words = np.zeros((falling.size, streams, WORD_BITS), dtype=np.uint8)
-    for s in range(streams):
-        for b in range(WORD_BITS):
-            values = measure.sample(time, table[f"v(w{s}_{b})"], falling)
-            words[:, s, b] = values > THRESHOLD * vdd
+    words = np.zeros((falling.size, WORD_BITS), dtype=np.uint8)
+    for bit, name in enumerate(word_vectors()):
+        words[:, bit] = measure.sample(time, table[name], falling) > THRESHOLD * vdd
     return words
 
 
-def serial_from_words(words):
-    """Bits in the order sent, from words[edge, stream, bit] of a demux14 slice.
+def read_streams(path, vdd, clock=SHIFT_CLOCK):
+    """Bits of the four shifted streams at each rising edge of the shift clock.
 
-    Stream s carries every fourth bit, word bit 0 being the earliest, so bit
-    (8 w + b) of stream s is bit 4 (8 w + b) + s of the 4 Gb/s stream.
+    Taken at half vdd from SAMPLED_FROM on. Returns an array [edge, stream].
+    Raises ValueError when the file is missing or garbled or when the clock
+    does not rise.
     """
-    words = np.asarray(words)
-    if words.ndim != 3 or words.shape[2] != WORD_BITS:
-        raise ValueError(f"words have shape {words.shape}, not (edges, streams, {WORD_BITS})")
-    return words.transpose(0, 2, 1).reshape(-1)
-
-
-def check_slice(kind, words, sent):
-    """(errors, bits compared) of one slice after a latency search."""
-    words = np.asarray(words)
-    if words.ndim != 3 or words.shape[0] == 0:
-        raise ValueError("no word left to compare")
-    if kind == "data":
-        received = serial_from_words(words)
-        pairs = [(received, sent[0])]
-    else:
-        pairs = [(words[:, s, :].reshape(-1), sent[s]) for s in range(words.shape[1])]
-    errors, compared = 0, 0
-    for received, bits in pairs:
-        shift = bits.size - received.size
-        if shift < 0:
-            raise ValueError(f"{received.size} bits received and only {bits.size} sent")
-        wrong, _, count = measure.best_alignment(received, bits, shift)
-        errors, compared = errors + wrong, compared + count
-    return errors, compared
-
-
-def sampling_margins(path, streams, vdd, clock="v(ck1g)"):
-    """Least setup and hold (s) of the shifted streams at the rising clock.
-
-    The clock is ck1g at the slice inputs unless another vector is named
-    (SHIFT_CLOCK is the one the shift register flops see, behind the
-    deser18 clock buffer). Both are taken at half vdd on the slice inputs,
-    after VALID_FROM less a word, from the last change of any stream before
-    each rising edge and the first change after it. Raises ValueError when
-    a stream never changes.
-    """
-    names = [clock] + [f"v(d{s})" for s in range(streams)]
+    names = [clock] + [f"v(d{stream})" for stream in range(STREAMS)]
     table = ngspice.read_wrdata(path, names)
     time = table["time"]
-    start = VALID_FROM - 8e-9
-    edges = measure.crossings(time, table[clock], THRESHOLD * vdd, direction=1)
+    rising = measure.crossings(time, table[clock], THRESHOLD * vdd, direction=1)
+    rising = rising[rising >= SAMPLED_FROM]
+    if rising.size == 0:
+        raise ValueError(f"{path}: the shift clock never rises after {SAMPLED_FROM * 1e9:g} ns")
+    streams = np.zeros((rising.size, STREAMS), dtype=np.uint8)
+    for stream in range(STREAMS):
+        streams[:, stream] = measure.sample(time, table[names[1 + stream]], rising) > THRESHOLD * vdd
+    return streams
+
+
+def check_bits(received, sent, ways):
+    """(errors, bits compared) of received bits against every ways-th bit sent.
+
+    The offset among the ways is decided by where the dividers start, so
+    every offset is tried with a latency search and the one with the fewest
+    errors is kept.
+    """
+    received = np.asarray(received).reshape(-1)
+    if received.size == 0:
+        raise ValueError("no bit left to compare")
+    best = None
+    for offset in range(ways):
+        bits = np.asarray(sent)[offset::ways]
+        shift = bits.size - received.size
+        if shift < 0:
+            raise ValueError(f"{received.size} bits received and only {bits.size} sent on offset {offset}")
+        wrong, _, count = measure.best_alignment(received, bits, shift)
+        if best is None or wrong < best[0]:
+            best = (wrong, count)
+    return best
+
+
+def check_streams(streams, sent):
+    """(errors, bits) of the shifted streams[edge, stream] against the 8 Gb/s bits sent.
+
+    Output j of demux14 holds bit 4 k + j of its 4 Gb/s input at the k-th
+    edge, and that input carries every other bit sent.
+    """
+    streams = np.asarray(streams)
+    if streams.ndim != 2 or streams.shape[1] != STREAMS:
+        raise ValueError(f"streams have shape {streams.shape}, not (edges, {STREAMS})")
+    return check_bits(streams.reshape(-1), sent, DEMUX12_WAYS)
+
+
+def check_words(words, sent):
+    """(errors, bits) of the deser18 words[edge, bit] against the 8 Gb/s bits sent.
+
+    Word bit 0 is the earliest, and one demux14 output carries every eighth bit sent.
+    """
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape[1] != WORD_BITS:
+        raise ValueError(f"words have shape {words.shape}, not (edges, {WORD_BITS})")
+    return check_bits(words.reshape(-1), sent, DEMUX12_WAYS * STREAMS)
+
+
+# WORD ORDER OF DESER_TOP
+
+
+def word_order(text):
+    """(misplaced, checked) word bits of the deser_top netlist text.
+
+    Follows each demux14 output through its shifter to its deser18 and
+    checks that word bit 16 b + 4 j + s holds bit b of output j of stream s,
+    and that word 128 + 8 k + b holds bit b of edge stream k (el, e, er).
+    A word bit that is missing, doubled or placed elsewhere counts as one.
+    """
+    text = re.sub(r"\s\$.*", "", text)
+    cards = [card.strip().lower() for card in re.sub(r"\n\+", " ", text).split("\n")
+             if card.strip() and not card.startswith("*")]
+    sources = {"elp": ("edge", 0), "ep": ("edge", 1), "erp": ("edge", 2)}
+    for card in cards:
+        words = card.split()
+        if words[-1] == "demux14":
+            stream = re.fullmatch(r"d(\d)p", words[1])
+            if not stream:
+                raise ValueError(f"cannot read the stream of {words[0]}")
+            for output in range(STREAMS):
+                sources[words[7 + 2 * output]] = (int(stream[1]), output)
+    shifted = {}
+    for card in cards:
+        words = card.split()
+        if words[-1] == "cml2cmos" and words[1] in sources:
+            shifted[words[3]] = sources[words[1]]
+    expected, found = {}, {}
+    for origin in shifted.values():
+        for bit in range(WORD_BITS):
+            index = 128 + 8 * origin[1] + bit if origin[0] == "edge" else 16 * bit + 4 * origin[1] + origin[0]
+            expected[f"word{index}"] = (origin, bit)
+    for card in cards:
+        words = card.split()
+        if words[-1] == "deser18" and words[1] in shifted:
+            for position, word in enumerate(words[3:3 + WORD_BITS]):
+                found.setdefault(word, []).append((shifted[words[1]], WORD_BITS - 1 - position))
+    if not expected:
+        raise ValueError("no demux14, cml2cmos and deser18 chain in the netlist")
+    misplaced = sum(found.get(word) != [place] for word, place in expected.items())
+    misplaced += sum(len(places) for word, places in found.items() if word not in expected)
+    return misplaced, len(expected)
+
+
+# TIMING
+
+
+def window_margins(edges, changes, start):
+    """Least setup and hold (s) of changes around sampling edges after start.
+
+    Setup is taken from the last change before each edge (when that change
+    is itself after start) and hold from the first change after it. Raises
+    ValueError when no edge or no change is given.
+    """
+    edges, changes = np.sort(np.asarray(edges, dtype=float)), np.sort(np.asarray(changes, dtype=float))
     edges = edges[edges >= start]
-    changes = [measure.crossings(time, table[f"v(d{s})"], THRESHOLD * vdd) for s in range(streams)]
-    if edges.size < 2 or any(change.size == 0 for change in changes):
-        raise ValueError(f"{path}: no clock edge or a stream that never changes")
-    changes = np.sort(np.concatenate(changes))
+    if edges.size < 2 or changes.size == 0:
+        raise ValueError("no sampling edge or no change to time")
     setup, hold = np.inf, np.inf
     for edge in edges:
         before, after = changes[changes <= edge], changes[changes > edge]
@@ -288,16 +374,53 @@ def sampling_margins(path, streams, vdd, clock="v(ck1g)"):
             setup = min(setup, edge - before[-1])
         if after.size:
             hold = min(hold, after[0] - edge)
+    if not np.isfinite(setup) or not np.isfinite(hold):
+        raise ValueError("no change on one side of the sampling edges")
     return float(setup), float(hold)
 
 
-def clock_to_output(path, streams, vdd):
+def sampling_margins(path, vdd, clock="v(ck1g)"):
+    """Least setup and hold (s) of the four shifted streams at the rising clock.
+
+    The clock is ck1g at the slice inputs unless another vector is named
+    (SHIFT_CLOCK is the one the shift register flops see, behind the
+    deser18 clock buffer). Both are taken at half vdd on the slice inputs,
+    from SAMPLED_FROM on. Raises ValueError when a stream never changes.
+    """
+    names = [clock] + [f"v(d{stream})" for stream in range(STREAMS)]
+    table = ngspice.read_wrdata(path, names)
+    time = table["time"]
+    edges = measure.crossings(time, table[clock], THRESHOLD * vdd, direction=1)
+    changes = [measure.crossings(time, table[name], THRESHOLD * vdd) for name in names[1:]]
+    if any(change.size == 0 for change in changes):
+        raise ValueError(f"{path}: a stream never changes")
+    return window_margins(edges, np.concatenate(changes), SAMPLED_FROM)
+
+
+def differential_margins(path, clock, signals):
+    """Least setup and hold (s) of differential signals at both clock crossings.
+
+    clock is a (positive, negative) pair of vectors, signals a list of such
+    pairs, all at CML levels. Every zero crossing of the clock samples, as in
+    demux14, and every zero crossing of a signal is a change.
+    """
+    names = [*clock] + [name for pair in signals for name in pair]
+    table = ngspice.read_wrdata(path, names)
+    time = table["time"]
+    edges = measure.crossings(time, table[clock[0]] - table[clock[1]])
+    changes = [measure.crossings(time, table[p] - table[n]) for p, n in signals]
+    if any(change.size == 0 for change in changes):
+        raise ValueError(f"{path}: a signal never changes")
+    return window_margins(edges, np.concatenate(changes), SAMPLED_FROM)
+
+
+def clock_to_output(path, vdd):
     """Longest delay (s) from clk_word rising to a word bit change.
 
     Both at half vdd, each change matched to the last rising edge before it.
     Raises ValueError when clk_word never rises or no word bit changes.
     """
-    names = ["v(clk_word)"] + [f"v(w{s}_{b})" for s in range(streams) for b in range(WORD_BITS)]
+    names = ["v(clk_word)"] + word_vectors()
     table = ngspice.read_wrdata(path, names)
     time = table["time"]
     rising = measure.crossings(time, table["v(clk_word)"], THRESHOLD * vdd, direction=1)
@@ -316,7 +439,7 @@ def slice_currents(log):
     """Mean supply currents (A) of a slice run, by ammeter (positive into the block)."""
     values = ngspice.measured(log)
     currents = {}
-    for meter in ["demux", "shift_h", "clock_h", "shift_l", "clock_l", "deser", "divider"]:
+    for meter in METERS:
         name = f"i_{meter}"
         if name not in values:
             raise ValueError(f"the log has no {name}")
@@ -324,28 +447,27 @@ def slice_currents(log):
     return currents
 
 
-def deserialiser_power(slices, vcc, vdd):
-    """Power (W) of the whole deserialiser scaled from simulated slices.
+def deserialiser_power(currents, vcc, vdd):
+    """Power (W) of the whole deserialiser scaled from the simulated slice.
 
-    slices is a list of (kind, streams, currents). The demux14 current is
-    the mean of the data slices, each shifter and each deser18 the mean of
-    every stream simulated, and the clock's shifter and the divider the mean
-    of all slices. Returns (watts, {block: amperes from its supply}).
+    The slice holds one demux14, four shifters and one deser18. Each
+    shifter and deser18 of the product, the edge triple's included, draws
+    what a simulated one draws, and the clock's shifter and the divide-by-8
+    are shared.
+    The divider chain and demux12 belong to the lane and are left out.
+    Returns (watts, {block: amperes from its supply}).
     """
-    if not slices:
-        raise ValueError("no slice to scale from")
-    data = [currents for kind, _, currents in slices if kind == "data"]
-    if not data:
-        raise ValueError("power needs at least one demux14 slice")
-    streams = sum(count for _, count, _ in slices)
+    missing = [meter for meter in METERS if meter not in currents]
+    if missing:
+        raise ValueError(f"no current for {', '.join(missing)}")
     blocks = {
-        "demux14_vcc": DEMUX14_COUNT * np.mean([c["demux"] for c in data]),
-        "shifters_vcc": SHIFTER_COUNT * sum(c["shift_h"] for _, _, c in slices) / streams,
-        "shifters_vdd": SHIFTER_COUNT * sum(c["shift_l"] for _, _, c in slices) / streams,
-        "clock_shifter_vcc": np.mean([c["clock_h"] for _, _, c in slices]),
-        "clock_shifter_vdd": np.mean([c["clock_l"] for _, _, c in slices]),
-        "deser18_vdd": SLICE_COUNT * sum(c["deser"] for _, _, c in slices) / streams,
-        "divider_vdd": np.mean([c["divider"] for _, _, c in slices]),
+        "demux14_vcc": DEMUX14_COUNT * currents["demux"],
+        "shifters_vcc": SHIFTER_COUNT * currents["shift_h"] / STREAMS,
+        "shifters_vdd": SHIFTER_COUNT * currents["shift_l"] / STREAMS,
+        "clock_shifter_vcc": currents["clock_h"],
+        "clock_shifter_vdd": currents["clock_l"],
+        "deser18_vdd": SLICE_COUNT * currents["deser"],
+        "divider_vdd": currents["divider"],
     }
     watts = sum(value * (vcc if name.endswith("_vcc") else vdd) for name, value in blocks.items())
     return float(watts), {name: float(value) for name, value in blocks.items()}
@@ -358,40 +480,45 @@ def analysis_seconds(log):
     return float(match[1])
 
 
-def simulate_slice(kind, slice_index, folder, header, netlist, stop, minutes=20):
-    """Write and run one slice deck in folder; returns (log, sent, streams)."""
+# RUNS
+
+
+def simulate_slice(folder, header, netlist, stop, minutes=20):
+    """Write and run the slice deck in folder; returns (log, bits sent)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, sent, period = slice_deck(kind, slice_index, header, netlist, stop)
+    deck, bits = slice_deck(header, netlist, stop)
     path = folder / "slice.sp"
     path.write_text(deck)
-    meters = [f"i_{m}" for m in ["demux", "shift_h", "clock_h", "shift_l", "clock_l", "deser", "divider"]]
-    log = ngspice.run(path, folder / "slice.log", minutes=minutes, measures=meters)
-    streams = len(sent) * 4 if kind == "data" else len(sent)
-    return log, sent, streams
+    log = ngspice.run(path, folder / "slice.log", minutes=minutes, measures=[f"i_{m}" for m in METERS])
+    return log, bits
 
 
-def run_slice(kind, slice_index, folder, header, netlist, stop, vdd, minutes=20):
-    """Simulate one slice and compare its words; returns a result dict."""
-    log, sent, streams = simulate_slice(kind, slice_index, folder, header, netlist, stop, minutes)
-    words = read_words(Path(folder) / "words.txt", streams, vdd)
-    errors, compared = check_slice(kind, words, sent)
-    setup, hold = sampling_margins(Path(folder) / "words.txt", streams, vdd)
-    flop_setup, flop_hold = sampling_margins(Path(folder) / "words.txt", streams, vdd, SHIFT_CLOCK)
-    delay = clock_to_output(Path(folder) / "words.txt", streams, vdd)
-    return {"kind": kind, "index": slice_index, "streams": streams, "errors": errors, "bits": compared,
-            "setup_s": setup, "hold_s": hold, "flop_setup_s": flop_setup, "flop_hold_s": flop_hold,
-            "clock_to_output_s": delay,
+def run_slice(folder, header, netlist, stop, vdd, minutes=20):
+    """Simulate the slice and compare its streams and words; returns a result dict."""
+    log, bits = simulate_slice(folder, header, netlist, stop, minutes)
+    path = Path(folder) / "words.txt"
+    return {"streams": check_streams(read_streams(path, vdd), bits),
+            "words": check_words(read_words(path, vdd), bits),
+            "input_margins_s": differential_margins(path, CK2, [STREAM]),
+            "held_margins_s": differential_margins(path, CK1, HELD),
+            "shift_margins_s": sampling_margins(path, vdd),
+            "flop_margins_s": sampling_margins(path, vdd, SHIFT_CLOCK),
+            "clock_to_output_s": clock_to_output(path, vdd),
             "currents": slice_currents(log), "analysis_s": analysis_seconds(log)}
 
 
-def power_at_corner(folder, header, netlist, vcc, vdd, stop=24e-9):
-    """Deserialiser power at the corner from one short demux14 slice.
+def device_stresses(folder, header, netlist, minutes=20):
+    """limits.stresses of the slice's blocks through a vcc ramp."""
+    return limits.stresses(limits_deck(header, netlist), folder, "vcc", "vdd", minutes=minutes)
 
-    For benches that need the figure without the whole deser bench; 24 ns
-    take about three CPU minutes. The edge triple is taken to draw what a
-    data stream draws. Returns (watts, {block: amperes}) as
-    deserialiser_power, and raises RuntimeError when the run fails.
+
+def power_at_corner(folder, header, netlist, vcc, vdd, stop=24e-9):
+    """Deserialiser power at the corner from one short slice run.
+
+    For benches that need the figure without the whole deser bench. Returns
+    (watts, {block: amperes}) as deserialiser_power, and raises
+    RuntimeError when the run fails.
     """
-    log, _, streams = simulate_slice("data", 0, folder, header, netlist, stop)
-    return deserialiser_power([("data", streams, slice_currents(log))], vcc, vdd)
+    log, _ = simulate_slice(folder, header, netlist, stop)
+    return deserialiser_power(slice_currents(log), vcc, vdd)

@@ -1,14 +1,12 @@
 import os
 import resource
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from athwart import deser
 
-STOP = 64e-9            # six words after the shift registers fill
-PARALLEL = 4
+STOP = 64e-9            # six words after the shift register fills
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def environment(name):
@@ -16,6 +14,10 @@ def environment(name):
     if not value:
         raise RuntimeError(f"{name} is not set")
     return value
+
+
+def picoseconds(pair):
+    return " and ".join(f"{value * 1e12:.0f} ps" for value in pair)
 
 
 def main():
@@ -29,31 +31,59 @@ def main():
         if not path.is_file():
             raise RuntimeError(f"no file {path}")
 
-    # SLICES
-    jobs = [("data", index) for index in range(deser.DATA_SLICES)] + [("edge", deser.DATA_SLICES)]
-    started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        futures = [pool.submit(deser.run_slice, kind, index, folder / f"{kind}{index}", header, netlist, STOP, vdd)
-                   for kind, index in jobs]
-        results = [future.result() for future in futures]
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # WORD ORDER
+    misplaced, checked = deser.word_order((ROOT / "circuits" / "deser_top.sp").read_text())
+    print(f"word order of deser_top: {misplaced} of {checked} word bits misplaced")
 
-    # REPORT
-    for result in results:
-        print(f"slice {result['kind']} {result['index']}: {result['errors']} errors in {result['bits']} bits, "
-              f"setup {result['setup_s'] * 1e12:.0f} ps and hold {result['hold_s'] * 1e12:.0f} ps at ck1g, "
-              f"{result['flop_setup_s'] * 1e12:.0f} ps and {result['flop_hold_s'] * 1e12:.0f} ps at the shift clock, "
-              f"clk_word to word {result['clock_to_output_s'] * 1e12:.0f} ps, "
-              f"{result['analysis_s']:.0f} s of analysis")
-    watts, blocks = deser.deserialiser_power([(r["kind"], r["streams"], r["currents"]) for r in results], vcc, vdd)
+    # SLICE
+    result = deser.run_slice(folder / "slice", header, netlist, STOP, vdd)
+    stream_errors, stream_bits = result["streams"]
+    word_errors, word_bits = result["words"]
+    print(f"streams at the shift clock: {stream_errors} errors in {stream_bits} bits")
+    print(f"words of deser18: {word_errors} errors in {word_bits} bits")
+    print(f"setup and hold: demux14 input at k2 {picoseconds(result['input_margins_s'])}, "
+          f"held pair at k1 {picoseconds(result['held_margins_s'])}, "
+          f"shifted streams at ck1g {picoseconds(result['shift_margins_s'])} "
+          f"and at the shift clock {picoseconds(result['flop_margins_s'])}")
+    print(f"slice run: {result['analysis_s']:.0f} s of analysis")
+
+    # DEVICE LIMITS
+    stresses = deser.device_stresses(folder / "limits", header, netlist)
+    violations = [stress for stress in stresses if stress.violated]
+    for stress in violations:
+        print(f"device limit violated: {stress}")
+    hbt = [stress for stress in stresses if stress.model == "npn13G2"]
+    mos = [stress for stress in stresses if stress.model != "npn13G2"]
+    if not hbt or not mos:
+        raise RuntimeError("the device-limit check found no npn13G2 or no sg13_lv device")
+    print(f"least margin of npn13G2: {hbt[0]}")
+    print(f"least margin of sg13_lv: {mos[0]}")
+
+    # POWER
+    watts, blocks = deser.deserialiser_power(result["currents"], vcc, vdd)
     for name, amperes in blocks.items():
         print(f"{name.replace('_', ' ')}: {amperes * 1e3:.3f} mA")
-    print(f"power scaled from {len(results)} slices to 4 demux14, 20 shifters, 19 deser18 and the divider "
-          f"at corner {corner}; wall {time.monotonic() - started:.0f} s")
-    print(f"errors = {sum(r['errors'] for r in results)}")
-    print(f"bits = {sum(r['bits'] for r in results)}")
+    print(f"divider chain and demux12 (not counted): {result['currents']['chain'] * 1e3:.3f} mA")
+    print(f"power scaled to 4 demux14, 19 shifters, 19 deser18 and the divide-by-8 at corner {corner}")
+
+    # FIGURES
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"errors = {misplaced + stream_errors + word_errors}")
+    print(f"bits = {stream_bits + word_bits}")
+    print(f"input_setup_ps = {result['input_margins_s'][0] * 1e12:.1f}")
+    print(f"input_hold_ps = {result['input_margins_s'][1] * 1e12:.1f}")
+    print(f"held_setup_ps = {result['held_margins_s'][0] * 1e12:.1f}")
+    print(f"held_hold_ps = {result['held_margins_s'][1] * 1e12:.1f}")
+    print(f"shift_setup_ps = {result['flop_margins_s'][0] * 1e12:.1f}")
+    print(f"shift_hold_ps = {result['flop_margins_s'][1] * 1e12:.1f}")
+    print(f"clock_to_output_ps = {result['clock_to_output_s'] * 1e12:.1f}")
+    print(f"limit_violations = {len(violations)}")
+    print(f"hbt_vce_max_v = {hbt[0].volts:.3f}")
+    print(f"mos_max_v = {mos[0].volts:.3f}")
     print(f"power_mw = {watts * 1e3:.3f}")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    if violations:
+        raise RuntimeError(f"{len(violations)} device limits violated")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,10 @@
-.subckt cml_div2 ckp ckn ip in qp qn ibias vcc gnd
+.subckt cml_div2 ckp ckn ip in qp qn mp mn ibias vcc gnd
 
 * MASTER LATCH
-* Transparent while ckp > ckn, takes the inverted slave output.
+* Transparent while ckp > ckn, takes the inverted slave output. Its collectors
+* mp and mn are brought out at data level, 100 mV under vcc, for one cml2cmos.
+* Its follower base and 100 um of wire add about 20 fF to each collector, a
+* 25 ps time constant on the 1.2 kohm load, so only the last divider takes it.
 xq_md1 mn sn m_d gnd npn13G2 Nx=1
 xq_md2 mp sp m_d gnd npn13G2 Nx=1
 xq_mh1 mn mp m_h gnd npn13G2 Nx=1

@@ -30,8 +30,9 @@ xshift33 q33p q33n b33 ibias vcc vdd gnd cml2cmos
 xshift_el elp eln bel ibias vcc vdd gnd cml2cmos
 xshift_e ep en be ibias vcc vdd gnd cml2cmos
 xshift_er erp ern ber ibias vcc vdd gnd cml2cmos
-* ck1d is ck1 at data level; ck1g rises when ck1p falls, inside the window where all
-* four demux14 outputs hold one group.
+* ck1d is the master tap (mp, mn) of the cml_div2 that makes ck1, so ck1 at data
+* level. ck1g rises when ck1p falls, inside the window where all four demux14
+* outputs hold one group.
 xshift_ck ck1dn ck1dp ck1g ibias vcc vdd gnd cml2cmos
 
 * DIVIDE BY 8

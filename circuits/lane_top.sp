@@ -21,9 +21,9 @@ xring rip rin rqp rqn band4 band3 band2 band1 band0 tune ipp ipn vcc vdd gnd rin
 xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 tune ibias vdd gnd ring_dac
 xbuf_i rip rin cip cin ibias vcc gnd clk_buffer
 xbuf_q rqp rqn cqp cqn ibias vcc gnd clk_buffer
-xdiv4 cip cin k4ip k4in k4qp k4qn ibias vcc gnd cml_div2
-xdiv2 k4ip k4in k2ip k2in k2qp k2qn ibias vcc gnd cml_div2
-xdiv1 k2ip k2in k1ip k1in k1qp k1qn ibias vcc gnd cml_div2
+xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias vcc gnd cml_div2
+xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias vcc gnd cml_div2
+xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd cml_div2
 
 * WIRE ESTIMATES
 xw_rip rip gnd cparasitic c=8f          $ ring to clock buffers, 50 um

@@ -1,19 +1,24 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from athwart import deser, prbs
+from athwart import deser, limits, prbs
 
-METERS = ["demux", "shift_h", "clock_h", "shift_l", "clock_l", "deser", "divider"]
+ROOT = Path(__file__).resolve().parent.parent
+METERS = list(deser.METERS)
 
 
-def words_from_serial(bits, latency, count, streams=4):
-    """words[edge, stream, bit] that a demux14 slice makes from serial bits."""
-    words = np.zeros((count, streams, 8), dtype=np.uint8)
-    for w in range(count):
-        for b in range(8):
-            for s in range(streams):
-                words[w, s, b] = bits[latency + streams * (8 * w + b) + s]
-    return words
+def streams_from_serial(sent, offset, latency, count):
+    """streams[edge, stream] that demux14 outputs hold, from the 8 Gb/s bits sent."""
+    bits = np.asarray(sent)[offset::2][latency:latency + 4 * count]
+    return bits.reshape(count, 4).copy()
+
+
+def words_from_serial(sent, offset, latency, count):
+    """words[edge, bit] of one deser18, from every eighth bit sent."""
+    bits = np.asarray(sent)[offset::8][latency:latency + 8 * count]
+    return bits.reshape(count, 8).copy()
 
 
 def write_wrdata(path, time, columns):
@@ -23,65 +28,111 @@ def write_wrdata(path, time, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-# SERIAL ORDER
+def square(time, period, delay, high=1.2):
+    """High for the first half of each period, starting at delay."""
+    return np.where(((time - delay) % period) < period / 2, high, 0.0)
 
 
-def test_serial_order_puts_word_bit_zero_first():
-    bits = prbs.sequence(7, 200, seed=9)
-    words = words_from_serial(bits, 0, 5)
-    assert np.array_equal(deser.serial_from_words(words), bits[:160])
+# STREAM CHECK
 
 
-def test_serial_order_rejects_a_wrong_shape():
+def test_streams_without_errors_on_either_offset():
+    sent = prbs.sequence(7, 600, seed=3)
+    for offset in (0, 1):
+        streams = streams_from_serial(sent, offset, 21, 40)
+        assert deser.check_streams(streams, sent) == (0, 160)
+
+
+def test_streams_count_each_wrong_bit():
+    sent = prbs.sequence(7, 600, seed=3)
+    streams = streams_from_serial(sent, 1, 21, 40)
+    streams[3, 0] ^= 1
+    streams[17, 2] ^= 1
+    streams[39, 3] ^= 1
+    assert deser.check_streams(streams, sent) == (3, 160)
+
+
+def test_streams_see_swapped_outputs():
+    sent = prbs.sequence(7, 600, seed=3)
+    streams = streams_from_serial(sent, 0, 21, 40)
+    assert deser.check_streams(streams[:, [1, 0, 2, 3]], sent)[0] > 20
+    assert deser.check_streams(streams[:, ::-1], sent)[0] > 20
+
+
+def test_streams_fail_on_a_wrong_shape_or_too_few_bits_sent():
+    sent = prbs.sequence(7, 100, seed=3)
     with pytest.raises(ValueError):
-        deser.serial_from_words(np.zeros((3, 4, 7), dtype=np.uint8))
-
-
-# SLICE CHECK
-
-
-def test_data_slice_without_errors():
-    bits = prbs.sequence(7, 400, seed=3)
-    words = words_from_serial(bits, 37, 6)
-    assert deser.check_slice("data", words, [bits]) == (0, 192)
-
-
-def test_data_slice_counts_each_wrong_bit():
-    bits = prbs.sequence(7, 400, seed=3)
-    words = words_from_serial(bits, 37, 6)
-    words[1, 2, 5] ^= 1
-    words[4, 0, 0] ^= 1
-    words[5, 3, 7] ^= 1
-    assert deser.check_slice("data", words, [bits]) == (3, 192)
-
-
-def test_data_slice_sees_swapped_streams_and_reversed_words():
-    bits = prbs.sequence(7, 400, seed=3)
-    words = words_from_serial(bits, 37, 6)
-    swapped = words[:, [1, 0, 2, 3], :]
-    reversed_bits = words[:, :, ::-1]
-    assert deser.check_slice("data", swapped, [bits])[0] > 20
-    assert deser.check_slice("data", reversed_bits, [bits])[0] > 20
-
-
-def test_edge_slice_counts_errors_in_either_stream():
-    sent = [prbs.sequence(7, 80, seed=seed) for seed in (5, 40, 77)]
-    words = np.stack([sent[s][11:11 + 48].reshape(6, 8) for s in range(3)], axis=1)
-    assert deser.check_slice("edge", words, sent) == (0, 144)
-    first, last = words.copy(), words.copy()
-    first[2, 0, 3] ^= 1
-    last[2, 2, 3] ^= 1
-    last[3, 2, 6] ^= 1
-    assert deser.check_slice("edge", first, sent) == (1, 144)
-    assert deser.check_slice("edge", last, sent) == (2, 144)
-
-
-def test_slice_check_fails_without_words_or_with_too_few_bits_sent():
-    bits = prbs.sequence(7, 100, seed=3)
+        deser.check_streams(np.zeros((10, 3), dtype=np.uint8), sent)
     with pytest.raises(ValueError):
-        deser.check_slice("data", np.zeros((0, 4, 8), dtype=np.uint8), [bits])
+        deser.check_streams(np.zeros((0, 4), dtype=np.uint8), sent)
     with pytest.raises(ValueError):
-        deser.check_slice("data", np.zeros((4, 4, 8), dtype=np.uint8), [bits])
+        deser.check_streams(np.zeros((20, 4), dtype=np.uint8), sent)
+
+
+# WORD CHECK
+
+
+def test_words_without_errors_on_every_offset():
+    sent = prbs.sequence(7, 800, seed=5)
+    for offset in range(8):
+        words = words_from_serial(sent, offset, 13, 6)
+        assert deser.check_words(words, sent) == (0, 48)
+
+
+def test_words_count_errors_and_see_a_reversed_word():
+    sent = prbs.sequence(7, 800, seed=5)
+    words = words_from_serial(sent, 6, 13, 6)
+    wrong = words.copy()
+    wrong[0, 0] ^= 1
+    wrong[5, 7] ^= 1
+    assert deser.check_words(wrong, sent) == (2, 48)
+    assert deser.check_words(words[:, ::-1], sent)[0] > 8
+
+
+def test_words_fail_on_a_wrong_shape():
+    sent = prbs.sequence(7, 800, seed=5)
+    with pytest.raises(ValueError):
+        deser.check_words(np.zeros((6, 4, 8), dtype=np.uint8), sent)
+    with pytest.raises(ValueError):
+        deser.check_words(np.zeros((0, 8), dtype=np.uint8), sent)
+
+
+# WORD ORDER
+
+
+def deser_top():
+    return (ROOT / "circuits" / "deser_top.sp").read_text()
+
+
+def test_word_order_of_the_netlist():
+    assert deser.word_order(deser_top()) == (0, 152)
+
+
+def test_word_order_sees_swapped_words_and_outputs():
+    text = deser_top()
+    swapped = text.replace("word112 word96", "word96 word112", 1)
+    assert deser.word_order(swapped) == (2, 152)
+    crossed = text.replace("xshift00 q00p q00n b00", "xshift00 q00p q00n b01", 1)
+    crossed = crossed.replace("xshift01 q01p q01n b01", "xshift01 q01p q01n b00", 1)
+    assert deser.word_order(crossed) == (16, 152)
+    edge = text.replace("xshift_el elp eln bel", "xshift_el erp ern bel", 1)
+    edge = edge.replace("xshift_er erp ern ber", "xshift_er elp eln ber", 1)
+    assert deser.word_order(edge) == (16, 152)
+
+
+def test_word_order_counts_missing_and_doubled_words():
+    lines = deser_top().split("\n")
+    without = "\n".join(line for line in lines if not line.startswith("xdeser33 "))
+    assert deser.word_order(without) == (8, 152)
+    doubled = deser_top().replace("word127 word111", "word127 word127", 1)
+    assert deser.word_order(doubled) == (2, 152)
+
+
+def test_word_order_fails_without_the_chain():
+    with pytest.raises(ValueError):
+        deser.word_order("* nothing here\nxw_a a gnd cparasitic c=1f\n")
+    with pytest.raises(ValueError):
+        deser.word_order("xdemux0 dxp dxn a b c d q0p q0n q1p q1n q2p q2n q3p q3n ibias vcc gnd demux14\n")
 
 
 # WORD CAPTURE
@@ -90,50 +141,174 @@ def test_slice_check_fails_without_words_or_with_too_few_bits_sent():
 def capture_file(tmp_path, word_values):
     """clk_word of 8 ns period rising at 8 k + 4 ns, words launched on the rise."""
     time = np.arange(0, 64e-9, 50e-12)
-    clock = np.where((time % 8e-9) < 4e-9, 0.0, 1.2)
-    columns = {"v(clk_word)": clock}
+    columns = {"v(clk_word)": square(time, 8e-9, 4e-9)}
     index = np.clip(((time - 4e-9) // 8e-9).astype(int), 0, len(word_values) - 1)
-    for s in range(4):
-        for b in range(8):
-            columns[f"v(w{s}_{b})"] = 1.2 * np.array([word_values[i][s][b] for i in index])
+    for bit in range(8):
+        columns[f"v(w0_{bit})"] = 1.2 * np.array([word_values[i][bit] for i in index])
     path = tmp_path / "words.txt"
     write_wrdata(path, time, columns)
     return path
 
 
 def test_words_read_back(tmp_path):
-    rng = np.random.default_rng(1)
-    values = rng.integers(0, 2, size=(8, 4, 8))
-    words = deser.read_words(capture_file(tmp_path, values), 4, 1.2)
+    values = np.random.default_rng(1).integers(0, 2, size=(8, 8))
+    words = deser.read_words(capture_file(tmp_path, values), 1.2)
     falls = [t for t in np.arange(8e-9, 64e-9, 8e-9) if t >= deser.VALID_FROM]
-    assert words.shape == (len(falls), 4, 8)
+    assert words.shape == (len(falls), 8)
     for row, fall in zip(words, falls):
         assert np.array_equal(row, values[int(round(fall / 8e-9)) - 1])
 
 
 def test_words_fail_on_missing_column_or_garbled_line(tmp_path):
-    path = capture_file(tmp_path, np.zeros((8, 4, 8), dtype=int))
-    with pytest.raises(ValueError):
-        deser.read_words(path, 5, 1.2)
+    path = capture_file(tmp_path, np.zeros((8, 8), dtype=int))
     lines = path.read_text().split("\n")
+    path.write_text("\n".join(lines).replace("v(w0_7)", "v(w0_x)", 1))
+    with pytest.raises(ValueError):
+        deser.read_words(path, 1.2)
     lines[30] = lines[30].replace("e", "x", 1)
     path.write_text("\n".join(lines))
     with pytest.raises(ValueError):
-        deser.read_words(path, 4, 1.2)
+        deser.read_words(path, 1.2)
     with pytest.raises(ValueError):
-        deser.read_words(tmp_path / "none.txt", 4, 1.2)
+        deser.read_words(tmp_path / "none.txt", 1.2)
 
 
 def test_words_fail_when_clk_word_stops(tmp_path):
     time = np.arange(0, 64e-9, 50e-12)
     columns = {"v(clk_word)": np.where(time < 10e-9, 1.2, 0.0)}
-    for s in range(4):
-        for b in range(8):
-            columns[f"v(w{s}_{b})"] = np.zeros_like(time)
+    for bit in range(8):
+        columns[f"v(w0_{bit})"] = np.zeros_like(time)
     path = tmp_path / "words.txt"
     write_wrdata(path, time, columns)
     with pytest.raises(ValueError):
-        deser.read_words(path, 4, 1.2)
+        deser.read_words(path, 1.2)
+
+
+# STREAM CAPTURE
+
+
+def stream_file(tmp_path, values, clock=deser.SHIFT_CLOCK):
+    """Shift clock rising at k + 0.5 ns, streams changing at k + 0.1 ns to values[k]."""
+    time = np.arange(0, 40e-9, 10e-12)
+    index = np.clip(np.floor((time - 0.1e-9) / 1e-9).astype(int), 0, len(values) - 1)
+    columns = {clock: square(time, 1e-9, 0.5e-9)}
+    for stream in range(4):
+        columns[f"v(d{stream})"] = 1.2 * np.asarray(values)[index, stream]
+    path = tmp_path / "words.txt"
+    write_wrdata(path, time, columns)
+    return path
+
+
+def test_streams_read_back(tmp_path):
+    values = np.random.default_rng(4).integers(0, 2, size=(40, 4))
+    streams = deser.read_streams(stream_file(tmp_path, values), 1.2)
+    first = int(np.ceil(deser.SAMPLED_FROM / 1e-9 - 0.5))
+    assert np.array_equal(streams, values[first:first + streams.shape[0]])
+    assert streams.shape[0] == 40 - first
+
+
+def test_streams_fail_without_a_clock_or_a_column(tmp_path):
+    values = np.zeros((40, 4), dtype=int)
+    with pytest.raises(ValueError):
+        deser.read_streams(stream_file(tmp_path, values, clock="v(other)"), 1.2)
+    path = stream_file(tmp_path, values)
+    path.write_text(path.read_text().replace("e-", "x-", 3))
+    with pytest.raises(ValueError):
+        deser.read_streams(path, 1.2)
+
+
+# SAMPLING MARGINS
+
+
+def test_window_margins_take_the_nearest_change_in_either_order():
+    edges = np.arange(11, 30) * 1e-9 + 0.5e-9
+    early = np.arange(10, 30) * 1e-9 + 0.2e-9   # 300 ps before each edge
+    late = np.arange(10, 30) * 1e-9 + 0.9e-9    # 400 ps after each edge
+    forward = deser.window_margins(edges, np.concatenate([early, late]), 10e-9)
+    backward = deser.window_margins(edges[::-1], np.concatenate([late, early]), 10e-9)
+    assert forward == pytest.approx((300e-12, 400e-12))
+    assert backward == pytest.approx(forward)
+
+
+def test_window_margins_skip_changes_before_start_and_fail_when_empty():
+    edges = np.array([10.5e-9, 11.5e-9, 12.5e-9])
+    changes = np.array([10.45e-9, 11.2e-9, 12.3e-9, 12.9e-9])
+    assert deser.window_margins(edges, changes, 10.47e-9) == pytest.approx((200e-12, 400e-12))
+    with pytest.raises(ValueError):
+        deser.window_margins(edges, [], 0)
+    with pytest.raises(ValueError):
+        deser.window_margins([], changes, 0)
+    with pytest.raises(ValueError):
+        deser.window_margins(edges, [1e-9], 0)
+
+
+def test_margins_follow_the_named_clock_and_fail_without_it(tmp_path):
+    time = np.arange(0, 40e-9, 10e-12)
+    columns = {"v(ck1g)": square(time, 1e-9, 0.5e-9),           # rises at k + 0.5 ns
+               deser.SHIFT_CLOCK: square(time, 1e-9, 0.6e-9)}    # 100 ps later
+    for stream in range(4):
+        columns[f"v(d{stream})"] = square(time, 2e-9, 0.2e-9)    # changes at k + 0.2 ns
+    path = tmp_path / "words.txt"
+    write_wrdata(path, time, columns)
+    assert deser.sampling_margins(path, 1.2) == pytest.approx((300e-12, 700e-12), abs=15e-12)
+    assert deser.sampling_margins(path, 1.2, deser.SHIFT_CLOCK) == pytest.approx((400e-12, 600e-12), abs=15e-12)
+    del columns[deser.SHIFT_CLOCK]
+    write_wrdata(path, time, columns)
+    with pytest.raises(ValueError):
+        deser.sampling_margins(path, 1.2, deser.SHIFT_CLOCK)
+
+
+def test_margins_fail_on_a_stream_that_never_changes(tmp_path):
+    time = np.arange(0, 40e-9, 10e-12)
+    columns = {"v(ck1g)": square(time, 1e-9, 0.5e-9)}
+    for stream in range(4):
+        columns[f"v(d{stream})"] = square(time, 2e-9, 0.2e-9) if stream else np.zeros_like(time)
+    path = tmp_path / "words.txt"
+    write_wrdata(path, time, columns)
+    with pytest.raises(ValueError):
+        deser.sampling_margins(path, 1.2)
+
+
+def test_differential_margins_use_both_clock_crossings(tmp_path):
+    time = np.arange(0, 40e-9, 5e-12)
+    clock = square(time, 1e-9, 0.1e-9, 0.3) + 1.25              # crosses at k/2 + 0.1 ns
+    data = square(time, 1e-9, 0.35e-9, 0.3) + 2.2               # changes at k/2 + 0.35 ns
+    held = square(time, 2e-9, 0.3e-9, 0.3) + 2.2                # changes at k + 0.3 ns
+    columns = {"v(ckp)": clock, "v(ckn)": 2.8 - clock, "v(ap)": data, "v(an)": 4.7 - data,
+               "v(bp)": held, "v(bn)": 4.7 - held}
+    path = tmp_path / "words.txt"
+    write_wrdata(path, time, columns)
+    one = deser.differential_margins(path, ("v(ckp)", "v(ckn)"), [("v(ap)", "v(an)")])
+    assert one == pytest.approx((250e-12, 250e-12), abs=10e-12)
+    both = deser.differential_margins(path, ("v(ckn)", "v(ckp)"), [("v(ap)", "v(an)"), ("v(bp)", "v(bn)")])
+    assert both == pytest.approx((250e-12, 200e-12), abs=10e-12)
+    with pytest.raises(ValueError):
+        deser.differential_margins(path, ("v(ckp)", "v(ckn)"), [("v(ap)", "v(ap)")])
+
+
+# WORD LAUNCH
+
+
+def test_clock_to_output_is_the_slowest_bit(tmp_path):
+    time = np.arange(0, 40e-9, 10e-12)
+    columns = {"v(clk_word)": square(time, 8e-9, 4e-9)}
+    for bit in range(8):
+        delay = 200e-12 if bit == 5 else 100e-12
+        columns[f"v(w0_{bit})"] = np.where(((time - 4e-9 - delay) // 8e-9) % 2 == 0, 1.2, 0.0)
+    path = tmp_path / "words.txt"
+    write_wrdata(path, time, columns)
+    assert deser.clock_to_output(path, 1.2) == pytest.approx(200e-12, abs=15e-12)
+
+
+def test_clock_to_output_fails_without_a_word_change(tmp_path):
+    time = np.arange(0, 40e-9, 10e-12)
+    columns = {"v(clk_word)": square(time, 8e-9, 4e-9)}
+    for bit in range(8):
+        columns[f"v(w0_{bit})"] = np.zeros_like(time)
+    path = tmp_path / "words.txt"
+    write_wrdata(path, time, columns)
+    with pytest.raises(ValueError):
+        deser.clock_to_output(path, 1.2)
 
 
 # POWER
@@ -146,11 +321,9 @@ def currents(**values):
 
 
 def test_power_scales_each_block_to_the_product():
-    data = currents(demux=2e-3, shift_h=0.4e-3, clock_h=0.1e-3, shift_l=0.4e-3, clock_l=0.1e-3,
-                    deser=0.8e-3, divider=0.05e-3)
-    edge = currents(shift_h=0.3e-3, clock_h=0.1e-3, shift_l=0.3e-3, clock_l=0.1e-3, deser=0.6e-3,
-                    divider=0.05e-3)
-    watts, blocks = deser.deserialiser_power([("data", 4, data), ("edge", 3, edge)], 2.5, 1.2)
+    measured = currents(chain=9e-3, demux=2e-3, shift_h=0.4e-3, clock_h=0.1e-3, shift_l=0.4e-3, clock_l=0.1e-3,
+                        deser=0.2e-3, divider=0.05e-3)
+    watts, blocks = deser.deserialiser_power(measured, 2.5, 1.2)
     assert blocks["demux14_vcc"] == pytest.approx(8e-3)
     assert blocks["shifters_vcc"] == pytest.approx(19 * 0.1e-3)
     assert blocks["deser18_vdd"] == pytest.approx(19 * 0.2e-3)
@@ -159,24 +332,16 @@ def test_power_scales_each_block_to_the_product():
     assert watts == pytest.approx(expected)
 
 
-def test_power_takes_the_mean_of_unequal_slices_in_either_order():
-    low, high = currents(demux=1e-3), currents(demux=3e-3)
-    forward = deser.deserialiser_power([("data", 4, low), ("data", 4, high)], 2.5, 1.2)
-    backward = deser.deserialiser_power([("data", 4, high), ("data", 4, low)], 2.5, 1.2)
-    assert forward[1]["demux14_vcc"] == pytest.approx(8e-3)
-    assert backward[0] == pytest.approx(forward[0])
-
-
-def test_power_needs_a_demux14_slice():
+def test_power_fails_without_a_meter():
+    measured = currents(demux=2e-3)
+    del measured["deser"]
     with pytest.raises(ValueError):
-        deser.deserialiser_power([("edge", 3, currents())], 2.5, 1.2)
-    with pytest.raises(ValueError):
-        deser.deserialiser_power([], 2.5, 1.2)
+        deser.deserialiser_power(measured, 2.5, 1.2)
 
 
 def test_currents_are_read_with_their_sign_and_fail_when_missing():
     log = "\n".join(f"i_{meter} = {index + 1}.5e-04" for index, meter in enumerate(METERS))
-    assert deser.slice_currents(log)["shift_h"] == pytest.approx(2.5e-4)
+    assert deser.slice_currents(log)["shift_h"] == pytest.approx((METERS.index("shift_h") + 1.5) * 1e-4)
     with pytest.raises(ValueError):
         deser.slice_currents(log.replace("i_divider", "i_other"))
     with pytest.raises(ValueError):
@@ -184,7 +349,7 @@ def test_currents_are_read_with_their_sign_and_fail_when_missing():
     assert deser.analysis_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
 
 
-# SOURCES
+# DECKS
 
 
 def test_data_source_steps_on_each_change():
@@ -198,74 +363,25 @@ def test_data_source_steps_on_each_change():
         deser.pwl_pair([], 2e-9, 250e-12, 0.3)
 
 
-# SAMPLING MARGINS
+def test_slice_deck_clocks_the_stream_from_the_divider_chain():
+    deck, bits = deser.slice_deck("header.spice", "cells.spice", 24e-9)
+    cards = deck.split("\n")
+    assert bits.size == int(np.ceil(22e-9 / deser.BIT)) + 8
+    assert any(card.startswith("xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ") for card in cards)
+    assert any(card.startswith("xdemux s0p s0n k2ip k2in k1ip k1in ") for card in cards)
+    assert any(card.startswith("xclock_shift k1dn k1dp ck1g ") for card in cards)
+    clock = next(card for card in cards if card.startswith("vclock_p "))
+    assert "pulse(-0.3 0 0 " in clock and clock.endswith("1.25000e-10)")
+    first = next(card for card in cards if card.startswith("vdata_p ")).split()[5]
+    assert float(first) == pytest.approx(deser.START + deser.DATA_DELAY + deser.BIT * np.argmax(bits != bits[0]))
 
 
-def test_margins_take_the_nearest_change_of_any_stream(tmp_path):
-    time = np.arange(0, 40e-9, 10e-12)
-    clock = np.where((time % 1e-9) < 0.5e-9, 0.0, 1.2)  # rises at k + 0.5 ns
-    early = np.where(((time - 0.2e-9) // 1e-9) % 2 == 0, 0.0, 1.2)  # changes 300 ps before
-    late = np.where(((time - 0.9e-9) // 1e-9) % 2 == 0, 0.0, 1.2)  # changes 400 ps after
-    columns = {"v(ck1g)": clock, "v(d0)": early, "v(d1)": late}
-    path = tmp_path / "words.txt"
-    write_wrdata(path, time, columns)
-    setup, hold = deser.sampling_margins(path, 2, 1.2)
-    assert setup == pytest.approx(300e-12, abs=15e-12)
-    assert hold == pytest.approx(400e-12, abs=15e-12)
-    columns = {"v(ck1g)": clock, "v(d0)": late, "v(d1)": early}
-    write_wrdata(path, time, columns)
-    assert deser.sampling_margins(path, 2, 1.2) == pytest.approx((setup, hold), abs=1e-12)
-
-
-def test_margins_follow_the_named_clock_and_fail_without_it(tmp_path):
-    time = np.arange(0, 40e-9, 10e-12)
-    buffer = np.where((time % 1e-9) < 0.5e-9, 0.0, 1.2)  # rises at k + 0.5 ns
-    shift = np.where(((time - 0.1e-9) % 1e-9) < 0.5e-9, 0.0, 1.2)  # 100 ps later
-    stream = np.where(((time - 0.2e-9) // 1e-9) % 2 == 0, 0.0, 1.2)  # changes at k + 0.2 ns
-    path = tmp_path / "words.txt"
-    write_wrdata(path, time, {"v(ck1g)": buffer, deser.SHIFT_CLOCK: shift, "v(d0)": stream})
-    assert deser.sampling_margins(path, 1, 1.2) == pytest.approx((300e-12, 700e-12), abs=15e-12)
-    assert deser.sampling_margins(path, 1, 1.2, deser.SHIFT_CLOCK) == pytest.approx((400e-12, 600e-12), abs=15e-12)
-    write_wrdata(path, time, {"v(ck1g)": buffer, "v(d0)": stream})
-    with pytest.raises(ValueError):
-        deser.sampling_margins(path, 1, 1.2, deser.SHIFT_CLOCK)
-
-
-def test_margins_fail_on_a_stream_that_never_changes(tmp_path):
-    time = np.arange(0, 40e-9, 10e-12)
-    clock = np.where((time % 1e-9) < 0.5e-9, 0.0, 1.2)
-    path = tmp_path / "words.txt"
-    write_wrdata(path, time, {"v(ck1g)": clock, "v(d0)": np.zeros_like(time)})
-    with pytest.raises(ValueError):
-        deser.sampling_margins(path, 1, 1.2)
-
-
-# WORD LAUNCH
-
-
-def test_clock_to_output_is_the_slowest_bit(tmp_path):
-    time = np.arange(0, 40e-9, 10e-12)
-    clock = np.where((time % 8e-9) < 4e-9, 0.0, 1.2)  # rises at 8 k + 4 ns
-    columns = {"v(clk_word)": clock}
-    for s in range(4):
-        for b in range(8):
-            delay = 200e-12 if (s, b) == (2, 5) else 100e-12
-            columns[f"v(w{s}_{b})"] = np.where(((time - 4e-9 - delay) // 8e-9) % 2 == 0, 1.2, 0.0)
-    path = tmp_path / "words.txt"
-    write_wrdata(path, time, columns)
-    assert deser.clock_to_output(path, 4, 1.2) == pytest.approx(200e-12, abs=15e-12)
-
-
-def test_clock_to_output_fails_without_a_word_change(tmp_path):
-    time = np.arange(0, 40e-9, 10e-12)
-    columns = {"v(clk_word)": np.where((time % 8e-9) < 4e-9, 0.0, 1.2)}
-    for s in range(4):
-        for b in range(8):
-            columns[f"v(w{s}_{b})"] = np.zeros_like(time)
-    path = tmp_path / "words.txt"
-    write_wrdata(path, time, columns)
-    with pytest.raises(ValueError):
-        deser.clock_to_output(path, 4, 1.2)
+def test_limits_deck_holds_its_sources_still_and_ramps():
+    text = deser.limits_deck("header.spice", "cells.spice")
+    assert not any(word in text for word in ("pulse(", "pwl("))
+    ramped = limits.ramp_deck(text, ".", ["vcc", "vdd"], ["vcc", "k1dp"])
+    assert "vcc vcc 0 dc {vcc} pwl(0 0 1e-06 {vcc})" in ramped
+    assert "vdd vdd 0 dc {vdd} pwl(0 0 1e-06 {vdd})" in ramped
 
 
 def test_ramp_rises_smoothly_to_its_final_value():
