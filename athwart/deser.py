@@ -44,6 +44,10 @@ STREAM_WIRE_F = 15e-15        # demux12 to demux14 and demux14 to its shifter
 SHIFTER_WIRE_F = 10e-15       # shifter to its slice
 WORD_LOAD_F = 20e-15          # word bit to the logic
 
+# DEVICE LIMITS
+SETTLE = 3e-9                 # still slice after its supply ramp, for the operating point's start
+LIMIT_STEPS = 1000            # 1 ns steps through the 1 us ramp
+
 # COMPARISON
 VALID_FROM = START + 16e-9    # earliest capture whose word holds only bits sent
 SAMPLED_FROM = START + 8e-9   # the divider chain and the 1:4 have started
@@ -99,7 +103,7 @@ def _wire(net, farads):
     return f"xw_{net} {net} 0 cparasitic c={farads * 1e15:g}f"
 
 
-def circuit(header, netlist, bits, static=False):
+def circuit(header, netlist, bits=None, ramped=True):
     """Cards of the slice without analysis: models, cells, sources and blocks.
 
     The 8 GHz clock drives the lane's clk_buffer and its three cml_div2 as
@@ -107,18 +111,20 @@ def circuit(header, netlist, bits, static=False):
     4 GHz clock, and one of its outputs through demux14 on the 2 and 1 GHz
     clocks, four shifters and four deser18. The clock's shifter takes the
     last divider's data-level tap, and the CMOS divide-by-8 makes clk_word.
-    Each block has its own supply ammeter. With static, the supplies are DC
-    and the clock and stream sources hold still, for the device-limit check.
+    Each block has its own supply ammeter. Without bits the clock and
+    stream sources hold still, and without ramped the supplies are DC, for
+    the device-limit check.
     """
+    static = bits is None
     lines = [f".include {header}", f".include {netlist}", ""]
 
     # SUPPLIES
     # every run starts from zero because the held latches defeat the operating point
     lines.append("* SUPPLIES")
-    if static:
-        lines += ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"]
-    else:
+    if ramped:
         lines += [f"vcc vcc 0 {ramp('vcc')}", f"vdd vdd 0 {ramp('vdd')}"]
+    else:
+        lines += ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"]
     lines += [f"vm_{meter} {supply} s_{meter} 0" for meter, supply in METERS.items()]
     lines += ["xbias ibias vtcm vcc vdd 0 rx_bias", ""]
 
@@ -209,8 +215,9 @@ def slice_deck(header, netlist, stop):
     # RUN
     waves = [*STREAM, *CK2, *CK1] + [name for pair in HELD for name in pair]
     vectors = ["v(clk_word)", "v(ck1g)", SHIFT_CLOCK] + [f"v(d{stream})" for stream in range(STREAMS)] + word_vectors() + waves
-    # trapezoidal steps stopped in the clock shifter's follower at tt
-    lines += ["", ".option method=gear", f".tran 50p {stop:.4e} uic", ".control", "run", "rusage all"]
+    # the clock shifter's follower stopped with a time step too small on
+    # trapezoidal steps at tt and on steps of up to 20 ps at ss_hot
+    lines += ["", ".option method=gear", f".tran 50p {stop:.4e} 0 10p uic", ".control", "run", "rusage all"]
     for meter in METERS:
         lines.append(f"meas tran i_{meter} avg i(vm_{meter}) from={stop / 4:.4e} to={stop:.4e}")
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata words.txt {' '.join(vectors)}", ".endc", ".end", ""]
@@ -219,7 +226,34 @@ def slice_deck(header, netlist, stop):
 
 def limits_deck(header, netlist):
     """Circuit text for limits.check: DC supplies, sources held still."""
-    return "\n".join(circuit(header, netlist, None, static=True)) + "\n"
+    return "\n".join(circuit(header, netlist, ramped=False)) + "\n"
+
+
+def settle_deck(header, netlist):
+    """Deck of the still slice from its supply ramp to SETTLE, every vector written."""
+    lines = ["still deserialiser slice"] + circuit(header, netlist)
+    lines += ["", ".option method=gear", f".tran 20p {SETTLE:.4e} 0 20p uic", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames", "wrdata settle.txt all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def nodesets(path):
+    """.nodeset cards of every node voltage in the last row of a wrdata file.
+
+    Branch currents and the scale are left out. Raises ValueError on a
+    missing, empty or garbled file.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no wrdata file {path}")
+    rows = [line.split() for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if len(rows) < 2 or len(rows[-1]) != len(rows[0]) or not all(re.fullmatch(ngspice.NUMBER, word) for word in rows[-1]):
+        raise ValueError(f"{path} is empty or its last line is garbled")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in rows[0]]
+    settings = [f"v({name})={float(value):.6g}" for name, value in zip(names[1:], rows[-1][1:]) if "#" not in name]
+    if not settings:
+        raise ValueError(f"{path} holds no node voltage")
+    return "".join(".nodeset " + " ".join(settings[start:start + 10]) + "\n" for start in range(0, len(settings), 10))
 
 
 # WORDS
@@ -509,8 +543,23 @@ def run_slice(folder, header, netlist, stop, vdd, minutes=20):
 
 
 def device_stresses(folder, header, netlist, minutes=20):
-    """limits.stresses of the slice's blocks through a vcc ramp."""
-    return limits.stresses(limits_deck(header, netlist), folder, "vcc", "vdd", minutes=minutes)
+    """limits.stresses of the slice's blocks at the operating point and through a vcc ramp.
+
+    At ss_hot the operating point of the whole slice did not converge from
+    zero (the HBT self-heating met NaN) and the ramp stopped in demux14 on
+    5 ns steps. The operating point therefore starts from the node voltages
+    of a short settled run, and the ramp takes gear steps of 1 ns at most.
+    The clock and stream sources ramp with the supplies.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "settle.sp"
+    deck.write_text(settle_deck(header, netlist))
+    (folder / "settle.txt").unlink(missing_ok=True)
+    ngspice.run(deck, folder / "settle.log", minutes=minutes)
+    text = limits_deck(header, netlist) + ".option method=gear\n" + nodesets(folder / "settle.txt")
+    sources = ["vclock_p", "vclock_n", "vdata_p", "vdata_n"]
+    return limits.stresses(text, folder, "vcc", "vdd", also=sources, steps=LIMIT_STEPS, minutes=minutes)
 
 
 def power_at_corner(folder, header, netlist, vcc, vdd, stop=24e-9):

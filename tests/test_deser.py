@@ -392,3 +392,25 @@ def test_ramp_rises_smoothly_to_its_final_value():
     assert np.all(np.diff(levels) > 0)
     assert levels[1] < 0.05 * 1.4 and levels[-2] > 0.95 * 1.4
     assert "{vcc*1.00000}" in deser.ramp("vcc")
+
+
+def test_nodesets_take_the_last_row_of_node_voltages(tmp_path):
+    path = tmp_path / "settle.txt"
+    path.write_text("time ck1g xdiv1.mp vcc#branch\n0 0 0 0\n3e-09 1.2 2.41 -0.02\n")
+    cards = deser.nodesets(path)
+    assert cards == ".nodeset v(ck1g)=1.2 v(xdiv1.mp)=2.41\n"
+    path.write_text("time ck1g xdiv1.mp\n0 0 0\n3e-09 1.2 2.4x1\n")
+    with pytest.raises(ValueError):
+        deser.nodesets(path)
+    path.write_text("time vcc#branch\n0 0\n")
+    with pytest.raises(ValueError):
+        deser.nodesets(path)
+    with pytest.raises(ValueError):
+        deser.nodesets(tmp_path / "none.txt")
+
+
+def test_settle_deck_ramps_the_supplies_and_holds_the_sources():
+    deck = deser.settle_deck("header.spice", "cells.spice")
+    assert "vcc vcc 0 pwl(" in deck and "vdd vdd 0 pwl(" in deck
+    assert "pulse(" not in deck and "vdata_p data_sp vcc dc 0" in deck
+    assert "wrdata settle.txt all" in deck
