@@ -46,7 +46,8 @@ WORD_LOAD_F = 20e-15          # word bit to the logic
 
 # DEVICE LIMITS
 SETTLE = 3e-9                 # still slice after its supply ramp, for the operating point's start
-LIMIT_STEPS = 1000            # 1 ns steps through the 1 us ramp
+LIMIT_RAMP = 100e-9           # still slow against every block
+LIMIT_STEPS = 1000            # 0.1 ns steps through the ramp
 
 # COMPARISON
 VALID_FROM = START + 16e-9    # earliest capture whose word holds only bits sent
@@ -109,7 +110,8 @@ def circuit(header, netlist, bits=None, ramped=True):
     The 8 GHz clock drives the lane's clk_buffer and its three cml_div2 as
     lane_clock builds them. An 8 Gb/s stream goes through demux12 on the
     4 GHz clock, and one of its outputs through demux14 on the 2 and 1 GHz
-    clocks, four shifters and four deser18. The clock's shifter takes the
+    clocks and four shifters. One deser18 takes the first shifted stream,
+    and the other three shifters see its input. The clock's shifter takes the
     last divider's data-level tap, and the CMOS divide-by-8 makes clk_word.
     Each block has its own supply ammeter. Without bits the clock and
     stream sources hold still, and without ramped the supplies are DC, for
@@ -546,9 +548,10 @@ def device_stresses(folder, header, netlist, minutes=20):
     """limits.stresses of the slice's blocks at the operating point and through a vcc ramp.
 
     At ss_hot the operating point of the whole slice did not converge from
-    zero (the HBT self-heating met NaN) and the ramp stopped in demux14 on
-    5 ns steps. The operating point therefore starts from the node voltages
-    of a short settled run, and the ramp takes gear steps of 1 ns at most.
+    zero (the HBT self-heating met NaN), and at ss_hot and ff_cold the 1 us
+    ramp stopped in a demux14 latch on steps of 5 ns and of 1 ns. The
+    operating point therefore starts from the node voltages of a short
+    settled run, and the ramp takes 100 ns in gear steps of 0.1 ns at most.
     The clock and stream sources ramp with the supplies.
     """
     folder = Path(folder)
@@ -559,7 +562,7 @@ def device_stresses(folder, header, netlist, minutes=20):
     ngspice.run(deck, folder / "settle.log", minutes=minutes)
     text = limits_deck(header, netlist) + ".option method=gear\n" + nodesets(folder / "settle.txt")
     sources = ["vclock_p", "vclock_n", "vdata_p", "vdata_n"]
-    return limits.stresses(text, folder, "vcc", "vdd", also=sources, steps=LIMIT_STEPS, minutes=minutes)
+    return limits.stresses(text, folder, "vcc", "vdd", also=sources, ramp=LIMIT_RAMP, steps=LIMIT_STEPS, minutes=minutes)
 
 
 def power_at_corner(folder, header, netlist, vcc, vdd, stop=24e-9):
