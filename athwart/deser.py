@@ -46,8 +46,8 @@ WORD_LOAD_F = 20e-15          # word bit to the logic
 
 # DEVICE LIMITS
 SETTLE = 3e-9                 # still slice after its supply ramp, for the operating point's start
-LIMIT_RAMP = 100e-9           # still slow against every block
-LIMIT_STEPS = 1000            # 0.1 ns steps through the ramp
+LIMIT_RAMPS = (100e-9, 1e-6)  # both slow against every block
+LIMIT_STEPS = 1000
 
 # COMPARISON
 VALID_FROM = START + 16e-9    # earliest capture whose word holds only bits sent
@@ -547,12 +547,13 @@ def run_slice(folder, header, netlist, stop, vdd, minutes=20):
 def device_stresses(folder, header, netlist, minutes=20):
     """limits.stresses of the slice's blocks at the operating point and through a vcc ramp.
 
-    At ss_hot the operating point of the whole slice did not converge from
-    zero (the HBT self-heating met NaN), and at ss_hot and ff_cold the 1 us
-    ramp stopped in a demux14 latch on steps of 5 ns and of 1 ns. The
-    operating point therefore starts from the node voltages of a short
-    settled run, and the ramp takes 100 ns in gear steps of 0.1 ns at most.
-    The clock and stream sources ramp with the supplies.
+    Returns (stresses, ramp in seconds). At ss_hot the operating point of
+    the whole slice did not converge from zero (the HBT self-heating met
+    NaN), so it starts from the node voltages of a short settled run. The
+    ramp stopped with a time step too small at ss_hot on 100 ns in 0.1 ns
+    steps and at ff_cold on 1 us in 1 ns steps, so each of LIMIT_RAMPS is
+    tried in turn and the first that runs through is kept. The clock and
+    stream sources ramp with the supplies. Raises RuntimeError when none runs.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -562,7 +563,14 @@ def device_stresses(folder, header, netlist, minutes=20):
     ngspice.run(deck, folder / "settle.log", minutes=minutes)
     text = limits_deck(header, netlist) + ".option method=gear\n" + nodesets(folder / "settle.txt")
     sources = ["vclock_p", "vclock_n", "vdata_p", "vdata_n"]
-    return limits.stresses(text, folder, "vcc", "vdd", also=sources, ramp=LIMIT_RAMP, steps=LIMIT_STEPS, minutes=minutes)
+    problems = []
+    for ramp_s in LIMIT_RAMPS:
+        try:
+            return limits.stresses(text, folder / f"ramp_{ramp_s * 1e9:g}ns", "vcc", "vdd", also=sources,
+                                   ramp=ramp_s, steps=LIMIT_STEPS, minutes=minutes), ramp_s
+        except RuntimeError as problem:
+            problems.append(f"{ramp_s * 1e9:g} ns ramp: {problem}")
+    raise RuntimeError("; ".join(problems))
 
 
 def power_at_corner(folder, header, netlist, vcc, vdd, stop=24e-9):

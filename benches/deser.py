@@ -48,7 +48,8 @@ def main():
     print(f"slice run: {result['analysis_s']:.0f} s of analysis")
 
     # DEVICE LIMITS
-    stresses = deser.device_stresses(folder / "limits", header, netlist)
+    stresses, ramp = deser.device_stresses(folder / "limits", header, netlist)
+    print(f"device limits through a vcc ramp of {ramp * 1e9:g} ns")
     violations = [stress for stress in stresses if stress.violated]
     for stress in violations:
         print(f"device limit violated: {stress}")

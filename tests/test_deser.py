@@ -414,3 +414,25 @@ def test_settle_deck_ramps_the_supplies_and_holds_the_sources():
     assert "vcc vcc 0 pwl(" in deck and "vdd vdd 0 pwl(" in deck
     assert "pulse(" not in deck and "vdata_p data_sp vcc dc 0" in deck
     assert "wrdata settle.txt all" in deck
+
+
+def test_device_stresses_keep_the_first_ramp_that_runs_and_fail_when_none_does(tmp_path, monkeypatch):
+    def settle(deck, log, minutes):
+        (deck.parent / "settle.txt").write_text("time ck1g\n0 0\n3e-09 1.2\n")
+        return ""
+
+    def stresses(text, folder, vcc, vdd, also, ramp, steps, minutes):
+        assert "v(ck1g)=1.2" in text and also and steps == deser.LIMIT_STEPS
+        if ramp in failing:
+            raise RuntimeError(f"stopped on the {ramp} s ramp")
+        return [f"ramp {ramp}"]
+
+    monkeypatch.setattr(deser.ngspice, "run", settle)
+    monkeypatch.setattr(deser.limits, "stresses", stresses)
+    failing = {100e-9}
+    assert deser.device_stresses(tmp_path, "header.spice", "cells.spice") == (["ramp 1e-06"], 1e-6)
+    failing = set()
+    assert deser.device_stresses(tmp_path, "header.spice", "cells.spice") == (["ramp 1e-07"], 100e-9)
+    failing = {100e-9, 1e-6}
+    with pytest.raises(RuntimeError):
+        deser.device_stresses(tmp_path, "header.spice", "cells.spice")
