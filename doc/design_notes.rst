@@ -55,3 +55,50 @@ Lane
 - The lane's transient stopped at its operating point ("timestep too small") when only the ring outputs had an ``.ic``. With the whole lane around it, ngspice found no way from the clamped ring into the lane's operating point. The bench now runs an operating point first, gives every node of it as ``.nodeset``, and starts the ring from 5 mV either side of its common mode.
 - The offset trim moves the share of ones among the edge samples only from 0.36 to 0.57 over the whole DAC range on 88 transitions at tt. A limited signal crosses zero steeply, so an offset moves the crossings by about a picosecond, while ISI spreads them over about 20 ps. The trim runs on 192 bits, which resolves a few codes, and it is still biased: the even split falls at codes +3 to +5 at tt, which adds to the 12 mV applied at the pads instead of cancelling it, and at ss_cold the split is still 0.47 at code +31, so the lane bench stops there. The E1 latch leans strongly with the phase (0.20 of ones at rising transitions against 0.76 at falling ones at tt), so the bench clock, placed on the mean crossing, sits away from where a bang-bang loop would settle it. We have not fixed this yet. The trim is a stand-in for the offset loop of the logic, and both it and the residual offset are on the pending list.
 - A lock test on the rms phase error never declared lock on a clock that was locked with a static phase offset, which the latch's aperture delay gives. Lock now needs a small spread of the phase error and a mean that moves by less than 0.1 UI over 64 bits, so a static offset is allowed and a slipping clock is not.
+
+Second round: logic, model and corners
+======================================
+
+The notes below come from the work that added the logic, the model and the lane's other corners. Each figure names the bench run that gave it. Circuit figures are from schematic simulations, and loop figures from the model or from the logic on the model.
+
+Oscillator drift
+----------------
+
+- The drift at held codes was twice the plan's estimate. On the ring of the first lane, ``osc`` at ss_cold gave 6.57% over -40 to 105 C and 5% of each supply (5.95% from temperature alone), a window margin R - S - 2D of -6.69%. At tt the ring moved 4.3% over temperature. The unit rppd changes by only 1.2% over that range, so the loads are not the main cause.
+- Ideal test currents at tt showed what moves the ring: 20 uA more in each input-pair tail raised f by 2.05%, and 20 uA more in each cross-pair tail lowered it by 0.09%. The ring follows the input-pair current.
+- Each input tail now has three plain units and one sloped unit, whose emitter resistor is 0.4 rppd and 0.6 rhigh (-2300 ppm/K), so that unit gains about 20% from -40 to 105 C. An all-rhigh unit over-compensated at tt (+3.6%) and half rhigh left 2.3 to 3% at ss. About 2% of residual drift remains, because ss needs more compensation than tt and ff_cold less.
+- The fine DAC's share of f fell 15% from cold to hot. Its reference emitter resistor is now half rhigh, and the array diode went from m=32 to m=20, so the DAC gives 1.6 times the current. R is now 11.4 to 15.4% of f and the window margin 2.88% (ss_hot) to 6.17% (tt).
+- The device-limit check's ramp stopped with "timestep too small" at ff_cold with a 10 ps step limit. A 1 ps limit runs cleanly.
+
+Phase detector
+--------------
+
+- The Alexander cells without delay on their edge inputs put the PRBS zero 0.032 UI late at tt. The D slaves drive the 1:2 and the decimator on the heavier I clock and switched about 15 ps after the E slaves, so the windows that lean early grew. 1 kohm and 10 fF on each edge input brought the zero to 0.002 UI on PRBS and on sparse runs (``detector`` at tt).
+- The former (E0 - E1)(D1 - D0) cell, placed in the same deck at tt for one comparison run outside ``signoff sim``, had its zero 0.009 UI late on PRBS and 0.007 UI on sparse runs. The late lock that the first lane showed is therefore not explained by that cell alone. The lane's later runs show the latches decide about 0.12 UI ahead of their clock crossing, which the first lane's phase figures did not take out.
+- Stepped PWL clocks at a 1 ps step took over 500 CPU s for one pattern. A swept sine clock, a 4 ps step limit and capacitive next-stage loads brought a whole corner to 480 to 606 CPU s.
+
+Logic
+-----
+
+- The PRBS checker looped over the 128-bit word bit by bit and cost 78 CPU s in Icarus for 200 us. Vector expressions and ``$countones``, with the checker's input held at zero while it is off, cut the logic's share to about 0.3 s for 20 us.
+- The offset loop stepped on noise with a threshold of 16 ones. The integral path cancels the votes of the same decimated samples, so the rising and falling leans of one decision come out nearly equal. A threshold of 32 ones fixed it.
+- Within its holding range (about 30 MHz) the proportional path locks the ring, so the counter reads exactly 1024 and the fine search ended about 12 codes high. The window is now checked on the integral path's code after 4 us.
+- The checker's first word after it turns on has no history, so it now skips two words.
+
+Model
+-----
+
+- The second CTLE stage limits at tt, where the buffer input reaches its I R limit of 0.59 V, so the front end is not linear ahead of the buffer as planned. A least-squares pulse fit still places the latch crossings within 1.3 ps on average (5 ps at worst) of the front-end transient.
+- Peak distortion on the linear pulse alone gave 696 mV against 457 mV on the front-end transient at tt. With a limiting buffer and a 19 to 30 ps output pole the eye is set by when the last crossing happened, so the recent bits are now tried in every combination through the whole model.
+- Rounding moved the cursor index one UI early near a UI boundary and cut the ss_cold width to 0.53 UI. It is fixed, with a test.
+- Kvcc read near zero, because ``alterparam`` does not reach a subcircuit instance's parameters. The supply is now written into the package instance and each ring run starts from its own operating point.
+- An ``.ic`` kick on the ring needed gmin stepping at ss_hot (about 80 CPU s a run). A current kick replaced it.
+
+Lane start
+----------
+
+- 12 ns after the supply ramp the fine code had no effect. Both DAC reference diodes charge their arrays' gate capacitance from a small current (about 2 pF from 1/8 unit in ``ring_dac``, through about 15 kohm in ``cml_buffer``), so the ring settled 20 ns after the ramp at ss_hot and 35 to 40 ns at ss_cold. An ``.ic`` on those nodes does not hold under ``uic``.
+- The trapezoidal integrator stopped with "timestep too small" at ss_hot in ``ring_dac``'s reference HBT, which sits saturated there. Gear integration runs through it, and a 10 ps step limit ran the HBT thermal model into NaN, so the limit stays at 4 ps.
+- The lock test never declared lock at ss_hot, because ISI alone spreads the crossings by 0.15 UI rms against its 0.12 UI limit. The spread limit is now 0.2 UI (a slip gives 0.29) and the mean may move by 0.12 UI.
+- The eye read at the data clock's crossing was closed at ss_hot (-67 mV) while the streams had no errors, because the latches decide about 0.12 UI (7.7 ps) ahead of their crossing. The height is now read at the latch's own instant, clock crossing plus its fitted aperture.
+- The first lane's trim bias came from the bench clock's placement, not from the latches. On the lane at ss_hot both edge latches decide 7.7 ps ahead of their clock crossing with no measurable lean between rising and falling transitions (about 0 +- 0.5 ps, or 2 mV at the pads). The trim put the edge clock on the mean crossing and pooled both directions, so this phase lean set its share of ones.
