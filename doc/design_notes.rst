@@ -102,3 +102,12 @@ Lane start
 - The lock test never declared lock at ss_hot, because ISI alone spreads the crossings by 0.15 UI rms against its 0.12 UI limit. The spread limit is now 0.2 UI (a slip gives 0.29) and the mean may move by 0.12 UI.
 - The eye read at the data clock's crossing was closed at ss_hot (-67 mV) while the streams had no errors, because the latches decide about 0.12 UI (7.7 ps) ahead of their crossing. The height is now read at the latch's own instant, clock crossing plus its fitted aperture.
 - The first lane's trim bias came from the bench clock's placement, not from the latches. On the lane at ss_hot both edge latches decide 7.7 ps ahead of their clock crossing with no measurable lean between rising and falling transitions (about 0 +- 0.5 ps, or 2 mV at the pads). The trim put the edge clock on the mean crossing and pooled both directions, so this phase lean set its share of ones.
+
+Deserialiser bench
+------------------
+
+- The 8 to 4 GHz divider starts in either phase, so a 4 Gb/s source tied to the 8 GHz source could land on the 2 GHz sampling edges. The bench's stream now comes from a real ``demux12`` on the chain's 4 GHz clock, which samples on every 8 GHz edge whatever the phase.
+- ``demux14`` samples on the 2 GHz I clock, which toggles on the 4 GHz I clock's rising edge. A ``demux12`` clocked on that same polarity launches its data on that edge, with about zero hold. Taking the 4 GHz clock inverted gives 94 ps of setup and 136 ps of hold at tt (``deser`` at tt).
+- The follower that reads the divider's data-level tap stopped the slice with "timestep too small" at 4.67 ns at tt. The node voltages were smooth, so it was numerical, and gear integration with a 10 ps step limit runs through at every corner.
+- The slice's operating point did not converge at ss_hot (the HBT self-heating went to NaN), so the device-limit check now starts from node voltages of a 3 ns settled run. No single ramp ran at every corner: a 1 us ramp stopped at 652 ns in ``demux14`` at ff_cold and a 100 ns ramp stopped at 70 ns in the bias reference at ss_hot. The bench runs the 100 ns ramp and falls back to the 1 us ramp when the first stops, and fails when both stop.
+- One data slice and one ``deser18`` now stand for the four data slices and the edge slice, as they are the same cells on the same clocks. All four shifted streams are still read at the shift clock, and the word order of ``deser_top`` is checked on its own. The bench went from 1965 to 596 CPU s at tt and from 2462 to 704 CPU s at ff_cold.
