@@ -141,6 +141,17 @@ def _transitions(lane, pattern, seed, count):
             direction)
 
 
+def centre_ui(lane):
+    """Median crossing of the table's transitions, each pattern once, as on PRBS31.
+
+    The lane's samples are placed against it, so a table whose crossings lie
+    half a UI or more after their boundaries still samples each bit in its
+    own eye.
+    """
+    values = np.asarray(_checked(lane).crossing_ui, dtype=float)
+    return float(np.median(values[np.isfinite(values)]))
+
+
 def dither_ui(lane):
     """Rms phase of the bang-bang limit cycle: the proportional step held over the detector's latency."""
     step = max(lane.proportional_late_hz, -lane.proportional_early_hz) / TARGET_HZ
@@ -220,13 +231,30 @@ class Lane:
         self.words = 0
         self.locked_words = 0
         self.bit_errors = 0
-        self.edge_ones = {1: 0, -1: 0}
+        self.edge_ones = {1: 0, -1: 0}                      # decimated, as the logic sees them
         self.edge_counts = {1: 0, -1: 0}
+        self.split_ones = {1: 0, -1: 0}                     # every edge sample at a transition
+        self.split_counts = {1: 0, -1: 0}
+        self.compared_bits = 0
+        self.centre = centre_ui(self.lane)
         self.crossing_table = np.asarray(self.lane.crossing_ui, dtype=float)
         self.slope_table = np.asarray(self.lane.slope_v_per_ui, dtype=float)
         self.block_start = None
         self.block_code = None
         self.jitter = []
+
+    def clear_counts(self):
+        """Start the bit errors and both edge splits afresh, for example when the logic reaches tracking."""
+        self.bit_errors = 0
+        self.compared_bits = 0
+        for counts in (self.edge_ones, self.edge_counts, self.split_ones, self.split_counts):
+            counts.update({1: 0, -1: 0})
+
+    def split(self):
+        """Share of ones among every edge sample at (rising, falling) transitions since the counts were cleared."""
+        if not self.split_counts[1] or not self.split_counts[-1]:
+            raise ValueError("no edge samples at transitions of both directions have been counted")
+        return (self.split_ones[1] / self.split_counts[1], self.split_ones[-1] / self.split_counts[-1])
 
     # RING
     def ring_hz(self, band, fine, time):
@@ -249,7 +277,7 @@ class Lane:
         start = int(self.position) + 4
         phase = 0
         if boundary is not None:
-            phase = (int(boundary) - (int(round(self.position)) - start)) % IDLE_BITS
+            phase = (int(boundary) - (int(round(self.position - self.centre)) - start)) % IDLE_BITS
         self.traffic.switch(Traffic(pattern, seed, start=start, phase=phase))
         self.block_start = None
 
@@ -281,8 +309,9 @@ class Lane:
         positions = self.position + step * np.arange(WORD_BITS)
         first = int(positions[0]) - 2
         bits = self.traffic.bits(first, int(positions[-1]) + 4)
-        data = bits[(positions - 0.5 - self.lane.quadrature_error_ui).astype(int) - first].tolist()
-        edge = bits[positions.astype(int) - first].tolist()
+        shifted = positions - self.centre
+        data = bits[np.floor(shifted - 0.5 - self.lane.quadrature_error_ui).astype(int) - first].tolist()
+        edge = bits[np.floor(shifted).astype(int) - first].tolist()
         self.position += step * WORD_BITS
         self.period = WORD_BITS / (2 * frequency)
         self.time += self.period
@@ -302,7 +331,7 @@ class Lane:
             self.block_direction = bits[head:head + BLOCK_BITS].astype(int) - bits[head - 1:head + BLOCK_BITS - 1]
             self.block_crossing = self.crossing_table[index]
             self.block_slope = self.slope_table[index]
-            self.block_moving = (self.block_direction != 0).tolist()
+            self.block_moving = self.block_direction.tolist()
             self.block_sent = bits[head - 1:head + BLOCK_BITS + 1].tolist()    # [i + 1] is bit block_start + i
             self.block_code = None
         if code != self.block_code:
@@ -321,6 +350,8 @@ class Lane:
         jitter = self.jitter
         edge_times, data_times = self.edge_times, self.data_times
         moving, sent = self.block_moving, self.block_sent
+        centre = self.centre
+        split_ones, split_counts = self.split_ones, self.split_counts
 
         step = [0.0, lane.proportional_late_hz, lane.proportional_early_hz]   # by vote 0, late, early
         amplitude = 0.5 * lane.die_ripple_vpp * lane.kvcc_hz_per_v
@@ -339,11 +370,12 @@ class Lane:
             edge_jitter = jitter.pop()
             data_jitter = jitter.pop()
 
-            # edge sample at the nearest boundary
-            boundary = int(position + 0.5)
+            # edge sample at the boundary whose crossings lie nearest
+            boundary = int(position - centre + 0.5)
             phase = position - boundary
             right = sent[boundary + 1]
-            if moving[boundary]:
+            direction = moving[boundary]
+            if direction:
                 crossing = edge_times[boundary]
                 if phase + edge_jitter > crossing:
                     edge[k] = right
@@ -351,6 +383,8 @@ class Lane:
                 else:
                     edge[k] = 1 - right
                     late = False
+                split_counts[direction] += 1
+                split_ones[direction] += edge[k]
                 if detector:
                     late = phase - detector + edge_jitter > crossing
                 votes[k + latency] = 1 if late else -1
@@ -359,7 +393,7 @@ class Lane:
 
             # data sample between its own two crossings
             instant = position - lag + data_jitter
-            bit = int(instant)
+            bit = int(instant - centre)
             if instant - bit < data_times[bit]:
                 value = sent[bit]
             elif instant - bit - 1.0 > data_times[bit + 1]:
@@ -378,6 +412,7 @@ class Lane:
         self.time += self.period
         self.locked_words += 1
         self.bit_errors += errors
+        self.compared_bits += WORD_BITS
         return data, edge
 
     def _pack(self, data, edge):

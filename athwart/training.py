@@ -1,7 +1,9 @@
+import contextlib
 import json
 import math
 import os
 import resource
+import sys
 import time
 from pathlib import Path
 
@@ -29,8 +31,11 @@ STATUS, CODES, OFFSET_CODE, COUNT, ERRORS = 10, 11, 12, 13, 14
 FLAGS = ("dead_clock", "band_timeout", "fine_timeout", "lock_timeout", "offset_timeout")
 
 # RUN LENGTHS
-TRAINING_LIMIT_US = 1500         # the offset time-out ends a run near 1.3 ms at the latest
-TRACKING_US = 2.0                # kept in tracking before the codes are read
+# Every step's time-out in turn (band 8, fine 12 twice, lock 8 twice and offset
+# 144 windows of 8.19 us) ends a training by 1573 us, so a run that is still
+# short of tracking or halt at the limit is a fault of the logic.
+TRAINING_LIMIT_US = 1700
+TRACKING_US = 10.0               # kept in tracking before the codes are read, about 80000 edges at transitions
 TRACE_WORDS = 64
 
 
@@ -79,6 +84,7 @@ class Bench:
         self.trace = []
         self.history = []
         self.words = 0
+        self.tracking = False
 
     def now_us(self):
         return get_sim_time("ps") / 1e6
@@ -146,6 +152,9 @@ class Bench:
             self.history.append([round(now, 3), STEPS[step], current, int(self.dut.fine.value)])
         if self.lock_us is None and step in (OFFSET, TRACK):
             self.lock_us = now - self.reset_us
+        if step == TRACK and not self.tracking:
+            self.lane.clear_counts()
+        self.tracking = step == TRACK
         if self.words % TRACE_WORDS == 0 or (self.trace and self.trace[-1][1] != band):
             self.trace.append((round(now, 3), band, fine, code))
         self.words += 1
@@ -193,8 +202,9 @@ class Bench:
             "trace": self.trace,
             "history": self.history,
             "lane_bit_errors": self.lane.bit_errors,
-            "edge_split": {"rising_ones": self.lane.edge_ones[1], "rising": self.lane.edge_counts[1],
-                           "falling_ones": self.lane.edge_ones[-1], "falling": self.lane.edge_counts[-1]},
+            "lane_bits": self.lane.compared_bits,
+            "edge_split": {"rising_ones": self.lane.split_ones[1], "rising": self.lane.split_counts[1],
+                           "falling_ones": self.lane.split_ones[-1], "falling": self.lane.split_counts[-1]},
             "time_us": self.now_us() - self.reset_us,
         }
 
@@ -234,6 +244,23 @@ def sources():
     return found
 
 
+@contextlib.contextmanager
+def _root_on_path():
+    """Put the project's root first on sys.path while the runner starts the simulator.
+
+    The cocotb runner hands the simulator its own sys.path as PYTHONPATH and
+    drops any PYTHONPATH given to it, and a caller started with python3 -c
+    holds only an empty entry there, which the simulator reads as its own
+    folder.
+    """
+    saved = list(sys.path)
+    sys.path.insert(0, str(ROOT))
+    try:
+        yield
+    finally:
+        sys.path[:] = saved
+
+
 def simulate(lane, folder, settings, test_module="athwart.training", testcase="training"):
     """Build the RTL in folder, run one cocotb test on it and return its result with cpu_s."""
     from cocotb_tools.runner import get_results, get_runner
@@ -252,13 +279,14 @@ def simulate(lane, folder, settings, test_module="athwart.training", testcase="t
 
     runner = get_runner("icarus")
     try:
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "build", always=True,
-                     timescale=("1ns", "1ps"), log_file=folder / "build.log")
-        results = runner.test(test_module=test_module, hdl_toplevel=TOP, testcase=testcase, build_dir=folder / "build",
-                              test_dir=folder, results_xml=str(folder / "results.xml"), log_file=folder / "sim.log",
-                              extra_env={CASE_VARIABLE: str(case_path),
-                                         "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
-                                         "COCOTB_RANDOM_SEED": str(settings.get("seed", 1))})
+        with _root_on_path():
+            runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "build", always=True,
+                         timescale=("1ns", "1ps"), log_file=folder / "build.log")
+            results = runner.test(test_module=test_module, hdl_toplevel=TOP, testcase=testcase,
+                                  build_dir=folder / "build", test_dir=folder, results_xml=str(folder / "results.xml"),
+                                  log_file=folder / "sim.log",
+                                  extra_env={CASE_VARIABLE: str(case_path),
+                                             "COCOTB_RANDOM_SEED": str(settings.get("seed", 1))})
         tests, failures = get_results(Path(results))
     except (SystemExit, Exception) as problem:
         raise RuntimeError(f"the logic simulation in {folder} failed: {problem}") from None
@@ -280,10 +308,15 @@ def train(parameters, pad_offset_v, folder, seed=1, pattern="prbs31"):
     Returns band, fine, offset_code (signed), lock_time_us (reset to phase
     lock, None if it never locked), flags (sticky time-outs and the dead
     clock), trace [(time_us, band, fine, offset_code)] and cpu_s, with a few
-    more keys for the bench. RuntimeError when the simulation fails.
+    more keys for the bench. lane_bit_errors in lane_bits and edge_split are
+    counted in tracking only. RuntimeError when the simulation fails or the
+    sequencer has neither reached tracking nor halted by TRAINING_LIMIT_US.
     """
     if pattern not in plant.PATTERNS:
         raise ValueError(f"pattern {pattern!r} is not one of {', '.join(plant.PATTERNS)}")
     if not math.isfinite(float(pad_offset_v)):
         raise ValueError(f"pad offset {pad_offset_v} is not finite")
-    return simulate(parameters, folder, {"pad_offset_v": float(pad_offset_v), "seed": int(seed), "pattern": pattern})
+    result = simulate(parameters, folder, {"pad_offset_v": float(pad_offset_v), "seed": int(seed), "pattern": pattern})
+    if result.get("step") not in ("track", "halt"):
+        raise RuntimeError(f"the training in {folder} was still in {result.get('step')} after {TRAINING_LIMIT_US} us")
+    return result

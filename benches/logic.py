@@ -66,6 +66,22 @@ def judge_beyond_range(result):
     return misses
 
 
+def judge_reversed(result):
+    """A DAC of the wrong sign must end in the offset time-out with the code on a rail and tracking."""
+    _require(result, ("step", "flags", "offset_code", "offset_rail"))
+    misses = []
+    if not result["flags"].get("offset_timeout"):
+        misses.append("no offset time-out")
+    others = [name for name, value in result["flags"].items() if value and name != "offset_timeout"]
+    if others:
+        misses.append(f"also {', '.join(others)}")
+    if result["offset_code"] not in (-32, 31) or not result["offset_rail"]:
+        misses.append(f"offset code {result['offset_code']} with the rail {'set' if result['offset_rail'] else 'clear'}")
+    if result["step"] != "track":
+        misses.append(f"ended in {result['step']}")
+    return misses
+
+
 def judge_dead_clock(result, dead_flag_needed):
     """A word clock that stops or drops edges must end halted with a time-out flagged."""
     _require(result, ("step", "flags"))
@@ -169,6 +185,13 @@ def midway_lane(lane):
     return parameters.LaneParameters(**record)
 
 
+def reversed_lane(lane):
+    """The lane with its DAC's sign reversed, as a DAC with crossed cascodes would give it."""
+    record = {field: getattr(lane, field) for field in lane.__dataclass_fields__}
+    record.update(dac_v=[-value for value in lane.dac_v], source=f"{lane.source}; DAC sign reversed")
+    return parameters.LaneParameters(**record)
+
+
 class Bench:
     def __init__(self, folder):
         self.folder = folder
@@ -224,6 +247,8 @@ def main():
     # CALIBRATION THAT CANNOT SUCCEED
     result = training.train(typical, BEYOND_RANGE_V, folder / "beyond_range")
     bench.record(f"offset {BEYOND_RANGE_V * 1e3:.0f} mV beyond the DAC", judge_beyond_range(result), result)
+    result = training.train(reversed_lane(typical), PAD_OFFSET_V, folder / "reversed_dac")
+    bench.record(f"DAC sign reversed, {PAD_OFFSET_V * 1e3:+.0f} mV", judge_reversed(result), result)
 
     # WORD CLOCK FAULTS
     result = bench.run("stopped_clock", typical, default, "stopped_clock")

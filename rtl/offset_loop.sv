@@ -78,42 +78,67 @@ module offset_loop #(
 
     assign frozen = rail || exhausted || hold;
 
+    // REVERSED DAC
+    // The first step of 16 codes must shrink the sum of the leans. A sum grown
+    // by more than four times the limit means a DAC of the wrong sign, so the
+    // code goes to the rail it was heading for before the later steps walk it
+    // into an offset that closes the eye and leaves the leans meaningless.
+    logic signed [COUNT+2:0] total;
+    logic signed [COUNT+2:0] first_total;
+    logic signed [COUNT+3:0] growth;
+    logic signed [COUNT+3:0] margin;
+    logic                    reversed;
+
+    assign total    = (COUNT+3)'(rise_lean) + (COUNT+3)'(fall_lean);
+    assign growth   = code[5] ? (COUNT+4)'(total) - (COUNT+4)'(first_total)
+                              : (COUNT+4)'(first_total) - (COUNT+4)'(total);
+    assign margin   = $signed({{(COUNT - 7){1'b0}}, threshold, 3'b000});
+    assign reversed = stride == 5'd8 && growth > margin;
+
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            code       <= '0;
-            decisions  <= '0;
-            settled    <= 1'b0;
-            rail       <= 1'b0;
-            exhausted  <= 1'b0;
-            stride     <= 5'd16;
-            quiet      <= 1'b0;
-            rise_total <= '0;
-            rise_ones  <= '0;
-            fall_total <= '0;
-            fall_ones  <= '0;
+            code        <= '0;
+            decisions   <= '0;
+            settled     <= 1'b0;
+            rail        <= 1'b0;
+            exhausted   <= 1'b0;
+            stride      <= 5'd16;
+            quiet       <= 1'b0;
+            first_total <= '0;
+            rise_total  <= '0;
+            rise_ones   <= '0;
+            fall_total  <= '0;
+            fall_ones   <= '0;
         end else if (!run) begin
-            code       <= '0;
-            decisions  <= '0;
-            settled    <= 1'b0;
-            rail       <= 1'b0;
-            exhausted  <= 1'b0;
-            stride     <= 5'd16;
-            quiet      <= 1'b0;
-            rise_total <= '0;
-            rise_ones  <= '0;
-            fall_total <= '0;
-            fall_ones  <= '0;
+            code        <= '0;
+            decisions   <= '0;
+            settled     <= 1'b0;
+            rail        <= 1'b0;
+            exhausted   <= 1'b0;
+            stride      <= 5'd16;
+            quiet       <= 1'b0;
+            first_total <= '0;
+            rise_total  <= '0;
+            rise_ones   <= '0;
+            fall_total  <= '0;
+            fall_ones   <= '0;
         end else if (frozen || decide) begin
-            rise_total <= '0;
-            rise_ones  <= '0;
-            fall_total <= '0;
-            fall_ones  <= '0;
+            rise_total  <= '0;
+            rise_ones   <= '0;
+            fall_total  <= '0;
+            fall_ones   <= '0;
             if (!frozen) begin
                 if (!settled)
                     decisions <= decisions + 1'b1;
                 if (!settled && decisions + 1'b1 >= most_decisions)
                     exhausted <= 1'b1;
-                if (stride != 0) begin
+                if (stride == 5'd16)
+                    first_total <= total;
+                if (reversed) begin
+                    rail   <= 1'b1;
+                    code   <= code[5] ? -6'sd32 : 6'sd31;
+                    stride <= '0;
+                end else if (stride != 0) begin
                     code   <= total_high ? code - $signed({1'b0, stride}) : code + $signed({1'b0, stride});
                     stride <= stride >> 1;
                 end else if (both_high) begin

@@ -135,6 +135,66 @@ def test_locked_edge_samples_split_evenly_at_zero_offset():
     assert (rising + falling) / 2 == pytest.approx(0.5, abs=0.03)
 
 
+def shifted(shift_ui, **changes):
+    """The example lane with every crossing moved shift_ui later, locked at 8 GHz."""
+    lane, fine = lane_at(plant.TARGET_HZ, **changes)
+    lane.crossing_ui = [value + shift_ui for value in lane.crossing_ui]
+    return parameters.check(lane), fine
+
+
+@pytest.mark.parametrize("shift_ui, centre", [(0.0, 0.0), (0.6, 0.6), (-0.35, -0.35)])
+def test_centre_is_the_median_crossing(shift_ui, centre):
+    lane, _ = shifted(shift_ui)
+    assert plant.centre_ui(lane) == pytest.approx(centre, abs=1e-12)
+
+
+@pytest.mark.parametrize("shift_ui", [0.3, 0.6, 0.9, -0.4])
+def test_late_crossings_lock_without_errors_and_split_evenly(shift_ui):
+    lane, fine = shifted(shift_ui)
+    model, _, _ = run(lane, 16, fine, words=800)
+    model.clear_counts()
+    for _ in range(800):
+        model.word(16, fine, 0)
+    rising, falling = model.split()
+    assert model.bit_errors == 0 and model.compared_bits == 800 * plant.WORD_BITS
+    assert rising == pytest.approx(0.5, abs=0.02) and falling == pytest.approx(0.5, abs=0.02)
+
+
+def test_split_counts_every_transition():
+    lane, fine = lane_at(plant.TARGET_HZ)
+    model, _, _ = run(lane, 16, fine, words=400)
+    model.clear_counts()
+    for _ in range(400):
+        model.word(16, fine, 0)
+    transitions = model.split_counts[1] + model.split_counts[-1]
+    assert transitions == pytest.approx(model.compared_bits / 2, rel=0.03)
+    assert abs(model.split_counts[1] - model.split_counts[-1]) <= 1
+
+
+@pytest.mark.parametrize("offset_v, high", [(0.02, True), (-0.02, False)])
+def test_split_leans_with_the_offset_sign(offset_v, high):
+    lane, fine = lane_at(plant.TARGET_HZ)
+    model, _, _ = run(lane, 16, fine, words=800, pad_offset_v=offset_v)
+    model.clear_counts()
+    for _ in range(400):
+        model.word(16, fine, 0)
+    rising, falling = model.split()
+    if high:
+        assert rising > 0.6 and falling > 0.6
+    else:
+        assert rising < 0.4 and falling < 0.4
+    assert model.bit_errors == 0
+
+
+def test_cleared_counts_hold_no_split():
+    lane, fine = lane_at(plant.TARGET_HZ)
+    model, _, _ = run(lane, 16, fine, words=50)
+    model.clear_counts()
+    assert model.bit_errors == 0 and model.compared_bits == 0
+    with pytest.raises(ValueError):
+        model.split()
+
+
 # TRAFFIC
 
 def test_idle_word_shows_the_decimator_one_edge():
@@ -189,3 +249,9 @@ def test_bad_inputs_fail():
     lane.front_gain = "2.3"
     with pytest.raises(ValueError):
         plant.Lane(lane, 0.0)
+    with pytest.raises(ValueError):
+        plant.centre_ui({"crossing_ui": [0.1, 0.2]})
+    lane = example()
+    lane.crossing_ui = lane.crossing_ui[:-1]
+    with pytest.raises(ValueError):
+        plant.centre_ui(lane)

@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import pytest
 
 from athwart import training
@@ -76,6 +79,28 @@ def test_offset_beyond_range_needs_the_time_out_on_the_low_rail():
     assert logic.judge_beyond_range(GOOD)
 
 
+@pytest.mark.parametrize("code", [-32, 31])
+def test_reversed_dac_needs_the_time_out_on_a_rail(code):
+    flagged = {**GOOD, "flags": {**GOOD["flags"], "offset_timeout": True}, "offset_code": code, "offset_rail": True}
+    assert logic.judge_reversed(flagged) == []
+    assert logic.judge_reversed({**flagged, "offset_rail": False})
+    assert logic.judge_reversed({**flagged, "step": "halt"})
+    assert logic.judge_reversed({**flagged, "flags": {**flagged["flags"], "lock_timeout": True}})
+
+
+def test_reversed_dac_settled_short_of_the_rail_misses():
+    settled = {**GOOD, "offset_code": -31, "offset_rail": False}
+    assert logic.judge_reversed(settled)
+    with pytest.raises(ValueError):
+        logic.judge_reversed({"step": "track", "flags": GOOD["flags"]})
+
+
+def test_reversed_lane_negates_every_code():
+    lane = logic.reversed_lane(example())
+    assert lane.dac(-32) == pytest.approx(0.048) and lane.dac(31) == pytest.approx(-0.0465)
+    assert "reversed" in lane.source
+
+
 def test_dead_clock_needs_a_time_out_and_halt():
     halted = {"step": "halt", "flags": {**GOOD["flags"], "dead_clock": True, "band_timeout": True}}
     assert logic.judge_dead_clock(halted, True) == []
@@ -145,3 +170,19 @@ def test_case_without_its_file_fails(monkeypatch, tmp_path):
     monkeypatch.setenv(training.CASE_VARIABLE, str(tmp_path / "none.json"))
     with pytest.raises(RuntimeError):
         training.case()
+
+
+def test_training_short_of_tracking_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(training, "simulate", lambda *arguments: {**GOOD, "step": "offset"})
+    with pytest.raises(RuntimeError):
+        training.train(example(), 0.012, tmp_path)
+    monkeypatch.setattr(training, "simulate", lambda *arguments: dict(GOOD))
+    assert training.train(example(), 0.012, tmp_path)["step"] == "track"
+
+
+def test_root_leads_the_path_only_while_the_simulator_starts(monkeypatch):
+    monkeypatch.setattr(sys, "path", ["", "/elsewhere"])
+    with training._root_on_path():
+        assert sys.path[0] == str(training.ROOT)
+        assert (Path(sys.path[0]) / "athwart" / "training.py").is_file()
+    assert sys.path == ["", "/elsewhere"]
