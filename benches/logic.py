@@ -31,7 +31,8 @@ def _require(result, keys):
 
 def judge_training(result, even):
     """A training from reset that must end in tracking with clear flags and the codes at the even split."""
-    _require(result, ("step", "flags", "window_miss", "offset_code", "lock_time_us", "fine", "prbs_errors"))
+    _require(result, ("step", "flags", "window_miss", "offset_code", "lock_time_us", "fine", "prbs_errors",
+                      "lane_bit_errors"))
     misses = []
     if result["step"] != "track":
         misses.append(f"ended in {result['step']}")
@@ -47,6 +48,8 @@ def judge_training(result, even):
         misses.append(f"fine code {result['fine']} on a rail")
     if result["prbs_errors"]:
         misses.append(f"{result['prbs_errors']} PRBS errors in tracking")
+    if result["lane_bit_errors"]:
+        misses.append(f"{result['lane_bit_errors']} bits sampled wrong in tracking")
     return misses
 
 
@@ -208,8 +211,13 @@ class Bench:
             flags = [flag for flag, value in result["flags"].items() if value]
             details += [f"band {result['band']} fine {result['fine']} offset {result['offset_code']}",
                         f"lock {lock:.1f} us" if lock is not None else "no lock",
-                        f"decisions {result['decisions']}", f"flags {', '.join(flags) or 'none'}",
-                        f"{result['cpu_s']:.1f} CPU s"]
+                        f"decisions {result['decisions']}", f"flags {', '.join(flags) or 'none'}"]
+            split = result.get("edge_split")
+            if split and split["rising"] and split["falling"]:
+                details.append(f"{result['lane_bit_errors']} errors in {result['lane_bits']} bits and edge ones "
+                               f"{split['rising_ones'] / split['rising']:.3f} rising, "
+                               f"{split['falling_ones'] / split['falling']:.3f} falling in tracking")
+            details.append(f"{result['cpu_s']:.1f} CPU s")
         print(f"case {name}: {'; '.join(details)}", flush=True)
 
     def run(self, name, lane, settings, testcase):

@@ -3,7 +3,7 @@ Lane logic
 
 The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
 
-Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 6503 generic cells, of which 950 are flip-flops. The PRBS generator and checker take 2635 of them, most of it the 128-bit error count.
+Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 6699 generic cells, of which 965 are flip-flops. The PRBS generator and checker take 2635 of them, most of it the 128-bit error count.
 
 Clocks and crossings
 --------------------
@@ -46,6 +46,8 @@ The loop counts transitions and the ones among their edge samples, rising and fa
 The first five decisions are a successive approximation from code 0 in steps of 16, 8, 4, 2 and 1 on the sign of the two leans together, since a phase error leans the two directions apart and cancels in their sum. After that the code moves by one only when both leans pass the threshold in the same direction. An excess of ones is a positive offset, so the code steps down then, because a higher code raises the latch input. Two decisions in a row without a step settle the loop.
 
 The integral path nulls the votes of the same decimated samples, which makes the two leans of one decision nearly equal. Their common spread is then about 16 ones, and the default threshold of 32 ones (1.6% of 2048) keeps a false step at the even split to about 2% per decision and side. On the estimates one code moves the share of ones by 0.56%, about 11 ones, so the loop settles within a code of the even split.
+
+A DAC of the wrong sign makes the first step of 16 codes grow the summed lean instead of shrinking it. If the sum has grown by more than four times the limit (256 in units of twice the ones less the count, 128 ones) at the second decision, the code goes at once to the rail it was heading for and the rail is flagged. We do not let the approximation run on, because the offset then passes 40 mV and more, the eye closes and the leans of the later decisions mean nothing. On the model's tt tables with the DAC reversed and +12 mV at the pads, the loop had walked to -31 as the leans shrank toward zero in a closed eye and settled there with no flag. A working DAC shrinks the sum at every offset, and where both decisions are saturated (an offset beyond about 35 mV) the sum barely moves, so the check does not fire on it.
 
 Traffic that shows the decimator edges of one direction only, such as a repeating idle word, never completes a decision and leaves the code alone.
 
@@ -215,7 +217,9 @@ The default window of 71 to 184 is the fine range common to the four corners tha
 Verification
 ------------
 
-The ``logic`` bench (``python3 -m benches.logic``) runs the RTL in Icarus under cocotb, with the behavioural lane of ``athwart/plant.py`` closing the loops. The lane takes everything from a ``LaneParameters`` file: the ring table and its supply pushing under the die ripple, the proportional step after the detector's latency, the crossings of the latch input for each bit pattern shifted by the offset over their slope, and random jitter from a seeded generator. Far from lock (more than 1.5 proportional steps off) it skips the per-bit loop. It prints ``unknown_outputs`` from the reset test and ``failures`` over these cases:
+The ``logic`` bench (``python3 -m benches.logic``) runs the RTL in Icarus under cocotb, with the behavioural lane of ``athwart/plant.py`` closing the loops. The lane takes everything from a ``LaneParameters`` file: the ring table and its supply pushing under the die ripple, the proportional step after the detector's latency, the crossings of the latch input for each bit pattern shifted by the offset over their slope, and random jitter from a seeded generator. Far from lock (more than 1.5 proportional steps off) it skips the per-bit loop.
+
+The lane places its samples against the median crossing of the table. An edge sample belongs to the boundary whose median crossing lies nearest, and a data sample to the bit whose eye (from one median crossing to the next) holds it, so a table whose crossings lie half a UI or more after their boundaries is sampled correctly. Bit errors and the edge split (every edge sample at a transition, rising and falling apart) are counted from the first word in tracking. The fine search holds trial codes near 8 GHz with the proportional path, which leans the edge samples apart and slips bits, and those words would otherwise be counted too. It prints ``unknown_outputs`` from the reset test and ``failures`` over these cases:
 
 .. list-table::
    :header-rows: 1
@@ -233,6 +237,8 @@ The ``logic`` bench (``python3 -m benches.logic``) runs the RTL in Icarus under 
      - tracking with no flag, offset code within 2 of the code at which the lane's edge samples split evenly, lock within 200 us, no PRBS error
    * - 80 mV at the pads
      - offset time-out and no other flag, code at -32, tracking
+   * - DAC sign reversed, +12 mV at the pads
+     - offset time-out and no other flag, code and rail flag at -32 or 31, tracking
    * - Word clock stopped in the band search
      - halted with the dead clock and a time-out flagged
    * - Divider dropping every other edge

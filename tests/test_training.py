@@ -8,7 +8,7 @@ from benches import logic
 from tests.test_plant import example
 
 GOOD = {"step": "track", "flags": {name: False for name in training.FLAGS}, "window_miss": False,
-        "offset_code": -8, "lock_time_us": 118.8, "fine": 122, "prbs_errors": 0}
+        "offset_code": -8, "lock_time_us": 118.8, "fine": 122, "prbs_errors": 0, "lane_bit_errors": 0}
 
 
 # REGISTER FIELDS
@@ -60,6 +60,7 @@ def test_good_training_passes():
     {"lock_time_us": 230.0},
     {"fine": 255},
     {"prbs_errors": 3},
+    {"lane_bit_errors": 1},
 ])
 def test_bad_training_misses(change):
     assert logic.judge_training({**GOOD, **change}, -8)
