@@ -213,7 +213,7 @@ class Bench:
                         f"lock {lock:.1f} us" if lock is not None else "no lock",
                         f"decisions {result['decisions']}", f"flags {', '.join(flags) or 'none'}"]
             split = result.get("edge_split")
-            if split and split["rising"] and split["falling"]:
+            if result["step"] == "track" and split and split["rising"] and split["falling"]:
                 details.append(f"{result['lane_bit_errors']} errors in {result['lane_bits']} bits and edge ones "
                                f"{split['rising_ones'] / split['rising']:.3f} rising, "
                                f"{split['falling_ones'] / split['falling']:.3f} falling in tracking")

@@ -255,7 +255,7 @@ The planted fault ``tests/faults/offset_lean_sign.patch`` reverses the offset lo
 Results
 -------
 
-From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the first lane estimates in ``tests/cases`` (behavioural lane, not transistors). The bench took 308 CPU s on one core.
+From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the first lane estimates in ``tests/cases`` (behavioural lane, not transistors). The bench took 359 CPU s on one core.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the first la
      - Lock
      - Offset decisions
    * - tt, +12 and -12 mV
-     - 13, 123, -8 and 13, 123, 8
+     - 13, 123, -8 and 13, 122, 8
      - 120.8 us
      - 9 and 8
    * - ss_hot, +12 and -12 mV
@@ -274,20 +274,62 @@ From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the first la
      - 120.8 us
      - 7 and 7
    * - ss_cold, +12 and -12 mV
-     - 6, 121, -7 and 6, 122, 9
+     - 6, 121, -7 and 6, 121, 9
      - 120.8 us
      - 7 and 7
    * - ff_cold, +12 and -12 mV
-     - 23, 97, -7 and 23, 97, 8
+     - 23, 98, -7 and 23, 97, 8
      - 120.8 us
      - 7 and 8
    * - 80 mV at the pads
      - 13, 123, -32, offset time-out
      - 120.8 us
      - 7
+   * - DAC reversed, +12 mV
+     - 13, 123, -32, offset time-out
+     - 120.8 us
+     - 2
    * - 8 GHz midway between bands 15 and 16
      - 16, 203, window miss
      - 192.0 us
      - none run
 
-The even split lies at code -8 for +12 mV and at 8 for -12 mV at every estimate. The successive approximation ends on odd codes, so the loop often stays one code away from it. The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged, the idle word left the code at -8 over 40004 rising and no falling decimated transitions, and the reset in offset cancellation was followed by a full training to code -9.
+The even split lies at code -8 for +12 mV and at 8 for -12 mV at every estimate. Every training had no wrong bit in the 160768 to 174080 bits of tracking, with edge ones between 0.475 and 0.517 in each direction. The successive approximation ends on odd codes, so the loop often stays one code away from it. The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged, the idle word left the code at -8 over 40004 rising and no falling decimated transitions, and the reset in offset cancellation was followed by a full training to code -9.
+
+Training on the model's tables
+------------------------------
+
+The ``model`` bench builds the tables from block simulations of the schematic at its corner and calls the same training for +12 and -12 mV at the pads. At tt (``signoff sim signoff/athwart_lane.toml model --corner tt``, behavioural lane on the model's tables):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 14 38
+
+   * - Pad offset
+     - Codes (band, fine, offset)
+     - Lock
+     - In tracking
+   * - +12 mV
+     - 14, 116, -5 after 7 decisions
+     - 120.8 us
+     - 0 errors in 173952 bits, edge ones 0.504 rising and 0.510 falling
+   * - -12 mV
+     - 14, 116, 7 after 7 decisions
+     - 120.9 us
+     - 0 errors in 165376 bits, edge ones 0.506 rising and 0.483 falling
+   * - +12 mV, DAC reversed
+     - 14, 129, -32, offset time-out after 2 decisions
+     - 120.8 us
+     - the offset closes the eye
+   * - -12 mV, DAC reversed
+     - 14, 100, 31, offset time-out after 2 decisions
+     - 120.9 us
+     - the offset closes the eye
+
+Each training took 23 to 27 CPU s. Before the lane counted from tracking only, the same runs reported about 45000 wrong bits and edge ones of 0.45 rising and 0.58 falling, all of them from the fine search's trial codes.
+
+Two properties of these tables matter for the loop:
+
+- The crossings fall in two clusters about 0.13 UI apart (-0.09 to -0.01 UI and 0.12 to 0.18 UI after the boundary), because a transition that ends a run of two or more equal bits crosses early and one after a single bit crosses late. The lane locks in the gap, so the edge samples split evenly for any offset within about 8 mV of zero at the pads. The settled code is then wherever the successive approximation leaves it inside that span, and one code no longer moves the split.
+- The DAC reaches about 60 mV, and an offset of 66 mV or more at the pads closes the eye before the offset loop runs. Such a training ends in the lock time-out and halts, so the case of 80 mV beyond the DAC will end that way once its table comes from the model.
+
