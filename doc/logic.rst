@@ -294,7 +294,7 @@ From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the first la
      - 192.0 us
      - none run
 
-The even split lies at code -8 for +12 mV and at 8 for -12 mV at every estimate. Every training had no wrong bit in the 160768 to 174080 bits of tracking, with edge ones between 0.475 and 0.517 in each direction. The successive approximation ends on odd codes, so the loop often stays one code away from it. The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged, the idle word left the code at -8 over 40004 rising and no falling decimated transitions, and the reset in offset cancellation was followed by a full training to code -9.
+The even split lies at code -8 for +12 mV and at 8 for -12 mV at every estimate. The successive approximation ends on odd codes, so the loop often stays one code away from it. Every training had no wrong bit in the 160768 to 174080 bits of tracking, with edge ones between 0.475 and 0.517 in each direction. The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged, the idle word left the code at -8 over 40003 rising and no falling decimated transitions, and the reset in offset cancellation was followed by a full training to code -9.
 
 Training on the model's tables
 ------------------------------
