@@ -31,7 +31,8 @@ def _require(result, keys):
 
 def judge_training(result, even):
     """A training from reset that must end in tracking with clear flags and the codes at the even split."""
-    _require(result, ("step", "flags", "window_miss", "offset_code", "lock_time_us", "fine", "prbs_errors"))
+    _require(result, ("step", "flags", "window_miss", "offset_code", "lock_time_us", "fine", "prbs_errors",
+                      "lane_bit_errors"))
     misses = []
     if result["step"] != "track":
         misses.append(f"ended in {result['step']}")
@@ -47,6 +48,8 @@ def judge_training(result, even):
         misses.append(f"fine code {result['fine']} on a rail")
     if result["prbs_errors"]:
         misses.append(f"{result['prbs_errors']} PRBS errors in tracking")
+    if result["lane_bit_errors"]:
+        misses.append(f"{result['lane_bit_errors']} bits sampled wrong in tracking")
     return misses
 
 
@@ -61,6 +64,22 @@ def judge_beyond_range(result):
         misses.append(f"also {', '.join(others)}")
     if result["offset_code"] != -32:
         misses.append(f"offset code {result['offset_code']}, not -32")
+    if result["step"] != "track":
+        misses.append(f"ended in {result['step']}")
+    return misses
+
+
+def judge_reversed(result):
+    """A DAC of the wrong sign must end in the offset time-out with the code on a rail and tracking."""
+    _require(result, ("step", "flags", "offset_code", "offset_rail"))
+    misses = []
+    if not result["flags"].get("offset_timeout"):
+        misses.append("no offset time-out")
+    others = [name for name, value in result["flags"].items() if value and name != "offset_timeout"]
+    if others:
+        misses.append(f"also {', '.join(others)}")
+    if result["offset_code"] not in (-32, 31) or not result["offset_rail"]:
+        misses.append(f"offset code {result['offset_code']} with the rail {'set' if result['offset_rail'] else 'clear'}")
     if result["step"] != "track":
         misses.append(f"ended in {result['step']}")
     return misses
@@ -169,6 +188,13 @@ def midway_lane(lane):
     return parameters.LaneParameters(**record)
 
 
+def reversed_lane(lane):
+    """The lane with its DAC's sign reversed, as a DAC with crossed cascodes would give it."""
+    record = {field: getattr(lane, field) for field in lane.__dataclass_fields__}
+    record.update(dac_v=[-value for value in lane.dac_v], source=f"{lane.source}; DAC sign reversed")
+    return parameters.LaneParameters(**record)
+
+
 class Bench:
     def __init__(self, folder):
         self.folder = folder
@@ -185,8 +211,13 @@ class Bench:
             flags = [flag for flag, value in result["flags"].items() if value]
             details += [f"band {result['band']} fine {result['fine']} offset {result['offset_code']}",
                         f"lock {lock:.1f} us" if lock is not None else "no lock",
-                        f"decisions {result['decisions']}", f"flags {', '.join(flags) or 'none'}",
-                        f"{result['cpu_s']:.1f} CPU s"]
+                        f"decisions {result['decisions']}", f"flags {', '.join(flags) or 'none'}"]
+            split = result.get("edge_split")
+            if result["step"] == "track" and split and split["rising"] and split["falling"]:
+                details.append(f"{result['lane_bit_errors']} errors in {result['lane_bits']} bits and edge ones "
+                               f"{split['rising_ones'] / split['rising']:.3f} rising, "
+                               f"{split['falling_ones'] / split['falling']:.3f} falling in tracking")
+            details.append(f"{result['cpu_s']:.1f} CPU s")
         print(f"case {name}: {'; '.join(details)}", flush=True)
 
     def run(self, name, lane, settings, testcase):
@@ -224,6 +255,8 @@ def main():
     # CALIBRATION THAT CANNOT SUCCEED
     result = training.train(typical, BEYOND_RANGE_V, folder / "beyond_range")
     bench.record(f"offset {BEYOND_RANGE_V * 1e3:.0f} mV beyond the DAC", judge_beyond_range(result), result)
+    result = training.train(reversed_lane(typical), PAD_OFFSET_V, folder / "reversed_dac")
+    bench.record(f"DAC sign reversed, {PAD_OFFSET_V * 1e3:+.0f} mV", judge_reversed(result), result)
 
     # WORD CLOCK FAULTS
     result = bench.run("stopped_clock", typical, default, "stopped_clock")
