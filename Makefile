@@ -5,7 +5,7 @@ export MPLCONFIGDIR ?= /tmp/athwart-matplotlib
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup test signoff check lane osc deser
+.PHONY: setup test signoff check lane osc deser offset offset-corners
 
 # SET-UP
 setup:
@@ -33,3 +33,16 @@ osc: setup
 
 deser: setup
 	signoff sim signoff/athwart_lane.toml deser --corner tt
+
+# OFFSET MISMATCH
+# Twenty fixed-seed samples, one after another on one core. The corner sweep
+# runs both corners whatever the first gives, keeps each one's results in its
+# own folder and fails at the end if either did.
+offset: setup
+	signoff sim signoff/athwart_lane.toml offset --corner tt --samples 20 -j 1
+
+offset-corners: setup
+	@status=0; for corner in ss_hot ff_cold; do \
+		signoff sim signoff/athwart_lane.toml offset --corner $$corner --samples 20 -j 1 \
+			--out build/signoff/athwart_lane.offset.$$corner || status=1; \
+	done; exit $$status

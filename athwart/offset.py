@@ -1,0 +1,229 @@
+import dataclasses
+
+import numpy as np
+
+CODE_LOW, CODE_HIGH = -32, 31
+MAX_MISFIT_SHARE = 0.2   # decisions on the wrong side of the fitted threshold, per slope
+
+
+@dataclasses.dataclass(frozen=True)
+class Threshold:
+    """A latch's threshold in pad volts, from the decisions on both slopes of a triangle."""
+
+    volts: float         # mean of the two slopes
+    rising: float
+    falling: float
+    misfits: int
+    decisions: int
+
+    @property
+    def hysteresis(self):
+        return self.rising - self.falling
+
+
+# DECISIONS
+
+def _finite(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} is empty or not a single vector")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not a number")
+    return array
+
+
+def hold_instants(time, clock, start=0.0):
+    """Times after start where a latch's clock (its ckp - ckn) falls through zero, so it stops tracking."""
+    time, clock = _finite("time", time), _finite("clock", clock)
+    if time.size != clock.size:
+        raise ValueError(f"time has {time.size} points and the clock {clock.size}")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    index = np.nonzero((clock[:-1] > 0) & (clock[1:] <= 0))[0]
+    instants = time[index] + (time[index + 1] - time[index]) * clock[index] / (clock[index] - clock[index + 1])
+    instants = instants[instants >= start]
+    if instants.size < 2:
+        raise ValueError(f"the clock falls through zero {instants.size} times after {start:.4g} s")
+    return instants
+
+
+def latch_decisions(time, clock, output, level, start=0.0, read_delay=40e-12, slope_window=20e-12):
+    """(levels, decisions, rising) at each instant that a clocked latch holds.
+
+    A decision is the sign of the latch output read_delay after the hold
+    begins, and its level is the pad voltage at that instant. rising tells
+    whether the pad voltage was rising there, over +-slope_window. Every
+    decision must be read before the waveform ends.
+    """
+    time, output, level = _finite("time", time), _finite("output", output), _finite("level", level)
+    if not time.size == output.size == level.size:
+        raise ValueError("time, output and level differ in length")
+    instants = hold_instants(time, clock, start)
+    instants = instants[instants + read_delay <= time[-1]]
+    if instants.size < 2:
+        raise ValueError("the waveform ends before two decisions are read")
+    levels = np.interp(instants, time, level)
+    decisions = np.interp(instants + read_delay, time, output) > 0
+    slope = np.interp(instants + slope_window, time, level) - np.interp(instants - slope_window, time, level)
+    return levels, decisions, slope > 0
+
+
+def step_threshold(levels, decisions):
+    """(threshold, misfits) of decisions taken at levels, a one being the higher side.
+
+    The threshold splits the sorted levels so that as many decisions lie below
+    it as there are zeros, midway between the two levels at the split, so a
+    clean step gives the midpoint of its last zero and first one. Misfits are
+    the decisions on the wrong side of it. The lowest decision must be a zero
+    and the highest a one, or the threshold lies outside the levels swept.
+    """
+    levels = _finite("levels", levels)
+    decisions = np.asarray(decisions)
+    if decisions.shape != levels.shape:
+        raise ValueError(f"{levels.size} levels and {decisions.size} decisions")
+    if decisions.dtype != bool:
+        raise ValueError("decisions must be booleans")
+    order = np.argsort(levels, kind="stable")
+    levels, decisions = levels[order], decisions[order]
+    if decisions[0] or not decisions[-1]:
+        raise ValueError(f"the threshold lies outside {levels[0] * 1e3:.3f} to {levels[-1] * 1e3:.3f} mV")
+    zeros = int(np.count_nonzero(~decisions))
+    misfits = int(np.count_nonzero(decisions[:zeros]) + np.count_nonzero(~decisions[zeros:]))
+    return (levels[zeros - 1] + levels[zeros]) / 2, misfits
+
+
+def latch_threshold(levels, decisions, rising, max_misfit_share=MAX_MISFIT_SHARE):
+    """Threshold of a latch as the mean of its rising-slope and falling-slope thresholds.
+
+    The pad-to-latch delay and any hysteresis move the two in opposite
+    directions, so their mean is free of both. A slope with more than
+    max_misfit_share of its decisions on the wrong side raises ValueError.
+    """
+    rising = np.asarray(rising, dtype=bool)
+    levels, decisions = _finite("levels", levels), np.asarray(decisions)
+    if rising.shape != levels.shape:
+        raise ValueError("rising and levels differ in length")
+    found = []
+    for name, mask in (("rising", rising), ("falling", ~rising)):
+        if np.count_nonzero(mask) < 4:
+            raise ValueError(f"fewer than four decisions on the {name} slope")
+        volts, misfits = step_threshold(levels[mask], decisions[mask])
+        if misfits > max_misfit_share * np.count_nonzero(mask):
+            raise ValueError(f"{misfits} decisions on the wrong side of the {name} threshold")
+        found.append((volts, misfits))
+    (up, up_misfits), (down, down_misfits) = found
+    return Threshold((up + down) / 2, up, down, up_misfits + down_misfits, levels.size)
+
+
+# DC TRANSFER
+
+def zero_crossing(inputs, outputs):
+    """(input, slope) where a DC transfer crosses zero output, by linear interpolation.
+
+    The transfer must cross exactly once over the inputs, which must
+    increase.
+    """
+    inputs, outputs = _finite("inputs", inputs), _finite("outputs", outputs)
+    if inputs.size != outputs.size or inputs.size < 2:
+        raise ValueError("a transfer needs as many outputs as inputs, at least two")
+    if np.any(np.diff(inputs) <= 0):
+        raise ValueError("the transfer's inputs do not increase")
+    sign = np.sign(outputs)
+    changes = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    touches = np.nonzero(sign == 0)[0]
+    if changes.size + touches.size == 0:
+        raise ValueError(f"the output stays between {outputs.min():.4g} and {outputs.max():.4g} V and never crosses zero")
+    if changes.size + touches.size > 1 and not (changes.size == 0 and touches.size == 1):
+        raise ValueError("the output crosses zero more than once")
+    if changes.size == 0:
+        index = int(touches[0])
+        low, high = max(index - 1, 0), min(index + 1, inputs.size - 1)
+        return float(inputs[index]), float((outputs[high] - outputs[low]) / (inputs[high] - inputs[low]))
+    index = int(changes[0])
+    slope = (outputs[index + 1] - outputs[index]) / (inputs[index + 1] - inputs[index])
+    return float(inputs[index] - outputs[index] / slope), float(slope)
+
+
+def interpolated(table, code):
+    """A code's entry, or a straight line between the nearest codes either side that the table holds."""
+    if code in table:
+        return table[code]
+    below = [known for known in table if known < code]
+    above = [known for known in table if known > code]
+    if not below or not above:
+        raise ValueError(f"code {code} lies outside the codes {min(table, default=None)} to {max(table, default=None)}")
+    low, high = max(below), min(above)
+    return table[low] + (table[high] - table[low]) * (code - low) / (high - low)
+
+
+def dac_range(balance):
+    """The lesser reach of the DAC from code 0 either way, in the units of balance.
+
+    balance maps each code to the pad voltage that balances the latch input,
+    and must hold both ends and code 0.
+    """
+    missing = [code for code in (CODE_LOW, 0, CODE_HIGH) if code not in balance]
+    if missing:
+        raise ValueError(f"no balance at code {', '.join(map(str, missing))}")
+    return min(abs(balance[CODE_HIGH] - balance[0]), abs(balance[CODE_LOW] - balance[0]))
+
+
+def referred(thresholds, balance, gain, code, reference=0):
+    """Pad thresholds at code, from those measured at the reference code.
+
+    Each latch keeps its own threshold at the latch input, so its pad
+    threshold moves with the front end's balance and scales with the
+    inverse of the DC gain (pads to latch input) at each code.
+    """
+    for table, name in ((balance, "balance"), (gain, "gain")):
+        for needed in (code, reference):
+            if needed not in table:
+                raise ValueError(f"no {name} at code {needed}")
+    if gain[code] <= 0 or gain[reference] <= 0:
+        raise ValueError("the front end's DC gain must be positive")
+    return {name: balance[code] + (volts - balance[reference]) * gain[reference] / gain[code]
+            for name, volts in thresholds.items()}
+
+
+# TRIM RULE
+
+def settled_codes(edge_offset, dead_band, start=0):
+    """Codes on which the offset loop's rule comes to rest, and the codes it visits.
+
+    edge_offset(code) is the mean of the two edge latches' pad thresholds at
+    a code. A positive threshold leans the edge samples at transitions
+    towards zeros, and a higher code lowers every pad threshold, so the loop
+    steps up while the mean lies above the dead band and down while it lies
+    below. It rests on a code whose mean lies inside the band. Where two
+    neighbours step back onto each other it dithers between them, and both
+    are returned. A rail whose mean still lies outside is returned alone.
+    """
+    if not dead_band > 0:
+        raise ValueError(f"dead band {dead_band} must be positive")
+    if not CODE_LOW <= start <= CODE_HIGH:
+        raise ValueError(f"start code {start} lies outside the DAC")
+    code, visited = int(start), [int(start)]
+    while True:
+        mean = float(edge_offset(code))
+        if not np.isfinite(mean):
+            raise ValueError(f"the edge offset at code {code} is not a number")
+        if abs(mean) <= dead_band:
+            return (code,), visited
+        following = code + 1 if mean > 0 else code - 1
+        if not CODE_LOW <= following <= CODE_HIGH:
+            return (code,), visited
+        if len(visited) > 1 and following == visited[-2]:
+            return tuple(sorted((code, following))), visited
+        code = following
+        visited.append(code)
+
+
+def worst(thresholds):
+    """(name, volts) of the threshold of largest magnitude, keeping its sign."""
+    if not thresholds:
+        raise ValueError("no thresholds")
+    for name, volts in thresholds.items():
+        if not np.isfinite(volts):
+            raise ValueError(f"the threshold of {name} is not a number")
+    name = max(thresholds, key=lambda key: abs(thresholds[key]))
+    return name, float(thresholds[name])

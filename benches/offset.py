@@ -1,0 +1,384 @@
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from athwart import codes, limits, ngspice, offset
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK_PERIOD = 125e-12
+CLOCK_LOW, CLOCK_HIGH = 1.25, 1.55   # the latches' clock level, as in lane_sampler
+CLOCK_EDGE = 20e-12
+FIRST_EDGE = 100e-12
+SLAVE_LOAD = "16f"                   # wiring and the detector, 1:2 and decimator inputs on a retimed output
+LATCHES = ("d0", "d1", "e0", "e1")
+EDGE_LATCHES = ("e0", "e1")
+
+# TRANSFER SWEEPS
+WIDE_SPAN = 0.16         # driver volts either way, about 77 mV at the pads
+WIDE_STEP = 0.004
+END_STEP = 0.016         # the DAC's end codes give its range alone
+NARROW_SPAN = 0.016      # about four DAC steps either side of a code's predicted balance
+NARROW_STEP = 0.004
+NEIGHBOURS = 1           # codes either side of a settled code whose balance is swept
+
+# TRIANGLE
+# The period is 16 1/4 clock periods, so four periods place every latch's
+# decisions on a grid four times finer than one period gives.
+TRIANGLE_PERIOD = 16.25 * CLOCK_PERIOD
+TRIANGLE_PERIODS = 4
+TRIANGLE_START = 0.5e-9
+FIRST_WIDTH = 10e-3      # pad volts either side of the balance at code 0
+LEAST_WIDTH = 4e-3       # pad volts either side at a settled code
+WIDTH_MARGIN = 3e-3
+WIDENINGS = 2
+READ_DELAY = 50e-12      # decision read shortly before the latch tracks again
+SETTLE = 1.0e-9
+MAX_STEP = "4p"
+
+DEAD_BAND_STEPS = 0.5    # the loop rests within half a mean DAC step of zero
+RULE_RUNS = 3
+CONSISTENCY = 0.5e-3     # latch-input volts between a run's operating point and the transfer sweep
+
+
+class Corner:
+    """The run's conditions, as signoff sets them."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+                                     "SIGNOFF_VDD", "SIGNOFF_SEED") if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"offset: {', '.join(missing)} not set; run it through signoff sim")
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.seed = os.environ["SIGNOFF_SEED"]
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.includes = [Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                         ROOT / "circuits" / "lane_top.sp"]
+        for path in self.includes:
+            if not path.is_file():
+                raise SystemExit(f"offset: no file {path}")
+
+
+# DECK
+
+def code_sources(code):
+    return codes.sources("os", code, 6, "vdd", "0", signed=True)
+
+
+def clock_sources(running):
+    """I and Q bench clocks through 50 ohm, held at their starting levels when not running."""
+    lines = []
+    for name, delay in (("ci", FIRST_EDGE), ("cq", FIRST_EDGE + CLOCK_PERIOD / 4)):
+        for leg, (first, second) in (("p", (CLOCK_LOW, CLOCK_HIGH)), ("n", (CLOCK_HIGH, CLOCK_LOW))):
+            if running:
+                wave = (f"pulse({first} {second} {delay:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+                        f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.6g} {CLOCK_PERIOD:.6g})")
+            else:
+                wave = f"dc {first}"
+            lines.append(f"v{name}{leg} {name}{leg}_src 0 {wave}")
+            lines.append(f"r{name}{leg} {name}{leg}_src {name}{leg} 50")
+    return "\n".join(lines) + "\n"
+
+
+def circuit(corner, code, driver, running=True):
+    """Bias, front end and the four samplers with their slaves, wired as in lane_sampler."""
+    return ("".join(f".include {path}\n" for path in corner.includes)
+            + "vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\n"
+            + "xbias ibias vtcm vcc vdd 0 rx_bias\n"
+            + "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc vdd 0 lane_front\n"
+            + code_sources(code)
+
+            # DRIVER
+            # One source between the legs, 50 ohm a side, so its common mode is the termination's own.
+            + f"vdrv drvp drvn {driver}\n"
+            + "rdrvp drvp padp 50\nrdrvn drvn padn 50\n"
+
+            # CLOCKS
+            + clock_sources(running)
+            + "xw_cip cip 0 cparasitic c=22f\nxw_cin cin 0 cparasitic c=22f\n"
+            + "xw_cqp cqp 0 cparasitic c=15f\nxw_cqn cqn 0 cparasitic c=15f\n"
+
+            # SAMPLERS AND SLAVES
+            + "xs_d0 lip lin cin cip s0p s0n ibias vcc 0 cml_latch\n"
+            + "xs_d1 lip lin cip cin s1p s1n ibias vcc 0 cml_latch\n"
+            + "xs_e0 lip lin cqn cqp t0p t0n ibias vcc 0 cml_latch\n"
+            + "xs_e1 lip lin cqp cqn t1p t1n ibias vcc 0 cml_latch\n"
+            + "xr_d0 s0p s0n cip cin d0p d0n ibias vcc 0 cml_latch\n"
+            + "xr_d1 s1p s1n cin cip d1p d1n ibias vcc 0 cml_latch\n"
+            + "xr_e0 t0p t0n cqp cqn e0p e0n ibias vcc 0 cml_latch\n"
+            + "xr_e1 t1p t1n cqn cqp e1p e1n ibias vcc 0 cml_latch\n"
+            + "".join(f"xw_{net} {net} 0 cparasitic c={SLAVE_LOAD}\n"
+                      for net in ("d0p", "d0n", "d1p", "d1n", "e0p", "e0n", "e1p", "e1n")))
+
+
+# Each sampler's clock as ckp - ckn, and its output.
+SAMPLERS = {"d0": ("cin", "cip", "s0"), "d1": ("cip", "cin", "s1"), "e0": ("cqn", "cqp", "t0"), "e1": ("cqp", "cqn", "t1")}
+
+
+def simulate(corner, name, text, minutes=20):
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(f"* offset bench, {name}\n{text}.end\n")
+    return ngspice.run(deck, corner.folder / f"{name}.log", minutes=minutes)
+
+
+# DC TRANSFER
+
+class Transfer:
+    """Swept DC transfers of the front end, pads to latch input, by code."""
+
+    def __init__(self):
+        self.balance = {}    # pad volts that balance the latch input
+        self.gain = {}       # pads to latch input at the balance
+        self.driver = {}     # driver volts at the balance
+        self.curves = {}     # (driver volts, latch-input volts)
+        self.attenuation = None
+        self.runs = 0
+
+    def sweep(self, corner, windows):
+        """Sweep each code over (low, high, step) in driver volts, in one run; return the codes that never balanced."""
+        self.runs += 1
+        name = f"transfer_{self.runs}"
+        control = [".control", "set wr_singlescale", "set wr_vecnames"]
+        for code, (low, high, step) in windows.items():
+            for bit, level in zip(range(5, -1, -1), codes.bits_of(code, 6, signed=True)):
+                control.append(f"alter vos{bit} dc = {corner.vdd * level:.6g}")
+            control += [f"dc vdrv {low:.6g} {high:.6g} {step:.6g}",
+                        "let pad = v(padp) - v(padn)", "let latch = v(lip) - v(lin)",
+                        f"wrdata {name}_{code - offset.CODE_LOW}.txt pad latch"]
+        control.append(".endc")
+        simulate(corner, name, circuit(corner, 0, "dc 0") + "\n".join(control) + "\n")
+
+        missed = []
+        for code in windows:
+            table = ngspice.read_wrdata(corner.folder / f"{name}_{code - offset.CODE_LOW}.txt", ["pad", "latch"])
+            sweep = next(iter(table.values()))
+            try:
+                self.balance[code], self.gain[code] = offset.zero_crossing(table["pad"], table["latch"])
+                self.driver[code], _ = offset.zero_crossing(sweep, table["latch"])
+            except ValueError:
+                missed.append(code)
+                continue
+            self.curves[code] = (sweep, table["latch"])
+            if self.attenuation is None:
+                self.attenuation = float(np.polyfit(sweep, table["pad"], 1)[0])
+        return missed
+
+    def refine(self, corner, wanted):
+        """Sweep codes near their predicted balance, widely where that misses."""
+        wanted = [code for code in wanted if code not in self.balance]
+        if not wanted:
+            return
+        windows = {}
+        for code in wanted:
+            middle = offset.interpolated(self.driver, code)
+            windows[code] = (middle - NARROW_SPAN, middle + NARROW_SPAN, NARROW_STEP)
+        missed = self.sweep(corner, windows)
+        if missed and self.sweep(corner, {code: (-WIDE_SPAN, WIDE_SPAN, WIDE_STEP) for code in missed}):
+            raise RuntimeError(f"the front end never balances at codes {missed}")
+
+    def at(self, code):
+        """(balance, gain) at a code, interpolated between swept codes."""
+        return offset.interpolated(self.balance, code), offset.interpolated(self.gain, code)
+
+
+# THRESHOLDS BY DECISIONS
+
+def triangle(center, width):
+    """Driver PWL: a triangle of TRIANGLE_PERIODS periods about center, width volts either way."""
+    points = [(0.0, center - width), (TRIANGLE_START, center - width)]
+    moment = TRIANGLE_START
+    for _ in range(TRIANGLE_PERIODS):
+        points += [(moment + TRIANGLE_PERIOD / 2, center + width), (moment + TRIANGLE_PERIOD, center - width)]
+        moment += TRIANGLE_PERIOD
+    return "pwl(" + " ".join(f"{when:.6g} {volts:.6g}" for when, volts in points) + ")", moment
+
+
+def thresholds(corner, code, center, width, transfer, name):
+    """Pad threshold of each sampler at a code, with the triangle in driver volts."""
+    wave, stop = triangle(center, width)
+    nets = ["padp", "padn", "lip", "lin", "cip", "cin", "cqp", "cqn"]
+    nets += [f"{out}{leg}" for _, _, out in SAMPLERS.values() for leg in "pn"]
+    text = (circuit(corner, code, wave)
+            + ".control\nset wr_singlescale\nset wr_vecnames\n"
+            + "op\nprint v(lip)-v(lin)\n"
+            + f"save {' '.join(f'v({net})' for net in nets)}\n"
+            + f"tran 1p {stop:.6g} 0 {MAX_STEP}\n"
+            + f"wrdata {name}.txt {' '.join(f'v({net})' for net in nets)}\n.endc\n")
+    log = simulate(corner, name, text)
+
+    # the same draw of mismatch as the transfer sweep
+    start = [line.split("=")[1] for line in log.split("\n") if line.strip().startswith("v(lip)-v(lin) =")]
+    if not start:
+        raise RuntimeError(f"{name} printed no operating point")
+    sweep, latch = transfer.curves[code]
+    checked = sweep[0] <= center - width <= sweep[-1]
+    if checked:
+        expected = float(np.interp(center - width, sweep, latch))
+        if abs(float(start[0]) - expected) > CONSISTENCY:
+            raise RuntimeError(f"{name} starts at {float(start[0]) * 1e3:.3f} mV at the latch input against "
+                               f"{expected * 1e3:.3f} mV in the transfer sweep, so the mismatch was drawn differently")
+
+    table = ngspice.read_wrdata(corner.folder / f"{name}.txt", nets)
+    pad = table["padp"] - table["padn"]
+    found = {}
+    for latch_name, (positive, negative, out) in SAMPLERS.items():
+        levels, decisions, rising = offset.latch_decisions(
+            table["time"], table[positive] - table[negative], table[f"{out}p"] - table[f"{out}n"], pad,
+            start=SETTLE, read_delay=READ_DELAY)
+        found[latch_name] = offset.latch_threshold(levels, decisions, rising)
+    return found, checked
+
+
+def measured(corner, code, pad_center, pad_width, transfer, name):
+    """Thresholds at a code, the triangle widened while a threshold lies outside it."""
+    for widening in range(WIDENINGS + 1):
+        width = pad_width * 2 ** widening
+        center = transfer.driver[code] + (pad_center - transfer.balance[code]) / transfer.attenuation
+        try:
+            return thresholds(corner, code, center, width / transfer.attenuation, transfer, f"{name}_{widening}")
+        except ValueError as problem:
+            if "outside" not in str(problem) or widening == WIDENINGS:
+                raise
+            print(f"{name}: {problem}; widening the triangle")
+
+
+# DEVICE LIMITS
+
+def device_limits(corner, code):
+    text = circuit(corner, code, "dc 0", running=False)
+    also = [f"v{name}{leg}" for name in ("ci", "cq") for leg in "pn"] + [f"vos{bit}" for bit in range(6)]
+    found = limits.stresses(text, corner.folder / "limits", "vvcc", "vvdd", also=also)
+    return found
+
+
+# MAIN
+
+def main():
+    started = time.process_time()
+    corner = Corner()
+
+    # FRONT END
+    transfer = Transfer()
+    windows = {0: (-WIDE_SPAN, WIDE_SPAN, WIDE_STEP)}
+    windows.update({code: (-WIDE_SPAN, WIDE_SPAN, END_STEP) for code in (offset.CODE_LOW, offset.CODE_HIGH)})
+    missed = transfer.sweep(corner, windows)
+    if missed:
+        raise RuntimeError(f"the front end never balances within {WIDE_SPAN * 1e3:.0f} mV of driver swing "
+                           f"at codes {missed}")
+    span = offset.dac_range(transfer.balance)
+    mean_step = abs(transfer.balance[offset.CODE_HIGH] - transfer.balance[offset.CODE_LOW]) / (offset.CODE_HIGH - offset.CODE_LOW)
+    dead_band = DEAD_BAND_STEPS * mean_step
+
+    # BEFORE TRIM
+    before, checked = measured(corner, 0, transfer.balance[0], FIRST_WIDTH, transfer, "code_0")
+    if not checked:
+        raise RuntimeError("the run at code 0 started outside its transfer sweep, so its mismatch was not compared")
+    pretrim = {name: found.volts for name, found in before.items()}
+
+    # SETTLED CODE
+    # The rule walks on thresholds referred from the last measured code. The
+    # balance is swept around every code it rests on, each such code is then
+    # measured, and the walk starts again from there until the measured
+    # thresholds hold it.
+    known = {0: pretrim}
+    details = {0: before}
+    paths = []
+    start = 0
+    for attempt in range(RULE_RUNS):
+        def edge_offset(code):
+            if code in known:
+                table = known[code]
+            else:
+                balance, gain = {}, {}
+                for needed in (code, start):
+                    balance[needed], gain[needed] = transfer.at(needed)
+                table = offset.referred(known[start], balance, gain, code, start)
+            return np.mean([table[name] for name in EDGE_LATCHES])
+
+        while True:
+            settled, path = offset.settled_codes(edge_offset, dead_band, start)
+            near = {neighbour for code in settled for neighbour in range(code - NEIGHBOURS, code + NEIGHBOURS + 1)
+                    if offset.CODE_LOW <= neighbour <= offset.CODE_HIGH}
+            if near <= set(transfer.balance):
+                break
+            transfer.refine(corner, sorted(near))
+        paths.append(path)
+
+        unmeasured = [code for code in settled if code not in known]
+        if not unmeasured:
+            break
+        for code in unmeasured:
+            balance, gain = {}, {}
+            for needed in (code, start):
+                balance[needed], gain[needed] = transfer.at(needed)
+            predicted = offset.referred(known[start], balance, gain, code, start)
+            low, high = min(predicted.values()), max(predicted.values())
+            width = max(LEAST_WIDTH, (high - low) / 2 + WIDTH_MARGIN)
+            details[code], _ = measured(corner, code, (low + high) / 2, width, transfer, f"code_{code - offset.CODE_LOW}")
+            known[code] = {name: found.volts for name, found in details[code].items()}
+        start = unmeasured[0]
+    else:
+        raise RuntimeError(f"the rule did not rest on measured codes after {RULE_RUNS} runs (paths {paths})")
+
+    residuals = {f"{name} at code {code}": volts for code in settled for name, volts in known[code].items()}
+    worst_name, worst_residual = offset.worst(residuals)
+    pretrim_name, pretrim_worst = offset.worst(pretrim)
+
+    # DEVICE LIMITS
+    stresses = device_limits(corner, settled[0])
+    violations = [stress for stress in stresses if stress.violated]
+    hbt = [stress for stress in stresses if stress.model == "npn13G2"]
+    mos = [stress for stress in stresses if stress.model.startswith("sg13_lv")]
+    if not hbt or not mos:
+        raise RuntimeError("the device-limit check found no npn13G2 or no sg13_lv device")
+
+    # REPORT
+    balance = transfer.balance
+    print(f"offset at {corner.name}, sample seed {corner.seed}, schematic")
+    print(f"front end: balance {balance[0] * 1e3:+.3f} mV at the pads at code 0, DC gain {transfer.gain[0]:.3f}, "
+          f"DAC {balance[offset.CODE_LOW] * 1e3:+.2f} to {balance[offset.CODE_HIGH] * 1e3:+.2f} mV, "
+          f"mean step {mean_step * 1e3:.3f} mV, dead band {dead_band * 1e3:.3f} mV")
+    print("code  balance mV  gain")
+    for code in sorted(balance):
+        print(f"{code:4d}  {balance[code] * 1e3:10.3f}  {transfer.gain[code]:.3f}")
+    print("latch  code  threshold mV  rising mV  falling mV  misfits  decisions")
+    for code, table in sorted(details.items()):
+        for name, found in table.items():
+            print(f"{name:5s}  {code:4d}  {found.volts * 1e3:12.3f}  {found.rising * 1e3:9.3f}  "
+                  f"{found.falling * 1e3:10.3f}  {found.misfits:7d}  {found.decisions:9d}")
+    for path in paths:
+        print(f"rule path {' '.join(map(str, path))}")
+    print(f"settled on {' and '.join(map(str, settled))}; worst before trim {pretrim_name}, after trim {worst_name}")
+    print(f"least margin of npn13G2: {hbt[0]}")
+    print(f"least margin of sg13_lv: {mos[0]}")
+    for stress in violations:
+        print(f"device limit violated: {stress}")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {
+        "pretrim_mv": abs(pretrim_worst) * 1e3,
+        "residual_mv": abs(worst_residual) * 1e3,
+        "dac_range_mv": span * 1e3,
+        "settled_code": settled[0],
+        "edge_mean_mv": abs(np.mean([known[settled[0]][name] for name in EDGE_LATCHES])) * 1e3,
+        "gain_dc": transfer.gain[0],
+        "hbt_vce_max_v": hbt[0].volts,
+        "mos_terminal_max_v": mos[0].volts,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
+    if violations:
+        raise RuntimeError(f"{len(violations)} device limits violated")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as problem:
+        print(f"offset: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,214 @@
+import numpy as np
+import pytest
+
+from athwart import offset
+
+PERIOD = 125e-12
+
+
+# SYNTHETIC LATCH
+
+def clocked_latch(threshold, delay=30e-12, width=10e-3, triangle=2.03125e-9, periods=4, step=1e-12):
+    """Time, clock, output and pad level of an ideal latch on a pad triangle.
+
+    The latch holds while its clock is negative and its output is the sign of
+    the pad level, delay seconds before the hold began, against threshold.
+    """
+    time = np.arange(0, periods * triangle + 0.2e-9, step)
+    clock = np.cos(2 * np.pi * time / PERIOD)
+    phase = (time / triangle) % 1
+    level = width * np.where(phase < 0.5, 4 * phase - 1, 3 - 4 * phase)
+    output = np.zeros_like(time)
+    held = 0.0
+    for index in range(1, time.size):
+        if clock[index - 1] > 0 >= clock[index]:
+            held = 0.3 if np.interp(time[index] - delay, time, level) > threshold else -0.3
+        output[index] = held if clock[index] <= 0 else 0.3 * np.sign(level[index] - threshold)
+    return time, clock, output, level
+
+
+@pytest.mark.parametrize("threshold", [3e-3, -3e-3, 0.5e-3])
+def test_latch_threshold_known_answer(threshold):
+    time, clock, output, level = clocked_latch(threshold)
+    levels, decisions, rising = offset.latch_decisions(time, clock, output, level, start=0.2e-9, read_delay=40e-12)
+    found = offset.latch_threshold(levels, decisions, rising)
+    assert found.volts == pytest.approx(threshold, abs=0.4e-3)
+    assert found.misfits == 0
+
+
+def test_delay_splits_the_slopes_and_the_mean_is_free_of_it():
+    time, clock, output, level = clocked_latch(2e-3, delay=40e-12)
+    found = offset.latch_threshold(*offset.latch_decisions(time, clock, output, level, start=0.2e-9))
+    slope = 4 * 10e-3 / 2.03125e-9
+    assert found.rising - found.volts == pytest.approx(slope * 40e-12, abs=0.5e-3)
+    assert found.hysteresis > 0
+    assert found.volts == pytest.approx(2e-3, abs=0.4e-3)
+
+
+def test_a_threshold_outside_the_triangle_raises():
+    time, clock, output, level = clocked_latch(15e-3)
+    with pytest.raises(ValueError, match="outside"):
+        offset.latch_threshold(*offset.latch_decisions(time, clock, output, level, start=0.2e-9))
+
+
+def test_hold_instants_are_falling_crossings():
+    time = np.arange(0, 1e-9, 1e-12)
+    instants = offset.hold_instants(time, np.cos(2 * np.pi * time / PERIOD))
+    assert np.allclose(instants, PERIOD / 4 + PERIOD * np.arange(8), atol=0.1e-12)
+    assert np.allclose(offset.hold_instants(time, -np.cos(2 * np.pi * time / PERIOD)),
+                       3 * PERIOD / 4 + PERIOD * np.arange(8), atol=0.1e-12)
+
+
+@pytest.mark.parametrize("time, clock", [([], []), ([0, 1e-12], [1.0]), ([0, np.nan, 2e-12], [1.0, -1, 1]),
+                                         ([0, 2e-12, 1e-12], [1.0, -1, 1]), ([0, 1e-12, 2e-12], [1.0, 1, 1])])
+def test_bad_clocks_raise(time, clock):
+    with pytest.raises(ValueError):
+        offset.hold_instants(time, clock)
+
+
+def test_decisions_need_equal_lengths():
+    time, clock, output, level = clocked_latch(0.0, periods=1)
+    with pytest.raises(ValueError):
+        offset.latch_decisions(time, clock, output[:-1], level)
+
+
+# STEP THRESHOLD
+
+def test_clean_step_gives_the_midpoint():
+    levels = np.array([0.3, 0.1, 0.4, 0.2, 0.5])
+    decisions = np.array([True, False, True, False, True])
+    assert offset.step_threshold(levels, decisions) == (pytest.approx(0.25), 0)
+
+
+def test_misfits_are_counted_and_the_split_holds():
+    levels = np.arange(10.0)
+    decisions = np.array([0, 0, 0, 1, 0, 1, 1, 1, 1, 1], dtype=bool)
+    assert offset.step_threshold(levels, decisions) == (pytest.approx(3.5), 2)
+
+
+@pytest.mark.parametrize("levels, decisions", [
+    ([1.0, 2.0], [True, True]),
+    ([1.0, 2.0], [False, False]),
+    ([1.0, 2.0], [True, False]),
+    ([1.0, 2.0, 3.0], [False, True]),
+    ([1.0, np.nan], [False, True]),
+    ([1.0, 2.0], [0, 1]),
+    ([], []),
+])
+def test_bad_steps_raise(levels, decisions):
+    with pytest.raises(ValueError):
+        offset.step_threshold(levels, np.asarray(decisions))
+
+
+def test_too_many_misfits_raise():
+    levels = np.tile(np.arange(10.0), 2)
+    decisions = np.tile(np.array([0, 1, 0, 1, 0, 1, 0, 1, 0, 1], dtype=bool), 2)
+    rising = np.repeat([True, False], 10)
+    with pytest.raises(ValueError, match="wrong side"):
+        offset.latch_threshold(levels, decisions, rising)
+
+
+# DC TRANSFER
+
+def test_zero_crossing_known_answer():
+    inputs = np.linspace(-0.05, 0.05, 21)
+    assert offset.zero_crossing(inputs, 4.5 * (inputs - 0.0123)) == (pytest.approx(0.0123), pytest.approx(4.5))
+    assert offset.zero_crossing(inputs, -2.0 * (inputs + 0.007)) == (pytest.approx(-0.007), pytest.approx(-2.0))
+
+
+def test_zero_crossing_on_a_grid_point():
+    inputs = np.array([-1.0, 0.0, 1.0, 2.0])
+    assert offset.zero_crossing(inputs, inputs - 1.0) == (1.0, pytest.approx(1.0))
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([0.0, 1.0, 2.0], [1.0, 2.0, 3.0]),
+    ([0.0, 1.0, 2.0, 3.0], [-1.0, 1.0, -1.0, 1.0]),
+    ([0.0, 2.0, 1.0], [-1.0, 1.0, 2.0]),
+    ([0.0, 1.0], [-1.0]),
+    ([0.0, 1.0], [-1.0, np.nan]),
+])
+def test_bad_transfers_raise(inputs, outputs):
+    with pytest.raises(ValueError):
+        offset.zero_crossing(inputs, outputs)
+
+
+def test_dac_range_is_the_lesser_reach_either_way():
+    balance = {-32: 0.048, 0: -0.0125, 31: -0.0714}
+    assert offset.dac_range(balance) == pytest.approx(0.0589)
+    swapped = {-32: -0.0714, 0: 0.0125, 31: 0.048}
+    assert offset.dac_range(swapped) == pytest.approx(0.0355)
+    with pytest.raises(ValueError):
+        offset.dac_range({-32: 0.05, 31: -0.05})
+
+
+def test_referred_moves_with_the_balance_and_scales_with_the_gain():
+    thresholds = {"d0": -0.010, "e0": -0.014}
+    balance, gain = {0: -0.012, -7: 0.001}, {0: 4.0, -7: 2.0}
+    found = offset.referred(thresholds, balance, gain, -7)
+    assert found["d0"] == pytest.approx(0.001 + 0.002 * 2)
+    assert found["e0"] == pytest.approx(0.001 - 0.002 * 2)
+    with pytest.raises(ValueError):
+        offset.referred(thresholds, balance, gain, 5)
+    with pytest.raises(ValueError):
+        offset.referred(thresholds, balance, {0: 4.0, -7: 0.0}, -7)
+
+
+def test_interpolated_between_known_codes():
+    table = {-32: 3.2, 0: 0.0, 31: -6.2}
+    assert offset.interpolated(table, 0) == 0.0
+    assert offset.interpolated(table, -16) == pytest.approx(1.6)
+    assert offset.interpolated(table, 10) == pytest.approx(-2.0)
+    with pytest.raises(ValueError):
+        offset.interpolated({0: 0.0, 31: 1.0}, -1)
+
+
+# TRIM RULE
+
+def test_rule_walks_down_to_the_code_inside_the_band():
+    settled, path = offset.settled_codes(lambda code: -12.5e-3 - 1.9e-3 * code, 0.95e-3)
+    assert settled == (-7,)
+    assert path == [0, -1, -2, -3, -4, -5, -6, -7]
+
+
+def test_rule_walks_up_for_a_positive_offset():
+    settled, path = offset.settled_codes(lambda code: 9.0e-3 - 1.9e-3 * code, 0.95e-3)
+    assert settled == (5,)
+    assert path[-1] == 5 and path[1] == 1
+
+
+def test_rule_dithers_across_a_wide_step():
+    means = {0: 3.0e-3, 1: 1.5e-3, 2: -1.5e-3}
+    assert offset.settled_codes(means.__getitem__, 1e-3)[0] == (1, 2)
+    means = {0: -3.0e-3, -1: -1.5e-3, -2: 1.5e-3}
+    assert offset.settled_codes(means.__getitem__, 1e-3)[0] == (-2, -1)
+
+
+def test_rule_stops_at_a_rail():
+    settled, path = offset.settled_codes(lambda code: 0.2 - 1.9e-3 * code, 0.95e-3)
+    assert settled == (31,) and len(path) == 32
+
+
+def test_rule_rejects_bad_input():
+    with pytest.raises(ValueError):
+        offset.settled_codes(lambda code: 0.0, 0.0)
+    with pytest.raises(ValueError):
+        offset.settled_codes(lambda code: np.nan, 1e-3)
+    with pytest.raises(ValueError):
+        offset.settled_codes(lambda code: 0.0, 1e-3, start=40)
+
+
+# WORST OF FOUR
+
+def test_worst_keeps_sign_in_either_order():
+    assert offset.worst({"d0": 2e-3, "e1": -5e-3}) == ("e1", -5e-3)
+    assert offset.worst({"e1": -5e-3, "d0": 2e-3}) == ("e1", -5e-3)
+    assert offset.worst({"d0": 6e-3, "e1": -5e-3}) == ("d0", 6e-3)
+    assert offset.worst({"e1": -5e-3, "d0": 6e-3}) == ("d0", 6e-3)
+
+
+def test_worst_rejects_empty_or_garbled():
+    with pytest.raises(ValueError):
+        offset.worst({})
+    with pytest.raises(ValueError):
+        offset.worst({"d0": np.nan, "d1": 1e-3})
