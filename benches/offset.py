@@ -14,12 +14,12 @@ CLOCK_LOW, CLOCK_HIGH = 1.25, 1.55   # the latches' clock level, as in lane_samp
 CLOCK_EDGE = 20e-12
 FIRST_EDGE = 100e-12
 SLAVE_LOAD = "16f"                   # wiring and the detector, 1:2 and decimator inputs on a retimed output
-LATCHES = ("d0", "d1", "e0", "e1")
 EDGE_LATCHES = ("e0", "e1")
 
 # TRANSFER SWEEPS
 WIDE_SPAN = 0.16         # driver volts either way, about 77 mV at the pads
 WIDE_STEP = 0.004
+END_SPAN = 0.4           # the end codes reach past 80 mV at the pads with the front end's own offset
 END_STEP = 0.016         # the DAC's end codes give its range alone
 NARROW_SPAN = 0.016      # about four DAC steps either side of a code's predicted balance
 NARROW_STEP = 0.004
@@ -143,19 +143,25 @@ class Transfer:
         self.runs += 1
         name = f"transfer_{self.runs}"
         control = [".control", "set wr_singlescale", "set wr_vecnames"]
+        # Each sweep runs out from its middle, because an operating point far
+        # from balance failed at ss_hot.
         for code, (low, high, step) in windows.items():
             for bit, level in zip(range(5, -1, -1), codes.bits_of(code, 6, signed=True)):
                 control.append(f"alter vos{bit} dc = {corner.vdd * level:.6g}")
-            control += [f"dc vdrv {low:.6g} {high:.6g} {step:.6g}",
-                        "let pad = v(padp) - v(padn)", "let latch = v(lip) - v(lin)",
-                        f"wrdata {name}_{code - offset.CODE_LOW}.txt pad latch"]
+            middle = low + step * round((high - low) / step / 2)
+            for half, (first, last, direction) in enumerate(((middle, low, -step), (middle, high, step))):
+                control += [f"dc vdrv {first:.6g} {last:.6g} {direction:.6g}",
+                            "let pad = v(padp) - v(padn)", "let latch = v(lip) - v(lin)",
+                            f"wrdata {name}_{code - offset.CODE_LOW}_{half}.txt pad latch"]
         control.append(".endc")
         simulate(corner, name, circuit(corner, 0, "dc 0") + "\n".join(control) + "\n")
 
         missed = []
         for code in windows:
-            table = ngspice.read_wrdata(corner.folder / f"{name}_{code - offset.CODE_LOW}.txt", ["pad", "latch"])
-            sweep = next(iter(table.values()))
+            halves = [ngspice.read_wrdata(corner.folder / f"{name}_{code - offset.CODE_LOW}_{half}.txt", ["pad", "latch"])
+                      for half in (0, 1)]
+            table = {key: np.concatenate([halves[0][key][::-1], halves[1][key][1:]]) for key in ("pad", "latch")}
+            sweep = np.concatenate([next(iter(halves[0].values()))[::-1], next(iter(halves[1].values()))[1:]])
             try:
                 self.balance[code], self.gain[code] = offset.zero_crossing(table["pad"], table["latch"])
                 self.driver[code], _ = offset.zero_crossing(sweep, table["latch"])
@@ -264,11 +270,10 @@ def main():
     # FRONT END
     transfer = Transfer()
     windows = {0: (-WIDE_SPAN, WIDE_SPAN, WIDE_STEP)}
-    windows.update({code: (-WIDE_SPAN, WIDE_SPAN, END_STEP) for code in (offset.CODE_LOW, offset.CODE_HIGH)})
+    windows.update({code: (-END_SPAN, END_SPAN, END_STEP) for code in (offset.CODE_LOW, offset.CODE_HIGH)})
     missed = transfer.sweep(corner, windows)
     if missed:
-        raise RuntimeError(f"the front end never balances within {WIDE_SPAN * 1e3:.0f} mV of driver swing "
-                           f"at codes {missed}")
+        raise RuntimeError(f"the front end never balances over its sweep at codes {missed}")
     span = offset.dac_range(transfer.balance)
     mean_step = abs(transfer.balance[offset.CODE_HIGH] - transfer.balance[offset.CODE_LOW]) / (offset.CODE_HIGH - offset.CODE_LOW)
     dead_band = DEAD_BAND_STEPS * mean_step
