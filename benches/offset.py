@@ -56,6 +56,7 @@ class Corner:
         self.seed = os.environ["SIGNOFF_SEED"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.nodesets = ""
         self.includes = [Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                          ROOT / "circuits" / "lane_top.sp"]
         for path in self.includes:
@@ -87,6 +88,10 @@ def clock_sources(running):
 def circuit(corner, code, driver, running=True):
     """Bias, front end and the four samplers with their slaves, wired as in lane_sampler."""
     return ("".join(f".include {path}\n" for path in corner.includes)
+
+            # Operating points far from balance failed at tt and ss_hot. A 1 Tohm
+            # shunt on every node and the nodes of code 0 as nodesets let them converge.
+            + ".option rshunt=1e12\n" + corner.nodesets
             + "vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\n"
             + "xbias ibias vtcm vcc vdd 0 rx_bias\n"
             + "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc vdd 0 lane_front\n"
@@ -126,6 +131,22 @@ def simulate(corner, name, text, minutes=20):
 
 
 # DC TRANSFER
+
+def nodesets(corner):
+    """Every node of the operating point at code 0, as .nodeset lines."""
+    simulate(corner, "operating_point", circuit(corner, 0, "dc 0") + ".control\nop\nprint all > operating_point.txt\n.endc\n")
+    path = corner.folder / "operating_point.txt"
+    if not path.is_file():
+        raise RuntimeError("the operating point at code 0 wrote no node voltages")
+    lines = []
+    for line in path.read_text(errors="replace").split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and "(" not in words[0] and not words[0].endswith(".dt"):
+            lines.append(f".nodeset v({words[0]})={float(words[2]):.6g}")
+    if len(lines) < 100:
+        raise RuntimeError(f"the operating point at code 0 gave only {len(lines)} node voltages")
+    return "\n".join(lines) + "\n"
+
 
 class Transfer:
     """Swept DC transfers of the front end, pads to latch input, by code."""
@@ -268,6 +289,7 @@ def main():
     corner = Corner()
 
     # FRONT END
+    corner.nodesets = nodesets(corner)
     transfer = Transfer()
     windows = {0: (-WIDE_SPAN, WIDE_SPAN, WIDE_STEP)}
     windows.update({code: (-END_SPAN, END_SPAN, END_STEP) for code in (offset.CODE_LOW, offset.CODE_HIGH)})
