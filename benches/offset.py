@@ -56,7 +56,6 @@ class Corner:
         self.seed = os.environ["SIGNOFF_SEED"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.nodesets = ""
         self.includes = [Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                          ROOT / "circuits" / "lane_top.sp"]
         for path in self.includes:
@@ -85,13 +84,13 @@ def clock_sources(running):
     return "\n".join(lines) + "\n"
 
 
-def circuit(corner, code, driver, running=True):
+def circuit(corner, code, driver, running=True, shunt=True):
     """Bias, front end and the four samplers with their slaves, wired as in lane_sampler."""
     return ("".join(f".include {path}\n" for path in corner.includes)
 
-            # Operating points far from balance failed at tt and ss_hot. A 1 Tohm
-            # shunt on every node and the nodes of code 0 as nodesets let them converge.
-            + ".option rshunt=1e12\n" + corner.nodesets
+            # A 1 Tohm shunt on every node lets an operating point converge where the
+            # DAC is at an end. It draws a few picoamperes.
+            + ".option rshunt=1e12\n" * shunt
             + "vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\n"
             + "xbias ibias vtcm vcc vdd 0 rx_bias\n"
             + "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc vdd 0 lane_front\n"
@@ -132,22 +131,6 @@ def simulate(corner, name, text, minutes=20):
 
 # DC TRANSFER
 
-def nodesets(corner):
-    """Every node of the operating point at code 0, as .nodeset lines."""
-    simulate(corner, "operating_point", circuit(corner, 0, "dc 0") + ".control\nop\nprint all > operating_point.txt\n.endc\n")
-    path = corner.folder / "operating_point.txt"
-    if not path.is_file():
-        raise RuntimeError("the operating point at code 0 wrote no node voltages")
-    lines = []
-    for line in path.read_text(errors="replace").split("\n"):
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and "(" not in words[0] and not words[0].endswith(".dt"):
-            lines.append(f".nodeset v({words[0]})={float(words[2]):.6g}")
-    if len(lines) < 100:
-        raise RuntimeError(f"the operating point at code 0 gave only {len(lines)} node voltages")
-    return "\n".join(lines) + "\n"
-
-
 class Transfer:
     """Swept DC transfers of the front end, pads to latch input, by code."""
 
@@ -160,29 +143,33 @@ class Transfer:
         self.runs = 0
 
     def sweep(self, corner, windows):
-        """Sweep each code over (low, high, step) in driver volts, in one run; return the codes that never balanced."""
-        self.runs += 1
-        name = f"transfer_{self.runs}"
-        control = [".control", "set wr_singlescale", "set wr_vecnames"]
-        # Each sweep runs out from its middle, because an operating point far
-        # from balance failed at ss_hot.
-        for code, (low, high, step) in windows.items():
-            for bit, level in zip(range(5, -1, -1), codes.bits_of(code, 6, signed=True)):
-                control.append(f"alter vos{bit} dc = {corner.vdd * level:.6g}")
-            middle = low + step * round((high - low) / step / 2)
-            for half, (first, last, direction) in enumerate(((middle, low, -step), (middle, high, step))):
-                control += [f"dc vdrv {first:.6g} {last:.6g} {direction:.6g}",
-                            "let pad = v(padp) - v(padn)", "let latch = v(lip) - v(lin)",
-                            f"wrdata {name}_{code - offset.CODE_LOW}_{half}.txt pad latch"]
-        control.append(".endc")
-        simulate(corner, name, circuit(corner, 0, "dc 0") + "\n".join(control) + "\n")
+        """Sweep each code over (low, high, step) in driver volts; return the codes that never balanced.
 
+        Each code has a deck of its own. The operating point that starts a
+        sweep met a NaN in the HBTs' self-heating in some decks and not in
+        others of the same circuit, so a failed sweep is run again from its
+        other end and then without the shunt before the bench gives up.
+        """
         missed = []
-        for code in windows:
-            halves = [ngspice.read_wrdata(corner.folder / f"{name}_{code - offset.CODE_LOW}_{half}.txt", ["pad", "latch"])
-                      for half in (0, 1)]
-            table = {key: np.concatenate([halves[0][key][::-1], halves[1][key][1:]]) for key in ("pad", "latch")}
-            sweep = np.concatenate([next(iter(halves[0].values()))[::-1], next(iter(halves[1].values()))[1:]])
+        for code, (low, high, step) in windows.items():
+            self.runs += 1
+            name = f"transfer_{self.runs}"
+            attempts = ((low, high, step, True), (high, low, -step, True), (low, high, step, False))
+            for number, (first, last, direction, shunt) in enumerate(attempts):
+                control = [".control", "set wr_singlescale", "set wr_vecnames", f"dc vdrv {first:.6g} {last:.6g} {direction:.6g}",
+                           "let pad = v(padp) - v(padn)", "let latch = v(lip) - v(lin)", f"wrdata {name}.txt pad latch", ".endc"]
+                try:
+                    simulate(corner, name, circuit(corner, code, "dc 0", shunt=shunt) + "\n".join(control) + "\n")
+                    break
+                except RuntimeError as problem:
+                    if number == len(attempts) - 1:
+                        raise
+                    print(f"transfer sweep at code {code} failed, run again: {problem}")
+
+            table = ngspice.read_wrdata(corner.folder / f"{name}.txt", ["pad", "latch"])
+            sweep = next(iter(table.values()))
+            if direction < 0:
+                sweep, table = sweep[::-1], {key: values[::-1] for key, values in table.items()}
             try:
                 self.balance[code], self.gain[code] = offset.zero_crossing(table["pad"], table["latch"])
                 self.driver[code], _ = offset.zero_crossing(sweep, table["latch"])
@@ -289,7 +276,6 @@ def main():
     corner = Corner()
 
     # FRONT END
-    corner.nodesets = nodesets(corner)
     transfer = Transfer()
     windows = {0: (-WIDE_SPAN, WIDE_SPAN, WIDE_STEP)}
     windows.update({code: (-END_SPAN, END_SPAN, END_STEP) for code in (offset.CODE_LOW, offset.CODE_HIGH)})
