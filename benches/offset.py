@@ -21,8 +21,13 @@ WIDE_SPAN = 0.16         # driver volts either way, about 77 mV at the pads
 WIDE_STEP = 0.004
 END_SPAN = 0.4           # the end codes reach past 80 mV at the pads with the front end's own offset
 END_STEP = 0.016         # the DAC's end codes give its range alone
+NOMINAL_REACH = 0.06     # pad volts from code 0 to either end
 NARROW_SPAN = 0.016      # about four DAC steps either side of a code's predicted balance
 NARROW_STEP = 0.004
+RAMP = 2e-9             # supply ramp of a powered-up transfer
+RAMP_HOLD = 8e-9         # for the HBTs to warm up
+RAMP_SWEEP = 10e-9       # each way
+RAMP_SPAN = 0.15         # driver volts either side of the sweep's start
 NEIGHBOURS = 1           # codes either side of a settled code whose balance is swept
 
 # TRIANGLE
@@ -84,6 +89,35 @@ def clock_sources(running):
     return "\n".join(lines) + "\n"
 
 
+def raised_cosine(start, final, rise, points=8):
+    """PWL points of a raised-cosine ramp from start to final over rise seconds."""
+    moments = np.linspace(0, rise, points)
+    return " ".join(f"{when:.6g} {start + (final - start) * (1 - np.cos(np.pi * when / rise)) / 2:.6g}" for when in moments)
+
+
+def powered(text, corner):
+    """The circuit's supplies, held clocks and code pins ramped from low levels, for a start with uic.
+
+    vcc ramps from 0.6 V, because the HBT model fails its first time point
+    from exactly 0 V, and every other source follows its own supply.
+    """
+    vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:3] == ["vvcc", "vcc", "0"]:
+            line = f"vvcc vcc 0 pwl({raised_cosine(0.6, vcc, RAMP)})"
+        elif words[:3] == ["vvdd", "vdd", "0"]:
+            line = f"vvdd vdd 0 pwl({raised_cosine(0.0, corner.vdd, RAMP)})"
+        elif len(words) == 5 and words[0].startswith(("vci", "vcq")) and words[3] == "dc":
+            level = float(words[4])
+            line = f"{words[0]} {words[1]} 0 pwl({raised_cosine(level * 0.6 / vcc, level, RAMP)})"
+        elif len(words) == 4 and words[0].startswith("vos") and words[3] == "{vdd}":
+            line = f"{words[0]} {words[1]} 0 pwl({raised_cosine(0.0, corner.vdd, RAMP)})"
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def circuit(corner, code, driver, running=True, shunt=True):
     """Bias, front end and the four samplers with their slaves, wired as in lane_sampler."""
     return ("".join(f".include {path}\n" for path in corner.includes)
@@ -143,33 +177,40 @@ class Transfer:
         self.runs = 0
 
     def sweep(self, corner, windows):
-        """Sweep each code over (low, high, step) in driver volts; return the codes that never balanced.
+        """Sweep each code over (low, start, high, step) in driver volts; return the codes that never balanced.
 
-        Each code has a deck of its own. The operating point that starts a
-        sweep met a NaN in the HBTs' self-heating in some decks and not in
-        others of the same circuit, so a failed sweep is run again from its
-        other end and then without the shunt before the bench gives up.
+        Each code is swept from start out to either end, one deck a side,
+        because the operating point that begins a sweep often failed far from
+        balance (a NaN in the HBTs' self-heating, then "timestep too small").
+        A side that fails is run again without the shunt.
         """
         missed = []
-        for code, (low, high, step) in windows.items():
-            self.runs += 1
-            name = f"transfer_{self.runs}"
-            attempts = ((low, high, step, True), (high, low, -step, True), (low, high, step, False))
-            for number, (first, last, direction, shunt) in enumerate(attempts):
-                control = [".control", "set wr_singlescale", "set wr_vecnames", f"dc vdrv {first:.6g} {last:.6g} {direction:.6g}",
-                           "let pad = v(padp) - v(padn)", "let latch = v(lip) - v(lin)", f"wrdata {name}.txt pad latch", ".endc"]
-                try:
-                    simulate(corner, name, circuit(corner, code, "dc 0", shunt=shunt) + "\n".join(control) + "\n")
+        for code, (low, start, high, step) in windows.items():
+            sides = []
+            for last, direction in ((low, -step), (high, step)):
+                self.runs += 1
+                name = f"transfer_{self.runs}"
+                for shunt in (True, False):
+                    control = [".control", "set wr_singlescale", "set wr_vecnames",
+                               f"dc vdrv {start:.6g} {last:.6g} {direction:.6g}",
+                               "let pad = v(padp) - v(padn)", "let latch = v(lip) - v(lin)", f"wrdata {name}.txt pad latch", ".endc"]
+                    try:
+                        simulate(corner, name, circuit(corner, code, "dc 0", shunt=shunt) + "\n".join(control) + "\n")
+                        break
+                    except RuntimeError as problem:
+                        print(f"transfer sweep at code {code} failed{'' if shunt else ' again'}: {problem}")
+                else:
                     break
-                except RuntimeError as problem:
-                    if number == len(attempts) - 1:
-                        raise
-                    print(f"transfer sweep at code {code} failed, run again: {problem}")
+                sides.append(ngspice.read_wrdata(corner.folder / f"{name}.txt", ["pad", "latch"]))
+            if len(sides) < 2:
+                if self.ramped(corner, code, max(low, start - RAMP_SPAN), min(high, start + RAMP_SPAN)):
+                    missed.append(code)
+                continue
 
-            table = ngspice.read_wrdata(corner.folder / f"{name}.txt", ["pad", "latch"])
-            sweep = next(iter(table.values()))
-            if direction < 0:
-                sweep, table = sweep[::-1], {key: values[::-1] for key, values in table.items()}
+            # lower side reversed, then the upper side without its repeated start
+            scales = [next(iter(side.values())) for side in sides]
+            sweep = np.concatenate([scales[0][::-1], scales[1][1:]])
+            table = {key: np.concatenate([sides[0][key][::-1], sides[1][key][1:]]) for key in ("pad", "latch")}
             try:
                 self.balance[code], self.gain[code] = offset.zero_crossing(table["pad"], table["latch"])
                 self.driver[code], _ = offset.zero_crossing(sweep, table["latch"])
@@ -181,6 +222,41 @@ class Transfer:
                 self.attenuation = float(np.polyfit(sweep, table["pad"], 1)[0])
         return missed
 
+    def ramped(self, corner, code, low, high):
+        """Balance at a code from a transient that powers up with uic and ramps the driver up and down.
+
+        It stands in where no operating point of the code converges. The two
+        ramps cross the balance late by the same delay in opposite directions,
+        so their mean is taken. Returns True when the latch input never
+        crosses zero.
+        """
+        self.runs += 1
+        name = f"transfer_{self.runs}"
+        hold, ramp = RAMP + RAMP_HOLD, RAMP_SWEEP
+        driver = f"pwl(0 {low:.6g} {hold:.6g} {low:.6g} {hold + ramp:.6g} {high:.6g} {hold + 2 * ramp:.6g} {low:.6g})"
+        text = (powered(circuit(corner, code, driver, running=False), corner)
+                + f".control\nset wr_singlescale\nset wr_vecnames\ntran 10p {hold + 2 * ramp:.6g} 0 50p uic\n"
+                + f"let pad = v(padp) - v(padn)\nlet latch = v(lip) - v(lin)\nlet drive = v(drvp) - v(drvn)\n"
+                + f"wrdata {name}.txt pad latch drive\n.endc\n")
+        print(f"transfer at code {code} taken from a powered-up transient instead")
+        simulate(corner, name, text)
+        table = ngspice.read_wrdata(corner.folder / f"{name}.txt", ["pad", "latch", "drive"])
+        moments = table["time"]
+        found = []
+        for first, last in ((hold, hold + ramp), (hold + ramp, hold + 2 * ramp)):
+            inside = (moments >= first) & (moments <= last)
+            order = np.argsort(table["drive"][inside], kind="stable")
+            order = order[np.concatenate([[True], np.diff(table["drive"][inside][order]) > 0])]
+            drive, pad, latch = (table[key][inside][order] for key in ("drive", "pad", "latch"))
+            try:
+                zero, slope = offset.zero_crossing(drive, latch)
+            except ValueError:
+                return True
+            found.append((zero, float(np.interp(zero, drive, pad)), slope / float(np.polyfit(drive, pad, 1)[0])))
+        self.driver[code], self.balance[code], self.gain[code] = (float(np.mean(values)) for values in zip(*found))
+        print(f"code {code}: balance {found[0][1] * 1e3:+.3f} mV rising and {found[1][1] * 1e3:+.3f} mV falling")
+        return False
+
     def refine(self, corner, wanted):
         """Sweep codes near their predicted balance, widely where that misses."""
         wanted = [code for code in wanted if code not in self.balance]
@@ -189,9 +265,9 @@ class Transfer:
         windows = {}
         for code in wanted:
             middle = offset.interpolated(self.driver, code)
-            windows[code] = (middle - NARROW_SPAN, middle + NARROW_SPAN, NARROW_STEP)
+            windows[code] = (middle - NARROW_SPAN, middle, middle + NARROW_SPAN, NARROW_STEP)
         missed = self.sweep(corner, windows)
-        if missed and self.sweep(corner, {code: (-WIDE_SPAN, WIDE_SPAN, WIDE_STEP) for code in missed}):
+        if missed and self.sweep(corner, {code: (-WIDE_SPAN, 0.0, WIDE_SPAN, WIDE_STEP) for code in missed}):
             raise RuntimeError(f"the front end never balances at codes {missed}")
 
     def at(self, code):
@@ -228,8 +304,8 @@ def thresholds(corner, code, center, width, transfer, name):
     start = [line.split("=")[1] for line in log.split("\n") if line.strip().startswith("v(lip)-v(lin) =")]
     if not start:
         raise RuntimeError(f"{name} printed no operating point")
-    sweep, latch = transfer.curves[code]
-    checked = sweep[0] <= center - width <= sweep[-1]
+    sweep, latch = transfer.curves.get(code, (np.zeros(1), np.zeros(1)))
+    checked = code in transfer.curves and sweep[0] <= center - width <= sweep[-1]
     if checked:
         expected = float(np.interp(center - width, sweep, latch))
         if abs(float(start[0]) - expected) > CONSISTENCY:
@@ -255,7 +331,7 @@ def measured(corner, code, pad_center, pad_width, transfer, name):
         try:
             return thresholds(corner, code, center, width / transfer.attenuation, transfer, f"{name}_{widening}")
         except ValueError as problem:
-            if "outside" not in str(problem) or widening == WIDENINGS:
+            if widening == WIDENINGS:
                 raise
             print(f"{name}: {problem}; widening the triangle")
 
@@ -277,9 +353,15 @@ def main():
 
     # FRONT END
     transfer = Transfer()
-    windows = {0: (-WIDE_SPAN, WIDE_SPAN, WIDE_STEP)}
-    windows.update({code: (-END_SPAN, END_SPAN, END_STEP) for code in (offset.CODE_LOW, offset.CODE_HIGH)})
-    missed = transfer.sweep(corner, windows)
+    missed = transfer.sweep(corner, {0: (-WIDE_SPAN, 0.0, WIDE_SPAN, WIDE_STEP)})
+
+    # the end codes start near their expected balance, the DAC's nominal reach from code 0
+    ends = {}
+    for code, sign in ((offset.CODE_LOW, 1), (offset.CODE_HIGH, -1)):
+        if 0 in transfer.driver:
+            start = transfer.driver[0] + sign * NOMINAL_REACH / transfer.attenuation
+            ends[code] = (-END_SPAN, END_STEP * round(start / END_STEP), END_SPAN, END_STEP)
+    missed += transfer.sweep(corner, ends)
     if missed:
         raise RuntimeError(f"the front end never balances over its sweep at codes {missed}")
     span = offset.dac_range(transfer.balance)
@@ -330,7 +412,8 @@ def main():
                 balance[needed], gain[needed] = transfer.at(needed)
             predicted = offset.referred(known[start], balance, gain, code, start)
             low, high = min(predicted.values()), max(predicted.values())
-            width = max(LEAST_WIDTH, (high - low) / 2 + WIDTH_MARGIN)
+            split = max(abs(found.hysteresis) for found in details[start].values()) / 2
+            width = max(LEAST_WIDTH, (high - low) / 2 + split + WIDTH_MARGIN)
             details[code], _ = measured(corner, code, (low + high) / 2, width, transfer, f"code_{code - offset.CODE_LOW}")
             known[code] = {name: found.volts for name, found in details[code].items()}
         start = unmeasured[0]
