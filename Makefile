@@ -5,7 +5,7 @@ export MPLCONFIGDIR ?= /tmp/athwart-matplotlib
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup test signoff check lane osc deser logic model lane-parameters crossings
+.PHONY: setup test signoff check lane osc deser logic model lane-parameters offset offset-corners crossings
 
 # SET-UP
 setup:
@@ -56,3 +56,16 @@ lane-parameters: setup
 	  test -f $(MODEL_RUNS)/$$corner/lane_parameters.json || { echo "no parameters at $$corner"; exit 1; }; \
 	  cp $(MODEL_RUNS)/$$corner/lane_parameters.json tests/cases/lane_$$corner.json; \
 	done
+
+# OFFSET MISMATCH
+# Twenty fixed-seed samples, one after another on one core. The corner sweep
+# runs both corners whatever the first gives, keeps each one's results in its
+# own folder and fails at the end if either did.
+offset: setup
+	signoff sim signoff/athwart_lane.toml offset --corner tt --samples 20 -j 1
+
+offset-corners: setup
+	@status=0; for corner in ss_hot ff_cold; do \
+		signoff sim signoff/athwart_lane.toml offset --corner $$corner --samples 20 -j 1 \
+			--out build/signoff/athwart_lane.offset.$$corner || status=1; \
+	done; exit $$status
