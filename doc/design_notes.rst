@@ -84,6 +84,9 @@ Logic
 - The offset loop stepped on noise with a threshold of 16 ones. The integral path cancels the votes of the same decimated samples, so the rising and falling leans of one decision come out nearly equal. A threshold of 32 ones fixed it.
 - Within its holding range (about 30 MHz) the proportional path locks the ring, so the counter reads exactly 1024 and the fine search ended about 12 codes high. The window is now checked on the integral path's code after 4 us.
 - The checker's first word after it turns on has no history, so it now skips two words.
+- With the DAC table reversed, the successive approximation reached code -31 (about 70 mV at the pads), where the eye closes and the leans shrink toward zero, and the loop settled there with no flag. The first 16-code step must now shrink the summed lean, and when the sum has grown past four times the limit at the second decision the code goes to the rail it was heading for and the rail is flagged. On the reversed tt table both trainings now end at the rail with the offset time-out after two decisions.
+- On the model's parameters the behavioural lane counted 40,000 bit errors and an edge split of 0.42 rising against 0.59 falling. Both came from counting over the whole acquisition, where the fine search's trial codes slip bits. Errors and the split are now counted from the first word in tracking, and the lane places its samples against the median crossing.
+- ``train`` failed with "No module named 'athwart'" when started from ``python3 -c``, because the cocotb runner replaces the ``PYTHONPATH`` it is given. The project root is now put on ``sys.path`` while the runner starts.
 
 Model
 -----
@@ -111,3 +114,12 @@ Deserialiser bench
 - The follower that reads the divider's data-level tap stopped the slice with "timestep too small" at 4.67 ns at tt. The node voltages were smooth, so it was numerical, and gear integration with a 10 ps step limit runs through at every corner.
 - The slice's operating point did not converge at ss_hot (the HBT self-heating went to NaN), so the device-limit check now starts from node voltages of a 3 ns settled run. No single ramp ran at every corner: a 1 us ramp stopped at 652 ns in ``demux14`` at ff_cold and a 100 ns ramp stopped at 70 ns in the bias reference at ss_hot. The bench runs the 100 ns ramp and falls back to the 1 us ramp when the first stops, and fails when both stop.
 - One data slice and one ``deser18`` now stand for the four data slices and the edge slice, as they are the same cells on the same clocks. All four shifted streams are still read at the shift clock, and the word order of ``deser_top`` is checked on its own. The bench went from 1965 to 596 CPU s at tt and from 2462 to 704 CPU s at ff_cold.
+
+Offset bench
+------------
+
+- Sweeping the DC transfer at all 64 codes cost 252 CPU s a sample. Only code 0, the two ends and the codes around the settled one are swept now.
+- Code +31 did not balance within 77 mV at the pads on one tt sample, because the front end's own offset adds to the DAC's reach. The end codes are now swept to about 190 mV.
+- Some DC operating points of the same circuit failed at tt and ss_hot with "timestep too small" after a NaN in the HBT self-heating at ``rx_bias``'s reference. Every code now has its own deck, swept out from its expected balance through a 1 Tohm shunt, run again without the shunt when a side fails, and measured from a powered-up transient when both fail.
+- One slope's threshold sat at the edge of the triangle at ss_hot. The triangle now adds half the split between its two slopes and widens when a threshold is not found.
+- The residual is set by the data latches against the mean of the two edge latches, which the one DAC trims, plus the trim's dead band. At ss_hot D1 sat about 6 mV from that mean on the three samples run (2.8 mV at tt), because the pad-to-latch gain falls from 4.5 to 2.3. Splitting each latch's regeneration pair into separate instances, as its input pair already is, would cut that part.
