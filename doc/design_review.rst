@@ -110,3 +110,80 @@ A second set of cases was found by reading the plan and the specification. Each 
      - major
      - Compute both bathtub edges from the CDR's actual sampling instant, with static phase and quadrature error, and report twice the smaller distance.
      - Not built yet (``case_margin_instant``), as the model is not written.
+
+Review of the first lane and of the revised plan
+------------------------------------------------
+
+The first lane was reviewed as built, and the plan revised after it was reviewed again. Each finding below has the test or run that now covers it. R14 and R22 (energy) are taken up with the drawn ring and stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Every lane run started from an operating point of the whole lane. At ss_hot each fell back to gmin stepping and the bench reached its time limit, and at ff_cold the supply census did not converge.
+     - fatal
+     - The lane starts from raised-cosine supply ramps with ``uic`` and a small ring asymmetry. Block currents come from meters in the lane's own transient, averaged over the compared window.
+     - ``prbs_corners``, ``prbs_bits`` and ``edge_path`` on the ``lane`` bench at every corner.
+   * - R13
+     - The bench's offset trim evened the edge split at +4 and +26 codes, adding to the pad offset instead of cancelling it.
+     - major
+     - The trim is gone. The codes come from the logic's loop on the model. The bias came from the bench clock's placement: the latches decide about 0.12 UI ahead of their clock crossing, and the trim pooled both directions with the edge clock on the mean crossing. The lane showed no dynamic offset of the edge latches.
+     - The ``lane`` bench's own rows ``same_bit``, ``lane_residual_plus`` and ``lane_residual_minus``, and ``model_residual`` on the model.
+   * - R15
+     - CI took 76 minutes because ``deser`` ran four slices at once on the one core that signoff gives a command bench.
+     - major
+     - Every command bench runs its simulations one after another. ``deser`` runs one data slice and one ``deser18``, with the word order checked on its own.
+     - The README's CPU table and the CI run's wall time.
+   * - R16
+     - ``demux14`` was clocked from a 1 GHz tap that no divider brought out.
+     - major
+     - ``cml_div2`` brings out its master latch at data level (``mp``, ``mn``), and ``deser`` is clocked from an 8 GHz source through the lane's clock buffer and divider chain.
+     - ``deser_errors`` at every corner.
+   * - R17
+     - The 1 GHz decimator clock landed about 76 ps after I falls at tt against a window of 115 +- 40 ps.
+     - major
+     - The decimator retimes the divider's 1 GHz tap to an edge of I.
+     - The ``lane`` bench's own row ``decimator_margin`` (at least 20 ps each side) and ``edge_path`` at every corner.
+   * - R18
+     - Device limits went unchecked in ``deser`` and in ``osc`` at two corners.
+     - minor
+     - Every bench with a row runs ``athwart/limits.py`` through a vcc ramp at every corner it runs.
+     - Own rows ``osc_vce``, ``osc_mos_terminal``, ``detector_vce`` and ``deser_device_limits``, the ``offset`` bench failing a sample on a violation, and ``make crossings``. The ``sampler`` and ``divider`` decks carry no row and do not run the check.
+   * - R19, R23
+     - The ring's drift at held codes was not measured against its fine range, and the window rule needs R >= S + 2D.
+     - major
+     - ``osc`` measures D over -40 to 105 C and 5% of each supply at held codes. The drift was 6.57% at ss_cold, twice the estimate. Each input tail has a sloped unit with rhigh in its emitter, and the fine DAC gives 1.6 times its current. The logic's window is 71 to 184.
+     - The ``osc`` bench's own row ``window_margin`` at every corner, and ``lock_time``.
+   * - R20
+     - The DAC's sign was checked at two codes only.
+     - major
+     - The model takes the buffer's offset at all 64 codes from DC runs of the front end. A reversed DAC runs the logic's loop to a rail, where it flags the offset time-out.
+     - The planted fault ``tests/faults/dac_polarity.patch`` on our row ``model_training_flags``, the ``logic`` bench's reversed-DAC case, and our row ``model_dac_range``.
+   * - R21
+     - A binomial share over one lane run cannot show the bias already seen.
+     - major
+     - The lane compares on the same bits. Each edge latch's decision at every transition is compared with the sign of the latch input at that latch's own sampling instant, rising and falling apart.
+     - The ``lane`` bench's own row ``same_bit`` (at most 4 transitions, about 1.6 ps or 7 mV at the pads).
+   * - R24
+     - A 40 us offset time-out would flag every run.
+     - minor
+     - The offset time-out counts 72 decisions of about 8.2 us (five successive-approximation steps, 63 single steps and spare), and the sequencer's limit is twice that.
+     - The ``logic`` bench's trainings with +12 mV and -12 mV at the pads at each corner's model.
+   * - R25
+     - Running the deserialiser's slices in turn cuts wall time, not CPU.
+     - minor
+     - Electrically equal slices are simulated once. ``deser`` went from 2462 to 704 CPU s at ff_cold.
+     - The README's CPU table.
+   * - R26
+     - The detector's lock point was taken to depend on the pattern and sit late on PRBS.
+     - major
+     - ``bbpd`` is an Alexander detector, E0 (D1 - D0) + E1 (D0' - D1), with an RC on each edge input that matches the D slaves' later switching. A one-off run of the former cell in the same deck at tt put its zero only 0.009 UI late, so the late lock of the first lane came mostly from the latches' aperture, which its phase figures did not take out.
+     - The ``detector`` bench's own row ``detector_zero`` (at most 0.03 UI from the median crossing, on PRBS7 and on runs of 3 to 10 bits) at every corner. The model takes the detector's latency from it.
+
+The second review's cases now stand as follows. Case 1 (warm drift) is covered by ``window_margin``, while the tracking logic that would move band in mission mode is not written. Case 2 (repeating idle word) is covered by the ``logic`` bench's idle-word case, in which the code holds. Case 3 (reversed DAC) is covered as R20. Case 4 (band step against overlap) is covered by ``band_step`` and by the ``logic`` bench's case with 8 GHz midway between two bands. Case 5 (timing margin at the sampling instant) is covered by the model, which measures both bathtub edges from the loop's own sampling instant (``timing_margin``).
