@@ -184,6 +184,6 @@ The first lane was reviewed as built, and the plan revised after it was reviewed
      - The detector's lock point was taken to depend on the pattern and sit late on PRBS.
      - major
      - ``bbpd`` is an Alexander detector, E0 (D1 - D0) + E1 (D0' - D1), with an RC on each edge input that matches the D slaves' later switching. A one-off run of the former cell in the same deck at tt put its zero only 0.009 UI late, so the late lock of the first lane came mostly from the latches' aperture, which its phase figures did not take out.
-     - The ``detector`` bench's own row ``detector_zero`` (at most 0.03 UI from the median crossing, on PRBS7 and on runs of 3 to 10 bits) at every corner. The model takes the detector's latency from it.
+     - The ``detector`` bench's own row ``detector_zero`` (at most 0.03 UI from the median crossing, on PRBS7 and on runs of 3 to 10 bits) at every corner. The model does not yet take the detector's gain and offset from this characteristic, because the three runs it needs cost 200 to 330 CPU s against the model's 600 s, so it assumes a zero offset and a latency of 3 UI and the item stays on the pending list.
 
 The second review's cases now stand as follows. Case 1 (warm drift) is covered by ``window_margin``, while the tracking logic that would move band in mission mode is not written. Case 2 (repeating idle word) is covered by the ``logic`` bench's idle-word case, in which the code holds. Case 3 (reversed DAC) is covered as R20. Case 4 (band step against overlap) is covered by ``band_step`` and by the ``logic`` bench's case with 8 GHz midway between two bands. Case 5 (timing margin at the sampling instant) is covered by the model, which measures both bathtub edges from the loop's own sampling instant (``timing_margin``).
