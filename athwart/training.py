@@ -23,7 +23,7 @@ REFERENCE_NS = 8                 # clk_ref at 125 MHz
 RESET_NS = 100
 
 # SEQUENCER STEPS
-STEPS = ("reset", "band", "fine", "lock", "offset", "track", "halt")
+STEPS = ("reset", "band", "fine", "lock", "offset", "track", "halt", "search")
 OFFSET, TRACK, HALT = 4, 5, 6
 
 # REGISTERS READ AT THE END
@@ -31,10 +31,11 @@ STATUS, CODES, OFFSET_CODE, COUNT, ERRORS = 10, 11, 12, 13, 14
 FLAGS = ("dead_clock", "band_timeout", "fine_timeout", "lock_timeout", "offset_timeout")
 
 # RUN LENGTHS
-# Every step's time-out in turn (band 8, fine 12 twice, lock 8 twice and offset
-# 144 windows of 8.19 us) ends a training by 1573 us, so a run that is still
-# short of tracking or halt at the limit is a fault of the logic.
-TRAINING_LIMIT_US = 1700
+# Every step's time-out in turn (band 8, fine 12 twice, lock 8 three times,
+# offset search 144 and offset 144 windows of 8.19 us) ends a training by
+# 2818 us, so a run that is still short of tracking or halt at the limit is a
+# fault of the logic.
+TRAINING_LIMIT_US = 2900
 TRACKING_US = 10.0               # kept in tracking before the codes are read, about 80000 edges at transitions
 TRACE_WORDS = 64
 
@@ -47,15 +48,14 @@ def signed6(value):
 
 
 def decode_status(value):
-    """(step name, {flag: bool}, window_miss, rail) from the STATUS register."""
+    """(step name, {flag: bool}, window_miss, rail, searched) from the STATUS register."""
     value = int(value)
     if not 0 <= value < 1 << 16:
         raise ValueError(f"status {value} is not sixteen bits")
-    step = value & 7
-    if step >= len(STEPS):
-        raise ValueError(f"status {value:#06x} holds no step")
+    if value >> 11:
+        raise ValueError(f"status {value:#06x} sets unused bits")
     flags = {name: bool(value >> (3 + bit) & 1) for bit, name in enumerate(FLAGS)}
-    return STEPS[step], flags, bool(value >> 8 & 1), bool(value >> 9 & 1)
+    return STEPS[value & 7], flags, bool(value >> 8 & 1), bool(value >> 9 & 1), bool(value >> 10 & 1)
 
 
 def unknown_bits(text):
@@ -182,7 +182,7 @@ class Bench:
         return True
 
     async def result(self):
-        step, flags, window_miss, rail = decode_status(await self.read(STATUS))
+        step, flags, window_miss, rail, searched = decode_status(await self.read(STATUS))
         codes = await self.read(CODES)
         offset = await self.read(OFFSET_CODE)
         errors = await self.read(ERRORS)
@@ -195,6 +195,7 @@ class Bench:
             "flags": flags,
             "window_miss": window_miss,
             "offset_rail": rail,
+            "offset_searched": searched,
             "step": step,
             "decisions": offset >> 8,
             "prbs_errors": errors,

@@ -10,7 +10,7 @@ from athwart import parameters, plant, training
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CASES = Path("tests/cases")
 PAD_OFFSET_V = 0.012             # applied at the pads in every lane run, both signs
-BEYOND_RANGE_V = 0.080           # past the DAC's 48 mV
+BEYOND_RANGE_V = 0.080           # past the DAC's 60 mV
 CODE_TOLERANCE = 2               # codes from the even split; one decision's spread is about 1.4 codes
 LOCK_LIMIT_US = 200
 MIDWAY_STEP = 0.6                # band step as a share of the fine range, the bound of the band_step row

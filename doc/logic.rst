@@ -1,9 +1,9 @@
 Lane logic
 ==========
 
-The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
+The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. An offset that closes the eye stops phase lock, so a first lock time-out sends the sequencer to an offset search and back to phase lock once. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
 
-Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 6699 generic cells, of which 965 are flip-flops. The PRBS generator and checker take 2635 of them, most of it the 128-bit error count.
+Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 6756 generic cells, of which 971 are flip-flops. The PRBS generator and checker take 2635 of them, most of it the 128-bit error count.
 
 Clocks and crossings
 --------------------
@@ -21,7 +21,7 @@ Resets assert at once and release through two flops in each domain. With the wor
 Training
 --------
 
-The sequencer steps through reset, band search, fine frequency, phase lock, offset cancellation and tracking. Each step but the last has a time-out counted in windows of 1024 ``clk_ref`` cycles (8.19 us), and each sets its own sticky flag.
+The sequencer steps through reset, band search, fine frequency, phase lock, offset cancellation and tracking. Each step but the last has a time-out counted in windows of 1024 ``clk_ref`` cycles (8.19 us), and each sets its own sticky flag. An offset search ahead of a second phase lock is inserted only when the first phase lock times out.
 
 - Band search. Five windows of a successive approximation over the 32 bands with the fine code at 128, a higher band being slower. The last trial found fast and the last found slow are the two neighbours around 8 GHz, and the one whose count is nearer the target is kept.
 - Fine frequency. Eight windows of a successive approximation of the fine code, a higher code being faster, with the same choice of the nearer neighbour.
@@ -29,7 +29,9 @@ The sequencer steps through reset, band search, fine frequency, phase lock, offs
 - Offset cancellation. The offset loop runs until it has settled, hit a rail or used up its decisions.
 - Tracking. Both loops stay on, and the PRBS checker counts errors.
 
-A window that counts less than 512 or more than 2048 (a word clock below 62.5 or above 250 MHz) flags a dead word clock and is repeated, so a stopped ring or a divider that drops every other edge ends in the band search's time-out. A time-out in the first three steps halts the sequencer with the codes held. The offset time-out leaves a working lane, so tracking follows it.
+A window that counts less than 512 or more than 2048 (a word clock below 62.5 or above 250 MHz) flags a dead word clock and is repeated, so a stopped ring or a divider that drops every other edge ends in the band search's time-out. A time-out in the band search or the fine frequency halts the sequencer with the codes held. The offset time-out leaves a working lane, so tracking follows it.
+
+The first phase lock time-out sets no flag. The sequencer gives the ring the fine search's code again, switches the integral path off and starts the offset loop in search mode, in which the loop makes its five decisions of successive approximation on the ring held by the proportional path and then keeps its code. Phase lock is then tried once more with that code, and offset cancellation continues from it with single steps. A second lock time-out flags the lock time-out and halts. A rail reached in the search is flagged as the offset time-out once the lane has locked, and a search that does not finish within the offset time-out flags it and halts. ``STATUS`` bit 10 shows that the search ran.
 
 The fine search reads a count of exactly 1024 whenever the trial code lies within the proportional path's holding range (about 30 MHz on PRBS), because the detector then locks the ring. The search therefore ends up to about 12 codes above the code that the integral path settles at. This is why the window is checked on the integral path's code after it has pulled in, not on the search's result.
 
@@ -51,7 +53,11 @@ A DAC of the wrong sign makes the first step of 16 codes grow the summed lean in
 
 Traffic that shows the decimator edges of one direction only, such as a repeating idle word, never completes a decision and leaves the code alone.
 
-The offset time-out is sized from the decision rate and the DAC's range. On PRBS a quarter of the triples (one a nanosecond) are rising transitions, so a decision takes 8.19 us. Walking the whole DAC in single steps after the successive approximation takes 5 + 63 + 2 = 70 decisions, so the loop gives up after 72 decisions. The sequencer's own time-out of 144 windows (1.18 ms) is twice that at the PRBS rate, to cover traffic with half the transitions. A step past -32 or 31 flags the rail at once.
+In search mode the check of the first step is left out. At code 0 the eye is closed and the summed lean is small, and a working DAC that opens the eye makes it grow, so the check would put every such offset on the rail.
+
+With the eye closed, the edge samples carry the offset's sign only weakly. The proportional path then has a dead zone of about the offset over the crossing slope on either side of the crossings, and a held ring parks its phase at one end of it. There one direction is nearly saturated and the other leans the opposite way, so the sum is a small difference. On the model's tt tables at band 14, the first decision's sum (twice the ones less the count, both directions) was +233 at +80 mV and -522 at -80 mV with the ring held at fine code 120, but it took the wrong sign at codes 111 and 114 for +80 mV and at 120 for +70 mV. A ring 7 or more codes fast of lock slips through the whole dead zone, and there the sign was right at every offset from 70 to 100 mV of either sign. A wrong first step leaves the approximation on the wrong side of 0, and the second lock then fails with the lock time-out flagged. After the first step of 16 codes the eye opens and both directions lean with the offset.
+
+The offset time-out is sized from the decision rate and the DAC's range. On PRBS a quarter of the triples (one a nanosecond) are rising transitions, so a decision takes 8.19 us. Walking the whole DAC in single steps after the successive approximation takes 5 + 63 + 2 = 70 decisions, so the loop gives up after 72 decisions. The sequencer's own time-out of 144 windows (1.18 ms) is twice that at the PRBS rate, to cover traffic with half the transitions. The offset search uses the same time-out. A step past -32 or 31 flags the rail at once.
 
 PRBS
 ----
@@ -189,7 +195,7 @@ Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one
    * - 10
      - ``STATUS``
      - ro
-     - [2:0] step (0 reset, 1 band, 2 fine, 3 lock, 4 offset, 5 track, 6 halt), [3] dead word clock, [4] band, [5] fine, [6] lock and [7] offset time-out, [8] window miss, [9] offset rail
+     - [2:0] step (0 reset, 1 band, 2 fine, 3 lock, 4 offset, 5 track, 6 halt, 7 offset search), [3] dead word clock, [4] band, [5] fine, [6] lock and [7] offset time-out, [8] window miss, [9] offset rail, [10] offset searched before lock
      - 0
    * - 11
      - ``CODES``
@@ -255,7 +261,7 @@ The planted fault ``tests/faults/offset_lean_sign.patch`` reverses the offset lo
 Results
 -------
 
-From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the first lane estimates in ``tests/cases`` (behavioural lane, not transistors). The bench took 359 CPU s on one core.
+From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the model's tables in ``tests/cases`` (behavioural lane, not transistors). The bench took 366 CPU s on one core and missed one case, the idle word.
 
 .. list-table::
    :header-rows: 1
@@ -266,27 +272,27 @@ From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the first la
      - Lock
      - Offset decisions
    * - tt, +12 and -12 mV
-     - 13, 123, -8 and 13, 122, 8
-     - 120.8 us
-     - 9 and 8
+     - 14, 116, -5 and 14, 116, 7
+     - 120.8 and 120.9 us
+     - 7 and 7
    * - ss_hot, +12 and -12 mV
-     - 3, 97, -9 and 3, 97, 9
-     - 120.8 us
-     - 7 and 7
+     - 5, 130, -4 and 5, 129, 6
+     - 120.8 and 120.9 us
+     - 8 and 7
    * - ss_cold, +12 and -12 mV
-     - 6, 121, -7 and 6, 121, 9
+     - 6, 152, -8 and 6, 153, 10
      - 120.8 us
-     - 7 and 7
+     - 8 and 8
    * - ff_cold, +12 and -12 mV
-     - 23, 98, -7 and 23, 97, 8
-     - 120.8 us
-     - 7 and 8
+     - 25, 125, -7 and 25, 125, 9
+     - 120.9 us
+     - 7 and 7
    * - 80 mV at the pads
-     - 13, 123, -32, offset time-out
-     - 120.8 us
+     - 14, 116, -32, offset time-out, searched
+     - 236.7 us
      - 7
    * - DAC reversed, +12 mV
-     - 13, 123, -32, offset time-out
+     - 14, 129, -32, offset time-out
      - 120.8 us
      - 2
    * - 8 GHz midway between bands 15 and 16
@@ -294,7 +300,11 @@ From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the first la
      - 192.0 us
      - none run
 
-The even split lies at code -8 for +12 mV and at 8 for -12 mV at every estimate. The successive approximation ends on odd codes, so the loop often stays one code away from it. Every training had no wrong bit in the 160768 to 174080 bits of tracking, with edge ones between 0.475 and 0.517 in each direction. The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged, the idle word left the code at -8 over 40003 rising and no falling decimated transitions, and the reset in offset cancellation was followed by a full training to code -9.
+Every training settled on the code of the even split. Each had no wrong bit in the 163072 to 175872 bits of tracking, with edge ones between 0.481 and 0.520 in each direction.
+
+With 80 mV at the pads the first phase lock timed out at 174.1 us with the integral path's code at 138. The offset search on fine code 119 stepped the code from 0 through -16, -24, -28 and -30 to -31 by 224.4 us, the second phase lock held at 236.7 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 173312 bits, with edge ones of 0.647 rising and 0.664 falling from the remaining 19 mV.
+
+The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged. The reset in offset cancellation was followed by a full training to code -5. The idle word left the code at -5 and the decision count at 7, but the lane counted 40003 rising and 1 falling decimated idle transition, so the case missed on its demand of one direction only.
 
 Training on the model's tables
 ------------------------------
@@ -331,5 +341,5 @@ Each training took 23 to 27 CPU s. Before the lane counted from tracking only, t
 Two properties of these tables matter for the loop:
 
 - The crossings fall in two clusters about 0.13 UI apart (-0.09 to -0.01 UI and 0.12 to 0.18 UI after the boundary), because a transition that ends a run of two or more equal bits crosses early and one after a single bit crosses late. The lane locks in the gap, so the edge samples split evenly for any offset within about 8 mV of zero at the pads. The settled code is then wherever the successive approximation leaves it inside that span, and one code no longer moves the split.
-- The DAC reaches about 60 mV, and an offset of 66 mV or more at the pads closes the eye before the offset loop runs. Such a training ends in the lock time-out and halts, so the case of 80 mV beyond the DAC will end that way once its table comes from the model.
+- The DAC reaches about 60 mV, and an offset of 66 mV or more at the pads closes the eye before the offset loop runs. Such a training reaches the offset loop only through the offset search after the first lock time-out.
 

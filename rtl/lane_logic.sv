@@ -75,13 +75,15 @@ module lane_logic (
     logic        fine_from_loop;
     logic        integral_on;
     logic        offset_on;
+    logic        offset_search;
+    logic        searched;
     logic        checking;
     logic [2:0]  step;
     logic [5:0]  flags;
 
     // EXCHANGE BUNDLES
-    localparam int COMMAND = 34;
-    localparam int STATUS  = 35;
+    localparam int COMMAND = 35;
+    localparam int STATUS  = 36;
 
     logic [COMMAND-1:0] command;
     logic [COMMAND-1:0] word_command;
@@ -95,6 +97,7 @@ module lane_logic (
     logic [3:0]        word_gain;
     logic              word_offset_run;
     logic              word_offset_hold;
+    logic              word_offset_search;
     logic [7:0]        word_threshold;
     logic [7:0]        word_most_decisions;
     logic              word_order31;
@@ -105,6 +108,7 @@ module lane_logic (
     logic signed [5:0] loop_offset;
     logic [7:0]        decisions;
     logic              settled;
+    logic              approximated;
     logic              rail;
     logic              exhausted;
     logic [15:0]       errors;
@@ -112,17 +116,18 @@ module lane_logic (
     logic [7:0]        reported_fine;
     logic [7:0]        reported_decisions;
     logic              reported_settled;
+    logic              reported_approximated;
     logic              reported_rail;
     logic              reported_exhausted;
     logic [15:0]       reported_errors;
 
     assign command = {integral_on, search_fine, integral_gain, offset_on, step == 3'd5 && !offset_tracking,
-                      offset_threshold, most_decisions, order31, loopback, checking};
-    assign {word_integral_on, word_load, word_gain, word_offset_run, word_offset_hold, word_threshold,
-            word_most_decisions, word_order31, word_loopback, word_checking} = word_command;
+                      offset_search, offset_threshold, most_decisions, order31, loopback, checking};
+    assign {word_integral_on, word_load, word_gain, word_offset_run, word_offset_hold, word_offset_search,
+            word_threshold, word_most_decisions, word_order31, word_loopback, word_checking} = word_command;
 
-    assign word_status = {loop_fine, decisions, settled, rail, exhausted, errors};
-    assign {reported_fine, reported_decisions, reported_settled, reported_rail,
+    assign word_status = {loop_fine, decisions, settled, approximated, rail, exhausted, errors};
+    assign {reported_fine, reported_decisions, reported_settled, reported_approximated, reported_rail,
             reported_exhausted, reported_errors} = status;
 
     regs registers (
@@ -136,7 +141,7 @@ module lane_logic (
         .offset_threshold(offset_threshold), .band_patience(band_patience), .fine_patience(fine_patience),
         .lock_patience(lock_patience), .offset_patience(offset_patience), .most_decisions(most_decisions),
         .least_count(least_count), .most_count(most_count),
-        .step(step), .flags(flags), .offset_rail(reported_rail), .band(band), .fine(fine), .offset(os),
+        .step(step), .flags(flags), .searched(searched), .offset_rail(reported_rail), .band(band), .fine(fine), .offset(os),
         .decisions(reported_decisions), .count(count), .errors(reported_errors)
     );
 
@@ -147,9 +152,11 @@ module lane_logic (
         .offset_patience(offset_patience),
         .measure(measure), .counted(counted), .count(count), .implausible(implausible),
         .exchanged(exchanged), .stalled(stalled), .loop_fine(reported_fine),
-        .offset_settled(reported_settled), .offset_failed(reported_rail || reported_exhausted),
+        .offset_settled(reported_settled), .offset_approximated(reported_approximated),
+        .offset_failed(reported_rail || reported_exhausted),
         .band(search_band), .fine(search_fine), .fine_from_loop(fine_from_loop),
-        .integral_on(integral_on), .offset_on(offset_on), .checking(checking), .step(step), .flags(flags)
+        .integral_on(integral_on), .offset_on(offset_on), .offset_search(offset_search), .searched(searched),
+        .checking(checking), .step(step), .flags(flags)
     );
 
     freq_counter counter (
@@ -176,9 +183,9 @@ module lane_logic (
     offset_loop offset (
         .clock(word_clock), .reset_n(word_reset_n),
         .left(captured[135:128]), .edge_bit(captured[143:136]), .right(captured[151:144]),
-        .run(word_offset_run), .hold(word_offset_hold), .threshold(word_threshold),
+        .run(word_offset_run), .hold(word_offset_hold), .search(word_offset_search), .threshold(word_threshold),
         .most_decisions(word_most_decisions), .code(loop_offset), .decisions(decisions),
-        .settled(settled), .rail(rail), .exhausted(exhausted)
+        .settled(settled), .approximated(approximated), .rail(rail), .exhausted(exhausted)
     );
 
     prbs pattern_check (

@@ -9,11 +9,13 @@ module offset_loop #(
     input  logic [7:0]        right,
     input  logic              run,            // low clears the loop to code 0
     input  logic              hold,           // high keeps the code and counts nothing
+    input  logic              search,         // stop after the successive approximation
     input  logic [7:0]        threshold,      // lean in ones beyond half the count
     input  logic [7:0]        most_decisions, // before the loop settles
     output logic signed [5:0] code,
     output logic [7:0]        decisions,
     output logic              settled,
+    output logic              approximated,
     output logic              rail,
     output logic              exhausted
 );
@@ -76,13 +78,16 @@ module offset_loop #(
     logic       quiet;        // the last decision held
     logic       frozen;
 
-    assign frozen = rail || exhausted || hold;
+    assign frozen       = rail || exhausted || hold || (search && stride == 0);
+    assign approximated = stride == 0;
 
     // REVERSED DAC
     // The first step of 16 codes must shrink the sum of the leans. A sum grown
     // by more than four times the limit means a DAC of the wrong sign, so the
     // code goes to the rail it was heading for before the later steps walk it
     // into an offset that closes the eye and leaves the leans meaningless.
+    // The check is left out of a search ahead of phase lock, because there the
+    // eye is closed at code 0 and a working DAC grows the sum as it opens it.
     logic signed [COUNT+2:0] total;
     logic signed [COUNT+2:0] first_total;
     logic signed [COUNT+3:0] growth;
@@ -93,7 +98,7 @@ module offset_loop #(
     assign growth   = code[5] ? (COUNT+4)'(total) - (COUNT+4)'(first_total)
                               : (COUNT+4)'(first_total) - (COUNT+4)'(total);
     assign margin   = $signed({{(COUNT - 7){1'b0}}, threshold, 3'b000});
-    assign reversed = stride == 5'd8 && growth > margin;
+    assign reversed = !search && stride == 5'd8 && growth > margin;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin

@@ -36,6 +36,7 @@ module regs (
     // STATUS
     input  logic [2:0]  step,
     input  logic [5:0]  flags,
+    input  logic        searched,         // offset searched before phase lock
     input  logic        offset_rail,
     input  logic [4:0]  band,
     input  logic [7:0]  fine,
@@ -146,7 +147,7 @@ module regs (
             LOOP_TIMEOUTS:   read_data = {offset_patience, lock_patience};
             DECISIONS:       read_data = {8'd0, most_decisions};
             COUNT_LIMITS:    read_data = {most_sixteenths, least_eighths};
-            STATUS:          read_data = {6'd0, offset_rail, flags, step};
+            STATUS:          read_data = {5'd0, searched, offset_rail, flags, step};
             CODES:           read_data = {fine, 3'd0, band};
             OFFSET:          read_data = {decisions, 2'd0, offset};
             COUNT:           read_data = {4'd0, count};

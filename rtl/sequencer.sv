@@ -26,6 +26,7 @@ module sequencer (
     input  logic        stalled,
     input  logic [7:0]  loop_fine,
     input  logic        offset_settled,
+    input  logic        offset_approximated,
     input  logic        offset_failed,
 
     // CODES AND LOOPS
@@ -34,13 +35,15 @@ module sequencer (
     output logic        fine_from_loop,
     output logic        integral_on,
     output logic        offset_on,
+    output logic        offset_search,    // successive approximation only, ahead of phase lock
+    output logic        searched,
     output logic        checking,
     output logic [2:0]  step,
     output logic [5:0]  flags             // window_miss, offset, lock, fine, band time-outs, dead clock
 );
 
     localparam logic [2:0] RESET = 3'd0, BAND = 3'd1, FINE = 3'd2, LOCK = 3'd3, OFFSET = 3'd4,
-                           TRACK = 3'd5, HALT = 3'd6;
+                           TRACK = 3'd5, HALT = 3'd6, SEARCH = 3'd7;
     localparam logic [1:0] WAIT = 2'd0, SETTLE = 2'd1, COUNT = 2'd2, CHOOSE = 2'd3;
     localparam logic [8:0] WINDOW_SETTLE = 9'd15;    // codes reach the ring in a few ns
     localparam logic [8:0] LOCK_SETTLE = 9'd511;     // about 4 us for the integral path to pull in
@@ -130,6 +133,7 @@ module sequencer (
             FINE:    patience = fine_patience;
             LOCK:    patience = lock_patience;
             OFFSET:  patience = offset_patience;
+            SEARCH:  patience = offset_patience;
             default: patience = 8'd0;
         endcase
     end
@@ -163,6 +167,8 @@ module sequencer (
             fine_from_loop <= 1'b0;
             integral_on    <= 1'b0;
             offset_on      <= 1'b0;
+            offset_search  <= 1'b0;
+            searched       <= 1'b0;
             checking       <= 1'b0;
             flags          <= '0;
         end else begin
@@ -183,8 +189,22 @@ module sequencer (
                 fine_from_loop <= 1'b0;
                 integral_on    <= 1'b0;
                 offset_on      <= 1'b0;
+                offset_search  <= 1'b0;
+                searched       <= 1'b0;
                 checking       <= 1'b0;
                 flags          <= '0;
+            end else if (expired && step == LOCK && !searched) begin
+                // An offset that closes the eye stops phase lock, so search
+                // the offset once on the held fine code and lock again.
+                step           <= SEARCH;
+                prescale       <= '0;
+                units          <= '0;
+                phase          <= WAIT;
+                searched       <= 1'b1;
+                fine_from_loop <= 1'b0;
+                integral_on    <= 1'b0;
+                offset_on      <= 1'b1;
+                offset_search  <= 1'b1;
             end else if (expired) begin
                 prescale <= '0;
                 units    <= '0;
@@ -204,6 +224,7 @@ module sequencer (
                     fine_from_loop <= 1'b0;
                     integral_on    <= 1'b0;
                     offset_on      <= 1'b0;
+                    offset_search  <= 1'b0;
                 end
             end else begin
                 case (step)
@@ -222,6 +243,7 @@ module sequencer (
                         have_slow <= 1'b0;
                         retry     <= 1'b0;
                         decided   <= 1'b0;
+                        searched  <= 1'b0;
                         phase     <= SETTLE;
                         settle    <= WINDOW_SETTLE;
                     end
@@ -310,7 +332,7 @@ module sequencer (
                                     fine_from_loop <= 1'b1;
                                     integral_on    <= 1'b1;
                                     phase          <= SETTLE;
-                                    settle         <= decided ? WINDOW_SETTLE : LOCK_SETTLE;
+                                    settle         <= decided && !searched ? WINDOW_SETTLE : LOCK_SETTLE;
                                 end
                             end
                             SETTLE: begin
@@ -362,11 +384,12 @@ module sequencer (
                             end
                             default: begin
                                 if (counted && !implausible && error <= {8'd0, tolerance}) begin
-                                    step      <= OFFSET;
-                                    prescale  <= '0;
-                                    units     <= '0;
-                                    offset_on <= 1'b1;
-                                    phase     <= WAIT;
+                                    step          <= OFFSET;
+                                    prescale      <= '0;
+                                    units         <= '0;
+                                    offset_on     <= 1'b1;
+                                    offset_search <= 1'b0;
+                                    phase         <= WAIT;
                                 end else if (counted) begin
                                     phase  <= SETTLE;
                                     settle <= WINDOW_SETTLE;
@@ -382,6 +405,20 @@ module sequencer (
                                 flags[OFFSET_TIMEOUT] <= 1'b1;
                             step     <= TRACK;
                             checking <= 1'b1;
+                        end
+                    end
+
+                    // OFFSET SEARCH AHEAD OF PHASE LOCK
+                    // The loop keeps its code after the approximation, and
+                    // a rail found here ends in the offset time-out once the
+                    // lane has locked.
+                    SEARCH: begin
+                        if (exchanged && (offset_approximated || offset_failed)) begin
+                            step      <= LOCK;
+                            prescale  <= '0;
+                            units     <= '0;
+                            exchanges <= '0;
+                            phase     <= WAIT;
                         end
                     end
 

@@ -14,16 +14,18 @@ GOOD = {"step": "track", "flags": {name: False for name in training.FLAGS}, "win
 # REGISTER FIELDS
 
 def test_status_decodes_step_and_flags():
-    step, flags, miss, rail = training.decode_status(0b10_1001_0101)
+    step, flags, miss, rail, searched = training.decode_status(0b10_1001_0101)
     assert step == "track"
     assert flags == {"dead_clock": False, "band_timeout": True, "fine_timeout": False, "lock_timeout": False,
                      "offset_timeout": True}
-    assert not miss and rail
-    step, flags, miss, rail = training.decode_status(0b01_0000_1110)
-    assert step == "halt" and flags["dead_clock"] and miss and not rail
+    assert not miss and rail and not searched
+    step, flags, miss, rail, searched = training.decode_status(0b01_0000_1110)
+    assert step == "halt" and flags["dead_clock"] and miss and not rail and not searched
+    step, flags, miss, rail, searched = training.decode_status(0b110_0000_0111)
+    assert step == "search" and searched and rail and not miss and not any(flags.values())
 
 
-@pytest.mark.parametrize("value", [7, -1, 1 << 16])
+@pytest.mark.parametrize("value", [1 << 11, 1 << 15, -1, 1 << 16])
 def test_garbled_status_fails(value):
     with pytest.raises(ValueError):
         training.decode_status(value)
