@@ -11,6 +11,7 @@ REGISTERS = 16
 STOP_US = 20                     # word clock stops during the band search
 SEARCH_LIMIT_US = 400
 IDLE_US = 80                     # about nine decision times of PRBS
+IDLE_SETTLE_US = 0.016            # two words
 IDLE_BOUNDARY = 4                # the rising edge after the idle word's longest run
 RESET_AFTER_LOCK_US = 20
 LOOPBACK_WORDS = 64
@@ -133,6 +134,10 @@ async def idle_word(dut):
     before = await bench.result()
 
     lane.switch("idle", boundary=IDLE_BOUNDARY)
+
+    # The word that carries the switch still holds PRBS bits, so the idle
+    # transitions are counted from the second word after it.
+    await bench.wait_us(IDLE_SETTLE_US)
     counts = dict(lane.edge_counts)
     await bench.wait_us(IDLE_US)
     after = await bench.result()
