@@ -86,6 +86,8 @@ Logic
 - The checker's first word after it turns on has no history, so it now skips two words.
 - With the DAC table reversed, the successive approximation reached code -31 (about 70 mV at the pads), where the eye closes and the leans shrink toward zero, and the loop settled there with no flag. The first 16-code step must now shrink the summed lean, and when the sum has grown past four times the limit at the second decision the code goes to the rail it was heading for and the rail is flagged. On the reversed tt table both trainings now end at the rail with the offset time-out after two decisions.
 - On the model's parameters the behavioural lane counted 40,000 bit errors and an edge split of 0.42 rising against 0.59 falling. Both came from counting over the whole acquisition, where the fine search's trial codes slip bits. Errors and the split are now counted from the first word in tracking, and the lane places its samples against the median crossing.
+- An offset of 66 mV or more at the pads closes the eye on the model's tt parameters before the offset loop runs, so the first phase lock timed out and the sequencer halted with the code at 0. After the first lock time-out the sequencer now runs the offset loop's successive approximation on the held fine code, then tries phase lock once more. With the eye closed the edge samples carry the offset's sign only weakly (the proportional path cannot place the phase within about 0.38 UI at 80 mV), and on the behavioural lane the first decision's sign was right at the fine codes near the held one and wrong at some codes a few steps away.
+- The idle-word case counted the decimator's transitions from the moment of the switch, so the word that carried the switch added one falling transition from its PRBS bits. The count now starts two words later.
 - ``train`` failed with "No module named 'athwart'" when started from ``python3 -c``, because the cocotb runner replaces the ``PYTHONPATH`` it is given. The project root is now put on ``sys.path`` while the runner starts.
 
 Model
