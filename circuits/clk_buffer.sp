@@ -8,14 +8,27 @@ xr_ln top cn gnd rppd w=2u l=2u
 xr_cm vcc top gnd rppd w=4u l=1u            $ common 80 ohm drop puts the followers near 1.4 V at tt
 
 * TAIL
-xq_tail tail ibias tail_e gnd npn13G2 Nx=4  $ four unit tails, 1 mA
+xq_tc tail cas tail_c gnd npn13G2 Nx=2      $ cascode, Nx=2 keeps the capacitance on the pair's emitters small
+xq_tail tail_c ibias tail_e gnd npn13G2 Nx=4 $ four unit tails, 1 mA
 xr_tail tail_e gnd gnd rppd w=4u l=3u
 
 * OUTPUT FOLLOWERS
 xq_fp vcc cp outp gnd npn13G2 Nx=1
 xq_fn vcc cn outn gnd npn13G2 Nx=1
-xq_sp outp ibias sp_e gnd npn13G2 Nx=4      $ 1 mA pull-down sets the falling edge into the latch clock loads
+xq_cp outp cas sp_c gnd npn13G2 Nx=2        $ cascode, adds about the output capacitance of the sink it hides
+xq_sp sp_c ibias sp_e gnd npn13G2 Nx=4      $ 1 mA pull-down sets the falling edge into the latch clock loads
 xr_sp sp_e gnd gnd rppd w=4u l=3u
-xq_sn outn ibias sn_e gnd npn13G2 Nx=4
+xq_cn outn cas sn_c gnd npn13G2 Nx=2
+xq_sn sn_c ibias sn_e gnd npn13G2 Nx=4
 xr_sn sn_e gnd gnd rppd w=4u l=3u
+
+* CASCODE BASE
+* The tail and both sinks are cascoded from a divider of vcc. ibias lags a fast
+* vcc ramp by nanoseconds, and while the sinks carry little current the pair's
+* emitters and the follower outputs sit near vcc - Vbe, which put up to 1.74 V
+* across an uncascoded sink. The divider needs no bias, so it shares that voltage
+* from the first millivolt of the ramp.
+xr_cas_up vcc cas gnd rppd w=0.5u l=24u     $ 12 kohm over 24 kohm puts cas at 0.66 vcc, 0.45 V across each sink and cascode at ss_cold
+xr_cas_dn cas gnd gnd rppd w=0.5u l=46u     $ 36 kohm in all, 70 uA
+xc_cas vcc cas cap_cmim w=6.5u l=6.5u       $ 63 fF against the cascode bases, so cas follows a fast ramp instead of lagging 8 kohm
 .ends clk_buffer
