@@ -23,12 +23,11 @@ xq_sn sn_c ibias sn_e gnd npn13G2 Nx=4
 xr_sn sn_e gnd gnd rppd w=4u l=3u
 
 * CASCODE BASE
-* The tail and both sinks are cascoded from a divider of vcc. ibias lags a fast
-* vcc ramp by nanoseconds, and while the sinks carry little current the pair's
-* emitters and the follower outputs sit near vcc - Vbe, which put up to 1.74 V
-* across an uncascoded sink. The divider needs no bias, so it shares that voltage
-* from the first millivolt of the ramp.
+* The tail and both sinks are cascoded from a divider of vcc, which needs no bias.
+* ibias lags a fast vcc ramp, and while the sinks carry little current the pair's
+* emitters and the follower outputs sit near vcc - Vbe (1.74 V across an
+* uncascoded sink at ss_cold_high). The divider has no capacitor, so it follows
+* the ramp within 40 mV.
 xr_cas_up vcc cas gnd rppd w=0.5u l=24u     $ 12 kohm over 24 kohm puts cas at 0.66 vcc, 0.45 V across each sink and cascode at ss_cold
 xr_cas_dn cas gnd gnd rppd w=0.5u l=46u     $ 36 kohm in all, 70 uA
-xc_cas vcc cas cap_cmim w=6.5u l=6.5u       $ 63 fF against the cascode bases, so cas follows a fast ramp instead of lagging 8 kohm
 .ends clk_buffer
