@@ -20,11 +20,16 @@ xc_de1p g1p gnd cap_cmim w=2.58u l=2.58u
 xc_de1n g1n gnd cap_cmim w=2.58u l=2.58u
 
 * LEVEL SHIFT
+* A slave output at vcc puts its follower one Vbe down, and at 105 C and vcc
+* 2.625 V a plain sink saw 1.635 V. The collector resistor takes about 0.3 V of
+* that and still leaves the sink 0.75 V at -40 C and vcc 2.375 V.
 xq_f1 vcc d1p f1 gnd npn13G2 Nx=1
-xq_s1 f1 ibias s_f1 gnd npn13G2 Nx=1         $ one unit, drives two pair bases
+xr_c1 f1 c_s1 gnd rppd w=1u l=3.85u          $ 1 kohm
+xq_s1 c_s1 ibias s_f1 gnd npn13G2 Nx=1       $ one unit, drives two pair bases
 xr_s1 s_f1 gnd gnd rppd w=1u l=3u
 xq_f0 vcc d0p f0 gnd npn13G2 Nx=1
-xq_s0 f0 ibias s_f0 gnd npn13G2 Nx=1
+xr_c0 f0 c_s0 gnd rppd w=1u l=3.85u
+xq_s0 c_s0 ibias s_f0 gnd npn13G2 Nx=1
 xr_s0 s_f0 gnd gnd rppd w=1u l=3u
 
 * E0 CELL
