@@ -125,3 +125,13 @@ Offset bench
 - Some DC operating points of the same circuit failed at tt and ss_hot with "timestep too small" after a NaN in the HBT self-heating at ``rx_bias``'s reference. Every code now has its own deck, swept out from its expected balance through a 1 Tohm shunt, run again without the shunt when a side fails, and measured from a powered-up transient when both fail.
 - One slope's threshold sat at the edge of the triangle at ss_hot. The triangle now adds half the split between its two slopes and widens when a threshold is not found.
 - The residual is set by the data latches against the mean of the two edge latches, which the one DAC trims, plus the trim's dead band. At ss_hot D1 sat about 6 mV from that mean on the three samples run (2.8 mV at tt), because the pad-to-latch gain falls from 4.5 to 2.3. Splitting each latch's regeneration pair into separate instances, as its input pair already is, would cut that part.
+
+Crossed corners
+---------------
+
+``make crossings`` runs each block's shortest bench at five corners that the specification's ranges allow beyond the locked four: ff at 105 C on the low supplies, slow HBTs with fast passives and the reverse at tt, and ss at -40 C and at 105 C on the high supplies. The sweep is outside CI. These were found there and mended.
+
+- The clock buffer's tail and follower sinks reached 1.64 to 1.74 V collector to emitter at the end of the ``osc`` bench's 4 ns vcc ramp at three crossings (1.55 V at ss_cold among the locked corners). ``ibias`` comes up about 4 ns behind vcc, because its feed charges 1.35 pF in ``rx_bias``, so the sinks carried almost no current while their outputs sat near vcc less one Vbe. The tail and both sinks now have Nx=2 cascodes whose bases sit at 0.66 vcc on a resistor divider that needs no bias. The buffer's highest device is now 1.34 V at ff_cold, and its level, swing and edges are unchanged at tt (1.409 V, 301 mV, 14.6/18.7 ps).
+- A 63 fF MIM capacitor on that divider made the ring's operating point fail with "timestep too small" at ss_hot, so the divider has none. It follows the ramp within about 40 mV.
+- The detector's level-shift sinks reached 1.635 V at ss_hot_high, because a data slave's output sits at vcc and its follower one Vbe below. A 1 kohm rppd in each sink's collector takes about 0.3 V off it.
+- The ``detector`` bench's PRBS run at ff_hot_low stops with "timestep too small" at 16.1 ns, with these circuits and with those before them. The blamed device moves with small circuit changes and the waveforms are normal there, so we read it as a numerical failure. That crossing has no detector figures.
