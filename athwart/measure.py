@@ -304,3 +304,15 @@ def eye_opening(t, v, sample_times, ui):
     gaps = np.diff(np.concatenate([phase, [phase[0] + 1.0]]))
     widest = int(np.argmax(gaps))
     return float(gaps[widest]), float((phase[widest] + gaps[widest] / 2) % 1.0)
+
+
+def agreement_pct(modelled, reference):
+    """Distance of a modelled figure from the reference figure, as a share of the reference in %.
+
+    A reference at or below zero (a shut eye) or a value that is not finite raises.
+    """
+    if not (np.isfinite(modelled) and np.isfinite(reference)):
+        raise ValueError(f"{modelled} and {reference} must be finite")
+    if not reference > 0:
+        raise ValueError(f"the reference {reference} must be positive")
+    return float(abs(modelled - reference) / reference * 100)

@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 import os
 import re
@@ -15,13 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 RATE = 1 / UI
 RAMP = 1e-9              # raised-cosine rise of every supply, the codes and the driver's common mode
-# The DACs' reference diodes charge their arrays' gate capacitance from a small
-# current, so the fine code reaches the ring about 20 ns after the ramp at
-# ss_hot and 35 to 40 ns after it at ss_cold. An .ic on those nodes did not
-# hold under uic.
-IDLE = 24e-9             # the driver holds still while the DAC references settle and the ring heats
+# The DAC references settle about 11 ns after the ramp and the ring's HBTs keep
+# heating after that, so the driver holds still for a while before its first bit.
+IDLE = 14e-9
 FREE_RUN = 4e-9          # the free ring is read over the last 4 ns of the idle time
-STEP_HOLD = 8e-9         # each further fine code of a table run
 LANE_BITS = 960          # 400 UI of settling, 500 compared, pipeline margin
 SETTLE_UI = 400
 PRBS_SEED = 0x2B3C4D5E
@@ -42,12 +40,6 @@ INSTANCES = {"lane_front": "xfront", "lane_clock": "xclock", "lane_sampler": "xs
 
 
 # CODES
-# Until the logic runs on the model, the lane takes fixed codes. At ss_hot band
-# and fine come from free-running lane runs with the driver idle (python3 -m
-# benches.lane ring BAND FINE...), read over 20 to 24 ns and 28 to 32 ns. At
-# the other corners they are the codes and frequency of `osc`, because the
-# lane's fine DAC had not settled within 32 ns there. The offset codes put the DC latch input nearest zero on the DAC's
-# curve with the pads at rest (python3 -m benches.lane codes).
 
 @dataclasses.dataclass(frozen=True)
 class Codes:
@@ -55,22 +47,6 @@ class Codes:
     fine: int
     offset_plus: int      # for +12 mV at the pads
     offset_minus: int     # for -12 mV at the pads
-
-
-LANE_CODES = {
-    "tt": Codes(band=13, fine=123, offset_plus=-6, offset_minus=6),
-    "ss_hot": Codes(band=2, fine=36, offset_plus=-6, offset_minus=6),
-    "ss_cold": Codes(band=6, fine=122, offset_plus=-8, offset_minus=8),
-    "ff_cold": Codes(band=23, fine=97, offset_plus=-6, offset_minus=6),
-}
-
-# ring frequency in Hz, {band: {fine: Hz}}, linear in fine between the codes given
-LANE_RING_HZ = {
-    "tt": {13: {123: 8.0054e9}},
-    "ss_hot": {2: {0: 7.91617e9, 64: 8.06279e9}},
-    "ss_cold": {6: {122: 8.0052e9}},
-    "ff_cold": {23: {97: 8.0027e9}},
-}
 
 
 class Corner:
@@ -280,15 +256,6 @@ def residuals(corner, vtcm, offset_plus, offset_minus):
     return result, pads[0] / drive
 
 
-def dac_curve(corner, vtcm):
-    """Latch input at every offset code with +12 mV and with -12 mV at the pads: {code: (volts, volts)}."""
-    drive = driver.offset_for_pads(PADS_OFFSET, termination=TERMINATION)
-    runs = [(code, sign * drive) for code in range(-32, 32) for sign in (1, -1)]
-    log = simulate(corner, "dac_curve", front_end_deck(corner, vtcm, runs), minutes=20)
-    return {code: (printed(log, f"latch_{2 * (code + 32)}"), printed(log, f"latch_{2 * (code + 32) + 1}"))
-            for code in range(-32, 32)}
-
-
 # LANE RUN
 
 def stream_loads():
@@ -303,7 +270,7 @@ PROBES = ("padp padn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip 
           "xlane.lip xlane.lin xlane.cip xlane.cin xlane.cqp xlane.cqn xlane.ipp xlane.ipn "
           "xlane.xsampler.t0p xlane.xsampler.t0n xlane.xsampler.t1p xlane.xsampler.t1n "
           "xlane.xback.xdec.alp xlane.xback.xdec.aln xlane.xback.xdec.aep xlane.xback.xdec.aen "
-          "xlane.xback.xdec.mrp xlane.xback.xdec.mrn").split()
+          "xlane.xback.xdec.mrp xlane.xback.xdec.mrn xlane.xback.xdec.ck1p xlane.xback.xdec.ck1n").split()
 
 
 def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop):
@@ -363,15 +330,6 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     return figures
 
 
-def table_frequency(table, band, fine):
-    """Ring frequency in Hz from {band: {fine: Hz}}, linear between the two nearest fine codes; None outside it."""
-    points = sorted(table.get(band, {}).items())
-    if not points or not points[0][0] <= fine <= points[-1][0]:
-        return None
-    codes, hertz = zip(*points)
-    return float(np.interp(fine, codes, hertz))
-
-
 def differential(table, name):
     return table[f"{name}p"] - table[f"{name}n"]
 
@@ -386,10 +344,7 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     # RING AGAINST ITS TABLE
     free = cdr.frequency(t, clock_i, IDLE - FREE_RUN, IDLE)
     early = cdr.frequency(t, clock_i, IDLE - 2 * FREE_RUN, IDLE - FREE_RUN)
-    if model is not None:
-        table_hz = model.parameters.ring_frequency(chosen.band, chosen.fine)
-    else:
-        table_hz = table_frequency(LANE_RING_HZ.get(corner.name, {}), chosen.band, chosen.fine)
+    table_hz = None if model is None else model.parameters.ring_frequency(chosen.band, chosen.fine)
     late_hz, early_hz, hz_per_volt, balanced = proportional_path(corner, chosen)
     if model is not None:
         late_hz, early_hz = model.parameters.proportional_late_hz, model.parameters.proportional_early_hz
@@ -422,8 +377,7 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     own = cdr.own_frequency(locked_hz, detector, balanced, hz_per_volt)
     figures["ring_own_ghz"] = own / 1e9
     if table_hz is None:
-        print(f"the ring table at {corner.name} has no entry for band {chosen.band}, fine {chosen.fine}, "
-              "so ring_error_steps is not printed", file=sys.stderr)
+        print("no model was given, so ring_error_steps is not printed", file=sys.stderr)
     else:
         figures["ring_error_mhz"] = (own - table_hz) / 1e6
         figures["ring_error_steps"] = abs(own - table_hz) / step
@@ -438,8 +392,11 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     errors, compared, shifts = measure.compare_streams([stream[:count] for stream in streams], bits, 4, reach)
     figures["errors"], figures["bits"] = errors, compared
 
+    # QUADRATURE
+    figures["quadrature_lag_ui"] = cdr.delay_after(t, clock_i, clock_q, start, stop, 1, 1, 2 * UI) / UI
+
     # EDGE TRIPLES
-    clock_1 = differential(table, "k1i")
+    clock_1 = differential(table, "xlane.xback.xdec.ck1")
     left, _ = cdr.sampled_bits(t, differential(table, "el"), clock_1, start, stop, 16 * UI)
     edge, _ = cdr.sampled_bits(t, differential(table, "e"), clock_1, start, stop, 16 * UI)
     right, _ = cdr.sampled_bits(t, differential(table, "er"), clock_1, start, stop, 16 * UI)
@@ -500,7 +457,11 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     figures["data_aperture_ui"] = aperture / UI
     if model is not None:
         modelled = model.eye_height(bits, data_instants + aperture, chosen.offset_plus, PADS_OFFSET)
-        figures["eye_height_error_pct"] = abs(modelled - height) / height * 100
+        figures["model_eye_height_mv"] = modelled * 1e3
+        if height > 0:
+            figures["eye_height_error_pct"] = measure.agreement_pct(modelled, height)
+        else:
+            print("the transistor eye is shut, so eye_height_error_pct is not printed", file=sys.stderr)
 
     # POWER
     window = t >= start
@@ -561,82 +522,128 @@ def energy(corner, figures):
     figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(total, RATE)
 
 
+# FIGURE SOURCES
+# Every printed figure is from the transistor lane unless listed here.
+MODEL_FIGURES = ("model_eye_height_mv", "model_same_bit_lean", "e0_model_rising_lean", "e0_model_falling_lean",
+                 "e1_model_rising_lean", "e1_model_falling_lean", "ring_table_ghz", "ring_step_mhz")
+COMPARED_FIGURES = ("eye_height_error_pct", "ring_error_mhz", "ring_error_steps", "ring_free_error_mhz")
+LOGIC_FIGURES = ("band", "fine", "offset_code_plus", "offset_code_minus", "lock_time_us", "offset_timeouts")
+SKIPPED = ("blocks", "stream_shifts", "locked")
+
+
+def source_of(name):
+    if name in LOGIC_FIGURES:
+        return "logic on the model"
+    if name in MODEL_FIGURES:
+        return "model"
+    if name in COMPARED_FIGURES:
+        return "schematic against the model"
+    if name.startswith("cpu_"):
+        return "this run"
+    return "schematic"
+
+
 def report(corner, chosen, figures):
-    print(f"lane at {corner.name}, schematic, from ramped supplies")
+    print(f"lane at {corner.name}, schematic, from ramped supplies, at the codes that the logic found on the model")
     print(f"codes: band {chosen.band}, fine {chosen.fine}, offset {chosen.offset_plus:+d} for +12 mV "
           f"and {chosen.offset_minus:+d} for -12 mV at the pads; stream shifts {figures.get('stream_shifts')}")
     if "blocks" in figures:
-        print("block currents over the compared window, mA from vcc and vdd")
+        print("block currents over the compared window, mA from vcc and vdd (schematic)")
         for block, (vcc_ma, vdd_ma) in sorted(figures["blocks"].items()):
             print(f"  {block:16s} {vcc_ma:8.3f} {vdd_ma:8.3f}")
-    for name, value in figures.items():
-        if name in ("blocks", "stream_shifts", "locked"):
+    names = [name for name in figures if name not in SKIPPED]
+    for heading in ("logic on the model", "model", "schematic", "schematic against the model", "this run"):
+        chosen_names = [name for name in names if source_of(name) == heading]
+        if not chosen_names:
             continue
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"figures from the {heading}:" if heading != "this run" else "CPU time:")
+        for name in chosen_names:
+            value = figures[name]
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-# CODE TABLES
-# Run by hand through the same conditions as the bench, to fill LANE_CODES and LANE_RING_HZ.
+def record(corner, chosen, figures):
+    """The run's codes and figures as JSON beside its waveforms, for the eye plot."""
+    kept = {name: value for name, value in figures.items() if isinstance(value, (int, float))}
+    text = json.dumps({"corner": corner.name, "codes": dataclasses.asdict(chosen), "idle_s": IDLE, "settle_ui": SETTLE_UI,
+                       "figures": kept}, indent=1)
+    (corner.folder / "lane_figures.json").write_text(text + "\n")
 
-def free_ring(corner, band, fines, vtcm):
-    """Ring frequencies in Hz on the whole lane with the driver idle, one for each fine code.
 
-    The first code is held for the idle time and each further one for
-    STEP_HOLD, and each is read over the last FREE_RUN of its time.
+# THE MODEL HALF
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def model_half(corner):
+    """The model of the corner and the logic's training on it with +12 mV and -12 mV at the pads.
+
+    Returns (model, {"plus": result, "minus": result}).
     """
-    hierarchy, meters = metered_hierarchy(corner.folder)
-    stop = IDLE + STEP_HOLD * (len(fines) - 1)
-    bits = np.zeros(int(round(stop / UI)) + 8, dtype=np.uint8)
-    text = lane_deck(corner, hierarchy, meters, vtcm, bits, driver.offset_for_pads(PADS_OFFSET), Codes(band, fines[0], 0, 0),
-                     stop)
-    for bit in range(8):
-        levels = [(fine >> bit) & 1 for fine in fines]
-        pairs = [f"0 {levels[0] * corner.vdd:g}"] if levels[0] == 0 else rise(corner.vdd)[len("PWL("):-1].split(" ")
-        pairs = [" ".join(pairs)]
-        for index in range(1, len(fines)):
-            moment = IDLE + STEP_HOLD * (index - 1)
-            pairs.append(f"{moment:.6g} {levels[index - 1] * corner.vdd:g} {moment + 20e-12:.6g} {levels[index] * corner.vdd:g}")
-        line = re.compile(rf"(?m)^vfine{bit} fine{bit} gnd_die .*$")
-        if not line.search(text):
-            raise RuntimeError(f"the table deck has no source for fine{bit}")
-        text = line.sub(f"vfine{bit} fine{bit} gnd_die PWL(" + " ".join(pairs) + ")", text)
-    simulate(corner, "lane", text, minutes=60)
-    table = ngspice.read_wrdata(corner.folder / "lane.txt", ["xlane.cip", "xlane.cin"])
-    clock_i = differential(table, "xlane.ci")
-    ends = [IDLE + STEP_HOLD * index for index in range(len(fines))]
-    return [cdr.frequency(table["time"], clock_i, end - FREE_RUN, end) for end in ends]
+    from athwart import training
+    from benches import model as model_bench
+
+    built = model_bench.build(corner)
+    trained = {}
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        folder = corner.folder / f"training_{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        trained[name] = training.train(built.parameters, sign * PADS_OFFSET, folder)
+    return built, trained
 
 
-def tables(arguments):
-    corner = Corner()
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    vtcm = common_mode(corner)
-    if arguments[0] == "codes":
-        curve = dac_curve(corner, vtcm)
-        print("offset code, latch input in mV with +12 mV and -12 mV at the pads")
-        for code, (plus, minus) in sorted(curve.items()):
-            print(f"  {code:+3d}  {plus * 1e3:8.2f}  {minus * 1e3:8.2f}")
-        print(f"offset_plus = {min(curve, key=lambda code: abs(curve[code][0]))}")
-        print(f"offset_minus = {min(curve, key=lambda code: abs(curve[code][1]))}")
-    elif arguments[0] == "ring":
-        band, fines = int(arguments[1]), [int(word) for word in arguments[2:]]
-        for fine, hertz in zip(fines, free_ring(corner, band, fines, vtcm)):
-            print(f"band {band} fine {fine}: {hertz:.6g} Hz")
-    return 0
+def codes_from(trained):
+    """The lane's codes from the two trainings, band and fine from the one at +12 mV."""
+    plus, minus = trained["plus"], trained["minus"]
+    return Codes(band=int(plus["band"]), fine=int(plus["fine"]), offset_plus=int(plus["offset_code"]),
+                 offset_minus=int(minus["offset_code"]))
+
+
+def training_faults(trained):
+    """Why the logic's trainings cannot give the lane its codes, one line each; empty when they can."""
+    faults = []
+    for name, result in trained.items():
+        raised = [flag for flag, value in result["flags"].items() if value]
+        if raised:
+            faults.append(f"the training at {name} 12 mV ended with {', '.join(raised)} flagged")
+        if result["lock_time_us"] is None:
+            faults.append(f"the training at {name} 12 mV never reached phase lock")
+    return faults
 
 
 def main():
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    if corner.name not in LANE_CODES:
-        raise SystemExit(f"lane: no codes for corner {corner.name}")
-    chosen = LANE_CODES[corner.name]
-    figures = run_lane(corner, chosen)
+    before = cpu_seconds()
+    built, trained = model_half(corner)
+    model_cpu = cpu_seconds() - before
+    for name, result in trained.items():
+        lock = "no lock" if result["lock_time_us"] is None else f"lock {result['lock_time_us']:.1f} us"
+        print(f"training at {name} 12 mV (logic on the model): band {result['band']} fine {result['fine']} "
+              f"offset {result['offset_code']:+d}, {lock}, flags {result['flags']}, cpu {result['cpu_s']:.0f} s")
+    chosen = codes_from(trained)
+    faults = training_faults(trained)
+    if trained["minus"]["band"] != chosen.band or trained["minus"]["fine"] != chosen.fine:
+        print(f"the training at minus 12 mV found band {trained['minus']['band']} fine {trained['minus']['fine']}; "
+              f"the lane runs at those of plus 12 mV")
+    if faults:
+        print(f"cpu_model_s = {model_cpu:.0f}")
+        for fault in faults:
+            print(f"lane: {fault}", file=sys.stderr)
+        return 1
+
+    figures = {"band": chosen.band, "fine": chosen.fine, "offset_code_plus": chosen.offset_plus,
+               "offset_code_minus": chosen.offset_minus, "lock_time_us": float(trained["plus"]["lock_time_us"])}
+    figures.update(run_lane(corner, chosen, built, vtcm=built.notes["vtcm"]))
     if corner.name == "tt" and figures["locked"]:
         energy(corner, figures)
+    figures["cpu_model_s"] = model_cpu
+    figures["cpu_lane_s"] = cpu_seconds() - before - model_cpu
     report(corner, chosen, figures)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + time.process_time():.0f}")
+    record(corner, chosen, figures)
+    print(f"cpu_s = {cpu_seconds():.0f}")
     if not figures["locked"]:
         print("lane: the lane never locked", file=sys.stderr)
         return 1
@@ -645,7 +652,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(tables(sys.argv[1:]) if sys.argv[1:] else main())
+        sys.exit(main())
     except (RuntimeError, ValueError) as problem:
         print(f"lane: {problem}", file=sys.stderr)
         sys.exit(1)

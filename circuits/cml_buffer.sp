@@ -25,8 +25,8 @@ xrc2 vcas gnd gnd rppd w=0.5u l=166u
 xcc vcas gnd cap_cmim w=10u l=10u
 
 * DAC REFERENCE
-xrr vdd nref gnd rppd w=0.5u l=58u           $ 3 uA a unit at tt, about 1.9 mV a code at the pads
-xmr nref nref gnd gnd sg13_lv_nmos w=1u l=4u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ eight units, long channel for matching
+xrr vdd nref gnd rppd w=0.5u l=14.5u         $ 3 uA a unit at tt, about 1.9 mV a code at the pads
+xmr nref nref gnd gnd sg13_lv_nmos w=1u l=4u m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 32 units, so the reference charges the gates in about 10 ns
 
 * DAC CURRENT SOURCES
 xmfix sfix nref gnd gnd sg13_lv_nmos w=1u l=4u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ moves code 0 to a balanced split

@@ -1,4 +1,22 @@
-.subckt edge_decimator e0p e0n e1p e1n d0p d0n d1p d1n ckp ckn ck1p ck1n elp eln ep en erp ern ibias vcc gnd
+.subckt edge_decimator e0p e0n e1p e1n d0p d0n d1p d1n ckp ckn ck1dp ck1dn elp eln ep en erp ern ibias vcc gnd
+* 1 GHZ RETIMING
+* The divider chain's delay moves by about 45 ps over the corners, and its
+* data-level 1 GHz changes from 35 ps before to 15 ps after I rises. It is
+* taken on the falling edge of I, far from its own edges, and passed on at the
+* next rising edge, so every capture edge lands a latch delay after I rises, in
+* the middle of the align rank's window at every corner.
+xl_ra ck1dp ck1dn ckp ckn rap ran ibias vcc gnd cml_latch units=1
+xl_rb rap ran ckn ckp rbp rbn ibias vcc gnd cml_latch units=1
+xl_rc rbp rbn ckp ckn ck1rp ck1rn ibias vcc gnd cml_latch units=2     $ two units set the capture edge about 50 ps after I rises
+xq_fcp vcc ck1rp ck1p gnd npn13G2 Nx=1
+xq_fcn vcc ck1rn ck1n gnd npn13G2 Nx=1
+xq_pcp ck1p ibias pcp_e gnd npn13G2 Nx=2          $ 0.5 mA, eight latch clocks and their wiring
+xr_pcp pcp_e gnd gnd rppd w=2u l=3u
+xq_pcn ck1n ibias pcn_e gnd npn13G2 Nx=2
+xr_pcn pcn_e gnd gnd rppd w=2u l=3u
+xc_ck1p ck1p gnd cparasitic c=10f                 $ 60 um across the capture and output rows
+xc_ck1n ck1n gnd cparasitic c=10f
+
 * E1 TRIPLE HALF A PERIOD LATER
 * D1 and E1 are moved onto the rising-edge grid, so after the select the
 * falling-edge rank puts either triple into the same 125 ps window.

@@ -15,7 +15,7 @@ xw_lip lip gnd cparasitic c=15f         $ buffer to four samplers, 100 um
 xw_lin lin gnd cparasitic c=15f
 .ends lane_front
 
-.subckt lane_clock cip cin cqp cqn k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn
+.subckt lane_clock cip cin cqp cqn k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn
 + band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ipp ipn ibias vcc vdd gnd
 xring rip rin rqp rqn band4 band3 band2 band1 band0 tune ipp ipn vcc vdd gnd ring_osc
 xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 tune ibias vdd gnd ring_dac
@@ -40,7 +40,15 @@ xw_k2ip k2ip gnd cparasitic c=15f
 xw_k2in k2in gnd cparasitic c=15f
 xw_k1ip k1ip gnd cparasitic c=15f
 xw_k1in k1in gnd cparasitic c=15f
+xw_k1dp k1dp gnd cparasitic c=15f         $ data-level tap to the decimator, 100 um
+xw_k1dn k1dn gnd cparasitic c=15f
 xw_tune tune gnd cparasitic c=8f
+
+* QUADRATURE BALANCE
+* The first divider's clock inputs and the longer I wire load I more than Q,
+* so Q carries the same load as a capacitor.
+xc_bal_qp cqp gnd cap_cmim w=2.83u l=2.83u   $ 12 fF, sized on the lane's Q-I lag
+xc_bal_qn cqn gnd cap_cmim w=2.83u l=2.83u
 .ends lane_clock
 
 .subckt lane_sampler lip lin cip cin cqp cqn d0p d0n d1p d1n e0p e0n e1p e1n ipp ipn ibias vcc gnd
@@ -74,11 +82,16 @@ xw_ipp ipp gnd cparasitic c=8f
 xw_ipn ipn gnd cparasitic c=8f
 .ends lane_sampler
 
-.subckt lane_back d0p d0n d1p d1n e0p e0n e1p e1n cip cin k4ip k4in k4qp k4qn k1ip k1in
+.subckt lane_back d0p d0n d1p d1n e0p e0n e1p e1n cip cin cqp cqn k4ip k4in k4qp k4qn k1dp k1dn
 + q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern ibias vcc gnd
 xdm0 d0p d0n k4qp k4qn q0p q0n q1p q1n ibias vcc gnd demux12   $ D0 is retimed on I rising, so its demux takes the quadrature 4 GHz clock
 xdm1 d1p d1n k4ip k4in q2p q2n q3p q3n ibias vcc gnd demux12
-xdec e0p e0n e1p e1n d0p d0n d1p d1n cip cin k1ip k1in elp eln ep en erp ern ibias vcc gnd edge_decimator
+xdec e0p e0n e1p e1n d0p d0n d1p d1n cip cin k1dp k1dn elp eln ep en erp ern ibias vcc gnd edge_decimator
+
+* QUADRATURE BALANCE
+* The decimator's eight 8 GHz clock inputs sit on I alone, so Q carries their load as a capacitor.
+xc_bal_qp cqp gnd cap_cmim w=5.3u l=5.3u     $ 42 fF, sized on the lane's Q-I lag
+xc_bal_qn cqn gnd cap_cmim w=5.3u l=5.3u
 .ends lane_back
 
 .subckt lane_top padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0
@@ -86,10 +99,10 @@ xdec e0p e0n e1p e1n d0p d0n d1p d1n cip cin k1ip k1in elp eln ep en erp ern ibi
 + q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k1ip k1in vcc vdd gnd
 xbias ibias vtcm vcc vdd gnd rx_bias
 xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc vdd gnd lane_front
-xclock cip cin cqp cqn k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn
+xclock cip cin cqp cqn k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn
 + band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ipp ipn ibias vcc vdd gnd lane_clock
 xsampler lip lin cip cin cqp cqn d0p d0n d1p d1n e0p e0n e1p e1n ipp ipn ibias vcc gnd lane_sampler
-xback d0p d0n d1p d1n e0p e0n e1p e1n cip cin k4ip k4in k4qp k4qn k1ip k1in
+xback d0p d0n d1p d1n e0p e0n e1p e1n cip cin cqp cqn k4ip k4in k4qp k4qn k1dp k1dn
 + q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern ibias vcc gnd lane_back
 
 * ON-DIE DECOUPLING

@@ -3,9 +3,9 @@
 xq_ref pref ibias e_ref gnd npn13G2 Nx=1          $ one tail unit, 238 uA
 xr_eref e_ref m_ref gnd rppd w=2u l=3u            $ half a unit emitter resistor in rppd
 xr_heref m_ref gnd gnd rhigh w=4u l=1.2u          $ and half in rhigh, so the range holds when hot
-xm_pref pref pref vdd vdd sg13_lv_pmos w=2u l=1u m=8     $ takes the unit from vdd
-xm_pmir nref pref vdd vdd sg13_lv_pmos w=2u l=1u m=1   $ 1/8 of the unit into the array diode
-xm_nref nref nref gnd gnd sg13_lv_nmos w=0.5u l=2u m=20 $ 1.5 uA a unit device, 0.38 mA full scale for a 12% range
+xm_pref pref pref vdd vdd sg13_lv_pmos w=2u l=1u m=32    $ wide, so the reference HBT keeps out of saturation
+xm_pmir nref pref vdd vdd sg13_lv_pmos w=2u l=1u m=32   $ the whole unit charges the array gates within a few ns
+xm_nref nref nref gnd gnd sg13_lv_nmos w=0.5u l=2u m=160 $ 1.5 uA a unit device, 0.38 mA full scale for a 12% range
 
 * BINARY ARRAY
 xm_s7 sum nref s7 gnd sg13_lv_nmos w=0.5u l=2u m=128   $ long unit devices for matching

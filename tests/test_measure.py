@@ -293,3 +293,18 @@ def test_eye_opening_needs_crossings():
         measure.eye_opening(t, np.full(t.size, 0.2), np.arange(1, 9, 1.0), 1.0)
     with pytest.raises(ValueError):
         measure.eye_opening(t, np.sin(t), np.arange(1, 9, 1.0), 0.0)
+
+
+# AGREEMENT
+
+def test_agreement_is_a_share_of_the_reference():
+    assert measure.agreement_pct(0.33, 0.30) == pytest.approx(10.0)
+    assert measure.agreement_pct(0.27, 0.30) == pytest.approx(10.0)
+    assert measure.agreement_pct(0.30, 0.15) == pytest.approx(100.0)
+    assert measure.agreement_pct(0.15, 0.30) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("modelled, reference", [(0.1, 0.0), (0.1, -0.02), (float("nan"), 0.1), (0.1, float("inf"))])
+def test_agreement_refuses_a_shut_or_garbled_reference(modelled, reference):
+    with pytest.raises(ValueError):
+        measure.agreement_pct(modelled, reference)

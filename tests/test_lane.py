@@ -1,0 +1,105 @@
+import json
+
+import numpy as np
+import pytest
+
+from benches import lane, plot_eye
+
+UI = lane.UI
+QUIET = {"dead_clock": False, "band_timeout": False, "fine_timeout": False, "lock_timeout": False,
+         "offset_timeout": False}
+
+
+def trained(band=13, fine=116, plus=-5, minus=7, lock=119.0, flags=None):
+    result = {"band": band, "fine": fine, "lock_time_us": lock, "flags": dict(QUIET, **(flags or {}))}
+    return {"plus": dict(result, offset_code=plus), "minus": dict(result, offset_code=minus)}
+
+
+# CODES FROM THE LOGIC
+
+def test_codes_take_each_offset_from_its_own_training():
+    codes = lane.codes_from(trained(plus=-5, minus=7))
+    assert codes == lane.Codes(band=13, fine=116, offset_plus=-5, offset_minus=7)
+    swapped = lane.codes_from(trained(plus=7, minus=-5))
+    assert (swapped.offset_plus, swapped.offset_minus) == (7, -5)
+
+
+def test_band_and_fine_come_from_the_plus_training():
+    runs = trained()
+    runs["minus"] = dict(runs["minus"], band=14, fine=40)
+    codes = lane.codes_from(runs)
+    assert (codes.band, codes.fine) == (13, 116)
+
+
+def test_a_quiet_training_has_no_fault():
+    assert lane.training_faults(trained()) == []
+
+
+@pytest.mark.parametrize("flag", sorted(QUIET))
+def test_every_flag_is_a_fault(flag):
+    faults = lane.training_faults(trained(flags={flag: True}))
+    assert len(faults) == 2 and all(flag in fault for fault in faults)
+
+
+def test_a_training_without_lock_is_a_fault():
+    runs = trained()
+    runs["minus"] = dict(runs["minus"], lock_time_us=None)
+    faults = lane.training_faults(runs)
+    assert faults == ["the training at minus 12 mV never reached phase lock"]
+
+
+def test_a_garbled_training_raises():
+    runs = trained()
+    del runs["plus"]["flags"]
+    with pytest.raises(KeyError):
+        lane.training_faults(runs)
+    with pytest.raises(KeyError):
+        lane.codes_from({"plus": runs["plus"]})
+
+
+def test_figure_sources():
+    assert lane.source_of("eye_height_mv") == "schematic"
+    assert lane.source_of("model_eye_height_mv") == "model"
+    assert lane.source_of("eye_height_error_pct") == "schematic against the model"
+    assert lane.source_of("offset_code_plus") == "logic on the model"
+    assert lane.source_of("cpu_lane_s") == "this run"
+
+
+# EYE PLOT
+
+def write_record(folder, **figures):
+    record = {"corner": "ss_hot", "codes": {}, "figures": figures}
+    (folder / "lane_figures.json").write_text(json.dumps(record))
+
+
+def test_run_record_gives_the_compared_window_and_aperture(tmp_path):
+    write_record(tmp_path, compare_from_ns=40.0, data_aperture_ui=-0.12)
+    corner, start, aperture = plot_eye.run_record(tmp_path)
+    assert corner == "ss_hot"
+    assert start == pytest.approx(40e-9)
+    assert aperture == pytest.approx(-0.12 * UI)
+
+
+def test_run_record_refuses_a_missing_or_partial_record(tmp_path):
+    with pytest.raises(ValueError):
+        plot_eye.run_record(tmp_path)
+    write_record(tmp_path, compare_from_ns=40.0)
+    with pytest.raises(ValueError):
+        plot_eye.run_record(tmp_path)
+
+
+def test_fold_centres_each_trace_on_the_moved_instant():
+    t = np.arange(0, 40 * UI, 0.5e-12)
+    clock = np.sin(np.pi * t / UI)                   # a crossing every UI
+    data = t.copy()                                  # the trace's value tells the time it was read
+    offsets, traces = plot_eye.fold(t, data, clock, 2 * UI, -0.25 * UI, span=0.5 * UI, points=3)
+    instants = traces[:, 1]
+    assert np.allclose(np.diff(instants), UI, atol=1e-15)
+    assert instants[0] == pytest.approx(3 * UI - 0.25 * UI, abs=1e-15)
+    assert np.allclose(traces[:, 0] - traces[:, 1], -0.5 * UI, atol=1e-15)
+
+
+def test_fold_needs_clock_crossings():
+    t = np.arange(0, 40 * UI, 0.5e-12)
+    with pytest.raises(ValueError):
+        plot_eye.fold(t, t, np.ones_like(t), 0.0, 0.0)
