@@ -30,6 +30,9 @@ TRIPLE_LOAD = "6f"       # one cml2cmos input
 LOCK_SPREAD = 0.2        # UI rms of the crossings against the edge clock; ISI alone gave 0.15 at ss_hot, a slip 0.29
 RING_KICK = 5e-3         # .ic on the ring's I outputs, either side of zero
 STEP_LIMIT = 4e-12       # a 10 ps limit ran the HBT thermal model into NaN at ss_hot
+# The lane integrates with the trapezoidal rule, as the model's ring runs do.
+# Gear integration at this step ran the ring 0.54% slow at ss_hot, past the
+# proportional path's reach from the model's table.
 
 LANE_PORTS = ("padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0 "
               "fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
@@ -285,7 +288,6 @@ def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop):
             + f"xlane {LANE_PORTS} lane_top\n"
             + stream_loads()
             + f".ic v({ring}rip)={RING_KICK:g} v({ring}rin)={-RING_KICK:g} v({ring}rqp)=0 v({ring}rqn)=0\n"
-            + ".options method=gear\n"
             + f".tran 1p {stop:.6g} 0 {STEP_LIMIT:g} uic\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + "save " + " ".join(f"v({name})" for name in PROBES) + " " + " ".join(currents) + "\n"
@@ -454,6 +456,7 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     figures["eye_height_mv"], figures["eye_width_ui"] = height * 1e3, width
     figures["eye_height_at_clock_mv"] = at_clock * 1e3
     figures["eye_centre_ui"] = centre
+    figures["instant_from_centre_ui"] = (aperture / UI - centre + 0.5) % 1.0 - 0.5
     figures["data_aperture_ui"] = aperture / UI
     if model is not None:
         modelled = model.eye_height(bits, data_instants + aperture, chosen.offset_plus, PADS_OFFSET)
