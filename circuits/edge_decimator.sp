@@ -1,13 +1,20 @@
 .subckt edge_decimator e0p e0n e1p e1n d0p d0n d1p d1n ckp ckn ck1dp ck1dn elp eln ep en erp ern ibias vcc gnd
 * 1 GHZ RETIMING
-* The divider chain's delay moves by about 45 ps over the corners, and its
-* data-level 1 GHz changes from 35 ps before to 15 ps after I rises. It is
+* The divider chain's delay moves by about 60 ps over the corners, and its
+* data-level 1 GHz changes from about 50 ps before to 12 ps after I rises. It is
 * taken on the falling edge of I, far from its own edges, and passed on at the
 * next rising edge, so every capture edge lands a latch delay after I rises, in
 * the middle of the align rank's window at every corner.
 xl_ra ck1dp ck1dn ckp ckn rap ran ibias vcc gnd cml_latch units=1
 xl_rb rap ran ckn ckp rbp rbn ibias vcc gnd cml_latch units=1
-xl_rc rbp rbn ckp ckn ck1rp ck1rn ibias vcc gnd cml_latch units=2     $ two units set the capture edge about 50 ps after I rises
+
+* The first latch opens as the second closes. Where the 1 GHz has already
+* changed, at ss_cold and ff_cold, its output moved inside the second latch's
+* hold time and left it undecided in 2 of 68 edges at ss_cold. A capacitor
+* slows that output by about 15 ps, so the second latch closes first.
+xc_rap rap gnd cap_cmim w=2.83u l=2.83u           $ 12 fF
+xc_ran ran gnd cap_cmim w=2.83u l=2.83u
+xl_rc rbp rbn ckp ckn ck1rp ck1rn ibias vcc gnd cml_latch units=2     $ two units put the capture edge 25 to 45 ps after I rises
 xq_fcp vcc ck1rp ck1p gnd npn13G2 Nx=1
 xq_fcn vcc ck1rn ck1n gnd npn13G2 Nx=1
 xq_pcp ck1p ibias pcp_e gnd npn13G2 Nx=2          $ 0.5 mA, eight latch clocks and their wiring
