@@ -85,7 +85,7 @@ xw_ipn ipn gnd cparasitic c=8f
 .subckt lane_back d0p d0n d1p d1n e0p e0n e1p e1n cip cin cqp cqn k4ip k4in k4qp k4qn k1dp k1dn
 + q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern ibias vcc gnd
 xdm0 d0p d0n k4qp k4qn q0p q0n q1p q1n ibias vcc gnd demux12   $ D0 is retimed on I rising, so its demux takes the quadrature 4 GHz clock
-xdm1 d1p d1n k4ip k4in q2p q2n q3p q3n ibias vcc gnd demux12
+xdm1 d1p d1n k4in k4ip q2p q2n q3p q3n ibias vcc gnd demux12   $ launches on k4ip falling, half a 4 GHz period from the k2 edges where demux14 samples
 xdec e0p e0n e1p e1n d0p d0n d1p d1n cip cin k1dp k1dn elp eln ep en erp ern ibias vcc gnd edge_decimator
 
 * QUADRATURE BALANCE
