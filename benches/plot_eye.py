@@ -1,4 +1,5 @@
 import argparse
+import io
 import json
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
 from athwart import measure, ngspice
 from benches.lane import UI
@@ -61,7 +63,10 @@ def main(arguments=None):
     figure.text(0.99, 0.01, f"{len(traces)} sampling instants; written by benches/plot_eye.py", ha="right", fontsize=6,
                 color="gray")
     figure.tight_layout()
-    figure.savefig(options.picture, metadata={"Software": "benches/plot_eye.py"})
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    # 64 colours keep the many translucent traces near 65 kB
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(options.picture, optimize=True)
     return 0
 
 

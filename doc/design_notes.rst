@@ -102,11 +102,19 @@ Model
 Lane start
 ----------
 
-- 12 ns after the supply ramp the fine code had no effect. Both DAC reference diodes charge their arrays' gate capacitance from a small current (about 2 pF from 1/8 unit in ``ring_dac``, through about 15 kohm in ``cml_buffer``), so the ring settled 20 ns after the ramp at ss_hot and 35 to 40 ns at ss_cold. An ``.ic`` on those nodes does not hold under ``uic``.
-- The trapezoidal integrator stopped with "timestep too small" at ss_hot in ``ring_dac``'s reference HBT, which sits saturated there. Gear integration runs through it, and a 10 ps step limit ran the HBT thermal model into NaN, so the limit stays at 4 ps.
+- 12 ns after the supply ramp the fine code had no effect. Both DAC reference diodes charge their arrays' gate capacitance from a small current (about 2 pF from 1/8 unit in ``ring_dac``, through about 15 kohm in ``cml_buffer``), so the ring settled 20 ns after the ramp at ss_hot and 35 to 40 ns at ss_cold. An ``.ic`` on those nodes does not hold under ``uic``. ``ring_dac`` now mirrors its whole reference unit into an eight times wider diode, and ``cml_buffer``'s reference runs four times the current into four times the devices, so each code's current is unchanged and both references settle within about 11 ns at every corner.
+- The trapezoidal integrator stopped with "timestep too small" at ss_hot in ``ring_dac``'s reference HBT, which sat saturated there. Gear integration ran through it but ran the ring 0.54% slow at ss_hot, past the proportional path's reach from the model's table, which the model builds with the trapezoidal rule. The reference's PMOS diode is now wide enough to keep the HBT out of saturation, and the lane is back on the trapezoidal rule. A 10 ps step limit ran the HBT thermal model into NaN, so the limit stays at 4 ps.
 - The lock test never declared lock at ss_hot, because ISI alone spreads the crossings by 0.15 UI rms against its 0.12 UI limit. The spread limit is now 0.2 UI (a slip gives 0.29) and the mean may move by 0.12 UI.
 - The eye read at the data clock's crossing was closed at ss_hot (-67 mV) while the streams had no errors, because the latches decide about 0.12 UI (7.7 ps) ahead of their crossing. The height is now read at the latch's own instant, clock crossing plus its fitted aperture.
 - The first lane's trim bias came from the bench clock's placement, not from the latches. On the lane at ss_hot both edge latches decide 7.7 ps ahead of their clock crossing with no measurable lean between rising and falling transitions (about 0 +- 0.5 ps, or 2 mV at the pads). The trim put the edge clock on the mean crossing and pooled both directions, so this phase lean set its share of ones.
+
+Lane at every corner
+--------------------
+
+- The lane now trains the logic on its corner's model twice, with +12 mV and with -12 mV at the pads, and runs at the band, fine code and offset code of the +12 mV training. The -12 mV offset code sets the second residual. The two trainings found the same band at every corner and fine codes at most two apart.
+- The 1 GHz clock from the divider chain reached the decimator about 76 ps after I fell at tt, against a window of 115 +- 40 ps, and the chain's delay moves by about 60 ps over the corners. The decimator now takes the divider's data-level 1 GHz tap on the falling edge of I and passes it on at the next rising edge through a two-unit latch. At ss_cold the first latch's output moved inside the second latch's hold time and left it undecided in 2 of 68 edges, which gave one wrong triple. 12 fF on that output slows it by about 15 ps, so the second latch closes first. The margin is now 34.6 ps at ss_cold and 40 to 42 ps at the other corners (``lane`` at each corner, schematic).
+- The decimator's eight 8 GHz clock inputs and the first divider load I and not Q, so Q lagged I by more than half a UI. Q now carries the same load as MIM capacitors (12 fF in the clock, 42 fF at the decimator). The lag is 0.499 to 0.505 UI over the corners.
+- D1's ``demux12`` took the 4 GHz I clock in the polarity that launches its outputs on the edge where ``demux14`` samples, while the ``deser`` bench clocks its ``demux12`` inverted. The lane now takes it inverted too. The lane compares the four streams at the phase where each is most open and finds each stream's latency, so the bit compare does not depend on this choice.
 
 Deserialiser bench
 ------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand against the requirements and the kit's model files. We keep its findings here with the fix we applied and the test or run that covers each one. "Not covered yet" means that no test or run of this repository checks the finding today.
+We keep the findings of the plan's design review here, with the fix we applied and the test or run that covers each one. Where a finding is still open it says so and names its row on the pending list.
 
 First review of the plan
 ------------------------
@@ -19,27 +19,27 @@ First review of the plan
      - Sixteen bands over 6.4 to 10 GHz at tt miss 7.5 to 8.5 GHz at ss_hot and ff_cold, and the band step exceeds the fine range, so the fine search ends on a rail.
      - fatal
      - 32 bands spanning 5.8 to 10.6 GHz at tt, fine range of at least 5% of f, band step at most 60% of the fine range, ring loads in rppd.
-     - ``osc`` rows at every corner, and our own row ``band_step`` on ``osc.band_step_max_pct``. The search that moves one band near a rail is in ``athwart/ring.py`` and runs in the ``lane`` bench. The logic and ``lock_time`` are not built yet.
+     - ``osc`` rows at every corner, our own row ``band_step`` on ``osc.band_step_max_pct``, and ``lock_time`` from the logic's band search on the model at every corner.
    * - R2
      - Single-instance input pairs give about 14 mV of offset at the worst of 40 draws.
      - major
      - At least four separate npn13G2 instances per latch and CTLE input device, pad-to-latch DC gain of 2 or more, DAC of 40 mV or more input-referred, summing ahead of the buffer's gain.
-     - Device counts in ``ctle_stage`` and ``cml_latch``. Gain and DAC range were run by hand at four corners (see the design notes). ``offset_residual`` is not covered yet, as the ``offset`` bench is not built.
+     - Device counts in ``ctle_stage`` and ``cml_latch``. ``offset_residual`` on the ``offset`` bench's 20 mismatch samples at tt, and ``make offset-corners`` outside CI at ss_hot and ff_cold.
    * - R3
      - A CTLE that clips at ss_hot boosts clipped runs against transitions.
      - major
      - Both CTLE stages linear over +-0.47 V at the pads, only the buffer limits.
-     - ``ctle`` bench prints ``in_1db_mvppd`` at each corner. ``model_agreement`` is not covered yet.
+     - ``ctle`` bench prints ``in_1db_mvppd`` at each corner, and ``model_agreement`` compares the model's eye with the lane's at every corner. The second stage limits at tt (see the design notes), which the model carries.
    * - R4
      - A MOS tail in the 2.5 V tree sees 1.47 V, and an HBT mirror on a load node 2.4 V.
      - major
      - HBT tails, sinks and mirrors in the 2.5 V tree, MOS only behind an HBT cascode or a MIM capacitor.
-     - ``athwart/limits.py`` with its tests. It runs as the post script of the ``ctle`` and ``return_loss`` decks at every corner, and in the ``osc`` bench at ff_cold and ss_hot. The ``deser``, ``sampler`` and ``divider`` benches do not call it yet.
+     - ``athwart/limits.py`` with its tests, run by every bench that carries a row at every corner it runs (see R18).
    * - R5
      - Time-outs counted on ``clk_word`` stop with the clock they watch.
      - major
      - Sequencer and time-outs on ``clk_ref``, dead word clock flagged.
-     - Not covered yet, as the logic is not built.
+     - The ``logic`` bench's stopped word clock case (``logic_bench``).
    * - R6
      - Without slaves the triple is valid together for about 16 ps.
      - major
@@ -49,7 +49,7 @@ First review of the plan
      - The transistor lane compares bits before it has locked.
      - major
      - Proportional step of +-0.75%, ring started from an initial condition, ring table simulated with the lane's package and loads, lane fails when the ring is more than half a step off its table, comparison after a lock test and never before 400 UI.
-     - ``prbs_typical`` and ``prbs_bits`` at tt, with the ring's error printed by the ``lane`` bench. ``prbs_corners`` is not met yet.
+     - ``prbs_typical``, ``prbs_corners`` and ``prbs_bits``, and our row ``lane_ring_table`` at every corner.
    * - R8
      - The energy budget leaves out the clock tree.
      - major
@@ -58,18 +58,18 @@ First review of the plan
    * - R9
      - A whole-word deserialiser deck takes 30 to 60 minutes a corner.
      - major
-     - The ``deser`` bench runs one slice a stream in parallel, and every bench records its CPU time.
+     - The ``deser`` bench runs one slice a stream, and every bench records its CPU time. Its four parallel slices were later dropped (R15, R25).
      - CPU-time table in the README.
    * - R10
      - The voltage budget took the offset once off the peak-to-peak eye.
      - major
      - Twice the latch-referred residual is subtracted.
-     - Not covered yet, as the model is not built.
+     - The model's voltage budget, which subtracts twice the residual at the codes the logic found.
    * - R11
      - The word is captured on the edge that launches it.
      - minor
      - Capture on the falling edge of ``clk_word``.
-     - Not covered yet, as the logic and flow are not built.
+     - The logic's capture register and its tests under Icarus. Timing through the stock flow is not run yet (``flow_setup`` and ``flow_hold`` on the pending list).
 
 Second review of the plan
 -------------------------
@@ -89,27 +89,27 @@ A second set of cases was found by reading the plan and the specification. Each 
      - The lane locks at -40 C and warms to 105 C on live traffic. The rppd loads and tf slow the ring by more than the fine code can follow from where the search left it, and the band is never changed after the search.
      - major
      - Size the fine range, or compensate the ring, so that any accepted code covers the drift over -40 to 105 C and +-5% vcc, checked in ``osc`` with process and band held. The tracking logic may also step the band.
-     - Still open and listed (``case_warm_drift``).
+     - ``osc`` measures the drift at held codes and our row ``window_margin`` holds at every corner. The tracking logic never moves the band after the search, so the case stays listed (``case_warm_drift``).
    * - 2
      - An idle pattern that repeats every 16 bits makes the decimator see the same edges, one of them late by ISI, and the offset loop trims about 32 mV of ISI as offset.
      - major
      - Count rising and falling transitions apart and step the DAC only when both have a minimum count and lean the same way.
-     - Not built yet (``case_repeating_idle``). The rule is part of the offset loop's description on the pending list.
+     - Built in ``offset_loop``. The ``logic`` bench's idle-word case holds the code.
    * - 3
      - A reversed or misread DAC code passes every row, because only one offset sign is ever applied and the trim search works with either polarity.
      - major
      - Simulate the buffer's signed offset at every code, use that curve in the model, fail when the offset loop times out, and apply both signs of input offset.
-     - Partly handled. The ``lane`` bench simulates the latch input at codes -16 and +16 with the pads at rest and fails when the higher code does not raise it. The curve over every code, the model and the second sign of pad offset are still open and listed (``case_dac_polarity``).
+     - Covered as R20, with trainings at +12 mV and -12 mV at the pads in the ``logic``, ``model`` and ``lane`` benches.
    * - 4
      - A band step of 85% of the fine range passes the 10% overlap row, while the search moves between two bands until its time-out.
      - major
      - ``osc`` fails when the band step exceeds 60% of the fine range, and the search accepts the better of two bands instead of returning to one already tried.
-     - Fixed in ``osc`` (our row ``band_step``). The logic's rule is not built yet (``case_band_return``).
+     - Fixed in ``osc`` (our row ``band_step``), and the logic keeps the better of two bands. The ``logic`` bench's case with 8 GHz midway between two bands.
    * - 5
      - The planned timing margin takes the width less jitter, while the row measures twice the lesser distance from the sampling instant to the bathtub edges. An eye that is asymmetric about the sampling instant passes the first and misses the second.
      - major
      - Compute both bathtub edges from the CDR's actual sampling instant, with static phase and quadrature error, and report twice the smaller distance.
-     - Not built yet (``case_margin_instant``), as the model is not written.
+     - The model measures both bathtub edges from the loop's own sampling instant (``timing_margin``).
 
 Review of the first lane and of the revised plan
 ------------------------------------------------
@@ -148,7 +148,7 @@ The first lane was reviewed as built, and the plan revised after it was reviewed
    * - R17
      - The 1 GHz decimator clock landed about 76 ps after I falls at tt against a window of 115 +- 40 ps.
      - major
-     - The decimator retimes the divider's 1 GHz tap to an edge of I.
+     - The decimator retimes the divider's 1 GHz data-level tap on I through three latches, with 12 fF on the first latch's output so the second closes before it moves.
      - The ``lane`` bench's own row ``decimator_margin`` (at least 20 ps each side) and ``edge_path`` at every corner.
    * - R18
      - Device limits went unchecked in ``deser`` and in ``osc`` at two corners.
@@ -185,5 +185,3 @@ The first lane was reviewed as built, and the plan revised after it was reviewed
      - major
      - ``bbpd`` is an Alexander detector, E0 (D1 - D0) + E1 (D0' - D1), with an RC on each edge input that matches the D slaves' later switching. A one-off run of the former cell in the same deck at tt put its zero only 0.009 UI late, so the late lock of the first lane came mostly from the latches' aperture, which its phase figures did not take out.
      - The ``detector`` bench's own row ``detector_zero`` (at most 0.03 UI from the median crossing, on PRBS7 and on runs of 3 to 10 bits) at every corner. The model does not yet take the detector's gain and offset from this characteristic, because the three runs it needs cost 200 to 330 CPU s against the model's 600 s, so it assumes a zero offset and a latency of 3 UI and the item stays on the pending list.
-
-The second review's cases now stand as follows. Case 1 (warm drift) is covered by ``window_margin``, while the tracking logic that would move band in mission mode is not written. Case 2 (repeating idle word) is covered by the ``logic`` bench's idle-word case, in which the code holds. Case 3 (reversed DAC) is covered as R20. Case 4 (band step against overlap) is covered by ``band_step`` and by the ``logic`` bench's case with 8 GHz midway between two bands. Case 5 (timing margin at the sampling instant) is covered by the model, which measures both bathtub edges from the loop's own sampling instant (``timing_margin``).
