@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,11 @@ SETTLE = 0.25e-9
 LEAST_CYCLES = 4
 LEAST_SWING = 0.1
 PROBES = ("ckip", "ckin", "ckqp", "ckqn")
+# A deck whose operating point fails is run once more with this shunt on
+# every node. At ss_hot the HBT self-heating of rx_bias's reference went to
+# NaN in one operating point of osc's band runs, and 1e-12 S a node moves no
+# figure that a run gives.
+SHUNT = ".option rshunt=1e12"
 
 
 # WAVEFORM MEASURES
@@ -292,7 +298,18 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **opt
     path.write_text(deck(fragment, runs, includes, **options))
     for index in range(len(runs)):
         (folder / f"ring_{index}.txt").unlink(missing_ok=True)
-    log = ngspice.run(path, folder / f"{name}.log")
+    try:
+        log = ngspice.run(path, folder / f"{name}.log")
+    except RuntimeError as problem:
+        print(f"{name}: {problem}; running it again with {SHUNT}", file=sys.stderr)
+        text = path.read_text()
+        if ".control" not in text:
+            raise
+        path = folder / f"{name}_shunt.sp"
+        path.write_text(text.replace(".control", f"{SHUNT}\n.control", 1))
+        for index in range(len(runs)):
+            (folder / f"ring_{index}.txt").unlink(missing_ok=True)
+        log = ngspice.run(path, folder / f"{name}_shunt.log")
     temperatures = analysis_temperatures(log)
     if len(temperatures) != len(runs):
         raise RuntimeError(f"{name}: the log shows {len(temperatures)} analyses for {len(runs)} runs")

@@ -327,3 +327,34 @@ def test_least_margins_need_both_kinds():
         osc.least_margins([stress("xring.xta_q", "npn13G2", 1.31)])
     with pytest.raises(RuntimeError, match="no devices"):
         osc.least_margins([])
+
+
+def test_simulate_runs_a_failed_deck_again_with_the_shunt(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, [27.0])
+    working = ring.ngspice.run
+    seen = []
+
+    def run(deck, log, **options):
+        seen.append(Path(deck).read_text())
+        if len(seen) == 1:
+            raise RuntimeError("Transient op failed, timestep too small")
+        return working(deck, log, **options)
+
+    monkeypatch.setattr(ring.ngspice, "run", run)
+    results = ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
+    assert results[0]["f_hz"] == pytest.approx(8e9, rel=1e-4)
+    assert ring.SHUNT not in seen[0]
+    assert seen[1].index(ring.SHUNT) < seen[1].index(".control")
+
+
+def test_simulate_fails_when_the_shunt_does_not_help(monkeypatch, tmp_path):
+    calls = []
+
+    def run(deck, log, **options):
+        calls.append(deck)
+        raise RuntimeError("Transient op failed, timestep too small")
+
+    monkeypatch.setattr(ring.ngspice, "run", run)
+    with pytest.raises(RuntimeError, match="timestep too small"):
+        ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
+    assert len(calls) == 2
