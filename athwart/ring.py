@@ -264,6 +264,7 @@ def deck(fragment, runs, includes, stop=STOP, step=STEP, probes=PROBES, initial=
         lines.append(f".ic v({ip})={{vcc-0.145}} v({in_})={{vcc-0.155}} v({qp})={{vcc-0.15}} v({qn})={{vcc-0.15}}")
     else:
         lines.append(initial)
+    lines.append(".options klu")
     lines.append(".control")
     for index, run in enumerate(runs):
         settings = {f"band_{k}": bit for k, bit in enumerate(_bits(run["band"], 5))}
