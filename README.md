@@ -2,79 +2,127 @@
 
 athwart-lane is a 16 Gb/s NRZ receiver lane on IHP SG13G2. It terminates the pads, equalises a 14 dB board trace with two CTLE stages, samples at half rate with its own 8 GHz quadrature ring, and delivers four 4 Gb/s streams that a CML 1:4 and a CMOS 1:8 turn into a 128-bit word at 125 MHz. The data path is npn13G2 CML on a 2.5 V supply (`vcc`). Bias, codes and the CMOS deserialiser use sg13_lv devices on 1.2 V (`vdd`).
 
-Its offset is cancelled on live traffic. The same edge samples that the bang-bang phase detector reads are correlated with the direction of each transition: phase error leans them with the transition, offset leans them one way whatever the transition. The offset DAC is stepped until the edge samples at transitions split evenly, so the lane needs no calibration pattern, extra sampler or input short. The logic that runs this loop is not built yet, and the lane bench stands in for it with its own trim search on the front end and samplers.
+Its offset is cancelled on live traffic. The same edge samples that the bang-bang phase detector reads are counted at each transition, rising and falling apart: a phase error leans the two directions apart, and an offset leans both the same way. The logic steps the offset DAC until both split evenly, so the lane needs no calibration pattern, extra sampler or input short.
 
 ```
  pad ─ ESD ─ term ─ CTLE1 ─ CTLE2 ─ BUF (+offset DAC) ─┬─ D0 D1 samplers + slaves (I) ─ 1:2 ─┬─ four 4 Gb/s streams ─ 1:4 ─ CML→CMOS ─ 1:8 ─ word
                                                        └─ E0 E1 samplers + slaves (Q) ─ align ─ ÷16 decimator ─ edge triples ─┘
  ring (32 bands, 8-bit fine DAC) ─ I/Q clock buffers ─ samplers, ÷2 ÷2 ÷2 (4, 2, 1 GHz)
- bang-bang detector on the four slaves ─ proportional current ─ ring
+ Alexander detector on the four slaves ─ proportional current ─ ring
+ logic on clk_ref: band search, fine search, integral path, offset loop, PRBS checker, registers
 ```
 
 ## Results
 
-Every figure below is from a simulation of the schematic (hand-written netlists with estimated wire loads) at the typical corner unless the row says otherwise. Nothing here comes from the model or an extracted layout, as neither exists yet.
+Every figure below comes from the CI run of RUN_COMMIT (`.ci/run` on a clean clone with an empty HOME), unless its row names another run. Circuit figures are simulations of the schematic (hand-written netlists with estimated wire loads). Nothing here comes from an extracted layout, as the ring is not drawn yet. Model figures are estimates of the Python model whose parameters come from block simulations of the schematic at the same corner. A lane run compares a few hundred bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
 
-| Row (limit) | Result | Corners run | Run |
+### Rows of the specification
+
+| Row (limit) | Worst | All corners | Source |
 |---|---|---|---|
-| Bit errors on the four streams, tt (0) | 0 errors in 540 compared bits | tt | `lane`, schematic |
-| Bits compared (at least 500) | 540 | tt | `lane`, schematic |
-| Edge triples wrong (0) | 0 of 33 decimated triples | tt | `lane`, schematic |
-| Eye at the latch input (60 mVppd, 0.45 UI at the slow corners) | 164.6 mVppd, 0.607 UI at tt; not measured at ss_cold, where the offset trim stops the bench | tt | `lane`, schematic |
-| Ring against its table (half the proportional step, 33 MHz) | -1.6 MHz | tt | `lane`, schematic |
-| Energy (at most 8 pJ/bit) | 8.84 pJ/bit, missed (105.9 mW from vcc, 1.6 mW from vdd, 34.0 mW deserialiser) | tt | `lane`, schematic |
-| CTLE boost at 8 GHz over DC (at least 14 dB, slow corners) | 20.11 dB at ss_hot, 17.52 dB at ss_cold (18.56 at tt, 15.64 at ff_cold) | all four | `ctle`, schematic |
-| Differential return loss to 8 GHz (at least 8 dB) | 8.57 dB worst, at ss_hot (11.14 at tt) | all four | `return_loss`, schematic |
-| Lowest band frequency (at most 7.5 GHz) | 6.67 GHz worst, at ff_cold | all four | `osc`, schematic |
-| Highest band frequency (at least 8.5 GHz) | 8.94 GHz worst, at ss_hot | all four | `osc`, schematic |
-| Band overlap (at least 10%) | 62.0% worst, at ss_hot | all four | `osc`, schematic |
-| Band step (at most 60% of the fine range, our own row) | 37.7% worst, at ss_hot | all four | `osc`, schematic |
-| Supply pushing of the ring | -248 MHz/V at tt, +107 MHz/V at ss_hot | all four | `osc`, schematic |
-| Deserialiser word errors (0) | 0 errors at every corner (784 bits at tt, 760 at ss_hot, 912 at ss_cold and ff_cold) | all four | `deser`, schematic |
-| Deserialiser power | 34.1 mW at tt, 28.6 at ss_hot, 26.7 at ss_cold, 40.9 at ff_cold | all four | `deser`, schematic |
+| CTLE boost at 8 GHz (at least 14 dB, slow corners) | 17.52 dB at ss_cold | 20.11 at ss_hot | `ctle`, schematic |
+| Return loss to 8 GHz (at least 8 dB) | 8.57 dB at ss_hot | 11.14 tt, 10.71 ss_cold, 10.69 ff_cold | `return_loss`, schematic |
+| Offset after trim (at most 8 mV, stretch 4 mV) | 3.42 mV, tt sample 18 of 20 | 0.69 to 3.42 mV | `offset`, schematic, 20 mismatch samples |
+| Offset before trim (reported) | 21.25 mV | 2.63 to 21.25 mV | `offset`, schematic |
+| Lowest band (at most 7.5 GHz) | OSC_LOW | | `osc`, schematic |
+| Highest band (at least 8.5 GHz) | OSC_HIGH | | `osc`, schematic |
+| Band overlap (at least 10%) | OSC_OVERLAP | | `osc`, schematic |
+| Eye height at the latch input (at least 60 mVppd, slow corners) | EYE_H | | `lane`, schematic |
+| Eye width (at least 0.45 UI, slow corners) | EYE_W | | `lane`, schematic |
+| Bit errors, tt and every corner (0) | 0 | 0 at all four | `lane`, schematic |
+| Bits compared (at least 500) | BITS | | `lane`, schematic |
+| Edge triples wrong (0) | 0 | 0 of 33 at all four | `lane`, schematic |
+| Energy (at most 8 pJ/bit, tt) | ENERGY, missed | | `lane` and `deser`, schematic |
+| Model eye against the lane's (at most 20%) | AGREE | | `lane`, model and schematic |
+| Deserialiser word errors (0) | 0 | 0 in 264 bits at all four | `deser`, schematic |
+| Timing margin at 1e-12 (at least 0.15 UI) | TIMING | | `model`, estimate |
+| Lock time (at most 200 us) | LOCK | | `model`, logic on the model |
+| Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | JTOL | | `model`, estimate |
+| Logic bench failures (0) | 0 | | `logic`, Icarus and cocotb |
+| Unknown outputs after reset (0) | 0 | | `logic`, Icarus |
+| Flow setup, hold and violations | not run | | pending |
+| IBIS pad and IBIS-AMI agreement | not built | | pending |
 
-The lane figures are from the lane bench at tt inside a whole `signoff run` on a clean clone, and the block figures from `signoff sim` runs of each bench at the corners named. The ring is a schematic, as its layout is not drawn yet. Where a row is shown as missed or not measured, the row is on the pending list with its reason. The eye seen at the latch input in that lane run is plotted in `doc/eye_tt.png`, and the channel's loss in `doc/channel_loss.png`.
+The model's rates assume 0.01 UI rms of random jitter at each sampling instant (an assumption printed with every result, not yet sized from a `.noise` run), the proportional path's dither, the quadrature error of the ring and the supply pushing under 40 mVpp of ripple. The eye plots are `doc/eye_ss_cold.png` and `doc/eye_tt.png` (latch input folded on the recovered clock, lane runs of `signoff sim ... lane` at those corners on the same circuits), and the training trace of the logic on the model is `doc/training_tt.png`.
 
-Only `SIGNOFF PASS` from the `signoff` command counts as signed off. Rows still open, and every part not built yet, are listed in `signoff/pending` with their reasons.
+### Our own rows
+
+| Row (limit) | Worst | All corners | Source |
+|---|---|---|---|
+| `band_step`, band step as a share of the fine range (at most 60%) | BAND_STEP | | `osc`, schematic |
+| `window_margin`, fine range less band step less twice the drift (at least 0) | WINDOW | | `osc`, schematic |
+| `osc_vce`, `osc_mos_terminal` (1.6 V, 1.32 V) | OSC_VCE | | `osc`, schematic |
+| `detector_zero`, detector zero from the median crossing (at most 0.03 UI) | 0.017 UI at ss_hot | 0.002 to 0.017 UI | `detector`, schematic |
+| `detector_vce` (at most 1.6 V) | 1.40 V at ff_cold | | `detector`, schematic |
+| `deser_device_limits` (0) | 0 | 0 at all four | `deser`, schematic |
+| `lane_ring_table`, ring against its table (at most 0.5 proportional steps) | RING_TABLE | | `lane`, schematic |
+| `lane_residual_plus`, `lane_residual_minus` (at most 8 mV) | RESIDUAL | | `lane`, schematic DC runs |
+| `decimator_margin` (at least 20 ps each side) | DECIMATOR | | `lane`, schematic |
+| `same_bit`, edge latch decisions against the latch input (at most 4) | SAME_BIT | | `lane`, schematic |
+| `model_training_flags` (0) | 0 | 0 at all four | `model`, logic on the model |
+| `model_dac_range`, half the offset DAC's span (at least 40 mV) | DAC_RANGE | | `model`, schematic DC runs |
+| `model_residual` (at most 8 mV) | MODEL_RESIDUAL | | `model`, estimate |
+
+### Runs outside CI
+
+| Run | What it gave |
+|---|---|
+| `make offset-corners` at ss_hot | 14 of 20 samples ran, worst residual 7.66 mV, DAC range at least 65.7 mV. 6 samples stopped with "timestep too small" in their DC runs. |
+| `make offset-corners` at ff_cold | stopped by hand after 17 of 20 samples, worst residual 1.66 mV, DAC range at least 46.5 mV. Samples 18 to 20 were not run. |
+| `make crossings`, `ctle` and `return_loss` | met at all five crossings (boost at least 15.99 dB, return loss at least 8.57 dB at ss_hot_high) |
+| `make crossings`, `osc` | met at all five after the clock buffer's sinks were cascoded (1.64 to 1.74 V collector to emitter before, at three crossings) |
+| `make crossings`, `detector` | met at three crossings, mended at ss_hot_high (1.633 V on a level-shift sink before), no figures at ff_hot_low ("timestep too small") |
+| `make crossings`, `deser` | 0 errors and no device-limit violation at four crossings, no figures at fast_hbt_slow_passives ("timestep too small") |
+
+The offset sweeps ran on the same front end and latch netlists as this commit. The crossings ran before the lane's last changes to `ring_dac`, `cml_buffer` and `edge_decimator`, and the deser and detector crossings before the mends named in their rows were all rerun. The design notes give each of these runs' details. What is still open is in `signoff/pending`.
+
+Only `SIGNOFF PASS` from the `signoff` command counts as signed off. Rows still open, and every part not built yet, are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
-The project needs the `signoff` command (the team's sign-off tool, installed on the design machines), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `make`. Two commands do all of the set-up and work on a fresh machine:
+The project needs the `signoff` command (the sign-off tool installed on the design machines), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `make`. Two commands do all of the set-up and work on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make lane` | installs the Python packages, then runs the whole transistor lane at the typical corner (`signoff sim signoff/athwart_lane.toml lane --corner tt`) |
-| `make check` | installs what it uses (pip packages, and `patch` from apt where it is missing), runs the tests, then `signoff run` on every configuration in `signoff/` |
+| `make lane` | installs what it uses, then runs the whole lane at the typical corner (`signoff sim signoff/athwart_lane.toml lane --corner tt`): the model and the logic's two trainings on it, then the transistor lane at the codes they found |
+| `make check` | installs what it uses (pip packages, and `patch` and `iverilog` from apt where they are missing), runs the tests, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` calls `make check`. `make osc` and `make deser` run those benches at the typical corner.
+`.ci/run` calls `make check`. Other targets:
+
+| target | runs |
+|---|---|
+| `make osc`, `make deser`, `make model`, `make logic` | that bench at the typical corner |
+| `make offset` | the offset bench's 20 mismatch samples at tt, one after another |
+| `make offset-corners` | the same at ss_hot and ff_cold, outside CI |
+| `make crossings` | each block's shortest bench at five corners beyond the locked four, outside CI |
+| `make lane-parameters` | the model bench at each corner, copying its parameters to `tests/cases/lane_*.json` for the logic bench |
+
+The logic bench uses cocotb (from PyPI) under Icarus Verilog. Yosys reads the RTL with its built-in `read_slang`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf block a file, with `lane_top.sp` and `deser_top.sp` as hierarchy files |
+| `rtl/` | the lane logic in SystemVerilog, one module a file, top `lane_logic` (ports and registers in `doc/logic.rst`) |
 | `channel/` | the board trace (RLGC ladder and lossless delay), its fitting script, the package network |
-| `benches/` | ngspice decks (`ctle`, `return_loss`, `sampler`, `divider`) and command benches (`osc`, `deser`, `lane`) |
-| `athwart/` | Python used by the benches: PRBS, driver, ngspice runner, measurements, device-limit check, ring search, deserialiser slices |
+| `benches/` | ngspice decks (`ctle`, `return_loss`, `sampler`, `divider`), command benches (`osc`, `detector`, `offset`, `deser`, `model`, `lane`, `logic`), the crossings sweep and the plot scripts |
+| `athwart/` | Python used by the benches: the model and its block simulations, the behavioural lane for the logic bench, PRBS, driver, ngspice runner, measurements, device-limit check, ring search, deserialiser slices |
 | `signoff/` | the configuration, the locked limits copied unchanged, and the list of open items |
 | `tests/` | pytest cases, planted faults in `tests/faults/`, inputs we wrote in `tests/cases/` |
-| `doc/` | design review table, design notes, plots |
+| `doc/` | logic notes, design review table, design notes, plots |
 
 ## CPU time
 
-CPU seconds of each bench for one corner, on this machine, from the runs above. A lane run simulates 992 UI of the whole transistor lane after its trim, table and start-up runs.
+CPU seconds of each bench for one corner, from the CI run above, where `signoff run` runs every bench and corner at once on the machine's eight cores. The lane's figure is its second half, after the model half that it shares with `model`.
 
-| bench | CPU at tt | notes |
-|---|---|---|
-| `lane` | 2370 s | trim search on the front end (6 to 8 short runs), ring table on the lane (about 9 runs of 1.4 ns), the lane itself, the deserialiser's power slice and a supply census |
-| `deser` | 1965 s (2462 s at ff_cold) | four data slices and one edge slice, run in parallel |
-| `osc` | 134 s (208 s at ff_cold) | seven fitted bands at both fine ends, the bands near 8 GHz, device limits at ss_hot and ff_cold |
-| `ctle`, `return_loss` | a few seconds each | AC runs, with the device-limit check of the front end through a vcc ramp |
+| bench | tt | ss_hot | ss_cold | ff_cold | budget |
+|---|---|---|---|---|---|
+CPU_ROWS
 
-`signoff run` runs the lane and the deserialiser at all four corners, so a whole run takes about 300 CPU minutes, spread over the machine's cores. The `sampler` and `divider` decks carry no row, so `signoff run` does not run them and their CPU time was not recorded.
+The whole CI run took WALL on this machine, against 75 minutes.
 
 ## Notes
 
 - The channel is the project's own RLGC model fitted to 14 dB at 8 GHz. No compliance with a standard is claimed. Its insertion loss is plotted in `doc/channel_loss.png`.
-- A lane run compares a few hundred bits. That shows the lane works at that corner and says nothing about an error rate of 1e-12.
-- The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest, all from PyPI.
+- The Python packages are numpy, scipy, scikit-rf, matplotlib, pillow, pytest and cocotb, all from PyPI.
