@@ -18,11 +18,15 @@ SETTLE = 0.25e-9
 LEAST_CYCLES = 4
 LEAST_SWING = 0.1
 PROBES = ("ckip", "ckin", "ckqp", "ckqn")
-# A deck whose operating point fails is run once more with this shunt on
-# every node. At ss_hot the HBT self-heating of rx_bias's reference went to
-# NaN in one operating point of osc's band runs, and 1e-12 S a node moves no
-# figure that a run gives.
+# A deck whose operating point fails is run again with this shunt on every
+# node, then with the default sparse solver, then with both. The HBT
+# self-heating of rx_bias's reference went to NaN in one operating point of
+# osc's band runs at ss_hot, and of its drift runs at ff_cold under KLU with
+# and without the shunt, where the sparse solver had run through. 1e-12 S a
+# node moves no figure that a run gives.
+SOLVER = ".options klu"
 SHUNT = ".option rshunt=1e12"
+RETRIES = (("shunt", True, True), ("sparse", False, False), ("sparse_shunt", False, True))
 
 
 # WAVEFORM MEASURES
@@ -264,7 +268,7 @@ def deck(fragment, runs, includes, stop=STOP, step=STEP, probes=PROBES, initial=
         lines.append(f".ic v({ip})={{vcc-0.145}} v({in_})={{vcc-0.155}} v({qp})={{vcc-0.15}} v({qn})={{vcc-0.15}}")
     else:
         lines.append(initial)
-    lines.append(".options klu")
+    lines.append(SOLVER)
     lines.append(".control")
     for index, run in enumerate(runs):
         settings = {f"band_{k}": bit for k, bit in enumerate(_bits(run["band"], 5))}
@@ -299,18 +303,29 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **opt
     path.write_text(deck(fragment, runs, includes, **options))
     for index in range(len(runs)):
         (folder / f"ring_{index}.txt").unlink(missing_ok=True)
+    text = path.read_text()
     try:
         log = ngspice.run(path, folder / f"{name}.log")
     except RuntimeError as problem:
-        print(f"{name}: {problem}; running it again with {SHUNT}", file=sys.stderr)
-        text = path.read_text()
         if ".control" not in text:
             raise
-        path = folder / f"{name}_shunt.sp"
-        path.write_text(text.replace(".control", f"{SHUNT}\n.control", 1))
-        for index in range(len(runs)):
-            (folder / f"ring_{index}.txt").unlink(missing_ok=True)
-        log = ngspice.run(path, folder / f"{name}_shunt.log")
+        log, failures = None, [str(problem)]
+        for suffix, solver, shunt in RETRIES:
+            print(f"{name}: {failures[-1]}; running it again as {name}_{suffix}", file=sys.stderr)
+            changed = text if solver else text.replace(f"{SOLVER}\n", "", 1)
+            if shunt:
+                changed = changed.replace(".control", f"{SHUNT}\n.control", 1)
+            path = folder / f"{name}_{suffix}.sp"
+            path.write_text(changed)
+            for index in range(len(runs)):
+                (folder / f"ring_{index}.txt").unlink(missing_ok=True)
+            try:
+                log = ngspice.run(path, folder / f"{name}_{suffix}.log")
+                break
+            except RuntimeError as again:
+                failures.append(str(again))
+        if log is None:
+            raise RuntimeError(f"{name}: every retry failed: {failures[-1]}")
     temperatures = analysis_temperatures(log)
     if len(temperatures) != len(runs):
         raise RuntimeError(f"{name}: the log shows {len(temperatures)} analyses for {len(runs)} runs")

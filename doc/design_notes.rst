@@ -115,7 +115,8 @@ Lane at every corner
 - The lane now trains the logic on its corner's model twice, with +12 mV and with -12 mV at the pads, and runs at the band, fine code and offset code of the +12 mV training. The -12 mV offset code sets the second residual. The two trainings found the same band at every corner and fine codes at most two apart.
 - The 1 GHz clock from the divider chain reached the decimator about 76 ps after I fell at tt, against a window of 115 +- 40 ps, and the chain's delay moves by about 60 ps over the corners. The decimator now takes the divider's data-level 1 GHz tap on the falling edge of I and passes it on at the next rising edge through a two-unit latch. At ss_cold the first latch's output moved inside the second latch's hold time and left it undecided in 2 of 68 edges, which gave one wrong triple. 12 fF on that output slows it by about 15 ps, so the second latch closes first. The margin is now 34.6 ps at ss_cold and 40 to 42 ps at the other corners (``lane`` at each corner, schematic).
 - The decimator's eight 8 GHz clock inputs and the first divider load I and not Q, so Q lagged I by more than half a UI. Q now carries the same load as MIM capacitors (12 fF in the clock, 42 fF at the decimator). The lag is 0.499 to 0.505 UI over the corners.
-- In the CI run the lane's second half took 1345 to 1851 CPU s against a budget of 1500, and the ``model`` bench 484 to 774 CPU s against 600, with every bench sharing the eight cores. The lane is one transient of 74 ns, set by the 400 UI before the compared window and the 500 bits compared, so it cannot be shortened much. ngspice's KLU solver ran an ``osc`` ring deck in two thirds of the time of the default solver with the same frequency to 1e-10, and the lane, ring and front-end pulse decks now use it.
+- In the CI run the lane's second half took 1345 to 1851 CPU s against a budget of 1500, and the ``model`` bench 484 to 774 CPU s against 600, with every bench sharing the eight cores. The lane is one transient of 74 ns, set by the 400 UI before the compared window and the 500 bits compared, so it cannot be shortened much. ngspice's KLU solver ran an ``osc`` ring deck in two thirds of the time of the default solver with the same frequency to 1e-10, and the lane, ring and front-end pulse decks now use it. In ``signoff sim`` runs at each corner, with up to nine runs sharing the cores, the lane's second half then took 694 to 1036 CPU s and ``model`` 372 to 480 CPU s.
+- With KLU the model's ring tables moved by a fraction of a fine code, the ss_hot training ended at fine code 108 instead of 107, and the lane's eye width at ss_hot fell from 0.484 to 0.432 UI against the specification's 0.45 (eye height 305 to 238 mV). The detector's mean output rose from 14 to 47 mV, so the proportional path held the ring further from its own frequency. Eye figures at the other corners moved as much (ss_cold 0.534 to 0.637 UI), so the width at ss_hot is near its limit rather than the solver being wrong. The folded eye shows the transitions after long runs starting late and crossing over about 0.45 UI, while the model puts the width at 0.625 UI. The row stays on the pending list, and more bandwidth at the buffer output is the first fix to try.
 - D1's ``demux12`` took the 4 GHz I clock in the polarity that launches its outputs on the edge where ``demux14`` samples, while the ``deser`` bench clocks its ``demux12`` inverted. The lane now takes it inverted too. The lane compares the four streams at the phase where each is most open and finds each stream's latency, so the bit compare does not depend on this choice.
 
 Deserialiser bench

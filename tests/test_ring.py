@@ -357,4 +357,25 @@ def test_simulate_fails_when_the_shunt_does_not_help(monkeypatch, tmp_path):
     monkeypatch.setattr(ring.ngspice, "run", run)
     with pytest.raises(RuntimeError, match="timestep too small"):
         ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
-    assert len(calls) == 2
+    assert len(calls) == 1 + len(ring.RETRIES)
+
+
+def test_simulate_falls_back_to_the_sparse_solver(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, [27.0])
+    working = ring.ngspice.run
+    seen = []
+
+    def run(deck, log, **options):
+        text = Path(deck).read_text()
+        seen.append(text)
+        if ring.SOLVER in text:
+            raise RuntimeError("Transient op failed, timestep too small")
+        return working(deck, log, **options)
+
+    monkeypatch.setattr(ring.ngspice, "run", run)
+    results = ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
+    assert results[0]["f_hz"] == pytest.approx(8e9, rel=1e-4)
+    assert len(seen) == 3
+    assert ring.SOLVER in seen[0] and ring.SHUNT not in seen[0]
+    assert ring.SOLVER in seen[1] and ring.SHUNT in seen[1]
+    assert ring.SOLVER not in seen[2] and ring.SHUNT not in seen[2]

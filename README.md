@@ -70,11 +70,12 @@ The model's rates assume 0.01 UI rms of random jitter at each sampling instant (
 | `make offset-corners` at ss_hot | 14 of 20 samples ran, worst residual 7.66 mV, DAC range at least 65.7 mV. 6 samples stopped with "timestep too small" in their DC runs. |
 | `make offset-corners` at ff_cold | stopped by hand after 17 of 20 samples, worst residual 1.66 mV, DAC range at least 46.5 mV. Samples 18 to 20 were not run. |
 | `make crossings`, `ctle` and `return_loss` | met at all five crossings (boost at least 15.99 dB, return loss at least 8.57 dB at ss_hot_high) |
-| `make crossings`, `osc` | met at all five after the clock buffer's sinks were cascoded (1.64 to 1.74 V collector to emitter before, at three crossings) |
-| `make crossings`, `detector` | met at three crossings, mended at ss_hot_high (1.633 V on a level-shift sink before), no figures at ff_hot_low ("timestep too small") |
+| `make crossings`, `osc` | met at all five on this commit's circuits (window margin at least 3.31% at ff_hot_low, highest npn13G2 1.478 V at ss_cold_high), after the clock buffer's sinks were cascoded (1.64 to 1.74 V collector to emitter at three crossings before) |
+| `make crossings`, `detector` | met at four crossings on this commit's circuits (zero at most 0.019 UI, highest npn13G2 1.417 V at ss_hot_high, where a level-shift sink reached 1.633 V before its mend), no figures at ff_hot_low ("timestep too small") |
 | `make crossings`, `deser` | 0 errors and no device-limit violation at four crossings, no figures at fast_hbt_slow_passives ("timestep too small") |
+| `make crossings`, `sampler` and `divider` | ran at all five crossings. These decks carry no row. |
 
-The offset sweeps ran on the same front end and latch netlists as this commit. The crossings ran before the lane's last changes to `ring_dac`, `cml_buffer` and `edge_decimator`, and the deser and detector crossings before the mends named in their rows were all rerun. The design notes give each of these runs' details. What is still open is in `signoff/pending`.
+The offset sweeps ran on the same front end and latch netlists as this commit. The `ctle`, `return_loss`, `sampler` and `divider` crossings ran before the last changes to `cml_buffer`'s DAC reference, `ring_dac`, `clk_buffer`, `bbpd` and `edge_decimator`, and the `deser` crossings before the changes to `cml_buffer`, `ring_dac` and `edge_decimator`, which are not in its slice. They were not run again. What is still open is in `signoff/pending`.
 
 Only `SIGNOFF PASS` from the `signoff` command counts as signed off. Rows still open, and every part not built yet, are listed in `signoff/pending` with their reasons, and CI prints that list.
 
