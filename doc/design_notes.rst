@@ -69,7 +69,7 @@ Oscillator drift
 - Each input tail now has three plain units and one sloped unit, whose emitter resistor is 0.4 rppd and 0.6 rhigh (-2300 ppm/K), so that unit gains about 20% from -40 to 105 C. An all-rhigh unit over-compensated at tt (+3.6%) and half rhigh left 2.3 to 3% at ss. About 2% of residual drift remains, because ss needs more compensation than tt and ff_cold less.
 - The fine DAC's share of f fell 15% from cold to hot. Its reference emitter resistor is now half rhigh, and the array diode went from m=32 to m=20, so the DAC gives 1.6 times the current. R is now 11.4 to 15.4% of f and the window margin 2.88% (ss_hot) to 6.17% (tt).
 - The device-limit check's ramp stopped with "timestep too small" at ff_cold with a 10 ps step limit. A 1 ps limit runs cleanly.
-- After the clock buffer's cascodes and the wider ``ring_dac`` reference came together, one operating point of the band runs at ss_hot (band 7, fine 255) failed in the CI run after gmin and source stepping, with the HBT self-heating of ``rx_bias``'s reference blamed. The same deck with a 1 Tohm shunt on every node, or with gmin at 1e-11, ran through. A ring deck that fails now runs once more with the shunt, and ``osc`` at ss_hot met every row that way (``signoff sim`` at ss_hot).
+- After the clock buffer's cascodes and the wider ``ring_dac`` reference came together, one operating point of the band runs at ss_hot (band 7, fine 255) failed in the CI run after gmin and source stepping, with the HBT self-heating of ``rx_bias``'s reference blamed. The same deck with a 1 Tohm shunt on every node, or with gmin at 1e-11, ran through. A ring deck that fails now runs once more with the shunt, and ``osc`` at ss_hot met every row that way (``signoff sim`` at ss_hot). Under KLU the drift runs at ff_cold failed the same way with and without the shunt in the second CI run, where the sparse solver had run through them in the first. A failed deck now goes on to the sparse solver, then to the sparse solver with the shunt, and ``osc`` at ff_cold met every row through the sparse solver (``signoff sim`` at ff_cold).
 
 Phase detector
 --------------
