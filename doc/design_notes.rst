@@ -69,7 +69,7 @@ Oscillator drift
 - Each input tail now has three plain units and one sloped unit, whose emitter resistor is 0.4 rppd and 0.6 rhigh (-2300 ppm/K), so that unit gains about 20% from -40 to 105 C. An all-rhigh unit over-compensated at tt (+3.6%) and half rhigh left 2.3 to 3% at ss. About 2% of residual drift remains, because ss needs more compensation than tt and ff_cold less.
 - The fine DAC's share of f fell 15% from cold to hot. Its reference emitter resistor is now half rhigh, and the array diode went from m=32 to m=20, so the DAC gives 1.6 times the current. R is now 11.4 to 15.4% of f and the window margin 2.88% (ss_hot) to 6.17% (tt).
 - The device-limit check's ramp stopped with "timestep too small" at ff_cold with a 10 ps step limit. A 1 ps limit runs cleanly.
-- After the clock buffer's cascodes and the wider ``ring_dac`` reference came together, one operating point of the band runs at ss_hot (band 7, fine 255) failed in the CI run after gmin and source stepping, with the HBT self-heating of ``rx_bias``'s reference blamed. The same deck with a 1 Tohm shunt on every node, or with gmin at 1e-11, ran through. A ring deck that fails now runs once more with the shunt, and ``osc`` at ss_hot met every row that way (``signoff sim`` at ss_hot). Under KLU the drift runs at ff_cold failed the same way with and without the shunt in the second CI run, where the sparse solver had run through them in the first. A failed deck now goes on to the sparse solver, then to the sparse solver with the shunt, and ``osc`` at ff_cold met every row through the sparse solver (``signoff sim`` at ff_cold).
+- After the clock buffer's cascodes and the wider ``ring_dac`` reference came together, one operating point of the band runs at ss_hot (band 7, fine 255) failed in the first CI run of this round after gmin and source stepping, with the HBT self-heating of ``rx_bias``'s reference blamed. The same deck with a 1 Tohm shunt on every node, or with gmin at 1e-11, ran through. A ring deck that fails now runs once more with the shunt, and ``osc`` at ss_hot met every row that way (``signoff sim`` at ss_hot). Under KLU the drift runs at ff_cold failed the same way with and without the shunt in the second CI run, where the sparse solver had run through them in the first. A failed deck now goes on to the sparse solver, then to the sparse solver with the shunt, and ``osc`` at ff_cold met every row through the sparse solver (``signoff sim`` at ff_cold).
 
 Phase detector
 --------------
@@ -113,9 +113,9 @@ Lane at every corner
 --------------------
 
 - The lane now trains the logic on its corner's model twice, with +12 mV and with -12 mV at the pads, and runs at the band, fine code and offset code of the +12 mV training. The -12 mV offset code sets the second residual. The two trainings found the same band at every corner and fine codes at most two apart.
-- The 1 GHz clock from the divider chain reached the decimator about 76 ps after I fell at tt, against a window of 115 +- 40 ps, and the chain's delay moves by about 60 ps over the corners. The decimator now takes the divider's data-level 1 GHz tap on the falling edge of I and passes it on at the next rising edge through a two-unit latch. At ss_cold the first latch's output moved inside the second latch's hold time and left it undecided in 2 of 68 edges, which gave one wrong triple. 12 fF on that output slows it by about 15 ps, so the second latch closes first. The margin is now 34.6 ps at ss_cold and 40 to 42 ps at the other corners (``lane`` at each corner, schematic).
-- The decimator's eight 8 GHz clock inputs and the first divider load I and not Q, so Q lagged I by more than half a UI. Q now carries the same load as MIM capacitors (12 fF in the clock, 42 fF at the decimator). The lag is 0.499 to 0.505 UI over the corners.
-- In the CI run the lane's second half took 1345 to 1851 CPU s against a budget of 1500, and the ``model`` bench 484 to 774 CPU s against 600, with every bench sharing the eight cores. The lane is one transient of 74 ns, set by the 400 UI before the compared window and the 500 bits compared, so it cannot be shortened much. ngspice's KLU solver ran an ``osc`` ring deck in two thirds of the time of the default solver with the same frequency to 1e-10, and the lane, ring and front-end pulse decks now use it. In ``signoff sim`` runs at each corner, with up to nine runs sharing the cores, the lane's second half then took 694 to 1036 CPU s and ``model`` 372 to 480 CPU s.
+- The 1 GHz clock from the divider chain reached the decimator about 76 ps after I fell at tt, against a window of 115 +- 40 ps, and the chain's delay moves by about 60 ps over the corners. The decimator now takes the divider's data-level 1 GHz tap on the falling edge of I and passes it on at the next rising edge through a two-unit latch. At ss_cold the first latch's output moved inside the second latch's hold time and left it undecided in 2 of 68 edges, which gave one wrong triple. 12 fF on that output slows it by about 15 ps, so the second latch closes first. The margin is now 33.6 ps at ss_cold and 40 to 42 ps at the other corners (``lane`` in the CI run, schematic).
+- The decimator's eight 8 GHz clock inputs and the first divider load I and not Q, so Q lagged I by more than half a UI. Q now carries the same load as MIM capacitors (12 fF in the clock, 42 fF at the decimator). The lag is 0.499 to 0.506 UI over the corners (CI run).
+- In the first CI run of this round the lane's second half took 1345 to 1851 CPU s against a budget of 1500, and the ``model`` bench 484 to 774 CPU s against 600, with every bench sharing the eight cores. The lane is one transient of 74 ns, set by the 400 UI before the compared window and the 500 bits compared, so it cannot be shortened much. ngspice's KLU solver ran an ``osc`` ring deck in two thirds of the time of the default solver with the same frequency to 1e-10, and the lane, ring and front-end pulse decks now use it. In ``signoff sim`` runs at each corner, with up to nine runs sharing the cores, the lane's second half then took 694 to 1036 CPU s and ``model`` 372 to 480 CPU s, and in the CI run that the README cites 742 to 1119 CPU s and 396 to 530 CPU s.
 - With KLU the model's ring tables moved by a fraction of a fine code, the ss_hot training ended at fine code 108 instead of 107, and the lane's eye width at ss_hot fell from 0.484 to 0.432 UI against the specification's 0.45 (eye height 305 to 238 mV). The detector's mean output rose from 14 to 47 mV, so the proportional path held the ring further from its own frequency. Eye figures at the other corners moved as much (ss_cold 0.534 to 0.637 UI), so the width at ss_hot is near its limit rather than the solver being wrong. The folded eye shows the transitions after long runs starting late and crossing over about 0.45 UI, while the model puts the width at 0.625 UI. The row stays on the pending list, and more bandwidth at the buffer output is the first fix to try.
 - D1's ``demux12`` took the 4 GHz I clock in the polarity that launches its outputs on the edge where ``demux14`` samples, while the ``deser`` bench clocks its ``demux12`` inverted. The lane now takes it inverted too. The lane compares the four streams at the phase where each is most open and finds each stream's latency, so the bit compare does not depend on this choice.
 

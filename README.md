@@ -14,7 +14,7 @@ Its offset is cancelled on live traffic. The same edge samples that the bang-ban
 
 ## Results
 
-Every figure below comes from the CI run of RUN_COMMIT (`.ci/run` on a clean clone with an empty HOME), unless its row names another run. Circuit figures are simulations of the schematic (hand-written netlists with estimated wire loads). Nothing here comes from an extracted layout, as the ring is not drawn yet. Model figures are estimates of the Python model whose parameters come from block simulations of the schematic at the same corner. A lane run compares a few hundred bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
+Every figure below comes from the CI run of commit 7c91ca2 (`.ci/run` on a clean clone with an empty HOME), unless its row names another run. Circuit figures are simulations of the schematic (hand-written netlists with estimated wire loads). Nothing here comes from an extracted layout, as the ring is not drawn yet. Model figures are estimates of the Python model whose parameters come from block simulations of the schematic at the same corner. A lane run compares a few hundred bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
 
 ### Rows of the specification
 
@@ -24,51 +24,62 @@ Every figure below comes from the CI run of RUN_COMMIT (`.ci/run` on a clean clo
 | Return loss to 8 GHz (at least 8 dB) | 8.57 dB at ss_hot | 11.14 tt, 10.71 ss_cold, 10.69 ff_cold | `return_loss`, schematic |
 | Offset after trim (at most 8 mV, stretch 4 mV) | 3.42 mV, tt sample 18 of 20 | 0.69 to 3.42 mV | `offset`, schematic, 20 mismatch samples |
 | Offset before trim (reported) | 21.25 mV | 2.63 to 21.25 mV | `offset`, schematic |
-| Lowest band (at most 7.5 GHz) | OSC_LOW | | `osc`, schematic |
-| Highest band (at least 8.5 GHz) | OSC_HIGH | | `osc`, schematic |
-| Band overlap (at least 10%) | OSC_OVERLAP | | `osc`, schematic |
-| Eye height at the latch input (at least 60 mVppd, slow corners) | EYE_H | | `lane`, schematic |
-| Eye width (at least 0.45 UI, slow corners) | EYE_W | | `lane`, schematic |
+| Lowest band (at most 7.5 GHz) | 6.71 GHz at ff_cold | 5.50 tt, 4.61 ss_hot, 4.46 ss_cold | `osc`, schematic |
+| Highest band (at least 8.5 GHz) | 9.58 GHz at ss_hot | 11.89 tt, 9.78 ss_cold, 14.92 ff_cold | `osc`, schematic |
+| Band overlap (at least 10%) | 73.8% at ss_cold | 77.8 tt, 78.4 ss_hot, 81.6 ff_cold | `osc`, schematic |
+| Eye height at the latch input (at least 60 mVppd, slow corners) | 238.0 mVppd at ss_hot | 392.3 ss_cold (360.6 tt, 555.0 ff_cold) | `lane`, schematic |
+| Eye width (at least 0.45 UI, slow corners) | 0.432 UI at ss_hot, missed | 0.637 ss_cold (0.529 tt, 0.725 ff_cold) | `lane`, schematic |
 | Bit errors, tt and every corner (0) | 0 | 0 at all four | `lane`, schematic |
-| Bits compared (at least 500) | BITS | | `lane`, schematic |
+| Bits compared (at least 500) | 536 | 536 tt, ss_hot and ff_cold, 540 ss_cold | `lane`, schematic |
 | Edge triples wrong (0) | 0 | 0 of 33 at all four | `lane`, schematic |
-| Energy (at most 8 pJ/bit, tt) | ENERGY, missed | | `lane` and `deser`, schematic |
-| Model eye against the lane's (at most 20%) | AGREE | | `lane`, model and schematic |
+| Energy (at most 8 pJ/bit, tt) | 9.19 pJ/bit, missed | 111.1 mW from vcc at the board, 1.9 mW from vdd, 34.1 mW deserialiser | `lane` and `deser`, schematic |
+| Model eye against the lane's (at most 20%) | 8.8% at tt | 2.6 ss_hot, 0.4 ss_cold, 6.0 ff_cold | `lane`, model and schematic |
 | Deserialiser word errors (0) | 0 | 0 in 264 bits at all four | `deser`, schematic |
-| Timing margin at 1e-12 (at least 0.15 UI) | TIMING | | `model`, estimate |
-| Lock time (at most 200 us) | LOCK | | `model`, logic on the model |
-| Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | JTOL | | `model`, estimate |
+| Timing margin at 1e-12 (at least 0.15 UI) | 0.317 UI at tt | 0.357 ss_hot, 0.474 ss_cold, 0.416 ff_cold | `model`, estimate |
+| Lock time (at most 200 us) | 120.9 us | 120.8 to 120.9 us at all four | `model`, logic on the model |
+| Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | 3.41 UIpp at ss_hot | 3.74 tt, 4.05 ss_cold, 4.23 ff_cold | `model`, estimate |
 | Logic bench failures (0) | 0 | | `logic`, Icarus and cocotb |
 | Unknown outputs after reset (0) | 0 | | `logic`, Icarus |
 | Flow setup, hold and violations | not run | | pending |
 | IBIS pad and IBIS-AMI agreement | not built | | pending |
 
-The model's rates assume 0.01 UI rms of random jitter at each sampling instant (an assumption printed with every result, not yet sized from a `.noise` run), the proportional path's dither, the quadrature error of the ring and the supply pushing under 40 mVpp of ripple. The eye plots are `doc/eye_ss_cold.png` and `doc/eye_tt.png` (latch input folded on the recovered clock, lane runs of `signoff sim ... lane` at those corners on the same circuits), and the training trace of the logic on the model is `doc/training_tt.png`.
+The model's rates assume 0.01 UI rms of random jitter at each sampling instant (an assumption printed with every result, not yet sized from a `.noise` run), the proportional path's dither, the quadrature error of the ring and the supply pushing under 40 mVpp of ripple. The eye plots are `doc/eye_ss_hot.png` and `doc/eye_tt.png` (latch input folded on the recovered clock, from the lane runs of the same CI run), and the training trace of the logic on the model is `doc/training_tt.png`.
+
+### Codes from the logic on the model
+
+The lane runs at the band, fine code and offset code that the logic found on its corner's model with +12 mV at the pads. The offset code for -12 mV sets the second residual.
+
+| corner | band | fine | offset, +12 mV | offset, -12 mV |
+|---|---|---|---|---|
+| tt | 15 | 137 | -5 | +7 |
+| ss_hot | 5 | 108 | -4 | +6 |
+| ss_cold | 6 | 143 | -8 | +10 |
+| ff_cold | 25 | 122 | -7 | +9 |
 
 ### Our own rows
 
 | Row (limit) | Worst | All corners | Source |
 |---|---|---|---|
-| `band_step`, band step as a share of the fine range (at most 60%) | BAND_STEP | | `osc`, schematic |
-| `window_margin`, fine range less band step less twice the drift (at least 0) | WINDOW | | `osc`, schematic |
-| `osc_vce`, `osc_mos_terminal` (1.6 V, 1.32 V) | OSC_VCE | | `osc`, schematic |
+| `band_step`, band step as a share of the fine range (at most 60%) | 25.9% at ss_cold | 21.9 tt, 21.3 ss_hot, 21.1 ff_cold | `osc`, schematic |
+| `window_margin`, fine range less band step less twice the drift (at least 0) | 4.06% at ff_cold | 5.83 tt, 8.64 ss_hot, 6.41 ss_cold | `osc`, schematic |
+| `osc_vce`, `osc_mos_terminal` (1.6 V, 1.32 V) | 1.41 V, 1.26 V at ff_cold | | `osc`, schematic |
 | `detector_zero`, detector zero from the median crossing (at most 0.03 UI) | 0.017 UI at ss_hot | 0.002 to 0.017 UI | `detector`, schematic |
 | `detector_vce` (at most 1.6 V) | 1.40 V at ff_cold | | `detector`, schematic |
 | `deser_device_limits` (0) | 0 | 0 at all four | `deser`, schematic |
-| `lane_ring_table`, ring against its table (at most 0.5 proportional steps) | RING_TABLE | | `lane`, schematic |
-| `lane_residual_plus`, `lane_residual_minus` (at most 8 mV) | RESIDUAL | | `lane`, schematic DC runs |
-| `decimator_margin` (at least 20 ps each side) | DECIMATOR | | `lane`, schematic |
-| `same_bit`, edge latch decisions against the latch input (at most 4) | SAME_BIT | | `lane`, schematic |
+| `lane_ring_table`, ring against its table (at most 0.5 proportional steps) | 0.14 at ss_hot | 0.09 tt, 0.08 ss_cold, 0.06 ff_cold | `lane`, schematic |
+| `lane_residual_plus`, `lane_residual_minus` (at most 8 mV) | 2.78 mV at ss_hot | 1.23 to 2.78 mV | `lane`, schematic DC runs |
+| `decimator_margin` (at least 20 ps each side) | 33.6 ps at ss_cold | 42.0 tt, 40.0 ss_hot, 41.1 ff_cold | `lane`, schematic |
+| `same_bit`, edge latch decisions against the latch input (at most 4) | 2 at tt and ss_cold | 1 ss_hot, 0 ff_cold | `lane`, schematic |
 | `model_training_flags` (0) | 0 | 0 at all four | `model`, logic on the model |
-| `model_dac_range`, half the offset DAC's span (at least 40 mV) | DAC_RANGE | | `model`, schematic DC runs |
-| `model_residual` (at most 8 mV) | MODEL_RESIDUAL | | `model`, estimate |
+| `model_dac_range`, half the offset DAC's span (at least 40 mV) | 41.7 mV at ss_cold | 59.4 tt, 73.0 ss_hot, 47.8 ff_cold | `model`, schematic DC runs |
+| `model_residual` (at most 8 mV) | 2.75 mV at ss_hot | 2.58 tt, 1.42 ss_cold, 1.65 ff_cold | `model`, estimate |
 
 ### Runs outside CI
 
 | Run | What it gave |
 |---|---|
 | `make offset-corners` at ss_hot | 14 of 20 samples ran, worst residual 7.66 mV, DAC range at least 65.7 mV. 6 samples stopped with "timestep too small" in their DC runs. |
-| `make offset-corners` at ff_cold | stopped by hand after 17 of 20 samples, worst residual 1.66 mV, DAC range at least 46.5 mV. Samples 18 to 20 were not run. |
+| `make offset-corners` at ff_cold | interrupted after 17 of 20 samples, worst residual 1.66 mV, DAC range at least 46.5 mV. Samples 18 to 20 were not run. |
 | `make crossings`, `ctle` and `return_loss` | met at all five crossings (boost at least 15.99 dB, return loss at least 8.57 dB at ss_hot_high) |
 | `make crossings`, `osc` | met at all five on this commit's circuits (window margin at least 3.31% at ff_hot_low, highest npn13G2 1.478 V at ss_cold_high), after the clock buffer's sinks were cascoded (1.64 to 1.74 V collector to emitter at three crossings before) |
 | `make crossings`, `detector` | met at four crossings on this commit's circuits (zero at most 0.019 UI, highest npn13G2 1.417 V at ss_hot_high, where a level-shift sink reached 1.633 V before its mend), no figures at ff_hot_low ("timestep too small") |
@@ -119,9 +130,17 @@ CPU seconds of each bench for one corner, from the CI run above, where `signoff 
 
 | bench | tt | ss_hot | ss_cold | ff_cold | budget |
 |---|---|---|---|---|---|
-CPU_ROWS
+| `lane`, second half | 1009 | 742 | 1000 | 1119 | 1500 |
+| `lane`, model half | 377 | 400 | 424 | 495 | |
+| `model` | 396 | 416 | 436 | 530 | 600 |
+| `deser` | 657 | 677 | 774 | 840 | 1200 at ff_cold |
+| `osc` | 196 | 195 | 186 | 341 | |
+| `detector` | 463 | 517 | 459 | 499 | |
+| `offset` | 96 to 306 a sample, 2865 for the 20 samples | | | | |
+| `logic` | 422, no corner | | | | |
+| `ctle`, `return_loss` | a few seconds, AC decks | | | | |
 
-The whole CI run took WALL on this machine, against 75 minutes.
+The whole CI run (422 tests, then `signoff run` with its three planted faults) took 52 minutes (3140 s) of wall time on this machine, against 75 minutes. It ended with SIGNOFF OPEN: 32 of 39 specification items passed and the rest are on the pending list.
 
 ## Notes
 
