@@ -178,7 +178,7 @@ def front_pulse(runner, vtcm, bits, edge_phase=0.0):
     text = runner.head("front end pulse response") + front_lines(runner.corner.vdd)
     text += driver.driver_lines(bits, vtcm, offset=0.0, outp="txp", outn="txn") + "xtrace txp txn padp padn trace\n"
     text += sampler_loads(edge_phase)
-    text += (f".options klu\n.tran {PULSE_STEP:g} {stop:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    text += (f"{ngspice.KLU}\n.tran {PULSE_STEP:g} {stop:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
              "let pads = v(padp)-v(padn)\nlet buffer = v(xfront.c2p)-v(xfront.c2n)\nlet latch = v(lip)-v(lin)\n"
              "wrdata front_pulse.txt pads buffer latch\n.endc\n")
     (runner.folder / "front_pulse.txt").unlink(missing_ok=True)

@@ -18,14 +18,11 @@ SETTLE = 0.25e-9
 LEAST_CYCLES = 4
 LEAST_SWING = 0.1
 PROBES = ("ckip", "ckin", "ckqp", "ckqn")
-# A deck whose operating point fails is run again with this shunt on every
-# node, then with the default sparse solver, then with both. The HBT
-# self-heating of rx_bias's reference went to NaN in one operating point of
-# osc's band runs at ss_hot, and of its drift runs at ff_cold under KLU with
-# and without the shunt, where the sparse solver had run through. 1e-12 S a
-# node moves no figure that a run gives.
-SOLVER = ".options klu"
-SHUNT = ".option rshunt=1e12"
+# A deck that fails is run again with the shunt, then with the default sparse
+# solver, then with both. The HBT self-heating of rx_bias's reference went to
+# NaN in one operating point of osc's band runs at ss_hot, and of its drift
+# runs at ff_cold under KLU with and without the shunt, where the sparse solver
+# had run through.
 RETRIES = (("shunt", True, True), ("sparse", False, False), ("sparse_shunt", False, True))
 
 
@@ -268,7 +265,7 @@ def deck(fragment, runs, includes, stop=STOP, step=STEP, probes=PROBES, initial=
         lines.append(f".ic v({ip})={{vcc-0.145}} v({in_})={{vcc-0.155}} v({qp})={{vcc-0.15}} v({qn})={{vcc-0.15}}")
     else:
         lines.append(initial)
-    lines.append(SOLVER)
+    lines.append(ngspice.KLU)
     lines.append(".control")
     for index, run in enumerate(runs):
         settings = {f"band_{k}": bit for k, bit in enumerate(_bits(run["band"], 5))}
@@ -307,14 +304,15 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **opt
     try:
         log = ngspice.run(path, folder / f"{name}.log")
     except RuntimeError as problem:
-        if ".control" not in text:
+        # a time-out would only take as long again
+        if "longer than" in str(problem):
             raise
         log, failures = None, [str(problem)]
         for suffix, solver, shunt in RETRIES:
             print(f"{name}: {failures[-1]}; running it again as {name}_{suffix}", file=sys.stderr)
-            changed = text if solver else text.replace(f"{SOLVER}\n", "", 1)
+            changed = text if solver else text.replace(f"{ngspice.KLU}\n", "", 1)
             if shunt:
-                changed = changed.replace(".control", f"{SHUNT}\n.control", 1)
+                changed = changed.replace(".control", f"{ngspice.SHUNT}\n.control", 1)
             path = folder / f"{name}_{suffix}.sp"
             path.write_text(changed)
             for index in range(len(runs)):

@@ -30,8 +30,6 @@ TRIPLE_LOAD = "6f"       # one cml2cmos input
 LOCK_SPREAD = 0.2        # UI rms of the crossings against the edge clock; ISI alone gave 0.15 at ss_hot, a slip 0.29
 RING_KICK = 5e-3         # .ic on the ring's I outputs, either side of zero
 STEP_LIMIT = 4e-12       # a 10 ps limit ran the HBT thermal model into NaN at ss_hot
-# KLU solves the lane's matrix in about two thirds of the time of the default
-# sparse solver, and gave the same ring frequency to 1e-10 on an osc run.
 # The lane integrates with the trapezoidal rule, as the model's ring runs do.
 # Gear integration at this step ran the ring 0.54% slow at ss_hot, past the
 # proportional path's reach from the model's table.
@@ -290,7 +288,7 @@ def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop):
             + f"xlane {LANE_PORTS} lane_top\n"
             + stream_loads()
             + f".ic v({ring}rip)={RING_KICK:g} v({ring}rin)={-RING_KICK:g} v({ring}rqp)=0 v({ring}rqn)=0\n"
-            + ".options klu\n"
+            + f"{ngspice.KLU}\n"
             + f".tran 1p {stop:.6g} 0 {STEP_LIMIT:g} uic\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + "save " + " ".join(f"v({name})" for name in PROBES) + " " + " ".join(currents) + "\n"

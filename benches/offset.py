@@ -122,9 +122,8 @@ def circuit(corner, code, driver, running=True, shunt=True):
     """Bias, front end and the four samplers with their slaves, wired as in lane_sampler."""
     return ("".join(f".include {path}\n" for path in corner.includes)
 
-            # A 1 Tohm shunt on every node lets an operating point converge where the
-            # DAC is at an end. It draws a few picoamperes.
-            + ".option rshunt=1e12\n" * shunt
+            # the shunt lets an operating point converge where the DAC is at an end
+            + f"{ngspice.SHUNT}\n" * shunt
             + "vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\n"
             + "xbias ibias vtcm vcc vdd 0 rx_bias\n"
             + "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc vdd 0 lane_front\n"

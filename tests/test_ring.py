@@ -343,8 +343,8 @@ def test_simulate_runs_a_failed_deck_again_with_the_shunt(monkeypatch, tmp_path)
     monkeypatch.setattr(ring.ngspice, "run", run)
     results = ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
     assert results[0]["f_hz"] == pytest.approx(8e9, rel=1e-4)
-    assert ring.SHUNT not in seen[0]
-    assert seen[1].index(ring.SHUNT) < seen[1].index(".control")
+    assert ring.ngspice.SHUNT not in seen[0]
+    assert seen[1].index(ring.ngspice.SHUNT) < seen[1].index(".control")
 
 
 def test_simulate_fails_when_the_shunt_does_not_help(monkeypatch, tmp_path):
@@ -368,7 +368,7 @@ def test_simulate_falls_back_to_the_sparse_solver(monkeypatch, tmp_path):
     def run(deck, log, **options):
         text = Path(deck).read_text()
         seen.append(text)
-        if ring.SOLVER in text:
+        if ring.ngspice.KLU in text:
             raise RuntimeError("Transient op failed, timestep too small")
         return working(deck, log, **options)
 
@@ -376,6 +376,20 @@ def test_simulate_falls_back_to_the_sparse_solver(monkeypatch, tmp_path):
     results = ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
     assert results[0]["f_hz"] == pytest.approx(8e9, rel=1e-4)
     assert len(seen) == 3
-    assert ring.SOLVER in seen[0] and ring.SHUNT not in seen[0]
-    assert ring.SOLVER in seen[1] and ring.SHUNT in seen[1]
-    assert ring.SOLVER not in seen[2] and ring.SHUNT not in seen[2]
+    klu, shunt = ring.ngspice.KLU, ring.ngspice.SHUNT
+    assert klu in seen[0] and shunt not in seen[0]
+    assert klu in seen[1] and shunt in seen[1]
+    assert klu not in seen[2] and shunt not in seen[2]
+
+
+def test_simulate_does_not_run_a_timed_out_deck_again(monkeypatch, tmp_path):
+    calls = []
+
+    def run(deck, log, **options):
+        calls.append(deck)
+        raise RuntimeError(f"ngspice ran longer than 30 minutes on {deck}")
+
+    monkeypatch.setattr(ring.ngspice, "run", run)
+    with pytest.raises(RuntimeError, match="longer than"):
+        ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
+    assert len(calls) == 1
