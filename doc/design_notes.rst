@@ -112,11 +112,11 @@ Lane start
 Lane at every corner
 --------------------
 
-- The lane now trains the logic on its corner's model twice, with +12 mV and with -12 mV at the pads, and runs at the band, fine code and offset code of the +12 mV training. The -12 mV offset code sets the second residual. The two trainings found the same band at every corner and fine codes at most two apart.
-- The 1 GHz clock from the divider chain reached the decimator about 76 ps after I fell at tt, against a window of 115 +- 40 ps, and the chain's delay moves by about 60 ps over the corners. The decimator now takes the divider's data-level 1 GHz tap on the falling edge of I and passes it on at the next rising edge through a two-unit latch. At ss_cold the first latch's output moved inside the second latch's hold time and left it undecided in 2 of 68 edges, which gave one wrong triple. 12 fF on that output slows it by about 15 ps, so the second latch closes first. The margin is now 33.6 ps at ss_cold and 40 to 42 ps at the other corners (``lane`` in the CI run, schematic).
+- The lane now trains the logic on its corner's model twice, with +12 mV and with -12 mV at the pads, and runs at the band, fine code and offset code of the +12 mV training. The -12 mV offset code sets the second residual. In the CI run that the README cites, the two trainings found the same band at every corner and fine codes at most one apart.
+- The 1 GHz clock from the divider chain reached the decimator about 76 ps after I fell at tt, against a window of 115 +- 40 ps, and the chain's delay moves by about 60 ps over the corners. The decimator now takes the divider's data-level 1 GHz tap on the falling edge of I and passes it on at the next rising edge through a two-unit latch. At ss_cold the first latch's output moved inside the second latch's hold time and left it undecided in 2 of 68 edges in a ``signoff sim`` lane run at ss_cold before the capacitor, which gave one wrong triple. 12 fF on that output slows it by about 15 ps, so the second latch closes first. The margin is now 33.6 ps at ss_cold and 40 to 42 ps at the other corners (``lane`` in the CI run, schematic).
 - The decimator's eight 8 GHz clock inputs and the first divider load I and not Q, so Q lagged I by more than half a UI. Q now carries the same load as MIM capacitors (12 fF in the clock, 42 fF at the decimator). The lag is 0.499 to 0.506 UI over the corners (CI run).
 - In the first CI run of this round the lane's second half took 1345 to 1851 CPU s against a budget of 1500, and the ``model`` bench 484 to 774 CPU s against 600, with every bench sharing the eight cores. The lane is one transient of 74 ns, set by the 400 UI before the compared window and the 500 bits compared, so it cannot be shortened much. ngspice's KLU solver ran an ``osc`` ring deck in two thirds of the time of the default solver with the same frequency to 1e-10, and the lane, ring and front-end pulse decks now use it. In ``signoff sim`` runs at each corner, with up to nine runs sharing the cores, the lane's second half then took 694 to 1036 CPU s and ``model`` 372 to 480 CPU s, and in the CI run that the README cites 742 to 1119 CPU s and 396 to 530 CPU s.
-- With KLU the model's ring tables moved by a fraction of a fine code, the ss_hot training ended at fine code 108 instead of 107, and the lane's eye width at ss_hot fell from 0.484 to 0.432 UI against the specification's 0.45 (eye height 305 to 238 mV). The detector's mean output rose from 14 to 47 mV, so the proportional path held the ring further from its own frequency. Eye figures at the other corners moved as much (ss_cold 0.534 to 0.637 UI), so the width at ss_hot is near its limit rather than the solver being wrong. The folded eye shows the transitions after long runs starting late and crossing over about 0.45 UI, while the model puts the width at 0.625 UI. The row stays on the pending list, and more bandwidth at the buffer output is the first fix to try.
+- With KLU the model's ring tables moved by a fraction of a fine code, the ss_hot training ended at fine code 108 instead of 107, and the lane's eye width at ss_hot fell from 0.484 to 0.432 UI against the specification's 0.45 (eye height 305 to 238 mV). The detector's mean output at ss_hot rose from 14 to 47 mV between those runs, so the proportional path held the ring further from its own frequency. Eye figures at the other corners moved as much between the ``signoff sim`` runs with the default solver and the CI run with KLU (ss_cold 0.534 to 0.637 UI), so the width at ss_hot is near its limit rather than the solver being wrong. The folded eye shows the transitions after long runs starting late and crossing over about 0.45 UI, while the model puts the width at 0.625 UI. The row stays on the pending list, and more bandwidth at the buffer output is the first fix to try.
 - D1's ``demux12`` took the 4 GHz I clock in the polarity that launches its outputs on the edge where ``demux14`` samples, while the ``deser`` bench clocks its ``demux12`` inverted. The lane now takes it inverted too. The lane compares the four streams at the phase where each is most open and finds each stream's latency, so the bit compare does not depend on this choice.
 
 Deserialiser bench
@@ -145,4 +145,6 @@ Crossed corners
 - The clock buffer's tail and follower sinks reached 1.64 to 1.74 V collector to emitter at the end of the ``osc`` bench's 4 ns vcc ramp at three crossings (1.55 V at ss_cold among the locked corners). ``ibias`` comes up about 4 ns behind vcc, because its feed charges 1.35 pF in ``rx_bias``, so the sinks carried almost no current while their outputs sat near vcc less one Vbe. The tail and both sinks now have Nx=2 cascodes whose bases sit at 0.66 vcc on a resistor divider that needs no bias. The buffer's highest device is now 1.34 V at ff_cold, and its level, swing and edges are unchanged at tt (1.409 V, 301 mV, 14.6/18.7 ps).
 - A 63 fF MIM capacitor on that divider made the ring's operating point fail with "timestep too small" at ss_hot, so the divider has none. It follows the ramp within about 40 mV.
 - The detector's level-shift sinks reached 1.635 V at ss_hot_high, because a data slave's output sits at vcc and its follower one Vbe below. A 1 kohm rppd in each sink's collector takes about 0.3 V off it.
+- The ``deser`` slice at fast_hbt_slow_passives stops with "timestep too small" at 17.5 ns in the clock shifter's input follower, under gear integration with the bench's 10 ps step limit. Run by hand, the same deck stopped at 14.0 ns with trapezoidal integration and ran to its end with gear and a 5 ps limit, so the failure is numerical. The words of that hand run were not checked, and the bench still uses 10 ps, so that crossing has no deserialiser figures and is on the pending list.
+- After the last changes to ``ring_dac``, ``clk_buffer`` and ``bbpd``, ``osc`` and ``detector`` ran again at all five crossings and met every row, except the detector at ff_hot_low below.
 - The ``detector`` bench's PRBS run at ff_hot_low stops with "timestep too small" at 16.1 ns, with these circuits and with those before them. The blamed device moves with small circuit changes and the waveforms are normal there, so we read it as a numerical failure. That crossing has no detector figures.
