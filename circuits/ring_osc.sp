@@ -6,12 +6,17 @@ xqa_q1 ckqn ckip ta_q gnd npn13G2 Nx=1       $ input pair, Nx=1 near peak fT at 
 xqa_q2 ckqp ckin ta_q gnd npn13G2 Nx=1
 xqb_q1 ckqn ckqp tb_q gnd npn13G2 Nx=1       $ cross pair, its hysteresis sets the stage delay
 xqb_q2 ckqp ckqn tb_q gnd npn13G2 Nx=1
-xta_q ta_q bias ea_q gnd npn13G2 Nx=3        $ 3 units, with the sloped unit 4 like the cross tail
+xta_q1 ta_q bias ea_q gnd npn13G2 Nx=1       $ 3 units, with the sloped unit 4 like the cross tail
+xta_q2 ta_q bias ea_q gnd npn13G2 Nx=1
+xta_q3 ta_q bias ea_q gnd npn13G2 Nx=1
 xrea_q ea_q gnd gnd rppd w=3u l=3u
 xts_q ta_q bias es_q gnd npn13G2 Nx=1        $ sloped unit, see TEMPERATURE SLOPE
 xres_q es_q ms_q gnd rppd w=2.5u l=3u        $ 0.4 of a unit emitter resistor
 xrhs_q ms_q gnd gnd rhigh w=4u l=1.35u        $ 0.6 of it in rhigh, about 500 ohm
-xtb_q tb_q bias eb_q gnd npn13G2 Nx=4        $ 4 units
+xtb_q1 tb_q bias eb_q gnd npn13G2 Nx=1       $ 4 units
+xtb_q2 tb_q bias eb_q gnd npn13G2 Nx=1
+xtb_q3 tb_q bias eb_q gnd npn13G2 Nx=1
+xtb_q4 tb_q bias eb_q gnd npn13G2 Nx=1
 xreb_q eb_q gnd gnd rppd w=4u l=3u
 
 * STAGE I (inverted feedback from Q)
@@ -21,18 +26,24 @@ xqa_i1 ckin ckqn ta_i gnd npn13G2 Nx=1
 xqa_i2 ckip ckqp ta_i gnd npn13G2 Nx=1
 xqb_i1 ckin ckip tb_i gnd npn13G2 Nx=1
 xqb_i2 ckip ckin tb_i gnd npn13G2 Nx=1
-xta_i ta_i bias ea_i gnd npn13G2 Nx=3
+xta_i1 ta_i bias ea_i gnd npn13G2 Nx=1
+xta_i2 ta_i bias ea_i gnd npn13G2 Nx=1
+xta_i3 ta_i bias ea_i gnd npn13G2 Nx=1
 xrea_i ea_i gnd gnd rppd w=3u l=3u
 xts_i ta_i bias es_i gnd npn13G2 Nx=1
 xres_i es_i ms_i gnd rppd w=2.5u l=3u
 xrhs_i ms_i gnd gnd rhigh w=4u l=1.35u
-xtb_i tb_i bias eb_i gnd npn13G2 Nx=4
+xtb_i1 tb_i bias eb_i gnd npn13G2 Nx=1
+xtb_i2 tb_i bias eb_i gnd npn13G2 Nx=1
+xtb_i3 tb_i bias eb_i gnd npn13G2 Nx=1
+xtb_i4 tb_i bias eb_i gnd npn13G2 Nx=1
 xreb_i eb_i gnd gnd rppd w=4u l=3u
 
 * TAIL REFERENCE
 * The ring has no ibias port, so it keeps its own reference of two units.
 xr_ref vcc bias gnd rppd w=1u l=11.2u        $ 2.9 kohm, about 0.49 mA
-xq_ref bias bias e_ref gnd npn13G2 Nx=2
+xq_ref1 bias bias e_ref gnd npn13G2 Nx=1        $ two units, one beside each stage
+xq_ref2 bias bias e_ref gnd npn13G2 Nx=1
 xr_eref e_ref gnd gnd rppd w=2u l=3u          $ two unit emitter resistors
 xc_bias bias gnd cap_cmim w=15u l=15u        $ 0.34 pF quiets the tail bases
 
@@ -127,9 +138,4 @@ xcf_in ckin gnd cap_cmim w=2.7u l=2.7u
 xcf_qp ckqp gnd cap_cmim w=2.7u l=2.7u
 xcf_qn ckqn gnd cap_cmim w=2.7u l=2.7u
 
-* WIRING
-xcw_ip ckip gnd cparasitic c=5f              $ 30 um stage-to-stage and band wiring
-xcw_in ckin gnd cparasitic c=5f
-xcw_qp ckqp gnd cparasitic c=5f
-xcw_qn ckqn gnd cparasitic c=5f
 .ends ring_osc
