@@ -5,7 +5,7 @@ export MPLCONFIGDIR ?= /tmp/athwart-matplotlib
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup test signoff check lane osc deser logic model lane-parameters offset offset-corners crossings
+.PHONY: setup test layout signoff check lane osc deser logic model lane-parameters offset offset-corners crossings
 
 # SET-UP
 setup:
@@ -17,8 +17,18 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# LAYOUT
+# The ring core's GDS is built by its klayout.db script. PYTHON_EXE names the
+# Python that carries the klayout module, and python3 stands in only if it has it.
+LAYOUT_PYTHON := $(shell for candidate in "$$PYTHON_EXE" python3; do \
+	[ -n "$$candidate" ] && "$$candidate" -c "import klayout.db" 2>/dev/null && { echo "$$candidate"; break; }; done)
+
+layout:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "layout: no Python with the klayout module; set PYTHON_EXE" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/ring_osc.py
+
 # SIGN-OFF
-signoff: setup
+signoff: setup layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

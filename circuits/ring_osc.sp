@@ -132,10 +132,11 @@ xrb0_qp b0_qp plate gnd rppd w=0.5u l=15u
 xrb0_qn b0_qn plate gnd rppd w=0.5u l=15u
 
 * FIXED LOAD
-* Sets the top band near 11 GHz at tt, so the ff_cold top stays within the dividers' reach.
-xcf_ip ckip gnd cap_cmim w=2.7u l=2.7u       $ 11 fF
-xcf_in ckin gnd cap_cmim w=2.7u l=2.7u
-xcf_qp ckqp gnd cap_cmim w=2.7u l=2.7u
-xcf_qn ckqn gnd cap_cmim w=2.7u l=2.7u
+* With the drawn wiring (about 21 fF a clock net, 5 fF of it to the complement) it
+* sets the top band near 11 GHz at tt, so the ff_cold top stays within the dividers' reach.
+xcf_ip ckip gnd cap_cmim w=1.88u l=1.88u     $ 5.3 fF, down from 11 fF once the wiring was extracted
+xcf_in ckin gnd cap_cmim w=1.88u l=1.88u
+xcf_qp ckqp gnd cap_cmim w=1.88u l=1.88u
+xcf_qn ckqn gnd cap_cmim w=1.88u l=1.88u
 
 .ends ring_osc

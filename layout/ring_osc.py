@@ -154,25 +154,25 @@ def channel(start, pitch, nets):
 
 BANDS = channel(-1.8, 1.2, ["vdd", "gnd", "plate", "band4", "band3", "band2", "band1", "band0"])
 PLATES = channel(-29.6, 1.2, ["bp", "bn", "gnd"])
-CLOCKS = channel(-42.4, 1.6, ["ckin", "ckip", "ckqp", "ckqn"])
-TAILS = channel(-57.2, 1.2, ["vcc", "ta_i", "tb_i", "ta_q", "tb_q"])
-EMITTERS = channel(-73.0, 1.2, ["bias", "ea_i", "es_i", "eb_i", "ea_q", "es_q", "eb_q", "e_ref", "gnd"])
-SUPPLIES = channel(-102.8, 1.2, ["gnd", "ms_i", "ms_q", "vcc", "tune", "ipp", "ipn", "ta_i", "tb_i", "ta_q", "tb_q"])
+CLOCKS = channel(-42.4, 2.4, ["ckip", "ckqp", "ckin", "ckqn"])
+TAILS = channel(-59.6, 1.2, ["vcc", "ta_i", "tb_i", "ta_q", "tb_q"])
+EMITTERS = channel(-75.4, 1.2, ["bias", "ea_i", "es_i", "eb_i", "ea_q", "es_q", "eb_q", "e_ref", "gnd"])
+SUPPLIES = channel(-105.2, 1.2, ["gnd", "ms_i", "ms_q", "vcc", "tune", "ipp", "ipn", "ta_i", "tb_i", "ta_q", "tb_q"])
 
 # ROWS
 PLATE_ROW = 0.0          # plate divider
 SWITCH_BASE = -26.7      # band switches, resistor bodies from -27.2
 MIM_BASE = -39.0         # band and fixed capacitors
-PAIR_ROW = -52.5         # input and cross pairs
-LOAD_BASE = -54.75
-TAIL_ROW = -67.3         # tails and reference
-RESISTOR_TOP = -83.6     # top pins of the emitter resistors
-SPREAD_ROW = -88.0       # short resistors laid flat
-TRIM_ROWS = (-116.2, -118.0)   # proportional resistors
+PAIR_ROW = -54.9         # input and cross pairs
+LOAD_BASE = -57.15
+TAIL_ROW = -69.7         # tails and reference
+RESISTOR_TOP = -86.0     # top pins of the emitter resistors
+SPREAD_ROW = -90.4       # short resistors laid flat
+TRIM_ROWS = (-118.6, -120.4)   # proportional resistors
 
 # Band bits from the centre out, with the fixed load outermost: MIM side, switch width, fingers.
 SLICES = [(4, 4.63, 10.8, 4), (3, 3.27, 5.4, 2), (2, 2.31, 2.7, 1), (1, 1.64, 1.35, 1), (0, 1.16, 0.68, 1),
-          (None, 2.7, 0, 0)]
+          (None, 1.88, 0, 0)]
 PAIRS = [("qa_1", "ckin", "ckqn", "ta_i", 3.6), ("qa_2", "ckip", "ckqp", "ta_i", 10.8),
          ("qb_1", "ckin", "ckip", "tb_i", 18.0), ("qb_2", "ckip", "ckin", "tb_i", 25.2)]
 LOADS = [("ckin", 32.3), ("ckip", 41.9)]
