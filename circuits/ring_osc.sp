@@ -131,12 +131,4 @@ xsb0_q b0_qp band0 b0_qn gnd sg13_lv_nmos w=0.68u l=0.13u ng=1 ad=0.2p as=0.2p p
 xrb0_qp b0_qp plate gnd rppd w=0.5u l=15u
 xrb0_qn b0_qn plate gnd rppd w=0.5u l=15u
 
-* FIXED LOAD
-* With the drawn wiring (about 21 fF a clock net, 5 fF of it to the complement) it
-* sets the top band near 11 GHz at tt, so the ff_cold top stays within the dividers' reach.
-xcf_ip ckip gnd cap_cmim w=1.88u l=1.88u     $ 5.3 fF, down from 11 fF once the wiring was extracted
-xcf_in ckin gnd cap_cmim w=1.88u l=1.88u
-xcf_qp ckqp gnd cap_cmim w=1.88u l=1.88u
-xcf_qn ckqn gnd cap_cmim w=1.88u l=1.88u
-
 .ends ring_osc

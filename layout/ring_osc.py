@@ -10,12 +10,12 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the kit's PCells as SG13_
 
 OUTPUT = Path(__file__).resolve().parent.parent / "build/layout/ring_osc.gds"
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+LAYERS = {"GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
           "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
 STUB = 0.5               # Metal4 stub width
 TRACK = 0.6              # Metal3 track width
 CLEAR = 1.0              # least centre distance of two Metal4 stubs of different nets
-EDGE = 90.0              # jumpers sit outside every device
+EDGE = 103.0             # jumpers sit outside every device
 
 # clock nets of stage I and their images in stage Q
 RING = {"ckip": "ckqp", "ckqp": "ckin", "ckin": "ckqn", "ckqn": "ckip"}
@@ -153,26 +153,25 @@ def channel(start, pitch, nets):
 
 
 BANDS = channel(-1.8, 1.2, ["vdd", "gnd", "plate", "band4", "band3", "band2", "band1", "band0"])
-PLATES = channel(-29.6, 1.2, ["bp", "bn", "gnd"])
+PLATES = channel(-29.6, 1.2, ["bp", "bn"])
 CLOCKS = channel(-42.4, 2.4, ["ckip", "ckqp", "ckin", "ckqn"])
-TAILS = channel(-59.6, 1.2, ["vcc", "ta_i", "tb_i", "ta_q", "tb_q"])
-EMITTERS = channel(-75.4, 1.2, ["bias", "ea_i", "es_i", "eb_i", "ea_q", "es_q", "eb_q", "e_ref", "gnd"])
-SUPPLIES = channel(-105.2, 1.2, ["gnd", "ms_i", "ms_q", "vcc", "tune", "ipp", "ipn", "ta_i", "tb_i", "ta_q", "tb_q"])
+TAILS = channel(-59.6, 1.2, ["vcc", "ta_i", "tb_i", "ta_q", "tb_q", "tune", "ipp", "ipn"])
+EMITTERS = channel(-81.8, 1.2, ["bias", "ea_i", "es_i", "eb_i", "ea_q", "es_q", "eb_q", "e_ref", "gnd"])
+SUPPLIES = channel(-111.6, 1.2, ["gnd", "ms_i", "ms_q", "vcc"])
 
 # ROWS
 PLATE_ROW = 0.0          # plate divider
 SWITCH_BASE = -26.7      # band switches, resistor bodies from -27.2
-MIM_BASE = -39.0         # band and fixed capacitors
+MIM_BASE = -39.0         # band capacitors
 PAIR_ROW = -54.9         # input and cross pairs
 LOAD_BASE = -57.15
-TAIL_ROW = -69.7         # tails and reference
-RESISTOR_TOP = -86.0     # top pins of the emitter resistors
-SPREAD_ROW = -90.4       # short resistors laid flat
-TRIM_ROWS = (-118.6, -120.4)   # proportional resistors
+TAIL_ROW = -76.1         # tails and reference
+RESISTOR_TOP = -92.4     # top pins of the emitter resistors
+SPREAD_ROW = -96.8       # ptap beside the bias capacitor
+TRIM_ROWS = (-69.2, -70.8)     # fine-tune and proportional resistors
 
-# Band bits from the centre out, with the fixed load outermost: MIM side, switch width, fingers.
-SLICES = [(4, 4.63, 10.8, 4), (3, 3.27, 5.4, 2), (2, 2.31, 2.7, 1), (1, 1.64, 1.35, 1), (0, 1.16, 0.68, 1),
-          (None, 1.88, 0, 0)]
+# Band bits from the centre out: MIM side, switch width, fingers.
+SLICES = [(4, 4.63, 10.8, 4), (3, 3.27, 5.4, 2), (2, 2.31, 2.7, 1), (1, 1.64, 1.35, 1), (0, 1.16, 0.68, 1)]
 PAIRS = [("qa_1", "ckin", "ckqn", "ta_i", 3.6), ("qa_2", "ckip", "ckqp", "ta_i", 10.8),
          ("qb_1", "ckin", "ckip", "tb_i", 18.0), ("qb_2", "ckip", "ckin", "tb_i", 25.2)]
 LOADS = [("ckin", 32.3), ("ckip", 41.9)]
@@ -189,10 +188,7 @@ def image(net, side):
         return net
     if net in RING:
         return RING[net]
-    for stage in ("_i", "_ip", "_in"):
-        if net.endswith(stage):
-            return net[: -len(stage)] + stage.replace("i", "q")
-    return net
+    return net[:-2] + "_q" if net.endswith("_i") else net
 
 
 def flat(kind, centre, y, length, width, inner, outer, side, track):
@@ -226,17 +222,12 @@ def half(side):
         for plate_net, clock, x in (("bp", "ckip", x_ip), ("bn", "ckin", x_in)):
             pins = mim(orient(x, MIM_BASE, mirror), size)
             route(net(clock), pins["top"][0], "TopMetal1", CLOCKS[net(clock)])
-            if bit is None:
-                route("gnd", pins["bottom"][0], "Metal5", PLATES["gnd"])
-                continue
             route(f"b{bit}_{plate_net}_{side}", pins["bottom"][0], "Metal5", PLATES[plate_net])
             pins = resistor("rppd", orient(x, SWITCH_BASE - 0.5, mirror), 0.5, 15)
             route(f"b{bit}_{plate_net}_{side}", pins["1"][0], "Metal1", PLATES[plate_net])
             route("plate", pins["2"][0], "Metal1", BANDS["plate"])
         pins = tap(orient(at(cursor - 0.8), -20.0, mirror))
         route("gnd", pins["t"][0], "Metal1", BANDS["gnd"])
-        if bit is None:
-            continue
         middle = (inner + outer) / 2
         span = 0.51 * fingers + 0.3
         pins = switch(orient(at(middle + (span + 0.65) / 2), SWITCH_BASE, mirror), width, fingers)
@@ -272,11 +263,15 @@ def half(side):
         pins = resistor(kind, orient(at(distance), RESISTOR_TOP - 1.0 - length, mirror), width, length)
         route(net(upper), pins["2"][0], "Metal1", EMITTERS[net(upper)])
         route(net(lower), pins["1"][0], "Metal1", SUPPLIES[net(lower)])
-    flat("rppd", 36.8, SPREAD_ROW, 2.3, 2.0, "tune", "ta_i", side, SUPPLIES)
 
-    # PROPORTIONAL RESISTORS
-    flat("rppd", 42.5, TRIM_ROWS[0], 79.0, 0.5, "ipp", "ta_i", side, SUPPLIES)
-    flat("rppd", 44.5, TRIM_ROWS[1], 79.0, 0.5, "ipn", "tb_i", side, SUPPLIES)
+    # FINE-TUNE AND PROPORTIONAL RESISTORS
+    # They sit just below the tail tracks with their tail ends inward. Wiring on a
+    # tail node speeds the ring and more so when cold; 30 fF there moved it 5% over
+    # temperature at held codes, so the long leads go to tune, ipp and ipn instead.
+    flat("rppd", 5.5, TRIM_ROWS[0], 2.3, 2.0, "tune", "ta_i", side, TAILS)
+    flat("rppd", 52.5, TRIM_ROWS[0], 79.0, 0.5, "ta_i", "ipp", side, TAILS)
+    flat("rppd", 54.0, TRIM_ROWS[1], 79.0, 0.5, "tb_i", "ipn", side, TAILS)
+    flat("rppd", 98.0, TRIM_ROWS[0], 2.3, 1.0, "ipp" if side < 0 else "ipn", "vcc", side, TAILS)
 
 
 def shared():
@@ -301,19 +296,13 @@ def shared():
     pins = mim(orient(-58.4, RESISTOR_TOP - 1.5, rotation=180), 15.0)
     route("bias", pins["top"][0], "TopMetal1", EMITTERS["bias"])
     route("gnd", pins["bottom"][0], "Metal5", SUPPLIES["gnd"])
-
-    # PROPORTIONAL LOADS
-    for output, centre in (("ipp", 44.0), ("ipn", 51.2)):
-        pins = resistor("rppd", orient(centre + 1.15, SPREAD_ROW, rotation=90), 1.0, 2.3)
-        route(output, pins["1"][0], "Metal1", SUPPLIES[output])
-        route("vcc", pins["2"][0], "Metal1", SUPPLIES["vcc"])
     pins = tap(orient(58.4, SPREAD_ROW))
     route("gnd", pins["t"][0], "Metal1", SUPPLIES["gnd"])
 
 
 def jumpers(side):
     """Edge risers joining a net's tracks in several channels."""
-    for index, name in enumerate(["ta_i", "tb_i", "vcc", "gnd"]):
+    for index, name in enumerate(["vcc", "gnd"]):
         net = image(name, side)
         x = side * (EDGE + 1.2 * index)
         levels = [track[net] for track in (BANDS, PLATES, CLOCKS, TAILS, EMITTERS, SUPPLIES) if net in track]
