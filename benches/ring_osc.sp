@@ -28,7 +28,7 @@ ve1p vcc e1p 0.3
 ve1n vcc e1n 0
 
 * CODES
-* Band 15, fine 128: the typical corner's codes for 8 GHz.
+* Band 15, fine 128: the middle of both codes.
 vband4 band4 0 0
 vband3 band3 0 {vdd}
 vband2 band2 0 {vdd}
