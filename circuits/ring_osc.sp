@@ -1,7 +1,7 @@
 .subckt ring_osc ckip ckin ckqp ckqn band4 band3 band2 band1 band0 tune ipp ipn vcc vdd gnd
 * STAGE Q (follows I)
-xrl_qp vcc ckqp gnd rppd w=6u l=5.55u        $ 240 ohm, 0.6 Vppd at 2 mA a stage
-xrl_qn vcc ckqn gnd rppd w=6u l=5.55u
+xrl_qp vcc ckqp gnd rppd w=6u l=5.08u        $ 220 ohm, 0.55 Vppd at 2 mA a stage, keeps the top band over 8.5 GHz at ss_hot with the drawn wiring
+xrl_qn vcc ckqn gnd rppd w=6u l=5.08u
 xqa_q1 ckqn ckip ta_q gnd npn13G2 Nx=1       $ input pair, Nx=1 near peak fT at 1 to 2 mA
 xqa_q2 ckqp ckin ta_q gnd npn13G2 Nx=1
 xqb_q1 ckqn ckqp tb_q gnd npn13G2 Nx=1       $ cross pair, its hysteresis sets the stage delay
@@ -11,8 +11,8 @@ xta_q2 ta_q bias ea_q gnd npn13G2 Nx=1
 xta_q3 ta_q bias ea_q gnd npn13G2 Nx=1
 xrea_q ea_q gnd gnd rppd w=3u l=3u
 xts_q ta_q bias es_q gnd npn13G2 Nx=1        $ sloped unit, see TEMPERATURE SLOPE
-xres_q es_q ms_q gnd rppd w=2.5u l=3u        $ 0.4 of a unit emitter resistor
-xrhs_q ms_q gnd gnd rhigh w=4u l=1.35u        $ 0.6 of it in rhigh, about 500 ohm
+xres_q es_q ms_q gnd rppd w=5u l=3u          $ 0.2 of a unit emitter resistor
+xrhs_q ms_q gnd gnd rhigh w=4u l=1.88u        $ 0.8 of it in rhigh, about 680 ohm
 xtb_q1 tb_q bias eb_q gnd npn13G2 Nx=1       $ 4 units
 xtb_q2 tb_q bias eb_q gnd npn13G2 Nx=1
 xtb_q3 tb_q bias eb_q gnd npn13G2 Nx=1
@@ -20,8 +20,8 @@ xtb_q4 tb_q bias eb_q gnd npn13G2 Nx=1
 xreb_q eb_q gnd gnd rppd w=4u l=3u
 
 * STAGE I (inverted feedback from Q)
-xrl_ip vcc ckip gnd rppd w=6u l=5.55u
-xrl_in vcc ckin gnd rppd w=6u l=5.55u
+xrl_ip vcc ckip gnd rppd w=6u l=5.08u
+xrl_in vcc ckin gnd rppd w=6u l=5.08u
 xqa_i1 ckin ckqn ta_i gnd npn13G2 Nx=1
 xqa_i2 ckip ckqp ta_i gnd npn13G2 Nx=1
 xqb_i1 ckin ckip tb_i gnd npn13G2 Nx=1
@@ -31,8 +31,8 @@ xta_i2 ta_i bias ea_i gnd npn13G2 Nx=1
 xta_i3 ta_i bias ea_i gnd npn13G2 Nx=1
 xrea_i ea_i gnd gnd rppd w=3u l=3u
 xts_i ta_i bias es_i gnd npn13G2 Nx=1
-xres_i es_i ms_i gnd rppd w=2.5u l=3u
-xrhs_i ms_i gnd gnd rhigh w=4u l=1.35u
+xres_i es_i ms_i gnd rppd w=5u l=3u
+xrhs_i ms_i gnd gnd rhigh w=4u l=1.88u
 xtb_i1 tb_i bias eb_i gnd npn13G2 Nx=1
 xtb_i2 tb_i bias eb_i gnd npn13G2 Nx=1
 xtb_i3 tb_i bias eb_i gnd npn13G2 Nx=1
@@ -50,8 +50,10 @@ xc_bias bias gnd cap_cmim w=15u l=15u        $ 0.34 pF quiets the tail bases
 * TEMPERATURE SLOPE
 * At held codes the ring slows by 4 to 6% from -40 to 105 C. Its frequency follows
 * the input-pair current and hardly the cross-pair current, so one unit of each
-* input tail sits on an emitter resistor that is 0.6 rhigh (-2300 ppm/K) and gains
-* about 20% over that range. A common change of both tails would not move the ring.
+* input tail sits on an emitter resistor that is 0.8 rhigh (-2300 ppm/K) and gains
+* about 27% over that range. A common change of both tails would not move the ring.
+* The drawn ring carries more fixed wiring than the schematic estimate, which left
+* it 4.4% faster at -40 than at 105 C (ss_hot, band 4) with 0.6 rhigh and 3.1% with 0.8.
 
 * FINE TUNE
 * The fine DAC sinks from tune, which adds to the input-pair tails and speeds the ring.

@@ -178,8 +178,8 @@ LOADS = [("ckin", 32.3), ("ckip", 41.9)]
 TAIL_UNITS = [("ta_i", "ea_i", 10.8), ("ta_i", "ea_i", 18.0), ("ta_i", "ea_i", 25.2), ("ta_i", "es_i", 32.4),
               ("tb_i", "eb_i", 39.6), ("tb_i", "eb_i", 46.8), ("tb_i", "eb_i", 54.0), ("tb_i", "eb_i", 61.2)]
 # emitter resistors sit between the tail bases and emitters: (kind, width, length, top net, bottom net, distance)
-EMITTER_RESISTORS = [("rppd", 3.0, 3.0, "ea_i", "gnd", 8.0), ("rppd", 2.5, 3.0, "es_i", "ms_i", 15.2),
-                     ("rhigh", 4.0, 1.35, "gnd", "ms_i", 22.4), ("rppd", 4.0, 3.0, "eb_i", "gnd", 29.6)]
+EMITTER_RESISTORS = [("rppd", 3.0, 3.0, "ea_i", "gnd", 8.0), ("rppd", 5, 3.0, "es_i", "ms_i", 15.2),
+                     ("rhigh", 4.0, 1.88, "gnd", "ms_i", 22.4), ("rppd", 4.0, 3.0, "eb_i", "gnd", 29.6)]
 
 
 def image(net, side):
@@ -242,7 +242,7 @@ def half(side):
         route(net(base), pins["b"][0], "Metal1", CLOCKS[net(base)])
         route(net(tail), pins["e"][0], "Metal2", TAILS[net(tail)])
     for clock, distance in LOADS:
-        pins = resistor("rppd", orient(at(distance), LOAD_BASE, mirror), 6.0, 5.55)
+        pins = resistor("rppd", orient(at(distance), LOAD_BASE, mirror), 6.0, 5.08)
         route(net(clock), pins["2"][0], "Metal1", CLOCKS[net(clock)])
         route("vcc", pins["1"][0], "Metal1", TAILS["vcc"])
 
