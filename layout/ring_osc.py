@@ -178,7 +178,7 @@ LOADS = [("ckin", 32.3), ("ckip", 41.9)]
 TAIL_UNITS = [("ta_i", "ea_i", 10.8), ("ta_i", "ea_i", 18.0), ("ta_i", "ea_i", 25.2), ("ta_i", "es_i", 32.4),
               ("tb_i", "eb_i", 39.6), ("tb_i", "eb_i", 46.8), ("tb_i", "eb_i", 54.0), ("tb_i", "eb_i", 61.2)]
 # emitter resistors sit between the tail bases and emitters: (kind, width, length, top net, bottom net, distance)
-EMITTER_RESISTORS = [("rppd", 3.0, 3.0, "ea_i", "gnd", 8.0), ("rppd", 5, 3.0, "es_i", "ms_i", 15.2),
+EMITTER_RESISTORS = [("rppd", 3.0, 3.0, "ea_i", "gnd", 8.0), ("rppd", 5.0, 3.0, "es_i", "ms_i", 15.2),
                      ("rhigh", 4.0, 1.88, "gnd", "ms_i", 22.4), ("rppd", 4.0, 3.0, "eb_i", "gnd", 29.6)]
 
 
