@@ -163,6 +163,7 @@ SUPPLIES = channel(-111.6, 1.2, ["gnd", "ms_i", "ms_q", "vcc"])
 PLATE_ROW = 0.0          # plate divider
 SWITCH_BASE = -26.7      # band switches, resistor bodies from -27.2
 MIM_BASE = -39.0         # band capacitors
+MIM_START = 3.2          # centre gap of the capacitor row
 PAIR_ROW = -54.9         # input and cross pairs
 LOAD_BASE = -57.15
 TAIL_ROW = -76.1         # tails and reference
@@ -171,7 +172,7 @@ SPREAD_ROW = -96.8       # ptap beside the bias capacitor
 TRIM_ROWS = (-69.2, -70.8)     # fine-tune and proportional resistors
 
 # Band bits from the centre out: MIM side, switch width, fingers.
-SLICES = [(4, 4.63, 10.8, 4), (3, 3.27, 5.4, 2), (2, 2.31, 2.7, 1), (1, 1.64, 1.35, 1), (0, 1.16, 0.68, 1)]
+SLICES = [(4, 4.96, 10.8, 4), (3, 3.51, 5.4, 2), (2, 2.48, 2.7, 1), (1, 1.76, 1.35, 1), (0, 1.24, 0.68, 1)]
 PAIRS = [("qa_1", "ckin", "ckqn", "ta_i", 3.6), ("qa_2", "ckip", "ckqp", "ta_i", 10.8),
          ("qb_1", "ckin", "ckip", "tb_i", 18.0), ("qb_2", "ckip", "ckin", "tb_i", 25.2)]
 LOADS = [("ckin", 32.3), ("ckip", 41.9)]
@@ -211,7 +212,7 @@ def half(side):
         return side * distance
 
     # BAND SLICES
-    cursor = 1.0
+    cursor = MIM_START
     for bit, size, width, fingers in SLICES:
         centres = []
         for _ in range(2):
