@@ -78,57 +78,57 @@ xri_ib ipn tb_i gnd rppd w=0.5u l=79u
 xr_plt vdd plate gnd rppd w=0.5u l=38.5u     $ 20 kohm
 xr_plb plate gnd gnd rppd w=0.5u l=7.7u      $ 4 kohm, 0.2 V
 xc_plate plate gnd cap_cmim w=10u l=10u
-xcb4_ip ckip b4_ip cap_cmim w=4.86u l=4.86u  $ 35 fF, the band caps grew 10% once the drawn wiring cut the span
-xcb4_in ckin b4_in cap_cmim w=4.86u l=4.86u
+xcb4_ip ckip b4_ip cap_cmim w=4.96u l=4.96u  $ 37 fF, the band caps grew 15% once the drawn wiring cut the span
+xcb4_in ckin b4_in cap_cmim w=4.96u l=4.96u
 xsb4_i b4_ip band4 b4_in gnd sg13_lv_nmos w=10.8u l=0.13u ng=4 ad=1.95p as=1.95p pd=13.5u ps=13.5u $ width scales with its MIM
 xrb4_ip b4_ip plate gnd rppd w=0.5u l=15u   $ 8 kohm, 0.4 ns to settle after a band change
 xrb4_in b4_in plate gnd rppd w=0.5u l=15u
-xcb4_qp ckqp b4_qp cap_cmim w=4.86u l=4.86u
-xcb4_qn ckqn b4_qn cap_cmim w=4.86u l=4.86u
+xcb4_qp ckqp b4_qp cap_cmim w=4.96u l=4.96u
+xcb4_qn ckqn b4_qn cap_cmim w=4.96u l=4.96u
 xsb4_q b4_qp band4 b4_qn gnd sg13_lv_nmos w=10.8u l=0.13u ng=4 ad=1.95p as=1.95p pd=13.5u ps=13.5u
 xrb4_qp b4_qp plate gnd rppd w=0.5u l=15u
 xrb4_qn b4_qn plate gnd rppd w=0.5u l=15u
 
-xcb3_ip ckip b3_ip cap_cmim w=3.43u l=3.43u  $ 18 fF
-xcb3_in ckin b3_in cap_cmim w=3.43u l=3.43u
+xcb3_ip ckip b3_ip cap_cmim w=3.51u l=3.51u  $ 18 fF
+xcb3_in ckin b3_in cap_cmim w=3.51u l=3.51u
 xsb3_i b3_ip band3 b3_in gnd sg13_lv_nmos w=5.4u l=0.13u ng=2 ad=1.17p as=1.17p pd=8.1u ps=8.1u
 xrb3_ip b3_ip plate gnd rppd w=0.5u l=15u
 xrb3_in b3_in plate gnd rppd w=0.5u l=15u
-xcb3_qp ckqp b3_qp cap_cmim w=3.43u l=3.43u
-xcb3_qn ckqn b3_qn cap_cmim w=3.43u l=3.43u
+xcb3_qp ckqp b3_qp cap_cmim w=3.51u l=3.51u
+xcb3_qn ckqn b3_qn cap_cmim w=3.51u l=3.51u
 xsb3_q b3_qp band3 b3_qn gnd sg13_lv_nmos w=5.4u l=0.13u ng=2 ad=1.17p as=1.17p pd=8.1u ps=8.1u
 xrb3_qp b3_qp plate gnd rppd w=0.5u l=15u
 xrb3_qn b3_qn plate gnd rppd w=0.5u l=15u
 
-xcb2_ip ckip b2_ip cap_cmim w=2.43u l=2.43u  $ 9 fF
-xcb2_in ckin b2_in cap_cmim w=2.43u l=2.43u
+xcb2_ip ckip b2_ip cap_cmim w=2.48u l=2.48u  $ 9 fF
+xcb2_in ckin b2_in cap_cmim w=2.48u l=2.48u
 xsb2_i b2_ip band2 b2_in gnd sg13_lv_nmos w=2.7u l=0.13u ng=1 ad=0.78p as=0.78p pd=6u ps=6u
 xrb2_ip b2_ip plate gnd rppd w=0.5u l=15u
 xrb2_in b2_in plate gnd rppd w=0.5u l=15u
-xcb2_qp ckqp b2_qp cap_cmim w=2.43u l=2.43u
-xcb2_qn ckqn b2_qn cap_cmim w=2.43u l=2.43u
+xcb2_qp ckqp b2_qp cap_cmim w=2.48u l=2.48u
+xcb2_qn ckqn b2_qn cap_cmim w=2.48u l=2.48u
 xsb2_q b2_qp band2 b2_qn gnd sg13_lv_nmos w=2.7u l=0.13u ng=1 ad=0.78p as=0.78p pd=6u ps=6u
 xrb2_qp b2_qp plate gnd rppd w=0.5u l=15u
 xrb2_qn b2_qn plate gnd rppd w=0.5u l=15u
 
-xcb1_ip ckip b1_ip cap_cmim w=1.72u l=1.72u  $ 4.4 fF
-xcb1_in ckin b1_in cap_cmim w=1.72u l=1.72u
+xcb1_ip ckip b1_ip cap_cmim w=1.76u l=1.76u  $ 4.6 fF
+xcb1_in ckin b1_in cap_cmim w=1.76u l=1.76u
 xsb1_i b1_ip band1 b1_in gnd sg13_lv_nmos w=1.35u l=0.13u ng=1 ad=0.39p as=0.39p pd=3.3u ps=3.3u
 xrb1_ip b1_ip plate gnd rppd w=0.5u l=15u
 xrb1_in b1_in plate gnd rppd w=0.5u l=15u
-xcb1_qp ckqp b1_qp cap_cmim w=1.72u l=1.72u
-xcb1_qn ckqn b1_qn cap_cmim w=1.72u l=1.72u
+xcb1_qp ckqp b1_qp cap_cmim w=1.76u l=1.76u
+xcb1_qn ckqn b1_qn cap_cmim w=1.76u l=1.76u
 xsb1_q b1_qp band1 b1_qn gnd sg13_lv_nmos w=1.35u l=0.13u ng=1 ad=0.39p as=0.39p pd=3.3u ps=3.3u
 xrb1_qp b1_qp plate gnd rppd w=0.5u l=15u
 xrb1_qn b1_qn plate gnd rppd w=0.5u l=15u
 
-xcb0_ip ckip b0_ip cap_cmim w=1.22u l=1.22u  $ 2.2 fF
-xcb0_in ckin b0_in cap_cmim w=1.22u l=1.22u
+xcb0_ip ckip b0_ip cap_cmim w=1.24u l=1.24u  $ 2.3 fF
+xcb0_in ckin b0_in cap_cmim w=1.24u l=1.24u
 xsb0_i b0_ip band0 b0_in gnd sg13_lv_nmos w=0.68u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.95u ps=1.95u
 xrb0_ip b0_ip plate gnd rppd w=0.5u l=15u
 xrb0_in b0_in plate gnd rppd w=0.5u l=15u
-xcb0_qp ckqp b0_qp cap_cmim w=1.22u l=1.22u
-xcb0_qn ckqn b0_qn cap_cmim w=1.22u l=1.22u
+xcb0_qp ckqp b0_qp cap_cmim w=1.24u l=1.24u
+xcb0_qn ckqn b0_qn cap_cmim w=1.24u l=1.24u
 xsb0_q b0_qp band0 b0_qn gnd sg13_lv_nmos w=0.68u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.95u ps=1.95u
 xrb0_qp b0_qp plate gnd rppd w=0.5u l=15u
 xrb0_qn b0_qn plate gnd rppd w=0.5u l=15u

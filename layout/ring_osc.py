@@ -172,7 +172,7 @@ SPREAD_ROW = -96.8       # ptap beside the bias capacitor
 TRIM_ROWS = (-69.2, -70.8)     # fine-tune and proportional resistors
 
 # Band bits from the centre out: MIM side, switch width, fingers.
-SLICES = [(4, 4.86, 10.8, 4), (3, 3.43, 5.4, 2), (2, 2.43, 2.7, 1), (1, 1.72, 1.35, 1), (0, 1.22, 0.68, 1)]
+SLICES = [(4, 4.96, 10.8, 4), (3, 3.51, 5.4, 2), (2, 2.48, 2.7, 1), (1, 1.76, 1.35, 1), (0, 1.24, 0.68, 1)]
 PAIRS = [("qa_1", "ckin", "ckqn", "ta_i", 3.6), ("qa_2", "ckip", "ckqp", "ta_i", 10.8),
          ("qb_1", "ckin", "ckip", "tb_i", 18.0), ("qb_2", "ckip", "ckin", "tb_i", 25.2)]
 LOADS = [("ckin", 32.3), ("ckip", 41.9)]
