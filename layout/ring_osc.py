@@ -102,7 +102,7 @@ def resistor(kind, trans, width, length):
 def mim(trans, size, bottom_down=False):
     """cap_cmim with its top plate led out below and its bottom plate above (or below)."""
     place("cmim", trans * db.DCplxTrans(-size / 2, 0), w=f"{size}u", l=f"{size}u")
-    # The kit draws a small MIM's top metal narrower than TM1.a, so the lead covers it.
+    # The kit draws a small MIM's top metal narrower than TM1.a, so the strap covers it.
     box("TopMetal1", -0.82, -2.3, 0.82, size + 0.05 if size < 3 else size / 2, trans)
     point = trans * db.DPoint(0, -1.5)
     pins = {"top": (point, "TopMetal1")}
@@ -268,7 +268,7 @@ def half(side):
     # FINE-TUNE AND PROPORTIONAL RESISTORS
     # They sit just below the tail tracks with their tail ends inward. Wiring on a
     # tail node speeds the ring and more so when cold; 30 fF there moved it 5% over
-    # temperature at held codes, so the long leads go to tune, ipp and ipn instead.
+    # temperature at held codes, so the long wires go to tune, ipp and ipn instead.
     flat("rppd", 5.5, TRIM_ROWS[0], 2.3, 2.0, "tune", "ta_i", side, TAILS)
     flat("rppd", 52.5, TRIM_ROWS[0], 79.0, 0.5, "ta_i", "ipp", side, TAILS)
     flat("rppd", 54.0, TRIM_ROWS[1], 79.0, 0.5, "tb_i", "ipn", side, TAILS)
