@@ -275,7 +275,7 @@ def main():
         "hbt_vce_max_v": hbt.volts,
         "mos_terminal_max_v": mos.volts,
     }
-    print(f"osc at {corner.name}, schematic; bands {', '.join(map(str, sorted(simulated)))} simulated, "
+    print(f"osc at {corner.name}, ring core extracted, other blocks schematic; bands {', '.join(map(str, sorted(simulated)))} simulated, "
           f"the others from the period fit")
     print("band  fine 0 GHz  fine 255 GHz  fine range %  step to next %  source")
     for code in range(ring.BANDS):
