@@ -148,3 +148,17 @@ Crossed corners
 - The ``deser`` slice at fast_hbt_slow_passives stops with "timestep too small" at 17.5 ns in the clock shifter's input follower, under gear integration with the bench's 10 ps step limit. Run by hand, the same deck stopped at 14.0 ns with trapezoidal integration and ran to its end with gear and a 5 ps limit, so the failure is numerical. The words of that hand run were not checked, and the bench still uses 10 ps, so that crossing has no deserialiser figures and is on the pending list.
 - After the last changes to ``ring_dac``, ``clk_buffer`` and ``bbpd``, ``osc`` and ``detector`` ran again at all five crossings and met every row, except the detector at ff_hot_low below.
 - The ``detector`` bench's PRBS run at ff_hot_low stops with "timestep too small" at 16.1 ns, with these circuits and with those before them. The blamed device moves with small circuit changes and the waveforms are normal there, so we read it as a numerical failure. That crossing has no detector figures.
+
+Ring layout
+-----------
+
+The ring core is drawn by ``layout/ring_osc.py`` with the kit's PCells, every HBT a single-emitter device, and straight wires to fixed tracks with stage Q drawn as the mirror image of stage I. Figures below are from ``signoff sim signoff/athwart_lane.toml osc`` on the extracted core (capacitance only) while the layout was drawn.
+
+- The first DRC run failed V3.a and V3.b, because vias of one net sat closer than a via pitch. They now share one via. The kit draws a small MIM's top metal narrower than TM1.a, so a full-width strap covers it.
+- The first extraction put about 21.5 fF on each clock net, 6.7 fF of it to the complement on the next track, and the ring at band 15 and fine 128 fell from 7.96 GHz (schematic) to 7.29 GHz. The complements now sit on a 2.4 um pitch and the fixed MIMs went from 11 fF to 5.3 fF, which gave 7.96 GHz again.
+- The window margin at tt was then -1.97% (drift 7.0%, 5.5% of it from temperature). About 30 fF of wiring on the tail nodes, from long runs to the proportional and fine-tune resistors, sped the cold ring more than the warm one. Those resistors now sit under the tail tracks with their long wires on ``tune``, ``ipp`` and ``ipn``. The margin became +7.96%, and the slower ring let the fixed MIMs go.
+- The top band at ss_hot reached only 8.52 GHz with a window margin of -0.70%. The loads went from 240 to 220 ohm (fmax 8.97 GHz) and the sloped tail unit from 0.6 to 0.8 rhigh, which cut the drift over temperature from 4.5% to 3.3% (margin +1.94%).
+- The bottom band at ff_cold then stopped at 7.485 GHz against 7.5 GHz. The band MIMs grew by 15% in area (fmin 6.78 GHz). A step of 10% left the ss_hot top band unchanged at 8.72 GHz, because band 0 is set by the clock wiring (about 20.5 fF a net), so we kept 15%.
+- The three-unit and four-unit tails and the two-unit reference became single devices, the wiring estimates left the schematic, and the fixed load is gone.
+
+The drawn core covers 26,682 um2 with 505.7 fF of extracted wiring. The margins left on the extracted core are thinner than on the schematic: the ss_hot top band is 2.5% above 8.5 GHz (12.7% on the schematic) and the ss_cold window margin is 1.39% (6.41%). A more compact floorplan would shorten the clock wiring that limits the top band.
