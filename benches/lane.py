@@ -541,22 +541,22 @@ def source_of(name):
     if name in MODEL_FIGURES:
         return "model"
     if name in COMPARED_FIGURES:
-        return "schematic against the model"
+        return "transistors against the model"
     if name.startswith("cpu_"):
         return "this run"
-    return "schematic"
+    return "transistors"
 
 
 def report(corner, chosen, figures):
-    print(f"lane at {corner.name}, schematic, from ramped supplies, at the codes that the logic found on the model")
+    print(f"lane at {corner.name}, schematic with the extracted ring core, from ramped supplies, at the codes that the logic found on the model")
     print(f"codes: band {chosen.band}, fine {chosen.fine}, offset {chosen.offset_plus:+d} for +12 mV "
           f"and {chosen.offset_minus:+d} for -12 mV at the pads; stream shifts {figures.get('stream_shifts')}")
     if "blocks" in figures:
-        print("block currents over the compared window, mA from vcc and vdd (schematic)")
+        print("block currents over the compared window, mA from vcc and vdd (schematic with the extracted ring core)")
         for block, (vcc_ma, vdd_ma) in sorted(figures["blocks"].items()):
             print(f"  {block:16s} {vcc_ma:8.3f} {vdd_ma:8.3f}")
     names = [name for name in figures if name not in SKIPPED]
-    for heading in ("logic on the model", "model", "schematic", "schematic against the model", "this run"):
+    for heading in ("logic on the model", "model", "transistors", "transistors against the model", "this run"):
         chosen_names = [name for name in names if source_of(name) == heading]
         if not chosen_names:
             continue

@@ -135,7 +135,7 @@ def build(corner):
     detector_offset, detector_source = detector_figures(corner)
 
     lane = parameters.LaneParameters(
-        corner=corner.name, source=f"block simulations of the schematic at {corner.name} (benches.model)",
+        corner=corner.name, source=f"block simulations at {corner.name}, ring core extracted, other blocks schematic (benches.model)",
         ring_fine_codes=list(blocks.FINE_POINTS), ring_hz=table,
         proportional_late_hz=float(late * scale), proportional_early_hz=float(early * scale),
         kvcc_hz_per_v=float(kvcc), die_ripple_vpp=float(die_ripple), ripple_hz=blocks.RIPPLE_HZ,
@@ -221,7 +221,7 @@ def main():
     built = build(corner)
     lane = built.parameters
     notes = built.notes
-    print(f"model at {corner.name}, parameters from block simulations of the schematic")
+    print(f"model at {corner.name}, parameters from block simulations, ring core extracted, other blocks schematic")
     parameters.save(lane, Path(corner.folder) / "lane_parameters.json",
                     f"make lane-parameters (signoff sim signoff/athwart_lane.toml model --corner {corner.name})")
 

@@ -58,9 +58,9 @@ def test_a_garbled_training_raises():
 
 
 def test_figure_sources():
-    assert lane.source_of("eye_height_mv") == "schematic"
+    assert lane.source_of("eye_height_mv") == "transistors"
     assert lane.source_of("model_eye_height_mv") == "model"
-    assert lane.source_of("eye_height_error_pct") == "schematic against the model"
+    assert lane.source_of("eye_height_error_pct") == "transistors against the model"
     assert lane.source_of("offset_code_plus") == "logic on the model"
     assert lane.source_of("cpu_lane_s") == "this run"
 
