@@ -1,4 +1,4 @@
-.subckt ctle_stage inp inn outp outn ibias vcc gnd lsil=1u lppd=7u wce=9u lload=2.75u
+.subckt ctle_stage inp inn outp outn ibias vcc gnd lsil=1u lppd=8u wce=9u lload=2.75u
 * INPUT PAIR
 * Four separate instances a side, so the area errors average.
 xqp1 outn inp ep gnd npn13G2 Nx=1             $ 0.31 mA each
@@ -16,8 +16,8 @@ xqn4 outp inn en gnd npn13G2 Nx=1
 * because rsil's temperature slope lowered the first stage's zero and raised
 * its boost to 20 dB at ss_hot, which shifted the crossings after long runs.
 xres ep em gnd rsil w=1u l={lsil}             $ link only by default
-xrep em en gnd rppd w=4u l={lppd}             $ 490 ohm by default, linear to 0.7 V at the pads
-xce ep en cap_cmim w={wce} l={wce}            $ 120 fF by default, zero near 2.7 GHz
+xrep em en gnd rppd w=4u l={lppd}             $ 550 ohm by default, linear to 0.7 V at the pads
+xce ep en cap_cmim w={wce} l={wce}            $ 120 fF by default, zero near 2.4 GHz
 
 * TAILS
 xqtp ep ibias etp gnd npn13G2 Nx=5            $ five bias units a side, 1.23 mA
