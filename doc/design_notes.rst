@@ -116,7 +116,8 @@ Lane at every corner
 - The 1 GHz clock from the divider chain reached the decimator about 76 ps after I fell at tt, against a window of 115 +- 40 ps, and the chain's delay moves by about 60 ps over the corners. The decimator now takes the divider's data-level 1 GHz tap on the falling edge of I and passes it on at the next rising edge through a two-unit latch. At ss_cold the first latch's output moved inside the second latch's hold time and left it undecided in 2 of 68 edges in a ``signoff sim`` lane run at ss_cold before the capacitor, which gave one wrong triple. 12 fF on that output slows it by about 15 ps, so the second latch closes first. The margin is now 33.6 ps at ss_cold and 40 to 42 ps at the other corners (``lane`` in the CI run, schematic).
 - The decimator's eight 8 GHz clock inputs and the first divider load I and not Q, so Q lagged I by more than half a UI. Q now carries the same load as MIM capacitors (12 fF in the clock, 42 fF at the decimator). The lag is 0.499 to 0.506 UI over the corners (CI run).
 - In the first CI run of this round the lane's second half took 1345 to 1851 CPU s against a budget of 1500, and the ``model`` bench 484 to 774 CPU s against 600, with every bench sharing the eight cores. The lane is one transient of 74 ns, set by the 400 UI before the compared window and the 500 bits compared, so it cannot be shortened much. ngspice's KLU solver ran an ``osc`` ring deck in two thirds of the time of the default solver with the same frequency to 1e-10, and the lane, ring and front-end pulse decks now use it. In ``signoff sim`` runs at each corner, with up to nine runs sharing the cores, the lane's second half then took 694 to 1036 CPU s and ``model`` 372 to 480 CPU s, and in the CI run that the README cites 742 to 1119 CPU s and 396 to 530 CPU s.
-- With KLU the model's ring tables moved by a fraction of a fine code, the ss_hot training ended at fine code 108 instead of 107, and the lane's eye width at ss_hot fell from 0.484 to 0.432 UI against the specification's 0.45 (eye height 305 to 238 mV). The detector's mean output at ss_hot rose from 14 to 47 mV between those runs, so the proportional path held the ring further from its own frequency. Eye figures at the other corners moved as much between the ``signoff sim`` runs with the default solver and the CI run with KLU (ss_cold 0.534 to 0.637 UI), so the width at ss_hot is near its limit rather than the solver being wrong. The folded eye shows the transitions after long runs starting late and crossing over about 0.45 UI, while the model puts the width at 0.625 UI. The row stays on the pending list, and more bandwidth at the buffer output is the first fix to try.
+- With KLU the model's ring tables moved by a fraction of a fine code, the ss_hot training ended at fine code 108 instead of 107, and the lane's eye width at ss_hot fell from 0.484 to 0.432 UI against the specification's 0.45 (eye height 305 to 238 mV). The detector's mean output at ss_hot rose from 14 to 47 mV between those runs, so the proportional path held the ring further from its own frequency. Eye figures at the other corners moved as much between the ``signoff sim`` runs with the default solver and the CI run with KLU (ss_cold 0.534 to 0.637 UI), so the width at ss_hot is near its limit rather than the solver being wrong. The model put the width at 0.625 UI.
+- Folded on an ideal clock at the recovered clock's mean period, the ss_hot latch input of that CI run crossed 0.13 UI late after single bits and 0.18 to 0.23 UI early after runs of three or more, so the front end was over-equalised (0.521 UI against the ideal clock, 0.432 UI against the recovered clock, whose slow wander was 0.15 UI peak to peak). The buffer narrowed the spread (0.488 UI at its input, 0.438 UI at the latch), so its bandwidth was not the cause. The first stage's rsil degeneration rose from 574 ohm at tt to 793 ohm at ss_hot and lifted the boost to 20.1 dB. The first stage now degenerates in rppd (about 550 ohm, linear to 0.7 V at the pads) with a 120 fF capacitor. In ``signoff sim`` runs with the schematic ring the boost became 16.8 dB at ss_hot and 17.1 dB at ss_cold, and the lane's width 0.553 UI at ss_hot and 0.537 UI at ss_cold with 0 errors. A first try with a 90 fF capacitor and 490 ohm gave 0.598 UI at ss_hot but only 13.6 dB of boost at the crossing slow_hbt_fast_passives, which the longer rppd lifted to 14.5 dB.
 - D1's ``demux12`` took the 4 GHz I clock in the polarity that launches its outputs on the edge where ``demux14`` samples, while the ``deser`` bench clocks its ``demux12`` inverted. The lane now takes it inverted too. The lane compares the four streams at the phase where each is most open and finds each stream's latency, so the bit compare does not depend on this choice.
 
 Deserialiser bench
