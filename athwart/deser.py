@@ -35,7 +35,7 @@ DESER_CLOCK_F = 1.5e-15       # one deser18 clock input
 FLOP_INPUT_F = 1e-15          # the first cmos_dff of a deser18, two pass gates
 I_CLOCK_LATCHES = 9           # samplers, retiming slaves and decimator on the 8 GHz I clock
 K4_LATCHES = 5                # the other demux12
-K2_LATCHES = 3 * (DEMUX14_COUNT - 1)
+K2_LATCHES = 5 * (DEMUX14_COUNT - 1)      # three demux14, five latches each on the 2 GHz clock
 K1_LATCHES = 6 * (DEMUX14_COUNT - 1) + 8   # three demux14 and the edge decimator
 CML_CLOCK_WIRE_F = 30e-15     # 200 um of 1 and 2 GHz clock wire, a side
 TAP_WIRE_F = 15e-15           # 100 um from the last divider to the clock's shifter
@@ -54,6 +54,8 @@ VALID_FROM = START + 16e-9    # earliest capture whose word holds only bits sent
 SAMPLED_FROM = START + 8e-9   # the divider chain and the 1:4 have started
 THRESHOLD = 0.5               # of vdd
 SHIFT_CLOCK = "v(xdeser0.cks)"  # flop clock inside the first deser18
+WORD_CLOCK = "v(xdeser0.ckw)"   # word register clock inside the first deser18
+SHIFT_STATE = [f"v(xdeser0.s{bit})" for bit in range(WORD_BITS)]
 METERS = {"chain": "vcc", "demux": "vcc", "shift_h": "vcc", "clock_h": "vcc", "shift_l": "vdd",
           "clock_l": "vdd", "deser": "vdd", "divider": "vdd"}
 CK2 = ("v(k2ip)", "v(k2in)")
@@ -216,7 +218,8 @@ def slice_deck(header, netlist, stop):
 
     # RUN
     waves = [*STREAM, *CK2, *CK1] + [name for pair in HELD for name in pair]
-    vectors = ["v(clk_word)", "v(ck1g)", SHIFT_CLOCK] + [f"v(d{stream})" for stream in range(STREAMS)] + word_vectors() + waves
+    vectors = ["v(clk_word)", "v(ck1g)", SHIFT_CLOCK, WORD_CLOCK] + [f"v(d{stream})" for stream in range(STREAMS)] + \
+        word_vectors() + SHIFT_STATE + waves
     # the clock shifter's follower stopped with a time step too small on
     # trapezoidal steps at tt and on steps of up to 20 ps at ss_hot
     lines += ["", ".option method=gear", f".tran 50p {stop:.4e} 0 10p uic", ".control", "run", "rusage all"]
@@ -450,6 +453,24 @@ def differential_margins(path, clock, signals):
     return window_margins(edges, np.concatenate(changes), SAMPLED_FROM)
 
 
+def word_margins(path, vdd):
+    """Least setup and hold (s) of the shift register's state at the word register's clock.
+
+    Both inside the first deser18 at half vdd, from SAMPLED_FROM on. The
+    word register must load in the middle of a state, so the two should be
+    near half a 1 GHz period each. Raises ValueError when the clock never
+    rises or a state bit never changes.
+    """
+    names = [WORD_CLOCK] + SHIFT_STATE
+    table = ngspice.read_wrdata(path, names)
+    time = table["time"]
+    edges = measure.crossings(time, table[WORD_CLOCK], THRESHOLD * vdd, direction=1)
+    changes = [measure.crossings(time, table[name], THRESHOLD * vdd) for name in SHIFT_STATE]
+    if any(change.size == 0 for change in changes):
+        raise ValueError(f"{path}: a shift register bit never changes")
+    return window_margins(edges, np.concatenate(changes), SAMPLED_FROM)
+
+
 def clock_to_output(path, vdd):
     """Longest delay (s) from clk_word rising to a word bit change.
 
@@ -540,6 +561,7 @@ def run_slice(folder, header, netlist, stop, vdd, minutes=20):
             "held_margins_s": differential_margins(path, CK1, HELD),
             "shift_margins_s": sampling_margins(path, vdd),
             "flop_margins_s": sampling_margins(path, vdd, SHIFT_CLOCK),
+            "word_margins_s": word_margins(path, vdd),
             "clock_to_output_s": clock_to_output(path, vdd),
             "currents": slice_currents(log), "analysis_s": analysis_seconds(log)}
 

@@ -44,7 +44,8 @@ def main():
     print(f"setup and hold: demux14 input at k2 {picoseconds(result['input_margins_s'])}, "
           f"held pair at k1 {picoseconds(result['held_margins_s'])}, "
           f"shifted streams at ck1g {picoseconds(result['shift_margins_s'])} "
-          f"and at the shift clock {picoseconds(result['flop_margins_s'])}")
+          f"and at the shift clock {picoseconds(result['flop_margins_s'])}, "
+          f"shift register state at the word clock {picoseconds(result['word_margins_s'])}")
     print(f"slice run: {result['analysis_s']:.0f} s of analysis")
 
     # DEVICE LIMITS
@@ -77,6 +78,8 @@ def main():
     print(f"held_hold_ps = {result['held_margins_s'][1] * 1e12:.1f}")
     print(f"shift_setup_ps = {result['flop_margins_s'][0] * 1e12:.1f}")
     print(f"shift_hold_ps = {result['flop_margins_s'][1] * 1e12:.1f}")
+    print(f"word_setup_ps = {result['word_margins_s'][0] * 1e12:.1f}")
+    print(f"word_hold_ps = {result['word_margins_s'][1] * 1e12:.1f}")
     print(f"clock_to_output_ps = {result['clock_to_output_s'] * 1e12:.1f}")
     print(f"limit_violations = {len(violations)}")
     print(f"hbt_vce_max_v = {hbt[0].volts:.3f}")

@@ -3,13 +3,13 @@
 * LEVEL SHIFT
 * Followers and rppd dividers bring the data level down to about 0.85 V, so
 * the MOS gates never see the 2.5 V tree directly. The dividers replace unit
-* sinks because two units would cost 0.5 mA a shifter against 0.1 mA.
-xq_fp vcc inp ep gnd npn13G2 Nx=1             $ smallest device, 50 uA is enough at 1 Gb/s
+* sinks because two units would cost 0.5 mA a shifter against 0.05 mA.
+xq_fp vcc inp ep gnd npn13G2 Nx=1             $ smallest device, 25 uA is enough at 1 Gb/s
 xq_fn vcc inn en gnd npn13G2 Nx=1
-xr_ap ep np gnd rppd w=0.5u l=22u             $ 12 kohm, divider ratio 0.58
-xr_bp np gnd gnd rppd w=0.5u l=31u            $ 16.5 kohm, 50 uA a side
-xr_an en nn gnd rppd w=0.5u l=22u
-xr_bn nn gnd gnd rppd w=0.5u l=31u
+xr_ap ep np gnd rppd w=0.5u l=44u             $ 23 kohm, divider ratio 0.58
+xr_bp np gnd gnd rppd w=0.5u l=62u            $ 32 kohm, 25 uA a side
+xr_an en nn gnd rppd w=0.5u l=44u
+xr_bn nn gnd gnd rppd w=0.5u l=62u
 
 * COMPARATOR
 xm_1 a np s gnd sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ switches fully on 0.35 Vppd

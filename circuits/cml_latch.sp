@@ -27,6 +27,6 @@ xc_wt track gnd cparasitic c=1f
 xc_wh hold gnd cparasitic c=1f
 
 * TAIL
-xq_tail tail ibias te gnd npn13G2 Nx={units}    $ unit tail cells in one device
-xr_te te gnd gnd rppd w={units*1u} l=3u         $ unit emitter resistor, widened with the units
+xq_tail tail ibias te gnd npn13G2 Nx={max(1,units)} $ unit tail cells in one device, one cell below a unit
+xr_te te gnd gnd rppd w={units*1u} l=3u         $ unit emitter resistor, widened with the units and narrowed below one
 .ends cml_latch

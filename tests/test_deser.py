@@ -286,6 +286,47 @@ def test_differential_margins_use_both_clock_crossings(tmp_path):
         deser.differential_margins(path, ("v(ckp)", "v(ckn)"), [("v(ap)", "v(ap)")])
 
 
+def word_file(tmp_path, word_delay, late_bit=None):
+    """Shift state changing at k + 0.1 ns (late_bit at k + 0.3 ns), word clock rising at 8 k + word_delay."""
+    time = np.arange(0, 40e-9, 10e-12)
+    columns = {deser.WORD_CLOCK: square(time, 8e-9, word_delay)}
+    for bit, name in enumerate(deser.SHIFT_STATE):
+        delay = 0.3e-9 if bit == late_bit else 0.1e-9
+        columns[name] = square(time, 2e-9, delay + bit * 1e-9)
+    path = tmp_path / "words.txt"
+    write_wrdata(path, time, columns)
+    return path
+
+
+def test_word_margins_time_the_state_at_the_word_clock(tmp_path):
+    assert deser.word_margins(word_file(tmp_path, 0.6e-9), 1.2) == pytest.approx((500e-12, 500e-12), abs=15e-12)
+    assert deser.word_margins(word_file(tmp_path, 0.2e-9), 1.2) == pytest.approx((100e-12, 900e-12), abs=15e-12)
+
+
+def test_word_margins_take_the_worst_bit_in_either_order(tmp_path):
+    # one bit 200 ps late costs setup when the clock follows it and hold when it leads
+    for bit in (0, 7):
+        assert deser.word_margins(word_file(tmp_path, 0.6e-9, late_bit=bit), 1.2) == \
+            pytest.approx((300e-12, 500e-12), abs=15e-12)
+        assert deser.word_margins(word_file(tmp_path, 0.15e-9, late_bit=bit), 1.2) == \
+            pytest.approx((50e-12, 150e-12), abs=15e-12)
+
+
+def test_word_margins_fail_without_the_clock_or_a_change(tmp_path):
+    path = word_file(tmp_path, 0.6e-9)
+    text = path.read_text().replace(deser.WORD_CLOCK, "v(other)")
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        deser.word_margins(path, 1.2)
+    time = np.arange(0, 40e-9, 10e-12)
+    columns = {deser.WORD_CLOCK: square(time, 8e-9, 0.6e-9)}
+    for name in deser.SHIFT_STATE:
+        columns[name] = np.zeros_like(time)
+    write_wrdata(path, time, columns)
+    with pytest.raises(ValueError):
+        deser.word_margins(path, 1.2)
+
+
 # WORD LAUNCH
 
 
