@@ -106,6 +106,24 @@ def _wire(net, farads):
     return f"xw_{net} {net} 0 cparasitic c={farads * 1e15:g}f"
 
 
+# n and p device of each inverter width in deser_top, in um, with its junction geometry
+INVERTER_DEVICES = {
+    0.3: ("w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u",
+          "w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u"),
+    0.6: ("w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u",
+          "w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u"),
+    3: ("w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u",
+        "w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u"),
+}
+
+
+def _inverter(name, input_net, output_net, width):
+    """Cards of a word clock inverter on the divider's supply, as deser_top draws it."""
+    nmos, pmos = INVERTER_DEVICES[width]
+    return "\n".join([f"xm_{name}n {output_net} {input_net} 0 0 sg13_lv_nmos {nmos}",
+                      f"xm_{name}p {output_net} {input_net} s_divider s_divider sg13_lv_pmos {pmos}"])
+
+
 def circuit(header, netlist, bits=None, ramped=True):
     """Cards of the slice without analysis: models, cells, sources and blocks.
 
@@ -182,13 +200,18 @@ def circuit(header, netlist, bits=None, ramped=True):
                   f"xshift{stream} q{stream}p q{stream}n d{stream} ibias s_shift_h s_shift_l 0 cml2cmos"]
     lines.append("")
 
-    # CLOCK SHIFTER AND DIVIDE BY 8
+    # CLOCK SHIFTER, DIVIDE BY 8 AND WORD CLOCK RETIME
     # ck1g rises when k1ip falls, inside the window where the four demux14 outputs hold
     lines += ["* CMOS CLOCKS",
               "xclock_shift k1dn k1dp ck1g ibias s_clock_h s_clock_l 0 cml2cmos",
               "xdiv8_1 div1b ck1g div1 div1b s_divider 0 cmos_dff",
               "xdiv8_2 div2b div1b div2 div2b s_divider 0 cmos_dff",
-              "xdiv8_3 div3b div2b clk_word div3b s_divider 0 cmos_dff"]
+              "xdiv8_3 div3b div2b div3 div3b s_divider 0 cmos_dff",
+              "xret1 div3 ck1g ret1 ret1b s_divider 0 cmos_dff",
+              _inverter("ri", "ck1g", "ck1gb", 0.3),
+              "xret2 ret1 ck1gb ret2 ret2b s_divider 0 cmos_dff",
+              _inverter("c1", "ret2", "cwn", 0.6),
+              _inverter("c2", "cwn", "clk_word", 3)]
     others = SLICE_COUNT - 1
     for net in ("ck1g", "clk_word"):
         lines += [_load(net, others * DESER_CLOCK_F), _wire(net, CMOS_CLOCK_WIRE_F)]

@@ -3,20 +3,20 @@
 * LEVEL SHIFT
 * Followers and rppd dividers bring the data level down to about 0.85 V, so
 * the MOS gates never see the 2.5 V tree directly. The dividers replace unit
-* sinks because two units would cost 0.5 mA a shifter against 0.05 mA.
-xq_fp vcc inp ep gnd npn13G2 Nx=1             $ smallest device, 25 uA is enough at 1 Gb/s
+* sinks because two units would cost 0.5 mA a shifter against 35 uA.
+xq_fp vcc inp ep gnd npn13G2 Nx=1             $ smallest device, 17 uA is enough at 1 Gb/s
 xq_fn vcc inn en gnd npn13G2 Nx=1
-xr_ap ep np gnd rppd w=0.5u l=44u             $ 23 kohm, divider ratio 0.58
-xr_bp np gnd gnd rppd w=0.5u l=62u            $ 32 kohm, 25 uA a side
-xr_an en nn gnd rppd w=0.5u l=44u
-xr_bn nn gnd gnd rppd w=0.5u l=62u
+xr_ap ep np gnd rppd w=0.5u l=66u             $ 34 kohm, divider ratio 0.58
+xr_bp np gnd gnd rppd w=0.5u l=93u            $ 48 kohm, 17 uA a side
+xr_an en nn gnd rppd w=0.5u l=66u
+xr_bn nn gnd gnd rppd w=0.5u l=93u
 
 * COMPARATOR
 xm_1 a np s gnd sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ switches fully on 0.35 Vppd
 xm_2 b nn s gnd sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 xm_3 a a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ mirror turns the pair single-ended
 xm_4 b a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-xr_s s gnd gnd rppd w=1u l=14u                $ 3.7 kohm tail, about 100 uA
+xr_s s gnd gnd rppd w=1u l=28u                $ 7.3 kohm tail, about 50 uA
 
 * OUTPUT DRIVER
 xm_i1n c b gnd gnd sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ threshold near the middle of the mirror swing

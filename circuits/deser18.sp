@@ -4,8 +4,6 @@
 * Both clocks are buffered here, so that each shared net sees one small gate
 * a slice. The shift clock runs about 60 ps behind a plain two-stage buffer
 * to centre the shifted streams, which change late from the half-unit 1:4.
-* The word clock has the same four stages, because clk_word comes from the
-* undelayed ck1g and must keep its place inside a shift register state.
 xm_s1n ckbuf ck1g gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ about 1.5 fF on the shared net
 xm_s1p ckbuf ck1g vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm_d1n ckd1 ckbuf gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ two delay stages, 64 ps at tt
@@ -16,12 +14,8 @@ xm_s2n cks ckd2 gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=
 xm_s2p cks ckd2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xm_w1n cwb clk_word gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm_w1p cwb clk_word vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xm_e1n cwd1 cwb gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ matches the shift clock's delay stages
-xm_e1p cwd1 cwb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xm_e2n cwd2 cwd1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm_e2p cwd2 cwd1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xm_w2n ckw cwd2 gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ eight flop clocks
-xm_w2p ckw cwd2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xm_w2n ckw cwb gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ eight flop clocks
+xm_w2p ckw cwb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * SHIFT REGISTER
 * Shifts on the rising edge of ck1g. s7 holds the earliest bit of the word.
@@ -35,8 +29,8 @@ xf_s6 s5 cks s6 s6b vdd gnd cmos_dff
 xf_s7 s6 cks s7 s7b vdd gnd cmos_dff
 
 * WORD REGISTER
-* Loads on the rising edge of clk_word, which the shared divider places near
-* the middle of a shift register state.
+* Loads on the rising edge of clk_word, which deser_top retimes to the falling
+* edge of ck1g, near the middle of a shift register state.
 xf_q0 s7 ckw q0 q0b vdd gnd cmos_dff
 xf_q1 s6 ckw q1 q1b vdd gnd cmos_dff
 xf_q2 s5 ckw q2 q2b vdd gnd cmos_dff

@@ -36,11 +36,25 @@ xshift_er erp ern ber ibias vcc vdd gnd cml2cmos
 xshift_ck ck1dn ck1dp ck1g ibias vcc vdd gnd cml2cmos
 
 * DIVIDE BY 8
-* A ripple of three toggles needs no reset. Its delay puts the rising edge of
-* clk_word near the middle of a shift register state.
+* A ripple of three toggles needs no reset.
 xdiv1 div1b ck1g div1 div1b vdd gnd cmos_dff
 xdiv2 div2b div1b div2 div2b vdd gnd cmos_dff
-xdiv3 div3b div2b clk_word div3b vdd gnd cmos_dff
+xdiv3 div3b div2b div3 div3b vdd gnd cmos_dff
+
+* WORD CLOCK RETIME
+* The ripple's delay runs from about 0.4 to 0.7 ns over the corners, so it
+* cannot place clk_word by itself. div3 is taken again on the next rising
+* edge of ck1g and then on the falling edge after it, which puts the rising
+* edge of clk_word half a period from the shift register's clock at every
+* corner.
+xret1 div3 ck1g ret1 ret1b vdd gnd cmos_dff
+xm_rin ck1gb ck1g gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm_rip ck1gb ck1g vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xret2 ret1 ck1gb ret2 ret2b vdd gnd cmos_dff
+xm_c1n cwn ret2 gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xm_c1p cwn ret2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xm_c2n clk_word cwn gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ full swing into the 150 fF clk_word net
+xm_c2p clk_word cwn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u
 
 * CMOS 1:8
 * word bit 16 b + 4 j + s is lane bit 128 w + 16 b + 4 j + s, so word0 is the earliest.

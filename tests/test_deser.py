@@ -417,6 +417,24 @@ def test_slice_deck_clocks_the_stream_from_the_divider_chain():
     assert float(first) == pytest.approx(deser.START + deser.DATA_DELAY + deser.BIT * np.argmax(bits != bits[0]))
 
 
+def test_slice_deck_draws_the_word_clock_as_deser_top_does():
+    deck, _ = deser.slice_deck("header.spice", "cells.spice", 24e-9)
+    cards = {card.split()[0]: card for card in deck.split("\n") if card.startswith(("xm_", "xret", "xdiv8_"))}
+    top = [card.split("$")[0].split() for card in deser_top().split("\n") if card.startswith(("xm_", "xret"))]
+    assert len(top) == 8
+    for words in top:
+        bench = cards[words[0]].split()
+        assert bench[1:3] == words[1:3]               # output and input
+        if words[0].startswith("xm_"):
+            assert bench[5:] == words[5:]             # model and sizes
+        else:
+            assert bench[-1] == words[-1] == "cmos_dff"
+    assert cards["xret1"].split()[1:3] == ["div3", "ck1g"]
+    assert cards["xret2"].split()[1:3] == ["ret1", "ck1gb"]
+    assert cards["xm_c2n"].split()[1] == "clk_word"
+    assert cards["xdiv8_3"].split()[3] == "div3"
+
+
 def test_limits_deck_holds_its_sources_still_and_ramps():
     text = deser.limits_deck("header.spice", "cells.spice")
     assert not any(word in text for word in ("pulse(", "pwl("))
