@@ -16,7 +16,7 @@ xm_1 a np s gnd sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.3
 xm_2 b nn s gnd sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 xm_3 a a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ mirror turns the pair single-ended
 xm_4 b a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-xr_s s gnd gnd rppd w=1u l=28u                $ 7.3 kohm tail, about 50 uA
+xr_s s gnd gnd rppd w=1u l=14u                $ 3.7 kohm tail, about 100 uA
 
 * OUTPUT DRIVER
 xm_i1n c b gnd gnd sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ threshold near the middle of the mirror swing
