@@ -203,7 +203,7 @@ def circuit(header, netlist, bits=None, ramped=True):
     # CLOCK SHIFTER, DIVIDE BY 8 AND WORD CLOCK RETIME
     # ck1g rises when k1ip falls, inside the window where the four demux14 outputs hold
     lines += ["* CMOS CLOCKS",
-              "xclock_shift k1dn k1dp ck1g ibias s_clock_h s_clock_l 0 cml2cmos",
+              "xclock_shift k1dn k1dp ck1g ibias s_clock_h s_clock_l 0 cml2cmos units=3",
               "xdiv8_1 div1b ck1g div1 div1b s_divider 0 cmos_dff",
               "xdiv8_2 div2b div1b div2 div2b s_divider 0 cmos_dff",
               "xdiv8_3 div3b div2b div3 div3b s_divider 0 cmos_dff",

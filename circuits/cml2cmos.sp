@@ -1,15 +1,17 @@
-.subckt cml2cmos inp inn out ibias vcc vdd gnd
+.subckt cml2cmos inp inn out ibias vcc vdd gnd units=1
 
 * LEVEL SHIFT
 * Followers and rppd dividers bring the data level down to about 0.85 V, so
 * the MOS gates never see the 2.5 V tree directly. The dividers replace unit
-* sinks because two units would cost 0.5 mA a shifter against 35 uA.
-xq_fp vcc inp ep gnd npn13G2 Nx=1             $ smallest device, 17 uA is enough at 1 Gb/s
+* sinks because two tail units would cost 0.5 mA a shifter against 35 uA.
+* The clock's shifter keeps three units of follower current, because at one
+* unit ck1g stopped toggling 6 ns into the slice run at ss_cold.
+xq_fp vcc inp ep gnd npn13G2 Nx=1             $ smallest device, 17 uA a unit is enough at 1 Gb/s
 xq_fn vcc inn en gnd npn13G2 Nx=1
-xr_ap ep np gnd rppd w=0.5u l=66u             $ 34 kohm, divider ratio 0.58
-xr_bp np gnd gnd rppd w=0.5u l=93u            $ 48 kohm, 17 uA a side
-xr_an en nn gnd rppd w=0.5u l=66u
-xr_bn nn gnd gnd rppd w=0.5u l=93u
+xr_ap ep np gnd rppd w=0.5u l={66u/units}     $ 34 kohm a unit, divider ratio 0.58
+xr_bp np gnd gnd rppd w=0.5u l={93u/units}    $ 48 kohm a unit, 17 uA a side
+xr_an en nn gnd rppd w=0.5u l={66u/units}
+xr_bn nn gnd gnd rppd w=0.5u l={93u/units}
 
 * COMPARATOR
 xm_1 a np s gnd sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ switches fully on 0.35 Vppd

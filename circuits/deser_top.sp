@@ -33,7 +33,7 @@ xshift_er erp ern ber ibias vcc vdd gnd cml2cmos
 * ck1d is the master tap (mp, mn) of the cml_div2 that makes ck1, so ck1 at data
 * level. ck1g rises when ck1p falls, inside the window where all four demux14
 * outputs hold one group.
-xshift_ck ck1dn ck1dp ck1g ibias vcc vdd gnd cml2cmos
+xshift_ck ck1dn ck1dp ck1g ibias vcc vdd gnd cml2cmos units=3
 
 * DIVIDE BY 8
 * A ripple of three toggles needs no reset.
