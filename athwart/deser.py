@@ -35,7 +35,7 @@ DESER_CLOCK_F = 1.5e-15       # one deser18 clock input
 FLOP_INPUT_F = 1e-15          # the first cmos_dff of a deser18, two pass gates
 I_CLOCK_LATCHES = 9           # samplers, retiming slaves and decimator on the 8 GHz I clock
 K4_LATCHES = 5                # the other demux12
-K2_LATCHES = 3 * (DEMUX14_COUNT - 1)
+K2_LATCHES = 5 * (DEMUX14_COUNT - 1)      # three demux14, five latches each on the 2 GHz clock
 K1_LATCHES = 6 * (DEMUX14_COUNT - 1) + 8   # three demux14 and the edge decimator
 CML_CLOCK_WIRE_F = 30e-15     # 200 um of 1 and 2 GHz clock wire, a side
 TAP_WIRE_F = 15e-15           # 100 um from the last divider to the clock's shifter
@@ -54,6 +54,8 @@ VALID_FROM = START + 16e-9    # earliest capture whose word holds only bits sent
 SAMPLED_FROM = START + 8e-9   # the divider chain and the 1:4 have started
 THRESHOLD = 0.5               # of vdd
 SHIFT_CLOCK = "v(xdeser0.cks)"  # flop clock inside the first deser18
+WORD_CLOCK = "v(xdeser0.ckw)"   # word register clock inside the first deser18
+SHIFT_STATE = [f"v(xdeser0.s{bit})" for bit in range(WORD_BITS)]
 METERS = {"chain": "vcc", "demux": "vcc", "shift_h": "vcc", "clock_h": "vcc", "shift_l": "vdd",
           "clock_l": "vdd", "deser": "vdd", "divider": "vdd"}
 CK2 = ("v(k2ip)", "v(k2in)")
@@ -102,6 +104,24 @@ def _load(net, farads):
 
 def _wire(net, farads):
     return f"xw_{net} {net} 0 cparasitic c={farads * 1e15:g}f"
+
+
+# n and p device of each inverter width in deser_top, in um, with its junction geometry
+INVERTER_DEVICES = {
+    0.3: ("w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u",
+          "w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u"),
+    0.6: ("w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u",
+          "w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u"),
+    3: ("w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u",
+        "w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u"),
+}
+
+
+def _inverter(name, input_net, output_net, width):
+    """Cards of a word clock inverter on the divider's supply, as deser_top draws it."""
+    nmos, pmos = INVERTER_DEVICES[width]
+    return "\n".join([f"xm_{name}n {output_net} {input_net} 0 0 sg13_lv_nmos {nmos}",
+                      f"xm_{name}p {output_net} {input_net} s_divider s_divider sg13_lv_pmos {pmos}"])
 
 
 def circuit(header, netlist, bits=None, ramped=True):
@@ -180,13 +200,18 @@ def circuit(header, netlist, bits=None, ramped=True):
                   f"xshift{stream} q{stream}p q{stream}n d{stream} ibias s_shift_h s_shift_l 0 cml2cmos"]
     lines.append("")
 
-    # CLOCK SHIFTER AND DIVIDE BY 8
+    # CLOCK SHIFTER, DIVIDE BY 8 AND WORD CLOCK RETIME
     # ck1g rises when k1ip falls, inside the window where the four demux14 outputs hold
     lines += ["* CMOS CLOCKS",
-              "xclock_shift k1dn k1dp ck1g ibias s_clock_h s_clock_l 0 cml2cmos",
+              "xclock_shift k1dn k1dp ck1g ibias s_clock_h s_clock_l 0 cml2cmos units=3",
               "xdiv8_1 div1b ck1g div1 div1b s_divider 0 cmos_dff",
               "xdiv8_2 div2b div1b div2 div2b s_divider 0 cmos_dff",
-              "xdiv8_3 div3b div2b clk_word div3b s_divider 0 cmos_dff"]
+              "xdiv8_3 div3b div2b div3 div3b s_divider 0 cmos_dff",
+              "xret1 div3 ck1g ret1 ret1b s_divider 0 cmos_dff",
+              _inverter("ri", "ck1g", "ck1gb", 0.3),
+              "xret2 ret1 ck1gb ret2 ret2b s_divider 0 cmos_dff",
+              _inverter("c1", "ret2", "cwn", 0.6),
+              _inverter("c2", "cwn", "clk_word", 3)]
     others = SLICE_COUNT - 1
     for net in ("ck1g", "clk_word"):
         lines += [_load(net, others * DESER_CLOCK_F), _wire(net, CMOS_CLOCK_WIRE_F)]
@@ -216,7 +241,8 @@ def slice_deck(header, netlist, stop):
 
     # RUN
     waves = [*STREAM, *CK2, *CK1] + [name for pair in HELD for name in pair]
-    vectors = ["v(clk_word)", "v(ck1g)", SHIFT_CLOCK] + [f"v(d{stream})" for stream in range(STREAMS)] + word_vectors() + waves
+    vectors = ["v(clk_word)", "v(ck1g)", SHIFT_CLOCK, WORD_CLOCK] + [f"v(d{stream})" for stream in range(STREAMS)] + \
+        word_vectors() + SHIFT_STATE + waves
     # the clock shifter's follower stopped with a time step too small on
     # trapezoidal steps at tt and on steps of up to 20 ps at ss_hot
     lines += ["", ".option method=gear", f".tran 50p {stop:.4e} 0 10p uic", ".control", "run", "rusage all"]
@@ -450,6 +476,24 @@ def differential_margins(path, clock, signals):
     return window_margins(edges, np.concatenate(changes), SAMPLED_FROM)
 
 
+def word_margins(path, vdd):
+    """Least setup and hold (s) of the shift register's state at the word register's clock.
+
+    Both inside the first deser18 at half vdd, from SAMPLED_FROM on. The
+    word register must load in the middle of a state, so the two should be
+    near half a 1 GHz period each. Raises ValueError when the clock never
+    rises or a state bit never changes.
+    """
+    names = [WORD_CLOCK] + SHIFT_STATE
+    table = ngspice.read_wrdata(path, names)
+    time = table["time"]
+    edges = measure.crossings(time, table[WORD_CLOCK], THRESHOLD * vdd, direction=1)
+    changes = [measure.crossings(time, table[name], THRESHOLD * vdd) for name in SHIFT_STATE]
+    if any(change.size == 0 for change in changes):
+        raise ValueError(f"{path}: a shift register bit never changes")
+    return window_margins(edges, np.concatenate(changes), SAMPLED_FROM)
+
+
 def clock_to_output(path, vdd):
     """Longest delay (s) from clk_word rising to a word bit change.
 
@@ -540,6 +584,7 @@ def run_slice(folder, header, netlist, stop, vdd, minutes=20):
             "held_margins_s": differential_margins(path, CK1, HELD),
             "shift_margins_s": sampling_margins(path, vdd),
             "flop_margins_s": sampling_margins(path, vdd, SHIFT_CLOCK),
+            "word_margins_s": word_margins(path, vdd),
             "clock_to_output_s": clock_to_output(path, vdd),
             "currents": slice_currents(log), "analysis_s": analysis_seconds(log)}
 

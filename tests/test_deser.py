@@ -286,6 +286,47 @@ def test_differential_margins_use_both_clock_crossings(tmp_path):
         deser.differential_margins(path, ("v(ckp)", "v(ckn)"), [("v(ap)", "v(ap)")])
 
 
+def word_file(tmp_path, word_delay, late_bit=None):
+    """Shift state changing at k + 0.1 ns (late_bit at k + 0.3 ns), word clock rising at 8 k + word_delay."""
+    time = np.arange(0, 40e-9, 10e-12)
+    columns = {deser.WORD_CLOCK: square(time, 8e-9, word_delay)}
+    for bit, name in enumerate(deser.SHIFT_STATE):
+        delay = 0.3e-9 if bit == late_bit else 0.1e-9
+        columns[name] = square(time, 2e-9, delay + bit * 1e-9)
+    path = tmp_path / "words.txt"
+    write_wrdata(path, time, columns)
+    return path
+
+
+def test_word_margins_time_the_state_at_the_word_clock(tmp_path):
+    assert deser.word_margins(word_file(tmp_path, 0.6e-9), 1.2) == pytest.approx((500e-12, 500e-12), abs=15e-12)
+    assert deser.word_margins(word_file(tmp_path, 0.2e-9), 1.2) == pytest.approx((100e-12, 900e-12), abs=15e-12)
+
+
+def test_word_margins_take_the_worst_bit_in_either_order(tmp_path):
+    # one bit 200 ps late costs setup when the clock follows it and hold when it leads
+    for bit in (0, 7):
+        assert deser.word_margins(word_file(tmp_path, 0.6e-9, late_bit=bit), 1.2) == \
+            pytest.approx((300e-12, 500e-12), abs=15e-12)
+        assert deser.word_margins(word_file(tmp_path, 0.15e-9, late_bit=bit), 1.2) == \
+            pytest.approx((50e-12, 150e-12), abs=15e-12)
+
+
+def test_word_margins_fail_without_the_clock_or_a_change(tmp_path):
+    path = word_file(tmp_path, 0.6e-9)
+    text = path.read_text().replace(deser.WORD_CLOCK, "v(other)")
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        deser.word_margins(path, 1.2)
+    time = np.arange(0, 40e-9, 10e-12)
+    columns = {deser.WORD_CLOCK: square(time, 8e-9, 0.6e-9)}
+    for name in deser.SHIFT_STATE:
+        columns[name] = np.zeros_like(time)
+    write_wrdata(path, time, columns)
+    with pytest.raises(ValueError):
+        deser.word_margins(path, 1.2)
+
+
 # WORD LAUNCH
 
 
@@ -374,6 +415,24 @@ def test_slice_deck_clocks_the_stream_from_the_divider_chain():
     assert "pulse(-0.3 0 0 " in clock and clock.endswith("1.25000e-10)")
     first = next(card for card in cards if card.startswith("vdata_p ")).split()[5]
     assert float(first) == pytest.approx(deser.START + deser.DATA_DELAY + deser.BIT * np.argmax(bits != bits[0]))
+
+
+def test_slice_deck_draws_the_word_clock_as_deser_top_does():
+    deck, _ = deser.slice_deck("header.spice", "cells.spice", 24e-9)
+    cards = {card.split()[0]: card for card in deck.split("\n") if card.startswith(("xm_", "xret", "xdiv8_"))}
+    top = [card.split("$")[0].split() for card in deser_top().split("\n") if card.startswith(("xm_", "xret"))]
+    assert len(top) == 8
+    for words in top:
+        bench = cards[words[0]].split()
+        assert bench[1:3] == words[1:3]               # output and input
+        if words[0].startswith("xm_"):
+            assert bench[5:] == words[5:]             # model and sizes
+        else:
+            assert bench[-1] == words[-1] == "cmos_dff"
+    assert cards["xret1"].split()[1:3] == ["div3", "ck1g"]
+    assert cards["xret2"].split()[1:3] == ["ret1", "ck1gb"]
+    assert cards["xm_c2n"].split()[1] == "clk_word"
+    assert cards["xdiv8_3"].split()[3] == "div3"
 
 
 def test_limits_deck_holds_its_sources_still_and_ramps():
