@@ -37,6 +37,11 @@ Deserialiser
 - The word register raced its shift register, as ``clk_word`` comes about three clock-to-output delays after the 1 GHz edge. The shift register and the divider now run on the same 1 GHz edge, so ``clk_word`` lands in the middle of a state.
 
 - The lane's energy is 8.8 pJ/bit at tt, over the 8 pJ/bit limit. The CML 1:4 runs nine latches of one bias unit each (2.2 mA a tree against 1.1 mA planned), and its clocks are only 2 and 1 GHz. A half-unit latch (Nx=1 tail, emitter resistor and loads at half width) takes about 55% of a unit at the same swing, which would save about 10 mW over the four trees (an estimate from the latch's current). Tried once: with half-unit trees and two more inverters in the 1 GHz clock buffer of ``deser18`` the bench gave 228 errors in 912 bits at ss_cold, because ``clk_word`` comes from the undelayed clock and the word register then loaded while the shift register moved, and a tt run stopped in a level shifter's follower with "timestep too small". Both changes were taken back, and the energy row stays open.
+- In a second attempt every latch of the 1:4 runs on half a unit. The single odd latch was then transparent while ck2p was low, so its output settled just before ck1 changed (held setup 66 ps at tt) and streams 1 and 3 gave 30 errors in 216 bits. The odd path now has three latches and the 1 GHz stage takes it first, which gives a held setup of 147 to 205 ps over the corners at the cost of about 1.1 mA at tt.
+- The earlier attempt's word register race came from the ripple's ``clk_word``, which with 150 fF of load landed 822 ps into a shift-register state at tt but 220 ps into the next state at ss_hot, so it crossed a shift edge between corners. ``clk_word`` is now retimed on the rising and then the falling edge of ck1g and driven by a two-stage buffer, and the word register's margins are 604 to 671 ps of setup and 259 to 359 ps of hold at the four corners.
+- Data shifter followers went from 50 uA to 17 uA a side. The clock shifter stopped toggling 5.5 ns into the ss_cold run at that current, with the comparator tail at 50 uA and at 100 uA alike, so it keeps its 50 uA followers. Its cause was not traced. A comparator tail of 50 uA raised the toggle flops' master node to 1.27 V after the vcc ramp at tt and was taken back.
+- The follower stop at "timestep too small" of the first attempt did not appear in any of the nine runs of the second. Its netlist was not kept, so its cause is unknown.
+- The ``deser`` bench now gives 22.81 mW at tt (from 33.56 mW), with 0 errors and no device-limit violation at the four corners (``signoff sim ... deser`` at each corner, schematic, before the lane's divider changes).
 
 Oscillator and phase detector
 -----------------------------
