@@ -45,8 +45,8 @@ xal1 vcc_load dlo ckn ckp a1p a1n ibias vcc_load 0 cml_latch
 
 * DIVIDER CHAIN
 xdiv1 ckp ckn i1p i1n q1p q1n m1p m1n ibias vcc_div1 0 cml_div2
-xdiv2 i1p i1n i2p i2n q2p q2n m2p m2n ibias vcc_div2 0 cml_div2
-xdiv3 i2p i2n i3p i3n q3p q3n m3p m3n ibias vcc_div3 0 cml_div2
+xdiv2 i1p i1n i2p i2n q2p q2n m2p m2n ibias vcc_div2 0 cml_div2 tail=0.5 follow_q=0.25
+xdiv3 i2p i2n i3p i3n q3p q3n m3p m3n ibias vcc_div3 0 cml_div2 tail=0.5 follow_q=0.25
 
 * DIVIDER LOADS
 * 4 GHz: two demux12 (six latch clock inputs of about 4 fF) and 300 um of wire.
@@ -174,16 +174,16 @@ setplot tran1
 
 * DEVICE LIMITS
 * Largest collector to emitter voltage of any HBT in the buffer and the
-* chain, ramp included.
-let vce_max_v = 0
-set coll = ( vcc_buf vcc_buf ckp ckn xbuf.tail xbuf.cp xbuf.cn )
-set emit = ( ckp ckn xbuf.sp_e xbuf.sn_e xbuf.tail_e xbuf.tail xbuf.tail )
-set coll = ( $coll xdiv1.mn xdiv1.mp xdiv1.mn xdiv1.mp xdiv1.m_d xdiv1.m_h xdiv1.m_t xdiv1.sn xdiv1.sp xdiv1.sn xdiv1.sp xdiv1.s_d xdiv1.s_h xdiv1.s_t vcc_div1 vcc_div1 vcc_div1 vcc_div1 i1p i1n q1p q1n )
+* chain, ramp included, one pair of nets for each device.
+set coll = ( xbuf.cn xbuf.cp xbuf.tail xbuf.tail_c vcc_buf vcc_buf ckp xbuf.sp_c ckn xbuf.sn_c )
+set emit = ( xbuf.tail xbuf.tail xbuf.tail_c xbuf.tail_e ckp ckn xbuf.sp_c xbuf.sp_e xbuf.sn_c xbuf.sn_e )
+set coll = ( $coll m1n m1p m1n m1p xdiv1.m_d xdiv1.m_h xdiv1.m_t xdiv1.sn xdiv1.sp xdiv1.sn xdiv1.sp xdiv1.s_d xdiv1.s_h xdiv1.s_t vcc_div1 vcc_div1 vcc_div1 vcc_div1 i1p i1n q1p q1n )
 set emit = ( $emit xdiv1.m_d xdiv1.m_d xdiv1.m_h xdiv1.m_h xdiv1.m_t xdiv1.m_t xdiv1.m_te xdiv1.s_d xdiv1.s_d xdiv1.s_h xdiv1.s_h xdiv1.s_t xdiv1.s_t xdiv1.s_te i1p i1n q1p q1n xdiv1.pip_e xdiv1.pin_e xdiv1.pqp_e xdiv1.pqn_e )
-set coll = ( $coll xdiv2.mn xdiv2.mp xdiv2.mn xdiv2.mp xdiv2.m_d xdiv2.m_h xdiv2.m_t xdiv2.sn xdiv2.sp xdiv2.sn xdiv2.sp xdiv2.s_d xdiv2.s_h xdiv2.s_t vcc_div2 vcc_div2 vcc_div2 vcc_div2 i2p i2n q2p q2n )
+set coll = ( $coll m2n m2p m2n m2p xdiv2.m_d xdiv2.m_h xdiv2.m_t xdiv2.sn xdiv2.sp xdiv2.sn xdiv2.sp xdiv2.s_d xdiv2.s_h xdiv2.s_t vcc_div2 vcc_div2 vcc_div2 vcc_div2 i2p i2n q2p q2n )
 set emit = ( $emit xdiv2.m_d xdiv2.m_d xdiv2.m_h xdiv2.m_h xdiv2.m_t xdiv2.m_t xdiv2.m_te xdiv2.s_d xdiv2.s_d xdiv2.s_h xdiv2.s_h xdiv2.s_t xdiv2.s_t xdiv2.s_te i2p i2n q2p q2n xdiv2.pip_e xdiv2.pin_e xdiv2.pqp_e xdiv2.pqn_e )
-set coll = ( $coll xdiv3.mn xdiv3.mp xdiv3.mn xdiv3.mp xdiv3.m_d xdiv3.m_h xdiv3.m_t xdiv3.sn xdiv3.sp xdiv3.sn xdiv3.sp xdiv3.s_d xdiv3.s_h xdiv3.s_t vcc_div3 vcc_div3 vcc_div3 vcc_div3 i3p i3n q3p q3n )
+set coll = ( $coll m3n m3p m3n m3p xdiv3.m_d xdiv3.m_h xdiv3.m_t xdiv3.sn xdiv3.sp xdiv3.sn xdiv3.sp xdiv3.s_d xdiv3.s_h xdiv3.s_t vcc_div3 vcc_div3 vcc_div3 vcc_div3 i3p i3n q3p q3n )
 set emit = ( $emit xdiv3.m_d xdiv3.m_d xdiv3.m_h xdiv3.m_h xdiv3.m_t xdiv3.m_t xdiv3.m_te xdiv3.s_d xdiv3.s_d xdiv3.s_h xdiv3.s_h xdiv3.s_t xdiv3.s_t xdiv3.s_te i3p i3n q3p q3n xdiv3.pip_e xdiv3.pin_e xdiv3.pqp_e xdiv3.pqn_e )
+let vce_max_v = 0
 let k = 0
 foreach c $coll
   let k = k + 1

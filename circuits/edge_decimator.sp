@@ -17,18 +17,18 @@ xc_ran ran gnd cap_cmim w=2.83u l=2.83u
 xl_rc rbp rbn ckp ckn ck1rp ck1rn ibias vcc gnd cml_latch units=2     $ two units put the capture edge 25 to 45 ps after I rises
 xq_fcp vcc ck1rp ck1p gnd npn13G2 Nx=1
 xq_fcn vcc ck1rn ck1n gnd npn13G2 Nx=1
-xq_pcp ck1p ibias pcp_e gnd npn13G2 Nx=2          $ 0.5 mA, eight latch clocks and their wiring
-xr_pcp pcp_e gnd gnd rppd w=2u l=3u
-xq_pcn ck1n ibias pcn_e gnd npn13G2 Nx=2
-xr_pcn pcn_e gnd gnd rppd w=2u l=3u
+xq_pcp ck1p ibias pcp_e gnd npn13G2 Nx=1          $ 0.25 mA, eight latch clocks and their wiring at 1 GHz
+xr_pcp pcp_e gnd gnd rppd w=1u l=3u
+xq_pcn ck1n ibias pcn_e gnd npn13G2 Nx=1
+xr_pcn pcn_e gnd gnd rppd w=1u l=3u
 xc_ck1p ck1p gnd cparasitic c=10f                 $ 60 um across the capture and output rows
 xc_ck1n ck1n gnd cparasitic c=10f
 
 * E1 TRIPLE HALF A PERIOD LATER
 * D1 and E1 are moved onto the rising-edge grid, so after the select the
 * falling-edge rank puts either triple into the same 125 ps window.
-xl_d1 d1p d1n ckp ckn d1hp d1hn ibias vcc gnd cml_latch units=2     $ 8 GHz rank, two tail units
-xl_e1 e1p e1n ckp ckn e1hp e1hn ibias vcc gnd cml_latch units=2
+xl_d1 d1p d1n ckp ckn d1hp d1hn ibias vcc gnd cml_latch units=1     $ 8 GHz rank, one mux input each
+xl_e1 e1p e1n ckp ckn e1hp e1hn ibias vcc gnd cml_latch units=1
 xc_d1hp d1hp gnd cparasitic c=4f
 xc_d1hn d1hn gnd cparasitic c=4f
 xc_e1hp e1hp gnd cparasitic c=4f
@@ -53,7 +53,7 @@ xc_seln seln gnd cparasitic c=6f
 * D0 FOR THE E1 TRIPLE
 * The right-hand bit is aligned ahead of its select, because D1 reaches the
 * falling-edge rank too late to pass it.
-xl_d0 d0p d0n ckn ckp d0lp d0ln ibias vcc gnd cml_latch units=2
+xl_d0 d0p d0n ckn ckp d0lp d0ln ibias vcc gnd cml_latch units=1
 xc_d0lp d0lp gnd cparasitic c=4f
 xc_d0ln d0ln gnd cparasitic c=4f
 
@@ -101,8 +101,8 @@ xc_mrn mrn gnd cparasitic c=4f
 
 * ALIGN RANK
 * Transparent while ckp is low, so every output changes on the falling edge.
-xl_al mlp mln ckn ckp alp aln ibias vcc gnd cml_latch units=2
-xl_ae mep men ckn ckp aep aen ibias vcc gnd cml_latch units=2
+xl_al mlp mln ckn ckp alp aln ibias vcc gnd cml_latch units=1
+xl_ae mep men ckn ckp aep aen ibias vcc gnd cml_latch units=1
 xc_alp alp gnd cparasitic c=4f
 xc_aln aln gnd cparasitic c=4f
 xc_aep aep gnd cparasitic c=4f
