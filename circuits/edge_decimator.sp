@@ -102,18 +102,18 @@ xc_mrn mrn gnd cparasitic c=4f
 * ALIGN RANK
 * Transparent while ckp is low, so every output changes on the falling edge.
 xl_al mlp mln ckn ckp alp aln ibias vcc gnd cml_latch units=1
-xl_ae mep men ckn ckp aep aen ibias vcc gnd cml_latch units=1
+xl_ae mep men ckn ckp aep aen ibias vcc gnd cml_latch units=2    $ E0 can arrive late after an edge sample at a crossing
 xc_alp alp gnd cparasitic c=4f
 xc_aln aln gnd cparasitic c=4f
 xc_aep aep gnd cparasitic c=4f
 xc_aen aen gnd cparasitic c=4f
 
 * DECIMATION
-* Captured on the rising edge of ck1 and held for the whole 1 ns. The capture
-* latches track 8 Gb/s data until they close, so they take two tail units.
-xl_cl alp aln ck1n ck1p clp cln ibias vcc gnd cml_latch units=2
-xl_ce aep aen ck1n ck1p cep cen ibias vcc gnd cml_latch units=2
-xl_cr mrp mrn ck1n ck1p crp crn ibias vcc gnd cml_latch units=2
+* Captured on the rising edge of ck1 and held for the whole 1 ns. Every input
+* has been still for at least 30 ps when ck1 rises, so one unit settles it.
+xl_cl alp aln ck1n ck1p clp cln ibias vcc gnd cml_latch units=1
+xl_ce aep aen ck1n ck1p cep cen ibias vcc gnd cml_latch units=1
+xl_cr mrp mrn ck1n ck1p crp crn ibias vcc gnd cml_latch units=1
 xc_clp clp gnd cparasitic c=3f
 xc_cln cln gnd cparasitic c=3f
 xc_cep cep gnd cparasitic c=3f
