@@ -14,7 +14,7 @@ xl_rb rap ran ckn ckp rbp rbn ibias vcc gnd cml_latch units=1
 * slows that output by about 15 ps, so the second latch closes first.
 xc_rap rap gnd cap_cmim w=2.83u l=2.83u           $ 12 fF
 xc_ran ran gnd cap_cmim w=2.83u l=2.83u
-xl_rc rbp rbn ckp ckn ck1rp ck1rn ibias vcc gnd cml_latch units=2     $ two units put the capture edge 25 to 45 ps after I rises
+xl_rc rbp rbn ckp ckn ck1rp ck1rn ibias vcc gnd cml_latch units=1     $ one unit puts the capture edge a few ps later, into the middle of the window
 xq_fcp vcc ck1rp ck1p gnd npn13G2 Nx=1
 xq_fcn vcc ck1rn ck1n gnd npn13G2 Nx=1
 xq_pcp ck1p ibias pcp_e gnd npn13G2 Nx=1          $ 0.25 mA, eight latch clocks and their wiring at 1 GHz
@@ -109,11 +109,13 @@ xc_aep aep gnd cparasitic c=4f
 xc_aen aen gnd cparasitic c=4f
 
 * DECIMATION
-* Captured on the rising edge of ck1 and held for the whole 1 ns. Every input
-* has been still for at least 30 ps when ck1 rises, so one unit settles it.
-xl_cl alp aln ck1n ck1p clp cln ibias vcc gnd cml_latch units=1
-xl_ce aep aen ck1n ck1p cep cen ibias vcc gnd cml_latch units=1
-xl_cr mrp mrn ck1n ck1p crp crn ibias vcc gnd cml_latch units=1
+* Captured on the rising edge of ck1 and held for the whole 1 ns. The capture
+* latches track 8 Gb/s data until they close, so they take two tail units. On
+* one unit they missed inputs that changed 30 ps before ck1 rose (5 of 33
+* triples wrong at tt).
+xl_cl alp aln ck1n ck1p clp cln ibias vcc gnd cml_latch units=2
+xl_ce aep aen ck1n ck1p cep cen ibias vcc gnd cml_latch units=2
+xl_cr mrp mrn ck1n ck1p crp crn ibias vcc gnd cml_latch units=2
 xc_clp clp gnd cparasitic c=3f
 xc_cln cln gnd cparasitic c=3f
 xc_cep cep gnd cparasitic c=3f
