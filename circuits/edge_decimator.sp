@@ -14,13 +14,13 @@ xl_rb rap ran ckn ckp rbp rbn ibias vcc gnd cml_latch units=1
 * slows that output by about 15 ps, so the second latch closes first.
 xc_rap rap gnd cap_cmim w=2.83u l=2.83u           $ 12 fF
 xc_ran ran gnd cap_cmim w=2.83u l=2.83u
-xl_rc rbp rbn ckp ckn ck1rp ck1rn ibias vcc gnd cml_latch units=1     $ one unit puts the capture edge a few ps later, into the middle of the window
+xl_rc rbp rbn ckp ckn ck1rp ck1rn ibias vcc gnd cml_latch units=2     $ two units put the capture edge 25 to 45 ps after I rises
 xq_fcp vcc ck1rp ck1p gnd npn13G2 Nx=1
 xq_fcn vcc ck1rn ck1n gnd npn13G2 Nx=1
-xq_pcp ck1p ibias pcp_e gnd npn13G2 Nx=1          $ 0.25 mA, eight latch clocks and their wiring at 1 GHz
-xr_pcp pcp_e gnd gnd rppd w=1u l=3u
-xq_pcn ck1n ibias pcn_e gnd npn13G2 Nx=1
-xr_pcn pcn_e gnd gnd rppd w=1u l=3u
+xq_pcp ck1p ibias pcp_e gnd npn13G2 Nx=2          $ 0.5 mA, eight latch clocks and their wiring
+xr_pcp pcp_e gnd gnd rppd w=2u l=3u
+xq_pcn ck1n ibias pcn_e gnd npn13G2 Nx=2
+xr_pcn pcn_e gnd gnd rppd w=2u l=3u
 xc_ck1p ck1p gnd cparasitic c=10f                 $ 60 um across the capture and output rows
 xc_ck1n ck1n gnd cparasitic c=10f
 
@@ -53,7 +53,7 @@ xc_seln seln gnd cparasitic c=6f
 * D0 FOR THE E1 TRIPLE
 * The right-hand bit is aligned ahead of its select, because D1 reaches the
 * falling-edge rank too late to pass it.
-xl_d0 d0p d0n ckn ckp d0lp d0ln ibias vcc gnd cml_latch units=1
+xl_d0 d0p d0n ckn ckp d0lp d0ln ibias vcc gnd cml_latch units=2
 xc_d0lp d0lp gnd cparasitic c=4f
 xc_d0ln d0ln gnd cparasitic c=4f
 
@@ -101,8 +101,10 @@ xc_mrn mrn gnd cparasitic c=4f
 
 * ALIGN RANK
 * Transparent while ckp is low, so every output changes on the falling edge.
-xl_al mlp mln ckn ckp alp aln ibias vcc gnd cml_latch units=1
-xl_ae mep men ckn ckp aep aen ibias vcc gnd cml_latch units=2    $ E0 can arrive late after an edge sample at a crossing
+* D0 and D1h change just after I rises, when this rank closes. On one unit it
+* closed too slowly and took the next bit in 4 of 33 triples at ss_cold.
+xl_al mlp mln ckn ckp alp aln ibias vcc gnd cml_latch units=2
+xl_ae mep men ckn ckp aep aen ibias vcc gnd cml_latch units=2
 xc_alp alp gnd cparasitic c=4f
 xc_aln aln gnd cparasitic c=4f
 xc_aep aep gnd cparasitic c=4f

@@ -23,7 +23,7 @@ xbuf_i rip rin cip cin ibias vcc gnd clk_buffer
 xbuf_q rqp rqn cqp cqn ibias vcc gnd clk_buffer
 xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias vcc gnd cml_div2
 xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias vcc gnd cml_div2 tail=0.5 follow_q=0.25   $ 4 GHz in, Q left open
-xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd cml_div2 tail=0.5 follow_q=0.25
+xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd cml_div2 follow_q=0.25
 
 * WIRE ESTIMATES
 xw_rip rip gnd cparasitic c=8f          $ ring to clock buffers, 50 um
@@ -93,8 +93,8 @@ xdec e0p e0n e1p e1n d0p d0n d1p d1n cip cin k1dp k1dn elp eln ep en erp ern ibi
 
 * QUADRATURE BALANCE
 * The decimator's eight 8 GHz clock inputs sit on I alone, so Q carries their load as a capacitor.
-xc_bal_qp cqp gnd cap_cmim w=4.83u l=4.83u   $ 35 fF, five of the eight inputs on one unit
-xc_bal_qn cqn gnd cap_cmim w=4.83u l=4.83u
+xc_bal_qp cqp gnd cap_cmim w=5.2u l=5.2u     $ 40 fF, sized on the lane's Q-I lag with the D1 and E1 rank on one unit
+xc_bal_qn cqn gnd cap_cmim w=5.2u l=5.2u
 .ends lane_back
 
 .subckt lane_top padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0
