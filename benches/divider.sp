@@ -45,7 +45,7 @@ xal1 vcc_load dlo ckn ckp a1p a1n ibias vcc_load 0 cml_latch
 
 * DIVIDER CHAIN
 xdiv1 ckp ckn i1p i1n q1p q1n m1p m1n ibias vcc_div1 0 cml_div2
-xdiv2 i1p i1n i2p i2n q2p q2n m2p m2n ibias vcc_div2 0 cml_div2 tail=0.5 follow_q=0.25
+xdiv2 i1p i1n i2p i2n q2p q2n m2p m2n ibias vcc_div2 0 cml_div2 follow_q=0.25
 xdiv3 i2p i2n i3p i3n q3p q3n m3p m3n ibias vcc_div3 0 cml_div2 follow_q=0.25
 
 * DIVIDER LOADS

@@ -22,7 +22,7 @@ xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 tune ibias vdd gnd ring_dac
 xbuf_i rip rin cip cin ibias vcc gnd clk_buffer
 xbuf_q rqp rqn cqp cqn ibias vcc gnd clk_buffer
 xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias vcc gnd cml_div2
-xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias vcc gnd cml_div2 tail=0.5 follow_q=0.25   $ 4 GHz in, Q left open
+xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias vcc gnd cml_div2 follow_q=0.25   $ Q left open
 xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd cml_div2 follow_q=0.25
 
 * WIRE ESTIMATES
@@ -93,7 +93,7 @@ xdec e0p e0n e1p e1n d0p d0n d1p d1n cip cin k1dp k1dn elp eln ep en erp ern ibi
 
 * QUADRATURE BALANCE
 * The decimator's eight 8 GHz clock inputs sit on I alone, so Q carries their load as a capacitor.
-xc_bal_qp cqp gnd cap_cmim w=5.2u l=5.2u     $ 40 fF, sized on the lane's Q-I lag with the D1 and E1 rank on one unit
+xc_bal_qp cqp gnd cap_cmim w=5.2u l=5.2u     $ 40 fF, sized on the lane's Q-I lag with xl_e1 on one unit
 xc_bal_qn cqn gnd cap_cmim w=5.2u l=5.2u
 .ends lane_back
 
