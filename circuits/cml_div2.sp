@@ -1,22 +1,21 @@
-.subckt cml_div2 ckp ckn ip in qp qn mp mn ibias vcc gnd tail=1 follow_q=1
+.subckt cml_div2 ckp ckn ip in qp qn mp mn ibias vcc gnd follow_q=1
 
 * MASTER LATCH
 * Transparent while ckp > ckn, takes the inverted slave output. Its collectors
 * mp and mn are brought out at data level, 100 mV under vcc, for one cml2cmos.
 * Its follower base and 100 um of wire add about 20 fF to each collector, a
-* 25 ps time constant on the 1.2 kohm load (50 ps at half a unit), so only the
-* last divider takes it.
+* 25 ps time constant on the 1.2 kohm load, so only the last divider takes it.
 xq_md1 mn sn m_d gnd npn13G2 Nx=1
 xq_md2 mp sp m_d gnd npn13G2 Nx=1
 xq_mh1 mn mp m_h gnd npn13G2 Nx=1
 xq_mh2 mp mn m_h gnd npn13G2 Nx=1
 xq_mck m_d ckp m_t gnd npn13G2 Nx=1
 xq_mhk m_h ckn m_t gnd npn13G2 Nx=1
-xr_mp m_top mp gnd rppd w=1u l={4.3u/tail}  $ 1.2 kohm over the tail units, 300 mV swing
-xr_mn m_top mn gnd rppd w=1u l={4.3u/tail}
-xr_mcm vcc m_top gnd rppd w=1u l={1.2u/tail} $ common 100 mV drop puts the followers near 1.4 V at tt
+xr_mp m_top mp gnd rppd w=1u l=4.3u         $ 1.2 kohm for 300 mV swing at 0.25 mA
+xr_mn m_top mn gnd rppd w=1u l=4.3u
+xr_mcm vcc m_top gnd rppd w=1u l=1.2u       $ common 100 mV drop puts the followers near 1.4 V at tt
 xq_mt m_t ibias m_te gnd npn13G2 Nx=1       $ one unit tail still toggles above 20 GHz at tt
-xr_mt m_te gnd gnd rppd w=1u l={3u/tail}    $ twice the length is about half a unit
+xr_mt m_te gnd gnd rppd w=1u l=3u
 
 * SLAVE LATCH
 * Transparent while ckn > ckp, takes the master output.
@@ -26,11 +25,11 @@ xq_sh1 sn sp s_h gnd npn13G2 Nx=1
 xq_sh2 sp sn s_h gnd npn13G2 Nx=1
 xq_sck s_d ckn s_t gnd npn13G2 Nx=1
 xq_shk s_h ckp s_t gnd npn13G2 Nx=1
-xr_sp s_top sp gnd rppd w=1u l={4.3u/tail}
-xr_sn s_top sn gnd rppd w=1u l={4.3u/tail}
-xr_scm vcc s_top gnd rppd w=1u l={1.2u/tail}
+xr_sp s_top sp gnd rppd w=1u l=4.3u
+xr_sn s_top sn gnd rppd w=1u l=4.3u
+xr_scm vcc s_top gnd rppd w=1u l=1.2u
 xq_st s_t ibias s_te gnd npn13G2 Nx=1
-xr_st s_te gnd gnd rppd w=1u l={3u/tail}
+xr_st s_te gnd gnd rppd w=1u l=3u
 
 * OUTPUT FOLLOWERS
 * I follows the master and toggles on the rising ckp edge, Q follows the slave

@@ -101,8 +101,8 @@ xc_mrn mrn gnd cparasitic c=4f
 
 * ALIGN RANK
 * Transparent while ckp is low, so every output changes on the falling edge.
-* D0 and D1h change just after I rises, when this rank closes. On one unit it
-* closed too slowly and took the next bit in 4 of 33 triples at ss_cold.
+* D0 and D1h change just after I rises, when this rank closes. With xl_al and
+* xl_d1 on one unit, 4 of 33 triples at ss_cold carried a wrong left bit.
 xl_al mlp mln ckn ckp alp aln ibias vcc gnd cml_latch units=2
 xl_ae mep men ckn ckp aep aen ibias vcc gnd cml_latch units=2
 xc_alp alp gnd cparasitic c=4f
