@@ -27,8 +27,8 @@ xc_ck1n ck1n gnd cparasitic c=10f
 * E1 TRIPLE HALF A PERIOD LATER
 * D1 and E1 are moved onto the rising-edge grid, so after the select the
 * falling-edge rank puts either triple into the same 125 ps window.
-xl_d1 d1p d1n ckp ckn d1hp d1hn ibias vcc gnd cml_latch units=2     $ closes as D1 changes, so two units
-xl_e1 e1p e1n ckp ckn e1hp e1hn ibias vcc gnd cml_latch units=1     $ E1 arrives as it opens, so one unit
+xl_d1 d1p d1n ckp ckn d1hp d1hn ibias vcc gnd cml_latch units=2     $ 8 GHz rank, two tail units
+xl_e1 e1p e1n ckp ckn e1hp e1hn ibias vcc gnd cml_latch units=2
 xc_d1hp d1hp gnd cparasitic c=4f
 xc_d1hn d1hn gnd cparasitic c=4f
 xc_e1hp e1hp gnd cparasitic c=4f

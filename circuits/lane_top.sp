@@ -97,8 +97,8 @@ xdec e0p e0n e1p e1n d0p d0n d1p d1n cip cin k1dp k1dn elp eln ep en erp ern ibi
 
 * QUADRATURE BALANCE
 * The decimator's eight 8 GHz clock inputs sit on I alone, so Q carries their load as a capacitor.
-xc_bal_qp cqp gnd cap_cmim w=5.2u l=5.2u     $ 40 fF, sized on the lane's Q-I lag with xl_e1 on one unit
-xc_bal_qn cqn gnd cap_cmim w=5.2u l=5.2u
+xc_bal_qp cqp gnd cap_cmim w=5.3u l=5.3u     $ 42 fF, sized on the lane's Q-I lag
+xc_bal_qn cqn gnd cap_cmim w=5.3u l=5.3u
 .ends lane_back
 
 .subckt lane_top padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0
