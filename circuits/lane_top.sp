@@ -65,9 +65,10 @@ xs_e0 lip lin cqn cqp t0p t0n ibias vcc gnd cml_latch
 xs_e1 lip lin cqp cqn t1p t1n ibias vcc gnd cml_latch
 
 * RETIMING SLAVES
-* Two units left the decimator's setup at 18 ps and its hold at 10 ps at tt. The
-* D slaves were late into the er mux, and an edge sample at a crossing resolved
-* too slowly for the E0 align latch.
+* On two units, with the decimator's 8 GHz and align ranks on one, the
+* decimator's setup fell to 18 ps and its hold to 10 ps at tt. The D slaves were
+* late into the er mux, and an edge sample at a crossing resolved too slowly
+* for the E0 align latch.
 xr_d0 s0p s0n cip cin d0p d0n ibias vcc gnd cml_latch
 xr_d1 s1p s1n cin cip d1p d1n ibias vcc gnd cml_latch
 xr_e0 t0p t0n cqp cqn e0p e0n ibias vcc gnd cml_latch
