@@ -1,4 +1,4 @@
-.subckt cml_div2 ckp ckn ip in qp qn mp mn ibias vcc gnd
+.subckt cml_div2 ckp ckn ip in qp qn mp mn ibias vcc gnd follow_q=1
 
 * MASTER LATCH
 * Transparent while ckp > ckn, takes the inverted slave output. Its collectors
@@ -43,7 +43,7 @@ xr_pip pip_e gnd gnd rppd w=2u l=3u
 xq_pin in ibias pin_e gnd npn13G2 Nx=2
 xr_pin pin_e gnd gnd rppd w=2u l=3u
 xq_pqp qp ibias pqp_e gnd npn13G2 Nx=1      $ 0.25 mA, Q is lightly loaded
-xr_pqp pqp_e gnd gnd rppd w=1u l=3u
+xr_pqp pqp_e gnd gnd rppd w=1u l={3u/follow_q}   $ a quarter unit where Q is left open
 xq_pqn qn ibias pqn_e gnd npn13G2 Nx=1
-xr_pqn pqn_e gnd gnd rppd w=1u l=3u
+xr_pqn pqn_e gnd gnd rppd w=1u l={3u/follow_q}
 .ends cml_div2

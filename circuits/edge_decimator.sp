@@ -101,6 +101,8 @@ xc_mrn mrn gnd cparasitic c=4f
 
 * ALIGN RANK
 * Transparent while ckp is low, so every output changes on the falling edge.
+* D0 and D1h change just after I rises, when this rank closes. With xl_al and
+* xl_d1 on one unit, 4 of 33 triples at ss_cold carried a wrong left bit.
 xl_al mlp mln ckn ckp alp aln ibias vcc gnd cml_latch units=2
 xl_ae mep men ckn ckp aep aen ibias vcc gnd cml_latch units=2
 xc_alp alp gnd cparasitic c=4f
@@ -110,7 +112,9 @@ xc_aen aen gnd cparasitic c=4f
 
 * DECIMATION
 * Captured on the rising edge of ck1 and held for the whole 1 ns. The capture
-* latches track 8 Gb/s data until they close, so they take two tail units.
+* latches track 8 Gb/s data until they close, so they take two tail units. On
+* one unit they missed inputs that changed 30 ps before ck1 rose (5 of 33
+* triples wrong at tt).
 xl_cl alp aln ck1n ck1p clp cln ibias vcc gnd cml_latch units=2
 xl_ce aep aen ck1n ck1p cep cen ibias vcc gnd cml_latch units=2
 xl_cr mrp mrn ck1n ck1p crp crn ibias vcc gnd cml_latch units=2

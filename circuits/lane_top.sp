@@ -22,8 +22,12 @@ xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 tune ibias vdd gnd ring_dac
 xbuf_i rip rin cip cin ibias vcc gnd clk_buffer
 xbuf_q rqp rqn cqp cqn ibias vcc gnd clk_buffer
 xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias vcc gnd cml_div2
-xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias vcc gnd cml_div2
-xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd cml_div2
+
+* The decimator takes k1d on the falling edge of I, so the chain's delay must
+* hold. A half-unit tail in xdiv2 put k1d about 20 ps later, and at ss_hot the
+* decimator's first retiming latch went metastable (12 of 33 triples wrong).
+xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias vcc gnd cml_div2 follow_q=0.25   $ Q left open
+xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd cml_div2 follow_q=0.25
 
 * WIRE ESTIMATES
 xw_rip rip gnd cparasitic c=8f          $ ring to clock buffers, 50 um
@@ -61,6 +65,10 @@ xs_e0 lip lin cqn cqp t0p t0n ibias vcc gnd cml_latch
 xs_e1 lip lin cqp cqn t1p t1n ibias vcc gnd cml_latch
 
 * RETIMING SLAVES
+* On two units, with the decimator's 8 GHz and align ranks on one, the
+* decimator's setup fell to 18 ps and its hold to 10 ps at tt. The D slaves were
+* late into the er mux, and an edge sample at a crossing resolved too slowly
+* for the E0 align latch.
 xr_d0 s0p s0n cip cin d0p d0n ibias vcc gnd cml_latch
 xr_d1 s1p s1n cin cip d1p d1n ibias vcc gnd cml_latch
 xr_e0 t0p t0n cqp cqn e0p e0n ibias vcc gnd cml_latch
