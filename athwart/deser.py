@@ -168,8 +168,8 @@ def circuit(header, netlist, bits=None, ramped=True):
     # DIVIDER CHAIN
     lines += ["* DIVIDER CHAIN",
               "xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias s_chain 0 cml_div2",
-              "xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias s_chain 0 cml_div2",
-              "xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias s_chain 0 cml_div2"]
+              "xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias s_chain 0 cml_div2 follow_q=0.25",
+              "xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias s_chain 0 cml_div2 follow_q=0.25"]
     for side in ("p", "n"):
         lines += [_wire(f"k4i{side}", 15e-15), _load(f"k4q{side}", K4_LATCHES * LATCH_CLOCK_F),
                   _wire(f"k2i{side}", 15e-15 + CML_CLOCK_WIRE_F), _load(f"k2i{side}", K2_LATCHES * LATCH_CLOCK_F),
