@@ -168,3 +168,14 @@ The ring core is drawn by ``layout/ring_osc.py`` with the kit's PCells, every HB
 - The three-unit and four-unit tails and the two-unit reference became single devices, the wiring estimates left the schematic, and the fixed load is gone.
 
 The drawn core covers 26,682 um2 with 505.7 fF of extracted wiring. The margins left on the extracted core are thinner than on the schematic: the ss_hot top band is 2.5% above 8.5 GHz (12.7% on the schematic) and the ss_cold window margin is 1.39% (6.41%). A more compact floorplan would shorten the clock wiring that limits the top band.
+
+Lane power
+----------
+
+The lane drew 44.4 mA from vcc at tt in the last CI run. We tried to take about 6 mA out of the dividers, the edge decimator and the retiming slaves. Every cut beyond the dividers' unused Q outputs broke the decimator's timing, so only those stayed (0.67 mA). Figures are from ``signoff sim ... lane`` and ``signoff sim ... divider`` runs on the schematic ring.
+
+- Retiming slaves on two units, with the decimator's 8 GHz and align ranks and the ck1 followers on one (tt), brought the lane to 39.84 mA but left 10.1 ps of decimator margin and 1 of 33 triples wrong. The D slaves reached the ``er`` mux 18 ps before capture, and an edge sample taken at a crossing resolved too slowly for the one-unit E0 align latch. The slaves went back to four units and that latch to two.
+- Capture latches on one unit (tt) kept their old value when the input changed about 30 ps before ck1 rose, and 5 of 33 triples were wrong. They went back to two units.
+- The D0 align latch, the D1 8 GHz latch and the ck1 retiming latch on one unit (ss_cold) gave 4 of 33 triples with a wrong left bit, because D0 and D1h change just after I rises while the align rank closes. They went back to two units.
+- A half-unit tail in the middle divider added about 20 ps to the chain, and at ss_hot the decimator's first retiming latch went metastable on k1d (12 of 33 triples wrong, margin 1.5 ps). The dividers keep full tails, and the middle and last dividers' Q sinks, whose outputs are open, run at a quarter unit.
+- The divider deck's ``vce_max_v`` (1.867 V at tt, 1.908 V at ff_cold) is the divider followers' sinks at 1.75 ns of the deck's 1 ns ramp, while ``ibias`` is still near 0.6 V and the outputs sit near vcc less one Vbe. The 1 us ramp of the device-limit check keeps the same chain at or below 1.48 V. The deck carries no row, and the divider deck's check now names one device a pair, since the old list stopped with "RHS invalid" on port nets.
