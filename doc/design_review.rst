@@ -114,7 +114,7 @@ A second set of cases was found by reading the plan and the specification. Each 
 Review of the first lane and of the revised plan
 ------------------------------------------------
 
-The first lane was reviewed as built, and the plan revised after it was reviewed again. Each finding below has the test or run that now covers it. R14 and R22 (energy) are taken up with the drawn ring and stay on the pending list.
+The first lane was reviewed as built, and the plan revised after it was reviewed again. Each finding below has the test or run that now covers it. R14 and R22 (energy) were taken up with the drawn ring, and the row is still missed.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +135,11 @@ The first lane was reviewed as built, and the plan revised after it was reviewed
      - major
      - The trim is gone. The codes come from the logic's loop on the model. The bias came from the bench clock's placement: the latches decide about 0.12 UI ahead of their clock crossing, and the trim pooled both directions with the edge clock on the mean crossing. The lane showed no dynamic offset of the edge latches.
      - The ``lane`` bench's own rows ``same_bit``, ``lane_residual_plus`` and ``lane_residual_minus``, and ``model_residual`` on the model.
+   * - R14, R22
+     - The lane drew 8.84 pJ/bit at tt against 8, and the named cuts reached only 7.9 to 8.0 pJ/bit.
+     - major
+     - The CML 1:4 runs on half-unit latches with a three-latch odd path, its level shifters' followers run at a third of their current and the word clock is retimed (deserialiser 33.6 to 22.8 mW at tt). The dividers' open Q outputs run on a quarter unit. Lighter dividers, decimator ranks and retiming slaves broke the decimator's capture window and were taken back, so the decimator (7.9 mA against 1.5 planned) needs a new scheme.
+     - ``energy`` at tt, still on the pending list with its three attempts, and ``deser_errors``, ``decimator_margin`` and ``edge_path`` at every corner.
    * - R15
      - CI took 76 minutes because ``deser`` ran four slices at once on the one core that signoff gives a command bench.
      - major

@@ -108,6 +108,7 @@ The project needs the `signoff` command (the sign-off tool installed on the desi
 | `make offset-corners` | the same at ss_hot and ff_cold, outside CI |
 | `make crossings` | each block's shortest bench at five corners beyond the locked four, outside CI |
 | `make lane-parameters` | the model bench at each corner, copying its parameters to `tests/cases/lane_*.json` for the logic bench |
+| `make layout` | the ring core's GDS from `layout/ring_osc.py` into `build/layout/` (also run by `make check` before `signoff run`) |
 
 The logic bench uses cocotb (from PyPI) under Icarus Verilog. Yosys reads the RTL with its built-in `read_slang`.
 
@@ -117,10 +118,11 @@ The logic bench uses cocotb (from PyPI) under Icarus Verilog. Yosys reads the RT
 |---|---|
 | `circuits/` | one leaf block a file, with `lane_top.sp` and `deser_top.sp` as hierarchy files |
 | `rtl/` | the lane logic in SystemVerilog, one module a file, top `lane_logic` (ports and registers in `doc/logic.rst`) |
+| `layout/` | the ring core's klayout.db script, which writes its GDS into `build/` (never committed) |
 | `channel/` | the board trace (RLGC ladder and lossless delay), its fitting script, the package network |
 | `benches/` | ngspice decks (`ctle`, `return_loss`, `sampler`, `divider`), command benches (`osc`, `detector`, `offset`, `deser`, `model`, `lane`, `logic`), the crossings sweep and the plot scripts |
 | `athwart/` | Python used by the benches: the model and its block simulations, the behavioural lane for the logic bench, PRBS, driver, ngspice runner, measurements, device-limit check, ring search, deserialiser slices |
-| `signoff/` | the configuration, the locked limits copied unchanged, and the list of open items |
+| `signoff/` | the lane's configuration with the locked limits copied unchanged, the ring core's configuration (kind analog), and the list of open items |
 | `tests/` | pytest cases, planted faults in `tests/faults/`, inputs we wrote in `tests/cases/` |
 | `doc/` | logic notes, design review table, design notes, plots |
 
