@@ -95,6 +95,7 @@ Logic
 - An offset of 66 mV or more at the pads closes the eye on the model's tt parameters before the offset loop runs, so the first phase lock timed out and the sequencer halted with the code at 0. After the first lock time-out the sequencer now runs the offset loop's successive approximation on the held fine code, then tries phase lock once more. With the eye closed the edge samples carry the offset's sign only weakly (the proportional path cannot place the phase within about 0.38 UI at 80 mV), and on the behavioural lane the first decision's sign was right at the fine codes near the held one and wrong at some codes a few steps away.
 - The idle-word case counted the decimator's transitions from the moment of the switch, so the word that carried the switch added one falling transition from its PRBS bits. The count now starts two words later.
 - ``train`` failed with "No module named 'athwart'" when started from ``python3 -c``, because the cocotb runner replaces the ``PYTHONPATH`` it is given. The project root is now put on ``sys.path`` while the runner starts.
+- With the model parameters of the extracted ring and the rppd first CTLE stage, the case with 80 mV at the pads ended at code +31 with the offset time-out, on the wrong rail (CI run of commit c288eb9). The offset search ahead of phase lock stepped on the edge samples' lean, and with the eye closed the few transitions left leaned the wrong way on all five steps. The search now steps on the share of ones in the data samples, which follows the offset's sign under PRBS whatever the phase. The case then ended at code -32 with the time-out (``signoff sim ... logic``).
 
 Model
 -----

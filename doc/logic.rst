@@ -55,6 +55,8 @@ Traffic that shows the decimator edges of one direction only, such as a repeatin
 
 In search mode the check of the first step is left out. At code 0 the eye is closed and the summed lean is small, and a working DAC that opens the eye makes it grow, so the check would put every such offset on the rail.
 
+In search mode the five steps also follow the share of ones in the data samples of the decision (``left``), not the edge lean. With the eye closed the few transitions left can lean the edge samples against the offset, and on the model with 80 mV at the pads they ran the search to the wrong rail. Under PRBS the data samples carry the offset's sign whatever the phase.
+
 With the eye closed, the edge samples carry the offset's sign only weakly. The proportional path then has a dead zone of about the offset over the crossing slope on either side of the crossings, and a held ring parks its phase at one end of it. There one direction is nearly saturated and the other leans the opposite way, so the sum is a small difference. In one-off runs of the behavioural lane on the model's tt tables at band 14, made outside any bench and not kept, the first decision's sum (twice the ones less the count, both directions) was +233 at +80 mV and -522 at -80 mV with the ring held at fine code 120, but it took the wrong sign at codes 111 and 114 for +80 mV and at 120 for +70 mV. A ring 7 or more codes fast of lock slips through the whole dead zone, and there the sign was right at every offset from 70 to 100 mV of either sign. A wrong first step leaves the approximation on the wrong side of 0, and the second lock then fails with the lock time-out flagged. After the first step of 16 codes the eye opens and both directions lean with the offset.
 
 The offset time-out is sized from the decision rate and the DAC's range. On PRBS a quarter of the triples (one a nanosecond) are rising transitions, so a decision takes 8.19 us. Walking the whole DAC in single steps after the successive approximation takes 5 + 63 + 2 = 70 decisions, so the loop gives up after 72 decisions. The sequencer's own time-out of 144 windows (1.18 ms) is twice that at the PRBS rate, to cover traffic with half the transitions. The offset search uses the same time-out. A step past -32 or 31 flags the rail at once.

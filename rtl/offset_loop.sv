@@ -33,6 +33,15 @@ module offset_loop #(
     assign rising  = ~left & right;
     assign falling = left & ~right;
 
+    // DATA BALANCE
+    // Ahead of phase lock an offset past the DAC's range closes the eye, and the
+    // few transitions left can lean the edge samples either way. The ones of the
+    // data samples still follow the offset's sign under PRBS, so a search steps
+    // on their share instead.
+    logic [3:0] word_ones;
+
+    assign word_ones = 4'($countones(left));
+
     assign rising_count  = 4'($countones(rising));
     assign rising_ones   = 4'($countones(rising & edge_bit));
     assign falling_count = 4'($countones(falling));
@@ -49,6 +58,11 @@ module offset_loop #(
     logic             fall_full;
     logic             decide;
 
+    logic [COUNT+5:0] data_total;
+    logic [COUNT+5:0] data_ones;
+    logic             data_full;
+
+    assign data_full = data_total[COUNT+5];
     assign rise_full = rise_total >= SAMPLES;
     assign fall_full = fall_total >= SAMPLES;
     assign decide    = rise_full && fall_full;
@@ -62,6 +76,7 @@ module offset_loop #(
     logic                    both_high;
     logic                    both_low;
     logic                    total_high;
+    logic                    ones_high;
 
     assign rise_lean  = $signed({1'b0, rise_ones, 1'b0}) - $signed({2'b00, rise_total});
     assign fall_lean  = $signed({1'b0, fall_ones, 1'b0}) - $signed({2'b00, fall_total});
@@ -69,6 +84,7 @@ module offset_loop #(
     assign both_high  = (rise_lean > limit) && (fall_lean > limit);
     assign both_low   = (rise_lean < -limit) && (fall_lean < -limit);
     assign total_high = (rise_lean + fall_lean) > 0;
+    assign ones_high  = {data_ones, 1'b0} > {1'b0, data_total};
 
     // STEPS
     // The first five decisions halve a step from 16 on the sign of the whole
@@ -114,6 +130,8 @@ module offset_loop #(
             rise_ones   <= '0;
             fall_total  <= '0;
             fall_ones   <= '0;
+            data_total  <= '0;
+            data_ones   <= '0;
         end else if (!run) begin
             code        <= '0;
             decisions   <= '0;
@@ -127,11 +145,15 @@ module offset_loop #(
             rise_ones   <= '0;
             fall_total  <= '0;
             fall_ones   <= '0;
+            data_total  <= '0;
+            data_ones   <= '0;
         end else if (frozen || decide) begin
             rise_total  <= '0;
             rise_ones   <= '0;
             fall_total  <= '0;
             fall_ones   <= '0;
+            data_total  <= '0;
+            data_ones   <= '0;
             if (!frozen) begin
                 if (!settled)
                     decisions <= decisions + 1'b1;
@@ -144,7 +166,10 @@ module offset_loop #(
                     code   <= code[5] ? -6'sd32 : 6'sd31;
                     stride <= '0;
                 end else if (stride != 0) begin
-                    code   <= total_high ? code - $signed({1'b0, stride}) : code + $signed({1'b0, stride});
+                    if (search ? ones_high : total_high)
+                        code <= code - $signed({1'b0, stride});
+                    else
+                        code <= code + $signed({1'b0, stride});
                     stride <= stride >> 1;
                 end else if (both_high) begin
                     quiet <= 1'b0;
@@ -165,6 +190,10 @@ module offset_loop #(
                 end
             end
         end else begin
+            if (!data_full) begin
+                data_total <= data_total + 8;
+                data_ones  <= data_ones + word_ones;
+            end
             if (!rise_full) begin
                 rise_total <= rise_total + rising_count;
                 rise_ones  <= rise_ones + rising_ones;

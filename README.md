@@ -14,36 +14,42 @@ Its offset is cancelled on live traffic. The same edge samples that the bang-ban
 
 ## Results
 
-Every figure below comes from the CI run of commit 7c91ca2 (`.ci/run` on a clean clone with an empty HOME), unless its row names another run. Circuit figures are simulations of the schematic (hand-written netlists with estimated wire loads). Nothing here comes from an extracted layout, as the ring is not drawn yet. Model figures are estimates of the Python model whose parameters come from block simulations of the schematic at the same corner. A lane run compares a few hundred bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
+Every figure below comes from the CI run of commit c288eb9 (`.ci/run` on a clean clone with an empty HOME), unless its row names another run. That run failed on one case of the logic bench (below), which a later commit mends. Circuit figures are simulations of the hand-written netlists with estimated wire loads, except the ring core, which is drawn and simulated from its extraction (capacitance only) in every bench that uses it: `osc`, `model`, `lane` and the ring's own configuration. Model figures are estimates of the Python model whose parameters come from block simulations at the same corner. A lane run compares a few hundred bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
 
 ### Rows of the specification
 
 | Row (limit) | Worst | All corners | Source |
 |---|---|---|---|
-| CTLE boost at 8 GHz (at least 14 dB, slow corners) | 17.52 dB at ss_cold | 20.11 at ss_hot | `ctle`, schematic |
-| Return loss to 8 GHz (at least 8 dB) | 8.57 dB at ss_hot | 11.14 tt, 10.71 ss_cold, 10.69 ff_cold | `return_loss`, schematic |
-| Offset after trim (at most 8 mV, stretch 4 mV) | 3.42 mV, tt sample 18 of 20 | 0.69 to 3.42 mV | `offset`, schematic, 20 mismatch samples |
-| Offset before trim (reported) | 21.25 mV | 2.63 to 21.25 mV | `offset`, schematic |
-| Lowest band (at most 7.5 GHz) | 6.71 GHz at ff_cold | 5.50 tt, 4.61 ss_hot, 4.46 ss_cold | `osc`, schematic |
-| Highest band (at least 8.5 GHz) | 9.58 GHz at ss_hot | 11.89 tt, 9.78 ss_cold, 14.92 ff_cold | `osc`, schematic |
-| Band overlap (at least 10%) | 73.8% at ss_cold | 77.8 tt, 78.4 ss_hot, 81.6 ff_cold | `osc`, schematic |
-| Eye height at the latch input (at least 60 mVppd, slow corners) | 238.0 mVppd at ss_hot | 392.3 ss_cold (360.6 tt, 555.0 ff_cold) | `lane`, schematic |
-| Eye width (at least 0.45 UI, slow corners) | 0.432 UI at ss_hot, missed | 0.637 ss_cold (0.529 tt, 0.725 ff_cold) | `lane`, schematic |
-| Bit errors, tt and every corner (0) | 0 | 0 at all four | `lane`, schematic |
-| Bits compared (at least 500) | 536 | 536 tt, ss_hot and ff_cold, 540 ss_cold | `lane`, schematic |
-| Edge triples wrong (0) | 0 | 0 of 33 at all four | `lane`, schematic |
-| Energy (at most 8 pJ/bit, tt) | 9.19 pJ/bit, missed | 111.1 mW from vcc at the board, 1.9 mW from vdd, 34.1 mW deserialiser | `lane` and `deser`, schematic |
-| Model eye against the lane's (at most 20%) | 8.8% at tt | 2.6 ss_hot, 0.4 ss_cold, 6.0 ff_cold | `lane`, model and schematic |
+| CTLE boost at 8 GHz (at least 14 dB, slow corners) | 16.76 dB at ss_hot | 17.09 at ss_cold | `ctle`, schematic |
+| Return loss to 8 GHz (at least 8 dB) | 8.69 dB at ss_hot | 11.27 tt, 10.83 ss_cold, 10.73 ff_cold | `return_loss`, schematic |
+| Offset after trim (at most 8 mV, stretch 4 mV) | 3.26 mV, tt sample 18 of 20 | 0.81 to 3.26 mV | `offset`, schematic, 20 mismatch samples |
+| Offset before trim (reported) | 20.23 mV | 2.67 to 20.23 mV | `offset`, schematic |
+| Lowest band (at most 7.5 GHz) | 6.78 GHz at ff_cold | 5.54 tt, 4.63 ss_hot, 4.51 ss_cold | `osc`, extracted ring core |
+| Highest band (at least 8.5 GHz) | 8.72 GHz at ss_hot | 10.75 tt, 9.01 ss_cold, 13.46 ff_cold | `osc`, extracted ring core |
+| Band overlap (at least 10%) | 65.5% at ss_cold | 66.6 tt, 71.2 ss_hot, 66.5 ff_cold | `osc`, extracted ring core |
+| Eye height at the latch input (at least 60 mVppd, slow corners) | 301.9 mVppd at ss_cold | 325.0 ss_hot (419.1 tt, 551.3 ff_cold) | `lane`, schematic with extracted ring core |
+| Eye width (at least 0.45 UI, slow corners) | 0.566 UI at ss_cold | 0.590 ss_hot (0.615 tt, 0.721 ff_cold) | `lane`, schematic with extracted ring core |
+| Bit errors, tt and every corner (0) | 0 | 0 at all four | `lane`, schematic with extracted ring core |
+| Bits compared (at least 500) | 536 | 536 ss_hot, 540 tt, ss_cold and ff_cold | `lane`, schematic with extracted ring core |
+| Edge triples wrong (0) | 0 | 0 of 33 at all four | `lane`, schematic with extracted ring core |
+| Energy (at most 8 pJ/bit, tt) | 8.42 pJ/bit, missed | 109.4 mW from vcc at the board, 1.9 mW from vdd, 23.4 mW deserialiser | `lane` and its deserialiser slice, schematic with extracted ring core |
+| Model eye against the lane's (at most 20%) | 8.0% at ff_cold | 4.5 tt, 2.1 ss_hot, 6.0 ss_cold | `lane`, model and schematic with extracted ring core |
 | Deserialiser word errors (0) | 0 | 0 in 264 bits at all four | `deser`, schematic |
-| Timing margin at 1e-12 (at least 0.15 UI) | 0.317 UI at tt | 0.357 ss_hot, 0.474 ss_cold, 0.416 ff_cold | `model`, estimate |
-| Lock time (at most 200 us) | 120.9 us | 120.8 to 120.9 us at all four | `model`, logic on the model |
-| Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | 3.41 UIpp at ss_hot | 3.74 tt, 4.05 ss_cold, 4.23 ff_cold | `model`, estimate |
-| Logic bench failures (0) | 0 | | `logic`, Icarus and cocotb |
+| Timing margin at 1e-12 (at least 0.15 UI) | 0.409 UI at tt | 0.434 ss_hot, 0.431 ss_cold, 0.455 ff_cold | `model`, estimate |
+| Lock time (at most 200 us) | 120.8 us | 120.8 us at all four | `model`, logic on the model |
+| Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | 2.84 UIpp at ss_hot | 3.43 tt, 3.58 ss_cold, 4.10 ff_cold | `model`, estimate |
+| Logic bench failures (0) | 1, failed | the case with 80 mV beyond the DAC ended at code +31, not -32 | `logic`, Icarus and cocotb |
 | Unknown outputs after reset (0) | 0 | | `logic`, Icarus |
 | Flow setup, hold and violations | not run | | pending |
 | IBIS pad and IBIS-AMI agreement | not built | | pending |
 
-The model's rates assume 0.01 UI rms of random jitter at each sampling instant (an assumption printed with every result, not yet sized from a `.noise` run), the proportional path's dither, the quadrature error of the ring and the supply pushing under 40 mVpp of ripple. The eye plots are `doc/eye_ss_hot.png` and `doc/eye_tt.png` (latch input folded on the recovered clock, from the lane runs of the same CI run), and the training trace of the logic on the model is `doc/training_tt.png`.
+The logic bench's miss came with the model parameters of the extracted ring and the new first CTLE stage. With 80 mV at the pads and the eye closed, the offset search ahead of phase lock stepped on the edge samples' lean, which pointed the wrong way, and ran the DAC to +31. The search now steps on the share of ones in the data samples. After that change only the logic bench was run again (`signoff sim signoff/athwart_lane.toml logic --corner tt`), and the whole CI was not.
+
+The model's rates assume 0.01 UI rms of random jitter at each sampling instant (an assumption printed with every result, not yet sized from a `.noise` run), the proportional path's dither, the quadrature error of the ring and the supply pushing under 40 mVpp of ripple. The eye plots `doc/eye_ss_hot.png` and `doc/eye_tt.png` and the training trace `doc/training_tt.png` come from an earlier CI run (commit 7c91ca2) on the schematic ring and were not drawn again.
+
+### Ring layout
+
+The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) and signed off on its own by `signoff/ring_osc.toml` (kind analog): zero DRC errors in the kit's deck, an LVS match, and the row `ring_quadrature` (Q behind I by a quarter period within 0.02 UI, band 15 and fine 128, ring loaded by both clock buffers and the lane's clock loads). `signoff run signoff/ring_osc.toml -j 1` on this configuration alone gave SIGNOFF PASS (60 s of wall time): DRC and LVS passed, `ring_quadrature` held at all four corners (0.0013 UI at worst, ff_cold, in the run made while it was drawn) and LVS caught the planted fault `tests/faults/ring_layout_switch_drain.patch`. The core covers 26,682 um2 with 505.7 fF of extracted wiring, about 20.5 fF on each clock net. The CI run of c288eb9 stopped at the lane's configuration and did not reach this one. The layout is plotted in `doc/ring_osc_layout.png`.
 
 ### Codes from the logic on the model
 
@@ -51,28 +57,29 @@ The lane runs at the band, fine code and offset code that the logic found on its
 
 | corner | band | fine | offset, +12 mV | offset, -12 mV |
 |---|---|---|---|---|
-| tt | 15 | 137 | -5 | +7 |
-| ss_hot | 5 | 108 | -4 | +6 |
-| ss_cold | 6 | 143 | -8 | +10 |
-| ff_cold | 25 | 122 | -7 | +9 |
+| tt | 13 | 121 | -5 | +8 |
+| ss_hot | 2 | 134 | -5 | +8 |
+| ss_cold | 4 | 161 | -7 | +9 |
+| ff_cold | 25 | 132 | -6 | +8 |
 
 ### Our own rows
 
 | Row (limit) | Worst | All corners | Source |
 |---|---|---|---|
-| `band_step`, band step as a share of the fine range (at most 60%) | 25.9% at ss_cold | 21.9 tt, 21.3 ss_hot, 21.1 ff_cold | `osc`, schematic |
-| `window_margin`, fine range less band step less twice the drift (at least 0) | 4.06% at ff_cold | 5.83 tt, 8.64 ss_hot, 6.41 ss_cold | `osc`, schematic |
-| `osc_vce`, `osc_mos_terminal` (1.6 V, 1.32 V) | 1.41 V, 1.26 V at ff_cold | | `osc`, schematic |
-| `detector_zero`, detector zero from the median crossing (at most 0.03 UI) | 0.017 UI at ss_hot | 0.002 to 0.017 UI | `detector`, schematic |
+| `band_step`, band step as a share of the fine range (at most 60%) | 32.8% at ss_cold | 31.4 tt, 27.3 ss_hot, 31.4 ff_cold | `osc`, extracted ring core |
+| `window_margin`, fine range less band step less twice the drift (at least 0) | 1.39% at ss_cold | 9.98 tt, 2.15 ss_hot, 7.87 ff_cold | `osc`, extracted ring core |
+| `osc_vce`, `osc_mos_terminal` (1.6 V, 1.32 V) | 1.40 V, 1.26 V at ff_cold | | `osc`, extracted ring core |
+| `ring_quadrature`, Q behind I beyond a quarter period (at most 0.02 UI) | 0.0013 UI at ff_cold | | `ring`, extracted ring core, in `signoff/ring_osc.toml` |
+| `detector_zero`, detector zero from the median crossing (at most 0.03 UI) | 0.015 UI at ss_hot | 0.005 to 0.015 UI | `detector`, schematic |
 | `detector_vce` (at most 1.6 V) | 1.40 V at ff_cold | | `detector`, schematic |
 | `deser_device_limits` (0) | 0 | 0 at all four | `deser`, schematic |
-| `lane_ring_table`, ring against its table (at most 0.5 proportional steps) | 0.14 at ss_hot | 0.09 tt, 0.08 ss_cold, 0.06 ff_cold | `lane`, schematic |
-| `lane_residual_plus`, `lane_residual_minus` (at most 8 mV) | 2.78 mV at ss_hot | 1.23 to 2.78 mV | `lane`, schematic DC runs |
-| `decimator_margin` (at least 20 ps each side) | 33.6 ps at ss_cold | 42.0 tt, 40.0 ss_hot, 41.1 ff_cold | `lane`, schematic |
-| `same_bit`, edge latch decisions against the latch input (at most 4) | 2 at tt and ss_cold | 1 ss_hot, 0 ff_cold | `lane`, schematic |
+| `lane_ring_table`, ring against its table (at most 0.5 proportional steps) | 0.11 at ss_cold | 0.11 tt, 0.07 ss_hot, 0.03 ff_cold | `lane`, schematic with extracted ring core |
+| `lane_residual_plus`, `lane_residual_minus` (at most 8 mV) | 2.96 mV at tt | 1.09 to 2.96 mV | `lane`, schematic DC runs |
+| `decimator_margin` (at least 20 ps each side) | 33.6 ps at ss_cold | 41.8 tt, 40.3 ss_hot, 41.4 ff_cold | `lane`, schematic with extracted ring core |
+| `same_bit`, edge latch decisions against the latch input (at most 4) | 1 at ss_cold and ff_cold | 0 tt and ss_hot | `lane`, schematic with extracted ring core |
 | `model_training_flags` (0) | 0 | 0 at all four | `model`, logic on the model |
-| `model_dac_range`, half the offset DAC's span (at least 40 mV) | 41.7 mV at ss_cold | 59.4 tt, 73.0 ss_hot, 47.8 ff_cold | `model`, schematic DC runs |
-| `model_residual` (at most 8 mV) | 2.75 mV at ss_hot | 2.58 tt, 1.42 ss_cold, 1.65 ff_cold | `model`, estimate |
+| `model_dac_range`, half the offset DAC's span (at least 40 mV) | 46.7 mV at ss_cold | 57.4 tt, 58.3 ss_hot, 57.1 ff_cold | `model`, schematic DC runs |
+| `model_residual` (at most 8 mV) | 2.90 mV at tt | 2.78 ss_hot, 1.64 ss_cold, 2.48 ff_cold | `model`, estimate |
 
 ### Runs outside CI
 
@@ -80,13 +87,13 @@ The lane runs at the band, fine code and offset code that the logic found on its
 |---|---|
 | `make offset-corners` at ss_hot | 14 of 20 samples ran, worst residual 7.66 mV, DAC range at least 65.7 mV. 6 samples stopped with "timestep too small" in their DC runs. |
 | `make offset-corners` at ff_cold | interrupted after 17 of 20 samples, worst residual 1.66 mV, DAC range at least 46.5 mV. Samples 18 to 20 were not run. |
-| `make crossings`, `ctle` and `return_loss` | met at all five crossings (boost at least 15.99 dB, return loss at least 8.57 dB at ss_hot_high) |
+| `make crossings`, `ctle` and `return_loss` | met at all five crossings on the rppd first stage (boost at least 14.53 dB at slow_hbt_fast_passives, return loss at least 8.71 dB) |
 | `make crossings`, `osc` | met at all five on this commit's circuits (window margin at least 3.31% at ff_hot_low, highest npn13G2 1.478 V at ss_cold_high), after the clock buffer's sinks were cascoded (1.64 to 1.74 V collector to emitter at three crossings before) |
 | `make crossings`, `detector` | met at four crossings on this commit's circuits (zero at most 0.019 UI, highest npn13G2 1.417 V at ss_hot_high, where a level-shift sink reached 1.633 V before its mend), no figures at ff_hot_low ("timestep too small") |
 | `make crossings`, `deser` | 0 errors and no device-limit violation at four crossings, no figures at fast_hbt_slow_passives ("timestep too small") |
 | `make crossings`, `sampler` and `divider` | ran at all five crossings. These decks carry no row. |
 
-The offset sweeps ran on the same front end and latch netlists as this commit. The `ctle`, `return_loss`, `sampler` and `divider` crossings ran before the last changes to `cml_buffer`'s DAC reference, `ring_dac`, `clk_buffer`, `bbpd` and `edge_decimator`, and the `deser` crossings before the changes to `cml_buffer`, `ring_dac` and `edge_decimator`, which are not in its slice. They were not run again. What is still open is in `signoff/pending`.
+The offset sweeps and every crossing ran before the first CTLE stage moved to rppd degeneration, so none of them is on this commit's front end, except the `ctle` and `return_loss` crossings, which were run on it (boost at least 14.53 dB at slow_hbt_fast_passives, return loss at least 8.71 dB). The `osc` crossings ran on the schematic ring, not the drawn one. The `sampler` and `divider` crossings also predate the changes to `cml_buffer`'s DAC reference, `ring_dac`, `clk_buffer`, `bbpd`, `edge_decimator` and `cml_div2`, and the `deser` crossings predate the half-unit CML 1:4 and the lighter level shifters. They were not run again. What is still open is in `signoff/pending`.
 
 Only `SIGNOFF PASS` from the `signoff` command counts as signed off. Rows still open, and every part not built yet, are listed in `signoff/pending` with their reasons, and CI prints that list.
 
