@@ -139,7 +139,7 @@ The first lane was reviewed as built, and the plan revised after it was reviewed
      - The lane drew 8.84 pJ/bit at tt against 8, and the named cuts reached only 7.9 to 8.0 pJ/bit.
      - major
      - The CML 1:4 runs on half-unit latches with a three-latch odd path, its level shifters' followers run at a third of their current and the word clock is retimed (deserialiser 33.6 to 22.8 mW at tt). The dividers' open Q outputs run on a quarter unit. Lighter dividers, decimator ranks and retiming slaves broke the decimator's capture window and were taken back, so the decimator (7.9 mA against 1.5 planned) needs a new scheme.
-     - ``energy`` at tt, still on the pending list with its three attempts, and ``deser_errors``, ``decimator_margin`` and ``edge_path`` at every corner.
+     - ``energy`` at tt, still missed at 8.42 pJ/bit and on the pending list with its three attempts, and ``deser_errors``, ``decimator_margin`` and ``edge_path`` at every corner.
    * - R15
      - CI took 76 minutes because ``deser`` ran four slices at once on the one core that signoff gives a command bench.
      - major

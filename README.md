@@ -139,17 +139,18 @@ CPU seconds of each bench for one corner, from the CI run above, where `signoff 
 
 | bench | tt | ss_hot | ss_cold | ff_cold | budget |
 |---|---|---|---|---|---|
-| `lane`, second half | 1009 | 742 | 1000 | 1119 | 1500 |
-| `lane`, model half | 377 | 400 | 424 | 495 | |
-| `model` | 396 | 416 | 436 | 530 | 600 |
-| `deser` | 657 | 677 | 774 | 840 | 1200 at ff_cold |
-| `osc` | 196 | 195 | 186 | 341 | |
-| `detector` | 463 | 517 | 459 | 499 | |
-| `offset` | 96 to 306 a sample, 2865 for the 20 samples | | | | |
-| `logic` | 422, no corner | | | | |
+| `lane`, second half | 994 | 737 | 1005 | 1121 | 1500 |
+| `lane`, model half | 445 | 399 | 387 | 507 | |
+| `model` | 495 | 485 | 431 | 606 | 600 |
+| `deser` | 575 | 647 | 751 | 851 | 1200 at ff_cold |
+| `osc` | 239 | 268 | 197 | 261 | |
+| `detector` | 460 | 523 | 529 | 584 | |
+| `offset` | 100 to 284 a sample, 2910 for the 20 samples | | | | |
+| `logic` | 402, no corner | | | | |
 | `ctle`, `return_loss` | a few seconds, AC decks | | | | |
+| `ring` (in `signoff/ring_osc.toml`) | DRC, LVS, extraction and four short ring decks in 60 s of wall time, run on its own | | | | |
 
-The whole CI run (422 tests, then `signoff run` with its three planted faults) took 52 minutes (3140 s) of wall time on this machine, against 75 minutes. It ended with SIGNOFF OPEN: 32 of 39 specification items passed and the rest are on the pending list.
+The `model` bench took 606 CPU s at ff_cold, over its 600 s budget, with the extracted ring core. The CI run of c288eb9 (427 tests, then `signoff run` on the lane's configuration with its three planted faults) ended in SIGNOFF FAIL on the logic bench's case above, so it did not reach the ring's configuration. It took 59 minutes (3562 s) of wall time on this machine, against 75 minutes. Its fault run also failed on `offset_lean_sign`, because `logic_bench` already failed without the fault.
 
 ## Notes
 
