@@ -49,7 +49,7 @@ The model's rates assume 0.01 UI rms of random jitter at each sampling instant (
 
 ### Ring layout
 
-The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) and signed off on its own by `signoff/ring_osc.toml` (kind analog): zero DRC errors in the kit's deck, an LVS match, and the row `ring_quadrature` (Q behind I by a quarter period within 0.02 UI, band 15 and fine 128, ring loaded by both clock buffers and the lane's clock loads). `signoff run signoff/ring_osc.toml -j 1` on this configuration alone gave SIGNOFF PASS (60 s of wall time): DRC and LVS passed, `ring_quadrature` held at all four corners (0.0013 UI at worst, ff_cold, in the run made while it was drawn) and LVS caught the planted fault `tests/faults/ring_layout_switch_drain.patch`. The core covers 26,682 um2 with 505.7 fF of extracted wiring, about 20.5 fF on each clock net. The CI run of c288eb9 stopped at the lane's configuration and did not reach this one. The layout is plotted in `doc/ring_osc_layout.png`.
+The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) and signed off on its own by `signoff/ring_osc.toml` (kind analog): zero DRC errors in the kit's deck, an LVS match, and the row `ring_quadrature` (Q behind I by a quarter period within 0.02 UI, band 15 and fine 128, ring loaded by both clock buffers and the lane's clock loads). `signoff run signoff/ring_osc.toml -j 1` on this configuration alone gave SIGNOFF PASS (60 s of wall time): DRC and LVS passed, `ring_quadrature` held at all four corners (0.0013 UI at worst, ff_cold, in the run made while it was drawn) and LVS caught the planted fault `tests/faults/ring_layout_switch_drain.patch`. The core covers 26,682 um2 with 505.7 fF of extracted wiring, about 20.5 fF on each clock net. The CI run of c288eb9 stopped at the lane's configuration and did not reach this one. The layout is plotted in `doc/ring_osc_layout.png`, which the same script writes (`$PYTHON_EXE layout/ring_osc.py --image doc/ring_osc_layout.png`).
 
 ### Codes from the logic on the model
 
