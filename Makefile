@@ -5,7 +5,7 @@ export MPLCONFIGDIR ?= /tmp/athwart-matplotlib
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup test layout signoff check lane osc deser logic model lane-parameters offset offset-corners crossings
+.PHONY: setup test layout signoff check lane osc deser logic model lane-parameters offset offset-corners crossings ibis
 
 # SET-UP
 setup:
@@ -66,6 +66,22 @@ lane-parameters: setup
 	  test -f $(MODEL_RUNS)/$$corner/lane_parameters.json || { echo "no parameters at $$corner"; exit 1; }; \
 	  cp $(MODEL_RUNS)/$$corner/lane_parameters.json tests/cases/lane_$$corner.json; \
 	done
+
+# IBIS MODEL
+# The bench writes its corner's record before it reads the IBIS file, so the
+# file can be written again after the pad changes, or for the first time.
+IBIS_RUNS := build/signoff/athwart_lane.sim.ibis/spec/ibis
+IBIS_RECORDS := build/ibis
+ibis: setup
+	@mkdir -p $(IBIS_RECORDS)
+	@for corner in tt ss_hot ff_cold; do \
+	  rm -f $(IBIS_RUNS)/$$corner/pad_corner.json $(IBIS_RECORDS)/$$corner.json; \
+	  signoff sim signoff/athwart_lane.toml ibis --corner $$corner || echo "ibis bench at $$corner exited non-zero"; \
+	  test -f $(IBIS_RUNS)/$$corner/pad_corner.json || { echo "no pad record at $$corner"; exit 1; }; \
+	  cp $(IBIS_RUNS)/$$corner/pad_corner.json $(IBIS_RECORDS)/$$corner.json; \
+	done
+	$(PYTHON) -m ibis.make_ibis --typ $(IBIS_RECORDS)/tt.json --min $(IBIS_RECORDS)/ss_hot.json \
+		--max $(IBIS_RECORDS)/ff_cold.json --out ibis/athwart_rx.ibs
 
 # OFFSET MISMATCH
 # Twenty fixed-seed samples, one after another on one core. The corner sweep
