@@ -242,6 +242,7 @@ class Lane:
         self.block_start = None
         self.block_code = None
         self.jitter = []
+        self.warming = None                                  # (start s, duration s, temperatures C, changes)
 
     def clear_counts(self):
         """Start the bit errors and both edge splits afresh, for example when the logic reaches tracking."""
@@ -258,9 +259,48 @@ class Lane:
 
     # RING
     def ring_hz(self, band, fine, time):
-        """Ring frequency before the detector's step: the table, pushed by the die ripple."""
+        """Ring frequency before the detector's step: the table, moved by the warming and pushed by the die ripple."""
         ripple = 0.5 * self.lane.die_ripple_vpp * math.sin(2 * math.pi * self.lane.ripple_hz * time)
-        return self.lane.ring_frequency(band, fine) + self.lane.kvcc_hz_per_v * ripple
+        return self.held_hz(band, fine, time) + self.lane.kvcc_hz_per_v * ripple
+
+    def held_hz(self, band, fine, time):
+        """The table's frequency at the codes, moved by the warming's drift at held codes."""
+        return self.lane.ring_frequency(band, fine) * (1.0 + self.drift(time))
+
+    # WARMING
+    def warm(self, temperatures_c, changes, duration_s):
+        """Warm the die from now on, its temperature rising at a constant rate through temperatures_c over duration_s.
+
+        changes holds the ring's relative change at held codes at each
+        temperature, from the table's own temperature, which is the first.
+        """
+        temperatures = [float(value) for value in temperatures_c]
+        changes = [float(value) for value in changes]
+        if len(temperatures) < 2 or len(changes) != len(temperatures):
+            raise ValueError("the warming needs a change at each of two or more temperatures")
+        if not all(map(math.isfinite, temperatures + changes)) or any(b <= a for a, b in zip(temperatures,
+                                                                                              temperatures[1:])):
+            raise ValueError(f"temperatures {temperatures} must be finite and rise")
+        if changes[0] != 0 or any(abs(change) >= 0.5 for change in changes):
+            raise ValueError(f"changes {changes} must start at 0 and stay within 50%")
+        if not float(duration_s) > 0:
+            raise ValueError(f"warming time {duration_s} must be positive")
+        self.warming = (self.time, float(duration_s), temperatures, changes)
+
+    def temperature(self, time):
+        """Die temperature in C at lane time, None without a warming."""
+        if self.warming is None:
+            return None
+        start, duration, temperatures, _ = self.warming
+        share = min(1.0, max(0.0, (time - start) / duration))
+        return temperatures[0] + share * (temperatures[-1] - temperatures[0])
+
+    def drift(self, time):
+        """Relative change of the ring at held codes at lane time, 0 without a warming."""
+        if self.warming is None:
+            return 0.0
+        _, _, temperatures, changes = self.warming
+        return float(np.interp(self.temperature(time), temperatures, changes))
 
     def offsets(self, code):
         """Offsets at the pads seen by the edge and the data latches."""
@@ -293,7 +333,7 @@ class Lane:
 
     def _word(self, band, fine, code):
         lane = self.lane
-        nominal = lane.ring_frequency(band, fine)
+        nominal = self.held_hz(band, fine, self.time)
         reach = LOCK_REACH * max(lane.proportional_late_hz, -lane.proportional_early_hz)
         if abs(nominal - TARGET_HZ) > reach:
             data, edge = self._slipping(self.ring_hz(band, fine, self.time))

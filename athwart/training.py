@@ -85,6 +85,8 @@ class Bench:
         self.history = []
         self.words = 0
         self.tracking = False
+        self.fine_extremes = None        # lowest and highest fine code in tracking
+        self.lock_losses = 0
 
     def now_us(self):
         return get_sim_time("ps") / 1e6
@@ -154,6 +156,11 @@ class Bench:
             self.lock_us = now - self.reset_us
         if step == TRACK and not self.tracking:
             self.lane.clear_counts()
+        if step == TRACK:
+            low, high = self.fine_extremes or (fine, fine)
+            self.fine_extremes = (min(low, fine), max(high, fine))
+        elif self.tracking:
+            self.lock_losses += 1
         self.tracking = step == TRACK
         if self.words % TRACE_WORDS == 0 or (self.trace and self.trace[-1][1] != band):
             self.trace.append((round(now, 3), band, fine, code))
@@ -207,6 +214,8 @@ class Bench:
             "edge_split": {"rising_ones": self.lane.split_ones[1], "rising": self.lane.split_counts[1],
                            "falling_ones": self.lane.split_ones[-1], "falling": self.lane.split_counts[-1]},
             "time_us": self.now_us() - self.reset_us,
+            "fine_extremes": self.fine_extremes,
+            "lock_losses": self.lock_losses,
         }
 
 

@@ -17,6 +17,18 @@ MIDWAY_STEP = 0.6                # band step as a share of the fine range, the b
 MIDWAY_BANDS = (15, 16)
 TIMEOUTS = ("band_timeout", "fine_timeout", "lock_timeout", "offset_timeout")
 
+# WARMING IN TRACKING
+# The ring's change at held codes from -40 C at the corner's own supplies,
+# from the drift table of osc on the extracted ring core: band 3, fine 98 at
+# ss_cold (2.375 V, 1.14 V) and band 25, fine 135 at ff_cold (2.625 V,
+# 1.26 V). The slow ring slows as it warms and the fast one speeds up. A die
+# in its package takes milliseconds or more to warm by 145 K, so 40 us asks
+# the integral path to follow far faster than it must in use.
+WARM_TEMPERATURES_C = (-40.0, 27.0, 105.0)
+WARM_CHANGES = {"ss_cold": (0.0, -0.0103, -0.0307), "ff_cold": (0.0, 0.0176, 0.0260)}
+WARM_US = 40
+WARM_HOLD_US = 10                # held at 105 C before the codes are read
+
 
 # JUDGEMENT
 # Each returns a list of misses, empty when the case passed.
@@ -172,6 +184,32 @@ def judge_reset(result, even):
     return misses + judge_training(result, even)
 
 
+def judge_warm(result, final_change, reach_hz):
+    """Tracking through the warming: still locked, no flag or error, the fine code off its rails and the ring held."""
+    _require(result, ("step", "flags", "window_miss", "lock_losses", "prbs_errors", "lane_bit_errors", "lane_bits",
+                      "fine_extremes", "drift", "ring_hz"))
+    misses = []
+    if result["step"] != "track" or result["lock_losses"]:
+        misses.append(f"ended in {result['step']} after {result['lock_losses']} losses of lock")
+    raised = [name for name, value in result["flags"].items() if value]
+    if raised or result["window_miss"]:
+        misses.append(f"flags {', '.join(raised + ['window_miss'] * bool(result['window_miss']))}")
+    if result["prbs_errors"]:
+        misses.append(f"{result['prbs_errors']} PRBS errors in tracking")
+    if result["lane_bit_errors"] or not result["lane_bits"]:
+        misses.append(f"{result['lane_bit_errors']} bits sampled wrong in {result['lane_bits']}")
+    extremes = result["fine_extremes"]
+    if not extremes or len(extremes) != 2:
+        raise ValueError(f"fine extremes {extremes!r} are not a lowest and a highest code")
+    if not 0 < extremes[0] <= extremes[1] < 255:
+        misses.append(f"fine code from {extremes[0]} to {extremes[1]} in tracking, on a rail")
+    if not math.isclose(result["drift"], final_change, abs_tol=1e-6):
+        misses.append(f"the warming ended at a change of {result['drift']:+.4f}, not {final_change:+.4f}")
+    if not abs(result["ring_hz"] - plant.TARGET_HZ) <= reach_hz:
+        misses.append(f"ring at {result['ring_hz'] / 1e9:.4f} GHz at the last codes")
+    return misses
+
+
 # CASES
 
 def midway_lane(lane):
@@ -275,6 +313,20 @@ def main():
     result = bench.run("midway", midway, default, "search_only")
     bench.record(f"8 GHz midway between bands {MIDWAY_BANDS} (fine searches at {fine_searches(result['history'])})",
                  judge_midway(result, midway), result)
+
+    # WARMING IN TRACKING
+    for corner, changes in WARM_CHANGES.items():
+        lane = lanes[corner]
+        warming = {"temperatures_c": WARM_TEMPERATURES_C, "changes": changes, "duration_us": WARM_US,
+                   "hold_us": WARM_HOLD_US}
+        result = bench.run(f"warm_{corner}", lane, {**default, "warming": warming}, "warm_drift")
+        reach = plant.LOCK_REACH * max(lane.proportional_late_hz, -lane.proportional_early_hz)
+        low, high = result["fine_extremes"] or (None, None)
+        before = result["before"]
+        bench.record(f"{corner} warming from {WARM_TEMPERATURES_C[0]:.0f} to {WARM_TEMPERATURES_C[-1]:.0f} C in "
+                     f"{WARM_US} us (ring {changes[-1] * 100:+.2f}% at held codes; band {before['band']} fine "
+                     f"{before['fine']} before, fine {low} to {high} in tracking)",
+                     judge_warm(result, changes[-1], reach), result)
 
     # RESET IN TRAINING
     result = bench.run("reset_in_training", typical, default, "reset_in_training")

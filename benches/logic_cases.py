@@ -181,3 +181,26 @@ async def reset_in_training(dut):
     result["interrupted"] = interrupted
     result["during_reset"] = during
     training.finish(result)
+
+
+@cocotb.test()
+async def warm_drift(dut):
+    """Training on the cold table, then the die warms in tracking and stays warm."""
+    settings = training.case()
+    warming = settings["warming"]
+    lane = plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"])
+    bench = Bench(dut, lane)
+    await bench.start()
+    await bench.until_step((TRACK, HALT), training.TRAINING_LIMIT_US)
+    await bench.wait_us(training.TRACKING_US)
+    before = await bench.result()
+
+    lane.warm(warming["temperatures_c"], warming["changes"], warming["duration_us"] * 1e-6)
+    await bench.wait_us(warming["duration_us"] + warming["hold_us"])
+    after = await bench.result()
+    band, fine, _ = bench.codes()
+    after["before"] = {key: before[key] for key in ("band", "fine", "step", "flags", "prbs_errors", "offset_code")}
+    after["temperature_c"] = lane.temperature(lane.time)
+    after["drift"] = lane.drift(lane.time)
+    after["ring_hz"] = lane.held_hz(band, fine, lane.time)
+    training.finish(after)
