@@ -3,7 +3,7 @@ Lane logic
 
 The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. An offset that closes the eye stops phase lock, so a first lock time-out sends the sequencer to an offset search and back to phase lock once. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
 
-Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 6756 generic cells, of which 971 are flip-flops. The PRBS generator and checker take 2635 of them, most of it the 128-bit error count.
+Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 7055 generic cells, of which 1004 are flip-flops. The PRBS generator and checker take 2635 of them, most of it the 128-bit error count.
 
 Clocks and crossings
 --------------------
@@ -39,6 +39,8 @@ Integral path
 -------------
 
 Each decimated triple votes late when its edge sample equals the bit after it and early when it equals the bit before it, and a triple without a transition does not vote. The net vote of the word, shifted left by the gain, is added to a 22-bit accumulator whose top 8 bits are the fine code. The default gain of 9 moves the fine code by one for 32 net votes, which pulls the search's 12 codes in within the 4 us before the window check.
+
+In tracking the path also follows the ring's drift at held codes as the die warms, and the band found in training is kept. From -40 to 105 C the ring slows by 3.07% at ss_cold and speeds up by 2.60% at ff_cold, where the sloped tail units over-compensate (``osc`` at each corner's own supplies, extracted ring core). That took the code 68 codes up at ss_cold and 42 down at ff_cold in the bench's warming case. The search leaves the code within half a band step of 128, at most 42 codes at ss_cold, where the largest step is 32.8% of the fine range, so even the worst start ends 17 codes short of the rail. With about four transitions in a word's eight triples on PRBS, the path moves at most about 15 codes a microsecond, which is far more than any die warms.
 
 Offset loop
 -----------
@@ -220,7 +222,7 @@ Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one
      - [15:0] PRBS error count in tracking
      - 0
 
-The default window of 71 to 184 is the fine range common to the four corners that leaves room for the ring's drift at held codes over -40 to 105 C and 5% of each supply, as the ``osc`` bench measures it (window margin R - S - 2D, schematic). The narrowest corner windows were 71 to 184 at ff_cold and 69 to 186 at ss_hot.
+The default window of 71 to 184 is the fine range common to the four corners that leaves room for the ring's drift at held codes over -40 to 105 C and 5% of each supply, as the ``osc`` bench measured it on the schematic ring (window margin R - S - 2D). The narrowest corner windows were then 71 to 184 at ff_cold and 69 to 186 at ss_hot. On the extracted ring core ``osc`` gives 82 to 173 at ss_cold and 50 to 205 at ff_cold, so the default is now wider than the ss_cold window. A code that the search leaves lies within half a band step of 128 (86 to 170 at ss_cold), inside both.
 
 Verification
 ------------
@@ -255,15 +257,38 @@ The lane places its samples against the median crossing of the table. An edge sa
      - offset code and decision count unchanged over 80 us while the decimator sees one direction only
    * - 8 GHz midway between two bands 0.6 of the fine range apart
      - fine searches at two adjacent bands only, the better kept, ``window_miss`` set, phase lock within 200 us
+   * - Die warming from -40 to 105 C in tracking, ss_cold and ff_cold
+     - still tracking with no flag and no loss of lock, no PRBS error and no wrong bit, the fine code off both rails throughout, and the ring at the last codes with the whole drift within 1.5 proportional steps of 8 GHz
    * - Reset in offset cancellation
      - codes back at reset values during reset, then a full training as above
 
 The planted fault ``tests/faults/offset_lean_sign.patch`` reverses the offset loop's lean and must fail this bench.
 
+The warming case trains on a cold corner's tables with +12 mV at the pads and tracks for 10 us. The die then warms from -40 to 105 C at a constant rate over 40 us and stays at 105 C for 10 us more. The lane multiplies its ring table by the ring's change at held codes, interpolated in temperature between the points of the ``osc`` drift table at the corner's own supplies (extracted ring core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Corner
+     - Codes held in ``osc``
+     - 27 C
+     - 105 C
+   * - ss_cold
+     - band 3, fine 98
+     - -1.03%
+     - -3.07%
+   * - ff_cold
+     - band 25, fine 135
+     - +1.76%
+     - +2.60%
+
+A die in its package takes milliseconds or more to warm by 145 K, so the 40 us warming makes the integral path follow far faster than it must in use.
+
 Results
 -------
 
-From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the model's tables in ``tests/cases`` (behavioural lane, not transistors). The bench took 366 CPU s on one core and missed one case, the idle word.
+From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``tests/cases`` (behavioural lane, not transistors). The bench took 569 CPU s on one core, with 0 failures and 0 unknown outputs.
 
 .. list-table::
    :header-rows: 1
@@ -274,39 +299,49 @@ From ``signoff sim signoff/athwart_lane.toml logic --corner tt`` on the model's 
      - Lock
      - Offset decisions
    * - tt, +12 and -12 mV
-     - 14, 116, -5 and 14, 116, 7
-     - 120.8 and 120.9 us
-     - 7 and 7
-   * - ss_hot, +12 and -12 mV
-     - 5, 130, -4 and 5, 129, 6
-     - 120.8 and 120.9 us
-     - 8 and 7
-   * - ss_cold, +12 and -12 mV
-     - 6, 152, -8 and 6, 153, 10
+     - 13, 121, -5 and 13, 122, 8
      - 120.8 us
-     - 8 and 8
-   * - ff_cold, +12 and -12 mV
-     - 25, 125, -7 and 25, 125, 9
-     - 120.9 us
+     - 7 and 8
+   * - ss_hot, +12 and -12 mV
+     - 2, 134, -5 and 2, 135, 8
+     - 120.8 and 120.9 us
+     - 7 and 10
+   * - ss_cold, +12 and -12 mV
+     - 4, 161, -7 and 4, 161, 9
+     - 120.8 us
      - 7 and 7
+   * - ff_cold, +12 and -12 mV
+     - 25, 132, -6 and 25, 133, 8
+     - 120.8 us
+     - 7 and 8
    * - 80 mV at the pads
-     - 14, 116, -32, offset time-out, searched
-     - 236.7 us
-     - 7
+     - 13, 122, -32, offset time-out, searched
+     - 238.2 us
+     - 9
    * - DAC reversed, +12 mV
-     - 14, 129, -32, offset time-out
+     - 13, 135, -32, offset time-out
      - 120.8 us
      - 2
    * - 8 GHz midway between bands 15 and 16
-     - 16, 203, window miss
+     - 16, 204, window miss
      - 192.0 us
      - none run
+   * - ss_cold warming, +12 mV
+     - 4, 161 to 229, -7
+     - 120.8 us
+     - 7
+   * - ff_cold warming, +12 mV
+     - 25, 132 to 90, -6
+     - 120.8 us
+     - 7
 
-Every training settled on the code of the even split. Each had no wrong bit in the 163072 to 175872 bits of tracking, with edge ones between 0.481 and 0.520 in each direction.
+Every training settled within a code of the even split. Each had no wrong bit in the 164224 to 172288 bits of tracking, with edge ones between 0.480 and 0.520 in each direction.
 
-With 80 mV at the pads the first phase lock timed out at 174.1 us with the integral path's code at 138. The offset search on fine code 119 stepped the code from 0 through -16, -24, -28 and -30 to -31 by 224.4 us, the second phase lock held at 236.7 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 173312 bits, with edge ones of 0.647 rising and 0.664 falling from the remaining 19 mV.
+With 80 mV at the pads the first phase lock timed out at 174.1 us with the integral path's code at 151. The offset search on fine code 125 stepped the code from 0 through -16, -24, -28 and -30 to -29 by 226 us, the second phase lock held at 238.2 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 172288 bits, with edge ones of 0.771 rising and 0.777 falling from the remaining offset.
 
-The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged. The reset in offset cancellation was followed by a full training to code -5. The idle word left the code at -5 and the decision count at 7, but the lane counted 40003 rising and 1 falling decimated idle transition, so the case missed on its demand of one direction only.
+The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged. The reset in offset cancellation was followed by a full training to code -5. The idle word left the code at -5 and the decision count at 7 while the decimator saw 40000 rising and no falling idle transitions.
+
+The warming held lock at both corners with no PRBS error and no wrong bit in about 969000 bits of tracking. At ss_cold the fine code rose from 161 to 229 (230 at most), 25 codes short of the rail, and at ff_cold it fell from 132 to 90 (89 at least). Each case took 41 CPU s. In one-off runs of the ss_cold case outside the bench, not kept, a warming over 10 us also held lock, while one over 4 us lost it. There the ring's drift outran the path, which stopped at code 193 with the ring at 7.856 GHz. The checker counted 45827 errors, yet the sequencer stayed in tracking with no flag, because nothing in tracking checks lock.
 
 Training on the model's tables
 ------------------------------

@@ -88,3 +88,34 @@ def test_garbled_warm_result_fails():
         logic.judge_warm({**GOOD, "fine_extremes": None}, -0.03, REACH)
     with pytest.raises(ValueError):
         logic.judge_warm("pass", -0.03, REACH)
+
+
+# TRACKING RECORD
+
+class Value:
+    def __init__(self, value):
+        self.value = value
+
+
+class Lane:
+    def clear_counts(self):
+        pass
+
+
+def test_bench_records_fine_extremes_and_lost_lock_in_tracking(monkeypatch):
+    monkeypatch.setattr(training.Bench, "now_us", lambda self: 1.0)
+    dut = type("Dut", (), {})()
+    dut.control = type("Control", (), {})()
+    dut.control.step = Value(training.OFFSET)
+    dut.band, dut.fine = Value(4), Value(0)
+    bench = training.Bench(dut, Lane())
+    bench.observe(4, 3, 0)
+    assert bench.fine_extremes is None
+    dut.control.step.value = training.TRACK
+    for fine in (150, 140, 171, 160):
+        bench.observe(4, fine, 0)
+    assert bench.fine_extremes == (140, 171) and bench.lock_losses == 0
+    dut.control.step.value = training.HALT
+    bench.observe(4, 255, 0)
+    bench.observe(4, 255, 0)
+    assert bench.fine_extremes == (140, 171) and bench.lock_losses == 1
