@@ -285,6 +285,8 @@ The warming case trains on a cold corner's tables with +12 mV at the pads and tr
 
 A die in its package takes milliseconds or more to warm by 145 K, so the 40 us warming makes the integral path follow far faster than it must in use.
 
+The model's own tables at ss_cold and ss_hot, which share their supplies, differ by -3.04% at band 3, fine 98 and by -2.52% at band 4, fine 161, where the lane trains. The case applies the ``osc`` figure to every code, the harsher of the two at band 4.
+
 Results
 -------
 
