@@ -89,7 +89,7 @@ A second set of cases was found by reading the plan and the specification. Each 
      - The lane locks at -40 C and warms to 105 C on live traffic. The rppd loads and tf slow the ring by more than the fine code can follow from where the search left it, and the band is never changed after the search.
      - major
      - Size the fine range, or compensate the ring, so that any accepted code covers the drift over -40 to 105 C and +-5% vcc, checked in ``osc`` with process and band held. The tracking logic may also step the band.
-     - ``osc`` measures the drift at held codes and our row ``window_margin`` holds at every corner. The tracking logic never moves the band after the search, so the case stays listed (``case_warm_drift``).
+     - ``osc`` measures the drift at held codes and our row ``window_margin`` holds at every corner. The ``logic`` bench warms a lane trained at ss_cold and at ff_cold from -40 to 105 C in 40 us of tracking, and it holds lock with the fine code off its rails (161 to 229 at ss_cold, 132 to 90 at ff_cold), so the band is never stepped.
    * - 2
      - An idle pattern that repeats every 16 bits makes the decimator see the same edges, one of them late by ISI, and the offset loop trims about 32 mV of ISI as offset.
      - major
