@@ -5,7 +5,7 @@ export MPLCONFIGDIR ?= /tmp/athwart-matplotlib
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup test layout signoff check lane osc deser logic model lane-parameters offset offset-corners crossings
+.PHONY: setup test layout ami ami-data signoff check lane osc deser logic model lane-parameters offset offset-corners crossings
 
 # SET-UP
 setup:
@@ -27,8 +27,25 @@ layout:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "layout: no Python with the klayout module; set PYTHON_EXE" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/ring_osc.py
 
+# IBIS-AMI MODEL
+# The receiver model's table is generated from ami/front_tt.json, which
+# ami-data copies from the model bench's run at tt.
+AMI_BUILD := build/ami
+ami:
+	$(PYTHON) ami/make_table.py $(AMI_BUILD)/athwart_rx_table.h
+	g++ -std=c++17 -O2 -fPIC -shared -Wall -Wextra -I$(AMI_BUILD) -o $(AMI_BUILD)/athwart_rx_x86_64.so ami/athwart_rx.cpp
+	cp ami/athwart_rx.ami $(AMI_BUILD)/
+	@if [ -f ibis/athwart_rx.ibs ]; then cp ibis/athwart_rx.ibs $(AMI_BUILD)/; \
+	else echo "ami: no ibis/athwart_rx.ibs yet, so $(AMI_BUILD) holds the model without its IBIS file"; fi
+
+ami-data: setup
+	rm -f $(MODEL_RUNS)/tt/ami_front.json
+	signoff sim signoff/athwart_lane.toml model --corner tt || echo "model bench at tt exited non-zero"
+	@test -f $(MODEL_RUNS)/tt/ami_front.json || { echo "no ami_front.json at tt"; exit 1; }
+	cp $(MODEL_RUNS)/tt/ami_front.json ami/front_tt.json
+
 # SIGN-OFF
-signoff: setup layout
+signoff: setup layout ami
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -186,6 +186,52 @@ def front_pulse(runner, vtcm, bits, edge_phase=0.0):
     return ngspice.read_wrdata(runner.folder / "front_pulse.txt", ["pads", "buffer", "latch"])
 
 
+# FRONT END FOR THE IBIS-AMI MODEL
+AMI_STEP = UI / 32       # the model's grid and the AMI table's sample interval
+AMI_POINTS = 4096        # 8 ns of response, 125 MHz apart up to 256 GHz
+AMI_TAPS = 2048          # 4 ns, by when the taps sum to the DC gain within 0.1%
+
+
+def front_response(runner, vtcm):
+    """Small-signal response from the pads to the buffer input, as impulse taps on AMI_STEP.
+
+    An AC run at the pads' rest point gives the transfer at every bin of an
+    AMI_POINTS transform, and its inverse is the impulse response in volts
+    a sample for one volt a sample at the pads. The pads are driven through
+    50 ohm a side, and the ratio of buffer input to pads takes the source
+    out. Returns the first AMI_TAPS taps.
+    """
+    bins = AMI_POINTS // 2
+    spacing = 1 / (AMI_POINTS * AMI_STEP)
+    text = runner.head("front end small-signal response") + front_lines(runner.corner.vdd)
+    text += (f"vpadp padp_src 0 dc {vtcm:.6f} ac 0.5\nvpadn padn_src 0 dc {vtcm:.6f} ac 0.5 180\n"
+             "rpadp padp_src padp 50\nrpadn padn_src padn 50\n")
+    text += (".control\nset wr_singlescale\nset wr_vecnames\n"
+             f"ac lin 1 {spacing / 1000:g} {spacing / 1000:g}\n"
+             "let gain = (v(xfront.c2p)-v(xfront.c2n))/(v(padp)-v(padn))\n"
+             "let gain_re = real(gain)\nlet gain_im = imag(gain)\necho \"dc $&gain_re $&gain_im\"\n"
+             f"ac lin {bins} {spacing:g} {bins * spacing:g}\n"
+             "let gain = (v(xfront.c2p)-v(xfront.c2n))/(v(padp)-v(padn))\n"
+             "let gain_re = real(gain)\nlet gain_im = imag(gain)\n"
+             "wrdata front_ac.txt gain_re gain_im\n.endc\n")
+    (runner.folder / "front_ac.txt").unlink(missing_ok=True)
+    rows = echoed(runner.run("front_ac", text, minutes=5), "dc")
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise RuntimeError("the front-end AC run printed no DC gain")
+    table = ngspice.read_wrdata(runner.folder / "front_ac.txt", ["gain_re", "gain_im"])
+    frequency = table["frequency"]
+    if frequency.size != bins or not np.allclose(frequency, spacing * np.arange(1, bins + 1), rtol=1e-6):
+        raise RuntimeError(f"the front-end AC run gave {frequency.size} points off the {spacing / 1e6:g} MHz grid")
+    gain = np.concatenate([[rows[0][0]], table["gain_re"] + 1j * table["gain_im"]])
+
+    # The front end still passes 0.1 at 256 GHz, and a transfer cut off there
+    # rings at the Nyquist rate through the taps. It is tapered to zero over
+    # the top half of the band, where the pads carry nothing.
+    share = np.arange(bins + 1) / bins
+    taper = np.where(share < 0.5, 1.0, 0.5 + 0.5 * np.cos(np.pi * (share - 0.5) / 0.5))
+    return np.fft.irfft(gain * taper, n=AMI_POINTS)[:AMI_TAPS]
+
+
 # RING
 
 def hierarchy_lines(subckt, prefixes=("x",), ports=None):

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import resource
@@ -76,6 +77,22 @@ def nearest_codes(table, bands, target=blocks.TARGET_HZ, count=None):
     return chosen[0] if count is None else chosen[:count]
 
 
+# IBIS-AMI FRONT END
+
+def save_ami_front(corner, taps, sweep, tau, pole_delay):
+    """The front end's taps, buffer curve and output pole as ami_front.json in the run folder (make ami-data)."""
+    record = {
+        "generated_by": f"make ami-data (signoff sim signoff/athwart_lane.toml model --corner {corner.name})",
+        "corner": corner.name,
+        "source": f"front-end AC run, DC sweep and output-pole fit at {corner.name} (benches.model)",
+        "sample_interval_s": blocks.AMI_STEP, "bit_time_s": UI,
+        "taps": [float(value) for value in taps],
+        "buffer_input_v": [float(value) for value in sweep[:, 1]],
+        "latch_v": [float(value) for value in sweep[:, 2]],
+        "pole_tau_s": float(tau), "pole_delay_s": float(pole_delay)}
+    (Path(corner.folder) / "ami_front.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
 # BLOCK SIMULATIONS AND THE MODEL
 
 def build(corner):
@@ -103,6 +120,7 @@ def build(corner):
     tau, pole_delay, pole_rms = model.fit_output_pole(pulse["time"], pulse["buffer"], pulse["latch"], buffer_curve,
                                                       settled, UI / model.PER_UI)
     front = model.FrontEnd(p, level, buffer_gain, buffer_curve, tau, pole_delay, dac_v)
+    save_ami_front(corner, blocks.front_response(runner, vtcm), sweep, tau, pole_delay)
     check = pulse["time"] > settled
     agreement = front.latch_input(pulse_bits, pulse["time"][check], 0, 0.0) - pulse["latch"][check]
 
