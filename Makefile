@@ -5,12 +5,13 @@ export MPLCONFIGDIR ?= /tmp/athwart-matplotlib
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup test layout signoff check lane osc deser logic model lane-parameters offset offset-corners crossings ibis
+.PHONY: setup test layout ami ami-data signoff check lane osc deser logic model lane-parameters offset offset-corners crossings ibis
 
 # SET-UP
 setup:
 	@command -v patch >/dev/null || (apt-get update -q && apt-get install -y -q patch)
 	@command -v iverilog >/dev/null || (apt-get update -q && apt-get install -y -q iverilog)
+	@command -v g++ >/dev/null || (apt-get update -q && apt-get install -y -q g++)
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # TESTS
@@ -27,8 +28,23 @@ layout:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "layout: no Python with the klayout module; set PYTHON_EXE" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/ring_osc.py
 
+# IBIS-AMI MODEL
+# The receiver model's table is generated from ami/front_tt.json, which
+# ami-data copies from the model bench's run at tt.
+AMI_BUILD := build/ami
+ami:
+	$(PYTHON) ami/make_table.py $(AMI_BUILD)/athwart_rx_table.h
+	g++ -std=c++17 -O2 -fPIC -shared -Wall -Wextra -I$(AMI_BUILD) -o $(AMI_BUILD)/athwart_rx_x86_64.so ami/athwart_rx.cpp
+	cp ami/athwart_rx.ami ibis/athwart_rx.ibs $(AMI_BUILD)/
+
+ami-data: setup layout
+	rm -f $(MODEL_RUNS)/tt/ami_front.json
+	signoff sim signoff/athwart_lane.toml model --corner tt || echo "model bench at tt exited non-zero"
+	@test -f $(MODEL_RUNS)/tt/ami_front.json || { echo "no ami_front.json at tt"; exit 1; }
+	cp $(MODEL_RUNS)/tt/ami_front.json ami/front_tt.json
+
 # SIGN-OFF
-signoff: setup layout
+signoff: setup layout ami
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -36,10 +52,10 @@ signoff: setup layout
 check: test signoff
 
 # BENCHES AT THE TYPICAL CORNER
-lane: setup
+lane: setup layout ami
 	signoff sim signoff/athwart_lane.toml lane --corner tt
 
-osc: setup
+osc: setup layout
 	signoff sim signoff/athwart_lane.toml osc --corner tt
 
 deser: setup
@@ -52,14 +68,14 @@ logic: setup
 crossings: setup
 	$(PYTHON) -m benches.crossings
 
-model: setup
+model: setup layout
 	signoff sim signoff/athwart_lane.toml model --corner tt
 
 # LANE PARAMETERS FROM THE MODEL
 # The model bench writes its parameters before the logic trains on them, so
 # they are copied even when the training step fails.
 MODEL_RUNS := build/signoff/athwart_lane.sim.model/spec/model
-lane-parameters: setup
+lane-parameters: setup layout
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 	  rm -f $(MODEL_RUNS)/$$corner/lane_parameters.json; \
 	  signoff sim signoff/athwart_lane.toml model --corner $$corner || echo "model bench at $$corner exited non-zero"; \
