@@ -28,12 +28,23 @@ RING_SETTLE = 0.2e-9     # the ring reaches full swing within one period of its 
 RING_PERIODS = 5.6       # five rising edges after settling wherever the first one falls
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
 FINE_POINTS = [0, 64, 128, 192, 255]   # carries of the two top bits; between them the DAC is within 8 MHz of linear at tt
-WINDOW_CODES = (48, 207)  # bands holding 8 GHz between these fine codes are simulated point by point
+WINDOW_CODES = (48, 207)  # bands holding 8 GHz between these fine codes are simulated near it
+BRACKET_CODES = 20       # a band's 8 GHz code is estimated within the band fit's 0.8%, about 13 codes
 TARGET_HZ = 8.0e9
 VCC_STEP = 0.05          # supply pushing over +-50 mV at the board
 RIPPLE_VPP = 40e-3
 RIPPLE_HZ = 200e6
 LATCH_CLOCKS = {"cip": 5, "cin": 5, "cqp": 4, "cqn": 4}   # latch clock inputs on each net in the lane
+EDGE_PROBES = ("lane_clock_rip", "lane_clock_rin", "cip", "cin")   # ring core I, then its clock buffer
+
+# RING NOISE RUN
+NOISE_START_HZ = 100e6   # slower noise is the loop's to track
+NOISE_STOP_HZ = 1e12
+NOISE_POINTS = 20        # a decade
+LOAD_OHMS = 220.0        # ring stage load, for the balancing steps only
+BALANCE_STEPS = 6
+BALANCE_LIMIT_V = 1e-3
+CROSSINGS_PER_PERIOD = 4  # two stages, each crossing twice
 
 
 class Runner:
@@ -261,7 +272,7 @@ def stop_time(period):
     return math.ceil((RING_SETTLE + RING_PERIODS * period) / 10e-12) * 10e-12
 
 
-def ring_runs(runner, fragment, initial, runs, name):
+def ring_runs(runner, fragment, initial, runs, name, probes=RING_PROBES):
     """Frequency, swing and quadrature lag of each run (dicts of band, fine, stop and fragment parameters).
 
     A deck that fails is run once more with every stop 10 ps later, as a
@@ -271,11 +282,11 @@ def ring_runs(runner, fragment, initial, runs, name):
     try:
         try:
             return ring.simulate(fragment, runs, runner.folder, runner.includes(), name=name, settle=RING_SETTLE,
-                                 probes=RING_PROBES, initial=initial)
+                                 probes=probes, initial=initial)
         except RuntimeError:
             later = [dict(run, stop=run["stop"] + 10e-12) for run in runs]
             return ring.simulate(fragment, later, runner.folder, runner.includes(), name=f"{name}_again",
-                                 settle=RING_SETTLE, probes=RING_PROBES, initial=initial)
+                                 settle=RING_SETTLE, probes=probes, initial=initial)
     finally:
         runner.cpu["ring"] = runner.cpu.get("ring", 0.0) + _children_cpu() - start
 
@@ -286,9 +297,13 @@ def ring_table(runner, vtcm):
     The period is affine in the switched capacitance, so the FIT_BANDS at
     fine code 0 give every band's slowest point. The fine DAC changes the
     tails' current, which moves the frequency by the same ratio whatever the
-    band's capacitance, so the bands that hold 8 GHz between the fine codes
-    of WINDOW_CODES are run at FINE_POINTS and the others take those bands'
-    mean ratio. Returns (table,
+    band's capacitance. Of the bands that hold 8 GHz between the fine codes
+    of WINDOW_CODES, the one whose 8 GHz lies nearest mid-code is run at
+    every one of FINE_POINTS and gives the ratio. The others are run only at
+    the points that enclose their 8 GHz code, where the logic's codes land,
+    and take the ratio through them elsewhere, which was within 0.2% of
+    their simulated points at tt. Every other band takes the ratio from its
+    slowest point. Returns (table,
     simulated, near, lag_deg, worst_fit, fragment, initial), table[band]
     a list over FINE_POINTS in Hz and simulated {(band, fine): Hz}.
     """
@@ -314,32 +329,63 @@ def ring_table(runner, vtcm):
     near = [band for band in range(ring.BANDS) if slowest(band) * low <= TARGET_HZ <= slowest(band) * high]
     if not near:
         raise RuntimeError("no band reaches 8 GHz in the fitted table")
-    wanted = [(band, fine) for band in near for fine in FINE_POINTS if (band, fine) not in simulated]
+    estimate = {band: 255 * (TARGET_HZ / slowest(band) - 1) / (reach - 1) for band in near}
+    centre = min(near, key=lambda band: abs(estimate[band] - 127.5))
+    points = {band: FINE_POINTS if band == centre else bracket(estimate[band]) for band in near}
+    wanted = [(band, fine) for band in near for fine in points[band] if (band, fine) not in simulated]
     measure(wanted, "ring_near", lambda band: 1 / slowest(band))
 
     # TABLE
-    curves = {band: [simulated[band, fine] for fine in FINE_POINTS] for band in near}
-    ratio = np.mean([np.array(curve) / curve[0] for curve in curves.values()], axis=0)
+    ratio = np.array([simulated[centre, fine] for fine in FINE_POINTS]) / simulated[centre, 0]
     table = []
     for band in range(ring.BANDS):
-        row = curves.get(band) or list(simulated.get((band, 0), slowest(band)) * ratio)
-        table.append([float(value) for value in row])
+        if band in near:
+            scale = np.mean([simulated[band, fine] / ratio[FINE_POINTS.index(fine)] for fine in points[band]])
+        else:
+            scale = simulated.get((band, 0), slowest(band))
+        table.append([float(simulated.get((band, fine), scale * ratio[index])) for index, fine in enumerate(FINE_POINTS)])
+    for band, row in enumerate(table):
+        if any(b <= a for a, b in zip(row, row[1:])):
+            raise RuntimeError(f"ring band {band} does not rise with the fine code: {row}")
     return table, simulated, near, float(np.mean(lags)), worst_fit, fragment, initial
 
 
+def bracket(code, margin=BRACKET_CODES):
+    """Fine points that enclose code with margin codes to spare on each side, clipped to the fine range."""
+    if not math.isfinite(code):
+        raise ValueError(f"fine code {code} is not finite")
+    low = max(code - margin, FINE_POINTS[0])
+    high = min(code + margin, FINE_POINTS[-1])
+    first = max(point for point in FINE_POINTS if point <= low)
+    last = min(point for point in FINE_POINTS if point >= high)
+    return [point for point in FINE_POINTS if first <= point <= last]
+
+
 def supply_pushing(runner, vtcm, initial, band, fine):
-    """Ring frequency change per volt of the board supply at the given codes, over +-VCC_STEP.
+    """Ring frequency change per volt of the board supply at the given codes, over +-VCC_STEP, and the edges.
 
     The supply is written into each run's package instance, because
-    alterparam does not reach a subcircuit instance's parameters.
+    alterparam does not reach a subcircuit instance's parameters. The runs
+    probe the ring core's I outputs and the I clock buffer's outputs, and
+    the mean of both runs gives the edges at the nominal supply. Returns
+    (Hz per V, edges) with edges a dict of core_slope and clock_slope in
+    V/s at their zero crossings, core_amplitude in V and period in s.
     """
-    found = []
+    found, measured = [], []
     for sign in (-1, 1):
         supply = runner.corner.vcc + sign * VCC_STEP
         runs = [dict(band=band, fine=fine, stop=stop_time(1 / 7e9))]
-        result = ring_runs(runner, ring_fragment(vtcm, supply=f"{supply:.4f}"), initial, runs, f"ring_supply{sign + 1}")
+        result = ring_runs(runner, ring_fragment(vtcm, supply=f"{supply:.4f}"), initial, runs, f"ring_supply{sign + 1}",
+                           probes=EDGE_PROBES)
         found.append(result[0]["f_hz"])
-    return (found[1] - found[0]) / (2 * VCC_STEP)
+        waves = ngspice.read_wrdata(runner.folder / "ring_0.txt", ["ring_i", "ring_q"])
+        core_slope, core_amplitude = edge_slope(waves["time"], waves["ring_i"], RING_SETTLE)
+        clock_slope, _ = edge_slope(waves["time"], waves["ring_q"], RING_SETTLE)
+        measured.append((core_slope, clock_slope, core_amplitude, 1 / result[0]["f_hz"]))
+    core_slope, clock_slope, core_amplitude, period = np.mean(measured, axis=0)
+    edges = dict(core_slope=float(core_slope), clock_slope=float(clock_slope), core_amplitude=float(core_amplitude),
+                 period=float(period))
+    return (found[1] - found[0]) / (2 * VCC_STEP), edges
 
 
 def die_ripple(runner, fragment):
@@ -374,3 +420,163 @@ def proportional_step(runner, band, fine):
     finally:
         runner.cpu["step"] = runner.cpu.get("step", 0.0) + _children_cpu() - start
     return late, early, balanced
+
+
+# RING JITTER
+
+def edge_slope(t, values, settle=0.0):
+    """(median rate in V/s at the zero crossings after settle, half the peak-to-peak swing) of a clock.
+
+    Both directions count. Each rate is the chord across the two points that
+    straddle the crossing.
+    """
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t.ndim != 1 or t.size != values.size or t.size < 3 or np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise and match the waveform")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the waveform holds a value that is not finite")
+    late = t >= settle
+    above = values[late] >= 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    if index.size < 4:
+        raise ValueError(f"{index.size} zero crossings after {settle:g} s, at least 4 needed")
+    times, level = t[late], values[late]
+    rates = np.abs(np.diff(level)[index] / np.diff(times)[index])
+    return float(np.median(rates)), float(np.ptp(level) / 2)
+
+
+def integrated_noise(frequency, density, start=NOISE_START_HZ, stop=NOISE_STOP_HZ):
+    """Rms volts of a noise density (V per root Hz) over start to stop, trapezoids in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.size != density.size or frequency.size < 2:
+        raise ValueError("frequency and density must match and hold two points")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the density must be finite and not negative, on rising frequencies")
+    if frequency[0] > start * (1 + 1e-6) or frequency[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"the density covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {start:g} to {stop:g} Hz")
+    inside = (frequency >= start * (1 - 1e-6)) & (frequency <= stop * (1 + 1e-6))
+    power = density[inside] ** 2 * frequency[inside]
+    logs = np.log(frequency[inside])
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) * np.diff(logs)) / 2))
+
+
+def ring_jitter(core_noise_v, core_slope, clock_noise_v, clock_slope, period, ui=UI,
+                crossings=CROSSINGS_PER_PERIOD):
+    """Jitter of the ring and its clock from noise voltages at the crossings and the edges' slopes.
+
+    Each crossing of the core moves by its noise over its slope, and the move
+    stays in the ring's phase, so the phase walks by that much at every
+    crossing. A sampling instant moves by the clock buffer's output noise
+    over its slope, which holds the core's own crossing once more. Returns
+    a dict: core_crossing_s, cycle_s (one period), walk_ui (rms step of the
+    phase each UI) and sample_ui (rms at each sampling instant).
+    """
+    for name, value in (("core noise", core_noise_v), ("clock noise", clock_noise_v)):
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} {value} V must be finite and not negative")
+    for name, value in (("core slope", core_slope), ("clock slope", clock_slope), ("period", period), ("UI", ui)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} {value} must be positive")
+    core = core_noise_v / core_slope
+    per_ui = crossings * ui / period
+    return dict(core_crossing_s=core, cycle_s=core * math.sqrt(crossings), walk_ui=core * math.sqrt(per_ui) / ui,
+                sample_ui=clock_noise_v / clock_slope / ui)
+
+
+def opened_ring():
+    """The schematic ring_osc as ring_osc_open, the bases of every input and cross pair on ports of their own.
+
+    Returns (text, ports) with ports {instance: port}. The instance lines
+    read "x<name> collector base emitter substrate npn13G2 ...".
+    """
+    text = (ROOT / "circuits" / "ring_osc.sp").read_text()
+    ports = {}
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and re.fullmatch(r"xq[ab]_[iq]\d", words[0]) and len(words) > 5 and words[5] == "npn13G2":
+            ports[words[0]] = f"base_{words[0][1:]}"
+            words[2] = ports[words[0]]
+            line = " ".join(words)
+        lines.append(line)
+    text = "\n".join(lines)
+    if len(ports) != 8 or not re.search(r"(?m)^\.subckt ring_osc ", text):
+        raise RuntimeError(f"ring_osc.sp gave {len(ports)} pair transistors, not the 8 of two stages")
+    text = re.sub(r"(?m)^(\.subckt ring_osc)( .*)$", lambda match: f"{match[1]}_open{match[2]} " + " ".join(ports.values()),
+                  text, count=1)
+    return text, ports
+
+
+def base_levels(amplitude):
+    """Offsets from the stages' common mode for each pair's bases, with I at its crossing and Q at its peak.
+
+    The I stage's input pair sees Q at its peak and its cross pair sits
+    balanced; the Q stage's input pair sees I balanced and its cross pair
+    holds Q at its peak.
+    """
+    half = amplitude / 2
+    return {"xqa_i1": -half, "xqa_i2": half, "xqb_i1": 0.0, "xqb_i2": 0.0,
+            "xqa_q1": 0.0, "xqa_q2": 0.0, "xqb_q1": half, "xqb_q2": -half}
+
+
+def ring_noise(runner, band, fine, amplitude):
+    """Noise densities at a ring stage's crossing and at its clock buffer's output (.noise).
+
+    The noise analysis leaves its integrated plot current, so the deck steps
+    back to the densities before writing them.
+
+    A stage of the schematic ring is held at the operating point of its
+    zero crossing: the input pair steered by the other stage at its peak,
+    the cross pair balanced with its bases on the outputs' common mode, and
+    a bench current that stands in for the displacement current of the
+    output nodes at the crossing. The bases are held apart from the outputs,
+    so the stage's positive feedback is open and the operating point is
+    stable. The ring keeps its fine DAC, detector, bias, clock buffers and
+    their loads as in the osc bench. Returns (frequency, core density,
+    clock density, imbalance left in V).
+    """
+    from benches import osc
+
+    subckt, ports = opened_ring()
+    netlist = Path(runner.corner.netlist).read_text(errors="replace")
+    fragment = osc.fragment(netlist)
+    instance = re.search(r"(?m)^xring (.*) ring_osc$", fragment)
+    if not instance:
+        raise RuntimeError("the osc bench's fragment has no xring line")
+    fragment = fragment.replace(instance[0], f"xring {instance[1]} {' '.join(ports.values())} ring_osc_open")
+    levels = base_levels(amplitude)
+    files = [runner.corner.header, runner.corner.netlist]
+    lines = ["* ring stage noise at its crossing"] + [f'.include "{Path(path).resolve()}"' for path in files]
+    lines += [subckt] + ring.code_sources(band, fine) + [fragment]
+    lines += ["vcommon base_common 0 dc {vcc-0.3} ac 1", "ifix rin rip dc 0"]
+    lines += [f"v{port} {port} base_common dc {levels[name]:.6g}" for name, port in ports.items()]
+
+    # CROSSING OPERATING POINT
+    # The noise analysis runs without KLU, which breaks it.
+    lines += [".control", "let fix = 0", "let common = 0", "let imbalance = 0", "op",
+              "let common = (v(rip) + v(rin)) / 2", f"repeat {BALANCE_STEPS}",
+              "alter vcommon dc = $&common", "alter ifix dc = $&fix", "op",
+              "let imbalance = v(rip) - v(rin)", f"let fix = fix - imbalance / {2 * LOAD_OHMS:g}",
+              "let common = (v(rip) + v(rin)) / 2", "end",
+              "alter vcommon dc = $&common", "alter ifix dc = $&fix", "op",
+              "let imbalance = v(rip) - v(rin)", "echo \"crossing $&imbalance $&common $&fix\"",
+              "set wr_singlescale", "set wr_vecnames"]
+    for name, output in (("core", "v(rip,rin)"), ("clock", "v(cip,cin)")):
+        (runner.folder / f"noise_{name}.txt").unlink(missing_ok=True)
+        lines += [f"noise {output} vcommon dec {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
+                  "setplot previous", f"wrdata noise_{name}.txt onoise_spectrum"]
+    lines += [".endc", ".end", ""]
+    log = runner.run("ring_noise", "\n".join(lines), minutes=10, kind="noise")
+    rows = echoed(log, "crossing")
+    if len(rows) != 1 or len(rows[0]) != 3:
+        raise RuntimeError("the ring noise run printed no crossing operating point")
+    imbalance = rows[0][0]
+    if abs(imbalance) > BALANCE_LIMIT_V:
+        raise RuntimeError(f"the ring stage stayed {imbalance * 1e3:.2f} mV off its crossing")
+    core = ngspice.read_wrdata(runner.folder / "noise_core.txt", ["onoise_spectrum"])
+    clock = ngspice.read_wrdata(runner.folder / "noise_clock.txt", ["onoise_spectrum"])
+    if core["frequency"].size != clock["frequency"].size or np.any(core["frequency"] != clock["frequency"]):
+        raise RuntimeError("the two noise runs differ in frequency")
+    return core["frequency"], core["onoise_spectrum"], clock["onoise_spectrum"], imbalance

@@ -1,3 +1,4 @@
+import math
 import resource
 import time
 from pathlib import Path
@@ -32,6 +33,18 @@ SLIDE_BITS = 8
 GAIN_REACH = 0.04        # UI either side of the zero for the gain fit
 SPAN = 0.7               # UI swept, centred on the estimate
 WINDOWS = 6              # pattern periods in the sweep
+
+# SHORT RUN FOR THE MODEL
+# The buffer alone drives the latches, so every transition crosses at the same
+# phase and the run needs neither the channel nor a centring run.
+SHORT_LEAD_BITS = 16
+SHORT_WINDOWS = 4
+SHORT_SPAN = 0.4         # UI, brackets the zero against the guess below
+SHORT_SLIDE_BITS = 2
+SHORT_EDGE_GUESS = 0.77  # UI after a bit boundary where the bench clock's I edge puts the E latches on the crossing
+RESPONSE_REACH = 3.0     # UI searched for the detector's delay
+RESPONSE_STEP = 0.25e-12
+RESPONSE_LIKENESS = 0.3  # least correlation of the current with the votes
 
 
 # MEASUREMENT
@@ -135,6 +148,65 @@ def slave_delay(t, output, clock, direction, start):
     return float(np.median(delays))
 
 
+def response_delay(t, slaves, current, start, ui=UI, reach=RESPONSE_REACH, step=RESPONSE_STEP):
+    """Delay (s) from the retiming slaves' outputs to the detector's late current.
+
+    slaves holds the differential outputs d0, e0, d1 and e1. Their signs give
+    the vote that the detector should form at every instant,
+    (E0 - E1)(D1 - D0) / 4, late positive, and the delay is the lag within
+    reach UI at which the current after start, less its mean, best follows
+    that vote.
+    """
+    t = _series("t", t, 2)
+    names = ("d0", "e0", "d1", "e1")
+    missing = [name for name in names if name not in slaves]
+    if missing:
+        raise ValueError(f"no slave output {', '.join(missing)}")
+    for name in names:
+        if np.asarray(slaves[name]).shape != t.shape:
+            raise ValueError(f"slave {name} does not match the time points")
+    current = _series("current", current, 2)
+    if current.size != t.size:
+        raise ValueError(f"{t.size} time points and {current.size} current points")
+    lags = int(round(reach * ui / step))
+    grid = np.arange(start, t[-1], step)
+    if grid.size < 4 * lags:
+        raise ValueError("the waveform is too short after start for the detector's delay")
+    signs = {name: np.sign(np.interp(grid, t, _series(name, slaves[name], 2))) for name in names}
+    vote = (signs["e0"] - signs["e1"]) * (signs["d1"] - signs["d0"]) / 4
+    if not vote.any():
+        raise ValueError("the slaves never form a vote")
+    response = np.interp(grid, t, current)
+    response -= response.mean()
+    # correlation by FFT, as a loop of dot products crawls on a shared multi-threaded BLAS
+    size = 1 << int(np.ceil(np.log2(2 * grid.size)))
+    match = np.fft.irfft(np.conj(np.fft.rfft(vote, size)) * np.fft.rfft(response, size), size)[:lags + 1]
+    best = int(np.argmax(match))
+    likeness = match[best] / np.sqrt(np.sum(vote ** 2) * np.sum(response ** 2))
+    if not likeness > RESPONSE_LIKENESS:
+        raise ValueError(f"the detector's current follows the slaves' votes only {likeness:.2f} of the way")
+    return best * step
+
+
+def vote_latency(slave_s, aperture_ui, response_s, ui=UI):
+    """UI from an edge latch's sampling instant to the change of the late current.
+
+    The vote waits half a UI for the next data sample, whose slave passes it
+    on slave_s after its clock crossing (the sample itself was taken
+    aperture_ui after that crossing), and the detector answers response_s
+    later.
+    """
+    for name, value in (("slave delay", slave_s), ("aperture", aperture_ui), ("response", response_s)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} {value} is not finite")
+    if slave_s <= 0 or response_s < 0:
+        raise ValueError(f"slave delay {slave_s:g} s must be positive and response {response_s:g} s not negative")
+    latency = 0.5 + slave_s / ui - aperture_ui + response_s / ui
+    if latency <= 0.5:
+        raise ValueError(f"a latency of {latency:.3f} UI leaves the vote ahead of its own data sample")
+    return latency
+
+
 def aperture(after, late):
     """Delay from the clock crossing to the latch's effective sampling instant, in s.
 
@@ -203,6 +275,17 @@ def sparse_pattern(seed=SPARSE_SEED, runs=20):
     return np.concatenate([np.full(length, k % 2, dtype=np.uint8) for k, length in enumerate(lengths)])
 
 
+def short_pattern():
+    """One period of PRBS5 (x^5 + x^3 + 1), runs of one to five bits."""
+    state = [1, 0, 0, 0, 0]
+    bits = []
+    for _ in range(31):
+        bit = state[4] ^ state[2]
+        bits.append(bit)
+        state = [bit] + state[:4]
+    return np.array(bits, dtype=np.uint8)
+
+
 PATTERNS = {
     "prbs": lambda: prbs.sequence(7, 127, PATTERN_SEED),
     "sparse": sparse_pattern,
@@ -244,11 +327,13 @@ def clock_sources(name, plus, minus, vcc, edge, drift, quadrature):
             f"r{name}p {name}p_src {plus} 50", f"r{name}n {name}n_src {minus} 50"]
 
 
-def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, samplers=True):
+def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, samplers=True, buffer_cm=None):
     """Front end, clock buffers, samplers with their slaves and the detector on a swept bench clock.
 
     Without samplers the latch inputs and clocks carry capacitors in their
-    place, which is enough to centre the clock.
+    place, which is enough to centre the clock. With buffer_cm the bench
+    driver feeds the CML buffer alone at that common mode, in place of the
+    trace and the whole front end.
     """
     files = [header, netlist, ROOT / "circuits" / "lane_top.sp", ROOT / "channel" / "trace.sp"]
     lines = [f"* detector characteristic, {name}"] + [f'.include "{path}"' for path in files]
@@ -260,9 +345,14 @@ def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, sampler
     lines += codes.sources("os", 0, 6, "vdd", "0", signed=True).strip().split("\n")
 
     # DATA
-    lines += driver.driver_lines(bits, vtcm, offset=0.0, outp="txp", outn="txn").strip().split("\n")
-    lines += ["xtrace txp txn padp padn trace",
-              "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc vdd 0 lane_front"]
+    if buffer_cm is None:
+        lines += driver.driver_lines(bits, vtcm, offset=0.0, outp="txp", outn="txn").strip().split("\n")
+        lines += ["xtrace txp txn padp padn trace",
+                  "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc vdd 0 lane_front"]
+    else:
+        lines += driver.driver_lines(bits, buffer_cm, offset=0.0, outp="bufp", outn="bufn").strip().split("\n")
+        lines += ["xbuf bufp bufn lip lin os5 os4 os3 os2 os1 os0 ibias vcc vdd 0 cml_buffer",
+                  "xw_lip lip 0 cparasitic c=15f", "xw_lin lin 0 cparasitic c=15f"]
 
     # CLOCKS
     # A sine at the ring's level and swing drives the lane's own clock buffers.
@@ -337,16 +427,17 @@ def centre(folder, header, netlist, vcc, vtcm, pattern, bits=CENTRE_BITS):
     return float(np.mod(circular_median(data, UI) - UI / 2 - delay - APERTURE_GUESS * UI, UI)) + 2 * UI
 
 
-def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, name, slide=SLIDE_BITS):
+def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, name, slide=SLIDE_BITS,
+                lead=LEAD_BITS, buffer_cm=None):
     """One swept run: the late current, clock phase and votes in windows of one pattern period.
 
     The windows slide by slide bits, and each holds every crossing of the
     pattern once. The clock's sweep starts span / 2 UI before edge.
     """
-    bits, first, drift = sweep(pattern, span, windows)
+    bits, first, drift = sweep(pattern, span, windows, lead)
     start_edge = edge - (span / 2 + drift * first) * UI
     stop = (first + len(pattern) * windows) * UI + 2 * UI
-    text = deck_text(header, netlist, vcc, vtcm, bits, start_edge, drift, stop, name)
+    text = deck_text(header, netlist, vcc, vtcm, bits, start_edge, drift, stop, name, buffer_cm=buffer_cm)
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
     (Path(folder) / f"{name}.txt").unlink(missing_ok=True)
@@ -385,8 +476,10 @@ def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge
     rising_i = rising_i[rising_i > first * UI]
     rising_q = measure.crossings(t, clock, 0.0, 1)
     quadrature = float(np.median(rising_q[np.clip(np.searchsorted(rising_q, rising_i), 0, rising_q.size - 1)] - rising_i))
+    slaves = {name: table[f"{name}p"] - table[f"{name}n"] for name in ("d0", "e0", "d1", "e1")}
+    response = response_delay(t, slaves, late_current, first * UI)
     return dict(means=np.array(means), clock_phases=np.array(phases), crossings=data_times, after=after, late=late,
-                windows=windows_s, drift=drift, delays=delays, quadrature=quadrature)
+                windows=windows_s, drift=drift, delays=delays, quadrature=quadrature, response=response)
 
 
 def characteristic(folder, header, netlist, vcc, patterns=("prbs",), span=SPAN, windows=WINDOWS, vtcm=None):
@@ -433,3 +526,74 @@ def _cpu():
     own = time.process_time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own + children.ru_utime + children.ru_stime
+
+
+# SHORT RUN FOR THE MODEL
+
+def front_levels(folder, header, netlist):
+    """(vtcm, common mode of the CML buffer's input) at the corner, pads at rest through 50 ohm (operating point)."""
+    files = [header, netlist, ROOT / "circuits" / "lane_top.sp"]
+    deck = Path(folder) / "detector_levels.sp"
+    deck.write_text("\n".join(
+        ["* front-end levels"] + [f'.include "{path}"' for path in files]
+        + ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "xbias ibias vtcm vcc vdd 0 rx_bias", "rpadp padp vtcm 50",
+           "rpadn padn vtcm 50", "xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc vdd 0 lane_front"]
+        + codes.sources("os", 0, 6, "vdd", "0", signed=True).strip().split("\n")
+        + [".control", "op", "let tcm = v(vtcm)", "let bcm = (v(xfront.c2p) + v(xfront.c2n)) / 2",
+           "echo \"levels $&tcm $&bcm\"", ".endc", ".end", ""]))
+    log = ngspice.run(deck, Path(folder) / "detector_levels.log", minutes=5)
+    rows = [line.split()[1:] for line in log.split("\n") if line.split()[:1] == ["levels"]]
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise RuntimeError("the front-end levels run printed no levels")
+    try:
+        return float(rows[0][0]), float(rows[0][1])
+    except ValueError:
+        raise RuntimeError(f"garbled levels line: {' '.join(rows[0])}") from None
+
+
+def short_characteristic(folder, header, netlist, vcc, span=SHORT_SPAN, windows=SHORT_WINDOWS):
+    """Offset, gain and latency of the detector from one short run on the CML buffer alone.
+
+    The bench driver feeds the lane's CML buffer at its common mode in the
+    front end, so each transition reaches the latches at the same phase and
+    the zero found is the detector's own, which the model then applies to
+    its crossings. With no trace a short pattern serves, and the run costs
+    about a quarter of one swept run of characteristic. The zero is taken
+    midway between the early and late plateaus, because the ring's
+    proportional step, measured on its own, already carries the detector's
+    current at balance (returned as balance, A). The phase and offset follow characteristic. The latency
+    runs from an edge latch's sampling instant to the change of the late
+    current: half a UI to the next data sample, that slave's delay after its
+    clock, and the detector's own delay from the slaves' outputs to the
+    current. Returns a dict of offset and latency (UI), gain (A per UI),
+    aperture (UI), delays (s) of the slaves and the detector (response),
+    the transitions counted and cpu_s.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = _cpu()
+    vtcm, buffer_cm = front_levels(folder, header, netlist)
+    pattern = short_pattern()
+    edge = (SHORT_LEAD_BITS + SHORT_EDGE_GUESS) * UI
+
+    # a guess that misses the zero is moved onto it for one more run
+    for attempt in range(2):
+        run = run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, f"detector_short{attempt}",
+                          slide=SHORT_SLIDE_BITS, lead=SHORT_LEAD_BITS, buffer_cm=buffer_cm)
+        median = circular_median(run["crossings"], UI) / UI
+        tau = aperture(run["after"], run["late"]) / UI
+        phase = np.array([wrap(clock / UI + tau - median) for clock in run["clock_phases"]])
+        order = np.argsort(phase)
+        means = run["means"][order]
+        middle = (means.min() + means.max()) / 2
+        try:
+            offset, gain = zero(phase[order], means - middle)
+            break
+        except ValueError:
+            if attempt:
+                raise
+            edge -= float(phase[phase.size // 2]) * UI
+    latency = vote_latency((run["delays"]["d0"] + run["delays"]["d1"]) / 2, tau, run["response"])
+    return dict(offset=offset, gain=gain, latency=latency, aperture=tau, delays=dict(run["delays"], response=run["response"]),
+                transitions=int(run["late"].size), phases=phase[order], means=means, balance=middle,
+                cpu_s=_cpu() - start)

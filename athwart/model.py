@@ -347,14 +347,16 @@ class Loop:
 
     def __init__(self, ring_hz, late_hz, early_hz, latency_ui, detector_offset_ui=0.0, quadrature_error_ui=0.0,
                  random_jitter_ui=0.0, fine_step_hz=0.0, integral_votes=32, frequency_error_hz=0.0,
-                 kvcc_hz_per_v=0.0, die_ripple_vpp=0.0, ripple_hz=200e6, ui=UI):
-        if not (ring_hz > 0 and late_hz > 0 > early_hz and latency_ui >= 0 and random_jitter_ui >= 0):
+                 kvcc_hz_per_v=0.0, die_ripple_vpp=0.0, ripple_hz=200e6, ring_walk_ui=0.0, ui=UI):
+        if not (ring_hz > 0 and late_hz > 0 > early_hz and latency_ui >= 0 and random_jitter_ui >= 0
+                and ring_walk_ui >= 0):
             raise ValueError("the loop needs a ring frequency, late > 0 > early and no negative latency or jitter")
         self.ring_hz, self.late_hz, self.early_hz = ring_hz, late_hz, early_hz
         self.latency = int(round(latency_ui))
         self.detector_offset = detector_offset_ui
         self.quadrature_error = quadrature_error_ui
         self.sigma = random_jitter_ui
+        self.walk = ring_walk_ui
         self.fine_step_hz = fine_step_hz
         self.integral_votes = integral_votes
         self.frequency_error_hz = frequency_error_hz
@@ -375,8 +377,9 @@ class Loop:
 
         edge_crossings holds each boundary's crossing at the edge latches in
         UI (nan without a transition); jitter_ui, where given, moves every
-        crossing (sinusoidal jitter on the data). Returns theta over the
-        boundaries.
+        crossing (sinusoidal jitter on the data). The ring's phase walks by
+        a normal step each UI, and the random jitter is drawn afresh at each
+        sample. Returns theta over the boundaries.
         """
         crossings = np.asarray(edge_crossings, dtype=float)
         count = crossings.size
@@ -384,6 +387,7 @@ class Loop:
         if moves.size != count:
             raise ValueError("jitter must hold one value a boundary")
         noise = np.random.default_rng(seed).normal(0.0, self.sigma, count) if self.sigma > 0 else np.zeros(count)
+        walk = np.random.default_rng([seed, 1]).normal(0.0, self.walk, count) if self.walk > 0 else np.zeros(count)
         n_time = np.arange(count)
         supply = self.kvcc * self.ripple_vpp / 2 * np.sin(2 * math.pi * self.ripple_hz * n_time * self.ui + 0.3)
         moving = np.isfinite(crossings)
@@ -406,7 +410,7 @@ class Loop:
                         tally = 0
             late = n - self.latency
             proportional = (steps[int(votes[late])] if late >= 0 else 0.0) + (steps[int(votes[late - 1])] if late >= 1 else 0.0)
-            phase -= (proportional + fine_hz + self.frequency_error_hz + supply[n]) / self.ring_hz
+            phase -= (proportional + fine_hz + self.frequency_error_hz + supply[n]) / self.ring_hz - walk[n]
         return theta
 
     def data_instants(self, theta):

@@ -42,6 +42,7 @@ class LaneParameters:
     detector_offset_ui: float      # zero of the detector's characteristic after the median crossing
     detector_latency_ui: float     # from an edge sample to the ring's current
     quadrature_error_ui: float     # edge clock's lag beyond 0.5 UI after the data clock
+    ring_walk_ui: float = 0.0      # rms step of the ring's phase each UI, a random walk that the loop tracks
 
     def __post_init__(self):
         check(self)
@@ -126,8 +127,9 @@ def check(parameters):
         raise ValueError("slope_v_per_ui must be positive")
 
     # JITTER AND DETECTOR
-    if p.random_jitter_ui < 0 or p.detector_latency_ui < 0 or p.die_ripple_vpp < 0 or p.ripple_hz <= 0:
-        raise ValueError("jitter, latency, ripple and its frequency must not be negative")
+    if (p.random_jitter_ui < 0 or p.ring_walk_ui < 0 or p.detector_latency_ui < 0 or p.die_ripple_vpp < 0
+            or p.ripple_hz <= 0):
+        raise ValueError("jitter, phase walk, latency, ripple and its frequency must not be negative")
     if not isinstance(p.jitter_source, str) or not p.jitter_source:
         raise ValueError("jitter_source must say where the jitter figure comes from")
     return p

@@ -242,6 +242,7 @@ class Lane:
         self.block_start = None
         self.block_code = None
         self.jitter = []
+        self.walk = []                                       # the ring's phase steps, one a UI
 
     def clear_counts(self):
         """Start the bit errors and both edge splits afresh, for example when the logic reaches tracking."""
@@ -348,6 +349,9 @@ class Lane:
         if len(self.jitter) < 2 * WORD_BITS:
             self.jitter = self.rng.normal(0.0, lane.random_jitter_ui, 64 * WORD_BITS).tolist()
         jitter = self.jitter
+        if lane.ring_walk_ui > 0 and len(self.walk) < WORD_BITS:
+            self.walk = self.rng.normal(0.0, lane.ring_walk_ui, 32 * WORD_BITS).tolist()
+        walk = self.walk if lane.ring_walk_ui > 0 else None
         edge_times, data_times = self.edge_times, self.data_times
         moving, sent = self.block_moving, self.block_sent
         centre = self.centre
@@ -405,6 +409,8 @@ class Lane:
             data[k] = value
 
             position += half_rate / ring
+            if walk is not None:
+                position += walk.pop()
 
         self.queue = votes[WORD_BITS:WORD_BITS + latency]
         self.position = position + self.block_start

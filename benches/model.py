@@ -5,9 +5,14 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
+# The bench has one core. OpenBLAS otherwise starts a thread for every core of
+# the machine, and on a loaded machine they spin for ten times the CPU time.
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
 
-from athwart import blocks, model, parameters, prbs
+import numpy as np  # noqa: E402
+
+from athwart import blocks, detector, model, parameters, prbs  # noqa: E402
 
 UI = model.UI
 PAD_OFFSET = 12e-3           # every lane run's offset at the pads, both signs trained
@@ -27,10 +32,6 @@ STEP_TRIES = 3
 
 # ASSUMPTIONS
 # Each of these stands where no simulation gives the figure yet, and is printed with every result.
-RANDOM_JITTER_UI = 0.01
-JITTER_SOURCE = ("assumed 0.01 UI rms at each sampling instant, not simulated: ngspice devices are silent "
-                 "in transient and no .noise run of the ring has been made")
-DETECTOR_LATENCY_UI = 3.0    # retiming slave, detector and the ring's proportional node, estimated
 INTEGRAL_VOTES = 32          # decimated net votes for one fine step, estimated
 LATCH_SENSITIVITY_V = 5e-3   # latch-referred, estimated
 SUPPLY_NOISE_V = 0.0         # differential, the schematic is symmetric
@@ -52,15 +53,22 @@ class Corner:
         self.vcc = float(os.environ["SIGNOFF_VCC"])
 
 
-def detector_figures(corner):
-    """(offset in UI, where it comes from) of the phase detector's characteristic at the corner.
+def detector_figures(corner, runner):
+    """Offset, latency and the rest of the detector's short run at the corner (athwart.detector)."""
+    start = blocks._children_cpu() + time.process_time()
+    try:
+        return detector.short_characteristic(runner.folder / "detector", corner.header, corner.netlist, corner.vcc)
+    finally:
+        runner.cpu["detector"] = runner.cpu.get("detector", 0.0) + blocks._children_cpu() + time.process_time() - start
 
-    The offset is taken as zero. The detector's characteristic
-    (athwart.detector.characteristic) costs 200 to 330 CPU s a corner, more
-    than this bench can spend beside its ring table, so the detector bench
-    holds the zero within 0.03 UI of the median crossing instead.
-    """
-    return 0.0, "taken as 0 (the detector bench holds its zero within 0.03 UI of the median crossing)"
+
+def jitter_figures(runner, band, fine, edges):
+    """Random jitter at each sampling instant and the ring's phase walk, from the ring noise run and the edges."""
+    frequency, core, clock, imbalance = blocks.ring_noise(runner, band, fine, edges["core_amplitude"])
+    core_v = blocks.integrated_noise(frequency, core)
+    clock_v = blocks.integrated_noise(frequency, clock)
+    jitter = blocks.ring_jitter(core_v, edges["core_slope"], clock_v, edges["clock_slope"], edges["period"])
+    return dict(jitter, core_v=core_v, clock_v=clock_v, imbalance=imbalance)
 
 
 def nearest_codes(table, bands, target=blocks.TARGET_HZ, count=None):
@@ -119,7 +127,8 @@ def build(corner):
     # RING
     table, simulated, near, lag_deg, worst_fit, fragment, initial = blocks.ring_table(runner, vtcm)
     band, fine = nearest_codes(table, near)
-    kvcc = blocks.supply_pushing(runner, vtcm, initial, band, fine)
+    kvcc, edges = blocks.supply_pushing(runner, vtcm, initial, band, fine)
+    jitter = jitter_figures(runner, band, fine, edges)
     die_ripple = blocks.die_ripple(runner, fragment)
     # the osc bench's fragment lost its operating point at one code of ss_hot, so nearby codes are tried in turn
     for step_band, step_fine in nearest_codes(table, near, count=STEP_TRIES):
@@ -132,7 +141,12 @@ def build(corner):
         raise failure
     ring_hz = table[band][blocks.FINE_POINTS.index(fine)]
     scale = table[step_band][blocks.FINE_POINTS.index(step_fine)] / balanced
-    detector_offset, detector_source = detector_figures(corner)
+    found = detector_figures(corner, runner)
+    jitter_source = (f"simulated at {corner.name}: .noise of a schematic ring stage held at its crossing with its clock "
+                     f"buffer, {jitter['core_v'] * 1e6:.0f} uV rms at the core and {jitter['clock_v'] * 1e6:.0f} uV at "
+                     f"the buffer over {blocks.NOISE_START_HZ / 1e6:.0f} MHz to {blocks.NOISE_STOP_HZ / 1e12:.0f} THz, "
+                     f"over the extracted core's edges ({edges['core_slope'] * 1e-9:.1f} and "
+                     f"{edges['clock_slope'] * 1e-9:.1f} mV/ps)")
 
     lane = parameters.LaneParameters(
         corner=corner.name, source=f"block simulations at {corner.name}, ring core extracted, other blocks schematic (benches.model)",
@@ -141,16 +155,16 @@ def build(corner):
         kvcc_hz_per_v=float(kvcc), die_ripple_vpp=float(die_ripple), ripple_hz=blocks.RIPPLE_HZ,
         dac_v=dac_v, front_gain=float(front_gain), data_offset_v=0.0, edge_offset_v=0.0,
         crossing_bits=CROSSING_BITS, crossing_after=CROSSING_AFTER, crossing_ui=crossing_ui,
-        slope_v_per_ui=slope_v_per_ui, random_jitter_ui=RANDOM_JITTER_UI, jitter_source=JITTER_SOURCE,
-        detector_offset_ui=float(detector_offset), detector_latency_ui=DETECTOR_LATENCY_UI,
-        quadrature_error_ui=float(lag_deg / 180.0 - 0.5))
+        slope_v_per_ui=slope_v_per_ui, random_jitter_ui=float(jitter["sample_ui"]), jitter_source=jitter_source,
+        detector_offset_ui=float(found["offset"]), detector_latency_ui=float(found["latency"]),
+        quadrature_error_ui=float(lag_deg / 180.0 - 0.5), ring_walk_ui=float(jitter["walk_ui"]))
     fine_step = (table[band][-1] - table[band][0]) / (blocks.FINE_POINTS[-1] - blocks.FINE_POINTS[0])
     loop_settings = dict(ring_hz=ring_hz, late_hz=lane.proportional_late_hz, early_hz=lane.proportional_early_hz,
                          latency_ui=lane.detector_latency_ui, detector_offset_ui=lane.detector_offset_ui,
                          quadrature_error_ui=lane.quadrature_error_ui, random_jitter_ui=lane.random_jitter_ui,
                          fine_step_hz=fine_step, integral_votes=INTEGRAL_VOTES, frequency_error_hz=fine_step / 2,
                          kvcc_hz_per_v=lane.kvcc_hz_per_v, die_ripple_vpp=lane.die_ripple_vpp,
-                         ripple_hz=lane.ripple_hz)
+                         ripple_hz=lane.ripple_hz, ring_walk_ui=lane.ring_walk_ui)
     built = model.Model(front, lane, delay, loop_settings)
     last = int((pulse["time"][-1] - delay) / UI) - 2
     index = np.arange(blocks.PULSE_IDLE_BITS + 8, last)
@@ -162,7 +176,7 @@ def build(corner):
                  crossing_spread=(float(np.nanmin(offsets)), float(np.nanmax(offsets))), simulated=simulated,
                  near=near, worst_fit=worst_fit, codes=(band, fine), step_codes=(step_band, step_fine),
                  balanced=balanced, late=late, early=early,
-                 detector_source=detector_source, cpu=runner.cpu, model_cpu=time.process_time() - clock,
+                 detector=found, jitter=jitter, edges=edges, cpu=runner.cpu, model_cpu=time.process_time() - clock,
                  buffer_range=(float(sweep[0, 2]), float(sweep[-1, 2])), lag_deg=lag_deg)
     built.notes = notes
     return built
@@ -257,8 +271,18 @@ def main():
           f"{notes['early'] / 1e6:+.1f} MHz around {notes['balanced'] / 1e9:.4f} GHz on the osc bench's fragment, "
           f"scaled to the lane's {lane.ring_frequency(step_band, step_fine) / 1e9:.4f} GHz")
     print(f"quadrature: Q lags I by {notes['lag_deg']:.2f} degrees at the clock buffers")
+    jitter, found = notes["jitter"], notes["detector"]
     print(f"jitter: {lane.jitter_source}")
-    print(f"detector offset: {notes['detector_source']}; latency {lane.detector_latency_ui:g} UI estimated")
+    print(f"jitter: {jitter['core_crossing_s'] * 1e15:.1f} fs rms at each crossing of the core, "
+          f"{jitter['cycle_s'] * 1e15:.1f} fs a period, a phase walk of {lane.ring_walk_ui:.5f} UI rms a UI that the "
+          f"loop tracks, and {lane.random_jitter_ui:.5f} UI rms ({lane.random_jitter_ui * UI * 1e15:.1f} fs) at each "
+          f"sampling instant; stage {jitter['imbalance'] * 1e3:+.3f} mV off its crossing in the noise run")
+    delays = found["delays"]
+    print(f"detector at {corner.name} from its short run on the CML buffer alone (schematic, "
+          f"{found['transitions']} edge samples at transitions): offset {lane.detector_offset_ui:+.4f} UI, gain "
+          f"{found['gain'] * 1e3:.2f} mA/UI, aperture {found['aperture']:+.3f} UI, latency "
+          f"{lane.detector_latency_ui:.2f} UI (slaves {delays['d0'] * 1e12:.1f} and {delays['d1'] * 1e12:.1f} ps after "
+          f"their clocks, detector {delays['response'] * 1e12:.1f} ps after its slaves)")
 
     # EYE
     phases, ones, zeros = built.pda_eye()
@@ -301,7 +325,7 @@ def main():
           f"{lane.die_ripple_vpp * 1e3:.1f} mVpp on the die)")
     print(f"rates below are estimates over {LOOP_BITS - SETTLE_BITS} simulated bits of PRBS31 with the loop closed, "
           f"the die ripple, the residual offset at code {code_plus:+d} for +12 mV, and Gaussian random jitter "
-          f"of {loop.sigma:g} UI rms ({'assumed' if 'assumed' in lane.jitter_source else 'simulated'})")
+          f"of {loop.sigma:.5f} UI rms at each instant over a phase walk of {loop.walk:.5f} UI rms a UI (simulated)")
     print("bathtub, shift from the loop's sampling instant (UI) and estimated error rate")
     for shift, rate in zip(SHIFTS[::20], rates[::20]):
         print(f"  {shift:+.2f}  {rate:.2e}")
@@ -332,6 +356,11 @@ def main():
         "proportional_late_mhz": lane.proportional_late_hz / 1e6,
         "proportional_early_mhz": lane.proportional_early_hz / 1e6,
         "quadrature_error_ui": lane.quadrature_error_ui,
+        "random_jitter_ui": lane.random_jitter_ui,
+        "ring_walk_ui": lane.ring_walk_ui,
+        "cycle_jitter_fs": notes["jitter"]["cycle_s"] * 1e15,
+        "detector_offset_ui": lane.detector_offset_ui,
+        "detector_latency_ui": lane.detector_latency_ui,
         "offset_code_plus": code_plus,
         "offset_code_minus": code_minus,
     }

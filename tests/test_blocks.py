@@ -1,5 +1,7 @@
 import types
 
+import numpy as np
+
 import pytest
 
 from athwart import blocks
@@ -89,3 +91,98 @@ def test_nearest_codes_list_the_nearest_first():
     from benches import model as bench
     table = [[7.0e9, 7.5e9, 7.9e9, 8.3e9, 8.6e9], [7.6e9, 7.95e9, 8.06e9, 8.2e9, 8.4e9]]
     assert bench.nearest_codes(table, [0, 1], count=3) == [(1, 64), (1, 128), (0, 128)]
+
+
+# RING JITTER
+
+def sine(amplitude=0.3, hertz=8e9, step=1e-13, stop=1e-9):
+    t = np.arange(0.0, stop, step)
+    return t, amplitude * np.sin(2 * np.pi * hertz * t + 0.4)
+
+
+def test_edge_slope_of_a_sine():
+    t, wave = sine()
+    slope, amplitude = blocks.edge_slope(t, wave)
+    assert slope == pytest.approx(2 * np.pi * 8e9 * 0.3, rel=1e-3)
+    assert amplitude == pytest.approx(0.3, rel=1e-3)
+    slope, amplitude = blocks.edge_slope(t, 0.5 * wave, settle=0.2e-9)
+    assert slope == pytest.approx(np.pi * 8e9 * 0.3, rel=1e-3)
+
+
+def test_edge_slope_refuses_a_stopped_or_garbled_clock():
+    t, wave = sine(stop=0.15e-9)
+    with pytest.raises(ValueError):
+        blocks.edge_slope(t, wave)
+    t, wave = sine()
+    with pytest.raises(ValueError):
+        blocks.edge_slope(t, np.where(t > 0.5e-9, np.nan, wave))
+    with pytest.raises(ValueError):
+        blocks.edge_slope(t[::-1], wave)
+    with pytest.raises(ValueError):
+        blocks.edge_slope(t, np.full(t.size, 0.1))
+
+
+def test_integrated_noise_of_a_flat_density_and_of_an_rc_pole():
+    frequency = np.logspace(8, 12, 81)
+    flat = np.full(frequency.size, 1e-9)
+    assert blocks.integrated_noise(frequency, flat) == pytest.approx(1e-9 * np.sqrt(1e12 - 1e8), rel=0.01)
+    assert blocks.integrated_noise(frequency, flat, 1e8, 1e10) == pytest.approx(1e-9 * np.sqrt(1e10 - 1e8), rel=0.01)
+
+    # 100 ohm and 100 fF: kT/C when the band holds the whole pole
+    resistance, capacitance, boltzmann = 100.0, 100e-15, 1.380649e-23 * 300.0
+    pole = 1 / (2 * np.pi * resistance * capacitance)
+    frequency = np.logspace(6, 15, 181)
+    density = np.sqrt(4 * boltzmann * resistance) / np.sqrt(1 + (frequency / pole) ** 2)
+    total = blocks.integrated_noise(frequency, density, 1e6, 1e15)
+    assert total == pytest.approx(np.sqrt(boltzmann / capacitance), rel=0.02)
+
+
+def test_integrated_noise_refuses_a_short_or_garbled_density():
+    frequency = np.logspace(8, 11, 61)
+    with pytest.raises(ValueError):
+        blocks.integrated_noise(frequency, np.full(61, 1e-9))
+    frequency = np.logspace(8, 12, 81)
+    with pytest.raises(ValueError):
+        blocks.integrated_noise(frequency, np.full(80, 1e-9))
+    with pytest.raises(ValueError):
+        blocks.integrated_noise(frequency, np.where(frequency > 1e10, -1e-9, 1e-9))
+    with pytest.raises(ValueError):
+        blocks.integrated_noise(frequency[::-1], np.full(81, 1e-9))
+
+
+def test_ring_jitter_adds_crossings_and_walks_once_a_crossing():
+    # 1 mV over 10 mV/ps is 0.1 ps a crossing
+    jitter = blocks.ring_jitter(1e-3, 1e10, 2e-3, 1e10, period=2 * blocks.UI)
+    assert jitter["core_crossing_s"] == pytest.approx(0.1e-12)
+    assert jitter["cycle_s"] == pytest.approx(0.2e-12)
+    assert jitter["walk_ui"] == pytest.approx(0.1e-12 * np.sqrt(2) / blocks.UI)
+    assert jitter["sample_ui"] == pytest.approx(0.2e-12 / blocks.UI)
+    slower = blocks.ring_jitter(1e-3, 1e10, 2e-3, 1e10, period=4 * blocks.UI)
+    assert slower["walk_ui"] == pytest.approx(jitter["walk_ui"] / np.sqrt(2))
+
+
+@pytest.mark.parametrize("arguments", [(-1e-3, 1e10, 1e-3, 1e10, 1e-10), (1e-3, 0.0, 1e-3, 1e10, 1e-10),
+                                       (1e-3, 1e10, np.nan, 1e10, 1e-10), (1e-3, 1e10, 1e-3, 1e10, -1e-10)])
+def test_ring_jitter_refuses_bad_figures(arguments):
+    with pytest.raises(ValueError):
+        blocks.ring_jitter(*arguments)
+
+
+def test_opened_ring_puts_every_pair_base_on_its_own_port():
+    text, ports = blocks.opened_ring()
+    assert sorted(ports) == ["xqa_i1", "xqa_i2", "xqa_q1", "xqa_q2", "xqb_i1", "xqb_i2", "xqb_q1", "xqb_q2"]
+    header = next(line for line in text.split("\n") if line.startswith(".subckt"))
+    assert header.startswith(".subckt ring_osc_open ckip ckin ckqp ckqn")
+    assert header.split()[-8:] == list(ports.values())
+    line = next(line for line in text.split("\n") if line.startswith("xqa_i1 "))
+    assert line.split()[1:4] == ["ckin", "base_qa_i1", "ta_i"]
+    line = next(line for line in text.split("\n") if line.startswith("xqb_q1 "))
+    assert line.split()[1:4] == ["ckqn", "base_qb_q1", "tb_q"]
+
+
+def test_base_levels_steer_the_i_input_pair_and_balance_its_cross_pair():
+    levels = blocks.base_levels(0.5)
+    assert levels["xqa_i2"] - levels["xqa_i1"] == pytest.approx(0.5)
+    assert levels["xqb_i1"] == levels["xqb_i2"] == 0.0
+    assert levels["xqa_q1"] == levels["xqa_q2"] == 0.0
+    assert levels["xqb_q1"] - levels["xqb_q2"] == pytest.approx(0.5)

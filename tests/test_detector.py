@@ -273,3 +273,46 @@ def test_clock_sources_drift_later():
 def test_common_mode_without_a_kit_fails(tmp_path):
     with pytest.raises(RuntimeError):
         detector.common_mode(tmp_path, tmp_path / "no_header.spice", tmp_path / "no_netlist.spice")
+
+
+# DETECTOR RESPONSE
+
+def slave_outputs(count=200, seed=3, step=0.5e-12):
+    """Slave outputs of random bits, the D slaves on one clock phase and the E slaves half a UI later."""
+    rng = np.random.default_rng(seed)
+    t = np.arange(0.0, count * UI, step)
+    outputs = {}
+    for name, shift in (("d0", 0.0), ("d1", 1.0), ("e0", 0.5), ("e1", 1.5)):
+        bits = rng.integers(0, 2, count) * 2 - 1
+        index = np.clip(((t - shift * UI) // (2 * UI)).astype(int), 0, count - 1)
+        outputs[name] = 0.2 * bits[index]
+    vote = (np.sign(outputs["e0"]) - np.sign(outputs["e1"])) * (np.sign(outputs["d1"]) - np.sign(outputs["d0"])) / 4
+    return t, outputs, vote
+
+
+def test_response_delay_finds_a_known_lag():
+    t, outputs, vote = slave_outputs()
+    for lag in (10e-12, 37e-12):
+        current = 1e-3 * np.interp(t - lag, t, vote) + 2e-4
+        assert detector.response_delay(t, outputs, current, 4 * UI) == pytest.approx(lag, abs=0.5e-12)
+
+
+def test_response_delay_refuses_a_reversed_or_missing_detector():
+    t, outputs, vote = slave_outputs()
+    current = -1e-3 * np.interp(t - 10e-12, t, vote)
+    with pytest.raises(ValueError):
+        detector.response_delay(t, outputs, current, 4 * UI)
+    with pytest.raises(ValueError):
+        detector.response_delay(t, {name: outputs[name] for name in ("d0", "e0", "d1")}, current, 4 * UI)
+    with pytest.raises(ValueError):
+        detector.response_delay(t, outputs, current[:-1], 4 * UI)
+    with pytest.raises(ValueError):
+        detector.response_delay(t, outputs, np.where(t > 50 * UI, np.nan, current), 4 * UI)
+
+
+def test_vote_latency_adds_the_half_ui_slave_and_detector():
+    assert detector.vote_latency(25e-12, -0.14, 12.5e-12) == pytest.approx(0.5 + 0.4 + 0.14 + 0.2)
+    assert detector.vote_latency(25e-12, 0.1, 0.0) == pytest.approx(0.8)
+    for arguments in ((0.0, 0.0, 1e-12), (25e-12, np.nan, 1e-12), (25e-12, 0.0, -1e-12), (5e-12, 0.5, 0.0)):
+        with pytest.raises(ValueError):
+            detector.vote_latency(*arguments)

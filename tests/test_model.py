@@ -208,6 +208,22 @@ def test_loop_pulls_a_late_clock_back_to_the_crossings():
     assert np.mean(theta[-1000:]) == pytest.approx(0.3, abs=0.03)
 
 
+def test_loop_phase_walks_open_and_is_held_closed():
+    walk = 0.002
+    loop = model.Loop(8e9, 60e6, -60e6, latency_ui=2, ring_walk_ui=walk)
+    count = 20000
+    theta = loop.run(np.full(count, np.nan), seed=5)
+    assert np.std(np.diff(theta)) == pytest.approx(walk, rel=0.03)
+    assert abs(theta[-1]) > 10 * walk
+    crossings = np.where(np.arange(count) % 2 == 0, 0.0, np.nan)
+    held = loop.run(crossings, seed=5)
+    assert np.std(held[count // 2:]) < 0.05
+    plain = model.Loop(8e9, 60e6, -60e6, latency_ui=2).run(crossings, seed=5)
+    assert np.std(held[count // 2:]) > np.std(plain[count // 2:])
+    with pytest.raises(ValueError):
+        model.Loop(8e9, 60e6, -60e6, latency_ui=2, ring_walk_ui=-0.001)
+
+
 def test_loop_sign_is_wrong_when_the_step_is_swapped():
     with pytest.raises(ValueError):
         model.Loop(8e9, -60e6, 60e6, latency_ui=2)

@@ -57,6 +57,7 @@ def test_dac_is_indexed_by_signed_code():
     dict(crossing_after=2),
     dict(crossing_ui=[0.0] * 8),
     dict(jitter_source=""),
+    dict(ring_walk_ui=-1e-3),
 ])
 def test_bad_fields_fail(changes):
     with pytest.raises(ValueError):
@@ -85,3 +86,13 @@ def test_missing_garbled_and_short_files_fail(tmp_path):
     (tmp_path / "short.json").write_text(json.dumps(record))
     with pytest.raises(ValueError):
         parameters.load(tmp_path / "short.json")
+
+
+def test_a_file_without_the_phase_walk_fails(tmp_path):
+    parameters.save(example(ring_walk_ui=2e-3), tmp_path / "walk.json", "test")
+    assert parameters.load(tmp_path / "walk.json").ring_walk_ui == pytest.approx(2e-3)
+    record = json.loads((tmp_path / "walk.json").read_text())
+    del record["ring_walk_ui"]
+    (tmp_path / "walk.json").write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        parameters.load(tmp_path / "walk.json")

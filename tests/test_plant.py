@@ -73,6 +73,24 @@ def test_proportional_path_holds_a_ring_off_by_part_of_its_step(error_share, lat
     assert np.mean(votes) == pytest.approx(late_share, abs=0.05)
 
 
+def test_phase_walk_steps_once_a_ui():
+    lane, fine = lane_at(plant.TARGET_HZ, ring_walk_ui=0.005, random_jitter_ui=0.0, proportional_late_hz=1.0,
+                         proportional_early_hz=-1.0)
+    model = plant.Lane(lane, 0.0)
+    positions = []
+    for _ in range(600):
+        model.word(16, fine, 0)
+        positions.append(model.position)
+    steps = np.diff(positions) - plant.WORD_BITS
+    assert np.std(steps) == pytest.approx(0.005 * np.sqrt(plant.WORD_BITS), rel=0.1)
+
+
+def test_loop_holds_a_walking_ring_without_errors():
+    lane, fine = lane_at(plant.TARGET_HZ, ring_walk_ui=0.005)
+    model, _, _ = run(lane, 16, fine, words=600)
+    assert model.bit_errors == 0 and model.locked_words == 700
+
+
 def test_ring_off_by_twice_its_step_slips():
     lane, fine = lane_at(plant.TARGET_HZ - 120e6)
     model, periods, _ = run(lane, 16, fine, words=300)
