@@ -354,6 +354,7 @@ def bracket(code, margin=BRACKET_CODES):
     """Fine points that enclose code with margin codes to spare on each side, clipped to the fine range."""
     if not math.isfinite(code):
         raise ValueError(f"fine code {code} is not finite")
+    code = min(max(code, FINE_POINTS[0]), FINE_POINTS[-1])
     low = max(code - margin, FINE_POINTS[0])
     high = min(code + margin, FINE_POINTS[-1])
     first = max(point for point in FINE_POINTS if point <= low)

@@ -259,8 +259,10 @@ def main():
 
     # RING
     band, fine = notes["codes"]
+    full = [code for code in sorted(notes["near"]) if all((code, point) in notes["simulated"] for point in blocks.FINE_POINTS)]
     print(f"ring table on the lane's clocking, samplers, decap and package (GHz); bands {sorted(notes['near'])} "
-          f"simulated at every fine point, the others fitted (worst fit error {notes['worst_fit'] * 100:.2f}%)")
+          f"simulated around 8 GHz, band {', '.join(map(str, full))} at every fine point, the others fitted "
+          f"(worst fit error {notes['worst_fit'] * 100:.2f}%)")
     print("band  " + "  ".join(f"fine {code:3d}" for code in blocks.FINE_POINTS))
     for code, row in enumerate(lane.ring_hz):
         marks = "".join("*" if (code, point) in notes["simulated"] else " " for point in blocks.FINE_POINTS)
@@ -280,7 +282,8 @@ def main():
     delays = found["delays"]
     print(f"detector at {corner.name} from its short run on the CML buffer alone (schematic, "
           f"{found['transitions']} edge samples at transitions): offset {lane.detector_offset_ui:+.4f} UI, gain "
-          f"{found['gain'] * 1e3:.2f} mA/UI, aperture {found['aperture']:+.3f} UI, latency "
+          f"{found['gain'] * 1e3:.2f} mA/UI, {found['balance'] * 1e6:+.1f} uA at balance, aperture "
+          f"{found['aperture']:+.3f} UI, latency "
           f"{lane.detector_latency_ui:.2f} UI (slaves {delays['d0'] * 1e12:.1f} and {delays['d1'] * 1e12:.1f} ps after "
           f"their clocks, detector {delays['response'] * 1e12:.1f} ps after its slaves)")
 

@@ -186,3 +186,17 @@ def test_base_levels_steer_the_i_input_pair_and_balance_its_cross_pair():
     assert levels["xqb_i1"] == levels["xqb_i2"] == 0.0
     assert levels["xqa_q1"] == levels["xqa_q2"] == 0.0
     assert levels["xqb_q1"] - levels["xqb_q2"] == pytest.approx(0.5)
+
+
+# RING TABLE POINTS
+
+def test_bracket_encloses_the_code_with_its_margin():
+    assert blocks.bracket(35) == [0, 64]
+    assert blocks.bracket(100) == [64, 128]
+    assert blocks.bracket(60) == [0, 64, 128]
+    assert blocks.bracket(140) == [64, 128, 192]
+    assert blocks.bracket(250) == [192, 255]
+    assert blocks.bracket(-30) == [0, 64]
+    assert blocks.bracket(100, margin=40) == [0, 64, 128, 192]
+    with pytest.raises(ValueError):
+        blocks.bracket(float("nan"))
