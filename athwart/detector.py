@@ -259,6 +259,18 @@ def zero(phases, outputs, reach=GAIN_REACH):
     return float(offset), float(gain)
 
 
+def plateau_zero(phases, outputs, reach=GAIN_REACH):
+    """(offset, gain, middle) of a characteristic whose zero is taken midway between its two plateaus.
+
+    The plateaus are the least and greatest outputs, and middle is the level
+    halfway between them, which zero then finds as it finds zero.
+    """
+    outputs = _series("outputs", outputs, 2)
+    middle = float((outputs.min() + outputs.max()) / 2)
+    offset, gain = zero(phases, outputs - middle, reach)
+    return offset, gain, middle
+
+
 def worst(errors):
     """The error of largest magnitude, with its sign."""
     errors = _series("errors", errors)
@@ -585,9 +597,8 @@ def short_characteristic(folder, header, netlist, vcc, span=SHORT_SPAN, windows=
         phase = np.array([wrap(clock / UI + tau - median) for clock in run["clock_phases"]])
         order = np.argsort(phase)
         means = run["means"][order]
-        middle = (means.min() + means.max()) / 2
         try:
-            offset, gain = zero(phase[order], means - middle)
+            offset, gain, middle = plateau_zero(phase[order], means)
             break
         except ValueError:
             if attempt:

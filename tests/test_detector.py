@@ -316,3 +316,26 @@ def test_vote_latency_adds_the_half_ui_slave_and_detector():
     for arguments in ((0.0, 0.0, 1e-12), (25e-12, np.nan, 1e-12), (25e-12, 0.0, -1e-12), (5e-12, 0.5, 0.0)):
         with pytest.raises(ValueError):
             detector.vote_latency(*arguments)
+
+
+def test_plateau_zero_sits_midway_between_unequal_plateaus():
+    phases = np.linspace(-0.2, 0.2, 41)
+    ramp = np.clip((phases - 0.02) / 0.1, -1, 1)
+    for early, late in ((0.3, 0.1), (0.1, 0.3)):
+        outputs = (early + late) / 2 * ramp + (late - early) / 2
+        offset, gain, middle = detector.plateau_zero(phases, outputs)
+        assert offset == pytest.approx(0.02, abs=1e-9)
+        assert middle == pytest.approx((late - early) / 2)
+        assert gain == pytest.approx((early + late) / 2 / 0.1)
+        assert detector.zero(phases, outputs)[0] != pytest.approx(0.02, abs=0.005)
+    with pytest.raises(ValueError):
+        detector.plateau_zero(phases, -np.clip(phases / 0.1, -1, 1))
+    with pytest.raises(ValueError):
+        detector.plateau_zero(phases, np.where(phases > 0, np.nan, -1.0))
+
+
+def test_short_pattern_is_one_period_of_prbs5():
+    pattern = detector.short_pattern()
+    assert pattern.size == 31 and pattern.sum() == 16
+    windows = {tuple(np.roll(pattern, -shift)[:5]) for shift in range(31)}
+    assert len(windows) == 31 and (0, 0, 0, 0, 0) not in windows
