@@ -571,9 +571,10 @@ def short_characteristic(folder, header, netlist, vcc, span=SHORT_SPAN, windows=
     the zero found is the detector's own, which the model then applies to
     its crossings. With no trace a short pattern serves, and the run costs
     about a quarter of one swept run of characteristic. The zero is taken
-    midway between the early and late plateaus, because the ring's
-    proportional step, measured on its own, already carries the detector's
-    current at balance (returned as balance, A). The phase and offset follow characteristic. The latency
+    midway between the early and late plateaus, where the votes turn over.
+    The ring's proportional steps, measured on their own, already carry the
+    detector's current at balance (returned as balance, A) and its late and
+    early currents, so the model needs only that phase. The phase and offset follow characteristic. The latency
     runs from an edge latch's sampling instant to the change of the late
     current: half a UI to the next data sample, that slave's delay after its
     clock, and the detector's own delay from the slaves' outputs to the
