@@ -440,11 +440,12 @@ def centre(folder, header, netlist, vcc, vtcm, pattern, bits=CENTRE_BITS):
 
 
 def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, name, slide=SLIDE_BITS,
-                lead=LEAD_BITS, buffer_cm=None):
+                lead=LEAD_BITS, buffer_cm=None, response=False):
     """One swept run: the late current, clock phase and votes in windows of one pattern period.
 
     The windows slide by slide bits, and each holds every crossing of the
-    pattern once. The clock's sweep starts span / 2 UI before edge.
+    pattern once. The clock's sweep starts span / 2 UI before edge. With
+    response the detector's delay after its slaves is measured too.
     """
     bits, first, drift = sweep(pattern, span, windows, lead)
     start_edge = edge - (span / 2 + drift * first) * UI
@@ -488,10 +489,12 @@ def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge
     rising_i = rising_i[rising_i > first * UI]
     rising_q = measure.crossings(t, clock, 0.0, 1)
     quadrature = float(np.median(rising_q[np.clip(np.searchsorted(rising_q, rising_i), 0, rising_q.size - 1)] - rising_i))
-    slaves = {name: table[f"{name}p"] - table[f"{name}n"] for name in ("d0", "e0", "d1", "e1")}
-    response = response_delay(t, slaves, late_current, first * UI)
+    delay = None
+    if response:
+        slaves = {name: table[f"{name}p"] - table[f"{name}n"] for name in ("d0", "e0", "d1", "e1")}
+        delay = response_delay(t, slaves, late_current, first * UI)
     return dict(means=np.array(means), clock_phases=np.array(phases), crossings=data_times, after=after, late=late,
-                windows=windows_s, drift=drift, delays=delays, quadrature=quadrature, response=response)
+                windows=windows_s, drift=drift, delays=delays, quadrature=quadrature, response=delay)
 
 
 def characteristic(folder, header, netlist, vcc, patterns=("prbs",), span=SPAN, windows=WINDOWS, vtcm=None):
@@ -592,7 +595,7 @@ def short_characteristic(folder, header, netlist, vcc, span=SHORT_SPAN, windows=
     # a guess that misses the zero is moved onto it for one more run
     for attempt in range(2):
         run = run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, f"detector_short{attempt}",
-                          slide=SHORT_SLIDE_BITS, lead=SHORT_LEAD_BITS, buffer_cm=buffer_cm)
+                          slide=SHORT_SLIDE_BITS, lead=SHORT_LEAD_BITS, buffer_cm=buffer_cm, response=True)
         median = circular_median(run["crossings"], UI) / UI
         tau = aperture(run["after"], run["late"]) / UI
         phase = np.array([wrap(clock / UI + tau - median) for clock in run["clock_phases"]])
