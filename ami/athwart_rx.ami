@@ -24,9 +24,9 @@
             (Description "ring frequency step of one fine code, in the band that holds 8 GHz nearest the middle fine code"))
         (integral_votes (Usage In) (Type Integer) (Range 32 1 16384)
             (Description "net decimated votes for one fine code, 2**(14 - gain) for the logic's integral gain"))
-        (detector_latency_ui (Usage In) (Type Integer) (Range 3 1 32)
-            (Description "UI from an edge sample to its step at the ring"))
-        (quadrature_error_ui (Usage In) (Type Float) (Range -0.003343893 -0.25 0.25)
+        (detector_latency_ui (Usage In) (Type Float) (Range 1.465152820522894 0.5 32)
+            (Description "UI from an edge sample to its step at the ring, rounded to whole UI as the model does"))
+        (quadrature_error_ui (Usage In) (Type Float) (Range -0.0033096247558577208 -0.25 0.25)
             (Description "data sample ahead of half a UI after the edge sample"))
         (frequency_error_hz (Usage In) (Type Float) (Range 2213347.13 -5e8 5e8)
             (Description "ring's starting frequency above half the data rate"))

@@ -356,7 +356,7 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
     receiver->ring_hz = 0.5 / bit_time + receiver->values["frequency_error_hz"];
     receiver->edge_time = receiver->values["initial_phase_ui"] * bit_time;
     receiver->accumulator = static_cast<long long>(receiver->values["integral_votes"]) / 2;
-    receiver->latency = static_cast<std::size_t>(receiver->values["detector_latency_ui"]);
+    receiver->latency = static_cast<std::size_t>(std::lround(receiver->values["detector_latency_ui"]));
 
     // CTLE ON EVERY ROW
     std::vector<double> row(row_size);

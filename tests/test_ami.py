@@ -320,7 +320,7 @@ def test_a_missing_library_fails_the_lane_bench(tmp_path):
 
 def test_a_failed_init_fails_the_lane_bench(built, tmp_path):
     shutil.copy(built / lane.AMI_LIBRARY, tmp_path)
-    text = (AMI / "athwart_rx.ami").read_text().replace("(Range 3 1 32)", "(Range 40 1 64)")
+    text = (AMI / "athwart_rx.ami").read_text().replace("(Range 1.465152820522894 0.5 32)", "(Range 40 0.5 64)")
     (tmp_path / lane.AMI_PARAMETERS).write_text(text)
     with pytest.raises(RuntimeError, match="AMI_Init failed: athwart_rx: parameter detector_latency_ui = 40"):
         lane.ami_run(tmp_path, np.r_[1.0, np.zeros(9)], np.zeros(640), UI, STEP)
