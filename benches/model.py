@@ -350,6 +350,11 @@ def main():
     print("bathtub, shift from the loop's sampling instant (UI) and estimated error rate")
     for shift, rate in zip(SHIFTS[::20], rates[::20]):
         print(f"  {shift:+.2f}  {rate:.2e}")
+    jitter_words = (f"random jitter {loop.sigma:.5f} UI rms, phase walk {loop.walk:.5f} UI rms a UI (simulated), "
+                    f"die ripple {lane.die_ripple_vpp * 1e3:.1f} mVpp, {LOOP_BITS - SETTLE_BITS} bits of PRBS31")
+    (Path(corner.folder) / "bathtub.json").write_text(json.dumps(
+        {"corner": corner.name, "shifts_ui": SHIFTS.tolist(), "rates": [float(rate) for rate in rates],
+         "timing_margin_ui": float(margin), "jitter": jitter_words}) + "\n")
     if trained:
         for name, result in trained.items():
             lock = "no lock" if result["lock_time_us"] is None else f"lock {result['lock_time_us']:.1f} us"
