@@ -180,3 +180,24 @@ The lane drew 44.4 mA from vcc at tt in the last CI run. We tried to take about 
 - The D0 align latch, the D1 8 GHz latch and the ck1 retiming latch on one unit (ss_cold) gave 4 of 33 triples with a wrong left bit, because D0 and D1h change just after I rises while the align rank closes. They went back to two units.
 - A half-unit tail in the middle divider added about 20 ps to the chain, and at ss_hot the decimator's first retiming latch went metastable on k1d (12 of 33 triples wrong, margin 1.5 ps). The dividers keep full tails, and the middle and last dividers' Q sinks, whose outputs are open, run at a quarter unit.
 - The divider deck's ``vce_max_v`` (1.867 V at tt, 1.908 V at ff_cold) is the divider followers' sinks at 1.75 ns of the deck's 1 ns ramp, while ``ibias`` is still near 0.6 V and the outputs sit near vcc less one Vbe. The 1 us ramp of the device-limit check keeps the same chain at or below 1.48 V. The deck carries no row, and the divider deck's check now names one device a pair, since the old list stopped with "RHS invalid" on port nets.
+
+Model's jitter and detector
+---------------------------
+
+The model's random jitter, the ring's phase walk and the detector's offset and latency now come from block simulations at each corner, not from assumptions. The jitter is a ``.noise`` run of one schematic ring stage held at its crossing (input pair steered by the other stage at its peak, cross pair balanced on the outputs' common mode) with both clock buffers and the ``osc`` bench's clock loads, divided by the extracted core's edge slopes. Figures are from ``make lane-parameters`` (``signoff sim ... model`` at each corner).
+
+- ngspice drops ``let`` vectors made after an analysis at the next ``op``, and leaves the integrated plot current after ``noise``. The deck defines its vectors before the first analysis and steps back with ``setplot previous`` before it writes the densities.
+- The bang-bang loop tracks the ring's phase, so the core's jitter enters as a random walk (``ring_walk_ui``, 0.0019 to 0.0027 UI a UI) in the model's loop and in the logic bench's lane, and only the clock buffer's output jitter is drawn white at each instant (0.0017 to 0.0023 UI rms). The latter counts the core's crossing once more, so it errs high.
+- The detector's full characteristic cost 200 to 330 CPU s a corner. A PRBS7 run with three windows still cost 124 CPU s, and a PRBS5 run with four windows on the CML buffer alone costs 41 s.
+- The first clock-edge guess put that sweep 0.24 UI off the detector's zero. The guess moved, and one re-centred run follows a sweep that misses the zero (none was needed at the four corners).
+- The zero of the smoothed characteristic moved with the asymmetry of its plateaus (-0.017 UI with PRBS7, +0.006 UI with PRBS5, both at tt). It is now taken midway between the early and late plateaus.
+- To stay inside 600 CPU s with the two new runs, the ring table runs the band nearest mid-code at all five fine points and the other bands near 8 GHz only at the points around their 8 GHz code. On the previous full table at tt that stays within 0.16% away from 8 GHz and exact near it. The bench also holds OpenBLAS to one thread, since a loop of small products took 150 CPU s with a thread a core on a loaded machine against 13 s with one.
+
+IBIS-AMI model
+--------------
+
+- Calling ``AMI_GetWave`` in pieces gave other clock times than one call. Trimming the stored waveform moved its start index past the samples kept when an edge fell beyond a call's last sample, and the clock diverged at UI 110 with calls of 100 UI. The index now moves by the samples erased, and a test compares pieces with one call.
+- A 40 UI fit of the channel's pulse response left out the trace's slow tail (15 mV of level, 18 mV rms against the pads of the model's front-end transient). An AC run of driver, trace and front end gives 3.2 mV rms.
+- The front end still passes 0.1 at 256 GHz, so its impulse taps rang at the Nyquist rate of the tap grid. The transfer is tapered to zero over the top half of the band.
+- pyibis-ami ignores ``AMI_Init``'s return value, so the lane bench detects a failed Init by the empty memory handle.
+- IBIS 7.0 puts the clock times half a UI ahead of the data sample, and the model follows it. The lane bench reads the eye half a UI after each clock time.
