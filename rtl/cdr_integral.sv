@@ -20,20 +20,35 @@ module cdr_integral #(
     // early, and no transition gives no vote.
     logic [7:0] late;
     logic [7:0] early;
-    logic signed [4:0] net;
 
     assign late  = (left ^ right) & ~(edge_bit ^ right);
     assign early = (left ^ right) & ~(edge_bit ^ left);
 
-    assign net = $signed({1'b0, 4'($countones(late))}) - $signed({1'b0, 4'($countones(early))});
+    // VOTE PIPELINE
+    // The net vote and its scaled step are each registered, so a word's votes
+    // reach the accumulator two words later. Both clear while the path is
+    // disabled, so no stale step follows the load.
+    logic signed [4:0]       net;
+    logic signed [WIDTH+1:0] step;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            net  <= '0;
+            step <= '0;
+        end else if (!enable) begin
+            net  <= '0;
+            step <= '0;
+        end else begin
+            net  <= $signed({1'b0, 4'($countones(late))}) - $signed({1'b0, 4'($countones(early))});
+            step <= $signed({{(WIDTH - 3){net[4]}}, net}) <<< gain;
+        end
+    end
 
     // ACCUMULATOR
     logic [WIDTH-1:0]        accumulator;
-    logic signed [WIDTH+1:0] step;
     logic signed [WIDTH+1:0] sum;
 
-    assign step = $signed({{(WIDTH - 3){net[4]}}, net}) <<< gain;
-    assign sum  = $signed({2'b00, accumulator}) + step;
+    assign sum = $signed({2'b00, accumulator}) + step;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n)

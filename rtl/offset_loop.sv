@@ -23,6 +23,8 @@ module offset_loop #(
     localparam int COUNT = $clog2(SAMPLES) + 1;
 
     // TRANSITIONS OF THIS WORD
+    // The counts of each word are registered ahead of the sums, so a word
+    // counts toward the decision one word after it arrives.
     logic [7:0] rising;
     logic [7:0] falling;
     logic [3:0] rising_count;
@@ -40,12 +42,21 @@ module offset_loop #(
     // on their share instead.
     logic [3:0] word_ones;
 
-    assign word_ones = 4'($countones(left));
-
-    assign rising_count  = 4'($countones(rising));
-    assign rising_ones   = 4'($countones(rising & edge_bit));
-    assign falling_count = 4'($countones(falling));
-    assign falling_ones  = 4'($countones(falling & edge_bit));
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            word_ones     <= '0;
+            rising_count  <= '0;
+            rising_ones   <= '0;
+            falling_count <= '0;
+            falling_ones  <= '0;
+        end else begin
+            word_ones     <= 4'($countones(left));
+            rising_count  <= 4'($countones(rising));
+            rising_ones   <= 4'($countones(rising & edge_bit));
+            falling_count <= 4'($countones(falling));
+            falling_ones  <= 4'($countones(falling & edge_bit));
+        end
+    end
 
     // COUNTS OF EACH DIRECTION
     // A direction stops counting at SAMPLES, so traffic that shows the
@@ -110,74 +121,122 @@ module offset_loop #(
     logic signed [COUNT+3:0] margin;
     logic                    reversed;
 
+    // VERDICT
+    // The leans are registered as a decision's counts close and acted on a
+    // word later, so the comparisons and the step never share a word period.
+    logic                    judging;
+    logic                    judged_high;
+    logic                    judged_low;
+    logic                    judged_total_high;
+    logic                    judged_ones_high;
+    logic signed [COUNT+2:0] judged_total;
+
     assign total    = (COUNT+3)'(rise_lean) + (COUNT+3)'(fall_lean);
-    assign growth   = code[5] ? (COUNT+4)'(total) - (COUNT+4)'(first_total)
-                              : (COUNT+4)'(first_total) - (COUNT+4)'(total);
+    assign growth   = code[5] ? (COUNT+4)'(judged_total) - (COUNT+4)'(first_total)
+                              : (COUNT+4)'(first_total) - (COUNT+4)'(judged_total);
     assign margin   = $signed({{(COUNT - 7){1'b0}}, threshold, 3'b000});
     assign reversed = !search && stride == 5'd8 && growth > margin;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            code        <= '0;
-            decisions   <= '0;
-            settled     <= 1'b0;
-            rail        <= 1'b0;
-            exhausted   <= 1'b0;
-            stride      <= 5'd16;
-            quiet       <= 1'b0;
-            first_total <= '0;
-            rise_total  <= '0;
-            rise_ones   <= '0;
-            fall_total  <= '0;
-            fall_ones   <= '0;
-            data_total  <= '0;
-            data_ones   <= '0;
+            code              <= '0;
+            decisions         <= '0;
+            settled           <= 1'b0;
+            rail              <= 1'b0;
+            exhausted         <= 1'b0;
+            stride            <= 5'd16;
+            quiet             <= 1'b0;
+            first_total       <= '0;
+            rise_total        <= '0;
+            rise_ones         <= '0;
+            fall_total        <= '0;
+            fall_ones         <= '0;
+            data_total        <= '0;
+            data_ones         <= '0;
+            judging           <= 1'b0;
+            judged_high       <= 1'b0;
+            judged_low        <= 1'b0;
+            judged_total_high <= 1'b0;
+            judged_ones_high  <= 1'b0;
+            judged_total      <= '0;
         end else if (!run) begin
-            code        <= '0;
-            decisions   <= '0;
-            settled     <= 1'b0;
-            rail        <= 1'b0;
-            exhausted   <= 1'b0;
-            stride      <= 5'd16;
-            quiet       <= 1'b0;
-            first_total <= '0;
-            rise_total  <= '0;
-            rise_ones   <= '0;
-            fall_total  <= '0;
-            fall_ones   <= '0;
-            data_total  <= '0;
-            data_ones   <= '0;
-        end else if (frozen || decide) begin
-            rise_total  <= '0;
-            rise_ones   <= '0;
-            fall_total  <= '0;
-            fall_ones   <= '0;
-            data_total  <= '0;
-            data_ones   <= '0;
-            if (!frozen) begin
+            code              <= '0;
+            decisions         <= '0;
+            settled           <= 1'b0;
+            rail              <= 1'b0;
+            exhausted         <= 1'b0;
+            stride            <= 5'd16;
+            quiet             <= 1'b0;
+            first_total       <= '0;
+            rise_total        <= '0;
+            rise_ones         <= '0;
+            fall_total        <= '0;
+            fall_ones         <= '0;
+            data_total        <= '0;
+            data_ones         <= '0;
+            judging           <= 1'b0;
+            judged_high       <= 1'b0;
+            judged_low        <= 1'b0;
+            judged_total_high <= 1'b0;
+            judged_ones_high  <= 1'b0;
+            judged_total      <= '0;
+        end else begin
+            // COUNTING
+            if (frozen || decide) begin
+                rise_total <= '0;
+                rise_ones  <= '0;
+                fall_total <= '0;
+                fall_ones  <= '0;
+                data_total <= '0;
+                data_ones  <= '0;
+            end else begin
+                if (!data_full) begin
+                    data_total <= data_total + 8;
+                    data_ones  <= data_ones + word_ones;
+                end
+                if (!rise_full) begin
+                    rise_total <= rise_total + rising_count;
+                    rise_ones  <= rise_ones + rising_ones;
+                end
+                if (!fall_full) begin
+                    fall_total <= fall_total + falling_count;
+                    fall_ones  <= fall_ones + falling_ones;
+                end
+            end
+
+            // JUDGING
+            judging           <= decide && !frozen;
+            judged_high       <= both_high;
+            judged_low        <= both_low;
+            judged_total_high <= total_high;
+            judged_ones_high  <= ones_high;
+            judged_total      <= total;
+
+            // DECISION
+            if (judging && !frozen) begin
                 if (!settled)
                     decisions <= decisions + 1'b1;
                 if (!settled && decisions + 1'b1 >= most_decisions)
                     exhausted <= 1'b1;
                 if (stride == 5'd16)
-                    first_total <= total;
+                    first_total <= judged_total;
                 if (reversed) begin
                     rail   <= 1'b1;
                     code   <= code[5] ? -6'sd32 : 6'sd31;
                     stride <= '0;
                 end else if (stride != 0) begin
-                    if (search ? ones_high : total_high)
+                    if (search ? judged_ones_high : judged_total_high)
                         code <= code - $signed({1'b0, stride});
                     else
                         code <= code + $signed({1'b0, stride});
                     stride <= stride >> 1;
-                end else if (both_high) begin
+                end else if (judged_high) begin
                     quiet <= 1'b0;
                     if (code == -6'sd32)
                         rail <= 1'b1;
                     else
                         code <= code - 1'b1;
-                end else if (both_low) begin
+                end else if (judged_low) begin
                     quiet <= 1'b0;
                     if (code == 6'sd31)
                         rail <= 1'b1;
@@ -188,19 +247,6 @@ module offset_loop #(
                     if (quiet)
                         settled <= 1'b1;
                 end
-            end
-        end else begin
-            if (!data_full) begin
-                data_total <= data_total + 8;
-                data_ones  <= data_ones + word_ones;
-            end
-            if (!rise_full) begin
-                rise_total <= rise_total + rising_count;
-                rise_ones  <= rise_ones + rising_ones;
-            end
-            if (!fall_full) begin
-                fall_total <= fall_total + falling_count;
-                fall_ones  <= fall_ones + falling_ones;
             end
         end
     end

@@ -15,26 +15,45 @@ module prbs (
     // sits at n + 31.
 
     // GENERATOR
-    logic [127:0] pattern;
+    // Every bit of the next word is a sum of the last 31 bits of the word before
+    // it. The sums are found at elaboration, so each bit is one short XOR tree
+    // instead of the 22 passes of the recurrence that the clock can't wait for.
+    localparam int ORDER = 31;
+    localparam int TAPS  = ORDER * (128 + ORDER);
 
-    // Each pass fixes at least six more bits, so 22 passes settle the word.
-    function automatic logic [127:0] successor(input logic [127:0] previous, input logic long);
-        logic [127:0] following;
-        logic [158:0] grown;
-        following = '0;
-        for (int pass = 0; pass < 22; pass++) begin
-            grown     = {following, previous[127:97]};
-            following = long ? grown[127:0] ^ grown[130:3] : grown[151:24] ^ grown[152:25];
-        end
-        return following;
+    function automatic logic [TAPS-1:0] taps_of(input logic long);
+        logic [TAPS-1:0] taps;
+        taps = '0;
+        for (int n = 0; n < 128 + ORDER; n++)
+            if (n < ORDER)
+                taps[ORDER*n + n] = 1'b1;
+            else if (long)
+                taps[ORDER*n +: ORDER] = taps[ORDER*(n-31) +: ORDER] ^ taps[ORDER*(n-28) +: ORDER];
+            else
+                taps[ORDER*n +: ORDER] = taps[ORDER*(n-7) +: ORDER] ^ taps[ORDER*(n-6) +: ORDER];
+        return taps;
     endfunction
+
+    localparam logic [TAPS-1:0] LONG_TAPS  = taps_of(1'b1);
+    localparam logic [TAPS-1:0] SHORT_TAPS = taps_of(1'b0);
+
+    logic [127:0] pattern;
+    logic [127:0] long_next;
+    logic [127:0] short_next;
+
+    always_comb begin
+        for (int k = 0; k < 128; k++) begin
+            long_next[k]  = ^(LONG_TAPS[ORDER*(k+ORDER) +: ORDER] & pattern[127:97]);
+            short_next[k] = ^(SHORT_TAPS[ORDER*(k+ORDER) +: ORDER] & pattern[127:97]);
+        end
+    end
 
     // The generator only runs in loopback.
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n)
             pattern <= '1;
         else if (loopback)
-            pattern <= successor(pattern, order31);
+            pattern <= order31 ? long_next : short_next;
     end
 
     // CHECKER
@@ -45,6 +64,7 @@ module prbs (
     logic [30:0]  history;
     logic [158:0] stream;
     logic [127:0] wrong;
+    logic [127:0] flagged;     // wrong, a word later
 
     assign checked = {128{check}} & (loopback ? pattern : data);
     assign stream  = {checked, history};
@@ -52,24 +72,27 @@ module prbs (
                              : stream[158:31] ^ stream[151:24] ^ stream[152:25];
 
     always_ff @(posedge clock or negedge reset_n) begin
-        if (!reset_n)
+        if (!reset_n) begin
             history <= '0;
-        else
+            flagged <= '0;
+        end else begin
             history <= checked[127:97];
+            flagged <= check ? wrong : '0;
+        end
     end
 
     // ERROR COUNT
-    // Quarters are counted first and summed a cycle later.
+    // Quarters are counted a word after the check and summed a word later.
     logic [5:0] sums [4];
 
     always_comb begin
         for (int q = 0; q < 4; q++)
-            sums[q] = 6'($countones(wrong[32*q +: 32]));
+            sums[q] = 6'($countones(flagged[32*q +: 32]));
     end
 
     logic [5:0]  quarter [4];
     logic [16:0] total;
-    logic [1:0]  warming;      // the first word after check rises has no history
+    logic [2:0]  warming;      // the first word after check rises has no history
 
     assign total = {1'b0, errors} + quarter[0] + quarter[1] + quarter[2] + quarter[3];
 
@@ -87,8 +110,8 @@ module prbs (
         end else begin
             for (int q = 0; q < 4; q++)
                 quarter[q] <= sums[q];
-            warming <= {warming[0], 1'b1};
-            if (warming[1])
+            warming <= {warming[1:0], 1'b1};
+            if (warming[2])
                 errors <= total[16] ? 16'hffff : total[15:0];
         end
     end
