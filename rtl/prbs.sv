@@ -82,36 +82,44 @@ module prbs (
     end
 
     // ERROR COUNT
-    // Quarters are counted a word after the check and summed a word later.
-    logic [5:0] sums [4];
+    // Sixteen-bit counts are taken a word after the check, paired into
+    // quarters a word later and summed a word after that.
+    logic [4:0] sums [8];
 
     always_comb begin
-        for (int q = 0; q < 4; q++)
-            sums[q] = 6'($countones(flagged[32*q +: 32]));
+        for (int part = 0; part < 8; part++)
+            sums[part] = 5'($countones(flagged[16*part +: 16]));
     end
 
+    logic [4:0]  parts [8];
     logic [5:0]  quarter [4];
     logic [16:0] total;
-    logic [2:0]  warming;      // the first word after check rises has no history
+    logic [3:0]  warming;      // the first word after check rises has no history
 
     assign total = {1'b0, errors} + quarter[0] + quarter[1] + quarter[2] + quarter[3];
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
+            for (int part = 0; part < 8; part++)
+                parts[part] <= '0;
             for (int q = 0; q < 4; q++)
                 quarter[q] <= '0;
             warming  <= '0;
             errors   <= '0;
         end else if (!check) begin
+            for (int part = 0; part < 8; part++)
+                parts[part] <= '0;
             for (int q = 0; q < 4; q++)
                 quarter[q] <= '0;
             warming  <= '0;
             errors   <= '0;
         end else begin
+            for (int part = 0; part < 8; part++)
+                parts[part] <= sums[part];
             for (int q = 0; q < 4; q++)
-                quarter[q] <= sums[q];
-            warming <= {warming[1:0], 1'b1};
-            if (warming[2])
+                quarter[q] <= parts[2*q] + parts[2*q+1];
+            warming <= {warming[2:0], 1'b1};
+            if (warming[3])
                 errors <= total[16] ? 16'hffff : total[15:0];
         end
     end
