@@ -5,7 +5,7 @@ export MPLCONFIGDIR ?= /tmp/athwart-matplotlib
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup test layout signoff check lane osc deser logic model lane-parameters offset offset-corners crossings
+.PHONY: setup test layout signoff check lane osc deser logic model flow lane-parameters offset offset-corners crossings
 
 # SET-UP
 setup:
@@ -54,6 +54,10 @@ crossings: setup
 
 model: setup
 	signoff sim signoff/athwart_lane.toml model --corner tt
+
+# LOGIC THROUGH THE STOCK FLOW
+flow: setup
+	signoff sim signoff/athwart_lane.toml flow
 
 # LANE PARAMETERS FROM THE MODEL
 # The model bench writes its parameters before the logic trains on them, so

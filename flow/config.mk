@@ -1,0 +1,44 @@
+export DESIGN_NAME = lane_logic
+export DESIGN_NICKNAME = lane_logic
+export PLATFORM = ihp-sg13g2
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
+
+# SOURCES
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(RTL_DIR)/*.sv))
+export SDC_FILE = $(FLOW_DIR)constraint.sdc
+export ABC_CLOCK_PERIOD_IN_PS = 4500
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
+
+# CLOCK TREE
+# Liberty's fanout limit of 8 binds the tree, leaves and root alike.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# REPAIR
+export SETUP_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.05
+export TNS_END_PERCENT = 100
+
+# ROUTING
+export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+
+# FILL
+# Decap cells break rule M1.b, so the rows are filled with fill cells alone.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)corner_report.tcl
+
+export OR_SEED = 1
