@@ -114,7 +114,8 @@ def run_flow(work):
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    environment = dict(os.environ, NUM_CORES=os.environ.get("FLOW_CORES", "1"))
+    # signoff gives a command bench one core
+    environment = dict(os.environ, NUM_CORES="1")
     with open(work / "flow.log", "w") as log:
         status = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], cwd=ROOT, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT).returncode

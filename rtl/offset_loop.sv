@@ -94,7 +94,6 @@ module offset_loop #(
     assign limit      = $signed({{(COUNT - 8){1'b0}}, threshold, 1'b0});
     assign both_high  = (rise_lean > limit) && (fall_lean > limit);
     assign both_low   = (rise_lean < -limit) && (fall_lean < -limit);
-    assign total_high = (rise_lean + fall_lean) > 0;
     assign ones_high  = {data_ones, 1'b0} > {1'b0, data_total};
 
     // STEPS
@@ -122,20 +121,28 @@ module offset_loop #(
     logic                    reversed;
 
     // VERDICT
-    // The leans are registered as a decision's counts close and acted on a
-    // word later, so the comparisons and the step never share a word period.
+    // A decision takes three words: the leans and their comparisons are held
+    // as the counts close, their sum a word later and the reversal check a
+    // word after that, so no word period holds more than one sum and one
+    // comparison. Each stage loads only for a decision and holds until the next.
+    logic                    closing;
     logic                    judging;
-    logic                    judged_high;
-    logic                    judged_low;
+    logic                    weighing;
+    logic signed [COUNT+1:0] closed_rise_lean;
+    logic signed [COUNT+1:0] closed_fall_lean;
+    logic                    closed_high;
+    logic                    closed_low;
+    logic                    closed_ones_high;
     logic                    judged_total_high;
-    logic                    judged_ones_high;
     logic signed [COUNT+2:0] judged_total;
+    logic                    judged_reversed;
 
-    assign total    = (COUNT+3)'(rise_lean) + (COUNT+3)'(fall_lean);
-    assign growth   = code[5] ? (COUNT+4)'(judged_total) - (COUNT+4)'(first_total)
-                              : (COUNT+4)'(first_total) - (COUNT+4)'(judged_total);
-    assign margin   = $signed({{(COUNT - 7){1'b0}}, threshold, 3'b000});
-    assign reversed = !search && stride == 5'd8 && growth > margin;
+    assign total      = (COUNT+3)'(closed_rise_lean) + (COUNT+3)'(closed_fall_lean);
+    assign total_high = total > 0;
+    assign growth     = code[5] ? (COUNT+4)'(judged_total) - (COUNT+4)'(first_total)
+                                : (COUNT+4)'(first_total) - (COUNT+4)'(judged_total);
+    assign margin     = $signed({{(COUNT - 7){1'b0}}, threshold, 3'b000});
+    assign reversed   = !search && stride == 5'd8 && growth > margin;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -153,12 +160,17 @@ module offset_loop #(
             fall_ones         <= '0;
             data_total        <= '0;
             data_ones         <= '0;
+            closing           <= 1'b0;
             judging           <= 1'b0;
-            judged_high       <= 1'b0;
-            judged_low        <= 1'b0;
+            weighing          <= 1'b0;
+            closed_rise_lean  <= '0;
+            closed_fall_lean  <= '0;
+            closed_high       <= 1'b0;
+            closed_low        <= 1'b0;
+            closed_ones_high  <= 1'b0;
             judged_total_high <= 1'b0;
-            judged_ones_high  <= 1'b0;
             judged_total      <= '0;
+            judged_reversed   <= 1'b0;
         end else if (!run) begin
             code              <= '0;
             decisions         <= '0;
@@ -174,12 +186,17 @@ module offset_loop #(
             fall_ones         <= '0;
             data_total        <= '0;
             data_ones         <= '0;
+            closing           <= 1'b0;
             judging           <= 1'b0;
-            judged_high       <= 1'b0;
-            judged_low        <= 1'b0;
+            weighing          <= 1'b0;
+            closed_rise_lean  <= '0;
+            closed_fall_lean  <= '0;
+            closed_high       <= 1'b0;
+            closed_low        <= 1'b0;
+            closed_ones_high  <= 1'b0;
             judged_total_high <= 1'b0;
-            judged_ones_high  <= 1'b0;
             judged_total      <= '0;
+            judged_reversed   <= 1'b0;
         end else begin
             // COUNTING
             if (frozen || decide) begin
@@ -204,39 +221,49 @@ module offset_loop #(
                 end
             end
 
-            // JUDGING
-            judging           <= decide && !frozen;
-            judged_high       <= both_high;
-            judged_low        <= both_low;
-            judged_total_high <= total_high;
-            judged_ones_high  <= ones_high;
-            judged_total      <= total;
+            // VERDICT STAGES
+            closing  <= decide && !frozen;
+            judging  <= closing;
+            weighing <= judging;
+            if (decide) begin
+                closed_rise_lean <= rise_lean;
+                closed_fall_lean <= fall_lean;
+                closed_high      <= both_high;
+                closed_low       <= both_low;
+                closed_ones_high <= ones_high;
+            end
+            if (closing) begin
+                judged_total      <= total;
+                judged_total_high <= total_high;
+            end
+            if (judging)
+                judged_reversed <= reversed;
 
             // DECISION
-            if (judging && !frozen) begin
+            if (weighing && !frozen) begin
                 if (!settled)
                     decisions <= decisions + 1'b1;
                 if (!settled && decisions + 1'b1 >= most_decisions)
                     exhausted <= 1'b1;
                 if (stride == 5'd16)
                     first_total <= judged_total;
-                if (reversed) begin
+                if (judged_reversed) begin
                     rail   <= 1'b1;
                     code   <= code[5] ? -6'sd32 : 6'sd31;
                     stride <= '0;
                 end else if (stride != 0) begin
-                    if (search ? judged_ones_high : judged_total_high)
+                    if (search ? closed_ones_high : judged_total_high)
                         code <= code - $signed({1'b0, stride});
                     else
                         code <= code + $signed({1'b0, stride});
                     stride <= stride >> 1;
-                end else if (judged_high) begin
+                end else if (closed_high) begin
                     quiet <= 1'b0;
                     if (code == -6'sd32)
                         rail <= 1'b1;
                     else
                         code <= code - 1'b1;
-                end else if (judged_low) begin
+                end else if (closed_low) begin
                     quiet <= 1'b0;
                     if (code == 6'sd31)
                         rail <= 1'b1;

@@ -83,7 +83,8 @@ module prbs (
 
     // ERROR COUNT
     // Sixteen-bit counts are taken a word after the check, paired into
-    // quarters a word later and summed a word after that.
+    // quarters a word later, summed over the word a word after that and then
+    // added to the count.
     logic [4:0] sums [8];
 
     always_comb begin
@@ -93,10 +94,11 @@ module prbs (
 
     logic [4:0]  parts [8];
     logic [5:0]  quarter [4];
+    logic [7:0]  word_errors;
     logic [16:0] total;
-    logic [3:0]  warming;      // the first word after check rises has no history
+    logic [4:0]  warming;      // the first word after check rises has no history
 
-    assign total = {1'b0, errors} + quarter[0] + quarter[1] + quarter[2] + quarter[3];
+    assign total = {1'b0, errors} + word_errors;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -104,22 +106,25 @@ module prbs (
                 parts[part] <= '0;
             for (int q = 0; q < 4; q++)
                 quarter[q] <= '0;
-            warming  <= '0;
-            errors   <= '0;
+            word_errors <= '0;
+            warming     <= '0;
+            errors      <= '0;
         end else if (!check) begin
             for (int part = 0; part < 8; part++)
                 parts[part] <= '0;
             for (int q = 0; q < 4; q++)
                 quarter[q] <= '0;
-            warming  <= '0;
-            errors   <= '0;
+            word_errors <= '0;
+            warming     <= '0;
+            errors      <= '0;
         end else begin
             for (int part = 0; part < 8; part++)
                 parts[part] <= sums[part];
             for (int q = 0; q < 4; q++)
                 quarter[q] <= parts[2*q] + parts[2*q+1];
-            warming <= {warming[2:0], 1'b1};
-            if (warming[3])
+            word_errors <= quarter[0] + quarter[1] + quarter[2] + quarter[3];
+            warming     <= {warming[3:0], 1'b1};
+            if (warming[4])
                 errors <= total[16] ? 16'hffff : total[15:0];
         end
     end
