@@ -17,8 +17,12 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 40
+# Every pin is reached from Metal2, whose tracks fall one to a site, so each
+# cell keeps a free site on both sides for the router's pin access.
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
 
 # CLOCK TREE

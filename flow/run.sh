@@ -1,5 +1,4 @@
 #!/bin/sh
-# Usage: flow/run.sh [WORK_DIR]   (NUM_CORES from the environment, default 1)
 set -eu
 
 flow_dir=$(cd "$(dirname "$0")" && pwd)
