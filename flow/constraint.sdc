@@ -17,8 +17,9 @@ set_load 0.01 [all_outputs]
 
 # WORD
 # deser18 launches the word on the rising edge of clk_word and the logic takes
-# it on the falling edge. The delays are the deser bench's clock_to_output_ps,
-# 606 ps at ss_cold as -max and 297 ps at ff_cold as -min.
+# it on the falling edge. The delays are the deser bench's clock_to_output_ps
+# at ss_cold, ss_hot and ff_cold, the largest (606 ps at ss_cold) as -max and
+# the smallest (297 ps at ff_cold) as -min.
 set_input_delay -clock clk_word -max 0.606 [get_ports word*]
 set_input_delay -clock clk_word -min 0.297 [get_ports word*]
 
