@@ -3,7 +3,7 @@ Lane logic
 
 The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. An offset that closes the eye stops phase lock, so a first lock time-out sends the sequencer to an offset search and back to phase lock once. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
 
-Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 7055 generic cells, of which 1004 are flip-flops. The PRBS generator and checker take 2635 of them, most of it the 128-bit error count.
+Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 7680 generic cells, of which 1279 are flip-flops. The word domain is pipelined so that it closes at 4.5 ns at the slow corner in the stock flow (``flow`` bench, README).
 
 Clocks and crossings
 --------------------
@@ -38,14 +38,14 @@ The fine search reads a count of exactly 1024 whenever the trial code lies withi
 Integral path
 -------------
 
-Each decimated triple votes late when its edge sample equals the bit after it and early when it equals the bit before it, and a triple without a transition does not vote. The net vote of the word, shifted left by the gain, is added to a 22-bit accumulator whose top 8 bits are the fine code. The default gain of 9 moves the fine code by one for 32 net votes, which pulls the search's 12 codes in within the 4 us before the window check.
+Each decimated triple votes late when its edge sample equals the bit after it and early when it equals the bit before it, and a triple without a transition does not vote. The net vote of the word, shifted left by the gain, is added to a 22-bit accumulator whose top 8 bits are the fine code. The net vote and the shifted step are registered, so a word's votes reach the accumulator two words later. The default gain of 9 moves the fine code by one for 32 net votes, which pulls the search's 12 codes in within the 4 us before the window check.
 
 In tracking the path also follows the ring's drift at held codes as the die warms, and the band found in training is kept. From -40 to 105 C the ring slows by 3.07% at ss_cold and speeds up by 2.60% at ff_cold, where the sloped tail units over-compensate (``osc`` at each corner's own supplies, extracted ring core). That took the code 68 codes up at ss_cold and 42 down at ff_cold in the bench's warming case. The search leaves the code within half a band step of 128, at most 42 codes at ss_cold, where the largest step is 32.8% of the fine range, so even the worst start ends 17 codes short of the rail. With about four transitions in a word's eight triples on PRBS, the path moves at most about 15 codes a microsecond, which is far more than any die warms.
 
 Offset loop
 -----------
 
-The loop counts transitions and the ones among their edge samples, rising and falling apart, each up to 2048. A decision is made once both directions have 2048. The lean of a direction is its ones less half its count.
+The loop counts transitions and the ones among their edge samples, rising and falling apart, each up to 2048. A decision is made once both directions have 2048. The lean of a direction is its ones less half its count. Each word's counts enter the totals one word later, and the verdict is built in three registered stages that load only at a decision, so a step acts three words after the counts close.
 
 The first five decisions are a successive approximation from code 0 in steps of 16, 8, 4, 2 and 1 on the sign of the two leans together, since a phase error leans the two directions apart and cancels in their sum. After that the code moves by one only when both leans pass the threshold in the same direction. An excess of ones is a positive offset, so the code steps down then, because a higher code raises the latch input. Two decisions in a row without a step settle the loop.
 
@@ -66,7 +66,7 @@ The offset time-out is sized from the decision rate and the DAC's range. On PRBS
 PRBS
 ----
 
-The generator produces PRBS7 or PRBS31 words (x^7 + x^6 + 1, x^31 + x^28 + 1) for the checker's loopback and runs only in loopback. The checker counts in tracking and, as a self-test, whenever loopback is set. It tests every bit against two earlier bits of the received stream, so it synchronises by itself and one wrong bit counts up to three times. Its input is held at zero while it is off, and it skips the first two words after it starts. The error count saturates at 65535.
+The generator produces PRBS7 or PRBS31 words (x^7 + x^6 + 1, x^31 + x^28 + 1) for the checker's loopback and runs only in loopback. The checker counts in tracking and, as a self-test, whenever loopback is set. It tests every bit against two earlier bits of the received stream, so it synchronises by itself and one wrong bit counts up to three times. Its input is held at zero while it is off. A word's misses are counted a word after the check, paired into quarters a word later and summed over the word a word after that, so errors reach the count five words after the check, and the first words after it starts are dropped while that pipeline fills. The error count saturates at 65535.
 
 Ports
 -----
