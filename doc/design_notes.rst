@@ -201,3 +201,15 @@ IBIS-AMI model
 - The front end still passes 0.1 at 256 GHz, so its impulse taps rang at the Nyquist rate of the tap grid. The transfer is tapered to zero over the top half of the band.
 - pyibis-ami ignores ``AMI_Init``'s return value, so the lane bench detects a failed Init by the empty memory handle.
 - IBIS 7.0 puts the clock times half a UI ahead of the data sample, and the model follows it. The lane bench reads the eye half a UI after each clock time.
+
+Logic through the stock flow
+----------------------------
+
+Figures are from ``signoff sim signoff/athwart_lane.toml flow`` runs (stock OpenROAD flow of the PDK, slow and fast Liberty, 5% derate, ``clk_word`` at 4.5 ns).
+
+- The first run missed 4.5 ns at the slow corner by up to 2.34 ns. The PRBS checker's control fanout, three-input XOR and 32-bit count sat in one cycle (-2.34 ns), the integral path's votes, shift, 24-bit add and saturation in another (-2.20 ns), the offset loop's leans, comparisons and code step in a third (-2.10 ns), and the PRBS generator unrolled its recurrence 22 times (-1.77 ns). The generator now uses tap masks computed at elaboration (2000 random words in both orders matched the old one), the checker's misses are registered, the integral path has net-vote and step registers, and the offset loop registers each word's counts.
+- The bit count still missed by 0.21 ns after global routing. Counts are now taken over sixteen bits, paired into quarters and summed over the word before they reach the error count, and the warm-up drops the words that fill that pipeline.
+- The offset verdict (subtract, add and compare) missed by 0.41 ns, and the reversal check into the code step by 0.21 ns. The verdict became three stages that load only at a decision, and repair works to a setup margin of 0.2 ns.
+- Pin access cost the router about 7 CPU minutes in each of global and detailed routing at 45% utilisation. One free site on each side of every cell at 35% brought it to 26 s.
+- Detailed routing still takes most of the run, on about 2800 first-pass violations, most of them on Metal2. Global routing now leaves Metal2 a 0.6 adjustment against 0.3 on the other layers, which cut a run at two threads from 40.7 to 26.1 CPU minutes of detailed routing.
+- After each RTL step the ``logic`` bench ran again with 0 failures and 0 unknown outputs.

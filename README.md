@@ -116,6 +116,10 @@ The project needs the `signoff` command (the sign-off tool installed on the desi
 | `make crossings` | each block's shortest bench at five corners beyond the locked four, outside CI |
 | `make lane-parameters` | the model bench at each corner, copying its parameters to `tests/cases/lane_*.json` for the logic bench |
 | `make layout` | the ring core's GDS from `layout/ring_osc.py` into `build/layout/` (also run by `make check` before `signoff run`) |
+| `make ami` | the IBIS-AMI receiver model into `build/ami/` (library, `.ami` and `.ibs`), also run by `make check` and `make lane` |
+| `make ami-data` | the model bench at tt, copying its front-end response to `ami/front_tt.json` |
+| `make ibis` | the `ibis` bench at tt, ss_hot and ff_cold, then `ibis/athwart_rx.ibs` from their sweeps |
+| `make flow` | the logic through the stock OpenROAD flow (the `flow` bench) |
 
 The logic bench uses cocotb (from PyPI) under Icarus Verilog. Yosys reads the RTL with its built-in `read_slang`.
 
@@ -126,6 +130,9 @@ The logic bench uses cocotb (from PyPI) under Icarus Verilog. Yosys reads the RT
 | `circuits/` | one leaf block a file, with `lane_top.sp` and `deser_top.sp` as hierarchy files |
 | `rtl/` | the lane logic in SystemVerilog, one module a file, top `lane_logic` (ports and registers in `doc/logic.rst`) |
 | `layout/` | the ring core's klayout.db script, which writes its GDS into `build/` (never committed) |
+| `flow/` | the script, configuration and constraints that take `rtl/` through the PDK's stock OpenROAD flow into `build/flow/` |
+| `ibis/` | the pad's IBIS file and the script that writes it from the `ibis` bench's sweeps |
+| `ami/` | the IBIS-AMI receiver model in C++, its parameter file, its front-end data and the script that turns that data into a C++ table |
 | `channel/` | the board trace (RLGC ladder and lossless delay), its fitting script, the package network |
 | `benches/` | ngspice decks (`ctle`, `return_loss`, `sampler`, `divider`), command benches (`osc`, `detector`, `offset`, `deser`, `model`, `lane`, `logic`), the crossings sweep and the plot scripts |
 | `athwart/` | Python used by the benches: the model and its block simulations, the behavioural lane for the logic bench, PRBS, driver, ngspice runner, measurements, device-limit check, ring search, deserialiser slices |
@@ -155,4 +162,4 @@ The `model` bench took 606 CPU s at ff_cold, over its 600 s budget, with the ext
 ## Notes
 
 - The channel is the project's own RLGC model fitted to 14 dB at 8 GHz. No compliance with a standard is claimed. Its insertion loss is plotted in `doc/channel_loss.png`.
-- The Python packages are numpy, scipy, scikit-rf, matplotlib, pillow, pytest and cocotb, all from PyPI.
+- The Python packages are numpy, scipy, scikit-rf, matplotlib, pillow, pytest, cocotb and pyibis-ami, all from PyPI. The IBIS-AMI model needs g++, which `make setup` installs from apt where it is missing.
