@@ -51,6 +51,18 @@ The model's rates assume 0.01 UI rms of random jitter at each sampling instant (
 
 The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) and signed off on its own by `signoff/ring_osc.toml` (kind analog): zero DRC errors in the kit's deck, an LVS match, and the row `ring_quadrature` (Q behind I by a quarter period within 0.02 UI, band 15 and fine 128, ring loaded by both clock buffers and the lane's clock loads). `signoff run signoff/ring_osc.toml -j 1` on this configuration alone gave SIGNOFF PASS (60 s of wall time): DRC and LVS passed, `ring_quadrature` held at all four corners (0.0013 UI at worst, ff_cold, in the run made while it was drawn) and LVS caught the planted fault `tests/faults/ring_layout_switch_drain.patch`. The core covers 26,682 um2 with 505.7 fF of extracted wiring, about 20.5 fF on each clock net. The CI run of c288eb9 stopped at the lane's configuration and did not reach this one. The layout is plotted in `doc/ring_osc_layout.png`, which the same script writes (`$PYTHON_EXE layout/ring_osc.py --image doc/ring_osc_layout.png`).
 
+### Logic through the stock flow
+
+`flow/run.sh` takes `rtl/` through the PDK's stock OpenROAD flow (platform `ihp-sg13g2`) with `CORNERS = slow fast` (1.08 V at 125 C and 1.32 V at -40 C), a 5% derate, `clk_word` at 4.5 ns, `clk_ref` at 8 ns and the word's input delay from the `deser` bench's clock-to-output (605.9 ps at ss_cold, 591.5 ps at ss_hot and 297.5 ps at ff_cold, schematic). The word is captured on the falling edge of `clk_word`. The `flow` bench runs it on one core into `build/flow/` and reads the flow's own reports. In the run made while the flow was set up (`signoff sim signoff/athwart_lane.toml flow`, 2946.6 CPU s on one core, before global routing left Metal2 more room), the routed logic had 10,565 cells on a core of 406,019 um2, setup slack 0.534 ns at the slow corner and 1.846 ns at the fast one, hold slack 0.257 ns and 0.108 ns, and no routing violation. The flow's `make lvs` fails as installed and is not used.
+
+### IBIS model of the pad
+
+`ibis/athwart_rx.ibs` (IBIS 5.0) models `rxp` and `rxn` as inputs with the pad metal, ESD diodes, on-die termination and the first CTLE stage's input. `make ibis` writes it from the `ibis` bench's DC sweeps and 8 GHz AC runs at tt (typ), ss_hot and ff_cold. The termination is in the clamp tables as its Thevenin legs to ground and to `vcc`, so the tables hold for differential signals, and C_comp is the pin's capacitance at 8 GHz under differential drive (232.1 fF typ, 210.2 to 254.1 fF). The `ibis` bench reads the file back with pyibis-ami's parser at every corner and compares C_comp with the AC run. At tt, ss_hot and ff_cold that comparison shows only that the committed file still matches the circuit, since the file was written from those runs. ss_cold, judged against the slow column, is the one independent comparison. In `signoff sim` runs of the `ibis` bench the simulated capacitance was 232.1 fF at tt, 254.1 fF at ss_hot, 248.5 fF at ss_cold and 210.2 fF at ff_cold, so C_comp was within 2.28% (ss_cold) of it.
+
+### IBIS-AMI receiver model
+
+`ami/athwart_rx.cpp` is an IBIS-AMI receiver model for the typical corner, built with g++ by `make ami` into `build/ami/athwart_rx_x86_64.so` beside `athwart_rx.ami` and the pad's `.ibs`. `AMI_Init` convolves the channel with the front end's response from the pads to the buffer input, which the `model` bench takes from an AC run of the transistor front end at tt (`make ami-data` copies it to `ami/front_tt.json`). `AMI_GetWave` applies that response, the buffer's limiting curve and its output pole, then recovers the clock as the lane does: Alexander votes on data and edge samples, the proportional step after the detector's latency, and the logic's integral path on decimated edges. Its clock times follow IBIS 7.0, half a UI ahead of the data sample. The `lane` bench at tt loads it through pyibis-ami with the lane's own channel and bits and compares its eye height with the transistor lane's. In the lane run at tt made while the model was built (`signoff sim signoff/athwart_lane.toml lane --corner tt`), its eye was 412.5 mV against the transistor lane's 419.1 mV (1.58%), and the AMI part added about 3 CPU s.
+
 ### Codes from the logic on the model
 
 The lane runs at the band, fine code and offset code that the logic found on its corner's model with +12 mV at the pads. The offset code for -12 mV sets the second residual.
