@@ -144,6 +144,67 @@ def zero_crossing(inputs, outputs):
     return float(inputs[index] - outputs[index] / slope), float(slope)
 
 
+def sweep_legs(start, last, step):
+    """DC sweeps (first, final, step) that together cover start to last on start's grid.
+
+    Each leg begins at the grid point nearest 0, because an operating point
+    far from balance can fail where the one near 0 converges. A leg runs
+    from there out to each end of the side that lies beyond it, and is
+    written half a step long so that rounding never drops its last point.
+    """
+    step = abs(float(step))
+    if not step > 0 or not np.isfinite(step):
+        raise ValueError(f"step {step} must be positive")
+    if not np.isfinite(start) or not np.isfinite(last) or start == last:
+        raise ValueError(f"a side needs two different finite ends, not {start} and {last}")
+    origin = start - round(start / step) * step
+    low, high = min(start, last), max(start, last)
+    legs = []
+    if low < origin - step / 2:
+        legs.append((origin, origin - step * (round((origin - low) / step) + 0.5), -step))
+    if high > origin + step / 2:
+        legs.append((origin, origin + step * (round((high - origin) / step) + 0.5), step))
+    return legs
+
+
+def joined_legs(start, last, step, legs):
+    """(sweep, {name: values}) from start to last, from the tables of the legs of sweep_legs.
+
+    Each table holds the swept values under its first key. Points outside
+    start to last are dropped and the origin's repeat is kept once. Raises
+    ValueError where the legs leave a point of the side out.
+    """
+    step = abs(float(step))
+    if not legs:
+        raise ValueError("no legs")
+    names = [key for key in legs[0] if key != next(iter(legs[0]))]
+    sweeps, columns = [], {name: [] for name in names}
+    for table in legs:
+        keys = list(table)
+        if keys[1:] != names:
+            raise ValueError(f"the legs hold different columns ({keys[1:]} against {names})")
+        sweeps.append(np.asarray(table[keys[0]], dtype=float))
+        for name in names:
+            columns[name].append(np.asarray(table[name], dtype=float))
+    sweep = np.concatenate(sweeps)
+    values = {name: np.concatenate(parts) for name, parts in columns.items()}
+    low, high = min(start, last) - step / 4, max(start, last) + step / 4
+    inside = (sweep >= low) & (sweep <= high)
+    order = np.argsort(sweep[inside], kind="stable")
+    if last < start:
+        order = order[::-1]
+    sweep = sweep[inside][order]
+    values = {name: column[inside][order] for name, column in values.items()}
+    keep = np.concatenate([[True], np.abs(np.diff(sweep)) > step / 4])
+    sweep = sweep[keep]
+    values = {name: column[keep] for name, column in values.items()}
+    expected = int(round(abs(last - start) / step)) + 1
+    if sweep.size != expected or abs(sweep[0] - start) > step / 4 or abs(sweep[-1] - last) > step / 4:
+        raise ValueError(f"the legs give {sweep.size} points from {sweep[0] if sweep.size else None} "
+                         f"where {expected} from {start} to {last} were wanted")
+    return sweep, values
+
+
 def interpolated(table, code):
     """A code's entry, or a straight line between the nearest codes either side that the table holds."""
     if code in table:

@@ -181,26 +181,32 @@ class Transfer:
         Each code is swept from start out to either end, one deck a side,
         because the operating point that begins a sweep often failed far from
         balance (a NaN in the HBTs' self-heating, then "timestep too small").
-        A side that fails is run again without the shunt.
+        For the same reason every sweep begins at the grid point nearest 0 V
+        and runs out past start where it must. A side that fails is run
+        again without the shunt.
         """
         missed = []
         for code, (low, start, high, step) in windows.items():
             sides = []
-            for last, direction in ((low, -step), (high, step)):
+            for last in (low, high):
                 self.runs += 1
                 name = f"transfer_{self.runs}"
+                legs = offset.sweep_legs(start, last, step)
                 for shunt in (True, False):
-                    control = [".control", "set wr_singlescale", "set wr_vecnames",
-                               f"dc vdrv {start:.6g} {last:.6g} {direction:.6g}",
-                               "let pad = v(padp) - v(padn)", "let latch = v(lip) - v(lin)", f"wrdata {name}.txt pad latch", ".endc"]
+                    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+                    for number, (first, final, leg_step) in enumerate(legs):
+                        control += [f"dc vdrv {first:.6g} {final:.6g} {leg_step:.6g}", "let pad = v(padp) - v(padn)",
+                                    "let latch = v(lip) - v(lin)", f"wrdata {name}_{number}.txt pad latch"]
                     try:
-                        simulate(corner, name, circuit(corner, code, "dc 0", shunt=shunt) + "\n".join(control) + "\n")
+                        simulate(corner, name, circuit(corner, code, "dc 0", shunt=shunt) + "\n".join(control + [".endc"]) + "\n")
                         break
                     except RuntimeError as problem:
                         print(f"transfer sweep at code {code} failed{'' if shunt else ' again'}: {problem}")
                 else:
                     break
-                sides.append(ngspice.read_wrdata(corner.folder / f"{name}.txt", ["pad", "latch"]))
+                tables = [ngspice.read_wrdata(corner.folder / f"{name}_{number}.txt", ["pad", "latch"]) for number in range(len(legs))]
+                scale, values = offset.joined_legs(start, last, step, tables)
+                sides.append({"sweep": scale, **values})
             if len(sides) < 2:
                 if self.ramped(corner, code, max(low, start - RAMP_SPAN), min(high, start + RAMP_SPAN)):
                     missed.append(code)

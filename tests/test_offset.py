@@ -133,6 +133,58 @@ def test_bad_transfers_raise(inputs, outputs):
         offset.zero_crossing(inputs, outputs)
 
 
+def leg_tables(legs, transfer):
+    """What ngspice writes for each leg: the swept values first, then the transfer's columns."""
+    tables = []
+    for first, final, step in legs:
+        sweep = first + step * np.arange(int(np.floor((final - first) / step + 1e-9)) + 1)
+        tables.append({"v-sweep": sweep, "pad": 0.5 * sweep, "latch": transfer(sweep)})
+    return tables
+
+
+@pytest.mark.parametrize("start, last, step, legs", [
+    (-0.128, -0.4, 0.016, [(0.0, -0.408, -0.016)]),
+    (-0.128, 0.4, 0.016, [(0.0, -0.136, -0.016), (0.0, 0.408, 0.016)]),
+    (0.128, -0.4, 0.016, [(0.0, -0.408, -0.016), (0.0, 0.136, 0.016)]),
+    (0.0, 0.16, 0.004, [(0.0, 0.162, 0.004)]),
+    (-0.07, -0.054, 0.004, [(0.002, -0.072, -0.004)]),
+])
+def test_sweep_legs_start_at_the_grid_point_nearest_zero(start, last, step, legs):
+    found = offset.sweep_legs(start, last, step)
+    assert len(found) == len(legs)
+    for leg, wanted in zip(found, legs):
+        assert leg == pytest.approx(wanted, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, last, step", [(-0.128, -0.4, 0.016), (-0.128, 0.4, 0.016), (0.128, -0.4, 0.016),
+                                               (-0.07, -0.054, 0.004), (0.03, 0.014, 0.004)])
+def test_joined_legs_run_from_start_to_last(start, last, step):
+    transfer = lambda volts: 3.0 * (volts + 0.061)
+    legs = offset.sweep_legs(start, last, step)
+    sweep, values = offset.joined_legs(start, last, step, leg_tables(legs, transfer))
+    count = int(round(abs(last - start) / step)) + 1
+    assert sweep == pytest.approx(np.linspace(start, last, count), abs=1e-12)
+    assert values["pad"] == pytest.approx(0.5 * sweep)
+    assert values["latch"] == pytest.approx(transfer(sweep))
+
+
+def test_bad_legs_raise():
+    with pytest.raises(ValueError):
+        offset.sweep_legs(0.1, 0.1, 0.004)
+    with pytest.raises(ValueError):
+        offset.sweep_legs(0.0, 0.1, 0.0)
+    with pytest.raises(ValueError):
+        offset.sweep_legs(np.nan, 0.1, 0.004)
+    legs = offset.sweep_legs(-0.128, 0.4, 0.016)
+    tables = leg_tables(legs, lambda volts: volts)
+    with pytest.raises(ValueError):
+        offset.joined_legs(-0.128, 0.4, 0.016, tables[1:])
+    with pytest.raises(ValueError):
+        offset.joined_legs(-0.128, 0.4, 0.016, [tables[0], {"v-sweep": tables[1]["v-sweep"], "pad": tables[1]["pad"]}])
+    with pytest.raises(ValueError):
+        offset.joined_legs(-0.128, 0.4, 0.016, [])
+
+
 def test_dac_range_is_the_lesser_reach_either_way():
     balance = {-32: 0.048, 0: -0.0125, 31: -0.0714}
     assert offset.dac_range(balance) == pytest.approx(0.0589)
