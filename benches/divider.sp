@@ -3,13 +3,14 @@
 .include ../circuits/clk_buffer.sp
 .include ../circuits/cml_div2.sp
 .include ../circuits/cml_latch.sp
-.param fin=8g tramp=1n
+.param fin=8g tramp=1n tclock=0 vdd_start={vdd}
 
 * SUPPLIES
 * vcc ramps with the clock already running, so every divider starts from the
-* state the ramp leaves.
+* state the ramp leaves. The device-limit run at the end ramps both supplies
+* over 1 us with the clock held instead.
 vvcc vcc 0 pwl(0 0 {tramp} {vcc})
-vvdd vdd 0 {vdd}
+vvdd vdd 0 pwl(0 {vdd_start} {tramp} {vdd})
 vm_bias vcc vcc_bias 0
 vm_buf vcc vcc_buf 0
 vm_div1 vcc vcc_div1 0
@@ -20,8 +21,8 @@ xbias ibias vtcm vcc_bias vdd 0 rx_bias
 
 * RING CLOCK
 * Data level under vcc, 300 mV single-ended, 20 ps edges, 50 ohm a side.
-vsp srcp vcc pulse(-0.3 0 0 20p 20p {0.5/fin-20p} {1/fin})
-vsn srcn vcc pulse(0 -0.3 0 20p 20p {0.5/fin-20p} {1/fin})
+vsp srcp vcc pulse(-0.3 0 {tclock} 20p 20p {0.5/fin-20p} {1/fin})
+vsn srcn vcc pulse(0 -0.3 {tclock} 20p 20p {0.5/fin-20p} {1/fin})
 rsp srcp inp 50
 rsn srcn inn 50
 xcinp inp 0 cparasitic c=15f                 $ 100 um from the ring
@@ -174,7 +175,11 @@ setplot tran1
 
 * DEVICE LIMITS
 * Largest collector to emitter voltage of any HBT in the buffer and the
-* chain, ramp included, one pair of nets for each device.
+* chain, one pair of nets for each device. The 1 ns start is left out,
+* because rx_bias lags it by a few ns and the starved follower sinks then
+* see nearly all of vcc, which no real supply ramp does. The clocked run
+* counts from 5 ns, and a second run ramps vcc and vdd from 0 over 1 us
+* with the clock held, as the device-limit check does.
 set coll = ( xbuf.cn xbuf.cp xbuf.tail xbuf.tail_c vcc_buf vcc_buf ckp xbuf.sp_c ckn xbuf.sn_c )
 set emit = ( xbuf.tail xbuf.tail xbuf.tail_c xbuf.tail_e ckp ckn xbuf.sp_c xbuf.sp_e xbuf.sn_c xbuf.sn_e )
 set coll = ( $coll m1n m1p m1n m1p xdiv1.m_d xdiv1.m_h xdiv1.m_t xdiv1.sn xdiv1.sp xdiv1.sn xdiv1.sp xdiv1.s_d xdiv1.s_h xdiv1.s_t vcc_div1 vcc_div1 vcc_div1 vcc_div1 i1p i1n q1p q1n )
@@ -183,16 +188,40 @@ set coll = ( $coll m2n m2p m2n m2p xdiv2.m_d xdiv2.m_h xdiv2.m_t xdiv2.sn xdiv2.
 set emit = ( $emit xdiv2.m_d xdiv2.m_d xdiv2.m_h xdiv2.m_h xdiv2.m_t xdiv2.m_t xdiv2.m_te xdiv2.s_d xdiv2.s_d xdiv2.s_h xdiv2.s_h xdiv2.s_t xdiv2.s_t xdiv2.s_te i2p i2n q2p q2n xdiv2.pip_e xdiv2.pin_e xdiv2.pqp_e xdiv2.pqn_e )
 set coll = ( $coll m3n m3p m3n m3p xdiv3.m_d xdiv3.m_h xdiv3.m_t xdiv3.sn xdiv3.sp xdiv3.sn xdiv3.sp xdiv3.s_d xdiv3.s_h xdiv3.s_t vcc_div3 vcc_div3 vcc_div3 vcc_div3 i3p i3n q3p q3n )
 set emit = ( $emit xdiv3.m_d xdiv3.m_d xdiv3.m_h xdiv3.m_h xdiv3.m_t xdiv3.m_t xdiv3.m_te xdiv3.s_d xdiv3.s_d xdiv3.s_h xdiv3.s_h xdiv3.s_t xdiv3.s_t xdiv3.s_te i3p i3n q3p q3n xdiv3.pip_e xdiv3.pin_e xdiv3.pqp_e xdiv3.pqn_e )
-let vce_max_v = 0
+let vce_run_v = 0
+let settled_part = time ge 5n
+let k = 0
+foreach c $coll
+  let k = k + 1
+  set e = $emit[$&k]
+  let vce_now = vecmax((v($c) - v($e)) * settled_part - 10 * (1 - settled_part))
+  if vce_now > vce_run_v
+    let vce_run_v = vce_now
+  end
+end
+set vce_run = $&vce_run_v
+
+* vdd ramps from 0 with vcc here, unlike the clocked run.
+alterparam tramp=1u
+alterparam tclock=2u
+alterparam vdd_start=0
+reset
+tran 1n 1.25u 0 5n
+let vce_ramp_v = 0
 let k = 0
 foreach c $coll
   let k = k + 1
   set e = $emit[$&k]
   let vce_now = vecmax(v($c) - v($e))
-  if vce_now > vce_max_v
-    let vce_max_v = vce_now
+  if vce_now > vce_ramp_v
+    let vce_ramp_v = vce_now
   end
 end
-print vce_max_v
+let vce_run_v = $vce_run
+let vce_max_v = vce_ramp_v
+if vce_run_v > vce_ramp_v
+  let vce_max_v = vce_run_v
+end
+print vce_run_v vce_ramp_v vce_max_v
 .endc
 .end
