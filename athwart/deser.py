@@ -49,6 +49,12 @@ SETTLE = 3e-9                 # still slice after its supply ramp, for the opera
 LIMIT_RAMPS = (100e-9, 1e-6)  # both slow against every block
 LIMIT_STEPS = 1000
 
+# SLICE STEP LIMITS
+# Gear steps of up to 10 ps run the slice at the locked corners. The clock
+# shifter's input follower stopped them at 17.5 ns at fast_hbt_slow_passives,
+# where 5 ps ran through, so a slice that stops is run again on 5 ps.
+SLICE_STEPS = ("10p", "5p")
+
 # COMPARISON
 VALID_FROM = START + 16e-9    # earliest capture whose word holds only bits sent
 SAMPLED_FROM = START + 8e-9   # the divider chain and the 1:4 have started
@@ -233,7 +239,7 @@ def word_vectors():
     return [f"v(w0_{bit})" for bit in range(WORD_BITS)]
 
 
-def slice_deck(header, netlist, stop):
+def slice_deck(header, netlist, stop, max_step=SLICE_STEPS[0]):
     """Deck text of the slice and the 8 Gb/s bits it is sent."""
     count = int(np.ceil((stop - START) / BIT)) + 8
     bits = stream_bits(count)
@@ -245,7 +251,7 @@ def slice_deck(header, netlist, stop):
         word_vectors() + SHIFT_STATE + waves
     # the clock shifter's follower stopped with a time step too small on
     # trapezoidal steps at tt and on steps of up to 20 ps at ss_hot
-    lines += ["", ".option method=gear", f".tran 50p {stop:.4e} 0 10p uic", ".control", "run", "rusage all"]
+    lines += ["", ".option method=gear", f".tran 50p {stop:.4e} 0 {max_step} uic", ".control", "run", "rusage all"]
     for meter in METERS:
         lines.append(f"meas tran i_{meter} avg i(vm_{meter}) from={stop / 4:.4e} to={stop:.4e}")
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata words.txt {' '.join(vectors)}", ".endc", ".end", ""]
@@ -564,14 +570,25 @@ def analysis_seconds(log):
 
 
 def simulate_slice(folder, header, netlist, stop, minutes=20):
-    """Write and run the slice deck in folder; returns (log, bits sent)."""
+    """Write and run the slice deck in folder; returns (log, bits sent).
+
+    A deck that stops with "timestep too small" is run again on each
+    smaller step limit of SLICE_STEPS, in a deck and log of its own.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, bits = slice_deck(header, netlist, stop)
-    path = folder / "slice.sp"
-    path.write_text(deck)
-    log = ngspice.run(path, folder / "slice.log", minutes=minutes, measures=[f"i_{m}" for m in METERS])
-    return log, bits
+    for number, max_step in enumerate(SLICE_STEPS):
+        name = "slice" if number == 0 else f"slice_{max_step}"
+        deck, bits = slice_deck(header, netlist, stop, max_step)
+        path = folder / f"{name}.sp"
+        path.write_text(deck)
+        try:
+            return ngspice.run(path, folder / f"{name}.log", minutes=minutes, measures=[f"i_{m}" for m in METERS]), bits
+        except RuntimeError as problem:
+            stopped = "timestep too small" in (folder / f"{name}.log").read_text(errors="replace").lower()
+            if not stopped or number == len(SLICE_STEPS) - 1:
+                raise
+            print(f"slice stopped on a {max_step} step limit ({problem}); run again on {SLICE_STEPS[number + 1]}")
 
 
 def run_slice(folder, header, netlist, stop, vdd, minutes=20):

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -495,3 +496,36 @@ def test_device_stresses_keep_the_first_ramp_that_runs_and_fail_when_none_does(t
     failing = {100e-9, 1e-6}
     with pytest.raises(RuntimeError):
         deser.device_stresses(tmp_path, "header.spice", "cells.spice")
+
+
+def test_slice_runs_again_on_a_smaller_step_only_when_it_stops(tmp_path, monkeypatch):
+    runs = []
+
+    def run(deck, log, minutes, measures):
+        step = re.search(r"\.tran 50p \S+ 0 (\S+) uic", deck.read_text())[1]
+        runs.append((deck.name, step))
+        if step in failing:
+            log.write_text(f"doAnalyses: TRAN:  {failing[step]}\n")
+            raise RuntimeError(f"ngspice on {deck}: {failing[step]}")
+        log.write_text("")
+        return f"log of {step}"
+
+    monkeypatch.setattr(deser.ngspice, "run", run)
+    failing = {"10p": "Timestep too small; time = 1.75e-08"}
+    assert deser.simulate_slice(tmp_path, "header.spice", "cells.spice", 24e-9)[0] == "log of 5p"
+    assert runs == [("slice.sp", "10p"), ("slice_5p.sp", "5p")]
+
+    runs.clear()
+    failing = {}
+    assert deser.simulate_slice(tmp_path, "header.spice", "cells.spice", 24e-9)[0] == "log of 10p"
+    assert runs == [("slice.sp", "10p")]
+
+    runs.clear()
+    failing = {"10p": "no such vector v(ck1g)"}
+    with pytest.raises(RuntimeError):
+        deser.simulate_slice(tmp_path, "header.spice", "cells.spice", 24e-9)
+    assert runs == [("slice.sp", "10p")]
+
+    failing = {"10p": "Timestep too small", "5p": "Timestep too small"}
+    with pytest.raises(RuntimeError):
+        deser.simulate_slice(tmp_path, "header.spice", "cells.spice", 24e-9)
