@@ -1,3 +1,4 @@
+import argparse
 import re
 import subprocess
 import sys
@@ -41,7 +42,11 @@ def configuration():
     return path
 
 
-def main(benches, cores=None):
+def main(benches, cores=None, corners=None):
+    corners = corners or list(CROSSINGS)
+    unknown = [name for name in corners if name not in CROSSINGS]
+    if unknown:
+        raise SystemExit(f"crossings: no crossing {', '.join(unknown)}; known are {', '.join(CROSSINGS)}")
     config = configuration()
     known = set(re.findall(r'(?m)^name = "(\w+)"', config.read_text()))
     missing = [bench for bench in benches if bench not in known]
@@ -51,7 +56,7 @@ def main(benches, cores=None):
     with open(FOLDER / "summary.txt", "w") as summary:
         for bench in benches:
             out = FOLDER / bench
-            done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", ",".join(CROSSINGS),
+            done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", ",".join(corners),
                                    "--samples", "0", "--out", str(out.relative_to(ROOT))] + (["-j", str(cores)] if cores else []),
                                   cwd=ROOT, capture_output=True, text=True)
             text = done.stdout + done.stderr
@@ -64,9 +69,18 @@ def main(benches, cores=None):
     return 1 if failed else 0
 
 
+def options(arguments):
+    """(benches, cores, corners) from a command line of -j N, --corner A,B and bench names."""
+    parser = argparse.ArgumentParser(prog="python3 -m benches.crossings")
+    parser.add_argument("-j", dest="cores", type=int, help="cores for each signoff sim")
+    parser.add_argument("--corner", help="these crossings, with commas between them, in place of all")
+    parser.add_argument("benches", nargs="*", help="benches to run (default: each block's shortest)")
+    parsed = parser.parse_args(arguments)
+    corners = [name for name in parsed.corner.split(",") if name] if parsed.corner is not None else None
+    if corners is not None and not corners:
+        parser.error("--corner names no crossing")
+    return parsed.benches or list(BENCHES), parsed.cores, corners
+
+
 if __name__ == "__main__":
-    arguments = sys.argv[1:]
-    cores = None
-    if arguments[:1] == ["-j"]:
-        cores, arguments = int(arguments[1]), arguments[2:]
-    sys.exit(main(arguments or list(BENCHES), cores))
+    sys.exit(main(*options(sys.argv[1:])))
