@@ -174,6 +174,7 @@ class Transfer:
         self.curves = {}     # (driver volts, latch-input volts)
         self.attenuation = None
         self.runs = 0
+        self.shunt = True    # whether a sweep is first tried with the shunt
 
     def sweep(self, corner, windows):
         """Sweep each code over (low, start, high, step) in driver volts; return the codes that never balanced.
@@ -183,7 +184,9 @@ class Transfer:
         balance (a NaN in the HBTs' self-heating, then "timestep too small").
         For the same reason every sweep begins at the grid point nearest 0 V
         and runs out past start where it must. A side that fails is run
-        again without the shunt.
+        again with the shunt taken out or put back, and later sweeps first
+        try the way that ran last, because an operating point that fails
+        takes minutes to give up and one sample's failures come in groups.
         """
         missed = []
         for code, (low, start, high, step) in windows.items():
@@ -192,16 +195,17 @@ class Transfer:
                 self.runs += 1
                 name = f"transfer_{self.runs}"
                 legs = offset.sweep_legs(start, last, step)
-                for shunt in (True, False):
+                for shunt in (self.shunt, not self.shunt):
                     control = [".control", "set wr_singlescale", "set wr_vecnames"]
                     for number, (first, final, leg_step) in enumerate(legs):
                         control += [f"dc vdrv {first:.6g} {final:.6g} {leg_step:.6g}", "let pad = v(padp) - v(padn)",
                                     "let latch = v(lip) - v(lin)", f"wrdata {name}_{number}.txt pad latch"]
                     try:
                         simulate(corner, name, circuit(corner, code, "dc 0", shunt=shunt) + "\n".join(control + [".endc"]) + "\n")
+                        self.shunt = shunt
                         break
                     except RuntimeError as problem:
-                        print(f"transfer sweep at code {code} failed{'' if shunt else ' again'}: {problem}")
+                        print(f"transfer sweep at code {code} failed {'with' if shunt else 'without'} the shunt: {problem}")
                 else:
                     break
                 tables = [ngspice.read_wrdata(corner.folder / f"{name}_{number}.txt", ["pad", "latch"]) for number in range(len(legs))]
