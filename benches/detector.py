@@ -26,30 +26,6 @@ class Corner:
             raise SystemExit(f"detector: no netlist {self.netlist}")
 
 
-# SOLVER
-# The PRBS run at the crossing ff_hot_low stopped with "timestep too small"
-# at 16.1 ns on trapezoidal steps, with normal waveforms there. A
-# characteristic that stops so is run again with gear integration, which
-# goes in through a header of its own because the decks are built elsewhere.
-GEAR = ".option method=gear"
-
-
-def characteristic(corner):
-    """(results of detector.characteristic, integration method), run again with gear when it stops."""
-    try:
-        return detector.characteristic(corner.folder, corner.header, corner.netlist, corner.vcc, patterns=PATTERNS), "trapezoidal"
-    except RuntimeError as problem:
-        logs = [path.read_text(errors="replace").lower() for path in corner.folder.glob("detector_*.log")]
-        if "timestep too small" not in str(problem).lower() and not any("timestep too small" in log for log in logs):
-            raise
-        print(f"detector run stopped on trapezoidal steps ({problem}); run again with gear integration")
-    folder = corner.folder / "gear"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f'.include "{corner.header}"\n{GEAR}\n')
-    return detector.characteristic(folder, str(header), corner.netlist, corner.vcc, patterns=PATTERNS), "gear"
-
-
 # DEVICE LIMITS
 
 def limit_deck(corner):
@@ -101,12 +77,12 @@ def detector_current(corner):
 def main():
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    results, method = characteristic(corner)
+    results = detector.characteristic(corner.folder, corner.header, corner.netlist, corner.vcc, patterns=PATTERNS)
     total_ma, held_v = detector_current(corner)
     worst_hbt, worst_mos, detector_hbt, violations = device_limits(corner)
 
     # REPORT
-    print(f"detector characteristic at {corner.name}, schematic, {method} integration")
+    print(f"detector characteristic at {corner.name}, schematic")
     for name in PATTERNS:
         result = results[name]
         delays = ", ".join(f"{slave} {value * 1e12:.1f}" for slave, value in result["delays"].items())
