@@ -347,11 +347,20 @@ def measured(corner, code, pad_center, pad_width, transfer, name):
 
 # DEVICE LIMITS
 
-def device_limits(corner, code):
-    text = circuit(corner, code, "dc 0", running=False)
+def device_limits(corner, code, shunt=True):
+    """Stresses at the operating point and through the ramp, run again with the shunt the other way when the check fails.
+
+    Its operating point failed at ss_hot as the transfer sweeps' do, so it
+    first takes the shunt setting that ran last there.
+    """
     also = [f"v{name}{leg}" for name in ("ci", "cq") for leg in "pn"] + [f"vos{bit}" for bit in range(6)]
-    found = limits.stresses(text, corner.folder / "limits", "vvcc", "vvdd", also=also)
-    return found
+    try:
+        return limits.stresses(circuit(corner, code, "dc 0", running=False, shunt=shunt), corner.folder / "limits",
+                               "vvcc", "vvdd", also=also)
+    except RuntimeError as problem:
+        print(f"device-limit check failed {'with' if shunt else 'without'} the shunt: {problem}")
+    return limits.stresses(circuit(corner, code, "dc 0", running=False, shunt=not shunt), corner.folder / "limits",
+                           "vvcc", "vvdd", also=also)
 
 
 # MAIN
@@ -434,7 +443,7 @@ def main():
     pretrim_name, pretrim_worst = offset.worst(pretrim)
 
     # DEVICE LIMITS
-    stresses = device_limits(corner, settled[0])
+    stresses = device_limits(corner, settled[0], transfer.shunt)
     violations = [stress for stress in stresses if stress.violated]
     hbt = [stress for stress in stresses if stress.model == "npn13G2"]
     mos = [stress for stress in stresses if stress.model.startswith("sg13_lv")]
