@@ -174,6 +174,7 @@ class Transfer:
         self.curves = {}     # (driver volts, latch-input volts)
         self.attenuation = None
         self.runs = 0
+        self.shunt = True    # whether a sweep is first tried with the shunt
 
     def sweep(self, corner, windows):
         """Sweep each code over (low, start, high, step) in driver volts; return the codes that never balanced.
@@ -181,26 +182,35 @@ class Transfer:
         Each code is swept from start out to either end, one deck a side,
         because the operating point that begins a sweep often failed far from
         balance (a NaN in the HBTs' self-heating, then "timestep too small").
-        A side that fails is run again without the shunt.
+        For the same reason every sweep begins at the grid point nearest 0 V
+        and runs out past start where it must. A side that fails is run
+        again with the shunt taken out or put back, and later sweeps first
+        try the way that ran last, because an operating point that fails
+        takes minutes to give up and one sample's failures come in groups.
         """
         missed = []
         for code, (low, start, high, step) in windows.items():
             sides = []
-            for last, direction in ((low, -step), (high, step)):
+            for last in (low, high):
                 self.runs += 1
                 name = f"transfer_{self.runs}"
-                for shunt in (True, False):
-                    control = [".control", "set wr_singlescale", "set wr_vecnames",
-                               f"dc vdrv {start:.6g} {last:.6g} {direction:.6g}",
-                               "let pad = v(padp) - v(padn)", "let latch = v(lip) - v(lin)", f"wrdata {name}.txt pad latch", ".endc"]
+                legs = offset.sweep_legs(start, last, step)
+                for shunt in (self.shunt, not self.shunt):
+                    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+                    for number, (first, final, leg_step) in enumerate(legs):
+                        control += [f"dc vdrv {first:.6g} {final:.6g} {leg_step:.6g}", "let pad = v(padp) - v(padn)",
+                                    "let latch = v(lip) - v(lin)", f"wrdata {name}_{number}.txt pad latch"]
                     try:
-                        simulate(corner, name, circuit(corner, code, "dc 0", shunt=shunt) + "\n".join(control) + "\n")
+                        simulate(corner, name, circuit(corner, code, "dc 0", shunt=shunt) + "\n".join(control + [".endc"]) + "\n")
+                        self.shunt = shunt
                         break
                     except RuntimeError as problem:
-                        print(f"transfer sweep at code {code} failed{'' if shunt else ' again'}: {problem}")
+                        print(f"transfer sweep at code {code} failed {'with' if shunt else 'without'} the shunt: {problem}")
                 else:
                     break
-                sides.append(ngspice.read_wrdata(corner.folder / f"{name}.txt", ["pad", "latch"]))
+                tables = [ngspice.read_wrdata(corner.folder / f"{name}_{number}.txt", ["pad", "latch"]) for number in range(len(legs))]
+                scale, values = offset.joined_legs(start, last, step, tables)
+                sides.append({"sweep": scale, **values})
             if len(sides) < 2:
                 if self.ramped(corner, code, max(low, start - RAMP_SPAN), min(high, start + RAMP_SPAN)):
                     missed.append(code)
@@ -337,11 +347,20 @@ def measured(corner, code, pad_center, pad_width, transfer, name):
 
 # DEVICE LIMITS
 
-def device_limits(corner, code):
-    text = circuit(corner, code, "dc 0", running=False)
+def device_limits(corner, code, shunt=True):
+    """Stresses at the operating point and through the ramp, run again with the shunt the other way when the check fails.
+
+    Its operating point failed at ss_hot as the transfer sweeps' do, so it
+    first takes the shunt setting that ran last there.
+    """
     also = [f"v{name}{leg}" for name in ("ci", "cq") for leg in "pn"] + [f"vos{bit}" for bit in range(6)]
-    found = limits.stresses(text, corner.folder / "limits", "vvcc", "vvdd", also=also)
-    return found
+    try:
+        return limits.stresses(circuit(corner, code, "dc 0", running=False, shunt=shunt), corner.folder / "limits",
+                               "vvcc", "vvdd", also=also)
+    except RuntimeError as problem:
+        print(f"device-limit check failed {'with' if shunt else 'without'} the shunt: {problem}")
+    return limits.stresses(circuit(corner, code, "dc 0", running=False, shunt=not shunt), corner.folder / "limits",
+                           "vvcc", "vvdd", also=also)
 
 
 # MAIN
@@ -424,7 +443,7 @@ def main():
     pretrim_name, pretrim_worst = offset.worst(pretrim)
 
     # DEVICE LIMITS
-    stresses = device_limits(corner, settled[0])
+    stresses = device_limits(corner, settled[0], transfer.shunt)
     violations = [stress for stress in stresses if stress.violated]
     hbt = [stress for stress in stresses if stress.model == "npn13G2"]
     mos = [stress for stress in stresses if stress.model.startswith("sg13_lv")]
