@@ -141,6 +141,7 @@ Offset bench
 - Sweeping the DC transfer at all 64 codes cost 252 CPU s a sample. Only code 0, the two ends and the codes around the settled one are swept now.
 - Code +31 did not balance within 77 mV at the pads on one tt sample, because the front end's own offset adds to the DAC's reach. The end codes are now swept to about 190 mV.
 - Some DC operating points of the same circuit failed at tt and ss_hot with "timestep too small" after a NaN in the HBT self-heating at ``rx_bias``'s reference. Every code now has its own deck, swept out from its expected balance through a 1 Tohm shunt, run again without the shunt when a side fails, and measured from a powered-up transient when both fail.
+- The end codes' sweeps started near balance, and at ss_hot that operating point failed with and without the shunt (NaN in the self-heating of ``rx_bias``'s reference), while the same code converged at 0 V in 2 s. Sweeps now start at the grid point nearest 0 V and run out from there, and each first tries the shunt setting that last ran, since failures come in groups within a sample. Nodesets from the code 0 operating point did not help.
 - One slope's threshold sat at the edge of the triangle at ss_hot. The triangle now adds half the split between its two slopes and widens when a threshold is not found.
 - The residual is set by the data latches against the mean of the two edge latches, which the one DAC trims, plus the trim's dead band. At ss_hot D1 sat about 6 mV from that mean on the three samples run (2.8 mV at tt), because the pad-to-latch gain falls from 4.5 to 2.3. Splitting each latch's regeneration pair into separate instances, as its input pair already is, would cut that part.
 
@@ -179,7 +180,7 @@ The lane drew 44.4 mA from vcc at tt in the last CI run. We tried to take about 
 - Capture latches on one unit (tt) kept their old value when the input changed about 30 ps before ck1 rose, and 5 of 33 triples were wrong. They went back to two units.
 - The D0 align latch, the D1 8 GHz latch and the ck1 retiming latch on one unit (ss_cold) gave 4 of 33 triples with a wrong left bit, because D0 and D1h change just after I rises while the align rank closes. They went back to two units.
 - A half-unit tail in the middle divider added about 20 ps to the chain, and at ss_hot the decimator's first retiming latch went metastable on k1d (12 of 33 triples wrong, margin 1.5 ps). The dividers keep full tails, and the middle and last dividers' Q sinks, whose outputs are open, run at a quarter unit.
-- The divider deck's ``vce_max_v`` (1.867 V at tt, 1.908 V at ff_cold) is the divider followers' sinks at 1.75 ns of the deck's 1 ns ramp, while ``ibias`` is still near 0.6 V and the outputs sit near vcc less one Vbe. The 1 us ramp of the device-limit check keeps the same chain at or below 1.48 V. The deck carries no row, and the divider deck's check now names one device a pair, since the old list stopped with "RHS invalid" on port nets.
+- The divider deck's ``vce_max_v`` (1.867 V at tt, 1.908 V at ff_cold) is the divider followers' sinks at 1.75 ns of the deck's 1 ns ramp, while ``ibias`` is still near 0.6 V and the outputs sit near vcc less one Vbe. The 1 us ramp of the device-limit check keeps the same chain at or below 1.48 V. The divider deck's check now names one device a pair, since the old list stopped with "RHS invalid" on port nets. The deck's vce now comes from the clocked run after 5 ns and from a second run that ramps both supplies over 1 us with the clock held, and our row ``divider_vce`` holds it to 1.6 V (1.465 V at ff_cold, ``signoff sim ... divider`` at each corner).
 
 Model's jitter and detector
 ---------------------------
