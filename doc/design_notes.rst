@@ -212,5 +212,5 @@ Figures are from ``signoff sim signoff/athwart_lane.toml flow`` runs (stock Open
 - The bit count still missed by 0.21 ns after global routing. Counts are now taken over sixteen bits, paired into quarters and summed over the word before they reach the error count, and the warm-up drops the words that fill that pipeline.
 - The offset verdict (subtract, add and compare) missed by 0.41 ns, and the reversal check into the code step by 0.21 ns. The verdict became three stages that load only at a decision, and repair works to a setup margin of 0.2 ns.
 - Pin access cost the router about 7 CPU minutes in each of global and detailed routing at 45% utilisation. One free site on each side of every cell at 35% brought it to 26 s.
-- Detailed routing still takes most of the run, on about 2800 first-pass violations, most of them on Metal2. Global routing now leaves Metal2 a 0.6 adjustment against 0.3 on the other layers, which cut a run at two threads from 40.7 to 26.1 CPU minutes of detailed routing.
+- Detailed routing still takes most of the run (40.7 CPU minutes of 49), on about 2800 first-pass violations, most of them on Metal2. A Metal2 adjustment of 0.6 in global routing, against 0.3 on the other layers, cut it to 26.1 CPU minutes in one run at two threads with 0 violations and positive slack. At one thread, as the bench runs, detailed routing with it had reached its third iteration (177 violations) after 26 minutes when it was stopped, so the bench keeps 0.3 on every layer and the flow stays over the plan's 15 CPU minutes.
 - After each RTL step the ``logic`` bench ran again with 0 failures and 0 unknown outputs.

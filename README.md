@@ -53,7 +53,7 @@ The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) an
 
 ### Logic through the stock flow
 
-`flow/run.sh` takes `rtl/` through the PDK's stock OpenROAD flow (platform `ihp-sg13g2`) with `CORNERS = slow fast` (1.08 V at 125 C and 1.32 V at -40 C), a 5% derate, `clk_word` at 4.5 ns, `clk_ref` at 8 ns and the word's input delay from the `deser` bench's clock-to-output (605.9 ps at ss_cold, 591.5 ps at ss_hot and 297.5 ps at ff_cold, schematic). The word is captured on the falling edge of `clk_word`. The `flow` bench runs it on one core into `build/flow/` and reads the flow's own reports. In the run made while the flow was set up (`signoff sim signoff/athwart_lane.toml flow`, 2946.6 CPU s on one core, before global routing left Metal2 more room), the routed logic had 10,565 cells on a core of 406,019 um2, setup slack 0.534 ns at the slow corner and 1.846 ns at the fast one, hold slack 0.257 ns and 0.108 ns, and no routing violation. The flow's `make lvs` fails as installed and is not used.
+`flow/run.sh` takes `rtl/` through the PDK's stock OpenROAD flow (platform `ihp-sg13g2`) with `CORNERS = slow fast` (1.08 V at 125 C and 1.32 V at -40 C), a 5% derate, `clk_word` at 4.5 ns, `clk_ref` at 8 ns and the word's input delay from the `deser` bench's clock-to-output (605.9 ps at ss_cold, 591.5 ps at ss_hot and 297.5 ps at ff_cold, schematic). The word is captured on the falling edge of `clk_word`. The `flow` bench runs it on one core into `build/flow/` and reads the flow's own reports. In the run made while the flow was set up (`signoff sim signoff/athwart_lane.toml flow`, 2946.6 CPU s on one core), the routed logic had 10,565 cells on a core of 406,019 um2, setup slack 0.534 ns at the slow corner and 1.846 ns at the fast one, hold slack 0.257 ns and 0.108 ns, and no routing violation. The flow's `make lvs` fails as installed and is not used.
 
 ### IBIS model of the pad
 
