@@ -69,7 +69,7 @@ First review of the plan
      - The word is captured on the edge that launches it.
      - minor
      - Capture on the falling edge of ``clk_word``.
-     - The logic's capture register and its tests under Icarus. Timing through the stock flow is not run yet (``flow_setup`` and ``flow_hold`` on the pending list).
+     - The logic's capture register and its tests under Icarus, and the ``flow`` bench, which times the routed logic at the slow and fast corners with the deserialiser's simulated clock-to-output (297.5 to 605.9 ps) as the word's input delay.
 
 Second review of the plan
 -------------------------

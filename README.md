@@ -14,7 +14,7 @@ Its offset is cancelled on live traffic. The same edge samples that the bang-ban
 
 ## Results
 
-Every figure below comes from the CI run of commit c288eb9 (`.ci/run` on a clean clone with an empty HOME), unless its row names another run. That run failed on one case of the logic bench (below), which a later commit mends. Circuit figures are simulations of the hand-written netlists with estimated wire loads, except the ring core, which is drawn and simulated from its extraction (capacitance only) in every bench that uses it: `osc`, `model`, `lane` and the ring's own configuration. Model figures are estimates of the Python model whose parameters come from block simulations at the same corner. A lane run compares a few hundred bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
+Every figure below comes from the CI run of commit f84d6a7 (`.ci/run` on a clean clone with an empty HOME), unless its row names another run. Circuit figures are simulations of the hand-written netlists with estimated wire loads, except the ring core, which is drawn and simulated from its extraction (capacitance only) in every bench that uses it: `osc`, `model`, `lane` and the ring's own configuration. Model figures are estimates of the Python model whose parameters come from block simulations at the same corner. A lane run compares a few hundred bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
 
 ### Rows of the specification
 
@@ -27,25 +27,26 @@ Every figure below comes from the CI run of commit c288eb9 (`.ci/run` on a clean
 | Lowest band (at most 7.5 GHz) | 6.78 GHz at ff_cold | 5.54 tt, 4.63 ss_hot, 4.51 ss_cold | `osc`, extracted ring core |
 | Highest band (at least 8.5 GHz) | 8.72 GHz at ss_hot | 10.75 tt, 9.01 ss_cold, 13.46 ff_cold | `osc`, extracted ring core |
 | Band overlap (at least 10%) | 65.5% at ss_cold | 66.6 tt, 71.2 ss_hot, 66.5 ff_cold | `osc`, extracted ring core |
-| Eye height at the latch input (at least 60 mVppd, slow corners) | 301.9 mVppd at ss_cold | 325.0 ss_hot (419.1 tt, 551.3 ff_cold) | `lane`, schematic with extracted ring core |
-| Eye width (at least 0.45 UI, slow corners) | 0.566 UI at ss_cold | 0.590 ss_hot (0.615 tt, 0.721 ff_cold) | `lane`, schematic with extracted ring core |
+| Eye height at the latch input (at least 60 mVppd, slow corners) | 321.9 mVppd at ss_hot | 326.4 ss_cold (400.9 tt, 524.2 ff_cold) | `lane`, schematic with extracted ring core |
+| Eye width (at least 0.45 UI, slow corners) | 0.588 UI at ss_cold | 0.589 ss_hot (0.614 tt, 0.683 ff_cold) | `lane`, schematic with extracted ring core |
 | Bit errors, tt and every corner (0) | 0 | 0 at all four | `lane`, schematic with extracted ring core |
 | Bits compared (at least 500) | 536 | 536 ss_hot, 540 tt, ss_cold and ff_cold | `lane`, schematic with extracted ring core |
 | Edge triples wrong (0) | 0 | 0 of 33 at all four | `lane`, schematic with extracted ring core |
 | Energy (at most 8 pJ/bit, tt) | 8.42 pJ/bit, missed | 109.4 mW from vcc at the board, 1.9 mW from vdd, 23.4 mW deserialiser | `lane` and its deserialiser slice, schematic with extracted ring core |
-| Model eye against the lane's (at most 20%) | 8.0% at ff_cold | 4.5 tt, 2.1 ss_hot, 6.0 ss_cold | `lane`, model and schematic with extracted ring core |
+| Model eye against the lane's (at most 20%) | 7.7% at ff_cold | 6.3 tt, 1.7 ss_hot, 5.3 ss_cold | `lane`, model and schematic with extracted ring core |
 | Deserialiser word errors (0) | 0 | 0 in 264 bits at all four | `deser`, schematic |
-| Timing margin at 1e-12 (at least 0.15 UI) | 0.409 UI at tt | 0.434 ss_hot, 0.431 ss_cold, 0.455 ff_cold | `model`, estimate |
+| Timing margin at 1e-12 (at least 0.15 UI) | 0.509 UI at tt | 0.514 ss_hot, 0.519 ss_cold, 0.531 ff_cold | `model`, estimate |
 | Lock time (at most 200 us) | 120.8 us | 120.8 us at all four | `model`, logic on the model |
-| Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | 2.84 UIpp at ss_hot | 3.43 tt, 3.58 ss_cold, 4.10 ff_cold | `model`, estimate |
-| Logic bench failures (0) | 1, failed | the case with 80 mV beyond the DAC ended at code +31, not -32 | `logic`, Icarus and cocotb |
+| Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | 2.77 UIpp at ss_hot | 3.40 tt, 3.49 ss_cold, 3.98 ff_cold | `model`, estimate |
+| Logic bench failures (0) | 0 | | `logic`, Icarus and cocotb |
 | Unknown outputs after reset (0) | 0 | | `logic`, Icarus |
-| Flow setup, hold and violations | not run | | pending |
-| IBIS pad and IBIS-AMI agreement | not built | | pending |
+| Setup slack, slow and fast, 5% derate (at least 0) | FLOW_SETUP | | `flow`, routed logic |
+| Hold slack, slow and fast, 5% derate (at least 0) | FLOW_HOLD | | `flow`, routed logic |
+| Detailed-routing violations (0) | FLOW_VIOLATIONS | | `flow`, routed logic |
+| C_comp of the IBIS file against the pad at 8 GHz (at most 10%) | 2.28% at ss_cold | 0 tt and ss_hot, 0.02 ff_cold | `ibis`, IBIS file against schematic |
+| IBIS-AMI eye against the lane's (at most 20%, tt) | 2.84% | 412.3 mV against 400.9 mV | `lane`, IBIS-AMI model through pyibis-ami against schematic with extracted ring core |
 
-The logic bench's miss came with the model parameters of the extracted ring and the new first CTLE stage. With 80 mV at the pads and the eye closed, the offset search ahead of phase lock stepped on the edge samples' lean, which pointed the wrong way, and ran the DAC to +31. The search now steps on the share of ones in the data samples. After that change only the logic bench was run again (`signoff sim signoff/athwart_lane.toml logic --corner tt`), and the whole CI was not.
-
-The model's rates assume 0.01 UI rms of random jitter at each sampling instant (an assumption printed with every result, not yet sized from a `.noise` run), the proportional path's dither, the quadrature error of the ring and the supply pushing under 40 mVpp of ripple. The eye plots `doc/eye_ss_hot.png` and `doc/eye_tt.png` and the training trace `doc/training_tt.png` come from an earlier CI run (commit 7c91ca2) on the schematic ring and were not drawn again.
+The model's random jitter (0.0017 to 0.0023 UI rms at each sampling instant) and the ring's phase walk (0.0019 to 0.0027 UI rms a UI) come from a `.noise` run of a schematic ring stage held at its crossing with its clock buffer, divided by the extracted core's edge slopes. The detector's offset (-0.008 to +0.013 UI) and latency (1.24 to 1.77 UI) come from a short run of the detector on the CML buffer. Both are made by the `model` bench at each corner (figures from `make lane-parameters`). The model's rates are estimates with these, the proportional path's dither, the quadrature error of the ring and the supply pushing under 40 mVpp of ripple. The plots `doc/eye_ss_hot.png`, `doc/eye_tt.png` and `doc/bathtub_ss_hot.png` come from the CI run above, and `doc/training_tt.png` from `python3 -m benches.plot_training` on `tests/cases/lane_tt.json`.
 
 ### Ring layout
 
@@ -57,11 +58,11 @@ The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) an
 
 ### IBIS model of the pad
 
-`ibis/athwart_rx.ibs` (IBIS 5.0) models `rxp` and `rxn` as inputs with the pad metal, ESD diodes, on-die termination and the first CTLE stage's input. `make ibis` writes it from the `ibis` bench's DC sweeps and 8 GHz AC runs at tt (typ), ss_hot and ff_cold. The termination is in the clamp tables as its Thevenin legs to ground and to `vcc`, so the tables hold for differential signals, and C_comp is the pin's capacitance at 8 GHz under differential drive (232.1 fF typ, 210.2 to 254.1 fF). The `ibis` bench reads the file back with pyibis-ami's parser at every corner and compares C_comp with the AC run. At tt, ss_hot and ff_cold that comparison shows only that the committed file still matches the circuit, since the file was written from those runs. ss_cold, judged against the slow column, is the one independent comparison. In `signoff sim` runs of the `ibis` bench the simulated capacitance was 232.1 fF at tt, 254.1 fF at ss_hot, 248.5 fF at ss_cold and 210.2 fF at ff_cold, so C_comp was within 2.28% (ss_cold) of it.
+`ibis/athwart_rx.ibs` (IBIS 5.0) models `rxp` and `rxn` as inputs with the pad metal, ESD diodes, on-die termination and the first CTLE stage's input. `make ibis` writes it from the `ibis` bench's DC sweeps and 8 GHz AC runs at tt (typ), ss_hot and ff_cold. The termination is in the clamp tables as its Thevenin legs to ground and to `vcc`, so the tables hold for differential signals, and C_comp is the pin's capacitance at 8 GHz under differential drive (232.1 fF typ, 210.2 to 254.1 fF). The `ibis` bench reads the file back with pyibis-ami's parser at every corner and compares C_comp with the AC run. At tt, ss_hot and ff_cold that comparison shows only that the committed file still matches the circuit, since the file was written from those runs. ss_cold, judged against the slow column, is the one independent comparison. In `signoff sim` runs of the `ibis` bench the simulated capacitance was 232.1 fF at tt, 254.1 fF at ss_hot, 248.5 fF at ss_cold and 210.2 fF at ff_cold, and in the CI run C_comp was within 2.28% (ss_cold) of it.
 
 ### IBIS-AMI receiver model
 
-`ami/athwart_rx.cpp` is an IBIS-AMI receiver model for the typical corner, built with g++ by `make ami` into `build/ami/athwart_rx_x86_64.so` beside `athwart_rx.ami` and the pad's `.ibs`. `AMI_Init` convolves the channel with the front end's response from the pads to the buffer input, which the `model` bench takes from an AC run of the transistor front end at tt (`make ami-data` copies it to `ami/front_tt.json`). `AMI_GetWave` applies that response, the buffer's limiting curve and its output pole, then recovers the clock as the lane does: Alexander votes on data and edge samples, the proportional step after the detector's latency, and the logic's integral path on decimated edges. Its clock times follow IBIS 7.0, half a UI ahead of the data sample. The `lane` bench at tt loads it through pyibis-ami with the lane's own channel and bits and compares its eye height with the transistor lane's. In the lane run at tt made while the model was built (`signoff sim signoff/athwart_lane.toml lane --corner tt`), its eye was 412.5 mV against the transistor lane's 419.1 mV (1.58%), and the AMI part added about 3 CPU s.
+`ami/athwart_rx.cpp` is an IBIS-AMI receiver model for the typical corner, built with g++ by `make ami` into `build/ami/athwart_rx_x86_64.so` beside `athwart_rx.ami` and the pad's `.ibs`. `AMI_Init` convolves the channel with the front end's response from the pads to the buffer input, which the `model` bench takes from an AC run of the transistor front end at tt (`make ami-data` copies it to `ami/front_tt.json`). `AMI_GetWave` applies that response, the buffer's limiting curve and its output pole, then recovers the clock as the lane does: Alexander votes on data and edge samples, the proportional step after the detector's latency, and the logic's integral path on decimated edges. Its clock times follow IBIS 7.0, half a UI ahead of the data sample. The `lane` bench at tt loads it through pyibis-ami with the lane's own channel and bits and compares its eye height with the transistor lane's. In the CI run its eye was 412.3 mV against the transistor lane's 400.9 mV (2.84%), and in the lane run made while the model was built (`signoff sim signoff/athwart_lane.toml lane --corner tt`) 412.5 mV against 419.1 mV (1.58%). The AMI part adds about 3 CPU s to the lane bench.
 
 ### Codes from the logic on the model
 
@@ -69,10 +70,10 @@ The lane runs at the band, fine code and offset code that the logic found on its
 
 | corner | band | fine | offset, +12 mV | offset, -12 mV |
 |---|---|---|---|---|
-| tt | 13 | 121 | -5 | +8 |
-| ss_hot | 2 | 134 | -5 | +8 |
-| ss_cold | 4 | 161 | -7 | +9 |
-| ff_cold | 25 | 132 | -6 | +8 |
+| tt | 13 | 122 | -6 | +8 |
+| ss_hot | 2 | 134 | -6 | +7 |
+| ss_cold | 4 | 160 | -7 | +10 |
+| ff_cold | 25 | 133 | -6 | +8 |
 
 ### Our own rows
 
@@ -82,16 +83,17 @@ The lane runs at the band, fine code and offset code that the logic found on its
 | `window_margin`, fine range less band step less twice the drift (at least 0) | 1.39% at ss_cold | 9.98 tt, 2.15 ss_hot, 7.87 ff_cold | `osc`, extracted ring core |
 | `osc_vce`, `osc_mos_terminal` (1.6 V, 1.32 V) | 1.40 V, 1.26 V at ff_cold | | `osc`, extracted ring core |
 | `ring_quadrature`, Q behind I beyond a quarter period (at most 0.02 UI) | 0.0013 UI at ff_cold | | `ring`, extracted ring core, in `signoff/ring_osc.toml` |
-| `detector_zero`, detector zero from the median crossing (at most 0.03 UI) | 0.015 UI at ss_hot | 0.005 to 0.015 UI | `detector`, schematic |
-| `detector_vce` (at most 1.6 V) | 1.40 V at ff_cold | | `detector`, schematic |
+| `detector_zero`, detector zero from the median crossing (at most 0.03 UI) | 0.015 UI at ss_hot | 0.010 tt, 0.005 ss_cold, 0.006 ff_cold | `detector`, schematic |
+| `detector_vce` (at most 1.6 V) | 1.40 V at ff_cold | 1.29 tt, 1.17 ss_hot, 1.18 ss_cold | `detector`, schematic |
 | `deser_device_limits` (0) | 0 | 0 at all four | `deser`, schematic |
-| `lane_ring_table`, ring against its table (at most 0.5 proportional steps) | 0.11 at ss_cold | 0.11 tt, 0.07 ss_hot, 0.03 ff_cold | `lane`, schematic with extracted ring core |
-| `lane_residual_plus`, `lane_residual_minus` (at most 8 mV) | 2.96 mV at tt | 1.09 to 2.96 mV | `lane`, schematic DC runs |
-| `decimator_margin` (at least 20 ps each side) | 33.6 ps at ss_cold | 41.8 tt, 40.3 ss_hot, 41.4 ff_cold | `lane`, schematic with extracted ring core |
-| `same_bit`, edge latch decisions against the latch input (at most 4) | 1 at ss_cold and ff_cold | 0 tt and ss_hot | `lane`, schematic with extracted ring core |
+| `divider_vce`, I clock buffer and dividers, settled and through a 1 us ramp (at most 1.6 V) | 1.465 V at ff_cold | 1.400 tt, 1.355 ss_hot, 1.273 ss_cold | `divider`, schematic |
+| `lane_ring_table`, ring against its table (at most 0.5 proportional steps) | 0.10 at tt | 0.07 ss_hot, 0.10 ss_cold, 0.01 ff_cold | `lane`, schematic with extracted ring core |
+| `lane_residual_plus`, `lane_residual_minus` (at most 8 mV) | 3.03 mV at ss_cold | 0.91 to 3.03 mV | `lane`, schematic DC runs |
+| `decimator_margin` (at least 20 ps each side) | 33.5 ps at ss_cold | 41.7 tt, 40.3 ss_hot, 41.5 ff_cold | `lane`, schematic with extracted ring core |
+| `same_bit`, edge latch decisions against the latch input (at most 4) | 4 at tt, on the limit | 0 ss_hot, 1 ss_cold, 0 ff_cold | `lane`, schematic with extracted ring core |
 | `model_training_flags` (0) | 0 | 0 at all four | `model`, logic on the model |
 | `model_dac_range`, half the offset DAC's span (at least 40 mV) | 46.7 mV at ss_cold | 57.4 tt, 58.3 ss_hot, 57.1 ff_cold | `model`, schematic DC runs |
-| `model_residual` (at most 8 mV) | 2.90 mV at tt | 2.78 ss_hot, 1.64 ss_cold, 2.48 ff_cold | `model`, estimate |
+| `model_residual` (at most 8 mV) | 2.80 mV at ss_cold | 2.56 tt, 0.93 ss_hot, 2.48 ff_cold | `model`, estimate |
 
 ### Runs outside CI
 
@@ -105,7 +107,7 @@ The lane runs at the band, fine code and offset code that the logic found on its
 | `make crossings`, `deser` | 0 errors and no device-limit violation at five crossings. fast_hbt_slow_passives ran on this commit's deserialiser (`python3 -m benches.crossings --corner fast_hbt_slow_passives deser`, 0 errors in 264 bits, highest npn13G2 1.235 V, 686.6 CPU s), the other four on earlier circuits |
 | `make crossings`, `sampler` and `divider` | ran at all five crossings. These decks carry no row. |
 
-The offset sweeps and every crossing ran before the first CTLE stage moved to rppd degeneration, so none of them is on this commit's front end, except the `ctle` and `return_loss` crossings, which were run on it (boost at least 14.53 dB at slow_hbt_fast_passives, return loss at least 8.71 dB). The `osc` crossings ran on the schematic ring, not the drawn one. The `sampler` and `divider` crossings also predate the changes to `cml_buffer`'s DAC reference, `ring_dac`, `clk_buffer`, `bbpd`, `edge_decimator` and `cml_div2`, and the `deser` crossings predate the half-unit CML 1:4 and the lighter level shifters. They were not run again. What is still open is in `signoff/pending`.
+The crossings other than `ctle`, `return_loss` and the `deser` slice at fast_hbt_slow_passives ran before the first CTLE stage moved to rppd degeneration, so they are not on this commit's front end. The `ctle` and `return_loss` crossings were run on it (boost at least 14.53 dB at slow_hbt_fast_passives, return loss at least 8.71 dB). The `osc` crossings ran on the schematic ring, not the drawn one. The `sampler` and `divider` crossings also predate the changes to `cml_buffer`'s DAC reference, `ring_dac`, `clk_buffer`, `bbpd`, `edge_decimator` and `cml_div2`, and the `deser` crossings predate the half-unit CML 1:4 and the lighter level shifters. They were not run again. What is still open is in `signoff/pending`.
 
 Only `SIGNOFF PASS` from the `signoff` command counts as signed off. Rows still open, and every part not built yet, are listed in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -158,14 +160,16 @@ CPU seconds of each bench for one corner, from the CI run above, where `signoff 
 
 | bench | tt | ss_hot | ss_cold | ff_cold | budget |
 |---|---|---|---|---|---|
-| `lane`, second half | 994 | 737 | 1005 | 1121 | 1500 |
-| `lane`, model half | 445 | 399 | 387 | 507 | |
-| `model` | 495 | 485 | 431 | 606 | 600 |
-| `deser` | 575 | 647 | 751 | 851 | 1200 at ff_cold |
-| `osc` | 239 | 268 | 197 | 261 | |
-| `detector` | 460 | 523 | 529 | 584 | |
-| `offset` | 100 to 284 a sample, 2910 for the 20 samples | | | | |
-| `logic` | 402, no corner | | | | |
+| `lane`, second half | 1111 | 835 | 1097 | 1194 | 1500 |
+| `lane`, model half | 487 | 533 | 497 | 604 | |
+| `model` | 486 | 505 | 485 | 603 | 600 |
+| `deser` | 718 | 813 | 915 | 973 | 1200 at ff_cold |
+| `osc` | 295 | 340 | 249 | 346 | |
+| `detector` | 520 | 608 | 605 | 662 | |
+| `offset` | 104 to 245 a sample, 2838 for the 20 samples | | | | |
+| `logic` | 595, no corner | | | | |
+| `flow` | FLOW_CPU, no corner, one core | | | | 900 (the plan's 15 minutes) |
+| `ibis` | 2.8 | 2.9 | 2.6 | 2.2 | |
 | `ctle`, `return_loss` | a few seconds, AC decks | | | | |
 | `ring` (in `signoff/ring_osc.toml`) | DRC, LVS, extraction and four short ring decks in 60 s of wall time, run on its own | | | | |
 
