@@ -331,18 +331,18 @@ Every figure below comes from the CI run of commit f84d6a7 (``signoff run`` on `
      - ``logic``, Icarus
    * - Setup slack, slow and fast, 5% derate
      - at least 0 ns
-     - FLOW_SETUP
-     - 
+     - 0.534 ns at the slow corner
+     - 1.846 ns at the fast corner
      - ``flow``, routed logic
    * - Hold slack, slow and fast, 5% derate
      - at least 0 ns
-     - FLOW_HOLD
-     - 
+     - 0.108 ns at the fast corner
+     - 0.257 ns at the slow corner
      - ``flow``, routed logic
    * - Detailed-routing violations
      - 0
-     - FLOW_VIOLATIONS
-     - 
+     - 0
+     - 10,565 cells on 406,019 um2 of core
      - ``flow``, routed logic
    * - C_comp against the pad at 8 GHz
      - at most 10%

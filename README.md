@@ -40,9 +40,9 @@ Every figure below comes from the CI run of commit f84d6a7 (`.ci/run` on a clean
 | Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | 2.77 UIpp at ss_hot | 3.40 tt, 3.49 ss_cold, 3.98 ff_cold | `model`, estimate |
 | Logic bench failures (0) | 0 | | `logic`, Icarus and cocotb |
 | Unknown outputs after reset (0) | 0 | | `logic`, Icarus |
-| Setup slack, slow and fast, 5% derate (at least 0) | FLOW_SETUP | | `flow`, routed logic |
-| Hold slack, slow and fast, 5% derate (at least 0) | FLOW_HOLD | | `flow`, routed logic |
-| Detailed-routing violations (0) | FLOW_VIOLATIONS | | `flow`, routed logic |
+| Setup slack, slow and fast, 5% derate (at least 0) | 0.534 ns at the slow corner | 1.846 ns at the fast corner | `flow`, routed logic |
+| Hold slack, slow and fast, 5% derate (at least 0) | 0.108 ns at the fast corner | 0.257 ns at the slow corner | `flow`, routed logic |
+| Detailed-routing violations (0) | 0 | 10,565 cells on 406,019 um2 of core | `flow`, routed logic |
 | C_comp of the IBIS file against the pad at 8 GHz (at most 10%) | 2.28% at ss_cold | 0 tt and ss_hot, 0.02 ff_cold | `ibis`, IBIS file against schematic |
 | IBIS-AMI eye against the lane's (at most 20%, tt) | 2.84% | 412.3 mV against 400.9 mV | `lane`, IBIS-AMI model through pyibis-ami against schematic with extracted ring core |
 
@@ -50,11 +50,11 @@ The model's random jitter (0.0017 to 0.0023 UI rms at each sampling instant) and
 
 ### Ring layout
 
-The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) and signed off on its own by `signoff/ring_osc.toml` (kind analog): zero DRC errors in the kit's deck, an LVS match, and the row `ring_quadrature` (Q behind I by a quarter period within 0.02 UI, band 15 and fine 128, ring loaded by both clock buffers and the lane's clock loads). `signoff run signoff/ring_osc.toml -j 1` on this configuration alone gave SIGNOFF PASS (60 s of wall time): DRC and LVS passed, `ring_quadrature` held at all four corners (0.0013 UI at worst, ff_cold, in the run made while it was drawn) and LVS caught the planted fault `tests/faults/ring_layout_switch_drain.patch`. The core covers 26,682 um2 with 505.7 fF of extracted wiring, about 20.5 fF on each clock net. The CI run of c288eb9 stopped at the lane's configuration and did not reach this one. The layout is plotted in `doc/ring_osc_layout.png`, which the same script writes (`$PYTHON_EXE layout/ring_osc.py --image doc/ring_osc_layout.png`).
+The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) and signed off on its own by `signoff/ring_osc.toml` (kind analog): zero DRC errors in the kit's deck, an LVS match, and the row `ring_quadrature` (Q behind I by a quarter period within 0.02 UI, band 15 and fine 128, ring loaded by both clock buffers and the lane's clock loads). In the CI run of f84d6a7 this configuration gave SIGNOFF PASS, as `signoff run signoff/ring_osc.toml -j 1` on it alone had before (60 s of wall time): DRC and LVS passed, `ring_quadrature` held at all four corners (0.0013 UI at worst, ff_cold, in the run made while it was drawn) and LVS caught the planted fault `tests/faults/ring_layout_switch_drain.patch`. The core covers 26,682 um2 with 505.7 fF of extracted wiring, about 20.5 fF on each clock net. The layout is plotted in `doc/ring_osc_layout.png`, which the same script writes (`$PYTHON_EXE layout/ring_osc.py --image doc/ring_osc_layout.png`).
 
 ### Logic through the stock flow
 
-`flow/run.sh` takes `rtl/` through the PDK's stock OpenROAD flow (platform `ihp-sg13g2`) with `CORNERS = slow fast` (1.08 V at 125 C and 1.32 V at -40 C), a 5% derate, `clk_word` at 4.5 ns, `clk_ref` at 8 ns and the word's input delay from the `deser` bench's clock-to-output (605.9 ps at ss_cold, 591.5 ps at ss_hot and 297.5 ps at ff_cold, schematic). The word is captured on the falling edge of `clk_word`. The `flow` bench runs it on one core into `build/flow/` and reads the flow's own reports. In the run made while the flow was set up (`signoff sim signoff/athwart_lane.toml flow`, 2946.6 CPU s on one core), the routed logic had 10,565 cells on a core of 406,019 um2, setup slack 0.534 ns at the slow corner and 1.846 ns at the fast one, hold slack 0.257 ns and 0.108 ns, and no routing violation. The flow's `make lvs` fails as installed and is not used.
+`flow/run.sh` takes `rtl/` through the PDK's stock OpenROAD flow (platform `ihp-sg13g2`) with `CORNERS = slow fast` (1.08 V at 125 C and 1.32 V at -40 C), a 5% derate, `clk_word` at 4.5 ns, `clk_ref` at 8 ns and the word's input delay from the `deser` bench's clock-to-output (605.9 ps at ss_cold, 591.5 ps at ss_hot and 297.5 ps at ff_cold, schematic). The word is captured on the falling edge of `clk_word`. The `flow` bench runs it on one core into `build/flow/` and reads the flow's own reports. In the CI run (2958 CPU s on one core, the same figures as the run made while the flow was set up) the routed logic had 10,565 cells on a core of 406,019 um2, setup slack 0.534 ns at the slow corner and 1.846 ns at the fast one, hold slack 0.257 ns and 0.108 ns, and no routing violation. The flow's `make lvs` fails as installed and is not used.
 
 ### IBIS model of the pad
 
@@ -168,12 +168,12 @@ CPU seconds of each bench for one corner, from the CI run above, where `signoff 
 | `detector` | 520 | 608 | 605 | 662 | |
 | `offset` | 104 to 245 a sample, 2838 for the 20 samples | | | | |
 | `logic` | 595, no corner | | | | |
-| `flow` | FLOW_CPU, no corner, one core | | | | 900 (the plan's 15 minutes) |
+| `flow` | 2958, no corner, one core | | | | 900 (the plan's 15 minutes) |
 | `ibis` | 2.8 | 2.9 | 2.6 | 2.2 | |
 | `ctle`, `return_loss` | a few seconds, AC decks | | | | |
 | `ring` (in `signoff/ring_osc.toml`) | DRC, LVS, extraction and four short ring decks in 60 s of wall time, run on its own | | | | |
 
-The `model` bench took 606 CPU s at ff_cold, over its 600 s budget, with the extracted ring core. The CI run of c288eb9 (427 tests, then `signoff run` on the lane's configuration with its three planted faults) ended in SIGNOFF FAIL on the logic bench's case above, so it did not reach the ring's configuration. It took 59 minutes (3562 s) of wall time on this machine, against 75 minutes. Its fault run also failed on `offset_lean_sign`, because `logic_bench` already failed without the fault.
+The `model` bench took 603 CPU s at ff_cold and the lane's model half 604 s, just over the 600 s budget, with every bench sharing the cores. The `flow` bench took 2958 CPU s on its one core, about three times the plan's 15 minutes, most of it in detailed routing. In `signoff run` the flow starts only after the benches that have corners, so it sets the CI's wall time. The CI run of f84d6a7 (580 tests, then `signoff run` on both configurations with the four planted faults) took 98 minutes (5865 s) of wall time on this machine, over the plan's 75 minutes, and passed: SIGNOFF OPEN on the lane's configuration with only the energy row open, every planted fault caught (3 of 3), and SIGNOFF PASS on the ring's configuration with its layout fault caught.
 
 ## Notes
 
