@@ -24,7 +24,6 @@ FREE_RUN = 4e-9          # the free ring is read over the last 4 ns of the idle 
 LANE_BITS = 960          # 400 UI of settling, 500 compared, pipeline margin
 SETTLE_UI = 400
 PRBS_SEED = 0x2B3C4D5E
-PADS_OFFSET = 12e-3      # differential DC offset at the pads
 TERMINATION = 92.0       # ohm differential at tt, the pad's rsil; the pad offset is rescaled at each corner
 STREAM_LOAD = "8f"       # next stage's input, one demux14 latch pair
 TRIPLE_LOAD = "6f"       # one cml2cmos input
@@ -242,15 +241,15 @@ def residuals(corner, vtcm, offset_plus, offset_minus):
     the pads. The latch input is linear over that span, so the gain and the
     latch input at exactly +-12 mV follow from the two points.
     """
-    drive = driver.offset_for_pads(PADS_OFFSET, termination=TERMINATION)
+    drive = driver.offset_for_pads(driver.PADS_OFFSET, termination=TERMINATION)
     runs = [(offset_plus, drive), (offset_plus, -drive), (offset_minus, drive), (offset_minus, -drive)]
     log = simulate(corner, "residual", front_end_deck(corner, vtcm, runs), minutes=10)
     pads = [printed(log, f"pads_{index}") for index in range(4)]
     latch = [printed(log, f"latch_{index}") for index in range(4)]
     result = {}
-    for name, first, target in (("plus", 0, PADS_OFFSET), ("minus", 2, -PADS_OFFSET)):
+    for name, first, target in (("plus", 0, driver.PADS_OFFSET), ("minus", 2, -driver.PADS_OFFSET)):
         high, low = pads[first], pads[first + 1]
-        if not high - low > PADS_OFFSET:
+        if not high - low > driver.PADS_OFFSET:
             raise RuntimeError(f"the pads moved only {(high - low) * 1e3:.2f} mV between the two driver offsets")
         gain = (latch[first] - latch[first + 1]) / (high - low)
         if not gain > 0:
@@ -322,7 +321,7 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     figures["front_gain"] = found["plus"][1]
 
     # LANE
-    drive = PADS_OFFSET / pad_ratio
+    drive = driver.PADS_OFFSET / pad_ratio
     hierarchy, meters = metered_hierarchy(corner.folder)
     bits = lane_bits()
     stop = IDLE + LANE_BITS * UI
@@ -420,7 +419,7 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     reference = None
     if model is not None:
         def reference(times):
-            return model.latch_input(bits, times, chosen.offset_plus, PADS_OFFSET)
+            return model.latch_input(bits, times, chosen.offset_plus, driver.PADS_OFFSET)
     worst = 0
     for name, direction in (("e0", 1), ("e1", -1)):
         sampled = cdr.edge_decisions(t, clock_q, differential(table, f"xlane.xsampler.t{name[1]}"), direction,
@@ -462,7 +461,7 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     figures["instant_from_centre_ui"] = (aperture / UI - centre + 0.5) % 1.0 - 0.5
     figures["data_aperture_ui"] = aperture / UI
     if model is not None:
-        modelled = model.eye_height(bits, data_instants + aperture, chosen.offset_plus, PADS_OFFSET)
+        modelled = model.eye_height(bits, data_instants + aperture, chosen.offset_plus, driver.PADS_OFFSET)
         figures["model_eye_height_mv"] = modelled * 1e3
         if height > 0:
             figures["eye_height_error_pct"] = measure.agreement_pct(modelled, height)
@@ -744,7 +743,7 @@ def model_half(corner):
     for sign, name in ((1, "plus"), (-1, "minus")):
         folder = corner.folder / f"training_{name}"
         folder.mkdir(parents=True, exist_ok=True)
-        trained[name] = training.train(built.parameters, sign * PADS_OFFSET, folder)
+        trained[name] = training.train(built.parameters, sign * driver.PADS_OFFSET, folder)
     return built, trained
 
 

@@ -5,11 +5,10 @@ import sys
 import time
 from pathlib import Path
 
-from athwart import parameters, plant, training
+from athwart import driver, parameters, plant, training
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CASES = Path("tests/cases")
-PAD_OFFSET_V = 0.012             # applied at the pads in every lane run, both signs
 BEYOND_RANGE_V = 0.080           # past the DAC's 60 mV
 CODE_TOLERANCE = 2               # codes from the even split; one decision's spread is about 1.4 codes
 LOCK_LIMIT_US = 200
@@ -269,7 +268,7 @@ def main():
     lanes = {corner: parameters.load(CASES / f"lane_{corner}.json") for corner in CORNERS}
     typical = lanes["tt"]
     bench = Bench(folder)
-    default = {"pad_offset_v": PAD_OFFSET_V, "seed": 1, "pattern": "prbs31"}
+    default = {"pad_offset_v": driver.PADS_OFFSET, "seed": 1, "pattern": "prbs31"}
 
     # RESET TEST
     result = bench.run("reset", typical, default, "reset_outputs")
@@ -284,7 +283,7 @@ def main():
     # TRAINING AT EVERY ESTIMATE
     print(f"estimates: {typical.source}", flush=True)
     for corner, lane in lanes.items():
-        for pad in (PAD_OFFSET_V, -PAD_OFFSET_V):
+        for pad in (driver.PADS_OFFSET, -driver.PADS_OFFSET):
             even = plant.even_code(lane, pad)
             result = training.train(lane, pad, folder / f"training_{corner}_{round(pad * 1e3):+d}mV")
             bench.record(f"training {corner} {pad * 1e3:+.0f} mV (even split at code {even})",
@@ -293,8 +292,8 @@ def main():
     # CALIBRATION THAT CANNOT SUCCEED
     result = training.train(typical, BEYOND_RANGE_V, folder / "beyond_range")
     bench.record(f"offset {BEYOND_RANGE_V * 1e3:.0f} mV beyond the DAC", judge_beyond_range(result), result)
-    result = training.train(reversed_lane(typical), PAD_OFFSET_V, folder / "reversed_dac")
-    bench.record(f"DAC sign reversed, {PAD_OFFSET_V * 1e3:+.0f} mV", judge_reversed(result), result)
+    result = training.train(reversed_lane(typical), driver.PADS_OFFSET, folder / "reversed_dac")
+    bench.record(f"DAC sign reversed, {driver.PADS_OFFSET * 1e3:+.0f} mV", judge_reversed(result), result)
 
     # WORD CLOCK FAULTS
     result = bench.run("stopped_clock", typical, default, "stopped_clock")
@@ -330,7 +329,7 @@ def main():
 
     # RESET IN TRAINING
     result = bench.run("reset_in_training", typical, default, "reset_in_training")
-    bench.record("reset in offset cancellation", judge_reset(result, plant.even_code(typical, PAD_OFFSET_V)), result)
+    bench.record("reset in offset cancellation", judge_reset(result, plant.even_code(typical, driver.PADS_OFFSET)), result)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {bench.failures}")

@@ -13,10 +13,9 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import numpy as np  # noqa: E402
 
-from athwart import blocks, detector, model, parameters, prbs  # noqa: E402
+from athwart import blocks, detector, driver, model, parameters, prbs  # noqa: E402
 
 UI = model.UI
-PAD_OFFSET = 12e-3           # every lane run's offset at the pads, both signs trained
 CROSSING_BITS = 6
 CROSSING_AFTER = 1
 PATTERN_BITS = 8192
@@ -322,16 +321,16 @@ def main():
         for sign, name in ((1, "plus"), (-1, "minus")):
             folder = Path(corner.folder) / f"training_{name}"
             folder.mkdir(parents=True, exist_ok=True)
-            trained[name] = training.train(lane, sign * PAD_OFFSET, folder)
-    code_plus = trained["plus"]["offset_code"] if trained else best_code(lane, PAD_OFFSET)
-    code_minus = trained["minus"]["offset_code"] if trained else best_code(lane, -PAD_OFFSET)
+            trained[name] = training.train(lane, sign * driver.PADS_OFFSET, folder)
+    code_plus = trained["plus"]["offset_code"] if trained else best_code(lane, driver.PADS_OFFSET)
+    code_minus = trained["minus"]["offset_code"] if trained else best_code(lane, -driver.PADS_OFFSET)
 
     # BUDGETS
     loop = built.loop()
-    margin, rates, instants = timing(built, code_plus, PAD_OFFSET)
-    tolerance, capped = jitter_tolerance(built, code_plus, PAD_OFFSET)
-    residual_plus = PAD_OFFSET + lane.dac(code_plus) + lane.data_offset_v
-    residual_minus = -PAD_OFFSET + lane.dac(code_minus) + lane.data_offset_v
+    margin, rates, instants = timing(built, code_plus, driver.PADS_OFFSET)
+    tolerance, capped = jitter_tolerance(built, code_plus, driver.PADS_OFFSET)
+    residual_plus = driver.PADS_OFFSET + lane.dac(code_plus) + lane.data_offset_v
+    residual_minus = -driver.PADS_OFFSET + lane.dac(code_minus) + lane.data_offset_v
     residual_latch = max(abs(residual_plus), abs(residual_minus)) * lane.front_gain
     voltage_margin = height - 2 * residual_latch - LATCH_SENSITIVITY_V - SUPPLY_NOISE_V
     print(f"eye by peak distortion at zero offset: {height * 1e3:.1f} mVppd at the loop's sampling instant "
