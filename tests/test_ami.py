@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import lane
+from athwart import ami_compare
 
 ROOT = Path(__file__).resolve().parent.parent
 AMI = ROOT / "ami"
@@ -28,14 +28,14 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ami")
     subprocess.run([sys.executable, str(AMI / "make_table.py"), str(folder / "athwart_rx_table.h")], check=True)
     subprocess.run(["g++", "-std=c++17", "-O2", "-fPIC", "-shared", "-Wall", "-Wextra", "-Werror", f"-I{folder}",
-                    "-o", str(folder / lane.AMI_LIBRARY), str(AMI / "athwart_rx.cpp")], check=True)
+                    "-o", str(folder / ami_compare.LIBRARY), str(AMI / "athwart_rx.cpp")], check=True)
     shutil.copy(AMI / "athwart_rx.ami", folder)
     return folder
 
 
 @pytest.fixture(scope="module")
 def library(built):
-    handle = ctypes.CDLL(str(built / lane.AMI_LIBRARY))
+    handle = ctypes.CDLL(str(built / ami_compare.LIBRARY))
     handle.AMI_Init.restype = ctypes.c_long
     handle.AMI_Init.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long, ctypes.c_long, ctypes.c_double,
                                 ctypes.c_double, ctypes.c_char_p, ctypes.POINTER(ctypes.c_char_p),
@@ -303,27 +303,42 @@ def test_the_lane_bench_runs_the_model_through_pyibis_ami(built):
     channel = np.zeros(400)
     channel[50] = 1.0
     bits = prbs7(900)
-    wave = lane.ami_wave(channel, bits)
-    init, output, clocks, message = lane.ami_run(built, channel, wave, UI, STEP)
+    wave = ami_compare.wave(channel, bits)
+    init, output, clocks, message = ami_compare.run(built, channel, wave, UI, STEP)
     assert "CTLE of" in message
     assert np.allclose(init[50:50 + 100], expected_taps(STEP)[:100], atol=1e-9)
     assert output.size == wave.size
-    height = lane.ami_eye(STEP, output, clocks, bits, UI, delay=52 * STEP, first=500, count=300)
+    height = ami_compare.eye(STEP, output, clocks, bits, UI, delay=52 * STEP, first=500, count=300)
     assert 0.05 < height < 1.0
 
 
 def test_a_missing_library_fails_the_lane_bench(tmp_path):
     shutil.copy(AMI / "athwart_rx.ami", tmp_path)
     with pytest.raises(RuntimeError, match="make ami"):
-        lane.ami_run(tmp_path, np.r_[1.0, np.zeros(9)], np.zeros(640), UI, STEP)
+        ami_compare.run(tmp_path, np.r_[1.0, np.zeros(9)], np.zeros(640), UI, STEP)
 
 
 def test_a_failed_init_fails_the_lane_bench(built, tmp_path):
-    shutil.copy(built / lane.AMI_LIBRARY, tmp_path)
+    shutil.copy(built / ami_compare.LIBRARY, tmp_path)
     text = (AMI / "athwart_rx.ami").read_text().replace("(Range 1.465152820522894 0.5 32)", "(Range 40 0.5 64)")
-    (tmp_path / lane.AMI_PARAMETERS).write_text(text)
+    (tmp_path / ami_compare.PARAMETERS).write_text(text)
     with pytest.raises(RuntimeError, match="AMI_Init failed: athwart_rx: parameter detector_latency_ui = 40"):
-        lane.ami_run(tmp_path, np.r_[1.0, np.zeros(9)], np.zeros(640), UI, STEP)
+        ami_compare.run(tmp_path, np.r_[1.0, np.zeros(9)], np.zeros(640), UI, STEP)
+
+
+def test_a_lane_without_an_eye_is_not_compared(tmp_path):
+    figures = {"eye_height_mv": 400.0}
+    problem = ami_compare.compare(tmp_path, "* unused\n", 0.9, 0.0, np.zeros(8, dtype=int), figures)
+    assert problem == "the lane gave no eye to compare with"
+    assert "ami_eye_error_pct" not in figures
+
+
+def test_a_missing_front_end_pulse_is_a_problem(tmp_path, monkeypatch):
+    monkeypatch.setattr(ami_compare, "channel", lambda folder, head, vtcm: np.r_[1.0, np.zeros(9)])
+    figures = {"eye_height_mv": 400.0, "eye_bits": (10, 100)}
+    problem = ami_compare.compare(tmp_path, "* unused\n", 0.9, 0.0, np.zeros(200, dtype=int), figures)
+    assert problem and "front_pulse.txt" in problem
+    assert "ami_eye_error_pct" not in figures
 
 
 # EYE AT THE CLOCK TIMES
@@ -339,7 +354,7 @@ def test_the_eye_is_the_least_one_less_the_greatest_zero():
     wave = staircase(bits, delay=8)
     clocks = np.arange(10) * UI + 8 * STEP          # data samples in the middle of each bit
     clocks = np.r_[clocks, -1.0, 0.0, 0.0]
-    height = lane.ami_eye(STEP, wave, clocks, bits, UI, delay=8 * STEP, first=2, count=7)
+    height = ami_compare.eye(STEP, wave, clocks, bits, UI, delay=8 * STEP, first=2, count=7)
     # bits 2 to 8: least one is bit 2 (0.22), greatest zero is bit 3 (-0.23)
     assert height == pytest.approx(0.22 + 0.23)
 
@@ -351,15 +366,15 @@ def test_the_eye_picks_the_worst_whichever_bit_holds_it():
     low_zero = staircase(bits)
     low_zero[4 * 32:5 * 32] = -0.02
     clocks = np.arange(8) * UI
-    assert lane.ami_eye(STEP, low_one, clocks, bits, UI, 0.0, 1, 6) == pytest.approx(0.05 + 0.22)
-    assert lane.ami_eye(STEP, low_zero, clocks, bits, UI, 0.0, 1, 6) == pytest.approx(0.21 + 0.02)
+    assert ami_compare.eye(STEP, low_one, clocks, bits, UI, 0.0, 1, 6) == pytest.approx(0.05 + 0.22)
+    assert ami_compare.eye(STEP, low_zero, clocks, bits, UI, 0.0, 1, 6) == pytest.approx(0.21 + 0.02)
 
 
 def test_a_shut_eye_is_negative():
     bits = np.array([0, 1, 0, 1, 0, 1])
     wave = staircase(bits)
     wave[2 * 32:3 * 32] = 0.3                       # a zero sampled above the least one
-    assert lane.ami_eye(STEP, wave, np.arange(6) * UI, bits, UI, 0.0, 0, 6) < 0
+    assert ami_compare.eye(STEP, wave, np.arange(6) * UI, bits, UI, 0.0, 0, 6) < 0
 
 
 @pytest.mark.parametrize("clocks, cause", [
@@ -372,7 +387,7 @@ def test_a_shut_eye_is_negative():
 def test_garbled_clock_times_raise(clocks, cause):
     bits = np.array([0, 1, 0, 1, 0, 1])
     with pytest.raises(ValueError, match=cause):
-        lane.ami_eye(STEP, staircase(bits), clocks, bits, UI, 0.0, 0, 6)
+        ami_compare.eye(STEP, staircase(bits), clocks, bits, UI, 0.0, 0, 6)
 
 
 def test_garbled_waves_and_bits_raise():
@@ -381,10 +396,10 @@ def test_garbled_waves_and_bits_raise():
     wave = staircase(bits)
     wave[40] = np.nan
     with pytest.raises(ValueError, match="finite waveform"):
-        lane.ami_eye(STEP, wave, clocks, bits, UI, 0.0, 0, 6)
+        ami_compare.eye(STEP, wave, clocks, bits, UI, 0.0, 0, 6)
     with pytest.raises(ValueError, match="0 and 1"):
-        lane.ami_eye(STEP, staircase(bits), clocks, np.array([0, 1, 2, 1, 0, 1]), UI, 0.0, 0, 6)
+        ami_compare.eye(STEP, staircase(bits), clocks, np.array([0, 1, 2, 1, 0, 1]), UI, 0.0, 0, 6)
     with pytest.raises(ValueError, match="cannot be compared"):
-        lane.ami_eye(STEP, staircase(bits), clocks, bits, UI, 0.0, 3, 6)
+        ami_compare.eye(STEP, staircase(bits), clocks, bits, UI, 0.0, 3, 6)
     with pytest.raises(ValueError, match="both ones and zeros"):
-        lane.ami_eye(STEP, staircase(np.ones(6)), clocks, np.ones(6, dtype=int), UI, 0.0, 0, 6)
+        ami_compare.eye(STEP, staircase(np.ones(6)), clocks, np.ones(6, dtype=int), UI, 0.0, 0, 6)
