@@ -1,4 +1,9 @@
+import ctypes
 import math
+import os
+import subprocess
+import tempfile
+from pathlib import Path
 
 import numpy as np
 from scipy.special import ndtr
@@ -207,6 +212,53 @@ def _checked(lane):
     return lane_parameters.check(lane)
 
 
+# TRACKING KERNEL
+# The bit-by-bit loop near lock is C, because in Python it took about half of
+# every logic case's CPU time. It is compiled once a process, and
+# training.simulate hands its library to the simulator through the variable.
+
+KERNEL_SOURCE = Path(__file__).with_name("plant_track.c")
+KERNEL_VARIABLE = "ATHWART_PLANT_KERNEL"
+TRACK_SETTINGS = 9
+_kernel = {}
+
+
+def kernel_path():
+    """The tracking kernel's library: the one named by ATHWART_PLANT_KERNEL, or one compiled now for this process."""
+    named = os.environ.get(KERNEL_VARIABLE)
+    if named:
+        if not Path(named).is_file():
+            raise RuntimeError(f"{KERNEL_VARIABLE} names {named}, which does not exist")
+        return Path(named)
+    if "path" not in _kernel:
+        folder = tempfile.TemporaryDirectory(prefix="athwart_plant_")
+        library = Path(folder.name) / "plant_track.so"
+        try:
+            done = subprocess.run(["cc", "-O2", "-fPIC", "-shared", "-ffp-contract=off", "-o", str(library),
+                                   str(KERNEL_SOURCE), "-lm"], capture_output=True, text=True)
+        except OSError as problem:
+            raise RuntimeError(f"the plant's tracking kernel cannot be compiled: {problem}") from None
+        if done.returncode or not library.is_file():
+            raise RuntimeError(f"the plant's tracking kernel did not compile: {done.stderr.strip()}")
+        _kernel.update(folder=folder, path=library)
+    return _kernel["path"]
+
+
+def _kernel_function(name):
+    if not _kernel.get("functions"):
+        library = ctypes.CDLL(str(kernel_path()))
+        pointer, double, whole = ctypes.c_void_p, ctypes.POINTER(ctypes.c_double), ctypes.POINTER(ctypes.c_long)
+        words = ctypes.c_ubyte * (WORD_WIDTH // 8)
+        library.track_word.argtypes = [ctypes.c_double * TRACK_SETTINGS, ctypes.c_long, ctypes.c_long, double, pointer,
+                                       pointer, pointer, pointer, ctypes.c_long, pointer, whole, pointer, whole, pointer,
+                                       pointer, pointer, ctypes.c_long * 5, words, ctypes.c_long * 4]
+        library.track_word.restype = ctypes.c_int
+        library.pack_word.argtypes = [pointer, pointer, words, ctypes.c_long * 4]
+        library.pack_word.restype = None
+        _kernel["functions"] = {"track_word": library.track_word, "pack_word": library.pack_word}
+    return _kernel["functions"][name]
+
+
 # LANE
 
 BLOCK_BITS = 4096                # bits whose crossings are worked out together
@@ -226,7 +278,7 @@ class Lane:
         self.time = 0.0
         self.samples = 0
         self.latency = max(1, int(round(self.lane.detector_latency_ui)))
-        self.queue = [0] * self.latency                      # votes on their way to the ring
+        self.queue = np.zeros(self.latency, dtype=np.int8)  # votes on their way to the ring
         self.dropping = False                                # a divider that drops every other word
         self.words = 0
         self.locked_words = 0
@@ -241,9 +293,19 @@ class Lane:
         self.slope_table = np.asarray(self.lane.slope_v_per_ui, dtype=float)
         self.block_start = None
         self.block_code = None
-        self.jitter = []
+        self.jitter = np.zeros(0)                            # drawn ahead, used from the end
+        self.jitter_left = ctypes.c_long(0)
         self.warming = None                                  # (start s, duration s, temperatures C, changes)
-        self.walk = []                                       # the ring's phase steps, one a UI
+        self.walk = np.zeros(0)                              # the ring's phase steps, one a UI, from the end
+        self.walk_left = ctypes.c_long(0)
+        self.settings = (ctypes.c_double * TRACK_SETTINGS)()
+        self.counts = (ctypes.c_long * 5)()
+        self.triple_counts = (ctypes.c_long * 4)()
+        self.packed = (ctypes.c_ubyte * (WORD_WIDTH // 8))()
+        self.data = np.zeros(WORD_BITS, dtype=np.uint8)
+        self.edge = np.zeros(WORD_BITS, dtype=np.uint8)
+        self.votes = np.zeros(WORD_BITS + self.latency, dtype=np.int8)
+        self.addresses = {name: getattr(self, name).ctypes.data for name in ("data", "edge", "votes")}
 
     def clear_counts(self):
         """Start the bit errors and both edge splits afresh, for example when the logic reaches tracking."""
@@ -336,13 +398,20 @@ class Lane:
         lane = self.lane
         nominal = self.held_hz(band, fine, self.time)
         reach = LOCK_REACH * max(lane.proportional_late_hz, -lane.proportional_early_hz)
+        self.triple_counts[:] = (0, 0, 0, 0)
         if abs(nominal - TARGET_HZ) > reach:
             data, edge = self._slipping(self.ring_hz(band, fine, self.time))
+            _kernel_function("pack_word")(data.ctypes.data, edge.ctypes.data, self.packed, self.triple_counts)
         else:
-            data, edge = self._tracking(nominal, code)
+            self._tracking(nominal, code)
+        rising, falling, rising_ones, falling_ones = self.triple_counts
+        self.edge_counts[1] += rising
+        self.edge_counts[-1] += falling
+        self.edge_ones[1] += rising_ones
+        self.edge_ones[-1] += falling_ones
         self.words += 1
         self.samples += WORD_BITS
-        return self._pack(data, edge)
+        return int.from_bytes(self.packed, "little")
 
     def _slipping(self, frequency):
         """Away from lock: the phase runs past the data and the detector's votes average out."""
@@ -351,12 +420,13 @@ class Lane:
         first = int(positions[0]) - 2
         bits = self.traffic.bits(first, int(positions[-1]) + 4)
         shifted = positions - self.centre
-        data = bits[np.floor(shifted - 0.5 - self.lane.quadrature_error_ui).astype(int) - first].tolist()
-        edge = bits[np.floor(shifted).astype(int) - first].tolist()
+        data = np.ascontiguousarray(bits[np.floor(shifted - 0.5 - self.lane.quadrature_error_ui).astype(int) - first],
+                                    dtype=np.uint8)
+        edge = np.ascontiguousarray(bits[np.floor(shifted).astype(int) - first], dtype=np.uint8)
         self.position += step * WORD_BITS
         self.period = WORD_BITS / (2 * frequency)
         self.time += self.period
-        self.queue = [0] * self.latency
+        self.queue = np.zeros(self.latency, dtype=np.int8)
         return data, edge
 
     def _block(self, first, code):
@@ -372,107 +442,66 @@ class Lane:
             self.block_direction = bits[head:head + BLOCK_BITS].astype(int) - bits[head - 1:head + BLOCK_BITS - 1]
             self.block_crossing = self.crossing_table[index]
             self.block_slope = self.slope_table[index]
-            self.block_moving = self.block_direction.tolist()
-            self.block_sent = bits[head - 1:head + BLOCK_BITS + 1].tolist()    # [i + 1] is bit block_start + i
+            self.block_moving = np.ascontiguousarray(self.block_direction, dtype=np.int8)
+            self.block_sent = np.ascontiguousarray(bits[head - 1:head + BLOCK_BITS + 1], dtype=np.uint8)  # [i + 1] is bit block_start + i
             self.block_code = None
         if code != self.block_code:
             edge_offset, data_offset = self.offsets(code)
             with np.errstate(invalid="ignore"):
-                self.edge_times = (self.block_crossing - self.block_direction * edge_offset / self.block_slope).tolist()
-                self.data_times = (self.block_crossing - self.block_direction * data_offset / self.block_slope).tolist()
+                self.edge_times = np.ascontiguousarray(self.block_crossing - self.block_direction * edge_offset
+                                                       / self.block_slope, dtype=float)
+                self.data_times = np.ascontiguousarray(self.block_crossing - self.block_direction * data_offset
+                                                       / self.block_slope, dtype=float)
             self.block_code = code
+            self.addresses.update(edge_times=self.edge_times.ctypes.data, data_times=self.data_times.ctypes.data,
+                                  moving=self.block_moving.ctypes.data, sent=self.block_sent.ctypes.data)
 
     def _tracking(self, nominal, code):
         """Near lock: every bit, with the proportional path closed through the detector's latency."""
         lane = self.lane
         self._block(int(self.position) - 4, code)
-        if len(self.jitter) < 2 * WORD_BITS:
-            self.jitter = self.rng.normal(0.0, lane.random_jitter_ui, 64 * WORD_BITS).tolist()
-        jitter = self.jitter
-        if lane.ring_walk_ui > 0 and len(self.walk) < WORD_BITS:
-            self.walk = self.rng.normal(0.0, lane.ring_walk_ui, 32 * WORD_BITS).tolist()
-        walk = self.walk if lane.ring_walk_ui > 0 else None
-        edge_times, data_times = self.edge_times, self.data_times
-        moving, sent = self.block_moving, self.block_sent
-        centre = self.centre
-        split_ones, split_counts = self.split_ones, self.split_counts
+        if self.jitter_left.value < 2 * WORD_BITS:
+            self.jitter = self.rng.normal(0.0, lane.random_jitter_ui, 64 * WORD_BITS)
+            self.jitter_left.value = self.jitter.size
+            self.addresses["jitter"] = self.jitter.ctypes.data
+        walking = lane.ring_walk_ui > 0
+        if walking and self.walk_left.value < WORD_BITS:
+            self.walk = self.rng.normal(0.0, lane.ring_walk_ui, 32 * WORD_BITS)
+            self.walk_left.value = self.walk.size
+            self.addresses["walk"] = self.walk.ctypes.data
 
-        step = [0.0, lane.proportional_late_hz, lane.proportional_early_hz]   # by vote 0, late, early
-        amplitude = 0.5 * lane.die_ripple_vpp * lane.kvcc_hz_per_v
-        turn = 2 * math.pi * lane.ripple_hz / DATA_RATE                      # ripple phase a sample
-        detector = lane.detector_offset_ui
-        lag = 0.5 + lane.quadrature_error_ui
-        half_rate = DATA_RATE / 2
-        latency = self.latency
-        votes = self.queue + [0] * WORD_BITS
-        start = position = self.position - self.block_start
-        sample = self.samples
-        data, edge = [0] * WORD_BITS, [0] * WORD_BITS
-        errors = 0
-        for k in range(WORD_BITS):
-            ring = nominal + amplitude * math.sin(turn * (sample + k)) + step[votes[k]]
-            edge_jitter = jitter.pop()
-            data_jitter = jitter.pop()
+        settings = self.settings
+        settings[:] = (nominal, 0.5 * lane.die_ripple_vpp * lane.kvcc_hz_per_v, 2 * math.pi * lane.ripple_hz / DATA_RATE,
+                       lane.detector_offset_ui, 0.5 + lane.quadrature_error_ui, DATA_RATE / 2, self.centre,
+                       lane.proportional_late_hz, lane.proportional_early_hz)
+        votes = self.votes
+        votes[:self.latency] = self.queue
+        votes[self.latency:] = 0
+        counts = self.counts
+        counts[:] = (0, 0, 0, 0, 0)
+        start = self.position - self.block_start
+        position = ctypes.c_double(start)
+        at = self.addresses
+        failed = _kernel_function("track_word")(
+            settings, self.samples, self.latency, ctypes.byref(position), at["edge_times"], at["data_times"],
+            at["moving"], at["sent"], BLOCK_BITS, at["jitter"], ctypes.byref(self.jitter_left),
+            at["walk"] if walking else None, ctypes.byref(self.walk_left) if walking else None,
+            at["votes"], at["data"], at["edge"], counts, self.packed, self.triple_counts)
+        if failed:
+            raise RuntimeError(f"a sample near {self.position:.1f} UI left the block of bits from {self.block_start}")
 
-            # edge sample at the boundary whose crossings lie nearest
-            boundary = int(position - centre + 0.5)
-            phase = position - boundary
-            right = sent[boundary + 1]
-            direction = moving[boundary]
-            if direction:
-                crossing = edge_times[boundary]
-                if phase + edge_jitter > crossing:
-                    edge[k] = right
-                    late = True
-                else:
-                    edge[k] = 1 - right
-                    late = False
-                split_counts[direction] += 1
-                split_ones[direction] += edge[k]
-                if detector:
-                    late = phase - detector + edge_jitter > crossing
-                votes[k + latency] = 1 if late else -1
-            else:
-                edge[k] = right
-
-            # data sample between its own two crossings
-            instant = position - lag + data_jitter
-            bit = int(instant - centre)
-            if instant - bit < data_times[bit]:
-                value = sent[bit]
-            elif instant - bit - 1.0 > data_times[bit + 1]:
-                value = sent[bit + 2]
-            else:
-                value = sent[bit + 1]
-            if value != sent[bit + 1]:
-                errors += 1
-            data[k] = value
-
-            position += half_rate / ring
-            if walk is not None:
-                position += walk.pop()
-
-        self.queue = votes[WORD_BITS:WORD_BITS + latency]
-        self.position = position + self.block_start
-        self.period = (position - start) / DATA_RATE
+        errors, rising, falling, rising_ones, falling_ones = counts
+        self.split_counts[1] += rising
+        self.split_counts[-1] += falling
+        self.split_ones[1] += rising_ones
+        self.split_ones[-1] += falling_ones
+        self.queue = votes[WORD_BITS:WORD_BITS + self.latency].copy()
+        self.position = position.value + self.block_start
+        self.period = (position.value - start) / DATA_RATE
         self.time += self.period
         self.locked_words += 1
         self.bit_errors += errors
         self.compared_bits += WORD_BITS
-        return data, edge
-
-    def _pack(self, data, edge):
-        word = int("".join(map(str, reversed(data))), 2)
-        for triple in range(TRIPLES):
-            k = TRIPLE_SPACING * triple + (triple & 1)
-            left, middle, right = data[k], edge[k], data[k + 1]
-            word |= (left << (WORD_BITS + triple)) | (middle << (WORD_BITS + TRIPLES + triple)) \
-                | (right << (WORD_BITS + 2 * TRIPLES + triple))
-            if left != right:
-                direction = 1 if right else -1
-                self.edge_counts[direction] += 1
-                self.edge_ones[direction] += middle
-        return word
 
 
 def unpack(word):

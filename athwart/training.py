@@ -9,6 +9,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import Immediate
 from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
@@ -105,7 +106,7 @@ class Bench:
         dut.reg_address.value = 0
         dut.reg_write.value = 0
         dut.reg_write_data.value = 0
-        Clock(dut.clk_ref, REFERENCE_NS, unit="ns").start()
+        Clock(dut.clk_ref, REFERENCE_NS, unit="ns", impl="gpi").start()
         await Timer(REFERENCE_NS, unit="ns")
         self.exact_ps = get_sim_time("ps")
         cocotb.start_soon(self.word_clock())
@@ -123,22 +124,28 @@ class Bench:
         await Timer(max(1, round(duration * 1e6)), unit="ps")
 
     async def word_clock(self):
-        """One word a period: launched on the rising edge, taken by the logic on the falling one."""
+        """One word a period: launched on the rising edge, taken by the logic on the falling one.
+
+        The word and its clock are written without delay, so that the
+        simulator wakes the bench only at the two edges. The word settles
+        half a period before the edge that takes it.
+        """
         dut = self.dut
+        codes = self.codes()
         while True:
             if not self.running:
-                dut.clk_word.value = 0
+                dut.clk_word.set(Immediate(0))
                 await Timer(100, unit="ns")
                 self.exact_ps = get_sim_time("ps")
+                codes = self.codes()
                 continue
-            band, fine, code = self.codes()
-            word, period = self.lane.word(band, fine, code)
-            dut.word.value = word
-            dut.clk_word.value = 1
+            word, period = self.lane.word(*codes)
+            dut.word.set(Immediate(word))
+            dut.clk_word.set(Immediate(1))
             await self._until(0.5 * period)
-            dut.clk_word.value = 0
+            dut.clk_word.set(Immediate(0))
             await self._until(0.5 * period)
-            self.observe(band, fine, code)
+            codes = self.observe(*codes)
 
     async def _until(self, seconds):
         self.exact_ps += seconds * 1e12
@@ -146,12 +153,16 @@ class Bench:
         await Timer(max(1, delay), unit="ps")
 
     def observe(self, band, fine, code):
-        """Trace the codes this word was made with; log each change of step or band as it stands now."""
+        """Trace the codes this word was made with; log each change of step or band as it stands now.
+
+        Returns the codes as they stand now, for the next word.
+        """
         now = self.now_us()
         step = self.step()
-        current = int(self.dut.band.value)
+        codes = self.codes()
+        current = codes[0]
         if not self.history or self.history[-1][1:3] != [STEPS[step], current]:
-            self.history.append([round(now, 3), STEPS[step], current, int(self.dut.fine.value)])
+            self.history.append([round(now, 3), STEPS[step], current, codes[1]])
         if self.lock_us is None and step in (OFFSET, TRACK):
             self.lock_us = now - self.reset_us
         if step == TRACK and not self.tracking:
@@ -165,6 +176,7 @@ class Bench:
         if self.words % TRACE_WORDS == 0 or (self.trace and self.trace[-1][1] != band):
             self.trace.append((round(now, 3), band, fine, code))
         self.words += 1
+        return codes
 
     async def write(self, address, value):
         dut = self.dut
@@ -287,6 +299,11 @@ def simulate(lane, folder, settings, test_module="athwart.training", testcase="t
     case_path.write_text(json.dumps({**settings, "parameters": str(folder / "lane.json")}, indent=1) + "\n")
     (folder / RESULT_FILE).unlink(missing_ok=True)
 
+    # An empty file list keeps cocotb from rewriting the asserts of every
+    # module it imports. Rewritten and never cached, numpy and scipy took
+    # about 4 CPU s to import in each simulation.
+    environment = {CASE_VARIABLE: str(case_path), plant.KERNEL_VARIABLE: str(plant.kernel_path()),
+                   "COCOTB_RANDOM_SEED": str(settings.get("seed", 1)), "COCOTB_REWRITE_ASSERTION_FILES": ""}
     runner = get_runner("icarus")
     try:
         with _root_on_path():
@@ -295,8 +312,7 @@ def simulate(lane, folder, settings, test_module="athwart.training", testcase="t
             results = runner.test(test_module=test_module, hdl_toplevel=TOP, testcase=testcase,
                                   build_dir=folder / "build", test_dir=folder, results_xml=str(folder / "results.xml"),
                                   log_file=folder / "sim.log",
-                                  extra_env={CASE_VARIABLE: str(case_path),
-                                             "COCOTB_RANDOM_SEED": str(settings.get("seed", 1))})
+                                  extra_env=environment)
         tests, failures = get_results(Path(results))
     except (SystemExit, Exception) as problem:
         raise RuntimeError(f"the logic simulation in {folder} failed: {problem}") from None

@@ -57,7 +57,7 @@ async def reset_outputs(dut):
     dut.reg_address.value = 0
     dut.reg_write.value = 0
     dut.reg_write_data.value = 0
-    Clock(dut.clk_ref, training.REFERENCE_NS, unit="ns").start()
+    Clock(dut.clk_ref, training.REFERENCE_NS, unit="ns", impl="gpi").start()
     seen, samples = set(), 0
     await Timer(5 * training.REFERENCE_NS, unit="ns")
     await unknown_outputs(bench, seen)

@@ -252,6 +252,46 @@ def test_unpack_places_data_and_triples():
     assert triples[0] == (1, 0, 0) and triples[7] == (0, 1, 1)
 
 
+
+@pytest.mark.parametrize("frequency", [plant.TARGET_HZ, plant.TARGET_HZ - 150e6])
+def test_packed_word_holds_the_samples_and_counts_the_decimated_edges(frequency):
+    lane, fine = lane_at(frequency)
+    model = plant.Lane(lane, 0.0)
+    for _ in range(50):
+        model.word(16, fine, 0)
+    counts = dict(model.edge_counts), dict(model.edge_ones)
+    word, _ = model.word(16, fine, 0)
+    data, triples = plant.unpack(word)
+    rising = [edge for left, edge, right in triples if (left, right) == (0, 1)]
+    falling = [edge for left, edge, right in triples if (left, right) == (1, 0)]
+    assert model.edge_counts[1] - counts[0][1] == len(rising)
+    assert model.edge_counts[-1] - counts[0][-1] == len(falling)
+    assert model.edge_ones[1] - counts[1][1] == sum(rising)
+    assert model.edge_ones[-1] - counts[1][-1] == sum(falling)
+    assert [(left, right) for left, _, right in triples] == [(data[16 * t + (t & 1)], data[16 * t + (t & 1) + 1])
+                                                             for t in range(plant.TRIPLES)]
+    if frequency == plant.TARGET_HZ:
+        assert data == model.data.tolist()
+        assert [edge for _, edge, _ in triples] == [int(model.edge[16 * t + (t & 1)]) for t in range(plant.TRIPLES)]
+
+
+def test_a_named_kernel_that_is_missing_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(plant, "_kernel", {})
+    monkeypatch.setenv(plant.KERNEL_VARIABLE, str(tmp_path / "missing.so"))
+    with pytest.raises(RuntimeError, match="does not exist"):
+        plant.Lane(example(), 0.0).word(16, 128, 0)
+
+
+def test_a_kernel_that_does_not_compile_fails(monkeypatch, tmp_path):
+    broken = tmp_path / "plant_track.c"
+    broken.write_text("int track_word(void) { return }\n")
+    monkeypatch.setattr(plant, "_kernel", {})
+    monkeypatch.setattr(plant, "KERNEL_SOURCE", broken)
+    monkeypatch.delenv(plant.KERNEL_VARIABLE, raising=False)
+    with pytest.raises(RuntimeError, match="did not compile"):
+        plant.kernel_path()
+
+
 # BAD INPUT
 
 def test_bad_inputs_fail():

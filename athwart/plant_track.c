@@ -1,0 +1,117 @@
+/* One word of the behavioural lane near lock, bit by bit, for athwart/plant.py. */
+#include <math.h>
+
+#define WORD_BITS 128
+#define TRIPLES 8
+#define TRIPLE_SPACING 16
+#define WORD_BYTES ((WORD_BITS + 3 * TRIPLES) / 8)
+
+enum {
+    NOMINAL, AMPLITUDE, TURN, DETECTOR, LAG, HALF_RATE, CENTRE, LATE_HZ, EARLY_HZ
+};
+
+enum {
+    ERRORS, RISING, FALLING, RISING_ONES, FALLING_ONES
+};
+
+/* Word bits little-endian: data bit k at bit k, then the left data bits,
+   edges and right data bits of the triples. counts takes the decimated
+   edges at transitions: rising, falling, rising ones, falling ones. */
+void pack_word(const unsigned char *data, const unsigned char *edge, unsigned char *word, long *counts)
+{
+    for (int byte = 0; byte < WORD_BYTES; byte++)
+        word[byte] = 0;
+    for (int k = 0; k < WORD_BITS; k++)
+        word[k >> 3] |= (unsigned char)((data[k] & 1) << (k & 7));
+    for (int triple = 0; triple < TRIPLES; triple++) {
+        int k = TRIPLE_SPACING * triple + (triple & 1);
+        int left = data[k] & 1, middle = edge[k] & 1, right = data[k + 1] & 1;
+        int places[3] = {WORD_BITS + triple, WORD_BITS + TRIPLES + triple, WORD_BITS + 2 * TRIPLES + triple};
+        int values[3] = {left, middle, right};
+        for (int part = 0; part < 3; part++)
+            word[places[part] >> 3] |= (unsigned char)(values[part] << (places[part] & 7));
+        if (left != right) {
+            counts[right ? 0 : 1] += 1;
+            counts[right ? 2 : 3] += middle;
+        }
+    }
+}
+
+/* The sums keep the order of the Python loop that this replaced, whose
+   words it matched bit for bit. Returns 0, or -1 when a sample leaves the
+   block of bits. */
+int track_word(const double *settings, long sample, long latency, double *position,
+               const double *edge_times, const double *data_times, const signed char *moving,
+               const unsigned char *sent, long block_bits,
+               const double *jitter, long *jitter_left, const double *walk, long *walk_left,
+               signed char *votes, unsigned char *data, unsigned char *edge, long *counts,
+               unsigned char *word, long *triple_counts)
+{
+    const double step[3] = {0.0, settings[LATE_HZ], settings[EARLY_HZ]};
+    const double centre = settings[CENTRE];
+    double here = *position;
+    long left = *jitter_left;
+    long walked = walk ? *walk_left : 0;
+
+    if (left < 2 * WORD_BITS || (walk && walked < WORD_BITS))
+        return -1;
+    for (long k = 0; k < WORD_BITS; k++) {
+        int vote = votes[k];
+        double ring = settings[NOMINAL] + settings[AMPLITUDE] * sin(settings[TURN] * (double)(sample + k))
+                      + step[vote < 0 ? 2 : vote];
+        double edge_jitter = jitter[--left];
+        double data_jitter = jitter[--left];
+
+        /* edge sample at the boundary whose crossings lie nearest */
+        long boundary = (long)(here - centre + 0.5);
+        if (boundary < 0 || boundary + 1 >= block_bits)
+            return -1;
+        double phase = here - (double)boundary;
+        int right = sent[boundary + 1];
+        int direction = moving[boundary];
+        if (direction) {
+            double crossing = edge_times[boundary];
+            int late;
+            if (phase + edge_jitter > crossing) {
+                edge[k] = (unsigned char)right;
+                late = 1;
+            } else {
+                edge[k] = (unsigned char)(1 - right);
+                late = 0;
+            }
+            counts[direction > 0 ? RISING : FALLING] += 1;
+            counts[direction > 0 ? RISING_ONES : FALLING_ONES] += edge[k];
+            if (settings[DETECTOR] != 0.0)
+                late = phase - settings[DETECTOR] + edge_jitter > crossing;
+            votes[k + latency] = late ? 1 : -1;
+        } else {
+            edge[k] = (unsigned char)right;
+        }
+
+        /* data sample between its own two crossings */
+        double instant = here - settings[LAG] + data_jitter;
+        long bit = (long)(instant - centre);
+        if (bit < 0 || bit + 2 >= block_bits)
+            return -1;
+        int value;
+        if (instant - (double)bit < data_times[bit])
+            value = sent[bit];
+        else if (instant - (double)bit - 1.0 > data_times[bit + 1])
+            value = sent[bit + 2];
+        else
+            value = sent[bit + 1];
+        if (value != sent[bit + 1])
+            counts[ERRORS] += 1;
+        data[k] = (unsigned char)value;
+
+        here += settings[HALF_RATE] / ring;
+        if (walk)
+            here += walk[--walked];
+    }
+    *position = here;
+    *jitter_left = left;
+    if (walk)
+        *walk_left = walked;
+    pack_word(data, edge, word, triple_counts);
+    return 0;
+}
