@@ -30,7 +30,8 @@ layout:
 
 # IBIS-AMI MODEL
 # The receiver model's table is generated from ami/front_tt.json, which
-# ami-data copies from the model bench's run at tt.
+# ami-data copies from the model bench's run at tt. ami-data also writes the
+# parameter file's defaults from tests/cases/lane_tt.json (lane-parameters).
 AMI_BUILD := build/ami
 ami:
 	$(PYTHON) ami/make_table.py $(AMI_BUILD)/athwart_rx_table.h
@@ -42,6 +43,7 @@ ami-data: setup layout
 	signoff sim signoff/athwart_lane.toml model --corner tt || echo "model bench at tt exited non-zero"
 	@test -f $(MODEL_RUNS)/tt/ami_front.json || { echo "no ami_front.json at tt"; exit 1; }
 	cp $(MODEL_RUNS)/tt/ami_front.json ami/front_tt.json
+	$(PYTHON) ami/make_ami.py ami/athwart_rx.ami
 
 # SIGN-OFF
 signoff: setup layout ami

@@ -12,7 +12,9 @@ CURVE_POINTS_LEAST = 8
 # AMI FILE
 
 def tokens(text):
-    return re.findall(r'\(|\)|"[^"]*"|[^\s()]+', text)
+    """Parentheses, strings and words of an AMI file, without its | comments."""
+    found = re.findall(r'\|[^\n]*|\(|\)|"[^"]*"|[^\s()|]+', text)
+    return [token for token in found if not token.startswith("|")]
 
 
 def tree(text):
