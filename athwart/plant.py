@@ -6,7 +6,6 @@ import tempfile
 from pathlib import Path
 
 import numpy as np
-from scipy.special import ndtr
 
 from athwart import parameters as lane_parameters
 from athwart import prbs
@@ -30,6 +29,19 @@ PATTERNS = ("prbs31", "prbs7", "idle", "sparse")
 
 # TRAFFIC
 
+TRAFFIC_BITS = 1 << 14           # PRBS bits made at a time
+
+
+def _sequence(order, count, seed):
+    """prbs.sequence(order, count, seed), made by the kernel."""
+    if order not in prbs.TAPS or not 0 < seed < 1 << order:
+        raise ValueError(f"PRBS{order} seed {seed} must be a nonzero {order}-bit state")
+    bits = np.zeros(order + count, dtype=np.uint8)
+    bits[:order] = [(seed >> (order - 1 - n)) & 1 for n in range(order)]
+    _kernel_function("prbs_fill")(bits.ctypes.data, order, prbs.TAPS[order], count)
+    return bits[order:]
+
+
 class Traffic:
     """Bits sent from bit index start on; earlier indices repeat the first bit."""
 
@@ -50,7 +62,7 @@ class Traffic:
 
     def _extend(self, first, stop):
         while self.buffer_start + self.buffer.size < stop:
-            fresh = prbs.sequence(self.order, 4096, seed=self.state)
+            fresh = _sequence(self.order, TRAFFIC_BITS, self.state)
             self.state = int("".join(str(int(bit)) for bit in fresh[-self.order:]), 2)
             self.buffer = np.concatenate([self.buffer, fresh])
         drop = first - 1024 - self.buffer_start
@@ -164,6 +176,9 @@ def dither_ui(lane):
 
 
 def _shares(crossing, slope, direction, offset_v, spread):
+    # imported here, so that the simulator's Python, which never calls it, starts without scipy
+    from scipy.special import ndtr
+
     times = crossing - direction * offset_v / slope
     low, high = float(times.min()) - 5 * spread, float(times.max()) + 5 * spread
     for _ in range(24):
@@ -255,7 +270,9 @@ def _kernel_function(name):
         library.track_word.restype = ctypes.c_int
         library.pack_word.argtypes = [pointer, pointer, words, ctypes.c_long * 4]
         library.pack_word.restype = None
-        _kernel["functions"] = {"track_word": library.track_word, "pack_word": library.pack_word}
+        library.prbs_fill.argtypes = [pointer, ctypes.c_long, ctypes.c_long, ctypes.c_long]
+        library.prbs_fill.restype = None
+        _kernel["functions"] = {name: getattr(library, name) for name in ("track_word", "pack_word", "prbs_fill")}
     return _kernel["functions"][name]
 
 
@@ -298,7 +315,10 @@ class Lane:
         self.warming = None                                  # (start s, duration s, temperatures C, changes)
         self.walk = np.zeros(0)                              # the ring's phase steps, one a UI, from the end
         self.walk_left = ctypes.c_long(0)
-        self.settings = (ctypes.c_double * TRACK_SETTINGS)()
+        self.settings = (ctypes.c_double * TRACK_SETTINGS)(
+            0.0, 0.5 * self.lane.die_ripple_vpp * self.lane.kvcc_hz_per_v, 2 * math.pi * self.lane.ripple_hz / DATA_RATE,
+            self.lane.detector_offset_ui, 0.5 + self.lane.quadrature_error_ui, DATA_RATE / 2, self.centre,
+            self.lane.proportional_late_hz, self.lane.proportional_early_hz)   # nominal ring first, set a word
         self.counts = (ctypes.c_long * 5)()
         self.triple_counts = (ctypes.c_long * 4)()
         self.packed = (ctypes.c_ubyte * (WORD_WIDTH // 8))()
@@ -471,9 +491,7 @@ class Lane:
             self.addresses["walk"] = self.walk.ctypes.data
 
         settings = self.settings
-        settings[:] = (nominal, 0.5 * lane.die_ripple_vpp * lane.kvcc_hz_per_v, 2 * math.pi * lane.ripple_hz / DATA_RATE,
-                       lane.detector_offset_ui, 0.5 + lane.quadrature_error_ui, DATA_RATE / 2, self.centre,
-                       lane.proportional_late_hz, lane.proportional_early_hz)
+        settings[0] = nominal
         votes = self.votes
         votes[:self.latency] = self.queue
         votes[self.latency:] = 0

@@ -115,3 +115,11 @@ int track_word(const double *settings, long sample, long latency, double *positi
     pack_word(data, edge, word, triple_counts);
     return 0;
 }
+
+/* PRBS bits after the register's order seed bits, oldest first, each the sum
+   of the bits order and tap places before it. */
+void prbs_fill(unsigned char *bits, long order, long tap, long count)
+{
+    for (long n = order; n < order + count; n++)
+        bits[n] = bits[n - order] ^ bits[n - tap];
+}

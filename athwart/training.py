@@ -78,6 +78,7 @@ class Bench:
         self.dut = dut
         self.lane = lane
         self.step_handle = dut.control.step
+        self.code_handles = (dut.band, dut.fine, dut.os)
         self.running = True
         self.exact_ps = 0.0
         self.reset_us = 0.0
@@ -96,7 +97,8 @@ class Bench:
         return int(self.step_handle.value)
 
     def codes(self):
-        return int(self.dut.band.value), int(self.dut.fine.value), signed6(self.dut.os.value)
+        band, fine, offset = self.code_handles
+        return int(band.value), int(fine.value), signed6(offset.value)
 
     async def start(self):
         dut = self.dut
@@ -301,9 +303,11 @@ def simulate(lane, folder, settings, test_module="athwart.training", testcase="t
 
     # An empty file list keeps cocotb from rewriting the asserts of every
     # module it imports. Rewritten and never cached, numpy and scipy took
-    # about 4 CPU s to import in each simulation.
+    # about 4 CPU s to import in each simulation. One BLAS thread keeps the
+    # simulation on its one core; idle BLAS threads took a few percent.
     environment = {CASE_VARIABLE: str(case_path), plant.KERNEL_VARIABLE: str(plant.kernel_path()),
-                   "COCOTB_RANDOM_SEED": str(settings.get("seed", 1)), "COCOTB_REWRITE_ASSERTION_FILES": ""}
+                   "COCOTB_RANDOM_SEED": str(settings.get("seed", 1)), "COCOTB_REWRITE_ASSERTION_FILES": "",
+                   "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
     runner = get_runner("icarus")
     try:
         with _root_on_path():
