@@ -72,6 +72,11 @@ class Traffic:
 
     def bits(self, first, stop):
         """Bits first .. stop - 1 as uint8."""
+        if self.pattern in ("prbs31", "prbs7") and self.start <= first < stop:
+            if first < self.buffer_start:
+                raise ValueError(f"bit {first} has left the traffic's buffer")
+            self._extend(first, stop)
+            return self.buffer[first - self.buffer_start:stop - self.buffer_start]
         local = np.maximum(np.arange(first, stop), self.start) - self.start
         if self.pattern == "idle":
             local = local + self.phase
@@ -114,9 +119,11 @@ def _windows(lane, bits, first, count):
     start = first - before
     if start < 0 or start + count + lane.crossing_bits - 1 > bits.size:
         raise ValueError("the bits do not cover the crossing patterns")
-    windows = np.lib.stride_tricks.sliding_window_view(bits[start:start + count + lane.crossing_bits - 1],
-                                                       lane.crossing_bits)
-    return windows.astype(np.int64) @ (1 << np.arange(lane.crossing_bits - 1, -1, -1))
+    chunk = bits[start:start + count + lane.crossing_bits - 1].astype(np.int64)
+    index = np.zeros(count, dtype=np.int64)
+    for place in range(lane.crossing_bits):
+        index = (index << 1) | chunk[place:place + count]
+    return index
 
 
 def crossings(lane, bits, first, count, offset_v):
@@ -295,7 +302,6 @@ class Lane:
         self.time = 0.0
         self.samples = 0
         self.latency = max(1, int(round(self.lane.detector_latency_ui)))
-        self.queue = np.zeros(self.latency, dtype=np.int8)  # votes on their way to the ring
         self.dropping = False                                # a divider that drops every other word
         self.words = 0
         self.locked_words = 0
@@ -324,7 +330,7 @@ class Lane:
         self.packed = (ctypes.c_ubyte * (WORD_WIDTH // 8))()
         self.data = np.zeros(WORD_BITS, dtype=np.uint8)
         self.edge = np.zeros(WORD_BITS, dtype=np.uint8)
-        self.votes = np.zeros(WORD_BITS + self.latency, dtype=np.int8)
+        self.votes = np.zeros(WORD_BITS + self.latency, dtype=np.int8)   # those on their way to the ring first
         self.addresses = {name: getattr(self, name).ctypes.data for name in ("data", "edge", "votes")}
 
     def clear_counts(self):
@@ -446,7 +452,7 @@ class Lane:
         self.position += step * WORD_BITS
         self.period = WORD_BITS / (2 * frequency)
         self.time += self.period
-        self.queue = np.zeros(self.latency, dtype=np.int8)
+        self.votes[:] = 0
         return data, edge
 
     def _block(self, first, code):
@@ -492,11 +498,7 @@ class Lane:
 
         settings = self.settings
         settings[0] = nominal
-        votes = self.votes
-        votes[:self.latency] = self.queue
-        votes[self.latency:] = 0
         counts = self.counts
-        counts[:] = (0, 0, 0, 0, 0)
         start = self.position - self.block_start
         position = ctypes.c_double(start)
         at = self.addresses
@@ -513,7 +515,6 @@ class Lane:
         self.split_counts[-1] += falling
         self.split_ones[1] += rising_ones
         self.split_ones[-1] += falling_ones
-        self.queue = votes[WORD_BITS:WORD_BITS + self.latency].copy()
         self.position = position.value + self.block_start
         self.period = (position.value - start) / DATA_RATE
         self.time += self.period

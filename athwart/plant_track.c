@@ -55,6 +55,8 @@ int track_word(const double *settings, long sample, long latency, double *positi
 
     if (left < 2 * WORD_BITS || (walk && walked < WORD_BITS))
         return -1;
+    for (int count = ERRORS; count <= FALLING_ONES; count++)
+        counts[count] = 0;
     for (long k = 0; k < WORD_BITS; k++) {
         int vote = votes[k];
         double ring = settings[NOMINAL] + settings[AMPLITUDE] * sin(settings[TURN] * (double)(sample + k))
@@ -108,6 +110,9 @@ int track_word(const double *settings, long sample, long latency, double *positi
         if (walk)
             here += walk[--walked];
     }
+    /* votes still on their way lead the next word */
+    for (long k = 0; k < WORD_BITS + latency; k++)
+        votes[k] = k < latency ? votes[WORD_BITS + k] : 0;
     *position = here;
     *jitter_left = left;
     if (walk)

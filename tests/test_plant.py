@@ -239,6 +239,19 @@ def test_prbs_traffic_continues_across_blocks():
     assert np.array_equal(whole[31:], whole[:-31] ^ whole[3:-28])
 
 
+@pytest.mark.parametrize("order, seed", [(31, 1), (31, 0x2545F491), (7, 1), (7, 0x5A)])
+def test_kernel_prbs_is_the_reference_sequence(order, seed):
+    from athwart import prbs
+
+    assert np.array_equal(plant._sequence(order, 5000, seed), prbs.sequence(order, 5000, seed))
+
+
+@pytest.mark.parametrize("order, seed", [(15, 1), (31, 0), (7, 1 << 7)])
+def test_kernel_prbs_refuses_bad_orders_and_seeds(order, seed):
+    with pytest.raises(ValueError):
+        plant._sequence(order, 100, seed)
+
+
 def test_sparse_traffic_holds_each_bit_four_ui():
     bits = plant.Traffic("sparse").bits(0, 4 * 127)
     assert np.array_equal(bits, np.repeat(bits[::4], 4))
