@@ -234,10 +234,11 @@ def _checked(lane):
     return lane_parameters.check(lane)
 
 
-# TRACKING KERNEL
-# The bit-by-bit loop near lock is C, because in Python it took about half of
-# every logic case's CPU time. It is compiled once a process, and
-# training.simulate hands its library to the simulator through the variable.
+# KERNEL
+# The per-bit loop near lock, the word's packing and the PRBS traffic are C,
+# which runs the plant about four times as fast as the Python it replaced and
+# gives the same words. The library is compiled once a process, and
+# training.simulate hands it to the simulator through KERNEL_VARIABLE.
 
 KERNEL_SOURCE = Path(__file__).with_name("plant_track.c")
 KERNEL_VARIABLE = "ATHWART_PLANT_KERNEL"
@@ -271,9 +272,9 @@ def _kernel_function(name):
         library = ctypes.CDLL(str(kernel_path()))
         pointer, double, whole = ctypes.c_void_p, ctypes.POINTER(ctypes.c_double), ctypes.POINTER(ctypes.c_long)
         words = ctypes.c_ubyte * (WORD_WIDTH // 8)
-        library.track_word.argtypes = [ctypes.c_double * TRACK_SETTINGS, ctypes.c_long, ctypes.c_long, double, pointer,
-                                       pointer, pointer, pointer, ctypes.c_long, pointer, whole, pointer, whole, pointer,
-                                       pointer, pointer, ctypes.c_long * 5, words, ctypes.c_long * 4]
+        library.track_word.argtypes = [ctypes.c_double * TRACK_SETTINGS, ctypes.c_long, ctypes.c_long, double,
+                                       pointer, pointer, pointer, pointer, ctypes.c_long, pointer, whole, pointer,
+                                       whole, pointer, pointer, pointer, ctypes.c_long * 5, words, ctypes.c_long * 4]
         library.track_word.restype = ctypes.c_int
         library.pack_word.argtypes = [pointer, pointer, words, ctypes.c_long * 4]
         library.pack_word.restype = None
@@ -324,7 +325,7 @@ class Lane:
         self.settings = (ctypes.c_double * TRACK_SETTINGS)(
             0.0, 0.5 * self.lane.die_ripple_vpp * self.lane.kvcc_hz_per_v, 2 * math.pi * self.lane.ripple_hz / DATA_RATE,
             self.lane.detector_offset_ui, 0.5 + self.lane.quadrature_error_ui, DATA_RATE / 2, self.centre,
-            self.lane.proportional_late_hz, self.lane.proportional_early_hz)   # nominal ring first, set a word
+            self.lane.proportional_late_hz, self.lane.proportional_early_hz)   # the ring, first, is set each word
         self.counts = (ctypes.c_long * 5)()
         self.triple_counts = (ctypes.c_long * 4)()
         self.packed = (ctypes.c_ubyte * (WORD_WIDTH // 8))()
@@ -469,7 +470,8 @@ class Lane:
             self.block_crossing = self.crossing_table[index]
             self.block_slope = self.slope_table[index]
             self.block_moving = np.ascontiguousarray(self.block_direction, dtype=np.int8)
-            self.block_sent = np.ascontiguousarray(bits[head - 1:head + BLOCK_BITS + 1], dtype=np.uint8)  # [i + 1] is bit block_start + i
+            # [i + 1] is bit block_start + i
+            self.block_sent = np.ascontiguousarray(bits[head - 1:head + BLOCK_BITS + 1], dtype=np.uint8)
             self.block_code = None
         if code != self.block_code:
             edge_offset, data_offset = self.offsets(code)

@@ -1,4 +1,3 @@
-/* One word of the behavioural lane near lock, bit by bit, for athwart/plant.py. */
 #include <math.h>
 
 #define WORD_BITS 128

@@ -323,7 +323,8 @@ def test_the_parameter_file_follows_the_lane(tmp_path):
     lane["detector_latency_ui"] = 2.25
     assert make_ami(tmp_path, lane).returncode == 0
     specific = dict((name, default) for name, default, *_ in make_table.settings((tmp_path / "out.ami").read_text()))
-    fine = (lane["ring_hz"][band][-1] - lane["ring_hz"][band][0]) / (lane["ring_fine_codes"][-1] - lane["ring_fine_codes"][0])
+    codes = lane["ring_fine_codes"]
+    fine = (lane["ring_hz"][band][-1] - lane["ring_hz"][band][0]) / (codes[-1] - codes[0])
     assert specific["proportional_late_hz"] == 7.5e7 and specific["detector_latency_ui"] == 2.25
     assert specific["fine_step_hz"] == pytest.approx(fine, rel=1e-12)
     assert specific["frequency_error_hz"] == pytest.approx(fine / 2, rel=1e-12)
