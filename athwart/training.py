@@ -11,7 +11,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.handle import Immediate
 from cocotb.triggers import RisingEdge, Timer
-from cocotb.utils import get_sim_time
+from cocotb.utils import get_sim_steps, get_sim_time
 
 from athwart import parameters as lane_parameters
 from athwart import plant
@@ -91,7 +91,7 @@ class Bench:
         self.lock_losses = 0
 
     def now_us(self):
-        return get_sim_time("ps") / 1e6
+        return get_sim_time() / 1e6      # one step is 1 ps
 
     def step(self):
         return int(self.step_handle.value)
@@ -108,6 +108,8 @@ class Bench:
         dut.reg_address.value = 0
         dut.reg_write.value = 0
         dut.reg_write_data.value = 0
+        if get_sim_steps(1, "ps") != 1:
+            raise RuntimeError("the word clock counts in simulator steps, which must be 1 ps")
         Clock(dut.clk_ref, REFERENCE_NS, unit="ns", impl="gpi").start()
         await Timer(REFERENCE_NS, unit="ns")
         self.exact_ps = get_sim_time("ps")
@@ -132,27 +134,27 @@ class Bench:
         simulator wakes the bench only at the two edges. The word settles
         half a period before the edge that takes it.
         """
-        dut = self.dut
+        clock, word_handle = self.dut.clk_word, self.dut.word
         codes = self.codes()
         while True:
             if not self.running:
-                dut.clk_word.set(Immediate(0))
+                clock.set(Immediate(0))
                 await Timer(100, unit="ns")
                 self.exact_ps = get_sim_time("ps")
                 codes = self.codes()
                 continue
             word, period = self.lane.word(*codes)
-            dut.word.set(Immediate(word))
-            dut.clk_word.set(Immediate(1))
+            word_handle.set(Immediate(word))
+            clock.set(Immediate(1))
             await self._until(0.5 * period)
-            dut.clk_word.set(Immediate(0))
+            clock.set(Immediate(0))
             await self._until(0.5 * period)
             codes = self.observe(*codes)
 
     async def _until(self, seconds):
         self.exact_ps += seconds * 1e12
-        delay = round(self.exact_ps) - get_sim_time("ps")
-        await Timer(max(1, delay), unit="ps")
+        delay = round(self.exact_ps) - get_sim_time()
+        await Timer(max(1, delay))
 
     def observe(self, band, fine, code):
         """Trace the codes this word was made with; log each change of step or band as it stands now.
