@@ -1,9 +1,10 @@
+import json
 import sys
 from pathlib import Path
 
 import pytest
 
-from athwart import training
+from athwart import plant, training
 from benches import logic
 from tests.test_plant import example
 
@@ -181,6 +182,47 @@ def test_training_short_of_tracking_fails(monkeypatch, tmp_path):
         training.train(example(), 0.012, tmp_path)
     monkeypatch.setattr(training, "simulate", lambda *arguments: dict(GOOD))
     assert training.train(example(), 0.012, tmp_path)["step"] == "track"
+
+
+class Runner:
+    """Stands in for cocotb's Icarus runner; writes result, or nothing when result is None."""
+
+    def __init__(self, result):
+        self.result = result
+        self.environment = None
+
+    def build(self, **settings):
+        pass
+
+    def test(self, **settings):
+        self.environment = settings["extra_env"]
+        if self.result is not None:
+            Path(settings["test_dir"], training.RESULT_FILE).write_text(json.dumps(self.result))
+        return "results.xml"
+
+
+def simulate_with(monkeypatch, tmp_path, result):
+    import cocotb_tools.runner
+
+    runner = Runner(result)
+    monkeypatch.setattr(cocotb_tools.runner, "get_runner", lambda name: runner)
+    monkeypatch.setattr(cocotb_tools.runner, "get_results", lambda path: (1, 0))
+    return runner, training.simulate(example(), tmp_path / "case", {"pad_offset_v": 0.012, "seed": 3})
+
+
+def test_the_simulator_gets_the_kernel_and_no_assertion_rewriting(monkeypatch, tmp_path):
+    runner, result = simulate_with(monkeypatch, tmp_path, dict(GOOD))
+    environment = runner.environment
+    assert result["step"] == "track" and result["cpu_s"] >= 0
+    assert Path(environment[plant.KERNEL_VARIABLE]).is_file()
+    assert environment["COCOTB_REWRITE_ASSERTION_FILES"] == ""
+    assert environment["OPENBLAS_NUM_THREADS"] == "1" and environment["COCOTB_RANDOM_SEED"] == "3"
+    assert json.loads(Path(environment[training.CASE_VARIABLE]).read_text())["pad_offset_v"] == 0.012
+
+
+def test_a_simulation_without_a_result_fails(monkeypatch, tmp_path):
+    with pytest.raises(RuntimeError, match="wrote no"):
+        simulate_with(monkeypatch, tmp_path, None)
 
 
 def test_root_leads_the_path_only_while_the_simulator_starts(monkeypatch):
