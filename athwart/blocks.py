@@ -452,18 +452,16 @@ def proportional_step(runner, band, fine):
 
     A failed deck is run once more 10 ps longer, as in ring_runs.
     """
-    from benches import osc
-
     netlist = Path(runner.corner.netlist).read_text(errors="replace")
     includes = [runner.corner.header, runner.corner.netlist]
     start = _children_cpu()
     try:
         try:
-            late, early, balanced = ring.proportional_step(osc.fragment(netlist), band, fine, runner.folder, includes,
-                                                           probes=osc.PROBES)
+            late, early, balanced = ring.proportional_step(ring.fragment(netlist), band, fine, runner.folder, includes,
+                                                           probes=ring.FRAGMENT_PROBES)
         except RuntimeError:
-            late, early, balanced = ring.proportional_step(osc.fragment(netlist), band, fine, runner.folder, includes,
-                                                           probes=osc.PROBES, stop=ring.STOP + 10e-12)
+            late, early, balanced = ring.proportional_step(ring.fragment(netlist), band, fine, runner.folder, includes,
+                                                           probes=ring.FRAGMENT_PROBES, stop=ring.STOP + 10e-12)
     finally:
         runner.cpu["step"] = runner.cpu.get("step", 0.0) + _children_cpu() - start
     return late, early, balanced
@@ -584,11 +582,9 @@ def ring_noise(runner, band, fine, amplitude):
     their loads as in the osc bench. Returns (frequency, core density,
     clock density, imbalance left in V).
     """
-    from benches import osc
-
     subckt, ports = opened_ring()
     netlist = Path(runner.corner.netlist).read_text(errors="replace")
-    fragment = osc.fragment(netlist)
+    fragment = ring.fragment(netlist)
     instance = re.search(r"(?m)^xring (.*) ring_osc$", fragment)
     if not instance:
         raise RuntimeError("the osc bench's fragment has no xring line")

@@ -25,6 +25,12 @@ PROBES = ("ckip", "ckin", "ckqp", "ckqn")
 # had run through.
 RETRIES = (("shunt", True, True), ("sparse", False, False), ("sparse_shunt", False, True))
 
+# the lane's ring fragment
+FRAGMENT_PROBES = ("rip", "rin", "rqp", "rqn")
+BUFFER_INPUT = "12f"     # one clk_buffer input, Nx=1 base
+LATCH_CLOCK = "10f"      # one latch clock input, Nx=1 base
+DIVIDER_CLOCK = "20f"    # one cml_div2 clock input, two Nx=1 bases
+
 
 # WAVEFORM MEASURES
 
@@ -210,6 +216,70 @@ def window(low, high, step, spread, codes=FINE_CODES):
     first = int(np.ceil((codes - 1) * spread / span - 1e-9))
     last = int(np.floor((codes - 1) * (span - spread) / span + 1e-9))
     return span - step - 2.0 * spread, first, last
+
+
+# LANE FRAGMENT
+
+
+def ready(netlist, cell):
+    """True when the cell's subcircuit in the netlist holds at least one device."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", netlist)
+    if not match:
+        raise RuntimeError(f"the netlist has no subcircuit {cell}")
+    return any(line.strip().lower().startswith("x") for line in match[1].split("\n"))
+
+
+def fragment(netlist):
+    """The ring with its fine DAC, detector, bias and the lane's clock loads."""
+    lines = [
+        ".param pd_state=0",
+        "vcc vcc 0 {vcc}",
+        "vdd vdd 0 {vdd}",
+        "vring_cc vcc vcc_ring 0",
+        "vdac_dd vdd vdd_dac 0",
+        "vpd_cc vcc vcc_pd 0",
+        "xbias ibias vtcm vcc vdd 0 rx_bias",
+        "xring rip rin rqp rqn band4 band3 band2 band1 band0 tune ipp ipn vcc_ring vdd 0 ring_osc",
+        "xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 tune ibias vdd_dac 0 ring_dac",
+        "xpd d0p d0n e0p e0n d1p d1n e1p e1n ipp ipn ibias vcc_pd 0 bbpd",
+        "xw_rip rip 0 cparasitic c=8f",
+        "xw_rin rin 0 cparasitic c=8f",
+        "xw_rqp rqp 0 cparasitic c=8f",
+        "xw_rqn rqn 0 cparasitic c=8f",
+        "xw_tune tune 0 cparasitic c=8f",
+        "xw_ipp ipp 0 cparasitic c=8f",
+        "xw_ipn ipn 0 cparasitic c=8f",
+    ]
+
+    # DETECTOR STATE
+    # pd_state +1 is a late clock (D0 = 0, E0 = 1, D1 = 1, E1 = 0), -1 early, 0 no transition.
+    # The levels hang from vcc so that they follow it through the supply ramp.
+    lines += [
+        "vd0p vcc d0p 0.3",
+        "vd0n vcc d0n 0",
+        "vd1p vcc d1p {0.3-0.3*abs(pd_state)}",
+        "vd1n vcc d1n {0.3*abs(pd_state)}",
+        "ve0p vcc e0p {0.3-0.3*max(pd_state,0)}",
+        "ve0n vcc e0n {0.3*max(pd_state,0)}",
+        "ve1p vcc e1p {0.3-0.3*max(-pd_state,0)}",
+        "ve1n vcc e1n {0.3*max(-pd_state,0)}",
+    ]
+
+    # CLOCK BUFFERS AND THEIR LOADS
+    if ready(netlist, "clk_buffer"):
+        lines += ["xbuf_i rip rin cip cin ibias vcc 0 clk_buffer",
+                  "xbuf_q rqp rqn cqp cqn ibias vcc 0 clk_buffer",
+                  "xw_cip cip 0 cparasitic c=22f", "xw_cin cin 0 cparasitic c=22f",
+                  "xw_cqp cqp 0 cparasitic c=15f", "xw_cqn cqn 0 cparasitic c=15f"]
+        # The latch and divider clock inputs sit behind the buffers and barely move
+        # the ring, so they stay estimates to keep the bench within its CPU time.
+        for net in ("cip", "cin", "cqp", "cqn"):
+            latches = 5 if net.startswith("ci") else 4
+            lines.append(f"xl_{net} {net} 0 cparasitic c={latches * int(LATCH_CLOCK[:-1])}f")
+        lines += [f"xk_cip cip 0 cparasitic c={DIVIDER_CLOCK}", f"xk_cin cin 0 cparasitic c={DIVIDER_CLOCK}"]
+    else:
+        lines += [f"xl_{net} {net} 0 cparasitic c={BUFFER_INPUT}" for net in ("rip", "rin", "rqp", "rqn")]
+    return "\n".join(lines)
 
 
 # SIMULATION

@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from athwart import limits, ngspice, ring
+from athwart.ring import fragment  # benches.lane still takes the fragment from here
 
 WINDOW = (7.5e9, 8.5e9)
 TARGET = 8.0e9
@@ -15,7 +16,6 @@ WINDOW_PASSES = 3
 FIT_STOP = 1.3e-9        # down to 4.5 GHz at ss_hot
 NEAR_STOP = 0.9e-9       # six periods at 8 GHz
 PERIODS = 5.5            # after settling, for a band whose frequency the fit gives
-PROBES = ("rip", "rin", "rqp", "rqn")
 
 # drift at held codes
 DRIFT_TEMPS = (-40.0, 27.0, 105.0)
@@ -27,11 +27,6 @@ LIMIT_CODES = ((0, 255), (31, 0))    # fastest and slowest ring
 LIMIT_RAMP = 4e-9
 LIMIT_STEPS = 4000                   # 1 ps; at 10 ps the ramp stopped with "timestep too small" at ff_cold
 KICK = "ikick rip rin pulse(0 40u 3n 10p 10p 50p)"    # 10 mV starts the ring once vcc is near full
-
-# clock loads where a block is still a stub
-BUFFER_INPUT = "12f"     # one clk_buffer input, Nx=1 base
-LATCH_CLOCK = "10f"      # one latch clock input, Nx=1 base
-DIVIDER_CLOCK = "20f"    # one cml_div2 clock input, two Nx=1 bases
 
 
 class Corner:
@@ -50,67 +45,6 @@ class Corner:
         if not netlist.is_file():
             raise SystemExit(f"osc: no netlist {netlist}")
         self.netlist = netlist.read_text(errors="replace")
-
-
-def ready(netlist, cell):
-    """True when the cell's subcircuit in the netlist holds at least one device."""
-    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", netlist)
-    if not match:
-        raise SystemExit(f"osc: the netlist has no subcircuit {cell}")
-    return any(line.strip().lower().startswith("x") for line in match[1].split("\n"))
-
-
-def fragment(netlist):
-    """The ring with its fine DAC, detector, bias and the lane's clock loads."""
-    lines = [
-        ".param pd_state=0",
-        "vcc vcc 0 {vcc}",
-        "vdd vdd 0 {vdd}",
-        "vring_cc vcc vcc_ring 0",
-        "vdac_dd vdd vdd_dac 0",
-        "vpd_cc vcc vcc_pd 0",
-        "xbias ibias vtcm vcc vdd 0 rx_bias",
-        "xring rip rin rqp rqn band4 band3 band2 band1 band0 tune ipp ipn vcc_ring vdd 0 ring_osc",
-        "xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 tune ibias vdd_dac 0 ring_dac",
-        "xpd d0p d0n e0p e0n d1p d1n e1p e1n ipp ipn ibias vcc_pd 0 bbpd",
-        "xw_rip rip 0 cparasitic c=8f",
-        "xw_rin rin 0 cparasitic c=8f",
-        "xw_rqp rqp 0 cparasitic c=8f",
-        "xw_rqn rqn 0 cparasitic c=8f",
-        "xw_tune tune 0 cparasitic c=8f",
-        "xw_ipp ipp 0 cparasitic c=8f",
-        "xw_ipn ipn 0 cparasitic c=8f",
-    ]
-
-    # DETECTOR STATE
-    # pd_state +1 is a late clock (D0 = 0, E0 = 1, D1 = 1, E1 = 0), -1 early, 0 no transition.
-    # The levels hang from vcc so that they follow it through the supply ramp.
-    lines += [
-        "vd0p vcc d0p 0.3",
-        "vd0n vcc d0n 0",
-        "vd1p vcc d1p {0.3-0.3*abs(pd_state)}",
-        "vd1n vcc d1n {0.3*abs(pd_state)}",
-        "ve0p vcc e0p {0.3-0.3*max(pd_state,0)}",
-        "ve0n vcc e0n {0.3*max(pd_state,0)}",
-        "ve1p vcc e1p {0.3-0.3*max(-pd_state,0)}",
-        "ve1n vcc e1n {0.3*max(-pd_state,0)}",
-    ]
-
-    # CLOCK BUFFERS AND THEIR LOADS
-    if ready(netlist, "clk_buffer"):
-        lines += ["xbuf_i rip rin cip cin ibias vcc 0 clk_buffer",
-                  "xbuf_q rqp rqn cqp cqn ibias vcc 0 clk_buffer",
-                  "xw_cip cip 0 cparasitic c=22f", "xw_cin cin 0 cparasitic c=22f",
-                  "xw_cqp cqp 0 cparasitic c=15f", "xw_cqn cqn 0 cparasitic c=15f"]
-        # The latch and divider clock inputs sit behind the buffers and barely move
-        # the ring, so they stay estimates to keep the bench within its CPU time.
-        for net in ("cip", "cin", "cqp", "cqn"):
-            latches = 5 if net.startswith("ci") else 4
-            lines.append(f"xl_{net} {net} 0 cparasitic c={latches * int(LATCH_CLOCK[:-1])}f")
-        lines += [f"xk_cip cip 0 cparasitic c={DIVIDER_CLOCK}", f"xk_cin cin 0 cparasitic c={DIVIDER_CLOCK}"]
-    else:
-        lines += [f"xl_{net} {net} 0 cparasitic c={BUFFER_INPUT}" for net in ("rip", "rin", "rqp", "rqn")]
-    return "\n".join(lines)
 
 
 def device_limits(corner, text):
@@ -172,7 +106,7 @@ def supply_currents(corner, text):
 def band_ends(corner, text, bands, table, name, stops):
     """Add the fine-end frequencies of bands to table (one deck for all)."""
     runs = [dict(band=band, fine=fine, stop=stops[band]) for band in bands for fine in (0, ring.FINE_CODES - 1)]
-    results = ring.simulate(text, runs, corner.folder, corner.includes, name=name, probes=PROBES)
+    results = ring.simulate(text, runs, corner.folder, corner.includes, name=name, probes=ring.FRAGMENT_PROBES)
     for band in bands:
         low, high = (run["f_hz"] for run in results if run["band"] == band)
         table[band] = (low, high)
@@ -183,7 +117,7 @@ def main():
     start = time.process_time()
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    text = fragment(corner.netlist)
+    text = ring.fragment(corner.netlist)
     simulated = {}
 
     # BAND MODEL
@@ -226,13 +160,13 @@ def main():
     settings = [{}, dict(pd_state=1), dict(pd_state=-1), dict(vcc=corner.vcc - VCC_STEP), dict(vcc=corner.vcc + VCC_STEP)]
     runs = [dict(band=band, fine=fine, stop=NEAR_STOP, **setting) for setting in settings]
     nominal, late, early, below, above = ring.simulate(text, runs, corner.folder, corner.includes, name="osc_codes",
-                                                         probes=PROBES)
+                                                         probes=ring.FRAGMENT_PROBES)
     kvcc = (above["f_hz"] - below["f_hz"]) / (2 * VCC_STEP) / 1e6
 
     # DRIFT AT HELD CODES
     grid = [dict(band=band, fine=fine, stop=NEAR_STOP, temp=temp, vcc=vcc, vdd=vdd)
             for temp in DRIFT_TEMPS for vcc in VCC_RANGE for vdd in VDD_RANGE]
-    drifted = ring.simulate(text, grid, corner.folder, corner.includes, name="osc_drift", probes=PROBES)
+    drifted = ring.simulate(text, grid, corner.folder, corner.includes, name="osc_drift", probes=ring.FRAGMENT_PROBES)
     drifts = ring.drift({(run["temp"], run["vcc"], run["vdd"]): run["f_hz"] for run in drifted})
     missing = [code for code in (band - 1, band + 1) if 0 <= code < ring.BANDS and code not in simulated]
     if missing:

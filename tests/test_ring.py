@@ -301,11 +301,24 @@ def test_search_moves_off_a_rail(monkeypatch):
 def test_ready_tells_a_stub_from_a_circuit():
     netlist = (".subckt stub a b\n.ends stub\n"
                ".subckt real a b\n* comment\nxq a b gnd gnd npn13G2 Nx=1\n.ends real\n")
-    assert not osc.ready(netlist, "stub")
-    assert osc.ready(netlist, "real")
-    with pytest.raises(SystemExit):
-        osc.ready(netlist, "missing")
+    assert not ring.ready(netlist, "stub")
+    assert ring.ready(netlist, "real")
+    with pytest.raises(RuntimeError, match="no subcircuit missing"):
+        ring.ready(netlist, "missing")
 
+
+
+def test_fragment_loads_the_buffers_or_the_ring():
+    stub = ".subckt clk_buffer a b c d e f g\n.ends clk_buffer\n"
+    real = ".subckt clk_buffer a b c d e f g\nxq a b g g npn13G2 Nx=1\n.ends clk_buffer\n"
+    bare = ring.fragment(stub).split("\n")
+    assert "xl_rip rip 0 cparasitic c=12f" in bare and "xbuf_i" not in " ".join(bare)
+    loaded = ring.fragment(real).split("\n")
+    assert "xl_cip cip 0 cparasitic c=50f" in loaded and "xl_cqn cqn 0 cparasitic c=40f" in loaded
+    assert "xk_cin cin 0 cparasitic c=20f" in loaded and "xk_cqp" not in " ".join(loaded)
+    assert any(line.startswith("xring rip rin rqp rqn ") for line in loaded)
+    with pytest.raises(RuntimeError, match="no subcircuit clk_buffer"):
+        ring.fragment(".subckt other a\n.ends other\n")
 
 def stress(device, model, volts):
     limit = osc.limits.HBT_LIMIT if model == "npn13G2" else osc.limits.MOS_LIMIT
