@@ -24,6 +24,7 @@ PROBES = ("ckip", "ckin", "ckqp", "ckqn")
 # runs at ff_cold under KLU with and without the shunt, where the sparse solver
 # had run through.
 RETRIES = (("shunt", True, True), ("sparse", False, False), ("sparse_shunt", False, True))
+_retried = 0
 
 # the lane's ring fragment
 FRAGMENT_PROBES = ("rip", "rin", "rqp", "rqn")
@@ -60,9 +61,9 @@ def frequency(t, differential, settle=SETTLE, least_cycles=LEAST_CYCLES, least_s
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def quadrature_lag(t, in_phase, quadrature, settle=SETTLE):
+def quadrature_lag(t, in_phase, quadrature, settle=SETTLE, least_cycles=LEAST_CYCLES):
     """Degrees by which the quadrature waveform lags the in-phase one (0 to 360)."""
-    period = 1.0 / frequency(t, in_phase, settle)
+    period = 1.0 / frequency(t, in_phase, settle, least_cycles)
     edges_i = crossings(t, in_phase, 0.0, 1)
     edges_q = crossings(t, quadrature, 0.0, 1)
     edges_i = edges_i[edges_i >= settle]
@@ -354,7 +355,18 @@ def deck(fragment, runs, includes, stop=STOP, step=STEP, probes=PROBES, initial=
     return "\n".join(lines)
 
 
-def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **options):
+def retries():
+    """Failed ring decks run again since the process started, as every bench prints it."""
+    return _retried
+
+
+def count_retry():
+    """Count one more retry of a failed deck, for a caller that runs a deck again itself."""
+    global _retried
+    _retried += 1
+
+
+def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, least_cycles=LEAST_CYCLES, **options):
     """Run the ring for each entry of runs and return the runs with their results.
 
     Each returned dict adds f_hz, swing_v (peak-to-peak differential of I
@@ -380,6 +392,7 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **opt
         log, failures = None, [str(problem)]
         for suffix, solver, shunt in RETRIES:
             print(f"{name}: {failures[-1]}; running it again as {name}_{suffix}", file=sys.stderr)
+            count_retry()
             changed = text if solver else text.replace(f"{ngspice.KLU}\n", "", 1)
             if shunt:
                 changed = changed.replace(".control", f"{ngspice.SHUNT}\n.control", 1)
@@ -406,11 +419,11 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **opt
         t = data["time"]
         late = t >= settle
         try:
-            f_hz = frequency(t, data["ring_i"], settle)
+            f_hz = frequency(t, data["ring_i"], settle, least_cycles)
         except ValueError as problem:
             raise ValueError(f"{name} run {index} {run}: {problem}") from None
         results.append(dict(run, f_hz=f_hz, swing_v=float(np.ptp(data["ring_i"][late])), temp_c=temperatures[index],
-                            lag_deg=quadrature_lag(t, data["ring_i"], data["ring_q"], settle)))
+                            lag_deg=quadrature_lag(t, data["ring_i"], data["ring_q"], settle, least_cycles)))
     return results
 
 

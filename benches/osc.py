@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -13,9 +14,19 @@ TARGET = 8.0e9
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
 VCC_STEP = 0.05          # supply pushing is taken over +-50 mV
 WINDOW_PASSES = 3
-FIT_STOP = 1.3e-9        # down to 4.5 GHz at ss_hot
-NEAR_STOP = 0.9e-9       # six periods at 8 GHz
-PERIODS = 5.5            # after settling, for a band whose frequency the fit gives
+SETTLE = 0.2e-9           # the kicked ring is periodic from its second rising edge
+FIT_STOP = 1.15e-9        # four periods after settling down to 4.2 GHz
+NEAR_STOP = 0.75e-9       # four periods after settling down to 7.3 GHz
+PERIODS = 4.5             # after settling, for a band whose frequency the fit gives
+LEAST_CYCLES = 3          # whole periods averaged for a frequency
+STEP = 1.5e-12            # 6 ps at most, 0.02% from 4 ps at band 31
+
+# The ring starts from its balanced operating point with a kick of about
+# 8 mV. An .ic on its outputs sent every operating point into true gmin
+# stepping, about 1.4 s of a 3 s run, and left the ring 0.1 to 0.2% off the
+# frequency it reaches after 4 ns; the kicked ring starts within 0.03% of it.
+# Every operating point needed gmin stepping, so noopiter goes there at once.
+START = "ikick rin rip pulse(0 40u 0 5p 5p 20p)\n.option noopiter"
 
 # drift at held codes
 DRIFT_TEMPS = (-40.0, 27.0, 105.0)
@@ -25,7 +36,7 @@ VDD_RANGE = (1.14, 1.26)
 # device limits
 LIMIT_CODES = ((0, 255), (31, 0))    # fastest and slowest ring
 LIMIT_RAMP = 4e-9
-LIMIT_STEPS = 4000                   # 1 ps; at 10 ps the ramp stopped with "timestep too small" at ff_cold
+LIMIT_STEPS = 1600                   # 2.5 ps; at 10 ps the ramp stopped with "timestep too small" at ff_cold
 KICK = "ikick rip rin pulse(0 40u 3n 10p 10p 50p)"    # 10 mV starts the ring once vcc is near full
 
 
@@ -103,10 +114,17 @@ def supply_currents(corner, text):
     return values["i(vring_cc)"], values["i(vdac_dd)"], values["i(vpd_cc)"]
 
 
+def ring_runs(corner, text, runs, name):
+    """ring.simulate on the fragment with the bench's start, step and cycle count."""
+    return ring.simulate(text, runs, corner.folder, corner.includes, name=name, settle=SETTLE,
+                         least_cycles=LEAST_CYCLES, probes=ring.FRAGMENT_PROBES, initial=START, step=STEP)
+
+
 def band_ends(corner, text, bands, table, name, stops):
-    """Add the fine-end frequencies of bands to table (one deck for all)."""
-    runs = [dict(band=band, fine=fine, stop=stops[band]) for band in bands for fine in (0, ring.FINE_CODES - 1)]
-    results = ring.simulate(text, runs, corner.folder, corner.includes, name=name, probes=ring.FRAGMENT_PROBES)
+    """Add the fine-end frequencies of bands to table (one deck for all); stops holds (fine 0, last fine) of each."""
+    runs = [dict(band=band, fine=fine, stop=stops[band][end])
+            for band in bands for end, fine in enumerate((0, ring.FINE_CODES - 1))]
+    results = ring_runs(corner, text, runs, name)
     for band in bands:
         low, high = (run["f_hz"] for run in results if run["band"] == band)
         table[band] = (low, high)
@@ -123,7 +141,7 @@ def main():
     # BAND MODEL
     # The period is affine in the switched capacitance, so band 0, each single
     # bit and band 31 give the whole table; bands near 8 GHz are then simulated.
-    band_ends(corner, text, FIT_BANDS, simulated, "osc_fit", {band: FIT_STOP for band in FIT_BANDS})
+    band_ends(corner, text, FIT_BANDS, simulated, "osc_fit", {band: (FIT_STOP, FIT_STOP) for band in FIT_BANDS})
     model = {}
     worst_fit = 0.0
     for end in (0, 1):
@@ -140,7 +158,8 @@ def main():
         wanted = sorted({band for pair in pairs for band in (pair, pair + 1)} - set(simulated))
         if not wanted:
             break
-        stops = {band: ring.SETTLE + PERIODS / table[band][0] for band in wanted}
+        stops = {band: tuple(math.ceil((SETTLE + PERIODS / f_hz) / 10e-12) * 10e-12 for f_hz in table[band])
+                 for band in wanted}
         band_ends(corner, text, wanted, simulated, f"osc_window{attempt}", stops)
     else:
         raise RuntimeError("osc: the bands near 8 GHz kept moving between passes")
@@ -159,14 +178,13 @@ def main():
     fine = min(ring.FINE_CODES - 1, max(0, round((TARGET - low) / (high - low) * (ring.FINE_CODES - 1))))
     settings = [{}, dict(pd_state=1), dict(pd_state=-1), dict(vcc=corner.vcc - VCC_STEP), dict(vcc=corner.vcc + VCC_STEP)]
     runs = [dict(band=band, fine=fine, stop=NEAR_STOP, **setting) for setting in settings]
-    nominal, late, early, below, above = ring.simulate(text, runs, corner.folder, corner.includes, name="osc_codes",
-                                                         probes=ring.FRAGMENT_PROBES)
+    nominal, late, early, below, above = ring_runs(corner, text, runs, "osc_codes")
     kvcc = (above["f_hz"] - below["f_hz"]) / (2 * VCC_STEP) / 1e6
 
     # DRIFT AT HELD CODES
     grid = [dict(band=band, fine=fine, stop=NEAR_STOP, temp=temp, vcc=vcc, vdd=vdd)
             for temp in DRIFT_TEMPS for vcc in VCC_RANGE for vdd in VDD_RANGE]
-    drifted = ring.simulate(text, grid, corner.folder, corner.includes, name="osc_drift", probes=ring.FRAGMENT_PROBES)
+    drifted = ring_runs(corner, text, grid, "osc_drift")
     drifts = ring.drift({(run["temp"], run["vcc"], run["vdd"]): run["f_hz"] for run in drifted})
     missing = [code for code in (band - 1, band + 1) if 0 <= code < ring.BANDS and code not in simulated]
     if missing:
@@ -225,6 +243,7 @@ def main():
     print(f"least margin of sg13_lv: {mos}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"retries = {ring.retries()}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
     for stress in (hbt, mos):

@@ -42,6 +42,15 @@ def test_too_few_periods_fail():
         ring.frequency(t, v)
 
 
+def test_three_periods_are_enough_when_asked():
+    t, v = clock(5.0e9, stop=0.25e-9 + 3.9 / 5.0e9)
+    assert ring.frequency(t, v, least_cycles=3) == pytest.approx(5.0e9, rel=1e-4)
+    with pytest.raises(ValueError, match="3 whole periods after settling, 4 needed"):
+        ring.frequency(t, v)
+    _, q = clock(5.0e9, phase_deg=90.0, stop=t[-1])
+    assert ring.quadrature_lag(t, v, q, least_cycles=3) == pytest.approx(90.0, abs=0.2)
+
+
 def test_garbled_waveform_fails():
     t, v = clock(8.0e9)
     with pytest.raises(ValueError):
@@ -354,7 +363,9 @@ def test_simulate_runs_a_failed_deck_again_with_the_shunt(monkeypatch, tmp_path)
         return working(deck, log, **options)
 
     monkeypatch.setattr(ring.ngspice, "run", run)
+    before = ring.retries()
     results = ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
+    assert ring.retries() == before + 1
     assert results[0]["f_hz"] == pytest.approx(8e9, rel=1e-4)
     assert ring.ngspice.SHUNT not in seen[0]
     assert seen[1].index(ring.ngspice.SHUNT) < seen[1].index(".control")
@@ -368,9 +379,11 @@ def test_simulate_fails_when_the_shunt_does_not_help(monkeypatch, tmp_path):
         raise RuntimeError("Transient op failed, timestep too small")
 
     monkeypatch.setattr(ring.ngspice, "run", run)
+    before = ring.retries()
     with pytest.raises(RuntimeError, match="timestep too small"):
         ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
     assert len(calls) == 1 + len(ring.RETRIES)
+    assert ring.retries() == before + len(ring.RETRIES)
 
 
 def test_simulate_falls_back_to_the_sparse_solver(monkeypatch, tmp_path):
@@ -403,6 +416,48 @@ def test_simulate_does_not_run_a_timed_out_deck_again(monkeypatch, tmp_path):
         raise RuntimeError(f"ngspice ran longer than 30 minutes on {deck}")
 
     monkeypatch.setattr(ring.ngspice, "run", run)
+    before = ring.retries()
     with pytest.raises(RuntimeError, match="longer than"):
         ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
     assert len(calls) == 1
+    assert ring.retries() == before
+
+
+def test_a_counted_retry_shows_in_the_total():
+    before = ring.retries()
+    ring.count_retry()
+    ring.count_retry()
+    assert ring.retries() == before + 2
+
+
+def test_bench_runs_start_from_the_kick(monkeypatch, tmp_path):
+    seen = {}
+
+    def simulate(fragment, runs, folder, includes, **options):
+        seen.update(options)
+        return runs
+
+    class Corner:
+        folder, includes = tmp_path, []
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    osc.ring_runs(Corner, "* ring", [dict(band=0, fine=0)], "osc_test")
+    assert seen["initial"] == osc.START and seen["least_cycles"] == osc.LEAST_CYCLES and seen["settle"] == osc.SETTLE
+    assert seen["probes"] == ring.FRAGMENT_PROBES and seen["step"] == osc.STEP
+    words = osc.START.split()
+    assert words[1:3] == ["rin", "rip"] and "pulse(0" in osc.START
+
+
+def test_band_ends_keep_each_end_with_its_own_stop(monkeypatch):
+    seen = []
+
+    def runs(corner, text, runs, name):
+        seen.extend(runs)
+        return [dict(run, f_hz=1e9 * (9.0 - run["band"] * 0.1 + run["fine"] / 255)) for run in runs]
+
+    monkeypatch.setattr(osc, "ring_runs", runs)
+    table = {}
+    osc.band_ends(None, "* ring", [3, 7], table, "osc_test", {3: (0.9e-9, 0.8e-9), 7: (1.0e-9, 0.85e-9)})
+    assert table[3] == pytest.approx((8.7e9, 9.7e9)) and table[7] == pytest.approx((8.3e9, 9.3e9))
+    assert [(run["band"], run["fine"], run["stop"]) for run in seen] == [
+        (3, 0, 0.9e-9), (3, 255, 0.8e-9), (7, 0, 1.0e-9), (7, 255, 0.85e-9)]
