@@ -68,19 +68,19 @@ xcq3n q3n 0 cparasitic c=10f
 
 .control
 set num_threads=1
-tran 0.5p 9n 0 1p
+tran 0.5p 7.5n 0 2p
 
 * OUTPUT FREQUENCIES
-* Four whole periods after the chain has settled, from 5 ns.
+* Whole periods after the chain has settled, from 5 ns.
 meas tran ta1 when v(i1p)=v(i1n) rise=1 td=5n
 meas tran tb1 when v(i1p)=v(i1n) rise=5 td=5n
 meas tran ta2 when v(i2p)=v(i2n) rise=1 td=5n
 meas tran tb2 when v(i2p)=v(i2n) rise=3 td=5n
 meas tran ta3 when v(i3p)=v(i3n) rise=1 td=5n
-meas tran tb3 when v(i3p)=v(i3n) rise=3 td=5n
+meas tran tb3 when v(i3p)=v(i3n) rise=2 td=5n
 let f_div1_ghz = 4e-9/(tb1-ta1)
 let f_div2_ghz = 2e-9/(tb2-ta2)
-let f_div3_ghz = 2e-9/(tb3-ta3)
+let f_div3_ghz = 1e-9/(tb3-ta3)
 print f_div1_ghz f_div2_ghz f_div3_ghz
 
 * CLOCK EDGES
@@ -99,12 +99,12 @@ let ck_fall_ps = 1e12*(ck_f1-ck_f0)
 print ck_swing_mv ck_cm_v ck_rise_ps ck_fall_ps
 
 * OUTPUT LEVELS
-meas tran i1_max max v(i1p) from=5n to=9n
-meas tran i1_min min v(i1p) from=5n to=9n
-meas tran i2_max max v(i2p) from=5n to=9n
-meas tran i2_min min v(i2p) from=5n to=9n
-meas tran i3_max max v(i3p) from=5n to=9n
-meas tran i3_min min v(i3p) from=5n to=9n
+meas tran i1_max max v(i1p) from=5n to=7n
+meas tran i1_min min v(i1p) from=5n to=7n
+meas tran i2_max max v(i2p) from=5n to=7n
+meas tran i2_min min v(i2p) from=5n to=7n
+meas tran i3_max max v(i3p) from=5n to=7n
+meas tran i3_min min v(i3p) from=5n to=7n
 let div1_swing_mv = 1e3*(i1_max-i1_min)
 let div2_swing_mv = 1e3*(i2_max-i2_min)
 let div3_swing_mv = 1e3*(i3_max-i3_min)
@@ -143,12 +143,12 @@ let chain_delay_ps = buf_delay_ps+div1_i_delay_ps+div2_i_delay_ps+div3_i_delay_p
 print buf_delay_ps div1_i_delay_ps div1_q_delay_ps div2_i_delay_ps div3_i_delay_ps chain_delay_ps
 
 * SUPPLY CURRENTS
-meas tran i_bias avg i(vm_bias) from=5n to=9n
-meas tran i_buf avg i(vm_buf) from=5n to=9n
-meas tran i_div1 avg i(vm_div1) from=5n to=9n
-meas tran i_div2 avg i(vm_div2) from=5n to=9n
-meas tran i_div3 avg i(vm_div3) from=5n to=9n
-meas tran i_vdd avg i(vvdd) from=5n to=9n
+meas tran i_bias avg i(vm_bias) from=5n to=7n
+meas tran i_buf avg i(vm_buf) from=5n to=7n
+meas tran i_div1 avg i(vm_div1) from=5n to=7n
+meas tran i_div2 avg i(vm_div2) from=5n to=7n
+meas tran i_div3 avg i(vm_div3) from=5n to=7n
+meas tran i_vdd avg i(vvdd) from=5n to=7n
 let bias_ma = 1e3*i_bias
 let clk_buffer_ma = 1e3*i_buf
 let div1_ma = 1e3*i_div1

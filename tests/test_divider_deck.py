@@ -72,3 +72,38 @@ def test_emitter_side_is_subtracted(folder):
 def test_missing_net_fails(folder):
     with pytest.raises(RuntimeError):
         run(folder, limits_block("a nowhere", "e e"), run_a=1.3, run_b=1.1, ramp_a=1.2, ramp_b=1.5)
+
+
+FREQUENCY_TOY = """* divider frequency measures on known clocks
+vi1 i1p 0 pulse(0 1 0.1n 10p 10p {{0.5/f1-10p}} {{1/f1}})
+vi2 i2p 0 pulse(0 1 0.2n 10p 10p {{0.5/f2-10p}} {{1/f2}})
+vi3 i3p 0 pulse(0 1 0.3n 10p 10p {{0.5/f3-10p}} {{1/f3}})
+vref i1n 0 0.5
+r2 i2n i1n 1
+r3 i3n i1n 1
+.param f1={f1} f2={f2} f3={f3}
+.control
+tran 1p 7.5n 0 5p
+{block}
+.endc
+.end
+"""
+
+
+def frequencies(folder, f1, f2, f3):
+    text = DECK.read_text()
+    block = text[text.index("* OUTPUT FREQUENCIES"):text.index("print f_div1_ghz f_div2_ghz f_div3_ghz")]
+    deck = folder / "clocks.sp"
+    deck.write_text(FREQUENCY_TOY.format(f1=f1, f2=f2, f3=f3, block=block + "print f_div1_ghz f_div2_ghz f_div3_ghz"))
+    found = ngspice.measured(ngspice.run(deck, folder / "clocks.log", minutes=2))
+    return found["f_div1_ghz"], found["f_div2_ghz"], found["f_div3_ghz"]
+
+
+def test_frequencies_of_known_clocks(folder):
+    assert frequencies(folder, 4e9, 2e9, 1e9) == pytest.approx((4.0, 2.0, 1.0), rel=1e-3)
+    assert frequencies(folder, 4e9, 1.25e9, 2e9) == pytest.approx((4.0, 1.25, 2.0), rel=1e-3)
+
+
+def test_a_stopped_divider_fails(folder):
+    with pytest.raises(RuntimeError):
+        frequencies(folder, 4e9, 2e9, 0.4e9)
