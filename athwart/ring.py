@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from athwart import ngspice
+from athwart import loads, ngspice
 from athwart.measure import crossings
 
 BANDS = 32
@@ -31,6 +31,11 @@ FRAGMENT_PROBES = ("rip", "rin", "rqp", "rqn")
 BUFFER_INPUT = "12f"     # one clk_buffer input, Nx=1 base
 LATCH_CLOCK = "10f"      # one latch clock input, Nx=1 base
 DIVIDER_CLOCK = "20f"    # one cml_div2 clock input, two Nx=1 bases
+
+# latch clock inputs of the lane by tail units, on each clock pair
+I_CLOCK_LATCHES = {4: 4, 2: 6, 1: 2}   # samplers and slaves, then the edge decimator's latches
+Q_CLOCK_LATCHES = {4: 4}               # samplers and slaves
+CLOCK_HZ = 8e9
 
 
 # WAVEFORM MEASURES
@@ -230,8 +235,47 @@ def ready(netlist, cell):
     return any(line.strip().lower().startswith("x") for line in match[1].split("\n"))
 
 
-def fragment(netlist):
-    """The ring with its fine DAC, detector, bias and the lane's clock loads."""
+def divider_clock():
+    """Clock input of cml_div2 from a clk_buffer follower, its outputs on the next divider's wire."""
+    return loads.Input("cml_div2 clock, from clk_buffer follower", (
+        "xcell inp inn ip in qp qn mp mn ibias vcc 0 cml_div2",
+        "xw_ip ip 0 cparasitic c=80f",
+        "xw_in in 0 cparasitic c=80f",
+    ), "clock_8g")
+
+
+def clock_inputs():
+    """(Input, frequency) of every kind of clock input on the clock buffers' outputs."""
+    units = sorted(set(I_CLOCK_LATCHES) | set(Q_CLOCK_LATCHES), reverse=True)
+    return [(loads.latch_clock(unit, "clock_8g"), CLOCK_HZ) for unit in units] + [(divider_clock(), CLOCK_HZ)]
+
+
+def measure_clock_loads(folder, header, netlist):
+    """Measured clock input of each kind at the corner: {"latch": {units: F}, "divider": F}, larger side each."""
+    measured = loads.Loads(folder, header, netlist, clock_inputs())
+    units = sorted(set(I_CLOCK_LATCHES) | set(Q_CLOCK_LATCHES), reverse=True)
+    return {"latch": {unit: measured.side(loads.latch_clock(unit, "clock_8g"), CLOCK_HZ) for unit in units},
+            "divider": measured.side(divider_clock(), CLOCK_HZ)}
+
+
+def clock_load_cards(clock_loads):
+    """Capacitor cards for the lane's latch and divider clock inputs on cip, cin, cqp and cqn."""
+    latch = clock_loads["latch"]
+    missing = sorted((set(I_CLOCK_LATCHES) | set(Q_CLOCK_LATCHES)) - set(latch))
+    if missing:
+        raise ValueError(f"no measured latch clock input of {missing[0]} units")
+    in_phase = sum(count * latch[unit] for unit, count in I_CLOCK_LATCHES.items()) + clock_loads["divider"]
+    quadrature = sum(count * latch[unit] for unit, count in Q_CLOCK_LATCHES.items())
+    return loads.load_cards(("cip", "cin"), in_phase, name="inputs") + loads.load_cards(("cqp", "cqn"), quadrature,
+                                                                                         name="inputs")
+
+
+def fragment(netlist, clock_loads=None):
+    """The ring with its fine DAC, detector, bias and the lane's clock loads.
+
+    clock_loads, from measure_clock_loads, replaces the estimated latch and
+    divider clock inputs by the measured ones in the lane's numbers.
+    """
     lines = [
         ".param pd_state=0",
         "vcc vcc 0 {vcc}",
@@ -272,12 +316,13 @@ def fragment(netlist):
                   "xbuf_q rqp rqn cqp cqn ibias vcc 0 clk_buffer",
                   "xw_cip cip 0 cparasitic c=22f", "xw_cin cin 0 cparasitic c=22f",
                   "xw_cqp cqp 0 cparasitic c=15f", "xw_cqn cqn 0 cparasitic c=15f"]
-        # The latch and divider clock inputs sit behind the buffers and barely move
-        # the ring, so they stay estimates to keep the bench within its CPU time.
-        for net in ("cip", "cin", "cqp", "cqn"):
-            latches = 5 if net.startswith("ci") else 4
-            lines.append(f"xl_{net} {net} 0 cparasitic c={latches * int(LATCH_CLOCK[:-1])}f")
-        lines += [f"xk_cip cip 0 cparasitic c={DIVIDER_CLOCK}", f"xk_cin cin 0 cparasitic c={DIVIDER_CLOCK}"]
+        if clock_loads is not None:
+            lines += clock_load_cards(clock_loads)
+        else:
+            for net in ("cip", "cin", "cqp", "cqn"):
+                latches = 5 if net.startswith("ci") else 4
+                lines.append(f"xl_{net} {net} 0 cparasitic c={latches * int(LATCH_CLOCK[:-1])}f")
+            lines += [f"xk_cip cip 0 cparasitic c={DIVIDER_CLOCK}", f"xk_cin cin 0 cparasitic c={DIVIDER_CLOCK}"]
     else:
         lines += [f"xl_{net} {net} 0 cparasitic c={BUFFER_INPUT}" for net in ("rip", "rin", "rqp", "rqn")]
     return "\n".join(lines)

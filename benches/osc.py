@@ -135,7 +135,8 @@ def main():
     start = time.process_time()
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    text = ring.fragment(corner.netlist)
+    clock_loads = ring.measure_clock_loads(corner.folder / "osc_loads", *corner.includes)
+    text = ring.fragment(corner.netlist, clock_loads)
     simulated = {}
 
     # BAND MODEL
@@ -229,6 +230,8 @@ def main():
     }
     print(f"osc at {corner.name}, ring core extracted, other blocks schematic; bands {', '.join(map(str, sorted(simulated)))} simulated, "
           f"the others from the period fit")
+    latches = ", ".join(f"{unit} units {farads * 1e15:.2f} fF" for unit, farads in clock_loads["latch"].items())
+    print(f"clock inputs at {ring.CLOCK_HZ / 1e9:g} GHz, measured: latch {latches}, divider {clock_loads['divider'] * 1e15:.2f} fF")
     print("band  fine 0 GHz  fine 255 GHz  fine range %  step to next %  source")
     for code in range(ring.BANDS):
         step = f"{steps[code]:14.1f}" if code in steps else " " * 14

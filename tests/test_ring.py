@@ -461,3 +461,29 @@ def test_band_ends_keep_each_end_with_its_own_stop(monkeypatch):
     assert table[3] == pytest.approx((8.7e9, 9.7e9)) and table[7] == pytest.approx((8.3e9, 9.3e9))
     assert [(run["band"], run["fine"], run["stop"]) for run in seen] == [
         (3, 0, 0.9e-9), (3, 255, 0.8e-9), (7, 0, 1.0e-9), (7, 255, 0.85e-9)]
+
+
+def test_measured_clock_loads_add_up_on_each_pair():
+    real = ".subckt clk_buffer a b c d e f g\nxq a b g g npn13G2 Nx=1\n.ends clk_buffer\n"
+    measured = {"latch": {4: 9e-15, 2: 8e-15, 1: 7e-15}, "divider": 16e-15}
+    lines = ring.fragment(real, measured).split("\n")
+    in_phase = 4 * 9e-15 + 6 * 8e-15 + 2 * 7e-15 + 16e-15
+    cards = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("c_inputs_")}
+    assert cards["cip"] == pytest.approx(in_phase, rel=1e-3) and cards["cin"] == cards["cip"]
+    assert cards["cqp"] == pytest.approx(36e-15, rel=1e-3) and cards["cqn"] == cards["cqp"]
+    assert not any(line.startswith(("xl_", "xk_")) for line in lines)
+    with pytest.raises(ValueError, match="2 units"):
+        ring.clock_load_cards({"latch": {4: 9e-15, 1: 7e-15}, "divider": 16e-15})
+
+
+def test_clock_loads_take_the_larger_side_in_both_orders(monkeypatch):
+    sides = {"units=4": (9e-15, 8e-15), "units=2": (7e-15, 8e-15), "units=1": (6e-15, 6.5e-15), "cml_div2": (17e-15, 16e-15)}
+
+    def measure_all(folder, header, netlist, entries):
+        return [next(value for key, value in sides.items() if key in item.name) for item, _ in entries]
+
+    monkeypatch.setattr(ring.loads, "measure_all", measure_all)
+    found = ring.measure_clock_loads("folder", "header", "netlist")
+    assert found == {"latch": {4: 9e-15, 2: 8e-15, 1: 6.5e-15}, "divider": 17e-15}
+    assert all(frequency == 8e9 for _, frequency in ring.clock_inputs())
+    assert ring.divider_clock().driver == "clock_8g"
