@@ -26,6 +26,14 @@ PROBES = ("ckip", "ckin", "ckqp", "ckqn")
 RETRIES = (("shunt", True, True), ("sparse", False, False), ("sparse_shunt", False, True))
 _retried = 0
 
+# A fragment's ring can start from its balanced operating point with a kick
+# of about 8 mV. An .ic on its outputs sent every operating point into true
+# gmin stepping, about 1.4 s of a 3 s run, and left the ring 0.1 to 0.3% off
+# the frequency it settles to after 4 ns; the kicked ring starts within 0.03%
+# of it. Every operating point needed gmin stepping, so noopiter goes there
+# at once.
+KICK_START = "ikick rin rip pulse(0 40u 0 5p 5p 20p)\n.option noopiter"
+
 # the lane's ring fragment
 FRAGMENT_PROBES = ("rip", "rin", "rqp", "rqn")
 BUFFER_INPUT = "12f"     # one clk_buffer input, Nx=1 base

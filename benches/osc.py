@@ -14,19 +14,12 @@ TARGET = 8.0e9
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
 VCC_STEP = 0.05          # supply pushing is taken over +-50 mV
 WINDOW_PASSES = 3
-SETTLE = 0.2e-9           # the kicked ring is periodic from its second rising edge
-FIT_STOP = 1.15e-9        # four periods after settling down to 4.2 GHz
-NEAR_STOP = 0.75e-9       # four periods after settling down to 7.3 GHz
-PERIODS = 4.5             # after settling, for a band whose frequency the fit gives
-LEAST_CYCLES = 3          # whole periods averaged for a frequency
-STEP = 1.5e-12            # 6 ps at most, 0.02% from 4 ps at band 31
-
-# The ring starts from its balanced operating point with a kick of about
-# 8 mV. An .ic on its outputs sent every operating point into true gmin
-# stepping, about 1.4 s of a 3 s run, and left the ring 0.1 to 0.2% off the
-# frequency it reaches after 4 ns; the kicked ring starts within 0.03% of it.
-# Every operating point needed gmin stepping, so noopiter goes there at once.
-START = "ikick rin rip pulse(0 40u 0 5p 5p 20p)\n.option noopiter"
+SETTLE = 0.2e-9          # the kicked ring is periodic from its second rising edge
+FIT_STOP = 1.15e-9       # four periods after settling down to 4.2 GHz
+NEAR_STOP = 0.75e-9      # four periods after settling down to 7.3 GHz
+PERIODS = 4.5            # after settling, for a band whose frequency the fit gives
+LEAST_CYCLES = 3         # whole periods averaged for a frequency
+STEP = 1.5e-12           # 6 ps at most, 0.02% from 4 ps at band 31
 
 # drift at held codes
 DRIFT_TEMPS = (-40.0, 27.0, 105.0)
@@ -116,8 +109,8 @@ def supply_currents(corner, text):
 
 def ring_runs(corner, text, runs, name):
     """ring.simulate on the fragment with the bench's start, step and cycle count."""
-    return ring.simulate(text, runs, corner.folder, corner.includes, name=name, settle=SETTLE,
-                         least_cycles=LEAST_CYCLES, probes=ring.FRAGMENT_PROBES, initial=START, step=STEP)
+    return ring.simulate(text, runs, corner.folder, corner.includes, name=name, settle=SETTLE, least_cycles=LEAST_CYCLES,
+                         probes=ring.FRAGMENT_PROBES, initial=ring.KICK_START, step=STEP)
 
 
 def band_ends(corner, text, bands, table, name, stops):

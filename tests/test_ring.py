@@ -442,10 +442,10 @@ def test_bench_runs_start_from_the_kick(monkeypatch, tmp_path):
 
     monkeypatch.setattr(ring, "simulate", simulate)
     osc.ring_runs(Corner, "* ring", [dict(band=0, fine=0)], "osc_test")
-    assert seen["initial"] == osc.START and seen["least_cycles"] == osc.LEAST_CYCLES and seen["settle"] == osc.SETTLE
-    assert seen["probes"] == ring.FRAGMENT_PROBES and seen["step"] == osc.STEP
-    words = osc.START.split()
-    assert words[1:3] == ["rin", "rip"] and "pulse(0" in osc.START
+    assert seen["initial"] == ring.KICK_START and seen["least_cycles"] == osc.LEAST_CYCLES
+    assert seen["settle"] == osc.SETTLE and seen["probes"] == ring.FRAGMENT_PROBES and seen["step"] == osc.STEP
+    words = ring.KICK_START.split()
+    assert words[1:3] == ["rin", "rip"] and "pulse(0" in ring.KICK_START
 
 
 def test_band_ends_keep_each_end_with_its_own_stop(monkeypatch):
