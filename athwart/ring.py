@@ -28,7 +28,7 @@ _retried = 0
 
 # A fragment's ring can start from its balanced operating point with a kick
 # of about 8 mV. An .ic on its outputs sent every operating point into true
-# gmin stepping, about 1.4 s of a 3 s run, and left the ring 0.1 to 0.3% off
+# gmin stepping, about 1.4 s of a 3 s run, and left the ring up to 0.2% off
 # the frequency it settles to after 4 ns; the kicked ring starts within 0.03%
 # of it. Every operating point needed gmin stepping, so noopiter goes there
 # at once.
