@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from athwart import ngspice
+from athwart import loads, ngspice
 from athwart.measure import crossings
 
 BANDS = 32
@@ -24,6 +24,26 @@ PROBES = ("ckip", "ckin", "ckqp", "ckqn")
 # runs at ff_cold under KLU with and without the shunt, where the sparse solver
 # had run through.
 RETRIES = (("shunt", True, True), ("sparse", False, False), ("sparse_shunt", False, True))
+_retried = 0
+
+# A fragment's ring can start from its balanced operating point with a kick
+# of about 8 mV. An .ic on its outputs sent every operating point into true
+# gmin stepping, about 1.4 s of a 3 s run, and left the ring up to 0.2% off
+# the frequency it settles to after 4 ns; the kicked ring starts within 0.03%
+# of it. Every operating point needed gmin stepping, so noopiter goes there
+# at once.
+KICK_START = "ikick rin rip pulse(0 40u 0 5p 5p 20p)\n.option noopiter"
+
+# the lane's ring fragment
+FRAGMENT_PROBES = ("rip", "rin", "rqp", "rqn")
+BUFFER_INPUT = "12f"     # one clk_buffer input, Nx=1 base
+LATCH_CLOCK = "10f"      # one latch clock input, Nx=1 base
+DIVIDER_CLOCK = "20f"    # one cml_div2 clock input, two Nx=1 bases
+
+# latch clock inputs of the lane by tail units, on each clock pair
+I_CLOCK_LATCHES = {4: 4, 2: 6, 1: 2}   # samplers and slaves, then the edge decimator's latches
+Q_CLOCK_LATCHES = {4: 4}               # samplers and slaves
+CLOCK_HZ = 8e9
 
 
 # WAVEFORM MEASURES
@@ -54,9 +74,9 @@ def frequency(t, differential, settle=SETTLE, least_cycles=LEAST_CYCLES, least_s
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def quadrature_lag(t, in_phase, quadrature, settle=SETTLE):
+def quadrature_lag(t, in_phase, quadrature, settle=SETTLE, least_cycles=LEAST_CYCLES):
     """Degrees by which the quadrature waveform lags the in-phase one (0 to 360)."""
-    period = 1.0 / frequency(t, in_phase, settle)
+    period = 1.0 / frequency(t, in_phase, settle, least_cycles)
     edges_i = crossings(t, in_phase, 0.0, 1)
     edges_q = crossings(t, quadrature, 0.0, 1)
     edges_i = edges_i[edges_i >= settle]
@@ -212,6 +232,110 @@ def window(low, high, step, spread, codes=FINE_CODES):
     return span - step - 2.0 * spread, first, last
 
 
+# LANE FRAGMENT
+
+
+def ready(netlist, cell):
+    """True when the cell's subcircuit in the netlist holds at least one device."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", netlist)
+    if not match:
+        raise RuntimeError(f"the netlist has no subcircuit {cell}")
+    return any(line.strip().lower().startswith("x") for line in match[1].split("\n"))
+
+
+def divider_clock():
+    """Clock input of cml_div2 from a clk_buffer follower, its outputs on the next divider's wire."""
+    return loads.Input("cml_div2 clock, from clk_buffer follower", (
+        "xcell inp inn ip in qp qn mp mn ibias vcc 0 cml_div2",
+        "xw_ip ip 0 cparasitic c=80f",
+        "xw_in in 0 cparasitic c=80f",
+    ), "clock_8g")
+
+
+def clock_inputs():
+    """(Input, frequency) of every kind of clock input on the clock buffers' outputs."""
+    units = sorted(set(I_CLOCK_LATCHES) | set(Q_CLOCK_LATCHES), reverse=True)
+    return [(loads.latch_clock(unit, "clock_8g"), CLOCK_HZ) for unit in units] + [(divider_clock(), CLOCK_HZ)]
+
+
+def measure_clock_loads(folder, header, netlist):
+    """Measured clock input of each kind at the corner: {"latch": {units: F}, "divider": F}, larger side each."""
+    measured = loads.Loads(folder, header, netlist, clock_inputs())
+    units = sorted(set(I_CLOCK_LATCHES) | set(Q_CLOCK_LATCHES), reverse=True)
+    return {"latch": {unit: measured.side(loads.latch_clock(unit, "clock_8g"), CLOCK_HZ) for unit in units},
+            "divider": measured.side(divider_clock(), CLOCK_HZ)}
+
+
+def clock_load_cards(clock_loads):
+    """Capacitor cards for the lane's latch and divider clock inputs on cip, cin, cqp and cqn."""
+    latch = clock_loads["latch"]
+    missing = sorted((set(I_CLOCK_LATCHES) | set(Q_CLOCK_LATCHES)) - set(latch))
+    if missing:
+        raise ValueError(f"no measured latch clock input of {missing[0]} units")
+    in_phase = sum(count * latch[unit] for unit, count in I_CLOCK_LATCHES.items()) + clock_loads["divider"]
+    quadrature = sum(count * latch[unit] for unit, count in Q_CLOCK_LATCHES.items())
+    return loads.load_cards(("cip", "cin"), in_phase, name="inputs") + loads.load_cards(("cqp", "cqn"), quadrature,
+                                                                                         name="inputs")
+
+
+def fragment(netlist, clock_loads=None):
+    """The ring with its fine DAC, detector, bias and the lane's clock loads.
+
+    clock_loads, from measure_clock_loads, replaces the estimated latch and
+    divider clock inputs by the measured ones in the lane's numbers.
+    """
+    lines = [
+        ".param pd_state=0",
+        "vcc vcc 0 {vcc}",
+        "vdd vdd 0 {vdd}",
+        "vring_cc vcc vcc_ring 0",
+        "vdac_dd vdd vdd_dac 0",
+        "vpd_cc vcc vcc_pd 0",
+        "xbias ibias vtcm vcc vdd 0 rx_bias",
+        "xring rip rin rqp rqn band4 band3 band2 band1 band0 tune ipp ipn vcc_ring vdd 0 ring_osc",
+        "xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 tune ibias vdd_dac 0 ring_dac",
+        "xpd d0p d0n e0p e0n d1p d1n e1p e1n ipp ipn ibias vcc_pd 0 bbpd",
+        "xw_rip rip 0 cparasitic c=8f",
+        "xw_rin rin 0 cparasitic c=8f",
+        "xw_rqp rqp 0 cparasitic c=8f",
+        "xw_rqn rqn 0 cparasitic c=8f",
+        "xw_tune tune 0 cparasitic c=8f",
+        "xw_ipp ipp 0 cparasitic c=8f",
+        "xw_ipn ipn 0 cparasitic c=8f",
+    ]
+
+    # DETECTOR STATE
+    # pd_state +1 is a late clock (D0 = 0, E0 = 1, D1 = 1, E1 = 0), -1 early, 0 no transition.
+    # The levels hang from vcc so that they follow it through the supply ramp.
+    lines += [
+        "vd0p vcc d0p 0.3",
+        "vd0n vcc d0n 0",
+        "vd1p vcc d1p {0.3-0.3*abs(pd_state)}",
+        "vd1n vcc d1n {0.3*abs(pd_state)}",
+        "ve0p vcc e0p {0.3-0.3*max(pd_state,0)}",
+        "ve0n vcc e0n {0.3*max(pd_state,0)}",
+        "ve1p vcc e1p {0.3-0.3*max(-pd_state,0)}",
+        "ve1n vcc e1n {0.3*max(-pd_state,0)}",
+    ]
+
+    # CLOCK BUFFERS AND THEIR LOADS
+    if ready(netlist, "clk_buffer"):
+        lines += ["xbuf_i rip rin cip cin ibias vcc 0 clk_buffer",
+                  "xbuf_q rqp rqn cqp cqn ibias vcc 0 clk_buffer",
+                  "xw_cip cip 0 cparasitic c=22f", "xw_cin cin 0 cparasitic c=22f",
+                  "xw_cqp cqp 0 cparasitic c=15f", "xw_cqn cqn 0 cparasitic c=15f"]
+        if clock_loads is not None:
+            lines += clock_load_cards(clock_loads)
+        else:
+            for net in ("cip", "cin", "cqp", "cqn"):
+                latches = 5 if net.startswith("ci") else 4
+                lines.append(f"xl_{net} {net} 0 cparasitic c={latches * int(LATCH_CLOCK[:-1])}f")
+            lines += [f"xk_cip cip 0 cparasitic c={DIVIDER_CLOCK}", f"xk_cin cin 0 cparasitic c={DIVIDER_CLOCK}"]
+    else:
+        lines += [f"xl_{net} {net} 0 cparasitic c={BUFFER_INPUT}" for net in ("rip", "rin", "rqp", "rqn")]
+    return "\n".join(lines)
+
+
 # SIMULATION
 
 
@@ -284,7 +408,18 @@ def deck(fragment, runs, includes, stop=STOP, step=STEP, probes=PROBES, initial=
     return "\n".join(lines)
 
 
-def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **options):
+def retries():
+    """Failed ring decks run again since the process started, as every bench prints it."""
+    return _retried
+
+
+def count_retry():
+    """Count one more retry of a failed deck, for a caller that runs a deck again itself."""
+    global _retried
+    _retried += 1
+
+
+def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, least_cycles=LEAST_CYCLES, **options):
     """Run the ring for each entry of runs and return the runs with their results.
 
     Each returned dict adds f_hz, swing_v (peak-to-peak differential of I
@@ -310,6 +445,7 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **opt
         log, failures = None, [str(problem)]
         for suffix, solver, shunt in RETRIES:
             print(f"{name}: {failures[-1]}; running it again as {name}_{suffix}", file=sys.stderr)
+            count_retry()
             changed = text if solver else text.replace(f"{ngspice.KLU}\n", "", 1)
             if shunt:
                 changed = changed.replace(".control", f"{ngspice.SHUNT}\n.control", 1)
@@ -336,11 +472,11 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, **opt
         t = data["time"]
         late = t >= settle
         try:
-            f_hz = frequency(t, data["ring_i"], settle)
+            f_hz = frequency(t, data["ring_i"], settle, least_cycles)
         except ValueError as problem:
             raise ValueError(f"{name} run {index} {run}: {problem}") from None
         results.append(dict(run, f_hz=f_hz, swing_v=float(np.ptp(data["ring_i"][late])), temp_c=temperatures[index],
-                            lag_deg=quadrature_lag(t, data["ring_i"], data["ring_q"], settle)))
+                            lag_deg=quadrature_lag(t, data["ring_i"], data["ring_q"], settle, least_cycles)))
     return results
 
 

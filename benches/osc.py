@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -6,16 +7,19 @@ import time
 from pathlib import Path
 
 from athwart import limits, ngspice, ring
+from athwart.ring import fragment  # benches.lane still takes the fragment from here
 
 WINDOW = (7.5e9, 8.5e9)
 TARGET = 8.0e9
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
 VCC_STEP = 0.05          # supply pushing is taken over +-50 mV
 WINDOW_PASSES = 3
-FIT_STOP = 1.3e-9        # down to 4.5 GHz at ss_hot
-NEAR_STOP = 0.9e-9       # six periods at 8 GHz
-PERIODS = 5.5            # after settling, for a band whose frequency the fit gives
-PROBES = ("rip", "rin", "rqp", "rqn")
+SETTLE = 0.2e-9          # the kicked ring is periodic from its second rising edge
+FIT_STOP = 1.15e-9       # four periods after settling down to 4.2 GHz
+NEAR_STOP = 0.75e-9      # four periods after settling down to 7.3 GHz
+PERIODS = 4.5            # after settling, for a band whose frequency the fit gives
+LEAST_CYCLES = 3         # whole periods averaged for a frequency
+STEP = 1.5e-12           # 6 ps at most, 0.02% from 4 ps at band 31
 
 # drift at held codes
 DRIFT_TEMPS = (-40.0, 27.0, 105.0)
@@ -25,13 +29,8 @@ VDD_RANGE = (1.14, 1.26)
 # device limits
 LIMIT_CODES = ((0, 255), (31, 0))    # fastest and slowest ring
 LIMIT_RAMP = 4e-9
-LIMIT_STEPS = 4000                   # 1 ps; at 10 ps the ramp stopped with "timestep too small" at ff_cold
+LIMIT_STEPS = 1600                   # 2.5 ps; at 10 ps the ramp stopped with "timestep too small" at ff_cold
 KICK = "ikick rip rin pulse(0 40u 3n 10p 10p 50p)"    # 10 mV starts the ring once vcc is near full
-
-# clock loads where a block is still a stub
-BUFFER_INPUT = "12f"     # one clk_buffer input, Nx=1 base
-LATCH_CLOCK = "10f"      # one latch clock input, Nx=1 base
-DIVIDER_CLOCK = "20f"    # one cml_div2 clock input, two Nx=1 bases
 
 
 class Corner:
@@ -50,67 +49,6 @@ class Corner:
         if not netlist.is_file():
             raise SystemExit(f"osc: no netlist {netlist}")
         self.netlist = netlist.read_text(errors="replace")
-
-
-def ready(netlist, cell):
-    """True when the cell's subcircuit in the netlist holds at least one device."""
-    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", netlist)
-    if not match:
-        raise SystemExit(f"osc: the netlist has no subcircuit {cell}")
-    return any(line.strip().lower().startswith("x") for line in match[1].split("\n"))
-
-
-def fragment(netlist):
-    """The ring with its fine DAC, detector, bias and the lane's clock loads."""
-    lines = [
-        ".param pd_state=0",
-        "vcc vcc 0 {vcc}",
-        "vdd vdd 0 {vdd}",
-        "vring_cc vcc vcc_ring 0",
-        "vdac_dd vdd vdd_dac 0",
-        "vpd_cc vcc vcc_pd 0",
-        "xbias ibias vtcm vcc vdd 0 rx_bias",
-        "xring rip rin rqp rqn band4 band3 band2 band1 band0 tune ipp ipn vcc_ring vdd 0 ring_osc",
-        "xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 tune ibias vdd_dac 0 ring_dac",
-        "xpd d0p d0n e0p e0n d1p d1n e1p e1n ipp ipn ibias vcc_pd 0 bbpd",
-        "xw_rip rip 0 cparasitic c=8f",
-        "xw_rin rin 0 cparasitic c=8f",
-        "xw_rqp rqp 0 cparasitic c=8f",
-        "xw_rqn rqn 0 cparasitic c=8f",
-        "xw_tune tune 0 cparasitic c=8f",
-        "xw_ipp ipp 0 cparasitic c=8f",
-        "xw_ipn ipn 0 cparasitic c=8f",
-    ]
-
-    # DETECTOR STATE
-    # pd_state +1 is a late clock (D0 = 0, E0 = 1, D1 = 1, E1 = 0), -1 early, 0 no transition.
-    # The levels hang from vcc so that they follow it through the supply ramp.
-    lines += [
-        "vd0p vcc d0p 0.3",
-        "vd0n vcc d0n 0",
-        "vd1p vcc d1p {0.3-0.3*abs(pd_state)}",
-        "vd1n vcc d1n {0.3*abs(pd_state)}",
-        "ve0p vcc e0p {0.3-0.3*max(pd_state,0)}",
-        "ve0n vcc e0n {0.3*max(pd_state,0)}",
-        "ve1p vcc e1p {0.3-0.3*max(-pd_state,0)}",
-        "ve1n vcc e1n {0.3*max(-pd_state,0)}",
-    ]
-
-    # CLOCK BUFFERS AND THEIR LOADS
-    if ready(netlist, "clk_buffer"):
-        lines += ["xbuf_i rip rin cip cin ibias vcc 0 clk_buffer",
-                  "xbuf_q rqp rqn cqp cqn ibias vcc 0 clk_buffer",
-                  "xw_cip cip 0 cparasitic c=22f", "xw_cin cin 0 cparasitic c=22f",
-                  "xw_cqp cqp 0 cparasitic c=15f", "xw_cqn cqn 0 cparasitic c=15f"]
-        # The latch and divider clock inputs sit behind the buffers and barely move
-        # the ring, so they stay estimates to keep the bench within its CPU time.
-        for net in ("cip", "cin", "cqp", "cqn"):
-            latches = 5 if net.startswith("ci") else 4
-            lines.append(f"xl_{net} {net} 0 cparasitic c={latches * int(LATCH_CLOCK[:-1])}f")
-        lines += [f"xk_cip cip 0 cparasitic c={DIVIDER_CLOCK}", f"xk_cin cin 0 cparasitic c={DIVIDER_CLOCK}"]
-    else:
-        lines += [f"xl_{net} {net} 0 cparasitic c={BUFFER_INPUT}" for net in ("rip", "rin", "rqp", "rqn")]
-    return "\n".join(lines)
 
 
 def device_limits(corner, text):
@@ -169,10 +107,17 @@ def supply_currents(corner, text):
     return values["i(vring_cc)"], values["i(vdac_dd)"], values["i(vpd_cc)"]
 
 
+def ring_runs(corner, text, runs, name):
+    """ring.simulate on the fragment with the bench's start, step and cycle count."""
+    return ring.simulate(text, runs, corner.folder, corner.includes, name=name, settle=SETTLE, least_cycles=LEAST_CYCLES,
+                         probes=ring.FRAGMENT_PROBES, initial=ring.KICK_START, step=STEP)
+
+
 def band_ends(corner, text, bands, table, name, stops):
-    """Add the fine-end frequencies of bands to table (one deck for all)."""
-    runs = [dict(band=band, fine=fine, stop=stops[band]) for band in bands for fine in (0, ring.FINE_CODES - 1)]
-    results = ring.simulate(text, runs, corner.folder, corner.includes, name=name, probes=PROBES)
+    """Add the fine-end frequencies of bands to table (one deck for all); stops holds (fine 0, last fine) of each."""
+    runs = [dict(band=band, fine=fine, stop=stops[band][end])
+            for band in bands for end, fine in enumerate((0, ring.FINE_CODES - 1))]
+    results = ring_runs(corner, text, runs, name)
     for band in bands:
         low, high = (run["f_hz"] for run in results if run["band"] == band)
         table[band] = (low, high)
@@ -183,13 +128,14 @@ def main():
     start = time.process_time()
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    text = fragment(corner.netlist)
+    clock_loads = ring.measure_clock_loads(corner.folder / "osc_loads", *corner.includes)
+    text = ring.fragment(corner.netlist, clock_loads)
     simulated = {}
 
     # BAND MODEL
     # The period is affine in the switched capacitance, so band 0, each single
     # bit and band 31 give the whole table; bands near 8 GHz are then simulated.
-    band_ends(corner, text, FIT_BANDS, simulated, "osc_fit", {band: FIT_STOP for band in FIT_BANDS})
+    band_ends(corner, text, FIT_BANDS, simulated, "osc_fit", {band: (FIT_STOP, FIT_STOP) for band in FIT_BANDS})
     model = {}
     worst_fit = 0.0
     for end in (0, 1):
@@ -206,7 +152,8 @@ def main():
         wanted = sorted({band for pair in pairs for band in (pair, pair + 1)} - set(simulated))
         if not wanted:
             break
-        stops = {band: ring.SETTLE + PERIODS / table[band][0] for band in wanted}
+        stops = {band: tuple(math.ceil((SETTLE + PERIODS / f_hz) / 10e-12) * 10e-12 for f_hz in table[band])
+                 for band in wanted}
         band_ends(corner, text, wanted, simulated, f"osc_window{attempt}", stops)
     else:
         raise RuntimeError("osc: the bands near 8 GHz kept moving between passes")
@@ -225,14 +172,13 @@ def main():
     fine = min(ring.FINE_CODES - 1, max(0, round((TARGET - low) / (high - low) * (ring.FINE_CODES - 1))))
     settings = [{}, dict(pd_state=1), dict(pd_state=-1), dict(vcc=corner.vcc - VCC_STEP), dict(vcc=corner.vcc + VCC_STEP)]
     runs = [dict(band=band, fine=fine, stop=NEAR_STOP, **setting) for setting in settings]
-    nominal, late, early, below, above = ring.simulate(text, runs, corner.folder, corner.includes, name="osc_codes",
-                                                         probes=PROBES)
+    nominal, late, early, below, above = ring_runs(corner, text, runs, "osc_codes")
     kvcc = (above["f_hz"] - below["f_hz"]) / (2 * VCC_STEP) / 1e6
 
     # DRIFT AT HELD CODES
     grid = [dict(band=band, fine=fine, stop=NEAR_STOP, temp=temp, vcc=vcc, vdd=vdd)
             for temp in DRIFT_TEMPS for vcc in VCC_RANGE for vdd in VDD_RANGE]
-    drifted = ring.simulate(text, grid, corner.folder, corner.includes, name="osc_drift", probes=PROBES)
+    drifted = ring_runs(corner, text, grid, "osc_drift")
     drifts = ring.drift({(run["temp"], run["vcc"], run["vdd"]): run["f_hz"] for run in drifted})
     missing = [code for code in (band - 1, band + 1) if 0 <= code < ring.BANDS and code not in simulated]
     if missing:
@@ -277,6 +223,8 @@ def main():
     }
     print(f"osc at {corner.name}, ring core extracted, other blocks schematic; bands {', '.join(map(str, sorted(simulated)))} simulated, "
           f"the others from the period fit")
+    latches = ", ".join(f"{unit} units {farads * 1e15:.2f} fF" for unit, farads in clock_loads["latch"].items())
+    print(f"clock inputs at {ring.CLOCK_HZ / 1e9:g} GHz, measured: latch {latches}, divider {clock_loads['divider'] * 1e15:.2f} fF")
     print("band  fine 0 GHz  fine 255 GHz  fine range %  step to next %  source")
     for code in range(ring.BANDS):
         step = f"{steps[code]:14.1f}" if code in steps else " " * 14
@@ -291,6 +239,7 @@ def main():
     print(f"least margin of sg13_lv: {mos}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"retries = {ring.retries()}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
     for stress in (hbt, mos):

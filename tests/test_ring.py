@@ -42,6 +42,15 @@ def test_too_few_periods_fail():
         ring.frequency(t, v)
 
 
+def test_three_periods_are_enough_when_asked():
+    t, v = clock(5.0e9, stop=0.25e-9 + 3.9 / 5.0e9)
+    assert ring.frequency(t, v, least_cycles=3) == pytest.approx(5.0e9, rel=1e-4)
+    with pytest.raises(ValueError, match="3 whole periods after settling, 4 needed"):
+        ring.frequency(t, v)
+    _, q = clock(5.0e9, phase_deg=90.0, stop=t[-1])
+    assert ring.quadrature_lag(t, v, q, least_cycles=3) == pytest.approx(90.0, abs=0.2)
+
+
 def test_garbled_waveform_fails():
     t, v = clock(8.0e9)
     with pytest.raises(ValueError):
@@ -301,11 +310,24 @@ def test_search_moves_off_a_rail(monkeypatch):
 def test_ready_tells_a_stub_from_a_circuit():
     netlist = (".subckt stub a b\n.ends stub\n"
                ".subckt real a b\n* comment\nxq a b gnd gnd npn13G2 Nx=1\n.ends real\n")
-    assert not osc.ready(netlist, "stub")
-    assert osc.ready(netlist, "real")
-    with pytest.raises(SystemExit):
-        osc.ready(netlist, "missing")
+    assert not ring.ready(netlist, "stub")
+    assert ring.ready(netlist, "real")
+    with pytest.raises(RuntimeError, match="no subcircuit missing"):
+        ring.ready(netlist, "missing")
 
+
+
+def test_fragment_loads_the_buffers_or_the_ring():
+    stub = ".subckt clk_buffer a b c d e f g\n.ends clk_buffer\n"
+    real = ".subckt clk_buffer a b c d e f g\nxq a b g g npn13G2 Nx=1\n.ends clk_buffer\n"
+    bare = ring.fragment(stub).split("\n")
+    assert "xl_rip rip 0 cparasitic c=12f" in bare and "xbuf_i" not in " ".join(bare)
+    loaded = ring.fragment(real).split("\n")
+    assert "xl_cip cip 0 cparasitic c=50f" in loaded and "xl_cqn cqn 0 cparasitic c=40f" in loaded
+    assert "xk_cin cin 0 cparasitic c=20f" in loaded and "xk_cqp" not in " ".join(loaded)
+    assert any(line.startswith("xring rip rin rqp rqn ") for line in loaded)
+    with pytest.raises(RuntimeError, match="no subcircuit clk_buffer"):
+        ring.fragment(".subckt other a\n.ends other\n")
 
 def stress(device, model, volts):
     limit = osc.limits.HBT_LIMIT if model == "npn13G2" else osc.limits.MOS_LIMIT
@@ -341,7 +363,9 @@ def test_simulate_runs_a_failed_deck_again_with_the_shunt(monkeypatch, tmp_path)
         return working(deck, log, **options)
 
     monkeypatch.setattr(ring.ngspice, "run", run)
+    before = ring.retries()
     results = ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
+    assert ring.retries() == before + 1
     assert results[0]["f_hz"] == pytest.approx(8e9, rel=1e-4)
     assert ring.ngspice.SHUNT not in seen[0]
     assert seen[1].index(ring.ngspice.SHUNT) < seen[1].index(".control")
@@ -355,9 +379,11 @@ def test_simulate_fails_when_the_shunt_does_not_help(monkeypatch, tmp_path):
         raise RuntimeError("Transient op failed, timestep too small")
 
     monkeypatch.setattr(ring.ngspice, "run", run)
+    before = ring.retries()
     with pytest.raises(RuntimeError, match="timestep too small"):
         ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
     assert len(calls) == 1 + len(ring.RETRIES)
+    assert ring.retries() == before + len(ring.RETRIES)
 
 
 def test_simulate_falls_back_to_the_sparse_solver(monkeypatch, tmp_path):
@@ -390,6 +416,74 @@ def test_simulate_does_not_run_a_timed_out_deck_again(monkeypatch, tmp_path):
         raise RuntimeError(f"ngspice ran longer than 30 minutes on {deck}")
 
     monkeypatch.setattr(ring.ngspice, "run", run)
+    before = ring.retries()
     with pytest.raises(RuntimeError, match="longer than"):
         ring.simulate("* ring", [dict(band=3, fine=10)], tmp_path, [])
     assert len(calls) == 1
+    assert ring.retries() == before
+
+
+def test_a_counted_retry_shows_in_the_total():
+    before = ring.retries()
+    ring.count_retry()
+    ring.count_retry()
+    assert ring.retries() == before + 2
+
+
+def test_bench_runs_start_from_the_kick(monkeypatch, tmp_path):
+    seen = {}
+
+    def simulate(fragment, runs, folder, includes, **options):
+        seen.update(options)
+        return runs
+
+    class Corner:
+        folder, includes = tmp_path, []
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    osc.ring_runs(Corner, "* ring", [dict(band=0, fine=0)], "osc_test")
+    assert seen["initial"] == ring.KICK_START and seen["least_cycles"] == osc.LEAST_CYCLES
+    assert seen["settle"] == osc.SETTLE and seen["probes"] == ring.FRAGMENT_PROBES and seen["step"] == osc.STEP
+    words = ring.KICK_START.split()
+    assert words[1:3] == ["rin", "rip"] and "pulse(0" in ring.KICK_START
+
+
+def test_band_ends_keep_each_end_with_its_own_stop(monkeypatch):
+    seen = []
+
+    def runs(corner, text, runs, name):
+        seen.extend(runs)
+        return [dict(run, f_hz=1e9 * (9.0 - run["band"] * 0.1 + run["fine"] / 255)) for run in runs]
+
+    monkeypatch.setattr(osc, "ring_runs", runs)
+    table = {}
+    osc.band_ends(None, "* ring", [3, 7], table, "osc_test", {3: (0.9e-9, 0.8e-9), 7: (1.0e-9, 0.85e-9)})
+    assert table[3] == pytest.approx((8.7e9, 9.7e9)) and table[7] == pytest.approx((8.3e9, 9.3e9))
+    assert [(run["band"], run["fine"], run["stop"]) for run in seen] == [
+        (3, 0, 0.9e-9), (3, 255, 0.8e-9), (7, 0, 1.0e-9), (7, 255, 0.85e-9)]
+
+
+def test_measured_clock_loads_add_up_on_each_pair():
+    real = ".subckt clk_buffer a b c d e f g\nxq a b g g npn13G2 Nx=1\n.ends clk_buffer\n"
+    measured = {"latch": {4: 9e-15, 2: 8e-15, 1: 7e-15}, "divider": 16e-15}
+    lines = ring.fragment(real, measured).split("\n")
+    in_phase = 4 * 9e-15 + 6 * 8e-15 + 2 * 7e-15 + 16e-15
+    cards = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("c_inputs_")}
+    assert cards["cip"] == pytest.approx(in_phase, rel=1e-3) and cards["cin"] == cards["cip"]
+    assert cards["cqp"] == pytest.approx(36e-15, rel=1e-3) and cards["cqn"] == cards["cqp"]
+    assert not any(line.startswith(("xl_", "xk_")) for line in lines)
+    with pytest.raises(ValueError, match="2 units"):
+        ring.clock_load_cards({"latch": {4: 9e-15, 1: 7e-15}, "divider": 16e-15})
+
+
+def test_clock_loads_take_the_larger_side_in_both_orders(monkeypatch):
+    sides = {"units=4": (9e-15, 8e-15), "units=2": (7e-15, 8e-15), "units=1": (6e-15, 6.5e-15), "cml_div2": (17e-15, 16e-15)}
+
+    def measure_all(folder, header, netlist, entries):
+        return [next(value for key, value in sides.items() if key in item.name) for item, _ in entries]
+
+    monkeypatch.setattr(ring.loads, "measure_all", measure_all)
+    found = ring.measure_clock_loads("folder", "header", "netlist")
+    assert found == {"latch": {4: 9e-15, 2: 8e-15, 1: 6.5e-15}, "divider": 17e-15}
+    assert all(frequency == 8e9 for _, frequency in ring.clock_inputs())
+    assert ring.divider_clock().driver == "clock_8g"
