@@ -11,10 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 MAX_STEP = "4p"          # as the lane runs
 RING_SWING = 0.3         # single-ended, the ring's 0.6 Vppd
-LEAD_BITS = 64           # channel and slaves settle before the sweep
+LEAD_BITS = 32           # channel and slaves settle within about 24 UI of the start
 READ_DELAY = 1.25        # UI after its clock crossing that a slave output is read
 PATTERN_SEED = 0x55
-SPARSE_SEED = 0x3A
 
 # next-stage loads, at about 4 fF for each Nx=1 base
 NEXT_STAGES = {
@@ -27,12 +26,14 @@ CLOCK_EXTRA_I = "70f"     # five decimator latch clocks and the first divider
 RING_WIRE = "8f"         # ring to clock buffer, as in lane_clock
 SAMPLER_INPUTS = "60f"   # four latch inputs of four bases a side, centring run only
 LATCH_CLOCKS = "40f"     # four latch clock inputs, centring run only
-APERTURE_GUESS = -0.14   # UI, centres the sweep; the latches sample ahead of their clock crossing
-CENTRE_BITS = 64         # and one period of the pattern
+# The edge latches sample about 0.13 UI ahead of their clock crossing, and at tt the
+# zero sat a further 0.07 UI late on both patterns, so the sweep is centred there.
+CENTRE_LAG = 0.21        # UI from the centring run's median crossing to the Q clock crossing
+CENTRE_BITS = 32         # and one period of the pattern
 SLIDE_BITS = 8
 GAIN_REACH = 0.04        # UI either side of the zero for the gain fit
-SPAN = 0.7               # UI swept, centred on the estimate
-WINDOWS = 6              # pattern periods in the sweep
+SPAN = 0.24              # UI swept, centred on the estimate
+WINDOWS = 2              # pattern periods in the sweep, so a window spans 0.12 UI of phase
 
 # SHORT RUN FOR THE MODEL
 # The buffer alone drives the latches, so every transition crosses at the same
@@ -280,10 +281,15 @@ def worst(errors):
 # PATTERNS
 
 
-def sparse_pattern(seed=SPARSE_SEED, runs=20):
-    """Runs of 3 to 10 equal bits, lengths from a PRBS7, alternating level."""
-    source = prbs.sequence(7, 3 * runs, seed)
-    lengths = [3 + 4 * source[3 * k] + 2 * source[3 * k + 1] + source[3 * k + 2] for k in range(runs)]
+def sparse_pattern():
+    """Runs of 3 to 10 equal bits, every length once at each level, 104 bits.
+
+    The zeros take the lengths in one order and the ones in another, so no
+    run length is always followed by the same one.
+    """
+    zeros = (3, 7, 4, 8, 5, 9, 6, 10)
+    ones = (10, 5, 8, 3, 9, 6, 4, 7)
+    lengths = [length for pair in zip(zeros, ones) for length in pair]
     return np.concatenate([np.full(length, k % 2, dtype=np.uint8) for k, length in enumerate(lengths)])
 
 
@@ -416,7 +422,7 @@ def common_mode(folder, header, netlist):
 
 
 def centre(folder, header, netlist, vcc, vtcm, pattern, bits=CENTRE_BITS):
-    """Bench-clock edge (s) that puts the Q clock's sampling instant on the median crossing.
+    """Bench-clock edge (s) that puts the Q clock's crossing CENTRE_LAG UI after the median crossing.
 
     A short run of the front end and clock buffers alone, on a clock that
     does not drift, gives the median data crossing at the latch input and
@@ -436,7 +442,25 @@ def centre(folder, header, netlist, vcc, vtcm, pattern, bits=CENTRE_BITS):
     data = measure.crossings(t[settled], (table["lip"] - table["lin"])[settled])
     clock = measure.crossings(t[settled], (table["cqp"] - table["cqn"])[settled])
     delay = circular_median(clock, UI) - UI / 2 - 2 * UI
-    return float(np.mod(circular_median(data, UI) - UI / 2 - delay - APERTURE_GUESS * UI, UI)) + 2 * UI
+    return float(np.mod(circular_median(data, UI) - UI / 2 - delay + CENTRE_LAG * UI, UI)) + 2 * UI
+
+
+def whole_periods(times, start, period, count):
+    """The times within count whole periods from start.
+
+    At tt PRBS7 crosses the latch input in two clusters 0.11 UI apart, after
+    single bits and after longer runs, with exactly half its crossings in
+    each. Its median lies between the clusters only when every crossing of
+    the pattern counts equally, so it is never taken over part of a period.
+    """
+    times = np.asarray(times, dtype=float)
+    if count < 1 or not period > 0:
+        raise ValueError(f"{count} periods of {period:g} s")
+    stop = start + count * period
+    inside = times[(times >= start) & (times < stop)]
+    if inside.size == 0:
+        raise ValueError("no crossing within the whole periods")
+    return inside
 
 
 def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, name, slide=SLIDE_BITS,
@@ -467,9 +491,10 @@ def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge
     windows_s = [(begin, begin + len(pattern) * UI) for begin in starts]
 
     # votes of both edge latches over the whole sweep
+    sweep_end = (first + len(pattern) * windows) * UI
     after, late = [], []
     for direction, positive, negative in ((1, "e0p", "e0n"), (-1, "e1p", "e1n")):
-        a, v = votes(t, data, clock, table[positive] - table[negative], first * UI, windows_s[-1][1], UI, direction)
+        a, v = votes(t, data, clock, table[positive] - table[negative], first * UI, sweep_end, UI, direction)
         after.append(a)
         late.append(v)
     after, late = np.concatenate(after), np.concatenate(late)
@@ -478,8 +503,7 @@ def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge
     for begin, end in windows_s:
         means.append(window_mean(t, late_current, begin, end))
         phases.append(circular_median(clock_times[(clock_times > begin) & (clock_times < end)], UI))
-    data_times = measure.crossings(t, data)
-    data_times = data_times[(data_times > windows_s[0][0]) & (data_times < windows_s[-1][1])]
+    data_times = whole_periods(measure.crossings(t, data), first * UI, len(pattern) * UI, windows)
     clock_i = table["cip"] - table["cin"]
     delays = {"d0": slave_delay(t, table["d0p"] - table["d0n"], clock_i, 1, first * UI),
               "d1": slave_delay(t, table["d1p"] - table["d1n"], clock_i, -1, first * UI),

@@ -219,13 +219,53 @@ def test_slave_delay_with_no_change_raises():
 # PATTERNS AND CLOCKS
 
 
+def run_lengths(pattern):
+    changes = np.nonzero(np.diff(pattern))[0]
+    return np.diff(np.concatenate([[-1], changes, [pattern.size - 1]]))
+
+
 def test_sparse_pattern_runs():
     pattern = detector.sparse_pattern()
-    changes = np.nonzero(np.diff(pattern))[0]
-    runs = np.diff(np.concatenate([[-1], changes, [pattern.size - 1]]))
-    assert runs.min() >= 3 and runs.max() <= 10
-    assert len(set(runs.tolist())) >= 4
+    runs = run_lengths(pattern)
+    assert pattern.size == 104 and runs.size == 16
+    assert sorted(runs[0::2].tolist()) == list(range(3, 11))
+    assert sorted(runs[1::2].tolist()) == list(range(3, 11))
+    assert pattern[0] == 0 and pattern[-1] == 1
     assert np.array_equal(pattern, detector.sparse_pattern())
+
+
+def test_sparse_pattern_repeats_with_runs_of_3_to_10():
+    runs = run_lengths(np.tile(detector.sparse_pattern(), 3))
+    assert runs.min() == 3 and runs.max() == 10
+
+
+# WHOLE PERIODS
+
+
+def test_whole_periods_keeps_exactly_the_periods():
+    times = np.arange(0.5, 20.0, 1.0)
+    kept = detector.whole_periods(times, 3.0, 4.0, 2)
+    assert kept.tolist() == [3.5, 4.5, 5.5, 6.5, 7.5, 8.5, 9.5, 10.5]
+
+
+def test_whole_periods_centres_the_median_of_two_clusters():
+    # half of every period's crossings early, half late, as PRBS7 after the front end
+    period = 8 * UI
+    phases = np.array([0.05, 0.28, 0.07, 0.26, 0.09, 0.30, 0.04, 0.24]) * UI
+    times = np.concatenate([k * period + np.arange(8) * UI + phases for k in range(4)])
+    kept = detector.whole_periods(times, 0.0, period, 3)
+    assert detector.circular_median(kept, UI) == pytest.approx(0.165 * UI)
+    part = times[times < 2.6 * period]
+    assert detector.circular_median(part, UI) != pytest.approx(0.165 * UI, abs=0.01 * UI)
+
+
+def test_whole_periods_garbled_raises():
+    with pytest.raises(ValueError):
+        detector.whole_periods([1.0, 2.0], 0.0, 1.0, 0)
+    with pytest.raises(ValueError):
+        detector.whole_periods([1.0, 2.0], 0.0, 0.0, 2)
+    with pytest.raises(ValueError):
+        detector.whole_periods([5.0], 0.0, 1.0, 2)
 
 
 def test_sweep_repeats_the_pattern():
