@@ -146,6 +146,9 @@ xc_ern ern 0 cparasitic c=15f
 * KLU ran this deck in 61% of the default solver's CPU time at tt, with every printed
 * figure the same to five digits.
 .options klu
+* From this guess the operating point at ff_cold took 12 s instead of 66 s of source
+* stepping, and it lands on the same bias at all four corners.
+.nodeset v(ibias)=1.05
 .tran 2p 8750.0p
 
 .control
