@@ -231,6 +231,25 @@ def aperture(after, late):
     return float((edges[best[0]] + edges[best[-1]]) / 2)
 
 
+def sampling_instant(after, late):
+    """Delay from the clock crossing to the latch's sampling instant, in s, midway through its disagreeing votes.
+
+    after and late are as for aperture. On PRBS the instant moves with the
+    bit history, so late votes reach past early ones by up to 0.055 UI (ss_hot).
+    The instant is taken midway between the latest late vote and the earliest
+    early one, which is also the middle of the gap when they do not overlap.
+    At ss_hot the threshold with fewest misfits moved by 0.052 UI between
+    sweeps of 0.24 and 0.7 UI and this middle by 0.011 UI.
+    """
+    after = _series("after", after, 2)
+    late = np.asarray(late, dtype=bool)
+    if late.shape != after.shape:
+        raise ValueError(f"{after.size} crossings and {late.size} votes")
+    if late.all() or not late.any():
+        raise ValueError("the votes are all late or all early, so the sampling instant is not bracketed")
+    return float((after[late].max() + after[~late].min()) / 2)
+
+
 def zero(phases, outputs, reach=GAIN_REACH):
     """Zero of a characteristic (phase in UI, output late positive) and its gain there.
 
@@ -549,7 +568,7 @@ def characteristic(folder, header, netlist, vcc, patterns=("prbs",), span=SPAN, 
         edge = centre(folder, header, netlist, vcc, vtcm, pattern)
         run = run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, f"detector_{name}")
         median = circular_median(run["crossings"], UI) / UI
-        tau = aperture(run["after"], run["late"]) / UI
+        tau = sampling_instant(run["after"], run["late"]) / UI
         phase = np.array([wrap(clock / UI + tau - median) for clock in run["clock_phases"]])
         order = np.argsort(phase)
         offset, gain = zero(phase[order], run["means"][order])

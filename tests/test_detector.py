@@ -198,6 +198,47 @@ def test_aperture_garbled_raises(after, late):
         detector.aperture(after, late)
 
 
+def test_sampling_instant_in_the_middle_of_the_gap():
+    after = np.array([-3.0, -2.0, 1.0, 2.0]) * 1e-12
+    late = np.array([True, True, False, False])
+    assert detector.sampling_instant(after, late) == pytest.approx(-0.5e-12)
+    assert detector.sampling_instant(after[::-1], late[::-1]) == pytest.approx(-0.5e-12)
+
+
+def test_sampling_instant_in_the_middle_of_the_overlap():
+    # late votes reach past the earliest early one, as on PRBS at ss_hot
+    after = np.array([-6.0, -1.0, 3.0, -4.0, 0.0, 7.0]) * 1e-12
+    late = np.array([True, True, True, False, False, False])
+    assert detector.sampling_instant(after, late) == pytest.approx(-0.5e-12)
+    order = np.random.default_rng(5).permutation(after.size)
+    assert detector.sampling_instant(after[order], late[order]) == pytest.approx(-0.5e-12)
+    assert detector.sampling_instant(after, ~late) == pytest.approx(0.5e-12)
+
+
+def test_sampling_instant_holds_when_a_sweep_sees_fewer_crossings():
+    rng = np.random.default_rng(7)
+    instants = rng.uniform(-9e-12, -6e-12, 400)
+    after = rng.uniform(-30e-12, 30e-12, 400)
+    late = after < instants
+    whole = detector.sampling_instant(after, late)
+    near = np.abs(after + 7.5e-12) < 8e-12
+    assert detector.sampling_instant(after[near], late[near]) == pytest.approx(whole, abs=0.3e-12)
+    assert whole == pytest.approx(-7.5e-12, abs=0.3e-12)
+
+
+def test_sampling_instant_recovers_a_latch():
+    t, data, clock, held = latch_run(8e-12, clock_offset=-6e-12)
+    after, late = detector.votes(t, data, clock, held[1], 2 * UI, t[-1] - 2 * UI, UI, 1)
+    assert detector.sampling_instant(after, late) == pytest.approx(8e-12, abs=2.5e-12)
+
+
+@pytest.mark.parametrize("after, late", [([1e-12, 2e-12], [True, True]), ([1e-12, 2e-12], [False, False]),
+                                         ([1e-12], [True]), ([1e-12, 2e-12], [True]), ([np.nan, 1e-12], [True, False])])
+def test_sampling_instant_garbled_raises(after, late):
+    with pytest.raises(ValueError):
+        detector.sampling_instant(after, late)
+
+
 def test_slave_delay_from_its_own_clock_edges():
     t = np.arange(0, 2e-9, 0.25e-12)
     clock = np.sin(np.pi * t / UI)
