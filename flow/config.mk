@@ -19,8 +19,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # FLOORPLAN AND PLACEMENT
 # Every pin is reached from Metal2, whose tracks fall one to a site, so each
 # cell keeps a free site on both sides for the router's pin access.
+# A denser placement slows detailed routing (60% utilisation at a density of
+# 0.78 took two thirds longer a pass), so the cells are spread over the core.
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
@@ -43,6 +45,9 @@ export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # REPORTS
+# The final report's IR drop analysis serves no row, so it is left out.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)corner_report.tcl
 
 export OR_SEED = 1
