@@ -36,6 +36,10 @@ export CTS_BUF_DISTANCE = 100
 export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
+# Repair after global routing only worked on the setup margin of a few dozen
+# paths and found no hold miss, so it is skipped. The routed setup slack fell
+# from 0.57 to 0.31 ns without it.
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
@@ -45,9 +49,10 @@ export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # REPORTS
-# The final report's IR drop analysis serves no row, so it is left out.
+# IR drop analysis and clock skew reports serve no row, so they are left out.
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
+export REPORT_CLOCK_SKEW = 0
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)corner_report.tcl
 
 export OR_SEED = 1
