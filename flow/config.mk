@@ -19,8 +19,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # FLOORPLAN AND PLACEMENT
 # Every pin is reached from Metal2, whose tracks fall one to a site, so each
 # cell keeps a free site on both sides for the router's pin access.
+# A denser placement slows detailed routing (60% utilisation at a density of
+# 0.78 took two thirds longer a pass), so the cells are spread over the core.
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
@@ -34,6 +36,10 @@ export CTS_BUF_DISTANCE = 100
 export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
+# Repair after global routing only worked on the setup margin of a few dozen
+# paths and found no hold miss, so it is skipped. The routed setup slack fell
+# from 0.57 to 0.31 ns without it.
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
@@ -43,6 +49,10 @@ export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # REPORTS
+# IR drop analysis and clock skew reports serve no row, so they are left out.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+export REPORT_CLOCK_SKEW = 0
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)corner_report.tcl
 
 export OR_SEED = 1
