@@ -246,6 +246,65 @@ def referred(thresholds, balance, gain, code, reference=0):
             for name, volts in thresholds.items()}
 
 
+def window_legs(low, start, high, step, near=0.0):
+    """DC sweeps (first, final, step) that together cover low to high on start's grid.
+
+    A window that lies within near of 0 V is one leg up from its low end.
+    Any other is swept by the legs of sweep_legs from start out to either
+    end, one leg a way, each as long as the longer side needs.
+    """
+    step = abs(float(step))
+    if not low < start < high:
+        raise ValueError(f"start {start} must lie inside {low} to {high}")
+    if max(abs(low), abs(high)) <= near:
+        below = round((start - low) / step)
+        above = round((high - start) / step)
+        return [(start - below * step, start + (above + 0.5) * step, step)]
+    farthest = {}
+    for first, final, leg_step in sweep_legs(start, low, step) + sweep_legs(start, high, step):
+        way = leg_step > 0
+        if way not in farthest or abs(final - first) > abs(farthest[way][1] - farthest[way][0]):
+            farthest[way] = (first, final, leg_step)
+    return [farthest[way] for way in (False, True) if way in farthest]
+
+
+def node_voltages(text, near=None):
+    """(scale, {node: volts}) from an operating point or sweep that wrdata wrote with every vector and their names.
+
+    The first column is the scale. A sweep gives the row whose scale lies
+    nearest near, and an operating point must hold exactly one row. Branch
+    currents and the models' internal flows (names holding #) are left out,
+    and a name written twice is read from its first place. A garbled row
+    raises ValueError.
+    """
+    lines = [line.split() for line in text.split("\n") if line.strip()]
+    if len(lines) < 2:
+        raise ValueError("no row of values under the names")
+    names, rows = lines[0], lines[1:]
+    if near is None and len(rows) != 1:
+        raise ValueError(f"an operating point has one row of values, not {len(rows)}")
+    table = []
+    for words in rows:
+        if len(words) != len(names):
+            raise ValueError(f"{len(names)} names and a row of {len(words)} values")
+        try:
+            table.append([float(word) for word in words])
+        except ValueError:
+            raise ValueError(f"a value is not a number: {' '.join(words)[:120]}") from None
+    table = np.array(table)
+    row = table[0] if near is None else table[int(np.argmin(np.abs(table[:, 0] - near)))]
+    voltages = {}
+    for name, volts in zip(names[1:], row[1:]):
+        if "#" in name or name in voltages:
+            continue
+        if not np.isfinite(volts):
+            raise ValueError(f"node {name} is not a number")
+        voltages[name] = float(volts)
+    if not voltages:
+        raise ValueError("no node among the names")
+    return float(row[0]), voltages
+
+
 # TRIM RULE
 
 def settled_codes(edge_offset, dead_band, start=0):

@@ -28,20 +28,20 @@ RAMP = 2e-9             # supply ramp of a powered-up transfer
 RAMP_HOLD = 8e-9         # for the HBTs to warm up
 RAMP_SWEEP = 10e-9       # each way
 RAMP_SPAN = 0.15         # driver volts either side of the sweep's start
-NEIGHBOURS = 1           # codes either side of a settled code whose balance is swept
+NEAR_ZERO = 0.05         # driver volts, about 24 mV at the pads, within which a sweep may begin at its low end
 
 # TRIANGLE
-# The period is 16 1/4 clock periods, so four periods place every latch's
-# decisions on a grid four times finer than one period gives.
-TRIANGLE_PERIOD = 16.25 * CLOCK_PERIOD
-TRIANGLE_PERIODS = 4
-TRIANGLE_START = 0.5e-9
+# The period is 16 1/2 clock periods, so two periods place every latch's
+# decisions on a grid twice as fine as one period gives.
+TRIANGLE_PERIODS = 2
+TRIANGLE_PERIOD = (16 + 1 / TRIANGLE_PERIODS) * CLOCK_PERIOD
+TRIANGLE_START = 0.25e-9
 FIRST_WIDTH = 10e-3      # pad volts either side of the balance at code 0
 LEAST_WIDTH = 4e-3       # pad volts either side at a settled code
 WIDTH_MARGIN = 3e-3
 WIDENINGS = 2
 READ_DELAY = 50e-12      # decision read shortly before the latch tracks again
-SETTLE = 1.0e-9
+SETTLE = 0.3e-9          # first decision read, after the triangle has begun
 MAX_STEP = "4p"
 
 DEAD_BAND_STEPS = 0.5    # the loop rests within half a mean DAC step of zero
@@ -118,9 +118,13 @@ def powered(text, corner):
     return "\n".join(lines)
 
 
-def circuit(corner, code, driver, running=True, shunt=True):
-    """Bias, front end and the four samplers with their slaves, wired as in lane_sampler."""
+def circuit(corner, code, driver, running=True, shunt=True, start=None):
+    """Bias, front end and the four samplers with their slaves, wired as in lane_sampler.
+
+    start names a file of .nodeset cards that begins the operating point.
+    """
     return ("".join(f".include {path}\n" for path in corner.includes)
+            + (f".include {start}\n" if start else "")
 
             # the shunt lets an operating point converge where the DAC is at an end
             + f"{ngspice.SHUNT}\n" * shunt
@@ -174,52 +178,90 @@ class Transfer:
         self.curves = {}     # (driver volts, latch-input volts)
         self.attenuation = None
         self.runs = 0
-        self.shunt = True    # whether a sweep is first tried with the shunt
+        self.retries = 0     # decks run again after a failure
+        self.shunt = True    # whether a deck is first tried with the shunt
+        self.points = {}     # files of every node voltage along each code's sweeps
+        self.seconds = 0.0   # CPU seconds of its decks
+
+    def attempt(self, corner, name, deck):
+        """Run deck(shunt), then once more with the shunt the other way; whether either ran.
+
+        Later decks first try the way that ran last, because an operating
+        point that fails takes minutes to give up and one sample's failures
+        come in groups.
+        """
+        for retry, shunt in enumerate((self.shunt, not self.shunt)):
+            self.retries += retry
+            before = cpu_seconds()
+            try:
+                simulate(corner, name, deck(shunt))
+                self.shunt = shunt
+                return True
+            except RuntimeError as problem:
+                print(f"{name} failed {'with' if shunt else 'without'} the shunt: {problem}")
+            finally:
+                self.seconds += cpu_seconds() - before
+        return False
+
+    def begin(self, corner):
+        """Operating point at code 0 with the driver at 0 V, the nodeset of the sweeps at code 0.
+
+        A solution from scratch takes about 1000 Newton iterations and one
+        from a solution nearby about ten. A nodeset from another code
+        slows the solution down instead, because the latches' states and
+        temperatures differ, so only decks at the same code take one.
+        """
+        control = ".control\nset wr_singlescale\nset wr_vecnames\nop\nwrdata start_all.txt all\n.endc\n"
+        if self.attempt(corner, "start", lambda shunt: circuit(corner, 0, "dc 0", running=False, shunt=shunt) + control):
+            self.points[0] = [corner.folder / "start_all.txt"]
+        else:
+            print("no operating point at code 0 to start from")
+
+    def nodeset(self, corner, code, drive):
+        """A file of .nodeset cards from the swept point at code nearest drive, or None where none was swept."""
+        if not self.points.get(code):
+            return None
+        rows = [offset.node_voltages(path.read_text(), near=drive) for path in self.points[code]]
+        _, voltages = min(rows, key=lambda row: abs(row[0] - drive))
+        path = corner.folder / f"nodeset_{code - offset.CODE_LOW}.sp"
+        path.write_text("".join(f".nodeset v({node})={volts:.12g}\n" for node, volts in voltages.items()))
+        return path
 
     def sweep(self, corner, windows):
         """Sweep each code over (low, start, high, step) in driver volts; return the codes that never balanced.
 
-        Each code is swept from start out to either end, one deck a side,
-        because the operating point that begins a sweep often failed far from
-        balance (a NaN in the HBTs' self-heating, then "timestep too small").
-        For the same reason every sweep begins at the grid point nearest 0 V
-        and runs out past start where it must. A side that fails is run
-        again with the shunt taken out or put back, and later sweeps first
-        try the way that ran last, because an operating point that fails
-        takes minutes to give up and one sample's failures come in groups.
+        Each code is swept in one deck. Its legs begin at the grid point
+        nearest 0 V unless the whole window lies near 0 V, because the
+        operating point that begins a sweep often failed far from balance
+        (a NaN in the HBTs' self-heating, then "timestep too small"). A deck
+        that fails both ways is replaced by a powered-up transient.
         """
         missed = []
         for code, (low, start, high, step) in windows.items():
-            sides = []
-            for last in (low, high):
-                self.runs += 1
-                name = f"transfer_{self.runs}"
-                legs = offset.sweep_legs(start, last, step)
-                for shunt in (self.shunt, not self.shunt):
-                    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-                    for number, (first, final, leg_step) in enumerate(legs):
-                        control += [f"dc vdrv {first:.6g} {final:.6g} {leg_step:.6g}", "let pad = v(padp) - v(padn)",
-                                    "let latch = v(lip) - v(lin)", f"wrdata {name}_{number}.txt pad latch"]
-                    try:
-                        simulate(corner, name, circuit(corner, code, "dc 0", shunt=shunt) + "\n".join(control + [".endc"]) + "\n")
-                        self.shunt = shunt
-                        break
-                    except RuntimeError as problem:
-                        print(f"transfer sweep at code {code} failed {'with' if shunt else 'without'} the shunt: {problem}")
-                else:
-                    break
-                tables = [ngspice.read_wrdata(corner.folder / f"{name}_{number}.txt", ["pad", "latch"]) for number in range(len(legs))]
-                scale, values = offset.joined_legs(start, last, step, tables)
-                sides.append({"sweep": scale, **values})
-            if len(sides) < 2:
+            self.runs += 1
+            name = f"transfer_{self.runs}"
+            legs = offset.window_legs(low, start, high, step, NEAR_ZERO)
+            control = [".control", "set wr_singlescale", "set wr_vecnames"]
+            for number, (first, final, leg_step) in enumerate(legs):
+                control += [f"dc vdrv {first:.6g} {final:.6g} {leg_step:.6g}", f"wrdata {name}_{number}_all.txt all",
+                            "let pad = v(padp) - v(padn)", "let latch = v(lip) - v(lin)", f"wrdata {name}_{number}.txt pad latch"]
+            control = "\n".join(control + [".endc"]) + "\n"
+            start_file = self.nodeset(corner, code, 0.0)
+            ran = self.attempt(corner, name, lambda shunt: circuit(corner, code, "dc 0", running=False, shunt=shunt,
+                                                                   start=start_file) + control)
+            if not ran:
+                self.retries += 1
                 if self.ramped(corner, code, max(low, start - RAMP_SPAN), min(high, start + RAMP_SPAN)):
                     missed.append(code)
                 continue
+            self.points[code] = self.points.get(code, []) + [corner.folder / f"{name}_{number}_all.txt"
+                                                             for number in range(len(legs))]
 
-            # lower side reversed, then the upper side without its repeated start
-            scales = [next(iter(side.values())) for side in sides]
-            sweep = np.concatenate([scales[0][::-1], scales[1][1:]])
-            table = {key: np.concatenate([sides[0][key][::-1], sides[1][key][1:]]) for key in ("pad", "latch")}
+            # each side from start outward, the lower reversed, then the upper without its repeated start
+            read = [ngspice.read_wrdata(corner.folder / f"{name}_{number}.txt", ["pad", "latch"]) for number in range(len(legs))]
+            (lower, below), (upper, above) = (offset.joined_legs(start, last, step, read) for last in (low, high))
+            sweep = np.concatenate([lower[::-1], upper[1:]])
+            table = {key: np.concatenate([below[key][::-1], above[key][1:]]) for key in ("pad", "latch")}
             try:
                 self.balance[code], self.gain[code] = offset.zero_crossing(table["pad"], table["latch"])
                 self.driver[code], _ = offset.zero_crossing(sweep, table["latch"])
@@ -248,7 +290,11 @@ class Transfer:
                 + f"let pad = v(padp) - v(padn)\nlet latch = v(lip) - v(lin)\nlet drive = v(drvp) - v(drvn)\n"
                 + f"wrdata {name}.txt pad latch drive\n.endc\n")
         print(f"transfer at code {code} taken from a powered-up transient instead")
-        simulate(corner, name, text)
+        before = cpu_seconds()
+        try:
+            simulate(corner, name, text)
+        finally:
+            self.seconds += cpu_seconds() - before
         table = ngspice.read_wrdata(corner.folder / f"{name}.txt", ["pad", "latch", "drive"])
         moments = table["time"]
         found = []
@@ -287,11 +333,17 @@ class Transfer:
 # THRESHOLDS BY DECISIONS
 
 def triangle(center, width):
-    """Driver PWL: a triangle of TRIANGLE_PERIODS periods about center, width volts either way."""
-    points = [(0.0, center - width), (TRIANGLE_START, center - width)]
+    """Driver PWL: a triangle of TRIANGLE_PERIODS periods about center, width volts either way.
+
+    It starts and ends at center. An operating point far to one side heats
+    one half of every tracking latch's input pair, and the HBTs' thermal
+    time constant of about 5 ns carries that offset through the whole run.
+    """
+    points = [(0.0, center), (TRIANGLE_START, center)]
     moment = TRIANGLE_START
     for _ in range(TRIANGLE_PERIODS):
-        points += [(moment + TRIANGLE_PERIOD / 2, center + width), (moment + TRIANGLE_PERIOD, center - width)]
+        points += [(moment + TRIANGLE_PERIOD / 4, center + width), (moment + 3 * TRIANGLE_PERIOD / 4, center - width),
+                   (moment + TRIANGLE_PERIOD, center)]
         moment += TRIANGLE_PERIOD
     return "pwl(" + " ".join(f"{when:.6g} {volts:.6g}" for when, volts in points) + ")", moment
 
@@ -301,27 +353,26 @@ def thresholds(corner, code, center, width, transfer, name):
     wave, stop = triangle(center, width)
     nets = ["padp", "padn", "lip", "lin", "cip", "cin", "cqp", "cqn"]
     nets += [f"{out}{leg}" for _, _, out in SAMPLERS.values() for leg in "pn"]
-    text = (circuit(corner, code, wave)
+    text = (circuit(corner, code, wave, start=transfer.nodeset(corner, code, center))
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
-            + "op\nprint v(lip)-v(lin)\n"
             + f"save {' '.join(f'v({net})' for net in nets)}\n"
             + f"tran 1p {stop:.6g} 0 {MAX_STEP}\n"
             + f"wrdata {name}.txt {' '.join(f'v({net})' for net in nets)}\n.endc\n")
-    log = simulate(corner, name, text)
+    simulate(corner, name, text)
+    table = ngspice.read_wrdata(corner.folder / f"{name}.txt", nets)
+    if table["time"][0] != 0:
+        raise RuntimeError(f"{name} begins at {table['time'][0]:.4g} s, not at its operating point")
 
-    # the same draw of mismatch as the transfer sweep
-    start = [line.split("=")[1] for line in log.split("\n") if line.strip().startswith("v(lip)-v(lin) =")]
-    if not start:
-        raise RuntimeError(f"{name} printed no operating point")
+    # the same draw of mismatch as the transfer sweep, from the operating point at time 0
     sweep, latch = transfer.curves.get(code, (np.zeros(1), np.zeros(1)))
-    checked = code in transfer.curves and sweep[0] <= center - width <= sweep[-1]
+    checked = code in transfer.curves and sweep[0] <= center <= sweep[-1]
     if checked:
-        expected = float(np.interp(center - width, sweep, latch))
-        if abs(float(start[0]) - expected) > CONSISTENCY:
-            raise RuntimeError(f"{name} starts at {float(start[0]) * 1e3:.3f} mV at the latch input against "
+        start = table["lip"][0] - table["lin"][0]
+        expected = float(np.interp(center, sweep, latch))
+        if abs(start - expected) > CONSISTENCY:
+            raise RuntimeError(f"{name} starts at {start * 1e3:.3f} mV at the latch input against "
                                f"{expected * 1e3:.3f} mV in the transfer sweep, so the mismatch was drawn differently")
 
-    table = ngspice.read_wrdata(corner.folder / f"{name}.txt", nets)
     pad = table["padp"] - table["padn"]
     found = {}
     for latch_name, (positive, negative, out) in SAMPLERS.items():
@@ -348,37 +399,45 @@ def measured(corner, code, pad_center, pad_width, transfer, name):
 # DEVICE LIMITS
 
 def device_limits(corner, code, shunt=True):
-    """Stresses at the operating point and through the ramp, run again with the shunt the other way when the check fails.
+    """(stresses, retries) at the operating point and through the ramp, run again with the shunt the other way when the check fails.
 
     Its operating point failed at ss_hot as the transfer sweeps' do, so it
-    first takes the shunt setting that ran last there.
+    first takes the shunt setting that ran last there. It starts from
+    scratch, because its ramp begins with every source at 0 V.
     """
     also = [f"v{name}{leg}" for name in ("ci", "cq") for leg in "pn"] + [f"vos{bit}" for bit in range(6)]
     try:
         return limits.stresses(circuit(corner, code, "dc 0", running=False, shunt=shunt), corner.folder / "limits",
-                               "vvcc", "vvdd", also=also)
+                               "vvcc", "vvdd", also=also), 0
     except RuntimeError as problem:
         print(f"device-limit check failed {'with' if shunt else 'without'} the shunt: {problem}")
     return limits.stresses(circuit(corner, code, "dc 0", running=False, shunt=not shunt), corner.folder / "limits",
-                           "vvcc", "vvdd", also=also)
+                           "vvcc", "vvdd", also=also), 1
 
 
 # MAIN
 
+def cpu_seconds():
+    """CPU seconds of this process and its finished simulations."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
 def main():
-    started = time.process_time()
     corner = Corner()
 
     # FRONT END
     transfer = Transfer()
+    transfer.begin(corner)
     missed = transfer.sweep(corner, {0: (-WIDE_SPAN, 0.0, WIDE_SPAN, WIDE_STEP)})
 
-    # the end codes start near their expected balance, the DAC's nominal reach from code 0
+    # The end codes are swept from 0 V out past their expected balance, the
+    # DAC's nominal reach from code 0, on that side alone.
     ends = {}
     for code, sign in ((offset.CODE_LOW, 1), (offset.CODE_HIGH, -1)):
         if 0 in transfer.driver:
-            start = transfer.driver[0] + sign * NOMINAL_REACH / transfer.attenuation
-            ends[code] = (-END_SPAN, END_STEP * round(start / END_STEP), END_SPAN, END_STEP)
+            start = END_STEP * round((transfer.driver[0] + sign * NOMINAL_REACH / transfer.attenuation) / END_STEP)
+            ends[code] = (0.0, start, END_SPAN, END_STEP) if start > 0 else (-END_SPAN, start, 0.0, END_STEP)
     missed += transfer.sweep(corner, ends)
     if missed:
         raise RuntimeError(f"the front end never balances over its sweep at codes {missed}")
@@ -394,9 +453,10 @@ def main():
 
     # SETTLED CODE
     # The rule walks on thresholds referred from the last measured code. The
-    # balance is swept around every code it rests on, each such code is then
-    # measured, and the walk starts again from there until the measured
-    # thresholds hold it.
+    # balance is swept at every code it rests on and at the code it came
+    # from, the codes whose offsets decided where it stops. Each code it
+    # rests on is then measured, and the walk starts again from there until
+    # the measured thresholds hold it.
     known = {0: pretrim}
     details = {0: before}
     paths = []
@@ -414,8 +474,7 @@ def main():
 
         while True:
             settled, path = offset.settled_codes(edge_offset, dead_band, start)
-            near = {neighbour for code in settled for neighbour in range(code - NEIGHBOURS, code + NEIGHBOURS + 1)
-                    if offset.CODE_LOW <= neighbour <= offset.CODE_HIGH}
+            near = set(settled) | set(path[-2:])
             if near <= set(transfer.balance):
                 break
             transfer.refine(corner, sorted(near))
@@ -443,7 +502,8 @@ def main():
     pretrim_name, pretrim_worst = offset.worst(pretrim)
 
     # DEVICE LIMITS
-    stresses = device_limits(corner, settled[0], transfer.shunt)
+    searched = cpu_seconds()
+    stresses, retried = device_limits(corner, settled[0], transfer.shunt)
     violations = [stress for stress in stresses if stress.violated]
     hbt = [stress for stress in stresses if stress.model == "npn13G2"]
     mos = [stress for stress in stresses if stress.model.startswith("sg13_lv")]
@@ -472,7 +532,6 @@ def main():
     for stress in violations:
         print(f"device limit violated: {stress}")
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "pretrim_mv": abs(pretrim_worst) * 1e3,
         "residual_mv": abs(worst_residual) * 1e3,
@@ -485,7 +544,10 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
+    print(f"CPU s by part: transfer sweeps {transfer.seconds:.1f}, thresholds {searched - transfer.seconds:.1f}, "
+          f"device limits {cpu_seconds() - searched:.1f}")
+    print(f"retries = {transfer.retries + retried}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     if violations:
         raise RuntimeError(f"{len(violations)} device limits violated")
 

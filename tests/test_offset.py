@@ -185,6 +185,72 @@ def test_bad_legs_raise():
         offset.joined_legs(-0.128, 0.4, 0.016, [])
 
 
+@pytest.mark.parametrize("low, start, high, step, legs", [
+    (-0.016, 0.0013, 0.0173, 0.004, [(-0.0147, 0.0193, 0.004)]),
+    (-0.16, 0.0, 0.16, 0.004, [(0.0, -0.162, -0.004), (0.0, 0.162, 0.004)]),
+    (0.0, 0.112, 0.4, 0.016, [(0.0, 0.408, 0.016)]),
+    (-0.4, -0.128, 0.0, 0.016, [(0.0, -0.408, -0.016)]),
+    (-0.4, -0.128, 0.4, 0.016, [(0.0, -0.408, -0.016), (0.0, 0.408, 0.016)]),
+])
+def test_window_legs_start_low_only_near_zero(low, start, high, step, legs):
+    found = offset.window_legs(low, start, high, step, near=0.05)
+    assert len(found) == len(legs)
+    for leg, wanted in zip(found, legs):
+        assert leg == pytest.approx(wanted, abs=1e-12)
+
+
+@pytest.mark.parametrize("low, start, high", [(-0.0147, 0.0013, 0.0173), (0.0, 0.112, 0.4), (-0.4, -0.128, 0.0)])
+def test_window_legs_cover_both_sides(low, start, high):
+    step = 0.004 if high < 0.1 else 0.016
+    transfer = lambda volts: 3.0 * (volts - 0.007)
+    tables = leg_tables(offset.window_legs(low, start, high, step, near=0.05), transfer)
+    for last in (low, high):
+        sweep, values = offset.joined_legs(start, last, step, tables)
+        count = int(round(abs(last - start) / step)) + 1
+        assert sweep == pytest.approx(np.linspace(start, last, count), abs=1e-12)
+        assert values["latch"] == pytest.approx(transfer(sweep))
+
+
+def test_window_legs_need_start_inside():
+    for low, start, high in ((0.0, 0.0, 0.1), (-0.1, 0.1, 0.1), (0.1, 0.0, -0.1)):
+        with pytest.raises(ValueError):
+            offset.window_legs(low, start, high, 0.004)
+
+
+# OPERATING POINTS
+
+OPERATING_POINT = """ vcc  lip  lin  n.xr.nr1#i1  xq.t  vcc  vvcc#branch
+ 2.5  2.2  2.4  1.0  11.5  2.5  -0.016
+"""
+
+
+def test_node_voltages_of_an_operating_point():
+    scale, voltages = offset.node_voltages(OPERATING_POINT)
+    assert scale == 2.5
+    assert voltages == {"lip": 2.2, "lin": 2.4, "xq.t": 11.5, "vcc": 2.5}
+
+
+def test_node_voltages_take_the_swept_row_nearest():
+    text = " v-sweep  lip  lin\n -0.004  2.0  2.5\n 0.0  2.2  2.3\n 0.004  2.4  2.1\n"
+    assert offset.node_voltages(text, near=0.003) == (0.004, {"lip": 2.4, "lin": 2.1})
+    assert offset.node_voltages(text, near=-0.003) == (-0.004, {"lip": 2.0, "lin": 2.5})
+    assert offset.node_voltages(text, near=0.0009) == (0.0, {"lip": 2.2, "lin": 2.3})
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " vcc  lip\n",
+    " vcc  lip  lin\n 2.5  2.2\n",
+    " vcc  lip  lin\n 2.5  2.2  x2.4\n",
+    " vcc  lip  lin\n 2.5  nan  2.4\n",
+    " vcc  lip  lin\n 2.5  2.2  2.4\n 2.5  2.2  2.4\n",
+    " vcc  a#branch\n 2.5  0.1\n",
+])
+def test_garbled_operating_points_raise(text):
+    with pytest.raises(ValueError):
+        offset.node_voltages(text)
+
+
 def test_dac_range_is_the_lesser_reach_either_way():
     balance = {-32: 0.048, 0: -0.0125, 31: -0.0714}
     assert offset.dac_range(balance) == pytest.approx(0.0589)
