@@ -271,7 +271,8 @@ def window_legs(low, start, high, step, near=0.0):
 def node_voltages(text, near=None):
     """(scale, {node: volts}) from an operating point or sweep that wrdata wrote with every vector and their names.
 
-    The first column is the scale. A sweep gives the row whose scale lies
+    The first column is the scale, and wrdata writes it again among the
+    vectors, where it is left out. A sweep gives the row whose scale lies
     nearest near, and an operating point must hold exactly one row. Branch
     currents and the models' internal flows (names holding #) are left out,
     and a name written twice is read from its first place. A garbled row
@@ -295,7 +296,7 @@ def node_voltages(text, near=None):
     row = table[0] if near is None else table[int(np.argmin(np.abs(table[:, 0] - near)))]
     voltages = {}
     for name, volts in zip(names[1:], row[1:]):
-        if "#" in name or name in voltages:
+        if "#" in name or name in voltages or name == names[0]:
             continue
         if not np.isfinite(volts):
             raise ValueError(f"node {name} is not a number")
@@ -303,6 +304,37 @@ def node_voltages(text, near=None):
     if not voltages:
         raise ValueError("no node among the names")
     return float(row[0]), voltages
+
+
+def running_temperatures(voltages, partners, twins):
+    """Thermal nodes (names ending .t) of clocked latches at their mean while the clocks run.
+
+    At a held operating point each latch of a clock pair sits in one phase,
+    tracking or holding, and each side of a holding latch's regeneration
+    pair is either on or off. While the clocks run each latch spends half
+    its time in either phase with balanced decisions, so each device
+    starts at the mean of its own and its partner latch's temperature
+    (partners maps an instance prefix to its partner's), and a device of a
+    differential pair at the mean over both sides as well (twins maps a
+    device name to the other side's). Returns {node: kelvin} for every
+    thermal node under a partnered instance, and raises ValueError where a
+    partner or twin has no thermal node.
+    """
+    found = {}
+    for node, kelvin in voltages.items():
+        parts = node.split(".")
+        if len(parts) != 3 or parts[2] != "t" or parts[0] not in partners:
+            continue
+        instance, device = parts[0], parts[1]
+        names = [device] + ([twins[device]] if device in twins else [])
+        nodes = [f"{owner}.{name}.t" for owner in (instance, partners[instance]) for name in names]
+        missing = [name for name in nodes if name not in voltages]
+        if missing:
+            raise ValueError(f"no thermal node {', '.join(missing)} to average with {node}")
+        found[node] = float(np.mean([voltages[name] for name in nodes]))
+    if not found:
+        raise ValueError("no thermal node under the partnered instances")
+    return found
 
 
 # TRIM RULE

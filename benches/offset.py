@@ -31,10 +31,13 @@ RAMP_SPAN = 0.15         # driver volts either side of the sweep's start
 NEAR_ZERO = 0.05         # driver volts, about 24 mV at the pads, within which a sweep may begin at its low end
 
 # TRIANGLE
-# The period is 16 1/2 clock periods, so two periods place every latch's
-# decisions on a grid twice as fine as one period gives.
+# A period of a whole number of clock periods and a half places the
+# decisions of the second period midway between those of the first. The
+# triangles at the settled codes are narrower, so they run faster on as
+# fine a grid.
 TRIANGLE_PERIODS = 2
-TRIANGLE_PERIOD = (16 + 1 / TRIANGLE_PERIODS) * CLOCK_PERIOD
+FIRST_PERIOD = 16.5 * CLOCK_PERIOD
+SETTLED_PERIOD = 12.5 * CLOCK_PERIOD
 TRIANGLE_START = 0.25e-9
 FIRST_WIDTH = 10e-3      # pad volts either side of the balance at code 0
 LEAST_WIDTH = 4e-3       # pad volts either side at a settled code
@@ -159,6 +162,12 @@ def circuit(corner, code, driver, running=True, shunt=True, start=None):
 # Each sampler's clock as ckp - ckn, and its output.
 SAMPLERS = {"d0": ("cin", "cip", "s0"), "d1": ("cip", "cin", "s1"), "e0": ("cqn", "cqp", "t0"), "e1": ("cqp", "cqn", "t1")}
 
+# Latches on opposite phases of one clock, and the two sides of each pair in cml_latch
+PARTNERS = {f"{rank}_{kind}{number}": f"{rank}_{kind}{1 - number}" for rank in ("xs", "xr") for kind in "de" for number in (0, 1)}
+TWINS = {"xq_rp": "xq_rn", "xq_rn": "xq_rp"}
+TWINS.update({f"xq_i{side}{unit}": f"xq_i{other}{unit}" for side, other in ("pn", "np") for unit in range(1, 5)})
+SINGLES = {"xq_ckp", "xq_ckn", "xq_tail"}
+
 
 def simulate(corner, name, text, minutes=20):
     deck = corner.folder / f"{name}.sp"
@@ -217,14 +226,27 @@ class Transfer:
         else:
             print("no operating point at code 0 to start from")
 
-    def nodeset(self, corner, code, drive):
-        """A file of .nodeset cards from the swept point at code nearest drive, or None where none was swept."""
+    def nodeset(self, corner, code, drive, running=False):
+        """A file of .nodeset cards from the swept point at code nearest drive, or None where none was swept.
+
+        For a run with its clocks running, the latches' thermal nodes also
+        get .ic cards at their running mean, because the held operating
+        point heats one side of every pair and the HBTs' thermal time
+        constant of about 5 ns carries that offset through a whole run.
+        """
         if not self.points.get(code):
             return None
         rows = [offset.node_voltages(path.read_text(), near=drive) for path in self.points[code]]
         _, voltages = min(rows, key=lambda row: abs(row[0] - drive))
-        path = corner.folder / f"nodeset_{code - offset.CODE_LOW}.sp"
-        path.write_text("".join(f".nodeset v({node})={volts:.12g}\n" for node, volts in voltages.items()))
+        cards = [f".nodeset v({node})={volts:.12g}" for node, volts in voltages.items()]
+        if running:
+            devices = {node.split(".")[1] for node in voltages if node.split(".")[0] in PARTNERS and node.endswith(".t")}
+            if devices != set(TWINS) | SINGLES:
+                raise RuntimeError(f"the latches hold the HBTs {sorted(devices)}, and the bench pairs {sorted(set(TWINS) | SINGLES)}")
+            temperatures = offset.running_temperatures(voltages, PARTNERS, TWINS)
+            cards += [f".ic v({node})={kelvin:.9g}" for node, kelvin in temperatures.items()]
+        path = corner.folder / f"nodeset_{code - offset.CODE_LOW}{'_running' * running}.sp"
+        path.write_text("\n".join(cards) + "\n")
         return path
 
     def sweep(self, corner, windows):
@@ -332,28 +354,29 @@ class Transfer:
 
 # THRESHOLDS BY DECISIONS
 
-def triangle(center, width):
-    """Driver PWL: a triangle of TRIANGLE_PERIODS periods about center, width volts either way.
+def triangle(center, width, period):
+    """Driver PWL: TRIANGLE_PERIODS periods of a triangle about center, width volts either way.
 
-    It starts and ends at center. An operating point far to one side heats
-    one half of every tracking latch's input pair, and the HBTs' thermal
-    time constant of about 5 ns carries that offset through the whole run.
+    It starts and ends at center, so the operating point finds every
+    latch near its balance.
     """
     points = [(0.0, center), (TRIANGLE_START, center)]
     moment = TRIANGLE_START
     for _ in range(TRIANGLE_PERIODS):
-        points += [(moment + TRIANGLE_PERIOD / 4, center + width), (moment + 3 * TRIANGLE_PERIOD / 4, center - width),
-                   (moment + TRIANGLE_PERIOD, center)]
-        moment += TRIANGLE_PERIOD
+        points += [(moment + period / 4, center + width), (moment + 3 * period / 4, center - width), (moment + period, center)]
+        moment += period
     return "pwl(" + " ".join(f"{when:.6g} {volts:.6g}" for when, volts in points) + ")", moment
 
 
-def thresholds(corner, code, center, width, transfer, name):
+def thresholds(corner, code, center, width, period, transfer, name):
     """Pad threshold of each sampler at a code, with the triangle in driver volts."""
-    wave, stop = triangle(center, width)
+    wave, stop = triangle(center, width, period)
     nets = ["padp", "padn", "lip", "lin", "cip", "cin", "cqp", "cqn"]
     nets += [f"{out}{leg}" for _, _, out in SAMPLERS.values() for leg in "pn"]
-    text = (circuit(corner, code, wave, start=transfer.nodeset(corner, code, center))
+    nodeset = transfer.nodeset(corner, code, center, running=True)
+    if nodeset is None:
+        print(f"{name}: no swept point at code {code}, so its latches start at the temperatures of a held operating point")
+    text = (circuit(corner, code, wave, start=nodeset)
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + f"save {' '.join(f'v({net})' for net in nets)}\n"
             + f"tran 1p {stop:.6g} 0 {MAX_STEP}\n"
@@ -383,13 +406,13 @@ def thresholds(corner, code, center, width, transfer, name):
     return found, checked
 
 
-def measured(corner, code, pad_center, pad_width, transfer, name):
+def measured(corner, code, pad_center, pad_width, period, transfer, name):
     """Thresholds at a code, the triangle widened while a threshold lies outside it."""
     for widening in range(WIDENINGS + 1):
         width = pad_width * 2 ** widening
         center = transfer.driver[code] + (pad_center - transfer.balance[code]) / transfer.attenuation
         try:
-            return thresholds(corner, code, center, width / transfer.attenuation, transfer, f"{name}_{widening}")
+            return thresholds(corner, code, center, width / transfer.attenuation, period, transfer, f"{name}_{widening}")
         except ValueError as problem:
             if widening == WIDENINGS:
                 raise
@@ -446,17 +469,16 @@ def main():
     dead_band = DEAD_BAND_STEPS * mean_step
 
     # BEFORE TRIM
-    before, checked = measured(corner, 0, transfer.balance[0], FIRST_WIDTH, transfer, "code_0")
+    before, checked = measured(corner, 0, transfer.balance[0], FIRST_WIDTH, FIRST_PERIOD, transfer, "code_0")
     if not checked:
         raise RuntimeError("the run at code 0 started outside its transfer sweep, so its mismatch was not compared")
     pretrim = {name: found.volts for name, found in before.items()}
 
     # SETTLED CODE
-    # The rule walks on thresholds referred from the last measured code. The
-    # balance is swept at every code it rests on and at the code it came
-    # from, the codes whose offsets decided where it stops. Each code it
-    # rests on is then measured, and the walk starts again from there until
-    # the measured thresholds hold it.
+    # The rule walks on thresholds referred from the last measured code, on
+    # balances interpolated between the swept codes. The balance is swept
+    # at every code it rests on, each such code is then measured, and the
+    # walk starts again from there until the measured thresholds hold it.
     known = {0: pretrim}
     details = {0: before}
     paths = []
@@ -474,10 +496,9 @@ def main():
 
         while True:
             settled, path = offset.settled_codes(edge_offset, dead_band, start)
-            near = set(settled) | set(path[-2:])
-            if near <= set(transfer.balance):
+            if set(settled) <= set(transfer.balance):
                 break
-            transfer.refine(corner, sorted(near))
+            transfer.refine(corner, sorted(settled))
         paths.append(path)
 
         unmeasured = [code for code in settled if code not in known]
@@ -491,7 +512,8 @@ def main():
             low, high = min(predicted.values()), max(predicted.values())
             split = max(abs(found.hysteresis) for found in details[start].values()) / 2
             width = max(LEAST_WIDTH, (high - low) / 2 + split + WIDTH_MARGIN)
-            details[code], _ = measured(corner, code, (low + high) / 2, width, transfer, f"code_{code - offset.CODE_LOW}")
+            details[code], _ = measured(corner, code, (low + high) / 2, width, SETTLED_PERIOD, transfer,
+                                        f"code_{code - offset.CODE_LOW}")
             known[code] = {name: found.volts for name, found in details[code].items()}
         start = unmeasured[0]
     else:

@@ -227,11 +227,11 @@ OPERATING_POINT = """ vcc  lip  lin  n.xr.nr1#i1  xq.t  vcc  vvcc#branch
 def test_node_voltages_of_an_operating_point():
     scale, voltages = offset.node_voltages(OPERATING_POINT)
     assert scale == 2.5
-    assert voltages == {"lip": 2.2, "lin": 2.4, "xq.t": 11.5, "vcc": 2.5}
+    assert voltages == {"lip": 2.2, "lin": 2.4, "xq.t": 11.5}
 
 
 def test_node_voltages_take_the_swept_row_nearest():
-    text = " v-sweep  lip  lin\n -0.004  2.0  2.5\n 0.0  2.2  2.3\n 0.004  2.4  2.1\n"
+    text = " v-sweep  lip  v-sweep  lin\n -0.004  2.0  -0.004  2.5\n 0.0  2.2  0.0  2.3\n 0.004  2.4  0.004  2.1\n"
     assert offset.node_voltages(text, near=0.003) == (0.004, {"lip": 2.4, "lin": 2.1})
     assert offset.node_voltages(text, near=-0.003) == (-0.004, {"lip": 2.0, "lin": 2.5})
     assert offset.node_voltages(text, near=0.0009) == (0.0, {"lip": 2.2, "lin": 2.3})
@@ -279,6 +279,31 @@ def test_interpolated_between_known_codes():
     assert offset.interpolated(table, 10) == pytest.approx(-2.0)
     with pytest.raises(ValueError):
         offset.interpolated({0: 0.0, 31: 1.0}, -1)
+
+
+PARTNERS = {"xs_d0": "xs_d1", "xs_d1": "xs_d0"}
+TWINS = {"xq_rp": "xq_rn", "xq_rn": "xq_rp"}
+
+
+def test_running_temperatures_average_the_partner_latch_and_the_other_side():
+    held = {"xs_d0.xq_rp.t": 8.0, "xs_d0.xq_rn.t": 0.0, "xs_d0.xq_ck.t": 9.0, "xs_d0.qp": 2.2,
+            "xs_d1.xq_rp.t": 0.0, "xs_d1.xq_rn.t": 0.0, "xs_d1.xq_ck.t": 1.0, "xfront.xq1.t": 3.0}
+    found = offset.running_temperatures(held, PARTNERS, TWINS)
+    assert found == {"xs_d0.xq_rp.t": 2.0, "xs_d0.xq_rn.t": 2.0, "xs_d0.xq_ck.t": 5.0,
+                     "xs_d1.xq_rp.t": 2.0, "xs_d1.xq_rn.t": 2.0, "xs_d1.xq_ck.t": 5.0}
+
+    # the other regeneration state and the other clock phase give the same start
+    swapped = dict(held, **{"xs_d0.xq_rp.t": 0.0, "xs_d1.xq_rn.t": 8.0, "xs_d0.xq_ck.t": 1.0, "xs_d1.xq_ck.t": 9.0})
+    assert offset.running_temperatures(swapped, PARTNERS, TWINS) == found
+
+
+def test_running_temperatures_need_every_partner_and_twin():
+    with pytest.raises(ValueError, match="xs_d1.xq_rp.t"):
+        offset.running_temperatures({"xs_d0.xq_rp.t": 8.0, "xs_d0.xq_rn.t": 0.0, "xs_d1.xq_rn.t": 0.0}, PARTNERS, TWINS)
+    with pytest.raises(ValueError, match="xs_d0.xq_rn.t"):
+        offset.running_temperatures({"xs_d0.xq_rp.t": 8.0, "xs_d1.xq_rp.t": 0.0, "xs_d1.xq_rn.t": 0.0}, PARTNERS, TWINS)
+    with pytest.raises(ValueError):
+        offset.running_temperatures({"xfront.xq1.t": 3.0}, PARTNERS, TWINS)
 
 
 # TRIM RULE

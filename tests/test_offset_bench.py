@@ -60,12 +60,13 @@ def test_every_second_attempt_is_a_counted_retry(corner, monkeypatch):
     assert transfer.retries == 2
 
 
-def test_triangle_starts_and_ends_at_its_center():
-    wave, stop = bench.triangle(0.02, 0.005)
+@pytest.mark.parametrize("period", [bench.FIRST_PERIOD, bench.SETTLED_PERIOD])
+def test_triangle_starts_and_ends_at_its_center(period):
+    wave, stop = bench.triangle(0.02, 0.005, period)
     numbers = [float(word) for word in wave[len("pwl("):-1].split()]
     moments, volts = np.array(numbers[0::2]), np.array(numbers[1::2])
     assert np.all(np.diff(moments) > 0)
-    assert stop == pytest.approx(bench.TRIANGLE_START + bench.TRIANGLE_PERIODS * bench.TRIANGLE_PERIOD)
+    assert stop == pytest.approx(bench.TRIANGLE_START + bench.TRIANGLE_PERIODS * period)
     assert moments[-1] == pytest.approx(stop)
     assert volts[0] == volts[1] == volts[-1] == pytest.approx(0.02)
     assert volts.max() == pytest.approx(0.025) and volts.min() == pytest.approx(0.015)
@@ -73,8 +74,8 @@ def test_triangle_starts_and_ends_at_its_center():
     # the first slope rises, and both slopes are equally steep
     assert volts[2] > volts[1]
     slopes = np.abs(np.diff(volts[1:]) / np.diff(moments[1:]))
-    assert slopes == pytest.approx(np.full(slopes.size, 0.01 / (bench.TRIANGLE_PERIOD / 2)), rel=1e-4)
+    assert slopes == pytest.approx(np.full(slopes.size, 0.01 / (period / 2)), rel=1e-4)
 
     # the periods fall on the clock's grid a fraction of a period apart
-    shift = (bench.TRIANGLE_PERIOD / bench.CLOCK_PERIOD) % 1
+    shift = (period / bench.CLOCK_PERIOD) % 1
     assert shift == pytest.approx(1 / bench.TRIANGLE_PERIODS)
