@@ -31,15 +31,12 @@ RAMP_SPAN = 0.15         # driver volts either side of the sweep's start
 NEAR_ZERO = 0.05         # driver volts, about 24 mV at the pads, within which a sweep may begin at its low end
 
 # TRIANGLE
-# A period of a whole number of clock periods and a half places the
-# decisions of the second period midway between those of the first. The
-# triangles at the settled codes are narrower, so they run faster on as
-# fine a grid.
+# The period is 12 1/2 clock periods, so the second period places every
+# latch's decisions midway between those of the first.
 TRIANGLE_PERIODS = 2
-FIRST_PERIOD = 16.5 * CLOCK_PERIOD
-SETTLED_PERIOD = 12.5 * CLOCK_PERIOD
+TRIANGLE_PERIOD = 12.5 * CLOCK_PERIOD
 TRIANGLE_START = 0.25e-9
-FIRST_WIDTH = 10e-3      # pad volts either side of the balance at code 0
+FIRST_WIDTH = 7e-3       # pad volts either side of the balance at code 0; the 20 tt samples lay within 3.9 mV
 LEAST_WIDTH = 4e-3       # pad volts either side at a settled code
 WIDTH_MARGIN = 3e-3
 WIDENINGS = 2
@@ -354,7 +351,7 @@ class Transfer:
 
 # THRESHOLDS BY DECISIONS
 
-def triangle(center, width, period):
+def triangle(center, width):
     """Driver PWL: TRIANGLE_PERIODS periods of a triangle about center, width volts either way.
 
     It starts and ends at center, so the operating point finds every
@@ -363,14 +360,15 @@ def triangle(center, width, period):
     points = [(0.0, center), (TRIANGLE_START, center)]
     moment = TRIANGLE_START
     for _ in range(TRIANGLE_PERIODS):
-        points += [(moment + period / 4, center + width), (moment + 3 * period / 4, center - width), (moment + period, center)]
-        moment += period
+        points += [(moment + TRIANGLE_PERIOD / 4, center + width), (moment + 3 * TRIANGLE_PERIOD / 4, center - width),
+                   (moment + TRIANGLE_PERIOD, center)]
+        moment += TRIANGLE_PERIOD
     return "pwl(" + " ".join(f"{when:.6g} {volts:.6g}" for when, volts in points) + ")", moment
 
 
-def thresholds(corner, code, center, width, period, transfer, name):
+def thresholds(corner, code, center, width, transfer, name):
     """Pad threshold of each sampler at a code, with the triangle in driver volts."""
-    wave, stop = triangle(center, width, period)
+    wave, stop = triangle(center, width)
     nets = ["padp", "padn", "lip", "lin", "cip", "cin", "cqp", "cqn"]
     nets += [f"{out}{leg}" for _, _, out in SAMPLERS.values() for leg in "pn"]
     nodeset = transfer.nodeset(corner, code, center, running=True)
@@ -406,13 +404,13 @@ def thresholds(corner, code, center, width, period, transfer, name):
     return found, checked
 
 
-def measured(corner, code, pad_center, pad_width, period, transfer, name):
+def measured(corner, code, pad_center, pad_width, transfer, name):
     """Thresholds at a code, the triangle widened while a threshold lies outside it."""
     for widening in range(WIDENINGS + 1):
         width = pad_width * 2 ** widening
         center = transfer.driver[code] + (pad_center - transfer.balance[code]) / transfer.attenuation
         try:
-            return thresholds(corner, code, center, width / transfer.attenuation, period, transfer, f"{name}_{widening}")
+            return thresholds(corner, code, center, width / transfer.attenuation, transfer, f"{name}_{widening}")
         except ValueError as problem:
             if widening == WIDENINGS:
                 raise
@@ -469,7 +467,7 @@ def main():
     dead_band = DEAD_BAND_STEPS * mean_step
 
     # BEFORE TRIM
-    before, checked = measured(corner, 0, transfer.balance[0], FIRST_WIDTH, FIRST_PERIOD, transfer, "code_0")
+    before, checked = measured(corner, 0, transfer.balance[0], FIRST_WIDTH, transfer, "code_0")
     if not checked:
         raise RuntimeError("the run at code 0 started outside its transfer sweep, so its mismatch was not compared")
     pretrim = {name: found.volts for name, found in before.items()}
@@ -512,8 +510,7 @@ def main():
             low, high = min(predicted.values()), max(predicted.values())
             split = max(abs(found.hysteresis) for found in details[start].values()) / 2
             width = max(LEAST_WIDTH, (high - low) / 2 + split + WIDTH_MARGIN)
-            details[code], _ = measured(corner, code, (low + high) / 2, width, SETTLED_PERIOD, transfer,
-                                        f"code_{code - offset.CODE_LOW}")
+            details[code], _ = measured(corner, code, (low + high) / 2, width, transfer, f"code_{code - offset.CODE_LOW}")
             known[code] = {name: found.volts for name, found in details[code].items()}
         start = unmeasured[0]
     else:

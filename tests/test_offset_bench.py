@@ -60,9 +60,9 @@ def test_every_second_attempt_is_a_counted_retry(corner, monkeypatch):
     assert transfer.retries == 2
 
 
-@pytest.mark.parametrize("period", [bench.FIRST_PERIOD, bench.SETTLED_PERIOD])
-def test_triangle_starts_and_ends_at_its_center(period):
-    wave, stop = bench.triangle(0.02, 0.005, period)
+def test_triangle_starts_and_ends_at_its_center():
+    period = bench.TRIANGLE_PERIOD
+    wave, stop = bench.triangle(0.02, 0.005)
     numbers = [float(word) for word in wave[len("pwl("):-1].split()]
     moments, volts = np.array(numbers[0::2]), np.array(numbers[1::2])
     assert np.all(np.diff(moments) > 0)
