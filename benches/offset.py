@@ -36,13 +36,13 @@ NEAR_ZERO = 0.05         # driver volts, about 24 mV at the pads, within which a
 TRIANGLE_PERIODS = 2
 TRIANGLE_PERIOD = 12.5 * CLOCK_PERIOD
 TRIANGLE_START = 0.25e-9
-FIRST_WIDTH = 7e-3       # pad volts either side of the balance at code 0; the 20 tt samples lay within 3.9 mV
+FIRST_WIDTH = 7e-3       # pad volts either side of the balance at code 0, where every tt slope threshold lay within 3.9 mV
 LEAST_WIDTH = 4e-3       # pad volts either side at a settled code
 WIDTH_MARGIN = 3e-3
 WIDENINGS = 2
 READ_DELAY = 50e-12      # decision read shortly before the latch tracks again
 SETTLE = 0.3e-9          # first decision read, after the triangle has begun
-MAX_STEP = "4p"
+MAX_STEP = "4p"           # 8p stopped with "timestep too small" in rx_bias's reference HBT
 
 DEAD_BAND_STEPS = 0.5    # the loop rests within half a mean DAC step of zero
 RULE_RUNS = 3
