@@ -194,13 +194,13 @@ class Transfer:
 
         Later decks first try the way that ran last, because an operating
         point that fails takes minutes to give up and one sample's failures
-        come in groups.
+        come in groups. The second attempt keeps its own deck and log.
         """
         for retry, shunt in enumerate((self.shunt, not self.shunt)):
             self.retries += retry
             before = cpu_seconds()
             try:
-                simulate(corner, name, deck(shunt))
+                simulate(corner, f"{name}_retry" if retry else name, deck(shunt))
                 self.shunt = shunt
                 return True
             except RuntimeError as problem:

@@ -41,15 +41,18 @@ def test_every_second_attempt_is_a_counted_retry(corner, monkeypatch):
     def simulate(corner, name, text):
         shunted = "rshunt" in text
         seen.append(shunted)
+        names.append(name)
         if shunted in failing:
             raise RuntimeError("timestep too small")
 
     monkeypatch.setattr(bench, "simulate", simulate)
     transfer = bench.Transfer()
     deck = lambda shunt: bench.ngspice.SHUNT * shunt
+    names = []
     failing = {True}
     assert transfer.attempt(corner, "one", deck) and seen == [True, False]
     assert transfer.retries == 1 and transfer.shunt is False
+    assert names == ["one", "one_retry"]
 
     # the way that ran last goes first
     seen.clear()
