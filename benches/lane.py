@@ -25,8 +25,6 @@ LANE_BITS = 960          # 400 UI of settling, 500 compared, pipeline margin
 SETTLE_UI = 400
 PRBS_SEED = 0x2B3C4D5E
 TERMINATION = 92.0       # ohm differential at tt, the pad's rsil; the pad offset is rescaled at each corner
-STREAM_LOAD = "8f"       # next stage's input, one demux14 latch pair
-TRIPLE_LOAD = "6f"       # one cml2cmos input
 LOCK_SPREAD = 0.2        # UI rms of the crossings against the edge clock; ISI alone gave 0.15 at ss_hot, a slip 0.29
 RING_KICK = 5e-3         # .ic on the ring's I outputs, either side of zero
 STEP_LIMIT = 4e-12       # a 10 ps limit ran the HBT thermal model into NaN at ss_hot
@@ -36,7 +34,8 @@ STEP_LIMIT = 4e-12       # a 10 ps limit ran the HBT thermal model into NaN at s
 
 LANE_PORTS = ("padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0 "
               "fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
-              "q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k1ip k1in vcc_die vdd_die gnd_die")
+              "q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k2ip k2in k1ip k1in k1dp k1dn ibias "
+              "vcc_die vdd_die gnd_die")
 HIERARCHY = ("lane_front", "lane_divider", "lane_clock", "lane_sampler", "lane_back", "lane_top")
 INSTANCES = {"lane_front": "xfront", "lane_divider": "xclock.xdivider", "lane_clock": "xclock", "lane_sampler": "xsampler",
              "lane_back": "xback", "lane_top": ""}
@@ -261,15 +260,93 @@ def residuals(corner, vtcm, offset_plus, offset_minus):
 
 # LANE RUN
 
-def stream_loads():
-    """Each output's next stage as a capacitor: a demux14 input for a stream, a level shifter for a triple."""
-    loads = "".join(f"xload_{net} {net} gnd_die cparasitic c={STREAM_LOAD}\n"
-                    for net in ("q0p", "q0n", "q1p", "q1n", "q2p", "q2n", "q3p", "q3n"))
-    return loads + "".join(f"xload_{net} {net} gnd_die cparasitic c={TRIPLE_LOAD}\n"
-                           for net in ("elp", "eln", "ep", "en", "erp", "ern"))
+# DESERIALISER LOADS
+
+DIE_NETS = {"vcc": "vcc_die", "vdd": "vdd_die", "gnd": "gnd_die"}
+LOAD_METERS = ("i(v.xdeser.vmeter_vcc)", "i(v.xdeser.vmeter_vdd)")
 
 
-PROBES = ("padp padn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k1ip k1in xpackage.board "
+def spice_cards(path):
+    """(subcircuits, lines) of a SPICE file: {name: (ports, cards)} and the cards outside any subcircuit.
+
+    Continuation lines are joined and end-of-line comments dropped. A card is a
+    list of words.
+    """
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found, outside, current = {}, [], None
+    for line in text.split("\n"):
+        words = line.split(" $ ")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current:
+            found[current][1].append(words)
+        else:
+            outside.append(words)
+    return found, outside
+
+
+def instance_nets(card):
+    """(nets, cell) of an instance card, its parameters left out."""
+    plain = [word for word in card if "=" not in word]
+    return plain[1:-1], plain[-1]
+
+
+def deser_inputs():
+    """deser_top cut to the cells and wires on the nets it shares with the lane, with meters in its supplies.
+
+    Returns (subcircuit text, {deser_top port: deck net}). Every demux14 and
+    every cml2cmos that takes a port of deser_top stays as transistors, with
+    the wire estimates on their nets. The deck nets are those that rx_top
+    connects to deser_top.
+    """
+    product, _ = spice_cards(ROOT / "circuits" / "rx_top.sp")
+    deser, _ = spice_cards(ROOT / "circuits" / "deser_top.sp")
+    if "rx_top" not in product or "deser_top" not in deser:
+        raise RuntimeError("rx_top.sp or deser_top.sp lacks its subcircuit")
+    ports, cards = deser["deser_top"]
+    chosen = [card for card in product["rx_top"][1] if instance_nets(card)[1] == "deser_top"]
+    if len(chosen) != 1 or len(instance_nets(chosen[0])[0]) != len(ports):
+        raise RuntimeError("rx_top does not instantiate deser_top once with every port")
+    connected = {port: DIE_NETS.get(net, net) for port, net in zip(ports, instance_nets(chosen[0])[0])}
+
+    kept = []
+    for card in cards:
+        if not card[0].lower().startswith("x") or card[0].startswith("xw_"):
+            continue
+        nets, cell = instance_nets(card)
+        if cell == "demux14" or (cell == "cml2cmos" and nets[0] in ports and nets[1] in ports):
+            kept.append(card)
+    if not kept:
+        raise RuntimeError("deser_top has no cell on the lane's nets")
+    used = {net for card in kept for net in instance_nets(card)[0]}
+    kept += [card for card in cards if card[0].startswith("xw_") and card[1] in used]
+
+    lines = []
+    for card in kept:
+        lines.append(" ".join({"vcc": "vcc_meter", "vdd": "vdd_meter"}.get(word, word) for word in card))
+    outer = [port for port in ports if port in used]
+    text = (f".subckt deser_inputs {' '.join(outer)}\n" + "\n".join(lines) + "\n"
+            + "vmeter_vcc vcc vcc_meter 0\nvmeter_vdd vdd vdd_meter 0\n.ends deser_inputs\n")
+    return text, {port: connected[port] for port in outer}
+
+
+def deser_loads():
+    """Cards that load the lane's shared nets as the product does: rx_top's wires and the deserialiser's inputs."""
+    product, _ = spice_cards(ROOT / "circuits" / "rx_top.sp")
+    wires = [" ".join(DIE_NETS.get(word, word) for word in card) for card in product["rx_top"][1]
+             if card[0].startswith("xw_")]
+    text, connected = deser_inputs()
+    return (text + "\n".join(wires) + "\n"
+            + f"xdeser {' '.join(connected.values())} deser_inputs\n")
+
+
+PROBES = ("padp padn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k2ip k2in k1ip k1in k1dp k1dn "
+          "xpackage.board "
           "xlane.lip xlane.lin xlane.cip xlane.cin xlane.cqp xlane.cqn xlane.ipp xlane.ipn "
           "xlane.xsampler.t0p xlane.xsampler.t0n xlane.xsampler.t1p xlane.xsampler.t1n "
           "xlane.xback.xdec.alp xlane.xback.xdec.aln xlane.xback.xdec.aep xlane.xback.xdec.aen "
@@ -279,14 +356,14 @@ PROBES = ("padp padn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip 
 def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop):
     """The whole lane from the driver, started from its supplies with uic."""
     ring = "xlane.xclock."
-    currents = ["i(vvdd)", "i(v.xpackage.vboard_ramp)"] + [f"i(v.xlane.{path})" for _, _, path, _ in meters]
+    currents = ["i(vvdd)", "i(v.xpackage.vboard_ramp)", *LOAD_METERS] + [f"i(v.xlane.{path})" for _, _, path, _ in meters]
     return (head(corner, "lane from driver to the four streams", hierarchy) + supplies(corner)
             + driver_lines(bits, vtcm, drive) + "xtrace txp txn padp padn trace\n"
             + code_lines("os", chosen.offset_plus, 6, corner, signed=True)
             + code_lines("band", chosen.band, 5, corner)
             + code_lines("fine", chosen.fine, 8, corner)
             + f"xlane {LANE_PORTS} lane_top\n"
-            + stream_loads()
+            + deser_loads()
             + f".ic v({ring}rip)={RING_KICK:g} v({ring}rin)={-RING_KICK:g} v({ring}rqp)=0 v({ring}rqn)=0\n"
             + f"{ngspice.KLU}\n"
             + f".tran 1p {stop:.6g} 0 {STEP_LIMIT:g} uic\n"
@@ -326,7 +403,7 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     bits = lane_bits()
     stop = IDLE + LANE_BITS * UI
     simulate(corner, "lane", lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop), minutes=70)
-    columns = [name for name in PROBES] + ["i(vvdd)", "i(v.xpackage.vboard_ramp)"] + [
+    columns = [name for name in PROBES] + ["i(vvdd)", "i(v.xpackage.vboard_ramp)", *LOAD_METERS] + [
         f"i(v.xlane.{path})" for _, _, path, _ in meters]
     table = ngspice.read_wrdata(corner.folder / "lane.txt", columns)
     figures.update(lane_figures(corner, table, bits, meters, chosen, model))
@@ -415,6 +492,11 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     figures["decimator_margin_ps"] = min(margin.before, margin.after) * 1e12
     figures["decimator_clock_ps"] = cdr.delay_after(t, clock_i, clock_1, start, stop, -1, 1, 2 * UI) * 1e12
 
+    # The decimator's first retiming latch closes on the falling edge of I, so
+    # the data-level tap must stay clear of those edges.
+    tap = cdr.capture_margin(t, -clock_i, [differential(table, "k1d")], start, stop, 2 * UI)
+    figures["tap_setup_ps"], figures["tap_hold_ps"] = tap.before * 1e12, tap.after * 1e12
+
     # SAME-BIT COMPARISON
     reference = None
     if model is not None:
@@ -470,9 +552,15 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
 
     # POWER
     window = t >= start
+    # The deserialiser's inputs on the lane's nets draw from the same package
+    # and vdd, so their share is taken out here; the energy counts the
+    # deserialiser from its own slice.
     board = measure.average_power(t[window], -table["i(v.xpackage.vboard_ramp)"][window], table["xpackage.board"][window])
     core = measure.average_power(t[window], -table["i(vvdd)"][window], corner.vdd)
-    figures["board_power_mw"], figures["core_power_mw"] = board * 1e3, core * 1e3
+    load_board = measure.average_power(t[window], table[LOAD_METERS[0]][window], table["xpackage.board"][window])
+    load_core = measure.average_power(t[window], table[LOAD_METERS[1]][window], corner.vdd)
+    figures["deser_inputs_power_mw"] = (load_board + load_core) * 1e3
+    figures["board_power_mw"], figures["core_power_mw"] = (board - load_board) * 1e3, (core - load_core) * 1e3
     blocks = {}
     for name, supply, path, cell in meters:
         amperes = measure.average_power(t[window], table[f"i(v.xlane.{path})"][window], 1.0)

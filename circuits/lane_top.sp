@@ -110,7 +110,7 @@ xc_bal_qn cqn gnd cap_cmim w=5.3u l=5.3u
 
 .subckt lane_top padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k1ip k1in vcc vdd gnd
++ q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k2ip k2in k1ip k1in k1dp k1dn ibias vcc vdd gnd
 xbias ibias vtcm vcc vdd gnd rx_bias
 xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc vdd gnd lane_front
 xclock cip cin cqp cqn k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn
