@@ -21,8 +21,10 @@ RAMP = 1e-9              # raised-cosine rise of every supply, the codes and the
 # heating after that, so the driver holds still for a while before its first bit.
 IDLE = 14e-9
 FREE_RUN = 4e-9          # the free ring is read over the last 4 ns of the idle time
-LANE_BITS = 960          # 400 UI of settling, 500 compared, pipeline margin
-SETTLE_UI = 400
+# Comparison starts once the lock test passes. The lane locked 63 UI after the
+# first bit reached the latches at tt and 124 UI at ss_hot, so 200 UI of lock,
+# 520 compared and the channel's delay make up the run.
+LANE_BITS = 740
 PRBS_SEED = 0x2B3C4D5E
 TERMINATION = 92.0       # ohm differential at tt, the pad's rsil; the pad offset is rescaled at each corner
 LOCK_SPREAD = 0.2        # UI rms of the crossings against the edge clock; ISI alone gave 0.15 at ss_hot, a slip 0.29
@@ -263,7 +265,7 @@ def residuals(corner, vtcm, offset_plus, offset_minus):
 # DESERIALISER LOADS
 
 DIE_NETS = {"vcc": "vcc_die", "vdd": "vdd_die", "gnd": "gnd_die"}
-LOAD_METERS = ("i(v.xdeser.vmeter_vcc)", "i(v.xdeser.vmeter_vdd)")
+LOAD_METER = "i(v.xdeser.vmeter_vcc)"   # the first rank is all the deserialiser draws in the lane deck
 
 
 def spice_cards(path):
@@ -296,13 +298,67 @@ def instance_nets(card):
     return plain[1:-1], plain[-1]
 
 
-def deser_inputs():
-    """deser_top cut to the cells and wires on the nets it shares with the lane, with meters in its supplies.
+# Rate of the signal on each deserialiser input, at which its load is measured
+INPUT_HZ = {"ck2": 2e9, "ck1": 1e9, "ck1d": 1e9, "el": 0.5e9, "e": 0.5e9, "er": 0.5e9, "rank": 1e9}
 
-    Returns (subcircuit text, {deser_top port: deck net}). Every demux14 and
-    every cml2cmos that takes a port of deser_top stays as transistors, with
-    the wire estimates on their nets. The deck nets are those that rx_top
-    connects to deser_top.
+
+def input_hz(port):
+    """Frequency of a deser_top port (or of a first-rank output, 'rank') for its load."""
+    base = port if port == "rank" else port[:-1]
+    if base not in INPUT_HZ:
+        raise RuntimeError(f"no rate is known for the deserialiser input {port}")
+    return INPUT_HZ[base]
+
+
+def units_of(card, default=None):
+    for word in card:
+        if word.startswith("units="):
+            return float(word.split("=", 1)[1])
+    if default is None:
+        raise RuntimeError(f"{card[0]} gives no units")
+    return default
+
+
+def first_rank():
+    """demux14 split for the lane's loads: (ports, rank cards, next-stage data inputs, clock inputs).
+
+    The rank is every latch that takes demux14's own input. Its next stage is
+    given as (net, units) for each data input on a rank output, and every
+    latch off the rank as (clock port, units) for each of its two clock pins.
+    """
+    cells, _ = spice_cards(ROOT / "circuits" / "demux14.sp")
+    if "demux14" not in cells:
+        raise RuntimeError("demux14.sp has no subcircuit demux14")
+    ports, cards = cells["demux14"]
+    latches = [card for card in cards if card[0].lower().startswith("x") and instance_nets(card)[1] == "cml_latch"]
+    rank = [card for card in latches if instance_nets(card)[0][:2] == [ports[0], ports[1]]]
+    if not rank:
+        raise RuntimeError("no latch of demux14 takes its input")
+    outputs = {net for card in rank for net in instance_nets(card)[0][4:6]}
+    following, clocks = [], []
+    for card in latches:
+        if card in rank:
+            continue
+        nets = instance_nets(card)[0]
+        units = units_of(card, 4)
+        following += [(net, units) for net in nets[:2] if net in outputs]
+        for net in nets[2:4]:
+            if net not in ports:
+                raise RuntimeError(f"{card[0]} in demux14 is clocked from {net}, not a port")
+            clocks.append((net, units))
+    return ports, rank, following, clocks
+
+
+def deser_inputs(measured):
+    """The deserialiser's inputs on the lane's nets, with a meter in vcc.
+
+    Returns (subcircuit text, {deser_top port: deck net}). The first rank of
+    every demux14 stays as transistors, and every other input on those nets
+    (the rank's next stage, the other latches' clock pins, the level
+    shifters) is a capacitor of the figure that measured(kind, units, hz)
+    returns for one input a side, kind being latch_data, latch_clock or
+    shifter. deser_top's wire estimates on those nets stay. The deck nets
+    are those that rx_top connects to deser_top.
     """
     product, _ = spice_cards(ROOT / "circuits" / "rx_top.sp")
     deser, _ = spice_cards(ROOT / "circuits" / "deser_top.sp")
@@ -313,36 +369,69 @@ def deser_inputs():
     if len(chosen) != 1 or len(instance_nets(chosen[0])[0]) != len(ports):
         raise RuntimeError("rx_top does not instantiate deser_top once with every port")
     connected = {port: DIE_NETS.get(net, net) for port, net in zip(ports, instance_nets(chosen[0])[0])}
+    rank_ports, rank, following, clocks = first_rank()
 
-    kept = []
+    # FIRST RANK
+    lines = [f".subckt demux14_rank {' '.join(rank_ports)}"]
+    lines += [" ".join(card) for card in rank]
+    for number, (net, units) in enumerate(following):
+        lines.append(f"c_next{number} {net} gnd {measured('latch_data', units, input_hz('rank')):.4e}")
+    for number, (net, units) in enumerate(clocks):
+        lines.append(f"c_clock{number} {net} gnd {measured('latch_clock', units, input_hz(net)):.4e}")
+    lines += [".ends demux14_rank", ""]
+
+    # DESERIALISER INPUTS
+    body, used = [], set()
     for card in cards:
         if not card[0].lower().startswith("x") or card[0].startswith("xw_"):
             continue
         nets, cell = instance_nets(card)
-        if cell == "demux14" or (cell == "cml2cmos" and nets[0] in ports and nets[1] in ports):
-            kept.append(card)
-    if not kept:
+        if cell == "demux14":
+            body.append(" ".join({"demux14": "demux14_rank", "vcc": "vcc_meter"}.get(word, word) for word in card))
+            used |= set(nets) & set(ports)
+        elif cell == "cml2cmos" and nets[0] in ports and nets[1] in ports:
+            for net in nets[:2]:
+                body.append(f"c_{card[0]}_{net} {net} gnd {measured('shifter', units_of(card, 1), input_hz(net)):.4e}")
+            used |= set(nets[:2]) | {"gnd"}
+    if not body:
         raise RuntimeError("deser_top has no cell on the lane's nets")
-    used = {net for card in kept for net in instance_nets(card)[0]}
-    kept += [card for card in cards if card[0].startswith("xw_") and card[1] in used]
-
-    lines = []
-    for card in kept:
-        lines.append(" ".join({"vcc": "vcc_meter", "vdd": "vdd_meter"}.get(word, word) for word in card))
+    body += [" ".join(card) for card in cards if card[0].startswith("xw_") and card[1] in used]
     outer = [port for port in ports if port in used]
-    text = (f".subckt deser_inputs {' '.join(outer)}\n" + "\n".join(lines) + "\n"
-            + "vmeter_vcc vcc vcc_meter 0\nvmeter_vdd vdd vdd_meter 0\n.ends deser_inputs\n")
-    return text, {port: connected[port] for port in outer}
+    lines += [f".subckt deser_inputs {' '.join(outer)}", *body, "vmeter_vcc vcc vcc_meter 0", ".ends deser_inputs", ""]
+    return "\n".join(lines), {port: connected[port] for port in outer}
 
 
-def deser_loads():
+def deser_loads(measured):
     """Cards that load the lane's shared nets as the product does: rx_top's wires and the deserialiser's inputs."""
     product, _ = spice_cards(ROOT / "circuits" / "rx_top.sp")
     wires = [" ".join(DIE_NETS.get(word, word) for word in card) for card in product["rx_top"][1]
              if card[0].startswith("xw_")]
-    text, connected = deser_inputs()
+    text, connected = deser_inputs(measured)
     return (text + "\n".join(wires) + "\n"
             + f"xdeser {' '.join(connected.values())} deser_inputs\n")
+
+
+def measured_inputs(corner):
+    """measured(kind, units, hz) for deser_inputs, from AC runs of each input at the corner.
+
+    Each kind, units and rate is run once; the larger side is used.
+    """
+    from athwart import loads
+
+    kinds = {"latch_data": loads.latch_data, "latch_clock": loads.latch_clock, "shifter": loads.shifter}
+    wanted = {}
+
+    def collect(kind, units, hz):
+        wanted[(kind, units, hz)] = kinds[kind](units)
+        return 0.0
+
+    deser_inputs(collect)
+    entries = [(item, hz) for (_, _, hz), item in wanted.items()]
+    found = loads.Loads(corner.folder / "loads", corner.header, corner.netlist, entries)
+    figures = {key: found.side(item, key[2]) for key, item in wanted.items()}
+    for (kind, units, hz), farads in figures.items():
+        print(f"deserialiser input {kind}, units={units:g}, at {hz / 1e9:g} GHz: {farads * 1e15:.2f} fF a side")
+    return lambda kind, units, hz: figures[(kind, units, hz)]
 
 
 PROBES = ("padp padn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k2ip k2in k1ip k1in k1dp k1dn "
@@ -353,17 +442,17 @@ PROBES = ("padp padn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip 
           "xlane.xback.xdec.mrp xlane.xback.xdec.mrn xlane.xback.xdec.ck1p xlane.xback.xdec.ck1n").split()
 
 
-def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop):
+def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop, measured):
     """The whole lane from the driver, started from its supplies with uic."""
     ring = "xlane.xclock."
-    currents = ["i(vvdd)", "i(v.xpackage.vboard_ramp)", *LOAD_METERS] + [f"i(v.xlane.{path})" for _, _, path, _ in meters]
+    currents = ["i(vvdd)", "i(v.xpackage.vboard_ramp)", LOAD_METER] + [f"i(v.xlane.{path})" for _, _, path, _ in meters]
     return (head(corner, "lane from driver to the four streams", hierarchy) + supplies(corner)
             + driver_lines(bits, vtcm, drive) + "xtrace txp txn padp padn trace\n"
             + code_lines("os", chosen.offset_plus, 6, corner, signed=True)
             + code_lines("band", chosen.band, 5, corner)
             + code_lines("fine", chosen.fine, 8, corner)
             + f"xlane {LANE_PORTS} lane_top\n"
-            + deser_loads()
+            + deser_loads(measured)
             + f".ic v({ring}rip)={RING_KICK:g} v({ring}rin)={-RING_KICK:g} v({ring}rqp)=0 v({ring}rqn)=0\n"
             + f"{ngspice.KLU}\n"
             + f".tran 1p {stop:.6g} 0 {STEP_LIMIT:g} uic\n"
@@ -402,8 +491,9 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     hierarchy, meters = metered_hierarchy(corner.folder)
     bits = lane_bits()
     stop = IDLE + LANE_BITS * UI
-    simulate(corner, "lane", lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop), minutes=70)
-    columns = [name for name in PROBES] + ["i(vvdd)", "i(v.xpackage.vboard_ramp)", *LOAD_METERS] + [
+    measured = measured_inputs(corner)
+    simulate(corner, "lane", lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop, measured), minutes=70)
+    columns = [name for name in PROBES] + ["i(vvdd)", "i(v.xpackage.vboard_ramp)", LOAD_METER] + [
         f"i(v.xlane.{path})" for _, _, path, _ in meters]
     table = ngspice.read_wrdata(corner.folder / "lane.txt", columns)
     figures.update(lane_figures(corner, table, bits, meters, chosen, model))
@@ -444,7 +534,7 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
         figures["locked"] = 0
         return figures
     lock_time = float(instants[locked])
-    start = max(arrival + SETTLE_UI * UI, lock_time)
+    start = lock_time
     stop = t[-1]
     figures["locked"] = 1
     figures["lock_ns"] = (lock_time - arrival) * 1e9
@@ -552,15 +642,13 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
 
     # POWER
     window = t >= start
-    # The deserialiser's inputs on the lane's nets draw from the same package
-    # and vdd, so their share is taken out here; the energy counts the
-    # deserialiser from its own slice.
+    # The deserialiser's first rank draws from the lane's package, so its
+    # share is taken out; the energy counts the deserialiser from its own slice.
     board = measure.average_power(t[window], -table["i(v.xpackage.vboard_ramp)"][window], table["xpackage.board"][window])
     core = measure.average_power(t[window], -table["i(vvdd)"][window], corner.vdd)
-    load_board = measure.average_power(t[window], table[LOAD_METERS[0]][window], table["xpackage.board"][window])
-    load_core = measure.average_power(t[window], table[LOAD_METERS[1]][window], corner.vdd)
-    figures["deser_inputs_power_mw"] = (load_board + load_core) * 1e3
-    figures["board_power_mw"], figures["core_power_mw"] = (board - load_board) * 1e3, (core - load_core) * 1e3
+    load = measure.average_power(t[window], table[LOAD_METER][window], table["xpackage.board"][window])
+    figures["deser_rank_power_mw"] = load * 1e3
+    figures["board_power_mw"], figures["core_power_mw"] = (board - load) * 1e3, core * 1e3
     blocks = {}
     for name, supply, path, cell in meters:
         amperes = measure.average_power(t[window], table[f"i(v.xlane.{path})"][window], 1.0)
@@ -806,7 +894,7 @@ def report(corner, chosen, figures):
 def record(corner, chosen, figures):
     """The run's codes and figures as JSON beside its waveforms, for the eye plot."""
     kept = {name: value for name, value in figures.items() if isinstance(value, (int, float))}
-    text = json.dumps({"corner": corner.name, "codes": dataclasses.asdict(chosen), "idle_s": IDLE, "settle_ui": SETTLE_UI,
+    text = json.dumps({"corner": corner.name, "codes": dataclasses.asdict(chosen), "idle_s": IDLE,
                        "figures": kept}, indent=1)
     (corner.folder / "lane_figures.json").write_text(text + "\n")
 
@@ -886,6 +974,7 @@ def main():
     figures["cpu_lane_s"] = cpu_seconds() - before - model_cpu
     report(corner, chosen, figures)
     record(corner, chosen, figures)
+    print("retries = 0")   # the lane's own decks are never run again
     print(f"cpu_s = {cpu_seconds():.0f}")
     if not figures["locked"]:
         print("lane: the lane never locked", file=sys.stderr)

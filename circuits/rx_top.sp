@@ -18,8 +18,9 @@ xlane padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0 fine7 fine
 + q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k2ip k2in k1ip k1in k1dp k1dn ibias vcc vdd gnd lane_top
 
 * DESERIALISER
-* Stream s of the lane carries lane bits 4 m + s, as deser_top expects of its input s.
-xdeser q0p q0n q1p q1n q2p q2n q3p q3n k2ip k2in k1ip k1in k1dp k1dn elp eln ep en erp ern
+* deser_top takes lane bits 4 m + s on its input s. demux12 puts bits 4 m and
+* 4 m + 2 on q0 and q1, and 4 m + 1 and 4 m + 3 on q2 and q3.
+xdeser q0p q0n q2p q2n q1p q1n q3p q3n k2ip k2in k1ip k1in k1dp k1dn elp eln ep en erp ern
 + word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 word16
 + word17 word18 word19 word20 word21 word22 word23 word24 word25 word26 word27 word28 word29 word30 word31
 + word32 word33 word34 word35 word36 word37 word38 word39 word40 word41 word42 word43 word44 word45 word46

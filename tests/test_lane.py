@@ -103,3 +103,67 @@ def test_fold_needs_clock_crossings():
     t = np.arange(0, 40 * UI, 0.5e-12)
     with pytest.raises(ValueError):
         plot_eye.fold(t, t, np.ones_like(t), 0.0, 0.0)
+
+
+# DESERIALISER LOADS
+
+def figure(kind, units, hz):
+    """Made-up input loads that tell every kind, size and rate apart."""
+    return {"latch_data": 7e-15, "latch_clock": 9e-15, "shifter": 3e-15}[kind] * units * (1 + hz / 1e10)
+
+
+def test_the_first_rank_is_the_two_latches_on_the_input():
+    ports, rank, following, clocks = lane.first_rank()
+    assert [card[0] for card in rank] == ["xl_e1", "xl_o1"]
+    assert sorted(net for net, _ in following) == ["e1n", "e1p", "o1n", "o1p"]
+    assert sorted(net for net, _ in clocks) == sorted(["ck2p", "ck2n"] * 3 + ["ck1p", "ck1n"] * 6)
+    assert all(units == 0.5 for _, units in following + clocks)
+
+
+def test_the_deserialiser_inputs_sit_on_the_lane_nets():
+    text, connected = lane.deser_inputs(figure)
+    assert connected["d0p"] == "q0p" and connected["d1p"] == "q2p" and connected["d2n"] == "q1n"
+    assert connected["ck2p"] == "k2ip" and connected["ck1dn"] == "k1dn"
+    assert connected["vcc"] == "vcc_die" and connected["ibias"] == "ibias"
+    assert len([line for line in text.split("\n") if line.startswith("xdemux") and line.endswith(" demux14_rank")]) == 4
+    assert not any(port.startswith("word") or port == "clk_word" for port in connected)
+    assert "deser18" not in text and " cml2cmos" not in text
+
+
+def test_each_input_takes_its_own_figure():
+    text, _ = lane.deser_inputs(figure)
+    cards = dict((line.split()[0], line.split()) for line in text.split("\n") if line.startswith("c_"))
+    assert cards["c_next0"][1:] == ["e1p", "gnd", f"{figure('latch_data', 0.5, 1e9):.4e}"]
+    assert cards["c_xshift_ck_ck1dp"][2:] == ["gnd", f"{figure('shifter', 3, 1e9):.4e}"]
+    assert cards["c_xshift_e_ep"][2:] == ["gnd", f"{figure('shifter', 1, 0.5e9):.4e}"]
+    two = [card for card in cards.values() if card[1] == "ck2p"]
+    one = [card for card in cards.values() if card[1] == "ck1p"]
+    assert len(two) == 3 and len(one) == 6
+    assert float(two[0][3]) == pytest.approx(figure("latch_clock", 0.5, 2e9), rel=1e-3)
+    assert float(one[0][3]) == pytest.approx(figure("latch_clock", 0.5, 1e9), rel=1e-3)
+
+
+def test_the_load_cards_name_every_lane_port_they_use():
+    cards = lane.deser_loads(figure)
+    instance = [line for line in cards.split("\n") if line.startswith("xdeser ")][0].split()
+    assert set(instance[1:-1]) <= set(lane.LANE_PORTS.split())
+    assert "xw_k1dp k1dp gnd_die cparasitic c=15f" in cards
+    assert "xw_q00p" not in cards
+
+
+def test_an_input_without_a_rate_fails():
+    with pytest.raises(RuntimeError):
+        lane.input_hz("d0p")
+
+
+def test_a_netlist_without_the_subcircuit_fails(tmp_path, monkeypatch):
+    (tmp_path / "circuits").mkdir()
+    for name in ("deser_top.sp", "demux14.sp"):
+        (tmp_path / "circuits" / name).write_text((lane.ROOT / "circuits" / name).read_text())
+    (tmp_path / "circuits" / "rx_top.sp").write_text("* nothing here\n")
+    monkeypatch.setattr(lane, "ROOT", tmp_path)
+    with pytest.raises(RuntimeError):
+        lane.deser_inputs(figure)
+    (tmp_path / "circuits" / "deser_top.sp").unlink()
+    with pytest.raises(FileNotFoundError):
+        lane.deser_inputs(figure)
