@@ -16,9 +16,13 @@ xw_lin lin gnd cparasitic c=15f
 .ends lane_front
 
 .subckt lane_divider cip cin k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd
-* The wires come first because the line order sets the order in which ngspice
-* loads the matrix. With the chain first, the model's ring run at tt met the
-* NaN in ring_dac's reference HBT (R31) and was run again with a shunt.
+xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias vcc gnd cml_div2
+
+* The decimator takes k1d on the falling edge of I, so the chain's delay must
+* hold. A half-unit tail in xdiv2 put k1d about 20 ps later, and at ss_hot the
+* decimator's first retiming latch went metastable (12 of 33 triples wrong).
+xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias vcc gnd cml_div2 follow_q=0.25   $ Q left open
+xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd cml_div2 follow_q=0.25
 
 * WIRE ESTIMATES
 xw_k4ip k4ip gnd cparasitic c=15f
@@ -29,15 +33,6 @@ xw_k1ip k1ip gnd cparasitic c=15f
 xw_k1in k1in gnd cparasitic c=15f
 xw_k1dp k1dp gnd cparasitic c=15f         $ data-level tap to the decimator, 100 um
 xw_k1dn k1dn gnd cparasitic c=15f
-
-* DIVIDER CHAIN
-xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias vcc gnd cml_div2
-
-* The decimator takes k1d on the falling edge of I, so the chain's delay must
-* hold. A half-unit tail in xdiv2 put k1d about 20 ps later, and at ss_hot the
-* decimator's first retiming latch went metastable (12 of 33 triples wrong).
-xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias vcc gnd cml_div2 follow_q=0.25   $ Q left open
-xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd cml_div2 follow_q=0.25
 .ends lane_divider
 
 .subckt lane_clock cip cin cqp cqn k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn
