@@ -21,9 +21,10 @@ RAMP = 1e-9              # raised-cosine rise of every supply, the codes and the
 # heating after that, so the driver holds still for a while before its first bit.
 IDLE = 14e-9
 FREE_RUN = 4e-9          # the free ring is read over the last 4 ns of the idle time
-# Comparison starts once the lock test passes. The lane locked 63 UI after the
-# first bit reached the latches at tt and 124 UI at ss_hot, so 200 UI of lock,
-# 520 compared and the channel's delay make up the run.
+# Comparison starts once the lock test passes. The lane locked 63 to 74 UI after
+# the first bit reached the latches at the four corners (124 UI at ss_hot with
+# every deserialiser input as transistors), so the run leaves 200 UI for lock,
+# 520 compared and the channel's delay.
 LANE_BITS = 740
 PRBS_SEED = 0x2B3C4D5E
 TERMINATION = 92.0       # ohm differential at tt, the pad's rsil; the pad offset is rescaled at each corner
