@@ -1,10 +1,11 @@
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from athwart import codes, driver, ngspice, ring
+from athwart import codes, driver, measure, ngspice, ring
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = driver.UI
@@ -16,6 +17,7 @@ PULSE_IDLE_BITS = 24     # the trace's 1 ns delay and the start of the front end
 PULSE_BITS = 160
 PULSE_SEED = 0x5A5A5
 PULSE_STEP = 1e-12
+PULSE_MAX_STEP = 4e-12    # as the lane runs
 CLOCK_LOW, CLOCK_HIGH = 1.25, 1.55   # bench clock of the sampler loads at the latches' clock level
 
 # RING RUNS
@@ -25,11 +27,16 @@ CLOCK_PORTS = ("cip", "cin", "cqp", "cqn", "band4", "band3", "band2", "band1", "
                "fine4", "fine3", "fine2", "fine1", "fine0", "ipp", "ipn", "ibias")
 KICK = "PULSE(0 20u 0 2p 2p 10p 1)"   # about 4 mV across the ring's I outputs
 RING_SETTLE = 0.2e-9     # the ring reaches full swing within one period of its kick
-RING_PERIODS = 5.6       # five rising edges after settling wherever the first one falls
-FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
+RING_CYCLES = 2          # whole periods timed on each of the four crossings
+SUPPLY_CYCLES = 3        # the pushing is a difference of 0.1 to 0.2%
+STOP_MARGIN = 1.03       # on an estimated period, which errs long or within 1%
+FIRST_GUESS_HZ = 7e9     # below band 0 at fine 0 at every corner
+BAND_SLOWING = 0.03      # a band code of one slows the period by less than this share
+STEP_PERIODS = 5         # five rising edges after the osc bench's settling time
+STEP_MARGIN = 1.1        # the osc bench's fragment runs up to 4% off the lane's ring
+FIT_BANDS = (0, 1, 2, 4, 8, 16)
 FINE_POINTS = [0, 64, 128, 192, 255]   # carries of the two top bits; between them the DAC is within 8 MHz of linear at tt
-WINDOW_CODES = (48, 207)  # bands holding 8 GHz between these fine codes are simulated near it
-BRACKET_CODES = 20       # a band's 8 GHz code is estimated within the band fit's 0.8%, about 13 codes
+MIDDLE = 128             # the band search holds the fine code here
 TARGET_HZ = 8.0e9
 VCC_STEP = 0.05          # supply pushing over +-50 mV at the board
 RIPPLE_VPP = 40e-3
@@ -44,6 +51,7 @@ NOISE_POINTS = 20        # a decade
 LOAD_OHMS = 220.0        # ring stage load, for the balancing steps only
 BALANCE_STEPS = 6
 BALANCE_LIMIT_V = 1e-3
+BALANCE_DONE_V = 1e-5
 CROSSINGS_PER_PERIOD = 4  # two stages, each crossing twice
 
 
@@ -55,6 +63,7 @@ class Runner:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
+        self.retries = 0
 
     def includes(self):
         files = [self.corner.header, self.corner.netlist, ROOT / "circuits" / "lane_top.sp",
@@ -189,7 +198,7 @@ def front_pulse(runner, vtcm, bits, edge_phase=0.0):
     text = runner.head("front end pulse response") + front_lines(runner.corner.vdd)
     text += driver.driver_lines(bits, vtcm, offset=0.0, outp="txp", outn="txn") + "xtrace txp txn padp padn trace\n"
     text += sampler_loads(edge_phase)
-    text += (f"{ngspice.KLU}\n.tran {PULSE_STEP:g} {stop:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    text += (f"{ngspice.KLU}\n.tran {PULSE_STEP:g} {stop:.6g} 0 {PULSE_MAX_STEP:g}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
              "let pads = v(padp)-v(padn)\nlet buffer = v(xfront.c2p)-v(xfront.c2n)\nlet latch = v(lip)-v(lin)\n"
              "wrdata front_pulse.txt pads buffer latch\n.endc\n")
     (runner.folder / "front_pulse.txt").unlink(missing_ok=True)
@@ -309,121 +318,213 @@ def ring_start():
     return f"ikick {RING_CORE[0]} {RING_CORE[1]} {KICK}\n"
 
 
-def stop_time(period):
-    """Length of a ring run for RING_PERIODS after settling, on a 10 ps grid.
+def stop_time(period, cycles=RING_CYCLES):
+    """Length of a ring run that holds cycles whole periods of every crossing after settling, on a 10 ps grid.
 
-    A stop time that was not on a round grid ended in "timestep too small"
-    at its very last point at ss_cold.
+    The first crossing of each kind can fall up to a period after settling,
+    and the period is an estimate, hence the margin. A stop time that was
+    not on a round grid ended in "timestep too small" at its very last point
+    at ss_cold.
     """
-    return math.ceil((RING_SETTLE + RING_PERIODS * period) / 10e-12) * 10e-12
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"period {period} must be positive")
+    return math.ceil((RING_SETTLE + (cycles + 1) * STOP_MARGIN * period) / 10e-12) * 10e-12
 
 
-def ring_runs(runner, fragment, initial, runs, name, probes=RING_PROBES):
-    """Frequency, swing and quadrature lag of each run (dicts of band, fine, stop and fragment parameters).
+def settled_frequency(t, in_phase, quadrature, settle=RING_SETTLE, cycles=RING_CYCLES, least_swing=ring.LEAST_SWING):
+    """(Hz, degrees that Q lags I) from the first cycles whole periods after settle.
 
-    A deck that fails is run once more with every stop 10 ps later, as a
-    failure at the last time point depends on where that point falls.
+    Rising and falling crossings of I and of Q are timed apart, and the
+    frequency is the mean of the four. Both outputs must swing by
+    least_swing volts after settling, so a ring that stops is never given
+    a frequency.
+    """
+    t = np.asarray(t, dtype=float)
+    waves = [np.asarray(in_phase, dtype=float), np.asarray(quadrature, dtype=float)]
+    if t.ndim != 1 or t.size < 3 or any(wave.shape != t.shape for wave in waves) or np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise and match both waveforms")
+    if not all(np.all(np.isfinite(wave)) for wave in waves):
+        raise ValueError("a waveform holds a value that is not finite")
+    late = t >= settle
+    if not late.any():
+        raise ValueError(f"the waveform ends at {t[-1]:g} s, before the settling time {settle:g} s")
+    edges = {}
+    for name, wave in zip("iq", waves):
+        swing = np.ptp(wave[late])
+        if swing < least_swing:
+            raise ValueError(f"swing {swing:.3f} V of {name.upper()} after settling is below {least_swing} V")
+        for direction in (1, -1):
+            found = measure.crossings(t, wave, 0.0, direction)
+            found = found[found >= settle]
+            if found.size < cycles + 1:
+                raise ValueError(f"{found.size} crossings of {name.upper()} after settling, {cycles + 1} needed")
+            edges[name, direction] = found[:cycles + 1]
+    period = float(np.mean([(found[-1] - found[0]) / cycles for found in edges.values()]))
+
+    # Q lag after each timed rising crossing of I
+    timed = edges["i", 1][:cycles]
+    rising_q = measure.crossings(t, waves[1], 0.0, 1)
+    index = np.searchsorted(rising_q, timed)
+    if index[-1] >= rising_q.size:
+        raise ValueError("Q has no rising crossing after the last timed one of I")
+    lag = float(np.mean((rising_q[index] - timed) / period * 360.0 % 360.0))
+    return 1.0 / period, lag
+
+
+def ring_runs(runner, fragment, initial, runs, name, probes=RING_PROBES, cycles=RING_CYCLES):
+    """Frequency and quadrature lag of each run (dicts of band, fine, stop and fragment parameters).
+
+    A deck that fails is run again with every stop 10 ps later, first with
+    the shunt, then with the default sparse solver, then with both, because
+    a failure at the last time point depends on where that point falls and
+    the self-heating of rx_bias's reference went to NaN under KLU at some
+    codes. Each such run counts in runner.retries. Returns the runs with
+    f_hz and lag_deg added; run k leaves ring_k.txt in the runner's folder.
     """
     start = _children_cpu()
+    folder = runner.folder
+    text = ring.deck(fragment, runs, runner.includes(), probes=probes, initial=initial)
+    later = ring.deck(fragment, [dict(run, stop=run["stop"] + 10e-12) for run in runs], runner.includes(), probes=probes,
+                      initial=initial)
+    attempts = [(name, text)]
+    for suffix, solver, shunt in ring.RETRIES:
+        changed = later if solver else later.replace(f"{ngspice.KLU}\n", "", 1)
+        if shunt:
+            changed = changed.replace(".control", f"{ngspice.SHUNT}\n.control", 1)
+        attempts.append((f"{name}_{suffix}", changed))
+    failures = []
     try:
-        try:
-            return ring.simulate(fragment, runs, runner.folder, runner.includes(), name=name, settle=RING_SETTLE,
-                                 probes=probes, initial=initial)
-        except RuntimeError:
-            later = [dict(run, stop=run["stop"] + 10e-12) for run in runs]
-            return ring.simulate(fragment, later, runner.folder, runner.includes(), name=f"{name}_again",
-                                 settle=RING_SETTLE, probes=probes, initial=initial)
+        for deck_name, deck_text in attempts:
+            for index in range(len(runs)):
+                (folder / f"ring_{index}.txt").unlink(missing_ok=True)
+            deck = folder / f"{deck_name}.sp"
+            deck.write_text(deck_text)
+            try:
+                ngspice.run(deck, folder / f"{deck_name}.log")
+                break
+            except RuntimeError as problem:
+                # a time-out would only take as long again
+                if "longer than" in str(problem):
+                    raise
+                failures.append(str(problem))
+                if len(failures) == len(attempts):
+                    raise RuntimeError(f"{name}: every retry failed: {problem}") from None
+                runner.retries += 1
+                print(f"{name}: {problem}; running it again", file=sys.stderr)
     finally:
         runner.cpu["ring"] = runner.cpu.get("ring", 0.0) + _children_cpu() - start
+    results = []
+    for index, run in enumerate(runs):
+        data = ngspice.read_wrdata(folder / f"ring_{index}.txt", ["ring_i", "ring_q"])
+        try:
+            f_hz, lag = settled_frequency(data["time"], data["ring_i"], data["ring_q"], cycles=cycles)
+        except ValueError as problem:
+            raise ValueError(f"{name} run {index} {run}: {problem}") from None
+        results.append(dict(run, f_hz=f_hz, lag_deg=lag))
+    return results
 
 
 def ring_table(runner, vtcm):
     """Ring frequency at every band and the fine points, with the runs that made it.
 
     The period is affine in the switched capacitance, so the FIT_BANDS at
-    fine code 0 give every band's slowest point. The fine DAC changes the
-    tails' current, which moves the frequency by the same ratio whatever the
-    band's capacitance. Of the bands that hold 8 GHz between the fine codes
-    of WINDOW_CODES, the one whose 8 GHz lies nearest mid-code is run at
-    every one of FINE_POINTS and gives the ratio. The others are run only at
-    the points that enclose their 8 GHz code, where the logic's codes land,
-    and take the ratio through them elsewhere, which was within 0.2% of
-    their simulated points at tt. Every other band takes the ratio from its
-    slowest point. Returns (table,
-    simulated, near, lag_deg, worst_fit, fragment, initial), table[band]
-    a list over FINE_POINTS in Hz and simulated {(band, fine): Hz}.
+    fine code 0 give every band's slowest point, and band 16 at the top
+    fine code gives the fine range. The logic's band search holds the fine
+    code at MIDDLE, finds the two neighbouring bands on either side of
+    8 GHz there and keeps the nearer, so from the fit's guess bands are run
+    at MIDDLE until two neighbours straddle 8 GHz. The nearer is run at the
+    fine points below MIDDLE and at the one above it, which with MIDDLE
+    enclose the logic's central window and so every fine code that it
+    trains to. The fine DAC changes the tails' current, which moves the
+    frequency by about the same ratio whatever the band's capacitance, so
+    every band takes that ratio through its run at MIDDLE, or else through
+    its slowest point, and the top fine point takes band 16's range. The
+    fit is made again with the runs at MIDDLE for the other bands. Returns
+    a dict: table[band] a list over FINE_POINTS in Hz, simulated {(band,
+    fine): Hz}, near (bands run at MIDDLE), chosen, lag_deg, worst_fit,
+    fragment and initial.
     """
     fragment = ring_fragment(vtcm)
     initial = ring_start()
     simulated, lags = {}, []
 
-    def measure(points, name, period_of):
-        runs = [dict(band=band, fine=fine, stop=stop_time(period_of(band))) for band, fine in points]
+    def measure_points(points, name, period_of):
+        runs = [dict(band=band, fine=fine, stop=stop_time(period_of(band, fine))) for band, fine in points]
         for result in ring_runs(runner, fragment, initial, runs, name):
             simulated[result["band"], result["fine"]] = result["f_hz"]
             lags.append(result["lag_deg"])
 
     # SLOWEST POINT OF EVERY BAND
-    measure([(0, 0)], "ring_first", lambda band: 1 / 7e9)
+    measure_points([(0, 0)], "ring_first", lambda band, fine: 1 / FIRST_GUESS_HZ)
     period = 1 / simulated[0, 0]
-    measure([(band, 0) for band in FIT_BANDS if band] + [(16, 255)], "ring_fit", lambda band: period * (1 + 0.04 * band))
-    slowest, worst_fit = ring.fit_bands({band: simulated[band, 0] for band in FIT_BANDS})
-    reach = simulated[16, 255] / simulated[16, 0]
+    measure_points([(band, 0) for band in FIT_BANDS if band] + [(16, FINE_POINTS[-1])], "ring_fit",
+                   lambda band, fine: period * (1 + BAND_SLOWING * band))
+    slowest, _ = ring.fit_bands({band: simulated[band, 0] for band in FIT_BANDS})
+    reach = simulated[16, FINE_POINTS[-1]] / simulated[16, 0]
 
-    # BANDS HOLDING 8 GHZ
-    low, high = (1 + (reach - 1) * code / 255 for code in WINDOW_CODES)
-    near = [band for band in range(ring.BANDS) if slowest(band) * low <= TARGET_HZ <= slowest(band) * high]
-    if not near:
-        raise RuntimeError("no band reaches 8 GHz in the fitted table")
-    estimate = {band: 255 * (TARGET_HZ / slowest(band) - 1) / (reach - 1) for band in near}
-    centre = min(near, key=lambda band: abs(estimate[band] - 127.5))
-    points = {band: FINE_POINTS if band == centre else bracket(estimate[band]) for band in near}
-    wanted = [(band, fine) for band in near for fine in points[band] if (band, fine) not in simulated]
-    measure(wanted, "ring_near", lambda band: 1 / slowest(band))
+    def estimate(band, fine):
+        return slowest(band) * (1 + (reach - 1) * fine / FINE_POINTS[-1])
+
+    # BANDS ON EITHER SIDE OF 8 GHZ AT MID-CODE
+    # A higher band code switches in more capacitance, so it runs slower.
+    band = min(range(ring.BANDS), key=lambda code: abs(estimate(code, MIDDLE) - TARGET_HZ))
+    while True:
+        if (band, MIDDLE) not in simulated:
+            measure_points([(band, MIDDLE)], f"ring_middle{band}", lambda code, fine: 1 / estimate(code, fine))
+        above = simulated[band, MIDDLE] >= TARGET_HZ
+        other = band + 1 if above else band - 1
+        if not 0 <= other < ring.BANDS:
+            raise RuntimeError(f"no two bands straddle 8 GHz at fine {MIDDLE}; band {band} is the last")
+        if (other, MIDDLE) not in simulated:
+            measure_points([(other, MIDDLE)], f"ring_middle{other}", lambda code, fine: 1 / estimate(code, fine))
+        if (simulated[other, MIDDLE] >= TARGET_HZ) != above:
+            break
+        band = other
+    near = sorted(code for code, fine in simulated if fine == MIDDLE)
+    chosen = min((band, other), key=lambda code: abs(simulated[code, MIDDLE] - TARGET_HZ))
+
+    # ITS FINE RANGE
+    run = FINE_POINTS[:-1]
+    scale = simulated[chosen, MIDDLE] / estimate(chosen, MIDDLE)
+    measure_points([(chosen, fine) for fine in run if (chosen, fine) not in simulated], "ring_near",
+                   lambda code, fine: 1 / (scale * estimate(code, fine)))
+    ratio = np.array([simulated[chosen, fine] for fine in run] + [simulated[chosen, 0] * reach]) / simulated[chosen, MIDDLE]
 
     # TABLE
-    ratio = np.array([simulated[centre, fine] for fine in FINE_POINTS]) / simulated[centre, 0]
+    lowest = {code: simulated[code, 0] for code in FIT_BANDS}
+    lowest.update({code: simulated[code, MIDDLE] * ratio[0] for code in near if code not in lowest})
+    slowest, worst_fit = ring.fit_bands(lowest)
     table = []
-    for band in range(ring.BANDS):
-        if band in near:
-            scale = np.mean([simulated[band, fine] / ratio[FINE_POINTS.index(fine)] for fine in points[band]])
-        else:
-            scale = simulated.get((band, 0), slowest(band))
-        table.append([float(simulated.get((band, fine), scale * ratio[index])) for index, fine in enumerate(FINE_POINTS)])
-    for band, row in enumerate(table):
+    for code in range(ring.BANDS):
+        anchor = simulated.get((code, MIDDLE), simulated.get((code, 0), slowest(code)) / ratio[0])
+        table.append([float(simulated.get((code, fine), anchor * ratio[index])) for index, fine in enumerate(FINE_POINTS)])
+    for code, row in enumerate(table):
         if any(b <= a for a, b in zip(row, row[1:])):
-            raise RuntimeError(f"ring band {band} does not rise with the fine code: {row}")
-    return table, simulated, near, float(np.mean(lags)), worst_fit, fragment, initial
+            raise RuntimeError(f"ring band {code} does not rise with the fine code: {row}")
+    middle = [row[FINE_POINTS.index(MIDDLE)] for row in table]
+    if any(b >= a for a, b in zip(middle, middle[1:])):
+        raise RuntimeError(f"the ring table does not fall with the band code at fine {MIDDLE}: {middle}")
+    return dict(table=table, simulated=simulated, near=near, chosen=chosen, lag_deg=float(np.mean(lags)),
+                worst_fit=float(worst_fit), fragment=fragment, initial=initial)
 
 
-def bracket(code, margin=BRACKET_CODES):
-    """Fine points that enclose code with margin codes to spare on each side, clipped to the fine range."""
-    if not math.isfinite(code):
-        raise ValueError(f"fine code {code} is not finite")
-    code = min(max(code, FINE_POINTS[0]), FINE_POINTS[-1])
-    low = max(code - margin, FINE_POINTS[0])
-    high = min(code + margin, FINE_POINTS[-1])
-    first = max(point for point in FINE_POINTS if point <= low)
-    last = min(point for point in FINE_POINTS if point >= high)
-    return [point for point in FINE_POINTS if first <= point <= last]
-
-
-def supply_pushing(runner, vtcm, initial, band, fine):
+def supply_pushing(runner, vtcm, initial, band, fine, period):
     """Ring frequency change per volt of the board supply at the given codes, over +-VCC_STEP, and the edges.
 
     The supply is written into each run's package instance, because
     alterparam does not reach a subcircuit instance's parameters. The runs
     probe the ring core's I outputs and the I clock buffer's outputs, and
-    the mean of both runs gives the edges at the nominal supply. Returns
-    (Hz per V, edges) with edges a dict of core_slope and clock_slope in
-    V/s at their zero crossings, core_amplitude in V and period in s.
+    the mean of both runs gives the edges at the nominal supply. period is
+    the ring's estimated period at the codes. Returns (Hz per V, edges) with
+    edges a dict of core_slope and clock_slope in V/s at their zero
+    crossings, core_amplitude in V and period in s.
     """
     found, measured = [], []
     for sign in (-1, 1):
         supply = runner.corner.vcc + sign * VCC_STEP
-        runs = [dict(band=band, fine=fine, stop=stop_time(1 / 7e9))]
+        runs = [dict(band=band, fine=fine, stop=stop_time(period, SUPPLY_CYCLES))]
         result = ring_runs(runner, ring_fragment(vtcm, supply=f"{supply:.4f}"), initial, runs, f"ring_supply{sign + 1}",
-                           probes=EDGE_PROBES)
+                           probes=EDGE_PROBES, cycles=SUPPLY_CYCLES)
         found.append(result[0]["f_hz"])
         waves = ngspice.read_wrdata(runner.folder / "ring_0.txt", ["ring_i", "ring_q"])
         core_slope, core_amplitude = edge_slope(waves["time"], waves["ring_i"], RING_SETTLE)
@@ -447,23 +548,29 @@ def die_ripple(runner, fragment):
     return RIPPLE_VPP * rows[0][0]
 
 
-def proportional_step(runner, band, fine):
+def proportional_step(runner, band, fine, period):
     """(late, early, balanced) ring frequencies in Hz from the ring, fine DAC and detector of the osc bench.
 
-    A failed deck is run once more 10 ps longer, as in ring_runs.
+    The runs last long enough for five rising edges after the osc bench's
+    settling time at the estimated period. A failed deck is run once more
+    10 ps longer and counts in runner.retries.
     """
     from benches import osc
 
     netlist = Path(runner.corner.netlist).read_text(errors="replace")
     includes = [runner.corner.header, runner.corner.netlist]
+    stop = min(math.ceil((ring.SETTLE + STEP_PERIODS * STEP_MARGIN * period) / 10e-12) * 10e-12, ring.STOP)
     start = _children_cpu()
     try:
         try:
             late, early, balanced = ring.proportional_step(osc.fragment(netlist), band, fine, runner.folder, includes,
-                                                           probes=osc.PROBES)
-        except RuntimeError:
+                                                           probes=osc.PROBES, stop=stop)
+        except RuntimeError as problem:
+            runner.retries += 1
+            print(f"proportional step at band {band} fine {fine}: {problem}; running it again 10 ps longer",
+                  file=sys.stderr)
             late, early, balanced = ring.proportional_step(osc.fragment(netlist), band, fine, runner.folder, includes,
-                                                           probes=osc.PROBES, stop=ring.STOP + 10e-12)
+                                                           probes=osc.PROBES, stop=stop + 10e-12)
     finally:
         runner.cpu["step"] = runner.cpu.get("step", 0.0) + _children_cpu() - start
     return late, early, balanced
@@ -602,14 +709,13 @@ def ring_noise(runner, band, fine, amplitude):
 
     # CROSSING OPERATING POINT
     # The noise analysis runs without KLU, which breaks it.
+    # Each step cuts the imbalance about tenfold, so the loop stops once it is well inside the limit.
     lines += [".control", "let fix = 0", "let common = 0", "let imbalance = 0", "op",
-              "let common = (v(rip) + v(rin)) / 2", f"repeat {BALANCE_STEPS}",
+              "let common = (v(rip) + v(rin)) / 2", f"repeat {BALANCE_STEPS + 1}",
               "alter vcommon dc = $&common", "alter ifix dc = $&fix", "op",
-              "let imbalance = v(rip) - v(rin)", f"let fix = fix - imbalance / {2 * LOAD_OHMS:g}",
-              "let common = (v(rip) + v(rin)) / 2", "end",
-              "alter vcommon dc = $&common", "alter ifix dc = $&fix", "op",
-              "let imbalance = v(rip) - v(rin)", "echo \"crossing $&imbalance $&common $&fix\"",
-              "set wr_singlescale", "set wr_vecnames"]
+              "let imbalance = v(rip) - v(rin)", f"if abs(imbalance) < {BALANCE_DONE_V:g}", "break", "end",
+              f"let fix = fix - imbalance / {2 * LOAD_OHMS:g}", "let common = (v(rip) + v(rin)) / 2", "end",
+              "echo \"crossing $&imbalance $&common $&fix\"", "set wr_singlescale", "set wr_vecnames"]
     for name, output in (("core", "v(rip,rin)"), ("clock", "v(cip,cin)")):
         (runner.folder / f"noise_{name}.txt").unlink(missing_ok=True)
         lines += [f"noise {output} vcommon dec {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",

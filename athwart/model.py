@@ -390,28 +390,34 @@ class Loop:
         walk = np.random.default_rng([seed, 1]).normal(0.0, self.walk, count) if self.walk > 0 else np.zeros(count)
         n_time = np.arange(count)
         supply = self.kvcc * self.ripple_vpp / 2 * np.sin(2 * math.pi * self.ripple_hz * n_time * self.ui + 0.3)
-        moving = np.isfinite(crossings)
-        theta = np.zeros(count)
-        votes = np.zeros(count)
+        moving = np.isfinite(crossings).tolist()
+
+        # plain lists and locals, because the loop runs once a bit in Python
+        targets = (crossings + moves).tolist()
+        noise, walk, supply = noise.tolist(), walk.tolist(), supply.tolist()
+        theta = [0.0] * count
+        votes = [0] * count
         steps = {1: self.late_hz / 2, -1: self.early_hz / 2, 0: 0.0}
+        detector, latency, ring_hz = self.detector_offset, self.latency, self.ring_hz
+        frequency_error, fine_step, integral_votes = self.frequency_error_hz, self.fine_step_hz, self.integral_votes
         phase = 0.0
-        fine_hz = -self.frequency_error_hz
+        fine_hz = -frequency_error
         tally = 0
         for n in range(count):
             theta[n] = phase
             if moving[n]:
-                sample = phase - self.detector_offset + noise[n]
-                vote = 1 if sample > crossings[n] + moves[n] else -1
+                sample = phase - detector + noise[n]
+                vote = 1 if sample > targets[n] else -1
                 votes[n] = vote
                 if n % 16 == 0:
                     tally += vote
-                    if abs(tally) >= self.integral_votes:
-                        fine_hz += math.copysign(self.fine_step_hz, tally)
+                    if abs(tally) >= integral_votes:
+                        fine_hz += math.copysign(fine_step, tally)
                         tally = 0
-            late = n - self.latency
-            proportional = (steps[int(votes[late])] if late >= 0 else 0.0) + (steps[int(votes[late - 1])] if late >= 1 else 0.0)
-            phase -= (proportional + fine_hz + self.frequency_error_hz + supply[n]) / self.ring_hz - walk[n]
-        return theta
+            late = n - latency
+            proportional = (steps[votes[late]] if late >= 0 else 0.0) + (steps[votes[late - 1]] if late >= 1 else 0.0)
+            phase -= (proportional + fine_hz + frequency_error + supply[n]) / ring_hz - walk[n]
+        return np.array(theta)
 
     def data_instants(self, theta):
         """Data sampling instant of the bit after each boundary, in UI after that boundary."""

@@ -142,17 +142,23 @@ def build(corner):
     crossing_ui, slope_v_per_ui = model.crossing_table(offsets, slopes, bits, CROSSING_BITS, CROSSING_AFTER, front_gain)
 
     # RING
-    table, simulated, near, lag_deg, worst_fit, fragment, initial = blocks.ring_table(runner, vtcm)
-    band, fine = nearest_codes(table, near)
-    kvcc, edges = blocks.supply_pushing(runner, vtcm, initial, band, fine)
+    ring = blocks.ring_table(runner, vtcm)
+    table, lag_deg = ring["table"], ring["lag_deg"]
+    band, fine = nearest_codes(table, [ring["chosen"]])
+    kvcc, edges = blocks.supply_pushing(runner, vtcm, ring["initial"], band, fine,
+                                        1 / table[band][blocks.FINE_POINTS.index(fine)])
     jitter = jitter_figures(runner, band, fine, edges)
-    die_ripple = blocks.die_ripple(runner, fragment)
+    die_ripple = blocks.die_ripple(runner, ring["fragment"])
     # the osc bench's fragment lost its operating point at one code of ss_hot, so nearby codes are tried in turn
-    for step_band, step_fine in nearest_codes(table, near, count=STEP_TRIES):
+    for attempt, (step_band, step_fine) in enumerate(nearest_codes(table, [ring["chosen"]], count=STEP_TRIES)):
+        if attempt:
+            runner.retries += 1
         try:
-            late, early, balanced = blocks.proportional_step(runner, step_band, step_fine)
+            late, early, balanced = blocks.proportional_step(
+                runner, step_band, step_fine, 1 / table[step_band][blocks.FINE_POINTS.index(step_fine)])
             break
         except RuntimeError as problem:
+            print(f"model: proportional step at band {step_band} fine {step_fine}: {problem}", file=sys.stderr)
             failure = problem
     else:
         raise failure
@@ -190,10 +196,12 @@ def build(corner):
     model_eye = built.eye_height(pulse_bits, instants, 0, 0.0)
     notes = dict(vtcm=vtcm, same_bits=(index.size, transistor_eye, model_eye), buffer_gain=buffer_gain,
                  pulse_rms=pulse_rms, tau=tau, pole_delay=pole_delay, pole_rms=pole_rms, agreement_rms=float(np.sqrt(np.mean(agreement ** 2))),
-                 crossing_spread=(float(np.nanmin(offsets)), float(np.nanmax(offsets))), simulated=simulated,
-                 near=near, worst_fit=worst_fit, codes=(band, fine), step_codes=(step_band, step_fine),
+                 crossing_spread=(float(np.nanmin(offsets)), float(np.nanmax(offsets))), simulated=ring["simulated"],
+                 near=ring["near"], chosen=ring["chosen"], worst_fit=ring["worst_fit"], codes=(band, fine),
+                 step_codes=(step_band, step_fine),
                  balanced=balanced, late=late, early=early,
-                 detector=found, jitter=jitter, edges=edges, cpu=runner.cpu, model_cpu=time.process_time() - clock,
+                 detector=found, jitter=jitter, edges=edges, cpu=runner.cpu, retries=runner.retries,
+                 model_cpu=time.process_time() - clock,
                  buffer_range=(float(sweep[0, 2]), float(sweep[-1, 2])), lag_deg=lag_deg)
     built.notes = notes
     return built
@@ -276,9 +284,10 @@ def main():
 
     # RING
     band, fine = notes["codes"]
-    full = [code for code in sorted(notes["near"]) if all((code, point) in notes["simulated"] for point in blocks.FINE_POINTS)]
-    print(f"ring table on the lane's clocking, samplers, decap and package (GHz); bands {sorted(notes['near'])} "
-          f"simulated around 8 GHz, band {', '.join(map(str, full))} at every fine point, the others fitted "
+    chosen = notes["chosen"]
+    points = [point for point in blocks.FINE_POINTS if (chosen, point) in notes["simulated"]]
+    print(f"ring table on the lane's clocking, samplers, decap and package (GHz); bands {notes['near']} simulated "
+          f"at fine {blocks.MIDDLE}, band {chosen} at fine {', '.join(map(str, points))}, the others fitted "
           f"(worst fit error {notes['worst_fit'] * 100:.2f}%)")
     print("band  " + "  ".join(f"fine {code:3d}" for code in blocks.FINE_POINTS))
     for code, row in enumerate(lane.ring_hz):
@@ -326,9 +335,11 @@ def main():
     code_minus = trained["minus"]["offset_code"] if trained else best_code(lane, -driver.PADS_OFFSET)
 
     # BUDGETS
+    clock = time.process_time()
     loop = built.loop()
     margin, rates, instants = timing(built, code_plus, driver.PADS_OFFSET)
     tolerance, capped = jitter_tolerance(built, code_plus, driver.PADS_OFFSET)
+    budget_cpu = time.process_time() - clock
     residual_plus = driver.PADS_OFFSET + lane.dac(code_plus) + lane.data_offset_v
     residual_minus = -driver.PADS_OFFSET + lane.dac(code_minus) + lane.data_offset_v
     residual_latch = max(abs(residual_plus), abs(residual_minus)) * lane.front_gain
@@ -391,14 +402,18 @@ def main():
     }
     if trained:
         figures.update(band=trained["plus"]["band"], fine=trained["plus"]["fine"],
+                       training_band_simulated=int(trained["plus"]["band"] == notes["chosen"]),
                        offset_timeouts=sum(bool(value) for result in trained.values() for value in result["flags"].values()))
         if trained["plus"]["lock_time_us"] is not None:
             figures["lock_time_us"] = float(trained["plus"]["lock_time_us"])
     if capped:
         print(f"jitter tolerance reached the search's top of {JTOL_HIGHEST_UIPP:g} UIpp, so the figure is a floor")
+    figures["retries"] = notes["retries"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print("block simulation CPU (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in notes["cpu"].items()))
+    parts = dict(notes["cpu"], model=notes["model_cpu"], budgets=budget_cpu,
+                 **{f"training_{name}": result["cpu_s"] for name, result in trained.items()})
+    print("CPU by part (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in parts.items()))
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.0f}")
 

@@ -1,4 +1,6 @@
+import re
 import types
+from pathlib import Path
 
 import numpy as np
 
@@ -71,10 +73,14 @@ def test_hierarchy_lines_flatten_the_clocking_onto_its_ports():
 
 
 def test_stop_time_is_on_a_10_ps_grid_and_long_enough():
-    stop = blocks.stop_time(1 / 7.3e9)
-    assert stop >= blocks.RING_SETTLE + blocks.RING_PERIODS / 7.3e9
-    assert stop - (blocks.RING_SETTLE + blocks.RING_PERIODS / 7.3e9) < 10e-12
+    period = 1 / 7.3e9
+    stop = blocks.stop_time(period)
+    least = blocks.RING_SETTLE + (blocks.RING_CYCLES + 1) * period
+    assert least < stop < least + blocks.STOP_MARGIN * 3 * period
     assert round(stop / 10e-12, 6) == round(stop / 10e-12)
+    assert blocks.stop_time(period, cycles=3) - stop == pytest.approx(blocks.STOP_MARGIN * period, abs=10e-12)
+    with pytest.raises(ValueError):
+        blocks.stop_time(0.0)
 
 
 def test_nearest_codes_keep_to_the_simulated_bands_in_either_order():
@@ -188,15 +194,90 @@ def test_base_levels_steer_the_i_input_pair_and_balance_its_cross_pair():
     assert levels["xqb_q1"] - levels["xqb_q2"] == pytest.approx(0.5)
 
 
-# RING TABLE POINTS
+# RING FREQUENCY
 
-def test_bracket_encloses_the_code_with_its_margin():
-    assert blocks.bracket(35) == [0, 64]
-    assert blocks.bracket(100) == [64, 128]
-    assert blocks.bracket(60) == [0, 64, 128]
-    assert blocks.bracket(140) == [64, 128, 192]
-    assert blocks.bracket(250) == [192, 255]
-    assert blocks.bracket(-30) == [0, 64]
-    assert blocks.bracket(100, margin=40) == [0, 64, 128, 192]
+def quadrature_ring(frequency, lag_deg, stop, settle_hz=None, points=4000):
+    """I and Q of a ring that runs at settle_hz, if given, until the settling time and at frequency after it."""
+    t = np.linspace(0.0, stop, points)
+    rate = np.where(t < blocks.RING_SETTLE, settle_hz or frequency, frequency)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(t))]) + 0.3
+    return t, 0.3 * np.sin(phase), 0.3 * np.sin(phase - np.radians(lag_deg))
+
+
+def test_settled_frequency_times_the_ring_after_settling():
+    t, i, q = quadrature_ring(8.0e9, 90.0, blocks.stop_time(1 / 8e9), settle_hz=6.0e9)
+    frequency, lag = blocks.settled_frequency(t, i, q)
+    assert frequency == pytest.approx(8.0e9, rel=2e-4)
+    assert lag == pytest.approx(90.0, abs=0.5)
+    t, i, q = quadrature_ring(4.0e9, 90.0, blocks.stop_time(1 / 4e9))
+    assert blocks.settled_frequency(t, i, q)[0] == pytest.approx(4.0e9, rel=2e-4)
+
+
+def test_settled_frequency_tells_a_lead_from_a_lag():
+    t, i, q = quadrature_ring(8.0e9, 80.0, blocks.stop_time(1 / 8e9))
+    assert blocks.settled_frequency(t, i, q)[1] == pytest.approx(80.0, abs=0.5)
+    assert blocks.settled_frequency(t, q, i)[1] == pytest.approx(280.0, abs=0.5)
+
+
+def test_settled_frequency_fails_on_a_short_or_stopped_ring():
+    t, i, q = quadrature_ring(8.0e9, 90.0, blocks.RING_SETTLE + 2 / 8e9)
     with pytest.raises(ValueError):
-        blocks.bracket(float("nan"))
+        blocks.settled_frequency(t, i, q)
+    t, i, q = quadrature_ring(8.0e9, 90.0, blocks.stop_time(1 / 8e9))
+    with pytest.raises(ValueError):
+        blocks.settled_frequency(t, i * 0.01, q)
+    with pytest.raises(ValueError):
+        blocks.settled_frequency(t, i, q[:-1])
+    i[-5] = np.nan
+    with pytest.raises(ValueError):
+        blocks.settled_frequency(t, i, q)
+
+
+# RING RUNS
+
+def ring_runner(tmp_path):
+    files = []
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+        files.append(str(tmp_path / name))
+    corner = types.SimpleNamespace(header=files[0], netlist=files[1], vdd=1.2, vcc=2.5, name="tt")
+    return blocks.Runner(corner, tmp_path / "runs")
+
+
+def fake_ngspice(failures, frequency=8.0e9):
+    """An ngspice.run that fails the given number of times, then writes ring_0.txt for a ring at frequency."""
+    decks = []
+
+    def run(deck, log, minutes=30):
+        decks.append(Path(deck).name)
+        if len(decks) <= failures:
+            raise RuntimeError("timestep too small")
+        stop = float(re.findall(r"^tran \S+ (\S+)", Path(deck).read_text(), re.M)[0])
+        t, i, q = quadrature_ring(frequency, 90.0, stop)
+        rows = "\n".join(f"{a:.10e} {b:.10e} {c:.10e}" for a, b, c in zip(t, i, q))
+        (Path(deck).parent / "ring_0.txt").write_text(" time ring_i ring_q\n" + rows + "\n")
+        return ""
+    return run, decks
+
+
+def test_ring_runs_count_each_retry_and_run_later(tmp_path, monkeypatch):
+    runner = ring_runner(tmp_path)
+    run, decks = fake_ngspice(2)
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    stop = blocks.stop_time(1 / 8e9)
+    result = blocks.ring_runs(runner, "* fragment\n", "", [dict(band=3, fine=128, stop=stop)], "ring_test")
+    assert result[0]["f_hz"] == pytest.approx(8.0e9, rel=2e-4)
+    assert runner.retries == 2
+    assert decks == ["ring_test.sp", "ring_test_shunt.sp", "ring_test_sparse.sp"]
+    assert f"tran 1e-12 {stop + 10e-12:g}" in (runner.folder / "ring_test_sparse.sp").read_text()
+    assert ".options klu" not in (runner.folder / "ring_test_sparse.sp").read_text()
+
+
+def test_ring_runs_fail_when_every_retry_fails(tmp_path, monkeypatch):
+    runner = ring_runner(tmp_path)
+    run, decks = fake_ngspice(10)
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    with pytest.raises(RuntimeError):
+        blocks.ring_runs(runner, "* fragment\n", "", [dict(band=3, fine=128, stop=1e-9)], "ring_test")
+    assert len(decks) == 4
+    assert runner.retries == 3
