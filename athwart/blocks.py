@@ -12,6 +12,7 @@ UI = driver.UI
 DAC_CODES = 64
 
 # FRONT END RUNS
+NOOPITER = ".options noopiter"
 SWEEP_SOURCE_V = np.concatenate([-np.geomspace(1.6, 0.002, 24), [0.0], np.geomspace(0.002, 1.6, 24)])
 PULSE_IDLE_BITS = 24     # the trace's 1 ns delay and the start of the front end
 PULSE_BITS = 160
@@ -147,7 +148,9 @@ def front_dc(runner, vtcm):
     vdd = runner.corner.vdd
     text = runner.head("front end DC curves") + front_lines(vdd)
     text += f"vpadp padp_src 0 {vtcm:.6f}\nvpadn padn_src 0 {vtcm:.6f}\nrpadp padp_src padp 50\nrpadn padn_src padn 50\n"
-    text += ".control\n"
+    # Skip the plain Newton attempt. It failed at every one of these operating points at tt and ff_cold, and
+    # the gmin stepping that noopiter starts at once converged each time, in half the CPU time.
+    text += f"{NOOPITER}\n.control\n"
     measures = ("let pads = v(padp)-v(padn)\nlet buffer = v(xfront.c2p)-v(xfront.c2n)\nlet latch = v(lip)-v(lin)\n")
     for source in SWEEP_SOURCE_V:
         text += f"alter vpadp dc={vtcm + source / 2:.6f}\nalter vpadn dc={vtcm - source / 2:.6f}\nop\n"
@@ -441,8 +444,9 @@ def ring_table(runner, vtcm):
     its slowest point, and the top fine point takes band 16's range. The
     fit is made again with the runs at MIDDLE for the other bands. Returns
     a dict: table[band] a list over FINE_POINTS in Hz, simulated {(band,
-    fine): Hz}, near (bands run at MIDDLE), chosen, lag_deg, worst_fit,
-    fragment and initial.
+    fine): Hz}, near (bands run at MIDDLE), chosen, lag_deg, fitted (the
+    bands of the second fit), worst_fit (its worst error, zero when it
+    rests on six bands), fragment and initial.
     """
     fragment = ring_fragment(vtcm)
     initial = ring_start()
@@ -494,6 +498,7 @@ def ring_table(runner, vtcm):
     lowest = {code: simulated[code, 0] for code in FIT_BANDS}
     lowest.update({code: simulated[code, MIDDLE] * ratio[0] for code in near if code not in lowest})
     slowest, worst_fit = ring.fit_bands(lowest)
+    fitted = sorted(lowest)
     table = []
     for code in range(ring.BANDS):
         anchor = simulated.get((code, MIDDLE), simulated.get((code, 0), slowest(code)) / ratio[0])
@@ -505,7 +510,7 @@ def ring_table(runner, vtcm):
     if any(b >= a for a, b in zip(middle, middle[1:])):
         raise RuntimeError(f"the ring table does not fall with the band code at fine {MIDDLE}: {middle}")
     return dict(table=table, simulated=simulated, near=near, chosen=chosen, lag_deg=float(np.mean(lags)),
-                worst_fit=float(worst_fit), fragment=fragment, initial=initial)
+                fitted=fitted, worst_fit=float(worst_fit), fragment=fragment, initial=initial)
 
 
 def supply_pushing(runner, vtcm, initial, band, fine, period):
@@ -709,12 +714,16 @@ def ring_noise(runner, band, fine, amplitude):
 
     # CROSSING OPERATING POINT
     # The noise analysis runs without KLU, which breaks it.
-    # Each step cuts the imbalance about tenfold, so the loop stops once it is well inside the limit.
-    lines += [".control", "let fix = 0", "let common = 0", "let imbalance = 0", "op",
+    # The first step takes the load's slope and later ones the secant of the last two, because the load's
+    # slope overshot at ss_hot. The loop stops once the imbalance is well inside its limit.
+    lines += [".control", "let fix = 0", "let common = 0", "let imbalance = 0", f"let slope = {1 / (2 * LOAD_OHMS):g}",
+              "let last_fix = 0", "let last_imbalance = 0", "let steps = 0", "op",
               "let common = (v(rip) + v(rin)) / 2", f"repeat {BALANCE_STEPS + 1}",
               "alter vcommon dc = $&common", "alter ifix dc = $&fix", "op",
               "let imbalance = v(rip) - v(rin)", f"if abs(imbalance) < {BALANCE_DONE_V:g}", "break", "end",
-              f"let fix = fix - imbalance / {2 * LOAD_OHMS:g}", "let common = (v(rip) + v(rin)) / 2", "end",
+              "if steps > 0", "let slope = (fix - last_fix) / (imbalance - last_imbalance)", "end",
+              "let last_fix = fix", "let last_imbalance = imbalance", "let fix = fix - imbalance * slope",
+              "let common = (v(rip) + v(rin)) / 2", "let steps = steps + 1", "end",
               "echo \"crossing $&imbalance $&common $&fix\"", "set wr_singlescale", "set wr_vecnames"]
     for name, output in (("core", "v(rip,rin)"), ("clock", "v(cip,cin)")):
         (runner.folder / f"noise_{name}.txt").unlink(missing_ok=True)

@@ -197,7 +197,8 @@ def build(corner):
     notes = dict(vtcm=vtcm, same_bits=(index.size, transistor_eye, model_eye), buffer_gain=buffer_gain,
                  pulse_rms=pulse_rms, tau=tau, pole_delay=pole_delay, pole_rms=pole_rms, agreement_rms=float(np.sqrt(np.mean(agreement ** 2))),
                  crossing_spread=(float(np.nanmin(offsets)), float(np.nanmax(offsets))), simulated=ring["simulated"],
-                 near=ring["near"], chosen=ring["chosen"], worst_fit=ring["worst_fit"], codes=(band, fine),
+                 near=ring["near"], chosen=ring["chosen"], fitted=ring["fitted"], worst_fit=ring["worst_fit"],
+                 codes=(band, fine),
                  step_codes=(step_band, step_fine),
                  balanced=balanced, late=late, early=early,
                  detector=found, jitter=jitter, edges=edges, cpu=runner.cpu, retries=runner.retries,
@@ -287,8 +288,8 @@ def main():
     chosen = notes["chosen"]
     points = [point for point in blocks.FINE_POINTS if (chosen, point) in notes["simulated"]]
     print(f"ring table on the lane's clocking, samplers, decap and package (GHz); bands {notes['near']} simulated "
-          f"at fine {blocks.MIDDLE}, band {chosen} at fine {', '.join(map(str, points))}, the others fitted "
-          f"(worst fit error {notes['worst_fit'] * 100:.2f}%)")
+          f"at fine {blocks.MIDDLE}, band {chosen} at fine {', '.join(map(str, points))}, the others from a fit "
+          f"on bands {notes['fitted']} (worst fit error {notes['worst_fit'] * 100:.2f}%)")
     print("band  " + "  ".join(f"fine {code:3d}" for code in blocks.FINE_POINTS))
     for code, row in enumerate(lane.ring_hz):
         marks = "".join("*" if (code, point) in notes["simulated"] else " " for point in blocks.FINE_POINTS)
