@@ -14,7 +14,7 @@ DAC_CODES = 64
 # FRONT END RUNS
 NOOPITER = ".options noopiter"
 SWEEP_SOURCE_V = np.concatenate([-np.geomspace(1.6, 0.002, 24), [0.0], np.geomspace(0.002, 1.6, 24)])
-PULSE_IDLE_BITS = 24     # the trace's 1 ns delay and the start of the front end
+PULSE_IDLE_BITS = 8      # even, to keep the samplers' clock phase; the trace's 1 ns delay adds 16 more
 PULSE_BITS = 160
 PULSE_SEED = 0x5A5A5
 PULSE_STEP = 1e-12
@@ -29,7 +29,6 @@ CLOCK_PORTS = ("cip", "cin", "cqp", "cqn", "band4", "band3", "band2", "band1", "
 KICK = "PULSE(0 20u 0 2p 2p 10p 1)"   # about 4 mV across the ring's I outputs
 RING_SETTLE = 0.2e-9     # the ring reaches full swing within one period of its kick
 RING_CYCLES = 2          # whole periods timed on each of the four crossings
-SUPPLY_CYCLES = 3        # the pushing is a difference of 0.1 to 0.2%
 STOP_MARGIN = 1.03       # on an estimated period, which errs long or within 1%
 FIRST_GUESS_HZ = 7e9     # below band 0 at fine 0 at every corner
 BAND_SLOWING = 0.03      # a band code of one slows the period by less than this share
@@ -527,9 +526,9 @@ def supply_pushing(runner, vtcm, initial, band, fine, period):
     found, measured = [], []
     for sign in (-1, 1):
         supply = runner.corner.vcc + sign * VCC_STEP
-        runs = [dict(band=band, fine=fine, stop=stop_time(period, SUPPLY_CYCLES))]
+        runs = [dict(band=band, fine=fine, stop=stop_time(period))]
         result = ring_runs(runner, ring_fragment(vtcm, supply=f"{supply:.4f}"), initial, runs, f"ring_supply{sign + 1}",
-                           probes=EDGE_PROBES, cycles=SUPPLY_CYCLES)
+                           probes=EDGE_PROBES)
         found.append(result[0]["f_hz"])
         waves = ngspice.read_wrdata(runner.folder / "ring_0.txt", ["ring_i", "ring_q"])
         core_slope, core_amplitude = edge_slope(waves["time"], waves["ring_i"], RING_SETTLE)
