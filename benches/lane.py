@@ -665,12 +665,11 @@ def proportional_path(corner, chosen):
     Returns (late Hz, early Hz, Hz per volt of ipp - ipn, ipp - ipn balanced).
     """
     from athwart import ring
-    from benches import osc
 
     lines = [f"* proportional path at band {chosen.band}, fine {chosen.fine}"]
     lines += [f'.include "{path}"' for path in (corner.header, corner.netlist)]
     lines += ring.code_sources(chosen.band, chosen.fine)
-    lines.append(osc.fragment(Path(corner.netlist).read_text()))
+    lines.append(ring.fragment(Path(corner.netlist).read_text()))
     lines.append(".ic v(rip)={vcc-0.145} v(rin)={vcc-0.155} v(rqp)={vcc-0.15} v(rqn)={vcc-0.15}")
     lines.append(".control")
     states = (0, 1, -1)

@@ -7,7 +7,6 @@ import time
 from pathlib import Path
 
 from athwart import limits, ngspice, ring
-from athwart.ring import fragment  # benches.lane still takes the fragment from here
 
 WINDOW = (7.5e9, 8.5e9)
 TARGET = 8.0e9
