@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from athwart import ami_compare, cdr, codes, driver, measure, ngspice, prbs
+from athwart import ami_compare, cdr, codes, driver, measure, ngspice, prbs, ring
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -664,8 +664,6 @@ def proportional_path(corner, chosen):
 
     Returns (late Hz, early Hz, Hz per volt of ipp - ipn, ipp - ipn balanced).
     """
-    from athwart import ring
-
     lines = [f"* proportional path at band {chosen.band}, fine {chosen.fine}"]
     lines += [f'.include "{path}"' for path in (corner.header, corner.netlist)]
     lines += ring.code_sources(chosen.band, chosen.fine)
@@ -826,7 +824,8 @@ def main():
     figures["cpu_lane_s"] = cpu_seconds() - before - model_cpu
     report(corner, chosen, figures)
     record(corner, chosen, figures)
-    print("retries = 0")   # the lane's own decks are never run again
+    # the lane's own decks are never run again, so every retry is the model half's
+    print(f"retries = {built.notes['retries'] + ring.retries()}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     if not figures["locked"]:
         print("lane: the lane never locked", file=sys.stderr)

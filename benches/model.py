@@ -13,7 +13,7 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import numpy as np  # noqa: E402
 
-from athwart import blocks, detector, driver, model, parameters, prbs  # noqa: E402
+from athwart import blocks, detector, driver, model, parameters, prbs, ring  # noqa: E402
 
 UI = model.UI
 CROSSING_BITS = 6
@@ -409,7 +409,7 @@ def main():
             figures["lock_time_us"] = float(trained["plus"]["lock_time_us"])
     if capped:
         print(f"jitter tolerance reached the search's top of {JTOL_HIGHEST_UIPP:g} UIpp, so the figure is a floor")
-    figures["retries"] = notes["retries"]
+    figures["retries"] = notes["retries"] + ring.retries()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     parts = dict(notes["cpu"], model=notes["model_cpu"], budgets=budget_cpu,
