@@ -412,7 +412,7 @@ def ring_runs(runner, fragment, initial, runs, name, probes=RING_PROBES, cycles=
                 if len(failures) == len(attempts):
                     raise RuntimeError(f"{name}: every retry failed: {problem}") from None
                 runner.retries += 1
-                print(f"{name}: {problem}; running it again", file=sys.stderr)
+                print(f"{name}: ngspice failed, see {deck_name}.log; running it again", file=sys.stderr)
     finally:
         runner.cpu["ring"] = runner.cpu.get("ring", 0.0) + _children_cpu() - start
     results = []
@@ -567,9 +567,9 @@ def proportional_step(runner, band, fine, period):
         try:
             late, early, balanced = ring.proportional_step(ring.fragment(netlist), band, fine, runner.folder, includes,
                                                            probes=ring.FRAGMENT_PROBES, stop=stop)
-        except RuntimeError as problem:
+        except RuntimeError:
             runner.retries += 1
-            print(f"proportional step at band {band} fine {fine}: {problem}; running it again 10 ps longer",
+            print(f"proportional step at band {band} fine {fine} failed, see its decks' logs; running it again 10 ps longer",
                   file=sys.stderr)
             late, early, balanced = ring.proportional_step(ring.fragment(netlist), band, fine, runner.folder, includes,
                                                            probes=ring.FRAGMENT_PROBES, stop=stop + 10e-12)

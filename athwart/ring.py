@@ -444,7 +444,9 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, least
             raise
         log, failures = None, [str(problem)]
         for suffix, solver, shunt in RETRIES:
-            print(f"{name}: {failures[-1]}; running it again as {name}_{suffix}", file=sys.stderr)
+            # The failed attempt keeps its deck and log. Only its name goes to the output, because the
+            # figures come from the attempt that ran and the bench prints the count as retries.
+            print(f"{name}: ngspice failed, see {name}.log; running it again as {name}_{suffix}", file=sys.stderr)
             count_retry()
             changed = text if solver else text.replace(f"{ngspice.KLU}\n", "", 1)
             if shunt:
