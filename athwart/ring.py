@@ -446,7 +446,7 @@ def simulate(fragment, runs, folder, includes, name="ring", settle=SETTLE, least
         for suffix, solver, shunt in RETRIES:
             # The failed attempt keeps its deck and log. Only its name goes to the output, because the
             # figures come from the attempt that ran and the bench prints the count as retries.
-            print(f"{name}: ngspice failed, see {name}.log; running it again as {name}_{suffix}", file=sys.stderr)
+            print(f"{name}: ngspice failed, see {path.stem}.log; running it again as {name}_{suffix}", file=sys.stderr)
             count_retry()
             changed = text if solver else text.replace(f"{ngspice.KLU}\n", "", 1)
             if shunt:
