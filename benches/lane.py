@@ -37,9 +37,9 @@ STEP_LIMIT = 4e-12       # a 10 ps limit ran the HBT thermal model into NaN at s
 LANE_PORTS = ("padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0 "
               "fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
               "q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k1ip k1in vcc_die vdd_die gnd_die")
-HIERARCHY = ("lane_front", "lane_clock", "lane_sampler", "lane_back", "lane_top")
-INSTANCES = {"lane_front": "xfront", "lane_clock": "xclock", "lane_sampler": "xsampler", "lane_back": "xback",
-             "lane_top": ""}
+HIERARCHY = ("lane_front", "lane_divider", "lane_clock", "lane_sampler", "lane_back", "lane_top")
+INSTANCES = {"lane_front": "xfront", "lane_divider": "xclock.xdivider", "lane_clock": "xclock", "lane_sampler": "xsampler",
+             "lane_back": "xback", "lane_top": ""}
 
 
 # CODES

@@ -15,12 +15,7 @@ xw_lip lip gnd cparasitic c=15f         $ buffer to four samplers, 100 um
 xw_lin lin gnd cparasitic c=15f
 .ends lane_front
 
-.subckt lane_clock cip cin cqp cqn k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn
-+ band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ipp ipn ibias vcc vdd gnd
-xring rip rin rqp rqn band4 band3 band2 band1 band0 tune ipp ipn vcc vdd gnd ring_osc
-xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 tune ibias vdd gnd ring_dac
-xbuf_i rip rin cip cin ibias vcc gnd clk_buffer
-xbuf_q rqp rqn cqp cqn ibias vcc gnd clk_buffer
+.subckt lane_divider cip cin k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd
 xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias vcc gnd cml_div2
 
 * The decimator takes k1d on the falling edge of I, so the chain's delay must
@@ -28,6 +23,25 @@ xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias vcc gnd cml_div2
 * decimator's first retiming latch went metastable (12 of 33 triples wrong).
 xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias vcc gnd cml_div2 follow_q=0.25   $ Q left open
 xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd cml_div2 follow_q=0.25
+
+* WIRE ESTIMATES
+xw_k4ip k4ip gnd cparasitic c=15f
+xw_k4in k4in gnd cparasitic c=15f
+xw_k2ip k2ip gnd cparasitic c=15f
+xw_k2in k2in gnd cparasitic c=15f
+xw_k1ip k1ip gnd cparasitic c=15f
+xw_k1in k1in gnd cparasitic c=15f
+xw_k1dp k1dp gnd cparasitic c=15f         $ data-level tap to the decimator, 100 um
+xw_k1dn k1dn gnd cparasitic c=15f
+.ends lane_divider
+
+.subckt lane_clock cip cin cqp cqn k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn
++ band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ipp ipn ibias vcc vdd gnd
+xring rip rin rqp rqn band4 band3 band2 band1 band0 tune ipp ipn vcc vdd gnd ring_osc
+xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 tune ibias vdd gnd ring_dac
+xbuf_i rip rin cip cin ibias vcc gnd clk_buffer
+xbuf_q rqp rqn cqp cqn ibias vcc gnd clk_buffer
+xdivider cip cin k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd lane_divider
 
 * WIRE ESTIMATES
 xw_rip rip gnd cparasitic c=8f          $ ring to clock buffers, 50 um
@@ -38,14 +52,6 @@ xw_cip cip gnd cparasitic c=22f         $ I clock to four latches and the divide
 xw_cin cin gnd cparasitic c=22f
 xw_cqp cqp gnd cparasitic c=15f         $ Q clock to four latches, 100 um
 xw_cqn cqn gnd cparasitic c=15f
-xw_k4ip k4ip gnd cparasitic c=15f
-xw_k4in k4in gnd cparasitic c=15f
-xw_k2ip k2ip gnd cparasitic c=15f
-xw_k2in k2in gnd cparasitic c=15f
-xw_k1ip k1ip gnd cparasitic c=15f
-xw_k1in k1in gnd cparasitic c=15f
-xw_k1dp k1dp gnd cparasitic c=15f         $ data-level tap to the decimator, 100 um
-xw_k1dn k1dn gnd cparasitic c=15f
 xw_tune tune gnd cparasitic c=8f
 
 * QUADRATURE BALANCE
