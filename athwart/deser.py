@@ -1,15 +1,17 @@
+import functools
 import re
 from pathlib import Path
 
 import numpy as np
 
-from athwart import limits, measure, ngspice, prbs
+from athwart import limits, loads, measure, ngspice, prbs
 
 # STREAM AND CLOCK TIMING
 CLOCK_PERIOD = 125e-12        # 8 GHz into the lane's divider chain
-BIT = 125e-12                 # 8 Gb/s into demux12
+BIT = 125e-12                 # 8 Gb/s into the retiming latch
 DEMUX12_WAYS = 2              # demux12 passes every other bit to the simulated demux14
 WORD_BITS = 8
+WORD_SPAN = 64                # bits sent for one word of one deser18
 EDGE = 20e-12
 SOURCE_OHMS = 50
 START = 2e-9                  # first bit sent
@@ -17,9 +19,9 @@ RAMP = 1e-9                   # supplies rise from zero with the clock running
 SWING = 0.3                   # single-ended, high at vcc
 PRBS_SEED = 1
 
-# The demux12 samples on every rising crossing of the 8 GHz source, delayed by
-# clk_buffer and the first cml_div2 (about 45 ps at tt). Its 8 Gb/s input then
-# changes half a bit later, as the lane's retimed stream does.
+# The retiming latch closes on every rising crossing of cip, about 35 ps
+# after the source's at tt. Its input changes half a bit away from that, as
+# the sampler's output does in the lane.
 DATA_DELAY = 105e-12
 
 # PRODUCT COUNTS
@@ -28,46 +30,72 @@ SHIFTER_COUNT = 19            # 16 data streams and the edge triple
 SLICE_COUNT = 19
 STREAMS = 4                   # demux14 outputs, each with its shifter
 
-# LOADS OF THE BLOCKS NOT SIMULATED
-LATCH_CLOCK_F = 10e-15        # one cml_latch clock input, a side
-LATCH_DATA_F = 20e-15         # the two latch inputs of a demux14, a side
-DESER_CLOCK_F = 1.5e-15       # one deser18 clock input
-FLOP_INPUT_F = 1e-15          # the first cmos_dff of a deser18, two pass gates
-I_CLOCK_LATCHES = 9           # samplers, retiming slaves and decimator on the 8 GHz I clock
-K4_LATCHES = 5                # the other demux12
-K2_LATCHES = 5 * (DEMUX14_COUNT - 1)      # three demux14, five latches each on the 2 GHz clock
-K1_LATCHES = 6 * (DEMUX14_COUNT - 1) + 8   # three demux14 and the edge decimator
-CML_CLOCK_WIRE_F = 30e-15     # 200 um of 1 and 2 GHz clock wire, a side
-TAP_WIRE_F = 15e-15           # 100 um from the last divider to the clock's shifter
-CMOS_CLOCK_WIRE_F = 75e-15    # 500 um along the 19 slices
-STREAM_WIRE_F = 15e-15        # demux12 to demux14 and demux14 to its shifter
-SHIFTER_WIRE_F = 10e-15       # shifter to its slice
-WORD_LOAD_F = 20e-15          # word bit to the logic
+# HIERARCHY
+# The slice is stream 2 of the product. Its retiming latch and demux12 are
+# lane_top's xr_d1 and xdm1, whose outputs q2 and q3 are deser_top's d2 and
+# d3. Every other input on the slice's nets is a measured capacitor.
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
+STREAM_INDEX = 2
+LANE_PARTS = {"xsampler.xr_d1": "s_chain", "xback.xdm1": "s_chain"}
+DESER_PARTS = {"xdemux2": "s_demux", "xshift20": "shift", "xshift21": "shift", "xshift22": "shift",
+               "xshift23": "shift", "xdeser20": "s_deser", "xclock": "clock"}
+SUPPLIES = {"s_chain": {"vcc": "s_chain"}, "s_demux": {"vcc": "s_demux"}, "s_deser": {"vdd": "s_deser"},
+            "shift": {"vcc": "s_shift_h", "vdd": "s_shift_l"}, "clock": {"vcc": "s_clock_h", "vdd": "s_clock_l"}}
+# deser_top's names on the slice, in lane_top's names
+DESER_NETS = {"d2p": "q2p", "d2n": "q2n", "d3p": "q3p", "d3n": "q3n", "ck2p": "k2ip", "ck2n": "k2in",
+              "ck1p": "k1ip", "ck1n": "k1in", "ck1dp": "k1dp", "ck1dn": "k1dn"}
+SIMULATED = ("xclock.xbuf_i", "xclock.xdivider", *LANE_PARTS, *DESER_PARTS)
+# frequency and driver of the inputs hung on each shared net
+SHARED_NETS = {
+    ("cip", "cin"): (8e9, "clock_8g"),
+    ("k4ip", "k4in"): (4e9, "clock"),
+    ("k4qp", "k4qn"): (4e9, "clock"),
+    ("k2ip", "k2in"): (2e9, "clock"),
+    ("k1ip", "k1in"): (1e9, "clock"),
+    ("k1dp", "k1dn"): (1e9, "tap"),
+    ("d1p", "d1n"): (4e9, "data"),
+    ("q2p", "q2n"): (2e9, "data"),
+    ("q3p", "q3n"): (2e9, "data"),
+    ("ck1g",): (1e9, None),
+    ("clk_word",): (125e6, None),
+    **{(f"b2{output}",): (0.5e9, None) for output in range(STREAMS)},
+    **{(f"q2{output}p", f"q2{output}n"): (0.5e9, "data") for output in range(STREAMS)},
+    **{(f"word{16 * bit + STREAM_INDEX}",): (125e6, None) for bit in range(WORD_BITS)},
+}
+MEASURED_PINS = {"cml_latch": {"dp": "data", "dn": "data", "ckp": "clock", "ckn": "clock"},
+                 "cml2cmos": {"inp": "shifter", "inn": "shifter"},
+                 "deser18": {"d": "d", "ck1g": "ck1g", "clk_word": "clk_word"}}
+I_CLOCK_WIRE = ("cip", "cin", 22e-15)     # lane_clock's I wire, which lane_divider leaves out
 
 # DEVICE LIMITS
 SETTLE = 3e-9                 # still slice after its supply ramp, for the operating point's start
 LIMIT_RAMPS = (100e-9, 1e-6)  # both slow against every block
-LIMIT_STEPS = 1000
+LIMIT_STEPS = 250
 
 # SLICE STEP LIMITS
-# Gear steps of up to 10 ps run the slice at the locked corners. The clock
-# shifter's input follower stopped them at 17.5 ns at fast_hbt_slow_passives,
-# where 5 ps ran through, so a slice that stops is run again on 5 ps.
-SLICE_STEPS = ("10p", "5p")
+# The clock shifter's input follower stops gear steps of up to 10 ps with a
+# NaN in its self-heating (at 17.5 ns at fast_hbt_slow_passives, and at
+# 4.3 ns at tt once the slice carried its measured loads), while 8 ps ran
+# through at the same cost. A slice that stops is run again on 5 ps.
+SLICE_STEPS = ("8p", "5p")
 
 # COMPARISON
-VALID_FROM = START + 16e-9    # earliest capture whose word holds only bits sent
+VALID_FROM = START + 10e-9    # earliest capture whose word holds only bits sent
 SAMPLED_FROM = START + 8e-9   # the divider chain and the 1:4 have started
+MIN_WORDS = 2                 # complementary words, so every word bit is seen at 0 and at 1
+STOP = VALID_FROM + MIN_WORDS * 8e-9 + 0.5e-9
 THRESHOLD = 0.5               # of vdd
-SHIFT_CLOCK = "v(xdeser0.cks)"  # flop clock inside the first deser18
-WORD_CLOCK = "v(xdeser0.ckw)"   # word register clock inside the first deser18
-SHIFT_STATE = [f"v(xdeser0.s{bit})" for bit in range(WORD_BITS)]
+SHIFT_CLOCK = "v(xdeser20.cks)"  # flop clock inside the simulated deser18
+WORD_CLOCK = "v(xdeser20.ckw)"   # word register clock inside the simulated deser18
+SHIFT_STATE = [f"v(xdeser20.s{bit})" for bit in range(WORD_BITS)]
 METERS = {"chain": "vcc", "demux": "vcc", "shift_h": "vcc", "clock_h": "vcc", "shift_l": "vdd",
-          "clock_l": "vdd", "deser": "vdd", "divider": "vdd"}
+          "clock_l": "vdd", "deser": "vdd"}
 CK2 = ("v(k2ip)", "v(k2in)")
 CK1 = ("v(k1ip)", "v(k1in)")
-STREAM = ("v(s0p)", "v(s0n)")
-HELD = [("v(xdemux.ap)", "v(xdemux.an)"), ("v(xdemux.bp)", "v(xdemux.bn)")]
+STREAM = ("v(q2p)", "v(q2n)")
+HELD = [("v(xdemux2.ap)", "v(xdemux2.an)"), ("v(xdemux2.bp)", "v(xdemux2.bn)")]
+SLAVE_OUT = ("v(d1p)", "v(d1n)")
+SHIFTED = [f"v(b{STREAM_INDEX}{output})" for output in range(STREAMS)]
 
 
 def ramp(final):
@@ -85,8 +113,14 @@ def ramp(final):
 
 
 def stream_bits(count):
-    """PRBS7 bits of the 8 Gb/s stream."""
-    return prbs.sequence(7, count, seed=PRBS_SEED)
+    """8 Gb/s bits: 64 PRBS7 bits, then their complement, over and over.
+
+    Any two words that follow each other on a deser18 are then complementary
+    in every bit, whichever of the eight ways the dividers start in.
+    """
+    half = prbs.sequence(7, WORD_SPAN, seed=PRBS_SEED)
+    period = np.concatenate([half, 1 - half])
+    return np.resize(period, count).astype(np.uint8)
 
 
 def pwl_pair(bits, start, period, swing, edge=EDGE):
@@ -104,47 +138,209 @@ def pwl_pair(bits, start, period, swing, edge=EDGE):
     return positive, negative
 
 
-def _load(net, farads):
-    return f"c_{net} {net} 0 {farads:.4e}"
+def _wire(net, farads, name=None):
+    return f"xw_{name or net} {net} 0 cparasitic c={farads * 1e15:g}f"
 
 
-def _wire(net, farads):
-    return f"xw_{net} {net} 0 cparasitic c={farads * 1e15:g}f"
+# HIERARCHY
 
 
-# n and p device of each inverter width in deser_top, in um, with its junction geometry
-INVERTER_DEVICES = {
-    0.3: ("w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u",
-          "w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u"),
-    0.6: ("w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u",
-          "w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u"),
-    3: ("w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u",
-        "w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u"),
-}
+def subcircuits(text):
+    """{name: (ports, default parameters, cards as word lists)} of every .subckt in text."""
+    text = re.sub(r"\n\+", " ", text)
+    found, current = {}, None
+    for line in text.split("\n"):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], defaults, [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            found[current][2].append(words)
+    return found
 
 
-def _inverter(name, input_net, output_net, width):
-    """Cards of a word clock inverter on the divider's supply, as deser_top draws it."""
-    nmos, pmos = INVERTER_DEVICES[width]
-    return "\n".join([f"xm_{name}n {output_net} {input_net} 0 0 sg13_lv_nmos {nmos}",
-                      f"xm_{name}p {output_net} {input_net} s_divider s_divider sg13_lv_pmos {pmos}"])
+@functools.lru_cache(maxsize=1)
+def hierarchy():
+    """subcircuits of every file in circuits/, read once a process."""
+    return subcircuits("\n".join(path.read_text() for path in sorted(CIRCUITS.glob("*.sp"))))
 
 
-def circuit(header, netlist, bits=None, ramped=True):
+def _instance(words):
+    """(nodes, cell, parameters) of an instance card."""
+    positional = [word for word in words if "=" not in word]
+    return positional[1:-1], positional[-1], dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def fanout(cells, name, net, path=""):
+    """(path, cell, pin kind, units or farads) of every input on net inside subcircuit name.
+
+    Goes down through every subcircuit but the measured cells. A wire
+    (cparasitic) gives its capacitance, any other leaf a pin kind of None.
+    """
+    if name not in cells:
+        raise ValueError(f"no subcircuit {name}")
+    found = []
+    for words in cells[name][2]:
+        nodes, cell, values = _instance(words)
+        if net not in nodes:
+            continue
+        where = path + words[0].lower()
+        if cell == "cparasitic":
+            found.append((where, cell, "wire", ngspice_value(values["c"])))
+        elif cell in MEASURED_PINS:
+            ports, defaults, _ = cells[cell]
+            units = float(values.get("units", defaults.get("units", "1")))
+            found += [(where, cell, MEASURED_PINS[cell][port], units) for port, node in zip(ports, nodes)
+                      if node == net and port in MEASURED_PINS[cell]]
+        elif cell in cells:
+            found += [item for port, node in zip(cells[cell][0], nodes) if node == net
+                      for item in fanout(cells, cell, port, where + ".")]
+        else:
+            found.append((where, cell, None, None))
+    return found
+
+
+def ngspice_value(text):
+    """A number with an ngspice scale suffix (15f, 2.5p, 1e-15)."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"cannot read the value {text}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def resolved_card(cells, top, path):
+    """Words of the instance at path (xa.xb) in top, its nodes in top's names.
+
+    A node inside the path that is no port of its parent is named as in
+    ngspice's flattening (xa.node).
+    """
+    names, current, mapping = path.split("."), top, None
+    for depth, name in enumerate(names):
+        words = next((words for words in cells[current][2] if words[0].lower() == name), None)
+        if words is None:
+            raise ValueError(f"no instance {name} in {current}")
+        nodes, cell, _ = _instance(words)
+        prefix = ".".join(names[:depth])
+        outer = [mapping.get(node, f"{prefix}.{node}") if mapping is not None else node for node in nodes]
+        if depth == len(names) - 1:
+            return [words[0]] + outer + words[1 + len(nodes):]
+        mapping = dict(zip(cells[cell][0], outer))
+        current = cell
+
+
+def shared_loads(cells):
+    """{bench net: [(path, cell, pin kind, units or farads)]} that the slice does not simulate."""
+    loads = {}
+    deser_names = {bench: deser for deser, bench in DESER_NETS.items()}
+    lane_nets, deser_nets = _nets(cells, "lane_top"), _nets(cells, "deser_top")
+    for nets in SHARED_NETS:
+        for net in nets:
+            found = fanout(cells, "lane_top", net) if net in lane_nets else []
+            # a lane_top net meets deser_top only through DESER_NETS
+            deser_net = deser_names.get(net, None if net in lane_nets else net)
+            if deser_net in deser_nets:
+                found += [(f"deser.{path}", *rest) for path, *rest in fanout(cells, "deser_top", deser_net)]
+            loads[net] = [item for item in found if not item[0].split("deser.")[-1].startswith(SIMULATED)]
+    return loads
+
+
+def _nets(cells, name):
+    return {node for words in cells[name][2] for node in _instance(words)[0]}
+
+
+def load_inputs():
+    """(Input, frequency) entries that the shared loads need, for loads.Loads."""
+    entries = {}
+    shared = shared_loads(hierarchy())
+    for nets, (frequency, driver) in SHARED_NETS.items():
+        for item in shared[nets[0]]:
+            entry = _input(item, frequency, driver)
+            if entry is not None:
+                entries[(entry.name, frequency)] = (entry, frequency)
+    return list(entries.values())
+
+
+def _input(item, frequency, driver):
+    _, cell, kind, units = item
+    if kind == "clock":
+        return loads.latch_clock(units, driver)
+    if kind == "data":
+        return loads.latch_data(units, driver)
+    if kind == "shifter":
+        return loads.shifter(units)
+    if kind in ("d", "ck1g", "clk_word"):
+        return loads.deser18_input(kind)
+    return None
+
+
+def net_loads(table):
+    """({net: farads of measured inputs}, {net: farads of wires}, [unmeasured leaves]) on the shared nets.
+
+    table is a loads.Loads, or any object with side(Input, frequency).
+    """
+    cells = hierarchy()
+    measured, wires, unmeasured = {}, {}, []
+    shared = shared_loads(cells)
+    for nets, (frequency, driver) in SHARED_NETS.items():
+        for net, items in ((net, shared[net]) for net in nets):
+            measured[net], wires[net] = 0.0, 0.0
+            for item in items:
+                entry = _input(item, frequency, driver)
+                if item[2] == "wire":
+                    wires[net] += item[3]
+                elif entry is not None:
+                    measured[net] += table.side(entry, frequency)
+                else:
+                    unmeasured.append(f"{net}: {item[0]} ({item[1]})")
+    wires["cip"] += I_CLOCK_WIRE[2]
+    wires["cin"] += I_CLOCK_WIRE[2]
+    return measured, wires, unmeasured
+
+
+def _slice_cards(cells):
+    """Cards of the slice's blocks, copied from lane_top and deser_top."""
+    lines = []
+    for path, supply in LANE_PARTS.items():
+        words = resolved_card(cells, "lane_top", path)
+        rename = {"xsampler.s1p": "datap", "xsampler.s1n": "datan", "gnd": "0", **SUPPLIES[supply]}
+        lines.append(" ".join(rename.get(word, word) for word in words))
+    for path, supply in DESER_PARTS.items():
+        words = resolved_card(cells, "deser_top", path)
+        rename = {**DESER_NETS, "gnd": "0", **SUPPLIES[supply]}
+        lines.append(" ".join(rename.get(word, word) for word in words))
+    return lines
+
+
+def word_nets(cells=None):
+    """Nets of the simulated deser18's word bits 0 to 7 (bit 0 the earliest)."""
+    words = resolved_card(cells or hierarchy(), "deser_top", "xdeser20")
+    nodes, _, _ = _instance(words)
+    return list(reversed(nodes[2:2 + WORD_BITS]))
+
+
+def circuit(header, netlist, table, bits=None, ramped=True):
     """Cards of the slice without analysis: models, cells, sources and blocks.
 
-    The 8 GHz clock drives the lane's clk_buffer and its three cml_div2 as
-    lane_clock builds them. An 8 Gb/s stream goes through demux12 on the
-    4 GHz clock, and one of its outputs through demux14 on the 2 and 1 GHz
-    clocks and four shifters. One deser18 takes the first shifted stream,
-    and the other three shifters see its input. The clock's shifter takes the
-    last divider's data-level tap, and the CMOS divide-by-8 makes clk_word.
-    Each block has its own supply ammeter. Without bits the clock and
+    The 8 GHz clock drives the lane's clk_buffer and its lane_divider. An
+    8 Gb/s stream goes through the lane's retiming latch on the I clock and
+    its demux12 on the 4 GHz clock, and one of its outputs through the
+    product's demux14, four shifters, one deser18 and the word clock.
+    Every other input on these nets is a capacitor of the figure measured
+    in table at the corner, and every wire of a block not simulated is
+    drawn. Each block has its own supply ammeter. Without bits the clock and
     stream sources hold still, and without ramped the supplies are DC, for
     the device-limit check.
     """
     static = bits is None
-    lines = [f".include {header}", f".include {netlist}", ""]
+    cells = hierarchy()
+    lines = [f".include {header}", f".include {netlist}", f".include {CIRCUITS / 'lane_top.sp'}",
+             f".include {CIRCUITS / 'deser_top.sp'}", ""]
 
     # SUPPLIES
     # every run starts from zero because the held latches defeat the operating point
@@ -166,107 +362,67 @@ def circuit(header, netlist, bits=None, ramped=True):
         lines += [f"vclock_{side} clock_s{side} vcc {source}",
                   f"rclock_{side} clock_s{side} ring{side} {SOURCE_OHMS}",
                   _wire(f"ring{side}", 8e-15)]
-    lines.append("xbuffer ringp ringn cip cin ibias s_chain 0 clk_buffer")
-    for net in ("cip", "cin"):
-        lines += [_load(net, I_CLOCK_LATCHES * LATCH_CLOCK_F), _wire(net, 22e-15)]
-    lines.append("")
-
-    # DIVIDER CHAIN
-    lines += ["* DIVIDER CHAIN",
-              "xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias s_chain 0 cml_div2",
-              "xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias s_chain 0 cml_div2 follow_q=0.25",
-              "xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias s_chain 0 cml_div2 follow_q=0.25"]
-    for side in ("p", "n"):
-        lines += [_wire(f"k4i{side}", 15e-15), _load(f"k4q{side}", K4_LATCHES * LATCH_CLOCK_F),
-                  _wire(f"k2i{side}", 15e-15 + CML_CLOCK_WIRE_F), _load(f"k2i{side}", K2_LATCHES * LATCH_CLOCK_F),
-                  _wire(f"k1i{side}", 15e-15 + CML_CLOCK_WIRE_F), _load(f"k1i{side}", K1_LATCHES * LATCH_CLOCK_F),
-                  _wire(f"k1d{side}", TAP_WIRE_F)]
-    lines.append("")
+    lines += ["xbuffer ringp ringn cip cin ibias s_chain 0 clk_buffer",
+              "xdivider cip cin k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn ibias s_chain 0 "
+              "lane_divider", ""]
 
     # STREAM
-    # demux12 launches on the falling edge of k4ip, half a 4 GHz period from the
-    # k2ip edges at which demux14 samples
     lines.append("* STREAM")
     if static:
         pwl_p, pwl_n = "dc 0", f"dc {-SWING}"
     else:
         pwl_p, pwl_n = (f"pwl({text})" for text in pwl_pair(bits, START + DATA_DELAY, BIT, SWING))
     lines += [f"vdata_p data_sp vcc {pwl_p}", f"vdata_n data_sn vcc {pwl_n}",
-              f"rdata_p data_sp datap {SOURCE_OHMS}", f"rdata_n data_sn datan {SOURCE_OHMS}",
-              "xdemux12 datap datan k4in k4ip s0p s0n s1p s1n ibias s_chain 0 demux12"]
-    for net in ("s0p", "s0n", "s1p", "s1n"):
-        lines.append(_wire(net, STREAM_WIRE_F))
-    lines += [_load("s1p", LATCH_DATA_F), _load("s1n", LATCH_DATA_F), ""]
+              f"rdata_p data_sp datap {SOURCE_OHMS}", f"rdata_n data_sn datan {SOURCE_OHMS}", ""]
 
-    # CML 1:4
-    outputs = " ".join(f"q{stream}p q{stream}n" for stream in range(STREAMS))
-    lines += ["* CML 1:4", f"xdemux s0p s0n k2ip k2in k1ip k1in {outputs} ibias s_demux 0 demux14"]
-    for stream in range(STREAMS):
-        lines += [_wire(f"q{stream}p", STREAM_WIRE_F), _wire(f"q{stream}n", STREAM_WIRE_F),
-                  f"xshift{stream} q{stream}p q{stream}n d{stream} ibias s_shift_h s_shift_l 0 cml2cmos"]
-    lines.append("")
+    # SLICE
+    lines += ["* SLICE", *_slice_cards(cells), ""]
 
-    # CLOCK SHIFTER, DIVIDE BY 8 AND WORD CLOCK RETIME
-    # ck1g rises when k1ip falls, inside the window where the four demux14 outputs hold
-    lines += ["* CMOS CLOCKS",
-              "xclock_shift k1dn k1dp ck1g ibias s_clock_h s_clock_l 0 cml2cmos units=3",
-              "xdiv8_1 div1b ck1g div1 div1b s_divider 0 cmos_dff",
-              "xdiv8_2 div2b div1b div2 div2b s_divider 0 cmos_dff",
-              "xdiv8_3 div3b div2b div3 div3b s_divider 0 cmos_dff",
-              "xret1 div3 ck1g ret1 ret1b s_divider 0 cmos_dff",
-              _inverter("ri", "ck1g", "ck1gb", 0.3),
-              "xret2 ret1 ck1gb ret2 ret2b s_divider 0 cmos_dff",
-              _inverter("c1", "ret2", "cwn", 0.6),
-              _inverter("c2", "cwn", "clk_word", 3)]
-    others = SLICE_COUNT - 1
-    for net in ("ck1g", "clk_word"):
-        lines += [_load(net, others * DESER_CLOCK_F), _wire(net, CMOS_CLOCK_WIRE_F)]
-    lines.append("")
-
-    # CMOS 1:8
-    # stream 0 only, the other shifters see a deser18 input
-    words = " ".join(f"w0_{bit}" for bit in reversed(range(WORD_BITS)))
-    lines += ["* CMOS 1:8", f"xdeser0 d0 ck1g {words} clk_word s_deser 0 deser18"]
-    lines += [_load(f"w0_{bit}", WORD_LOAD_F) for bit in range(WORD_BITS)]
-    for stream in range(STREAMS):
-        lines.append(_wire(f"d{stream}", SHIFTER_WIRE_F))
-        if stream:
-            lines.append(_load(f"d{stream}", FLOP_INPUT_F))
+    # LOADS
+    # measured inputs of the blocks not simulated, and their wires
+    measured, wires, _ = table if isinstance(table, tuple) else net_loads(table)
+    lines.append("* LOADS")
+    for net in measured:
+        if measured[net] > 0:
+            lines.append(loads.capacitor(net, measured[net], f"in_{net}"))
+        if wires[net] > 0:
+            lines.append(_wire(net, wires[net]))
     return lines
 
 
 def word_vectors():
-    return [f"v(w0_{bit})" for bit in range(WORD_BITS)]
+    return [f"v({net})" for net in word_nets()]
 
 
-def slice_deck(header, netlist, stop, max_step=SLICE_STEPS[0]):
+def slice_deck(header, netlist, table, stop, max_step=SLICE_STEPS[0]):
     """Deck text of the slice and the 8 Gb/s bits it is sent."""
     count = int(np.ceil((stop - START) / BIT)) + 8
     bits = stream_bits(count)
-    lines = ["deserialiser slice on the lane's divider chain"] + circuit(header, netlist, bits)
+    lines = ["deserialiser slice on the lane's divider chain"] + circuit(header, netlist, table, bits)
 
     # RUN
-    waves = [*STREAM, *CK2, *CK1] + [name for pair in HELD for name in pair]
-    vectors = ["v(clk_word)", "v(ck1g)", SHIFT_CLOCK, WORD_CLOCK] + [f"v(d{stream})" for stream in range(STREAMS)] + \
-        word_vectors() + SHIFT_STATE + waves
+    waves = [*STREAM, *CK2, *CK1, *SLAVE_OUT] + [name for pair in HELD for name in pair]
+    vectors = ["v(clk_word)", "v(ck1g)", SHIFT_CLOCK, WORD_CLOCK] + \
+        SHIFTED + word_vectors() + SHIFT_STATE + waves
     # the clock shifter's follower stopped with a time step too small on
     # trapezoidal steps at tt and on steps of up to 20 ps at ss_hot
-    lines += ["", ".option method=gear", f".tran 50p {stop:.4e} 0 {max_step} uic", ".control", "run", "rusage all"]
+    lines += ["", ".option method=gear", ngspice.KLU, f".tran 50p {stop:.4e} 0 {max_step} uic", ".control", "run",
+              "rusage all"]
     for meter in METERS:
         lines.append(f"meas tran i_{meter} avg i(vm_{meter}) from={stop / 4:.4e} to={stop:.4e}")
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata words.txt {' '.join(vectors)}", ".endc", ".end", ""]
     return "\n".join(lines), bits
 
 
-def limits_deck(header, netlist):
+def limits_deck(header, netlist, table):
     """Circuit text for limits.check: DC supplies, sources held still."""
-    return "\n".join(circuit(header, netlist, ramped=False)) + "\n"
+    return "\n".join(circuit(header, netlist, table, ramped=False)) + "\n"
 
 
-def settle_deck(header, netlist):
+def settle_deck(header, netlist, table):
     """Deck of the still slice from its supply ramp to SETTLE, every vector written."""
-    lines = ["still deserialiser slice"] + circuit(header, netlist)
-    lines += ["", ".option method=gear", f".tran 20p {SETTLE:.4e} 0 20p uic", ".control", "run",
+    lines = ["still deserialiser slice"] + circuit(header, netlist, table)
+    lines += ["", ".option method=gear", ngspice.KLU, f".tran 20p {SETTLE:.4e} 0 20p uic", ".control", "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata settle.txt all", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -303,8 +459,9 @@ def read_words(path, vdd):
     time = table["time"]
     falling = measure.crossings(time, table["v(clk_word)"], THRESHOLD * vdd, direction=-1)
     falling = falling[falling >= VALID_FROM]
-    if falling.size == 0:
-        raise ValueError(f"{path}: clk_word never falls after {VALID_FROM * 1e9:g} ns")
+    if falling.size < MIN_WORDS:
+        raise ValueError(f"{path}: clk_word falls {falling.size} times after {VALID_FROM * 1e9:g} ns, "
+                         f"fewer than {MIN_WORDS}")
     words = np.zeros((falling.size, WORD_BITS), dtype=np.uint8)
     for bit, name in enumerate(word_vectors()):
         words[:, bit] = measure.sample(time, table[name], falling) > THRESHOLD * vdd
@@ -318,7 +475,7 @@ def read_streams(path, vdd, clock=SHIFT_CLOCK):
     Raises ValueError when the file is missing or garbled or when the clock
     does not rise.
     """
-    names = [clock] + [f"v(d{stream})" for stream in range(STREAMS)]
+    names = [clock] + SHIFTED
     table = ngspice.read_wrdata(path, names)
     time = table["time"]
     rising = measure.crossings(time, table[clock], THRESHOLD * vdd, direction=1)
@@ -455,7 +612,7 @@ def sampling_margins(path, vdd, clock="v(ck1g)"):
     deser18 clock buffer). Both are taken at half vdd on the slice inputs,
     from SAMPLED_FROM on. Raises ValueError when a stream never changes.
     """
-    names = [clock] + [f"v(d{stream})" for stream in range(STREAMS)]
+    names = [clock] + SHIFTED
     table = ngspice.read_wrdata(path, names)
     time = table["time"]
     edges = measure.crossings(time, table[clock], THRESHOLD * vdd, direction=1)
@@ -538,9 +695,8 @@ def deserialiser_power(currents, vcc, vdd):
 
     The slice holds one demux14, four shifters and one deser18. Each
     shifter and deser18 of the product, the edge triple's included, draws
-    what a simulated one draws, and the clock's shifter and the divide-by-8
-    are shared.
-    The divider chain and demux12 belong to the lane and are left out.
+    what a simulated one draws, and the word clock is shared. The divider
+    chain, the retiming latch and demux12 belong to the lane and are left out.
     Returns (watts, {block: amperes from its supply}).
     """
     missing = [meter for meter in METERS if meter not in currents]
@@ -550,10 +706,9 @@ def deserialiser_power(currents, vcc, vdd):
         "demux14_vcc": DEMUX14_COUNT * currents["demux"],
         "shifters_vcc": SHIFTER_COUNT * currents["shift_h"] / STREAMS,
         "shifters_vdd": SHIFTER_COUNT * currents["shift_l"] / STREAMS,
-        "clock_shifter_vcc": currents["clock_h"],
-        "clock_shifter_vdd": currents["clock_l"],
+        "word_clock_vcc": currents["clock_h"],
+        "word_clock_vdd": currents["clock_l"],
         "deser18_vdd": SLICE_COUNT * currents["deser"],
-        "divider_vdd": currents["divider"],
     }
     watts = sum(value * (vcc if name.endswith("_vcc") else vdd) for name, value in blocks.items())
     return float(watts), {name: float(value) for name, value in blocks.items()}
@@ -569,8 +724,13 @@ def analysis_seconds(log):
 # RUNS
 
 
-def simulate_slice(folder, header, netlist, stop, minutes=20):
-    """Write and run the slice deck in folder; returns (log, bits sent).
+def measure_loads(folder, header, netlist):
+    """loads.Loads of every input the slice hangs on its shared nets, at the corner."""
+    return loads.Loads(folder, header, netlist, load_inputs())
+
+
+def simulate_slice(folder, header, netlist, table, stop, minutes=20):
+    """Write and run the slice deck in folder; returns (log, bits sent, retries).
 
     A deck that stops with "timestep too small" is run again on each
     smaller step limit of SLICE_STEPS, in a deck and log of its own.
@@ -579,11 +739,12 @@ def simulate_slice(folder, header, netlist, stop, minutes=20):
     folder.mkdir(parents=True, exist_ok=True)
     for number, max_step in enumerate(SLICE_STEPS):
         name = "slice" if number == 0 else f"slice_{max_step}"
-        deck, bits = slice_deck(header, netlist, stop, max_step)
+        deck, bits = slice_deck(header, netlist, table, stop, max_step)
         path = folder / f"{name}.sp"
         path.write_text(deck)
         try:
-            return ngspice.run(path, folder / f"{name}.log", minutes=minutes, measures=[f"i_{m}" for m in METERS]), bits
+            log = ngspice.run(path, folder / f"{name}.log", minutes=minutes, measures=[f"i_{m}" for m in METERS])
+            return log, bits, number
         except RuntimeError as problem:
             stopped = "timestep too small" in (folder / f"{name}.log").read_text(errors="replace").lower()
             if not stopped or number == len(SLICE_STEPS) - 1:
@@ -591,11 +752,22 @@ def simulate_slice(folder, header, netlist, stop, minutes=20):
             print(f"slice stopped on a {max_step} step limit ({problem}); run again on {SLICE_STEPS[number + 1]}")
 
 
-def run_slice(folder, header, netlist, stop, vdd, minutes=20):
+def transitions(streams):
+    """Raise ValueError unless every stream column both rises and falls."""
+    streams = np.asarray(streams).astype(int)
+    for column in range(streams.shape[1]):
+        steps = np.diff(streams[:, column])
+        if not (np.any(steps > 0) and np.any(steps < 0)):
+            raise ValueError(f"shifted stream {column} does not both rise and fall in the compared window")
+
+
+def run_slice(folder, header, netlist, table, stop, vdd, minutes=20):
     """Simulate the slice and compare its streams and words; returns a result dict."""
-    log, bits = simulate_slice(folder, header, netlist, stop, minutes)
+    log, bits, retries = simulate_slice(folder, header, netlist, table, stop, minutes)
     path = Path(folder) / "words.txt"
-    return {"streams": check_streams(read_streams(path, vdd), bits),
+    streams = read_streams(path, vdd)
+    transitions(streams)
+    return {"streams": check_streams(streams, bits),
             "words": check_words(read_words(path, vdd), bits),
             "input_margins_s": differential_margins(path, CK2, [STREAM]),
             "held_margins_s": differential_margins(path, CK1, HELD),
@@ -603,15 +775,37 @@ def run_slice(folder, header, netlist, stop, vdd, minutes=20):
             "flop_margins_s": sampling_margins(path, vdd, SHIFT_CLOCK),
             "word_margins_s": word_margins(path, vdd),
             "clock_to_output_s": clock_to_output(path, vdd),
-            "currents": slice_currents(log), "analysis_s": analysis_seconds(log)}
+            "slave_edge_s": edge_time(path, SLAVE_OUT),
+            "currents": slice_currents(log), "analysis_s": analysis_seconds(log), "retries": retries}
 
 
-def device_stresses(folder, header, netlist, minutes=20):
+def edge_time(path, pair):
+    """Median 20 to 80% time (s) of the differential pair's edges after SAMPLED_FROM, both ways.
+
+    The swing is taken from the pair's own extremes in that window.
+    """
+    table = ngspice.read_wrdata(path, list(pair))
+    keep = table["time"] >= SAMPLED_FROM
+    time, signal = table["time"][keep], (table[pair[0]] - table[pair[1]])[keep]
+    if signal.size < 2 or np.max(signal) <= np.min(signal):
+        raise ValueError(f"{path}: {pair[0]} never moves")
+    middle, half = (np.max(signal) + np.min(signal)) / 2, (np.max(signal) - np.min(signal)) / 2
+    times = []
+    for direction in (1, -1):
+        start = measure.crossings(time, signal, middle - direction * 0.6 * half, direction=direction)
+        end = measure.crossings(time, signal, middle + direction * 0.6 * half, direction=direction)
+        times += [finish - start[start < finish][-1] for finish in end if np.any(start < finish)]
+    if not times:
+        raise ValueError(f"{path}: no whole edge of {pair[0]}")
+    return float(np.median(times))
+
+
+def device_stresses(folder, header, netlist, table, minutes=20):
     """limits.stresses of the slice's blocks at the operating point and through a vcc ramp.
 
-    Returns (stresses, ramp in seconds). At ss_hot the operating point of
-    the whole slice did not converge from zero (the HBT self-heating met
-    NaN), so it starts from the node voltages of a short settled run. The
+    Returns (stresses, ramp in seconds, retries). At ss_hot the operating
+    point of the whole slice did not converge from zero (the HBT self-heating
+    met NaN), so it starts from the node voltages of a short settled run. The
     ramp stopped with a time step too small at ss_hot on 100 ns in 0.1 ns
     steps and at ff_cold on 1 us in 1 ns steps, so each of LIMIT_RAMPS is
     tried in turn and the first that runs through is kept. The clock and
@@ -620,27 +814,29 @@ def device_stresses(folder, header, netlist, minutes=20):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "settle.sp"
-    deck.write_text(settle_deck(header, netlist))
+    deck.write_text(settle_deck(header, netlist, table))
     (folder / "settle.txt").unlink(missing_ok=True)
     ngspice.run(deck, folder / "settle.log", minutes=minutes)
-    text = limits_deck(header, netlist) + ".option method=gear\n" + nodesets(folder / "settle.txt")
+    text = limits_deck(header, netlist, table) + ".option method=gear\n" + nodesets(folder / "settle.txt")
     sources = ["vclock_p", "vclock_n", "vdata_p", "vdata_n"]
     problems = []
-    for ramp_s in LIMIT_RAMPS:
+    for number, ramp_s in enumerate(LIMIT_RAMPS):
         try:
             return limits.stresses(text, folder / f"ramp_{ramp_s * 1e9:g}ns", "vcc", "vdd", also=sources,
-                                   ramp=ramp_s, steps=LIMIT_STEPS, minutes=minutes), ramp_s
+                                   ramp=ramp_s, steps=LIMIT_STEPS, minutes=minutes), ramp_s, number
         except RuntimeError as problem:
             problems.append(f"{ramp_s * 1e9:g} ns ramp: {problem}")
     raise RuntimeError("; ".join(problems))
 
 
 def power_at_corner(folder, header, netlist, vcc, vdd, stop=24e-9):
-    """Deserialiser power at the corner from one short slice run.
+    """Deserialiser power at the corner from one short slice run, its loads measured first.
 
     For benches that need the figure without the whole deser bench. Returns
     (watts, {block: amperes}) as deserialiser_power, and raises
     RuntimeError when the run fails.
     """
-    log, _ = simulate_slice(folder, header, netlist, stop)
+    folder = Path(folder)
+    table = measure_loads(folder / "loads", header, netlist)
+    log, _, _ = simulate_slice(folder, header, netlist, table, stop)
     return deserialiser_power(slice_currents(log), vcc, vdd)

@@ -76,12 +76,15 @@ def latch_clock(units, driver="clock"):
     ), driver, needs=("data", "clock"))
 
 
-def latch_data(units):
-    """Data input of a cml_latch, clock balanced, loaded by a latch of its own size."""
-    return Input(f"cml_latch data, units={units:g}", (
+def latch_data(units, driver="data"):
+    """Data input of a cml_latch, clock balanced, loaded by a latch of its own size.
+
+    driver is data for a latch output and tap for the divider's master tap.
+    """
+    return Input(f"cml_latch data, units={units:g}, from {DRIVERS[driver][0]}", (
         f"xcell inp inn clock_level clock_level qp qn ibias vcc 0 cml_latch units={units:g}",
         f"xload qp qn clock_level clock_level lqp lqn ibias vcc 0 cml_latch units={units:g}",
-    ), "data", needs=("clock",))
+    ), driver, needs=("clock",))
 
 
 def shifter(units):

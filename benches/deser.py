@@ -5,7 +5,6 @@ from pathlib import Path
 
 from athwart import deser
 
-STOP = 64e-9            # six words after the shift register fills
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -35,8 +34,18 @@ def main():
     misplaced, checked = deser.word_order((ROOT / "circuits" / "deser_top.sp").read_text())
     print(f"word order of deser_top: {misplaced} of {checked} word bits misplaced")
 
+    # INPUT LOADS
+    table = deser.measure_loads(folder / "loads", header, netlist)
+    for name, frequency, positive, negative in table.table():
+        print(f"input load: {name} at {frequency / 1e9:g} GHz, {positive * 1e15:.2f} fF and {negative * 1e15:.2f} fF")
+    measured, wires, unmeasured = deser.net_loads(table)
+    for net in measured:
+        print(f"load on {net}: {measured[net] * 1e15:.1f} fF of inputs and {wires[net] * 1e15:.1f} fF of wire")
+    for leaf in unmeasured:
+        print(f"not loaded (no measured input): {leaf}")
+
     # SLICE
-    result = deser.run_slice(folder / "slice", header, netlist, STOP, vdd)
+    result = deser.run_slice(folder / "slice", header, netlist, (measured, wires, unmeasured), deser.STOP, vdd)
     stream_errors, stream_bits = result["streams"]
     word_errors, word_bits = result["words"]
     print(f"streams at the shift clock: {stream_errors} errors in {stream_bits} bits")
@@ -46,10 +55,12 @@ def main():
           f"shifted streams at ck1g {picoseconds(result['shift_margins_s'])} "
           f"and at the shift clock {picoseconds(result['flop_margins_s'])}, "
           f"shift register state at the word clock {picoseconds(result['word_margins_s'])}")
+    print(f"retiming latch output edges (20 to 80%): {result['slave_edge_s'] * 1e12:.1f} ps")
     print(f"slice run: {result['analysis_s']:.0f} s of analysis")
 
     # DEVICE LIMITS
-    stresses, ramp = deser.device_stresses(folder / "limits", header, netlist)
+    stresses, ramp, limit_retries = deser.device_stresses(folder / "limits", header, netlist,
+                                                          (measured, wires, unmeasured))
     print(f"device limits through a vcc ramp of {ramp * 1e9:g} ns")
     violations = [stress for stress in stresses if stress.violated]
     for stress in violations:
@@ -65,8 +76,8 @@ def main():
     watts, blocks = deser.deserialiser_power(result["currents"], vcc, vdd)
     for name, amperes in blocks.items():
         print(f"{name.replace('_', ' ')}: {amperes * 1e3:.3f} mA")
-    print(f"divider chain and demux12 (not counted): {result['currents']['chain'] * 1e3:.3f} mA")
-    print(f"power scaled to 4 demux14, 19 shifters, 19 deser18 and the divide-by-8 at corner {corner}")
+    print(f"divider chain, retiming latch and demux12 (not counted): {result['currents']['chain'] * 1e3:.3f} mA")
+    print(f"power scaled to 4 demux14, 19 shifters, 19 deser18 and the word clock at corner {corner}")
 
     # FIGURES
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -81,10 +92,12 @@ def main():
     print(f"word_setup_ps = {result['word_margins_s'][0] * 1e12:.1f}")
     print(f"word_hold_ps = {result['word_margins_s'][1] * 1e12:.1f}")
     print(f"clock_to_output_ps = {result['clock_to_output_s'] * 1e12:.1f}")
+    print(f"slave_edge_ps = {result['slave_edge_s'] * 1e12:.1f}")
     print(f"limit_violations = {len(violations)}")
     print(f"hbt_vce_max_v = {hbt[0].volts:.3f}")
     print(f"mos_max_v = {mos[0].volts:.3f}")
     print(f"power_mw = {watts * 1e3:.3f}")
+    print(f"retries = {result['retries'] + limit_retries}")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     if violations:
         raise RuntimeError(f"{len(violations)} device limits violated")

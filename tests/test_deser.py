@@ -145,7 +145,7 @@ def capture_file(tmp_path, word_values):
     columns = {"v(clk_word)": square(time, 8e-9, 4e-9)}
     index = np.clip(((time - 4e-9) // 8e-9).astype(int), 0, len(word_values) - 1)
     for bit in range(8):
-        columns[f"v(w0_{bit})"] = 1.2 * np.array([word_values[i][bit] for i in index])
+        columns[deser.word_vectors()[bit]] = 1.2 * np.array([word_values[i][bit] for i in index])
     path = tmp_path / "words.txt"
     write_wrdata(path, time, columns)
     return path
@@ -163,7 +163,7 @@ def test_words_read_back(tmp_path):
 def test_words_fail_on_missing_column_or_garbled_line(tmp_path):
     path = capture_file(tmp_path, np.zeros((8, 8), dtype=int))
     lines = path.read_text().split("\n")
-    path.write_text("\n".join(lines).replace("v(w0_7)", "v(w0_x)", 1))
+    path.write_text("\n".join(lines).replace(deser.word_vectors()[7], "v(w0_x)", 1))
     with pytest.raises(ValueError):
         deser.read_words(path, 1.2)
     lines[30] = lines[30].replace("e", "x", 1)
@@ -178,7 +178,7 @@ def test_words_fail_when_clk_word_stops(tmp_path):
     time = np.arange(0, 64e-9, 50e-12)
     columns = {"v(clk_word)": np.where(time < 10e-9, 1.2, 0.0)}
     for bit in range(8):
-        columns[f"v(w0_{bit})"] = np.zeros_like(time)
+        columns[deser.word_vectors()[bit]] = np.zeros_like(time)
     path = tmp_path / "words.txt"
     write_wrdata(path, time, columns)
     with pytest.raises(ValueError):
@@ -194,7 +194,7 @@ def stream_file(tmp_path, values, clock=deser.SHIFT_CLOCK):
     index = np.clip(np.floor((time - 0.1e-9) / 1e-9).astype(int), 0, len(values) - 1)
     columns = {clock: square(time, 1e-9, 0.5e-9)}
     for stream in range(4):
-        columns[f"v(d{stream})"] = 1.2 * np.asarray(values)[index, stream]
+        columns[deser.SHIFTED[stream]] = 1.2 * np.asarray(values)[index, stream]
     path = tmp_path / "words.txt"
     write_wrdata(path, time, columns)
     return path
@@ -248,7 +248,7 @@ def test_margins_follow_the_named_clock_and_fail_without_it(tmp_path):
     columns = {"v(ck1g)": square(time, 1e-9, 0.5e-9),           # rises at k + 0.5 ns
                deser.SHIFT_CLOCK: square(time, 1e-9, 0.6e-9)}    # 100 ps later
     for stream in range(4):
-        columns[f"v(d{stream})"] = square(time, 2e-9, 0.2e-9)    # changes at k + 0.2 ns
+        columns[deser.SHIFTED[stream]] = square(time, 2e-9, 0.2e-9)    # changes at k + 0.2 ns
     path = tmp_path / "words.txt"
     write_wrdata(path, time, columns)
     assert deser.sampling_margins(path, 1.2) == pytest.approx((300e-12, 700e-12), abs=15e-12)
@@ -263,7 +263,7 @@ def test_margins_fail_on_a_stream_that_never_changes(tmp_path):
     time = np.arange(0, 40e-9, 10e-12)
     columns = {"v(ck1g)": square(time, 1e-9, 0.5e-9)}
     for stream in range(4):
-        columns[f"v(d{stream})"] = square(time, 2e-9, 0.2e-9) if stream else np.zeros_like(time)
+        columns[deser.SHIFTED[stream]] = square(time, 2e-9, 0.2e-9) if stream else np.zeros_like(time)
     path = tmp_path / "words.txt"
     write_wrdata(path, time, columns)
     with pytest.raises(ValueError):
@@ -336,7 +336,7 @@ def test_clock_to_output_is_the_slowest_bit(tmp_path):
     columns = {"v(clk_word)": square(time, 8e-9, 4e-9)}
     for bit in range(8):
         delay = 200e-12 if bit == 5 else 100e-12
-        columns[f"v(w0_{bit})"] = np.where(((time - 4e-9 - delay) // 8e-9) % 2 == 0, 1.2, 0.0)
+        columns[deser.word_vectors()[bit]] = np.where(((time - 4e-9 - delay) // 8e-9) % 2 == 0, 1.2, 0.0)
     path = tmp_path / "words.txt"
     write_wrdata(path, time, columns)
     assert deser.clock_to_output(path, 1.2) == pytest.approx(200e-12, abs=15e-12)
@@ -346,7 +346,7 @@ def test_clock_to_output_fails_without_a_word_change(tmp_path):
     time = np.arange(0, 40e-9, 10e-12)
     columns = {"v(clk_word)": square(time, 8e-9, 4e-9)}
     for bit in range(8):
-        columns[f"v(w0_{bit})"] = np.zeros_like(time)
+        columns[deser.word_vectors()[bit]] = np.zeros_like(time)
     path = tmp_path / "words.txt"
     write_wrdata(path, time, columns)
     with pytest.raises(ValueError):
@@ -363,13 +363,13 @@ def currents(**values):
 
 
 def test_power_scales_each_block_to_the_product():
-    measured = currents(chain=9e-3, demux=2e-3, shift_h=0.4e-3, clock_h=0.1e-3, shift_l=0.4e-3, clock_l=0.1e-3,
-                        deser=0.2e-3, divider=0.05e-3)
+    measured = currents(chain=9e-3, demux=2e-3, shift_h=0.4e-3, clock_h=0.1e-3, shift_l=0.4e-3, clock_l=0.15e-3,
+                        deser=0.2e-3)
     watts, blocks = deser.deserialiser_power(measured, 2.5, 1.2)
     assert blocks["demux14_vcc"] == pytest.approx(8e-3)
     assert blocks["shifters_vcc"] == pytest.approx(19 * 0.1e-3)
     assert blocks["deser18_vdd"] == pytest.approx(19 * 0.2e-3)
-    assert blocks["divider_vdd"] == pytest.approx(0.05e-3)
+    assert blocks["word_clock_vdd"] == pytest.approx(0.15e-3)
     expected = 2.5 * (8e-3 + 1.9e-3 + 0.1e-3) + 1.2 * (1.9e-3 + 0.1e-3 + 3.8e-3 + 0.05e-3)
     assert watts == pytest.approx(expected)
 
@@ -385,7 +385,7 @@ def test_currents_are_read_with_their_sign_and_fail_when_missing():
     log = "\n".join(f"i_{meter} = {index + 1}.5e-04" for index, meter in enumerate(METERS))
     assert deser.slice_currents(log)["shift_h"] == pytest.approx((METERS.index("shift_h") + 1.5) * 1e-4)
     with pytest.raises(ValueError):
-        deser.slice_currents(log.replace("i_divider", "i_other"))
+        deser.slice_currents(log.replace("i_clock_l", "i_other"))
     with pytest.raises(ValueError):
         deser.analysis_seconds("no time here")
     assert deser.analysis_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
@@ -405,39 +405,104 @@ def test_data_source_steps_on_each_change():
         deser.pwl_pair([], 2e-9, 250e-12, 0.3)
 
 
-def test_slice_deck_clocks_the_stream_from_the_divider_chain():
-    deck, bits = deser.slice_deck("header.spice", "cells.spice", 24e-9)
+class Table:
+    """Stands in for loads.Loads: every input 5 fF a side, the clocks' 7 fF."""
+
+    def side(self, item, frequency):
+        return 7e-15 if "clock" in item.name else 5e-15
+
+
+def test_slice_deck_runs_the_product_blocks_on_the_lane_divider():
+    deck, bits = deser.slice_deck("header.spice", "cells.spice", Table(), 24e-9)
     cards = deck.split("\n")
     assert bits.size == int(np.ceil(22e-9 / deser.BIT)) + 8
-    assert any(card.startswith("xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ") for card in cards)
-    assert any(card.startswith("xdemux s0p s0n k2ip k2in k1ip k1in ") for card in cards)
-    assert any(card.startswith("xclock_shift k1dn k1dp ck1g ") for card in cards)
+    assert any(card.endswith("circuits/lane_top.sp") for card in cards if card.startswith(".include"))
+    assert any(card.endswith("circuits/deser_top.sp") for card in cards if card.startswith(".include"))
+    assert "xdivider cip cin k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn ibias s_chain 0 " \
+        "lane_divider" in cards
+    assert "xr_d1 datap datan cin cip d1p d1n ibias s_chain 0 cml_latch" in cards
+    assert "xdm1 d1p d1n k4in k4ip q2p q2n q3p q3n ibias s_chain 0 demux12" in cards
+    assert any(card.startswith("xdemux2 q2p q2n k2ip k2in k1ip k1in ") for card in cards)
+    assert "xclock k1dp k1dn ck1g clk_word ibias s_clock_h s_clock_l 0 deser_clock" in cards
+    assert not any(card.startswith(("xm_", "xret", "xdiv8")) for card in cards)
     clock = next(card for card in cards if card.startswith("vclock_p "))
     assert "pulse(-0.3 0 0 " in clock and clock.endswith("1.25000e-10)")
     first = next(card for card in cards if card.startswith("vdata_p ")).split()[5]
     assert float(first) == pytest.approx(deser.START + deser.DATA_DELAY + deser.BIT * np.argmax(bits != bits[0]))
 
 
-def test_slice_deck_draws_the_word_clock_as_deser_top_does():
-    deck, _ = deser.slice_deck("header.spice", "cells.spice", 24e-9)
-    cards = {card.split()[0]: card for card in deck.split("\n") if card.startswith(("xm_", "xret", "xdiv8_"))}
-    top = [card.split("$")[0].split() for card in deser_top().split("\n") if card.startswith(("xm_", "xret"))]
-    assert len(top) == 8
-    for words in top:
-        bench = cards[words[0]].split()
-        assert bench[1:3] == words[1:3]               # output and input
-        if words[0].startswith("xm_"):
-            assert bench[5:] == words[5:]             # model and sizes
-        else:
-            assert bench[-1] == words[-1] == "cmos_dff"
-    assert cards["xret1"].split()[1:3] == ["div3", "ck1g"]
-    assert cards["xret2"].split()[1:3] == ["ret1", "ck1gb"]
-    assert cards["xm_c2n"].split()[1] == "clk_word"
-    assert cards["xdiv8_3"].split()[3] == "div3"
+def test_slice_deck_copies_the_deser18_of_deser_top():
+    deck, _ = deser.slice_deck("header.spice", "cells.spice", Table(), 24e-9)
+    bench = next(card for card in deck.split("\n") if card.startswith("xdeser20 ")).split()
+    top = next(line for line in deser_top().split("\n") if line.startswith("xdeser20 ")).split()
+    assert bench[:11] == top[:11] and bench[-3:] == ["s_deser", "0", "deser18"]
+    assert deser.word_vectors() == [f"v(word{16 * bit + 2})" for bit in range(8)]
+
+
+def test_loads_follow_the_hierarchy():
+    measured, wires, unmeasured = deser.net_loads(Table())
+    # three other demux14, five latches each on ck2, and deser_top's wire
+    assert measured["k2ip"] == pytest.approx(15 * 7e-15) and wires["k2ip"] == pytest.approx(30e-15)
+    assert measured["k1ip"] == pytest.approx(18 * 7e-15)
+    # the other demux12 on the quadrature 4 GHz clock, nothing more on k4i
+    assert measured["k4qp"] == pytest.approx(5 * 7e-15) and measured["k4ip"] == 0
+    # eighteen other deser18, and three on the other shifters
+    assert measured["ck1g"] == pytest.approx(18 * 7e-15)
+    assert measured["b21"] == pytest.approx(5e-15) and measured["b20"] == 0
+    # samplers, the other slave and the decimator on I, and lane_clock's wire
+    assert measured["cip"] == pytest.approx(11 * 7e-15) and wires["cip"] == pytest.approx(44e-15)
+    assert measured["q3p"] == pytest.approx(2 * 5e-15) and measured["q2p"] == 0
+    assert any("xq_mra1" in leaf for leaf in unmeasured)
+    text = deser.hierarchy()
+    assert deser.fanout(text, "demux14", "ck2p") == [(f"xl_{name}", "cml_latch", "clock", 0.5)
+                                                    for name in ("e1", "e2", "o1", "o2", "o3")]
+
+
+def test_hierarchy_fails_on_a_missing_subcircuit_or_value():
+    with pytest.raises(ValueError):
+        deser.fanout(deser.hierarchy(), "no_such_block", "a")
+    with pytest.raises(ValueError):
+        deser.ngspice_value("15x")
+    assert deser.ngspice_value("15f") == pytest.approx(15e-15)
+    assert deser.ngspice_value("2.5p") == pytest.approx(2.5e-12)
+
+
+def test_consecutive_words_are_complementary_on_every_way():
+    bits = deser.stream_bits(1024)
+    for way in range(8):
+        stream = bits[way::8]
+        for start in range(0, 64):
+            first, second = stream[start:start + 8], stream[start + 8:start + 16]
+            assert np.array_equal(first, 1 - second)
+    assert 20 < bits[:64].sum() < 44
+
+
+def test_streams_must_rise_and_fall():
+    good = np.array([[0, 1, 0, 1], [1, 0, 1, 0], [0, 1, 0, 1]])
+    deser.transitions(good)
+    for column in range(4):
+        stuck = good.copy()
+        stuck[:, column] = [0, 1, 1]
+        with pytest.raises(ValueError):
+            deser.transitions(stuck)
+
+
+def test_edge_time_of_a_known_ramp(tmp_path):
+    time = np.arange(0, 40e-9, 2e-12)
+    phase = (time % 2e-9)
+    # 100 ps linear edges each way: 60 ps from 20% to 80%
+    rise = np.clip((phase - 0.5e-9) / 100e-12, 0, 1)
+    fall = np.clip((phase - 1.5e-9) / 100e-12, 0, 1)
+    signal = 0.3 * (rise - fall) - 0.15
+    write_wrdata(tmp_path / "w.txt", time, {"v(ap)": signal, "v(an)": -signal})
+    assert deser.edge_time(tmp_path / "w.txt", ("v(ap)", "v(an)")) == pytest.approx(60e-12, abs=3e-12)
+    write_wrdata(tmp_path / "w.txt", time, {"v(ap)": np.zeros_like(time), "v(an)": np.zeros_like(time)})
+    with pytest.raises(ValueError):
+        deser.edge_time(tmp_path / "w.txt", ("v(ap)", "v(an)"))
 
 
 def test_limits_deck_holds_its_sources_still_and_ramps():
-    text = deser.limits_deck("header.spice", "cells.spice")
+    text = deser.limits_deck("header.spice", "cells.spice", Table())
     assert not any(word in text for word in ("pulse(", "pwl("))
     ramped = limits.ramp_deck(text, ".", ["vcc", "vdd"], ["vcc", "k1dp"])
     assert "vcc vcc 0 dc {vcc} pwl(0 0 1e-06 {vcc})" in ramped
@@ -470,7 +535,7 @@ def test_nodesets_take_the_last_row_of_node_voltages(tmp_path):
 
 
 def test_settle_deck_ramps_the_supplies_and_holds_the_sources():
-    deck = deser.settle_deck("header.spice", "cells.spice")
+    deck = deser.settle_deck("header.spice", "cells.spice", Table())
     assert "vcc vcc 0 pwl(" in deck and "vdd vdd 0 pwl(" in deck
     assert "pulse(" not in deck and "vdata_p data_sp vcc dc 0" in deck
     assert "wrdata settle.txt all" in deck
@@ -490,12 +555,12 @@ def test_device_stresses_keep_the_first_ramp_that_runs_and_fail_when_none_does(t
     monkeypatch.setattr(deser.ngspice, "run", settle)
     monkeypatch.setattr(deser.limits, "stresses", stresses)
     failing = {100e-9}
-    assert deser.device_stresses(tmp_path, "header.spice", "cells.spice") == (["ramp 1e-06"], 1e-6)
+    assert deser.device_stresses(tmp_path, "header.spice", "cells.spice", Table()) == (["ramp 1e-06"], 1e-6, 1)
     failing = set()
-    assert deser.device_stresses(tmp_path, "header.spice", "cells.spice") == (["ramp 1e-07"], 100e-9)
+    assert deser.device_stresses(tmp_path, "header.spice", "cells.spice", Table()) == (["ramp 1e-07"], 100e-9, 0)
     failing = {100e-9, 1e-6}
     with pytest.raises(RuntimeError):
-        deser.device_stresses(tmp_path, "header.spice", "cells.spice")
+        deser.device_stresses(tmp_path, "header.spice", "cells.spice", Table())
 
 
 def test_slice_runs_again_on_a_smaller_step_only_when_it_stops(tmp_path, monkeypatch):
@@ -511,21 +576,23 @@ def test_slice_runs_again_on_a_smaller_step_only_when_it_stops(tmp_path, monkeyp
         return f"log of {step}"
 
     monkeypatch.setattr(deser.ngspice, "run", run)
-    failing = {"10p": "Timestep too small; time = 1.75e-08"}
-    assert deser.simulate_slice(tmp_path, "header.spice", "cells.spice", 24e-9)[0] == "log of 5p"
-    assert runs == [("slice.sp", "10p"), ("slice_5p.sp", "5p")]
+    failing = {"8p": "Timestep too small; time = 1.75e-08"}
+    log, _, retries = deser.simulate_slice(tmp_path, "header.spice", "cells.spice", Table(), 24e-9)
+    assert (log, retries) == ("log of 5p", 1)
+    assert runs == [("slice.sp", "8p"), ("slice_5p.sp", "5p")]
 
     runs.clear()
     failing = {}
-    assert deser.simulate_slice(tmp_path, "header.spice", "cells.spice", 24e-9)[0] == "log of 10p"
-    assert runs == [("slice.sp", "10p")]
+    log, _, retries = deser.simulate_slice(tmp_path, "header.spice", "cells.spice", Table(), 24e-9)
+    assert (log, retries) == ("log of 8p", 0)
+    assert runs == [("slice.sp", "8p")]
 
     runs.clear()
-    failing = {"10p": "no such vector v(ck1g)"}
+    failing = {"8p": "no such vector v(ck1g)"}
     with pytest.raises(RuntimeError):
-        deser.simulate_slice(tmp_path, "header.spice", "cells.spice", 24e-9)
-    assert runs == [("slice.sp", "10p")]
+        deser.simulate_slice(tmp_path, "header.spice", "cells.spice", Table(), 24e-9)
+    assert runs == [("slice.sp", "8p")]
 
-    failing = {"10p": "Timestep too small", "5p": "Timestep too small"}
+    failing = {"8p": "Timestep too small", "5p": "Timestep too small"}
     with pytest.raises(RuntimeError):
-        deser.simulate_slice(tmp_path, "header.spice", "cells.spice", 24e-9)
+        deser.simulate_slice(tmp_path, "header.spice", "cells.spice", Table(), 24e-9)
