@@ -69,6 +69,7 @@ I_CLOCK_WIRE = ("cip", "cin", 22e-15)     # lane_clock's I wire, which lane_divi
 
 # DEVICE LIMITS
 SETTLE = 3e-9                 # still slice after its supply ramp, for the operating point's start
+BURST = (1.5e-9, 8)           # start and periods of the settle run's clock burst
 LIMIT_RAMPS = (100e-9, 1e-6)  # both slow against every block
 LIMIT_STEPS = 250
 
@@ -324,7 +325,19 @@ def word_nets(cells=None):
     return list(reversed(nodes[2:2 + WORD_BITS]))
 
 
-def circuit(header, netlist, table, bits=None, ramped=True):
+def burst_pair():
+    """PWL lists (positive, negative) of the settle run's clock: BURST periods, then held as when still."""
+    start, periods = BURST
+    points = [(0.0, 0)]
+    for half in range(2 * periods):
+        time = start + half * CLOCK_PERIOD / 2
+        points += [(time, half % 2), (time + 2 * EDGE, 1 - half % 2)]
+    positive = " ".join(f"{time:.5e} {(level - 1) * SWING:.4f}" for time, level in points)
+    negative = " ".join(f"{time:.5e} {-level * SWING:.4f}" for time, level in points)
+    return positive, negative
+
+
+def circuit(header, netlist, table, bits=None, ramped=True, burst=False):
     """Cards of the slice without analysis: models, cells, sources and blocks.
 
     The 8 GHz clock drives the lane's clk_buffer and its lane_divider. An
@@ -335,7 +348,8 @@ def circuit(header, netlist, table, bits=None, ramped=True):
     in table at the corner, and every wire of a block not simulated is
     drawn. Each block has its own supply ammeter. Without bits the clock and
     stream sources hold still, and without ramped the supplies are DC, for
-    the device-limit check.
+    the device-limit check. With burst the still clock first runs a few
+    periods, so that every latch and divider leaves its balanced state.
     """
     static = bits is None
     cells = hierarchy()
@@ -353,12 +367,16 @@ def circuit(header, netlist, table, bits=None, ramped=True):
     lines += ["xbias ibias vtcm vcc vdd 0 rx_bias", ""]
 
     # 8 GHZ CLOCK
-    # data level under vcc, as the ring gives it
+    # A sine at data level under vcc, as the two-stage ring gives it. Its
+    # positive side rises through the middle EDGE / 2 into each period. A
+    # trapezoid with 20 ps edges cost a third more time steps.
     lines.append("* 8 GHZ CLOCK")
-    width = CLOCK_PERIOD / 2 - EDGE
-    for side, (low, high) in (("p", (-SWING, 0)), ("n", (0, -SWING))):
-        source = f"dc {low}" if static else \
-            f"pulse({low} {high} 0 {EDGE:.3e} {EDGE:.3e} {width:.5e} {CLOCK_PERIOD:.5e})"
+    phase = -360 * (EDGE / 2) / CLOCK_PERIOD
+    held = dict(zip("pn", burst_pair())) if burst else {}
+    for side, (low, amplitude) in (("p", (-SWING, SWING / 2)), ("n", (0, -SWING / 2))):
+        source = f"sin({-SWING / 2} {amplitude} {1 / CLOCK_PERIOD:.6e} 0 0 {phase:.2f})"
+        if static:
+            source = f"pwl({held[side]})" if burst else f"dc {low}"
         lines += [f"vclock_{side} clock_s{side} vcc {source}",
                   f"rclock_{side} clock_s{side} ring{side} {SOURCE_OHMS}",
                   _wire(f"ring{side}", 8e-15)]
@@ -420,9 +438,16 @@ def limits_deck(header, netlist, table):
 
 
 def settle_deck(header, netlist, table):
-    """Deck of the still slice from its supply ramp to SETTLE, every vector written."""
-    lines = ["still deserialiser slice"] + circuit(header, netlist, table)
-    lines += ["", ".option method=gear", ngspice.KLU, f".tran 20p {SETTLE:.4e} 0 20p uic", ".control", "run",
+    """Deck of the still slice from its supply ramp to SETTLE, every vector written.
+
+    Without a clock burst the divider latches stayed balanced at their
+    unstable point, and the operating point of the limit check found them
+    there, which hid the 1.37 V of a follower sink at tt.
+    """
+    lines = ["still deserialiser slice"] + circuit(header, netlist, table, burst=True)
+    # KLU kept the divider latches balanced at their unstable point here, so
+    # the operating point of the limit check found them there too
+    lines += ["", ".option method=gear", f".tran 20p {SETTLE:.4e} 0 20p uic", ".control", "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata settle.txt all", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -440,7 +465,8 @@ def nodesets(path):
     if len(rows) < 2 or len(rows[-1]) != len(rows[0]) or not all(re.fullmatch(ngspice.NUMBER, word) for word in rows[-1]):
         raise ValueError(f"{path} is empty or its last line is garbled")
     names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in rows[0]]
-    settings = [f"v({name})={float(value):.6g}" for name, value in zip(names[1:], rows[-1][1:]) if "#" not in name]
+    settings = [f"v({name})={float(value):.6g}" for name, value in zip(names[1:], rows[-1][1:])
+                if "#" not in name and name != "time"]
     if not settings:
         raise ValueError(f"{path} holds no node voltage")
     return "".join(".nodeset " + " ".join(settings[start:start + 10]) + "\n" for start in range(0, len(settings), 10))

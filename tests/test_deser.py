@@ -426,7 +426,8 @@ def test_slice_deck_runs_the_product_blocks_on_the_lane_divider():
     assert "xclock k1dp k1dn ck1g clk_word ibias s_clock_h s_clock_l 0 deser_clock" in cards
     assert not any(card.startswith(("xm_", "xret", "xdiv8")) for card in cards)
     clock = next(card for card in cards if card.startswith("vclock_p "))
-    assert "pulse(-0.3 0 0 " in clock and clock.endswith("1.25000e-10)")
+    assert clock.endswith("sin(-0.15 0.15 8.000000e+09 0 0 -28.80)")
+    assert next(card for card in cards if card.startswith("vclock_n ")).endswith("sin(-0.15 -0.15 8.000000e+09 0 0 -28.80)")
     first = next(card for card in cards if card.startswith("vdata_p ")).split()[5]
     assert float(first) == pytest.approx(deser.START + deser.DATA_DELAY + deser.BIT * np.argmax(bits != bits[0]))
 
@@ -521,7 +522,7 @@ def test_ramp_rises_smoothly_to_its_final_value():
 
 def test_nodesets_take_the_last_row_of_node_voltages(tmp_path):
     path = tmp_path / "settle.txt"
-    path.write_text("time ck1g xdiv1.mp vcc#branch\n0 0 0 0\n3e-09 1.2 2.41 -0.02\n")
+    path.write_text("time ck1g xdiv1.mp vcc#branch time\n0 0 0 0 0\n3e-09 1.2 2.41 -0.02 3e-09\n")
     cards = deser.nodesets(path)
     assert cards == ".nodeset v(ck1g)=1.2 v(xdiv1.mp)=2.41\n"
     path.write_text("time ck1g xdiv1.mp\n0 0 0\n3e-09 1.2 2.4x1\n")
@@ -534,10 +535,20 @@ def test_nodesets_take_the_last_row_of_node_voltages(tmp_path):
         deser.nodesets(tmp_path / "none.txt")
 
 
+def test_settle_clock_bursts_and_ends_where_the_still_clock_sits():
+    positive, negative = (np.array([float(word) for word in side.split()]) for side in deser.burst_pair())
+    p_levels, n_levels = positive[1::2], negative[1::2]
+    assert p_levels[0] == p_levels[-1] == pytest.approx(-0.3) and n_levels[-1] == 0
+    assert np.allclose(p_levels + n_levels, -0.3)
+    assert np.count_nonzero(np.diff(p_levels) > 0) == deser.BURST[1]
+    assert positive[2] == pytest.approx(deser.BURST[0]) and positive[-2] < deser.SETTLE
+
+
 def test_settle_deck_ramps_the_supplies_and_holds_the_sources():
     deck = deser.settle_deck("header.spice", "cells.spice", Table())
     assert "vcc vcc 0 pwl(" in deck and "vdd vdd 0 pwl(" in deck
-    assert "pulse(" not in deck and "vdata_p data_sp vcc dc 0" in deck
+    assert "pulse(" not in deck and "sin(" not in deck and "vdata_p data_sp vcc dc 0" in deck
+    assert "vclock_p clock_sp vcc pwl(" in deck
     assert "wrdata settle.txt all" in deck
 
 
