@@ -81,10 +81,10 @@ LIMIT_STEPS = 250
 SLICE_STEPS = ("8p", "5p")
 
 # COMPARISON
-VALID_FROM = START + 10e-9    # earliest capture whose word holds only bits sent
 SAMPLED_FROM = START + 8e-9   # the divider chain and the 1:4 have started
 MIN_WORDS = 2                 # complementary words, so every word bit is seen at 0 and at 1
-STOP = VALID_FROM + MIN_WORDS * 8e-9 + 0.5e-9
+PIPELINE = 1.5e-9             # from a running k1 or the first bit sent to the shifted streams
+STOP = 28.5e-9                # two whole words at each locked corner
 THRESHOLD = 0.5               # of vdd
 SHIFT_CLOCK = "v(xdeser20.cks)"  # flop clock inside the simulated deser18
 WORD_CLOCK = "v(xdeser20.ckw)"   # word register clock inside the simulated deser18
@@ -475,18 +475,55 @@ def nodesets(path):
 # WORDS
 
 
-def read_words(path, vdd):
-    """Word bits of the simulated deser18 at each falling edge of clk_word after VALID_FROM.
+def running_from(time, signal, period=8 * CLOCK_PERIOD, tolerance=0.1):
+    """First rising zero crossing of signal after which every period is within tolerance of period.
 
-    Returns an array [edge, bit]. Raises ValueError when the file is missing
-    or garbled or when clk_word does not fall after VALID_FROM.
+    Raises ValueError when the signal never settles into that period.
     """
-    table = ngspice.read_wrdata(path, ["v(clk_word)"] + word_vectors())
+    rising = measure.crossings(time, signal, 0.0, direction=1)
+    wrong = np.nonzero(np.abs(np.diff(rising) - period) > tolerance * period)[0]
+    first = wrong[-1] + 1 if wrong.size else 0
+    if rising.size - first < 3:
+        raise ValueError(f"the divided clock never runs at {period * 1e9:g} ns")
+    return float(rising[first])
+
+
+def valid_captures(time, word_clock, shift_clock, captures, valid_from, vdd):
+    """Captures whose word was loaded from eight shift edges, all at or after valid_from.
+
+    A word captured when clk_word falls was loaded at the word register
+    clock's last rising edge before it, and holds the bits of the shift
+    clock's last eight rising edges before that.
+    """
+    loads = measure.crossings(time, word_clock, THRESHOLD * vdd, direction=1)
+    shifts = measure.crossings(time, shift_clock, THRESHOLD * vdd, direction=1)
+    kept = []
+    for capture in captures:
+        load = loads[loads < capture]
+        if load.size == 0:
+            continue
+        before = shifts[shifts < load[-1]]
+        if before.size >= WORD_BITS and before[-WORD_BITS] >= valid_from:
+            kept.append(capture)
+    return np.array(kept)
+
+
+def read_words(path, vdd):
+    """Word bits of the simulated deser18 at each falling edge of clk_word whose word holds only bits sent.
+
+    The stream into the 1:4 is taken as valid PIPELINE after both the first
+    bit sent and the start of a steady k1. Returns an array [edge, bit].
+    Raises ValueError when the file is missing or garbled or holds fewer
+    than MIN_WORDS such words.
+    """
+    names = ["v(clk_word)", WORD_CLOCK, SHIFT_CLOCK, *CK1] + word_vectors()
+    table = ngspice.read_wrdata(path, names)
     time = table["time"]
+    valid_from = max(START + DATA_DELAY, running_from(time, table[CK1[0]] - table[CK1[1]])) + PIPELINE
     falling = measure.crossings(time, table["v(clk_word)"], THRESHOLD * vdd, direction=-1)
-    falling = falling[falling >= VALID_FROM]
+    falling = valid_captures(time, table[WORD_CLOCK], table[SHIFT_CLOCK], falling, valid_from, vdd)
     if falling.size < MIN_WORDS:
-        raise ValueError(f"{path}: clk_word falls {falling.size} times after {VALID_FROM * 1e9:g} ns, "
+        raise ValueError(f"{path}: {falling.size} whole words after {valid_from * 1e9:.2f} ns, "
                          f"fewer than {MIN_WORDS}")
     words = np.zeros((falling.size, WORD_BITS), dtype=np.uint8)
     for bit, name in enumerate(word_vectors()):

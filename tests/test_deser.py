@@ -139,10 +139,16 @@ def test_word_order_fails_without_the_chain():
 # WORD CAPTURE
 
 
-def capture_file(tmp_path, word_values):
-    """clk_word of 8 ns period rising at 8 k + 4 ns, words launched on the rise."""
+def capture_file(tmp_path, word_values, k1_start=0.0):
+    """clk_word of 8 ns period rising at 8 k + 4 ns, words launched on the rise.
+
+    The word register loads on clk_word's rise, the shift register on
+    rising edges at k + 0.5 ns, and k1 runs at 1 GHz from k1_start.
+    """
     time = np.arange(0, 64e-9, 50e-12)
-    columns = {"v(clk_word)": square(time, 8e-9, 4e-9)}
+    k1 = np.where(time >= k1_start, square(time, 1e-9, 0.25e-9) - 0.6, -0.6)
+    columns = {"v(clk_word)": square(time, 8e-9, 4e-9), deser.WORD_CLOCK: square(time, 8e-9, 4e-9),
+               deser.SHIFT_CLOCK: square(time, 1e-9, 0.5e-9), deser.CK1[0]: k1, deser.CK1[1]: -k1}
     index = np.clip(((time - 4e-9) // 8e-9).astype(int), 0, len(word_values) - 1)
     for bit in range(8):
         columns[deser.word_vectors()[bit]] = 1.2 * np.array([word_values[i][bit] for i in index])
@@ -154,10 +160,42 @@ def capture_file(tmp_path, word_values):
 def test_words_read_back(tmp_path):
     values = np.random.default_rng(1).integers(0, 2, size=(8, 8))
     words = deser.read_words(capture_file(tmp_path, values), 1.2)
-    falls = [t for t in np.arange(8e-9, 64e-9, 8e-9) if t >= deser.VALID_FROM]
+    # the first bit sent arrives at 3.6 ns, so the word loaded at 12 ns is the first whole one
+    falls = np.arange(16e-9, 64e-9, 8e-9)
     assert words.shape == (len(falls), 8)
     for row, fall in zip(words, falls):
         assert np.array_equal(row, values[int(round(fall / 8e-9)) - 1])
+
+
+def test_words_wait_for_a_steady_k1(tmp_path):
+    values = np.random.default_rng(2).integers(0, 2, size=(8, 8))
+    # k1 steady from 5.25 ns, so valid from 6.75 ns, and the word loaded at 20 ns is the first whole one
+    words = deser.read_words(capture_file(tmp_path, values, k1_start=5.1e-9), 1.2)
+    assert np.array_equal(words, values[2:7])
+    with pytest.raises(ValueError, match="fewer than"):
+        deser.read_words(capture_file(tmp_path, values, k1_start=45e-9), 1.2)
+
+
+def test_running_from_skips_a_ragged_start():
+    time = np.arange(0, 20e-9, 10e-12)
+    steady = np.sin(2 * np.pi * 1e9 * (time - 0.5e-9))
+    ragged = np.where(time < 6e-9, np.sin(2 * np.pi * 0.6e9 * time), steady)
+    assert deser.running_from(time, steady) == pytest.approx(0.5e-9, abs=20e-12)
+    assert deser.running_from(time, ragged) == pytest.approx(6.5e-9, abs=20e-12)
+    with pytest.raises(ValueError):
+        deser.running_from(time, np.sin(2 * np.pi * 0.6e9 * time))
+
+
+def test_valid_captures_need_eight_shifts_after_the_start():
+    time = np.arange(0, 40e-9, 10e-12)
+    word_clock = square(time, 8e-9, 4e-9)
+    shift_clock = square(time, 1e-9, 0.5e-9)
+    captures = np.array([8e-9, 16e-9, 24e-9, 32e-9])
+    assert list(deser.valid_captures(time, word_clock, shift_clock, captures, 4.4e-9, 1.2)) == \
+        pytest.approx([16e-9, 24e-9, 32e-9])
+    assert list(deser.valid_captures(time, word_clock, shift_clock, captures, 4.6e-9, 1.2)) == \
+        pytest.approx([24e-9, 32e-9])
+    assert deser.valid_captures(time, word_clock, shift_clock, captures[::-1], 4.6e-9, 1.2).size == 2
 
 
 def test_words_fail_on_missing_column_or_garbled_line(tmp_path):
@@ -176,12 +214,15 @@ def test_words_fail_on_missing_column_or_garbled_line(tmp_path):
 
 def test_words_fail_when_clk_word_stops(tmp_path):
     time = np.arange(0, 64e-9, 50e-12)
-    columns = {"v(clk_word)": np.where(time < 10e-9, 1.2, 0.0)}
+    stopped = np.where(time < 10e-9, 1.2, 0.0)
+    k1 = square(time, 1e-9, 0.25e-9) - 0.6
+    columns = {"v(clk_word)": stopped, deser.WORD_CLOCK: stopped, deser.SHIFT_CLOCK: square(time, 1e-9, 0.5e-9),
+               deser.CK1[0]: k1, deser.CK1[1]: -k1}
     for bit in range(8):
         columns[deser.word_vectors()[bit]] = np.zeros_like(time)
     path = tmp_path / "words.txt"
     write_wrdata(path, time, columns)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="fewer than"):
         deser.read_words(path, 1.2)
 
 
