@@ -19,9 +19,9 @@ RAMP = 1e-9                   # supplies rise from zero with the clock running
 SWING = 0.3                   # single-ended, high at vcc
 PRBS_SEED = 1
 
-# The retiming latch closes on every rising crossing of cip, about 35 ps
-# after the source's at tt. Its input changes half a bit away from that, as
-# the sampler's output does in the lane.
+# The retiming latch closes on every rising crossing of cip, a buffer delay
+# after the source's, and its input changes between those crossings, as the
+# sampler's output does in the lane.
 DATA_DELAY = 105e-12
 
 # PRODUCT COUNTS
@@ -84,7 +84,7 @@ SLICE_STEPS = ("8p", "5p")
 SAMPLED_FROM = START + 8e-9   # the divider chain and the 1:4 have started
 MIN_WORDS = 2                 # complementary words, so every word bit is seen at 0 and at 1
 PIPELINE = 1.5e-9             # from a running k1 or the first bit sent to the shifted streams
-STOP = 28.5e-9                # two whole words at each locked corner
+STOP = 30e-9                  # two whole words at every locked corner, the second captured at 27.0 to 28.8 ns
 THRESHOLD = 0.5               # of vdd
 SHIFT_CLOCK = "v(xdeser20.cks)"  # flop clock inside the simulated deser18
 WORD_CLOCK = "v(xdeser20.ckw)"   # word register clock inside the simulated deser18
