@@ -447,7 +447,9 @@ def settle_deck(header, netlist, table):
     lines = ["still deserialiser slice"] + circuit(header, netlist, table, burst=True)
     # KLU kept the divider latches balanced at their unstable point here, so
     # the operating point of the limit check found them there too
-    lines += ["", ".option method=gear", f".tran 20p {SETTLE:.4e} 0 20p uic", ".control", "run",
+    # the clock burst stopped the clock shifter's follower with a NaN on 20 ps
+    # steps at ff_cold, so the settle run takes the slice's step limit
+    lines += ["", ".option method=gear", f".tran 20p {SETTLE:.4e} 0 {SLICE_STEPS[0]} uic", ".control", "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata settle.txt all", ".endc", ".end", ""]
     return "\n".join(lines)
 
