@@ -319,6 +319,33 @@ def units_of(card, default=None):
     return default
 
 
+def opened(cells, name):
+    """(ports, cards) of a subcircuit with the instances of the file's other subcircuits opened in place.
+
+    An opened instance's inner nets and device names take the instance's name
+    as a prefix, so the cards read as the product's.
+    """
+    ports, cards = cells[name]
+    flat = []
+    for card in cards:
+        if not card[0].lower().startswith("x") or instance_nets(card)[1] not in cells:
+            flat.append(card)
+            continue
+        nets, child = instance_nets(card)
+        inner_ports, inner_cards = opened(cells, child)
+        if len(nets) != len(inner_ports):
+            raise RuntimeError(f"{card[0]} gives {len(nets)} nets to {child}, which has {len(inner_ports)} ports")
+        mapping = dict(zip(inner_ports, nets))
+        for inner in inner_cards:
+            if not inner[0].lower().startswith("x"):
+                raise RuntimeError(f"{child} holds {inner[0]}, which the lane's loads cannot open")
+            inner_nets, cell = instance_nets(inner)
+            renamed = [mapping.get(net, net if net in ("gnd", "vcc", "vdd") else f"{card[0]}_{net}") for net in inner_nets]
+            words = [f"x{card[0][1:]}_{inner[0][1:]}", *renamed, cell, *[word for word in inner if "=" in word]]
+            flat.append(words)
+    return ports, flat
+
+
 def first_rank():
     """demux14 split for the lane's loads: (ports, rank cards, next-stage data inputs, clock inputs).
 
@@ -364,7 +391,7 @@ def deser_inputs(measured):
     deser, _ = spice_cards(ROOT / "circuits" / "deser_top.sp")
     if "rx_top" not in product or "deser_top" not in deser:
         raise RuntimeError("rx_top.sp or deser_top.sp lacks its subcircuit")
-    ports, cards = deser["deser_top"]
+    ports, cards = opened(deser, "deser_top")
     chosen = [card for card in product["rx_top"][1] if instance_nets(card)[1] == "deser_top"]
     if len(chosen) != 1 or len(instance_nets(chosen[0])[0]) != len(ports):
         raise RuntimeError("rx_top does not instantiate deser_top once with every port")
@@ -383,7 +410,7 @@ def deser_inputs(measured):
     # DESERIALISER INPUTS
     body, used = [], set()
     for card in cards:
-        if not card[0].lower().startswith("x") or card[0].startswith("xw_"):
+        if not card[0].lower().startswith("x") or instance_nets(card)[1] == "cparasitic":
             continue
         nets, cell = instance_nets(card)
         if cell == "demux14":
@@ -395,7 +422,7 @@ def deser_inputs(measured):
             used |= set(nets[:2]) | {"gnd"}
     if not body:
         raise RuntimeError("deser_top has no cell on the lane's nets")
-    body += [" ".join(card) for card in cards if card[0].startswith("xw_") and card[1] in used]
+    body += [" ".join(card) for card in cards if instance_nets(card)[1] == "cparasitic" and card[1] in used]
     outer = [port for port in ports if port in used]
     lines += [f".subckt deser_inputs {' '.join(outer)}", *body, "vmeter_vcc vcc vcc_meter 0", ".ends deser_inputs", ""]
     return "\n".join(lines), {port: connected[port] for port in outer}

@@ -49,6 +49,4 @@ xw_ep ep gnd cparasitic c=15f
 xw_en en gnd cparasitic c=15f
 xw_erp erp gnd cparasitic c=15f
 xw_ern ern gnd cparasitic c=15f
-xw_k1dp k1dp gnd cparasitic c=15f       $ last divider's tap to the word clock's shifter, 100 um
-xw_k1dn k1dn gnd cparasitic c=15f
 .ends rx_top

@@ -134,7 +134,7 @@ def test_each_input_takes_its_own_figure():
     text, _ = lane.deser_inputs(figure)
     cards = dict((line.split()[0], line.split()) for line in text.split("\n") if line.startswith("c_"))
     assert cards["c_next0"][1:] == ["e1p", "gnd", f"{figure('latch_data', 0.5, 1e9):.4e}"]
-    assert cards["c_xshift_ck_ck1dp"][2:] == ["gnd", f"{figure('shifter', 3, 1e9):.4e}"]
+    assert cards["c_xclock_shift_ck_ck1dp"][2:] == ["gnd", f"{figure('shifter', 3, 1e9):.4e}"]
     assert cards["c_xshift_e_ep"][2:] == ["gnd", f"{figure('shifter', 1, 0.5e9):.4e}"]
     two = [card for card in cards.values() if card[1] == "ck2p"]
     one = [card for card in cards.values() if card[1] == "ck1p"]
@@ -147,8 +147,26 @@ def test_the_load_cards_name_every_lane_port_they_use():
     cards = lane.deser_loads(figure)
     instance = [line for line in cards.split("\n") if line.startswith("xdeser ")][0].split()
     assert set(instance[1:-1]) <= set(lane.LANE_PORTS.split())
-    assert "xw_k1dp k1dp gnd_die cparasitic c=15f" in cards
+    assert cards.count("xclock_w_ck1dp ck1dp gnd cparasitic c=15f") == 1
+    assert "xw_k1dp" not in cards
     assert "xw_q00p" not in cards
+
+
+def test_a_child_subcircuit_opens_with_its_nets_mapped():
+    cells = {"outer": (["a", "b"], [["xinner", "a", "b", "vcc", "inner"], ["xw_a", "a", "gnd", "cparasitic", "c=5f"]]),
+             "inner": (["p", "q", "vcc"], [["xs", "p", "mid", "vcc", "cml2cmos", "units=3"],
+                                           ["xw_q", "q", "gnd", "cparasitic", "c=2f"]])}
+    ports, cards = lane.opened(cells, "outer")
+    assert ports == ["a", "b"]
+    assert ["xinner_s", "a", "xinner_mid", "vcc", "cml2cmos", "units=3"] in cards
+    assert ["xinner_w_q", "b", "gnd", "cparasitic", "c=2f"] in cards
+    assert ["xw_a", "a", "gnd", "cparasitic", "c=5f"] in cards
+
+
+def test_a_child_given_the_wrong_net_count_fails():
+    cells = {"outer": (["a"], [["xinner", "a", "inner"]]), "inner": (["p", "q"], [["xs", "p", "q", "cml2cmos"]])}
+    with pytest.raises(RuntimeError):
+        lane.opened(cells, "outer")
 
 
 def test_an_input_without_a_rate_fails():
