@@ -12,6 +12,7 @@ setup:
 	@command -v patch >/dev/null || (apt-get update -q && apt-get install -y -q patch)
 	@command -v iverilog >/dev/null || (apt-get update -q && apt-get install -y -q iverilog)
 	@command -v g++ >/dev/null || (apt-get update -q && apt-get install -y -q g++)
+	@command -v cc >/dev/null || (apt-get update -q && apt-get install -y -q gcc)
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # TESTS

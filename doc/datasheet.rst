@@ -24,7 +24,7 @@ After reset the logic, on the 125 MHz reference, searches the ring's band, then 
 Ports
 -----
 
-Analog block (``lane_top``, with ``deser_top`` for the word):
+Analog block (``rx_top`` in ``circuits/rx_top.sp``, which joins ``lane_top`` and ``deser_top``). ``lane_top`` hands ``deser_top`` the four 4 Gb/s streams, the 2 GHz and 1 GHz clocks, the 1 GHz data-level tap, the decimated edge triple and ``ibias``, so every input of ``deser_top`` is driven inside the product. The streams enter ``deser_top`` in the order q0, q2, q1, q3, because ``demux12`` puts lane bits 4m and 4m+2 on q0 and q1.
 
 .. list-table::
    :header-rows: 1
@@ -45,12 +45,15 @@ Analog block (``lane_top``, with ``deser_top`` for the word):
    * - ``os[5:0]``
      - in
      - offset DAC code, two's complement
-   * - ``word[151:0]``
+   * - ``word[127:0]``
      - out
-     - 128 data bits, bit 0 the earliest, then the eight decimated edge triples
+     - data, word bit 16b + 4j + s is lane bit 128w + 16b + 4j + s, so bit 0 is the earliest
+   * - ``word[151:128]``
+     - out
+     - the eight decimated edge triples, bit 128 + 8k + b for the bit before (k = 0), the edge (k = 1) and the bit after (k = 2)
    * - ``clk_word``
      - out
-     - ring divided by 64, 125 MHz in lock, the word launches on its rising edge
+     - ring divided by 64, 125 MHz in lock, the word launches on its rising edge and the logic takes it on the falling edge
    * - ``vcc``
      - supply
      - 2.5 V for the CML path, the ring and the clocks

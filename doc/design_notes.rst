@@ -212,5 +212,81 @@ Figures are from ``signoff sim signoff/athwart_lane.toml flow`` runs (stock Open
 - The bit count still missed by 0.21 ns after global routing. Counts are now taken over sixteen bits, paired into quarters and summed over the word before they reach the error count, and the warm-up drops the words that fill that pipeline.
 - The offset verdict (subtract, add and compare) missed by 0.41 ns, and the reversal check into the code step by 0.21 ns. The verdict became three stages that load only at a decision, and repair works to a setup margin of 0.2 ns.
 - Pin access cost the router about 7 CPU minutes in each of global and detailed routing at 45% utilisation. One free site on each side of every cell at 35% brought it to 26 s.
-- Detailed routing still takes most of the run (40.7 CPU minutes of 49), on about 2800 first-pass violations, most of them on Metal2. A Metal2 adjustment of 0.6 in global routing, against 0.3 on the other layers, cut it to 26.1 CPU minutes in one run at two threads with 0 violations and positive slack. At one thread, as the bench runs, detailed routing with it had reached its third iteration (177 violations) after 26 minutes when it was stopped, so the bench keeps 0.3 on every layer and the flow stays over the plan's 15 CPU minutes.
+- Detailed routing took most of the run (40.7 CPU minutes of 49). On one core its first pass took 10.8 CPU minutes and left 2816 violations, 963 of them Metal2 shorts, because global routing had put the vertical runs on Metal2, where they cross the Via1 landings of every cell below them. Each of the next passes reroutes every tile that still has a violation, so each cost about as much as the first.
+- A smaller core made it worse. At 60% utilisation and a placement density of 0.78 the first pass took 17.8 CPU minutes and left 3050 violations, so that trial was stopped.
+- Global routing now keeps Metal2 and Metal3 for short hops (adjustments of 0.9 and 0.7, 0.3 on Metal4 and Metal5), and the placement density is 0.5 on the same core. The first pass then took 5.9 CPU minutes with 1387 violations, and routing ended clean after four passes in 909 CPU s. A middle trial (0.8 and 0.5, density 0.6) took 1176 CPU s in routing and 1662 s in all.
+- Repair after global routing, the IR drop analysis and the clock skew reports are skipped, since no row reads them. Skipping the repair cost 0.26 ns of setup slack at the slow corner (0.57 to 0.31 ns in ``signoff sim`` runs of the ``flow`` bench).
 - After each RTL step the ``logic`` bench ran again with 0 failures and 0 unknown outputs.
+
+Third round: product netlist and lighter benches
+================================================
+
+We joined the lane and the deserialiser into one product netlist (``rx_top``) and cut the CPU time of every bench. Unless a bullet names another run, figures are from ``signoff sim`` runs of one bench at one corner while up to eight other benches shared the cores, so their CPU seconds are close to what a CI run prints.
+
+Product netlist and the lane's loads
+------------------------------------
+
+- A lane run at tt stopped with "Too few parameters for subcircuit type lane_top" because ``lane_top``'s ports changed while the bench was reading the netlists. Circuits are not edited while a run is in flight.
+- Moving the divider chain into its own subcircuit ``lane_divider`` changed ngspice's matrix load order, and the model half's ring decks then met the NaN in the self-heating of ``rx_bias``'s reference HBT at tt, ss_cold or ff_cold, depending on the line order. The ring code ran each such deck again with the shunt, but its message carried ngspice's "Timestep too small" line, so the whole run was discarded. A retried deck is now named with its log in the output, its error lines stay in the log, and every bench counts it in ``retries``. The cause is still the reference (R31).
+- With the deserialiser's loads the 1 GHz tap changes about 57 ps after I rises at ss_hot, 5.6 ps before the decimator's first retiming latch closes (11 ps with every deserialiser input as transistors). No row failed (0 of 39 triples wrong, capture margin 28.7 ps), but that latch works inside its aperture. A light follower of its own for ``xdiv1``, or more sink current on the k2 followers, would bring the tap about 15 ps earlier; neither is built.
+- ``demux12`` puts lane bits 4m and 4m+2 on q0 and q1, and 4m+1 and 4m+3 on q2 and q3, so ``rx_top`` takes the streams into ``deser_top`` in the order q0, q2, q1, q3.
+
+Model bench
+-----------
+
+- The ring table ran 29 decks. The fit now uses bands 1, 2, 4, 8 and 16 at fine 0 and band 16 at fine 255, and bands are run at fine 128 from the fit's guess until two neighbours straddle 8 GHz. The nearer one is also run at fine 0, 64 and 192. The six-band fit without band 31 was 0.66% high at band 13 at tt, so the first guess was one band off at tt and ff_cold, which the straddle search corrects. This supersedes the ring table note under Model's jitter and detector.
+- Two whole periods timed on all four I/Q crossings from 0.2 ns read 0.02 to 0.08% below four rising periods, because the ring still speeds up by about 0.05% over its first periods.
+- With a 4 ps step limit one ff_cold band ran at 7.7636 GHz, with 2 ps at 7.7500 GHz and with none at 7.7469 GHz. The table keeps 4 ps, as the lane does.
+- Sine clocks on the pulse run's sampler loads saved 30% of its CPU but moved the latch input by 8.6 mV rms through kickback, so the trapezoid clocks stay.
+- The detector's short run gave -0.00002 UI with four windows, +0.025 with three and -0.032 with two at tt. It keeps four.
+- Every front-end DC operating point failed its plain Newton attempt and converged by gmin stepping. ``noopiter`` took the DC runs from 15.7 to 8.2 CPU s at ff_cold with the same values to 1 uV. A DC sweep with behavioural pad and code sources failed its operating point and took 127 to 153 s at ss_hot.
+- The ring stage's balance step, taken from the load's slope, overshot at ss_hot. Secant steps converge in four operating points.
+- Supply pushing is now measured in the band that the logic trains to. It moves by a factor of two with the code (ff_cold -92 MHz/V at band 23 fine 64, -196 MHz/V at 25/128; ss_cold 380 MHz/V at 4/192 before, 176 MHz/V now), which moved the timing margin at those corners.
+
+Oscillator bench and divider deck
+---------------------------------
+
+- Each ring run started from an ``.ic`` on its outputs. Every operating point then fell back to gmin stepping, and the ring ran up to 0.2% off its settled frequency. At ss_hot this hid part of the drift at held codes (4.44% read against 4.77% settled), so the window margin read 2.15% where it is 1.41%. Each run now starts from the balanced operating point with a 40 uA, 20 ps kick, which lands within 0.03% of the settled frequency.
+- At ss_hot the codes deck failed under KLU, then with the shunt, and ran with the sparse solver (two retries, 57 CPU s). With the kicked start no ``osc`` deck retried at any corner.
+- At ff_cold band 16 now starts at 8.52 GHz, just outside 7.5 to 8.5 GHz, so band 15 is fitted rather than simulated and ``band_step`` reads 22.6%. Simulated, band 15 gave 31.4%.
+
+Phase detector bench and sampler deck
+-------------------------------------
+
+- The ``detector`` bench spent almost all of 520 to 662 CPU s in two swept runs of about 830 UI. Each sweep now covers 0.24 UI over two pattern periods after 32 lead bits, with the same 0.12 UI of phase a window, centred 0.07 UI later.
+- The PRBS7 zero met its row at tt (0.010 UI) only because the median crossing was taken over a span 3 UI short of whole periods. At tt PRBS7 crosses the latch input in two equal clusters about 0.11 UI apart (crossings after single bits come late), so two missing crossings moved the median by 0.05 UI. Taken over whole periods, ``detector_zero`` is missed at every corner (0.031 to 0.040 UI) and is on the pending list.
+- The aperture threshold with the fewest wrong votes moved 0.052 UI at ss_hot with the sweep's range, because late and early votes overlap by about 0.055 UI on PRBS. The phase is now taken midway through that overlap, which moved 0.011 UI over the same sweeps.
+- One tt run with windows three times narrower put the PRBS zero at 0.058 UI, so the 0.12 UI windows read it about 0.02 UI low. This is not mended.
+- The sparse pattern drawn from a PRBS7 held only runs of 4 and 6 to 10 bits. It now holds every run from 3 to 10 bits at both levels.
+- The ``sampler`` deck took 276 CPU s at tt, and 66 s for one operating point at ff_cold through source stepping. KLU and a nodeset on ``ibias`` brought it to 188 to 220 s. A 4 ps step limit would have saved 25% more but read the highest collector-to-emitter voltage 9 mV low.
+
+Offset bench
+------------
+
+- A sample took 80 to 100 CPU s on a busy machine. About 35 s went to twelve DC decks that each solved an operating point from scratch, and about 58 s to two 8.6 ns threshold transients.
+- A nodeset from a swept point of the same code converges in about ten Newton iterations. Nodesets from another code, interpolated between codes, or of the bias and thermal nodes alone took 3 to 12 s. Code 0 now starts from one operating point, each code has one deck, and every threshold run starts from a swept point of its own code.
+- An 8 ps step limit stopped the threshold run with "timestep too small" in ``rx_bias``'s reference HBT, so it stays at 4 ps.
+- Thresholds moved by up to 1.2 mV between runs that differed only in the held state the operating point chose or in when the triangle began. A holding latch's regeneration device sits 8.3 K above its twin, and an Nx=1 npn13G2 has a thermal time constant of about 5 ns, longer than the run. The triangle now starts at its centre and every latch's thermal nodes start at their running mean.
+- On the worst two samples the shorter triangle gives a residual 0.16 and 0.33 mV away from a run on the old grid, within the grid's step of about 0.45 mV.
+- The NaN in ``rx_bias``'s self-heating still reaches some samples. It cost about 80 s on one deck of sample 13, and gmin stepping at every operating point of sample 17.
+
+Logic bench
+-----------
+
+- cocotb rewrote the asserts of every module that the simulator's Python imported, and with bytecode writing off it compiled numpy and scipy again in each of the 18 simulations, about 4 CPU s each. ``COCOTB_REWRITE_ASSERTION_FILES`` is now empty.
+- cocotb's Python clock on ``clk_ref`` woke the bench twice every 8 ns. It is now the simulator's own clock, and the word is written without delay.
+- The plant's per-bit loop near lock, the word packing and the PRBS traffic are now C (``athwart/plant_track.c``, compiled with ``cc`` once a bench process). On 9000 words over three corners and both pad offsets it gave the same words, periods, positions and counts as the Python plant, about four times faster.
+- After these changes the case "reset in offset cancellation" ends at fine 122 after 8 decisions, where it ended at fine 121 after 7, because ``clk_ref`` now toggles inside the simulator and the reset's release falls on the other side of a ``clk_ref`` edge. It passes either way.
+
+Deserialiser bench
+------------------
+
+- One AC deck that held every input of the deserialiser took over 5 minutes to find its operating point, with gmin and source stepping failing. Each input now has its own deck, about a second each.
+- With both of its clocks low every flop of a ``deser18`` holds, and that deck's operating point took about 30 s of stepping. The other clock is now held high, and the data input is measured with ck1g low.
+- A ``.spiceinit`` in a run folder overrides ``SPICE_USERINIT_DIR``, so the kit's models were not loaded ("Unable to find definition of model ... res_rppd"). Run folders hold no ``.spiceinit``.
+- With the measured loads the slice stopped at 4.3 ns at tt on a 10 ps step limit, on a NaN in the self-heating of the clock shifter's input follower. An 8 ps limit runs through at the same cost.
+- The settle run under KLU left the divider latches balanced, and the device-limit check then read 1.249 V at tt where an earlier run read 1.374 V on ``xdivider.xdiv1``. The settle run now bursts its clock, which mends it on 20 ps steps but not on the 8 ps steps it needs at ff_cold, so at tt the check still depends on the state the latches land in. The row holds either way.
+- At ss_hot a fixed start for the compared words took a word that still held a bit from before the pipeline ran (5 errors in 24 bits). Words now count only once all eight shift edges follow a steady k1 and the first bit sent.
+- At ff_cold the second whole word falls at 28.8 ns, after a 28.5 ns stop, so the run stops at 30 ns.
+- At ss_hot the 100 ns device-limit ramp stops at 68.8 ns in ``rx_bias``'s reference HBT (R31), and the bench falls back to the 1 us ramp, which it counts as a retry. Each attempt spends about 2 minutes in gmin stepping, so the bench took 615 CPU s there against 400. A 12 ns settle, ``rshunt`` and a ramp from zero without an operating point did not help (the last stopped in the clock shifter's input follower at tt at 66 ns and 100.6 ns).
+- Three bases on the retiming latch's output (the detector's follower and two decimator inputs) have no measured input yet, so the slice's retiming latch drives a lighter load than in the lane, and its edges (35 to 53 ps) are faster than the lane's 52 to 56 ps.

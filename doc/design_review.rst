@@ -169,7 +169,7 @@ The first lane was reviewed as built, and the plan revised after it was reviewed
      - The DAC's sign was checked at two codes only.
      - major
      - The model takes the buffer's offset at all 64 codes from DC runs of the front end. A reversed DAC runs the logic's loop to a rail, where it flags the offset time-out.
-     - The planted fault ``tests/faults/dac_polarity.patch`` on our row ``model_training_flags``, the ``logic`` bench's reversed-DAC case, and our row ``model_dac_range``.
+     - The planted fault ``tests/faults/dac_polarity.patch`` on our row ``training_flags_typical`` (``model_training_flags`` at tt), the ``logic`` bench's reversed-DAC case, and our row ``model_dac_range``.
    * - R21
      - A binomial share over one lane run cannot show the bias already seen.
      - major
@@ -190,3 +190,98 @@ The first lane was reviewed as built, and the plan revised after it was reviewed
      - major
      - ``bbpd`` is an Alexander detector, E0 (D1 - D0) + E1 (D0' - D1), with an RC on each edge input that matches the D slaves' later switching. A one-off run of the former cell in the same deck at tt put its zero only 0.009 UI late, so the late lock of the first lane came mostly from the latches' aperture, which its phase figures did not take out.
      - The ``detector`` bench's own row ``detector_zero`` (at most 0.03 UI from the median crossing, on PRBS7 and on runs of 3 to 10 bits) at every corner. The model does not yet take the detector's gain and offset from this characteristic, because the three runs it needs cost 200 to 330 CPU s against the model's 600 s, so it assumes a zero offset and a latency of 3 UI and the item stays on the pending list.
+
+Review of the built lane and of its revision
+--------------------------------------------
+
+The lane as landed, with every row of the specification met but energy, was reviewed as built and run, and the plan revised for each finding. The revision was then reviewed again (R38 to R42). The table gives what is mended today and what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The lane and the deserialiser were verified on loads that the product does not have (15 fF on the 2 and 1 GHz nets in the lane against 195 to 305 fF in the deserialiser), and no netlist joined them.
+     - fatal
+     - ``rx_top`` joins ``lane_top`` and ``deser_top`` into the product, and ``lane_top`` brings out the 2 GHz clock, the 1 GHz tap and ``ibias``. The lane deck loads every shared net as the product does: the first rank of each ``demux14`` as transistors, every other deserialiser input as its capacitance from an AC run of that cell at the corner (``athwart/loads.py``), and the wire estimates. The ``deser`` slice is driven through the lane's retiming latch and ``demux12``, and it is built from the hierarchy files' instances (``lane_divider``, ``deser_clock``) with the same measured loads.
+     - The ``lane`` rows at every corner on those loads (``prbs_corners``, ``edge_path``, ``decimator_margin`` and the eye rows), the ``deser`` rows, and ``tests/test_rx_top.py``, which fails when a port of ``deser_top`` is not driven. The 1 GHz tap now changes 5.6 ps before the decimator's first retiming latch closes at ss_hot (a ``signoff sim`` lane run); no row bounds that yet.
+   * - R28
+     - Nothing checks lock in tracking, so a lane that slips stays in tracking with ``locked`` set and no flag.
+     - major
+     - Open. A lock monitor on the decimated samples with a sticky ``lock_lost`` is planned with the training work.
+     - Nothing yet.
+   * - R29
+     - A rate offset of ±2000 ppm between the far end and the reference ends in a lock time-out, because lock is declared from the word clock's count alone.
+     - major
+     - Open, with R28.
+     - Nothing yet.
+   * - R30
+     - Energy 8.42 pJ/bit at tt, most of the excess in the edge decimator (7.91 mA) and in latches sized for the samplers.
+     - major
+     - Open. The edge-only decimator, single-instance latches, lighter clocks and an earlier move to CMOS are the next step.
+     - ``energy``, still on the pending list.
+   * - R31
+     - Every tail follows one reference that moves with ``vdd``, and its HBT's self-heating goes to NaN in operating points at ss_hot and ff_cold, which the benches retry around.
+     - major
+     - Open. Every bench that retries a failed deck now counts it and prints ``retries``. The reference itself is not changed yet.
+     - ``retries`` printed by ``lane``, ``model``, ``osc``, ``deser`` and ``offset``. The detector crossing at ff_hot_low still stops (``crossing_detector`` on the pending list).
+   * - R32
+     - Latch tails saturate at ss_cold (0.16 to 0.22 V collector to emitter).
+     - major
+     - Open.
+     - Nothing yet.
+   * - R33
+     - A 5% ``vcc`` step at ss_cold gives a burst of wrong bits on the model.
+     - major
+     - Open.
+     - Nothing yet.
+   * - R34
+     - The model's timing margin moves with its run length and never includes a rate offset.
+     - major
+     - Open, with the training work.
+     - Nothing yet.
+   * - R35
+     - CI took 95 of its 120 minutes and about 24,500 CPU s on eight cores.
+     - major
+     - Every bench was made lighter without dropping a row, corner, sample or compared bit: comparison from the lock test in the lane, a ring table run only around 8 GHz in the model, kicked ring starts in ``osc``, shorter sweeps in ``detector``, nodeset starts and shorter triangles in ``offset``, a 30 ns slice in ``deser``, a C kernel in the logic bench's plant, and global routing kept off Metal2 in the flow.
+     - The README's CPU table, from the CI run it cites.
+   * - R36
+     - The divider's follower sinks are not cascoded.
+     - minor
+     - Open, with the energy work.
+     - ``divider_vce`` through a 1 µs ramp today, not yet the 100 ns ramp.
+   * - R37
+     - The logic bench never gives the four latches offsets of their own, and the offset loop steps up on a tie.
+     - minor
+     - Open, with the training work.
+     - Nothing yet.
+   * - R38
+     - An edge-only decimator of 1.5 mA cannot keep 20 ps of margin for both edge samples, and one place in the word cannot fit them.
+     - major
+     - Open. The plan keeps the 1 GHz retiming on I, captures E0 and E1 on their own retimed edges and searches one place for each slot parity.
+     - Nothing yet (``decimator_margin`` covers today's decimator).
+   * - R39
+     - A lock monitor would declare lock on a line with no transitions.
+     - major
+     - Open, with R28.
+     - Nothing yet.
+   * - R40
+     - A slip shows on far less than half of the equal pairs, so one threshold cannot flag every slip within 10 µs.
+     - major
+     - Open, with R28.
+     - Nothing yet.
+   * - R41
+     - The CPU budget did not close once the faults and the small decks were counted.
+     - major
+     - The DAC fault is aimed at our row ``training_flags_typical`` (the training flags at tt alone), and the logic cases take about 10 CPU s each.
+     - The README's CPU table, faults included.
+   * - R42
+     - A 5% supply step at a corner leaves the specification's band, and an nMOS tail broke the rule on tails in the 2.5 V tree.
+     - minor
+     - Open. The plan keeps steps inside the band.
+     - Nothing yet.

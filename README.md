@@ -131,7 +131,7 @@ The project needs the `signoff` command (the sign-off tool installed on the desi
 | `make lane-parameters` | the model bench at each corner, copying its parameters to `tests/cases/lane_*.json` for the logic bench |
 | `make layout` | the ring core's GDS from `layout/ring_osc.py` into `build/layout/` (also run by `make check` before `signoff run`) |
 | `make ami` | the IBIS-AMI receiver model into `build/ami/` (library, `.ami` and `.ibs`), also run by `make check` and `make lane` |
-| `make ami-data` | the model bench at tt, copying its front-end response to `ami/front_tt.json` |
+| `make ami-data` | the model bench at tt, copying its front-end response to `ami/front_tt.json`, then `ami/make_ami.py`, which writes the defaults of `ami/athwart_rx.ami` from `tests/cases/lane_tt.json` and the logic's integral gain |
 | `make ibis` | the `ibis` bench at tt, ss_hot and ff_cold, then `ibis/athwart_rx.ibs` from their sweeps |
 | `make flow` | the logic through the stock OpenROAD flow (the `flow` bench) |
 
@@ -141,7 +141,7 @@ The logic bench uses cocotb (from PyPI) under Icarus Verilog. Yosys reads the RT
 
 | folder | contents |
 |---|---|
-| `circuits/` | one leaf block a file, with `lane_top.sp` and `deser_top.sp` as hierarchy files |
+| `circuits/` | one leaf block a file, with `lane_top.sp`, `deser_top.sp` and `rx_top.sp` (the product, which joins them) as hierarchy files |
 | `rtl/` | the lane logic in SystemVerilog, one module a file, top `lane_logic` (ports and registers in `doc/logic.rst`) |
 | `layout/` | the ring core's klayout.db script, which writes its GDS into `build/` (never committed) |
 | `flow/` | the script, configuration and constraints that take `rtl/` through the PDK's stock OpenROAD flow into `build/flow/` |
@@ -149,7 +149,7 @@ The logic bench uses cocotb (from PyPI) under Icarus Verilog. Yosys reads the RT
 | `ami/` | the IBIS-AMI receiver model in C++, its parameter file, its front-end data and the script that turns that data into a C++ table |
 | `channel/` | the board trace (RLGC ladder and lossless delay), its fitting script, the package network |
 | `benches/` | ngspice decks (`ctle`, `return_loss`, `sampler`, `divider`), command benches (`osc`, `detector`, `offset`, `deser`, `model`, `lane`, `logic`), the crossings sweep and the plot scripts |
-| `athwart/` | Python used by the benches: the model and its block simulations, the behavioural lane for the logic bench, PRBS, driver, ngspice runner, measurements, device-limit check, ring search, deserialiser slices |
+| `athwart/` | Python used by the benches: the model and its block simulations, the behavioural lane for the logic bench (its per-bit loop in C, `plant_track.c`, compiled with `cc` when a bench starts), PRBS, driver, ngspice runner, measurements, device-limit check, ring library, deserialiser slices, the AC measurement of the deserialiser's input loads (`loads.py`) and the IBIS-AMI comparison (`ami_compare.py`) |
 | `signoff/` | the lane's configuration with the locked limits copied unchanged, the ring core's configuration (kind analog), and the list of open items |
 | `tests/` | pytest cases, planted faults in `tests/faults/`, inputs we wrote in `tests/cases/` |
 | `doc/` | logic notes, design review table, design notes, plots |
@@ -178,4 +178,4 @@ The `model` bench took 603 CPU s at ff_cold and the lane's model half 604 s, jus
 ## Notes
 
 - The channel is the project's own RLGC model fitted to 14 dB at 8 GHz. No compliance with a standard is claimed. Its insertion loss is plotted in `doc/channel_loss.png`.
-- The Python packages are numpy, scipy, scikit-rf, matplotlib, pillow, pytest, cocotb and pyibis-ami, all from PyPI. The IBIS-AMI model needs g++, which `make setup` installs from apt where it is missing.
+- The Python packages are numpy, scipy, scikit-rf, matplotlib, pillow, pytest, cocotb and pyibis-ami, all from PyPI. The IBIS-AMI model needs g++ and the logic bench's plant a C compiler (`cc`), which `make setup` installs from apt (g++ brings gcc) where they are missing.
