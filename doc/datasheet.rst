@@ -176,7 +176,7 @@ Supplies and power
      - 1.2 V ±5%
      - offset and ring DACs, bias switches, CMOS 1:8 and the logic
 
-At tt in the lane run of the CI run named under Results (schematic with the extracted ring core), the lane drew 43.8 mA from ``vcc`` at the board (109.4 mW with the package) and 1.6 mA from ``vdd`` (1.9 mW), and its deserialiser slice 23.4 mW, which gives 8.42 pJ/bit at 16 Gb/s. The current of each block from ``vcc`` over the compared window is:
+At tt in the lane run of the CI run named under Results (schematic with the extracted ring core), the lane drew 43.7 mA from ``vcc`` at the board (109.1 mW with the package) and 1.6 mA from ``vdd`` (1.9 mW), and its deserialiser slice 23.6 mW, which gives 8.42 pJ/bit at 16 Gb/s. The first rank of the ``demux14`` that the lane carries as its load is metered apart and counted once, in the slice. The current of each block from ``vcc`` over the compared window is:
 
 .. list-table::
    :header-rows: 1
@@ -186,13 +186,13 @@ At tt in the lane run of the CI run named under Results (schematic with the extr
      - mA from ``vcc``
      - Function
    * - ``edge_decimator``
-     - 7.91
+     - 7.90
      - 8 GHz rank, muxes, align and 1 GHz capture of the edge triples
    * - ``cml_latch``
-     - 7.72
+     - 7.71
      - four samplers and their retiming slaves
    * - ``clk_buffer``
-     - 5.96
+     - 5.95
      - I and Q clock buffers with their followers
    * - ``cml_div2``
      - 5.19
@@ -210,7 +210,7 @@ At tt in the lane run of the CI run named under Results (schematic with the extr
      - 2.22
      - limiting buffer and offset DAC
    * - ``rx_bias``
-     - 0.71
+     - 0.70
      - bias reference (0.97 mA from ``vdd``)
    * - ``bbpd``
      - 0.49
@@ -221,7 +221,7 @@ The energy row of the specification (at most 8 pJ/bit at tt) is missed. The edge
 Results
 -------
 
-Every figure below comes from the CI run of commit f84d6a7 (``signoff run`` on ``signoff/athwart_lane.toml``), at the corner named. Schematic figures simulate the hand-written netlists with estimated wire loads and the ring core from its extraction (capacitance only). Model figures are estimates of the Python model whose parameters come from block simulations at the same corner, with the random jitter and phase walk of the ring's ``.noise`` run. A lane run compares 536 to 540 bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
+Every figure below comes from the CI run of commit 17848d0 (``signoff run`` on ``signoff/athwart_lane.toml``), at the corner named, with the lane and the deserialiser slice on the product's loads. Schematic figures simulate the hand-written netlists with estimated wire loads and the ring core from its extraction (capacitance only). Model figures are estimates of the Python model whose parameters come from block simulations at the same corner, with the random jitter and phase walk of the ring's ``.noise`` run. A lane run compares 644 to 656 bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
 
 .. list-table::
    :header-rows: 1
@@ -244,38 +244,38 @@ Every figure below comes from the CI run of commit f84d6a7 (``signoff run`` on `
      - ``return_loss``, schematic
    * - Offset after trim, 20 mismatch samples
      - at most 8 mV (stretch 4 mV), tt
-     - 3.26 mV, sample 18
-     - 0.81 to 3.26 mV
+     - 2.88 mV, sample 18
+     - 0.57 to 2.88 mV
      - ``offset``, schematic
    * - Offset before trim
      - reported, tt
-     - 20.23 mV, sample 19
-     - 2.67 to 20.23 mV
+     - 20.53 mV, sample 7
+     - 2.38 to 20.53 mV
      - ``offset``, schematic
    * - Lowest band
      - at most 7.5 GHz
-     - 6.78 GHz at ff_cold
-     - 5.54 tt, 4.63 ss_hot, 4.51 ss_cold
+     - 6.80 GHz at ff_cold
+     - 5.55 tt, 4.64 ss_hot, 4.52 ss_cold
      - ``osc``, extracted ring core
    * - Highest band
      - at least 8.5 GHz
-     - 8.72 GHz at ss_hot
-     - 10.75 tt, 9.01 ss_cold, 13.46 ff_cold
+     - 8.70 GHz at ss_hot
+     - 10.74 tt, 9.01 ss_cold, 13.51 ff_cold
      - ``osc``, extracted ring core
    * - Band overlap
      - at least 10%
-     - 65.5% at ss_cold
-     - 66.6 tt, 71.2 ss_hot, 66.5 ff_cold
+     - 65.3% at ss_cold
+     - 66.4 tt, 71.1 ss_hot, 77.7 ff_cold
      - ``osc``, extracted ring core
    * - Eye height at the latch input
      - at least 60 mVppd (ss_hot, ss_cold)
-     - 321.9 mVppd at ss_hot
-     - 326.4 ss_cold (400.9 tt, 524.2 ff_cold)
+     - 285.1 mVppd at ss_cold
+     - 337.2 ss_hot (380.0 tt, 501.2 ff_cold)
      - ``lane``, schematic with extracted ring core
    * - Eye width
      - at least 0.45 UI (ss_hot, ss_cold)
-     - 0.588 UI at ss_cold
-     - 0.589 ss_hot (0.614 tt, 0.683 ff_cold)
+     - 0.575 UI at ss_cold
+     - 0.605 ss_hot (0.600 tt, 0.692 ff_cold)
      - ``lane``, schematic with extracted ring core
    * - Bit errors
      - 0 at tt and every corner
@@ -284,8 +284,8 @@ Every figure below comes from the CI run of commit f84d6a7 (``signoff run`` on `
      - ``lane``, schematic with extracted ring core
    * - Bits compared
      - at least 500
-     - 536 at ss_hot
-     - 540 tt, ss_cold and ff_cold
+     - 644 at ss_hot
+     - 652 tt and ff_cold, 656 ss_cold
      - ``lane``, schematic with extracted ring core
    * - Edge triples wrong
      - 0
@@ -299,28 +299,28 @@ Every figure below comes from the CI run of commit f84d6a7 (``signoff run`` on `
      - ``lane`` and its deserialiser slice, schematic with extracted ring core
    * - Model eye against the lane's
      - at most 20%
-     - 7.7% at ff_cold
-     - 6.3 tt, 1.7 ss_hot, 5.3 ss_cold
+     - 7.0% at tt
+     - 2.0 ss_hot, 6.7 ss_cold, 6.6 ff_cold
      - ``lane``, model against schematic
    * - Deserialiser word errors
      - 0
      - 0
-     - 0 in 264 bits at all four
+     - 0 in 96 bits at all four
      - ``deser``, schematic
    * - Timing margin at 1e-12
      - at least 0.15 UI
-     - 0.509 UI at tt
-     - 0.514 ss_hot, 0.519 ss_cold, 0.531 ff_cold
+     - 0.474 UI at ss_hot
+     - 0.508 tt, 0.545 ss_cold, 0.510 ff_cold
      - ``model``, estimate
    * - Lock time
      - at most 200 us
-     - 120.8 us
-     - 120.8 us at all four
+     - 120.9 us at ss_cold
+     - 120.8 us at the other three
      - ``model``, logic on the model
    * - Jitter tolerance at 5 MHz
      - at least 0.3 UIpp (stretch)
-     - 2.77 UIpp at ss_hot
-     - 3.40 tt, 3.49 ss_cold, 3.98 ff_cold
+     - 2.71 UIpp at ss_hot
+     - 3.39 tt, 3.37 ss_cold, 3.98 ff_cold
      - ``model``, estimate
    * - Logic bench failures
      - 0
@@ -334,18 +334,18 @@ Every figure below comes from the CI run of commit f84d6a7 (``signoff run`` on `
      - ``logic``, Icarus
    * - Setup slack, slow and fast, 5% derate
      - at least 0 ns
-     - 0.534 ns at the slow corner
-     - 1.846 ns at the fast corner
+     - 0.309 ns at the slow corner
+     - 1.823 ns at the fast corner
      - ``flow``, routed logic
    * - Hold slack, slow and fast, 5% derate
      - at least 0 ns
-     - 0.108 ns at the fast corner
-     - 0.257 ns at the slow corner
+     - 0.087 ns at the fast corner
+     - 0.272 ns at the slow corner
      - ``flow``, routed logic
    * - Detailed-routing violations
      - 0
      - 0
-     - 10,565 cells on 406,019 um2 of core
+     - 10,496 cells on 406,019 um2 of core
      - ``flow``, routed logic
    * - C_comp against the pad at 8 GHz
      - at most 10%
@@ -354,8 +354,8 @@ Every figure below comes from the CI run of commit f84d6a7 (``signoff run`` on `
      - ``ibis``, IBIS file against schematic
    * - IBIS-AMI eye against the lane's
      - at most 20% (tt)
-     - 2.84%
-     - 412.3 mV against 400.9 mV
+     - 5.96%
+     - 402.7 mV against 380.0 mV
      - ``lane``, IBIS-AMI model against schematic
 
 The corners are tt (27 C, nominal supplies), ss_hot (ss, 105 C, supplies 5% low), ss_cold (ss, -40 C, supplies 5% low) and ff_cold (ff, -40 C, supplies 5% high). The ring core is signed off on its own (zero DRC errors, an LVS match, Q behind I within 0.02 UI of a quarter period at every corner).

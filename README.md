@@ -14,7 +14,7 @@ Its offset is cancelled on live traffic. The same edge samples that the bang-ban
 
 ## Results
 
-Every figure below comes from the CI run of commit f84d6a7 (`.ci/run` on a clean clone with an empty HOME), unless its row names another run. Circuit figures are simulations of the hand-written netlists with estimated wire loads, except the ring core, which is drawn and simulated from its extraction (capacitance only) in every bench that uses it: `osc`, `model`, `lane` and the ring's own configuration. Model figures are estimates of the Python model whose parameters come from block simulations at the same corner. A lane run compares a few hundred bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
+Every figure below comes from the CI run of commit 17848d0 (`.ci/run` on a clean clone with a copy of `shared/` beside it and an empty HOME), unless its row names another run. In that run the lane and the `deser` slice carry the deserialiser's real loads (below). Circuit figures are simulations of the hand-written netlists with estimated wire loads, except the ring core, which is drawn and simulated from its extraction (capacitance only) in every bench that uses it: `osc`, `model`, `lane` and the ring's own configuration. Model figures are estimates of the Python model whose parameters come from block simulations at the same corner. A lane run compares a few hundred bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
 
 ### Rows of the specification
 
@@ -22,39 +22,43 @@ Every figure below comes from the CI run of commit f84d6a7 (`.ci/run` on a clean
 |---|---|---|---|
 | CTLE boost at 8 GHz (at least 14 dB, slow corners) | 16.76 dB at ss_hot | 17.09 at ss_cold | `ctle`, schematic |
 | Return loss to 8 GHz (at least 8 dB) | 8.69 dB at ss_hot | 11.27 tt, 10.83 ss_cold, 10.73 ff_cold | `return_loss`, schematic |
-| Offset after trim (at most 8 mV, stretch 4 mV) | 3.26 mV, tt sample 18 of 20 | 0.81 to 3.26 mV | `offset`, schematic, 20 mismatch samples |
-| Offset before trim (reported) | 20.23 mV | 2.67 to 20.23 mV | `offset`, schematic |
-| Lowest band (at most 7.5 GHz) | 6.78 GHz at ff_cold | 5.54 tt, 4.63 ss_hot, 4.51 ss_cold | `osc`, extracted ring core |
-| Highest band (at least 8.5 GHz) | 8.72 GHz at ss_hot | 10.75 tt, 9.01 ss_cold, 13.46 ff_cold | `osc`, extracted ring core |
-| Band overlap (at least 10%) | 65.5% at ss_cold | 66.6 tt, 71.2 ss_hot, 66.5 ff_cold | `osc`, extracted ring core |
-| Eye height at the latch input (at least 60 mVppd, slow corners) | 321.9 mVppd at ss_hot | 326.4 ss_cold (400.9 tt, 524.2 ff_cold) | `lane`, schematic with extracted ring core |
-| Eye width (at least 0.45 UI, slow corners) | 0.588 UI at ss_cold | 0.589 ss_hot (0.614 tt, 0.683 ff_cold) | `lane`, schematic with extracted ring core |
+| Offset after trim (at most 8 mV, stretch 4 mV) | 2.88 mV, tt sample 18 of 20 | 0.57 to 2.88 mV | `offset`, schematic, 20 mismatch samples |
+| Offset before trim (reported) | 20.53 mV | 2.38 to 20.53 mV | `offset`, schematic |
+| Lowest band (at most 7.5 GHz) | 6.80 GHz at ff_cold | 5.55 tt, 4.64 ss_hot, 4.52 ss_cold | `osc`, extracted ring core |
+| Highest band (at least 8.5 GHz) | 8.70 GHz at ss_hot | 10.74 tt, 9.01 ss_cold, 13.51 ff_cold | `osc`, extracted ring core |
+| Band overlap (at least 10%) | 65.3% at ss_cold | 66.4 tt, 71.1 ss_hot, 77.7 ff_cold | `osc`, extracted ring core |
+| Eye height at the latch input (at least 60 mVppd, slow corners) | 285.1 mVppd at ss_cold | 337.2 ss_hot (380.0 tt, 501.2 ff_cold) | `lane`, schematic with extracted ring core |
+| Eye width (at least 0.45 UI, slow corners) | 0.575 UI at ss_cold | 0.605 ss_hot (0.600 tt, 0.692 ff_cold) | `lane`, schematic with extracted ring core |
 | Bit errors, tt and every corner (0) | 0 | 0 at all four | `lane`, schematic with extracted ring core |
-| Bits compared (at least 500) | 536 | 536 ss_hot, 540 tt, ss_cold and ff_cold | `lane`, schematic with extracted ring core |
-| Edge triples wrong (0) | 0 | 0 of 33 at all four | `lane`, schematic with extracted ring core |
-| Energy (at most 8 pJ/bit, tt) | 8.42 pJ/bit, missed | 109.4 mW from vcc at the board, 1.9 mW from vdd, 23.4 mW deserialiser | `lane` and its deserialiser slice, schematic with extracted ring core |
-| Model eye against the lane's (at most 20%) | 7.7% at ff_cold | 6.3 tt, 1.7 ss_hot, 5.3 ss_cold | `lane`, model and schematic with extracted ring core |
-| Deserialiser word errors (0) | 0 | 0 in 264 bits at all four | `deser`, schematic |
-| Timing margin at 1e-12 (at least 0.15 UI) | 0.509 UI at tt | 0.514 ss_hot, 0.519 ss_cold, 0.531 ff_cold | `model`, estimate |
-| Lock time (at most 200 us) | 120.8 us | 120.8 us at all four | `model`, logic on the model |
-| Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | 2.77 UIpp at ss_hot | 3.40 tt, 3.49 ss_cold, 3.98 ff_cold | `model`, estimate |
+| Bits compared (at least 500) | 644 at ss_hot | 652 tt and ff_cold, 656 ss_cold | `lane`, schematic with extracted ring core |
+| Edge triples wrong (0) | 0 | 0 of 39 to 40 at all four | `lane`, schematic with extracted ring core |
+| Energy (at most 8 pJ/bit, tt) | 8.42 pJ/bit, missed | 109.1 mW from vcc at the board, 1.9 mW from vdd, 23.6 mW deserialiser | `lane` and its deserialiser slice, schematic with extracted ring core |
+| Model eye against the lane's (at most 20%) | 7.0% at tt | 2.0 ss_hot, 6.7 ss_cold, 6.6 ff_cold | `lane`, model and schematic with extracted ring core |
+| Deserialiser word errors (0) | 0 | 0 in 96 bits at all four (80 stream bits and two complementary words of 8) | `deser`, schematic |
+| Timing margin at 1e-12 (at least 0.15 UI) | 0.474 UI at ss_hot | 0.508 tt, 0.545 ss_cold, 0.510 ff_cold | `model`, estimate |
+| Lock time (at most 200 us) | 120.9 us at ss_cold | 120.8 us at the other three | `model`, logic on the model |
+| Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | 2.71 UIpp at ss_hot | 3.39 tt, 3.37 ss_cold, 3.98 ff_cold | `model`, estimate |
 | Logic bench failures (0) | 0 | | `logic`, Icarus and cocotb |
 | Unknown outputs after reset (0) | 0 | | `logic`, Icarus |
-| Setup slack, slow and fast, 5% derate (at least 0) | 0.534 ns at the slow corner | 1.846 ns at the fast corner | `flow`, routed logic |
-| Hold slack, slow and fast, 5% derate (at least 0) | 0.108 ns at the fast corner | 0.257 ns at the slow corner | `flow`, routed logic |
-| Detailed-routing violations (0) | 0 | 10,565 cells on 406,019 um2 of core | `flow`, routed logic |
+| Setup slack, slow and fast, 5% derate (at least 0) | 0.309 ns at the slow corner | 1.823 ns at the fast corner | `flow`, routed logic |
+| Hold slack, slow and fast, 5% derate (at least 0) | 0.087 ns at the fast corner | 0.272 ns at the slow corner | `flow`, routed logic |
+| Detailed-routing violations (0) | 0 | 10,496 cells on 406,019 um2 of core | `flow`, routed logic |
 | C_comp of the IBIS file against the pad at 8 GHz (at most 10%) | 2.28% at ss_cold | 0 tt and ss_hot, 0.02 ff_cold | `ibis`, IBIS file against schematic |
-| IBIS-AMI eye against the lane's (at most 20%, tt) | 2.84% | 412.3 mV against 400.9 mV | `lane`, IBIS-AMI model through pyibis-ami against schematic with extracted ring core |
+| IBIS-AMI eye against the lane's (at most 20%, tt) | 5.96% | 402.7 mV against 380.0 mV | `lane`, IBIS-AMI model through pyibis-ami against schematic with extracted ring core |
 
-The model's random jitter (0.0017 to 0.0023 UI rms at each sampling instant) and the ring's phase walk (0.0019 to 0.0027 UI rms a UI) come from a `.noise` run of a schematic ring stage held at its crossing with its clock buffer, divided by the extracted core's edge slopes. The detector's offset (-0.008 to +0.013 UI) and latency (1.24 to 1.77 UI) come from a short run of the detector on the CML buffer. Both are made by the `model` bench at each corner (figures from `make lane-parameters`). The model's rates are estimates with these, the proportional path's dither, the quadrature error of the ring and the supply pushing under 40 mVpp of ripple. The plots `doc/eye_ss_hot.png`, `doc/eye_tt.png` and `doc/bathtub_ss_hot.png` come from the CI run above, and `doc/training_tt.png` from `python3 -m benches.plot_training` on `tests/cases/lane_tt.json`.
+The model's random jitter (0.0016 to 0.0023 UI rms at each sampling instant) and the ring's phase walk (0.0018 to 0.0027 UI rms a UI) come from a `.noise` run of a schematic ring stage held at its crossing with its clock buffer, divided by the extracted core's edge slopes. The detector's offset (-0.008 to +0.013 UI) and latency (1.24 to 1.77 UI) come from a short run of the detector on the CML buffer. Both are made by the `model` bench at each corner (figures from the `model` runs that wrote `tests/cases/lane_*.json`, one `signoff sim` a corner as `make lane-parameters` runs them). The model's rates are estimates with these, the proportional path's dither, the quadrature error of the ring and the supply pushing under 40 mVpp of ripple. The plots `doc/eye_ss_hot.png`, `doc/eye_tt.png` (`benches/plot_eye.py`) and `doc/bathtub_ss_hot.png` (`benches/plot_bathtub.py`) were drawn from the run folders of the CI run above, and `doc/training_tt.png` by `python3 -m benches.plot_training --corner tt` on the committed `tests/cases/lane_tt.json` (which ended at offset code -6, where the CI run's own training at tt ended at -5).
+
+### Product netlist
+
+`circuits/rx_top.sp` joins `lane_top` and `deser_top` into the product, and `lane_top` brings out every net that `deser_top` takes (the four streams, the 2 and 1 GHz clocks, the 1 GHz data-level tap, the decimated triple and `ibias`). `tests/test_rx_top.py` fails when a port of `deser_top` is driven from neither. The `lane` deck loads those nets as the product does: the first rank of each `demux14` as transistors, and every other deserialiser input on them (the rank's next stage, 15 clock pins a side on the 2 GHz clock and 24 on the 1 GHz clock, the word clock's shifter on the tap and the three edge shifters) as its capacitance from an AC run of that cell at the corner (`athwart/loads.py`), with the wire estimates of `deser_top` and `rx_top`. The `deser` slice is driven through a copy of the lane's retiming latch and `demux12`, is built from the instances of `lane_divider` and `deser_clock`, and carries the same measured loads for the blocks it does not simulate. In the CI run the 1 GHz tap changed 5.6 ps before the decimator's first retiming latch closed at ss_hot (26 to 82 ps at the other corners, `tap_setup_ps`), and every triple was right, so that latch works inside its aperture there. No row bounds this yet.
 
 ### Ring layout
 
-The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) and signed off on its own by `signoff/ring_osc.toml` (kind analog): zero DRC errors in the kit's deck, an LVS match, and the row `ring_quadrature` (Q behind I by a quarter period within 0.02 UI, band 15 and fine 128, ring loaded by both clock buffers and the lane's clock loads). In the CI run of f84d6a7 this configuration gave SIGNOFF PASS, as `signoff run signoff/ring_osc.toml -j 1` on it alone had before (60 s of wall time): DRC and LVS passed, `ring_quadrature` held at all four corners (0.0013 UI at worst, ff_cold, in the run made while it was drawn) and LVS caught the planted fault `tests/faults/ring_layout_switch_drain.patch`. The core covers 26,682 um2 with 505.7 fF of extracted wiring, about 20.5 fF on each clock net. The layout is plotted in `doc/ring_osc_layout.png`, which the same script writes (`$PYTHON_EXE layout/ring_osc.py --image doc/ring_osc_layout.png`).
+The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) and signed off on its own by `signoff/ring_osc.toml` (kind analog): zero DRC errors in the kit's deck, an LVS match, and the row `ring_quadrature` (Q behind I by a quarter period within 0.02 UI, band 15 and fine 128, ring loaded by both clock buffers and the lane's clock loads). In the CI runs of f84d6a7 and 17848d0 this configuration gave SIGNOFF PASS, as `signoff run signoff/ring_osc.toml -j 1` on it alone had before (60 s of wall time): DRC and LVS passed, `ring_quadrature` held at all four corners (0.0013 UI at worst, ff_cold, in the run made while it was drawn) and LVS caught the planted fault `tests/faults/ring_layout_switch_drain.patch`. The core covers 26,682 um2 with 505.7 fF of extracted wiring, about 20.5 fF on each clock net. The layout is plotted in `doc/ring_osc_layout.png`, which the same script writes (`$PYTHON_EXE layout/ring_osc.py --image doc/ring_osc_layout.png`).
 
 ### Logic through the stock flow
 
-`flow/run.sh` takes `rtl/` through the PDK's stock OpenROAD flow (platform `ihp-sg13g2`) with `CORNERS = slow fast` (1.08 V at 125 C and 1.32 V at -40 C), a 5% derate, `clk_word` at 4.5 ns, `clk_ref` at 8 ns and the word's input delay from the `deser` bench's clock-to-output (605.9 ps at ss_cold, 591.5 ps at ss_hot and 297.5 ps at ff_cold, schematic). The word is captured on the falling edge of `clk_word`. The `flow` bench runs it on one core into `build/flow/` and reads the flow's own reports. In the CI run (2958 CPU s on one core, the same figures as the run made while the flow was set up) the routed logic had 10,565 cells on a core of 406,019 um2, setup slack 0.534 ns at the slow corner and 1.846 ns at the fast one, hold slack 0.257 ns and 0.108 ns, and no routing violation. The flow's `make lvs` fails as installed and is not used.
+`flow/run.sh` takes `rtl/` through the PDK's stock OpenROAD flow (platform `ihp-sg13g2`) with `CORNERS = slow fast` (1.08 V at 125 C and 1.32 V at -40 C), a 5% derate, `clk_word` at 4.5 ns, `clk_ref` at 8 ns and the word's input delay from the `deser` bench's clock-to-output (620.1 ps at ss_cold, 602.9 ps at ss_hot and 287.5 ps at ff_cold in the CI run, schematic). The word is captured on the falling edge of `clk_word`. The `flow` bench runs it on one core into `build/flow/` and reads the flow's own reports. Global routing keeps Metal2 and Metal3 for short hops (adjustments of 0.9 and 0.7, 0.3 on Metal4 and Metal5) at a placement density of 0.5, and repair after global routing, the IR drop analysis and the clock skew reports are skipped, since no row reads them. In the CI run (1426 CPU s on one core) the routed logic had 10,496 cells on a core of 406,019 um2, setup slack 0.309 ns at the slow corner and 1.823 ns at the fast one, hold slack 0.272 ns and 0.087 ns, and no routing violation. The flow's `make lvs` fails as installed and is not used.
 
 ### IBIS model of the pad
 
@@ -62,7 +66,7 @@ The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) an
 
 ### IBIS-AMI receiver model
 
-`ami/athwart_rx.cpp` is an IBIS-AMI receiver model for the typical corner, built with g++ by `make ami` into `build/ami/athwart_rx_x86_64.so` beside `athwart_rx.ami` and the pad's `.ibs`. `AMI_Init` convolves the channel with the front end's response from the pads to the buffer input, which the `model` bench takes from an AC run of the transistor front end at tt (`make ami-data` copies it to `ami/front_tt.json`). `AMI_GetWave` applies that response, the buffer's limiting curve and its output pole, then recovers the clock as the lane does: Alexander votes on data and edge samples, the proportional step after the detector's latency, and the logic's integral path on decimated edges. Its clock times follow IBIS 7.0, half a UI ahead of the data sample. The `lane` bench at tt loads it through pyibis-ami with the lane's own channel and bits and compares its eye height with the transistor lane's. In the CI run its eye was 412.3 mV against the transistor lane's 400.9 mV (2.84%), and in the lane run made while the model was built (`signoff sim signoff/athwart_lane.toml lane --corner tt`) 412.5 mV against 419.1 mV (1.58%). The AMI part adds about 3 CPU s to the lane bench.
+`ami/athwart_rx.cpp` is an IBIS-AMI receiver model for the typical corner, built with g++ by `make ami` into `build/ami/athwart_rx_x86_64.so` beside `athwart_rx.ami` and the pad's `.ibs`. `AMI_Init` convolves the channel with the front end's response from the pads to the buffer input, which the `model` bench takes from an AC run of the transistor front end at tt (`make ami-data` copies it to `ami/front_tt.json`). `AMI_GetWave` applies that response, the buffer's limiting curve and its output pole, then recovers the clock as the lane does: Alexander votes on data and edge samples, the proportional step after the detector's latency, and the logic's integral path on decimated edges. Its clock times follow IBIS 7.0, half a UI ahead of the data sample. The `lane` bench at tt loads it through pyibis-ami with the lane's own channel and bits and compares its eye height with the transistor lane's. In the CI run its eye was 402.7 mV against the transistor lane's 380.0 mV (5.96%). The comparison is in `athwart/ami_compare.py`, and `ami/make_ami.py` writes the `.ami` file's defaults from the lane parameters. The AMI part adds about 3 CPU s to the lane bench.
 
 ### Codes from the logic on the model
 
@@ -70,30 +74,32 @@ The lane runs at the band, fine code and offset code that the logic found on its
 
 | corner | band | fine | offset, +12 mV | offset, -12 mV |
 |---|---|---|---|---|
-| tt | 13 | 122 | -6 | +8 |
-| ss_hot | 2 | 134 | -6 | +7 |
-| ss_cold | 4 | 160 | -7 | +10 |
-| ff_cold | 25 | 133 | -6 | +8 |
+| tt | 13 | 122 | -5 | +7 |
+| ss_hot | 2 | 134 | -5 | +8 |
+| ss_cold | 3 | 94 | -7 | +10 |
+| ff_cold | 25 | 134 | -6 | +8 |
 
 ### Our own rows
 
 | Row (limit) | Worst | All corners | Source |
 |---|---|---|---|
-| `band_step`, band step as a share of the fine range (at most 60%) | 32.8% at ss_cold | 31.4 tt, 27.3 ss_hot, 31.4 ff_cold | `osc`, extracted ring core |
-| `window_margin`, fine range less band step less twice the drift (at least 0) | 1.39% at ss_cold | 9.98 tt, 2.15 ss_hot, 7.87 ff_cold | `osc`, extracted ring core |
+| `band_step`, band step as a share of the fine range (at most 60%) | 32.9% at ss_cold | 31.6 tt, 27.5 ss_hot, 22.6 ff_cold (band 15 fitted there, 31.4 when simulated) | `osc`, extracted ring core |
+| `window_margin`, fine range less band step less twice the drift (at least 0) | 1.41% at ss_hot | 9.79 tt, 1.54 ss_cold, 8.82 ff_cold | `osc`, extracted ring core |
 | `osc_vce`, `osc_mos_terminal` (1.6 V, 1.32 V) | 1.40 V, 1.26 V at ff_cold | | `osc`, extracted ring core |
 | `ring_quadrature`, Q behind I beyond a quarter period (at most 0.02 UI) | 0.0013 UI at ff_cold | | `ring`, extracted ring core, in `signoff/ring_osc.toml` |
-| `detector_zero`, detector zero from the median crossing (at most 0.03 UI) | 0.015 UI at ss_hot | 0.010 tt, 0.005 ss_cold, 0.006 ff_cold | `detector`, schematic |
+| `detector_zero`, detector zero from the median crossing (at most 0.03 UI) | 0.040 UI at ff_cold, missed | 0.036 tt, 0.036 ss_hot, 0.031 ss_cold | `detector`, schematic |
 | `detector_vce` (at most 1.6 V) | 1.40 V at ff_cold | 1.29 tt, 1.17 ss_hot, 1.18 ss_cold | `detector`, schematic |
 | `deser_device_limits` (0) | 0 | 0 at all four | `deser`, schematic |
-| `divider_vce`, I clock buffer and dividers, settled and through a 1 us ramp (at most 1.6 V) | 1.465 V at ff_cold | 1.400 tt, 1.355 ss_hot, 1.273 ss_cold | `divider`, schematic |
-| `lane_ring_table`, ring against its table (at most 0.5 proportional steps) | 0.10 at tt | 0.07 ss_hot, 0.10 ss_cold, 0.01 ff_cold | `lane`, schematic with extracted ring core |
-| `lane_residual_plus`, `lane_residual_minus` (at most 8 mV) | 3.03 mV at ss_cold | 0.91 to 3.03 mV | `lane`, schematic DC runs |
-| `decimator_margin` (at least 20 ps each side) | 33.5 ps at ss_cold | 41.7 tt, 40.3 ss_hot, 41.5 ff_cold | `lane`, schematic with extracted ring core |
-| `same_bit`, edge latch decisions against the latch input (at most 4) | 4 at tt, on the limit | 0 ss_hot, 1 ss_cold, 0 ff_cold | `lane`, schematic with extracted ring core |
-| `model_training_flags` (0) | 0 | 0 at all four | `model`, logic on the model |
+| `divider_vce`, I clock buffer and dividers, settled and through a 1 us ramp (at most 1.6 V) | 1.464 V at ff_cold | 1.400 tt, 1.355 ss_hot, 1.273 ss_cold | `divider`, schematic |
+| `lane_ring_table`, ring against its table (at most 0.5 proportional steps) | 0.16 at ss_cold | 0.13 tt, 0.04 ss_hot, 0.07 ff_cold | `lane`, schematic with extracted ring core |
+| `lane_residual_plus`, `lane_residual_minus` (at most 8 mV) | 3.03 mV at ss_cold | 0.76 to 3.03 mV | `lane`, schematic DC runs |
+| `decimator_margin` (at least 20 ps each side) | 28.7 ps at ss_hot | 37.0 tt, 41.0 ss_cold, 42.6 ff_cold | `lane`, schematic with extracted ring core |
+| `same_bit`, edge latch decisions against the latch input (at most 4) | 1 at tt, ss_cold and ff_cold | 0 ss_hot | `lane`, schematic with extracted ring core |
+| `model_training_flags` (0), and `training_flags_typical` at tt, which carries the DAC fault | 0 | 0 at all four | `model`, logic on the model |
 | `model_dac_range`, half the offset DAC's span (at least 40 mV) | 46.7 mV at ss_cold | 57.4 tt, 58.3 ss_hot, 57.1 ff_cold | `model`, schematic DC runs |
-| `model_residual` (at most 8 mV) | 2.80 mV at ss_cold | 2.56 tt, 0.93 ss_hot, 2.48 ff_cold | `model`, estimate |
+| `model_residual` (at most 8 mV) | 2.90 mV at tt | 2.78 ss_hot, 2.80 ss_cold, 2.48 ff_cold | `model`, estimate |
+
+The detector's zero was met in earlier runs only because its median crossing was taken over a span 3 UI short of whole pattern periods. At tt PRBS7 crosses the latch input in two equal clusters about 0.11 UI apart, so two missing crossings moved the median by 0.05 UI. Taken over whole periods the row is missed at every corner, and it is on the pending list.
 
 ### Runs outside CI
 
@@ -156,24 +162,28 @@ The logic bench uses cocotb (from PyPI) under Icarus Verilog. Yosys reads the RT
 
 ## CPU time
 
-CPU seconds of each bench for one corner, from the CI run above, where `signoff run` runs every bench and corner at once on the machine's eight cores. The lane's figure is its second half, after the model half that it shares with `model`.
+CPU seconds of each bench for one corner as the bench printed it in the CI run of 17848d0, where `signoff run` runs every bench and corner at once on the machine's eight cores. The lane's figure is the whole bench, its model half (which repeats the `model` bench) and its transistor half. Budgets are the plan's, a corner.
 
-| bench | tt | ss_hot | ss_cold | ff_cold | budget |
-|---|---|---|---|---|---|
-| `lane`, second half | 1111 | 835 | 1097 | 1194 | 1500 |
-| `lane`, model half | 487 | 533 | 497 | 604 | |
-| `model` | 486 | 505 | 485 | 603 | 600 |
-| `deser` | 718 | 813 | 915 | 973 | 1200 at ff_cold |
-| `osc` | 295 | 340 | 249 | 346 | |
-| `detector` | 520 | 608 | 605 | 662 | |
-| `offset` | 104 to 245 a sample, 2838 for the 20 samples | | | | |
-| `logic` | 595, no corner | | | | |
-| `flow` | 2958, no corner, one core | | | | 900 (the plan's 15 minutes) |
-| `ibis` | 2.8 | 2.9 | 2.6 | 2.2 | |
-| `ctle`, `return_loss` | a few seconds, AC decks | | | | |
-| `ring` (in `signoff/ring_osc.toml`) | DRC, LVS, extraction and four short ring decks in 60 s of wall time, run on its own | | | | |
+| bench | tt | ss_hot | ss_cold | ff_cold | budget | sum |
+|---|---|---|---|---|---|---|
+| `lane` | 1194 | 1098 | 1287 | 1387 | 1000 | 4966 |
+| `lane`, model half | 221 | 360 | 304 | 317 | | |
+| `lane`, transistor half | 973 | 738 | 983 | 1069 | | |
+| `model` | 233 | 374 | 306 | 306 | 300 | 1219 |
+| `deser` | 270 | 670 | 339 | 345 | 400 | 1625 |
+| `detector` | 173 | 207 | 191 | 221 | 250 | 792 |
+| `osc` | 133 | 122 | 99 | 148 | 250 | 502 |
+| `offset` | 35 to 70 a sample, 121 on sample 13 | | | | 60 a sample | 975 for 20 samples |
+| `logic` | 190, no corner | | | | 400 | 190 |
+| `flow` | 1426, no corner, one core | | | | 1500 | 1426 |
+| `ibis` | 2.7 | 3.7 | 2.7 | 2.7 | | 12 |
+| planted faults | DAC fault on `model` at tt 242, logic fault 224, termination fault on four `return_loss` decks | | | | 750 | 466 and the decks |
+| `divider`, `ctle`, `return_loss` decks | not printed (the `divider` deck took 29 to 41 CPU s a corner in `signoff sim` runs) | | | | 60 for `divider` | |
+| `ring` (in `signoff/ring_osc.toml`) | DRC, LVS, extraction and four short ring decks, 4 s for its fault | | | | | |
 
-The `model` bench took 603 CPU s at ff_cold and the lane's model half 604 s, just over the 600 s budget, with every bench sharing the cores. The `flow` bench took 2958 CPU s on its one core, about three times the plan's 15 minutes, most of it in detailed routing. In `signoff run` the flow starts only after the benches that have corners, so it sets the CI's wall time. The CI run of f84d6a7 (580 tests, then `signoff run` on both configurations with the four planted faults) took 98 minutes (5865 s) of wall time on this machine, over the plan's 75 minutes, and passed: SIGNOFF OPEN on the lane's configuration with only the energy row open, every planted fault caught (3 of 3), and SIGNOFF PASS on the ring's configuration with its layout fault caught.
+The figures that the benches printed sum to 12,174 CPU s. The whole `.ci/run` (680 tests, the layout and the IBIS-AMI build, then `signoff run` on both configurations with the four planted faults) took 12,560 CPU s of user and system time as `time` gave it, and 32 minutes 41 s of wall time on this machine, against the plan's 14,000 CPU s and 40 minutes. It passed: SIGNOFF OPEN on the lane's configuration with `energy` and `detector_zero` open, every planted fault caught (3 of 3), and SIGNOFF PASS on the ring's configuration with its layout fault caught. The `sampler` deck carries no row and did not run.
+
+Three benches are over their own budget at some corners. The lane is over 1000 at every corner, because its transient of 740 bits costs 738 to 1069 CPU s on the product's loads. The `model` bench is over 300 at ss_hot, ss_cold and ff_cold, and the `deser` bench at ss_hot, where the 100 ns device-limit ramp stops in `rx_bias`'s reference and the bench runs the 1 us ramp. Decks that failed and ran again are counted by each bench as `retries`. In this run they were the model's ring decks at ss_hot (3), ss_cold (2) and ff_cold (3), in the `model` bench and again in the lane's model half, the `deser` ramp at ss_hot (1), offset sample 13 (1) and the DAC fault's model run at tt (1). Each is the NaN in the self-heating of `rx_bias`'s reference HBT (R31 of the design review), which is not mended yet.
 
 ## Notes
 
