@@ -153,7 +153,7 @@ Crossed corners
 - The clock buffer's tail and follower sinks reached 1.64 to 1.74 V collector to emitter at the end of the ``osc`` bench's 4 ns vcc ramp at three crossings (1.55 V at ss_cold among the locked corners). ``ibias`` comes up about 4 ns behind vcc, because its feed charges 1.35 pF in ``rx_bias``, so the sinks carried almost no current while their outputs sat near vcc less one Vbe. The tail and both sinks now have Nx=2 cascodes whose bases sit at 0.66 vcc on a resistor divider that needs no bias. The buffer's highest device is now 1.34 V at ff_cold, and its level, swing and edges are unchanged at tt (1.409 V, 301 mV, 14.6/18.7 ps).
 - A 63 fF MIM capacitor on that divider made the ring's operating point fail with "timestep too small" at ss_hot, so the divider has none. It follows the ramp within about 40 mV.
 - The detector's level-shift sinks reached 1.635 V at ss_hot_high, because a data slave's output sits at vcc and its follower one Vbe below. A 1 kohm rppd in each sink's collector takes about 0.3 V off it.
-- The ``deser`` slice at fast_hbt_slow_passives stopped with "timestep too small" at 17.5 ns in the clock shifter's input follower, under gear integration with the bench's 10 ps step limit, and ran to its end by hand with a 5 ps limit, so the failure was numerical. The bench now runs a stopped slice again on 5 ps. On this commit's deserialiser the crossing ran to its end on 10 ps (``python3 -m benches.crossings --corner fast_hbt_slow_passives deser``, 0 errors in 264 bits, highest npn13G2 1.235 V).
+- The ``deser`` slice at fast_hbt_slow_passives stopped with "timestep too small" at 17.5 ns in the clock shifter's input follower, under gear integration with the bench's 10 ps step limit, and ran to its end by hand with a 5 ps limit, so the failure was numerical. The bench now runs a stopped slice again on 5 ps. On the deserialiser of f84d6a7 the crossing ran to its end on 10 ps (``python3 -m benches.crossings --corner fast_hbt_slow_passives deser``, 0 errors in 264 bits, highest npn13G2 1.235 V).
 - After the last changes to ``ring_dac``, ``clk_buffer`` and ``bbpd``, ``osc`` and ``detector`` ran again at all five crossings and met every row, except the detector at ff_hot_low below.
 - The ``detector`` bench's PRBS run at ff_hot_low stops with "timestep too small": at 20.7 ns with trapezoidal integration and 4 ps, at 21.6 ns with gear, at 8.3 ns with a 1 ps limit and at 1.9 ns with the 1 Tohm shunt (``python3 -m benches.crossings --corner ff_hot_low detector`` and hand runs of its deck), each time in another HBT, and the first operating point already shows a NaN in the self-heating of ``rx_bias``'s reference. We read it as a fragility of the HBT model at ff and 105 C, left the bench unchanged, and that crossing has no detector figures.
 

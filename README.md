@@ -108,12 +108,12 @@ The detector's zero was met in earlier runs only because its median crossing was
 | `make offset-corners` at ss_hot | with sweeps that start nearest 0 V, samples 1 to 10 ran (worst residual 5.81 mV, DAC range at least 53.4 mV), sample 11 stopped in the device-limit check's operating point (mended since, not run again), sample 12 in a threshold run's operating point, and 13 to 20 were not run. An earlier sweep, before the first CTLE stage moved to rppd, ran 14 of 20 samples (worst residual 7.66 mV). |
 | `make offset-corners` at ff_cold | not run on this front end. An earlier sweep, before the first CTLE stage moved to rppd, was interrupted after 17 of 20 samples (worst residual 1.66 mV, DAC range at least 46.5 mV). |
 | `make crossings`, `ctle` and `return_loss` | met at all five crossings on the rppd first stage (boost at least 14.53 dB at slow_hbt_fast_passives, return loss at least 8.71 dB) |
-| `make crossings`, `osc` | met at all five on this commit's circuits (window margin at least 3.31% at ff_hot_low, highest npn13G2 1.478 V at ss_cold_high), after the clock buffer's sinks were cascoded (1.64 to 1.74 V collector to emitter at three crossings before) |
+| `make crossings`, `osc` | met at all five on the circuits of f84d6a7 (window margin at least 3.31% at ff_hot_low, highest npn13G2 1.478 V at ss_cold_high), after the clock buffer's sinks were cascoded (1.64 to 1.74 V collector to emitter at three crossings before) |
 | `make crossings`, `detector` | met at four crossings on earlier circuits (zero at most 0.019 UI, highest npn13G2 1.417 V at ss_hot_high, where a level-shift sink reached 1.633 V before its mend). At ff_hot_low it stops with "timestep too small" at 20.7 ns (trapezoidal), 21.6 ns (gear), 8.3 ns (1 ps limit) and 1.9 ns (1 Tohm shunt), each time in another HBT, so that crossing has no figures |
-| `make crossings`, `deser` | 0 errors and no device-limit violation at five crossings. fast_hbt_slow_passives ran on this commit's deserialiser (`python3 -m benches.crossings --corner fast_hbt_slow_passives deser`, 0 errors in 264 bits, highest npn13G2 1.235 V, 686.6 CPU s), the other four on earlier circuits |
+| `make crossings`, `deser` | 0 errors and no device-limit violation at five crossings. fast_hbt_slow_passives ran on the deserialiser of f84d6a7 (`python3 -m benches.crossings --corner fast_hbt_slow_passives deser`, 0 errors in 264 bits, highest npn13G2 1.235 V, 686.6 CPU s), the other four on earlier circuits |
 | `make crossings`, `sampler` and `divider` | ran at all five crossings. These decks carry no row. |
 
-The crossings other than `ctle`, `return_loss` and the `deser` slice at fast_hbt_slow_passives ran before the first CTLE stage moved to rppd degeneration, so they are not on this commit's front end. The `ctle` and `return_loss` crossings were run on it (boost at least 14.53 dB at slow_hbt_fast_passives, return loss at least 8.71 dB). The `osc` crossings ran on the schematic ring, not the drawn one. The `sampler` and `divider` crossings also predate the changes to `cml_buffer`'s DAC reference, `ring_dac`, `clk_buffer`, `bbpd`, `edge_decimator` and `cml_div2`, and the `deser` crossings predate the half-unit CML 1:4 and the lighter level shifters. They were not run again. What is still open is in `signoff/pending`.
+The crossings other than `ctle`, `return_loss` and the `deser` slice at fast_hbt_slow_passives ran before the first CTLE stage moved to rppd degeneration, so they are not on today's front end. The `ctle` and `return_loss` crossings were run on it (boost at least 14.53 dB at slow_hbt_fast_passives, return loss at least 8.71 dB). The `osc` crossings ran on the schematic ring, not the drawn one. The `sampler` and `divider` crossings also predate the changes to `cml_buffer`'s DAC reference, `ring_dac`, `clk_buffer`, `bbpd`, `edge_decimator` and `cml_div2`, and the `deser` crossings predate the half-unit CML 1:4 and the lighter level shifters. They were not run again, and no crossing was run on the lighter benches and the product's loads of 17848d0. What is still open is in `signoff/pending`.
 
 Only `SIGNOFF PASS` from the `signoff` command counts as signed off. Rows still open, and every part not built yet, are listed in `signoff/pending` with their reasons, and CI prints that list.
 
