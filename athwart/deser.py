@@ -810,11 +810,11 @@ def simulate_slice(folder, header, netlist, table, stop, minutes=20):
         try:
             log = ngspice.run(path, folder / f"{name}.log", minutes=minutes, measures=[f"i_{m}" for m in METERS])
             return log, bits, number
-        except RuntimeError as problem:
+        except RuntimeError:
             stopped = "timestep too small" in (folder / f"{name}.log").read_text(errors="replace").lower()
             if not stopped or number == len(SLICE_STEPS) - 1:
                 raise
-            print(f"slice stopped on a {max_step} step limit ({problem}); run again on {SLICE_STEPS[number + 1]}")
+            print(f"slice stopped on a {max_step} step limit, see {name}.log; run again on {SLICE_STEPS[number + 1]}")
 
 
 def transitions(streams):

@@ -208,6 +208,17 @@ def vote_latency(slave_s, aperture_ui, response_s, ui=UI):
     return latency
 
 
+def _bracketed(after, late):
+    """after and late as arrays, checked to be of one length with late and early votes both present."""
+    after = _series("after", after, 2)
+    late = np.asarray(late, dtype=bool)
+    if late.shape != after.shape:
+        raise ValueError(f"{after.size} crossings and {late.size} votes")
+    if late.all() or not late.any():
+        raise ValueError("the votes are all late or all early, so the sampling instant is not bracketed")
+    return after, late
+
+
 def aperture(after, late):
     """Delay from the clock crossing to the latch's effective sampling instant, in s.
 
@@ -216,12 +227,7 @@ def aperture(after, late):
     clock is late exactly where after < tau, so tau is the threshold that
     misclassifies the fewest transitions, the middle of the best range.
     """
-    after = _series("after", after, 2)
-    late = np.asarray(late, dtype=bool)
-    if late.shape != after.shape:
-        raise ValueError(f"{after.size} crossings and {late.size} votes")
-    if late.all() or not late.any():
-        raise ValueError("the votes are all late or all early, so the sampling instant is not bracketed")
+    after, late = _bracketed(after, late)
     order = np.argsort(after)
     values, ordered = after[order], late[order]
     # threshold between values[k - 1] and values[k]: late ones at or after k and early ones before k are wrong
@@ -241,12 +247,7 @@ def sampling_instant(after, late):
     At ss_hot the threshold with fewest misfits moved by 0.052 UI between
     sweeps of 0.24 and 0.7 UI and this middle by 0.011 UI.
     """
-    after = _series("after", after, 2)
-    late = np.asarray(late, dtype=bool)
-    if late.shape != after.shape:
-        raise ValueError(f"{after.size} crossings and {late.size} votes")
-    if late.all() or not late.any():
-        raise ValueError("the votes are all late or all early, so the sampling instant is not bracketed")
+    after, late = _bracketed(after, late)
     return float((after[late].max() + after[~late].min()) / 2)
 
 

@@ -1,47 +1,28 @@
-import re
 from pathlib import Path
 
 import pytest
+
+from benches.lane import instance_nets, spice_cards
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 CASES = ROOT / "tests" / "cases"
 
 
-# NETLIST READING
-
-def subcircuits(text):
-    """{name: (ports, instance lines)} of a SPICE file, continuation lines joined and comments dropped."""
-    text = re.sub(r"\n\+", " ", text)
-    found, current = {}, None
-    for line in text.split("\n"):
-        words = line.split(" $ ")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1]
-            found[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif keyword.startswith(".ends"):
-            current = None
-        elif current and keyword.startswith("x"):
-            found[current][1].append([word for word in words if "=" not in word])
-    return found
-
-
 def undriven(top_path, lane_path=CIRCUITS / "lane_top.sp", deser_path=CIRCUITS / "deser_top.sp"):
     """deser_top ports in rx_top that reach neither a lane_top port nor a port of rx_top, as 'port (net)'."""
-    top, lane, deser = (subcircuits(Path(path).read_text()) for path in (top_path, lane_path, deser_path))
+    top, lane, deser = (spice_cards(path)[0] for path in (top_path, lane_path, deser_path))
     for name, table in (("rx_top", top), ("lane_top", lane), ("deser_top", deser)):
         if name not in table:
             raise ValueError(f"no subcircuit {name}")
     ports, instances = top["rx_top"]
     connected = {}
     for cell, table in (("lane_top", lane), ("deser_top", deser)):
-        chosen = [words for words in instances if words[-1] == cell]
+        chosen = [instance_nets(card)[0] for card in instances
+                  if card[0].lower().startswith("x") and instance_nets(card)[1] == cell]
         if len(chosen) != 1:
             raise ValueError(f"rx_top has {len(chosen)} instances of {cell}")
-        nets = chosen[0][1:-1]
+        nets = chosen[0]
         if len(nets) != len(table[cell][0]):
             raise ValueError(f"rx_top gives {cell} {len(nets)} nets for its {len(table[cell][0])} ports")
         connected[cell] = dict(zip(table[cell][0], nets))
@@ -57,7 +38,7 @@ def test_every_deserialiser_port_is_driven():
 
 
 def test_the_shared_clocks_leave_the_lane():
-    lane = subcircuits((CIRCUITS / "lane_top.sp").read_text())["lane_top"][0]
+    lane = spice_cards(CIRCUITS / "lane_top.sp")[0]["lane_top"][0]
     for port in ("k2ip", "k2in", "k1ip", "k1in", "k1dp", "k1dn", "ibias"):
         assert port in lane
 
