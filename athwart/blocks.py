@@ -181,10 +181,10 @@ def sampler_loads(edge_phase):
                 f"v{name}n {name}n_src gnd_die PULSE({CLOCK_HIGH} {CLOCK_LOW} {delay:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})\n"
                 f"r{name}p {name}p_src {positive} 50\nr{name}n {name}n_src {negative} 50\n")
     text = clock("cke", "cqp", "cqn", edge_phase) + clock("ckd", "cip", "cin", edge_phase + UI / 2)
-    text += ("xs_d0 lip lin cin cip s0p s0n ibias vcc_die gnd_die cml_latch\n"
-             "xs_d1 lip lin cip cin s1p s1n ibias vcc_die gnd_die cml_latch\n"
-             "xs_e0 lip lin cqn cqp t0p t0n ibias vcc_die gnd_die cml_latch\n"
-             "xs_e1 lip lin cqp cqn t1p t1n ibias vcc_die gnd_die cml_latch\n")
+    text += ("xs_d0 lip lin cin cip s0p s0n ibias vcc_die gnd_die cml_sampler\n"
+             "xs_d1 lip lin cip cin s1p s1n ibias vcc_die gnd_die cml_sampler\n"
+             "xs_e0 lip lin cqn cqp t0p t0n ibias vcc_die gnd_die cml_sampler\n"
+             "xs_e1 lip lin cqp cqn t1p t1n ibias vcc_die gnd_die cml_sampler\n")
     for net in ("s0p", "s0n", "s1p", "s1n", "t0p", "t0n", "t1p", "t1n"):
         text += f"xload_{net} {net} gnd_die cparasitic c=10f\n"
     return text

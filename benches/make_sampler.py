@@ -33,7 +33,7 @@ def deck():
     a("* athwart-lane samplers, retiming slaves, 1:2 demultiplexers and edge decimator")
     a("* Written by benches/make_sampler.py (python3 benches/make_sampler.py > benches/sampler.sp).")
     where = "../circuits"
-    for cell in ("rx_bias", "cml_latch", "demux12", "edge_decimator"):
+    for cell in ("rx_bias", "cml_sampler", "cml_latch", "demux12", "edge_decimator"):
         a(f".include {where}/{cell}.sp")
     a("")
     a("* SUPPLIES")
@@ -84,14 +84,14 @@ def deck():
     clock("ck1", 1000e-12, 83.75e-12)
     a("")
     a("* SAMPLERS AND RETIMING SLAVES")
-    a("xs_d0 dp dn ckin ckip m0p m0n ibias vcc_samp 0 cml_latch")
-    a("xr_d0 m0p m0n ckip ckin d0p d0n ibias vcc_samp 0 cml_latch")
-    a("xs_d1 dp dn ckip ckin m1p m1n ibias vcc_samp 0 cml_latch")
-    a("xr_d1 m1p m1n ckin ckip d1p d1n ibias vcc_samp 0 cml_latch")
-    a("xs_e0 dp dn ckqn ckqp n0p n0n ibias vcc_samp 0 cml_latch")
-    a("xr_e0 n0p n0n ckqp ckqn e0p e0n ibias vcc_samp 0 cml_latch")
-    a("xs_e1 dp dn ckqp ckqn n1p n1n ibias vcc_samp 0 cml_latch")
-    a("xr_e1 n1p n1n ckqn ckqp e1p e1n ibias vcc_samp 0 cml_latch")
+    a("xs_d0 dp dn ckin ckip m0p m0n ibias vcc_samp 0 cml_sampler")
+    a("xr_d0 m0p m0n ckip ckin d0p d0n ibias vcc_samp 0 cml_latch units=2")
+    a("xs_d1 dp dn ckip ckin m1p m1n ibias vcc_samp 0 cml_sampler")
+    a("xr_d1 m1p m1n ckin ckip d1p d1n ibias vcc_samp 0 cml_latch units=2")
+    a("xs_e0 dp dn ckqn ckqp n0p n0n ibias vcc_samp 0 cml_sampler")
+    a("xr_e0 n0p n0n ckqp ckqn e0p e0n ibias vcc_samp 0 cml_latch units=2")
+    a("xs_e1 dp dn ckqp ckqn n1p n1n ibias vcc_samp 0 cml_sampler")
+    a("xr_e1 n1p n1n ckqn ckqp e1p e1n ibias vcc_samp 0 cml_latch units=2")
     for s in ("d0", "d1", "e0", "e1"):
         note = "                $ slave output wiring" if s == "d0" else ""
         a(f"xc_{s}p {s}p 0 cparasitic c=15f{note}")

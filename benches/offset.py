@@ -144,14 +144,14 @@ def circuit(corner, code, driver, running=True, shunt=True, start=None):
             + "xw_cqp cqp 0 cparasitic c=15f\nxw_cqn cqn 0 cparasitic c=15f\n"
 
             # SAMPLERS AND SLAVES
-            + "xs_d0 lip lin cin cip s0p s0n ibias vcc 0 cml_latch\n"
-            + "xs_d1 lip lin cip cin s1p s1n ibias vcc 0 cml_latch\n"
-            + "xs_e0 lip lin cqn cqp t0p t0n ibias vcc 0 cml_latch\n"
-            + "xs_e1 lip lin cqp cqn t1p t1n ibias vcc 0 cml_latch\n"
-            + "xr_d0 s0p s0n cip cin d0p d0n ibias vcc 0 cml_latch\n"
-            + "xr_d1 s1p s1n cin cip d1p d1n ibias vcc 0 cml_latch\n"
-            + "xr_e0 t0p t0n cqp cqn e0p e0n ibias vcc 0 cml_latch\n"
-            + "xr_e1 t1p t1n cqn cqp e1p e1n ibias vcc 0 cml_latch\n"
+            + "xs_d0 lip lin cin cip s0p s0n ibias vcc 0 cml_sampler\n"
+            + "xs_d1 lip lin cip cin s1p s1n ibias vcc 0 cml_sampler\n"
+            + "xs_e0 lip lin cqn cqp t0p t0n ibias vcc 0 cml_sampler\n"
+            + "xs_e1 lip lin cqp cqn t1p t1n ibias vcc 0 cml_sampler\n"
+            + "xr_d0 s0p s0n cip cin d0p d0n ibias vcc 0 cml_latch units=2\n"
+            + "xr_d1 s1p s1n cin cip d1p d1n ibias vcc 0 cml_latch units=2\n"
+            + "xr_e0 t0p t0n cqp cqn e0p e0n ibias vcc 0 cml_latch units=2\n"
+            + "xr_e1 t1p t1n cqn cqp e1p e1n ibias vcc 0 cml_latch units=2\n"
             + "".join(f"xw_{net} {net} 0 cparasitic c={SLAVE_LOAD}\n"
                       for net in ("d0p", "d0n", "d1p", "d1n", "e0p", "e0n", "e1p", "e1n")))
 

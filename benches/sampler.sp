@@ -1,6 +1,7 @@
 * athwart-lane samplers, retiming slaves, 1:2 demultiplexers and edge decimator
 * Written by benches/make_sampler.py (python3 benches/make_sampler.py > benches/sampler.sp).
 .include ../circuits/rx_bias.sp
+.include ../circuits/cml_sampler.sp
 .include ../circuits/cml_latch.sp
 .include ../circuits/demux12.sp
 .include ../circuits/edge_decimator.sp
@@ -90,14 +91,14 @@ rck1p ck1p_src ck1p 50
 rck1n ck1n_src ck1n 50
 
 * SAMPLERS AND RETIMING SLAVES
-xs_d0 dp dn ckin ckip m0p m0n ibias vcc_samp 0 cml_latch
-xr_d0 m0p m0n ckip ckin d0p d0n ibias vcc_samp 0 cml_latch
-xs_d1 dp dn ckip ckin m1p m1n ibias vcc_samp 0 cml_latch
-xr_d1 m1p m1n ckin ckip d1p d1n ibias vcc_samp 0 cml_latch
-xs_e0 dp dn ckqn ckqp n0p n0n ibias vcc_samp 0 cml_latch
-xr_e0 n0p n0n ckqp ckqn e0p e0n ibias vcc_samp 0 cml_latch
-xs_e1 dp dn ckqp ckqn n1p n1n ibias vcc_samp 0 cml_latch
-xr_e1 n1p n1n ckqn ckqp e1p e1n ibias vcc_samp 0 cml_latch
+xs_d0 dp dn ckin ckip m0p m0n ibias vcc_samp 0 cml_sampler
+xr_d0 m0p m0n ckip ckin d0p d0n ibias vcc_samp 0 cml_latch units=2
+xs_d1 dp dn ckip ckin m1p m1n ibias vcc_samp 0 cml_sampler
+xr_d1 m1p m1n ckin ckip d1p d1n ibias vcc_samp 0 cml_latch units=2
+xs_e0 dp dn ckqn ckqp n0p n0n ibias vcc_samp 0 cml_sampler
+xr_e0 n0p n0n ckqp ckqn e0p e0n ibias vcc_samp 0 cml_latch units=2
+xs_e1 dp dn ckqp ckqn n1p n1n ibias vcc_samp 0 cml_sampler
+xr_e1 n1p n1n ckqn ckqp e1p e1n ibias vcc_samp 0 cml_latch units=2
 xc_d0p d0p 0 cparasitic c=15f                $ slave output wiring
 xc_d0n d0n 0 cparasitic c=15f
 xc_d1p d1p 0 cparasitic c=15f

@@ -6,15 +6,11 @@ xc_wp qp gnd cparasitic c=3f                    $ output wiring across the input
 xc_wn qn gnd cparasitic c=3f
 
 * INPUT PAIR
-* Four separate instances a side average the per-instance area error.
-xq_ip1 qn dp track gnd npn13G2 Nx=1             $ smallest emitter, least input capacitance
-xq_ip2 qn dp track gnd npn13G2 Nx=1
-xq_ip3 qn dp track gnd npn13G2 Nx=1
-xq_ip4 qn dp track gnd npn13G2 Nx=1
-xq_in1 qp dn track gnd npn13G2 Nx=1
-xq_in2 qp dn track gnd npn13G2 Nx=1
-xq_in3 qp dn track gnd npn13G2 Nx=1
-xq_in4 qp dn track gnd npn13G2 Nx=1
+* One instance a side. Only the samplers carry the four-instance pair that
+* offset needs (cml_sampler), so a slave or demultiplexer latch loads its
+* driver with one base a side.
+xq_ip qn dp track gnd npn13G2 Nx=1              $ smallest emitter, near peak fT at one to four units
+xq_in qp dn track gnd npn13G2 Nx=1
 
 * REGENERATION PAIR
 xq_rp qn qp hold gnd npn13G2 Nx=1               $ loop gain near 6 for any number of units

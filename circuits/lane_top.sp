@@ -65,20 +65,18 @@ xc_bal_qn cqn gnd cap_cmim w=2.83u l=2.83u
 * SAMPLERS
 * A latch holds while its ckp is low, so a sampler clocked on the crossed pair
 * takes its bit at the rising edge of that clock and its slave passes it on.
-xs_d0 lip lin cin cip s0p s0n ibias vcc gnd cml_latch
-xs_d1 lip lin cip cin s1p s1n ibias vcc gnd cml_latch
-xs_e0 lip lin cqn cqp t0p t0n ibias vcc gnd cml_latch
-xs_e1 lip lin cqp cqn t1p t1n ibias vcc gnd cml_latch
+xs_d0 lip lin cin cip s0p s0n ibias vcc gnd cml_sampler
+xs_d1 lip lin cip cin s1p s1n ibias vcc gnd cml_sampler
+xs_e0 lip lin cqn cqp t0p t0n ibias vcc gnd cml_sampler
+xs_e1 lip lin cqp cqn t1p t1n ibias vcc gnd cml_sampler
 
 * RETIMING SLAVES
-* On two units, with the decimator's 8 GHz and align ranks on one, the
-* decimator's setup fell to 18 ps and its hold to 10 ps at tt. The D slaves were
-* late into the er mux, and an edge sample at a crossing resolved too slowly
-* for the E0 align latch.
-xr_d0 s0p s0n cip cin d0p d0n ibias vcc gnd cml_latch
-xr_d1 s1p s1n cin cip d1p d1n ibias vcc gnd cml_latch
-xr_e0 t0p t0n cqp cqn e0p e0n ibias vcc gnd cml_latch
-xr_e1 t1p t1n cqn cqp e1p e1n ibias vcc gnd cml_latch
+* Two units on single-instance pairs, each driving its next latch, the
+* decimator or the demultiplexer, and the detector.
+xr_d0 s0p s0n cip cin d0p d0n ibias vcc gnd cml_latch units=2
+xr_d1 s1p s1n cin cip d1p d1n ibias vcc gnd cml_latch units=2
+xr_e0 t0p t0n cqp cqn e0p e0n ibias vcc gnd cml_latch units=2
+xr_e1 t1p t1n cqn cqp e1p e1n ibias vcc gnd cml_latch units=2
 
 * PHASE DETECTOR
 xpd d0p d0n e0p e0n d1p d1n e1p e1n ipp ipn ibias vcc gnd bbpd

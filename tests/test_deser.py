@@ -461,7 +461,7 @@ def test_slice_deck_runs_the_product_blocks_on_the_lane_divider():
     assert any(card.endswith("circuits/deser_top.sp") for card in cards if card.startswith(".include"))
     assert "xdivider cip cin k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn ibias s_chain 0 " \
         "lane_divider" in cards
-    assert "xr_d1 datap datan cin cip d1p d1n ibias s_chain 0 cml_latch" in cards
+    assert "xr_d1 datap datan cin cip d1p d1n ibias s_chain 0 cml_latch units=2" in cards
     assert "xdm1 d1p d1n k4in k4ip q2p q2n q3p q3n ibias s_chain 0 demux12" in cards
     assert any(card.startswith("xdemux2 q2p q2n k2ip k2in k1ip k1in ") for card in cards)
     assert "xclock k1dp k1dn ck1g clk_word ibias s_clock_h s_clock_l 0 deser_clock" in cards
