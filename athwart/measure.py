@@ -192,62 +192,48 @@ def eye(t, v, sample_times, bits, ui):
     return float(height), float(width)
 
 
-# EDGE TRIPLES
+# EDGE SAMPLES
 
 
-def triple_alignment(left, edge, right, sent, stride, max_shift, alternation=(0, 1, -1)):
-    """As triple_errors, and also the alternating offset found.
+def edge_alignment(edge, sent, stride, max_shift, alternation=(1, -1)):
+    """Delivered edge samples against the bits sent, with the place of each slot parity.
 
-    Triple i belongs to the edge between sent[p] and sent[p + 1] with
-    p = k + stride * i + a * (i % 2). The decimator takes E0 and E1 edges
-    in turn, and they lie an odd number of bits apart, so odd triples may sit
-    one bit later (a = +1) or earlier (a = -1) than the even ones. k in
-    0..max_shift and a in alternation are searched together, and the
-    fewest errors win (ties to the smaller k, then to the earlier a in
-    alternation). Returns (errors, compared, k, a).
+    Sample i lies between sent[p] and sent[p + 1] with p = k + stride * i +
+    a * (i % 2). E0 follows an even bit and E1 an odd one, so the odd slots
+    sit an odd number of bits off the even ones, a in alternation. A sample
+    whose two neighbours are equal is wrong when it differs from them; a
+    sample at a transition carries the phase and is not checked. k in
+    0..max_shift and a are searched together, and the fewest wrong samples
+    win (ties to the smaller k, then to the earlier a). Returns (errors,
+    samples, equal, k, a), equal being the samples between equal bits at
+    that place.
     """
-    left, edge, right = _bits("left", left), _bits("edge", edge), _bits("right", right)
-    if not left.size == edge.size == right.size:
-        raise ValueError(f"triples of unequal length: {left.size}, {edge.size}, {right.size}")
-    sent = _bits("sent", sent)
+    edge, sent = _bits("edge", edge), _bits("sent", sent)
     stride = _count("stride", stride, 1)
     max_shift = _count("max_shift", max_shift)
     offsets = [int(a) for a in alternation]
     if not offsets:
         raise ValueError("no alternating offset to try")
-    count = left.size
-    index = stride * np.arange(count)
+    count = edge.size
     odd = np.arange(count) % 2
 
     best = None
     for a in offsets:
-        base = index + a * odd
+        base = stride * np.arange(count) + a * odd
         needed = max_shift + int(base.max()) + 2
         if sent.size < needed:
-            raise ValueError(f"sent has {sent.size} bits and the triples need {needed}")
+            raise ValueError(f"sent has {sent.size} bits and the edge samples need {needed}")
         for k in range(max(0, -int(base.min())), max_shift + 1):
             first, second = sent[k + base], sent[k + base + 1]
-            wrong = (left != first) | (right != second) | ((first == second) & (edge != first))
-            errors = int(np.count_nonzero(wrong))
-            if best is None or errors < best[0] or errors == best[0] and k < best[2]:
-                best = (errors, count, k, a)
+            equal = first == second
+            errors = int(np.count_nonzero(equal & (edge != first)))
+            if best is None or errors < best[0] or errors == best[0] and k < best[3]:
+                best = (errors, count, int(np.count_nonzero(equal)), k, a)
     if best is None:
         raise ValueError("no shift fits the alternating offsets")
+    if best[2] == 0:
+        raise ValueError("no edge sample lies between two equal bits, so none can be checked")
     return best
-
-
-def triple_errors(left, edge, right, sent, stride, max_shift):
-    """Errors of decimated edge triples against the bits sent.
-
-    A triple (left, edge, right) is wrong when left or right differs from
-    the two bits sent around its edge, or when those bits are equal and the
-    edge sample differs from them. An edge sample at a transition carries
-    the phase and is not checked. The placement of the triples, with its
-    alternating offset, is given in triple_alignment. Returns (errors,
-    compared, k), k being the shift of the even triples.
-    """
-    errors, compared, k, _ = triple_alignment(left, edge, right, sent, stride, max_shift)
-    return errors, compared, k
 
 
 # POWER

@@ -36,7 +36,7 @@ STEP_LIMIT = 4e-12       # a 10 ps limit ran the HBT thermal model into NaN at s
 
 LANE_PORTS = ("padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0 "
               "fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
-              "q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k2ip k2in k1ip k1in k1dp k1dn ibias "
+              "q0p q0n q1p q1n q2p q2n q3p q3n ep en k4ip k4in k2ip k2in k1ip k1in k1dp k1dn ibias "
               "vcc_die vdd_die gnd_die")
 HIERARCHY = ("lane_front", "lane_divider", "lane_clock", "lane_sampler", "lane_back", "lane_top")
 INSTANCES = {"lane_front": "xfront", "lane_divider": "xclock.xdivider", "lane_clock": "xclock", "lane_sampler": "xsampler",
@@ -299,7 +299,7 @@ def instance_nets(card):
 
 
 # Rate of the signal on each deserialiser input, at which its load is measured
-INPUT_HZ = {"ck2": 2e9, "ck1": 1e9, "ck1d": 1e9, "el": 0.5e9, "e": 0.5e9, "er": 0.5e9, "rank": 1e9}
+INPUT_HZ = {"ck2": 2e9, "ck1": 1e9, "ck1d": 1e9, "e": 0.5e9, "rank": 1e9}
 
 
 def input_hz(port):
@@ -461,12 +461,12 @@ def measured_inputs(corner):
     return lambda kind, units, hz: figures[(kind, units, hz)]
 
 
-PROBES = ("padp padn q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k2ip k2in k1ip k1in k1dp k1dn "
+PROBES = ("padp padn q0p q0n q1p q1n q2p q2n q3p q3n ep en k4ip k4in k2ip k2in k1ip k1in k1dp k1dn "
           "xpackage.board "
           "xlane.lip xlane.lin xlane.cip xlane.cin xlane.cqp xlane.cqn xlane.ipp xlane.ipn "
           "xlane.xsampler.t0p xlane.xsampler.t0n xlane.xsampler.t1p xlane.xsampler.t1n "
-          "xlane.xback.xdec.alp xlane.xback.xdec.aln xlane.xback.xdec.aep xlane.xback.xdec.aen "
-          "xlane.xback.xdec.mrp xlane.xback.xdec.mrn xlane.xback.xdec.ck1p xlane.xback.xdec.ck1n").split()
+          "xlane.e0p xlane.e0n xlane.e1p xlane.e1n "
+          "xlane.xback.xdec.ck0p xlane.xback.xdec.ck0n xlane.xback.xdec.ck1p xlane.xback.xdec.ck1n").split()
 
 
 def lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop, measured):
@@ -502,6 +502,7 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     used for the ring check, its latch input for the same-bit comparison and
     its eye height for the agreement figure.
     """
+    clock = cpu_seconds()
     vtcm = common_mode(corner) if vtcm is None else vtcm
     figures = {}
 
@@ -512,6 +513,7 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     figures["residual_minus_mv"] = abs(found["minus"][0]) * 1e3
     figures["residual_minus_signed_mv"] = found["minus"][0] * 1e3
     figures["front_gain"] = found["plus"][1]
+    figures["cpu_residual_s"], clock = cpu_seconds() - clock, cpu_seconds()
 
     # LANE
     drive = driver.PADS_OFFSET / pad_ratio
@@ -519,11 +521,14 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     bits = lane_bits()
     stop = IDLE + LANE_BITS * UI
     measured = measured_inputs(corner)
+    figures["cpu_loads_s"], clock = cpu_seconds() - clock, cpu_seconds()
     simulate(corner, "lane", lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop, measured), minutes=70)
+    figures["cpu_transient_s"], clock = cpu_seconds() - clock, cpu_seconds()
     columns = [name for name in PROBES] + ["i(vvdd)", "i(v.xpackage.vboard_ramp)", LOAD_METER] + [
         f"i(v.xlane.{path})" for _, _, path, _ in meters]
     table = ngspice.read_wrdata(corner.folder / "lane.txt", columns)
     figures.update(lane_figures(corner, table, bits, meters, chosen, model))
+    figures["cpu_figures_s"] = cpu_seconds() - clock
     return figures
 
 
@@ -542,7 +547,9 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     free = cdr.frequency(t, clock_i, IDLE - FREE_RUN, IDLE)
     early = cdr.frequency(t, clock_i, IDLE - 2 * FREE_RUN, IDLE - FREE_RUN)
     table_hz = None if model is None else model.parameters.ring_frequency(chosen.band, chosen.fine)
+    clock = cpu_seconds()
     late_hz, early_hz, hz_per_volt, balanced = proportional_path(corner, chosen)
+    figures["cpu_proportional_s"] = cpu_seconds() - clock
     if model is not None:
         late_hz, early_hz = model.parameters.proportional_late_hz, model.parameters.proportional_early_hz
     step = min(late_hz, -early_hz)
@@ -592,22 +599,26 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     # QUADRATURE
     figures["quadrature_lag_ui"] = cdr.delay_after(t, clock_i, clock_q, start, stop, 1, 1, 2 * UI) / UI
 
-    # EDGE TRIPLES
+    # EDGE SAMPLES
+    # The delivered sample is checked against the two bits sent around it
+    # wherever they are equal, at the place found for each slot parity.
+    clock_0 = differential(table, "xlane.xback.xdec.ck0")
     clock_1 = differential(table, "xlane.xback.xdec.ck1")
-    left, _ = cdr.sampled_bits(t, differential(table, "el"), clock_1, start, stop, 16 * UI)
-    edge, _ = cdr.sampled_bits(t, differential(table, "e"), clock_1, start, stop, 16 * UI)
-    right, _ = cdr.sampled_bits(t, differential(table, "er"), clock_1, start, stop, 16 * UI)
-    size = min(left.size, edge.size, right.size)
-    figures["triple_errors"], figures["triples"], _ = measure.triple_errors(left[:size], edge[:size], right[:size],
-                                                                            bits, 16, reach)
+    edge, _ = cdr.sampled_bits(t, differential(table, "e"), clock_0, start, stop, 16 * UI)
+    found = measure.edge_alignment(edge, bits, 16, reach)
+    figures["triple_errors"], figures["edge_samples"], figures["edge_equal_pairs"] = found[:3]
+    figures["edge_place"], figures["edge_odd_offset"] = found[3:]
 
-    # DECIMATOR CLOCK
-    captures = [differential(table, f"xlane.xback.xdec.{name}") for name in ("al", "ae", "mr")]
-    margin = cdr.capture_margin(t, clock_1, captures, start, stop, 2 * UI)
-    figures["decimator_setup_ps"] = margin.before * 1e12
-    figures["decimator_hold_ps"] = margin.after * 1e12
-    figures["decimator_margin_ps"] = min(margin.before, margin.after) * 1e12
-    figures["decimator_clock_ps"] = cdr.delay_after(t, clock_i, clock_1, start, stop, -1, 1, 2 * UI) * 1e12
+    # DECIMATOR CAPTURE
+    # E0 is taken as ck0 rises and E1 as ck1 rises, each against its own changes.
+    for name, clock, direction in (("e0", clock_0, -1), ("e1", clock_1, 1)):
+        margin = cdr.capture_margin(t, clock, [differential(table, f"xlane.{name}")], start, stop, 2 * UI)
+        figures[f"decimator_{name}_setup_ps"] = margin.before * 1e12
+        figures[f"decimator_{name}_hold_ps"] = margin.after * 1e12
+        figures[f"decimator_{name}_clock_ps"] = cdr.delay_after(t, clock_i, clock, start, stop, direction, 1,
+                                                                2 * UI) * 1e12
+    figures["decimator_margin_ps"] = min(figures[f"decimator_{name}_{side}_ps"] for name in ("e0", "e1")
+                                         for side in ("setup", "hold"))
 
     # The decimator's first retiming latch closes on the falling edge of I, so
     # the data-level tap must stay clear of those edges.
@@ -844,9 +855,12 @@ def main():
     figures.update(run_lane(corner, chosen, built, vtcm=built.notes["vtcm"]))
     ami_problem = None
     if corner.name == "tt" and figures["locked"]:
+        clock = cpu_seconds()
         energy(corner, figures)
+        figures["cpu_energy_s"], clock = cpu_seconds() - clock, cpu_seconds()
         ami_problem = ami_compare.compare(corner.folder, head(corner, "channel small-signal response"),
                                           built.notes["vtcm"], built.delay, lane_bits(), figures)
+        figures["cpu_ami_s"] = cpu_seconds() - clock
     figures["cpu_model_s"] = model_cpu
     figures["cpu_lane_s"] = cpu_seconds() - before - model_cpu
     report(corner, chosen, figures)

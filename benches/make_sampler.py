@@ -67,13 +67,14 @@ def deck():
     a("* CLOCKS")
     a("* Clock level, 300 mV a side, 20 ps edges through 50 ohm. I rises in the middle")
     a("* of every even bit and Q half a UI later. Each 4 GHz clock sits in the middle of")
-    a("* its retimed stream, and ck1 in the middle of the decimator's align window.")
+    a("* its retimed stream. The 1 GHz tap is at data level and changes 20 ps before I")
+    a("* rises, as the divider's tap does in the lane.")
 
-    def clock(name, period, rise):
+    def clock(name, period, rise, low="1.25", high_level="1.55"):
         start = rise - 10e-12
         high = period / 2 - 20e-12
-        a(f"v{name}p {name}p_src 0 PULSE(1.25 1.55 {start*1e12:.2f}p 20p 20p {high*1e12:.2f}p {period*1e12:.2f}p)")
-        a(f"v{name}n {name}n_src 0 PULSE(1.55 1.25 {start*1e12:.2f}p 20p 20p {high*1e12:.2f}p {period*1e12:.2f}p)")
+        a(f"v{name}p {name}p_src 0 PULSE({low} {high_level} {start*1e12:.2f}p 20p 20p {high*1e12:.2f}p {period*1e12:.2f}p)")
+        a(f"v{name}n {name}n_src 0 PULSE({high_level} {low} {start*1e12:.2f}p 20p 20p {high*1e12:.2f}p {period*1e12:.2f}p)")
         a(f"r{name}p {name}p_src {name}p 50")
         a(f"r{name}n {name}n_src {name}n 50")
 
@@ -81,7 +82,7 @@ def deck():
     clock("ckq", 125e-12, 62.5e-12)
     clock("ck4a", 250e-12, 135.0e-12)
     clock("ck4b", 250e-12, 197.5e-12)
-    clock("ck1", 1000e-12, 83.75e-12)
+    clock("ck1", 1000e-12, 11.25e-12, "{vcc-0.4}", "{vcc-0.1}")
     a("")
     a("* SAMPLERS AND RETIMING SLAVES")
     a("xs_d0 dp dn ckin ckip m0p m0n ibias vcc_samp 0 cml_sampler")
@@ -107,24 +108,22 @@ def deck():
     a("xdmx1 d1p d1n ck4bp ck4bn q10p q10n q11p q11n ibias vcc_dmx1 0 demux12")
     a("")
     a("* EDGE DECIMATOR")
-    a("xdec e0p e0n e1p e1n d0p d0n d1p d1n ckip ckin ck1p ck1n elp eln ep en erp ern ibias vcc_dec 0 edge_decimator")
+    a("xdec e0p e0n e1p e1n ckip ckin ck1p ck1n ep en ibias vcc_dec 0 edge_decimator")
     a("")
     a("* NEXT-STAGE LOADS")
     a("* A 1:4 input latch and 20 fF of wiring on each 4 Gb/s stream, 15 fF of wiring")
-    a("* and converter input on each 1 Gb/s output.")
+    a("* and converter input on the 1 Gb/s edge stream.")
     for s in ("q00", "q01", "q10", "q11"):
         clk = "ck4a" if s.startswith("q0") else "ck4b"
         a(f"xld_{s} {s}p {s}n {clk}p {clk}n ld_{s}p ld_{s}n ibias vcc_load 0 cml_latch units=1")
         a(f"xc_{s}p {s}p 0 cparasitic c=20f")
         a(f"xc_{s}n {s}n 0 cparasitic c=20f")
-    for s in ("el", "e", "er"):
-        a(f"xc_{s}p {s}p 0 cparasitic c=15f")
-        a(f"xc_{s}n {s}n 0 cparasitic c=15f")
+    a("xc_ep ep 0 cparasitic c=15f")
+    a("xc_en en 0 cparasitic c=15f")
     a("")
     stop = NBITS * UI * 1e12
-    a("* KLU ran this deck in 61% of the default solver's CPU time at tt, with every printed")
-    a("* figure the same to five digits.")
-    a(".options klu")
+    a("* The default solver, because KLU lost the operating point at tt (true gmin stepping")
+    a("* failed) once the latches took single-instance pairs and the decimator was rebuilt.")
     a("* From this guess the operating point at ff_cold took 12 s instead of 66 s of source")
     a("* stepping, and it lands on the same bias at all four corners.")
     a(".nodeset v(ibias)=1.05")
@@ -154,11 +153,11 @@ def deck():
     a("")
     a("* DEVICE LIMITS")
     a("* Input, regeneration, clock and tail devices of a sampler and a slave, a 1:2 latch,")
-    a("* a decimator mux and a decimator latch.")
+    a("* the decimator's mux and its output latch.")
     terms = ["v(m0n) - v(xs_d0.track)", "v(m0p) - v(xs_d0.track)", "v(m0n) - v(xs_d0.hold)", "v(xs_d0.track) - v(xs_d0.tail)",
              "v(xs_d0.hold) - v(xs_d0.tail)", "v(xs_d0.tail) - v(xs_d0.te)", "v(d0n) - v(xr_d0.track)", "v(xr_d0.track) - v(xr_d0.tail)",
              "v(xdmx0.late_an) - v(xdmx0.xl_late_a.track)", "v(xdmx0.xl_late_a.track) - v(xdmx0.xl_late_a.tail)",
-             "v(xdec.mln) - v(xdec.mla)", "v(xdec.mla) - v(xdec.mlt)", "v(xdec.alp) - v(xdec.xl_al.hold)"]
+             "v(xdec.mn) - v(xdec.ma)", "v(xdec.ma) - v(xdec.mt)", "v(ep) - v(xdec.xl_out.hold)"]
     a("let vce_max_v = 0")
     for j, term in enumerate(terms):
         a(f"let vce{j} = vecmax({term})")
@@ -170,10 +169,10 @@ def deck():
     a("* LEAST OUTPUT SWINGS")
     a("* Read in the middle of each output bit, on the 2 ps grid of the run.")
     a("linearize v(d0p) v(d0n) v(d1p) v(d1n) v(e0p) v(e0n) v(e1p) v(e1n) v(q00p) v(q00n) v(q01p) v(q01n) "
-      "v(q10p) v(q10n) v(q11p) v(q11n) v(elp) v(eln) v(ep) v(en) v(erp) v(ern)")
+      "v(q10p) v(q10n) v(q11p) v(q11n) v(ep) v(en)")
     groups = (("sampler_swing_mv", [("d0", 31.25, 125), ("d1", 93.75, 125), ("e0", 62.5, 125), ("e1", 125.0, 125)], 80),
               ("demux12_swing_mv", [("q00", 135.0, 250), ("q01", 135.0, 250), ("q10", 197.5, 250), ("q11", 197.5, 250)], 190),
-              ("decimator_swing_mv", [("el", 83.75, 1000), ("e", 83.75, 1000), ("er", 83.75, 1000)], 500))
+              ("decimator_swing_mv", [("e", 11.25, 1000)], 600))
     for label, outputs, late in groups:
         a("let least = 1")
         for net, first, period in outputs:

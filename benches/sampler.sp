@@ -68,7 +68,8 @@ xc_dn dn 0 cparasitic c=20f
 * CLOCKS
 * Clock level, 300 mV a side, 20 ps edges through 50 ohm. I rises in the middle
 * of every even bit and Q half a UI later. Each 4 GHz clock sits in the middle of
-* its retimed stream, and ck1 in the middle of the decimator's align window.
+* its retimed stream. The 1 GHz tap is at data level and changes 20 ps before I
+* rises, as the divider's tap does in the lane.
 vckip ckip_src 0 PULSE(1.25 1.55 21.25p 20p 20p 42.50p 125.00p)
 vckin ckin_src 0 PULSE(1.55 1.25 21.25p 20p 20p 42.50p 125.00p)
 rckip ckip_src ckip 50
@@ -85,8 +86,8 @@ vck4bp ck4bp_src 0 PULSE(1.25 1.55 187.50p 20p 20p 105.00p 250.00p)
 vck4bn ck4bn_src 0 PULSE(1.55 1.25 187.50p 20p 20p 105.00p 250.00p)
 rck4bp ck4bp_src ck4bp 50
 rck4bn ck4bn_src ck4bn 50
-vck1p ck1p_src 0 PULSE(1.25 1.55 73.75p 20p 20p 480.00p 1000.00p)
-vck1n ck1n_src 0 PULSE(1.55 1.25 73.75p 20p 20p 480.00p 1000.00p)
+vck1p ck1p_src 0 PULSE({vcc-0.4} {vcc-0.1} 1.25p 20p 20p 480.00p 1000.00p)
+vck1n ck1n_src 0 PULSE({vcc-0.1} {vcc-0.4} 1.25p 20p 20p 480.00p 1000.00p)
 rck1p ck1p_src ck1p 50
 rck1n ck1n_src ck1n 50
 
@@ -120,11 +121,11 @@ xdmx0 d0p d0n ck4ap ck4an q00p q00n q01p q01n ibias vcc_dmx0 0 demux12
 xdmx1 d1p d1n ck4bp ck4bn q10p q10n q11p q11n ibias vcc_dmx1 0 demux12
 
 * EDGE DECIMATOR
-xdec e0p e0n e1p e1n d0p d0n d1p d1n ckip ckin ck1p ck1n elp eln ep en erp ern ibias vcc_dec 0 edge_decimator
+xdec e0p e0n e1p e1n ckip ckin ck1p ck1n ep en ibias vcc_dec 0 edge_decimator
 
 * NEXT-STAGE LOADS
 * A 1:4 input latch and 20 fF of wiring on each 4 Gb/s stream, 15 fF of wiring
-* and converter input on each 1 Gb/s output.
+* and converter input on the 1 Gb/s edge stream.
 xld_q00 q00p q00n ck4ap ck4an ld_q00p ld_q00n ibias vcc_load 0 cml_latch units=1
 xc_q00p q00p 0 cparasitic c=20f
 xc_q00n q00n 0 cparasitic c=20f
@@ -137,16 +138,11 @@ xc_q10n q10n 0 cparasitic c=20f
 xld_q11 q11p q11n ck4bp ck4bn ld_q11p ld_q11n ibias vcc_load 0 cml_latch units=1
 xc_q11p q11p 0 cparasitic c=20f
 xc_q11n q11n 0 cparasitic c=20f
-xc_elp elp 0 cparasitic c=15f
-xc_eln eln 0 cparasitic c=15f
 xc_ep ep 0 cparasitic c=15f
 xc_en en 0 cparasitic c=15f
-xc_erp erp 0 cparasitic c=15f
-xc_ern ern 0 cparasitic c=15f
 
-* KLU ran this deck in 61% of the default solver's CPU time at tt, with every printed
-* figure the same to five digits.
-.options klu
+* The default solver, because KLU lost the operating point at tt (true gmin stepping
+* failed) once the latches took single-instance pairs and the decimator was rebuilt.
 * From this guess the operating point at ff_cold took 12 s instead of 66 s of source
 * stepping, and it lands on the same bias at all four corners.
 .nodeset v(ibias)=1.05
@@ -188,7 +184,7 @@ print latch_delay_ps
 
 * DEVICE LIMITS
 * Input, regeneration, clock and tail devices of a sampler and a slave, a 1:2 latch,
-* a decimator mux and a decimator latch.
+* the decimator's mux and its output latch.
 let vce_max_v = 0
 let vce0 = vecmax(v(m0n) - v(xs_d0.track))
 if vce0 > vce_max_v
@@ -230,15 +226,15 @@ let vce9 = vecmax(v(xdmx0.xl_late_a.track) - v(xdmx0.xl_late_a.tail))
 if vce9 > vce_max_v
   let vce_max_v = vce9
 end
-let vce10 = vecmax(v(xdec.mln) - v(xdec.mla))
+let vce10 = vecmax(v(xdec.mn) - v(xdec.ma))
 if vce10 > vce_max_v
   let vce_max_v = vce10
 end
-let vce11 = vecmax(v(xdec.mla) - v(xdec.mlt))
+let vce11 = vecmax(v(xdec.ma) - v(xdec.mt))
 if vce11 > vce_max_v
   let vce_max_v = vce11
 end
-let vce12 = vecmax(v(xdec.alp) - v(xdec.xl_al.hold))
+let vce12 = vecmax(v(ep) - v(xdec.xl_out.hold))
 if vce12 > vce_max_v
   let vce_max_v = vce12
 end
@@ -246,7 +242,7 @@ print vce_max_v
 
 * LEAST OUTPUT SWINGS
 * Read in the middle of each output bit, on the 2 ps grid of the run.
-linearize v(d0p) v(d0n) v(d1p) v(d1n) v(e0p) v(e0n) v(e1p) v(e1n) v(q00p) v(q00n) v(q01p) v(q01n) v(q10p) v(q10n) v(q11p) v(q11n) v(elp) v(eln) v(ep) v(en) v(erp) v(ern)
+linearize v(d0p) v(d0n) v(d1p) v(d1n) v(e0p) v(e0n) v(e1p) v(e1n) v(q00p) v(q00n) v(q01p) v(q01n) v(q10p) v(q10n) v(q11p) v(q11n) v(ep) v(en)
 let least = 1
 let diff = v(d0p) - v(d0n)
 let k = 16
@@ -326,28 +322,10 @@ end
 let demux12_swing_mv = 1000 * least
 print demux12_swing_mv
 let least = 1
-let diff = v(elp) - v(eln)
-let k = 2
-while k <= 8
-  let here = abs(diff[floor((83.75e-12 + 1000e-12 * k + 500e-12) / 2e-12 + 0.5)])
-  if here < least
-    let least = here
-  end
-  let k = k + 1
-end
 let diff = v(ep) - v(en)
 let k = 2
 while k <= 8
-  let here = abs(diff[floor((83.75e-12 + 1000e-12 * k + 500e-12) / 2e-12 + 0.5)])
-  if here < least
-    let least = here
-  end
-  let k = k + 1
-end
-let diff = v(erp) - v(ern)
-let k = 2
-while k <= 8
-  let here = abs(diff[floor((83.75e-12 + 1000e-12 * k + 500e-12) / 2e-12 + 0.5)])
+  let here = abs(diff[floor((11.25e-12 + 1000e-12 * k + 600e-12) / 2e-12 + 0.5)])
   if here < least
     let least = here
   end

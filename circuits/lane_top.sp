@@ -95,27 +95,27 @@ xw_ipn ipn gnd cparasitic c=8f
 .ends lane_sampler
 
 .subckt lane_back d0p d0n d1p d1n e0p e0n e1p e1n cip cin cqp cqn k4ip k4in k4qp k4qn k1dp k1dn
-+ q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern ibias vcc gnd
++ q0p q0n q1p q1n q2p q2n q3p q3n ep en ibias vcc gnd
 xdm0 d0p d0n k4qp k4qn q0p q0n q1p q1n ibias vcc gnd demux12   $ D0 is retimed on I rising, so its demux takes the quadrature 4 GHz clock
 xdm1 d1p d1n k4in k4ip q2p q2n q3p q3n ibias vcc gnd demux12   $ launches on k4ip falling, half a 4 GHz period from the k2 edges where demux14 samples
-xdec e0p e0n e1p e1n d0p d0n d1p d1n cip cin k1dp k1dn elp eln ep en erp ern ibias vcc gnd edge_decimator
+xdec e0p e0n e1p e1n cip cin k1dp k1dn ep en ibias vcc gnd edge_decimator
 
 * QUADRATURE BALANCE
-* The decimator's eight 8 GHz clock inputs sit on I alone, so Q carries their load as a capacitor.
-xc_bal_qp cqp gnd cap_cmim w=5.3u l=5.3u     $ 42 fF, sized on the lane's Q-I lag
-xc_bal_qn cqn gnd cap_cmim w=5.3u l=5.3u
+* The decimator's three 8 GHz clock inputs sit on I alone, so Q carries their load as a capacitor.
+xc_bal_qp cqp gnd cap_cmim w=3.83u l=3.83u   $ 22 fF, sized on the lane's Q-I lag
+xc_bal_qn cqn gnd cap_cmim w=3.83u l=3.83u
 .ends lane_back
 
 .subckt lane_top padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern k4ip k4in k2ip k2in k1ip k1in k1dp k1dn ibias vcc vdd gnd
++ q0p q0n q1p q1n q2p q2n q3p q3n ep en k4ip k4in k2ip k2in k1ip k1in k1dp k1dn ibias vcc vdd gnd
 xbias ibias vtcm vcc vdd gnd rx_bias
 xfront padp padn lip lin os5 os4 os3 os2 os1 os0 ibias vtcm vcc vdd gnd lane_front
 xclock cip cin cqp cqn k4ip k4in k4qp k4qn k2ip k2in k2qp k2qn k1ip k1in k1qp k1qn k1dp k1dn
 + band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ipp ipn ibias vcc vdd gnd lane_clock
 xsampler lip lin cip cin cqp cqn d0p d0n d1p d1n e0p e0n e1p e1n ipp ipn ibias vcc gnd lane_sampler
 xback d0p d0n d1p d1n e0p e0n e1p e1n cip cin cqp cqn k4ip k4in k4qp k4qn k1dp k1dn
-+ q0p q0n q1p q1n q2p q2n q3p q3n elp eln ep en erp ern ibias vcc gnd lane_back
++ q0p q0n q1p q1n q2p q2n q3p q3n ep en ibias vcc gnd lane_back
 
 * ON-DIE DECOUPLING
 xdecap vcc gnd cap_cmim w=115u l=115u          $ 20 pF holds vcc at the switching edges

@@ -136,6 +136,7 @@ def test_each_input_takes_its_own_figure():
     assert cards["c_next0"][1:] == ["e1p", "gnd", f"{figure('latch_data', 0.5, 1e9):.4e}"]
     assert cards["c_xclock_shift_ck_ck1dp"][2:] == ["gnd", f"{figure('shifter', 3, 1e9):.4e}"]
     assert cards["c_xshift_e_ep"][2:] == ["gnd", f"{figure('shifter', 1, 0.5e9):.4e}"]
+    assert sorted(name for name in cards if name.startswith("c_xshift_e")) == ["c_xshift_e_en", "c_xshift_e_ep"]
     two = [card for card in cards.values() if card[1] == "ck2p"]
     one = [card for card in cards.values() if card[1] == "ck1p"]
     assert len(two) == 3 and len(one) == 6

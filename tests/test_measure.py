@@ -199,57 +199,61 @@ def test_eye_bad_input_raises():
         measure.eye([], [], instants, bits, UI)
 
 
-# EDGE TRIPLES
+# EDGE SAMPLES
 
 
-def triples(sent, k, stride, count, offset):
+def edge_samples(sent, k, stride, count, offset):
+    """Edge samples as a decimator delivers them, those at transitions set to the slot's parity."""
     place = k + stride * np.arange(count) + offset * (np.arange(count) % 2)
-    left, right = sent[place].copy(), sent[place + 1].copy()
-    edge = np.where(left == right, left, np.arange(count) % 2).astype(np.uint8)
-    return left, edge, right
+    first, second = sent[place], sent[place + 1]
+    return np.where(first == second, first, np.arange(count) % 2).astype(np.uint8), first == second
 
 
-@pytest.mark.parametrize("offset", [1, -1, 0])
-def test_triples_alignment(offset):
+@pytest.mark.parametrize("offset", [1, -1])
+def test_edge_place_of_both_slot_parities(offset):
     sent = prbs.sequence(7, 3000)
-    left, edge, right = triples(sent, 9, 16, 150, offset)
-    assert measure.triple_errors(left, edge, right, sent, 16, 60) == (0, 150, 9)
-    assert measure.triple_alignment(left, edge, right, sent, 16, 60) == (0, 150, 9, offset)
+    edge, equal = edge_samples(sent, 9, 16, 150, offset)
+    assert measure.edge_alignment(edge, sent, 16, 60) == (0, 150, int(equal.sum()), 9, offset)
 
 
-def test_triple_errors_counted():
+def test_edge_place_found_after_a_shift():
     sent = prbs.sequence(31, 4000, seed=5)
-    left, edge, right = triples(sent, 21, 16, 200, 1)
-    place = 21 + 16 * np.arange(200) + np.arange(200) % 2
-    equal = np.nonzero(sent[place] == sent[place + 1])[0]
-    differ = np.nonzero(sent[place] != sent[place + 1])[0]
-    edge[differ[:5]] ^= 1
-    assert measure.triple_errors(left, edge, right, sent, 16, 60) == (0, 200, 21)
-    edge[equal[:3]] ^= 1
-    left[differ[6]] ^= 1
-    right[equal[4]] ^= 1
-    assert measure.triple_errors(left, edge, right, sent, 16, 60) == (5, 200, 21)
+    edge, equal = edge_samples(sent, 37, 16, 200, -1)
+    assert measure.edge_alignment(edge, sent, 16, 60)[3:] == (37, -1)
+    assert measure.edge_alignment(edge[1:], sent[16:], 16, 60)[3:] == (36, 1)
 
 
-def test_triples_with_swapped_neighbours_fail():
+def test_edge_errors_counted_between_equal_bits_only():
+    sent = prbs.sequence(31, 4000, seed=5)
+    edge, equal = edge_samples(sent, 21, 16, 200, 1)
+    edge[np.nonzero(~equal)[0][:5]] ^= 1
+    assert measure.edge_alignment(edge, sent, 16, 60) == (0, 200, int(equal.sum()), 21, 1)
+    edge[np.nonzero(equal)[0][:3]] ^= 1
+    assert measure.edge_alignment(edge, sent, 16, 60) == (3, 200, int(equal.sum()), 21, 1)
+
+
+def test_edge_samples_of_the_wrong_parity_fail():
     sent = prbs.sequence(7, 3000)
-    left, edge, right = triples(sent, 9, 16, 150, 1)
-    assert measure.triple_errors(right, edge, left, sent, 16, 60)[0] > 30
+    edge, _ = edge_samples(sent, 9, 16, 150, 1)
+    errors = measure.edge_alignment(edge, sent, 16, 60, alternation=(3,))[0]
+    assert errors > 5
 
 
-def test_triples_bad_input_raises():
+def test_edge_bad_input_raises():
     sent = prbs.sequence(7, 3000)
-    left, edge, right = triples(sent, 9, 16, 150, 1)
+    edge, _ = edge_samples(sent, 9, 16, 150, 1)
     with pytest.raises(ValueError):
-        measure.triple_errors(left[:-1], edge, right, sent, 16, 60)
+        measure.edge_alignment(edge, sent[:2000], 16, 60)
     with pytest.raises(ValueError):
-        measure.triple_errors(left, edge, right, sent[:2000], 16, 60)
+        measure.edge_alignment([], sent, 16, 60)
     with pytest.raises(ValueError):
-        measure.triple_errors([], [], [], sent, 16, 60)
+        measure.edge_alignment(edge * 3, sent, 16, 60)
     with pytest.raises(ValueError):
-        measure.triple_errors(left, edge * 3, right, sent, 16, 60)
+        measure.edge_alignment(edge, sent, 16, 60, alternation=())
+    alternating = np.tile([0, 1], 1500).astype(np.uint8)
     with pytest.raises(ValueError):
-        measure.triple_errors(left, edge, right, sent, 0, 60)
+        measure.edge_alignment(np.zeros(10, dtype=np.uint8), alternating, 16, 60, alternation=(0,))
+
 
 
 # POWER

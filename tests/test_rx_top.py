@@ -49,7 +49,7 @@ def test_a_broken_copy_is_rejected():
 
 def test_a_short_instance_is_rejected(tmp_path):
     short = tmp_path / "rx_top.sp"
-    short.write_text((CIRCUITS / "rx_top.sp").read_text().replace(" k1dp k1dn elp", " elp", 1))
+    short.write_text((CIRCUITS / "rx_top.sp").read_text().replace(" k1dp k1dn ep en", " ep en", 1))
     with pytest.raises(ValueError):
         undriven(short)
 
