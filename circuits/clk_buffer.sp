@@ -13,14 +13,17 @@ xq_tail tail_c ibias tail_e gnd npn13G2 Nx=4 $ four unit tails, 1 mA
 xr_tail tail_e gnd gnd rppd w=4u l=3u
 
 * OUTPUT FOLLOWERS
+* The sinks set the falling edge at the latch clocks. With the edge decimator's
+* eight 8 GHz latches gone, 0.8 mA keeps both edges, the swing and the levels
+* at the loads at ss_hot and ss_cold no worse than 1 mA gave on the old loads.
 xq_fp vcc cp outp gnd npn13G2 Nx=1
 xq_fn vcc cn outn gnd npn13G2 Nx=1
-xq_cp outp cas sp_c gnd npn13G2 Nx=2        $ cascode, adds about the output capacitance of the sink it hides
-xq_sp sp_c ibias sp_e gnd npn13G2 Nx=4      $ 1 mA pull-down sets the falling edge into the latch clock loads
-xr_sp sp_e gnd gnd rppd w=4u l=3u
-xq_cn outn cas sn_c gnd npn13G2 Nx=2
-xq_sn sn_c ibias sn_e gnd npn13G2 Nx=4
-xr_sn sn_e gnd gnd rppd w=4u l=3u
+xq_cp outp cas sp_c gnd npn13G2 Nx=1        $ cascode, one unit adds the least capacitance to the output
+xq_sp sp_c ibias sp_e gnd npn13G2 Nx=3      $ 0.8 mA pull-down, the falling edge into the latch clock loads
+xr_sp sp_e gnd gnd rppd w=3.2u l=3u         $ widened past three units, 0.75 mA left the ss_cold fall 0.3 ps slower
+xq_cn outn cas sn_c gnd npn13G2 Nx=1
+xq_sn sn_c ibias sn_e gnd npn13G2 Nx=3
+xr_sn sn_e gnd gnd rppd w=3.2u l=3u
 
 * CASCODE BASE
 * The tail and both sinks are cascoded from a divider of vcc, which needs no bias.

@@ -38,12 +38,25 @@ xq_fip vcc mp ip gnd npn13G2 Nx=1
 xq_fin vcc mn in gnd npn13G2 Nx=1
 xq_fqp vcc sp qp gnd npn13G2 Nx=1
 xq_fqn vcc sn qn gnd npn13G2 Nx=1
-xq_pip ip ibias pip_e gnd npn13G2 Nx=2      $ 0.5 mA, the I nets carry up to 150 fF of latch clocks and wire
+xq_cip ip cas pip_c gnd npn13G2 Nx=1         $ cascode, one unit passes 0.5 mA with the least output capacitance
+xq_pip pip_c ibias pip_e gnd npn13G2 Nx=2    $ 0.5 mA, the I nets carry up to 150 fF of latch clocks and wire
 xr_pip pip_e gnd gnd rppd w=2u l=3u
-xq_pin in ibias pin_e gnd npn13G2 Nx=2
+xq_cin in cas pin_c gnd npn13G2 Nx=1
+xq_pin pin_c ibias pin_e gnd npn13G2 Nx=2
 xr_pin pin_e gnd gnd rppd w=2u l=3u
-xq_pqp qp ibias pqp_e gnd npn13G2 Nx=1      $ 0.25 mA, Q is lightly loaded
-xr_pqp pqp_e gnd gnd rppd w=1u l={3u/follow_q}   $ a quarter unit where Q is left open
-xq_pqn qn ibias pqn_e gnd npn13G2 Nx=1
+xq_cqp qp cas pqp_c gnd npn13G2 Nx=1
+xq_pqp pqp_c ibias pqp_e gnd npn13G2 Nx=1    $ 0.25 mA, Q is lightly loaded
+xr_pqp pqp_e gnd gnd rppd w=1u l={3u/follow_q}   $ a tenth of a unit where Q is left open
+xq_cqn qn cas pqn_c gnd npn13G2 Nx=1
+xq_pqn pqn_c ibias pqn_e gnd npn13G2 Nx=1
 xr_pqn pqn_e gnd gnd rppd w=1u l={3u/follow_q}
+
+* CASCODE BASE
+* Every follower sink is cascoded from a divider of vcc, as in clk_buffer. In a
+* fast supply ramp ibias lags vcc, the starved sinks leave the outputs near
+* vcc - Vbe, and an uncascoded sink reached 2.15 V collector to emitter in the
+* lane's 1 ns ramp. The divider needs no bias and has no capacitor, so it
+* follows the ramp.
+xr_cas_up vcc cas gnd rppd w=0.5u l=48u      $ 25 kohm over 48 kohm puts cas at 0.66 vcc as in clk_buffer
+xr_cas_dn cas gnd gnd rppd w=0.5u l=92u      $ twice clk_buffer's resistance, 34 uA
 .ends cml_div2
