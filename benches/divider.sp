@@ -47,13 +47,14 @@ xcckn ckn 0 cparasitic c=30f
 * I CLOCK LOADS
 * D0 and D1 samplers, their slaves in antiphase and four latches of the edge
 * decimator's 1 GHz retiming and capture, on static data. The decimator takes
-* three or four latches of one or two units on I, so all four carry two.
+* three or four latches of one or two units on I, so all four carry two. The
+* first one retimes the last divider's master tap.
 vdlo dlo vcc_load -0.3
 xd0 vcc_load dlo ckp ckn d0p d0n ibias vcc_load 0 cml_sampler
 xd1 vcc_load dlo ckn ckp d1p d1n ibias vcc_load 0 cml_sampler
 xd0s vcc_load dlo ckn ckp d0sp d0sn ibias vcc_load 0 cml_latch units=2
 xd1s vcc_load dlo ckp ckn d1sp d1sn ibias vcc_load 0 cml_latch units=2
-xdec0 vcc_load dlo ckp ckn r0p r0n ibias vcc_load 0 cml_latch units=2
+xdec0 m3p m3n ckp ckn r0p r0n ibias vcc_load 0 cml_latch units=2
 xdec1 vcc_load dlo ckn ckp r1p r1n ibias vcc_load 0 cml_latch units=2
 xdec2 vcc_load dlo ckp ckn r2p r2n ibias vcc_load 0 cml_latch units=2
 xdec3 vcc_load dlo ckn ckp r3p r3n ibias vcc_load 0 cml_latch units=2
@@ -79,6 +80,8 @@ xcq2p q2p 0 cparasitic c=10f
 xcq2n q2n 0 cparasitic c=10f
 xcq3p q3p 0 cparasitic c=10f
 xcq3n q3n 0 cparasitic c=10f
+xcm3p m3p 0 cparasitic c=30f                 $ tap to the decimator and the word clock's shifter, 200 um
+xcm3n m3n 0 cparasitic c=30f
 
 .control
 set num_threads=1
@@ -163,8 +166,8 @@ print div2_rise_ps div2_fall_ps
 * CLOCK TO OUTPUT DELAYS
 * Each I output and the master tap toggle on the rising crossing of their
 * clock pair, each Q output on the falling crossing. tap_delay_ps runs from
-* the I clock at the loads to the last divider's master tap, which the
-* decimator retimes on that clock.
+* the I clock at the loads to the last divider's master tap, and tap_setup_ps
+* from the tap to the falling I crossing on which the decimator takes it.
 meas tran t_src when v(inp)=v(inn) rise=1 td=6n
 meas tran t_ck when v(ckp)=v(ckn) rise=1 td=$&t_src
 let buf_delay_ps = 1e12*(t_ck-t_src)
@@ -183,7 +186,9 @@ let div3_i_delay_ps = 1e12*(t_i3-t_c3)
 let div3_tap_delay_ps = 1e12*(t_m3-t_c3)
 let chain_delay_ps = buf_delay_ps+div1_i_delay_ps+div2_i_delay_ps+div3_i_delay_ps
 let tap_delay_ps = div1_i_delay_ps+div2_i_delay_ps+div3_tap_delay_ps
-print buf_delay_ps div1_i_delay_ps div1_q_delay_ps div2_i_delay_ps div3_i_delay_ps div3_tap_delay_ps chain_delay_ps tap_delay_ps
+meas tran t_take when v(ckp)=v(ckn) fall=1 td=$&t_m3
+let tap_setup_ps = 1e12*(t_take-t_m3)
+print buf_delay_ps div1_i_delay_ps div1_q_delay_ps div2_i_delay_ps div3_i_delay_ps div3_tap_delay_ps chain_delay_ps tap_delay_ps tap_setup_ps
 
 * SUPPLY CURRENTS
 meas tran i_bias avg i(vm_bias) from=5n to=7n

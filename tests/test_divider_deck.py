@@ -168,7 +168,8 @@ def test_a_divider_stopped_at_the_top_fails(folder):
 
 
 # Known edges: the clock at the loads 8 ps after the source, then each stage's
-# own delay after the crossing that launches it.
+# own delay after the crossing that launches it. The I clock falls at 75.5 ps
+# and every 125 ps after.
 DELAY_TOY = """* divider delay measures on known edges
 vsp inp 0 pulse(0 1 0 10p 10p 52.5p 125p)
 vsn inn 0 pulse(1 0 0 10p 10p 52.5p 125p)
@@ -212,9 +213,11 @@ def test_delays_of_known_edges(folder):
     assert found["div3_tap_delay_ps"] == pytest.approx(25, abs=0.5)
     assert found["tap_delay_ps"] == pytest.approx(105, abs=1)
     assert found["chain_delay_ps"] == pytest.approx(140, abs=1)
+    assert found["tap_setup_ps"] == pytest.approx(82.5, abs=1)
 
 
 def test_tap_delay_follows_the_tap_not_the_output(folder):
     found = delays(folder, d1="30p", dq="20p", d2="50p", d3="25p", dtap="60p")
     assert found["div3_tap_delay_ps"] == pytest.approx(60, abs=0.5)
     assert found["tap_delay_ps"] == pytest.approx(140, abs=1)
+    assert found["tap_setup_ps"] == pytest.approx(47.5, abs=1)
