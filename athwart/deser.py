@@ -26,8 +26,8 @@ DATA_DELAY = 105e-12
 
 # PRODUCT COUNTS
 DEMUX14_COUNT = 4
-SHIFTER_COUNT = 19            # 16 data streams and the edge triple
-SLICE_COUNT = 19
+SHIFTER_COUNT = 17            # 16 data streams and the edge stream
+SLICE_COUNT = 17
 STREAMS = 4                   # demux14 outputs, each with its shifter
 
 # HIERARCHY
@@ -606,13 +606,13 @@ def word_order(text):
 
     Follows each demux14 output through its shifter to its deser18 and
     checks that word bit 16 b + 4 j + s holds bit b of output j of stream s,
-    and that word 128 + 8 k + b holds bit b of edge stream k (el, e, er).
+    and that word 128 + k holds slot k of the edge stream e.
     A word bit that is missing, doubled or placed elsewhere counts as one.
     """
     text = re.sub(r"\s\$.*", "", text)
     cards = [card.strip().lower() for card in re.sub(r"\n\+", " ", text).split("\n")
              if card.strip() and not card.startswith("*")]
-    sources = {"elp": ("edge", 0), "ep": ("edge", 1), "erp": ("edge", 2)}
+    sources = {"ep": ("edge", 0)}
     for card in cards:
         words = card.split()
         if words[-1] == "demux14":
@@ -629,7 +629,7 @@ def word_order(text):
     expected, found = {}, {}
     for origin in shifted.values():
         for bit in range(WORD_BITS):
-            index = 128 + 8 * origin[1] + bit if origin[0] == "edge" else 16 * bit + 4 * origin[1] + origin[0]
+            index = 128 + bit if origin[0] == "edge" else 16 * bit + 4 * origin[1] + origin[0]
             expected[f"word{index}"] = (origin, bit)
     for card in cards:
         words = card.split()
@@ -759,7 +759,7 @@ def deserialiser_power(currents, vcc, vdd):
     """Power (W) of the whole deserialiser scaled from the simulated slice.
 
     The slice holds one demux14, four shifters and one deser18. Each
-    shifter and deser18 of the product, the edge triple's included, draws
+    shifter and deser18 of the product, the edge stream's included, draws
     what a simulated one draws, and the word clock is shared. The divider
     chain, the retiming latch and demux12 belong to the lane and are left out.
     Returns (watts, {block: amperes from its supply}).

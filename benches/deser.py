@@ -77,7 +77,8 @@ def main():
     for name, amperes in blocks.items():
         print(f"{name.replace('_', ' ')}: {amperes * 1e3:.3f} mA")
     print(f"divider chain, retiming latch and demux12 (not counted): {result['currents']['chain'] * 1e3:.3f} mA")
-    print(f"power scaled to 4 demux14, 19 shifters, 19 deser18 and the word clock at corner {corner}")
+    print(f"power scaled to {deser.DEMUX14_COUNT} demux14, {deser.SHIFTER_COUNT} shifters, "
+          f"{deser.SLICE_COUNT} deser18 and the word clock at corner {corner}")
 
     # FIGURES
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -30,9 +30,9 @@ xw_ck1dp ck1dp gnd cparasitic c=15f                $ 100 um from the last divide
 xw_ck1dn ck1dn gnd cparasitic c=15f
 .ends deser_clock
 
-.subckt deser_top d0p d0n d1p d1n d2p d2n d3p d3n ck2p ck2n ck1p ck1n ck1dp ck1dn elp eln ep en erp ern
+.subckt deser_top d0p d0n d1p d1n d2p d2n d3p d3n ck2p ck2n ck1p ck1n ck1dp ck1dn ep en
 + word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 word16 word17 word18 word19 word20 word21 word22 word23 word24 word25 word26 word27 word28 word29 word30 word31 word32 word33 word34 word35 word36 word37 word38 word39 word40 word41 word42 word43 word44 word45 word46 word47 word48 word49 word50 word51 word52 word53 word54 word55 word56 word57 word58 word59 word60 word61 word62 word63 word64 word65 word66 word67 word68 word69 word70 word71 word72 word73 word74 word75
-+ word76 word77 word78 word79 word80 word81 word82 word83 word84 word85 word86 word87 word88 word89 word90 word91 word92 word93 word94 word95 word96 word97 word98 word99 word100 word101 word102 word103 word104 word105 word106 word107 word108 word109 word110 word111 word112 word113 word114 word115 word116 word117 word118 word119 word120 word121 word122 word123 word124 word125 word126 word127 word128 word129 word130 word131 word132 word133 word134 word135 word136 word137 word138 word139 word140 word141 word142 word143 word144 word145 word146 word147 word148 word149 word150 word151
++ word76 word77 word78 word79 word80 word81 word82 word83 word84 word85 word86 word87 word88 word89 word90 word91 word92 word93 word94 word95 word96 word97 word98 word99 word100 word101 word102 word103 word104 word105 word106 word107 word108 word109 word110 word111 word112 word113 word114 word115 word116 word117 word118 word119 word120 word121 word122 word123 word124 word125 word126 word127 word128 word129 word130 word131 word132 word133 word134 word135
 + clk_word ibias vcc vdd gnd
 
 * CML 1:4
@@ -59,15 +59,13 @@ xshift30 q30p q30n b30 ibias vcc vdd gnd cml2cmos
 xshift31 q31p q31n b31 ibias vcc vdd gnd cml2cmos
 xshift32 q32p q32n b32 ibias vcc vdd gnd cml2cmos
 xshift33 q33p q33n b33 ibias vcc vdd gnd cml2cmos
-xshift_el elp eln bel ibias vcc vdd gnd cml2cmos
 xshift_e ep en be ibias vcc vdd gnd cml2cmos
-xshift_er erp ern ber ibias vcc vdd gnd cml2cmos
 * WORD CLOCK
 xclock ck1dp ck1dn ck1g clk_word ibias vcc vdd gnd deser_clock
 
 * CMOS 1:8
 * word bit 16 b + 4 j + s is lane bit 128 w + 16 b + 4 j + s, so word0 is the earliest.
-* The edge triple takes word128 to word151, 8 k + b for el, e and er.
+* The edge stream takes word128 to word135, bit k from slot k of its 1 Gb/s stream.
 xdeser00 b00 ck1g word112 word96 word80 word64 word48 word32 word16 word0 clk_word vdd gnd deser18
 xdeser01 b01 ck1g word116 word100 word84 word68 word52 word36 word20 word4 clk_word vdd gnd deser18
 xdeser02 b02 ck1g word120 word104 word88 word72 word56 word40 word24 word8 clk_word vdd gnd deser18
@@ -84,9 +82,7 @@ xdeser30 b30 ck1g word115 word99 word83 word67 word51 word35 word19 word3 clk_wo
 xdeser31 b31 ck1g word119 word103 word87 word71 word55 word39 word23 word7 clk_word vdd gnd deser18
 xdeser32 b32 ck1g word123 word107 word91 word75 word59 word43 word27 word11 clk_word vdd gnd deser18
 xdeser33 b33 ck1g word127 word111 word95 word79 word63 word47 word31 word15 clk_word vdd gnd deser18
-xdeser_el bel ck1g word135 word134 word133 word132 word131 word130 word129 word128 clk_word vdd gnd deser18
-xdeser_e be ck1g word143 word142 word141 word140 word139 word138 word137 word136 clk_word vdd gnd deser18
-xdeser_er ber ck1g word151 word150 word149 word148 word147 word146 word145 word144 clk_word vdd gnd deser18
+xdeser_e be ck1g word135 word134 word133 word132 word131 word130 word129 word128 clk_word vdd gnd deser18
 
 * WIRE LOADS
 xw_q00p q00p gnd cparasitic c=15f
@@ -137,14 +133,12 @@ xw_b30 b30 gnd cparasitic c=10f
 xw_b31 b31 gnd cparasitic c=10f
 xw_b32 b32 gnd cparasitic c=10f
 xw_b33 b33 gnd cparasitic c=10f
-xw_bel bel gnd cparasitic c=10f
 xw_be be gnd cparasitic c=10f
-xw_ber ber gnd cparasitic c=10f
 xw_ck2p ck2p gnd cparasitic c=30f                  $ 200 um to the four demux14
 xw_ck2n ck2n gnd cparasitic c=30f                  $ 200 um to the four demux14
 xw_ck1p ck1p gnd cparasitic c=30f                  $ 200 um to the four demux14
 xw_ck1n ck1n gnd cparasitic c=30f                  $ 200 um to the four demux14
-xw_ck1g ck1g gnd cparasitic c=75f                $ 500 um along the 19 slices
+xw_ck1g ck1g gnd cparasitic c=75f                $ 500 um along the slices
 xw_clk_word clk_word gnd cparasitic c=75f
 xw_word0 word0 gnd cparasitic c=20f                $ word bit to the logic
 xw_word1 word1 gnd cparasitic c=20f
@@ -282,20 +276,4 @@ xw_word132 word132 gnd cparasitic c=20f
 xw_word133 word133 gnd cparasitic c=20f
 xw_word134 word134 gnd cparasitic c=20f
 xw_word135 word135 gnd cparasitic c=20f
-xw_word136 word136 gnd cparasitic c=20f
-xw_word137 word137 gnd cparasitic c=20f
-xw_word138 word138 gnd cparasitic c=20f
-xw_word139 word139 gnd cparasitic c=20f
-xw_word140 word140 gnd cparasitic c=20f
-xw_word141 word141 gnd cparasitic c=20f
-xw_word142 word142 gnd cparasitic c=20f
-xw_word143 word143 gnd cparasitic c=20f
-xw_word144 word144 gnd cparasitic c=20f
-xw_word145 word145 gnd cparasitic c=20f
-xw_word146 word146 gnd cparasitic c=20f
-xw_word147 word147 gnd cparasitic c=20f
-xw_word148 word148 gnd cparasitic c=20f
-xw_word149 word149 gnd cparasitic c=20f
-xw_word150 word150 gnd cparasitic c=20f
-xw_word151 word151 gnd cparasitic c=20f
 .ends deser_top

@@ -106,27 +106,29 @@ def deser_top():
 
 
 def test_word_order_of_the_netlist():
-    assert deser.word_order(deser_top()) == (0, 152)
+    assert deser.word_order(deser_top()) == (0, 136)
 
 
 def test_word_order_sees_swapped_words_and_outputs():
     text = deser_top()
     swapped = text.replace("word112 word96", "word96 word112", 1)
-    assert deser.word_order(swapped) == (2, 152)
+    assert deser.word_order(swapped) == (2, 136)
     crossed = text.replace("xshift00 q00p q00n b00", "xshift00 q00p q00n b01", 1)
     crossed = crossed.replace("xshift01 q01p q01n b01", "xshift01 q01p q01n b00", 1)
-    assert deser.word_order(crossed) == (16, 152)
-    edge = text.replace("xshift_el elp eln bel", "xshift_el erp ern bel", 1)
-    edge = edge.replace("xshift_er erp ern ber", "xshift_er elp eln ber", 1)
-    assert deser.word_order(edge) == (16, 152)
+    assert deser.word_order(crossed) == (16, 136)
+    edge = text.replace("xshift_e ep en be", "xshift_e ep en b00", 1)
+    edge = edge.replace("xshift00 q00p q00n b00", "xshift00 q00p q00n be", 1)
+    assert deser.word_order(edge) == (16, 136)
+    slots = text.replace("word129 word128 clk_word", "word128 word129 clk_word", 1)
+    assert deser.word_order(slots) == (2, 136)
 
 
 def test_word_order_counts_missing_and_doubled_words():
     lines = deser_top().split("\n")
     without = "\n".join(line for line in lines if not line.startswith("xdeser33 "))
-    assert deser.word_order(without) == (8, 152)
+    assert deser.word_order(without) == (8, 136)
     doubled = deser_top().replace("word127 word111", "word127 word127", 1)
-    assert deser.word_order(doubled) == (2, 152)
+    assert deser.word_order(doubled) == (2, 136)
 
 
 def test_word_order_fails_without_the_chain():
@@ -408,10 +410,10 @@ def test_power_scales_each_block_to_the_product():
                         deser=0.2e-3)
     watts, blocks = deser.deserialiser_power(measured, 2.5, 1.2)
     assert blocks["demux14_vcc"] == pytest.approx(8e-3)
-    assert blocks["shifters_vcc"] == pytest.approx(19 * 0.1e-3)
-    assert blocks["deser18_vdd"] == pytest.approx(19 * 0.2e-3)
+    assert blocks["shifters_vcc"] == pytest.approx(17 * 0.1e-3)
+    assert blocks["deser18_vdd"] == pytest.approx(17 * 0.2e-3)
     assert blocks["word_clock_vdd"] == pytest.approx(0.15e-3)
-    expected = 2.5 * (8e-3 + 1.9e-3 + 0.1e-3) + 1.2 * (1.9e-3 + 0.1e-3 + 3.8e-3 + 0.05e-3)
+    expected = 2.5 * (8e-3 + 1.7e-3 + 0.1e-3) + 1.2 * (1.7e-3 + 3.4e-3 + 0.15e-3)
     assert watts == pytest.approx(expected)
 
 
