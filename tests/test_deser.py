@@ -496,7 +496,7 @@ def test_loads_follow_the_hierarchy():
     # samplers, the other slave and the decimator on I, and lane_clock's wire
     assert measured["cip"] == pytest.approx(11 * 7e-15) and wires["cip"] == pytest.approx(44e-15)
     assert measured["q3p"] == pytest.approx(2 * 5e-15) and measured["q2p"] == 0
-    assert any("xq_mra1" in leaf for leaf in unmeasured)
+    assert any("xpd.xq_f1" in leaf for leaf in unmeasured)
     text = deser.hierarchy()
     assert deser.fanout(text, "demux14", "ck2p") == [(f"xl_{name}", "cml_latch", "clock", 0.5)
                                                     for name in ("e1", "e2", "o1", "o2", "o3")]
