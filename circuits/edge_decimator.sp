@@ -5,8 +5,8 @@
 * taken on the falling edge of I, far from its own edges, and passed on at the
 * next rising edge, so every capture edge lands a latch delay after an edge of
 * I, in the middle of its edge sample's window at every corner.
-xl_ra ck1dp ck1dn ckp ckn rap ran ibias vcc gnd cml_latch units=1
-xl_rb rap ran ckn ckp rbp rbn ibias vcc gnd cml_latch units=1
+xl_ra ck1dp ck1dn ckp ckn rap ran ibias vcc gnd cml_latch units=1     $ one unit, its input holds for 500 ps
+xl_rb rap ran ckn ckp rbp rbn ibias vcc gnd cml_latch units=1     $ one unit, its own delay places E0's capture
 
 * The first latch opens as the second closes. Where the 1 GHz has already
 * changed, at ss_cold and ff_cold, its output moved inside the second latch's
@@ -17,8 +17,8 @@ xc_ran ran gnd cap_cmim w=2.83u l=2.83u
 xl_rc rbp rbn ckp ckn ck1rp ck1rn ibias vcc gnd cml_latch units=1     $ one unit, as xl_rb, puts E1's capture as far after I rises as E0's after I falls
 
 * CAPTURE CLOCKS
-* rb changes just after I falls, in the middle of E0's 2 UI, and rc just after
-* I rises, in the middle of E1's. Each is brought to clock level by a
+* rb changes just after I falls, well inside E0's 2 UI, and rc just after I
+* rises, well inside E1's. Each is brought to clock level by a
 * compensated divider, which costs far less than a follower pair.
 xr_k0up rbp ck0p gnd rppd w=0.5u l=40u            $ 0.7 of the data level at 33 uA keeps the tails above 0.3 V at ss_cold
 xr_k0dp ck0p gnd gnd rppd w=0.5u l=92u
@@ -47,7 +47,7 @@ xl_c1 e1p e1n ck1n ck1p h1p h1n ibias vcc gnd cml_latch units=1
 * SELECT TOGGLE
 * The select changes just after ck1 falls, after the output latch has closed and
 * about 400 ps before it opens again.
-xl_ta tbn tbp ck1p ck1n tap tan ibias vcc gnd cml_latch units=1
+xl_ta tbn tbp ck1p ck1n tap tan ibias vcc gnd cml_latch units=1      $ 500 MHz, one unit
 xl_tb tap tan ck1n ck1p tbp tbn ibias vcc gnd cml_latch units=1      $ one unit, it also feeds the select divider
 
 xr_sup tbp selp gnd rppd w=0.5u l=40u
@@ -77,5 +77,5 @@ xc_mn mn gnd cparasitic c=4f
 * OUTPUT
 * Transparent while ck0 is high and closed as E0's capture latch opens, so
 * the chosen sample is held for the whole nanosecond.
-xl_out mp mn ck0p ck0n ep en ibias vcc gnd cml_latch units=1
+xl_out mp mn ck0p ck0n ep en ibias vcc gnd cml_latch units=1        $ 1 Gb/s into one shifter and 15 fF, one unit
 .ends edge_decimator

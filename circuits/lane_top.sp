@@ -102,8 +102,8 @@ xdec e0p e0n e1p e1n cip cin k1dp k1dn ep en ibias vcc gnd edge_decimator
 
 * QUADRATURE BALANCE
 * The decimator's three 8 GHz clock inputs sit on I alone, so Q carries their load as a capacitor.
-xc_bal_qp cqp gnd cap_cmim w=3.83u l=3.83u   $ 22 fF, sized on the lane's Q-I lag
-xc_bal_qn cqn gnd cap_cmim w=3.83u l=3.83u
+xc_bal_qp cqp gnd cap_cmim w=3.4u l=3.4u     $ 17 fF, sized on the lane's Q-I lag
+xc_bal_qn cqn gnd cap_cmim w=3.4u l=3.4u
 .ends lane_back
 
 .subckt lane_top padp padn os5 os4 os3 os2 os1 os0 band4 band3 band2 band1 band0
