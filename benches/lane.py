@@ -502,7 +502,7 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     used for the ring check, its latch input for the same-bit comparison and
     its eye height for the agreement figure.
     """
-    clock = cpu_seconds()
+    mark = cpu_seconds()
     vtcm = common_mode(corner) if vtcm is None else vtcm
     figures = {}
 
@@ -513,7 +513,7 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     figures["residual_minus_mv"] = abs(found["minus"][0]) * 1e3
     figures["residual_minus_signed_mv"] = found["minus"][0] * 1e3
     figures["front_gain"] = found["plus"][1]
-    figures["cpu_residual_s"], clock = cpu_seconds() - clock, cpu_seconds()
+    figures["cpu_residual_s"], mark = cpu_seconds() - mark, cpu_seconds()
 
     # LANE
     drive = driver.PADS_OFFSET / pad_ratio
@@ -521,14 +521,14 @@ def run_lane(corner, chosen, model=None, vtcm=None):
     bits = lane_bits()
     stop = IDLE + LANE_BITS * UI
     measured = measured_inputs(corner)
-    figures["cpu_loads_s"], clock = cpu_seconds() - clock, cpu_seconds()
+    figures["cpu_loads_s"], mark = cpu_seconds() - mark, cpu_seconds()
     simulate(corner, "lane", lane_deck(corner, hierarchy, meters, vtcm, bits, drive, chosen, stop, measured), minutes=70)
-    figures["cpu_transient_s"], clock = cpu_seconds() - clock, cpu_seconds()
+    figures["cpu_transient_s"], mark = cpu_seconds() - mark, cpu_seconds()
     columns = [name for name in PROBES] + ["i(vvdd)", "i(v.xpackage.vboard_ramp)", LOAD_METER] + [
         f"i(v.xlane.{path})" for _, _, path, _ in meters]
     table = ngspice.read_wrdata(corner.folder / "lane.txt", columns)
     figures.update(lane_figures(corner, table, bits, meters, chosen, model))
-    figures["cpu_figures_s"] = cpu_seconds() - clock
+    figures["cpu_figures_s"] = cpu_seconds() - mark
     return figures
 
 
@@ -547,9 +547,9 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
     free = cdr.frequency(t, clock_i, IDLE - FREE_RUN, IDLE)
     early = cdr.frequency(t, clock_i, IDLE - 2 * FREE_RUN, IDLE - FREE_RUN)
     table_hz = None if model is None else model.parameters.ring_frequency(chosen.band, chosen.fine)
-    clock = cpu_seconds()
+    mark = cpu_seconds()
     late_hz, early_hz, hz_per_volt, balanced = proportional_path(corner, chosen)
-    figures["cpu_proportional_s"] = cpu_seconds() - clock
+    figures["cpu_proportional_s"] = cpu_seconds() - mark
     if model is not None:
         late_hz, early_hz = model.parameters.proportional_late_hz, model.parameters.proportional_early_hz
     step = min(late_hz, -early_hz)
@@ -855,12 +855,12 @@ def main():
     figures.update(run_lane(corner, chosen, built, vtcm=built.notes["vtcm"]))
     ami_problem = None
     if corner.name == "tt" and figures["locked"]:
-        clock = cpu_seconds()
+        mark = cpu_seconds()
         energy(corner, figures)
-        figures["cpu_energy_s"], clock = cpu_seconds() - clock, cpu_seconds()
+        figures["cpu_energy_s"], mark = cpu_seconds() - mark, cpu_seconds()
         ami_problem = ami_compare.compare(corner.folder, head(corner, "channel small-signal response"),
                                           built.notes["vtcm"], built.delay, lane_bits(), figures)
-        figures["cpu_ami_s"] = cpu_seconds() - clock
+        figures["cpu_ami_s"] = cpu_seconds() - mark
     figures["cpu_model_s"] = model_cpu
     figures["cpu_lane_s"] = cpu_seconds() - before - model_cpu
     report(corner, chosen, figures)
