@@ -25,6 +25,12 @@ FREE_RUN = 4e-9          # the free ring is read over the last 4 ns of the idle 
 # every deserialiser input as transistors), so the run leaves 200 UI for lock,
 # 520 compared and the channel's delay.
 LANE_BITS = 740
+# The ring is still settling when the data arrives. At ss_cold it ran up to
+# 16 MHz slow of the data from 16 to 24 ns with the detector near the end of
+# its reach, and the crossings drifted by 17 ps against I after the lock test
+# had passed, which closed the compared eye. Comparison therefore never starts
+# before 400 UI, which leaves the lane 176 UI of data for lock.
+COMPARE_FROM = 400 * UI
 PRBS_SEED = 0x2B3C4D5E
 TERMINATION = 92.0       # ohm differential at tt, the pad's rsil; the pad offset is rescaled at each corner
 LOCK_SPREAD = 0.2        # UI rms of the crossings against the edge clock; ISI alone gave 0.15 at ss_hot, a slip 0.29
@@ -568,7 +574,7 @@ def lane_figures(corner, table, bits, meters, chosen, model=None):
         figures["locked"] = 0
         return figures
     lock_time = float(instants[locked])
-    start = lock_time
+    start = max(lock_time, COMPARE_FROM)
     stop = t[-1]
     figures["locked"] = 1
     figures["lock_ns"] = (lock_time - arrival) * 1e9
