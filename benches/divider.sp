@@ -85,7 +85,7 @@ xcm3n m3n 0 cparasitic c=30f
 
 .control
 set num_threads=1
-tran 0.5p 9.3n 0 2p
+tran 0.5p 9n 0 2p
 
 * OUTPUT FREQUENCIES
 * Whole periods after the chain has settled, from 5 ns.
@@ -101,17 +101,17 @@ let f_div3_ghz = 1e-9/(tb3-ta3)
 print f_div1_ghz f_div2_ghz f_div3_ghz
 
 * TOP FREQUENCY
-* From 0.5 ns after the clock moves to ftop (7.5 ns), each output against the
+* From 0.3 ns after the clock moves to ftop (7.5 ns), each output against the
 * source's own period. A stopped divider fails its measure. One that runs at
 * the wrong ratio fails top_toggle_missed, which nothing crosses.
-meas tran tsa when v(srcp)=v(srcn) rise=1 td=8n
-meas tran tsb when v(srcp)=v(srcn) rise=9 td=8n
-meas tran tta1 when v(i1p)=v(i1n) rise=1 td=8n
-meas tran ttb1 when v(i1p)=v(i1n) rise=3 td=8n
-meas tran tta2 when v(i2p)=v(i2n) rise=1 td=8n
-meas tran ttb2 when v(i2p)=v(i2n) rise=2 td=8n
-meas tran tta3 when v(i3p)=v(i3n) rise=1 td=8n
-meas tran ttb3 when v(i3p)=v(i3n) rise=2 td=8n
+meas tran tsa when v(srcp)=v(srcn) rise=1 td=7.8n
+meas tran tsb when v(srcp)=v(srcn) rise=9 td=7.8n
+meas tran tta1 when v(i1p)=v(i1n) rise=1 td=7.8n
+meas tran ttb1 when v(i1p)=v(i1n) rise=3 td=7.8n
+meas tran tta2 when v(i2p)=v(i2n) rise=1 td=7.8n
+meas tran ttb2 when v(i2p)=v(i2n) rise=2 td=7.8n
+meas tran tta3 when v(i3p)=v(i3n) rise=1 td=7.8n
+meas tran ttb3 when v(i3p)=v(i3n) rise=2 td=7.8n
 let top_clock_ghz = 8e-9/(tsb-tsa)
 let top_div1_ghz = 2e-9/(ttb1-tta1)
 let top_div2_ghz = 1e-9/(ttb2-tta2)
@@ -223,10 +223,11 @@ setplot tran1
 
 * DEVICE LIMITS
 * Largest collector to emitter voltage of any HBT in the buffer and the
-* chain, one pair of nets for each device. The clocked run counts from 5 ns,
-* with the chain settled, and a second run ramps vcc and vdd from 0 over
-* 100 ns with the clock held. The 1 ns start of the clocked run is printed
-* apart as vce_start_v, because rx_bias lags so short a ramp by a few ns.
+* chain, one pair of nets for each device, over three spans: the clocked
+* run's 1 ns start (the lane's own supply ramp, which rx_bias lags by a few
+* ns, so the sinks start starved), the clocked run from 5 ns with the chain
+* settled, and a second run that ramps vcc and vdd from 0 over 100 ns with
+* the clock held.
 set coll = ( xbuf.cn xbuf.cp xbuf.tail xbuf.tail_c vcc_buf vcc_buf ckp xbuf.sp_c ckn xbuf.sn_c )
 set emit = ( xbuf.tail xbuf.tail xbuf.tail_c xbuf.tail_e ckp ckn xbuf.sp_c xbuf.sp_e xbuf.sn_c xbuf.sn_e )
 set coll = ( $coll m1n m1p m1n m1p xdiv1.m_d xdiv1.m_h xdiv1.m_t xdiv1.sn xdiv1.sp xdiv1.sn xdiv1.sp xdiv1.s_d xdiv1.s_h xdiv1.s_t vcc_div1 vcc_div1 vcc_div1 vcc_div1 i1p xdiv1.pip_c i1n xdiv1.pin_c q1p xdiv1.pqp_c q1n xdiv1.pqn_c )
@@ -276,8 +277,11 @@ end
 let vce_run_v = $vce_run
 let vce_start_v = $vce_start
 let vce_max_v = vce_ramp_v
-if vce_run_v > vce_ramp_v
+if vce_run_v > vce_max_v
   let vce_max_v = vce_run_v
+end
+if vce_start_v > vce_max_v
+  let vce_max_v = vce_start_v
 end
 print vce_start_v vce_run_v vce_ramp_v vce_max_v
 .endc

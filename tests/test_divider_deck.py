@@ -8,13 +8,13 @@ from athwart import ngspice
 DECK = Path(__file__).parent.parent / "benches" / "divider.sp"
 
 # Each pair's voltage is a clocked-run shape scaled by (1n/tramp)^2 plus a ramp-run
-# shape scaled by (tramp/100n)^2, so each run sees almost only its own. Both runs
-# carry a 3 V spike at 2 ns, which only the ramp run's scaling hides.
+# shape scaled by (tramp/100n)^2, so each run sees almost only its own. The
+# clocked run carries a spike at 2 ns, inside its start.
 TOY = """* divider vce loop on known voltages
 .param tramp=1n tclock=0 vdd_start=1.2 {values}
 .param clocked={{(1n/tramp)*(1n/tramp)}} ramped={{(tramp/100n)*(tramp/100n)}}
 ve e 0 0
-va1 a a_ramp pwl(0 0 2n {{3*clocked}} 4n 0 5n {{run_a*clocked}} 9n {{run_a*clocked}})
+va1 a a_ramp pwl(0 0 2n {{spike*clocked}} 4n 0 5n {{run_a*clocked}} 9n {{run_a*clocked}})
 va2 a_ramp 0 pwl(0 0 100n {{ramp_a*ramped}})
 vb1 b b_ramp pwl(0 0 5n {{run_b*clocked}} 9n {{run_b*clocked}})
 vb2 b_ramp 0 pwl(0 0 100n {{ramp_b*ramped}})
@@ -43,39 +43,39 @@ def limits_block(collectors="a b", emitters="e e"):
     return block.replace("let vce_run_v = 0", f"set coll = ( {collectors} )\nset emit = ( {emitters} )\nlet vce_run_v = 0", 1)
 
 
-def run(folder, limits=None, **values):
+def run(folder, limits=None, spike=1.0, **values):
     deck = folder / "toy.sp"
+    values["spike"] = spike
     deck.write_text(TOY.format(values=" ".join(f"{name}={value}" for name, value in values.items()),
                                limits=limits or limits_block()))
     found = ngspice.measured(ngspice.run(deck, folder / "toy.log", minutes=2))
-    return found["vce_run_v"], found["vce_ramp_v"], found["vce_max_v"]
+    return found["vce_start_v"], found["vce_run_v"], found["vce_ramp_v"], found["vce_max_v"]
 
 
-def test_ramp_run_wins_and_the_early_spike_is_left_out(folder):
-    run_v, ramp_v, worst = run(folder, run_a=1.3, run_b=1.1, ramp_a=1.2, ramp_b=1.5)
+def test_ramp_run_wins(folder):
+    _, run_v, ramp_v, worst = run(folder, run_a=1.3, run_b=1.1, ramp_a=1.2, ramp_b=1.5)
     assert run_v == pytest.approx(1.3, abs=0.01)
     assert ramp_v == pytest.approx(1.5, abs=0.01)
     assert worst == pytest.approx(1.5, abs=0.01)
 
 
 def test_clocked_run_wins(folder):
-    run_v, ramp_v, worst = run(folder, run_a=1.1, run_b=1.7, ramp_a=1.4, ramp_b=1.2)
+    _, run_v, ramp_v, worst = run(folder, run_a=1.1, run_b=1.7, ramp_a=1.4, ramp_b=1.2)
     assert run_v == pytest.approx(1.7, abs=0.01)
     assert ramp_v == pytest.approx(1.4, abs=0.01)
     assert worst == pytest.approx(1.7, abs=0.01)
 
 
+def test_start_wins_and_stays_out_of_the_settled_run(folder):
+    start, run_v, _, worst = run(folder, spike=1.9, run_a=1.3, run_b=1.1, ramp_a=1.2, ramp_b=1.5)
+    assert start == pytest.approx(1.9, abs=0.01)
+    assert run_v == pytest.approx(1.3, abs=0.01)
+    assert worst == pytest.approx(1.9, abs=0.01)
+
+
 def test_emitter_side_is_subtracted(folder):
-    _, _, worst = run(folder, limits_block("a e", "e b"), run_a=1.3, run_b=0.6, ramp_a=1.2, ramp_b=0.5)
+    _, _, _, worst = run(folder, limits_block("a e", "e b"), run_a=1.3, run_b=0.6, ramp_a=1.2, ramp_b=0.5)
     assert worst == pytest.approx(1.3, abs=0.01)
-
-
-def test_early_spike_is_printed_apart(folder):
-    deck = folder / "toy.sp"
-    deck.write_text(TOY.format(values="run_a=1.3 run_b=1.1 ramp_a=1.2 ramp_b=1.5", limits=limits_block()))
-    found = ngspice.measured(ngspice.run(deck, folder / "toy.log", minutes=2))
-    assert found["vce_start_v"] == pytest.approx(3.0, abs=0.02)
-    assert found["vce_max_v"] == pytest.approx(1.5, abs=0.01)
 
 
 def test_missing_net_fails(folder):
@@ -129,7 +129,7 @@ r2 i2n i1n 1
 r3 i3n i1n 1
 .param ftop={ftop} f1={f1} f2={f2} f3={f3}
 .control
-tran 1p 9.3n 0 2p
+tran 1p 9n 0 2p
 {block}
 .endc
 .end
