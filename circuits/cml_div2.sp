@@ -44,9 +44,9 @@ xr_pip pip_e gnd gnd rppd w=2u l=3u
 xq_cin in cas pin_c gnd npn13G2 Nx=1
 xq_pin pin_c ibias pin_e gnd npn13G2 Nx=2
 xr_pin pin_e gnd gnd rppd w=2u l=3u
-xq_cqp qp cas pqp_c gnd npn13G2 Nx=1
+xq_cqp qp cas pqp_c gnd npn13G2 Nx=1         $ cascode, one unit as on I
 xq_pqp pqp_c ibias pqp_e gnd npn13G2 Nx=1    $ 0.25 mA, Q is lightly loaded
-xr_pqp pqp_e gnd gnd rppd w=1u l={3u/follow_q}   $ a tenth of a unit where Q is left open
+xr_pqp pqp_e gnd gnd rppd w=1u l={3u/follow_q}   $ follow_q scales the sink, a tenth where Q is left open
 xq_cqn qn cas pqn_c gnd npn13G2 Nx=1
 xq_pqn pqn_c ibias pqn_e gnd npn13G2 Nx=1
 xr_pqn pqn_e gnd gnd rppd w=1u l={3u/follow_q}

@@ -21,7 +21,7 @@ xdiv4 cip cin k4ip k4in k4qp k4qn k4dp k4dn ibias vcc gnd cml_div2
 * The decimator takes k1d on the falling edge of I, so the chain's delay must
 * hold. A half-unit tail in xdiv2 put k1d about 20 ps later, and at ss_hot the
 * decimator's first retiming latch went metastable (12 of 33 triples wrong).
-xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias vcc gnd cml_div2 follow_q=0.1   $ Q left open, a tenth-unit sink saves 0.1 mA
+xdiv2 k4ip k4in k2ip k2in k2qp k2qn k2dp k2dn ibias vcc gnd cml_div2 follow_q=0.1   $ Q left open, a tenth-unit sink saves 0.06 mA
 xdiv1 k2ip k2in k1ip k1in k1qp k1qn k1dp k1dn ibias vcc gnd cml_div2 follow_q=0.1
 
 * WIRE ESTIMATES
