@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from athwart import codes, driver, measure, ngspice, prbs
+from athwart import codes, driver, loads, measure, ngspice, prbs, ring
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -15,25 +15,40 @@ LEAD_BITS = 32           # channel and slaves settle within about 24 UI of the s
 READ_DELAY = 1.25        # UI after its clock crossing that a slave output is read
 PATTERN_SEED = 0x55
 
-# next-stage loads, at about 4 fF for each Nx=1 base
-NEXT_STAGES = {
-    "d0p": "52f", "d0n": "52f",   # two 1:2 input latches, a decimator latch and a mux base
-    "d1p": "52f", "d1n": "52f",
-    "e0p": "4f", "e0n": "4f",     # a decimator mux base
-    "e1p": "16f", "e1n": "16f",   # a decimator latch
-}
-CLOCK_EXTRA_I = "70f"     # five decimator latch clocks and the first divider
 RING_WIRE = "8f"         # ring to clock buffer, as in lane_clock
-SAMPLER_INPUTS = "60f"   # four latch inputs of four bases a side, centring run only
-LATCH_CLOCKS = "40f"     # four latch clock inputs, centring run only
-# The edge latches sample about 0.13 UI ahead of their clock crossing, and at tt the
-# zero sat a further 0.07 UI late on both patterns, so the sweep is centred there.
-CENTRE_LAG = 0.21        # UI from the centring run's median crossing to the Q clock crossing
+
+# NEXT STAGES AND CLOCK LOADS
+# Every input that the bench leaves out hangs on its net as a capacitor of its
+# own input capacitance, measured at the corner. Counts are {units: inputs}.
+DATA_HZ = 4e9            # a slave output toggling every bit
+CLOCK_HZ = 8e9
+D_NEXT = {2: 2}          # demux12's two input latches
+E_NEXT = {2: 1}          # one decimator capture latch, at the heavier of its one or two units
+I_CLOCK_LATCHES = {1: 2, 2: 2}   # the decimator's retiming and capture latches on I, at most four
+I_CLOCK_DIVIDERS = 1             # and the first divider
+SAMPLERS_ON_DATA = 4             # centring run only, in place of the samplers and slaves
+SAMPLERS_ON_CLOCK = 2
+SLAVES_ON_CLOCK = {2: 2}
+
+# Nodes that the detector's pairs switch on: one data follower a side and the edge inputs.
+DETECTOR_INPUTS = {
+    "d0": ("xsampler.xpd.f0",),
+    "e0": ("xsampler.xpd.g0p", "xsampler.xpd.g0n"),
+    "d1": ("xsampler.xpd.f1",),
+    "e1": ("xsampler.xpd.g1p", "xsampler.xpd.g1n"),
+}
+DETECTOR_PROBES = [net for nets in DETECTOR_INPUTS.values() for net in nets]
+
+# With the capacitors of the centring run standing in for the samplers, the
+# sweep's centre landed between 0.018 UI ahead of the zero and 0.065 UI after
+# it over the corners and both patterns. At 0.21 UI the zero fell off the early
+# end at ff_cold, so the lag splits that spread.
+CENTRE_LAG = 0.185       # UI from the centring run's median crossing to the Q clock crossing
 CENTRE_BITS = 32         # and one period of the pattern
 SLIDE_BITS = 8
 GAIN_REACH = 0.04        # UI either side of the zero for the gain fit
-SPAN = 0.24              # UI swept, centred on the estimate
-WINDOWS = 2              # pattern periods in the sweep, so a window spans 0.12 UI of phase
+SPAN = 0.36              # UI swept, centred on the estimate, so the windows' phases reach 0.12 UI either way
+WINDOWS = 3              # pattern periods in the sweep, so a window spans 0.12 UI of phase
 
 # SHORT RUN FOR THE MODEL
 # The buffer alone drives the latches, so every transition crosses at the same
@@ -147,6 +162,52 @@ def slave_delay(t, output, clock, direction, start):
     if not delays:
         raise ValueError("the output never changes within a clock period of its edge")
     return float(np.median(delays))
+
+
+def input_times(t, inputs, clock, start, single=()):
+    """Median switching time (s) of each detector input after the I clock's rising crossing, and that period.
+
+    inputs holds one waveform a name, differential and crossing zero, or,
+    for the names in single, one side of a follower, which crosses midway
+    between its high and low levels. Each crossing after start is timed
+    from the latest rising clock crossing before it, modulo the period.
+    """
+    t = _series("t", t, 2)
+    edges = measure.crossings(t, _series("clock", clock, 2), 0.0, 1)
+    edges = edges[edges > start]
+    if edges.size < 3:
+        raise ValueError("fewer than three rising clock crossings to time the detector inputs from")
+    period = float(np.median(np.diff(edges)))
+    times = {}
+    for name, wave in inputs.items():
+        wave = _series(name, wave, 2)
+        if wave.size != t.size:
+            raise ValueError(f"input {name} does not match the time points")
+        level = 0.0
+        if name in single:
+            settled = wave[t > start]
+            high, low = settled[settled > settled.mean()], settled[settled <= settled.mean()]
+            if not (high.size and low.size):
+                raise ValueError(f"input {name} never switches")
+            level = (np.median(high) + np.median(low)) / 2
+        changes = measure.crossings(t, wave, level)
+        changes = changes[changes > edges[0]]
+        if changes.size == 0:
+            raise ValueError(f"input {name} never switches")
+        after = changes - edges[np.searchsorted(edges, changes) - 1]
+        times[name] = circular_median(after, period)
+    return times, period
+
+
+def input_gaps(times, period):
+    """Gaps (s) between the detector inputs in the order d0, e0, d1, e1 and back to d0 a period on."""
+    order = ("d0", "e0", "d1", "e1")
+    missing = [name for name in order if name not in times]
+    if missing:
+        raise ValueError(f"no switching time for {', '.join(missing)}")
+    period = _positive("period", period)
+    return {f"{first}-{second}": float(np.mod(times[second] - times[first], period))
+            for first, second in zip(order, order[1:] + order[:1])}
 
 
 def response_delay(t, slaves, current, start, ui=UI, reach=RESPONSE_REACH, step=RESPONSE_STEP):
@@ -365,13 +426,13 @@ def clock_sources(name, plus, minus, vcc, edge, drift, quadrature):
             f"r{name}p {name}p_src {plus} 50", f"r{name}n {name}n_src {minus} 50"]
 
 
-def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, samplers=True, buffer_cm=None):
+def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, loaded, samplers=True, buffer_cm=None):
     """Front end, clock buffers, samplers with their slaves and the detector on a swept bench clock.
 
-    Without samplers the latch inputs and clocks carry capacitors in their
-    place, which is enough to centre the clock. With buffer_cm the bench
-    driver feeds the CML buffer alone at that common mode, in place of the
-    trace and the whole front end.
+    loaded is load_sums' result. Without samplers the latch inputs and
+    clocks carry capacitors in their place, which is enough to centre the
+    clock. With buffer_cm the bench driver feeds the CML buffer alone at
+    that common mode, in place of the trace and the whole front end.
     """
     files = [header, netlist, ROOT / "circuits" / "lane_top.sp", ROOT / "channel" / "trace.sp"]
     lines = [f"* detector characteristic, {name}"] + [f'.include "{path}"' for path in files]
@@ -400,13 +461,10 @@ def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, sampler
     lines += ["xbuf_i rip rin cip cin ibias vcc 0 clk_buffer",
               "xbuf_q rqp rqn cqp cqn ibias vcc 0 clk_buffer",
               "xw_cip cip 0 cparasitic c=22f", "xw_cin cin 0 cparasitic c=22f",
-              "xw_cqp cqp 0 cparasitic c=15f", "xw_cqn cqn 0 cparasitic c=15f",
-              f"xk_cip cip 0 cparasitic c={CLOCK_EXTRA_I}", f"xk_cin cin 0 cparasitic c={CLOCK_EXTRA_I}"]
+              "xw_cqp cqp 0 cparasitic c=15f", "xw_cqn cqn 0 cparasitic c=15f"]
 
     if not samplers:
-        lines += [f"xs_{net} {net} 0 cparasitic c={load}" for net, load in
-                  (("lip", SAMPLER_INPUTS), ("lin", SAMPLER_INPUTS), ("cip", LATCH_CLOCKS), ("cin", LATCH_CLOCKS),
-                   ("cqp", LATCH_CLOCKS), ("cqn", LATCH_CLOCKS))]
+        lines += [loads.capacitor(net, farads, f"centre_{net}") for net, farads in loaded["centre"].items()]
         lines += [f".tran 1p {stop:.6g} 0 {MAX_STEP}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
                   f"wrdata {name}.txt v(lip) v(lin) v(cqp) v(cqn)", ".endc", ".end", ""]
         return "\n".join(lines)
@@ -416,15 +474,84 @@ def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, sampler
               "vmeter_p vcc ipp_load 0", "vmeter_n vcc ipn_load 0",
               "xrl_p ipp_load ipp 0 rppd w=1u l=2.3u", "xrl_n ipn_load ipn 0 rppd w=1u l=2.3u"]
 
-    # NEXT STAGES
-    lines += [f"xnext_{net} {net} 0 cparasitic c={load}" for net, load in NEXT_STAGES.items()]
+    # NEXT STAGES AND CLOCK INPUTS
+    lines += [loads.capacitor(net, farads, f"next_{net}") for net, farads in loaded["run"].items()]
 
+    probes = " ".join(f"v({net})" for net in DETECTOR_PROBES)
     lines += [f".tran 1p {stop:.6g} 0 {MAX_STEP}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {name}.txt v(lip) v(lin) v(cqp) v(cqn) v(cip) v(cin) v(e0p) v(e0n) v(e1p) v(e1n) "
-              "v(d0p) v(d0n) v(d1p) v(d1n) i(vmeter_p) i(vmeter_n)",
+              f"v(d0p) v(d0n) v(d1p) v(d1n) i(vmeter_p) i(vmeter_n) {probes}",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def sampler_data():
+    """Data input of a cml_sampler, clock balanced, its slave on the outputs.
+
+    The latch output's crossing level stands in for the CML buffer's, which
+    lies about 20 mV lower.
+    """
+    return loads.Input("cml_sampler data, from cml_latch output", (
+        "xcell inp inn clock_level clock_level qp qn ibias vcc 0 cml_sampler",
+        "xload qp qn clock_level clock_level lqp lqn ibias vcc 0 cml_latch units=2",
+    ), "data", needs=("clock",))
+
+
+def sampler_clock():
+    """Clock input of a cml_sampler from a clk_buffer follower, data balanced, its slave on the outputs."""
+    return loads.Input("cml_sampler clock, from clk_buffer follower", (
+        "xcell data_level data_level inp inn qp qn ibias vcc 0 cml_sampler",
+        "xload qp qn clock_level clock_level lqp lqn ibias vcc 0 cml_latch units=2",
+    ), "clock_8g", needs=("data", "clock"))
+
+
+def load_inputs(centring=True):
+    """{key: (Input, frequency)} of every input that the bench puts on its nets as a capacitor.
+
+    Without centring, only those of the swept runs.
+    """
+    clocks = {**I_CLOCK_LATCHES, **SLAVES_ON_CLOCK} if centring else I_CLOCK_LATCHES
+    entries = {("data", units): (loads.latch_data(units), DATA_HZ) for units in {**D_NEXT, **E_NEXT}}
+    entries.update({("clock", units): (loads.latch_clock(units, "clock_8g"), CLOCK_HZ) for units in clocks})
+    entries["divider"] = (ring.divider_clock(), CLOCK_HZ)
+    if centring:
+        entries["sampler_data"] = (sampler_data(), DATA_HZ)
+        entries["sampler_clock"] = (sampler_clock(), CLOCK_HZ)
+    return entries
+
+
+def load_sums(side, centring=True):
+    """Capacitance (F) for each loaded net, {"run": {net: F}, "centre": {net: F}}.
+
+    side(key) gives one input's capacitance a side for a key of load_inputs.
+    The swept runs load the slave outputs with their next stages and I with
+    the clock inputs that the bench leaves out. The centring run has no
+    samplers or slaves, so their inputs go on the data and both clocks.
+    Without centring, "centre" is left out.
+    """
+    next_d = sum(count * side(("data", units)) for units, count in D_NEXT.items())
+    next_e = sum(count * side(("data", units)) for units, count in E_NEXT.items())
+    extra_i = sum(count * side(("clock", units)) for units, count in I_CLOCK_LATCHES.items())
+    extra_i += I_CLOCK_DIVIDERS * side("divider")
+    run = {net: next_d for net in ("d0p", "d0n", "d1p", "d1n")}
+    run.update({net: next_e for net in ("e0p", "e0n", "e1p", "e1n")})
+    run.update(cip=extra_i, cin=extra_i)
+    if not centring:
+        return dict(run=run)
+    clocks = SAMPLERS_ON_CLOCK * side("sampler_clock")
+    clocks += sum(count * side(("clock", units)) for units, count in SLAVES_ON_CLOCK.items())
+    centre = {net: SAMPLERS_ON_DATA * side("sampler_data") for net in ("lip", "lin")}
+    centre.update({net: clocks for net in ("cqp", "cqn")})
+    centre.update({net: clocks + extra_i for net in ("cip", "cin")})
+    return dict(run=run, centre=centre)
+
+
+def measure_loads(folder, header, netlist, centring=True):
+    """(load_sums, loads table) from AC runs of each input at the corner (athwart.loads), the larger side of each."""
+    entries = load_inputs(centring)
+    found = loads.Loads(Path(folder) / "loads", header, netlist, entries.values())
+    return load_sums(lambda key: found.side(*entries[key]), centring), found.table()
 
 
 def common_mode(folder, header, netlist):
@@ -441,7 +568,7 @@ def common_mode(folder, header, netlist):
     return values["vtcm"]
 
 
-def centre(folder, header, netlist, vcc, vtcm, pattern, bits=CENTRE_BITS):
+def centre(folder, header, netlist, vcc, vtcm, pattern, loaded, bits=CENTRE_BITS):
     """Bench-clock edge (s) that puts the Q clock's crossing CENTRE_LAG UI after the median crossing.
 
     A short run of the front end and clock buffers alone, on a clock that
@@ -451,7 +578,7 @@ def centre(folder, header, netlist, vcc, vtcm, pattern, bits=CENTRE_BITS):
     bits += len(pattern) + 4
     sent = np.tile(pattern, bits // len(pattern) + 1)[:bits]
     stop = (bits - 4) * UI
-    text = deck_text(header, netlist, vcc, vtcm, sent, 2 * UI, 0.0, stop, "detector_centre", samplers=False)
+    text = deck_text(header, netlist, vcc, vtcm, sent, 2 * UI, 0.0, stop, "detector_centre", loaded, samplers=False)
     deck = Path(folder) / "detector_centre.sp"
     deck.write_text(text)
     (Path(folder) / "detector_centre.txt").unlink(missing_ok=True)
@@ -483,7 +610,7 @@ def whole_periods(times, start, period, count):
     return inside
 
 
-def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, name, slide=SLIDE_BITS,
+def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, name, loaded, slide=SLIDE_BITS,
                 lead=LEAD_BITS, buffer_cm=None, response=False):
     """One swept run: the late current, clock phase and votes in windows of one pattern period.
 
@@ -494,13 +621,13 @@ def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge
     bits, first, drift = sweep(pattern, span, windows, lead)
     start_edge = edge - (span / 2 + drift * first) * UI
     stop = (first + len(pattern) * windows) * UI + 2 * UI
-    text = deck_text(header, netlist, vcc, vtcm, bits, start_edge, drift, stop, name, buffer_cm=buffer_cm)
+    text = deck_text(header, netlist, vcc, vtcm, bits, start_edge, drift, stop, name, loaded, buffer_cm=buffer_cm)
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
     (Path(folder) / f"{name}.txt").unlink(missing_ok=True)
     ngspice.run(deck, Path(folder) / f"{name}.log", minutes=60)
     names = ["lip", "lin", "cqp", "cqn", "cip", "cin", "e0p", "e0n", "e1p", "e1n", "d0p", "d0n", "d1p", "d1n",
-             "i(vmeter_p)", "i(vmeter_n)"]
+             "i(vmeter_p)", "i(vmeter_n)"] + DETECTOR_PROBES
     table = ngspice.read_wrdata(Path(folder) / f"{name}.txt", names)
     t = table["time"]
     data = table["lip"] - table["lin"]
@@ -529,6 +656,9 @@ def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge
               "d1": slave_delay(t, table["d1p"] - table["d1n"], clock_i, -1, first * UI),
               "e0": slave_delay(t, table["e0p"] - table["e0n"], clock, 1, first * UI),
               "e1": slave_delay(t, table["e1p"] - table["e1n"], clock, -1, first * UI)}
+    inputs = {name: table[nets[0]] - (table[nets[1]] if len(nets) > 1 else 0.0) for name, nets in DETECTOR_INPUTS.items()}
+    single = [name for name, nets in DETECTOR_INPUTS.items() if len(nets) == 1]
+    switching, period = input_times(t, inputs, clock_i, first * UI, single)
     rising_i = measure.crossings(t, clock_i, 0.0, 1)
     rising_i = rising_i[rising_i > first * UI]
     rising_q = measure.crossings(t, clock, 0.0, 1)
@@ -538,7 +668,8 @@ def run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge
         slaves = {name: table[f"{name}p"] - table[f"{name}n"] for name in ("d0", "e0", "d1", "e1")}
         delay = response_delay(t, slaves, late_current, first * UI)
     return dict(means=np.array(means), clock_phases=np.array(phases), crossings=data_times, after=after, late=late,
-                windows=windows_s, drift=drift, delays=delays, quadrature=quadrature, response=delay)
+                windows=windows_s, drift=drift, delays=delays, quadrature=quadrature, response=delay,
+                inputs=switching, gaps=input_gaps(switching, period))
 
 
 def characteristic(folder, header, netlist, vcc, patterns=("prbs",), span=SPAN, windows=WINDOWS, vtcm=None):
@@ -551,8 +682,11 @@ def characteristic(folder, header, netlist, vcc, patterns=("prbs",), span=SPAN, 
     aperture. Returns {pattern: result}, where result holds gain (A per UI
     at the zero), offset (UI), aperture (UI), the characteristic (phases,
     means), the number of edge samples at transitions, the slaves' delays
-    after their clocks (s), the Q clock's lag behind I (UI) and the
-    latency (UI), and the CPU seconds of all the runs under "cpu_s".
+    after their clocks (s), the Q clock's lag behind I (UI), the
+    latency (UI), the detector inputs' switching times after I rises and
+    the gaps between them (s), the CPU seconds of all the runs under
+    "cpu_s" and the measured loads, (input, Hz, p side F, n side F), under
+    "loads".
 
     The latency runs from an edge latch's sampling instant to the middle of
     the UI in which its cell sees both of its neighbours: half a UI to the
@@ -564,10 +698,11 @@ def characteristic(folder, header, netlist, vcc, patterns=("prbs",), span=SPAN, 
     start = _cpu()
     if vtcm is None:
         vtcm = common_mode(folder, header, netlist)
+    loaded, table = measure_loads(folder, header, netlist)
     for name in patterns:
         pattern = PATTERNS[name]()
-        edge = centre(folder, header, netlist, vcc, vtcm, pattern)
-        run = run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, f"detector_{name}")
+        edge = centre(folder, header, netlist, vcc, vtcm, pattern, loaded)
+        run = run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, f"detector_{name}", loaded)
         median = circular_median(run["crossings"], UI) / UI
         tau = sampling_instant(run["after"], run["late"]) / UI
         phase = np.array([wrap(clock / UI + tau - median) for clock in run["clock_phases"]])
@@ -576,8 +711,9 @@ def characteristic(folder, header, netlist, vcc, patterns=("prbs",), span=SPAN, 
         latency = 0.5 + (run["delays"]["d0"] + run["delays"]["d1"]) / 2 / UI - tau + 0.5
         results[name] = dict(gain=gain, offset=offset, aperture=tau, phases=phase[order], means=run["means"][order],
                              transitions=int(run["late"].size), delays=run["delays"], quadrature=run["quadrature"] / UI,
-                             latency=latency)
+                             latency=latency, inputs=run["inputs"], gaps=run["gaps"])
     results["cpu_s"] = _cpu() - start
+    results["loads"] = table
     return results
 
 
@@ -633,13 +769,14 @@ def short_characteristic(folder, header, netlist, vcc, span=SHORT_SPAN, windows=
     folder.mkdir(parents=True, exist_ok=True)
     start = _cpu()
     vtcm, buffer_cm = front_levels(folder, header, netlist)
+    loaded, _ = measure_loads(folder, header, netlist, centring=False)
     pattern = short_pattern()
     edge = (SHORT_LEAD_BITS + SHORT_EDGE_GUESS) * UI
 
     # a guess that misses the zero is moved onto it for one more run
     for attempt in range(2):
         run = run_pattern(folder, header, netlist, vcc, vtcm, pattern, span, windows, edge, f"detector_short{attempt}",
-                          slide=SHORT_SLIDE_BITS, lead=SHORT_LEAD_BITS, buffer_cm=buffer_cm, response=True)
+                          loaded, slide=SHORT_SLIDE_BITS, lead=SHORT_LEAD_BITS, buffer_cm=buffer_cm, response=True)
         median = circular_median(run["crossings"], UI) / UI
         tau = aperture(run["after"], run["late"]) / UI
         phase = np.array([wrap(clock / UI + tau - median) for clock in run["clock_phases"]])

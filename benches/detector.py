@@ -83,11 +83,16 @@ def main():
 
     # REPORT
     print(f"detector characteristic at {corner.name}, schematic")
+    for name, hz, positive, negative in results["loads"]:
+        print(f"load {name} at {hz / 1e9:g} GHz: {positive * 1e15:.2f} fF, {negative * 1e15:.2f} fF")
     for name in PATTERNS:
         result = results[name]
         delays = ", ".join(f"{slave} {value * 1e12:.1f}" for slave, value in result["delays"].items())
+        inputs = ", ".join(f"{slave} {value * 1e12:.1f}" for slave, value in result["inputs"].items())
+        gaps = ", ".join(f"{pair} {value / detector.UI:.3f}" for pair, value in result["gaps"].items())
         print(f"{name}: {result['transitions']} edge samples at transitions; slave delays after their clocks, ps: {delays}; "
               f"Q lags I by {result['quadrature']:.3f} UI")
+        print(f"  detector inputs switch after I rises, ps: {inputs}; gaps, UI: {gaps}")
         print("  phase UI  late current uA")
         for phase, mean in zip(result["phases"][::2], result["means"][::2]):
             print(f"  {phase:+.4f}  {mean * 1e6:+9.2f}")

@@ -1,20 +1,21 @@
 .subckt bbpd d0p d0n e0p e0n d1p d1n e1p e1n ipp ipn ibias vcc gnd
 * Two cells, E0 (D1 - D0) and E1 (D0 - D1), sink into ipp for a late clock.
 * Each slave holds its bit for 2 UI, so E1 meets the next D0 in the UI after
-* I rises, and E0 meets its own D0 and D1 in the UI after I falls. In the
-* other half UI windows a cell sees one stale neighbour, and those terms
-* cancel when the four slaves switch half a UI apart.
+* I rises, and E0 meets its own D0 and D1 in the UI after I falls. For the
+* other UI a cell sees one stale neighbour.
 
 * EDGE DELAY
-* The data slaves drive the 1:2 and the decimator and run on the heavier I clock,
-* so at tt they switch about 15 ps late against the edge slaves and stretch the
-* windows that lean early. An RC on each edge input puts the four inputs back
-* near half a UI apart.
+* With the four inputs half a UI apart, the zero sat 0.05 to 0.06 UI late on
+* PRBS7 at every corner. Between an edge input and its later D, a cell votes
+* a second time on crossings that follow a single bit, and on PRBS7 those
+* cross about 0.1 UI late. The RC holds each edge input about 0.3 UI late,
+* which shortens that window and brings the PRBS7 zero back, while runs of
+* 3 to 10 bits move about 0.02 UI the other way.
 xr_de0p e0p g0p gnd rppd w=1u l=3.85u        $ 1 kohm
 xr_de0n e0n g0n gnd rppd w=1u l=3.85u
 xr_de1p e1p g1p gnd rppd w=1u l=3.85u
 xr_de1n e1n g1n gnd rppd w=1u l=3.85u
-xc_de0p g0p gnd cap_cmim w=2.58u l=2.58u     $ 10 fF, with the bases about 14 ps
+xc_de0p g0p gnd cap_cmim w=2.58u l=2.58u     $ 10 fF, with the bases about 24 ps at tt
 xc_de0n g0n gnd cap_cmim w=2.58u l=2.58u
 xc_de1p g1p gnd cap_cmim w=2.58u l=2.58u
 xc_de1n g1n gnd cap_cmim w=2.58u l=2.58u

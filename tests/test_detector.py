@@ -420,3 +420,108 @@ def test_short_pattern_is_one_period_of_prbs5():
     assert pattern.size == 31 and pattern.sum() == 16
     windows = {tuple(np.roll(pattern, -shift)[:5]) for shift in range(31)}
     assert len(windows) == 31 and (0, 0, 0, 0, 0) not in windows
+
+
+# DETECTOR INPUT TIMING
+
+def detector_inputs(switch, period=2 * UI, count=120, seed=5, step=0.25e-12, drift=0.0):
+    """I clock and detector inputs of random bits, each switching switch[name] s after I rises.
+
+    The followers d0 and d1 swing between 1.9 and 2.2 V, the edge inputs are differential.
+    """
+    rng = np.random.default_rng(seed)
+    t = np.arange(0.0, count * period, step)
+    phase = t / (period * (1 + drift))
+    clock = np.sin(2 * np.pi * phase)
+    inputs = {}
+    for name, delay in switch.items():
+        bits = rng.integers(0, 2, count + 1)
+        index = np.floor(phase - delay / period).astype(int) + 1
+        level = bits[np.clip(index, 0, count)].astype(float)
+        edges = np.abs(np.diff(level, prepend=level[0])) > 0
+        wave = np.convolve(level, np.ones(9) / 9, mode="same")
+        wave[:9], wave[-9:] = level[:9], level[-9:]
+        inputs[name] = 1.9 + 0.3 * wave if name.startswith("d") else 0.3 * (wave - 0.5)
+        assert edges.any()
+    return t, clock, inputs
+
+
+SWITCH = {"d0": 35e-12, "e0": 61e-12, "d1": 98e-12, "e1": 122e-12}
+
+
+def test_input_times_of_known_switching():
+    t, clock, inputs = detector_inputs(SWITCH)
+    times, period = detector.input_times(t, inputs, clock, 4 * UI, single=("d0", "d1"))
+    assert period == pytest.approx(2 * UI, rel=1e-4)
+    for name, delay in SWITCH.items():
+        assert times[name] == pytest.approx(delay, abs=0.3e-12)
+
+
+def test_input_times_across_the_wrap_and_with_drift():
+    switch = dict(SWITCH, e1=128e-12)
+    t, clock, inputs = detector_inputs(switch, drift=1e-3)
+    times, _ = detector.input_times(t, inputs, clock, 4 * UI, single=("d0", "d1"))
+    assert times["e1"] == pytest.approx(128e-12 - 2 * UI, abs=0.5e-12)
+    gaps = detector.input_gaps(times, 2 * UI)
+    assert gaps["e1-d0"] == pytest.approx(35e-12 + 2 * UI - 128e-12, abs=0.5e-12)
+    assert gaps["d1-e1"] == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_input_times_refuse_a_stuck_or_garbled_input():
+    t, clock, inputs = detector_inputs(SWITCH)
+    with pytest.raises(ValueError):
+        detector.input_times(t, dict(inputs, e0=np.full(t.size, 0.15)), clock, 4 * UI, single=("d0", "d1"))
+    with pytest.raises(ValueError):
+        detector.input_times(t, dict(inputs, d0=np.full(t.size, 2.2)), clock, 4 * UI, single=("d0", "d1"))
+    with pytest.raises(ValueError):
+        detector.input_times(t, dict(inputs, d1=inputs["d1"][:-1]), clock, 4 * UI, single=("d0", "d1"))
+    with pytest.raises(ValueError):
+        detector.input_times(t, inputs, np.ones(t.size), 4 * UI, single=("d0", "d1"))
+
+
+def test_input_gaps_in_order_and_reversed():
+    gaps = detector.input_gaps(SWITCH, 2 * UI)
+    assert list(gaps) == ["d0-e0", "e0-d1", "d1-e1", "e1-d0"]
+    assert [gaps[pair] for pair in gaps] == pytest.approx([26e-12, 37e-12, 24e-12, 38e-12])
+    assert sum(gaps.values()) == pytest.approx(2 * UI)
+    swapped = detector.input_gaps(dict(SWITCH, e0=SWITCH["e1"], e1=SWITCH["e0"]), 2 * UI)
+    assert swapped["d0-e0"] == pytest.approx(87e-12)
+    with pytest.raises(ValueError):
+        detector.input_gaps({name: SWITCH[name] for name in ("d0", "e0", "d1")}, 2 * UI)
+    with pytest.raises(ValueError):
+        detector.input_gaps(SWITCH, 0.0)
+
+
+# BENCH LOADS
+
+def fake_side(key):
+    """One input a side in F: data inputs 6 fF a unit, clocks 8 fF a unit, the rest distinct."""
+    if isinstance(key, tuple):
+        return {"data": 6e-15, "clock": 8e-15}[key[0]] * key[1]
+    return {"divider": 20e-15, "sampler_data": 30e-15, "sampler_clock": 35e-15}[key]
+
+
+def test_load_sums_count_every_input():
+    sums = detector.load_sums(fake_side)
+    run, centre = sums["run"], sums["centre"]
+    assert run["d0p"] == run["d1n"] == pytest.approx(2 * 12e-15)
+    assert run["e0p"] == run["e1n"] == pytest.approx(12e-15)
+    extra = 2 * 8e-15 + 2 * 16e-15 + 20e-15
+    assert run["cip"] == run["cin"] == pytest.approx(extra)
+    assert "cqp" not in run
+    assert centre["lip"] == pytest.approx(4 * 30e-15)
+    assert centre["cqp"] == pytest.approx(2 * 35e-15 + 2 * 16e-15)
+    assert centre["cip"] == pytest.approx(2 * 35e-15 + 2 * 16e-15 + extra)
+    assert set(detector.load_sums(fake_side, centring=False)) == {"run"}
+
+
+def test_load_inputs_name_every_key_load_sums_takes():
+    for centring in (True, False):
+        entries = detector.load_inputs(centring)
+        detector.load_sums(lambda key: fake_side(key) if key in entries else 1 / 0, centring)
+        assert all(hz in (4e9, 8e9) for _, hz in entries.values())
+
+
+def test_measure_loads_without_a_kit_fails(tmp_path):
+    with pytest.raises((RuntimeError, ValueError)):
+        detector.measure_loads(tmp_path, tmp_path / "nokit.spice", tmp_path / "no_netlist.spice", centring=False)
