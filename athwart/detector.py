@@ -26,9 +26,6 @@ D_NEXT = {2: 2}          # demux12's two input latches
 E_NEXT = {2: 1}          # one decimator capture latch, at the heavier of its one or two units
 I_CLOCK_LATCHES = {1: 2, 2: 2}   # the decimator's retiming and capture latches on I, at most four
 I_CLOCK_DIVIDERS = 1             # and the first divider
-SAMPLERS_ON_DATA = 4             # centring run only, in place of the samplers and slaves
-SAMPLERS_ON_CLOCK = 2
-SLAVES_ON_CLOCK = {2: 2}
 
 # Nodes that the detector's pairs switch on: one data follower a side and the edge inputs.
 DETECTOR_INPUTS = {
@@ -39,16 +36,15 @@ DETECTOR_INPUTS = {
 }
 DETECTOR_PROBES = [net for nets in DETECTOR_INPUTS.values() for net in nets]
 
-# With the capacitors of the centring run standing in for the samplers, the
-# sweep's centre landed between 0.018 UI ahead of the zero and 0.065 UI after
-# it over the corners and both patterns. At 0.21 UI the zero fell off the early
-# end at ff_cold, so the lag splits that spread.
-CENTRE_LAG = 0.185       # UI from the centring run's median crossing to the Q clock crossing
+# The zero lay 0.07 to 0.12 UI after the median crossing in Q clock phase over
+# the corners and both patterns, the edge latches' own 0.07 to 0.11 UI of
+# aperture included, so the sweep is centred in that range.
+CENTRE_LAG = 0.095       # UI from the centring run's median crossing to the Q clock crossing
 CENTRE_BITS = 32         # and one period of the pattern
 SLIDE_BITS = 8
 GAIN_REACH = 0.04        # UI either side of the zero for the gain fit
-SPAN = 0.36              # UI swept, centred on the estimate, so the windows' phases reach 0.12 UI either way
-WINDOWS = 3              # pattern periods in the sweep, so a window spans 0.12 UI of phase
+SPAN = 0.24              # UI swept, centred on the estimate
+WINDOWS = 2              # pattern periods in the sweep, so a window spans 0.12 UI of phase
 
 # SHORT RUN FOR THE MODEL
 # The buffer alone drives the latches, so every transition crosses at the same
@@ -426,13 +422,13 @@ def clock_sources(name, plus, minus, vcc, edge, drift, quadrature):
             f"r{name}p {name}p_src {plus} 50", f"r{name}n {name}n_src {minus} 50"]
 
 
-def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, loaded, samplers=True, buffer_cm=None):
+def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, loaded, buffer_cm=None):
     """Front end, clock buffers, samplers with their slaves and the detector on a swept bench clock.
 
-    loaded is load_sums' result. Without samplers the latch inputs and
-    clocks carry capacitors in their place, which is enough to centre the
-    clock. With buffer_cm the bench driver feeds the CML buffer alone at
-    that common mode, in place of the trace and the whole front end.
+    loaded holds the capacitance (F) of the inputs that the bench leaves out
+    on each net, as load_sums gives it. With buffer_cm the bench driver
+    feeds the CML buffer alone at that common mode, in place of the trace
+    and the whole front end.
     """
     files = [header, netlist, ROOT / "circuits" / "lane_top.sp", ROOT / "channel" / "trace.sp"]
     lines = [f"* detector characteristic, {name}"] + [f'.include "{path}"' for path in files]
@@ -463,19 +459,13 @@ def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, loaded,
               "xw_cip cip 0 cparasitic c=22f", "xw_cin cin 0 cparasitic c=22f",
               "xw_cqp cqp 0 cparasitic c=15f", "xw_cqn cqn 0 cparasitic c=15f"]
 
-    if not samplers:
-        lines += [loads.capacitor(net, farads, f"centre_{net}") for net, farads in loaded["centre"].items()]
-        lines += [f".tran 1p {stop:.6g} 0 {MAX_STEP}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-                  f"wrdata {name}.txt v(lip) v(lin) v(cqp) v(cqn)", ".endc", ".end", ""]
-        return "\n".join(lines)
-
     # SAMPLERS AND DETECTOR
     lines += ["xsampler lip lin cip cin cqp cqn d0p d0n d1p d1n e0p e0n e1p e1n ipp ipn ibias vcc 0 lane_sampler",
               "vmeter_p vcc ipp_load 0", "vmeter_n vcc ipn_load 0",
               "xrl_p ipp_load ipp 0 rppd w=1u l=2.3u", "xrl_n ipn_load ipn 0 rppd w=1u l=2.3u"]
 
     # NEXT STAGES AND CLOCK INPUTS
-    lines += [loads.capacitor(net, farads, f"next_{net}") for net, farads in loaded["run"].items()]
+    lines += [loads.capacitor(net, farads, f"next_{net}") for net, farads in loaded.items()]
 
     probes = " ".join(f"v({net})" for net in DETECTOR_PROBES)
     lines += [f".tran 1p {stop:.6g} 0 {MAX_STEP}",
@@ -486,72 +476,36 @@ def deck_text(header, netlist, vcc, vtcm, bits, edge, drift, stop, name, loaded,
     return "\n".join(lines)
 
 
-def sampler_data():
-    """Data input of a cml_sampler, clock balanced, its slave on the outputs.
-
-    The latch output's crossing level stands in for the CML buffer's, which
-    lies about 20 mV lower.
-    """
-    return loads.Input("cml_sampler data, from cml_latch output", (
-        "xcell inp inn clock_level clock_level qp qn ibias vcc 0 cml_sampler",
-        "xload qp qn clock_level clock_level lqp lqn ibias vcc 0 cml_latch units=2",
-    ), "data", needs=("clock",))
-
-
-def sampler_clock():
-    """Clock input of a cml_sampler from a clk_buffer follower, data balanced, its slave on the outputs."""
-    return loads.Input("cml_sampler clock, from clk_buffer follower", (
-        "xcell data_level data_level inp inn qp qn ibias vcc 0 cml_sampler",
-        "xload qp qn clock_level clock_level lqp lqn ibias vcc 0 cml_latch units=2",
-    ), "clock_8g", needs=("data", "clock"))
-
-
-def load_inputs(centring=True):
-    """{key: (Input, frequency)} of every input that the bench puts on its nets as a capacitor.
-
-    Without centring, only those of the swept runs.
-    """
-    clocks = {**I_CLOCK_LATCHES, **SLAVES_ON_CLOCK} if centring else I_CLOCK_LATCHES
+def load_inputs():
+    """{key: (Input, frequency)} of every input that the bench puts on its nets as a capacitor."""
     entries = {("data", units): (loads.latch_data(units), DATA_HZ) for units in {**D_NEXT, **E_NEXT}}
-    entries.update({("clock", units): (loads.latch_clock(units, "clock_8g"), CLOCK_HZ) for units in clocks})
+    entries.update({("clock", units): (loads.latch_clock(units, "clock_8g"), CLOCK_HZ) for units in I_CLOCK_LATCHES})
     entries["divider"] = (ring.divider_clock(), CLOCK_HZ)
-    if centring:
-        entries["sampler_data"] = (sampler_data(), DATA_HZ)
-        entries["sampler_clock"] = (sampler_clock(), CLOCK_HZ)
     return entries
 
 
-def load_sums(side, centring=True):
-    """Capacitance (F) for each loaded net, {"run": {net: F}, "centre": {net: F}}.
+def load_sums(side):
+    """Capacitance (F) that the bench hangs on each net, {net: F}.
 
     side(key) gives one input's capacitance a side for a key of load_inputs.
-    The swept runs load the slave outputs with their next stages and I with
-    the clock inputs that the bench leaves out. The centring run has no
-    samplers or slaves, so their inputs go on the data and both clocks.
-    Without centring, "centre" is left out.
+    The slave outputs carry their next stages, and I the clock inputs that
+    the bench leaves out.
     """
     next_d = sum(count * side(("data", units)) for units, count in D_NEXT.items())
     next_e = sum(count * side(("data", units)) for units, count in E_NEXT.items())
     extra_i = sum(count * side(("clock", units)) for units, count in I_CLOCK_LATCHES.items())
     extra_i += I_CLOCK_DIVIDERS * side("divider")
-    run = {net: next_d for net in ("d0p", "d0n", "d1p", "d1n")}
-    run.update({net: next_e for net in ("e0p", "e0n", "e1p", "e1n")})
-    run.update(cip=extra_i, cin=extra_i)
-    if not centring:
-        return dict(run=run)
-    clocks = SAMPLERS_ON_CLOCK * side("sampler_clock")
-    clocks += sum(count * side(("clock", units)) for units, count in SLAVES_ON_CLOCK.items())
-    centre = {net: SAMPLERS_ON_DATA * side("sampler_data") for net in ("lip", "lin")}
-    centre.update({net: clocks for net in ("cqp", "cqn")})
-    centre.update({net: clocks + extra_i for net in ("cip", "cin")})
-    return dict(run=run, centre=centre)
+    loaded = {net: next_d for net in ("d0p", "d0n", "d1p", "d1n")}
+    loaded.update({net: next_e for net in ("e0p", "e0n", "e1p", "e1n")})
+    loaded.update(cip=extra_i, cin=extra_i)
+    return loaded
 
 
-def measure_loads(folder, header, netlist, centring=True):
+def measure_loads(folder, header, netlist):
     """(load_sums, loads table) from AC runs of each input at the corner (athwart.loads), the larger side of each."""
-    entries = load_inputs(centring)
+    entries = load_inputs()
     found = loads.Loads(Path(folder) / "loads", header, netlist, entries.values())
-    return load_sums(lambda key: found.side(*entries[key]), centring), found.table()
+    return load_sums(lambda key: found.side(*entries[key])), found.table()
 
 
 def common_mode(folder, header, netlist):
@@ -571,14 +525,15 @@ def common_mode(folder, header, netlist):
 def centre(folder, header, netlist, vcc, vtcm, pattern, loaded, bits=CENTRE_BITS):
     """Bench-clock edge (s) that puts the Q clock's crossing CENTRE_LAG UI after the median crossing.
 
-    A short run of the front end and clock buffers alone, on a clock that
-    does not drift, gives the median data crossing at the latch input and
-    the buffers' delay, both modulo a UI.
+    A short run of the whole bench on a clock that does not drift gives the
+    median data crossing at the latch input and the clock buffers' delay,
+    both modulo a UI. Capacitors in place of the samplers moved the median
+    by 0.06 to 0.12 UI from that of the swept run, so the samplers stay.
     """
     bits += len(pattern) + 4
     sent = np.tile(pattern, bits // len(pattern) + 1)[:bits]
     stop = (bits - 4) * UI
-    text = deck_text(header, netlist, vcc, vtcm, sent, 2 * UI, 0.0, stop, "detector_centre", loaded, samplers=False)
+    text = deck_text(header, netlist, vcc, vtcm, sent, 2 * UI, 0.0, stop, "detector_centre", loaded)
     deck = Path(folder) / "detector_centre.sp"
     deck.write_text(text)
     (Path(folder) / "detector_centre.txt").unlink(missing_ok=True)
@@ -769,7 +724,7 @@ def short_characteristic(folder, header, netlist, vcc, span=SHORT_SPAN, windows=
     folder.mkdir(parents=True, exist_ok=True)
     start = _cpu()
     vtcm, buffer_cm = front_levels(folder, header, netlist)
-    loaded, _ = measure_loads(folder, header, netlist, centring=False)
+    loaded, _ = measure_loads(folder, header, netlist)
     pattern = short_pattern()
     edge = (SHORT_LEAD_BITS + SHORT_EDGE_GUESS) * UI
 

@@ -5,12 +5,13 @@
 * other UI a cell sees one stale neighbour.
 
 * EDGE DELAY
-* With the four inputs half a UI apart, the zero sat 0.05 to 0.06 UI late on
-* PRBS7 at every corner. Between an edge input and its later D, a cell votes
-* a second time on crossings that follow a single bit, and on PRBS7 those
-* cross about 0.1 UI late. The RC holds each edge input about 0.3 UI late,
-* which shortens that window and brings the PRBS7 zero back, while runs of
-* 3 to 10 bits move about 0.02 UI the other way.
+* A cell votes once more on crossings that follow a single bit, in the
+* window between its edge input and its later D switching, and on PRBS7
+* those crossings come about 0.1 UI late. With no delay the edge inputs
+* switched about 0.1 UI early and the zero sat 0.05 to 0.06 UI late on PRBS7
+* at every corner. The RC holds each edge input about 0.3 UI late, which
+* shortens that window. Runs of 3 to 10 bits then lean about 0.015 UI early,
+* and a longer delay would bring E within a few ps of D1 at ss_hot.
 xr_de0p e0p g0p gnd rppd w=1u l=3.85u        $ 1 kohm
 xr_de0n e0n g0n gnd rppd w=1u l=3.85u
 xr_de1p e1p g1p gnd rppd w=1u l=3.85u

@@ -495,33 +495,33 @@ def test_input_gaps_in_order_and_reversed():
 # BENCH LOADS
 
 def fake_side(key):
-    """One input a side in F: data inputs 6 fF a unit, clocks 8 fF a unit, the rest distinct."""
+    """One input a side in F: data inputs 6 fF a unit, clocks 8 fF a unit, the divider 20 fF."""
     if isinstance(key, tuple):
         return {"data": 6e-15, "clock": 8e-15}[key[0]] * key[1]
-    return {"divider": 20e-15, "sampler_data": 30e-15, "sampler_clock": 35e-15}[key]
+    return {"divider": 20e-15}[key]
 
 
 def test_load_sums_count_every_input():
-    sums = detector.load_sums(fake_side)
-    run, centre = sums["run"], sums["centre"]
-    assert run["d0p"] == run["d1n"] == pytest.approx(2 * 12e-15)
-    assert run["e0p"] == run["e1n"] == pytest.approx(12e-15)
-    extra = 2 * 8e-15 + 2 * 16e-15 + 20e-15
-    assert run["cip"] == run["cin"] == pytest.approx(extra)
-    assert "cqp" not in run
-    assert centre["lip"] == pytest.approx(4 * 30e-15)
-    assert centre["cqp"] == pytest.approx(2 * 35e-15 + 2 * 16e-15)
-    assert centre["cip"] == pytest.approx(2 * 35e-15 + 2 * 16e-15 + extra)
-    assert set(detector.load_sums(fake_side, centring=False)) == {"run"}
+    loaded = detector.load_sums(fake_side)
+    assert loaded["d0p"] == loaded["d1n"] == pytest.approx(2 * 12e-15)
+    assert loaded["e0p"] == loaded["e1n"] == pytest.approx(12e-15)
+    assert loaded["cip"] == loaded["cin"] == pytest.approx(2 * 8e-15 + 2 * 16e-15 + 20e-15)
+    assert not {"cqp", "cqn", "lip", "lin"} & set(loaded)
+
+
+def test_load_sums_follow_each_input_apart():
+    doubled = detector.load_sums(lambda key: 2 * fake_side(key) if key == "divider" else fake_side(key))
+    plain = detector.load_sums(fake_side)
+    assert doubled["cip"] - plain["cip"] == pytest.approx(20e-15)
+    assert doubled["d0p"] == plain["d0p"] and doubled["e1p"] == plain["e1p"]
 
 
 def test_load_inputs_name_every_key_load_sums_takes():
-    for centring in (True, False):
-        entries = detector.load_inputs(centring)
-        detector.load_sums(lambda key: fake_side(key) if key in entries else 1 / 0, centring)
-        assert all(hz in (4e9, 8e9) for _, hz in entries.values())
+    entries = detector.load_inputs()
+    detector.load_sums(lambda key: fake_side(key) if key in entries else 1 / 0)
+    assert all(hz in (4e9, 8e9) for _, hz in entries.values())
 
 
 def test_measure_loads_without_a_kit_fails(tmp_path):
     with pytest.raises((RuntimeError, ValueError)):
-        detector.measure_loads(tmp_path, tmp_path / "nokit.spice", tmp_path / "no_netlist.spice", centring=False)
+        detector.measure_loads(tmp_path, tmp_path / "nokit.spice", tmp_path / "no_netlist.spice")
