@@ -26,9 +26,11 @@ DATA_DELAY = 105e-12
 
 # PRODUCT COUNTS
 DEMUX14_COUNT = 4
-SHIFTER_COUNT = 17            # 16 data streams and the edge stream
+SHIFTER_COUNT = 9             # eight 2 Gb/s pairs and the edge stream
+SPLIT_COUNT = 8               # CMOS 1:2, one a pair
 SLICE_COUNT = 17
-STREAMS = 4                   # demux14 outputs, each with its shifter
+PAIRS = 2                     # 2 Gb/s pairs of a demux14, each with its shifter and CMOS 1:2
+STREAMS = 4                   # 1 Gb/s streams of a demux14 into deser18
 
 # HIERARCHY
 # The slice is stream 2 of the product. Its retiming latch and demux12 are
@@ -37,10 +39,11 @@ STREAMS = 4                   # demux14 outputs, each with its shifter
 CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
 STREAM_INDEX = 2
 LANE_PARTS = {"xsampler.xr_d1": "s_chain", "xback.xdm1": "s_chain"}
-DESER_PARTS = {"xdemux2": "s_demux", "xshift20": "shift", "xshift21": "shift", "xshift22": "shift",
-               "xshift23": "shift", "xdeser20": "s_deser", "xclock": "clock"}
+DESER_PARTS = {"xdemux2": "s_demux", "xshift2a": "shift", "xshift2b": "shift", "xsplit2a": "split",
+               "xsplit2b": "split", "xdeser20": "s_deser", "xclock": "clock"}
 SUPPLIES = {"s_chain": {"vcc": "s_chain"}, "s_demux": {"vcc": "s_demux"}, "s_deser": {"vdd": "s_deser"},
-            "shift": {"vcc": "s_shift_h", "vdd": "s_shift_l"}, "clock": {"vcc": "s_clock_h", "vdd": "s_clock_l"}}
+            "split": {"vdd": "s_split"}, "shift": {"vcc": "s_shift_h", "vdd": "s_shift_l"},
+            "clock": {"vcc": "s_clock_h", "vdd": "s_clock_l"}}
 # deser_top's names on the slice, in lane_top's names
 DESER_NETS = {"d2p": "q2p", "d2n": "q2n", "d3p": "q3p", "d3n": "q3n", "ck2p": "k2ip", "ck2n": "k2in",
               "ck1p": "k1ip", "ck1n": "k1in", "ck1dp": "k1dp", "ck1dn": "k1dn"}
@@ -57,13 +60,16 @@ SHARED_NETS = {
     ("q2p", "q2n"): (2e9, "data"),
     ("q3p", "q3n"): (2e9, "data"),
     ("ck1g",): (1e9, None),
+    ("ck1s",): (1e9, None),
     ("clk_word",): (125e6, None),
     **{(f"b2{output}",): (0.5e9, None) for output in range(STREAMS)},
-    **{(f"q2{output}p", f"q2{output}n"): (0.5e9, "data") for output in range(STREAMS)},
+    **{(f"h2{pair}p", f"h2{pair}n"): (1e9, "data") for pair in "ab"},
+    **{(f"c2{pair}",): (1e9, None) for pair in "ab"},
     **{(f"word{16 * bit + STREAM_INDEX}",): (125e6, None) for bit in range(WORD_BITS)},
 }
 MEASURED_PINS = {"cml_latch": {"dp": "data", "dn": "data", "ckp": "clock", "ckn": "clock"},
                  "cml2cmos": {"inp": "shifter", "inn": "shifter"},
+                 "cmos_demux12": {"d": "split_d", "ck": "split_ck"},
                  "deser18": {"d": "d", "ck1g": "ck1g", "clk_word": "clk_word"}}
 I_CLOCK_WIRE = ("cip", "cin", 22e-15)     # lane_clock's I wire, which lane_divider leaves out
 
@@ -90,13 +96,18 @@ SHIFT_CLOCK = "v(xdeser20.cks)"  # flop clock inside the simulated deser18
 WORD_CLOCK = "v(xdeser20.ckw)"   # word register clock inside the simulated deser18
 SHIFT_STATE = [f"v(xdeser20.s{bit})" for bit in range(WORD_BITS)]
 METERS = {"chain": "vcc", "demux": "vcc", "shift_h": "vcc", "clock_h": "vcc", "shift_l": "vdd",
-          "clock_l": "vdd", "deser": "vdd"}
+          "split": "vdd", "clock_l": "vdd", "deser": "vdd"}
 CK2 = ("v(k2ip)", "v(k2in)")
 CK1 = ("v(k1ip)", "v(k1in)")
 STREAM = ("v(q2p)", "v(q2n)")
-HELD = [("v(xdemux2.ap)", "v(xdemux2.an)"), ("v(xdemux2.bp)", "v(xdemux2.bn)")]
+HALF_RATE = [(f"v(h{STREAM_INDEX}{pair}p)", f"v(h{STREAM_INDEX}{pair}n)") for pair in "ab"]
 SLAVE_OUT = ("v(d1p)", "v(d1n)")
 SHIFTED = [f"v(b{STREAM_INDEX}{output})" for output in range(STREAMS)]
+PAIR_SHIFTED = [f"v(c{STREAM_INDEX}{pair})" for pair in "ab"]
+# flop input of each CMOS 1:2, with the clocks of its early and late flops
+PAIR_FLOPS = {f"v(xsplit{STREAM_INDEX}{pair}.db)": (f"v(xsplit{STREAM_INDEX}{pair}.cki)", f"v(xsplit{STREAM_INDEX}{pair}.ckf)")
+              for pair in "ab"}
+PAIR_BIT = 500e-12
 
 
 def ramp(final):
@@ -277,6 +288,8 @@ def _input(item, frequency, driver):
         return loads.shifter(units)
     if kind in ("d", "ck1g", "clk_word"):
         return loads.deser18_input(kind)
+    if kind in ("split_d", "split_ck"):
+        return loads.cmos_demux12_input(kind.split("_")[1])
     return None
 
 
@@ -343,7 +356,8 @@ def circuit(header, netlist, table, bits=None, ramped=True, burst=False):
     The 8 GHz clock drives the lane's clk_buffer and its lane_divider. An
     8 Gb/s stream goes through the lane's retiming latch on the I clock and
     its demux12 on the 4 GHz clock, and one of its outputs through the
-    product's demux14, four shifters, one deser18 and the word clock.
+    product's demux14, two shifters, two CMOS 1:2, one deser18 and the word
+    clock.
     Every other input on these nets is a capacitor of the figure measured
     in table at the corner, and every wire of a block not simulated is
     drawn. Each block has its own supply ammeter. Without bits the clock and
@@ -419,9 +433,10 @@ def slice_deck(header, netlist, table, stop, max_step=SLICE_STEPS[0]):
     lines = ["deserialiser slice on the lane's divider chain"] + circuit(header, netlist, table, bits)
 
     # RUN
-    waves = [*STREAM, *CK2, *CK1, *SLAVE_OUT] + [name for pair in HELD for name in pair]
-    vectors = ["v(clk_word)", "v(ck1g)", SHIFT_CLOCK, WORD_CLOCK] + \
-        SHIFTED + word_vectors() + SHIFT_STATE + waves
+    waves = [*STREAM, *CK2, *CK1, *SLAVE_OUT] + [name for pair in HALF_RATE for name in pair]
+    flops = [name for data, clocks in PAIR_FLOPS.items() for name in (data, *clocks)]
+    vectors = ["v(clk_word)", "v(ck1g)", "v(ck1s)", SHIFT_CLOCK, WORD_CLOCK] + \
+        SHIFTED + word_vectors() + SHIFT_STATE + PAIR_SHIFTED + flops + waves
     # the clock shifter's follower stopped with a time step too small on
     # trapezoidal steps at tt and on steps of up to 20 ps at ss_hot
     lines += ["", ".option method=gear", ngspice.KLU, f".tran 50p {stop:.4e} 0 {max_step} uic", ".control", "run",
@@ -604,40 +619,46 @@ def check_words(words, sent):
 def word_order(text):
     """(misplaced, checked) word bits of the deser_top netlist text.
 
-    Follows each demux14 output through its shifter to its deser18 and
-    checks that word bit 16 b + 4 j + s holds bit b of output j of stream s,
-    and that word 128 + k holds slot k of the edge stream e.
-    A word bit that is missing, doubled or placed elsewhere counts as one.
+    Follows each demux14 pair through its shifter and CMOS 1:2 to its
+    deser18 and checks that word bit 16 b + 4 j + s holds bit b of output j
+    of stream s, where outputs 0 and 2 are the early and late bits of pair b
+    and outputs 1 and 3 those of pair a. Word 128 + k must hold slot k of
+    the edge stream e. A word bit that is missing, doubled or placed
+    elsewhere counts as one.
     """
     text = re.sub(r"\s\$.*", "", text)
-    cards = [card.strip().lower() for card in re.sub(r"\n\+", " ", text).split("\n")
-             if card.strip() and not card.startswith("*")]
-    sources = {"ep": ("edge", 0)}
-    for card in cards:
-        words = card.split()
+    cards = [[word for word in card.strip().lower().split() if "=" not in word]
+             for card in re.sub(r"\n\+", " ", text).split("\n") if card.strip() and not card.startswith("*")]
+    pairs = {"ep": ("edge", None)}
+    for words in cards:
         if words[-1] == "demux14":
             stream = re.fullmatch(r"d(\d)p", words[1])
             if not stream:
                 raise ValueError(f"cannot read the stream of {words[0]}")
-            for output in range(STREAMS):
-                sources[words[7 + 2 * output]] = (int(stream[1]), output)
-    shifted = {}
-    for card in cards:
-        words = card.split()
-        if words[-1] == "cml2cmos" and words[1] in sources:
-            shifted[words[3]] = sources[words[1]]
+            pairs[words[5]] = (int(stream[1]), "a")
+            pairs[words[7]] = (int(stream[1]), "b")
+    shifted = {words[3]: pairs[words[1]] for words in cards if words[-1] == "cml2cmos" and words[1] in pairs}
+    outputs = {"a": (1, 3), "b": (0, 2)}
+    sources = {}
+    for words in cards:
+        if words[-1] == "cmos_demux12" and words[1] in shifted and shifted[words[1]][0] != "edge":
+            stream, pair = shifted[words[1]]
+            for net, output in zip(words[3:5], outputs[pair]):
+                sources.setdefault(net, []).append((stream, output))
+    sources.update({net: [origin] for net, origin in shifted.items() if origin[0] == "edge"})
     expected, found = {}, {}
-    for origin in shifted.values():
+    origins = [(stream, output) for stream in range(DEMUX14_COUNT) for output in range(STREAMS)] + [("edge", None)]
+    for origin in origins:
         for bit in range(WORD_BITS):
             index = 128 + bit if origin[0] == "edge" else 16 * bit + 4 * origin[1] + origin[0]
             expected[f"word{index}"] = (origin, bit)
-    for card in cards:
-        words = card.split()
-        if words[-1] == "deser18" and words[1] in shifted:
+    for words in cards:
+        if words[-1] == "deser18" and words[1] in sources:
             for position, word in enumerate(words[3:3 + WORD_BITS]):
-                found.setdefault(word, []).append((shifted[words[1]], WORD_BITS - 1 - position))
-    if not expected:
-        raise ValueError("no demux14, cml2cmos and deser18 chain in the netlist")
+                for origin in sources[words[1]]:
+                    found.setdefault(word, []).append((origin, WORD_BITS - 1 - position))
+    if not found:
+        raise ValueError("no demux14, cml2cmos, cmos_demux12 and deser18 chain in the netlist")
     misplaced = sum(found.get(word) != [place] for word, place in expected.items())
     misplaced += sum(len(places) for word, places in found.items() if word not in expected)
     return misplaced, len(expected)
@@ -722,6 +743,73 @@ def word_margins(path, vdd):
     return window_margins(edges, np.concatenate(changes), SAMPLED_FROM)
 
 
+def split_margins(path, vdd):
+    """Least setup and hold (s) of the CMOS 1:2 flop inputs at their clocks.
+
+    Each 1:2 takes its buffered pair in one flop on the rising edge of its
+    cki and in another on the rising edge of its ckf, so every rising edge
+    of either samples. All at half vdd, from SAMPLED_FROM on. Raises ValueError
+    when an input never changes or a clock never rises.
+    """
+    names = list(dict.fromkeys(name for data, clocks in PAIR_FLOPS.items() for name in (data, *clocks)))
+    table = ngspice.read_wrdata(path, names)
+    time = table["time"]
+    setups, holds = [], []
+    for shifted, clocks in PAIR_FLOPS.items():
+        edges = np.concatenate([measure.crossings(time, table[clock], THRESHOLD * vdd, direction=1)
+                                for clock in clocks])
+        changes = measure.crossings(time, table[shifted], THRESHOLD * vdd)
+        if changes.size == 0:
+            raise ValueError(f"{path}: {shifted} never changes")
+        setup, hold = window_margins(edges, changes, SAMPLED_FROM)
+        setups.append(setup)
+        holds.append(hold)
+    return min(setups), min(holds)
+
+
+def pulses(time, signal, vdd, start=SAMPLED_FROM):
+    """(20 to 80% edge times, high times, low times) in seconds of a CMOS signal after start.
+
+    High and low times are taken at half vdd between successive crossings.
+    Raises ValueError when the signal does not both rise and fall after start.
+    """
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    keep = time >= start
+    time, signal = time[keep], signal[keep]
+    rising = measure.crossings(time, signal, THRESHOLD * vdd, direction=1)
+    falling = measure.crossings(time, signal, THRESHOLD * vdd, direction=-1)
+    if rising.size == 0 or falling.size == 0:
+        raise ValueError("the signal does not both rise and fall")
+    edges = []
+    for direction, low, high in ((1, 0.2, 0.8), (-1, 0.8, 0.2)):
+        begins = measure.crossings(time, signal, low * vdd, direction=direction)
+        ends = measure.crossings(time, signal, high * vdd, direction=direction)
+        edges += [end - begins[begins < end][-1] for end in ends if np.any(begins < end)]
+    highs = [after[0] - rise for rise in rising if (after := falling[falling > rise]).size]
+    lows = [after[0] - fall for fall in falling if (after := rising[rising > fall]).size]
+    if not highs or not lows or not edges:
+        raise ValueError("no whole pulse")
+    return np.array(edges), np.array(highs), np.array(lows)
+
+
+def pair_edges(path, vdd):
+    """Worst (edge time, shortest high, shortest low) in seconds of the shifted 2 Gb/s pairs.
+
+    A single bit lasts PAIR_BIT, so the shortest high and low times show the
+    duty error of the shifter.
+    """
+    names = list(PAIR_SHIFTED)
+    table = ngspice.read_wrdata(path, names)
+    edge, high, low = 0.0, np.inf, np.inf
+    for name in names:
+        try:
+            edges, highs, lows = pulses(table["time"], table[name], vdd)
+        except ValueError as problem:
+            raise ValueError(f"{path}: {name}: {problem}") from None
+        edge, high, low = max(edge, float(np.max(edges))), min(high, float(np.min(highs))), min(low, float(np.min(lows)))
+    return edge, high, low
+
+
 def clock_to_output(path, vdd):
     """Longest delay (s) from clk_word rising to a word bit change.
 
@@ -758,19 +846,22 @@ def slice_currents(log):
 def deserialiser_power(currents, vcc, vdd):
     """Power (W) of the whole deserialiser scaled from the simulated slice.
 
-    The slice holds one demux14, four shifters and one deser18. Each
-    shifter and deser18 of the product, the edge stream's included, draws
-    what a simulated one draws, and the word clock is shared. The divider
-    chain, the retiming latch and demux12 belong to the lane and are left out.
-    Returns (watts, {block: amperes from its supply}).
+    The slice holds one demux14, two shifters, two CMOS 1:2 and one
+    deser18. Each shifter, CMOS 1:2 and deser18 of the product draws what a
+    simulated one draws, and the word clock is shared. The edge stream's
+    shifter is counted as a two-unit one, which is a little more than its
+    one unit draws. The divider chain, the retiming latch and demux12
+    belong to the lane and are left out. Returns (watts, {block: amperes
+    from its supply}).
     """
     missing = [meter for meter in METERS if meter not in currents]
     if missing:
         raise ValueError(f"no current for {', '.join(missing)}")
     blocks = {
         "demux14_vcc": DEMUX14_COUNT * currents["demux"],
-        "shifters_vcc": SHIFTER_COUNT * currents["shift_h"] / STREAMS,
-        "shifters_vdd": SHIFTER_COUNT * currents["shift_l"] / STREAMS,
+        "shifters_vcc": SHIFTER_COUNT * currents["shift_h"] / PAIRS,
+        "shifters_vdd": SHIFTER_COUNT * currents["shift_l"] / PAIRS,
+        "cmos_demux12_vdd": SPLIT_COUNT * currents["split"] / PAIRS,
         "word_clock_vcc": currents["clock_h"],
         "word_clock_vdd": currents["clock_l"],
         "deser18_vdd": SLICE_COUNT * currents["deser"],
@@ -835,7 +926,8 @@ def run_slice(folder, header, netlist, table, stop, vdd, minutes=20):
     return {"streams": check_streams(streams, bits),
             "words": check_words(read_words(path, vdd), bits),
             "input_margins_s": differential_margins(path, CK2, [STREAM]),
-            "held_margins_s": differential_margins(path, CK1, HELD),
+            "split_margins_s": split_margins(path, vdd),
+            "pair_edges": pair_edges(path, vdd),
             "shift_margins_s": sampling_margins(path, vdd),
             "flop_margins_s": sampling_margins(path, vdd, SHIFT_CLOCK),
             "word_margins_s": word_margins(path, vdd),

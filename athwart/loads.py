@@ -114,6 +114,23 @@ def deser18_input(port):
     ) + loads, differential=False, biased=False)
 
 
+def cmos_demux12_input(port):
+    """cmos_demux12 input d or ck, each output loaded as a deser18 input wire.
+
+    The other input is held low.
+    """
+    nets = {"d": "low", "ck": "low"}
+    if port not in nets:
+        raise ValueError(f"cmos_demux12 has no input {port}")
+    nets[port] = "inp"
+    return Input(f"cmos_demux12 {port}", (
+        "vlow low 0 0",
+        f"xcell {nets['d']} {nets['ck']} q0 q1 vdd 0 cmos_demux12",
+        "xw_q0 q0 0 cparasitic c=10f",
+        "xw_q1 q1 0 cparasitic c=10f",
+    ), differential=False, biased=False)
+
+
 def _instances(entries):
     """(entry index, item, frequency, level net) of every cell instance in the deck."""
     instances = []

@@ -51,11 +51,14 @@ def main():
     print(f"streams at the shift clock: {stream_errors} errors in {stream_bits} bits")
     print(f"words of deser18: {word_errors} errors in {word_bits} bits")
     print(f"setup and hold: demux14 input at k2 {picoseconds(result['input_margins_s'])}, "
-          f"held pair at k1 {picoseconds(result['held_margins_s'])}, "
+          f"shifted pairs at the CMOS 1:2 {picoseconds(result['split_margins_s'])}, "
           f"shifted streams at ck1g {picoseconds(result['shift_margins_s'])} "
           f"and at the shift clock {picoseconds(result['flop_margins_s'])}, "
           f"shift register state at the word clock {picoseconds(result['word_margins_s'])}")
     print(f"retiming latch output edges (20 to 80%): {result['slave_edge_s'] * 1e12:.1f} ps")
+    edge, high, low = result["pair_edges"]
+    print(f"shifted 2 Gb/s pairs: slowest edge (20 to 80%) {edge * 1e12:.1f} ps, "
+          f"shortest high {high * 1e12:.0f} ps and shortest low {low * 1e12:.0f} ps of a {deser.PAIR_BIT * 1e12:.0f} ps bit")
     print(f"slice run: {result['analysis_s']:.0f} s of analysis")
 
     # DEVICE LIMITS
@@ -78,7 +81,7 @@ def main():
         print(f"{name.replace('_', ' ')}: {amperes * 1e3:.3f} mA")
     print(f"divider chain, retiming latch and demux12 (not counted): {result['currents']['chain'] * 1e3:.3f} mA")
     print(f"power scaled to {deser.DEMUX14_COUNT} demux14, {deser.SHIFTER_COUNT} shifters, "
-          f"{deser.SLICE_COUNT} deser18 and the word clock at corner {corner}")
+          f"{deser.SPLIT_COUNT} CMOS 1:2, {deser.SLICE_COUNT} deser18 and the word clock at corner {corner}")
 
     # FIGURES
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -86,8 +89,11 @@ def main():
     print(f"bits = {stream_bits + word_bits}")
     print(f"input_setup_ps = {result['input_margins_s'][0] * 1e12:.1f}")
     print(f"input_hold_ps = {result['input_margins_s'][1] * 1e12:.1f}")
-    print(f"held_setup_ps = {result['held_margins_s'][0] * 1e12:.1f}")
-    print(f"held_hold_ps = {result['held_margins_s'][1] * 1e12:.1f}")
+    print(f"split_setup_ps = {result['split_margins_s'][0] * 1e12:.1f}")
+    print(f"split_hold_ps = {result['split_margins_s'][1] * 1e12:.1f}")
+    print(f"pair_edge_ps = {edge * 1e12:.1f}")
+    print(f"pair_high_ps = {high * 1e12:.1f}")
+    print(f"pair_low_ps = {low * 1e12:.1f}")
     print(f"shift_setup_ps = {result['flop_margins_s'][0] * 1e12:.1f}")
     print(f"shift_hold_ps = {result['flop_margins_s'][1] * 1e12:.1f}")
     print(f"word_setup_ps = {result['word_margins_s'][0] * 1e12:.1f}")

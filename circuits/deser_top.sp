@@ -1,8 +1,14 @@
-.subckt deser_clock ck1dp ck1dn ck1g clk_word ibias vcc vdd gnd
+.subckt deser_clock ck1dp ck1dn ck1g ck1s clk_word ibias vcc vdd gnd
 * ck1d is the master tap (mp, mn) of the cml_div2 that makes ck1, so ck1 at data
-* level. ck1g rises when ck1p falls, inside the window where all four demux14
-* outputs hold one group.
+* level. ck1g clocks the CMOS 1:8 and the word clock.
 xshift_ck ck1dn ck1dp ck1g ibias vcc vdd gnd cml2cmos units=3
+
+* CMOS 1:2 CLOCK
+* ck1d changes when ck2p rises, a quarter of a 2 GHz period from the demux14
+* pairs. ck1s comes through a shifter like the pairs' own and a light net, so
+* its edges keep that quarter period from the shifted pairs at every corner.
+* On ck1g the local buffers of the 1:2 put its flop clocks on the pairs' edges.
+xshift_s ck1dn ck1dp ck1s ibias vcc vdd gnd cml2cmos units=2
 
 * DIVIDE BY 8
 * A ripple of three toggles needs no reset.
@@ -28,6 +34,7 @@ xm_c2p clk_word cwn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=
 * WIRE LOADS
 xw_ck1dp ck1dp gnd cparasitic c=15f                $ 100 um from the last divider to the clock's shifter
 xw_ck1dn ck1dn gnd cparasitic c=15f
+xw_ck1s ck1s gnd cparasitic c=30f                $ 200 um to the eight 1:2
 .ends deser_clock
 
 .subckt deser_top d0p d0n d1p d1n d2p d2n d3p d3n ck2p ck2n ck1p ck1n ck1dp ck1dn ep en
@@ -35,33 +42,41 @@ xw_ck1dn ck1dn gnd cparasitic c=15f
 + word76 word77 word78 word79 word80 word81 word82 word83 word84 word85 word86 word87 word88 word89 word90 word91 word92 word93 word94 word95 word96 word97 word98 word99 word100 word101 word102 word103 word104 word105 word106 word107 word108 word109 word110 word111 word112 word113 word114 word115 word116 word117 word118 word119 word120 word121 word122 word123 word124 word125 word126 word127 word128 word129 word130 word131 word132 word133 word134 word135
 + clk_word ibias vcc vdd gnd
 
-* CML 1:4
-* Stream s carries lane bits 4 m + s, and its output j carries bits 4 (4 m + j) + s.
-xdemux0 d0p d0n ck2p ck2n ck1p ck1n q00p q00n q01p q01n q02p q02n q03p q03n ibias vcc gnd demux14
-xdemux1 d1p d1n ck2p ck2n ck1p ck1n q10p q10n q11p q11n q12p q12n q13p q13n ibias vcc gnd demux14
-xdemux2 d2p d2n ck2p ck2n ck1p ck1n q20p q20n q21p q21n q22p q22n q23p q23n ibias vcc gnd demux14
-xdemux3 d3p d3n ck2p ck2n ck1p ck1n q30p q30n q31p q31n q32p q32n q33p q33n ibias vcc gnd demux14
+* CML 1:2
+* Stream s carries lane bits 4 m + s. ck1p and ck1n are no longer used inside and stay
+* as ports until rx_top drops them.
+xdemux0 d0p d0n ck2p ck2n h0ap h0an h0bp h0bn ibias vcc gnd demux14
+xdemux1 d1p d1n ck2p ck2n h1ap h1an h1bp h1bn ibias vcc gnd demux14
+xdemux2 d2p d2n ck2p ck2n h2ap h2an h2bp h2bn ibias vcc gnd demux14
+xdemux3 d3p d3n ck2p ck2n h3ap h3an h3bp h3bn ibias vcc gnd demux14
 
 * LEVEL SHIFTERS
-xshift00 q00p q00n b00 ibias vcc vdd gnd cml2cmos
-xshift01 q01p q01n b01 ibias vcc vdd gnd cml2cmos
-xshift02 q02p q02n b02 ibias vcc vdd gnd cml2cmos
-xshift03 q03p q03n b03 ibias vcc vdd gnd cml2cmos
-xshift10 q10p q10n b10 ibias vcc vdd gnd cml2cmos
-xshift11 q11p q11n b11 ibias vcc vdd gnd cml2cmos
-xshift12 q12p q12n b12 ibias vcc vdd gnd cml2cmos
-xshift13 q13p q13n b13 ibias vcc vdd gnd cml2cmos
-xshift20 q20p q20n b20 ibias vcc vdd gnd cml2cmos
-xshift21 q21p q21n b21 ibias vcc vdd gnd cml2cmos
-xshift22 q22p q22n b22 ibias vcc vdd gnd cml2cmos
-xshift23 q23p q23n b23 ibias vcc vdd gnd cml2cmos
-xshift30 q30p q30n b30 ibias vcc vdd gnd cml2cmos
-xshift31 q31p q31n b31 ibias vcc vdd gnd cml2cmos
-xshift32 q32p q32n b32 ibias vcc vdd gnd cml2cmos
-xshift33 q33p q33n b33 ibias vcc vdd gnd cml2cmos
+* Two units for 2 Gb/s. At one unit the shifted edges moved by up to 110 ps
+* with the bits before them at ss_hot.
+xshift0a h0ap h0an c0a ibias vcc vdd gnd cml2cmos units=2          $ 34 uA a side
+xshift0b h0bp h0bn c0b ibias vcc vdd gnd cml2cmos units=2
+xshift1a h1ap h1an c1a ibias vcc vdd gnd cml2cmos units=2
+xshift1b h1bp h1bn c1b ibias vcc vdd gnd cml2cmos units=2
+xshift2a h2ap h2an c2a ibias vcc vdd gnd cml2cmos units=2
+xshift2b h2bp h2bn c2b ibias vcc vdd gnd cml2cmos units=2
+xshift3a h3ap h3an c3a ibias vcc vdd gnd cml2cmos units=2
+xshift3b h3bp h3bn c3b ibias vcc vdd gnd cml2cmos units=2
 xshift_e ep en be ibias vcc vdd gnd cml2cmos
+
+* CMOS 1:2
+* Output j of stream s carries lane bits 4 (4 m + j) + s. The odd bit in b
+* comes first, so b gives outputs 0 and 2 and a gives 1 and 3.
+xsplit0b c0b ck1s b00 b02 vdd gnd cmos_demux12
+xsplit0a c0a ck1s b01 b03 vdd gnd cmos_demux12
+xsplit1b c1b ck1s b10 b12 vdd gnd cmos_demux12
+xsplit1a c1a ck1s b11 b13 vdd gnd cmos_demux12
+xsplit2b c2b ck1s b20 b22 vdd gnd cmos_demux12
+xsplit2a c2a ck1s b21 b23 vdd gnd cmos_demux12
+xsplit3b c3b ck1s b30 b32 vdd gnd cmos_demux12
+xsplit3a c3a ck1s b31 b33 vdd gnd cmos_demux12
+
 * WORD CLOCK
-xclock ck1dp ck1dn ck1g clk_word ibias vcc vdd gnd deser_clock
+xclock ck1dp ck1dn ck1g ck1s clk_word ibias vcc vdd gnd deser_clock
 
 * CMOS 1:8
 * word bit 16 b + 4 j + s is lane bit 128 w + 16 b + 4 j + s, so word0 is the earliest.
@@ -85,38 +100,30 @@ xdeser33 b33 ck1g word127 word111 word95 word79 word63 word47 word31 word15 clk_
 xdeser_e be ck1g word135 word134 word133 word132 word131 word130 word129 word128 clk_word vdd gnd deser18
 
 * WIRE LOADS
-xw_q00p q00p gnd cparasitic c=15f
-xw_q00n q00n gnd cparasitic c=15f
-xw_q01p q01p gnd cparasitic c=15f
-xw_q01n q01n gnd cparasitic c=15f
-xw_q02p q02p gnd cparasitic c=15f
-xw_q02n q02n gnd cparasitic c=15f
-xw_q03p q03p gnd cparasitic c=15f
-xw_q03n q03n gnd cparasitic c=15f
-xw_q10p q10p gnd cparasitic c=15f
-xw_q10n q10n gnd cparasitic c=15f
-xw_q11p q11p gnd cparasitic c=15f
-xw_q11n q11n gnd cparasitic c=15f
-xw_q12p q12p gnd cparasitic c=15f
-xw_q12n q12n gnd cparasitic c=15f
-xw_q13p q13p gnd cparasitic c=15f
-xw_q13n q13n gnd cparasitic c=15f
-xw_q20p q20p gnd cparasitic c=15f
-xw_q20n q20n gnd cparasitic c=15f
-xw_q21p q21p gnd cparasitic c=15f
-xw_q21n q21n gnd cparasitic c=15f
-xw_q22p q22p gnd cparasitic c=15f
-xw_q22n q22n gnd cparasitic c=15f
-xw_q23p q23p gnd cparasitic c=15f
-xw_q23n q23n gnd cparasitic c=15f
-xw_q30p q30p gnd cparasitic c=15f
-xw_q30n q30n gnd cparasitic c=15f
-xw_q31p q31p gnd cparasitic c=15f
-xw_q31n q31n gnd cparasitic c=15f
-xw_q32p q32p gnd cparasitic c=15f
-xw_q32n q32n gnd cparasitic c=15f
-xw_q33p q33p gnd cparasitic c=15f
-xw_q33n q33n gnd cparasitic c=15f
+xw_h0ap h0ap gnd cparasitic c=6f                 $ 40 um to the shifter
+xw_h0an h0an gnd cparasitic c=6f
+xw_h0bp h0bp gnd cparasitic c=6f
+xw_h0bn h0bn gnd cparasitic c=6f
+xw_h1ap h1ap gnd cparasitic c=6f
+xw_h1an h1an gnd cparasitic c=6f
+xw_h1bp h1bp gnd cparasitic c=6f
+xw_h1bn h1bn gnd cparasitic c=6f
+xw_h2ap h2ap gnd cparasitic c=6f
+xw_h2an h2an gnd cparasitic c=6f
+xw_h2bp h2bp gnd cparasitic c=6f
+xw_h2bn h2bn gnd cparasitic c=6f
+xw_h3ap h3ap gnd cparasitic c=6f
+xw_h3an h3an gnd cparasitic c=6f
+xw_h3bp h3bp gnd cparasitic c=6f
+xw_h3bn h3bn gnd cparasitic c=6f
+xw_c0a c0a gnd cparasitic c=6f                     $ 40 um to the 1:2
+xw_c0b c0b gnd cparasitic c=6f
+xw_c1a c1a gnd cparasitic c=6f
+xw_c1b c1b gnd cparasitic c=6f
+xw_c2a c2a gnd cparasitic c=6f
+xw_c2b c2b gnd cparasitic c=6f
+xw_c3a c3a gnd cparasitic c=6f
+xw_c3b c3b gnd cparasitic c=6f
 xw_b00 b00 gnd cparasitic c=10f
 xw_b01 b01 gnd cparasitic c=10f
 xw_b02 b02 gnd cparasitic c=10f
@@ -136,8 +143,6 @@ xw_b33 b33 gnd cparasitic c=10f
 xw_be be gnd cparasitic c=10f
 xw_ck2p ck2p gnd cparasitic c=30f                  $ 200 um to the four demux14
 xw_ck2n ck2n gnd cparasitic c=30f                  $ 200 um to the four demux14
-xw_ck1p ck1p gnd cparasitic c=30f                  $ 200 um to the four demux14
-xw_ck1n ck1n gnd cparasitic c=30f                  $ 200 um to the four demux14
 xw_ck1g ck1g gnd cparasitic c=75f                $ 500 um along the slices
 xw_clk_word clk_word gnd cparasitic c=75f
 xw_word0 word0 gnd cparasitic c=20f                $ word bit to the logic

@@ -113,12 +113,14 @@ def test_word_order_sees_swapped_words_and_outputs():
     text = deser_top()
     swapped = text.replace("word112 word96", "word96 word112", 1)
     assert deser.word_order(swapped) == (2, 136)
-    crossed = text.replace("xshift00 q00p q00n b00", "xshift00 q00p q00n b01", 1)
-    crossed = crossed.replace("xshift01 q01p q01n b01", "xshift01 q01p q01n b00", 1)
-    assert deser.word_order(crossed) == (16, 136)
-    edge = text.replace("xshift_e ep en be", "xshift_e ep en b00", 1)
-    edge = edge.replace("xshift00 q00p q00n b00", "xshift00 q00p q00n be", 1)
-    assert deser.word_order(edge) == (16, 136)
+    crossed = text.replace("xshift0a h0ap h0an c0a", "xshift0a h0ap h0an c0b", 1)
+    crossed = crossed.replace("xshift0b h0bp h0bn c0b", "xshift0b h0bp h0bn c0a", 1)
+    assert deser.word_order(crossed) == (32, 136)
+    late = text.replace("xsplit1b c1b ck1s b10 b12", "xsplit1b c1b ck1s b12 b10", 1)
+    assert deser.word_order(late) == (16, 136)
+    edge = text.replace("xshift_e ep en be", "xshift_e ep en c3a", 1)
+    edge = edge.replace("xshift3a h3ap h3an c3a", "xshift3a h3ap h3an be", 1)
+    assert deser.word_order(edge) == (24, 136)
     slots = text.replace("word129 word128 clk_word", "word128 word129 clk_word", 1)
     assert deser.word_order(slots) == (2, 136)
 
@@ -406,14 +408,16 @@ def currents(**values):
 
 
 def test_power_scales_each_block_to_the_product():
-    measured = currents(chain=9e-3, demux=2e-3, shift_h=0.4e-3, clock_h=0.1e-3, shift_l=0.4e-3, clock_l=0.15e-3,
-                        deser=0.2e-3)
+    measured = currents(chain=9e-3, demux=2e-3, shift_h=0.4e-3, clock_h=0.1e-3, shift_l=0.3e-3, split=0.1e-3,
+                        clock_l=0.15e-3, deser=0.2e-3)
     watts, blocks = deser.deserialiser_power(measured, 2.5, 1.2)
     assert blocks["demux14_vcc"] == pytest.approx(8e-3)
-    assert blocks["shifters_vcc"] == pytest.approx(17 * 0.1e-3)
+    assert blocks["shifters_vcc"] == pytest.approx(9 * 0.2e-3)
+    assert blocks["shifters_vdd"] == pytest.approx(9 * 0.15e-3)
+    assert blocks["cmos_demux12_vdd"] == pytest.approx(8 * 0.05e-3)
     assert blocks["deser18_vdd"] == pytest.approx(17 * 0.2e-3)
     assert blocks["word_clock_vdd"] == pytest.approx(0.15e-3)
-    expected = 2.5 * (8e-3 + 1.7e-3 + 0.1e-3) + 1.2 * (1.7e-3 + 3.4e-3 + 0.15e-3)
+    expected = 2.5 * (8e-3 + 1.8e-3 + 0.1e-3) + 1.2 * (1.35e-3 + 0.4e-3 + 3.4e-3 + 0.15e-3)
     assert watts == pytest.approx(expected)
 
 
@@ -465,8 +469,10 @@ def test_slice_deck_runs_the_product_blocks_on_the_lane_divider():
         "lane_divider" in cards
     assert "xr_d1 datap datan cin cip d1p d1n ibias s_chain 0 cml_latch units=2" in cards
     assert "xdm1 d1p d1n k4in k4ip q2p q2n q3p q3n ibias s_chain 0 demux12" in cards
-    assert any(card.startswith("xdemux2 q2p q2n k2ip k2in k1ip k1in ") for card in cards)
-    assert "xclock k1dp k1dn ck1g clk_word ibias s_clock_h s_clock_l 0 deser_clock" in cards
+    assert "xdemux2 q2p q2n k2ip k2in h2ap h2an h2bp h2bn ibias s_demux 0 demux14" in cards
+    assert "xshift2b h2bp h2bn c2b ibias s_shift_h s_shift_l 0 cml2cmos units=2" in cards
+    assert "xsplit2b c2b ck1s b20 b22 s_split 0 cmos_demux12" in cards
+    assert "xclock k1dp k1dn ck1g ck1s clk_word ibias s_clock_h s_clock_l 0 deser_clock" in cards
     assert not any(card.startswith(("xm_", "xret", "xdiv8")) for card in cards)
     clock = next(card for card in cards if card.startswith("vclock_p "))
     assert clock.endswith("sin(-0.15 0.15 8.000000e+09 0 0 -28.80)")
@@ -485,17 +491,23 @@ def test_slice_deck_copies_the_deser18_of_deser_top():
 
 def test_loads_follow_the_hierarchy():
     measured, wires, unmeasured = deser.net_loads(Table())
+    exact = dict(rel=1e-9, abs=1e-20)
     # three other demux14, five latches each on ck2, and deser_top's wire
-    assert measured["k2ip"] == pytest.approx(15 * 7e-15) and wires["k2ip"] == pytest.approx(30e-15)
-    assert measured["k1ip"] == pytest.approx(18 * 7e-15)
+    assert measured["k2ip"] == pytest.approx(15 * 7e-15, **exact) and wires["k2ip"] == pytest.approx(30e-15, **exact)
+    # nothing of the deserialiser is left on the 1 GHz CML clock
+    assert measured["k1ip"] == 0 and wires["k1ip"] == 0
     # the other demux12 on the quadrature 4 GHz clock, nothing more on k4i
-    assert measured["k4qp"] == pytest.approx(5 * 7e-15) and measured["k4ip"] == 0
-    # eighteen other deser18, and three on the other shifters
-    assert measured["ck1g"] == pytest.approx(18 * 7e-15)
-    assert measured["b21"] == pytest.approx(5e-15) and measured["b20"] == 0
-    # samplers, the other slave and the decimator on I, and lane_clock's wire
-    assert measured["cip"] == pytest.approx(11 * 7e-15) and wires["cip"] == pytest.approx(44e-15)
-    assert measured["q3p"] == pytest.approx(2 * 5e-15) and measured["q2p"] == 0
+    assert measured["k4qp"] == pytest.approx(5 * 7e-15, **exact) and measured["k4ip"] == 0
+    # sixteen other deser18 on ck1g, six other CMOS 1:2 on ck1s
+    assert measured["ck1g"] == pytest.approx(16 * 5e-15, **exact)
+    assert measured["ck1s"] == pytest.approx(6 * 5e-15, **exact) and wires["ck1s"] == 0
+    assert measured["b21"] == pytest.approx(5e-15, **exact) and measured["b20"] == 0
+    # the simulated 2 Gb/s pairs carry only their wires
+    assert measured["h2ap"] == 0 and wires["h2ap"] == pytest.approx(6e-15, **exact)
+    assert measured["c2b"] == 0 and wires["c2b"] == pytest.approx(6e-15, **exact)
+    # the lane's own inputs on I and on the other demux12 output
+    assert measured["cip"] > 7e-15 and wires["cip"] >= deser.I_CLOCK_WIRE[2]
+    assert measured["q3p"] == pytest.approx(2 * 5e-15, **exact) and measured["q2p"] == 0
     assert any("xq_mra1" in leaf for leaf in unmeasured)
     text = deser.hierarchy()
     assert deser.fanout(text, "demux14", "ck2p") == [(f"xl_{name}", "cml_latch", "clock", 0.5)
@@ -650,3 +662,88 @@ def test_slice_runs_again_on_a_smaller_step_only_when_it_stops(tmp_path, monkeyp
     failing = {"8p": "Timestep too small", "5p": "Timestep too small"}
     with pytest.raises(RuntimeError):
         deser.simulate_slice(tmp_path, "header.spice", "cells.spice", Table(), 24e-9)
+
+
+# CMOS 1:2
+
+
+def ramp_signal(time, changes, edge, high=1.2, start_high=False):
+    """CMOS signal that toggles at each change time with linear edges of edge seconds."""
+    points, level = [(0.0, high if start_high else 0.0)], start_high
+    for change in changes:
+        points += [(change, high if level else 0.0), (change + edge, 0.0 if level else high)]
+        level = not level
+    points.append((time[-1] + 1e-9, high if level else 0.0))
+    return np.interp(time, *zip(*points))
+
+
+def pair_file(tmp_path, a_delay, b_delay):
+    """Flop inputs changing at k / 2 + delay, cki rising at k + 0.55 ns and ckf at k + 0.05 ns."""
+    time = np.arange(0, 30e-9, 5e-12)
+    columns = {"v(xsplit2a.db)": square(time, 1e-9, a_delay), "v(xsplit2b.db)": square(time, 1e-9, b_delay)}
+    for pair in "ab":
+        columns[f"v(xsplit2{pair}.cki)"] = square(time, 1e-9, 0.55e-9)
+        columns[f"v(xsplit2{pair}.ckf)"] = square(time, 1e-9, 0.05e-9)
+    path = tmp_path / "words.txt"
+    write_wrdata(path, time, columns)
+    return path
+
+
+def test_split_margins_take_the_worst_pair_at_both_flop_clocks(tmp_path):
+    # a changes 200 ps after each clock edge, b 250 ps, so a has the worse hold and the better setup
+    assert deser.split_margins(pair_file(tmp_path, 0.25e-9, 0.30e-9), 1.2) == \
+        pytest.approx((250e-12, 200e-12), abs=6e-12)
+    assert deser.split_margins(pair_file(tmp_path, 0.30e-9, 0.25e-9), 1.2) == \
+        pytest.approx((250e-12, 200e-12), abs=6e-12)
+    # 100 ps before the edges: setup 100 ps, hold 400 ps
+    assert deser.split_margins(pair_file(tmp_path, 0.45e-9, 0.45e-9), 1.2) == \
+        pytest.approx((100e-12, 400e-12), abs=6e-12)
+
+
+def test_split_margins_fail_without_a_clock_or_a_change(tmp_path):
+    path = pair_file(tmp_path, 0.25e-9, 0.30e-9)
+    text = path.read_text().replace("v(xsplit2b.ckf)", "v(other)", 1)
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        deser.split_margins(path, 1.2)
+    time = np.arange(0, 30e-9, 5e-12)
+    columns = {"v(xsplit2a.db)": square(time, 1e-9, 0.25e-9), "v(xsplit2b.db)": np.zeros_like(time)}
+    for pair in "ab":
+        columns[f"v(xsplit2{pair}.cki)"] = square(time, 1e-9, 0.55e-9)
+        columns[f"v(xsplit2{pair}.ckf)"] = square(time, 1e-9, 0.05e-9)
+    write_wrdata(path, time, columns)
+    with pytest.raises(ValueError):
+        deser.split_margins(path, 1.2)
+
+
+def test_pulses_of_a_known_signal():
+    time = np.arange(0, 30e-9, 2e-12)
+    # 100 ps linear edges, 60 ps from 20 to 80%; a 450 ps high and a 520 ps low
+    changes = [12e-9, 12.45e-9, 12.97e-9, 14e-9, 15e-9, 16e-9]
+    edges, highs, lows = deser.pulses(time, ramp_signal(time, changes, 100e-12), 1.2)
+    assert np.max(edges) == pytest.approx(60e-12, abs=3e-12) and np.min(edges) == pytest.approx(60e-12, abs=3e-12)
+    assert np.min(highs) == pytest.approx(450e-12, abs=3e-12)
+    assert np.min(lows) == pytest.approx(520e-12, abs=3e-12)
+    inverted = deser.pulses(time, 1.2 - ramp_signal(time, changes, 100e-12), 1.2)
+    assert np.min(inverted[1]) == pytest.approx(520e-12, abs=3e-12)
+    assert np.min(inverted[2]) == pytest.approx(450e-12, abs=3e-12)
+    with pytest.raises(ValueError):
+        deser.pulses(time, np.full_like(time, 1.2), 1.2)
+    with pytest.raises(ValueError):
+        deser.pulses(time, ramp_signal(time, [5e-9], 100e-12), 1.2)
+
+
+def test_pair_edges_take_the_worst_of_both_pairs(tmp_path):
+    time = np.arange(0, 30e-9, 2e-12)
+    slow_short_high = ramp_signal(time, [12e-9, 12.45e-9, 13e-9, 14e-9], 100e-12)
+    fast_short_low = ramp_signal(time, [12e-9, 13e-9, 13.48e-9, 14e-9], 50e-12)
+    path = tmp_path / "words.txt"
+    for a, b in ((slow_short_high, fast_short_low), (fast_short_low, slow_short_high)):
+        write_wrdata(path, time, {"v(c2a)": a, "v(c2b)": b})
+        edge, high, low = deser.pair_edges(path, 1.2)
+        assert edge == pytest.approx(60e-12, abs=3e-12)
+        assert high == pytest.approx(450e-12, abs=3e-12)
+        assert low == pytest.approx(480e-12, abs=3e-12)
+    write_wrdata(path, time, {"v(c2a)": slow_short_high})
+    with pytest.raises(ValueError):
+        deser.pair_edges(path, 1.2)

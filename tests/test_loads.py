@@ -92,3 +92,14 @@ def test_product_decks_name_their_drivers():
     assert "cml_div2" in text and "xbias ibias vtcm vcc vdd 0 rx_bias" in text
     assert "cml_latch units=0.5" in text and "cml2cmos units=3" in text
     assert text.count("ac lin 1") == 2
+
+
+def test_cmos_demux12_inputs_sit_on_their_pin_at_both_rails():
+    clock, data = loads.cmos_demux12_input("ck"), loads.cmos_demux12_input("d")
+    assert "xcell low inp q0 q1 vdd 0 cmos_demux12" in clock.cards
+    assert "xcell inp low q0 q1 vdd 0 cmos_demux12" in data.cards
+    assert not clock.differential and not clock.biased
+    text = loads.deck("header.spice", "cells.spice", [(clock, 1e9)])
+    assert "rbias ibias 0 1" in text and "vac0p in0p rail0" in text and "vac1p in1p rail1" in text
+    with pytest.raises(ValueError):
+        loads.cmos_demux12_input("q0")
