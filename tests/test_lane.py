@@ -116,7 +116,7 @@ def test_the_first_rank_is_the_two_latches_on_the_input():
     ports, rank, following, clocks = lane.first_rank()
     assert [card[0] for card in rank] == ["xl_e1", "xl_o1"]
     assert sorted(net for net, _ in following) == ["e1n", "e1p", "o1n", "o1p"]
-    assert sorted(net for net, _ in clocks) == sorted(["ck2p", "ck2n"] * 3 + ["ck1p", "ck1n"] * 6)
+    assert sorted(net for net, _ in clocks) == sorted(["ck2p", "ck2n"] * 3)
     assert all(units == 0.5 for _, units in following + clocks)
 
 
@@ -135,12 +135,12 @@ def test_each_input_takes_its_own_figure():
     cards = dict((line.split()[0], line.split()) for line in text.split("\n") if line.startswith("c_"))
     assert cards["c_next0"][1:] == ["e1p", "gnd", f"{figure('latch_data', 0.5, 1e9):.4e}"]
     assert cards["c_xclock_shift_ck_ck1dp"][2:] == ["gnd", f"{figure('shifter', 3, 1e9):.4e}"]
+    assert cards["c_xclock_shift_s_ck1dp"][2:] == ["gnd", f"{figure('shifter', 2, 1e9):.4e}"]
     assert cards["c_xshift_e_ep"][2:] == ["gnd", f"{figure('shifter', 1, 0.5e9):.4e}"]
     two = [card for card in cards.values() if card[1] == "ck2p"]
     one = [card for card in cards.values() if card[1] == "ck1p"]
-    assert len(two) == 3 and len(one) == 6
+    assert len(two) == 3 and not one
     assert float(two[0][3]) == pytest.approx(figure("latch_clock", 0.5, 2e9), rel=1e-3)
-    assert float(one[0][3]) == pytest.approx(figure("latch_clock", 0.5, 1e9), rel=1e-3)
 
 
 def test_the_load_cards_name_every_lane_port_they_use():
