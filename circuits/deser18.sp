@@ -2,8 +2,8 @@
 
 * CLOCK BUFFERS
 * Both clocks are buffered here, so that each shared net sees one small gate
-* a slice. The shift clock runs about 60 ps behind a plain two-stage buffer
-* to centre the shifted streams, which change late from the half-unit 1:4.
+* a slice. The shift clock runs about 60 ps behind a plain two-stage buffer,
+* which kept the word's timing when the CMOS 1:2 took over from the CML 1:4.
 xm_s1n ckbuf ck1g gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ about 1.5 fF on the shared net
 xm_s1p ckbuf ck1g vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm_d1n ckd1 ckbuf gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ two delay stages, 64 ps at tt
