@@ -13,10 +13,21 @@ from athwart import prbs
 DATA_RATE = 16e9
 TARGET_HZ = DATA_RATE / 2        # half-rate ring
 WORD_BITS = 128
-TRIPLES = 8
-TRIPLE_SPACING = 16              # one edge in sixteen, E0 and E1 in turn
-WORD_WIDTH = WORD_BITS + 3 * TRIPLES
+SLOTS = 8
+SLOT_BITS = 16                   # one edge in sixteen, E0 and E1 in turn
+WORD_WIDTH = WORD_BITS + SLOTS
 LOCK_REACH = 1.5                 # per-bit loop within this many proportional steps of the data rate
+
+# EDGE PLACES
+# A place is the data bit before an edge sample, counted from the first bit
+# of the slot before the edge's own, so 0 to 47 reach from one slot before
+# it to one slot after it. E0 follows an even bit and E1, one UI later in
+# its own slot, the odd bit after, so E1's place is E0's plus one.
+PLACES = 3 * SLOT_BITS
+DEFAULT_PLACE = SLOT_BITS        # E0 after the first bit of its own slot
+TOGGLE_STATES = 2
+DIVIDER_STATES = 8               # the CMOS divide-by-8 that makes the word
+CHAIN_STATES = 8                 # the three divide-by-2 stages, 2 UI apart
 
 # IDLE AND SPARSE TRAFFIC
 # Runs of two or more bits only, so the two edges the decimator takes out of a
@@ -243,6 +254,8 @@ def _checked(lane):
 KERNEL_SOURCE = Path(__file__).with_name("plant_track.c")
 KERNEL_VARIABLE = "ATHWART_PLANT_KERNEL"
 TRACK_SETTINGS = 9
+WORD_BYTES = (WORD_WIDTH + 7) // 8
+HISTORY_WORDS = 3
 _kernel = {}
 
 
@@ -271,12 +284,13 @@ def _kernel_function(name):
     if not _kernel.get("functions"):
         library = ctypes.CDLL(str(kernel_path()))
         pointer, double, whole = ctypes.c_void_p, ctypes.POINTER(ctypes.c_double), ctypes.POINTER(ctypes.c_long)
-        words = ctypes.c_ubyte * (WORD_WIDTH // 8)
+        words, places = ctypes.c_ubyte * WORD_BYTES, ctypes.c_long * 2
         library.track_word.argtypes = [ctypes.c_double * TRACK_SETTINGS, ctypes.c_long, ctypes.c_long, double,
                                        pointer, pointer, pointer, pointer, ctypes.c_long, pointer, whole, pointer,
-                                       whole, pointer, pointer, pointer, ctypes.c_long * 5, words, ctypes.c_long * 4]
+                                       whole, pointer, pointer, pointer, places, ctypes.c_long * 5, words,
+                                       ctypes.c_long * 4]
         library.track_word.restype = ctypes.c_int
-        library.pack_word.argtypes = [pointer, pointer, words, ctypes.c_long * 4]
+        library.pack_word.argtypes = [pointer, pointer, places, words, ctypes.c_long * 4]
         library.pack_word.restype = None
         library.prbs_fill.argtypes = [pointer, ctypes.c_long, ctypes.c_long, ctypes.c_long]
         library.prbs_fill.restype = None
@@ -289,17 +303,46 @@ def _kernel_function(name):
 BLOCK_BITS = 4096                # bits whose crossings are worked out together
 
 
-class Lane:
-    """The lane as the logic sees it: one word and one clk_word period at a time."""
+def slot_places(place, toggle, divider):
+    """Places of the edges in (even, odd) slots of the word.
 
-    def __init__(self, lane, pad_offset_v, seed=1, pattern="prbs31"):
+    The decimator's toggle and the divide-by-8 each move E0 by a slot when
+    they start in their other or next state, so together they choose the
+    slot parity that holds E0.
+    """
+    for name, value, states in (("toggle", toggle, TOGGLE_STATES), ("divider", divider, DIVIDER_STATES)):
+        if value not in range(states):
+            raise ValueError(f"{name} state {value!r} is not one of 0 to {states - 1}")
+    if place not in range(0, PLACES - 1, 2):
+        raise ValueError(f"E0's place {place!r} is not an even place from 0 to {PLACES - 2}")
+    e0_parity = (toggle + divider) % 2
+    return (place, place + 1) if e0_parity == 0 else (place + 1, place)
+
+
+class Lane:
+    """The lane as the logic sees it: one word and one clk_word period at a time.
+
+    The word sent lags the samples by one word, so an edge's neighbours can
+    lie in the word before or after its own. The divider chain's and the
+    divide-by-8's start states move the word's first bit along the bits
+    sent, 2 UI a chain state and a slot a divider state.
+    """
+
+    def __init__(self, lane, pad_offset_v, seed=1, pattern="prbs31", place=DEFAULT_PLACE, toggle=0, divider=0,
+                 chain=0):
         self.lane = _checked(lane)
         self.pad_offset_v = float(pad_offset_v)
         if not math.isfinite(self.pad_offset_v):
             raise ValueError(f"pad offset {pad_offset_v} is not finite")
+        if chain not in range(CHAIN_STATES):
+            raise ValueError(f"chain state {chain!r} is not one of 0 to {CHAIN_STATES - 1}")
+        self.places = slot_places(place, toggle, divider)
+        self.e0_place = place
+        self.slot_places = (ctypes.c_long * 2)(*self.places)
         self.rng = np.random.default_rng(seed)
         self.traffic = Mixed(Traffic(pattern, seed))
-        self.position = float(self.rng.uniform(8.0, 9.0))   # edge sample of the next word, in UI
+        start = 2 * chain + SLOT_BITS * divider
+        self.position = float(self.rng.uniform(8.0, 9.0)) + start   # edge sample of the next word, in UI
         self.time = 0.0
         self.samples = 0
         self.latency = max(1, int(round(self.lane.detector_latency_ui)))
@@ -327,10 +370,10 @@ class Lane:
             self.lane.detector_offset_ui, 0.5 + self.lane.quadrature_error_ui, DATA_RATE / 2, self.centre,
             self.lane.proportional_late_hz, self.lane.proportional_early_hz)   # the ring, first, is set each word
         self.counts = (ctypes.c_long * 5)()
-        self.triple_counts = (ctypes.c_long * 4)()
-        self.packed = (ctypes.c_ubyte * (WORD_WIDTH // 8))()
-        self.data = np.zeros(WORD_BITS, dtype=np.uint8)
-        self.edge = np.zeros(WORD_BITS, dtype=np.uint8)
+        self.slot_counts = (ctypes.c_long * 4)()
+        self.packed = (ctypes.c_ubyte * WORD_BYTES)()
+        self.data = np.zeros(HISTORY_WORDS * WORD_BITS, dtype=np.uint8)     # samples of the last three words
+        self.edge = np.zeros(HISTORY_WORDS * WORD_BITS, dtype=np.uint8)
         self.votes = np.zeros(WORD_BITS + self.latency, dtype=np.int8)   # those on their way to the ring first
         self.addresses = {name: getattr(self, name).ctypes.data for name in ("data", "edge", "votes")}
 
@@ -401,19 +444,21 @@ class Lane:
         """Change the traffic within the next word.
 
         For the idle word, boundary names the idle word's boundary (between
-        its bits boundary - 1 and boundary, bit 0 sent first) that the E0
-        triples take from then on.
+        its bits boundary - 1 and boundary, bit 0 sent first) that E0 takes
+        from then on. E0 comes every 32 UI after the sample whose place it
+        has, so every E0 takes the same boundary of the 16-bit idle word.
         """
         start = int(self.position) + 4
         phase = 0
         if boundary is not None:
-            phase = (int(boundary) - (int(round(self.position - self.centre)) - start)) % IDLE_BITS
+            first = self.e0_place % SLOT_BITS
+            phase = (int(boundary) - (int(round(self.position + first - self.centre)) - start)) % IDLE_BITS
         self.traffic.switch(Traffic(pattern, seed, start=start, phase=phase))
         self.block_start = None
 
     # ONE WORD
     def word(self, band, fine, code):
-        """(word as an int of 152 bits, clk_word period in s) for the codes the logic drives."""
+        """(word as an int of 136 bits, clk_word period in s) for the codes the logic drives."""
         if self.dropping:
             self._word(band, fine, code)
             first_period = self.period
@@ -425,13 +470,18 @@ class Lane:
         lane = self.lane
         nominal = self.held_hz(band, fine, self.time)
         reach = LOCK_REACH * max(lane.proportional_late_hz, -lane.proportional_early_hz)
-        self.triple_counts[:] = (0, 0, 0, 0)
+        self.slot_counts[:] = (0, 0, 0, 0)
         if abs(nominal - TARGET_HZ) > reach:
             data, edge = self._slipping(self.ring_hz(band, fine, self.time))
-            _kernel_function("pack_word")(data.ctypes.data, edge.ctypes.data, self.packed, self.triple_counts)
+            self.data[:-WORD_BITS] = self.data[WORD_BITS:]
+            self.edge[:-WORD_BITS] = self.edge[WORD_BITS:]
+            self.data[-WORD_BITS:] = data
+            self.edge[-WORD_BITS:] = edge
+            _kernel_function("pack_word")(self.data.ctypes.data, self.edge.ctypes.data, self.slot_places, self.packed,
+                                          self.slot_counts)
         else:
             self._tracking(nominal, code)
-        rising, falling, rising_ones, falling_ones = self.triple_counts
+        rising, falling, rising_ones, falling_ones = self.slot_counts
         self.edge_counts[1] += rising
         self.edge_counts[-1] += falling
         self.edge_ones[1] += rising_ones
@@ -508,7 +558,7 @@ class Lane:
             settings, self.samples, self.latency, ctypes.byref(position), at["edge_times"], at["data_times"],
             at["moving"], at["sent"], BLOCK_BITS, at["jitter"], ctypes.byref(self.jitter_left),
             at["walk"] if walking else None, ctypes.byref(self.walk_left) if walking else None,
-            at["votes"], at["data"], at["edge"], counts, self.packed, self.triple_counts)
+            at["votes"], at["data"], at["edge"], self.slot_places, counts, self.packed, self.slot_counts)
         if failed:
             raise RuntimeError(f"a sample near {self.position:.1f} UI left the block of bits from {self.block_start}")
 
@@ -526,11 +576,30 @@ class Lane:
 
 
 def unpack(word):
-    """(data bits, [(left, edge, right)] of the 8 triples) from a 152-bit word."""
+    """(data bits, edge sample of each slot) from a 136-bit word."""
     word = int(word)
     if word < 0 or word >> WORD_WIDTH:
         raise ValueError(f"word {word:#x} is not {WORD_WIDTH} bits")
     data = [(word >> k) & 1 for k in range(WORD_BITS)]
-    triples = [((word >> (WORD_BITS + t)) & 1, (word >> (WORD_BITS + TRIPLES + t)) & 1,
-                (word >> (WORD_BITS + 2 * TRIPLES + t)) & 1) for t in range(TRIPLES)]
-    return data, triples
+    edges = [(word >> (WORD_BITS + slot)) & 1 for slot in range(SLOTS)]
+    return data, edges
+
+
+def pairs(words, places):
+    """(left, edge, right) of every slot of the words but the first and last, paired at (even, odd) places.
+
+    As the logic pairs them: an edge's neighbours may lie in the word
+    before or after its own.
+    """
+    if len(places) != 2 or any(place not in range(PLACES) for place in places):
+        raise ValueError(f"places {places!r} are not two places from 0 to {PLACES - 1}")
+    unpacked = [unpack(word) for word in words]
+    if len(unpacked) < 3:
+        raise ValueError("pairing needs the words on both sides of each word")
+    stream = [bit for data, _ in unpacked for bit in data]
+    found = []
+    for number in range(1, len(unpacked) - 1):
+        for slot, edge in enumerate(unpacked[number][1]):
+            at = WORD_BITS * number + SLOT_BITS * (slot - 1) + places[slot % 2]
+            found.append((stream[at], edge, stream[at + 1]))
+    return found

@@ -1,9 +1,11 @@
 #include <math.h>
+#include <string.h>
 
 #define WORD_BITS 128
-#define TRIPLES 8
-#define TRIPLE_SPACING 16
-#define WORD_BYTES ((WORD_BITS + 3 * TRIPLES) / 8)
+#define SLOTS 8
+#define SLOT_BITS 16
+#define HISTORY (3 * WORD_BITS)
+#define WORD_BYTES ((WORD_BITS + SLOTS + 7) / 8)
 
 enum {
     NOMINAL, AMPLITUDE, TURN, DETECTOR, LAG, HALF_RATE, CENTRE, LATE_HZ, EARLY_HZ
@@ -13,22 +15,23 @@ enum {
     ERRORS, RISING, FALLING, RISING_ONES, FALLING_ONES
 };
 
-/* Word bits little-endian: data bit k at bit k, then the left data bits,
-   edges and right data bits of the triples. counts takes the decimated
-   edges at transitions: rising, falling, rising ones, falling ones. */
-void pack_word(const unsigned char *data, const unsigned char *edge, unsigned char *word, long *counts)
+/* data and edge hold three words of samples, oldest first, and the word
+   sent is the middle one: data bit k at word bit k, then the edge sample of
+   slot s at bit 128 + s. places[s & 1] is the bit before that edge, counted
+   from the first bit of slot s - 1. counts takes the decimated edges at
+   transitions: rising, falling, rising ones, falling ones. */
+void pack_word(const unsigned char *data, const unsigned char *edge, const long *places, unsigned char *word,
+               long *counts)
 {
     for (int byte = 0; byte < WORD_BYTES; byte++)
         word[byte] = 0;
     for (int k = 0; k < WORD_BITS; k++)
-        word[k >> 3] |= (unsigned char)((data[k] & 1) << (k & 7));
-    for (int triple = 0; triple < TRIPLES; triple++) {
-        int k = TRIPLE_SPACING * triple + (triple & 1);
+        word[k >> 3] |= (unsigned char)((data[WORD_BITS + k] & 1) << (k & 7));
+    for (int slot = 0; slot < SLOTS; slot++) {
+        long k = WORD_BITS + SLOT_BITS * (slot - 1) + places[slot & 1];
         int left = data[k] & 1, middle = edge[k] & 1, right = data[k + 1] & 1;
-        int places[3] = {WORD_BITS + triple, WORD_BITS + TRIPLES + triple, WORD_BITS + 2 * TRIPLES + triple};
-        int values[3] = {left, middle, right};
-        for (int part = 0; part < 3; part++)
-            word[places[part] >> 3] |= (unsigned char)(values[part] << (places[part] & 7));
+        int bit = WORD_BITS + slot;
+        word[bit >> 3] |= (unsigned char)(middle << (bit & 7));
         if (left != right) {
             counts[right ? 0 : 1] += 1;
             counts[right ? 2 : 3] += middle;
@@ -36,16 +39,27 @@ void pack_word(const unsigned char *data, const unsigned char *edge, unsigned ch
     }
 }
 
+/* Moves the two later words of the history one word back, so the newest
+   word can be written into the last. */
+void age_history(unsigned char *data, unsigned char *edge)
+{
+    memmove(data, data + WORD_BITS, 2 * WORD_BITS);
+    memmove(edge, edge + WORD_BITS, 2 * WORD_BITS);
+}
+
 /* The sums keep the order of the Python loop that this replaced, whose
-   words it matched bit for bit. Returns 0, or -1 when a sample leaves the
-   block of bits. */
+   words it matched bit for bit. The word's samples go into the newest word
+   of the history and the word before it is packed. Returns 0, or -1 when a
+   sample leaves the block of bits. */
 int track_word(const double *settings, long sample, long latency, double *position,
                const double *edge_times, const double *data_times, const signed char *moving,
                const unsigned char *sent, long block_bits,
                const double *jitter, long *jitter_left, const double *walk, long *walk_left,
-               signed char *votes, unsigned char *data, unsigned char *edge, long *counts,
-               unsigned char *word, long *triple_counts)
+               signed char *votes, unsigned char *history_data, unsigned char *history_edge, const long *places,
+               long *counts, unsigned char *word, long *slot_counts)
 {
+    unsigned char *data = history_data + 2 * WORD_BITS;
+    unsigned char *edge = history_edge + 2 * WORD_BITS;
     const double step[3] = {0.0, settings[LATE_HZ], settings[EARLY_HZ]};
     const double centre = settings[CENTRE];
     double here = *position;
@@ -54,6 +68,7 @@ int track_word(const double *settings, long sample, long latency, double *positi
 
     if (left < 2 * WORD_BITS || (walk && walked < WORD_BITS))
         return -1;
+    age_history(history_data, history_edge);
     for (int count = ERRORS; count <= FALLING_ONES; count++)
         counts[count] = 0;
     for (long k = 0; k < WORD_BITS; k++) {
@@ -116,7 +131,7 @@ int track_word(const double *settings, long sample, long latency, double *positi
     *jitter_left = left;
     if (walk)
         *walk_left = walked;
-    pack_word(data, edge, word, triple_counts);
+    pack_word(history_data, history_edge, places, word, slot_counts);
     return 0;
 }
 

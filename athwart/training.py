@@ -28,8 +28,8 @@ STEPS = ("reset", "band", "fine", "lock", "offset", "track", "halt", "search")
 OFFSET, TRACK, HALT = 4, 5, 6
 
 # REGISTERS READ AT THE END
-STATUS, CODES, OFFSET_CODE, COUNT, ERRORS = 10, 11, 12, 13, 14
-FLAGS = ("dead_clock", "band_timeout", "fine_timeout", "lock_timeout", "offset_timeout")
+STATUS, CODES, OFFSET_CODE, COUNT, ERRORS, PLACES = 10, 11, 12, 13, 14, 15
+FLAGS = ("dead_clock", "band_timeout", "fine_timeout", "lock_timeout", "offset_timeout", "place_miss")
 
 # RUN LENGTHS
 # Every step's time-out in turn (band 8, fine 12 twice, lock 8 three times,
@@ -53,10 +53,25 @@ def decode_status(value):
     value = int(value)
     if not 0 <= value < 1 << 16:
         raise ValueError(f"status {value} is not sixteen bits")
-    if value >> 11:
+    if value >> 12:
         raise ValueError(f"status {value:#06x} sets unused bits")
-    flags = {name: bool(value >> (3 + bit) & 1) for bit, name in enumerate(FLAGS)}
+    places = {name: 3 + bit for bit, name in enumerate(FLAGS[:-1])}
+    places["place_miss"] = 11
+    flags = {name: bool(value >> places[name] & 1) for name in FLAGS}
     return STEPS[value & 7], flags, bool(value >> 8 & 1), bool(value >> 9 & 1), bool(value >> 10 & 1)
+
+
+def decode_places(value):
+    """{"even": place, "odd": place, "placed": bool, "misplaced": bool} from the PLACES register."""
+    value = int(value)
+    if not 0 <= value < 1 << 16:
+        raise ValueError(f"places {value} is not sixteen bits")
+    if value & 0xC0:
+        raise ValueError(f"places {value:#06x} sets unused bits")
+    even, odd = value & 63, value >> 8 & 63
+    if even >= plant.PLACES or odd >= plant.PLACES:
+        raise ValueError(f"places {value:#06x} holds a place beyond {plant.PLACES - 1}")
+    return {"even": even, "odd": odd, "placed": bool(value >> 14 & 1), "misplaced": bool(value >> 15 & 1)}
 
 
 def unknown_bits(text):
@@ -89,6 +104,9 @@ class Bench:
         self.tracking = False
         self.fine_extremes = None        # lowest and highest fine code in tracking
         self.lock_losses = 0
+        self.searching_handle = dut.monitor.searching
+        self.search_start_us = None
+        self.place_search_us = []         # each place search's length
 
     def now_us(self):
         return get_sim_time() / 1e6      # one step is 1 ps
@@ -169,6 +187,12 @@ class Bench:
             self.history.append([round(now, 3), STEPS[step], current, codes[1]])
         if self.lock_us is None and step in (OFFSET, TRACK):
             self.lock_us = now - self.reset_us
+        searching = str(self.searching_handle.value) == "1"
+        if searching and self.search_start_us is None:
+            self.search_start_us = now
+        elif not searching and self.search_start_us is not None:
+            self.place_search_us.append(round(now - self.search_start_us, 3))
+            self.search_start_us = None
         if step == TRACK and not self.tracking:
             self.lane.clear_counts()
         if step == TRACK:
@@ -210,6 +234,7 @@ class Bench:
         offset = await self.read(OFFSET_CODE)
         errors = await self.read(ERRORS)
         count = await self.read(COUNT)
+        places = decode_places(await self.read(PLACES))
         return {
             "band": codes & 31,
             "fine": codes >> 8,
@@ -232,6 +257,9 @@ class Bench:
             "time_us": self.now_us() - self.reset_us,
             "fine_extremes": self.fine_extremes,
             "lock_losses": self.lock_losses,
+            "places": places,
+            "true_places": {"even": self.lane.places[0], "odd": self.lane.places[1]},
+            "place_search_us": self.place_search_us,
         }
 
 
@@ -245,6 +273,16 @@ def case():
     return record
 
 
+START_STATES = ("place", "toggle", "divider", "chain")
+
+
+def lane_of(settings):
+    """The behavioural lane of a case, with the edge's place and the dividers' start states where the case gives them."""
+    states = {name: settings[name] for name in START_STATES if name in settings}
+    return plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"], settings.get("pattern", "prbs31"),
+                      **states)
+
+
 def finish(record):
     Path(os.environ[CASE_VARIABLE]).with_name(RESULT_FILE).write_text(json.dumps(record, indent=1) + "\n")
 
@@ -253,8 +291,7 @@ def finish(record):
 async def training(dut):
     """Reset to tracking on the behavioural lane."""
     settings = case()
-    lane = plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"], settings["pattern"])
-    bench = Bench(dut, lane)
+    bench = Bench(dut, lane_of(settings))
     await bench.start()
     await bench.until_step((TRACK, HALT), TRAINING_LIMIT_US)
     await bench.wait_us(TRACKING_US)
@@ -334,21 +371,28 @@ def simulate(lane, folder, settings, test_module="athwart.training", testcase="t
     return result
 
 
-def train(parameters, pad_offset_v, folder, seed=1, pattern="prbs31"):
+def train(parameters, pad_offset_v, folder, seed=1, pattern="prbs31", start=None):
     """Train the logic from reset to tracking on the behavioural lane; one simulation on one core.
 
     Returns band, fine, offset_code (signed), lock_time_us (reset to phase
     lock, None if it never locked), flags (sticky time-outs and the dead
     clock), trace [(time_us, band, fine, offset_code)] and cpu_s, with a few
     more keys for the bench. lane_bit_errors in lane_bits and edge_split are
-    counted in tracking only. RuntimeError when the simulation fails or the
-    sequencer has neither reached tracking nor halted by TRAINING_LIMIT_US.
+    counted in tracking only. start may give the edge's place and the
+    dividers' start states (START_STATES) for the behavioural lane.
+    RuntimeError when the simulation fails or the sequencer has neither
+    reached tracking nor halted by TRAINING_LIMIT_US.
     """
     if pattern not in plant.PATTERNS:
         raise ValueError(f"pattern {pattern!r} is not one of {', '.join(plant.PATTERNS)}")
     if not math.isfinite(float(pad_offset_v)):
         raise ValueError(f"pad offset {pad_offset_v} is not finite")
-    result = simulate(parameters, folder, {"pad_offset_v": float(pad_offset_v), "seed": int(seed), "pattern": pattern})
+    start = dict(start or {})
+    unknown = set(start) - set(START_STATES)
+    if unknown:
+        raise ValueError(f"start states {', '.join(sorted(unknown))} are not among {', '.join(START_STATES)}")
+    result = simulate(parameters, folder, {"pad_offset_v": float(pad_offset_v), "seed": int(seed), "pattern": pattern,
+                                           **start})
     if result.get("step") not in ("track", "halt"):
         raise RuntimeError(f"the training in {folder} was still in {result.get('step')} after {TRAINING_LIMIT_US} us")
     return result

@@ -16,6 +16,15 @@ MIDWAY_STEP = 0.6                # band step as a share of the fine range, the b
 MIDWAY_BANDS = (15, 16)
 TIMEOUTS = ("band_timeout", "fine_timeout", "lock_timeout", "offset_timeout")
 
+# START STATES
+# Eight trainings start the divide-by-8 in each of its states and the divider
+# chain in each of its states, each once, with the decimator's toggle in both
+# states at both parities of the divide-by-8. Two more put E0's place at the
+# lowest place and E1's at the highest place of the search.
+START_STATES = tuple({"divider": divider, "chain": (3 * divider + 5) % plant.CHAIN_STATES,
+                      "toggle": divider // 2 % 2} for divider in range(plant.DIVIDER_STATES))
+PLACE_ENDS = (0, plant.PLACES - 2)
+
 # WARMING IN TRACKING
 # The ring's change at held codes from -40 C at the corner's own supplies,
 # from the drift table of osc on the extracted ring core: band 3, fine 98 at
@@ -61,6 +70,20 @@ def judge_training(result, even):
         misses.append(f"{result['prbs_errors']} PRBS errors in tracking")
     if result["lane_bit_errors"]:
         misses.append(f"{result['lane_bit_errors']} bits sampled wrong in tracking")
+    return misses
+
+
+def judge_places(result):
+    """The last place search ended, with a plausible place for each parity, and found the lane's places."""
+    _require(result, ("places", "true_places"))
+    found, true = result["places"], result["true_places"]
+    misses = []
+    if not found["placed"] or found["misplaced"]:
+        misses.append(f"place search {'missed' if found['misplaced'] else 'never ended'}")
+    wrong = [f"{parity} slots at {found[parity]}, not {true[parity]}" for parity in ("even", "odd")
+             if found[parity] != true[parity]]
+    if wrong:
+        misses.append(f"places of the {' and '.join(wrong)}")
     return misses
 
 
@@ -249,6 +272,10 @@ class Bench:
             details += [f"band {result['band']} fine {result['fine']} offset {result['offset_code']}",
                         f"lock {lock:.1f} us" if lock is not None else "no lock",
                         f"decisions {result['decisions']}", f"flags {', '.join(flags) or 'none'}"]
+            places = result.get("places")
+            if places:
+                searches = ", ".join(f"{value:.2f}" for value in result.get("place_search_us", [])) or "none"
+                details.append(f"places {places['even']} and {places['odd']} (searches of {searches} us)")
             split = result.get("edge_split")
             if result["step"] == "track" and split and split["rising"] and split["falling"]:
                 details.append(f"{result['lane_bit_errors']} errors in {result['lane_bits']} bits and edge ones "
@@ -287,7 +314,22 @@ def main():
             even = plant.even_code(lane, pad)
             result = training.train(lane, pad, folder / f"training_{corner}_{round(pad * 1e3):+d}mV")
             bench.record(f"training {corner} {pad * 1e3:+.0f} mV (even split at code {even})",
-                         judge_training(result, even), result)
+                         judge_training(result, even) + judge_places(result), result)
+
+    # DIVIDERS AND TOGGLE IN EACH START STATE
+    even = plant.even_code(typical, driver.PADS_OFFSET)
+    for states in START_STATES:
+        name = f"divider {states['divider']} chain {states['chain']} toggle {states['toggle']}"
+        result = training.train(typical, driver.PADS_OFFSET, folder / f"start_{'_'.join(map(str, states.values()))}",
+                                start=states)
+        bench.record(f"training tt {driver.PADS_OFFSET * 1e3:+.0f} mV, {name}",
+                     judge_training(result, even) + judge_places(result), result)
+
+    # PLACES AT THE ENDS OF THE SEARCH
+    for place in PLACE_ENDS:
+        result = training.train(typical, driver.PADS_OFFSET, folder / f"place_{place}", start={"place": place})
+        bench.record(f"training tt {driver.PADS_OFFSET * 1e3:+.0f} mV, E0 at place {place} and E1 at {place + 1}",
+                     judge_training(result, even) + judge_places(result), result)
 
     # CALIBRATION THAT CANNOT SUCCEED
     result = training.train(typical, BEYOND_RANGE_V, folder / "beyond_range")

@@ -11,7 +11,7 @@ REGISTERS = 16
 STOP_US = 20                     # word clock stops during the band search
 SEARCH_LIMIT_US = 400
 IDLE_US = 80                     # about nine decision times of PRBS
-IDLE_SETTLE_US = 0.016           # two words
+IDLE_SETTLE_US = 0.032           # four words, the word sent lagging the samples by one
 IDLE_BOUNDARY = 4                # the rising edge after the idle word's longest run
 RESET_AFTER_LOCK_US = 20
 LOOPBACK_WORDS = 64
@@ -102,7 +102,7 @@ async def reset_outputs(dut):
 async def stopped_clock(dut):
     """The word clock stops during the band search."""
     settings = training.case()
-    bench = Bench(dut, plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"]))
+    bench = Bench(dut, training.lane_of(settings))
     await bench.start()
     await bench.wait_us(STOP_US)
     bench.running = False
@@ -114,7 +114,7 @@ async def stopped_clock(dut):
 async def dropping_divider(dut):
     """A divider that drops every other edge from reset on."""
     settings = training.case()
-    lane = plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"])
+    lane = training.lane_of(settings)
     lane.dropping = True
     bench = Bench(dut, lane)
     await bench.start()
@@ -126,7 +126,7 @@ async def dropping_divider(dut):
 async def idle_word(dut):
     """Training on PRBS31, then a repeating idle word in tracking."""
     settings = training.case()
-    lane = plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"])
+    lane = training.lane_of(settings)
     bench = Bench(dut, lane)
     await bench.start()
     await bench.until_step((TRACK, HALT), training.TRAINING_LIMIT_US)
@@ -151,7 +151,7 @@ async def idle_word(dut):
 async def search_only(dut):
     """Reset to phase lock, for the band search cases."""
     settings = training.case()
-    bench = Bench(dut, plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"]))
+    bench = Bench(dut, training.lane_of(settings))
     await bench.start()
     await bench.until_step((OFFSET, TRACK, HALT), SEARCH_LIMIT_US)
     training.finish(await bench.result())
@@ -161,7 +161,7 @@ async def search_only(dut):
 async def reset_in_training(dut):
     """A reset 20 us into offset cancellation, then training again from the start."""
     settings = training.case()
-    bench = Bench(dut, plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"]))
+    bench = Bench(dut, training.lane_of(settings))
     await bench.start()
     await bench.until_step((OFFSET, TRACK, HALT), SEARCH_LIMIT_US)
     await bench.wait_us(RESET_AFTER_LOCK_US)
@@ -188,7 +188,7 @@ async def warm_drift(dut):
     """Training on the cold table, then the die warms in tracking and stays warm."""
     settings = training.case()
     warming = settings["warming"]
-    lane = plant.Lane(settings["lane"], settings["pad_offset_v"], settings["seed"])
+    lane = training.lane_of(settings)
     bench = Bench(dut, lane)
     await bench.start()
     await bench.until_step((TRACK, HALT), training.TRAINING_LIMIT_US)

@@ -1,9 +1,9 @@
-// Logic of one receiver lane: training sequencer, clock recovery integral path, offset loop and PRBS checker.
+// Logic of one receiver lane: training sequencer, edge place search, clock recovery integral path, offset loop and PRBS checker.
 module lane_logic (
     input  logic         clk_ref,          // 125 MHz reference
     input  logic         rst_n,
     input  logic         clk_word,         // ring / 64
-    input  logic [151:0] word,             // 128 data bits, bit 0 earliest, then el, e, er of 8 triples
+    input  logic [135:0] word,             // 128 data bits, bit 0 earliest, then the edge sample of each slot
 
     output logic [4:0]   band,
     output logic [7:0]   fine,
@@ -30,7 +30,7 @@ module lane_logic (
     reset_sync word_reset (.clock(word_clock), .reset_n(rst_n), .synced_n(word_reset_n));
 
     // WORD CAPTURE
-    logic [151:0] captured;
+    logic [135:0] captured;
 
     always_ff @(posedge word_clock or negedge word_reset_n) begin
         if (!word_reset_n)
@@ -76,14 +76,15 @@ module lane_logic (
     logic        integral_on;
     logic        offset_on;
     logic        offset_search;
+    logic        place_search;
     logic        searched;
     logic        checking;
     logic [2:0]  step;
-    logic [5:0]  flags;
+    logic [6:0]  flags;
 
     // EXCHANGE BUNDLES
-    localparam int COMMAND = 35;
-    localparam int STATUS  = 36;
+    localparam int COMMAND = 36;
+    localparam int STATUS  = 50;
 
     logic [COMMAND-1:0] command;
     logic [COMMAND-1:0] word_command;
@@ -103,6 +104,7 @@ module lane_logic (
     logic              word_order31;
     logic              word_loopback;
     logic              word_checking;
+    logic              word_place_search;
 
     logic [7:0]        loop_fine;
     logic signed [5:0] loop_offset;
@@ -112,6 +114,10 @@ module lane_logic (
     logic              rail;
     logic              exhausted;
     logic [15:0]       errors;
+    logic [5:0]        even_place;
+    logic [5:0]        odd_place;
+    logic              placed;
+    logic              misplaced;
 
     logic [7:0]        reported_fine;
     logic [7:0]        reported_decisions;
@@ -120,15 +126,22 @@ module lane_logic (
     logic              reported_rail;
     logic              reported_exhausted;
     logic [15:0]       reported_errors;
+    logic [5:0]        reported_even_place;
+    logic [5:0]        reported_odd_place;
+    logic              reported_placed;
+    logic              reported_misplaced;
 
     assign command = {integral_on, search_fine, integral_gain, offset_on, step == 3'd5 && !offset_tracking,
-                      offset_search, offset_threshold, most_decisions, order31, loopback, checking};
+                      offset_search, offset_threshold, most_decisions, order31, loopback, checking, place_search};
     assign {word_integral_on, word_load, word_gain, word_offset_run, word_offset_hold, word_offset_search,
-            word_threshold, word_most_decisions, word_order31, word_loopback, word_checking} = word_command;
+            word_threshold, word_most_decisions, word_order31, word_loopback, word_checking,
+            word_place_search} = word_command;
 
-    assign word_status = {loop_fine, decisions, settled, approximated, rail, exhausted, errors};
+    assign word_status = {loop_fine, decisions, settled, approximated, rail, exhausted, errors,
+                          even_place, odd_place, placed, misplaced};
     assign {reported_fine, reported_decisions, reported_settled, reported_approximated, reported_rail,
-            reported_exhausted, reported_errors} = status;
+            reported_exhausted, reported_errors, reported_even_place, reported_odd_place, reported_placed,
+            reported_misplaced} = status;
 
     regs registers (
         .clk_ref(clk_ref), .reset_n(ref_reset_n),
@@ -142,7 +155,9 @@ module lane_logic (
         .lock_patience(lock_patience), .offset_patience(offset_patience), .most_decisions(most_decisions),
         .least_count(least_count), .most_count(most_count),
         .step(step), .flags(flags), .searched(searched), .offset_rail(reported_rail), .band(band), .fine(fine), .offset(os),
-        .decisions(reported_decisions), .count(count), .errors(reported_errors)
+        .decisions(reported_decisions), .count(count), .errors(reported_errors),
+        .even_place(reported_even_place), .odd_place(reported_odd_place), .placed(reported_placed),
+        .misplaced(reported_misplaced)
     );
 
     sequencer control (
@@ -154,6 +169,7 @@ module lane_logic (
         .exchanged(exchanged), .stalled(stalled), .loop_fine(reported_fine),
         .offset_settled(reported_settled), .offset_approximated(reported_approximated),
         .offset_failed(reported_rail || reported_exhausted),
+        .placed(reported_placed), .misplaced(reported_misplaced), .place_search(place_search),
         .band(search_band), .fine(search_fine), .fine_from_loop(fine_from_loop),
         .integral_on(integral_on), .offset_on(offset_on), .offset_search(offset_search), .searched(searched),
         .checking(checking), .step(step), .flags(flags)
@@ -171,18 +187,38 @@ module lane_logic (
         .done(exchanged), .stalled(stalled)
     );
 
+    // EDGE PLACES
+    // While the monitor searches, both parities take the four places under trial.
+    logic [39:0] fields;
+    logic [7:0]  left;
+    logic [7:0]  edge_bit;
+    logic [7:0]  right;
+    logic        place_trial;
+    logic [3:0]  trial_group;
+
+    edge_pairing pairing (
+        .clock(word_clock), .reset_n(word_reset_n), .word(captured),
+        .even_place(place_trial ? {trial_group, 2'b00} : even_place),
+        .odd_place(place_trial ? {trial_group, 2'b00} : odd_place),
+        .fields(fields), .left(left), .edge_bit(edge_bit), .right(right)
+    );
+
+    lock_monitor monitor (
+        .clock(word_clock), .reset_n(word_reset_n), .search(word_place_search), .fields(fields),
+        .edge_bit(edge_bit), .searching(place_trial), .group(trial_group), .even_place(even_place),
+        .odd_place(odd_place), .placed(placed), .misplaced(misplaced)
+    );
+
     // WORD DOMAIN LOOPS
-    // Triple k of the word is word[128 + k] (bit before the edge), word[136 + k]
-    // (edge) and word[144 + k] (bit after it).
     cdr_integral integral (
         .clock(word_clock), .reset_n(word_reset_n),
-        .left(captured[135:128]), .edge_bit(captured[143:136]), .right(captured[151:144]),
+        .left(left), .edge_bit(edge_bit), .right(right),
         .enable(word_integral_on), .load(word_load), .gain(word_gain), .fine(loop_fine)
     );
 
     offset_loop offset (
         .clock(word_clock), .reset_n(word_reset_n),
-        .left(captured[135:128]), .edge_bit(captured[143:136]), .right(captured[151:144]),
+        .left(left), .edge_bit(edge_bit), .right(right),
         .run(word_offset_run), .hold(word_offset_hold), .search(word_offset_search), .threshold(word_threshold),
         .most_decisions(word_most_decisions), .code(loop_offset), .decisions(decisions),
         .settled(settled), .approximated(approximated), .rail(rail), .exhausted(exhausted)
@@ -200,6 +236,6 @@ module lane_logic (
     assign fine   = fine_override ? override_fine : (fine_from_loop ? loop_fine : search_fine);
     assign os     = offset_override ? override_offset : loop_offset;
     assign locked = step == 3'd5;
-    assign alarm  = |flags[4:0];
+    assign alarm  = |flags[4:0] || flags[6];
 
 endmodule

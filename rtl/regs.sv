@@ -35,7 +35,7 @@ module regs (
 
     // STATUS
     input  logic [2:0]  step,
-    input  logic [5:0]  flags,
+    input  logic [6:0]  flags,
     input  logic        searched,         // offset searched before phase lock
     input  logic        offset_rail,
     input  logic [4:0]  band,
@@ -43,13 +43,17 @@ module regs (
     input  logic [5:0]  offset,
     input  logic [7:0]  decisions,
     input  logic [11:0] count,
-    input  logic [15:0] errors
+    input  logic [15:0] errors,
+    input  logic [5:0]  even_place,
+    input  logic [5:0]  odd_place,
+    input  logic        placed,
+    input  logic        misplaced
 );
 
     localparam logic [3:0] CONTROL = 4'd0, OVERRIDE = 4'd1, OFFSET_OVERRIDE = 4'd2, TARGET = 4'd3,
                            WINDOW = 4'd4, GAINS = 4'd5, SEARCH_TIMEOUTS = 4'd6, LOOP_TIMEOUTS = 4'd7,
                            DECISIONS = 4'd8, COUNT_LIMITS = 4'd9, STATUS = 4'd10, CODES = 4'd11,
-                           OFFSET = 4'd12, COUNT = 4'd13, ERRORS = 4'd14;
+                           OFFSET = 4'd12, COUNT = 4'd13, ERRORS = 4'd14, PLACES = 4'd15;
 
     logic [7:0] least_eighths;
     logic [7:0] most_sixteenths;
@@ -147,12 +151,12 @@ module regs (
             LOOP_TIMEOUTS:   read_data = {offset_patience, lock_patience};
             DECISIONS:       read_data = {8'd0, most_decisions};
             COUNT_LIMITS:    read_data = {most_sixteenths, least_eighths};
-            STATUS:          read_data = {5'd0, searched, offset_rail, flags, step};
+            STATUS:          read_data = {4'd0, flags[6], searched, offset_rail, flags[5:0], step};
             CODES:           read_data = {fine, 3'd0, band};
             OFFSET:          read_data = {decisions, 2'd0, offset};
             COUNT:           read_data = {4'd0, count};
             ERRORS:          read_data = errors;
-            default:         read_data = 16'd0;
+            PLACES:          read_data = {misplaced, placed, odd_place, 2'd0, even_place};
         endcase
     end
 

@@ -28,6 +28,8 @@ module sequencer (
     input  logic        offset_settled,
     input  logic        offset_approximated,
     input  logic        offset_failed,
+    input  logic        placed,
+    input  logic        misplaced,
 
     // CODES AND LOOPS
     output logic [4:0]  band,
@@ -36,22 +38,23 @@ module sequencer (
     output logic        integral_on,
     output logic        offset_on,
     output logic        offset_search,    // successive approximation only, ahead of phase lock
+    output logic        place_search,
     output logic        searched,
     output logic        checking,
     output logic [2:0]  step,
-    output logic [5:0]  flags             // window_miss, offset, lock, fine, band time-outs, dead clock
+    output logic [6:0]  flags             // place miss, window_miss, offset, lock, fine, band time-outs, dead clock
 );
 
     localparam logic [2:0] RESET = 3'd0, BAND = 3'd1, FINE = 3'd2, LOCK = 3'd3, OFFSET = 3'd4,
                            TRACK = 3'd5, HALT = 3'd6, SEARCH = 3'd7;
-    localparam logic [1:0] WAIT = 2'd0, SETTLE = 2'd1, COUNT = 2'd2, CHOOSE = 2'd3;
+    localparam logic [2:0] WAIT = 3'd0, SETTLE = 3'd1, COUNT = 3'd2, CHOOSE = 3'd3, PLACE = 3'd4;
     localparam logic [8:0] WINDOW_SETTLE = 9'd15;    // codes reach the ring in a few ns
     localparam logic [8:0] LOCK_SETTLE = 9'd511;     // about 4 us for the integral path to pull in
 
     localparam int DEAD_CLOCK = 0, BAND_TIMEOUT = 1, FINE_TIMEOUT = 2, LOCK_TIMEOUT = 3,
-                   OFFSET_TIMEOUT = 4, WINDOW_MISS = 5;
+                   OFFSET_TIMEOUT = 4, WINDOW_MISS = 5, PLACE_MISS = 6;
 
-    logic [1:0]  phase;
+    logic [2:0]  phase;
     logic [8:0]  settle;
     logic [2:0]  position;           // bit under trial
     logic [7:0]  result;
@@ -69,6 +72,7 @@ module sequencer (
     logic [1:0]  exchanges;
     logic [9:0]  prescale;
     logic [7:0]  units;
+    logic        located;            // the edge's places are found in this training
 
     // WINDOW RESULT
     logic       fast;
@@ -140,6 +144,15 @@ module sequencer (
 
     assign expired = patience != 0 && units >= patience;
 
+    // PLACE SEARCH RESULT
+    // The first two exchanges after the search is asked for may still carry
+    // the last search's result, so it is read from the fourth on.
+    logic place_found;
+    logic place_missed;
+
+    assign place_found  = step == LOCK && phase == PLACE && exchanged && exchanges == 2'd3 && placed;
+    assign place_missed = place_found && misplaced;
+
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
             step           <= RESET;
@@ -168,6 +181,8 @@ module sequencer (
             integral_on    <= 1'b0;
             offset_on      <= 1'b0;
             offset_search  <= 1'b0;
+            place_search   <= 1'b0;
+            located        <= 1'b0;
             searched       <= 1'b0;
             checking       <= 1'b0;
             flags          <= '0;
@@ -190,13 +205,18 @@ module sequencer (
                 integral_on    <= 1'b0;
                 offset_on      <= 1'b0;
                 offset_search  <= 1'b0;
+                place_search   <= 1'b0;
+                located        <= 1'b0;
                 searched       <= 1'b0;
                 checking       <= 1'b0;
                 flags          <= '0;
-            end else if (expired && step == LOCK && !searched) begin
-                // An offset that closes the eye stops phase lock, so search
-                // the offset once on the held fine code and lock again.
+            end else if ((expired || place_missed) && step == LOCK && !searched) begin
+                // An offset that closes the eye stops phase lock and can hide
+                // the edge's place, so search the offset once on the held fine
+                // code, then look for the places and lock again.
                 step           <= SEARCH;
+                place_search   <= 1'b0;
+                located        <= 1'b0;
                 prescale       <= '0;
                 units          <= '0;
                 phase          <= WAIT;
@@ -225,6 +245,7 @@ module sequencer (
                     integral_on    <= 1'b0;
                     offset_on      <= 1'b0;
                     offset_search  <= 1'b0;
+                    place_search   <= 1'b0;
                 end
             end else begin
                 case (step)
@@ -244,6 +265,7 @@ module sequencer (
                         retry     <= 1'b0;
                         decided   <= 1'b0;
                         searched  <= 1'b0;
+                        located   <= 1'b0;
                         phase     <= SETTLE;
                         settle    <= WINDOW_SETTLE;
                     end
@@ -319,20 +341,50 @@ module sequencer (
                     end
 
                     // PHASE LOCK
-                    // The integral path takes over the fine code once the word
-                    // side reports the search's code back. After it has pulled
-                    // in, its code is checked against the central window.
+                    // Once the word side reports the search's code back, the
+                    // edge's places are searched on the ring that the
+                    // proportional path holds, unless this training has
+                    // found them. The integral path then takes over the fine
+                    // code, and after it has pulled in, its code is checked
+                    // against the central window.
                     LOCK: begin
                         case (phase)
                             WAIT: begin
                                 if (exchanged && exchanges != 2'd3)
                                     exchanges <= exchanges + 1'b1;
                                 if (exchanges >= 2'd2 && loop_fine == fine) begin
-                                    // A band kept from the first search brings its settled code.
-                                    fine_from_loop <= 1'b1;
-                                    integral_on    <= 1'b1;
-                                    phase          <= SETTLE;
-                                    settle         <= decided && !searched ? WINDOW_SETTLE : LOCK_SETTLE;
+                                    if (!located) begin
+                                        place_search <= 1'b1;
+                                        exchanges    <= '0;
+                                        phase        <= PLACE;
+                                    end else begin
+                                        // A band kept from the first search brings its settled code.
+                                        fine_from_loop <= 1'b1;
+                                        integral_on    <= 1'b1;
+                                        phase          <= SETTLE;
+                                        settle         <= decided && !searched ? WINDOW_SETTLE : LOCK_SETTLE;
+                                    end
+                                end
+                            end
+                            PLACE: begin
+                                if (exchanged && exchanges != 2'd3)
+                                    exchanges <= exchanges + 1'b1;
+                                if (place_found) begin
+                                    // A miss after the offset search halts, because the
+                                    // loops would vote on the wrong bits.
+                                    place_search <= 1'b0;
+                                    if (misplaced) begin
+                                        flags[PLACE_MISS] <= 1'b1;
+                                        step              <= HALT;
+                                        offset_on         <= 1'b0;
+                                        offset_search     <= 1'b0;
+                                    end else begin
+                                        located        <= 1'b1;
+                                        fine_from_loop <= 1'b1;
+                                        integral_on    <= 1'b1;
+                                        phase          <= SETTLE;
+                                        settle         <= decided && !searched ? WINDOW_SETTLE : LOCK_SETTLE;
+                                    end
                                 end
                             end
                             SETTLE: begin

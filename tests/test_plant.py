@@ -44,15 +44,15 @@ def lane_at(frequency, **changes):
 
 def run(lane, band, fine, code=0, words=400, settle=100, **options):
     model = plant.Lane(lane, options.pop("pad_offset_v", 0.0), **options)
-    periods, triples = [], []
+    periods, sent = [], []
     for index in range(settle + words):
         if index == settle:
             model.bit_errors = 0
         word, period = model.word(band, fine, code)
         if index >= settle:
             periods.append(period)
-            triples += plant.unpack(word)[1]
-    return model, np.array(periods), triples
+            sent.append(word)
+    return model, np.array(periods), plant.pairs(sent, model.places)
 
 
 # RING AND WORD CLOCK
@@ -221,13 +221,11 @@ def test_idle_word_shows_the_decimator_one_edge():
     for _ in range(200):
         model.word(16, fine, 0)
     model.switch("idle", boundary=4)
-    triples = []
-    for _ in range(100):
-        triples += plant.unpack(model.word(16, fine, 0)[0])[1]
-    even = [triple for number, triple in enumerate(triples[16:]) if number % 2 == 0]
-    odd = [triple for number, triple in enumerate(triples[16:]) if number % 2 == 1]
-    assert all(left == 0 and right == 1 for left, _, right in even)
-    assert all(left == right for left, _, right in odd)
+    triples = plant.pairs([model.word(16, fine, 0)[0] for _ in range(100)], model.places)
+    e0 = [triple for number, triple in enumerate(triples[24:]) if number % 2 == 0]
+    e1 = [triple for number, triple in enumerate(triples[24:]) if number % 2 == 1]
+    assert all(left == 0 and right == 1 for left, _, right in e0)
+    assert all(left == right for left, _, right in e1)
 
 
 def test_prbs_traffic_continues_across_blocks():
@@ -258,34 +256,98 @@ def test_sparse_traffic_holds_each_bit_four_ui():
     assert 0 < np.count_nonzero(np.diff(bits)) <= len(bits) // 4
 
 
-def test_unpack_places_data_and_triples():
-    word = 1 | (1 << 127) | (1 << 128) | (1 << 143) | (1 << 151)
-    data, triples = plant.unpack(word)
+def test_unpack_places_data_and_edges():
+    word = 1 | (1 << 127) | (1 << 128) | (1 << 135)
+    data, edges = plant.unpack(word)
     assert data[0] == 1 and data[127] == 1 and sum(data) == 2
-    assert triples[0] == (1, 0, 0) and triples[7] == (0, 1, 1)
+    assert edges == [1, 0, 0, 0, 0, 0, 0, 1]
 
 
+def test_pairs_reach_into_the_words_on_both_sides():
+    # bit n of the stream is word n // 128, bit n % 128; each word's edges count its slots
+    stream = [0] * 384
+    for bit in (112, 113, 127, 128, 256, 271, 272):
+        stream[bit] = 1
+    words = [sum(bit << k for k, bit in enumerate(stream[128 * n:128 * n + 128])) for n in range(3)]
+    words[1] |= sum((slot + 1) % 2 << (128 + slot) for slot in range(8))
+    found = plant.pairs(words, (0, 47))
+    assert len(found) == 8
+    assert found[0] == (1, 1, 1)                     # slot 0 at place 0: bits 112 and 113 of the word before
+    assert found[7] == (1, 0, 1)                     # slot 7 at place 47: bits 15 and 16 of the word after
+    assert found[1] == (0, 0, 0)
+    assert plant.pairs(words, (16, 16))[0] == (1, 1, 0)   # bits 0 and 1 of its own word
 
-@pytest.mark.parametrize("frequency", [plant.TARGET_HZ, plant.TARGET_HZ - 150e6])
-def test_packed_word_holds_the_samples_and_counts_the_decimated_edges(frequency):
-    lane, fine = lane_at(frequency)
-    model = plant.Lane(lane, 0.0)
-    for _ in range(50):
-        model.word(16, fine, 0)
-    counts = dict(model.edge_counts), dict(model.edge_ones)
-    word, _ = model.word(16, fine, 0)
-    data, triples = plant.unpack(word)
-    rising = [edge for left, edge, right in triples if (left, right) == (0, 1)]
-    falling = [edge for left, edge, right in triples if (left, right) == (1, 0)]
-    assert model.edge_counts[1] - counts[0][1] == len(rising)
-    assert model.edge_counts[-1] - counts[0][-1] == len(falling)
-    assert model.edge_ones[1] - counts[1][1] == sum(rising)
-    assert model.edge_ones[-1] - counts[1][-1] == sum(falling)
-    assert [(left, right) for left, _, right in triples] == [(data[16 * t + (t & 1)], data[16 * t + (t & 1) + 1])
-                                                             for t in range(plant.TRIPLES)]
-    if frequency == plant.TARGET_HZ:
-        assert data == model.data.tolist()
-        assert [edge for _, edge, _ in triples] == [int(model.edge[16 * t + (t & 1)]) for t in range(plant.TRIPLES)]
+
+@pytest.mark.parametrize("toggle, divider, places", [(0, 0, (16, 17)), (1, 0, (17, 16)), (0, 3, (17, 16)),
+                                                     (1, 7, (16, 17)), (0, 6, (16, 17))])
+def test_slot_parity_of_e0_follows_the_toggle_and_the_divider(toggle, divider, places):
+    assert plant.slot_places(16, toggle, divider) == places
+
+
+@pytest.mark.parametrize("place, toggle, divider", [(17, 0, 0), (48, 0, 0), (-2, 0, 0), (16, 2, 0), (16, 0, 8),
+                                                    (16, -1, 0)])
+def test_bad_places_and_states_fail(place, toggle, divider):
+    with pytest.raises(ValueError):
+        plant.slot_places(place, toggle, divider)
+
+
+@pytest.mark.parametrize("place, toggle, divider", [(0, 0, 0), (46, 1, 0), (16, 0, 5), (30, 1, 2)])
+def test_edges_between_equal_bits_equal_them_at_the_right_places_only(place, toggle, divider):
+    lane, fine = lane_at(plant.TARGET_HZ, crossing_ui=[math.nan if math.isnan(value) else 0.0
+                                                        for value in example().crossing_ui])
+    model, _, _ = run(lane, 16, fine, words=600, place=place, toggle=toggle, divider=divider)
+    sent = [model.word(16, fine, 0)[0] for _ in range(600)]
+    for parity in (0, 1):
+        rates = {}
+        for trial in range(max(0, model.places[parity] - 1), min(plant.PLACES, model.places[parity] + 2)):
+            found = plant.pairs(sent, (trial, trial))[parity::2]
+            equal = [edge != left for left, edge, right in found if left == right]
+            rates[trial] = np.mean(equal)
+        assert rates.pop(model.places[parity]) == 0.0
+        assert all(0.15 < rate < 0.6 for rate in rates.values())
+
+
+def test_packed_word_holds_the_samples_and_counts_the_decimated_edges():
+    for frequency in (plant.TARGET_HZ, plant.TARGET_HZ - 150e6):
+        lane, fine = lane_at(frequency)
+        model = plant.Lane(lane, 0.0, place=30, toggle=1)
+        for _ in range(50):
+            model.word(16, fine, 0)
+        counts = dict(model.edge_counts), dict(model.edge_ones)
+        newest = model.data[256:].copy()
+        word, _ = model.word(16, fine, 0)
+        data, edges = plant.unpack(word)
+        assert data == model.data[128:256].tolist() == newest.tolist()
+        triples = []
+        for slot in range(plant.SLOTS):
+            at = 128 + 16 * (slot - 1) + model.places[slot % 2]
+            triples.append((int(model.data[at]), int(model.edge[at]), int(model.data[at + 1])))
+        assert edges == [edge for _, edge, _ in triples]
+        rising = [edge for left, edge, right in triples if (left, right) == (0, 1)]
+        falling = [edge for left, edge, right in triples if (left, right) == (1, 0)]
+        assert model.edge_counts[1] - counts[0][1] == len(rising)
+        assert model.edge_counts[-1] - counts[0][-1] == len(falling)
+        assert model.edge_ones[1] - counts[1][1] == sum(rising)
+        assert model.edge_ones[-1] - counts[1][-1] == sum(falling)
+
+
+def test_pairs_of_the_python_reference_match_the_kernel_samples():
+    lane, fine = lane_at(plant.TARGET_HZ)
+    model = plant.Lane(lane, 0.0, place=0, divider=1)
+    words, samples = [], []
+    for _ in range(40):
+        words.append(model.word(16, fine, 0)[0])
+        samples.append((model.data[256:].copy(), model.edge[256:].copy()))
+    data = np.concatenate([part for part, _ in samples])
+    edge = np.concatenate([part for _, part in samples])
+    found = plant.pairs(words, model.places)[plant.SLOTS:]
+    expected = []
+    for number in range(2, len(words) - 1):
+        for slot in range(plant.SLOTS):
+            # the word sent is the one sampled a word earlier
+            at = 128 * (number - 1) + 16 * (slot - 1) + model.places[slot % 2]
+            expected.append((int(data[at]), int(edge[at]), int(data[at + 1])))
+    assert found == expected
 
 
 def test_a_named_kernel_that_is_missing_fails(monkeypatch, tmp_path):
@@ -315,7 +377,13 @@ def test_bad_inputs_fail():
     with pytest.raises(ValueError):
         plant.Traffic("prbs15")
     with pytest.raises(ValueError):
-        plant.unpack(1 << 152)
+        plant.unpack(1 << 136)
+    with pytest.raises(ValueError):
+        plant.pairs([0, 0, 0], (16, 48))
+    with pytest.raises(ValueError):
+        plant.pairs([0, 0], (16, 17))
+    with pytest.raises(ValueError):
+        plant.Lane(example(), 0.0, chain=8)
     lane = example()
     lane.front_gain = "2.3"
     with pytest.raises(ValueError):

@@ -18,18 +18,60 @@ def test_status_decodes_step_and_flags():
     step, flags, miss, rail, searched = training.decode_status(0b10_1001_0101)
     assert step == "track"
     assert flags == {"dead_clock": False, "band_timeout": True, "fine_timeout": False, "lock_timeout": False,
-                     "offset_timeout": True}
+                     "offset_timeout": True, "place_miss": False}
     assert not miss and rail and not searched
     step, flags, miss, rail, searched = training.decode_status(0b01_0000_1110)
     assert step == "halt" and flags["dead_clock"] and miss and not rail and not searched
     step, flags, miss, rail, searched = training.decode_status(0b110_0000_0111)
     assert step == "search" and searched and rail and not miss and not any(flags.values())
+    step, flags, miss, rail, searched = training.decode_status(0b1000_0000_0110)
+    assert step == "halt" and flags["place_miss"] and not any(value for name, value in flags.items()
+                                                              if name != "place_miss")
 
 
-@pytest.mark.parametrize("value", [1 << 11, 1 << 15, -1, 1 << 16])
+@pytest.mark.parametrize("value", [1 << 12, 1 << 15, -1, 1 << 16])
 def test_garbled_status_fails(value):
     with pytest.raises(ValueError):
         training.decode_status(value)
+
+
+def test_places_decode_both_parities_and_the_search_state():
+    assert training.decode_places(0x6F10) == {"even": 16, "odd": 47, "placed": True, "misplaced": False}
+    assert training.decode_places(0x8011) == {"even": 17, "odd": 0, "placed": False, "misplaced": True}
+
+
+@pytest.mark.parametrize("value", [0x0040, 0x0080, 0x0030, 0x3000, -1, 1 << 16])
+def test_garbled_places_fail(value):
+    with pytest.raises(ValueError):
+        training.decode_places(value)
+
+
+PLACED = {"places": {"even": 17, "odd": 16, "placed": True, "misplaced": False},
+          "true_places": {"even": 17, "odd": 16}}
+
+
+def test_right_places_pass():
+    assert logic.judge_places(PLACED) == []
+
+
+@pytest.mark.parametrize("found", [{"even": 16, "odd": 17}, {"even": 17, "odd": 18}, {"even": 18, "odd": 16},
+                                   {"placed": False}, {"misplaced": True}])
+def test_wrong_or_unfinished_places_miss(found):
+    assert logic.judge_places({**PLACED, "places": {**PLACED["places"], **found}})
+
+
+def test_places_without_their_fields_fail():
+    with pytest.raises(ValueError):
+        logic.judge_places({"places": PLACED["places"]})
+
+
+def test_start_states_cover_each_state_and_both_e0_parities():
+    states = logic.START_STATES
+    assert sorted(state["divider"] for state in states) == list(range(plant.DIVIDER_STATES))
+    assert sorted(state["chain"] for state in states) == list(range(plant.CHAIN_STATES))
+    pairs = {(state["toggle"], state["divider"] % 2) for state in states}
+    assert pairs == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert logic.PLACE_ENDS == (0, plant.PLACES - 2)
 
 
 def test_offset_code_is_twos_complement():
@@ -165,6 +207,8 @@ def test_training_refuses_bad_inputs(tmp_path):
         training.train(example(), 0.012, tmp_path, pattern="prbs15")
     with pytest.raises(ValueError):
         training.train(example(), float("nan"), tmp_path)
+    with pytest.raises(ValueError):
+        training.train(example(), 0.012, tmp_path, start={"phase": 1})
 
 
 def test_case_without_its_file_fails(monkeypatch, tmp_path):

@@ -108,6 +108,8 @@ def test_bench_records_fine_extremes_and_lost_lock_in_tracking(monkeypatch):
     dut.control = type("Control", (), {})()
     dut.control.step = Value(training.OFFSET)
     dut.band, dut.fine, dut.os = Value(4), Value(0), Value(0)
+    dut.monitor = type("Monitor", (), {})()
+    dut.monitor.searching = Value(0)
     bench = training.Bench(dut, Lane())
     bench.observe(4, 3, 0)
     assert bench.fine_extremes is None

@@ -1,0 +1,71 @@
+// Pairs each edge sample of the word with its two neighbouring data bits, at a place chosen for each slot parity.
+module edge_pairing (
+    input  logic         clock,
+    input  logic         reset_n,
+    input  logic [135:0] word,          // as captured
+    input  logic [5:0]   even_place,    // bit before the edge, counted from the first bit of the slot before
+    input  logic [5:0]   odd_place,
+    output logic [39:0]  fields,        // five bits a slot from the bit before the edge, at the place's multiple of four
+    output logic [7:0]   left,
+    output logic [7:0]   edge_bit,
+    output logic [7:0]   right
+);
+
+    // HISTORY
+    // The edges are held back by one word, so their neighbours can lie up to
+    // one slot before their own slot in the previous word or up to one slot
+    // after it in the next word.
+    logic [127:0] previous;
+    logic [15:0]  older;
+    logic [7:0]   held_edges;
+    logic [160:0] window;             // bit i lies i - 16 bits after the held word's first bit
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            previous   <= '0;
+            older      <= '0;
+            held_edges <= '0;
+        end else begin
+            previous   <= word[127:0];
+            older      <= previous[127:112];
+            held_edges <= word[135:128];
+        end
+    end
+
+    assign window = {word[16:0], previous, older};
+
+    // FIELDS
+    // Each slot takes five bits from a multiple of four, so the search can try
+    // four neighbouring places at once, and the place's two low bits pick the
+    // pair afterwards.
+    logic [3:0] even_group;
+    logic [3:0] odd_group;
+    logic [1:0] even_pick;
+    logic [1:0] odd_pick;
+
+    // A place past the last one, which the monitor never gives, reads as the last group.
+    assign even_group = even_place[5:2] > 4'd11 ? 4'd11 : even_place[5:2];
+    assign odd_group  = odd_place[5:2] > 4'd11 ? 4'd11 : odd_place[5:2];
+    assign even_pick  = even_place[1:0];
+    assign odd_pick   = odd_place[1:0];
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            fields   <= '0;
+            edge_bit <= '0;
+        end else begin
+            for (int slot = 0; slot < 8; slot++)
+                fields[5*slot +: 5] <= window[16*slot + 4*((slot % 2) ? odd_group : even_group) +: 5];
+            edge_bit <= held_edges;
+        end
+    end
+
+    // PAIRS
+    always_comb begin
+        for (int slot = 0; slot < 8; slot++) begin
+            left[slot]  = fields[5*slot + ((slot % 2) ? odd_pick : even_pick)];
+            right[slot] = fields[5*slot + ((slot % 2) ? odd_pick : even_pick) + 1];
+        end
+    end
+
+endmodule
