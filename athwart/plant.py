@@ -25,6 +25,7 @@ LOCK_REACH = 1.5                 # per-bit loop within this many proportional st
 # its own slot, the odd bit after, so E1's place is E0's plus one.
 PLACES = 3 * SLOT_BITS
 DEFAULT_PLACE = SLOT_BITS        # E0 after the first bit of its own slot
+MODELLED_PLACES = range(-SLOT_BITS, PLACES + SLOT_BITS - 1, 2)   # E0's places the lane can give, beyond the search too
 TOGGLE_STATES = 2
 DIVIDER_STATES = 8               # the CMOS divide-by-8 that makes the word
 CHAIN_STATES = 8                 # the three divide-by-2 stages, 2 UI apart
@@ -313,8 +314,9 @@ def slot_places(place, toggle, divider):
     for name, value, states in (("toggle", toggle, TOGGLE_STATES), ("divider", divider, DIVIDER_STATES)):
         if value not in range(states):
             raise ValueError(f"{name} state {value!r} is not one of 0 to {states - 1}")
-    if place not in range(0, PLACES - 1, 2):
-        raise ValueError(f"E0's place {place!r} is not an even place from 0 to {PLACES - 2}")
+    if place not in MODELLED_PLACES:
+        raise ValueError(f"E0's place {place!r} is not an even place from {MODELLED_PLACES.start} to "
+                         f"{MODELLED_PLACES.stop - 1}")
     e0_parity = (toggle + divider) % 2
     return (place, place + 1) if e0_parity == 0 else (place + 1, place)
 
@@ -585,14 +587,16 @@ def unpack(word):
     return data, edges
 
 
-def pairs(words, places):
+def pairs(words, places, checked=True):
     """(left, edge, right) of every slot of the words but the first and last, paired at (even, odd) places.
 
     As the logic pairs them: an edge's neighbours may lie in the word
-    before or after its own.
+    before or after its own. Unchecked, places may lie up to a slot beyond
+    the logic's.
     """
-    if len(places) != 2 or any(place not in range(PLACES) for place in places):
-        raise ValueError(f"places {places!r} are not two places from 0 to {PLACES - 1}")
+    allowed = range(PLACES) if checked else range(-SLOT_BITS, PLACES + SLOT_BITS)
+    if len(places) != 2 or any(place not in allowed for place in places):
+        raise ValueError(f"places {places!r} are not two places from {allowed.start} to {allowed.stop - 1}")
     unpacked = [unpack(word) for word in words]
     if len(unpacked) < 3:
         raise ValueError("pairing needs the words on both sides of each word")

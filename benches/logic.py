@@ -20,10 +20,12 @@ TIMEOUTS = ("band_timeout", "fine_timeout", "lock_timeout", "offset_timeout")
 # Eight trainings start the divide-by-8 in each of its states and the divider
 # chain in each of its states, each once, with the decimator's toggle in both
 # states at both parities of the divide-by-8. Two more put E0's place at the
-# lowest place and E1's at the highest place of the search.
+# lowest place and E1's at the highest place of the search, and one puts E0
+# just past the highest.
 START_STATES = tuple({"divider": divider, "chain": (3 * divider + 5) % plant.CHAIN_STATES,
                       "toggle": divider // 2 % 2} for divider in range(plant.DIVIDER_STATES))
 PLACE_ENDS = (0, plant.PLACES - 2)
+PLACE_OUTSIDE = plant.PLACES
 
 # WARMING IN TRACKING
 # The ring's change at held codes from -40 C at the corner's own supplies,
@@ -84,6 +86,24 @@ def judge_places(result):
              if found[parity] != true[parity]]
     if wrong:
         misses.append(f"places of the {' and '.join(wrong)}")
+    return misses
+
+
+def judge_outside(result):
+    """Edges beyond the search's places must halt with the place miss flagged, after the offset search."""
+    _require(result, ("step", "flags", "offset_searched", "places"))
+    misses = []
+    if result["step"] != "halt":
+        misses.append(f"ended in {result['step']}")
+    if not result["flags"].get("place_miss"):
+        misses.append("no place miss flagged")
+    others = [name for name, value in result["flags"].items() if value and name != "place_miss"]
+    if others:
+        misses.append(f"also {', '.join(others)}")
+    if not result["offset_searched"]:
+        misses.append("no offset search before the second place search")
+    if not result["places"]["misplaced"]:
+        misses.append("the last place search found a plausible place")
     return misses
 
 
@@ -330,6 +350,11 @@ def main():
         result = training.train(typical, driver.PADS_OFFSET, folder / f"place_{place}", start={"place": place})
         bench.record(f"training tt {driver.PADS_OFFSET * 1e3:+.0f} mV, E0 at place {place} and E1 at {place + 1}",
                      judge_training(result, even) + judge_places(result), result)
+
+    result = training.train(typical, driver.PADS_OFFSET, folder / f"place_{PLACE_OUTSIDE}",
+                            start={"place": PLACE_OUTSIDE})
+    bench.record(f"training tt {driver.PADS_OFFSET * 1e3:+.0f} mV, E0 at place {PLACE_OUTSIDE} beyond the search",
+                 judge_outside(result), result)
 
     # CALIBRATION THAT CANNOT SUCCEED
     result = training.train(typical, BEYOND_RANGE_V, folder / "beyond_range")

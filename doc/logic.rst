@@ -1,7 +1,7 @@
 Lane logic
 ==========
 
-The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. An offset that closes the eye stops phase lock, so a first lock time-out sends the sequencer to an offset search and back to phase lock once. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
+The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, finds where the decimated edge samples sit among the word's data bits, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. An offset that closes the eye stops phase lock, so a first lock time-out sends the sequencer to an offset search and back to phase lock once. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
 
 Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 7680 generic cells, of which 1279 are flip-flops. The word domain is pipelined so that it closes at 4.5 ns at the slow corner in the stock flow (``flow`` bench, README).
 
@@ -18,6 +18,35 @@ The domains meet in three places:
 
 Resets assert at once and release through two flops in each domain. With the word clock stopped the word domain stays in reset, which is harmless, because every time-out is counted on ``clk_ref``.
 
+Word and edge places
+--------------------
+
+``deser18`` delivers a 136-bit word each ``clk_word`` period. Bits 0 to 127 are the data, bit 0 the earliest. Bit 128 + k is the edge sample of slot k, where a slot is the 16 bits of one 1 GHz period and slot 0 is the earliest. The decimator takes one edge sample a slot, E0 and E1 in turn. E0 lies between an even bit and the odd bit after it, and E1, taken one UI later in its own slot, between that odd bit and the next even bit.
+
+Where the two neighbours of an edge sample sit in the word is not fixed at design time. The decimator's toggle starts in either state and the CMOS divide-by-8 in any of its eight, which together decide whether the even or the odd slots hold E0. The edge and the data also reach the word through different latencies. We therefore keep the previous word's data, 16 bits of the word before it and the previous word's edge samples (``edge_pairing``), so the logic works one word behind and each edge sample sees the data from the first bit of the slot before its own to the first bit of the slot after the next. A place is the bit before the edge counted from the first bit of the slot before the edge's own, so places 0 to 47 reach from one slot before the edge's slot to one slot after it, with the right neighbour of place 47 in the slot after that. Place 16 is the edge after the first bit of its own slot.
+
+The pairing stage registers, for each slot, five data bits starting at a multiple of four (the place's top four bits) together with the slot's edge sample. The place's two low bits then pick the pair (``left``, ``right``) for ``cdr_integral`` and ``offset_loop``, which keep their interfaces. The even and the odd slots each have their own place.
+
+Place search
+^^^^^^^^^^^^
+
+At the right place an edge sample between two equal bits equals them, except for a few in a thousand at lock. At the place after it about a quarter of them differ, at the place before it about 40%, and further off about half or more. ``lock_monitor`` tries the places during phase lock, with the proportional path holding the ring and the integral path still off.
+
+- Four neighbouring places are tried at once (one group of the five registered bits), both slot parities alike, so the 48 places take 12 groups.
+- For every place and parity the monitor counts the edge samples between two equal bits (``pairs_left`` counts down from 64) and those that differ from them (``misses``, saturating at 15). A place is judged on exactly 64 equal pairs, taken in slot order, so the count never depends on time or traffic density.
+- The two parities are judged together. E0 sits at an even place in one parity and E1 at the next place in the other, which gives four pairs for each group. The pair with the fewest disagreements in both parities together wins, and the first pair tried wins a tie.
+- After the last group the monitor reports the places and ``placed``. It sets ``misplaced`` when the winning pair has more than 8 disagreements (1/8 of the 64) in either parity.
+
+Judging the parities together matters while the proportional path holds a ring that is well off the data rate. The fine search leaves the code where the held ring is 25 to 34 MHz fast at ss_hot, ss_cold and ff_cold, and there only 4 to 7% of the edge samples at transitions are late. The place before the right one then disagrees on only 4 to 8% and the right place itself on 1 to 3% (the behavioural lane on the model's tables at each corner's +12 mV training codes). A search of each parity alone picked the place before the right one in two of the eight corner trainings of the ``logic`` bench (ss_hot and ss_cold at +12 mV). Any wrong pair puts at least one parity two or more places off or on the far side, where a quarter or more disagree.
+
+With the right place at 0.5% in each parity, a wrong pair at 23% in one parity and 7% in the other ties or beats it once in about 1e7 searches. The nearest wrong pairs measured on the model's tables are far worse (24% and 41% at lock, 47% and 7% on the held ring). The threshold of 8 sits between the two: a right parity at 3% exceeds it once in about 1e4 searches, and a parity a place off stays at or below it in about 3% of searches, so a place outside the range is flagged in nearly every search.
+
+On PRBS each parity sees about two equal pairs a word, so a group takes about 36 words with one word skipped after each change of group. A search took 3.4 to 3.7 us at 125 MHz in the ``logic`` bench.
+
+The sequencer asks for the search once the integral path has loaded the fine search's code, and reads the result from the fourth exchange on, because the first two may still carry the last search's. With plausible places it turns the integral path on. Places once found are kept for the rest of the training, so a move to the next band does not repeat the search. A miss is searched once more before it counts, because the proportional path may just hold a ring that the fine search left near the end of its reach, and a slip during the search gives a burst of disagreements. A second miss at the first phase lock is treated like its time-out: the offset search runs on the held fine code with the places it has, since it steps on the share of ones in the data bits, and phase lock starts again with a new place search. A second miss after the offset search sets the sticky ``place_miss`` flag and halts. A search that does not end (traffic without equal pairs) runs into the phase lock time-out. The counters see the pairs only while they search, so they stay still in tracking.
+
+``PLACES`` (address 15) shows the places of the even and the odd slots and the state of the last search.
+
 Training
 --------
 
@@ -25,22 +54,22 @@ The sequencer steps through reset, band search, fine frequency, phase lock, offs
 
 - Band search. Five windows of a successive approximation over the 32 bands with the fine code at 128, a higher band being slower. The last trial found fast and the last found slow are the two neighbours around 8 GHz, and the one whose count is nearer the target is kept.
 - Fine frequency. Eight windows of a successive approximation of the fine code, a higher code being faster, with the same choice of the nearer neighbour.
-- Phase lock. The integral path takes the code and runs for 4 us. Its code must then lie inside the central window (71 to 184 by default). If it does not, the sequencer moves one band toward the window and runs the fine search once more. It never searches a band twice, and it keeps the better of the two, setting ``window_miss``. Windows then repeat until the count is within one of the target.
+- Phase lock. The edge places are searched on the held ring, then the integral path takes the code and runs for 4 us. Its code must then lie inside the central window (71 to 184 by default). If it does not, the sequencer moves one band toward the window and runs the fine search once more. It never searches a band twice, and it keeps the better of the two, setting ``window_miss``. Windows then repeat until the count is within one of the target.
 - Offset cancellation. The offset loop runs until it has settled, hit a rail or used up its decisions.
 - Tracking. Both loops stay on, and the PRBS checker counts errors.
 
 A window that counts less than 512 or more than 2048 (a word clock below 62.5 or above 250 MHz) flags a dead word clock and is repeated, so a stopped ring or a divider that drops every other edge ends in the band search's time-out. A time-out in the band search or the fine frequency halts the sequencer with the codes held. The offset time-out leaves a working lane, so tracking follows it.
 
-The first phase lock time-out sets no flag. The sequencer gives the ring the fine search's code again, switches the integral path off and starts the offset loop in search mode, in which the loop makes its five decisions of successive approximation on the ring held by the proportional path and then keeps its code. Phase lock is then tried once more with that code, and offset cancellation continues from it with single steps. A second lock time-out flags the lock time-out and halts. A rail reached in the search is flagged as the offset time-out once the lane has locked, and a search that does not finish within the offset time-out flags it and halts. ``STATUS`` bit 10 shows that the search ran.
+The first phase lock time-out, or a place search that finds no plausible place, sets no flag. The sequencer gives the ring the fine search's code again, switches the integral path off and starts the offset loop in search mode, in which the loop makes its five decisions of successive approximation on the ring held by the proportional path and then keeps its code. Phase lock is then tried once more with that code, and offset cancellation continues from it with single steps. A second lock time-out flags the lock time-out and halts. A rail reached in the search is flagged as the offset time-out once the lane has locked, and a search that does not finish within the offset time-out flags it and halts. ``STATUS`` bit 10 shows that the search ran.
 
 The fine search reads a count of exactly 1024 whenever the trial code lies within the proportional path's holding range (about 30 MHz on PRBS), because the detector then locks the ring. The search therefore ends up to about 12 codes above the code that the integral path settles at. This is why the window is checked on the integral path's code after it has pulled in, not on the search's result.
 
 Integral path
 -------------
 
-Each decimated triple votes late when its edge sample equals the bit after it and early when it equals the bit before it, and a triple without a transition does not vote. The net vote of the word, shifted left by the gain, is added to a 22-bit accumulator whose top 8 bits are the fine code. The net vote and the shifted step are registered, so a word's votes reach the accumulator two words later. The default gain of 9 moves the fine code by one for 32 net votes, which pulls the search's 12 codes in within the 4 us before the window check.
+Each edge sample votes late when it equals the data bit after it and early when it equals the bit before it, and an edge between two equal bits does not vote. The net vote of the word, shifted left by the gain, is added to a 22-bit accumulator whose top 8 bits are the fine code. The net vote and the shifted step are registered, so a word's votes reach the accumulator two words later. The default gain of 9 moves the fine code by one for 32 net votes, which pulls the search's 12 codes in within the 4 us before the window check.
 
-In tracking the path also follows the ring's drift at held codes as the die warms, and the band found in training is kept. From -40 to 105 C the ring slows by 3.07% at ss_cold and speeds up by 2.60% at ff_cold, where the sloped tail units over-compensate (``osc`` at each corner's own supplies, extracted ring core). That took the code 68 codes up at ss_cold and 42 down at ff_cold in the bench's warming case. The search leaves the code within half a band step of 128, at most 42 codes at ss_cold, where the largest step is 32.8% of the fine range, so even the worst start ends 17 codes short of the rail. With about four transitions in a word's eight triples on PRBS, the path moves at most about 15 codes a microsecond, which is far more than any die warms.
+In tracking the path also follows the ring's drift at held codes as the die warms, and the band found in training is kept. From -40 to 105 C the ring slows by 3.07% at ss_cold and speeds up by 2.60% at ff_cold, where the sloped tail units over-compensate (``osc`` at each corner's own supplies, extracted ring core). That took the code 68 codes up at ss_cold and 42 down at ff_cold in the bench's warming case. The search leaves the code within half a band step of 128, at most 42 codes at ss_cold, where the largest step is 32.8% of the fine range, so even the worst start ends 17 codes short of the rail. With about four transitions among a word's eight edge samples on PRBS, the path moves at most about 15 codes a microsecond, which is far more than any die warms.
 
 Offset loop
 -----------
@@ -61,7 +90,7 @@ In search mode the five steps also follow the share of ones in the data samples 
 
 With the eye closed, the edge samples carry the offset's sign only weakly. The proportional path then has a dead zone of about the offset over the crossing slope on either side of the crossings, and a held ring parks its phase at one end of it. There one direction is nearly saturated and the other leans the opposite way, so the sum is a small difference. In one-off runs of the behavioural lane on the model's tt tables at band 14, made outside any bench and not kept, the first decision's sum (twice the ones less the count, both directions) was +233 at +80 mV and -522 at -80 mV with the ring held at fine code 120, but it took the wrong sign at codes 111 and 114 for +80 mV and at 120 for +70 mV. A ring 7 or more codes fast of lock slips through the whole dead zone, and there the sign was right at every offset from 70 to 100 mV of either sign. A wrong first step leaves the approximation on the wrong side of 0, and the second lock then fails with the lock time-out flagged. After the first step of 16 codes the eye opens and both directions lean with the offset.
 
-The offset time-out is sized from the decision rate and the DAC's range. On PRBS a quarter of the triples (one a nanosecond) are rising transitions, so a decision takes 8.19 us. Walking the whole DAC in single steps after the successive approximation takes 5 + 63 + 2 = 70 decisions, so the loop gives up after 72 decisions. The sequencer's own time-out of 144 windows (1.18 ms) is twice that at the PRBS rate, to cover traffic with half the transitions. The offset search uses the same time-out. A step past -32 or 31 flags the rail at once.
+The offset time-out is sized from the decision rate and the DAC's range. On PRBS a quarter of the edge samples (one a nanosecond) fall on rising transitions, so a decision takes 8.19 us. Walking the whole DAC in single steps after the successive approximation takes 5 + 63 + 2 = 70 decisions, so the loop gives up after 72 decisions. The sequencer's own time-out of 144 windows (1.18 ms) is twice that at the PRBS rate, to cover traffic with half the transitions. The offset search uses the same time-out. A step past -32 or 31 flags the rail at once.
 
 PRBS
 ----
@@ -93,8 +122,8 @@ Ports
      - ring divided by 64 from ``deser_top``
    * - ``word``
      - in
-     - 152
-     - bits 0 to 127 the data, bit 0 the earliest; bits 128 + k, 136 + k and 144 + k the bit before, the edge and the bit after of triple k
+     - 136
+     - bits 0 to 127 the data, bit 0 the earliest; bit 128 + k the edge sample of slot k, slot 0 the earliest
    * - ``band``
      - out
      - 5
@@ -114,7 +143,7 @@ Ports
    * - ``alarm``
      - out
      - 1
-     - a time-out or a dead word clock is flagged
+     - a time-out, a dead word clock or a place miss is flagged
    * - ``reg_address``
      - in
      - 4
@@ -135,7 +164,7 @@ Ports
 Registers
 ---------
 
-Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one. Control bits 0 and 1 clear themselves.
+Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one. Control bits 0 and 1 clear themselves. ``alarm`` is the OR of the four time-outs, the dead word clock and the place miss.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +228,7 @@ Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one
    * - 10
      - ``STATUS``
      - ro
-     - [2:0] step (0 reset, 1 band, 2 fine, 3 lock, 4 offset, 5 track, 6 halt, 7 offset search), [3] dead word clock, [4] band, [5] fine, [6] lock and [7] offset time-out, [8] window miss, [9] offset rail, [10] offset searched before lock
+     - [2:0] step (0 reset, 1 band, 2 fine, 3 lock, 4 offset, 5 track, 6 halt, 7 offset search), [3] dead word clock, [4] band, [5] fine, [6] lock and [7] offset time-out, [8] window miss, [9] offset rail, [10] offset searched before lock, [11] place miss
      - 0
    * - 11
      - ``CODES``
@@ -221,6 +250,11 @@ Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one
      - ro
      - [15:0] PRBS error count in tracking
      - 0
+   * - 15
+     - ``PLACES``
+     - ro
+     - [5:0] place of the even slots' edges, [13:8] place of the odd slots' edges (0 to 47, the bit before the edge counted from the first bit of the slot before its own), [14] the last search has ended, [15] it found no plausible place
+     - 16, 17, 0, 0
 
 The default window of 71 to 184 is the fine range common to the four corners that leaves room for the ring's drift at held codes over -40 to 105 C and 5% of each supply, as the ``osc`` bench measured it on the schematic ring (window margin R - S - 2D). The narrowest corner windows were then 71 to 184 at ff_cold and 69 to 186 at ss_hot. On the extracted ring core ``osc`` gives 82 to 173 at ss_cold and 50 to 205 at ff_cold, so the default is now wider than the ss_cold window. A code that the search leaves lies within half a band step of 128 (86 to 170 at ss_cold), inside both.
 

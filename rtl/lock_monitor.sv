@@ -1,7 +1,7 @@
 // Lock monitor: finds the place of the edge samples in the word for each slot parity.
 module lock_monitor #(
     parameter int PAIRS       = 64,   // equal pairs counted at each place and parity
-    parameter int MOST_MISSES = 8     // a best place with more disagreements is no place
+    parameter int MOST_MISSES = 8     // a best pair with more disagreements in either parity is no place
 ) (
     input  logic        clock,
     input  logic        reset_n,
@@ -72,23 +72,43 @@ module lock_monitor #(
         assign still_missed[counter] = sum[MISS_BITS] ? '1 : sum[MISS_BITS-1:0];
     end
 
-    // BEST PLACE OF EACH PARITY
-    // The fewest disagreements win, and the first place tried wins a tie.
-    logic [1:0][MISS_BITS:0] best_misses;     // one bit wider, so the first count always wins
-    logic [1:0][5:0]         best_place;
-    logic [1:0][MISS_BITS:0] next_misses;
-    logic [1:0][5:0]         next_place;
-    logic                    counted;
+    // BEST PLACES
+    // E0 follows an even bit and E1, one UI later in its own slot, the odd
+    // bit after it, so the two parities are judged together: E0 at an even
+    // place in one parity and E1 at the next place in the other. While the
+    // proportional path holds a ring that is off by most of its reach, nearly
+    // every edge sample at a transition takes the same side, and the place on
+    // that side of the right one disagrees almost as rarely as the right one.
+    // Every wrong pair also puts one parity on the other side or further off,
+    // where about a quarter or more disagree. The fewest disagreements of the
+    // two parities together win, and the first pair tried wins a tie.
+    logic [MISS_BITS+1:0] best_score;         // one bit wider than a sum, so the first pair always wins
+    logic [MISS_BITS-1:0] best_worst;         // the larger of the pair's two counts
+    logic                 best_parity;        // slot parity of E0
+    logic [5:0]           best_place;         // E0's place
+    logic [MISS_BITS+1:0] next_score;
+    logic [MISS_BITS-1:0] next_worst;
+    logic                 next_parity;
+    logic [5:0]           next_place;
+    logic [MISS_BITS:0]   score;
+    logic [MISS_BITS-1:0] e0_misses;
+    logic [MISS_BITS-1:0] e1_misses;
+    logic                 counted;
 
     always_comb begin
-        for (int parity = 0; parity < 2; parity++) begin
-            next_misses[parity] = best_misses[parity];
-            next_place[parity]  = best_place[parity];
-            for (int offset = 0; offset < 4; offset++) begin
-                if ({1'b0, misses[4 * parity + offset]} < next_misses[parity]) begin
-                    next_misses[parity] = {1'b0, misses[4 * parity + offset]};
-                    next_place[parity]  = {group, 2'(offset)};
-                end
+        next_score  = best_score;
+        next_worst  = best_worst;
+        next_parity = best_parity;
+        next_place  = best_place;
+        for (int pair = 0; pair < 4; pair++) begin
+            e0_misses = misses[4 * (pair / 2) + 2 * (pair % 2)];
+            e1_misses = misses[4 * (1 - pair / 2) + 2 * (pair % 2) + 1];
+            score     = {1'b0, e0_misses} + {1'b0, e1_misses};
+            if ({1'b0, score} < next_score) begin
+                next_score  = {1'b0, score};
+                next_worst  = e0_misses > e1_misses ? e0_misses : e1_misses;
+                next_parity = 1'(pair / 2);
+                next_place  = {group, 2'(2 * (pair % 2))};
             end
         end
     end
@@ -109,7 +129,9 @@ module lock_monitor #(
             group       <= '0;
             pairs_left  <= '0;
             misses      <= '0;
-            best_misses <= '1;
+            best_score  <= '1;
+            best_worst  <= '0;
+            best_parity <= 1'b0;
             best_place  <= '0;
             even_place  <= 6'd16;
             odd_place   <= 6'd17;
@@ -125,21 +147,23 @@ module lock_monitor #(
             group       <= '0;
             pairs_left  <= {8{PAIR_BITS'(PAIRS)}};
             misses      <= '0;
-            best_misses <= '1;
+            best_score  <= '1;
             placed      <= 1'b0;
             misplaced   <= 1'b0;
         end else if (searching) begin
             if (skip) begin
                 skip <= 1'b0;
             end else if (counted) begin
-                best_misses <= next_misses;
+                best_score  <= next_score;
+                best_worst  <= next_worst;
+                best_parity <= next_parity;
                 best_place  <= next_place;
                 if (group == 4'(GROUPS - 1)) begin
                     searching  <= 1'b0;
                     placed     <= 1'b1;
-                    misplaced  <= next_misses[0] > MOST_MISSES || next_misses[1] > MOST_MISSES;
-                    even_place <= next_place[0];
-                    odd_place  <= next_place[1];
+                    misplaced  <= next_worst > MISS_BITS'(MOST_MISSES);
+                    even_place <= next_parity ? next_place + 1'b1 : next_place;
+                    odd_place  <= next_parity ? next_place : next_place + 1'b1;
                 end else begin
                     group      <= group + 1'b1;
                     skip       <= 1'b1;

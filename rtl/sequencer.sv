@@ -73,6 +73,7 @@ module sequencer (
     logic [9:0]  prescale;
     logic [7:0]  units;
     logic        located;            // the edge's places are found in this training
+    logic        relocating;         // the place search runs a second time
 
     // WINDOW RESULT
     logic       fast;
@@ -146,12 +147,14 @@ module sequencer (
 
     // PLACE SEARCH RESULT
     // The first two exchanges after the search is asked for may still carry
-    // the last search's result, so it is read from the fourth on.
+    // the last search's result, so it is read from the fourth on. A ring that
+    // slips during the search gives a burst of disagreements, so a miss is
+    // searched once more before it counts.
     logic place_found;
     logic place_missed;
 
     assign place_found  = step == LOCK && phase == PLACE && exchanged && exchanges == 2'd3 && placed;
-    assign place_missed = place_found && misplaced;
+    assign place_missed = place_found && misplaced && relocating;
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
@@ -183,6 +186,7 @@ module sequencer (
             offset_search  <= 1'b0;
             place_search   <= 1'b0;
             located        <= 1'b0;
+            relocating     <= 1'b0;
             searched       <= 1'b0;
             checking       <= 1'b0;
             flags          <= '0;
@@ -207,6 +211,7 @@ module sequencer (
                 offset_search  <= 1'b0;
                 place_search   <= 1'b0;
                 located        <= 1'b0;
+                relocating     <= 1'b0;
                 searched       <= 1'b0;
                 checking       <= 1'b0;
                 flags          <= '0;
@@ -217,6 +222,7 @@ module sequencer (
                 step           <= SEARCH;
                 place_search   <= 1'b0;
                 located        <= 1'b0;
+                relocating     <= 1'b0;
                 prescale       <= '0;
                 units          <= '0;
                 phase          <= WAIT;
@@ -266,6 +272,7 @@ module sequencer (
                         decided   <= 1'b0;
                         searched  <= 1'b0;
                         located   <= 1'b0;
+                        relocating <= 1'b0;
                         phase     <= SETTLE;
                         settle    <= WINDOW_SETTLE;
                     end
@@ -373,7 +380,11 @@ module sequencer (
                                     // A miss after the offset search halts, because the
                                     // loops would vote on the wrong bits.
                                     place_search <= 1'b0;
-                                    if (misplaced) begin
+                                    if (misplaced && !relocating) begin
+                                        relocating <= 1'b1;
+                                        exchanges  <= '0;
+                                        phase      <= WAIT;
+                                    end else if (misplaced) begin
                                         flags[PLACE_MISS] <= 1'b1;
                                         step              <= HALT;
                                         offset_on         <= 1'b0;

@@ -52,7 +52,7 @@ def run(lane, band, fine, code=0, words=400, settle=100, **options):
         if index >= settle:
             periods.append(period)
             sent.append(word)
-    return model, np.array(periods), plant.pairs(sent, model.places)
+    return model, np.array(periods), plant.pairs(sent, model.places, checked=False)
 
 
 # RING AND WORD CLOCK
@@ -284,14 +284,15 @@ def test_slot_parity_of_e0_follows_the_toggle_and_the_divider(toggle, divider, p
     assert plant.slot_places(16, toggle, divider) == places
 
 
-@pytest.mark.parametrize("place, toggle, divider", [(17, 0, 0), (48, 0, 0), (-2, 0, 0), (16, 2, 0), (16, 0, 8),
+@pytest.mark.parametrize("place, toggle, divider", [(17, 0, 0), (64, 0, 0), (-18, 0, 0), (16, 2, 0), (16, 0, 8),
                                                     (16, -1, 0)])
 def test_bad_places_and_states_fail(place, toggle, divider):
     with pytest.raises(ValueError):
         plant.slot_places(place, toggle, divider)
 
 
-@pytest.mark.parametrize("place, toggle, divider", [(0, 0, 0), (46, 1, 0), (16, 0, 5), (30, 1, 2)])
+@pytest.mark.parametrize("place, toggle, divider", [(0, 0, 0), (46, 1, 0), (16, 0, 5), (30, 1, 2), (-14, 0, 1),
+                                                    (60, 1, 1)])
 def test_edges_between_equal_bits_equal_them_at_the_right_places_only(place, toggle, divider):
     lane, fine = lane_at(plant.TARGET_HZ, crossing_ui=[math.nan if math.isnan(value) else 0.0
                                                         for value in example().crossing_ui])
@@ -299,8 +300,8 @@ def test_edges_between_equal_bits_equal_them_at_the_right_places_only(place, tog
     sent = [model.word(16, fine, 0)[0] for _ in range(600)]
     for parity in (0, 1):
         rates = {}
-        for trial in range(max(0, model.places[parity] - 1), min(plant.PLACES, model.places[parity] + 2)):
-            found = plant.pairs(sent, (trial, trial))[parity::2]
+        for trial in range(model.places[parity] - 1, model.places[parity] + 2):
+            found = plant.pairs(sent, (trial, trial), checked=False)[parity::2]
             equal = [edge != left for left, edge, right in found if left == right]
             rates[trial] = np.mean(equal)
         assert rates.pop(model.places[parity]) == 0.0

@@ -65,6 +65,19 @@ def test_places_without_their_fields_fail():
         logic.judge_places({"places": PLACED["places"]})
 
 
+def test_edges_beyond_the_search_must_halt_with_the_place_miss():
+    outside = {"step": "halt", "flags": {**GOOD["flags"], "place_miss": True}, "offset_searched": True,
+               "places": {**PLACED["places"], "misplaced": True}}
+    assert logic.judge_outside(outside) == []
+    assert logic.judge_outside({**outside, "step": "track"})
+    assert logic.judge_outside({**outside, "flags": GOOD["flags"]})
+    assert logic.judge_outside({**outside, "flags": {**outside["flags"], "lock_timeout": True}})
+    assert logic.judge_outside({**outside, "offset_searched": False})
+    assert logic.judge_outside({**outside, "places": PLACED["places"]})
+    with pytest.raises(ValueError):
+        logic.judge_outside({"step": "halt"})
+
+
 def test_start_states_cover_each_state_and_both_e0_parities():
     states = logic.START_STATES
     assert sorted(state["divider"] for state in states) == list(range(plant.DIVIDER_STATES))
@@ -72,6 +85,7 @@ def test_start_states_cover_each_state_and_both_e0_parities():
     pairs = {(state["toggle"], state["divider"] % 2) for state in states}
     assert pairs == {(0, 0), (0, 1), (1, 0), (1, 1)}
     assert logic.PLACE_ENDS == (0, plant.PLACES - 2)
+    assert logic.PLACE_OUTSIDE not in range(plant.PLACES - 1)
 
 
 def test_offset_code_is_twos_complement():
