@@ -32,16 +32,16 @@ Place search
 
 At the right place an edge sample between two equal bits equals them, except for a few in a thousand at lock. At the place after it about a quarter of them differ, at the place before it about 40%, and further off about half or more. ``lock_monitor`` tries the places during phase lock, with the proportional path holding the ring and the integral path still off.
 
-- Four neighbouring places are tried at once (one group of the five registered bits), both slot parities alike, so the 48 places take 12 groups.
-- For every place and parity the monitor counts the edge samples between two equal bits (``pairs_left`` counts down from 64) and those that differ from them (``misses``, saturating at 15). A place is judged on exactly 64 equal pairs, taken in slot order, so the count never depends on time or traffic density.
-- The two parities are judged together. E0 sits at an even place in one parity and E1 at the next place in the other, which gives four pairs for each group. The pair with the fewest disagreements in both parities together wins, and the first pair tried wins a tie.
-- After the last group the monitor reports the places and ``placed``. It sets ``misplaced`` when the winning pair has more than 8 disagreements (1/8 of the 64) in either parity.
+- Four neighbouring places are tried at once, from the five registered bits of each slot, so the 48 places take 12 groups.
+- E0 sits at an even place in one slot parity and E1 at the next place in the other, so the two parities are judged together. A group holds four candidates: E0 in the even or in the odd slots, at the group's first or third place.
+- Each candidate counts the edge samples between two equal bits in all eight slots (``pairs_left`` counts down from 128) and those that differ from them (``misses``, saturating at 31). The word that completes the count is taken whole, so a candidate is judged on 128 to 135 pairs, and the count never depends on time or on how dense the traffic is.
+- The candidate with the fewest disagreements wins, and the first one tried wins a tie. After the last group the monitor reports the places and ``placed``, and sets ``misplaced`` when the winner has more than 16 disagreements (1/8 of 128).
 
-Judging the parities together matters while the proportional path holds a ring that is well off the data rate. The fine search leaves the code where the held ring is 25 to 34 MHz fast at ss_hot, ss_cold and ff_cold, and there only 4 to 7% of the edge samples at transitions are late. The place before the right one then disagrees on only 4 to 8% and the right place itself on 1 to 3% (the behavioural lane on the model's tables at each corner's +12 mV training codes). A search of each parity alone picked the place before the right one in two of the eight corner trainings of the ``logic`` bench (ss_hot and ss_cold at +12 mV). Any wrong pair puts at least one parity two or more places off or on the far side, where a quarter or more disagree.
+Judging the parities together matters while the proportional path holds a ring that is well off the data rate. The fine search leaves the code where the held ring is 25 to 34 MHz fast at ss_hot, ss_cold and ff_cold, and there only 4 to 7% of the edge samples at transitions are late. The place before the right one then disagrees on only 4 to 8% and the right place itself on 1 to 3% (the behavioural lane on the model's tables at each corner's +12 mV training codes). A search of each parity alone, which we built first, picked the place before the right one in two of the eight corner trainings of the ``logic`` bench (ss_hot and ss_cold at +12 mV). Every wrong candidate puts at least one parity two or more places off or on the far side, where a quarter or more disagree.
 
-With the right place at 0.5% in each parity, a wrong pair at 23% in one parity and 7% in the other ties or beats it once in about 1e7 searches. The nearest wrong pairs measured on the model's tables are far worse (24% and 41% at lock, 47% and 7% on the held ring). The threshold of 8 sits between the two: a right parity at 3% exceeds it once in about 1e4 searches, and a parity a place off stays at or below it in about 3% of searches, so a place outside the range is flagged in nearly every search.
+With the right candidate at 0.5% in both parities, a wrong one at 23% in one parity and 7% in the other ties or beats it once in about 1e7 searches. The nearest wrong candidates measured on the model's tables are far worse (24% and 41% at lock, 47% and 7% on the held ring). The threshold of 16 sits between the two: the right candidate at 3% exceeds it about once in 3e6 searches, while a candidate beyond the range, with both parities two places off, disagrees on about half.
 
-On PRBS each parity sees about two equal pairs a word, so a group takes about 36 words with one word skipped after each change of group. A search took 3.4 to 3.7 us at 125 MHz in the ``logic`` bench.
+On PRBS a candidate sees about four equal pairs a word, so a group takes about 34 words with one word skipped after each change of group.
 
 The sequencer asks for the search once the integral path has loaded the fine search's code, and reads the result from the fourth exchange on, because the first two may still carry the last search's. With plausible places it turns the integral path on. Places once found are kept for the rest of the training, so a move to the next band does not repeat the search. A miss is searched once more before it counts, because the proportional path may just hold a ring that the fine search left near the end of its reach, and a slip during the search gives a burst of disagreements. A second miss at the first phase lock is treated like its time-out: the offset search runs on the held fine code with the places it has, since it steps on the share of ones in the data bits, and phase lock starts again with a new place search. A second miss after the offset search sets the sticky ``place_miss`` flag and halts. A search that does not end (traffic without equal pairs) runs into the phase lock time-out. The counters see the pairs only while they search, so they stay still in tracking.
 

@@ -1,7 +1,7 @@
 // Lock monitor: finds the place of the edge samples in the word for each slot parity.
 module lock_monitor #(
-    parameter int PAIRS       = 64,   // equal pairs counted at each place and parity
-    parameter int MOST_MISSES = 8     // a best pair with more disagreements in either parity is no place
+    parameter int PAIRS       = 128,  // equal pairs counted for each candidate, both parities together
+    parameter int MOST_MISSES = 16    // the best candidate with more disagreements is no place
 ) (
     input  logic        clock,
     input  logic        reset_n,
@@ -13,102 +13,84 @@ module lock_monitor #(
     output logic [5:0]  even_place,
     output logic [5:0]  odd_place,
     output logic        placed,       // the last search has ended
-    output logic        misplaced     // and found no plausible place for a parity
+    output logic        misplaced     // and found no plausible place
 );
 
     localparam int GROUPS    = 12;    // places 0 to 47, from one slot before the edge's slot to one after it
     localparam int PAIR_BITS = $clog2(PAIRS + 1);
-    localparam int MISS_BITS = 4;     // saturates, far above MOST_MISSES
+    localparam int MISS_BITS = 5;     // saturates, far above MOST_MISSES
 
-    // EQUAL PAIRS OF THIS WORD
-    // Counter 4 * parity + offset follows place 4 * group + offset. Only the
-    // pairs still missing from PAIRS are taken, in slot order, so every place
-    // is judged on exactly PAIRS pairs.
-    logic [7:0][PAIR_BITS-1:0] pairs_left;
-    logic [7:0][MISS_BITS-1:0] misses;
-    logic [7:0][PAIR_BITS-1:0] still_left;
-    logic [7:0][MISS_BITS-1:0] still_missed;
-    logic [39:0]               counted_fields;
-    logic [7:0]                counted_edges;
+    // CANDIDATES
+    // E0 follows an even bit and E1, one UI later in its own slot, the odd
+    // bit after it, so both parities are judged together. A group of four
+    // places holds four candidates: E0 in the even or in the odd slots, at the
+    // group's first or third place, and E1 at the next place in the other
+    // slots. While the proportional path holds a ring that is off by most of
+    // its reach, nearly every edge sample at a transition takes the same
+    // side, and the place on that side of the right one disagrees almost as
+    // rarely as the right one. Every wrong candidate also puts one parity on
+    // the other side or further off, where about a quarter or more disagree.
+    logic [3:0][7:0] equal;
+    logic [3:0][7:0] differ;
+    logic [39:0]     counted_fields;
+    logic [7:0]      counted_edges;
 
     // The counters see the pairs only while they search, so they stay still
     // and draw no power in between.
     assign counted_fields = searching ? fields : '0;
     assign counted_edges  = searching ? edge_bit : '0;
 
-    // {taken, missed} of one counter's slots
-    function automatic logic [5:0] tally(input logic [39:0] bits, input logic [7:0] edges, input logic [2:0] room,
-                                         input int parity, input int offset);
-        logic [2:0] rank;
-        logic [2:0] taken;
-        logic [2:0] missed;
-        logic       first;
-        rank   = '0;
-        taken  = '0;
-        missed = '0;
-        for (int index = 0; index < 4; index++) begin
-            first = bits[5 * (2 * index + parity) + offset];
-            if (first == bits[5 * (2 * index + parity) + offset + 1]) begin
-                if (rank < room) begin
-                    taken  = taken + 1'b1;
-                    missed = missed + 3'(edges[2 * index + parity] != first);
-                end
-                rank = rank + 1'b1;
-            end
+    for (genvar candidate = 0; candidate < 4; candidate++) begin : candidates
+        for (genvar slot = 0; slot < 8; slot++) begin : slots
+            localparam int BIT = 5 * slot + 2 * (candidate % 2) + ((slot % 2 == candidate / 2) ? 0 : 1);
+
+            assign equal[candidate][slot]  = counted_fields[BIT] == counted_fields[BIT + 1];
+            assign differ[candidate][slot] = equal[candidate][slot] && counted_edges[slot] != counted_fields[BIT];
         end
-        return {taken, missed};
-    endfunction
-
-    for (genvar counter = 0; counter < 8; counter++) begin : counters
-        logic [2:0]         room;
-        logic [2:0]         taken;
-        logic [2:0]         missed;
-        logic [MISS_BITS:0] sum;
-
-        assign room                  = pairs_left[counter] >= PAIR_BITS'(4) ? 3'd4 : 3'(pairs_left[counter]);
-        assign {taken, missed}       = tally(counted_fields, counted_edges, room, counter / 4, counter % 4);
-        assign sum                   = {1'b0, misses[counter]} + (MISS_BITS + 1)'(missed);
-        assign still_left[counter]   = pairs_left[counter] - PAIR_BITS'(taken);
-        assign still_missed[counter] = sum[MISS_BITS] ? '1 : sum[MISS_BITS-1:0];
     end
 
-    // BEST PLACES
-    // E0 follows an even bit and E1, one UI later in its own slot, the odd
-    // bit after it, so the two parities are judged together: E0 at an even
-    // place in one parity and E1 at the next place in the other. While the
-    // proportional path holds a ring that is off by most of its reach, nearly
-    // every edge sample at a transition takes the same side, and the place on
-    // that side of the right one disagrees almost as rarely as the right one.
-    // Every wrong pair also puts one parity on the other side or further off,
-    // where about a quarter or more disagree. The fewest disagreements of the
-    // two parities together win, and the first pair tried wins a tie.
-    logic [MISS_BITS+1:0] best_score;         // one bit wider than a sum, so the first pair always wins
-    logic [MISS_BITS-1:0] best_worst;         // the larger of the pair's two counts
-    logic                 best_parity;        // slot parity of E0
-    logic [5:0]           best_place;         // E0's place
-    logic [MISS_BITS+1:0] next_score;
-    logic [MISS_BITS-1:0] next_worst;
-    logic                 next_parity;
-    logic [5:0]           next_place;
-    logic [MISS_BITS:0]   score;
-    logic [MISS_BITS-1:0] e0_misses;
-    logic [MISS_BITS-1:0] e1_misses;
-    logic                 counted;
+    // EQUAL PAIRS OF THIS WORD
+    // Each candidate counts its equal pairs down from PAIRS and the edges
+    // among them that differ. The word that completes the count is taken
+    // whole, so a candidate is judged on PAIRS to PAIRS + 7 pairs.
+    logic [3:0][PAIR_BITS-1:0] pairs_left;
+    logic [3:0][MISS_BITS-1:0] misses;
+    logic [3:0][PAIR_BITS-1:0] still_left;
+    logic [3:0][MISS_BITS-1:0] still_missed;
+
+    for (genvar candidate = 0; candidate < 4; candidate++) begin : counters
+        logic [3:0]         taken;
+        logic [3:0]         missed;
+        logic [MISS_BITS:0] sum;
+
+        assign taken                   = 4'($countones(equal[candidate]));
+        assign missed                  = 4'($countones(differ[candidate]));
+        assign sum                     = {1'b0, misses[candidate]} + (MISS_BITS + 1)'(missed);
+        assign still_left[candidate]   = pairs_left[candidate] > PAIR_BITS'(taken)
+                                         ? pairs_left[candidate] - PAIR_BITS'(taken) : '0;
+        assign still_missed[candidate] = pairs_left[candidate] == '0 ? misses[candidate]
+                                         : sum[MISS_BITS] ? '1 : sum[MISS_BITS-1:0];
+    end
+
+    // BEST CANDIDATE
+    // The fewest disagreements win, and the first candidate tried wins a tie.
+    logic [MISS_BITS:0] best_misses;          // one bit wider, so the first count always wins
+    logic               best_parity;          // slot parity of E0
+    logic [5:0]         best_place;           // E0's place
+    logic [MISS_BITS:0] next_misses;
+    logic               next_parity;
+    logic [5:0]         next_place;
+    logic               counted;
 
     always_comb begin
-        next_score  = best_score;
-        next_worst  = best_worst;
+        next_misses = best_misses;
         next_parity = best_parity;
         next_place  = best_place;
-        for (int pair = 0; pair < 4; pair++) begin
-            e0_misses = misses[4 * (pair / 2) + 2 * (pair % 2)];
-            e1_misses = misses[4 * (1 - pair / 2) + 2 * (pair % 2) + 1];
-            score     = {1'b0, e0_misses} + {1'b0, e1_misses};
-            if ({1'b0, score} < next_score) begin
-                next_score  = {1'b0, score};
-                next_worst  = e0_misses > e1_misses ? e0_misses : e1_misses;
-                next_parity = 1'(pair / 2);
-                next_place  = {group, 2'(2 * (pair % 2))};
+        for (int candidate = 0; candidate < 4; candidate++) begin
+            if ({1'b0, misses[candidate]} < next_misses) begin
+                next_misses = {1'b0, misses[candidate]};
+                next_parity = 1'(candidate / 2);
+                next_place  = {group, 2'(2 * (candidate % 2))};
             end
         end
     end
@@ -129,8 +111,7 @@ module lock_monitor #(
             group       <= '0;
             pairs_left  <= '0;
             misses      <= '0;
-            best_score  <= '1;
-            best_worst  <= '0;
+            best_misses <= '1;
             best_parity <= 1'b0;
             best_place  <= '0;
             even_place  <= 6'd16;
@@ -145,29 +126,28 @@ module lock_monitor #(
             searching   <= 1'b1;
             skip        <= 1'b1;
             group       <= '0;
-            pairs_left  <= {8{PAIR_BITS'(PAIRS)}};
+            pairs_left  <= {4{PAIR_BITS'(PAIRS)}};
             misses      <= '0;
-            best_score  <= '1;
+            best_misses <= '1;
             placed      <= 1'b0;
             misplaced   <= 1'b0;
         end else if (searching) begin
             if (skip) begin
                 skip <= 1'b0;
             end else if (counted) begin
-                best_score  <= next_score;
-                best_worst  <= next_worst;
+                best_misses <= next_misses;
                 best_parity <= next_parity;
                 best_place  <= next_place;
                 if (group == 4'(GROUPS - 1)) begin
                     searching  <= 1'b0;
                     placed     <= 1'b1;
-                    misplaced  <= next_worst > MISS_BITS'(MOST_MISSES);
+                    misplaced  <= next_misses > (MISS_BITS + 1)'(MOST_MISSES);
                     even_place <= next_parity ? next_place + 1'b1 : next_place;
                     odd_place  <= next_parity ? next_place : next_place + 1'b1;
                 end else begin
                     group      <= group + 1'b1;
                     skip       <= 1'b1;
-                    pairs_left <= {8{PAIR_BITS'(PAIRS)}};
+                    pairs_left <= {4{PAIR_BITS'(PAIRS)}};
                     misses     <= '0;
                 end
             end else begin
