@@ -23,7 +23,7 @@ Word and edge places
 
 ``deser18`` delivers a 136-bit word each ``clk_word`` period. Bits 0 to 127 are the data, bit 0 the earliest. Bit 128 + k is the edge sample of slot k, where a slot is the 16 bits of one 1 GHz period and slot 0 is the earliest. The decimator takes one edge sample a slot, E0 and E1 in turn. E0 lies between an even bit and the odd bit after it, and E1, taken one UI later in its own slot, between that odd bit and the next even bit.
 
-Where the two neighbours of an edge sample sit in the word is not fixed at design time. The decimator's toggle starts in either state and the CMOS divide-by-8 in any of its eight, which together decide whether the even or the odd slots hold E0. The edge and the data also reach the word through different latencies. We therefore keep the previous word's data, 16 bits of the word before it and the previous word's edge samples (``edge_pairing``), so the logic works one word behind and each edge sample sees the data from the first bit of the slot before its own to the first bit of the slot after the next. A place is the bit before the edge counted from the first bit of the slot before the edge's own, so places 0 to 47 reach from one slot before the edge's slot to one slot after it, with the right neighbour of place 47 in the slot after that. Place 16 is the edge after the first bit of its own slot.
+Where the two neighbours of an edge sample sit in the word is not fixed at design time. The decimator's toggle starts in either state and the CMOS divide-by-8 in any of its eight, which together decide whether the even or the odd slots hold E0. The edge and the data also reach the word through different latencies. Each edge sample must see the data from the first bit of the slot before its own to the first bit of the slot after the next. ``edge_pairing`` keeps the last three slots of the previous word and the edge samples of its slots 6 and 7. The edges of slots 0 to 5 are paired within the word just taken and those three slots, and the edges of slots 6 and 7 a word later, when the bits after them have arrived. A place is the bit before the edge counted from the first bit of the slot before the edge's own, so places 0 to 47 reach from one slot before the edge's slot to one slot after it, with the right neighbour of place 47 in the slot after that. Place 16 is the edge after the first bit of its own slot.
 
 The pairing stage registers, for each slot, five data bits starting at a multiple of four (the place's top four bits) together with the slot's edge sample. The place's two low bits then pick the pair (``left``, ``right``) for ``cdr_integral`` and ``offset_loop``, which keep their interfaces. The even and the odd slots each have their own place.
 
@@ -263,6 +263,8 @@ Verification
 
 The ``logic`` bench (``python3 -m benches.logic``) runs the RTL in Icarus under cocotb, with the behavioural lane of ``athwart/plant.py`` closing the loops. The lane takes everything from a ``LaneParameters`` file: the ring table and its supply pushing under the die ripple, the proportional step after the detector's latency, the crossings of the latch input for each bit pattern shifted by the offset over their slope, and random jitter from a seeded generator. Far from lock (more than 1.5 proportional steps off) it skips the per-bit loop.
 
+The lane sends each word one word after it samples it, so an edge's neighbours may lie in the word before or after its own, as in the circuit. E0 sits at a given place and E1 at the next. The decimator's toggle and the divide-by-8 start states choose the slot parity that holds E0, and the divider chain's and the divide-by-8's start states move the word's first bit along the bits sent (2 UI a chain state, a slot a divide-by-8 state). The chain's state does not move the place, because the decimator and the word take the same 1 GHz clock. Unless a case says otherwise, E0 follows the first bit of its own slot (place 16) and every divider starts in state 0.
+
 The lane places its samples against the median crossing of the table. An edge sample belongs to the boundary whose median crossing lies nearest, and a data sample to the bit whose eye (from one median crossing to the next) holds it, so a table whose crossings lie half a UI or more after their boundaries is sampled correctly. Bit errors and the edge split (every edge sample at a transition, rising and falling apart) are counted from the first word in tracking. The fine search holds trial codes near 8 GHz with the proportional path, which leans the edge samples apart and slips bits, and those words would otherwise be counted too. It prints ``unknown_outputs`` from the reset test and ``failures`` over these cases:
 
 .. list-table::
@@ -278,7 +280,13 @@ The lane places its samples against the median crossing of the table. An edge sa
    * - PRBS31 and PRBS7 in loopback
      - no error counted over 64 words of each
    * - Training at each corner's estimate, +12 and -12 mV at the pads
-     - tracking with no flag, offset code within 2 of the code at which the lane's edge samples split evenly, lock within 200 us, no PRBS error
+     - tracking with no flag, offset code within 2 of the code at which the lane's edge samples split evenly, lock within 200 us, no PRBS error, and the place search's last result the lane's places in both slot parities
+   * - Training at tt, +12 mV, with the divide-by-8 in each of its eight start states, the divider chain in each of its eight and the decimator's toggle in both (eight runs)
+     - as above
+   * - Training at tt, +12 mV, E0 at place 0 and E1 at place 47 (two runs, the ends of the search)
+     - as above
+   * - Training at tt, +12 mV, E0 at place 48, beyond the search
+     - halted with ``place_miss`` and no other flag, after the offset search, the last search flagged
    * - 80 mV at the pads
      - offset time-out and no other flag, code at -32, tracking
    * - DAC sign reversed, +12 mV at the pads

@@ -12,27 +12,27 @@ module edge_pairing (
 );
 
     // HISTORY
-    // The edges are held back by one word, so their neighbours can lie up to
-    // one slot before their own slot in the previous word or up to one slot
-    // after it in the next word.
-    logic [127:0] previous;
-    logic [15:0]  older;
-    logic [7:0]   held_edges;
-    logic [160:0] window;             // bit i lies i - 16 bits after the held word's first bit
+    // An edge's neighbours reach from one slot before its own slot to one
+    // slot after it. Slots 0 to 5 find them in this word and the last slot of
+    // the previous one, so only the edges of slots 6 and 7 are held back by a
+    // word, together with the last three slots of the previous word.
+    logic [47:0]  previous;            // bits 80 to 127 of the previous word
+    logic [1:0]   held_edges;          // the previous word's edges of slots 6 and 7
+    logic [175:0] window;              // bit i lies i - 48 bits after this word's first bit
+    logic [7:0]   edges;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             previous   <= '0;
-            older      <= '0;
             held_edges <= '0;
         end else begin
-            previous   <= word[127:0];
-            older      <= previous[127:112];
-            held_edges <= word[135:128];
+            previous   <= word[127:80];
+            held_edges <= word[135:134];
         end
     end
 
-    assign window = {word[16:0], previous, older};
+    assign window = {word[127:0], previous};
+    assign edges  = {held_edges, word[133:128]};
 
     // FIELDS
     // Each slot takes five bits from a multiple of four, so the search can try
@@ -55,8 +55,9 @@ module edge_pairing (
             edge_bit <= '0;
         end else begin
             for (int slot = 0; slot < 8; slot++)
-                fields[5*slot +: 5] <= window[16*slot + 4*((slot % 2) ? odd_group : even_group) +: 5];
-            edge_bit <= held_edges;
+                fields[5*slot +: 5] <= window[16*slot + 32 - (slot >= 6 ? 128 : 0)
+                                              + 4*((slot % 2) ? odd_group : even_group) +: 5];
+            edge_bit <= edges;
         end
     end
 
