@@ -3,7 +3,7 @@ Lane logic
 
 The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, finds where the decimated edge samples sit among the word's data bits, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. An offset that closes the eye stops phase lock, so a first lock time-out sends the sequencer to an offset search and back to phase lock once. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
 
-Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 7680 generic cells, of which 1279 are flip-flops. The word domain is pipelined so that it closes at 4.5 ns at the slow corner in the stock flow (``flow`` bench, README).
+Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 9522 generic cells, of which 1482 are flip-flops (7680 and 1279 before the place search and the pairing stage). The word domain is pipelined so that it closes at 4.5 ns at the slow corner in the stock flow (``flow`` bench, README).
 
 Clocks and crossings
 --------------------
