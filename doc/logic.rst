@@ -332,7 +332,7 @@ The model's own tables at ss_cold and ss_hot, which share their supplies, differ
 Results
 -------
 
-From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``tests/cases`` (behavioural lane, not transistors). The bench took 569 CPU s on one core, with 0 failures and 0 unknown outputs.
+From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``tests/cases`` (behavioural lane, not transistors). The bench took 300 CPU s on one core, with 0 failures and 0 unknown outputs.
 
 .. list-table::
    :header-rows: 1
@@ -343,81 +343,68 @@ From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``
      - Lock
      - Offset decisions
    * - tt, +12 and -12 mV
-     - 13, 121, -5 and 13, 122, 8
-     - 120.8 us
-     - 7 and 8
+     - 13, 122, -5 and 13, 123, 8
+     - 124.5 and 124.2 us
+     - 7 and 12
    * - ss_hot, +12 and -12 mV
-     - 2, 134, -5 and 2, 135, 8
-     - 120.8 and 120.9 us
-     - 7 and 10
+     - 2, 133, -5 and 2, 134, 8
+     - 124.4 and 124.3 us
+     - 7 and 11
    * - ss_cold, +12 and -12 mV
-     - 4, 161, -7 and 4, 161, 9
-     - 120.8 us
-     - 7 and 7
+     - 4, 160, -7 and 4, 160, 9
+     - 124.3 and 124.2 us
+     - 9 and 9
    * - ff_cold, +12 and -12 mV
-     - 25, 132, -6 and 25, 133, 8
-     - 120.8 us
-     - 7 and 8
+     - 25, 133, -6 and 25, 134, 8
+     - 124.4 and 124.3 us
+     - 10 and 8
+   * - tt, +12 mV, eight start states of the dividers and the toggle
+     - 13, 121 to 122, -5 to -6
+     - 124.3 to 124.5 us
+     - 7 to 12
+   * - tt, +12 mV, E0 at place 0 and at place 46
+     - 13, 122, -5 and 13, 123, -5
+     - 124.5 us
+     - 9 and 7
+   * - tt, +12 mV, E0 at place 48
+     - halted, ``place_miss``
+     - none
+     - none run
    * - 80 mV at the pads
      - 13, 122, -32, offset time-out, searched
-     - 238.2 us
-     - 9
+     - 241.6 us
+     - 11
    * - DAC reversed, +12 mV
-     - 13, 135, -32, offset time-out
-     - 120.8 us
+     - 13, 107, -32, offset time-out
+     - 124.5 us
      - 2
    * - 8 GHz midway between bands 15 and 16
-     - 16, 204, window miss
-     - 192.0 us
+     - 15, 50, window miss
+     - 195.3 us
      - none run
    * - ss_cold warming, +12 mV
-     - 4, 161 to 229, -7
-     - 120.8 us
-     - 7
+     - 4, 160 to 221, -7
+     - 124.3 us
+     - 9
    * - ff_cold warming, +12 mV
-     - 25, 132 to 90, -6
-     - 120.8 us
-     - 7
+     - 25, 133 to 90, -6
+     - 124.4 us
+     - 10
 
-Every training settled within a code of the even split. Each had no wrong bit in the 164224 to 172288 bits of tracking, with edge ones between 0.480 and 0.520 in each direction.
+Every training settled within a code of the even split. Each had no wrong bit in the 160768 to 175488 bits of tracking, with edge ones between 0.480 and 0.522 in each direction.
 
-With 80 mV at the pads the first phase lock timed out at 174.1 us with the integral path's code at 151. The offset search on fine code 125 stepped the code from 0 through -16, -24, -28 and -30 to -29 by 226 us, the second phase lock held at 238.2 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 172288 bits, with edge ones of 0.771 rising and 0.777 falling from the remaining offset.
+Every place search that ended in tracking found the lane's places in both slot parities, places 16 and 17 in the corner trainings and 16 and 17 or 17 and 16 with the dividers in their eight start states, as the E0 parity changed. A search took 3.2 to 3.5 us, which puts phase lock 3.5 to 3.7 us later than before the place search (120.8 us). With E0 at place 48 the first phase lock missed twice, the offset search ran, and the second phase lock missed twice more and halted with ``place_miss`` and no other flag.
 
-The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged. The reset in offset cancellation was followed by a full training to code -5. The idle word left the code at -5 and the decision count at 7 while the decimator saw 40000 rising and no falling idle transitions.
+With 80 mV at the pads the eye is closed at the first phase lock. Its first place search missed and the second one passed (2.4 us each), but the integral path could not lock and phase lock timed out at 174.1 us. The offset search stepped the code from 0 through -16, -24, -28 and -26 to -27, the second phase lock searched the places again and held at 241.6 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 165632 bits, with edge ones of 0.782 rising and 0.762 falling from the remaining offset.
 
-The warming held lock at both corners with no PRBS error and no wrong bit in about 969000 bits of tracking. At ss_cold the fine code rose from 161 to 229 (230 at most), 25 codes short of the rail, and at ff_cold it fell from 132 to 90 (89 at least). Each case took 41 CPU s. In one-off runs of the ss_cold case outside the bench, not kept, a warming over 10 us also held lock, while one over 4 us lost it. There the ring's drift outran the path, which stopped at code 193 with the ring at 7.856 GHz. The checker counted 45827 errors, yet the sequencer stayed in tracking with no flag, because nothing in tracking checks lock.
+The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged. The reset in offset cancellation was followed by a full training to code -5 with a new place search. The idle word left the code at -5 and the decision count at 7 while the decimator saw 40004 rising and no falling idle transitions.
+
+The warming held lock at both corners with no PRBS error and no wrong bit in about 968000 bits of tracking. At ss_cold the fine code rose from 160 to 220 (221 at most), 34 codes short of the rail, and at ff_cold it fell from 133 to 91 (90 at least). In one-off runs of the ss_cold case outside the bench, not kept and made before the place search, a warming over 10 us also held lock, while one over 4 us lost it. There the ring's drift outran the path, which stopped at code 193 with the ring at 7.856 GHz. The checker counted 45827 errors, yet the sequencer stayed in tracking with no flag, because nothing in tracking checks lock.
 
 Training on the model's tables
 ------------------------------
 
-The ``model`` bench builds the tables from block simulations of the schematic at its corner and calls the same training for +12 and -12 mV at the pads. At tt (``signoff sim signoff/athwart_lane.toml model --corner tt``, behavioural lane on the model's tables):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 26 14 38
-
-   * - Pad offset
-     - Codes (band, fine, offset)
-     - Lock
-     - In tracking
-   * - +12 mV
-     - 14, 116, -5 after 7 decisions
-     - 120.8 us
-     - 0 errors in 173952 bits, edge ones 0.504 rising and 0.510 falling
-   * - -12 mV
-     - 14, 116, 7 after 7 decisions
-     - 120.9 us
-     - 0 errors in 165376 bits, edge ones 0.506 rising and 0.483 falling
-   * - +12 mV, DAC reversed
-     - 14, 129, -32, offset time-out after 2 decisions
-     - 120.8 us
-     - the offset closes the eye
-   * - -12 mV, DAC reversed
-     - 14, 100, 31, offset time-out after 2 decisions
-     - 120.9 us
-     - the offset closes the eye
-
-Each training took 23 to 27 CPU s. Before the lane counted from tracking only, the same runs reported about 45000 wrong bits and edge ones of 0.45 rising and 0.58 falling, all of them from the fine search's trial codes.
+The ``model`` bench builds the tables from block simulations of the schematic at its corner and calls the same training for +12 and -12 mV at the pads. At tt (``signoff sim signoff/athwart_lane.toml model --corner tt``, behavioural lane on the model's tables) both trainings reached band 13, fine 122, with offset codes -6 and 8, no flag and phase lock at 124.2 us, 10 and 13 CPU s each. The bench printed a timing margin of 0.505 UI and 192 CPU s. Before the place search the same bench gave codes -5 and 7, lock at 120.8 us, 0.508 UI and 240 CPU s on this machine (233 in CI).
 
 Two properties of these tables matter for the loop:
 
