@@ -73,58 +73,69 @@ module lock_monitor #(
     end
 
     // BEST CANDIDATE
-    // The fewest disagreements win, and the first candidate tried wins a tie.
-    logic [MISS_BITS:0] best_misses;          // one bit wider, so the first count always wins
-    logic               best_parity;          // slot parity of E0
-    logic [5:0]         best_place;           // E0's place
-    logic [MISS_BITS:0] next_misses;
-    logic               next_parity;
-    logic [5:0]         next_place;
-    logic               counted;
+    // The group's four candidates are compared in pairs and the winner is
+    // registered, and a word later it meets the best so far, so neither word
+    // holds more than two comparisons. The fewest disagreements win, and the
+    // first candidate tried wins a tie.
+    logic [MISS_BITS-1:0] winner_misses;
+    logic [1:0]           winner;
+    logic [1:0]           first_half;
+    logic [1:0]           second_half;
+    logic [1:0]           group_winner;
+    logic [MISS_BITS:0]   best_misses;        // one bit wider, so the first winner always wins
+    logic                 best_parity;        // slot parity of E0
+    logic [5:0]           best_place;         // E0's place
+    logic                 better;
+    logic [MISS_BITS:0]   next_misses;
+    logic                 next_parity;
+    logic [5:0]           next_place;
+    logic                 counted;
+    logic                 judging;
 
-    always_comb begin
-        next_misses = best_misses;
-        next_parity = best_parity;
-        next_place  = best_place;
-        for (int candidate = 0; candidate < 4; candidate++) begin
-            if ({1'b0, misses[candidate]} < next_misses) begin
-                next_misses = {1'b0, misses[candidate]};
-                next_parity = 1'(candidate / 2);
-                next_place  = {group, 2'(2 * (candidate % 2))};
-            end
-        end
-    end
+    assign first_half   = misses[1] < misses[0] ? 2'd1 : 2'd0;
+    assign second_half  = misses[3] < misses[2] ? 2'd3 : 2'd2;
+    assign group_winner = misses[second_half] < misses[first_half] ? second_half : first_half;
 
-    assign counted = pairs_left == '0;
+    assign better      = {1'b0, winner_misses} < best_misses;
+    assign next_misses = better ? {1'b0, winner_misses} : best_misses;
+    assign next_parity = better ? winner[1] : best_parity;
+    assign next_place  = better ? {group, winner[0], 1'b0} : best_place;
+    assign counted     = pairs_left == '0;
 
     // SEARCH
     // The pairing stage registers its fields, so the word after a change of
-    // group still holds the old places and is skipped.
+    // group still holds the old places and is skipped. E0's place is even, so
+    // E1's is E0's with its lowest bit set.
     logic armed;
     logic skip;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            armed       <= 1'b1;
-            searching   <= 1'b0;
-            skip        <= 1'b0;
-            group       <= '0;
-            pairs_left  <= '0;
-            misses      <= '0;
-            best_misses <= '1;
-            best_parity <= 1'b0;
-            best_place  <= '0;
-            even_place  <= 6'd16;
-            odd_place   <= 6'd17;
-            placed      <= 1'b0;
-            misplaced   <= 1'b0;
+            armed         <= 1'b1;
+            searching     <= 1'b0;
+            skip          <= 1'b0;
+            judging       <= 1'b0;
+            group         <= '0;
+            pairs_left    <= '0;
+            misses        <= '0;
+            winner_misses <= '0;
+            winner        <= '0;
+            best_misses   <= '1;
+            best_parity   <= 1'b0;
+            best_place    <= '0;
+            even_place    <= 6'd16;
+            odd_place     <= 6'd17;
+            placed        <= 1'b0;
+            misplaced     <= 1'b0;
         end else if (!search) begin
             armed     <= 1'b1;
             searching <= 1'b0;
+            judging   <= 1'b0;
         end else if (armed) begin
             armed       <= 1'b0;
             searching   <= 1'b1;
             skip        <= 1'b1;
+            judging     <= 1'b0;
             group       <= '0;
             pairs_left  <= {4{PAIR_BITS'(PAIRS)}};
             misses      <= '0;
@@ -134,7 +145,8 @@ module lock_monitor #(
         end else if (searching) begin
             if (skip) begin
                 skip <= 1'b0;
-            end else if (counted) begin
+            end else if (judging) begin
+                judging     <= 1'b0;
                 best_misses <= next_misses;
                 best_parity <= next_parity;
                 best_place  <= next_place;
@@ -142,14 +154,18 @@ module lock_monitor #(
                     searching  <= 1'b0;
                     placed     <= 1'b1;
                     misplaced  <= next_misses > (MISS_BITS + 1)'(MOST_MISSES);
-                    even_place <= next_parity ? next_place + 1'b1 : next_place;
-                    odd_place  <= next_parity ? next_place : next_place + 1'b1;
+                    even_place <= next_parity ? {next_place[5:1], 1'b1} : next_place;
+                    odd_place  <= next_parity ? next_place : {next_place[5:1], 1'b1};
                 end else begin
                     group      <= group + 1'b1;
                     skip       <= 1'b1;
                     pairs_left <= {4{PAIR_BITS'(PAIRS)}};
                     misses     <= '0;
                 end
+            end else if (counted) begin
+                judging       <= 1'b1;
+                winner_misses <= misses[group_winner];
+                winner        <= group_winner;
             end else begin
                 pairs_left <= still_left;
                 misses     <= still_missed;
