@@ -3,7 +3,7 @@ Lane logic
 
 The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, finds where the decimated edge samples sit among the word's data bits, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. An offset that closes the eye stops phase lock, so a first lock time-out sends the sequencer to an offset search and back to phase lock once. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
 
-Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 9522 generic cells, of which 1482 are flip-flops (7680 and 1279 before the place search and the pairing stage). The word domain is pipelined so that it closes at 4.5 ns at the slow corner in the stock flow (``flow`` bench, README).
+Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 9502 generic cells, of which 1475 are flip-flops (7680 and 1279 before the place search and the pairing stage). The word domain is pipelined so that it closes at 4.5 ns at the slow corner in the stock flow (``flow`` bench, README).
 
 Clocks and crossings
 --------------------
@@ -35,13 +35,13 @@ At the right place an edge sample between two equal bits equals them, except for
 - Four neighbouring places are tried at once, from the five registered bits of each slot, so the 48 places take 12 groups.
 - E0 sits at an even place in one slot parity and E1 at the next place in the other, so the two parities are judged together. A group holds four candidates: E0 in the even or in the odd slots, at the group's first or third place.
 - Each candidate counts the edge samples between two equal bits in all eight slots (``pairs_left`` counts down from 128) and those that differ from them (``misses``, saturating at 31). The word that completes the count is taken whole, so a candidate is judged on 128 to 135 pairs, and the count never depends on time or on how dense the traffic is.
-- The candidate with the fewest disagreements wins, and the first one tried wins a tie. After the last group the monitor reports the places and ``placed``, and sets ``misplaced`` when the winner has more than 16 disagreements (1/8 of 128).
+- The candidate with the fewest disagreements wins, and the first one tried wins a tie. A group's four candidates are compared in pairs in the word after the count closes, and their winner meets the best so far a word later, which keeps the comparisons within the 4.5 ns word period. After the last group the monitor reports the places and ``placed``, and sets ``misplaced`` when the winner has more than 16 disagreements (1/8 of 128).
 
 Judging the parities together matters while the proportional path holds a ring that is well off the data rate. The fine search leaves the code where the held ring is 25 to 34 MHz fast at ss_hot, ss_cold and ff_cold, and there only 4 to 7% of the edge samples at transitions are late. The place before the right one then disagrees on only 4 to 8% and the right place itself on 1 to 3% (the behavioural lane on the model's tables at each corner's +12 mV training codes). A search of each parity alone, which we built first, picked the place before the right one in two of the eight corner trainings of the ``logic`` bench (ss_hot and ss_cold at +12 mV). Every wrong candidate puts at least one parity two or more places off or on the far side, where a quarter or more disagree.
 
 With the right candidate at 0.5% in both parities, a wrong one at 23% in one parity and 7% in the other ties or beats it once in about 1e7 searches. The nearest wrong candidates measured on the model's tables are far worse (24% and 41% at lock, 47% and 7% on the held ring). The threshold of 16 sits between the two: the right candidate at 3% exceeds it about once in 3e6 searches, while a candidate beyond the range, with both parities two places off, disagrees on about half.
 
-On PRBS a candidate sees about four equal pairs a word, so a group takes about 34 words with one word skipped after each change of group.
+On PRBS a candidate sees about four equal pairs a word, so a group takes about 34 words, with one word to judge it and one skipped after each change of group.
 
 The sequencer asks for the search once the integral path has loaded the fine search's code, and reads the result from the fourth exchange on, because the first two may still carry the last search's. With plausible places it turns the integral path on. Places once found are kept for the rest of the training, so a move to the next band does not repeat the search. A miss is searched once more before it counts, because the proportional path may just hold a ring that the fine search left near the end of its reach, and a slip during the search gives a burst of disagreements. A second miss at the first phase lock is treated like its time-out: the offset search runs on the held fine code with the places it has, since it steps on the share of ones in the data bits, and phase lock starts again with a new place search. A second miss after the offset search sets the sticky ``place_miss`` flag and halts. A search that does not end (traffic without equal pairs) runs into the phase lock time-out. The counters see the pairs only while they search, so they stay still in tracking.
 
@@ -332,7 +332,7 @@ The model's own tables at ss_cold and ss_hot, which share their supplies, differ
 Results
 -------
 
-From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``tests/cases`` (behavioural lane, not transistors). The bench took 300 CPU s on one core, with 0 failures and 0 unknown outputs.
+From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``tests/cases`` (behavioural lane, not transistors). The bench took 329 CPU s on one core while the flow ran beside it, with 0 failures and 0 unknown outputs.
 
 .. list-table::
    :header-rows: 1
@@ -344,62 +344,62 @@ From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``
      - Offset decisions
    * - tt, +12 and -12 mV
      - 13, 122, -5 and 13, 123, 8
-     - 124.5 and 124.2 us
-     - 7 and 12
+     - 124.6 and 124.4 us
+     - 12 and 12
    * - ss_hot, +12 and -12 mV
      - 2, 133, -5 and 2, 134, 8
-     - 124.4 and 124.3 us
-     - 7 and 11
+     - 124.4 us
+     - 7 and 8
    * - ss_cold, +12 and -12 mV
      - 4, 160, -7 and 4, 160, 9
-     - 124.3 and 124.2 us
+     - 124.4 and 124.3 us
      - 9 and 9
    * - ff_cold, +12 and -12 mV
-     - 25, 133, -6 and 25, 134, 8
-     - 124.4 and 124.3 us
-     - 10 and 8
+     - 25, 134, -5 and 25, 134, 8
+     - 124.5 us
+     - 9 and 8
    * - tt, +12 mV, eight start states of the dividers and the toggle
      - 13, 121 to 122, -5 to -6
-     - 124.3 to 124.5 us
+     - 124.4 to 124.7 us
      - 7 to 12
    * - tt, +12 mV, E0 at place 0 and at place 46
-     - 13, 122, -5 and 13, 123, -5
-     - 124.5 us
-     - 9 and 7
+     - 13, 123, -5
+     - 124.6 us
+     - 7 and 7
    * - tt, +12 mV, E0 at place 48
      - halted, ``place_miss``
      - none
      - none run
    * - 80 mV at the pads
      - 13, 122, -32, offset time-out, searched
-     - 241.6 us
-     - 11
+     - 241.9 us
+     - 7
    * - DAC reversed, +12 mV
-     - 13, 107, -32, offset time-out
-     - 124.5 us
+     - 13, 108, -32, offset time-out
+     - 124.6 us
      - 2
    * - 8 GHz midway between bands 15 and 16
-     - 15, 50, window miss
-     - 195.3 us
+     - 15, 51, window miss
+     - 195.5 us
      - none run
    * - ss_cold warming, +12 mV
-     - 4, 160 to 221, -7
-     - 124.3 us
+     - 4, 160 to 220, -7
+     - 124.4 us
      - 9
    * - ff_cold warming, +12 mV
-     - 25, 133 to 90, -6
-     - 124.4 us
-     - 10
+     - 25, 134 to 90, -6
+     - 124.5 us
+     - 9
 
-Every training settled within a code of the even split. Each had no wrong bit in the 160768 to 175488 bits of tracking, with edge ones between 0.480 and 0.522 in each direction.
+Every training settled within a code of the even split. Each had no wrong bit in the 160384 to 176000 bits of tracking, with edge ones between 0.478 and 0.522 in each direction.
 
-Every place search that ended in tracking found the lane's places in both slot parities, places 16 and 17 in the corner trainings and 16 and 17 or 17 and 16 with the dividers in their eight start states, as the E0 parity changed. A search took 3.2 to 3.5 us, which puts phase lock 3.5 to 3.7 us later than before the place search (120.8 us). With E0 at place 48 the first phase lock missed twice, the offset search ran, and the second phase lock missed twice more and halted with ``place_miss`` and no other flag.
+Every place search that ended in tracking found the lane's places in both slot parities: places 16 and 17 in the corner trainings, 16 and 17 or 17 and 16 with the dividers in their eight start states as the slot parity of E0 changed, and 0 and 1 or 46 and 47 at the ends of the range. A search took 3.3 to 3.7 us, which puts phase lock 3.5 to 3.9 us later than before the place search (120.8 us). With E0 at place 48 the first phase lock missed twice, the offset search ran, and the second phase lock missed twice more and halted with ``place_miss`` and no other flag.
 
-With 80 mV at the pads the eye is closed at the first phase lock. Its first place search missed and the second one passed (2.4 us each), but the integral path could not lock and phase lock timed out at 174.1 us. The offset search stepped the code from 0 through -16, -24, -28 and -26 to -27, the second phase lock searched the places again and held at 241.6 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 165632 bits, with edge ones of 0.782 rising and 0.762 falling from the remaining offset.
+With 80 mV at the pads the eye is closed at the first phase lock. Its place search passed after 2.6 us, but the integral path could not lock and phase lock timed out at 174.1 us. The offset search stepped the code from 0 through -16, -24, -28 and -30 to -31, the second phase lock searched the places again and held at 241.9 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 167936 bits, with edge ones of 0.774 rising and 0.766 falling from the remaining offset.
 
-The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged. The reset in offset cancellation was followed by a full training to code -5 with a new place search. The idle word left the code at -5 and the decision count at 7 while the decimator saw 40004 rising and no falling idle transitions.
+The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged. The reset in offset cancellation was followed by a full training to code -5 with a new place search. The idle word left the code at -5 and the decision count at 12 while the decimator saw 40004 rising and no falling idle transitions.
 
-The warming held lock at both corners with no PRBS error and no wrong bit in about 968000 bits of tracking. At ss_cold the fine code rose from 160 to 220 (221 at most), 34 codes short of the rail, and at ff_cold it fell from 133 to 91 (90 at least). In one-off runs of the ss_cold case outside the bench, not kept and made before the place search, a warming over 10 us also held lock, while one over 4 us lost it. There the ring's drift outran the path, which stopped at code 193 with the ring at 7.856 GHz. The checker counted 45827 errors, yet the sequencer stayed in tracking with no flag, because nothing in tracking checks lock.
+The warming held lock at both corners with no PRBS error and no wrong bit in about 970000 bits of tracking. At ss_cold the fine code rose from 160 to 220 (221 at most), 34 codes short of the rail, and at ff_cold it fell from 134 to 90. In one-off runs of the ss_cold case outside the bench, not kept and made before the place search, a warming over 10 us also held lock, while one over 4 us lost it. There the ring's drift outran the path, which stopped at code 193 with the ring at 7.856 GHz. The checker counted 45827 errors, yet the sequencer stayed in tracking with no flag, because nothing in tracking checks lock.
 
 Training on the model's tables
 ------------------------------
