@@ -404,7 +404,7 @@ The warming held lock at both corners with no PRBS error and no wrong bit in abo
 Training on the model's tables
 ------------------------------
 
-The ``model`` bench builds the tables from block simulations of the schematic at its corner and calls the same training for +12 and -12 mV at the pads. At tt (``signoff sim signoff/athwart_lane.toml model --corner tt``, behavioural lane on the model's tables) both trainings reached band 13, fine 122, with offset codes -6 and 8, no flag and phase lock at 124.2 us, 10 and 13 CPU s each. The bench printed a timing margin of 0.505 UI and 192 CPU s. Before the place search the same bench gave codes -5 and 7, lock at 120.8 us, 0.508 UI and 240 CPU s on this machine (233 in CI).
+The ``model`` bench builds the tables from block simulations of the schematic at its corner and calls the same training for +12 and -12 mV at the pads. At tt (``signoff sim signoff/athwart_lane.toml model --corner tt``, behavioural lane on the model's tables) both trainings reached band 13, fine 122, with offset codes -5 and 8, no flag and phase lock at 124.3 us. The bench printed a timing margin of 0.508 UI and 213 CPU s, the two trainings taking 11 and 10 CPU s of them (11 and 12 before). Before the place search the same bench gave codes -5 and 7, lock at 120.8 us, the same margin and 240 CPU s on this machine (233 in CI).
 
 Two properties of these tables matter for the loop:
 
