@@ -1,4 +1,4 @@
-// Integral path of the clock recovery, from the votes of the decimated triples.
+// Integral path of the clock recovery, from the votes of the decimated edge samples.
 module cdr_integral #(
     parameter int FRACTION = 14
 ) (
