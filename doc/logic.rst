@@ -263,7 +263,7 @@ Verification
 
 The ``logic`` bench (``python3 -m benches.logic``) runs the RTL in Icarus under cocotb, with the behavioural lane of ``athwart/plant.py`` closing the loops. The lane takes everything from a ``LaneParameters`` file: the ring table and its supply pushing under the die ripple, the proportional step after the detector's latency, the crossings of the latch input for each bit pattern shifted by the offset over their slope, and random jitter from a seeded generator. Far from lock (more than 1.5 proportional steps off) it skips the per-bit loop.
 
-The lane sends each word one word after it samples it, so an edge's neighbours may lie in the word before or after its own, as in the circuit. E0 sits at a given place and E1 at the next. The decimator's toggle and the divide-by-8 start states choose the slot parity that holds E0, and the divider chain's and the divide-by-8's start states move the word's first bit along the bits sent (2 UI a chain state, a slot a divide-by-8 state). The chain's state does not move the place, because the decimator and the word take the same 1 GHz clock. Unless a case says otherwise, E0 follows the first bit of its own slot (place 16) and every divider starts in state 0.
+The lane sends each word one word after it samples it, so an edge's neighbours may lie in the word before or after its own, as in the circuit. E0 sits at a given place and E1 at the next. The decimator's toggle and the divide-by-8 start states choose the slot parity that holds E0, and the divider chain's and the divide-by-8's start states move the word's first bit along the bits sent (2 UI a chain state, a slot a divide-by-8 state). The lane takes the chain's state to leave the place alone, because the decimator and the word take the same 1 GHz clock. Unless a case says otherwise, E0 follows the first bit of its own slot (place 16), which is an assumption until a product run reads the circuit's place, and every divider starts in state 0.
 
 The lane places its samples against the median crossing of the table. An edge sample belongs to the boundary whose median crossing lies nearest, and a data sample to the bit whose eye (from one median crossing to the next) holds it, so a table whose crossings lie half a UI or more after their boundaries is sampled correctly. Bit errors and the edge split (every edge sample at a transition, rising and falling apart) are counted from the first word in tracking. The fine search holds trial codes near 8 GHz with the proportional path, which leans the edge samples apart and slips bits, and those words would otherwise be counted too. It prints ``unknown_outputs`` from the reset test and ``failures`` over these cases:
 
