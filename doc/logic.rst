@@ -1,9 +1,9 @@
 Lane logic
 ==========
 
-The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. An offset that closes the eye stops phase lock, so a first lock time-out sends the sequencer to an offset search and back to phase lock once. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
+The logic in ``rtl/`` trains the lane from reset and then keeps it tracking. A sequencer on ``clk_ref`` (125 MHz) searches the ring's band and fine code against the reference, finds where the decimated edge samples sit among the word's data bits, hands the fine code to the clock recovery's integral path, waits for phase lock and then runs the offset loop until the edge samples at transitions split evenly. An offset that closes the eye stops phase lock, so a first lock time-out sends the sequencer to an offset search and back to phase lock once. The integral path, the offset loop and the PRBS checker run on the word clock. The top module is ``lane_logic``.
 
-Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 7680 generic cells, of which 1279 are flip-flops. The word domain is pipelined so that it closes at 4.5 ns at the slow corner in the stock flow (``flow`` bench, README).
+Synthesised with Yosys (``read_slang rtl/*.sv; synth -top lane_logic``) the logic is 9502 generic cells, of which 1475 are flip-flops (7680 and 1279 before the place search and the pairing stage). The word domain is pipelined so that it closes at 4.5 ns at the slow corner in the stock flow (``flow`` bench, README).
 
 Clocks and crossings
 --------------------
@@ -18,6 +18,35 @@ The domains meet in three places:
 
 Resets assert at once and release through two flops in each domain. With the word clock stopped the word domain stays in reset, which is harmless, because every time-out is counted on ``clk_ref``.
 
+Word and edge places
+--------------------
+
+``deser18`` delivers a 136-bit word each ``clk_word`` period. Bits 0 to 127 are the data, bit 0 the earliest. Bit 128 + k is the edge sample of slot k, where a slot is the 16 bits of one 1 GHz period and slot 0 is the earliest. The decimator takes one edge sample a slot, E0 and E1 in turn. E0 lies between an even bit and the odd bit after it, and E1, taken one UI later in its own slot, between that odd bit and the next even bit.
+
+Where the two neighbours of an edge sample sit in the word is not fixed at design time. The decimator's toggle starts in either state and the CMOS divide-by-8 in any of its eight, which together decide whether the even or the odd slots hold E0. The edge and the data also reach the word through different latencies. Each edge sample must see the data from the first bit of the slot before its own to the first bit of the slot after the next. ``edge_pairing`` keeps the last three slots of the previous word and the edge samples of its slots 6 and 7. The edges of slots 0 to 5 are paired within the word just taken and those three slots, and the edges of slots 6 and 7 a word later, when the bits after them have arrived. A place is the bit before the edge counted from the first bit of the slot before the edge's own, so places 0 to 47 reach from one slot before the edge's slot to one slot after it, with the right neighbour of place 47 in the slot after that. Place 16 is the edge after the first bit of its own slot.
+
+The pairing stage registers, for each slot, five data bits starting at a multiple of four (the place's top four bits) together with the slot's edge sample. The place's two low bits then pick the pair (``left``, ``right``) for ``cdr_integral`` and ``offset_loop``, which keep their interfaces. The even and the odd slots each have their own place.
+
+Place search
+^^^^^^^^^^^^
+
+At the right place an edge sample between two equal bits equals them, except for a few in a thousand at lock. At the place after it about a quarter of them differ, at the place before it about 40%, and further off about half or more. ``lock_monitor`` tries the places during phase lock, with the proportional path holding the ring and the integral path still off.
+
+- Four neighbouring places are tried at once, from the five registered bits of each slot, so the 48 places take 12 groups.
+- E0 sits at an even place in one slot parity and E1 at the next place in the other, so the two parities are judged together. A group holds four candidates: E0 in the even or in the odd slots, at the group's first or third place.
+- Each candidate counts the edge samples between two equal bits in all eight slots (``pairs_left`` counts down from 128) and those that differ from them (``misses``, saturating at 31). The word that completes the count is taken whole, so a candidate is judged on 128 to 135 pairs, and the count never depends on time or on how dense the traffic is.
+- The candidate with the fewest disagreements wins, and the first one tried wins a tie. A group's four candidates are compared in pairs in the word after the count closes, and their winner meets the best so far a word later, which keeps the comparisons within the 4.5 ns word period. After the last group the monitor reports the places and ``placed``, and sets ``misplaced`` when the winner has more than 16 disagreements (1/8 of 128).
+
+Judging the parities together matters while the proportional path holds a ring that is well off the data rate. The fine search leaves the code where the held ring is 25 to 34 MHz fast at ss_hot, ss_cold and ff_cold, and there only 4 to 7% of the edge samples at transitions are late. The place before the right one then disagrees on only 4 to 8% and the right place itself on 1 to 3% (the behavioural lane on the model's tables at each corner's +12 mV training codes). A search of each parity alone, which we built first, picked the place before the right one in two of the eight corner trainings of the ``logic`` bench (ss_hot and ss_cold at +12 mV). Every wrong candidate puts at least one parity two or more places off or on the far side, where a quarter or more disagree.
+
+With the right candidate at 0.5% in both parities, a wrong one at 23% in one parity and 7% in the other ties or beats it once in about 1e7 searches. The nearest wrong candidates measured on the model's tables are far worse (24% and 41% at lock, 47% and 7% on the held ring). The threshold of 16 sits between the two: the right candidate at 3% exceeds it about once in 3e6 searches, while a candidate beyond the range, with both parities two places off, disagrees on about half.
+
+On PRBS a candidate sees about four equal pairs a word, so a group takes about 34 words, with one word to judge it and one skipped after each change of group.
+
+The sequencer asks for the search once the integral path has loaded the fine search's code, and reads the result from the fourth exchange on, because the first two may still carry the last search's. With plausible places it turns the integral path on. Places once found are kept for the rest of the training, so a move to the next band does not repeat the search. A miss is searched once more before it counts, because the proportional path may just hold a ring that the fine search left near the end of its reach, and a slip during the search gives a burst of disagreements. A second miss at the first phase lock is treated like its time-out: the offset search runs on the held fine code with the places it has, since it steps on the share of ones in the data bits, and phase lock starts again with a new place search. A second miss after the offset search sets the sticky ``place_miss`` flag and halts. A search that does not end (traffic without equal pairs) runs into the phase lock time-out. The counters see the pairs only while they search, so they stay still in tracking.
+
+``PLACES`` (address 15) shows the places of the even and the odd slots and the state of the last search.
+
 Training
 --------
 
@@ -25,22 +54,22 @@ The sequencer steps through reset, band search, fine frequency, phase lock, offs
 
 - Band search. Five windows of a successive approximation over the 32 bands with the fine code at 128, a higher band being slower. The last trial found fast and the last found slow are the two neighbours around 8 GHz, and the one whose count is nearer the target is kept.
 - Fine frequency. Eight windows of a successive approximation of the fine code, a higher code being faster, with the same choice of the nearer neighbour.
-- Phase lock. The integral path takes the code and runs for 4 us. Its code must then lie inside the central window (71 to 184 by default). If it does not, the sequencer moves one band toward the window and runs the fine search once more. It never searches a band twice, and it keeps the better of the two, setting ``window_miss``. Windows then repeat until the count is within one of the target.
+- Phase lock. The edge places are searched on the held ring, then the integral path takes the code and runs for 4 us. Its code must then lie inside the central window (71 to 184 by default). If it does not, the sequencer moves one band toward the window and runs the fine search once more. It never searches a band twice, and it keeps the better of the two, setting ``window_miss``. Windows then repeat until the count is within one of the target.
 - Offset cancellation. The offset loop runs until it has settled, hit a rail or used up its decisions.
 - Tracking. Both loops stay on, and the PRBS checker counts errors.
 
 A window that counts less than 512 or more than 2048 (a word clock below 62.5 or above 250 MHz) flags a dead word clock and is repeated, so a stopped ring or a divider that drops every other edge ends in the band search's time-out. A time-out in the band search or the fine frequency halts the sequencer with the codes held. The offset time-out leaves a working lane, so tracking follows it.
 
-The first phase lock time-out sets no flag. The sequencer gives the ring the fine search's code again, switches the integral path off and starts the offset loop in search mode, in which the loop makes its five decisions of successive approximation on the ring held by the proportional path and then keeps its code. Phase lock is then tried once more with that code, and offset cancellation continues from it with single steps. A second lock time-out flags the lock time-out and halts. A rail reached in the search is flagged as the offset time-out once the lane has locked, and a search that does not finish within the offset time-out flags it and halts. ``STATUS`` bit 10 shows that the search ran.
+The first phase lock time-out, or a place search that finds no plausible place, sets no flag. The sequencer gives the ring the fine search's code again, switches the integral path off and starts the offset loop in search mode, in which the loop makes its five decisions of successive approximation on the ring held by the proportional path and then keeps its code. Phase lock is then tried once more with that code, and offset cancellation continues from it with single steps. A second lock time-out flags the lock time-out and halts. A rail reached in the search is flagged as the offset time-out once the lane has locked, and a search that does not finish within the offset time-out flags it and halts. ``STATUS`` bit 10 shows that the search ran.
 
 The fine search reads a count of exactly 1024 whenever the trial code lies within the proportional path's holding range (about 30 MHz on PRBS), because the detector then locks the ring. The search therefore ends up to about 12 codes above the code that the integral path settles at. This is why the window is checked on the integral path's code after it has pulled in, not on the search's result.
 
 Integral path
 -------------
 
-Each decimated triple votes late when its edge sample equals the bit after it and early when it equals the bit before it, and a triple without a transition does not vote. The net vote of the word, shifted left by the gain, is added to a 22-bit accumulator whose top 8 bits are the fine code. The net vote and the shifted step are registered, so a word's votes reach the accumulator two words later. The default gain of 9 moves the fine code by one for 32 net votes, which pulls the search's 12 codes in within the 4 us before the window check.
+Each edge sample votes late when it equals the data bit after it and early when it equals the bit before it, and an edge between two equal bits does not vote. The net vote of the word, shifted left by the gain, is added to a 22-bit accumulator whose top 8 bits are the fine code. The net vote and the shifted step are registered, so a word's votes reach the accumulator two words later. The default gain of 9 moves the fine code by one for 32 net votes, which pulls the search's 12 codes in within the 4 us before the window check.
 
-In tracking the path also follows the ring's drift at held codes as the die warms, and the band found in training is kept. From -40 to 105 C the ring slows by 3.07% at ss_cold and speeds up by 2.60% at ff_cold, where the sloped tail units over-compensate (``osc`` at each corner's own supplies, extracted ring core). That took the code 68 codes up at ss_cold and 42 down at ff_cold in the bench's warming case. The search leaves the code within half a band step of 128, at most 42 codes at ss_cold, where the largest step is 32.8% of the fine range, so even the worst start ends 17 codes short of the rail. With about four transitions in a word's eight triples on PRBS, the path moves at most about 15 codes a microsecond, which is far more than any die warms.
+In tracking the path also follows the ring's drift at held codes as the die warms, and the band found in training is kept. From -40 to 105 C the ring slows by 3.07% at ss_cold and speeds up by 2.60% at ff_cold, where the sloped tail units over-compensate (``osc`` at each corner's own supplies, extracted ring core). That took the code 68 codes up at ss_cold and 42 down at ff_cold in the bench's warming case. The search leaves the code within half a band step of 128, at most 42 codes at ss_cold, where the largest step is 32.8% of the fine range, so even the worst start ends 17 codes short of the rail. With about four transitions among a word's eight edge samples on PRBS, the path moves at most about 15 codes a microsecond, which is far more than any die warms.
 
 Offset loop
 -----------
@@ -61,7 +90,7 @@ In search mode the five steps also follow the share of ones in the data samples 
 
 With the eye closed, the edge samples carry the offset's sign only weakly. The proportional path then has a dead zone of about the offset over the crossing slope on either side of the crossings, and a held ring parks its phase at one end of it. There one direction is nearly saturated and the other leans the opposite way, so the sum is a small difference. In one-off runs of the behavioural lane on the model's tt tables at band 14, made outside any bench and not kept, the first decision's sum (twice the ones less the count, both directions) was +233 at +80 mV and -522 at -80 mV with the ring held at fine code 120, but it took the wrong sign at codes 111 and 114 for +80 mV and at 120 for +70 mV. A ring 7 or more codes fast of lock slips through the whole dead zone, and there the sign was right at every offset from 70 to 100 mV of either sign. A wrong first step leaves the approximation on the wrong side of 0, and the second lock then fails with the lock time-out flagged. After the first step of 16 codes the eye opens and both directions lean with the offset.
 
-The offset time-out is sized from the decision rate and the DAC's range. On PRBS a quarter of the triples (one a nanosecond) are rising transitions, so a decision takes 8.19 us. Walking the whole DAC in single steps after the successive approximation takes 5 + 63 + 2 = 70 decisions, so the loop gives up after 72 decisions. The sequencer's own time-out of 144 windows (1.18 ms) is twice that at the PRBS rate, to cover traffic with half the transitions. The offset search uses the same time-out. A step past -32 or 31 flags the rail at once.
+The offset time-out is sized from the decision rate and the DAC's range. On PRBS a quarter of the edge samples (one a nanosecond) fall on rising transitions, so a decision takes 8.19 us. Walking the whole DAC in single steps after the successive approximation takes 5 + 63 + 2 = 70 decisions, so the loop gives up after 72 decisions. The sequencer's own time-out of 144 windows (1.18 ms) is twice that at the PRBS rate, to cover traffic with half the transitions. The offset search uses the same time-out. A step past -32 or 31 flags the rail at once.
 
 PRBS
 ----
@@ -93,8 +122,8 @@ Ports
      - ring divided by 64 from ``deser_top``
    * - ``word``
      - in
-     - 152
-     - bits 0 to 127 the data, bit 0 the earliest; bits 128 + k, 136 + k and 144 + k the bit before, the edge and the bit after of triple k
+     - 136
+     - bits 0 to 127 the data, bit 0 the earliest; bit 128 + k the edge sample of slot k, slot 0 the earliest
    * - ``band``
      - out
      - 5
@@ -114,7 +143,7 @@ Ports
    * - ``alarm``
      - out
      - 1
-     - a time-out or a dead word clock is flagged
+     - a time-out, a dead word clock or a place miss is flagged
    * - ``reg_address``
      - in
      - 4
@@ -135,7 +164,7 @@ Ports
 Registers
 ---------
 
-Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one. Control bits 0 and 1 clear themselves.
+Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one. Control bits 0 and 1 clear themselves. ``alarm`` is the OR of the four time-outs, the dead word clock and the place miss.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +228,7 @@ Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one
    * - 10
      - ``STATUS``
      - ro
-     - [2:0] step (0 reset, 1 band, 2 fine, 3 lock, 4 offset, 5 track, 6 halt, 7 offset search), [3] dead word clock, [4] band, [5] fine, [6] lock and [7] offset time-out, [8] window miss, [9] offset rail, [10] offset searched before lock
+     - [2:0] step (0 reset, 1 band, 2 fine, 3 lock, 4 offset, 5 track, 6 halt, 7 offset search), [3] dead word clock, [4] band, [5] fine, [6] lock and [7] offset time-out, [8] window miss, [9] offset rail, [10] offset searched before lock, [11] place miss
      - 0
    * - 11
      - ``CODES``
@@ -221,6 +250,11 @@ Time-outs count windows of 1024 ``clk_ref`` cycles (8.19 us), and 0 disables one
      - ro
      - [15:0] PRBS error count in tracking
      - 0
+   * - 15
+     - ``PLACES``
+     - ro
+     - [5:0] place of the even slots' edges, [13:8] place of the odd slots' edges (0 to 47, the bit before the edge counted from the first bit of the slot before its own), [14] the last search has ended, [15] it found no plausible place
+     - 16, 17, 0, 0
 
 The default window of 71 to 184 is the fine range common to the four corners that leaves room for the ring's drift at held codes over -40 to 105 C and 5% of each supply, as the ``osc`` bench measured it on the schematic ring (window margin R - S - 2D). The narrowest corner windows were then 71 to 184 at ff_cold and 69 to 186 at ss_hot. On the extracted ring core ``osc`` gives 82 to 173 at ss_cold and 50 to 205 at ff_cold, so the default is now wider than the ss_cold window. A code that the search leaves lies within half a band step of 128 (86 to 170 at ss_cold), inside both.
 
@@ -228,6 +262,8 @@ Verification
 ------------
 
 The ``logic`` bench (``python3 -m benches.logic``) runs the RTL in Icarus under cocotb, with the behavioural lane of ``athwart/plant.py`` closing the loops. The lane takes everything from a ``LaneParameters`` file: the ring table and its supply pushing under the die ripple, the proportional step after the detector's latency, the crossings of the latch input for each bit pattern shifted by the offset over their slope, and random jitter from a seeded generator. Far from lock (more than 1.5 proportional steps off) it skips the per-bit loop.
+
+The lane sends each word one word after it samples it, so an edge's neighbours may lie in the word before or after its own, as in the circuit. E0 sits at a given place and E1 at the next. The decimator's toggle and the divide-by-8 start states choose the slot parity that holds E0, and the divider chain's and the divide-by-8's start states move the word's first bit along the bits sent (2 UI a chain state, a slot a divide-by-8 state). The lane takes the chain's state to leave the place alone, because the decimator and the word take the same 1 GHz clock. Unless a case says otherwise, E0 follows the first bit of its own slot (place 16), which is an assumption until a product run reads the circuit's place, and every divider starts in state 0.
 
 The lane places its samples against the median crossing of the table. An edge sample belongs to the boundary whose median crossing lies nearest, and a data sample to the bit whose eye (from one median crossing to the next) holds it, so a table whose crossings lie half a UI or more after their boundaries is sampled correctly. Bit errors and the edge split (every edge sample at a transition, rising and falling apart) are counted from the first word in tracking. The fine search holds trial codes near 8 GHz with the proportional path, which leans the edge samples apart and slips bits, and those words would otherwise be counted too. It prints ``unknown_outputs`` from the reset test and ``failures`` over these cases:
 
@@ -244,7 +280,13 @@ The lane places its samples against the median crossing of the table. An edge sa
    * - PRBS31 and PRBS7 in loopback
      - no error counted over 64 words of each
    * - Training at each corner's estimate, +12 and -12 mV at the pads
-     - tracking with no flag, offset code within 2 of the code at which the lane's edge samples split evenly, lock within 200 us, no PRBS error
+     - tracking with no flag, offset code within 2 of the code at which the lane's edge samples split evenly, lock within 200 us, no PRBS error, and the place search's last result the lane's places in both slot parities
+   * - Training at tt, +12 mV, with the divide-by-8 in each of its eight start states, the divider chain in each of its eight and the decimator's toggle in both (eight runs)
+     - as above
+   * - Training at tt, +12 mV, E0 at place 0 and E1 at place 47 (two runs, the ends of the search)
+     - as above
+   * - Training at tt, +12 mV, E0 at place 48, beyond the search
+     - halted with ``place_miss`` and no other flag, after the offset search, the last search flagged
    * - 80 mV at the pads
      - offset time-out and no other flag, code at -32, tracking
    * - DAC sign reversed, +12 mV at the pads
@@ -290,7 +332,7 @@ The model's own tables at ss_cold and ss_hot, which share their supplies, differ
 Results
 -------
 
-From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``tests/cases`` (behavioural lane, not transistors). The bench took 569 CPU s on one core, with 0 failures and 0 unknown outputs.
+From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``tests/cases`` (behavioural lane, not transistors). The bench took 329 CPU s on one core while the flow ran beside it, with 0 failures and 0 unknown outputs.
 
 .. list-table::
    :header-rows: 1
@@ -301,81 +343,68 @@ From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``
      - Lock
      - Offset decisions
    * - tt, +12 and -12 mV
-     - 13, 121, -5 and 13, 122, 8
-     - 120.8 us
-     - 7 and 8
+     - 13, 122, -5 and 13, 123, 8
+     - 124.6 and 124.4 us
+     - 12 and 12
    * - ss_hot, +12 and -12 mV
-     - 2, 134, -5 and 2, 135, 8
-     - 120.8 and 120.9 us
-     - 7 and 10
-   * - ss_cold, +12 and -12 mV
-     - 4, 161, -7 and 4, 161, 9
-     - 120.8 us
-     - 7 and 7
-   * - ff_cold, +12 and -12 mV
-     - 25, 132, -6 and 25, 133, 8
-     - 120.8 us
+     - 2, 133, -5 and 2, 134, 8
+     - 124.4 us
      - 7 and 8
+   * - ss_cold, +12 and -12 mV
+     - 4, 160, -7 and 4, 160, 9
+     - 124.4 and 124.3 us
+     - 9 and 9
+   * - ff_cold, +12 and -12 mV
+     - 25, 134, -5 and 25, 134, 8
+     - 124.5 us
+     - 9 and 8
+   * - tt, +12 mV, eight start states of the dividers and the toggle
+     - 13, 121 to 122, -5 to -6
+     - 124.4 to 124.7 us
+     - 7 to 12
+   * - tt, +12 mV, E0 at place 0 and at place 46
+     - 13, 123, -5
+     - 124.6 us
+     - 7 and 7
+   * - tt, +12 mV, E0 at place 48
+     - halted, ``place_miss``
+     - none
+     - none run
    * - 80 mV at the pads
      - 13, 122, -32, offset time-out, searched
-     - 238.2 us
-     - 9
+     - 241.9 us
+     - 7
    * - DAC reversed, +12 mV
-     - 13, 135, -32, offset time-out
-     - 120.8 us
+     - 13, 108, -32, offset time-out
+     - 124.6 us
      - 2
    * - 8 GHz midway between bands 15 and 16
-     - 16, 204, window miss
-     - 192.0 us
+     - 15, 51, window miss
+     - 195.5 us
      - none run
    * - ss_cold warming, +12 mV
-     - 4, 161 to 229, -7
-     - 120.8 us
-     - 7
+     - 4, 160 to 220, -7
+     - 124.4 us
+     - 9
    * - ff_cold warming, +12 mV
-     - 25, 132 to 90, -6
-     - 120.8 us
-     - 7
+     - 25, 134 to 90, -6
+     - 124.5 us
+     - 9
 
-Every training settled within a code of the even split. Each had no wrong bit in the 164224 to 172288 bits of tracking, with edge ones between 0.480 and 0.520 in each direction.
+Every training settled within a code of the even split. Each had no wrong bit in the 160384 to 176000 bits of tracking, with edge ones between 0.478 and 0.522 in each direction.
 
-With 80 mV at the pads the first phase lock timed out at 174.1 us with the integral path's code at 151. The offset search on fine code 125 stepped the code from 0 through -16, -24, -28 and -30 to -29 by 226 us, the second phase lock held at 238.2 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 172288 bits, with edge ones of 0.771 rising and 0.777 falling from the remaining offset.
+Every place search that ended in tracking found the lane's places in both slot parities: places 16 and 17 in the corner trainings, 16 and 17 or 17 and 16 with the dividers in their eight start states as the slot parity of E0 changed, and 0 and 1 or 46 and 47 at the ends of the range. A search took 3.3 to 3.7 us, which puts phase lock 3.5 to 3.9 us later than before the place search (120.8 us). With E0 at place 48 the first phase lock missed twice, the offset search ran, and the second phase lock missed twice more and halted with ``place_miss`` and no other flag.
 
-The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged. The reset in offset cancellation was followed by a full training to code -5. The idle word left the code at -5 and the decision count at 7 while the decimator saw 40000 rising and no falling idle transitions.
+With 80 mV at the pads the eye is closed at the first phase lock. Its place search passed after 2.6 us, but the integral path could not lock and phase lock timed out at 174.1 us. The offset search stepped the code from 0 through -16, -24, -28 and -30 to -31, the second phase lock searched the places again and held at 241.9 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 167936 bits, with edge ones of 0.774 rising and 0.766 falling from the remaining offset.
 
-The warming held lock at both corners with no PRBS error and no wrong bit in about 969000 bits of tracking. At ss_cold the fine code rose from 161 to 229 (230 at most), 25 codes short of the rail, and at ff_cold it fell from 132 to 90 (89 at least). Each case took 41 CPU s. In one-off runs of the ss_cold case outside the bench, not kept, a warming over 10 us also held lock, while one over 4 us lost it. There the ring's drift outran the path, which stopped at code 193 with the ring at 7.856 GHz. The checker counted 45827 errors, yet the sequencer stayed in tracking with no flag, because nothing in tracking checks lock.
+The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged. The reset in offset cancellation was followed by a full training to code -5 with a new place search. The idle word left the code at -5 and the decision count at 12 while the decimator saw 40004 rising and no falling idle transitions.
+
+The warming held lock at both corners with no PRBS error and no wrong bit in about 970000 bits of tracking. At ss_cold the fine code rose from 160 to 220 (221 at most), 34 codes short of the rail, and at ff_cold it fell from 134 to 90. In one-off runs of the ss_cold case outside the bench, not kept and made before the place search, a warming over 10 us also held lock, while one over 4 us lost it. There the ring's drift outran the path, which stopped at code 193 with the ring at 7.856 GHz. The checker counted 45827 errors, yet the sequencer stayed in tracking with no flag, because nothing in tracking checks lock.
 
 Training on the model's tables
 ------------------------------
 
-The ``model`` bench builds the tables from block simulations of the schematic at its corner and calls the same training for +12 and -12 mV at the pads. At tt (``signoff sim signoff/athwart_lane.toml model --corner tt``, behavioural lane on the model's tables):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 26 14 38
-
-   * - Pad offset
-     - Codes (band, fine, offset)
-     - Lock
-     - In tracking
-   * - +12 mV
-     - 14, 116, -5 after 7 decisions
-     - 120.8 us
-     - 0 errors in 173952 bits, edge ones 0.504 rising and 0.510 falling
-   * - -12 mV
-     - 14, 116, 7 after 7 decisions
-     - 120.9 us
-     - 0 errors in 165376 bits, edge ones 0.506 rising and 0.483 falling
-   * - +12 mV, DAC reversed
-     - 14, 129, -32, offset time-out after 2 decisions
-     - 120.8 us
-     - the offset closes the eye
-   * - -12 mV, DAC reversed
-     - 14, 100, 31, offset time-out after 2 decisions
-     - 120.9 us
-     - the offset closes the eye
-
-Each training took 23 to 27 CPU s. Before the lane counted from tracking only, the same runs reported about 45000 wrong bits and edge ones of 0.45 rising and 0.58 falling, all of them from the fine search's trial codes.
+The ``model`` bench builds the tables from block simulations of the schematic at its corner and calls the same training for +12 and -12 mV at the pads. At tt (``signoff sim signoff/athwart_lane.toml model --corner tt``, behavioural lane on the model's tables) both trainings reached band 13, fine 122, with offset codes -5 and 8, no flag and phase lock at 124.3 us. The bench printed a timing margin of 0.508 UI and 213 CPU s, the two trainings taking 11 and 10 CPU s of them (11 and 12 before). Before the place search the same bench gave codes -5 and 7, lock at 120.8 us, the same margin and 240 CPU s on this machine (233 in CI).
 
 Two properties of these tables matter for the loop:
 
