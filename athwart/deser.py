@@ -962,8 +962,9 @@ def device_stresses(folder, header, netlist, table, minutes=20):
 
     Returns (stresses, ramp in seconds, retries). At ss_hot the operating
     point of the whole slice did not converge from zero (the HBT self-heating
-    met NaN), so it starts from the node voltages of a short settled run. The
-    ramp stopped with a time step too small at ss_hot on 100 ns in 0.1 ns
+    met NaN), so it starts from the node voltages of a short settled run, and
+    at tt that op still met NaN while the ramp ran through, so the op is taken
+    from the ramp's end where it fails. The ramp stopped with a time step too small at ss_hot on 100 ns in 0.1 ns
     steps and at ff_cold on 1 us in 1 ns steps, so each of LIMIT_RAMPS is
     tried in turn and the first that runs through is kept. The clock and
     stream sources ramp with the supplies. Raises RuntimeError when none runs.
@@ -980,7 +981,7 @@ def device_stresses(folder, header, netlist, table, minutes=20):
     for number, ramp_s in enumerate(LIMIT_RAMPS):
         try:
             return limits.stresses(text, folder / f"ramp_{ramp_s * 1e9:g}ns", "vcc", "vdd", also=sources,
-                                   ramp=ramp_s, steps=LIMIT_STEPS, minutes=minutes), ramp_s, number
+                                   ramp=ramp_s, steps=LIMIT_STEPS, minutes=minutes, settled_op=True), ramp_s, number
         except RuntimeError as problem:
             problems.append(f"{ramp_s * 1e9:g} ns ramp: {problem}")
     raise RuntimeError("; ".join(problems))

@@ -300,10 +300,14 @@ def _worst(devices, table, times, supply):
     return found
 
 
-def stresses(deck_text, folder, vcc_source="vcc", vdd_source="vdd", also=(), ramp=1e-6, steps=200, minutes=30):
+def stresses(deck_text, folder, vcc_source="vcc", vdd_source="vdd", also=(), ramp=1e-6, steps=200, minutes=30,
+             settled_op=False):
     """Every checked terminal pair at its worst moment, the least margin first.
 
-    Takes the arguments of check, and runs the same simulation.
+    Takes the arguments of check, and runs the same simulation. With
+    settled_op, an op that does not converge is replaced by the ramp's last
+    point, where the supplies have been at full value for a quarter of the
+    ramp. The ramp must then run to its end.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -322,7 +326,13 @@ def stresses(deck_text, folder, vcc_source="vcc", vdd_source="vdd", also=(), ram
 
     found = []
     for name, timed in (("limits_op.txt", False), ("limits_tran.txt", True)):
-        table = ngspice.read_wrdata(folder / name, nodes)
+        if not timed and settled_op and not (folder / name).is_file():
+            table = ngspice.read_wrdata(folder / "limits_tran.txt", nodes)
+            if table["time"][-1] < ramp * 1.25 * (1 - 1e-6):
+                raise RuntimeError(f"the op failed and the ramp stopped at {table['time'][-1]:.4g} s")
+            table = {node: table[node][-1:] for node in nodes}
+        else:
+            table = ngspice.read_wrdata(folder / name, nodes)
         table["0"] = np.zeros_like(next(iter(table.values())))
         supply = table[supply_plus] - table[supply_minus]
         found += _worst(devices, table, table["time"] if timed else None, supply)

@@ -612,8 +612,8 @@ def test_device_stresses_keep_the_first_ramp_that_runs_and_fail_when_none_does(t
         (deck.parent / "settle.txt").write_text("time ck1g\n0 0\n3e-09 1.2\n")
         return ""
 
-    def stresses(text, folder, vcc, vdd, also, ramp, steps, minutes):
-        assert "v(ck1g)=1.2" in text and also and steps == deser.LIMIT_STEPS
+    def stresses(text, folder, vcc, vdd, also, ramp, steps, minutes, settled_op):
+        assert "v(ck1g)=1.2" in text and also and steps == deser.LIMIT_STEPS and settled_op
         if ramp in failing:
             raise RuntimeError(f"stopped on the {ramp} s ramp")
         return [f"ramp {ramp}"]

@@ -178,3 +178,49 @@ def test_command_line_as_a_module(folder):
     done = subprocess.run([sys.executable, "-m", "athwart.limits", str(deck), "--also", "ibias"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert "xq1 (npn13G2) c-e" in done.stdout
+
+
+# OP FROM THE RAMP'S END
+
+
+def _without_op(monkeypatch, change=None):
+    real = limits.ngspice.run
+
+    def run(deck, log, minutes):
+        text = real(deck, log, minutes)
+        (Path(deck).parent / "limits_op.txt").unlink()
+        if change:
+            change(Path(deck).parent / "limits_tran.txt")
+        return text
+    monkeypatch.setattr(limits.ngspice, "run", run)
+
+
+def test_failed_op_is_taken_from_the_ramps_end(folder, monkeypatch):
+    _without_op(monkeypatch)
+    deck = circuit("vcc c 0 1.7", "xq1 c 0 0 0 npn13G2")
+    found = limits.stresses(deck, folder, vdd_source=None, settled_op=True)
+    worst = found[0]
+    assert (worst.device, worst.pair, worst.violated) == ("xq1", "c-e", True)
+    assert worst.volts == pytest.approx(1.7, abs=1e-6)
+    with pytest.raises(ValueError):
+        limits.stresses(deck, folder, vdd_source=None)
+
+
+def test_failed_op_with_a_short_ramp_fails(folder, monkeypatch):
+    def shorten(path):
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    _without_op(monkeypatch, shorten)
+    with pytest.raises(RuntimeError, match="stopped"):
+        limits.stresses(circuit("vcc c 0 1.5", "xq1 c 0 0 0 npn13G2"), folder, vdd_source=None, settled_op=True)
+
+
+def test_failed_op_with_a_ramp_ending_on_nan_fails(folder, monkeypatch):
+    def spoil(path):
+        lines = path.read_text().splitlines()
+        words = lines[-1].split()
+        lines[-1] = " ".join(words[:1] + ["nan"] * (len(words) - 1))
+        path.write_text("\n".join(lines) + "\n")
+    _without_op(monkeypatch, spoil)
+    with pytest.raises(ValueError, match="garbled"):
+        limits.stresses(circuit("vcc c 0 1.5", "xq1 c 0 0 0 npn13G2"), folder, vdd_source=None, settled_op=True)
