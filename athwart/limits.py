@@ -331,6 +331,7 @@ def stresses(deck_text, folder, vcc_source="vcc", vdd_source="vdd", also=(), ram
             if table["time"][-1] < ramp * 1.25 * (1 - 1e-6):
                 raise RuntimeError(f"the op failed and the ramp stopped at {table['time'][-1]:.4g} s")
             table = {node: table[node][-1:] for node in nodes}
+            print(f"{folder}: the op did not converge, so the ramp's end stands for it", file=sys.stderr)
         else:
             table = ngspice.read_wrdata(folder / name, nodes)
         table["0"] = np.zeros_like(next(iter(table.values())))
