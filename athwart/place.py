@@ -171,6 +171,46 @@ def lane_edges(time, streams, edge, k1, sent, start):
     return edges
 
 
+# EDGE SHIFTER
+
+
+def shifter_deck(header, netlist, circuits, time, positive, negative, title="edge shifter delay"):
+    """Deck of the edge's cml2cmos (units=1) into a deser18, driven by a lane run's ep and en.
+
+    time, positive and negative are the lane's waveform, already moved to
+    start after a 2 ns settle. The supplies are DC, and ck1g and clk_word
+    are ideal pulses, because only the shifter's delay is read.
+    """
+    def pwl(values):
+        return " ".join(f"{point:.5e} {value:.5f}" for point, value in zip([0.0, *time], [values[0], *values]))
+
+    return "\n".join([
+        title, f".include {header}", f".include {netlist}", f".include {circuits}/lane_top.sp",
+        f".include {circuits}/deser_top.sp", "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}",
+        f"vep ep 0 pwl({pwl(positive)})", f"ven en 0 pwl({pwl(negative)})",
+        "vck ck1g 0 pulse(0 {vdd} 0.3n 20p 20p 480p 1n)", "vcw clk_word 0 pulse(0 {vdd} 0.8n 20p 20p 3.98n 8n)",
+        "xshift ep en be ibias vcc vdd 0 cml2cmos",
+        "xd be ck1g q7 q6 q5 q4 q3 q2 q1 q0 clk_word vdd 0 deser18",
+        ".option method=gear", f".tran 2p {time[-1]:.4e} 0 4p", ".control", "set num_threads=1", "run",
+        "set wr_singlescale", "set wr_vecnames", "wrdata shift.txt v(ep) v(en) v(be)", ".endc", ".end", ""])
+
+
+def shifter_delays(time, edge, shifted, vdd, start):
+    """Delays from each change of the differential edge stream to the shifted stream's next crossing of vdd / 2."""
+    changes = measure.crossings(time, edge, 0.0)
+    changes = changes[changes > start]
+    outputs = measure.crossings(time, shifted, vdd / 2)
+    delays = []
+    for change in changes:
+        later = outputs[outputs > change]
+        if later.size == 0 or later[0] - change > PERIOD:
+            raise ValueError(f"the shifted stream does not follow the change at {change:.4e} s")
+        delays.append(later[0] - change)
+    if not delays:
+        raise ValueError("the edge stream does not change after the start")
+    return np.array(delays)
+
+
 # PLACE
 
 

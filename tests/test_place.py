@@ -95,3 +95,29 @@ def test_deser_timing_without_stream_fails():
     time, k1, k2, shift, _, outputs = slice_waves()
     with pytest.raises(ValueError):
         place.deser_timing(time, k1, k2, shift, np.zeros_like(time), outputs, 1.2, 12e-9)
+
+
+# EDGE SHIFTER
+
+
+def test_shifter_delays_known_answer():
+    time = np.arange(0, 10e-9, 1 * PS)
+    edge = np.where((time > 3e-9) & (time < 6e-9), 0.3, -0.3)
+    shifted = np.where((time > 3.5e-9) & (time < 6.5e-9), 1.2, 0.0)
+    delays = place.shifter_delays(time, edge, shifted, 1.2, 2e-9)
+    assert delays == pytest.approx([500 * PS, 500 * PS], abs=2 * PS)
+
+
+def test_shifter_that_never_follows_fails():
+    time = np.arange(0, 10e-9, 1 * PS)
+    edge = np.where(time > 3e-9, 0.3, -0.3)
+    with pytest.raises(ValueError, match="does not follow"):
+        place.shifter_delays(time, edge, np.zeros_like(time), 1.2, 2e-9)
+
+
+def test_shifter_deck_drives_the_edge_shifter():
+    time = np.array([2e-9, 3e-9])
+    deck = place.shifter_deck("header.spice", "cells.spice", "circuits", time, [2.2, 2.5], [2.5, 2.2])
+    assert "xshift ep en be ibias vcc vdd 0 cml2cmos" in deck
+    assert "vep ep 0 pwl(0.00000e+00 2.20000" in deck
+    assert deck.rstrip().endswith(".end")
