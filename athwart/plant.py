@@ -24,7 +24,10 @@ LOCK_REACH = 1.5                 # per-bit loop within this many proportional st
 # it to one slot after it. E0 follows an even bit and E1, one UI later in
 # its own slot, the odd bit after, so E1's place is E0's plus one.
 PLACES = 3 * SLOT_BITS
-DEFAULT_PLACE = SLOT_BITS        # E0 after the first bit of its own slot
+# The lane and deserialiser runs put E0 at place 40 at tt, ss_cold and ff_cold
+# and at 42 at ss_hot, where the decimator's first retiming latch takes the
+# 1 GHz tap one I period later (athwart/place.py).
+DEFAULT_PLACE = 2 * SLOT_BITS + 8
 MODELLED_PLACES = range(-SLOT_BITS, PLACES + SLOT_BITS - 1, 2)   # E0's places the lane can give, beyond the search too
 TOGGLE_STATES = 2
 DIVIDER_STATES = 8               # the CMOS divide-by-8 that makes the word
