@@ -23,8 +23,8 @@ RING_WIRE = "8f"         # ring to clock buffer, as in lane_clock
 DATA_HZ = 4e9            # a slave output toggling every bit
 CLOCK_HZ = 8e9
 D_NEXT = {2: 2}          # demux12's two input latches
-E_NEXT = {2: 1}          # one decimator capture latch, at the heavier of its one or two units
-I_CLOCK_LATCHES = {1: 2, 2: 2}   # the decimator's retiming and capture latches on I, at most four
+E_NEXT = {1: 1}          # one decimator capture latch of one unit
+I_CLOCK_LATCHES = {1: 3}   # the decimator's three one-unit retiming latches on I
 I_CLOCK_DIVIDERS = 1             # and the first divider
 
 # Nodes that the detector's pairs switch on: one data follower a side and the edge inputs.
