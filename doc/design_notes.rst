@@ -290,3 +290,50 @@ Deserialiser bench
 - At ff_cold the second whole word falls at 28.8 ns, after a 28.5 ns stop, so the run stops at 30 ns.
 - At ss_hot the 100 ns device-limit ramp stops at 68.8 ns in ``rx_bias``'s reference HBT (R31), and the bench falls back to the 1 us ramp, which it counts as a retry. Each attempt spends about 2 minutes in gmin stepping, so the bench took 615 CPU s there against 400. A 12 ns settle, ``rshunt`` and a ramp from zero without an operating point did not help (the last stopped in the clock shifter's input follower at tt at 66 ns and 100.6 ns).
 - Three bases on the retiming latch's output (the detector's follower and two decimator inputs) have no measured input yet, so the slice's retiming latch drives a lighter load than in the lane, and its edges (35 to 53 ps) are faster than the lane's 52 to 56 ps.
+
+Fourth round: energy
+--------------------
+
+Every figure here is from a ``signoff sim`` run of the bench named, on the schematic with the extracted ring core where the bench uses the ring, while the blocks of this round were built.
+
+Latches and decimator
+~~~~~~~~~~~~~~~~~~~~~
+
+- With the single-instance ``cml_latch`` in place, the ``sampler`` deck's operating point failed at tt under KLU (NaN in ``rx_bias``'s self-heating, then gmin and source stepping failed), with or without the decimator. The default solver converges, so the deck no longer sets KLU (97 CPU s at tt).
+- The edge-only decimator first ran its E1 capture clock from ``xl_rc`` on two units. ``ck1`` then came 16.8 ps after I rose, and E1's setup was 18.8 ps at tt. On one unit, as ``xl_rb``, every side of both captures keeps 35 to 46 ps.
+- The Q balance capacitor in ``lane_back`` was sized on the lane's Q-I lag, which moved 0.0013 UI a femtofarad (5.4 fF gave 0.487 UI, 12 fF 0.496 and 22 fF 0.509). 17 fF puts it at 0.503 UI at tt, as before the new decimator.
+- The lane's lock test passed about 4.1 ns after the data arrived, while the ring was still up to 16 MHz slow from its warm-up. At ss_cold the crossings then drifted 17 ps through the compared window, so ``eye_width`` read 0.375 UI, and at tt the IBIS-AMI comparison read 28%. Comparison now never starts before 400 UI, as the plan has it, which leaves 560 compared bits. The same drift showed at tt with the old decimator.
+
+Logic
+~~~~~
+
+- A place search that took the fewest disagreements for each slot parity apart chose the place before the right one at ss_hot and ss_cold at +12 mV. The fine search leaves the held ring 25 to 34 MHz fast, so only 4 to 7% of the edge samples at transitions are late, and the place before disagreed on 4 to 8% against 1 to 3% at the right one. E0 and E1 are now judged together, E1 one place after E0.
+- At ff_cold with +12 mV the ring slipped near the end of the proportional reach during the search, and the burst of disagreements sent the training through the offset search (lock at 170.2 us). A miss is now searched once more before it counts (lock at 124.5 us).
+- The first flow run of the search failed setup at clock tree synthesis (-0.22 ns at ``monitor.even_place``), with four chained comparisons and an adder in one word. The candidates are now compared over two words, and E1's place is made by setting bit 0.
+- Exact counting in every slot took 1515 generic cells and the whole previous word in the pairing 870. The joint candidates take 1005 and three kept slots 744.
+- In Icarus, ``before`` is a reserved word, and a nonblocking assignment to a packed-array element with a loop index fails ("Array index expressions must be constant here"), so continuous assignments are used.
+
+Clocks
+~~~~~~
+
+- The divider's uncascoded follower sinks reached 1.91 V in the 1 ns start at ff_cold and 1.463 V once settled, while a 100 ns ramp alone showed 1.297 V, because the sinks starve while ``ibias`` lags ``vcc``. With cascodes from a divider of ``vcc`` the figures are 1.325, 1.318 and 1.297 V, and ``divider_vce`` now counts the start too.
+- The 100 ns ramp stopped with "timestep too small" at 61.8 ns at ss_hot, in ``rx_bias``'s reference HBT (R31). The ramp run uses gear integration.
+- Clock buffer sinks at 0.75 mA slowed the falling edge at ss_cold past today's (28.86 against 28.57 ps). At 0.8 mA it is 27.56 ps. A tail at 0.75 mA slowed the rising edge at ss_hot and was not taken, nor were the first divider's I sinks at half current, which put the 1 GHz tap 7 ps later.
+- The divider deck left the 1 GHz tap unloaded, which read 33 ps for the last divider's master at ss_hot against 65.6 ps with the decimator's latch and its wire. The deck now loads it.
+
+Detector
+~~~~~~~~
+
+- At ff_cold the ``detector`` bench stopped with "no rising zero between its phases". Capacitors that stood in for the samplers put the centring run's median 0.06 to 0.12 UI from the swept run's. The centring run now uses the samplers themselves.
+- Without the 1 kohm and 10 fF on the edge inputs, the PRBS7 zero sat 0.05 to 0.06 UI late at every corner, although the slaves now switch within 1 ps of each other. Between an edge input switching and its later data input, a cell votes again on crossings after single bits, which the front end puts late. The RC holds the edge inputs about 0.3 UI late and shortens that window, so it stays.
+- A 0.36 UI sweep took 236 CPU s at ss_cold, so the sweep stays at 0.24 UI. The PRBS7 zero at tt moved by up to 0.035 UI between sweeps placed differently on the same circuit, which is more than its margin to the row.
+
+Deserialiser
+~~~~~~~~~~~~
+
+- A 2 Gb/s shifter on one unit glitched at ss_cold and its edges moved 110 ps with the data at ss_hot. It runs on two units.
+- The CMOS 1:2 clocked from ck1g had 15 ps of hold at ss_hot and 2 ps of setup at ss_cold (8 and 15 stream errors), because its local buffers put the flop clocks on the pairs' edges. It has its own shifter on the 1 GHz tap (``ck1s``), one clock stage for its late flop and two data stages.
+- Its early flop clocked straight from ``ck1s`` kept its slave open into the falling edge and passed the late bit (5 errors at ss_cold). A sharp local clock mends it.
+- The retiming flop missed setup at ss_cold (19 errors), and four data stages left the late flop short too. A retiming latch and two data stages mend both.
+- At tt the device-limit check's operating point met the NaN in ``rx_bias``'s reference (R31) while its 100 ns ramp ran through. The check now takes the ramp's end, 25 ns at full supply, as the operating point when the op fails, and says so in its log.
+- ``test_loads_follow_the_hierarchy`` compared femtofarads with ``pytest.approx`` at its default absolute tolerance of 1e-12, which accepts any such figure and hid wrong expected values. It now uses exact tolerances.
