@@ -93,6 +93,18 @@ def route_violations(metrics):
     return metric(metrics, "detailedroute__route__drc_errors", int)
 
 
+def antenna_figures(metrics):
+    """Nets that break the antenna rule after detailed routing, and diodes added after it.
+
+    The flow reports -1 diodes when its repair after detailed routing did not run.
+    """
+    violations = metric(metrics, "detailedroute__antenna__violating__nets", int)
+    diodes = metric(metrics, "detailedroute__antenna_diodes_count")
+    if diodes != int(diodes) or diodes < -1:
+        raise ValueError(f"metric detailedroute__antenna_diodes_count is {diodes!r}")
+    return violations, int(diodes)
+
+
 def design_figures(metrics):
     """Standard cell count and core area (um2) of the final design."""
     return (metric(metrics, "finish__design__instance__count__stdcell", int),
@@ -104,9 +116,12 @@ def figures(work):
     reports = Path(work) / "reports" / STAGES
     logs = Path(work) / "logs" / STAGES
     slacks = corner_slacks(read_text(reports / "6_corner_slack.rpt"))
-    violations = route_violations(read_metrics(logs / "5_2_route.json"))
+    route = read_metrics(logs / "5_2_route.json")
+    violations = route_violations(route)
+    antenna_nets, late_diodes = antenna_figures(route)
     cells, core_area = design_figures(read_metrics(logs / "6_report.json"))
-    return {"slacks": slacks, "route_violations": violations, "cells": cells, "core_area_um2": core_area}
+    return {"slacks": slacks, "route_violations": violations, "antenna_nets": antenna_nets,
+            "late_diodes": late_diodes, "cells": cells, "core_area_um2": core_area}
 
 
 # FLOW RUN
@@ -143,6 +158,8 @@ def main():
         print(f"setup_slack_{corner}_ns = {slacks[(corner, 'setup')]:.4f}")
         print(f"hold_slack_{corner}_ns = {slacks[(corner, 'hold')]:.4f}")
     print(f"route_violations = {result['route_violations']}")
+    print(f"antenna_nets = {result['antenna_nets']}")
+    print(f"diodes_after_routing = {result['late_diodes']}")
     print(f"cells = {result['cells']}")
     print(f"core_area_um2 = {result['core_area_um2']:.0f}")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")

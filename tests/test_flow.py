@@ -60,6 +60,24 @@ def test_metrics_known_answer():
     assert area == pytest.approx(327125)
 
 
+def test_antenna_known_answer():
+    assert flow.antenna_figures(flow.read_metrics(f"{CASES}/flow_route.json")) == (2, 1)
+    skipped = {"detailedroute__antenna__violating__nets": 0, "detailedroute__antenna_diodes_count": -1}
+    assert flow.antenna_figures(skipped) == (0, -1)
+
+
+@pytest.mark.parametrize("nets, diodes", [(-1, 0), (0, -2), (0, 1.5), (None, 0), (0, "1")])
+def test_antenna_figures_garbled(nets, diodes):
+    with pytest.raises(ValueError):
+        flow.antenna_figures({"detailedroute__antenna__violating__nets": nets,
+                              "detailedroute__antenna_diodes_count": diodes})
+
+
+def test_antenna_figures_missing():
+    with pytest.raises(ValueError):
+        flow.antenna_figures({"detailedroute__antenna_diodes_count": 0})
+
+
 @pytest.mark.parametrize("value", [-1, 2.5, "0", None, True])
 def test_violation_count_garbled(value):
     with pytest.raises(ValueError):
@@ -102,6 +120,7 @@ def test_figures_of_a_run(tmp_path):
     run_folder(tmp_path)
     result = flow.figures(tmp_path)
     assert result["route_violations"] == 3
+    assert (result["antenna_nets"], result["late_diodes"]) == (2, 1)
     assert result["cells"] == 10716
     assert flow.worst(result["slacks"], "setup") == (pytest.approx(0.215), "slow")
 
