@@ -49,10 +49,13 @@ export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # REPORTS
-# IR drop analysis and clock skew reports serve no row, so they are left out.
+# IR drop analysis, clock skew and the flow's timing and power reports after
+# each stage serve no row, so they are left out. The final hook writes the
+# cell count and core area that report_metrics would have given.
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 export REPORT_CLOCK_SKEW = 0
+export SKIP_REPORT_METRICS = 1
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)corner_report.tcl
 
 export OR_SEED = 1

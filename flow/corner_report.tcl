@@ -15,3 +15,8 @@ foreach corner $::env(CORNERS) {
   }
 }
 close $corner_report
+
+# DESIGN AREA
+# report_metrics is skipped, so the finish stage's cell count and core area
+# are written here for the bench.
+report_design_area_metrics
