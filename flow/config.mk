@@ -43,6 +43,9 @@ export SKIP_INCREMENTAL_REPAIR = 1
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+# One diode placed after global routing spares a second detailed-routing pass
+# of about 400 CPU s.
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)diode.tcl
 
 # FILL
 # Decap cells break rule M1.b, so the rows are filled with fill cells alone.
