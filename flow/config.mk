@@ -43,16 +43,22 @@ export SKIP_INCREMENTAL_REPAIR = 1
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+# One diode placed after global routing spares a second detailed-routing pass
+# of about 400 CPU s.
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)diode.tcl
 
 # FILL
 # Decap cells break rule M1.b, so the rows are filled with fill cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # REPORTS
-# IR drop analysis and clock skew reports serve no row, so they are left out.
+# IR drop analysis, clock skew and the flow's timing and power reports after
+# each stage serve no row, so they are left out. The final hook writes the
+# cell count and core area that report_metrics would have given.
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 export REPORT_CLOCK_SKEW = 0
+export SKIP_REPORT_METRICS = 1
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)corner_report.tcl
 
 export OR_SEED = 1
