@@ -159,9 +159,10 @@ def circuit(corner, code, driver, running=True, shunt=True, start=None):
 # Each sampler's clock as ckp - ckn, and its output.
 SAMPLERS = {"d0": ("cin", "cip", "s0"), "d1": ("cip", "cin", "s1"), "e0": ("cqn", "cqp", "t0"), "e1": ("cqp", "cqn", "t1")}
 
-# Latches on opposite phases of one clock, and the two sides of each pair in cml_latch
+# Latches on opposite phases of one clock, and the two sides of each pair in
+# cml_sampler (four input instances a side) and cml_latch (one)
 PARTNERS = {f"{rank}_{kind}{number}": f"{rank}_{kind}{1 - number}" for rank in ("xs", "xr") for kind in "de" for number in (0, 1)}
-TWINS = {"xq_rp": "xq_rn", "xq_rn": "xq_rp"}
+TWINS = {"xq_rp": "xq_rn", "xq_rn": "xq_rp", "xq_ip": "xq_in", "xq_in": "xq_ip"}
 TWINS.update({f"xq_i{side}{unit}": f"xq_i{other}{unit}" for side, other in ("pn", "np") for unit in range(1, 5)})
 SINGLES = {"xq_ckp", "xq_ckn", "xq_tail"}
 

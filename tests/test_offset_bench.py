@@ -1,4 +1,5 @@
 import types
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -82,3 +83,13 @@ def test_triangle_starts_and_ends_at_its_center():
     # the periods fall on the clock's grid a fraction of a period apart
     shift = (period / bench.CLOCK_PERIOD) % 1
     assert shift == pytest.approx(1 / bench.TRIANGLE_PERIODS)
+
+
+def test_twins_and_singles_name_every_hbt_of_the_samplers_and_slaves():
+    root = Path(__file__).resolve().parent.parent / "circuits"
+    names = set()
+    for cell in ("cml_sampler", "cml_latch"):
+        names |= {line.split()[0] for line in (root / f"{cell}.sp").read_text().splitlines()
+                  if line.startswith("xq_") and "npn13G2" in line}
+    assert names == set(bench.TWINS) | bench.SINGLES
+    assert all(bench.TWINS[bench.TWINS[name]] == name for name in bench.TWINS)
