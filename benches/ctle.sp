@@ -21,11 +21,11 @@ xctle2 c1p c1n c2p c2n ibias vcc 0 ctle_stage lsil=13u lppd=3.2u wce=16u lload=3
 xbuf c2p c2n bufp bufn 0 0 0 0 0 0 ibias vcc vdd 0 cml_buffer
 
 * SAMPLER LOAD
-* Four cml_latch data inputs, two tracking and two holding as in the lane.
-xlat0 bufp bufn ckp ckn q0p q0n ibias vcc 0 cml_latch
-xlat1 bufp bufn ckn ckp q1p q1n ibias vcc 0 cml_latch
-xlat2 bufp bufn ckp ckn q2p q2n ibias vcc 0 cml_latch
-xlat3 bufp bufn ckn ckp q3p q3n ibias vcc 0 cml_latch
+* Four cml_sampler data inputs, two tracking and two holding as in the lane.
+xlat0 bufp bufn ckp ckn q0p q0n ibias vcc 0 cml_sampler
+xlat1 bufp bufn ckn ckp q1p q1n ibias vcc 0 cml_sampler
+xlat2 bufp bufn ckp ckn q2p q2n ibias vcc 0 cml_sampler
+xlat3 bufp bufn ckn ckp q3p q3n ibias vcc 0 cml_sampler
 vckp ckp 0 1.55
 vckn ckn 0 1.25
 

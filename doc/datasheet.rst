@@ -8,23 +8,23 @@ Block diagram
 
 .. code-block:: text
 
-   pad ─ ESD ─ term ─ CTLE1 ─ CTLE2 ─ BUF (+offset DAC) ─┬─ D0 D1 samplers + slaves (I) ─ 1:2 ─┬─ four 4 Gb/s streams ─ 1:4 ─ CML→CMOS ─ 1:8 ─ word
-                                                         └─ E0 E1 samplers + slaves (Q) ─ align ─ ÷16 decimator ─ edge triples ─┘
+   pad ─ ESD ─ term ─ CTLE1 ─ CTLE2 ─ BUF (+offset DAC) ─┬─ D0 D1 samplers + slaves (I) ─ 1:2 ─┬─ four 4 Gb/s streams ─ CML 1:2 ─ CML→CMOS ─ CMOS 1:2 ─ 1:8 ─ word
+                                                         └─ E0 E1 samplers + slaves (Q) ─ edge decimator ─ one edge sample a ns ─┘
    ring (32 bands, 8-bit fine DAC) ─ I/Q clock buffers ─ samplers, ÷2 ÷2 ÷2 (4, 2, 1 GHz)
    Alexander detector on the four slaves ─ proportional current ─ ring
    logic on clk_ref: band search, fine search, integral path, offset loop, PRBS checker, registers
 
-The analog path is npn13G2 CML on the 2.5 V supply. The pads are terminated in 92 ohm differential to an on-die common mode. Two CTLE stages boost 8 GHz by about 17 dB over DC, and a limiting buffer with a 6-bit offset DAC drives four half-rate latches: two data samplers on the in-phase clock and two edge samplers on the quadrature clock. Each latch is followed by a retiming slave. An Alexander phase detector on the four slaves steers a proportional current into the ring on every bit, and the logic's integral path moves the ring's fine code. The data streams are demultiplexed in CML to 2 Gb/s, moved to CMOS and shifted into the 128-bit word. One edge triple in sixteen (the bit before, the edge and the bit after) is decimated to 1 Gb/s and delivered with the word, and the logic counts those triples for the integral path and the offset loop.
+The analog path is npn13G2 CML on the 2.5 V supply. The pads are terminated in 92 ohm differential to an on-die common mode. Two CTLE stages boost 8 GHz by about 17 dB over DC, and a limiting buffer with a 6-bit offset DAC drives four half-rate latches: two data samplers on the in-phase clock and two edge samplers on the quadrature clock. Each latch is followed by a retiming slave. An Alexander phase detector on the four slaves steers a proportional current into the ring on every bit, and the logic's integral path moves the ring's fine code. The data streams are demultiplexed in CML to 2 Gb/s, moved to CMOS, split once more in CMOS and shifted into the 128-bit word. One edge sample in sixteen, E0 and E1 in turn, is decimated to 1 Gb/s and delivered with the word. The logic finds each edge sample's two neighbouring bits in the word at phase lock and counts those triples for the integral path and the offset loop.
 
 Training
 --------
 
-After reset the logic, on the 125 MHz reference, searches the ring's band, then the fine code, against the reference count, hands the fine code to the integral path and waits for phase lock. It then runs the offset loop, which counts the ones among the edge samples at rising and falling transitions apart and steps the offset DAC until both split evenly, and stays in tracking with both loops running. Each step has its own time-out and sticky flag. The lane logic notes give the sequence, the loops and every register in full.
+After reset the logic, on the 125 MHz reference, searches the ring's band, then the fine code, against the reference count. At phase lock it finds where the edge samples sit among the data bits of the word, hands the fine code to the integral path and waits for lock. It then runs the offset loop, which counts the ones among the edge samples at rising and falling transitions apart and steps the offset DAC until both split evenly, and stays in tracking with both loops running. Each step has its own time-out and sticky flag. The lane logic notes give the sequence, the loops and every register in full.
 
 Ports
 -----
 
-Analog block (``rx_top`` in ``circuits/rx_top.sp``, which joins ``lane_top`` and ``deser_top``). ``lane_top`` hands ``deser_top`` the four 4 Gb/s streams, the 2 GHz and 1 GHz clocks, the 1 GHz data-level tap, the decimated edge triple and ``ibias``, so every input of ``deser_top`` is driven inside the product. The streams enter ``deser_top`` in the order q0, q2, q1, q3, because ``demux12`` puts lane bits 4m and 4m+2 on q0 and q1.
+Analog block (``rx_top`` in ``circuits/rx_top.sp``, which joins ``lane_top`` and ``deser_top``). ``lane_top`` hands ``deser_top`` the four 4 Gb/s streams, the 2 GHz and 1 GHz clocks, the 1 GHz data-level tap, the decimated edge stream ``e`` and ``ibias``, so every input of ``deser_top`` is driven inside the product. The streams enter ``deser_top`` in the order q0, q2, q1, q3, because ``demux12`` puts lane bits 4m and 4m+2 on q0 and q1.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +48,9 @@ Analog block (``rx_top`` in ``circuits/rx_top.sp``, which joins ``lane_top`` and
    * - ``word[127:0]``
      - out
      - data, word bit 16b + 4j + s is lane bit 128w + 16b + 4j + s, so bit 0 is the earliest
-   * - ``word[151:128]``
+   * - ``word[135:128]``
      - out
-     - the eight decimated edge triples, bit 128 + 8k + b for the bit before (k = 0), the edge (k = 1) and the bit after (k = 2)
+     - the eight decimated edge samples, bit 128 + k for slot k (slot 0 earliest, one a nanosecond), E0 and E1 in turn
    * - ``clk_word``
      - out
      - ring divided by 64, 125 MHz in lock, the word launches on its rising edge and the logic takes it on the falling edge
@@ -84,7 +84,7 @@ Logic (``lane_logic``):
      - asynchronous reset, active low
    * - ``clk_word``, ``word``
      - in
-     - 1, 152
+     - 1, 136
      - from the analog block, captured on the falling edge of ``clk_word``
    * - ``band``, ``fine``, ``os``
      - out
@@ -97,7 +97,7 @@ Logic (``lane_logic``):
    * - ``alarm``
      - out
      - 1
-     - a time-out or a dead word clock is flagged
+     - a time-out, a dead word clock or a place miss is flagged
    * - ``reg_address``, ``reg_write``, ``reg_write_data``, ``reg_read_data``
      - in, in, in, out
      - 4, 1, 16, 16
@@ -153,11 +153,15 @@ Registers
    * - 10
      - ``STATUS``
      - ro
-     - training step, flags, window miss, offset rail
+     - training step, flags, window miss, offset rail, place miss (bit 11, sticky)
    * - 11 to 14
      - ``CODES``, ``OFFSET``, ``COUNT``, ``ERRORS``
      - ro
      - codes as driven, offset decisions, the last reference count, PRBS errors in tracking
+   * - 15
+     - ``PLACES``
+     - ro
+     - the last place search: even-slot place [5:0], odd-slot place [13:8], search ended [14], no plausible place [15]
 
 Supplies and power
 ------------------
@@ -171,10 +175,10 @@ Supplies and power
      - Use
    * - ``vcc``
      - 2.5 V ±5%
-     - CML front end, samplers, ring, clock buffers, dividers, decimator, CML 1:4 and level shifters
+     - CML front end, samplers, ring, clock buffers, dividers, decimator, the deserialiser's CML 1:2 and level shifters
    * - ``vdd``
      - 1.2 V ±5%
-     - offset and ring DACs, bias switches, CMOS 1:8 and the logic
+     - offset and ring DACs, bias switches, CMOS 1:2 and 1:8 and the logic
 
 At tt in the lane run of the CI run named under Results (schematic with the extracted ring core), the lane drew 43.7 mA from ``vcc`` at the board (109.1 mW with the package) and 1.6 mA from ``vdd`` (1.9 mW), and its deserialiser slice 23.6 mW, which gives 8.42 pJ/bit at 16 Gb/s. The first rank of the ``demux14`` that the lane carries as its load is metered apart and counted once, in the slice. The current of each block from ``vcc`` over the compared window is:
 

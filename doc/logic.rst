@@ -263,7 +263,7 @@ Verification
 
 The ``logic`` bench (``python3 -m benches.logic``) runs the RTL in Icarus under cocotb, with the behavioural lane of ``athwart/plant.py`` closing the loops. The lane takes everything from a ``LaneParameters`` file: the ring table and its supply pushing under the die ripple, the proportional step after the detector's latency, the crossings of the latch input for each bit pattern shifted by the offset over their slope, and random jitter from a seeded generator. Far from lock (more than 1.5 proportional steps off) it skips the per-bit loop.
 
-The lane sends each word one word after it samples it, so an edge's neighbours may lie in the word before or after its own, as in the circuit. E0 sits at a given place and E1 at the next. The decimator's toggle and the divide-by-8 start states choose the slot parity that holds E0, and the divider chain's and the divide-by-8's start states move the word's first bit along the bits sent (2 UI a chain state, a slot a divide-by-8 state). The lane takes the chain's state to leave the place alone, because the decimator and the word take the same 1 GHz clock. Unless a case says otherwise, E0 follows the first bit of its own slot (place 16), which is an assumption until a product run reads the circuit's place, and every divider starts in state 0.
+The lane sends each word one word after it samples it, so an edge's neighbours may lie in the word before or after its own, as in the circuit. E0 sits at a given place and E1 at the next. The decimator's toggle and the divide-by-8 start states choose the slot parity that holds E0, and the divider chain's and the divide-by-8's start states move the word's first bit along the bits sent (2 UI a chain state, a slot a divide-by-8 state). The lane takes the chain's state to leave the place alone, because the decimator and the word take the same 1 GHz clock. Unless a case says otherwise, E0 sits at place 40 and every divider starts in state 0. Place 40 is where the circuit puts it at tt, ss_cold and ff_cold, and 42 at ss_hot, where the decimator's first retiming latch takes the 1 GHz tap one I period later. Those places come from combining the lane runs' timing of ``e`` and the four streams with the ``deser`` slice's captures (``athwart/place.py``), not from a run of ``rx_top``.
 
 The lane places its samples against the median crossing of the table. An edge sample belongs to the boundary whose median crossing lies nearest, and a data sample to the bit whose eye (from one median crossing to the next) holds it, so a table whose crossings lie half a UI or more after their boundaries is sampled correctly. Bit errors and the edge split (every edge sample at a transition, rising and falling apart) are counted from the first word in tracking. The fine search holds trial codes near 8 GHz with the proportional path, which leans the edge samples apart and slips bits, and those words would otherwise be counted too. It prints ``unknown_outputs`` from the reset test and ``failures`` over these cases:
 
@@ -393,7 +393,7 @@ From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``
 
 Every training settled within a code of the even split. Each had no wrong bit in the 160384 to 176000 bits of tracking, with edge ones between 0.478 and 0.522 in each direction.
 
-Every place search that ended in tracking found the lane's places in both slot parities: places 16 and 17 in the corner trainings, 16 and 17 or 17 and 16 with the dividers in their eight start states as the slot parity of E0 changed, and 0 and 1 or 46 and 47 at the ends of the range. A search took 3.3 to 3.7 us, which puts phase lock 3.5 to 3.9 us later than before the place search (120.8 us). With E0 at place 48 the first phase lock missed twice, the offset search ran, and the second phase lock missed twice more and halted with ``place_miss`` and no other flag.
+Every place search that ended in tracking found the lane's places in both slot parities: places 40 and 41 in the corner trainings, 40 and 41 or 41 and 40 with the dividers in their eight start states as the slot parity of E0 changed, and 0 and 1 or 46 and 47 at the ends of the range. A search took 3.3 to 3.7 us, which puts phase lock 3.5 to 3.9 us later than before the place search (120.8 us). With E0 at place 48 the first phase lock missed twice, the offset search ran, and the second phase lock missed twice more and halted with ``place_miss`` and no other flag.
 
 With 80 mV at the pads the eye is closed at the first phase lock. Its place search passed after 2.6 us, but the integral path could not lock and phase lock timed out at 174.1 us. The offset search stepped the code from 0 through -16, -24, -28 and -30 to -31, the second phase lock searched the places again and held at 241.9 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 167936 bits, with edge ones of 0.774 rising and 0.766 falling from the remaining offset.
 

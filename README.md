@@ -1,15 +1,15 @@
 # athwart-lane
 
-athwart-lane is a 16 Gb/s NRZ receiver lane on IHP SG13G2. It terminates the pads, equalises a 14 dB board trace with two CTLE stages, samples at half rate with its own 8 GHz quadrature ring, and delivers four 4 Gb/s streams that a CML 1:4 and a CMOS 1:8 turn into a 128-bit word at 125 MHz. The data path is npn13G2 CML on a 2.5 V supply (`vcc`). Bias, codes and the CMOS deserialiser use sg13_lv devices on 1.2 V (`vdd`).
+athwart-lane is a 16 Gb/s NRZ receiver lane on IHP SG13G2. It terminates the pads, equalises a 14 dB board trace with two CTLE stages, samples at half rate with its own 8 GHz quadrature ring, and delivers four 4 Gb/s streams that a CML 1:2, level shifters at 2 Gb/s, a CMOS 1:2 and a CMOS 1:8 turn into a 128-bit word at 125 MHz. The data path is npn13G2 CML on a 2.5 V supply (`vcc`). Bias, codes and the CMOS deserialiser use sg13_lv devices on 1.2 V (`vdd`).
 
 Its offset is cancelled on live traffic. The same edge samples that the bang-bang phase detector reads are counted at each transition, rising and falling apart: a phase error leans the two directions apart, and an offset leans both the same way. The logic steps the offset DAC until both split evenly, so the lane needs no calibration pattern, extra sampler or input short.
 
 ```
- pad ─ ESD ─ term ─ CTLE1 ─ CTLE2 ─ BUF (+offset DAC) ─┬─ D0 D1 samplers + slaves (I) ─ 1:2 ─┬─ four 4 Gb/s streams ─ 1:4 ─ CML→CMOS ─ 1:8 ─ word
-                                                       └─ E0 E1 samplers + slaves (Q) ─ align ─ ÷16 decimator ─ edge triples ─┘
+ pad ─ ESD ─ term ─ CTLE1 ─ CTLE2 ─ BUF (+offset DAC) ─┬─ D0 D1 samplers + slaves (I) ─ 1:2 ─┬─ four 4 Gb/s streams ─ CML 1:2 ─ CML→CMOS ─ CMOS 1:2 ─ 1:8 ─ word
+                                                       └─ E0 E1 samplers + slaves (Q) ─ edge decimator ─ one edge sample a ns ─┘
  ring (32 bands, 8-bit fine DAC) ─ I/Q clock buffers ─ samplers, ÷2 ÷2 ÷2 (4, 2, 1 GHz)
  Alexander detector on the four slaves ─ proportional current ─ ring
- logic on clk_ref: band search, fine search, integral path, offset loop, PRBS checker, registers
+ logic on clk_ref: band search, fine search, edge place search, integral path, offset loop, PRBS checker, registers
 ```
 
 ## Results
@@ -50,7 +50,11 @@ The model's random jitter (0.0016 to 0.0023 UI rms at each sampling instant) and
 
 ### Product netlist
 
-`circuits/rx_top.sp` joins `lane_top` and `deser_top` into the product, and `lane_top` brings out every net that `deser_top` takes (the four streams, the 2 and 1 GHz clocks, the 1 GHz data-level tap, the decimated triple and `ibias`). `tests/test_rx_top.py` fails when a port of `deser_top` is driven from neither. The `lane` deck loads those nets as the product does: the first rank of each `demux14` as transistors, and every other deserialiser input on them (the rank's next stage, 15 clock pins a side on the 2 GHz clock and 24 on the 1 GHz clock, the word clock's shifter on the tap and the three edge shifters) as its capacitance from an AC run of that cell at the corner (`athwart/loads.py`), with the wire estimates of `deser_top` and `rx_top`. The `deser` slice is driven through a copy of the lane's retiming latch and `demux12`, is built from the instances of `lane_divider` and `deser_clock`, and carries the same measured loads for the blocks it does not simulate. In the CI run the 1 GHz tap changed 5.6 ps before the decimator's first retiming latch closed at ss_hot (26 to 82 ps at the other corners, `tap_setup_ps`), and every triple was right, so that latch works inside its aperture there. No row bounds this yet.
+`circuits/rx_top.sp` joins `lane_top` and `deser_top` into the product, and `lane_top` brings out every net that `deser_top` takes (the four streams, the 2 and 1 GHz clocks, the 1 GHz data-level tap, the decimated edge stream `e` and `ibias`). `tests/test_rx_top.py` fails when a port of `deser_top` is driven from neither. The `lane` deck loads those nets as the product does: the CML first rank of each `demux14` as transistors, and every other deserialiser input on them (the rank's next stage, 15 clock pins a side on the 2 GHz clock, the two shifters on the tap and the edge shifter) as its capacitance from an AC run of that cell at the corner (`athwart/loads.py`), with the wire estimates of `deser_top` and `rx_top`. Nothing of the deserialiser hangs on the 1 GHz clock any more. The `deser` slice is driven through a copy of the lane's retiming latch and `demux12`, is built from the instances of `lane_divider` and `deser_clock`, and carries the same measured loads for the blocks it does not simulate.
+
+### Edge path and the word
+
+The decimator takes only the edge sample, E0 and E1 in turn, one a nanosecond. It retimes the 1 GHz tap on I, captures E0 on the retimed edge after I falls and E1 on the one after I rises (each through a compensated divider to clock level), and a toggle picks one of them each nanosecond. `deser_top` shifts that stream into `word[135:128]`, one sample a slot. The logic pairs each sample with its two neighbouring bits from the word (`rtl/edge_pairing.sv`), after `rtl/lock_monitor.sv` has found their place at phase lock: it tries 48 places, from one slot before the sample's own to one slot after it, with E0 and E1 judged together, and keeps the place where the fewest samples between two equal bits differ from them. Combining the lane runs' timing of `e` and the streams with the `deser` slice's captures (`athwart/place.py`, not a run of `rx_top`) puts E0 at place 40 at tt, ss_cold and ff_cold and at 42 at ss_hot, where the decimator's first retiming latch takes the tap one I period later, inside the search at every corner. The logic bench's plant puts it at 40, and its cases start the divider chain, the divide-by-8 and the toggle in each of their states and put the place at both ends of the search.
 
 ### Ring layout
 
