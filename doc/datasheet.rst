@@ -180,52 +180,69 @@ Supplies and power
      - 1.2 V ±5%
      - offset and ring DACs, bias switches, CMOS 1:2 and 1:8 and the logic
 
-At tt in the lane run of the CI run named under Results (schematic with the extracted ring core), the lane drew 43.7 mA from ``vcc`` at the board (109.1 mW with the package) and 1.6 mA from ``vdd`` (1.9 mW), and its deserialiser slice 23.6 mW, which gives 8.42 pJ/bit at 16 Gb/s. The first rank of the ``demux14`` that the lane carries as its load is metered apart and counted once, in the slice. The current of each block from ``vcc`` over the compared window is:
+At tt in the lane run of the CI run named under Results (schematic with the extracted ring core), the lane drew 89.0 mW from ``vcc`` at the board with the package and 1.9 mW from ``vdd``, and its deserialiser slice 14.8 mW, which gives 6.61 pJ/bit at 16 Gb/s. The first rank of the ``demux14`` that the lane carries as its load is metered apart and counted once, in the slice. The current of each block over the compared window is:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 30 14 14 42
 
    * - Block
      - mA from ``vcc``
+     - mA from ``vdd``
      - Function
-   * - ``edge_decimator``
-     - 7.90
-     - 8 GHz rank, muxes, align and 1 GHz capture of the edge triples
-   * - ``cml_latch``
-     - 7.71
-     - four samplers and their retiming slaves
+   * - ``ctle_stage``
+     - 5.11
+     -
+     - both CTLE stages
    * - ``clk_buffer``
-     - 5.95
+     - 5.19
+     -
      - I and Q clock buffers with their followers
    * - ``cml_div2``
-     - 5.19
+     - 5.14
+     -
      - the three dividers (4, 2 and 1 GHz)
-   * - ``ctle_stage``
-     - 5.07
-     - both CTLE stages
    * - ``ring_osc``
-     - 5.06
+     - 5.07
+     - 0.05
      - the ring core
+   * - ``cml_sampler``
+     - 3.89
+     -
+     - the four samplers
    * - ``demux12``
-     - 3.39
+     - 3.42
+     -
      - the two 1:2 demultiplexers
+   * - ``edge_decimator``
+     - 2.41
+     -
+     - 1 GHz retiming on I, E0 and E1 capture, toggle and output
    * - ``cml_buffer``
-     - 2.22
+     - 2.24
+     - 0.10
      - limiting buffer and offset DAC
+   * - ``cml_latch``
+     - 1.95
+     -
+     - the four retiming slaves
    * - ``rx_bias``
-     - 0.70
-     - bias reference (0.97 mA from ``vdd``)
+     - 0.71
+     - 0.97
+     - bias reference
    * - ``bbpd``
      - 0.49
+     -
      - Alexander phase detector
-
-The energy row of the specification (at most 8 pJ/bit at tt) is missed. The edge decimator (7.9 mA against 1.5 mA in the plan) needs a new decimation scheme, and the row is listed in ``signoff/pending`` with its three recorded attempts.
+   * - ``ring_dac``
+     -
+     - 0.47
+     - ring fine DAC
 
 Results
 -------
 
-Every figure below comes from the CI run of commit 17848d0 (``signoff run`` on ``signoff/athwart_lane.toml``), at the corner named, with the lane and the deserialiser slice on the product's loads. Schematic figures simulate the hand-written netlists with estimated wire loads and the ring core from its extraction (capacitance only). Model figures are estimates of the Python model whose parameters come from block simulations at the same corner, with the random jitter and phase walk of the ring's ``.noise`` run. A lane run compares 644 to 656 bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
+Every figure below comes from the CI run of commit 67dd8f6 (``signoff run`` on ``signoff/athwart_lane.toml``), at the corner named, with the lane and the deserialiser slice on the product's loads. Schematic figures simulate the hand-written netlists with estimated wire loads and the ring core from its extraction (capacitance only). Model figures are estimates of the Python model whose parameters come from block simulations at the same corner, with the random jitter and phase walk of the ring's ``.noise`` run. A lane run compares 560 bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
 
 .. list-table::
    :header-rows: 1
@@ -248,13 +265,13 @@ Every figure below comes from the CI run of commit 17848d0 (``signoff run`` on `
      - ``return_loss``, schematic
    * - Offset after trim, 20 mismatch samples
      - at most 8 mV (stretch 4 mV), tt
-     - 2.88 mV, sample 18
-     - 0.57 to 2.88 mV
+     - 2.48 mV, sample 7
+     - 0.55 to 2.48 mV
      - ``offset``, schematic
    * - Offset before trim
      - reported, tt
-     - 20.53 mV, sample 7
-     - 2.38 to 20.53 mV
+     - 20.54 mV
+     - 2.10 to 20.54 mV
      - ``offset``, schematic
    * - Lowest band
      - at most 7.5 GHz
@@ -273,13 +290,13 @@ Every figure below comes from the CI run of commit 17848d0 (``signoff run`` on `
      - ``osc``, extracted ring core
    * - Eye height at the latch input
      - at least 60 mVppd (ss_hot, ss_cold)
-     - 285.1 mVppd at ss_cold
-     - 337.2 ss_hot (380.0 tt, 501.2 ff_cold)
+     - 259.0 mVppd at ss_cold
+     - 262.1 ss_hot (359.1 tt, 555.1 ff_cold)
      - ``lane``, schematic with extracted ring core
    * - Eye width
      - at least 0.45 UI (ss_hot, ss_cold)
-     - 0.575 UI at ss_cold
-     - 0.605 ss_hot (0.600 tt, 0.692 ff_cold)
+     - 0.568 UI at ss_hot
+     - 0.570 ss_cold (0.623 tt, 0.720 ff_cold)
      - ``lane``, schematic with extracted ring core
    * - Bit errors
      - 0 at tt and every corner
@@ -288,23 +305,23 @@ Every figure below comes from the CI run of commit 17848d0 (``signoff run`` on `
      - ``lane``, schematic with extracted ring core
    * - Bits compared
      - at least 500
-     - 644 at ss_hot
-     - 652 tt and ff_cold, 656 ss_cold
+     - 560
+     - 560 at all four
      - ``lane``, schematic with extracted ring core
-   * - Edge triples wrong
+   * - Edge samples wrong between two equal bits
      - 0
      - 0
-     - 0 at all four
+     - 0 of 14 to 19 at all four
      - ``lane``, schematic with extracted ring core
    * - Energy
      - at most 8 pJ/bit (tt)
-     - 8.42 pJ/bit, missed
+     - 6.61 pJ/bit
      - see Supplies and power
      - ``lane`` and its deserialiser slice, schematic with extracted ring core
    * - Model eye against the lane's
      - at most 20%
-     - 7.0% at tt
-     - 2.0 ss_hot, 6.7 ss_cold, 6.6 ff_cold
+     - 6.3% at ff_cold
+     - 5.8 tt, 0.001 ss_hot, 4.5 ss_cold
      - ``lane``, model against schematic
    * - Deserialiser word errors
      - 0
@@ -313,18 +330,18 @@ Every figure below comes from the CI run of commit 17848d0 (``signoff run`` on `
      - ``deser``, schematic
    * - Timing margin at 1e-12
      - at least 0.15 UI
-     - 0.474 UI at ss_hot
-     - 0.508 tt, 0.545 ss_cold, 0.510 ff_cold
+     - 0.475 UI at tt
+     - 0.517 ss_hot, 0.534 ss_cold, 0.552 ff_cold
      - ``model``, estimate
    * - Lock time
      - at most 200 us
-     - 120.9 us at ss_cold
-     - 120.8 us at the other three
+     - 124.6 us at ff_cold
+     - 124.5 tt and ss_cold, 124.4 ss_hot
      - ``model``, logic on the model
    * - Jitter tolerance at 5 MHz
      - at least 0.3 UIpp (stretch)
-     - 2.71 UIpp at ss_hot
-     - 3.39 tt, 3.37 ss_cold, 3.98 ff_cold
+     - 2.69 UIpp at ss_hot
+     - 3.37 tt, 3.35 ss_cold, 4.06 ff_cold
      - ``model``, estimate
    * - Logic bench failures
      - 0
@@ -338,18 +355,18 @@ Every figure below comes from the CI run of commit 17848d0 (``signoff run`` on `
      - ``logic``, Icarus
    * - Setup slack, slow and fast, 5% derate
      - at least 0 ns
-     - 0.309 ns at the slow corner
-     - 1.823 ns at the fast corner
+     - 0.173 ns at the slow corner
+     - 1.848 ns at the fast corner
      - ``flow``, routed logic
    * - Hold slack, slow and fast, 5% derate
      - at least 0 ns
-     - 0.087 ns at the fast corner
-     - 0.272 ns at the slow corner
+     - 0.071 ns at the fast corner
+     - 0.173 ns at the slow corner
      - ``flow``, routed logic
    * - Detailed-routing violations
      - 0
      - 0
-     - 10,496 cells on 406,019 um2 of core
+     - 13,257 cells on 496,768 um2 of core
      - ``flow``, routed logic
    * - C_comp against the pad at 8 GHz
      - at most 10%
@@ -358,8 +375,8 @@ Every figure below comes from the CI run of commit 17848d0 (``signoff run`` on `
      - ``ibis``, IBIS file against schematic
    * - IBIS-AMI eye against the lane's
      - at most 20% (tt)
-     - 5.96%
-     - 402.7 mV against 380.0 mV
+     - 13.6%
+     - 408.0 mV against 359.1 mV
      - ``lane``, IBIS-AMI model against schematic
 
 The corners are tt (27 C, nominal supplies), ss_hot (ss, 105 C, supplies 5% low), ss_cold (ss, -40 C, supplies 5% low) and ff_cold (ff, -40 C, supplies 5% high). The ring core is signed off on its own (zero DRC errors, an LVS match, Q behind I within 0.02 UI of a quarter period at every corner).

@@ -209,7 +209,7 @@ The lane as landed, with every row of the specification met but energy, was revi
      - The lane and the deserialiser were verified on loads that the product does not have (15 fF on the 2 and 1 GHz nets in the lane against 195 to 305 fF in the deserialiser), and no netlist joined them.
      - fatal
      - ``rx_top`` joins ``lane_top`` and ``deser_top`` into the product, and ``lane_top`` brings out the 2 GHz clock, the 1 GHz tap and ``ibias``. The lane deck loads every shared net as the product does: the first rank of each ``demux14`` as transistors, every other deserialiser input as its capacitance from an AC run of that cell at the corner (``athwart/loads.py``), and the wire estimates. The ``deser`` slice is driven through the lane's retiming latch and ``demux12``, and it is built from the hierarchy files' instances (``lane_divider``, ``deser_clock``) with the same measured loads.
-     - The ``lane`` rows at every corner on those loads (``prbs_corners``, ``edge_path``, ``decimator_margin`` and the eye rows), the ``deser`` rows, and ``tests/test_rx_top.py``, which fails when a port of ``deser_top`` is not driven. The 1 GHz tap now changes 5.6 ps before the decimator's first retiming latch closes at ss_hot (a ``signoff sim`` lane run); no row bounds that yet.
+     - The ``lane`` rows at every corner on those loads (``prbs_corners``, ``edge_path``, ``decimator_margin`` and the eye rows), the ``deser`` rows, and ``tests/test_rx_top.py``, which fails when a port of ``deser_top`` is not driven. The 1 GHz tap changed 5.6 ps before the decimator's first retiming latch closed at ss_hot on those loads, and 20.6 ps in the CI run of 67dd8f6, once nothing of the deserialiser hung on the 1 GHz clock; no row bounds that yet.
    * - R28
      - Nothing checks lock in tracking, so a lane that slips stays in tracking with ``locked`` set and no flag.
      - major
@@ -223,8 +223,8 @@ The lane as landed, with every row of the specification met but energy, was revi
    * - R30
      - Energy 8.42 pJ/bit at tt, most of the excess in the edge decimator (7.91 mA) and in latches sized for the samplers.
      - major
-     - Open. The edge-only decimator, single-instance latches, lighter clocks and an earlier move to CMOS are the next step.
-     - ``energy``, still on the pending list.
+     - Mended. The decimator takes only the edge sample (R38). Every latch but the four samplers has a single-instance input pair (``cml_latch``, the samplers keep four instances as ``cml_sampler``), and the retiming slaves run on two units. The clock buffers' follower sinks run at 0.8 mA and the dividers' open Q outputs on a tenth of a unit. The deserialiser moves to CMOS at 2 Gb/s behind the CML 1:4's first rank, with eight shifters and a CMOS 1:2 (``cmos_demux12``) on its own shifted 1 GHz clock.
+     - ``energy``, 6.61 pJ/bit at tt in the CI run of 67dd8f6, with every ``lane`` and ``deser`` row at every corner. The dividers stay 1.1 mA over their budget.
    * - R31
      - Every tail follows one reference that moves with ``vdd``, and its HBT's self-heating goes to NaN in operating points at ss_hot and ff_cold, which the benches retry around.
      - major
@@ -253,8 +253,8 @@ The lane as landed, with every row of the specification met but energy, was revi
    * - R36
      - The divider's follower sinks are not cascoded.
      - minor
-     - Open, with the energy work.
-     - ``divider_vce`` through a 1 µs ramp today, not yet the 100 ns ramp.
+     - Mended. Each follower sink of ``cml_div2`` has a one-unit cascode whose base is a divider of ``vcc``, as in ``clk_buffer``.
+     - ``divider_vce`` through the 1 ns start, settled at 8 and 13.8 GHz and through a 100 ns ramp of both supplies: 1.326 V at worst (ss_hot and ff_cold) in the CI run, where the uncascoded sinks reached 1.91 V in the start at ff_cold.
    * - R37
      - The logic bench never gives the four latches offsets of their own, and the offset loop steps up on a tie.
      - minor
@@ -263,8 +263,8 @@ The lane as landed, with every row of the specification met but energy, was revi
    * - R38
      - An edge-only decimator of 1.5 mA cannot keep 20 ps of margin for both edge samples, and one place in the word cannot fit them.
      - major
-     - Open. The plan keeps the 1 GHz retiming on I, captures E0 and E1 on their own retimed edges and searches one place for each slot parity.
-     - Nothing yet (``decimator_margin`` covers today's decimator).
+     - Mended. ``edge_decimator`` keeps the retiming of the 1 GHz tap on I and captures E0 on ``xl_rb``'s edge after I falls and E1 on ``xl_rc``'s after I rises, each through a compensated divider to clock level, and a toggle picks one each nanosecond (2.41 mA at tt). ``lock_monitor`` searches 48 places at phase lock with E0 and E1 judged together, because a search for each parity apart chose the place before the right one at ss_hot and ss_cold, and ``edge_pairing`` gives the loops their triples.
+     - ``decimator_margin`` (43.1 ps at worst) and ``edge_path`` (0 wrong) at every corner, and the logic cases that start the divider chain, the divide-by-8 and the toggle in each of their states and put the place at both ends of the search. The circuit puts E0 at place 40, and at 42 at ss_hot, where the first retiming latch takes the tap 20.6 ps after it changes, inside its aperture. No row bounds that latch's timing.
    * - R39
      - A lock monitor would declare lock on a line with no transitions.
      - major

@@ -332,7 +332,7 @@ The model's own tables at ss_cold and ss_hot, which share their supplies, differ
 Results
 -------
 
-From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``tests/cases`` (behavioural lane, not transistors). The bench took 329 CPU s on one core while the flow ran beside it, with 0 failures and 0 unknown outputs.
+From the ``logic`` bench in the CI run of 67dd8f6, on the model's tables in ``tests/cases`` (behavioural lane, not transistors). The bench took 371.6 CPU s, with 0 failures and 0 unknown outputs.
 
 .. list-table::
    :header-rows: 1
@@ -343,25 +343,25 @@ From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``
      - Lock
      - Offset decisions
    * - tt, +12 and -12 mV
-     - 13, 122, -5 and 13, 123, 8
+     - 13, 122, -5 and 13, 122, 8
      - 124.6 and 124.4 us
-     - 12 and 12
+     - 11 and 7
    * - ss_hot, +12 and -12 mV
-     - 2, 133, -5 and 2, 134, 8
+     - 2, 134, -5 and 2, 134, 8
      - 124.4 us
      - 7 and 8
    * - ss_cold, +12 and -12 mV
-     - 4, 160, -7 and 4, 160, 9
+     - 4, 161, -7 and 4, 161, 10
      - 124.4 and 124.3 us
-     - 9 and 9
+     - 7 and 7
    * - ff_cold, +12 and -12 mV
-     - 25, 134, -5 and 25, 134, 8
+     - 25, 134, -5 and 25, 133, 8
      - 124.5 us
-     - 9 and 8
+     - 7 and 9
    * - tt, +12 mV, eight start states of the dividers and the toggle
-     - 13, 121 to 122, -5 to -6
+     - 13, 122 to 123, -5 to -6
      - 124.4 to 124.7 us
-     - 7 to 12
+     - 7 to 10
    * - tt, +12 mV, E0 at place 0 and at place 46
      - 13, 123, -5
      - 124.6 us
@@ -372,8 +372,8 @@ From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``
      - none run
    * - 80 mV at the pads
      - 13, 122, -32, offset time-out, searched
-     - 241.9 us
-     - 7
+     - 242.4 us
+     - 11
    * - DAC reversed, +12 mV
      - 13, 108, -32, offset time-out
      - 124.6 us
@@ -383,28 +383,28 @@ From ``signoff sim signoff/athwart_lane.toml logic`` on the model's tables in ``
      - 195.5 us
      - none run
    * - ss_cold warming, +12 mV
-     - 4, 160 to 220, -7
+     - 4, 161 to 221, -7
      - 124.4 us
-     - 9
+     - 7
    * - ff_cold warming, +12 mV
-     - 25, 134 to 90, -6
+     - 25, 134 to 90, -5
      - 124.5 us
-     - 9
+     - 7
 
-Every training settled within a code of the even split. Each had no wrong bit in the 160384 to 176000 bits of tracking, with edge ones between 0.478 and 0.522 in each direction.
+Every training settled within a code of the even split. Each had no wrong bit in the 162688 to 172544 bits of tracking, with edge ones between 0.489 and 0.525 in each direction.
 
 Every place search that ended in tracking found the lane's places in both slot parities: places 40 and 41 in the corner trainings, 40 and 41 or 41 and 40 with the dividers in their eight start states as the slot parity of E0 changed, and 0 and 1 or 46 and 47 at the ends of the range. A search took 3.3 to 3.7 us, which puts phase lock 3.5 to 3.9 us later than before the place search (120.8 us). With E0 at place 48 the first phase lock missed twice, the offset search ran, and the second phase lock missed twice more and halted with ``place_miss`` and no other flag.
 
-With 80 mV at the pads the eye is closed at the first phase lock. Its place search passed after 2.6 us, but the integral path could not lock and phase lock timed out at 174.1 us. The offset search stepped the code from 0 through -16, -24, -28 and -30 to -31, the second phase lock searched the places again and held at 241.9 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 167936 bits, with edge ones of 0.774 rising and 0.766 falling from the remaining offset.
+With 80 mV at the pads the eye is closed at the first phase lock. Its place search passed after 2.6 us, but the integral path could not lock and phase lock timed out. The offset search stepped the code toward the rail, the second phase lock searched the places again and held at 242.4 us, and offset cancellation took the code to -32 and then to the rail. Tracking had no wrong bit in 170368 bits, with edge ones of 0.764 rising and 0.774 falling from the remaining offset.
 
-The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged. The reset in offset cancellation was followed by a full training to code -5 with a new place search. The idle word left the code at -5 and the decision count at 12 while the decimator saw 40004 rising and no falling idle transitions.
+The stopped word clock and the divider that drops every other edge both ended halted with the dead clock and the band search time-out flagged. The reset in offset cancellation was followed by a full training to code -5 with a new place search. The idle word left the code at -5 and the decision count at 11 while the decimator saw 40004 rising and no falling idle transitions.
 
 The warming held lock at both corners with no PRBS error and no wrong bit in about 970000 bits of tracking. At ss_cold the fine code rose from 160 to 220 (221 at most), 34 codes short of the rail, and at ff_cold it fell from 134 to 90. In one-off runs of the ss_cold case outside the bench, not kept and made before the place search, a warming over 10 us also held lock, while one over 4 us lost it. There the ring's drift outran the path, which stopped at code 193 with the ring at 7.856 GHz. The checker counted 45827 errors, yet the sequencer stayed in tracking with no flag, because nothing in tracking checks lock.
 
 Training on the model's tables
 ------------------------------
 
-The ``model`` bench builds the tables from block simulations of the schematic at its corner and calls the same training for +12 and -12 mV at the pads. At tt (``signoff sim signoff/athwart_lane.toml model --corner tt``, behavioural lane on the model's tables) both trainings reached band 13, fine 122, with offset codes -5 and 8, no flag and phase lock at 124.3 us. The bench printed a timing margin of 0.508 UI and 213 CPU s, the two trainings taking 11 and 10 CPU s of them (11 and 12 before). Before the place search the same bench gave codes -5 and 7, lock at 120.8 us, the same margin and 240 CPU s on this machine (233 in CI).
+The ``model`` bench builds the tables from block simulations of the schematic at its corner and calls the same training for +12 and -12 mV at the pads. In the CI run of 67dd8f6 (behavioural lane on the model's tables) both trainings at tt reached band 13, fine 123, with offset codes -5 and 7, no flag and phase lock at 124.5 us (124.4 to 124.6 us at the four corners). The bench printed a timing margin of 0.475 UI at tt and 351 CPU s there, two of its decks retried on the reference's NaN (R31). Before the place search the bench gave lock at 120.8 us and 233 CPU s at tt in the CI run of 17848d0.
 
 Two properties of these tables matter for the loop:
 

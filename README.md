@@ -14,7 +14,7 @@ Its offset is cancelled on live traffic. The same edge samples that the bang-ban
 
 ## Results
 
-Every figure below comes from the CI run of commit 17848d0 (`.ci/run` on a clean clone with a copy of `shared/` beside it and an empty HOME), unless its row names another run. In that run the lane and the `deser` slice carry the deserialiser's real loads (below). Circuit figures are simulations of the hand-written netlists with estimated wire loads, except the ring core, which is drawn and simulated from its extraction (capacitance only) in every bench that uses it: `osc`, `model`, `lane` and the ring's own configuration. Model figures are estimates of the Python model whose parameters come from block simulations at the same corner. A lane run compares a few hundred bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
+Every figure below comes from the CI run of commit 67dd8f6 (`.ci/run` on a clean clone with a copy of `shared/` beside it and an empty HOME), unless its row names another run. In that run the lane and the `deser` slice carry the deserialiser's real loads (below). Circuit figures are simulations of the hand-written netlists with estimated wire loads, except the ring core, which is drawn and simulated from its extraction (capacitance only) in every bench that uses it: `osc`, `model`, `lane` and the ring's own configuration. Model figures are estimates of the Python model whose parameters come from block simulations at the same corner. A lane run compares a few hundred bits, which shows that the lane works at that corner and says nothing about an error rate of 1e-12.
 
 ### Rows of the specification
 
@@ -22,31 +22,31 @@ Every figure below comes from the CI run of commit 17848d0 (`.ci/run` on a clean
 |---|---|---|---|
 | CTLE boost at 8 GHz (at least 14 dB, slow corners) | 16.76 dB at ss_hot | 17.09 at ss_cold | `ctle`, schematic |
 | Return loss to 8 GHz (at least 8 dB) | 8.69 dB at ss_hot | 11.27 tt, 10.83 ss_cold, 10.73 ff_cold | `return_loss`, schematic |
-| Offset after trim (at most 8 mV, stretch 4 mV) | 2.88 mV, tt sample 18 of 20 | 0.57 to 2.88 mV | `offset`, schematic, 20 mismatch samples |
-| Offset before trim (reported) | 20.53 mV | 2.38 to 20.53 mV | `offset`, schematic |
+| Offset after trim (at most 8 mV, stretch 4 mV) | 2.48 mV, tt sample 7 of 20 | 0.55 to 2.48 mV | `offset`, schematic, 20 mismatch samples |
+| Offset before trim (reported) | 20.54 mV | 2.10 to 20.54 mV | `offset`, schematic |
 | Lowest band (at most 7.5 GHz) | 6.80 GHz at ff_cold | 5.55 tt, 4.64 ss_hot, 4.52 ss_cold | `osc`, extracted ring core |
 | Highest band (at least 8.5 GHz) | 8.70 GHz at ss_hot | 10.74 tt, 9.01 ss_cold, 13.51 ff_cold | `osc`, extracted ring core |
 | Band overlap (at least 10%) | 65.3% at ss_cold | 66.4 tt, 71.1 ss_hot, 77.7 ff_cold | `osc`, extracted ring core |
-| Eye height at the latch input (at least 60 mVppd, slow corners) | 285.1 mVppd at ss_cold | 337.2 ss_hot (380.0 tt, 501.2 ff_cold) | `lane`, schematic with extracted ring core |
-| Eye width (at least 0.45 UI, slow corners) | 0.575 UI at ss_cold | 0.605 ss_hot (0.600 tt, 0.692 ff_cold) | `lane`, schematic with extracted ring core |
+| Eye height at the latch input (at least 60 mVppd, slow corners) | 259.0 mVppd at ss_cold | 262.1 ss_hot (359.1 tt, 555.1 ff_cold) | `lane`, schematic with extracted ring core |
+| Eye width (at least 0.45 UI, slow corners) | 0.568 UI at ss_hot | 0.570 ss_cold (0.623 tt, 0.720 ff_cold) | `lane`, schematic with extracted ring core |
 | Bit errors, tt and every corner (0) | 0 | 0 at all four | `lane`, schematic with extracted ring core |
-| Bits compared (at least 500) | 644 at ss_hot | 652 tt and ff_cold, 656 ss_cold | `lane`, schematic with extracted ring core |
-| Edge triples wrong (0) | 0 | 0 of 39 to 40 at all four | `lane`, schematic with extracted ring core |
-| Energy (at most 8 pJ/bit, tt) | 8.42 pJ/bit, missed | 109.1 mW from vcc at the board, 1.9 mW from vdd, 23.6 mW deserialiser | `lane` and its deserialiser slice, schematic with extracted ring core |
-| Model eye against the lane's (at most 20%) | 7.0% at tt | 2.0 ss_hot, 6.7 ss_cold, 6.6 ff_cold | `lane`, model and schematic with extracted ring core |
+| Bits compared (at least 500) | 560 | 560 at all four | `lane`, schematic with extracted ring core |
+| Edge samples wrong between two equal bits (0) | 0 | 0 of 14 to 19 (34 to 35 samples) at all four | `lane`, schematic with extracted ring core |
+| Energy (at most 8 pJ/bit, tt) | 6.61 pJ/bit | 89.0 mW from vcc at the board, 1.9 mW from vdd, 14.8 mW deserialiser | `lane` and its deserialiser slice, schematic with extracted ring core |
+| Model eye against the lane's (at most 20%) | 6.3% at ff_cold | 5.8 tt, 0.001 ss_hot, 4.5 ss_cold | `lane`, model and schematic with extracted ring core |
 | Deserialiser word errors (0) | 0 | 0 in 96 bits at all four (80 stream bits and two complementary words of 8) | `deser`, schematic |
-| Timing margin at 1e-12 (at least 0.15 UI) | 0.474 UI at ss_hot | 0.508 tt, 0.545 ss_cold, 0.510 ff_cold | `model`, estimate |
-| Lock time (at most 200 us) | 120.9 us at ss_cold | 120.8 us at the other three | `model`, logic on the model |
-| Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | 2.71 UIpp at ss_hot | 3.39 tt, 3.37 ss_cold, 3.98 ff_cold | `model`, estimate |
+| Timing margin at 1e-12 (at least 0.15 UI) | 0.475 UI at tt | 0.517 ss_hot, 0.534 ss_cold, 0.552 ff_cold | `model`, estimate |
+| Lock time (at most 200 us) | 124.6 us at ff_cold | 124.5 tt and ss_cold, 124.4 ss_hot | `model`, logic on the model |
+| Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | 2.69 UIpp at ss_hot | 3.37 tt, 3.35 ss_cold, 4.06 ff_cold | `model`, estimate |
 | Logic bench failures (0) | 0 | | `logic`, Icarus and cocotb |
 | Unknown outputs after reset (0) | 0 | | `logic`, Icarus |
-| Setup slack, slow and fast, 5% derate (at least 0) | 0.309 ns at the slow corner | 1.823 ns at the fast corner | `flow`, routed logic |
-| Hold slack, slow and fast, 5% derate (at least 0) | 0.087 ns at the fast corner | 0.272 ns at the slow corner | `flow`, routed logic |
-| Detailed-routing violations (0) | 0 | 10,496 cells on 406,019 um2 of core | `flow`, routed logic |
+| Setup slack, slow and fast, 5% derate (at least 0) | 0.173 ns at the slow corner | 1.848 ns at the fast corner | `flow`, routed logic |
+| Hold slack, slow and fast, 5% derate (at least 0) | 0.071 ns at the fast corner | 0.173 ns at the slow corner | `flow`, routed logic |
+| Detailed-routing violations (0) | 0 | 13,257 cells on 496,768 um2 of core, no antenna violation | `flow`, routed logic |
 | C_comp of the IBIS file against the pad at 8 GHz (at most 10%) | 2.28% at ss_cold | 0 tt and ss_hot, 0.02 ff_cold | `ibis`, IBIS file against schematic |
-| IBIS-AMI eye against the lane's (at most 20%, tt) | 5.96% | 402.7 mV against 380.0 mV | `lane`, IBIS-AMI model through pyibis-ami against schematic with extracted ring core |
+| IBIS-AMI eye against the lane's (at most 20%, tt) | 13.6% | 408.0 mV against 359.1 mV | `lane`, IBIS-AMI model through pyibis-ami against schematic with extracted ring core |
 
-The model's random jitter (0.0016 to 0.0023 UI rms at each sampling instant) and the ring's phase walk (0.0018 to 0.0027 UI rms a UI) come from a `.noise` run of a schematic ring stage held at its crossing with its clock buffer, divided by the extracted core's edge slopes. The detector's offset (-0.008 to +0.013 UI) and latency (1.24 to 1.77 UI) come from a short run of the detector on the CML buffer. Both are made by the `model` bench at each corner (figures from the `model` runs that wrote `tests/cases/lane_*.json`, one `signoff sim` a corner as `make lane-parameters` runs them). The model's rates are estimates with these, the proportional path's dither, the quadrature error of the ring and the supply pushing under 40 mVpp of ripple. The plots `doc/eye_ss_hot.png`, `doc/eye_tt.png` (`benches/plot_eye.py`) and `doc/bathtub_ss_hot.png` (`benches/plot_bathtub.py`) were drawn from the run folders of the CI run above, and `doc/training_tt.png` by `python3 -m benches.plot_training --corner tt` on the committed `tests/cases/lane_tt.json` (which ended at offset code -6, where the CI run's own training at tt ended at -5).
+The model's random jitter (0.0017 to 0.0023 UI rms at each sampling instant) and the ring's phase walk (0.0018 to 0.0027 UI rms a UI) come from a `.noise` run of a schematic ring stage held at its crossing with its clock buffer, divided by the extracted core's edge slopes. The detector's offset (-0.004 to +0.017 UI) and latency (1.13 to 1.58 UI) come from a short run of the detector on the CML buffer. Both are made by the `model` bench at each corner (figures from its runs in the CI run). The logic bench's cases in `tests/cases/lane_*.json` were written by `make lane-parameters` before this round's detector and latch changes and were not written again. The model's rates are estimates with these, the proportional path's dither, the quadrature error of the ring and the supply pushing under 40 mVpp of ripple. The plots `doc/eye_ss_hot.png`, `doc/eye_tt.png` (`benches/plot_eye.py`) and `doc/bathtub_ss_hot.png` (`benches/plot_bathtub.py`) were drawn from the run folders of the CI run above, and `doc/training_tt.png` by `python3 -m benches.plot_training --corner tt` on the committed `tests/cases/lane_tt.json`.
 
 ### Product netlist
 
@@ -56,13 +56,34 @@ The model's random jitter (0.0016 to 0.0023 UI rms at each sampling instant) and
 
 The decimator takes only the edge sample, E0 and E1 in turn, one a nanosecond. It retimes the 1 GHz tap on I, captures E0 on the retimed edge after I falls and E1 on the one after I rises (each through a compensated divider to clock level), and a toggle picks one of them each nanosecond. `deser_top` shifts that stream into `word[135:128]`, one sample a slot. The logic pairs each sample with its two neighbouring bits from the word (`rtl/edge_pairing.sv`), after `rtl/lock_monitor.sv` has found their place at phase lock: it tries 48 places, from one slot before the sample's own to one slot after it, with E0 and E1 judged together, and keeps the place where the fewest samples between two equal bits differ from them. Combining the lane runs' timing of `e` and the streams with the `deser` slice's captures (`athwart/place.py`, not a run of `rx_top`) puts E0 at place 40 at tt, ss_cold and ff_cold and at 42 at ss_hot, where the decimator's first retiming latch takes the tap one I period later, inside the search at every corner. The logic bench's plant puts it at 40, and its cases start the divider chain, the divide-by-8 and the toggle in each of their states and put the place at both ends of the search.
 
+### Energy
+
+The lane draws 6.61 pJ/bit at tt in the CI run, against 8 in the specification and 6.7 in the plan (8.42 before this round): 89.0 mW from `vcc` at the board with the package, 1.9 mW from `vdd` and 14.8 mW in the deserialiser slice, over 16 Gb/s. Block currents come from the lane's own meters over the compared window (schematic with the extracted ring core), against the plan's budget at tt:
+
+| block | mA from `vcc` | mA from `vdd` | budget, mA at 2.5 V |
+|---|---|---|---|
+| `ctle_stage`, both stages | 5.11 | | 5 |
+| `cml_buffer` and offset DAC | 2.24 | 0.10 | 2.5 |
+| samplers (`cml_sampler`) and slaves (`cml_latch`, two units) | 3.89 and 1.95 | | 6 |
+| `edge_decimator` | 2.41 | | 2.5 (7.91 before) |
+| `bbpd` | 0.49 | | 1.2 |
+| `ring_osc` | 5.07 | 0.05 | 5 |
+| `ring_dac` | | 0.47 | |
+| `clk_buffer`, I and Q | 5.19 | | 6 |
+| `cml_div2`, three dividers | 5.14 | | 4 |
+| `demux12`, two | 3.42 | | 3 |
+| `rx_bias` | 0.71 | 0.97 | 0.7 |
+| deserialiser slice (CML 1:2, shifters, CMOS 1:2 and 1:8) | 14.8 mW in all | | 1:4 4.5, shifters 1.9, CMOS 1:8 6 mW |
+
+The saving came from the edge-only decimator (5.5 mA), single-instance input pairs and two-unit slaves (1.9 mA), the clock buffers' lighter follower sinks (0.8 mA) and the move to CMOS at 2 Gb/s behind the CML 1:4's first rank (23.6 to 14.8 mW in the slice). The dividers stay 1.1 mA over their budget, because every larger cut made the 1 GHz tap later, and the tap already meets the decimator's first retiming latch inside its aperture at ss_hot.
+
 ### Ring layout
 
-The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) and signed off on its own by `signoff/ring_osc.toml` (kind analog): zero DRC errors in the kit's deck, an LVS match, and the row `ring_quadrature` (Q behind I by a quarter period within 0.02 UI, band 15 and fine 128, ring loaded by both clock buffers and the lane's clock loads). In the CI runs of f84d6a7 and 17848d0 this configuration gave SIGNOFF PASS, as `signoff run signoff/ring_osc.toml -j 1` on it alone had before (60 s of wall time): DRC and LVS passed, `ring_quadrature` held at all four corners (0.0013 UI at worst, ff_cold, in the run made while it was drawn) and LVS caught the planted fault `tests/faults/ring_layout_switch_drain.patch`. The core covers 26,682 um2 with 505.7 fF of extracted wiring, about 20.5 fF on each clock net. The layout is plotted in `doc/ring_osc_layout.png`, which the same script writes (`$PYTHON_EXE layout/ring_osc.py --image doc/ring_osc_layout.png`).
+The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) and signed off on its own by `signoff/ring_osc.toml` (kind analog): zero DRC errors in the kit's deck, an LVS match, and the row `ring_quadrature` (Q behind I by a quarter period within 0.02 UI, band 15 and fine 128, ring loaded by both clock buffers and the lane's clock loads). In the CI runs of f84d6a7, 17848d0 and 67dd8f6 this configuration gave SIGNOFF PASS, as `signoff run signoff/ring_osc.toml -j 1` on it alone had before (60 s of wall time): DRC and LVS passed, `ring_quadrature` held at all four corners (0.0013 UI at worst, ff_cold, in the run made while it was drawn) and LVS caught the planted fault `tests/faults/ring_layout_switch_drain.patch`. The core covers 26,682 um2 with 505.7 fF of extracted wiring, about 20.5 fF on each clock net. The layout is plotted in `doc/ring_osc_layout.png`, which the same script writes (`$PYTHON_EXE layout/ring_osc.py --image doc/ring_osc_layout.png`).
 
 ### Logic through the stock flow
 
-`flow/run.sh` takes `rtl/` through the PDK's stock OpenROAD flow (platform `ihp-sg13g2`) with `CORNERS = slow fast` (1.08 V at 125 C and 1.32 V at -40 C), a 5% derate, `clk_word` at 4.5 ns, `clk_ref` at 8 ns and the word's input delay from the `deser` bench's clock-to-output (620.1 ps at ss_cold, 602.9 ps at ss_hot and 287.5 ps at ff_cold in the CI run, schematic). The word is captured on the falling edge of `clk_word`. The `flow` bench runs it on one core into `build/flow/` and reads the flow's own reports. Global routing keeps Metal2 and Metal3 for short hops (adjustments of 0.9 and 0.7, 0.3 on Metal4 and Metal5) at a placement density of 0.5, and repair after global routing, the IR drop analysis and the clock skew reports are skipped, since no row reads them. In the CI run (1426 CPU s on one core) the routed logic had 10,496 cells on a core of 406,019 um2, setup slack 0.309 ns at the slow corner and 1.823 ns at the fast one, hold slack 0.272 ns and 0.087 ns, and no routing violation. The flow's `make lvs` fails as installed and is not used.
+`flow/run.sh` takes `rtl/` through the PDK's stock OpenROAD flow (platform `ihp-sg13g2`) with `CORNERS = slow fast` (1.08 V at 125 C and 1.32 V at -40 C), a 5% derate, `clk_word` at 4.5 ns, `clk_ref` at 8 ns and the word's input delay from the `deser` bench's clock-to-output (618.8 ps at ss_cold, 602.8 ps at ss_hot and 287.1 ps at ff_cold in the CI run, schematic, within the constraints' 0.621 and 0.287 ns). The word is captured on the falling edge of `clk_word`. The `flow` bench runs it on one core into `build/flow/` and reads the flow's own reports. Global routing keeps Metal2 and Metal3 for short hops (adjustments of 0.9 and 0.7, 0.3 on Metal4 and Metal5) at a placement density of 0.5. Repair after global routing, the IR drop analysis, the clock skew reports and the per-stage reports are skipped, since no row reads them. One antenna diode is placed after global routing on `pattern_check.checked[104]` (`flow/diode.tcl`), because detailed routing moves that net's long run down to Metal2, and without it detailed routing needed a second pass of about 400 CPU s. The hook finds the net by name, so a renamed register brings the second pass back, and the flow's own antenna repair after routing stays on. In the CI run (1543 CPU s on one core) the routed logic had 13,257 cells on a core of 496,768 um2, setup slack 0.173 ns at the slow corner and 1.848 ns at the fast one, hold slack 0.173 ns and 0.071 ns, and no routing or antenna violation. The place search took the logic from 10,496 cells. The flow's `make lvs` fails as installed and is not used.
 
 ### IBIS model of the pad
 
@@ -70,7 +91,7 @@ The ring core is drawn by `layout/ring_osc.py` (klayout.db, the kit's PCells) an
 
 ### IBIS-AMI receiver model
 
-`ami/athwart_rx.cpp` is an IBIS-AMI receiver model for the typical corner, built with g++ by `make ami` into `build/ami/athwart_rx_x86_64.so` beside `athwart_rx.ami` and the pad's `.ibs`. `AMI_Init` convolves the channel with the front end's response from the pads to the buffer input, which the `model` bench takes from an AC run of the transistor front end at tt (`make ami-data` copies it to `ami/front_tt.json`). `AMI_GetWave` applies that response, the buffer's limiting curve and its output pole, then recovers the clock as the lane does: Alexander votes on data and edge samples, the proportional step after the detector's latency, and the logic's integral path on decimated edges. Its clock times follow IBIS 7.0, half a UI ahead of the data sample. The `lane` bench at tt loads it through pyibis-ami with the lane's own channel and bits and compares its eye height with the transistor lane's. In the CI run its eye was 402.7 mV against the transistor lane's 380.0 mV (5.96%). The comparison is in `athwart/ami_compare.py`, and `ami/make_ami.py` writes the `.ami` file's defaults from the lane parameters. The AMI part adds about 3 CPU s to the lane bench.
+`ami/athwart_rx.cpp` is an IBIS-AMI receiver model for the typical corner, built with g++ by `make ami` into `build/ami/athwart_rx_x86_64.so` beside `athwart_rx.ami` and the pad's `.ibs`. `AMI_Init` convolves the channel with the front end's response from the pads to the buffer input, which the `model` bench takes from an AC run of the transistor front end at tt (`make ami-data` copies it to `ami/front_tt.json`). `AMI_GetWave` applies that response, the buffer's limiting curve and its output pole, then recovers the clock as the lane does: Alexander votes on data and edge samples, the proportional step after the detector's latency, and the logic's integral path on decimated edges. Its clock times follow IBIS 7.0, half a UI ahead of the data sample. The `lane` bench at tt loads it through pyibis-ami with the lane's own channel and bits and compares its eye height with the transistor lane's. In the CI run its eye was 408.0 mV against the transistor lane's 359.1 mV (13.6%). The comparison is in `athwart/ami_compare.py`, and `ami/make_ami.py` writes the `.ami` file's defaults from the lane parameters. The AMI part adds about 3 CPU s to the lane bench.
 
 ### Codes from the logic on the model
 
@@ -78,32 +99,32 @@ The lane runs at the band, fine code and offset code that the logic found on its
 
 | corner | band | fine | offset, +12 mV | offset, -12 mV |
 |---|---|---|---|---|
-| tt | 13 | 122 | -5 | +7 |
-| ss_hot | 2 | 134 | -5 | +8 |
-| ss_cold | 3 | 94 | -7 | +10 |
-| ff_cold | 25 | 134 | -6 | +8 |
+| tt | 13 | 123 | -5 | +7 |
+| ss_hot | 2 | 135 | -5 | +8 |
+| ss_cold | 4 | 162 | -7 | +9 |
+| ff_cold | 25 | 132 | -6 | +7 |
 
 ### Our own rows
 
 | Row (limit) | Worst | All corners | Source |
 |---|---|---|---|
-| `band_step`, band step as a share of the fine range (at most 60%) | 32.9% at ss_cold | 31.6 tt, 27.5 ss_hot, 22.6 ff_cold (band 15 fitted there, 31.4 when simulated) | `osc`, extracted ring core |
-| `window_margin`, fine range less band step less twice the drift (at least 0) | 1.41% at ss_hot | 9.79 tt, 1.54 ss_cold, 8.82 ff_cold | `osc`, extracted ring core |
+| `band_step`, band step as a share of the fine range (at most 60%) | 32.9% at ss_cold | 31.6 tt, 27.4 ss_hot, 22.6 ff_cold (band 15 fitted there, 31.4 when simulated) | `osc`, extracted ring core |
+| `window_margin`, fine range less band step less twice the drift (at least 0) | 1.43% at ss_hot | 9.79 tt, 1.53 ss_cold, 8.82 ff_cold | `osc`, extracted ring core |
 | `osc_vce`, `osc_mos_terminal` (1.6 V, 1.32 V) | 1.40 V, 1.26 V at ff_cold | | `osc`, extracted ring core |
 | `ring_quadrature`, Q behind I beyond a quarter period (at most 0.02 UI) | 0.0013 UI at ff_cold | | `ring`, extracted ring core, in `signoff/ring_osc.toml` |
-| `detector_zero`, detector zero from the median crossing (at most 0.03 UI) | 0.040 UI at ff_cold, missed | 0.036 tt, 0.036 ss_hot, 0.031 ss_cold | `detector`, schematic |
-| `detector_vce` (at most 1.6 V) | 1.40 V at ff_cold | 1.29 tt, 1.17 ss_hot, 1.18 ss_cold | `detector`, schematic |
+| `detector_zero`, detector zero from the median crossing (at most 0.03 UI) | 0.027 UI at tt | 0.014 ss_hot, 0.017 ss_cold, 0.015 ff_cold | `detector`, schematic |
+| `detector_vce` (at most 1.6 V) | 1.37 V at ff_cold | 1.25 tt, 1.16 ss_hot, 1.18 ss_cold | `detector`, schematic |
 | `deser_device_limits` (0) | 0 | 0 at all four | `deser`, schematic |
-| `divider_vce`, I clock buffer and dividers, settled and through a 1 us ramp (at most 1.6 V) | 1.464 V at ff_cold | 1.400 tt, 1.355 ss_hot, 1.273 ss_cold | `divider`, schematic |
-| `lane_ring_table`, ring against its table (at most 0.5 proportional steps) | 0.16 at ss_cold | 0.13 tt, 0.04 ss_hot, 0.07 ff_cold | `lane`, schematic with extracted ring core |
-| `lane_residual_plus`, `lane_residual_minus` (at most 8 mV) | 3.03 mV at ss_cold | 0.76 to 3.03 mV | `lane`, schematic DC runs |
-| `decimator_margin` (at least 20 ps each side) | 28.7 ps at ss_hot | 37.0 tt, 41.0 ss_cold, 42.6 ff_cold | `lane`, schematic with extracted ring core |
-| `same_bit`, edge latch decisions against the latch input (at most 4) | 1 at tt, ss_cold and ff_cold | 0 ss_hot | `lane`, schematic with extracted ring core |
+| `divider_vce`, I clock buffer and dividers, through a 1 ns start, settled at 8 and 13.8 GHz and through a 100 ns ramp (at most 1.6 V) | 1.326 V at ss_hot | 1.298 tt, 1.270 ss_cold, 1.326 ff_cold | `divider`, schematic |
+| `lane_ring_table`, ring against its table (at most 0.5 proportional steps) | 0.12 at tt | 0.09 ss_hot, 0.11 ss_cold, 0.05 ff_cold | `lane`, schematic with extracted ring core |
+| `lane_residual_plus`, `lane_residual_minus` (at most 8 mV) | 2.96 mV at tt | 0.76 to 2.96 mV | `lane`, schematic DC runs |
+| `decimator_margin` (at least 20 ps each side) | 43.1 ps at tt | 49.6 ss_hot, 50.5 ss_cold, 43.9 ff_cold | `lane`, schematic with extracted ring core |
+| `same_bit`, edge latch decisions against the latch input (at most 4) | 0 | 0 at all four | `lane`, schematic with extracted ring core |
 | `model_training_flags` (0), and `training_flags_typical` at tt, which carries the DAC fault | 0 | 0 at all four | `model`, logic on the model |
 | `model_dac_range`, half the offset DAC's span (at least 40 mV) | 46.7 mV at ss_cold | 57.4 tt, 58.3 ss_hot, 57.1 ff_cold | `model`, schematic DC runs |
-| `model_residual` (at most 8 mV) | 2.90 mV at tt | 2.78 ss_hot, 2.80 ss_cold, 2.48 ff_cold | `model`, estimate |
+| `model_residual` (at most 8 mV) | 2.90 mV at tt | 2.78 ss_hot, 1.64 ss_cold, 1.14 ff_cold | `model`, estimate |
 
-The detector's zero was met in earlier runs only because its median crossing was taken over a span 3 UI short of whole pattern periods. At tt PRBS7 crosses the latch input in two equal clusters about 0.11 UI apart, so two missing crossings moved the median by 0.05 UI. Taken over whole periods the row is missed at every corner, and it is on the pending list.
+The detector's zero is met at every corner now that its bench loads the slaves with their real next stages and centres its sweep with the samplers themselves, but at tt with only 0.003 UI to spare, and the PRBS7 figure at tt moved by up to 0.035 UI between sweeps placed differently on the same circuit (hand runs of the `detector` bench), so the row's margin is smaller than its measurement's spread. The decimator's first retiming latch takes the 1 GHz tap 20.6 ps after it changes at ss_hot (`tap_setup_ps`, 40 to 90 ps at the other corners), inside its aperture, so there it takes the tap one I period later and the edge sample sits two bits later in the word. The place search follows it, and no row bounds this.
 
 ### Runs outside CI
 
@@ -116,10 +137,11 @@ The detector's zero was met in earlier runs only because its median crossing was
 | `make crossings`, `detector` | met at four crossings on earlier circuits (zero at most 0.019 UI, highest npn13G2 1.417 V at ss_hot_high, where a level-shift sink reached 1.633 V before its mend). At ff_hot_low it stops with "timestep too small" at 20.7 ns (trapezoidal), 21.6 ns (gear), 8.3 ns (1 ps limit) and 1.9 ns (1 Tohm shunt), each time in another HBT, so that crossing has no figures |
 | `make crossings`, `deser` | 0 errors and no device-limit violation at five crossings. fast_hbt_slow_passives ran on the deserialiser of f84d6a7 (`python3 -m benches.crossings --corner fast_hbt_slow_passives deser`, 0 errors in 264 bits, highest npn13G2 1.235 V, 686.6 CPU s), the other four on earlier circuits |
 | `make crossings`, `sampler` and `divider` | ran at all five crossings. These decks carry no row. |
+| Edge place in the word (`python3 -m athwart.place`) | from the lane runs' `lane.txt` (commit 1352eca, the same circuits as CI) and the `deser` slice's `words.txt` at each corner, with the edge shifter's delay from a short deck: E0 at place 40 and E1 at 41 at tt, ss_cold and ff_cold, 42 and 43 at ss_hot. The edge reaches its `deser18` flop at least 337 ps before its shift edge and 410 ps after the previous one. The slice simulates stream q2 alone. From the lane's timing, q0 and q1 reach `demux14`'s first rank 55 to 84 ps earlier against the 2 GHz clock than q2, which would leave them about 13 ps of hold at ss_cold (46 tt, 40 ss_hot, 35 ff_cold), an estimate that no run has checked. |
 
-The crossings other than `ctle`, `return_loss` and the `deser` slice at fast_hbt_slow_passives ran before the first CTLE stage moved to rppd degeneration, so they are not on today's front end. The `ctle` and `return_loss` crossings were run on it (boost at least 14.53 dB at slow_hbt_fast_passives, return loss at least 8.71 dB). The `osc` crossings ran on the schematic ring, not the drawn one. The `sampler` and `divider` crossings also predate the changes to `cml_buffer`'s DAC reference, `ring_dac`, `clk_buffer`, `bbpd`, `edge_decimator` and `cml_div2`, and the `deser` crossings predate the half-unit CML 1:4 and the lighter level shifters. They were not run again, and no crossing was run on the lighter benches and the product's loads of 17848d0. What is still open is in `signoff/pending`.
+The crossings other than `ctle`, `return_loss` and the `deser` slice at fast_hbt_slow_passives ran before the first CTLE stage moved to rppd degeneration, so they are not on today's front end. The `ctle` and `return_loss` crossings were run on it (boost at least 14.53 dB at slow_hbt_fast_passives, return loss at least 8.71 dB). The `osc` crossings ran on the schematic ring, not the drawn one. The `sampler` and `divider` crossings also predate the changes to `cml_buffer`'s DAC reference, `ring_dac`, `clk_buffer`, `bbpd`, `edge_decimator` and `cml_div2`, and the `deser` crossings predate the half-unit CML 1:4 and the lighter level shifters. They were not run again, and no crossing was run on the lighter benches and the product's loads of 17848d0, nor on this round's decimator, latches, clocks and deserialiser. What is still open is in `signoff/pending`.
 
-Only `SIGNOFF PASS` from the `signoff` command counts as signed off. Rows still open, and every part not built yet, are listed in `signoff/pending` with their reasons, and CI prints that list.
+Only `SIGNOFF PASS` from the `signoff` command counts as signed off. Every row of the specification is met in the CI run above. Parts not built yet are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
@@ -159,35 +181,35 @@ The logic bench uses cocotb (from PyPI) under Icarus Verilog. Yosys reads the RT
 | `ami/` | the IBIS-AMI receiver model in C++, its parameter file, its front-end data and the script that turns that data into a C++ table |
 | `channel/` | the board trace (RLGC ladder and lossless delay), its fitting script, the package network |
 | `benches/` | ngspice decks (`ctle`, `return_loss`, `sampler`, `divider`), command benches (`osc`, `detector`, `offset`, `deser`, `model`, `lane`, `logic`), the crossings sweep and the plot scripts |
-| `athwart/` | Python used by the benches: the model and its block simulations, the behavioural lane for the logic bench (its per-bit loop in C, `plant_track.c`, compiled with `cc` when a bench starts), PRBS, driver, ngspice runner, measurements, device-limit check, ring library, deserialiser slices, the AC measurement of the deserialiser's input loads (`loads.py`) and the IBIS-AMI comparison (`ami_compare.py`) |
+| `athwart/` | Python used by the benches: the model and its block simulations, the behavioural lane for the logic bench (its per-bit loop in C, `plant_track.c`, compiled with `cc` when a bench starts), PRBS, driver, ngspice runner, measurements, device-limit check, ring library, deserialiser slices, the AC measurement of the deserialiser's input loads (`loads.py`), the IBIS-AMI comparison (`ami_compare.py`) and the edge sample's place in the word from lane and deserialiser runs (`place.py`) |
 | `signoff/` | the lane's configuration with the locked limits copied unchanged, the ring core's configuration (kind analog), and the list of open items |
 | `tests/` | pytest cases, planted faults in `tests/faults/`, inputs we wrote in `tests/cases/` |
 | `doc/` | logic notes, design review table, design notes, plots |
 
 ## CPU time
 
-CPU seconds of each bench for one corner as the bench printed it in the CI run of 17848d0, where `signoff run` runs every bench and corner at once on the machine's eight cores. The lane's figure is the whole bench, its model half (which repeats the `model` bench) and its transistor half. Budgets are the plan's, a corner.
+CPU seconds of each bench for one corner as the bench printed it in the CI run of 67dd8f6, where `signoff run` runs every bench and corner at once on the machine's eight cores. The lane's figure is the whole bench, its model half (which repeats the `model` bench) and its transistor half. Budgets are the plan's, a corner.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | budget | sum |
 |---|---|---|---|---|---|---|
-| `lane` | 1194 | 1098 | 1287 | 1387 | 1000 | 4966 |
-| `lane`, model half | 221 | 360 | 304 | 317 | | |
-| `lane`, transistor half | 973 | 738 | 983 | 1069 | | |
-| `model` | 233 | 374 | 306 | 306 | 300 | 1219 |
-| `deser` | 270 | 670 | 339 | 345 | 400 | 1625 |
-| `detector` | 173 | 207 | 191 | 221 | 250 | 792 |
-| `osc` | 133 | 122 | 99 | 148 | 250 | 502 |
-| `offset` | 35 to 70 a sample, 121 on sample 13 | | | | 60 a sample | 975 for 20 samples |
-| `logic` | 190, no corner | | | | 400 | 190 |
-| `flow` | 1426, no corner, one core | | | | 1500 | 1426 |
-| `ibis` | 2.7 | 3.7 | 2.7 | 2.7 | | 12 |
-| planted faults | DAC fault on `model` at tt 242, logic fault 224, termination fault on four `return_loss` decks | | | | 750 | 466 and the decks |
-| `divider`, `ctle`, `return_loss` decks | not printed (the `divider` deck took 29 to 41 CPU s a corner in `signoff sim` runs) | | | | 60 for `divider` | |
+| `lane` | 1001 | 851 | 855 | 1089 | 1000 | 3796 |
+| `lane`, model half | 354 | 391 | 244 | 432 | | |
+| `lane`, transistor half | 646 | 460 | 611 | 657 | | |
+| `model` | 351 | 413 | 251 | 445 | 300 | 1460 |
+| `deser` | 242 | 408 | 265 | 312 | 400 | 1227 |
+| `detector` | 179 | 220 | 194 | 194 | 250 | 786 |
+| `osc` | 128 | 99 | 98 | 154 | 250 | 479 |
+| `offset` | 26 to 55 a sample | | | | 60 a sample | 772 for 20 samples |
+| `logic` | 372, no corner | | | | 400 | 372 |
+| `flow` | 1461, no corner, one core | | | | 1500 | 1461 |
+| `ibis` | 2.5 | 3.1 | 2.3 | 2.2 | | 10 |
+| planted faults | DAC fault on `model` at tt 304, logic fault 407, termination fault on four `return_loss` decks | | | | 750 | 711 and the decks |
+| `divider`, `ctle`, `return_loss` decks | not printed (the `divider` deck took 31 to 51 CPU s a corner in `signoff sim` runs) | | | | 60 for `divider` | |
 | `ring` (in `signoff/ring_osc.toml`) | DRC, LVS, extraction and four short ring decks, 4 s for its fault | | | | | |
 
-The figures that the benches printed sum to 12,174 CPU s. The whole `.ci/run` (680 tests, the layout and the IBIS-AMI build, then `signoff run` on both configurations with the four planted faults) took 12,560 CPU s of user and system time as `time` gave it, and 32 minutes 41 s of wall time on this machine, against the plan's 14,000 CPU s and 40 minutes. It passed: SIGNOFF OPEN on the lane's configuration with `energy` and `detector_zero` open, every planted fault caught (3 of 3), and SIGNOFF PASS on the ring's configuration with its layout fault caught. The `sampler` deck carries no row and did not run.
+The figures that the benches printed sum to 11,074 CPU s. The whole `.ci/run` (the tests, the layout and the IBIS-AMI build, then `signoff run` on both configurations with the four planted faults) took 11,515 CPU s of user and system time as `time` gave it, and 32 minutes 52 s of wall time on this machine, against the plan's 14,000 CPU s and 40 minutes. It passed: SIGNOFF PASS on the lane's configuration, with every row met and every planted fault caught (3 of 3), and SIGNOFF PASS on the ring's configuration with its layout fault caught. The `sampler` deck carries no row and did not run.
 
-Three benches are over their own budget at some corners. The lane is over 1000 at every corner, because its transient of 740 bits costs 738 to 1069 CPU s on the product's loads. The `model` bench is over 300 at ss_hot, ss_cold and ff_cold, and the `deser` bench at ss_hot, where the 100 ns device-limit ramp stops in `rx_bias`'s reference and the bench runs the 1 us ramp. Decks that failed and ran again are counted by each bench as `retries`. In this run they were the model's ring decks at ss_hot (3), ss_cold (2) and ff_cold (3), in the `model` bench and again in the lane's model half, the `deser` ramp at ss_hot (1), offset sample 13 (1) and the DAC fault's model run at tt (1). Each is the NaN in the self-heating of `rx_bias`'s reference HBT (R31 of the design review), which is not mended yet.
+Three benches are over their own budget at some corners. The lane is over 1000 at tt (1001) and ff_cold, where its model half took 354 and 432 CPU s with the retries below. The `model` bench is over 300 at tt, ss_hot and ff_cold, and the `deser` bench at ss_hot by 8 s. Decks that failed and ran again are counted by each bench as `retries`. In this run they were the model's ring decks at tt (2), ss_hot (2) and ff_cold (3), in the `model` bench and again in the lane's model half, the `deser` slice at ss_hot (1) and the DAC fault's model run at tt (1). Each is the NaN in the self-heating of `rx_bias`'s reference HBT (R31 of the design review), which is not mended yet. A first CI run of this round's work (commit 1f5a4e7) failed `offset_residual`, because the offset bench's check of the latches' device names did not know the slaves' new single-instance pair, and read the CTLE boost with `cml_latch` in place of the samplers on the buffer (15.7 dB at ss_hot). Both were mended before the run above.
 
 ## Notes
 
