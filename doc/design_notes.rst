@@ -337,3 +337,10 @@ Deserialiser
 - The retiming flop missed setup at ss_cold (19 errors), and four data stages left the late flop short too. A retiming latch and two data stages mend both.
 - At tt the device-limit check's operating point met the NaN in ``rx_bias``'s reference (R31) while its 100 ns ramp ran through. The check now takes the ramp's end, 25 ns at full supply, as the operating point when the op fails, and says so in its log.
 - ``test_loads_follow_the_hierarchy`` compared femtofarads with ``pytest.approx`` at its default absolute tolerance of 1e-12, which accepts any such figure and hid wrong expected values. It now uses exact tolerances.
+
+Flow and the whole run
+~~~~~~~~~~~~~~~~~~~~~~
+
+- The ``flow`` bench rose to 1662 to 1774 CPU s once the place search was in. About 400 s of it was a second detailed-routing pass for one antenna diode: detailed routing moves the long Metal4 run of ``pattern_check.checked[104]`` down to Metal2, which breaks Metal2's cumulative ratio (281 against 200), and global routing never sees that wire, so a 20 to 60% antenna margin there added no diode. The diode is now placed after global routing (``flow/diode.tcl``), and detailed routing runs once (1461 CPU s in CI).
+- The first CI run of this round failed ``offset_residual`` at every sample. The offset bench checks that every latch device it averages has a twin, and it knew only the four-instance input pair, so the slaves' single pair stopped it. The slaves' pair is now a twin pair too, with a test that reads both cells.
+- The same run read the CTLE boost at 15.7 dB at ss_hot (16.8 before), because the ``ctle`` deck loaded the buffer with ``cml_latch``, which no longer has the samplers' four-instance pair. The deck now loads it with ``cml_sampler``.
