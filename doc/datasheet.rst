@@ -24,7 +24,7 @@ After reset the logic, on the 125 MHz reference, searches the ring's band, then 
 Ports
 -----
 
-Analog block (``rx_top`` in ``circuits/rx_top.sp``, which joins ``lane_top`` and ``deser_top``). ``lane_top`` hands ``deser_top`` the four 4 Gb/s streams, the 2 GHz and 1 GHz clocks, the 1 GHz data-level tap, the decimated edge stream ``e`` and ``ibias``, so every input of ``deser_top`` is driven inside the product. The streams enter ``deser_top`` in the order q0, q2, q1, q3, because ``demux12`` puts lane bits 4m and 4m+2 on q0 and q1.
+Analog block (``rx_top`` in ``circuits/rx_top.sp``, which joins ``lane_top`` and ``deser_top``). ``lane_top`` hands ``deser_top`` the four 4 Gb/s streams, the 2 GHz and 1 GHz clocks, the 1 GHz data-level tap, the decimated edge stream ``e`` and ``ibias``, so every input of ``deser_top`` is driven inside the product. The streams enter ``deser_top`` in the order q0, q2, q1, q3, because ``demux12`` puts lane bits 4m and 4m+2 on q0 and q1. In ngspice, a deck that defines parameters named ``vcc`` or ``vdd`` leaves ``rx_top``'s deserialiser unpowered, with no error, because ngspice reads those names on its 157-node ``deser_top`` line as the parameters. Such a deck must use other parameter names.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ Analog block (``rx_top`` in ``circuits/rx_top.sp``, which joins ``lane_top`` and
      - Function
    * - ``padp``, ``padn``
      - in
-     - differential receiver input, terminated on die
+     - differential receiver input, terminated on die. AC coupled, or DC coupled at the termination's common mode (``vtcm``). A driver whose common mode is at ground leaves the front end without gain.
    * - ``band[4:0]``
      - in
      - ring band from the logic, a higher band slower
@@ -267,7 +267,7 @@ Every figure below comes from the CI run of commit 67dd8f6 (``signoff run`` on `
      - at most 8 mV (stretch 4 mV), tt
      - 2.48 mV, sample 7
      - 0.55 to 2.48 mV
-     - ``offset``, schematic
+     - ``offset``, schematic, at the code nearest the edge latches' balance as the bench picks it. The offset loop is not run there, and with the loop on live traffic the worst latch misses the 4 mV stretch row.
    * - Offset before trim
      - reported, tt
      - 20.54 mV
@@ -333,7 +333,7 @@ Every figure below comes from the CI run of commit 67dd8f6 (``signoff run`` on `
      - 0.475 UI at tt
      - 0.517 ss_hot, 0.534 ss_cold, 0.552 ff_cold
      - ``model``, estimate
-   * - Lock time
+   * - Lock time, reset to phase lock (``locked`` rises after offset cancellation)
      - at most 200 us
      - 124.6 us at ff_cold
      - 124.5 tt and ss_cold, 124.4 ss_hot

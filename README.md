@@ -22,7 +22,7 @@ Every figure below comes from the CI run of commit 67dd8f6 (`.ci/run` on a clean
 |---|---|---|---|
 | CTLE boost at 8 GHz (at least 14 dB, slow corners) | 16.76 dB at ss_hot | 17.09 at ss_cold | `ctle`, schematic |
 | Return loss to 8 GHz (at least 8 dB) | 8.69 dB at ss_hot | 11.27 tt, 10.83 ss_cold, 10.73 ff_cold | `return_loss`, schematic |
-| Offset after trim (at most 8 mV, stretch 4 mV) | 2.48 mV, tt sample 7 of 20 | 0.55 to 2.48 mV | `offset`, schematic, 20 mismatch samples |
+| Offset after trim (at most 8 mV, stretch 4 mV) | 2.48 mV, tt sample 7 of 20 | 0.55 to 2.48 mV | `offset`, schematic, 20 mismatch samples, at the code nearest the edge latches' balance as the bench picks it. The offset loop is not run there, and with the loop on live traffic the worst latch misses the 4 mV stretch row |
 | Offset before trim (reported) | 20.54 mV | 2.10 to 20.54 mV | `offset`, schematic |
 | Lowest band (at most 7.5 GHz) | 6.80 GHz at ff_cold | 5.55 tt, 4.64 ss_hot, 4.52 ss_cold | `osc`, extracted ring core |
 | Highest band (at least 8.5 GHz) | 8.70 GHz at ss_hot | 10.74 tt, 9.01 ss_cold, 13.51 ff_cold | `osc`, extracted ring core |
@@ -36,7 +36,7 @@ Every figure below comes from the CI run of commit 67dd8f6 (`.ci/run` on a clean
 | Model eye against the lane's (at most 20%) | 6.3% at ff_cold | 5.8 tt, 0.001 ss_hot, 4.5 ss_cold | `lane`, model and schematic with extracted ring core |
 | Deserialiser word errors (0) | 0 | 0 in 96 bits at all four (80 stream bits and two complementary words of 8) | `deser`, schematic |
 | Timing margin at 1e-12 (at least 0.15 UI) | 0.475 UI at tt | 0.517 ss_hot, 0.534 ss_cold, 0.552 ff_cold | `model`, estimate |
-| Lock time (at most 200 us) | 124.6 us at ff_cold | 124.5 tt and ss_cold, 124.4 ss_hot | `model`, logic on the model |
+| Lock time, reset to phase lock (at most 200 us, `locked` rises after offset cancellation) | 124.6 us at ff_cold | 124.5 tt and ss_cold, 124.4 ss_hot | `model`, logic on the model |
 | Jitter tolerance at 5 MHz (stretch, at least 0.3 UIpp) | 2.69 UIpp at ss_hot | 3.37 tt, 3.35 ss_cold, 4.06 ff_cold | `model`, estimate |
 | Logic bench failures (0) | 0 | | `logic`, Icarus and cocotb |
 | Unknown outputs after reset (0) | 0 | | `logic`, Icarus |
@@ -51,6 +51,8 @@ The model's random jitter (0.0017 to 0.0023 UI rms at each sampling instant) and
 ### Product netlist
 
 `circuits/rx_top.sp` joins `lane_top` and `deser_top` into the product, and `lane_top` brings out every net that `deser_top` takes (the four streams, the 2 and 1 GHz clocks, the 1 GHz data-level tap, the decimated edge stream `e` and `ibias`). `tests/test_rx_top.py` fails when a port of `deser_top` is driven from neither. The `lane` deck loads those nets as the product does: the CML first rank of each `demux14` as transistors, and every other deserialiser input on them (the rank's next stage, 15 clock pins a side on the 2 GHz clock, the two shifters on the tap and the edge shifter) as its capacitance from an AC run of that cell at the corner (`athwart/loads.py`), with the wire estimates of `deser_top` and `rx_top`. Nothing of the deserialiser hangs on the 1 GHz clock any more. The `deser` slice is driven through a copy of the lane's retiming latch and `demux12`, is built from the instances of `lane_divider` and `deser_clock`, and carries the same measured loads for the blocks it does not simulate.
+
+In ngspice, a deck that defines parameters named `vcc` or `vdd` leaves `rx_top`'s deserialiser unpowered, with no error, because ngspice reads those names on its 157-node `deser_top` line as the parameters. Such a deck must use other parameter names.
 
 ### Edge path and the word
 
